@@ -1,0 +1,61 @@
+// Behavioural ring oscillator of the loop model, integrating phase from its controls.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module westrim_osc(vctrl, vbp, vdd, vss, b0, b1, b2, op, on, qp, qn);
+  input vctrl, vbp, vdd, vss, b0, b1, b2;
+  output op, on, qp, qn;
+  electrical vctrl, vbp, vdd, vss, b0, b1, b2, op, on, qp, qn;
+
+  // FREQUENCY LAW
+  // Instance parameters, so each instance takes its own corner's fit.
+  (* type="instance" *) parameter real f0 = 4.0e9 from (0:inf);   // Hz at vdd - vctrl = vc0, band 0
+  (* type="instance" *) parameter real vc0 = 0.35;                 // V of vdd - vctrl
+  (* type="instance" *) parameter real kv = 6.0e9 from [0:inf);   // Hz/V of vdd - vctrl, vbp following
+  (* type="instance" *) parameter real kv2 = 0.0;                  // Hz/V^2
+  (* type="instance" *) parameter real kp = 2.7e9 from [0:inf);   // Hz/V of vdd - vbp at fixed vctrl
+  (* type="instance" *) parameter real vdd0 = 0.7 from (0:inf);
+  (* type="instance" *) parameter real push = 0.0;                 // %/% of supply, both controls fixed to vdd
+  (* type="instance" *) parameter real bstep = 0.0 from [0:inf);  // added period per band code, fraction of band 0
+  (* type="instance" *) parameter real fmin = 0.5e9 from (0:inf);
+  (* type="instance" *) parameter real fmax = 8.0e9 from (0:inf);
+
+  // OUTPUT
+  (* type="instance" *) parameter real phase0 = 0.0;               // cycles at time zero
+  parameter real sharp = 3.0 from (0:inf);                          // tanh squash of the sine
+
+  real u, w, s, code, f, ph, a, b, norm, half;
+
+  analog begin
+    u = V(vdd, vctrl);
+    w = V(vdd, vbp);
+    s = V(vdd, vss);
+
+    // Band bits decode at half supply, smoothly to keep Newton steps small.
+    code = 0.5*(1 + tanh((V(b0, vss) - 0.5*s)/0.02))
+         + 1.0*(1 + tanh((V(b1, vss) - 0.5*s)/0.02))
+         + 2.0*(1 + tanh((V(b2, vss) - 0.5*s)/0.02));
+
+    f = f0 + kv*(u - vc0) + kv2*(u - vc0)*(u - vc0) + kp*(w - u);
+    f = f*(1 + push*(s - vdd0)/vdd0)/(1 + bstep*code);
+    if (f < fmin)
+      f = fmin;
+    if (f > fmax)
+      f = fmax;
+
+    // PHASE
+    // OpenVAF drops the initial condition of idt after the operating point, so the
+    // start phase is added outside the integral.
+    ph = idt(f, 0.0) + phase0;
+    norm = tanh(sharp);
+    a = tanh(sharp*sin(`M_TWO_PI*ph))/norm;
+    b = tanh(sharp*cos(`M_TWO_PI*ph))/norm;
+
+    // Replica bias ends the swing at vctrl, as in the ring.
+    half = 0.5*u;
+    V(op, vss) <+ s - half*(1 - a);
+    V(on, vss) <+ s - half*(1 + a);
+    V(qp, vss) <+ s - half*(1 - b);
+    V(qn, vss) <+ s - half*(1 + b);
+  end
+endmodule
