@@ -1,0 +1,207 @@
+cp bench: both pumps driven by the pfd into 12 pF at the two ends of the control span
+.include spice/refbuf.sp
+.include spice/pfd.sp
+.include spice/cp.sp
+.include spice/lock_det.sp
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vbn vbn 0 0.4
+Ven en 0 {vdd}
+Vrst rst 0 0
+
+* CODES
+* by cycle: 32 settle, 32 up, 32 dn, 1 up, 1 dn, 63 up, 63 dn, then 32 at zero phase error
+Vc0 c0 0 PWL(0 0 11000p 0 11025p {vdd} 27000p {vdd} 27025p 0)
+Vc1 c1 0 PWL(0 0 19000p 0 19025p {vdd} 27000p {vdd} 27025p 0)
+Vc2 c2 0 PWL(0 0 19000p 0 19025p {vdd} 27000p {vdd} 27025p 0)
+Vc3 c3 0 PWL(0 0 19000p 0 19025p {vdd} 27000p {vdd} 27025p 0)
+Vc4 c4 0 PWL(0 0 19000p 0 19025p {vdd} 27000p {vdd} 27025p 0)
+Vc5 c5 0 PWL(0 {vdd} 11000p {vdd} 11025p 0 19000p 0 19025p {vdd})
+
+* CLOCKS THROUGH 100 OHM
+* fb offset by cycle: 0, +600, -600, +600, -600, +600, -600, 0, 0, 0, 0 ps (positive is fb lagging)
+Vref rsrc 0 PWL(0 0 1000p 0 1025p {vdd} 3000p {vdd} 3025p 0 5000p 0 5025p {vdd} 7000p
++ {vdd} 7025p 0 9000p 0 9025p {vdd} 11000p {vdd} 11025p 0 13000p 0 13025p {vdd} 15000p {vdd}
++ 15025p 0 17000p 0 17025p {vdd} 19000p {vdd} 19025p 0 21000p 0 21025p {vdd} 23000p {vdd}
++ 23025p 0 25000p 0 25025p {vdd} 27000p {vdd} 27025p 0 29000p 0 29025p {vdd} 31000p {vdd}
++ 31025p 0 33000p 0 33025p {vdd} 35000p {vdd} 35025p 0 37000p 0 37025p {vdd} 39000p {vdd}
++ 39025p 0 41000p 0 41025p {vdd} 43000p {vdd} 43025p 0)
+Vfb fsrc 0 PWL(0 0 1000p 0 1025p {vdd} 3000p {vdd} 3025p 0 5600p 0 5625p {vdd} 7600p {vdd}
++ 7625p 0 8400p 0 8425p {vdd} 10400p {vdd} 10425p 0 13600p 0 13625p {vdd} 15600p {vdd}
++ 15625p 0 16400p 0 16425p {vdd} 18400p {vdd} 18425p 0 21600p 0 21625p {vdd} 23600p {vdd}
++ 23625p 0 24400p 0 24425p {vdd} 26400p {vdd} 26425p 0 29000p 0 29025p {vdd} 31000p {vdd}
++ 31025p 0 33000p 0 33025p {vdd} 35000p {vdd} 35025p 0 37000p 0 37025p {vdd} 39000p {vdd}
++ 39025p 0 41000p 0 41025p {vdd} 43000p {vdd} 43025p 0)
+Rref rsrc refin 100
+Rfb fsrc fbin 100
+Xrbuf refin ref vdd vss refbuf
+Xfbuf fbin fb vdd vss refbuf
+
+* PFD AND LOCK DETECTOR
+Xpfd ref fb rst up upb dn dnb vdd vss pfd
+Xld up dn ref fb early late vdd vss lock_det
+
+* PUMPS INTO 12 PF, ONE AT EACH END OF THE SPAN
+* The pumps run from their own supply source, so their draw can be read apart.
+Vddcp vddcp 0 {vdd}
+Xcp1 up upb dn dnb c0 c1 c2 c3 c4 c5 vbn outlo en vddcp vss cp
+Xcp2 up upb dn dnb c0 c1 c2 c3 c4 c5 vbn outhi en vddcp vss cp
+Vslo outlo caplo 0
+Vshi outhi caphi 0
+Clo caplo vdd 12p
+Chi caphi vdd 12p
+.ic v(caplo)={vdd-0.5} v(caphi)={vdd-0.25} v(outlo)={vdd-0.5} v(outhi)={vdd-0.25}
+
+* RING TAIL DEVICE AT THE SAME VBN
+* One tail of the delay cell (32 fins, 40 nm) with its drain at 0.2 V, for the pump-to-tail ratio.
+Vtail tdrain 0 0.2
+Ntail tdrain vbn 0 0 nmos_slvt nfin=32 l=40n
+
+* A 1 Gohm shunt on every node lets the operating point converge with the flip-flops' loops.
+.options method=trap rshunt=1e9
+.tran 1p 45n 0 1p
+.control
+run
+let fails = 0
+let tend = -1
+meas tran tend find time at=45n
+if tend < 0
+  let fails = fails + 1
+end
+let itail = 1
+meas tran itail find i(vtail) at=2n
+if itail = 1
+  let fails = fails + 1
+end
+
+* PUMP CURRENTS
+* averaged from 250 to 550 ps after the edge that opens the pulse
+let i_mid_sink_lo = 1
+meas tran i_mid_sink_lo avg i(vslo) from=5250p to=5550p
+if i_mid_sink_lo = 1
+  let fails = fails + 1
+end
+let i_mid_sink_hi = 1
+meas tran i_mid_sink_hi avg i(vshi) from=5250p to=5550p
+if i_mid_sink_hi = 1
+  let fails = fails + 1
+end
+let i_mid_source_lo = 1
+meas tran i_mid_source_lo avg i(vslo) from=8650p to=8950p
+if i_mid_source_lo = 1
+  let fails = fails + 1
+end
+let i_mid_source_hi = 1
+meas tran i_mid_source_hi avg i(vshi) from=8650p to=8950p
+if i_mid_source_hi = 1
+  let fails = fails + 1
+end
+let i_unit_sink_lo = 1
+meas tran i_unit_sink_lo avg i(vslo) from=13250p to=13550p
+if i_unit_sink_lo = 1
+  let fails = fails + 1
+end
+let i_unit_sink_hi = 1
+meas tran i_unit_sink_hi avg i(vshi) from=13250p to=13550p
+if i_unit_sink_hi = 1
+  let fails = fails + 1
+end
+let i_unit_source_lo = 1
+meas tran i_unit_source_lo avg i(vslo) from=16650p to=16950p
+if i_unit_source_lo = 1
+  let fails = fails + 1
+end
+let i_unit_source_hi = 1
+meas tran i_unit_source_hi avg i(vshi) from=16650p to=16950p
+if i_unit_source_hi = 1
+  let fails = fails + 1
+end
+let i_full_sink_lo = 1
+meas tran i_full_sink_lo avg i(vslo) from=21250p to=21550p
+if i_full_sink_lo = 1
+  let fails = fails + 1
+end
+let i_full_sink_hi = 1
+meas tran i_full_sink_hi avg i(vshi) from=21250p to=21550p
+if i_full_sink_hi = 1
+  let fails = fails + 1
+end
+let i_full_source_lo = 1
+meas tran i_full_source_lo avg i(vslo) from=24650p to=24950p
+if i_full_source_lo = 1
+  let fails = fails + 1
+end
+let i_full_source_hi = 1
+meas tran i_full_source_hi avg i(vshi) from=24650p to=24950p
+if i_full_source_hi = 1
+  let fails = fails + 1
+end
+
+* NET CHARGE OVER THREE CYCLES AT ZERO PHASE ERROR
+let icp_supply = 1
+meas tran icp_supply avg i(vddcp) from=32500p to=44500p
+if icp_supply = 1
+  let fails = fails + 1
+end
+let q_lo = 1
+meas tran q_lo integ i(vslo) from=32500p to=44500p
+if q_lo = 1
+  let fails = fails + 1
+end
+let q_hi = 1
+meas tran q_hi integ i(vshi) from=32500p to=44500p
+if q_hi = 1
+  let fails = fails + 1
+end
+
+* FIGURES
+* Sourced current flows from the pump into the capacitor and reads positive.
+if fails = 0
+  let unit_sink = -1e6*i_unit_sink_lo
+  let unit_source = 1e6*i_unit_source_lo
+  let mid_sink_lo = -1e6*i_mid_sink_lo
+  let mid_source_lo = 1e6*i_mid_source_lo
+  let mid_sink_hi = -1e6*i_mid_sink_hi
+  let mid_source_hi = 1e6*i_mid_source_hi
+  let full_sink_lo = -1e6*i_full_sink_lo
+  let full_source_lo = 1e6*i_full_source_lo
+  let full_sink_hi = -1e6*i_full_sink_hi
+  let full_source_hi = 1e6*i_full_source_hi
+  let mis_lo = 200*(mid_source_lo-mid_sink_lo)/(mid_source_lo+mid_sink_lo)
+  let mis_hi = 200*(mid_source_hi-mid_sink_hi)/(mid_source_hi+mid_sink_hi)
+  let misf_lo = 200*(full_source_lo-full_sink_lo)/(full_source_lo+full_sink_lo)
+  let misf_hi = 200*(full_source_hi-full_sink_hi)/(full_source_hi+full_sink_hi)
+  let qc_lo = 1e15*q_lo/3
+  let qc_hi = 1e15*q_hi/3
+  let off_lo = 1e12*q_lo/3/(1e-6*mid_sink_lo)
+  let off_hi = 1e12*q_hi/3/(1e-6*mid_sink_hi)
+  let tail_ua = -1e6*itail
+  let ratio = mid_sink_lo/tail_ua
+  echo "unit_sink_ua = $&unit_sink"
+  echo "unit_source_ua = $&unit_source"
+  echo "mid_sink_low_ua = $&mid_sink_lo"
+  echo "mid_source_low_ua = $&mid_source_lo"
+  echo "mid_sink_high_ua = $&mid_sink_hi"
+  echo "mid_source_high_ua = $&mid_source_hi"
+  echo "full_sink_low_ua = $&full_sink_lo"
+  echo "full_source_low_ua = $&full_source_lo"
+  echo "full_sink_high_ua = $&full_sink_hi"
+  echo "full_source_high_ua = $&full_source_hi"
+  echo "mismatch_mid_low_pct = $&mis_lo"
+  echo "mismatch_mid_high_pct = $&mis_hi"
+  echo "mismatch_full_low_pct = $&misf_lo"
+  echo "mismatch_full_high_pct = $&misf_hi"
+  echo "charge_per_cycle_low_fc = $&qc_lo"
+  echo "charge_per_cycle_high_fc = $&qc_hi"
+  echo "offset_low_ps = $&off_lo"
+  echo "offset_high_ps = $&off_hi"
+  let pwr = -1e6*icp_supply*v(vdd)[0]/2
+  echo "power_per_pump_uw = $&pwr"
+  echo "ring_tail_ua = $&tail_ua"
+  echo "mid_to_tail_ratio = $&ratio"
+end
+echo "failed_measures = $&fails"
+.endc
+.end

@@ -1,0 +1,546 @@
+#!/usr/bin/env python3
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# CONTROL SPAN AND OPERATING POINTS
+SPAN = (0.25, 0.45)  # vdd - vctrl, slow end first
+BANDS = range(8)
+TARGETS_GHZ = (2.5, 3.0, 3.5, 4.0)
+KV_STEP = 0.01
+PUSH_STEP = 0.02  # relative vdd step for DC pushing
+RIPPLE_PEAK = 5e-3
+RIPPLE_FREQ = 100e6
+SETTLE = 1.0e-9
+PERIODS = 8
+MIN_EDGES = 5
+RIPPLE_START = 1.5e-9
+RIPPLE_PERIODS = 2
+WAKE_TIME = 1e-9
+WAKE_STOP = 12e-9
+
+# DIVIDER CHAIN
+# sel = 0 is the hardest case: the load from state 111 goes straight to 011, so the path through
+# q2's inverse to the next state must settle within one div58 clock, and fb stays low for one clock only.
+DIV_SEL = 0
+DIV_RATIO = 2 * (5 + DIV_SEL)
+RELEASE = 0.5e-9  # rst falls after the ring's first edges in every band
+FB_PERIODS = 2.5  # run length after the release, in fb periods
+FB_NEEDED = 2.2  # shortest window that still holds two fb rising edges
+DIV_TOLERANCE = 0.25  # ring periods, half of a slip by one ring half-period
+
+BLOCKS = ("delay_cell", "bias_gen", "hold", "d2s", "div2")  # every run
+CHAIN_BLOCKS = ("div58",)  # divider runs
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"missing environment: {', '.join(missing)}")
+    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+
+
+def missing_blocks(text, blocks=BLOCKS):
+    defined = {line.split()[1] for line in text.lower().splitlines()
+               if line.split()[:1] == [".subckt"] and len(line.split()) > 1}
+    return [block for block in blocks if block not in defined]
+
+
+PROBES = ["p3", "n3", "i(vmeter)", "vbp", "vctrl", "vbn", "q"]
+
+
+def probe_names(divider):
+    return PROBES + (["fb"] if divider else [])
+
+
+def deck(name, dv, band, vdd_scale, ripple, tstop, step, header, netlist, extra="", wake=False,
+         divider=False):
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    sel = [(DIV_SEL >> bit) & 1 for bit in range(2)]
+    level = f"{{vdd*{vdd_scale}}}"
+    supply = f"dc {level}"
+    if ripple:
+        supply += f" sin({level} {RIPPLE_PEAK} {RIPPLE_FREQ} {RIPPLE_START})"
+
+    # enable and divider reset
+    # The wake run starts in standby, where the clamps hold the zero-current state (vbn at vss,
+    # vbp at vdd), and raises en after 1 ns. Other runs start with the bias on and the ring
+    # parked by its own en, which gives the operating point one solution instead of the ring's
+    # balanced point, and release the ring at 20 ps.
+    if wake:
+        enable = (f"Ven enx 0 pwl(0 0 {WAKE_TIME} 0 {WAKE_TIME + 25e-12} {level})\n"
+                  "Ren enx en 100\nRring en ring_en 1")
+        # The loop capacitor keeps its charge through standby, so the hold's inner node starts at vctrl.
+        start = f".ic v(xhold.inner)={{vdd*{vdd_scale}-{dv}}}"
+        reset = f"Vrst rstx 0 dc {level}"
+    else:
+        enable = (f"Ven en 0 dc {level}\n"
+                  f"Vring ring_enx 0 pwl(0 0 20p 0 45p {level})\n"
+                  "Rring ring_enx ring_en 100")
+        start = ""
+        reset = f"Vrst rstx 0 pwl(0 {level} {RELEASE:.4e} {level} {RELEASE + 25e-12:.4e} 0)"
+    probes = " ".join(probe if probe.startswith("i(") else f"v({probe})"
+                      for probe in probe_names(divider))
+
+    # divider chain
+    # div58 triples the cost of a time step, and its load on div2 does not reach the ring,
+    # so it is placed only in the runs that count the chain's periods.
+    if divider:
+        chain = (f"Vs0 s0 0 dc {{{sel[0]}*vdd*{vdd_scale}}}\n"
+                 f"Vs1 s1 0 dc {{{sel[1]}*vdd*{vdd_scale}}}\n"
+                 "Xdiv58 q rst s0 s1 fb vdd 0 div58\n"
+                 "Cfb fb 0 2f")
+    else:
+        chain = ""
+
+    # vctrl is forced from a source stacked on vdd behind 1k, so vdd - vctrl holds through supply
+    # steps and ripple.
+    # rst is driven like the logic cell that releases it (1 kohm and 2 fF of wire), and 2 fF on fb stands
+    # for the PFD and lock detector inputs.
+    return f"""vco {name}
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/ring.sp
+Vsup vdd 0 {supply}
+Vdv vdd vset dc {dv}
+Rset vset vctrl 1k
+Xhold vctrl en 0 vdd 0 hold
+{enable}
+Vb0 b0 0 dc {{{bits[0]}*vdd*{vdd_scale}}}
+Vb1 b1 0 dc {{{bits[1]}*vdd*{vdd_scale}}}
+Vb2 b2 0 dc {{{bits[2]}*vdd*{vdd_scale}}}
+Vmeter vdd vosc dc 0
+Xbias vctrl vbp vbn en vosc 0 bias_gen
+Xring vbp vbn b0 b1 b2 ring_en p0 p1 p2 p3 n0 n1 n2 n3 vosc 0 ring
+Xd2s p3 n3 clk en vdd 0 d2s
+Cload clk 0 20f
+{reset}
+Rrst rstx rst 1k
+Cw_rst rst 0 2f
+Xdiv2 clk rst q vdd 0 div2
+{chain}
+{extra}
+{start}
+.options method=trap
+.control
+tran {step:.3e} {tstop:.6e}
+wrdata {name}.dat {probes}
+rusage all
+.endc
+.end
+"""
+
+
+RETRIES = []
+
+
+def simulate(name, workdir, text, stop, probes=PROBES):
+    # ngspice can stop on "timestep too small" where the models return NaN, so a run that
+    # stops early is repeated at half the step, and a failed operating point is solved alone.
+    for _ in range(4):
+        outcome, data = _ngspice(name, workdir, text, stop, probes)
+        if outcome == "ok":
+            return data
+        RETRIES.append(f"{name}:{outcome}")
+        if outcome == "op":
+            text = from_op(name, workdir, text)
+        else:
+            text = halve_step(text)
+    raise BenchError(f"{name}: ngspice failed, see {workdir / (name + '.log')}")
+
+
+def _ngspice(name, workdir, text, stop, probes):
+    (workdir / f"{name}.sp").write_text(text)
+    log = workdir / f"{name}.log"
+    data_file = workdir / f"{name}.dat"
+    data_file.unlink(missing_ok=True)
+    with open(log, "w") as out:
+        subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out,
+                       stderr=subprocess.STDOUT, check=False)
+    content = log.read_text()
+    if "Transient op failed" in content:
+        return "op", None
+    if not data_file.is_file():
+        raise BenchError(f"{name}: no output, see {log}")
+    data = measure.read_wrdata(data_file, probes)
+    if data["time"][-1] < stop * (1 - 1e-9):
+        if "Timestep too small" in content:
+            return "step", None
+        raise BenchError(f"{name}: stopped at {data['time'][-1]:.3e} s before {stop:.3e} s")
+    return "ok", data
+
+
+def halve_step(text):
+    lines = text.splitlines()
+    index = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    words = lines[index].split()
+    words[1] = f"{float(words[1]) / 2:.3e}"
+    lines[index] = " ".join(words)
+    return "\n".join(lines)
+
+
+def from_op(name, workdir, text):
+    lines = text.splitlines()
+    control = lines.index(".control")
+    op_text = "\n".join(lines[:control] + [".options rshunt=1e8"] + lines[control:control + 1]
+                        + ["op", "print all", ".endc", ".end"])
+    (workdir / f"{name}_op.sp").write_text(op_text)
+    result = subprocess.run(["ngspice", "-b", f"{name}_op.sp"], cwd=workdir, capture_output=True,
+                            text=True, check=False)
+    (workdir / f"{name}_op.log").write_text(result.stdout + result.stderr)
+    values = {}
+    for line in result.stdout.splitlines():
+        key, sep, value = line.partition(" = ")
+        key = key.strip()
+        if sep and "#" not in key and key not in ("0", "gnd"):
+            try:
+                values[key] = float(value)
+            except ValueError:
+                continue
+    if not values:
+        raise BenchError(f"{name}: operating point failed, see {workdir / (name + '_op.log')}")
+
+    # every node from the op, with the deck's own .ic on top
+    own = [line for line in lines if line.startswith(".ic")]
+    start = ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())
+    body = [line for line in lines if not line.startswith(".ic")]
+    tran = next(index for index, line in enumerate(body) if line.startswith("tran "))
+    body[tran] += " uic"
+    control = body.index(".control")
+    return "\n".join(body[:control] + [start] + own + body[control:])
+
+
+def ring_edges(data, after, required=MIN_EDGES):
+    edges = measure.crossings(data["time"], data["p3"] - data["n3"], 0.0, "rise")
+    edges = edges[edges > after]
+    if edges.size < required:
+        raise measure.MeasureError(f"only {edges.size} ring edges after {after:.2e} s")
+    return edges
+
+
+# DIVIDER CHECK
+
+def ring_periods(ring, out):
+    """Ring periods between successive output edges, from the ring edge count interpolated at each."""
+    ring = measure._increasing(ring, "ring edges")
+    out = measure._vector(out, "output edges", 0)
+    if np.any(np.diff(out) <= 0):
+        raise measure.MeasureError("output edges: edge times are not strictly increasing")
+    if out.size and (out[0] < ring[0] or out[-1] > ring[-1]):
+        raise measure.MeasureError("output edges lie outside the ring edges")
+    if out.size < 2:
+        return np.empty(0)
+    return np.diff(np.interp(out, ring, np.arange(ring.size, dtype=float)))
+
+
+def divide_fault(ring, out, ratio, required=2):
+    """True when fewer than required output edges arrive, or any output period is not ratio ring periods."""
+    if isinstance(ratio, bool) or not isinstance(ratio, (int, np.integer)) or ratio < 1:
+        raise measure.MeasureError(f"divide ratio must be a positive integer, got {ratio!r}")
+    periods = ring_periods(ring, out)
+    if periods.size < required - 1:
+        return True
+    return bool(np.any(np.abs(periods - ratio) > DIV_TOLERANCE))
+
+
+def chain_faults(data, vdd):
+    """(div2 fault, whole chain fault) of a run, counted from the ring edges after the release."""
+    ring = ring_edges(data, RELEASE)
+    faults = []
+    for name, ratio in (("q", 2), ("fb", DIV_RATIO)):
+        out = measure.crossings(data["time"], data[name], 0.5 * vdd, "rise")
+        out = out[(out > ring[0]) & (out < ring[-1])]
+        # The release is not aligned to a ring edge, so the first div2 period is left out.
+        if name == "q":
+            out = out[1:]
+        faults.append(divide_fault(ring, out, ratio))
+    return tuple(faults)
+
+
+# OSCILLATOR RUNS
+
+class Oscillator:
+    def __init__(self):
+        self.header, self.netlist, self.workdir, self.vdd = environment()
+        self.require(BLOCKS)
+        self.runs = 0
+
+    def require(self, blocks):
+        missing = missing_blocks(self.netlist.read_text(), blocks)
+        if missing:
+            raise BenchError(f"netlist {self.netlist} lacks {', '.join(missing)}, "
+                             "and the bench runs the real blocks only")
+
+    def run(self, name, dv, band, vdd_scale=1.0, ripple=False, periods=PERIODS, f_guess=4e9,
+            stop=None, extra="", wake=False, divider=False):
+        if stop is None and ripple:
+            stop = RIPPLE_START + RIPPLE_PERIODS / RIPPLE_FREQ
+        elif stop is None:
+            stop = SETTLE + periods / f_guess
+        stop = round(stop, 13)
+        step = min(2e-12, 1 / f_guess / 50)
+        text = deck(name, dv, band, vdd_scale, ripple, stop, step, self.header, self.netlist, extra,
+                    wake, divider)
+        self.runs += 1
+        return simulate(name, self.workdir, text, stop, probe_names(divider))
+
+    def frequency(self, name, dv, band, vdd_scale=1.0, f_guess=4e9, periods=PERIODS):
+        # A guess far above the real frequency leaves too few edges, so the run is repeated
+        # once at a third of the guess.
+        for _ in range(2):
+            data = self.run(name, dv, band, vdd_scale, periods=periods, f_guess=f_guess)
+            edges = ring_edges(data, SETTLE, required=0)
+            if edges.size >= MIN_EDGES:
+                return measure.frequency(edges), data, edges
+            f_guess /= 3
+        raise measure.MeasureError(f"{name}: only {edges.size} ring edges")
+
+    def divided(self, name, dv, band, f_guess):
+        # The run ends FB_PERIODS fb periods after the release at the guessed frequency, so a
+        # guess well above the real frequency is repeated at the measured one.
+        self.require(CHAIN_BLOCKS)
+        for _ in range(3):
+            stop = RELEASE + FB_PERIODS * DIV_RATIO / f_guess
+            data = self.run(name, dv, band, f_guess=f_guess, stop=stop, divider=True)
+            edges = ring_edges(data, SETTLE, required=0)
+            if edges.size < MIN_EDGES:
+                f_guess /= 3
+                continue
+            f = measure.frequency(edges)
+            if (stop - RELEASE) * f >= FB_NEEDED * DIV_RATIO:
+                return f, data
+            f_guess = 0.95 * f
+        raise measure.MeasureError(f"{name}: no run long enough for {FB_NEEDED} fb periods")
+
+
+# MEASUREMENTS
+
+def ripple_fit(edges, start, freq):
+    """Amplitude of the instantaneous frequency at freq relative to its mean, fitted with a slow drift."""
+    edges = measure._increasing(edges, "ring edges", 8)
+    start = measure._scalar(start, "ripple start")
+    freq = measure._scalar(freq, "ripple frequency", positive=True)
+    if edges[-1] - edges[0] < 1 / freq:
+        raise measure.MeasureError("ring edges span less than one ripple period")
+    mid = 0.5 * (edges[1:] + edges[:-1])
+    inst = 1 / np.diff(edges)
+    phase = 2 * np.pi * freq * (mid - start)
+    basis = np.column_stack([np.ones_like(mid), mid - mid[0], np.sin(phase), np.cos(phase)])
+    coeff, *_ = np.linalg.lstsq(basis, inst, rcond=None)
+    return float(np.hypot(coeff[2], coeff[3]) / coeff[0])
+
+
+def ripple_pushing(data, vdd):
+    # Fit the instantaneous frequency to a sine at the ripple frequency plus a slow drift.
+    edges = ring_edges(data, RIPPLE_START + 0.5 / RIPPLE_FREQ)
+    return ripple_fit(edges, RIPPLE_START, RIPPLE_FREQ) / (RIPPLE_PEAK / vdd)
+
+
+def settled_edge(edges, tolerance=0.01, tail=5):
+    """First edge after which every period stays within tolerance of the median of the last tail periods."""
+    edges = measure._increasing(edges, "ring edges", tail + 2)
+    period = np.diff(edges)
+    final = np.median(period[-tail:])
+    off = np.nonzero(np.abs(period / final - 1) > tolerance)[0]
+    if off.size and off[-1] >= period.size - tail:
+        raise measure.MeasureError("ring not settled by the end of the run")
+    return float(edges[0] if off.size == 0 else edges[off[-1] + 1])
+
+
+def band_guess(table, f):
+    """Band whose log-interpolated control for f lies nearest mid-span, and that control."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 2 or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise measure.MeasureError(
+            f"band table must hold positive (slow, fast) pairs, got shape {table.shape}")
+    f = measure._scalar(f, "frequency", positive=True)
+    mid = 0.5 * (SPAN[0] + SPAN[1])
+    guesses = {}
+    for band, (low, high) in enumerate(np.log(table)):
+        if low < np.log(f) < high:
+            guesses[band] = SPAN[0] + (SPAN[1] - SPAN[0]) * (np.log(f) - low) / (high - low)
+    if not guesses:
+        raise BenchError(f"no band reaches {f / 1e9} GHz")
+    band = min(guesses, key=lambda b: abs(guesses[b] - mid))
+    return band, float(guesses[band])
+
+
+def next_control(known, f):
+    """Control by a secant step between the nearest known points below and above f."""
+    below = [point for point in known if point[1] < f]
+    above = [point for point in known if point[1] > f]
+    if not below or not above:
+        raise measure.MeasureError(f"known points do not bracket {f:.4e} Hz")
+    low = max(below, key=lambda point: point[1])
+    high = min(above, key=lambda point: point[1])
+    return low[0] + (high[0] - low[0]) * (f - low[1]) / (high[1] - low[1])
+
+
+def operating_point(osc, target, table):
+    # Take the band whose log-interpolated control lies nearest mid-span, then refine the
+    # control by secant steps until the frequency is within 1% of the target.
+    f = target * 1e9
+    band, dv = band_guess(table, f)
+    tag = int(round(target * 10))
+    known = [(SPAN[0], table[band, 0]), (SPAN[1], table[band, 1])]
+    for attempt in range(4):
+        measured, data, edges = osc.frequency(f"op{tag}_{attempt}", dv, band, f_guess=f)
+        if abs(measured / f - 1) < 0.01:
+            return band, dv, measured, data, edges
+        known.append((dv, measured))
+        dv = next_control(known, f)
+    raise BenchError(f"{target} GHz not reached within 1% in band {band}")
+
+
+def main():
+    osc = Oscillator()
+    vdd = osc.vdd
+
+    # BAND SWEEP WITH THE DIVIDER CHAIN
+    # Each run releases the dividers and counts ring periods for every fb and div2 period.
+    table = np.zeros((len(BANDS), 2))
+    guess = (1.2e9, 6e9)
+    chain_errors = 0
+    half_errors = 0
+    for band in BANDS:
+        for index, (end, dv) in enumerate(zip(("slow", "fast"), SPAN)):
+            name = f"b{band}_{end}"
+            f, data = osc.divided(name, dv, band, guess[index])
+            table[band, index] = f
+            print(f"band{band}_{end}_ghz = {f / 1e9:.4f}")
+            half_fault, chain_fault = chain_faults(data, vdd)
+            half_errors += half_fault
+            chain_errors += chain_fault
+            if chain_fault or half_fault:
+                print(f"{name}: divider fault (div2 {int(half_fault)}, chain {int(chain_fault)})",
+                      file=sys.stderr)
+        guess = tuple(0.93 * table[band])
+    print(f"f_min_ghz = {table[:, 0].min() / 1e9:.4f}")
+    print(f"f_max_ghz = {table[:, 1].max() / 1e9:.4f}")
+    print(f"band_overlap_pct = {measure.band_overlap_pct(table):.2f}")
+    print(f"div_ratio = {DIV_RATIO}")
+    print(f"div_errors = {chain_errors}")
+    print(f"div_ok = {int(chain_errors == 0)}")
+    print(f"div2_ok = {int(half_errors == 0)}")
+
+    # WAKE FROM THE ZERO-CURRENT STATE
+    # Time from en to the first edge after which every period stays within 1% of the final one.
+    mid = 0.5 * (SPAN[0] + SPAN[1])
+    data = osc.run("wake", mid, 0, f_guess=table[0].mean(), stop=WAKE_STOP, wake=True)
+    settled = settled_edge(ring_edges(data, WAKE_TIME))
+    print(f"wake_ns = {(settled - WAKE_TIME) * 1e9:.2f}")
+
+    # OPERATING POINTS, KV, POWER AND PUSHING
+    worst = 0.0
+    for target in TARGETS_GHZ:
+        tag = int(round(target * 10))
+        band, dv, f0, data, edges = operating_point(osc, target, table)
+        print(f"op{tag}_band = {band}")
+        print(f"op{tag}_dv_mv = {dv * 1e3:.1f}")
+        print(f"op{tag}_ghz = {f0 / 1e9:.4f}")
+
+        if target == max(TARGETS_GHZ):
+            window = data["time"] > edges[0]
+            power = np.mean(data["i(vmeter)"][window]) * vdd
+            if power <= 0:
+                raise BenchError(f"ring and bias supply current has the wrong sign ({power:.3e} W)")
+            print(f"ring_bias_power_mw = {power * 1e3:.3f}")
+            f_lo, *_ = osc.frequency("kv_lo", dv - KV_STEP, band, f_guess=f0)
+            f_hi, *_ = osc.frequency("kv_hi", dv + KV_STEP, band, f_guess=f0)
+            print(f"kv_ghz_per_v = {(f_hi - f_lo) / (2 * KV_STEP) / 1e9:.3f}")
+
+        f_up, *_ = osc.frequency(f"push{tag}_up", dv, band, 1 + PUSH_STEP, f_guess=f0)
+        f_dn, *_ = osc.frequency(f"push{tag}_dn", dv, band, 1 - PUSH_STEP, f_guess=f0)
+        dc = measure.pushing_pct_per_pct(f_dn, f_up, 1 - PUSH_STEP, 1 + PUSH_STEP)
+        data = osc.run(f"push{tag}_ripple", dv, band, ripple=True, f_guess=f0)
+        ac = ripple_pushing(data, vdd)
+        if target == max(TARGETS_GHZ):
+            texts = [osc.netlist.read_text(), (ROOT / "spice/ring.sp").read_text()]
+            devices = count_devices(texts, ["ring", "bias_gen", "d2s", "div2", "hold"])
+            seconds, points, iterations = step_cost(osc.workdir / f"push{tag}_ripple.log")
+            print(f"tran_cpu_s = {seconds:.2f}")
+            print(f"tran_points = {points}")
+            print(f"newton_per_point = {iterations / points:.2f}")
+            print(f"devices = {devices}")
+            print(f"device_step_us = {seconds / (devices * points) * 1e6:.2f}")
+        print(f"pushing_dc_{tag} = {dc:.4f}")
+        print(f"pushing_ac_{tag} = {ac:.4f}")
+        worst = max(worst, measure.worst_magnitude([dc, ac]))
+    print(f"pushing_pct_per_pct = {worst:.4f}")
+    print(f"runs = {osc.runs}")
+    print(f"retried_runs = {len(RETRIES)}")
+    if RETRIES:
+        print("retried: " + " ".join(RETRIES), file=sys.stderr)
+    print(f"cpu_s = {time.process_time() + child_cpu():.1f}")
+
+
+def count_devices(texts, top):
+    # Transistors under each subcircuit, expanded through its instances.
+    cells = {}
+    for text in texts:
+        name = None
+        for line in text.lower().splitlines():
+            words = line.split()
+            if not words:
+                continue
+            if words[0] == ".subckt":
+                name = words[1]
+                cells[name] = []
+            elif words[0].startswith(".ends"):
+                name = None
+            elif name and (words[0].startswith("n") or words[0].startswith("x")):
+                cells[name].append(words[0][0] if words[0][0] == "n" else _instance_cell(words))
+
+    def expand(cell):
+        if cell not in cells:
+            raise BenchError(f"subcircuit {cell} not found for the device count")
+        return sum(1 if item == "n" else expand(item) for item in cells[cell])
+
+    return sum(expand(cell) for cell in top)
+
+
+def _instance_cell(words):
+    names = [word for word in words[1:] if "=" not in word]
+    return names[-1]
+
+
+def step_cost(log):
+    # Transient CPU, accepted points and Newton iterations from rusage all.
+    fields = {}
+    for line in log.read_text().splitlines():
+        if "=" in line:
+            key, _, value = line.partition("=")
+            fields[key.strip()] = value.strip()
+    try:
+        return (float(fields["Transient analysis time"]), int(fields["Accepted timepoints"]),
+                int(fields["Transient iterations"]))
+    except (KeyError, ValueError):
+        raise BenchError(f"{log}: no rusage figures") from None
+
+
+def child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as err:
+        print(f"vco bench failed: {err}", file=sys.stderr)
+        sys.exit(1)

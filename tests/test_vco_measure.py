@@ -1,0 +1,506 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import kick
+import vco
+from measure import MeasureError
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+PS = 1e-12
+NS = 1e-9
+VDD = 0.7
+
+
+# SYNTHETIC RUNS
+
+def ring_data(t, cycles, **extra):
+    """Run data whose differential ring phase p3 - n3 has rising zero crossings at whole cycles."""
+    wave = 0.1 * np.sin(2 * np.pi * cycles)
+    return {"time": t, "p3": 0.5 + wave, "n3": 0.5 - wave, **extra}
+
+
+def chain_run(half_period=2, fb_period=10, f_ring=4e9, latency=37 * PS, stop=8 * NS):
+    t = np.arange(0, stop, 0.5 * PS)
+    cycles = f_ring * t
+    delayed = f_ring * (t - latency)
+    # Dividers idle in reset until the release, then rise where the delayed ring count reaches a
+    # multiple of their ratio.
+    q = np.where(t > vco.RELEASE, np.where(np.mod(delayed, half_period) < 0.5 * half_period, VDD, 0.0), 0.0)
+    fb = np.where(t > vco.RELEASE, np.where(np.mod(delayed, fb_period) < fb_period - 2, VDD, 0.0), VDD)
+    return ring_data(t, cycles, q=q, fb=fb)
+
+
+def fm_edges(f0, depth, start, freq, t0, t1, theta=0.0, drift=0.0):
+    """Rising edges of a clock at f0 (1 + drift (t - t0) + depth sin(2 pi freq (t - start) + theta))."""
+    t = np.arange(t0, t1, 0.1 * PS)
+    cycles = (f0 * (t - t0) + 0.5 * f0 * drift * (t - t0) ** 2
+              - f0 * depth / (2 * np.pi * freq) * np.cos(2 * np.pi * freq * (t - start) + theta))
+    cycles -= cycles[0]
+    whole = np.arange(1, np.floor(cycles[-1]))
+    return np.interp(whole, cycles, t)
+
+
+# NETLIST CHECK
+
+FULL = "\n".join(f".subckt {block} a b vdd vss\n.ends" for block in vco.BLOCKS + vco.CHAIN_BLOCKS)
+
+
+def test_full_netlist_has_every_block():
+    assert vco.missing_blocks(FULL) == []
+    assert vco.missing_blocks(FULL, vco.CHAIN_BLOCKS) == []
+
+
+def test_missing_block_is_named():
+    text = FULL.replace(".subckt div58 ", "* .subckt div58 ").replace(".subckt hold ", "Xhold ")
+    assert vco.missing_blocks(text, vco.BLOCKS + vco.CHAIN_BLOCKS) == ["hold", "div58"]
+
+
+def test_instance_is_not_a_definition():
+    text = FULL.replace(".subckt div2 a b vdd vss", "Xdiv2 a b vdd vss div2")
+    assert vco.missing_blocks(text) == ["div2"]
+
+
+@pytest.mark.parametrize("bench, block", [("vco.py", "div58"), ("vco.py", "div2"), ("kick.py", "hold")])
+def test_bench_without_a_block_exits_with_message(tmp_path, bench, block):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FULL.replace(f".subckt {block} ", f".subckt {block}x "))
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.7")
+    result = subprocess.run([sys.executable, str(BENCHES / bench)], env=env, capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 1
+    assert f"lacks {block}," in result.stderr
+    assert "=" not in result.stdout
+
+
+def test_oscillator_refuses_a_netlist_without_hold(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FULL.replace(".subckt hold ", ".subckt hold2 "))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    with pytest.raises(vco.BenchError, match="lacks hold"):
+        vco.Oscillator()
+
+
+@pytest.mark.parametrize("divider", [False, True])
+@pytest.mark.parametrize("wake", [False, True])
+def test_deck_uses_the_real_blocks(divider, wake):
+    text = vco.deck("x", 0.35, 5, 1.0, False, 5e-9, 2e-12, "h.spice", "n.spice", wake=wake,
+                    divider=divider)
+    lines = text.splitlines()
+    assert "Xhold vctrl en 0 vdd 0 hold" in lines
+    assert "Xdiv2 clk rst q vdd 0 div2" in lines
+    assert ("Xdiv58 q rst s0 s1 fb vdd 0 div58" in lines) == divider
+    assert ("v(fb)" in text) == divider
+    assert not any(line.startswith("C1 ") for line in lines)
+    # band 5 is b0 and b2 high, sel 0 is both select lines low
+    assert "Vb0 b0 0 dc {1*vdd*1.0}" in lines and "Vb1 b1 0 dc {0*vdd*1.0}" in lines
+    if divider:
+        assert "Vs0 s0 0 dc {0*vdd*1.0}" in lines and "Vs1 s1 0 dc {0*vdd*1.0}" in lines
+
+
+def test_dividers_stay_in_reset_through_wake():
+    assert "Vrst rstx 0 dc {vdd*1.0}" in vco.deck("x", 0.35, 0, 1.0, False, 5e-9, 2e-12, "h", "n",
+                                                  wake=True)
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(vco.BenchError, match="SIGNOFF_NETLIST"):
+        vco.environment()
+
+
+# DIVIDER RATIO
+
+def test_ring_periods_count_exactly():
+    ring = np.arange(200) * 100 * PS
+    fb = ring[5::10][:10] + 37 * PS
+    assert np.allclose(vco.ring_periods(ring, fb), 10, atol=1e-9)
+
+
+def test_ring_periods_follow_a_drifting_ring():
+    # period grows 20% over the run, fb still every tenth ring edge plus a fixed delay
+    ring = np.cumsum(np.linspace(80, 96, 300)) * PS
+    fb = ring[3:280:10] + 20 * PS
+    periods = vco.ring_periods(ring, fb)
+    assert periods.size == 27
+    assert np.all(np.abs(periods - 10) < 0.01)
+    assert not vco.divide_fault(ring, fb, 10)
+
+
+def test_correct_chain_passes():
+    ring = np.arange(100) * 80 * PS
+    assert not vco.divide_fault(ring, ring[7:60:10] + 30 * PS, 10)
+
+
+@pytest.mark.parametrize("fb_step, ratio", [(20, 10), (10, 20), (5, 10), (9, 10), (11, 10), (12, 10)])
+def test_wrong_ratio_is_a_fault(fb_step, ratio):
+    ring = np.arange(200) * 80 * PS
+    assert vco.divide_fault(ring, ring[7:150:fb_step] + 30 * PS, ratio)
+
+
+def test_half_period_slip_is_a_fault():
+    ring = np.arange(100) * 80 * PS
+    fb = ring[7:60:10] + 30 * PS
+    fb[2:] += 40 * PS
+    assert vco.divide_fault(ring, fb, 10)
+
+
+@pytest.mark.parametrize("index", [[5, 14, 24, 34], [5, 15, 25, 34], [5, 15, 24, 34]])
+def test_one_wrong_period_among_good_ones_is_a_fault(index):
+    ring = np.arange(100) * 80 * PS
+    assert vco.divide_fault(ring, ring[index] + 30 * PS, 10)
+
+
+@pytest.mark.parametrize("count", [0, 1])
+def test_too_few_output_edges_is_a_fault(count):
+    ring = np.arange(100) * 80 * PS
+    assert vco.divide_fault(ring, ring[5:5 + count] + 30 * PS, 10)
+
+
+@pytest.mark.parametrize("ratio", [10.0, True, 0, -10, "10", None])
+def test_garbled_ratio_fails(ratio):
+    ring = np.arange(100) * 80 * PS
+    with pytest.raises(MeasureError):
+        vco.divide_fault(ring, ring[5:90:10], ratio)
+
+
+@pytest.mark.parametrize("fb", [
+    [1 * NS, 0.5 * NS, 2 * NS],  # not increasing
+    [0.5 * NS, np.nan, 2 * NS],
+    [-1 * NS, 0.5 * NS],  # before the first ring edge
+    [0.5 * NS, 20 * NS],  # after the last ring edge
+    None,
+    "edges",
+])
+def test_garbled_output_edges_fail(fb):
+    ring = np.arange(100) * 80 * PS
+    with pytest.raises(MeasureError):
+        vco.divide_fault(ring, fb, 10)
+
+
+@pytest.mark.parametrize("ring", [None, [1e-9], [2e-9, 1e-9, 3e-9], [np.inf, 1e-9]])
+def test_garbled_ring_edges_fail(ring):
+    with pytest.raises(MeasureError):
+        vco.ring_periods(ring, [1.5e-9, 2.5e-9])
+
+
+def test_chain_run_passes():
+    assert vco.chain_faults(chain_run(), VDD) == (False, False)
+
+
+def test_chain_run_wrong_fb_ratio():
+    assert vco.chain_faults(chain_run(fb_period=12), VDD) == (False, True)
+
+
+def test_chain_run_div2_toggling_every_edge():
+    assert vco.chain_faults(chain_run(half_period=1), VDD) == (True, False)
+
+
+def test_chain_run_stalled_fb():
+    data = chain_run()
+    data["fb"] = np.full_like(data["fb"], VDD)
+    assert vco.chain_faults(data, VDD) == (False, True)
+
+
+def test_chain_run_without_fb_fails():
+    data = chain_run()
+    del data["fb"]
+    with pytest.raises(KeyError):
+        vco.chain_faults(data, VDD)
+
+
+# RIPPLE PUSHING FIT
+
+@pytest.mark.parametrize("depth", [7e-4, 1.4e-3])
+@pytest.mark.parametrize("theta", [0.0, 1.3, np.pi])
+def test_ripple_fit_recovers_depth(depth, theta):
+    edges = fm_edges(4e9, depth, 1.5 * NS, 100e6, 6.5 * NS, 21.5 * NS, theta)
+    assert vco.ripple_fit(edges, 1.5 * NS, 100e6) == pytest.approx(depth, rel=0.01)
+
+
+def test_ripple_fit_ignores_slow_drift():
+    edges = fm_edges(2.5e9, 1e-3, 1.5 * NS, 100e6, 6.5 * NS, 21.5 * NS, drift=2e6)
+    assert vco.ripple_fit(edges, 1.5 * NS, 100e6) == pytest.approx(1e-3, rel=0.02)
+
+
+def test_ripple_fit_of_a_clean_clock_is_zero():
+    edges = np.arange(6.5 * NS, 21.5 * NS, 250 * PS)
+    assert vco.ripple_fit(edges, 1.5 * NS, 100e6) < 1e-9
+
+
+def test_ripple_pushing_from_run_data():
+    # 0.1 %/% of pushing is a frequency depth of 0.1 x (5 mV / 0.7 V)
+    depth = 0.1 * vco.RIPPLE_PEAK / VDD
+    stop = vco.RIPPLE_START + vco.RIPPLE_PERIODS / vco.RIPPLE_FREQ
+    t = np.arange(0, stop, 0.5 * PS)
+    f0 = 4e9
+    cycles = f0 * t - f0 * depth / (2 * np.pi * vco.RIPPLE_FREQ) * np.cos(
+        2 * np.pi * vco.RIPPLE_FREQ * (t - vco.RIPPLE_START))
+    assert vco.ripple_pushing(ring_data(t, cycles), VDD) == pytest.approx(0.1, rel=0.01)
+
+
+@pytest.mark.parametrize("edges", [
+    np.arange(7) * 250 * PS,  # too few
+    np.arange(6.5 * NS, 12 * NS, 250 * PS),  # less than one ripple period
+    np.r_[np.arange(6.5 * NS, 21.5 * NS, 250 * PS), np.nan],
+    np.arange(21.5 * NS, 6.5 * NS, -250 * PS),
+    None,
+])
+def test_ripple_fit_rejects_bad_edges(edges):
+    with pytest.raises(MeasureError):
+        vco.ripple_fit(edges, 1.5 * NS, 100e6)
+
+
+# WAKE SETTLING
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_edge(sign):
+    # periods 10% off at first, decaying by e every three periods: off the 1% band until period 7
+    period = 250 * PS * (1 + sign * 0.1 * np.exp(-np.arange(30) / 3))
+    edges = 1 * NS + np.concatenate([[0.0], np.cumsum(period)])
+    assert vco.settled_edge(edges) == edges[7]
+
+
+def test_settled_from_the_first_edge():
+    edges = 1 * NS + np.arange(20) * 250 * PS
+    assert vco.settled_edge(edges) == edges[0]
+
+
+def test_unsettled_ring_fails():
+    period = 250 * PS * (1 + 0.05 * (-1) ** np.arange(20))
+    edges = np.concatenate([[0.0], np.cumsum(period)])
+    with pytest.raises(MeasureError):
+        vco.settled_edge(edges)
+
+
+@pytest.mark.parametrize("edges", [np.arange(5) * 1e-10, [1e-9, np.nan, 2e-9] * 3, None])
+def test_settled_edge_rejects_bad_edges(edges):
+    with pytest.raises(MeasureError):
+        vco.settled_edge(edges)
+
+
+# OPERATING POINT SEARCH
+
+# f = 4 GHz sits at mid-span of (2, 8) GHz and 41.5% up the span of (3, 6) GHz.
+WIDE = (2e9, 8e9)
+NARROW = (3e9, 6e9)
+
+
+@pytest.mark.parametrize("table, band", [([WIDE, NARROW], 0), ([NARROW, WIDE], 1)])
+def test_band_nearest_mid_span(table, band):
+    chosen, dv = vco.band_guess(table, 4e9)
+    assert chosen == band
+    assert dv == pytest.approx(0.35, abs=1e-12)
+
+
+def test_band_guess_log_interpolates():
+    _, dv = vco.band_guess([NARROW], 4e9)
+    assert dv == pytest.approx(0.25 + 0.2 * np.log(4 / 3) / np.log(2), abs=1e-12)
+
+
+def test_band_guess_skips_bands_that_miss():
+    chosen, _ = vco.band_guess([(5e9, 9e9), NARROW, (1e9, 3.9e9)], 4e9)
+    assert chosen == 1
+
+
+def test_no_band_reaches_the_target():
+    with pytest.raises(vco.BenchError):
+        vco.band_guess([(1e9, 2e9), (2.5e9, 3.5e9)], 4e9)
+
+
+@pytest.mark.parametrize("table", [[[2e9, np.nan]], [[2e9, 8e9, 1e9]], [[0, 8e9]], [2e9, 8e9]])
+def test_garbled_band_table_fails(table):
+    with pytest.raises(MeasureError):
+        vco.band_guess(table, 4e9)
+
+
+# The known points bend, so a step from any but the nearest bracket lands elsewhere.
+@pytest.mark.parametrize("known", [
+    [(0.25, 2e9), (0.45, 6e9), (0.30, 3.5e9), (0.40, 4.5e9)],
+    [(0.40, 4.5e9), (0.30, 3.5e9), (0.45, 6e9), (0.25, 2e9)],
+])
+def test_secant_uses_the_nearest_bracket(known):
+    assert vco.next_control(known, 4e9) == pytest.approx(0.35, abs=1e-12)
+    assert vco.next_control(known, 4.25e9) == pytest.approx(0.375, abs=1e-12)
+
+
+def test_secant_with_falling_frequency():
+    known = [(0.25, 6e9), (0.45, 2e9)]
+    assert vco.next_control(known, 5e9) == pytest.approx(0.30, abs=1e-12)
+
+
+def test_secant_without_bracket_fails():
+    with pytest.raises(MeasureError):
+        vco.next_control([(0.25, 2e9), (0.45, 3e9)], 4e9)
+
+
+# DEVICE COUNT AND STEP COST
+
+NETLIST = """.subckt inv a y vdd vss
+Nm1 y a vdd vdd pmos_lvt nfin=2 l=20n
+Nm2 y a vss vss nmos_lvt nfin=1 l=20n
+Cw_y y vss {cwire}
+.ends
+.subckt buf a y vdd vss
+X1 a m vdd vss inv
+X2 m y vdd vss inv
+Nm3 y a vss vss nmos_lvt nfin=1 l=20n
+R1 a y {1k*rscale}
+.ends
+"""
+
+
+def test_count_devices_expands_instances():
+    assert vco.count_devices([NETLIST], ["inv"]) == 2
+    assert vco.count_devices([NETLIST], ["buf"]) == 5
+    assert vco.count_devices([NETLIST], ["buf", "inv"]) == 7
+
+
+def test_count_devices_missing_cell_fails():
+    with pytest.raises(vco.BenchError):
+        vco.count_devices([NETLIST], ["div58"])
+
+
+def test_step_cost(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Transient analysis time = 12.5\nAccepted timepoints = 4000\n"
+                   "Transient iterations = 12000\n")
+    assert vco.step_cost(log) == (12.5, 4000, 12000)
+
+
+@pytest.mark.parametrize("text", ["Transient analysis time = 12.5\nAccepted timepoints = 4000\n",
+                                  "Transient analysis time = x\nAccepted timepoints = 4000\n"
+                                  "Transient iterations = 12000\n", ""])
+def test_step_cost_garbled_fails(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(vco.BenchError):
+        vco.step_cost(log)
+
+
+# KICK BENCH BAND TABLE
+
+def test_fill_bands_keeps_the_outer_bands():
+    table = kick.fill_bands((1.6e9, 8e9), (1e9, 4e9))
+    assert table.shape == (8, 2)
+    assert np.allclose(table[0], (1.6e9, 8e9))
+    assert np.allclose(table[7], (1e9, 4e9))
+
+
+def test_fill_bands_steps_period_evenly():
+    table = kick.fill_bands((2e9, 8e9), (1e9, 4e9))
+    assert np.allclose(np.diff(1 / table, axis=0), [[0.5e-9 / 7, 0.125e-9 / 7]])
+    assert table[1, 0] == pytest.approx(1 / (0.5e-9 + 0.5e-9 / 7))
+
+
+@pytest.mark.parametrize("first, last", [((2e9, np.nan), (1e9, 4e9)), ((2e9,), (1e9, 4e9)),
+                                         ((2e9, 8e9), (0, 4e9)), (None, (1e9, 4e9))])
+def test_fill_bands_garbled_fails(first, last):
+    with pytest.raises(MeasureError):
+        kick.fill_bands(first, last)
+
+
+# KICK ANALYSIS
+
+F0 = 4e9
+TAU = 1 * NS  # bias pole 159.2 MHz
+DROP = 5e-3  # vbp drop at the kick
+KP = -1e10  # Hz per volt on vbp, faster when vbp is lower
+CHARGE = 2e-15
+
+
+def kick_runs(sign=1, tau=TAU, kp=KP, offset=0.0, phase=0.3):
+    """Reference and kicked runs, vbp moved by -sign DROP exp(-t/tau) and the ring following with gain kp."""
+    t = np.arange(0, kick.STOP, 1 * PS)
+    since = np.clip(t - kick.KICK_TIME, 0, None)
+    on = t >= kick.KICK_TIME
+    dvbp = np.where(on, -sign * DROP * np.exp(-since / tau), 0.0)
+    # edge shift from the integrated frequency change
+    shift = np.where(on, kp * sign * DROP * tau * (1 - np.exp(-since / tau)) / F0, 0.0)
+    # by default the ring edges lie 75 ps off the kick time
+    reference = ring_data(t, F0 * t + phase, vbp=np.full_like(t, 0.45), vbn=np.full_like(t, 0.3))
+    kicked = ring_data(t, F0 * (t - shift - offset) + phase, vbp=0.45 + dvbp, vbn=0.3 - 0.4 * dvbp)
+    return reference, kicked
+
+
+def test_kick_figures():
+    reference, kicked = kick_runs()
+    figures = kick.analyse_kick(reference, kicked, CHARGE, F0)
+    assert figures["shift"] == pytest.approx(KP * DROP * TAU / F0, rel=0.005)
+    assert figures["shift"] < 0
+    assert figures["area"] == pytest.approx(-DROP * TAU, rel=0.005)
+    assert figures["area_vbn"] == pytest.approx(0.4 * DROP * TAU, rel=0.005)
+    assert figures["gm_b"] == pytest.approx(CHARGE / (DROP * TAU), rel=0.005)
+    assert figures["kp"] == pytest.approx(KP, rel=0.005)
+    assert figures["pole"] == pytest.approx(1 / (2 * np.pi * TAU), rel=0.03)
+    assert figures["rise"] == pytest.approx(TAU, rel=0.03)
+
+
+def test_source_kick_flips_shift_and_area_not_gains():
+    reference, kicked = kick_runs(sign=-1)
+    figures = kick.analyse_kick(reference, kicked, -CHARGE, F0)
+    assert figures["shift"] == pytest.approx(-KP * DROP * TAU / F0, rel=0.005)
+    assert figures["area"] == pytest.approx(DROP * TAU, rel=0.005)
+    assert figures["gm_b"] == pytest.approx(CHARGE / (DROP * TAU), rel=0.005)
+    assert figures["kp"] == pytest.approx(KP, rel=0.005)
+
+
+def test_late_edge_without_partner_is_left_out():
+    # the last reference edge is 5 ps before the stop time, and its kicked partner 12.5 ps after it
+    reference, kicked = kick_runs(sign=-1, phase=0.02)
+    assert kick.late_shift(reference, kicked, F0) == pytest.approx(-KP * DROP * TAU / F0, rel=0.005)
+
+
+def test_swapped_runs_flip_the_shift():
+    reference, kicked = kick_runs()
+    assert kick.late_shift(kicked, reference, F0) == pytest.approx(-KP * DROP * TAU / F0, rel=0.005)
+
+
+@pytest.mark.parametrize("tau", [0.5 * NS, 2 * NS])
+def test_bias_pole_and_rise_follow_tau(tau):
+    reference, kicked = kick_runs(tau=tau)
+    figures = kick.analyse_kick(reference, kicked, CHARGE, F0)
+    assert figures["pole"] == pytest.approx(1 / (2 * np.pi * tau), rel=0.03)
+    assert figures["rise"] == pytest.approx(tau, rel=0.04)
+
+
+@pytest.mark.parametrize("offset", [0.08 * PS, -0.08 * PS, 1 * PS])
+def test_runs_that_differ_before_the_kick_fail(offset):
+    reference, kicked = kick_runs(offset=offset)
+    with pytest.raises(MeasureError, match="before the kick"):
+        kick.analyse_kick(reference, kicked, CHARGE, F0)
+
+
+def test_small_difference_before_the_kick_passes():
+    reference, kicked = kick_runs(offset=0.02 * PS)
+    assert kick.early_shift(reference, kicked) == pytest.approx(0.02 * PS, rel=0.05)
+
+
+def test_shift_beyond_a_quarter_period_fails():
+    reference, kicked = kick_runs(kp=-1e11)
+    with pytest.raises(MeasureError):
+        kick.late_shift(reference, kicked, F0)
+
+
+def test_kick_without_vbp_fails():
+    reference, kicked = kick_runs()
+    del kicked["vbp"]
+    with pytest.raises(KeyError):
+        kick.analyse_kick(reference, kicked, CHARGE, F0)
+
+
+def test_flat_vbp_fails():
+    reference, kicked = kick_runs()
+    kicked["vbp"] = reference["vbp"].copy()
+    with pytest.raises(MeasureError):
+        kick.analyse_kick(reference, kicked, CHARGE, F0)

@@ -1,0 +1,42 @@
+# Design failures
+
+Each entry is a failure met while building westrim, with its cause and the fix. Entries are grouped by block and kept short.
+
+## Loop on transistors
+
+- **First transistor lock run rang for 20 cycles.** With both pumps at code 32 the 50 ps step crossed zero after 12 reference cycles and overshot to −22 ps, so the last 20 cycles held 21.6 ps of error. The ring's Kv came out near 32 GHz/V against the plan's 6 GHz/V, while the kick on vbp gave only 9.7 ps/fC, so the integral path was five times too strong for the proportional one (damping near 0.25). We took the codes from the kick bench instead: icp1 at code 12 and icp2 at full scale.
+- **First compared error was 37 ps, not 50 ps.** The lock run placed the reference source 50 ps before the fb edge of the alignment run, but refbuf delays the reference by about 13 ps before the PFD. The alignment run now drives the reference too and measures the refbuf delay, and the lock run subtracts it.
+- **Whole-deck operating point failed** once the monitor and the final pumps were in. Gmin and source stepping both failed, or the transient died a few hundred ps later with "timestep too small". The lock deck now parks the bias and ring (run low) and the pumps (pump_en low) through the operating point, as the sequencer does after reset, and enables them in the transient. The operating point then converges by source stepping.
+- **The whole deck's operating point takes 45 s.** Dynamic and true gmin stepping fail on the flip-flops of the deck, and ngspice falls back to source stepping. We left it, since it costs under a minute a run.
+
+## Oscillator core
+
+- **Ring far too fast.** With no load capacitors the ring ran at 30 to 37 GHz, because the ASAP7 devices are tiny. A fixed 40 fF load per output plus band capacitors of 5, 10 and 20 fF brought it into range.
+- **Replica headroom.** At 0.5 V of control, vbp ended 38 to 52 mV away from vctrl and the frequency saturated. A stronger amplifier and tails fixed the tracking, and the control span was limited to 0.25 to 0.45 V of vdd − vctrl.
+- **Slow bias pole.** With the replica's load gated by vbp, a kick on vbp travelled through the amplifier into vbn, which gave a slow tail and a 21.6 MHz bias pole. The replica's load is now gated from vctrl, as in Maneatis's bias generator, so vbn is left alone.
+- **100 MHz pushing of 0.14 to 0.16 %/%.** With 1 pF on vbn the amplifier could not follow the ripple. 50 fF on vbn and four times the amplifier's tail current gave 0.05 to 0.07 %/%.
+- **Proportional gain too weak.** A half-scale vbp buffer gave gm_b of 2.3 mS and only 1.2 ps/fC, which would need 170 µA of icp2. A 1/16-scale buffer with 0.5 pF on vbp gives 0.28 mS, 9.6 ps/fC and an 82 MHz pole.
+- **Time step aborts.** ngspice stopped with "timestep too small" at 3 to 4 ps maximum steps at tt and 2 ps at ff, where the models return NaN. The benches use a 2 ps maximum step, and the vco bench halves it and reruns a run that stops early.
+- **Operating point failed at ff.** At −40 °C the operating point failed through NaN. The benches park the ring with its own en during the operating point and enable it after 20 ps.
+- **vctrl collapsed at wake in the bench.** The hold block's capacitor node had no defined start, so vctrl fell from 0.35 V to 0.15 V. The benches set that node with vctrl at the start.
+
+## Loop model
+
+- **OpenVAF drops the initial condition of `idt` after the operating point.** The phase jumped to zero at the first step, so the first fb edge came about 100 ps early. The start phase is now added outside the integral.
+- **ngspice's `echo` prints five digits.** The check that a run reached its stop time failed on complete runs. The deck now prints the shortfall in ps.
+- **Reference PWL times printed with seven digits** rounded the edges by about 1 ps at 1 µs. Times are now printed with 13 digits.
+- **`rusage` prints nothing in batch mode.** CPU time is taken from the ngspice child's resource usage instead.
+
+## Measurement code
+
+- **A paired wrdata file was read as single-scale.** Two vectors in pairs give four columns, the same as a single-scale file with three names. In single-scale mode a column equal to time is now refused.
+- **A fitted period hides ripple.** A least-squares period over a few ripple cycles absorbs part of a sinusoidal TIE, about half of it over four periods. Benches pass the exact locked period 1/(N·250 MHz) to `tie`.
+
+## Reference buffer, PFD, pumps, hold and lock detector
+
+- **PFD bench stopped with "timestep too small"** where ref and fb edges coincide, at a 2 ps maximum step. A 1 ps maximum step fixed it.
+- **Pump bench started with `uic`** began the replica loop and dump buffer from 0 V, and the pumps gave 100 to 200 µA of the wrong sign. The bench now solves the operating point, with `.ic` only on the load capacitors.
+- **Up/down mismatch of 10% at the top of the span** with plain mirrors, and longer channels barely helped. A replica leg and an amplifier that trims the sink diode brought it to about 1%, and matching the replica's switch current density to mid code gave 0.3 to 0.6% at DC.
+- **lock_det flagged 30 ps both ways** with a 94 ps delay, because the PFD's clock-to-up (26 ps) and reset width (45 ps) add to the sampled pulse. A 141 ps delay missed 60 ps. Sixteen stages (about 125 ps) flag 60 ps and not 30 ps.
+- **Operating point of the flip-flop benches failed** with gmin and source stepping. A 1 GΩ `rshunt` in those benches fixed it. It is left out of the hold bench, where it would leak from C1.
+- **Preset settling took 124 ns at ss**, because switches of 440 to 690 Ω dominated. Wider switches and retuned resistors gave 49 ns at tt and 72 ns at ss.
