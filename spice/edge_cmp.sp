@@ -1,0 +1,97 @@
+.subckt edge_cmp d clk q vdd vss
+* INPUT BUFFER
+* The pair compares d with its own complement: a fixed threshold puts its device near threshold, where its mismatch sets the offset.
+* Both gates hang on buffers, so the clock edge's kickback never reaches the delay line's output.
+Nb1p db d vdd vdd pmos_slvt nfin=4 l=20n $ 4 fins: db as steep as the line output
+Nb1n db d vss vss nmos_slvt nfin=4 l=20n
+Nb2p dp db vdd vdd pmos_slvt nfin=4 l=20n
+Nb2n dp db vss vss nmos_slvt nfin=4 l=20n
+* SENSE AMPLIFIER
+Ntl tail clk vss vss nmos_slvt nfin=4 l=20n $ 4 fins: fast evaluation near metastability
+Nid xp dp tail vss nmos_slvt nfin=4 l=20n $ 4 fins: gain from the d slope in the first ps
+Nir xn db tail vss nmos_slvt nfin=4 l=20n
+Nlp1 op on xp vss nmos_slvt nfin=2 l=20n $ 2 fins: fast regeneration on light output loads
+Nlp2 on op xn vss nmos_slvt nfin=2 l=20n
+Nlq1 op on vdd vdd pmos_slvt nfin=2 l=20n
+Nlq2 on op vdd vdd pmos_slvt nfin=2 l=20n
+Npc1 op clk vdd vdd pmos_slvt nfin=1 l=20n $ 1 fin: precharge within the low half cycle
+Npc2 on clk vdd vdd pmos_slvt nfin=1 l=20n
+Npc3 xp clk vdd vdd pmos_slvt nfin=1 l=20n
+Npc4 xn clk vdd vdd pmos_slvt nfin=1 l=20n
+* SET-RESET LATCH
+* op falls when d was high at the clock edge, which sets s.
+Nsa1 s op vdd vdd pmos_slvt nfin=1 l=20n $ 1 fin: equal light loads on op and on
+Nsa2 s sb vdd vdd pmos_slvt nfin=1 l=20n
+Nsa3 s op ns1 vss nmos_slvt nfin=2 l=20n
+Nsa4 ns1 sb vss vss nmos_slvt nfin=2 l=20n
+Nsb1 sb on vdd vdd pmos_slvt nfin=1 l=20n
+Nsb2 sb s vdd vdd pmos_slvt nfin=1 l=20n
+Nsb3 sb on ns2 vss nmos_slvt nfin=2 l=20n
+Nsb4 ns2 s vss vss nmos_slvt nfin=2 l=20n
+* CLOCK PHASES FOR THE RESOLVING STAGES
+Nk1p ckb clk vdd vdd pmos_slvt nfin=2 l=20n $ 2 fins: drives eight gate pairs
+Nk1n ckb clk vss vss nmos_slvt nfin=2 l=20n
+Nk2p cki ckb vdd vdd pmos_slvt nfin=2 l=20n
+Nk2n cki ckb vss vss nmos_slvt nfin=2 l=20n
+* RESOLVING STAGE 1
+* Master is open while clk is low, slave while clk is high; each stage gives the latch one more cycle.
+Nm1n s ckb m1 vss nmos_slvt nfin=1 l=20n $ 1 fin: minimum flip-flop
+Nm1p s cki m1 vdd pmos_slvt nfin=1 l=20n
+Nm2p m2 m1 vdd vdd pmos_slvt nfin=1 l=20n
+Nm2n m2 m1 vss vss nmos_slvt nfin=1 l=20n
+Nm3p m3 m2 vdd vdd pmos_slvt nfin=1 l=20n
+Nm3n m3 m2 vss vss nmos_slvt nfin=1 l=20n
+Nm4n m3 cki m1 vss nmos_slvt nfin=1 l=20n
+Nm4p m3 ckb m1 vdd pmos_slvt nfin=1 l=20n
+Ns1n m2 cki s1 vss nmos_slvt nfin=1 l=20n
+Ns1p m2 ckb s1 vdd pmos_slvt nfin=1 l=20n
+Ns2p r1 s1 vdd vdd pmos_slvt nfin=1 l=20n
+Ns2n r1 s1 vss vss nmos_slvt nfin=1 l=20n
+Ns3p s3 r1 vdd vdd pmos_slvt nfin=1 l=20n
+Ns3n s3 r1 vss vss nmos_slvt nfin=1 l=20n
+Ns4n s3 ckb s1 vss nmos_slvt nfin=1 l=20n
+Ns4p s3 cki s1 vdd pmos_slvt nfin=1 l=20n
+* RESOLVING STAGE 2
+Nt1n r1 ckb t1 vss nmos_slvt nfin=1 l=20n
+Nt1p r1 cki t1 vdd pmos_slvt nfin=1 l=20n
+Nt2p t2 t1 vdd vdd pmos_slvt nfin=1 l=20n
+Nt2n t2 t1 vss vss nmos_slvt nfin=1 l=20n
+Nt3p t3 t2 vdd vdd pmos_slvt nfin=1 l=20n
+Nt3n t3 t2 vss vss nmos_slvt nfin=1 l=20n
+Nt4n t3 cki t1 vss nmos_slvt nfin=1 l=20n
+Nt4p t3 ckb t1 vdd pmos_slvt nfin=1 l=20n
+Nu1n t2 cki u1 vss nmos_slvt nfin=1 l=20n
+Nu1p t2 ckb u1 vdd pmos_slvt nfin=1 l=20n
+Nu2p q u1 vdd vdd pmos_slvt nfin=2 l=20n $ 2 fins: drives the hit counter input
+Nu2n q u1 vss vss nmos_slvt nfin=2 l=20n
+Nu3p u3 q vdd vdd pmos_slvt nfin=1 l=20n
+Nu3n u3 q vss vss nmos_slvt nfin=1 l=20n
+Nu4n u3 ckb u1 vss nmos_slvt nfin=1 l=20n
+Nu4p u3 cki u1 vdd pmos_slvt nfin=1 l=20n
+* WIRE LOADS
+Cw_db db vss {cwire}
+Cw_dp dp vss {cwire}
+Cw_tail tail vss {cwire}
+Cw_xp xp vss {cwire}
+Cw_xn xn vss {cwire}
+Cw_op op vss {cwire}
+Cw_on on vss {cwire}
+Cw_s s vss {cwire}
+Cw_sb sb vss {cwire}
+Cw_ns1 ns1 vss {cwire}
+Cw_ns2 ns2 vss {cwire}
+Cw_ckb ckb vss {cwire}
+Cw_cki cki vss {cwire}
+Cw_m1 m1 vss {cwire}
+Cw_m2 m2 vss {cwire}
+Cw_m3 m3 vss {cwire}
+Cw_s1 s1 vss {cwire}
+Cw_r1 r1 vss {cwire}
+Cw_s3 s3 vss {cwire}
+Cw_t1 t1 vss {cwire}
+Cw_t2 t2 vss {cwire}
+Cw_t3 t3 vss {cwire}
+Cw_u1 u1 vss {cwire}
+Cw_u3 u3 vss {cwire}
+Cw_q q vss {cwire}
+.ends edge_cmp
