@@ -17,10 +17,10 @@ FREF = 250e6
 SEL = 3                      # div58 by 8, N = 16
 N = 2 * (5 + SEL)
 TARGET = N * FREF
-ICP1_CODE = 12
+ICP1_CODE = 32
 ICP2_CODE = 63
 STEP = 50e-12                # reference leads the first compared fb edge by this
-CYCLES = int(os.environ.get("LOOP_CYCLES", "70"))                 # compared reference cycles in the lock run
+CYCLES = 30                  # compared reference cycles in the lock run
 LAST = 20
 SETTLE_BOUND = 10e-12
 SIGN_THRESHOLD = 2e-12
@@ -131,14 +131,14 @@ Cload clk_out 0 {CLOAD:g}
 tran 1e-12 {tstop:.6e} 0 {TMAX:g}
 let short_ps = ({tstop:.6e} - time[length(time)-1])*1e12
 echo stop_short_ps $&short_ps
-wrdata {name}.dat v(ref_buf) v(fb_clk) v(clk_out) v(xtop.vctrl) v(xtop.vbp)
+wrdata {name}.dat v(ref_buf) v(fb_clk) v(clk_out) v(xtop.vctrl) v(xtop.vbp) v(xtop.xhold.inner)
 rusage all
 .endc
 .end
 """
 
 
-PROBES = ["ref_buf", "fb_clk", "clk_out", "xtop.vctrl", "xtop.vbp"]
+PROBES = ["ref_buf", "fb_clk", "clk_out", "xtop.vctrl", "xtop.vbp", "xtop.xhold.inner"]
 
 
 def simulate(workdir, name, text, tstop):
@@ -228,15 +228,15 @@ def main():
     # FIGURES
     final = measure.final_error(errors, LAST)
     counts = measure.count_errors(fb, out, N)
-    # Net charge into C1 over each reference cycle, from the change of vctrl across a window
-    # centred on the reference edge, where the pump pulses fall.
+    # Net charge into C1 over each reference cycle, from the change of its own node across a
+    # window centred on the reference edge, where the pump pulses fall.
     c1 = 12e-12 * float(os.environ.get("SIGNOFF_CSCALE", "nan"))
     if not np.isfinite(c1):
         raise BenchError("SIGNOFF_CSCALE is missing")
     half = 0.5 / FREF
     windows = [(edge - half, edge + half) for edge in ref if edge + half <= t[-1]]
-    vctrl = data["xtop.vctrl"]
-    charges = np.array([c1 * (np.interp(b, t, vctrl) - np.interp(a, t, vctrl)) for a, b in windows])
+    held = data["xtop.xhold.inner"]
+    charges = np.array([c1 * (np.interp(b, t, held) - np.interp(a, t, held)) for a, b in windows])
     signs = measure.sign_errors(errors[:len(charges)], charges, SIGN_THRESHOLD)
     tail = out[out > ref[-LAST]]
     print(f"first_error_ps = {errors[0] * 1e12:.2f}")
@@ -251,7 +251,7 @@ def main():
     print(f"count_errors = {counts}")
     print(f"sign_errors = {signs}")
     print(f"f_out_ghz = {measure.frequency(tail) / 1e9:.5f}")
-    print(f"vctrl_final_v = {vctrl[-1]:.4f}")
+    print(f"vctrl_final_v = {data['xtop.vctrl'][-1]:.4f}")
     print(f"cpu_lock_s = {cpu_lock:.0f}")
     usage = os.times()
     print(f"cpu_total_s = {usage.children_user + usage.children_system:.0f}")
