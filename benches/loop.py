@@ -17,7 +17,11 @@ FREF = 250e6
 SEL = 3                      # div58 by 8, N = 16
 N = 2 * (5 + SEL)
 TARGET = N * FREF
-ICP1_CODE = 32
+# Codes from the kick bench and two lock runs. icp2 at full scale gives a kick of about a
+# quarter of the error a cycle. The pumps leave a net charge per cycle that has a fixed part
+# and a part growing with the code, so the balance point moves from +2.8 ps at code 12 to
+# -7.4 ps at code 32; code 14 puts it near zero, with damping near 1.
+ICP1_CODE = 14
 ICP2_CODE = 63
 STEP = 50e-12                # reference leads the first compared fb edge by this
 CYCLES = 30                  # compared reference cycles in the lock run
