@@ -146,15 +146,16 @@ PROBES = ["ref_buf", "fb_clk", "clk_out", "xtop.vctrl", "xtop.vbp", "xtop.xhold.
 
 
 def simulate(workdir, name, text, tstop):
-    (workdir / f"{name}.sp").write_text(text)
-    log = workdir / f"{name}.log"
     before = os.times()
-    with open(log, "w") as out:
-        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out,
-                                  stderr=subprocess.STDOUT).returncode
+    code, content, log = run_ngspice(workdir, name, text)
+    if "Transient op failed" in content:
+        # At ff and -40 C the operating point can fail. It is then solved alone with 100 Mohm
+        # from every node to ground and the transient starts from it, as in the vco bench.
+        # The alignment and lock decks have the same operating point, so both take this path.
+        code, content, log = run_ngspice(workdir, name, vco.from_op(name, workdir, text))
+        print(f"{name}_op_fallback = 1")
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    content = log.read_text()
     if code != 0:
         raise BenchError(f"{name}: ngspice exit {code}, see {log}")
     short = [line.split()[1] for line in content.splitlines() if line.startswith("stop_short_ps")]
@@ -162,6 +163,15 @@ def simulate(workdir, name, text, tstop):
         raise BenchError(f"{name}: run did not reach {tstop:.3e} s, see {log}")
     data = measure.read_wrdata(workdir / f"{name}.dat", PROBES)
     return data, cpu
+
+
+def run_ngspice(workdir, name, text):
+    (workdir / f"{name}.sp").write_text(text)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as out:
+        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out,
+                              stderr=subprocess.STDOUT).returncode
+    return code, log.read_text(), log
 
 
 def preset(osc):

@@ -46,7 +46,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The proportional path's resistor was taken as if a kick on vbp were a step on vctrl. The replica amplifier holds vbn, so a kick moves only the loads, which by square law gives 0.3 to 0.6 of Kv and a phase margin of 18 to 44 degrees.
      - high
      - Measure the phase kick per unit charge on the running ring and bias generator, give the model's oscillator vbp as an input, and set ICP2_MIN and ICP2_MAX from the measured gain.
-     - ``benches/kick.py`` at tt prints the kick per unit charge, Kp against Kv and the bias pole. The loop's first pump codes come from it. The agreement row at ICP2_MIN and ICP2_MAX is not built yet.
+     - ``benches/kick.py`` at tt prints the kick per unit charge, Kp against Kv and the bias pole. The loop bench's pump codes come from it and from per-cycle fits of the transistor lock runs (``doc/failures.md``). The agreement row at ICP2_MIN and ICP2_MAX is not built yet.
    * - R8
      - C1 holds vdd - vctrl, but the ring is biased from vbp and vbn. With the bias pole near 41 MHz, most of 5 mV at 100 MHz appears across vdd - vbp, about 22 ps peak-to-peak, while a DC pushing bench shows nothing.
      - high
@@ -71,7 +71,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The top band must reach 4.0 GHz at ss with capacitors at +20%, so at ff it runs far above 4 GHz. A divider that drops edges there reads a low count in band search and picks a faster band still, and in acquisition sends vctrl to its fast end.
      - high
      - d2s, div2 and div58 must divide correctly at the ring's highest frequency in every band and corner, checked at both ends of the control span.
-     - The ``vco`` bench prints ``div_ok`` at the ring's highest frequency at every corner, and ``benches/div2.sp`` prints the highest frequency that divides correctly.
+     - In every band and at both ends of the control span, the ``vco`` bench counts ring periods between div58 output edges (N = 10) and prints ``div_errors``, which a goal in ``signoff/westrim.toml`` holds at zero at every corner. ``benches/div2.sp`` and ``benches/div58.sp`` print the highest input frequency that divides correctly.
    * - S3
      - After a standby of a few milliseconds, hold leakage can remove all of vdd - vctrl. At wake the ring does not start, the divider release waits for a ring edge that never comes, and the retry reuses the same band and vctrl forever. Standby during band search leaves the search unfinished.
      - high
