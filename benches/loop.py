@@ -149,11 +149,12 @@ def simulate(workdir, name, text, tstop):
     before = os.times()
     code, content, log = run_ngspice(workdir, name, text)
     if "Transient op failed" in content:
-        # At ff and -40 C the operating point can fail. It is then solved alone with 100 Mohm
-        # from every node to ground and the transient starts from it, as in the vco bench.
-        # The alignment and lock decks have the same operating point, so both take this path.
-        code, content, log = run_ngspice(workdir, name, vco.from_op(name, workdir, text))
-        print(f"{name}_op_fallback = 1")
+        # At ff and -40 C the operating point of the whole deck fails, even with 100 Mohm on
+        # every node. The run then starts from zero node voltages with the bench's own .ic
+        # (uic), and the parked bias and ring power up within the first ns. The alignment and
+        # lock decks share that start, so their fb edges still agree.
+        code, content, log = run_ngspice(workdir, name, start_from_zero(text))
+        print(f"{name}_uic_start = 1")
     after = os.times()
     cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
     if code != 0:
@@ -163,6 +164,13 @@ def simulate(workdir, name, text, tstop):
         raise BenchError(f"{name}: run did not reach {tstop:.3e} s, see {log}")
     data = measure.read_wrdata(workdir / f"{name}.dat", PROBES)
     return data, cpu
+
+
+def start_from_zero(text):
+    lines = text.splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("tran "))
+    lines[index] += " uic"
+    return "\n".join(lines)
 
 
 def run_ngspice(workdir, name, text):

@@ -10,8 +10,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-
-PROBES = ["ref_buf", "fb_clk", "clk_out", "xtop.vctrl", "xtop.vbp"]
+from loop import PROBES  # noqa: E402
 
 
 def main(run, target):
@@ -29,7 +28,7 @@ def main(run, target):
     top.set_ylabel("phase error at PFD (ps)")
     top.set_title("westrim lock at tt, 4.0 GHz, 50 ps reference step (transistors)")
     window = t >= start
-    bottom.plot((t[window] - start) * 1e9, data["xtop.vctrl"][window] * 1e3, label="vctrl")
+    bottom.plot((t[window] - start) * 1e9, data["xtop.xhold.inner"][window] * 1e3, label="C1 node")
     bottom.plot((t[window] - start) * 1e9, data["xtop.vbp"][window] * 1e3, label="vbp", alpha=0.7)
     bottom.set_ylabel("control (mV)")
     bottom.set_xlabel("time from the first compared cycle (ns)")

@@ -44,11 +44,64 @@ The whole loop locks at the typical corner on transistors. The control logic, th
 
 Every figure below comes from the named run of this repository. "Transistors" means the ASAP7 schematic with wire loads, "model" the behavioural ngspice loop. Rows not listed here are pending.
 
-RESULTS_TABLE
+The table gives each figure with the run that made it. "CI run" is `signoff run signoff/westrim.toml` as `.ci/run` calls it, on a clean clone of this repository on 8 cores. "Transistors" means the ASAP7 schematic with wire loads, and "model" the behavioural ngspice loop.
+
+| Row or figure | Limit | tt | ss | ff | Run | Kind |
+|---|---|---|---|---|---|---|
+| lock_tt, lock: final phase error, last 20 cycles (ps) | at most 10 | LOOP_TT_FINAL | LOOP_SS_FINAL | LOOP_FF_FINAL | LOOP_RUNS | transistors, whole deck |
+| lock_count: cycles with a wrong feedback count | 0 | LOOP_TT_COUNT | LOOP_SS_COUNT | LOOP_FF_COUNT | LOOP_RUNS | transistors |
+| lock_sign: cycles over 2 ps with wrong-sign charge | 0 | LOOP_TT_SIGN | LOOP_SS_SIGN | LOOP_FF_SIGN | LOOP_RUNS | transistors |
+| settling to 10 ps after the 50 ps step (ns) | | LOOP_TT_SETTLE | LOOP_SS_SETTLE | LOOP_FF_SETTLE | LOOP_RUNS | transistors |
+| output frequency, last 20 cycles (GHz) | 4.0 | LOOP_TT_F | LOOP_SS_F | LOOP_FF_F | LOOP_RUNS | transistors |
+| vco_low: f_min (GHz) | at most 2.5 | 0.999 | 1.213 | 0.817 | CI run, vco bench | transistors |
+| vco_high: f_max (GHz) | at least 4.0 | 7.946 | 5.137 | 12.41 | CI run, vco bench | transistors |
+| band_overlap (%) | at least 5 | 126.9 | 84.4 | 158.0 | CI run, vco bench | transistors |
+| pushing, worst of DC and 100 MHz (%/%) | at most 0.3 | 0.076 | 0.087 | 0.081 | CI run, vco bench | transistors |
+| divider chain errors, every band, both span ends | 0 (project goal) | 0 | 0 | 0 | CI run, vco bench | transistors |
+| Kv at 4.0 GHz (GHz/V) | | 32.0 | 17.5 | 51.2 | CI run, vco bench | transistors |
+| ring and bias power at 4.0 GHz (mW) | | 1.22 | | | CI run, vco bench | transistors |
+| kick on vbp (ps/fC), Kp (GHz/V), Kp/Kv | | 19.2, 10.9, 0.34 | | | `signoff sim signoff/westrim.toml kick --corner tt` | transistors |
+| gm_b (mS), bias pole (MHz) | | 0.142, 77 | | | same kick run | transistors |
+| monitor fine step, average (ps) | 0.4 to 0.8 | 0.525 | 0.576 | 0.472 | monitor_fe bench, lines at ss and ff | transistors |
+| monitor fine range (ps) | at least 50 at ff | 66.7 | 73.1 | 59.9 | same | transistors |
+| monitor coarse range (ps) | at least 850 at ff | 1100 | 1293 | 944 | same | transistors |
+| monitor coarse step, average and largest (ps) | largest at most 15 at ss | 8.66, 9.72 | 10.18, 10.76 | 7.43, 7.91 | same | transistors |
+| coarse steps, largest over smallest | | 1.36 | 1.35 | 1.23 | same | transistors |
+| comparator flip code, offset 3 sigma over 10 seeds (ps) | | 68, 0.95 | | | monitor_fe bench at tt | transistors |
+| behavioural loop: final error, settling (ps, ns) | | 0.78, 24 | | | `model_loop` bench at tt | model |
+
+The monitor figures come from runs of `benches/monitor_fe.py` at tt and of its line part at ss and ff, on the blocks as committed. The comparator window that this bench prints (0.0096 ps at tt) reflects only an assumed 2 mV of input noise, since the transient has no device noise, so it is not a measured window. The pushing row is the worse of DC pushing and pushing from 5 mV at 100 MHz on the supply, with bias_gen and the hold block in place and vdd − vctrl held, at the four output frequencies.
+
+Block benches at tt (plain decks in `benches/`, one run each on the committed blocks):
+
+| Block | Figures |
+|---|---|
+| refbuf | delay 12.2 ps rising, 13.2 ps falling, 10 to 90% edge 5.7 ps, loaded by the PFD, lock_det and coarse line |
+| pfd | reset pulse 45 ps (plan: about 30 ps), no dead zone: up and dn 52.1 and 50.9 ps at zero error |
+| cp | unit 0.63 µA, mid code 19.5 µA, full scale 37.7 µA with vbn at 0.4 V; up/down mismatch 1.2 to 1.6% at mid code, 2.8 to 3.2% at full scale |
+| hold | preset settles within 2 mV in 49 ns; droop over 20 µs of standby 0.07 mV (0.05 mV at ss, 125 °C) |
+| lock_det | fb lagging or leading by 30 ps: neither flag; by 60 and 200 ps: late or early alone |
+| delay_cell | delay 27.9 ps, swing 352 mV at vdd − vctrl = 0.35 V |
+| d2s | duty cycle 49.9% (49.8% ss, 49.9% ff), delay 39 ps, 64 µW with the 20 fF load |
+| div2, div58 | ratios 10, 12, 14, 16 at every corner; d2s and div2 divide correctly to 12 GHz at tt and 8 GHz at ss; first fb edge on the (N − 1)th ring edge after reset |
+
+The divider and buffer figures at ss and ff come from the same decks run at those corners.
 
 ## Simulation cost
 
-CPU_TABLE
+We measured the cost of one device-step (one accepted time point of one BSIM-CMG device, Newton iterations included) on the vco bench's 4.0 GHz ripple transient of 129 devices: 35.3 µs at tt, 28.6 µs at ss and 20.3 µs at ff, at 6.4 Newton iterations a point (CI run). The whole loop deck holds 878 devices. Its tt lock run LOOP_COST_TEXT
+
+| Bench | CPU at tt | at ss | at ff | Run |
+|---|---|---|---|---|
+| loop (preset search, alignment and lock runs) | LOOP_TT_CPU | LOOP_SS_CPU | LOOP_FF_CPU | LOOP_RUNS |
+| vco | 891 s | 855 s | 1194 s | CI run |
+| kick | 109 s | | | `signoff sim` at tt |
+| monitor_fe | 1404 s (two ngspice at a time) | 418 s (lines only) | 446 s (lines only) | monitor_fe runs |
+| refbuf, pfd, cp, lock_det, hold | 33, 143, 217, 173, 49 s | | | block bench runs at tt |
+| delay_cell, d2s, div2, div58 | 4, 71, 246, 422 s | 69, 200, 350 s (d2s, div2, div58) | 46, 275, 388 s (d2s, div2, div58) | block bench runs |
+| model_loop | 13 s | | | `model_loop` bench at tt |
+
+`signoff run` runs the benches that its rows name (vco and loop) at the three corners side by side. On 8 cores the CI run took CI_WALL. The lock run stays whole rather than split into a behavioural settling run and ten transistor cycles, because it fits the time of a CI run on this machine. On a 2-core machine the three loop runs would take about an hour and a half of wall time, and the split form would then be needed.
 
 ## Use
 
@@ -68,8 +121,8 @@ The project needs these tools on the PATH: ngspice (45, with OSDI), OpenVAF, Ver
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file, plus the `ring` and `westrim_core` parents |
-| `benches/` | plain ngspice decks for each block, Python command benches (vco, kick, monitor_fe, loop, model_loop) and the measurement code `measure.py` |
+| `benches/` | plain ngspice decks for each block, Python command benches (vco, kick, monitor_fe, loop, model_loop), the measurement code `measure.py` and the plot scripts |
 | `model/` | Verilog-A oscillator, behavioural loop deck writer and the linear loop equations |
 | `signoff/` | `westrim.toml`, the locked limits copy and the pending list |
-| `doc/` | design review table, design failures, plots |
+| `doc/` | design review table, design failures, plots (`doc/plots/lock_tt.png` made by `benches/plot_lock.py` from the tt loop run, `doc/plots/tuning.png` by `benches/plot_tuning.py` from the vco bench logs of the CI run) |
 | `tests/` | pytest tests of the measurement code and the loop equations, with their input cases |

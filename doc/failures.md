@@ -9,6 +9,7 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **Third lock run ended at 18.4 ps.** With the doubled kick and icp1 at code 32, the error fell from 50 ps to 0.7 ps in four cycles but ran on to −18.4 ps and recovered slowly. The same per-cycle fit (rms residue 0.28 ps) put the balance point at −7.4 ps, against +2.8 ps at code 12. The pumps' net charge per cycle at zero error has a fixed part and a part that grows with the code (up/down mismatch during the overlap of the reset pulses), and the two cancel near code 14. We moved icp1 to code 14, where the fit gives damping near 1 and a balance point within about 1 ps of zero. The pump's mismatch itself is left for the pump's next revision.
 - **First compared error was 37 ps, not 50 ps.** The lock run placed the reference source 50 ps before the fb edge of the alignment run, but refbuf delays the reference by about 13 ps before the PFD. The alignment run now drives the reference too and measures the refbuf delay, and the lock run subtracts it.
 - **Whole-deck operating point failed** once the monitor and the final pumps were in. Gmin and source stepping both failed, or the transient died a few hundred ps later with "timestep too small". The lock deck now parks the bias and ring (run low) and the pumps (pump_en low) through the operating point, as the sequencer does after reset, and enables them in the transient. The operating point then converges by source stepping.
+- **Whole-deck operating point failed at ff**, even with the bias and ring parked, and also when solved alone with 100 MΩ from every node to ground. With 1 MΩ it converged, but the transient from it stopped 9.7 ns later with "timestep too small". A run that starts from zero node voltages (uic) with only the loop capacitor preset completed at the 2 ps step. The lock bench now falls back to that start when the operating point fails, in the alignment and lock runs alike.
 - **The whole deck's operating point takes 45 s.** Dynamic and true gmin stepping fail on the flip-flops of the deck, and ngspice falls back to source stepping. We left it, since it costs under a minute a run.
 
 ## Oscillator core
