@@ -17,11 +17,10 @@ FREF = 250e6
 SEL = 3                      # div58 by 8, N = 16
 N = 2 * (5 + SEL)
 TARGET = N * FREF
-# Codes from the kick bench and two lock runs. icp2 at full scale gives a kick of about a
-# quarter of the error a cycle. The pumps leave a net charge per cycle that has a fixed part
-# and a part growing with the code, so the balance point moves from +2.8 ps at code 12 to
-# -7.4 ps at code 32; code 14 puts it near zero, with damping near 1.
-ICP1_CODE = 14
+# Codes from the kick bench and the lock runs recorded in doc/failures.md. icp2 at full
+# scale gives a kick of about 0.13 of the error a cycle, and icp1 at code 12 damps the loop
+# near 0.7 with the balance point within about 3 ps of zero.
+ICP1_CODE = 12
 ICP2_CODE = 63
 STEP = 50e-12                # reference leads the first compared fb edge by this
 CYCLES = 30                  # compared reference cycles in the lock run
@@ -167,9 +166,12 @@ def simulate(workdir, name, text, tstop):
 
 
 def start_from_zero(text):
+    # The supply node is set too, or C1 to vdd starts uncharged and lifts vctrl by vdd.
     lines = text.splitlines()
     index = next(i for i, line in enumerate(lines) if line.startswith("tran "))
     lines[index] += " uic"
+    control = lines.index(".control")
+    lines.insert(control, ".ic v(vdd)={vdd}")
     return "\n".join(lines)
 
 

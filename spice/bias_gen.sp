@@ -25,12 +25,12 @@ Nm10 rep rep vdd vdd pmos_slvt nfin=12 l=40n
 Nm11 rep vctrl vdd vdd pmos_slvt nfin=12 l=40n
 
 * VBP BUFFER HALF CELL
-* A thirty-second of a delay cell with its loads as one diode, so vbp sits at vctrl and the
-* proportional pump sees about 0.14 mS. At a sixteenth the kick was 9.6 ps/fC, too weak to
-* damp the loop with icp2 at full scale against a Kv of 32 GHz/V.
-Nm12 vbp vdd btail vss nmos_slvt nfin=2 l=40n
-Nm13 btail vbn vss vss nmos_slvt nfin=4 l=40n
-Nm14 vbp vbp vdd vdd pmos_slvt nfin=3 l=40n $ both loads of the half cell, 96/32 fins
+* A sixteenth of a delay cell with both loads diode-connected, so vbp sits at vctrl and the
+* proportional pump sees about 0.28 mS, which gives about 10 ps of phase per fC at 4.0 GHz.
+Nm12 vbp vdd btail vss nmos_slvt nfin=4 l=40n
+Nm13 btail vbn vss vss nmos_slvt nfin=8 l=40n
+Nm14 vbp vbp vdd vdd pmos_slvt nfin=3 l=40n
+Nm15 vbp vbp vdd vdd pmos_slvt nfin=3 l=40n
 
 * STANDBY CLAMPS
 Nm16 vbn enb vss vss nmos_lvt nfin=1 l=20n
@@ -38,10 +38,10 @@ Nm17 vbp en vdd vdd pmos_lvt nfin=1 l=20n
 
 * BIAS CAPACITORS
 * 50 fF only on vbn, so the amplifier still tracks 100 MHz supply ripple.
-* 0.25 pF on vbp holds vdd - vbp against ripple above the buffer's bandwidth and keeps the
+* 0.5 pF on vbp holds vdd - vbp against ripple above the buffer's bandwidth and puts the
 * vbp pole near 80 MHz, five times above the loop's unity gain.
 Cvbn vbn vss {0.05p*cscale}
-Cvbp vbp vdd {0.25p*cscale}
+Cvbp vbp vdd {0.5p*cscale}
 
 * WIRE LOADS
 Cw_enb enb vss {cwire}

@@ -2,7 +2,9 @@
 
 westrim is a 2.5 to 4.0 GHz clock IP for the mesh network-on-chip of a switch die, on the ASAP7 kit at 0.7 V. It is a self-biased integer-N ring PLL with a dual charge pump, fed by a 250 MHz reference, with an on-chip jitter monitor that will let the control logic trim the proportional-to-integral pump ratio to least jitter. Every analog block is a hand-written SPICE subcircuit of ASAP7 FinFETs. This is a pre-layout design on predictive models: nothing analog is drawn on ASAP7, and wire loads of 0.15 fF on every local net stand in for layout.
 
-The whole loop locks at the typical corner on transistors. The control logic, the fitted loop model, the ripple and power benches and the other rows are not built yet and stand in `signoff/pending`.
+The whole loop locks at the typical corner on transistors: from a 50 ps reference phase step the phase error at the PFD falls to within 7.1 ps over the last 20 of 30 reference cycles. At ss the loop is still 16.6 ps off after 30 cycles, and the ff lock run does not complete. The control logic, the fitted loop model, the ripple and power benches and the other rows are not built yet and stand in `signoff/pending`.
+
+![lock at tt](doc/plots/lock_tt.png)
 
 ## Block diagram
 
@@ -44,24 +46,24 @@ The whole loop locks at the typical corner on transistors. The control logic, th
 
 Every figure below comes from the named run of this repository. "Transistors" means the ASAP7 schematic with wire loads, "model" the behavioural ngspice loop. Rows not listed here are pending.
 
-The table gives each figure with the run that made it. "CI run" is `signoff run signoff/westrim.toml` as `.ci/run` calls it, on a clean clone of this repository on 8 cores. "Transistors" means the ASAP7 schematic with wire loads, and "model" the behavioural ngspice loop.
+The table gives each figure with the run that made it. "All-corner run" is `signoff sim signoff/westrim.toml BENCH` with no corner given, which runs the bench at tt, ss and ff side by side, on the committed files. "Transistors" means the ASAP7 schematic with wire loads, and "model" the behavioural ngspice loop.
 
 | Row or figure | Limit | tt | ss | ff | Run | Kind |
 |---|---|---|---|---|---|---|
-| lock_tt, lock: final phase error, last 20 cycles (ps) | at most 10 | LOOP_TT_FINAL | LOOP_SS_FINAL | LOOP_FF_FINAL | LOOP_RUNS | transistors, whole deck |
-| lock_count: cycles with a wrong feedback count | 0 | LOOP_TT_COUNT | LOOP_SS_COUNT | LOOP_FF_COUNT | LOOP_RUNS | transistors |
-| lock_sign: cycles over 2 ps with wrong-sign charge | 0 | LOOP_TT_SIGN | LOOP_SS_SIGN | LOOP_FF_SIGN | LOOP_RUNS | transistors |
-| settling to 10 ps after the 50 ps step (ns) | | LOOP_TT_SETTLE | LOOP_SS_SETTLE | LOOP_FF_SETTLE | LOOP_RUNS | transistors |
-| output frequency, last 20 cycles (GHz) | 4.0 | LOOP_TT_F | LOOP_SS_F | LOOP_FF_F | LOOP_RUNS | transistors |
-| vco_low: f_min (GHz) | at most 2.5 | 0.999 | 1.213 | 0.817 | CI run, vco bench | transistors |
-| vco_high: f_max (GHz) | at least 4.0 | 7.946 | 5.137 | 12.41 | CI run, vco bench | transistors |
-| band_overlap (%) | at least 5 | 126.9 | 84.4 | 158.0 | CI run, vco bench | transistors |
-| pushing, worst of DC and 100 MHz (%/%) | at most 0.3 | 0.076 | 0.087 | 0.081 | CI run, vco bench | transistors |
-| divider chain errors, every band, both span ends | 0 (project goal) | 0 | 0 | 0 | CI run, vco bench | transistors |
-| Kv at 4.0 GHz (GHz/V) | | 32.0 | 17.5 | 51.2 | CI run, vco bench | transistors |
-| ring and bias power at 4.0 GHz (mW) | | 1.22 | | | CI run, vco bench | transistors |
-| kick on vbp (ps/fC), Kp (GHz/V), Kp/Kv | | 19.2, 10.9, 0.34 | | | `signoff sim signoff/westrim.toml kick --corner tt` | transistors |
-| gm_b (mS), bias pole (MHz) | | 0.142, 77 | | | same kick run | transistors |
+| lock_tt, lock: largest phase error, last 20 of 30 cycles (ps) | at most 10 | 7.09 | 16.6 | no run (stops) | all-corner run, loop bench | transistors, whole deck |
+| lock_count: cycles with a wrong feedback count | 0 | 0 | 0 | no run | all-corner run, loop bench | transistors |
+| lock_sign: cycles over 2 ps with wrong-sign charge | 0 | 1 | 2 | no run | all-corner run, loop bench | transistors |
+| settling to 10 ps after the 50 ps step (ns) | | 36 | never | no run | all-corner run, loop bench | transistors |
+| output frequency, last 20 cycles (GHz) | 4.0 | 4.0006 | 4.0007 | no run | all-corner run, loop bench | transistors |
+| vco_low: f_min (GHz) | at most 2.5 | 0.999 | 1.214 | 0.819 | all-corner run, vco bench | transistors |
+| vco_high: f_max (GHz) | at least 4.0 | 7.946 | 5.138 | 12.43 | all-corner run, vco bench | transistors |
+| band_overlap (%) | at least 5 | 126.9 | 84.4 | 158.0 | all-corner run, vco bench | transistors |
+| pushing, worst of DC and 100 MHz (%/%) | at most 0.3 | 0.074 | 0.086 | 0.081 | all-corner run, vco bench | transistors |
+| div_chain: divider runs with a wrong ratio, every band, both span ends | 0 (project row) | 0 | 0 | 0 | all-corner run, vco bench | transistors |
+| Kv at 4.0 GHz (GHz/V) | | 32.0 | 17.5 | 49.9 | all-corner run, vco bench | transistors |
+| ring and bias power at 4.0 GHz (mW) | 3.0 (budget) | 1.23 | 1.47 | 1.15 | all-corner run, vco bench | transistors |
+| kick on vbp (ps/fC), Kp (GHz/V), Kp/Kv | | 9.63, 10.9, 0.341 | | | `signoff sim signoff/westrim.toml kick --corner tt` | transistors |
+| gm_b (mS), bias pole (MHz) | | 0.284, 82.5 | | | same kick run | transistors |
 | monitor fine step, average (ps) | 0.4 to 0.8 | 0.525 | 0.576 | 0.472 | monitor_fe bench, lines at ss and ff | transistors |
 | monitor fine range (ps) | at least 50 at ff | 66.7 | 73.1 | 59.9 | same | transistors |
 | monitor coarse range (ps) | at least 850 at ff | 1100 | 1293 | 944 | same | transistors |
@@ -89,19 +91,19 @@ The divider and buffer figures at ss and ff come from the same decks run at thos
 
 ## Simulation cost
 
-We measured the cost of one device-step (one accepted time point of one BSIM-CMG device, Newton iterations included) on the vco bench's 4.0 GHz ripple transient of 129 devices: 35.3 µs at tt, 28.6 µs at ss and 20.3 µs at ff, at 6.4 Newton iterations a point (CI run). The whole loop deck holds 878 devices. Its tt lock run LOOP_COST_TEXT
+We measured the cost of one device-step (one accepted time point of one BSIM-CMG device, Newton iterations included) on the vco bench's 4.0 GHz ripple transient of 130 devices: 20.2 µs at tt (3.2 Newton iterations a point), 28.1 µs at ss (6.4) and 15.5 µs at ff (3.1, at the halved step), in the all-corner vco run. The whole loop deck holds 878 devices. Its tt lock run of 134 ns at a 2 ps maximum step took 70,233 time points and 1503 s of transient analysis, 24 µs a device-step at 3.3 Newton iterations a point. With the preset search and the alignment run the loop bench costs about 32 minutes a corner, just over the 30 minutes at which the split form would be allowed.
 
 | Bench | CPU at tt | at ss | at ff | Run |
 |---|---|---|---|---|
-| loop (preset search, alignment and lock runs) | LOOP_TT_CPU | LOOP_SS_CPU | LOOP_FF_CPU | LOOP_RUNS |
-| vco | 891 s | 855 s | 1194 s | CI run |
-| kick | 109 s | | | `signoff sim` at tt |
+| loop (preset search, alignment and lock runs) | 1935 s | 1894 s | stops early | all-corner run, loop bench |
+| vco | 894 s | 850 s | 1220 s | all-corner run |
+| kick | 132 s | | | `signoff sim` at tt |
 | monitor_fe | 1404 s (two ngspice at a time) | 418 s (lines only) | 446 s (lines only) | monitor_fe runs |
 | refbuf, pfd, cp, lock_det, hold | 33, 143, 217, 173, 49 s | | | block bench runs at tt |
 | delay_cell, d2s, div2, div58 | 4, 71, 246, 422 s | 69, 200, 350 s (d2s, div2, div58) | 46, 275, 388 s (d2s, div2, div58) | block bench runs |
 | model_loop | 13 s | | | `model_loop` bench at tt |
 
-`signoff run` runs the benches that its rows name (vco and loop) at the three corners side by side. On 8 cores the CI run took CI_WALL. The lock run stays whole rather than split into a behavioural settling run and ten transistor cycles, because it fits the time of a CI run on this machine. On a 2-core machine the three loop runs would take about an hour and a half of wall time, and the split form would then be needed.
+`signoff run` runs the benches that its rows name (vco and loop) at the three corners side by side. Our last complete CI run on a clean clone took 35 minutes of wall time on 8 cores, with an earlier set of pump codes. We keep the lock run whole rather than split into a behavioural settling run and ten transistor cycles, because it fits a CI run on 8 cores. On a 2-core machine the loop and vco runs would take over an hour and a half of wall time, and the split form would then be needed.
 
 ## Use
 

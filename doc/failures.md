@@ -6,10 +6,11 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 
 - **First transistor lock run rang for 20 cycles.** With both pumps at code 32 the 50 ps step crossed zero after 12 reference cycles and overshot to −22 ps, so the last 20 cycles held 21.6 ps of error. The ring's Kv came out near 32 GHz/V against the plan's 6 GHz/V, while the kick on vbp gave only 9.7 ps/fC, so the integral path was five times too strong for the proportional one (damping near 0.25). We took the codes from the kick bench instead: icp1 at code 12 and icp2 at full scale.
 - **Second lock run counted two sign errors.** With icp1 at code 12 the loop settled to 7.1 ps, but two cycles at +6.0 and +3.7 ps took charge of the wrong sign. A small net charge per cycle that does not scale with the code (switch charge and leakage on vctrl) shifted the loop's balance point to +2.8 ps, so a few ps of lag above 2 ps still took source charge. A per-cycle fit of that run (proportional kick 0.13 of the error a cycle, balance point 2.8 ps, rms residue 0.05 ps) showed that raising icp1 alone would cut the offset but leave the loop underdamped, with icp2 already at full scale. We halved the vbp buffer of bias_gen, which doubled the kick to 19 ps/fC with the bias pole still near 77 MHz, and moved icp1 to code 32.
-- **Third lock run ended at 18.4 ps.** With the doubled kick and icp1 at code 32, the error fell from 50 ps to 0.7 ps in four cycles but ran on to −18.4 ps and recovered slowly. The same per-cycle fit (rms residue 0.28 ps) put the balance point at −7.4 ps, against +2.8 ps at code 12. The pumps' net charge per cycle at zero error has a fixed part and a part that grows with the code (up/down mismatch during the overlap of the reset pulses), and the two cancel near code 14. We moved icp1 to code 14, where the fit gives damping near 1 and a balance point within about 1 ps of zero. The pump's mismatch itself is left for the pump's next revision.
+- **Third lock run ended at 18.4 ps.** With the doubled kick and icp1 at code 32, the error fell from 50 ps to 0.7 ps in four cycles but ran on to −18.4 ps and recovered slowly. The same per-cycle fit (rms residue 0.28 ps) put the balance point at −7.4 ps, against +2.8 ps at code 12. The pumps' net charge per cycle at zero error has a fixed part and a part that grows with the code (up/down mismatch during the overlap of the reset pulses), and the two cancel near code 14. We moved icp1 to code 14, where that fit gave damping near 1 and a balance point within about 1 ps of zero.
+- **Fourth lock run (CI run, code 14) ended at 13.8 ps, and the ss run at 12.1 ps with two sign errors.** A joint fit of the code 14 and code 32 runs (rms residue 0.8 ps) showed a balance point near −8 ps that hardly moves with the code, so the two-point offset model of the third run was wrong. With the doubled kick and a weak integral path, the loop also leaves a slow tail of p/a cycles after its undershoot. We went back to the first vbp buffer (9.6 ps/fC) and icp1 at code 12, the only setting that met the lock row at tt, and left the cause of the offset (which moved from +2.8 ps to −8 ps with the vbp buffer) to the next revision of the pumps and bias generator.
 - **First compared error was 37 ps, not 50 ps.** The lock run placed the reference source 50 ps before the fb edge of the alignment run, but refbuf delays the reference by about 13 ps before the PFD. The alignment run now drives the reference too and measures the refbuf delay, and the lock run subtracts it.
 - **Whole-deck operating point failed** once the monitor and the final pumps were in. Gmin and source stepping both failed, or the transient died a few hundred ps later with "timestep too small". The lock deck now parks the bias and ring (run low) and the pumps (pump_en low) through the operating point, as the sequencer does after reset, and enables them in the transient. The operating point then converges by source stepping.
-- **Whole-deck operating point failed at ff**, even with the bias and ring parked, and also when solved alone with 100 MΩ from every node to ground. With 1 MΩ it converged, but the transient from it stopped 9.7 ns later with "timestep too small". A run that starts from zero node voltages (uic) with only the loop capacitor preset completed at the 2 ps step. The lock bench now falls back to that start when the operating point fails, in the alignment and lock runs alike.
+- **Whole-deck operating point failed at ff**, even with the bias and ring parked, and also when solved alone with 100 MΩ from every node to ground. With 1 MΩ it converged, but the transient from it stopped 9.7 ns later with "timestep too small". The lock bench now falls back to a start from zero node voltages (uic) with the loop capacitor and the supply preset, in the alignment and lock runs alike. Without the supply in the preset, C1 started uncharged and lifted vctrl to 1.1 V. With it, the ff alignment run still stops at 2.6 ns with "timestep too small" at the 2 ps step. The vco bench gets past the same fault by halving the step, which would double the 30 minutes of the ff lock run. This is still open, and the ff lock figures stand in `signoff/pending`.
 - **The whole deck's operating point takes 45 s.** Dynamic and true gmin stepping fail on the flip-flops of the deck, and ngspice falls back to source stepping. We left it, since it costs under a minute a run.
 
 ## Oscillator core
