@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/westrim.toml
 STAMP := build/.setup
 
-.PHONY: all setup model pytest signoff test loop vco kick monitor bench plots clean
+.PHONY: all setup model pytest signoff test loop vco kick monitor_fe bench clean
 
 all: test
 
