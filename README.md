@@ -44,9 +44,7 @@ The whole loop locks at the typical corner on transistors: from a 50 ps referenc
 
 ## Results
 
-Every figure below comes from the named run of this repository. "Transistors" means the ASAP7 schematic with wire loads, "model" the behavioural ngspice loop. Rows not listed here are pending.
-
-The table gives each figure with the run that made it. "All-corner run" is `signoff sim signoff/westrim.toml BENCH` with no corner given, which runs the bench at tt, ss and ff side by side, on the committed files. "Transistors" means the ASAP7 schematic with wire loads, and "model" the behavioural ngspice loop.
+The table gives each figure with the run that made it. Rows not listed here are pending. "All-corner run" is `signoff sim signoff/westrim.toml BENCH` with no corner given, which runs the bench at tt, ss and ff side by side, on the committed files. "Transistors" means the ASAP7 schematic with wire loads, and "model" the behavioural ngspice loop.
 
 | Row or figure | Limit | tt | ss | ff | Run | Kind |
 |---|---|---|---|---|---|---|
