@@ -44,3 +44,53 @@ bench: setup model
 
 clean:
 	rm -rf build spec
+
+# LOCK
+# Whole-deck lock runs until settled, each over an hour of CPU, so they stay outside CI. The
+# three corners run side by side, one ngspice each; figures land in build/loop/long-CORNER.
+LONG_CORNERS := tt ss ff
+
+.PHONY: lock-long loop-tolerance $(addprefix lock-long-,$(LONG_CORNERS))
+
+lock-long: setup model
+	$(MAKE) -j3 $(addprefix lock-long-,$(LONG_CORNERS))
+
+$(addprefix lock-long-,$(LONG_CORNERS)):
+	$(PYTHON) benches/loop.py long --corner $(@:lock-long-%=%) --folder build/loop/long-$(@:lock-long-%=%)
+
+# The tt settling run again at ten times tighter tolerances and half the step. BASE names a tt
+# loop bench run folder, whose settling run and fit are then reused.
+loop-tolerance: setup model
+	$(PYTHON) benches/loop.py tolerance --folder build/loop/tolerance $(if $(BASE),--base $(BASE))
+
+# LOGIC
+LOGIC_RTL := rtl/westrim_pkg.sv rtl/westrim_sync.sv rtl/westrim_fb_count.sv rtl/westrim_lock.sv \
+             rtl/westrim_regs.sv rtl/westrim_monitor.sv rtl/westrim_ctrl.sv rtl/westrim_ctrl_cosim.sv
+COSIM := build/cosim/westrim_ctrl_cosim.so
+
+.PHONY: logic cosim logic-synth cold-start
+
+logic: setup
+	$(PYTHON) benches/logic.py
+
+# vlnggen names the library after its first .v source, so with .sv sources it writes ".so".
+# ngspice exits 0 when Verilator fails, hence the test for the library.
+$(COSIM): $(LOGIC_RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- -Wno-fatal --top-module westrim_ctrl_cosim \
+		$(addprefix ../../,$(LOGIC_RTL)) > vlnggen.log 2>&1
+	test -f build/cosim/.so
+	mv build/cosim/.so $@
+
+cosim: $(COSIM)
+
+# Cold start at tt in the model deck, from reset to the first calibration; outside CI, about
+# 35 CPU minutes.
+cold-start: setup $(COSIM)
+	$(PYTHON) benches/cold_sequence.py --folder build/cold_sequence --plot doc/plots/cold_sequence_tt.png
+
+# Synthesis check of rtl/ with generic cells: no latch and no error.
+logic-synth:
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_slang $(filter-out rtl/westrim_ctrl_cosim.sv,$(LOGIC_RTL)) --top westrim_ctrl; \
+		synth -top westrim_ctrl; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*"

@@ -1,50 +1,72 @@
 #!/usr/bin/env python3
+import argparse
+import math
 import os
-import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
-import vco  # noqa: E402
-
 ROOT = Path(__file__).resolve().parent.parent
+# The model package and the model bench share a name, so the package is imported first, from
+# the root, before the benches put their own folder ahead of it.
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+from model import codes, fit as corner_fit, loop as loop_equations, loop_model  # noqa: E402
+import core_deck  # noqa: E402
+import measure  # noqa: E402
+import spice_run  # noqa: E402
 
 # LOOP SETTING
 FREF = 250e6
-SEL = 3                      # div58 by 8, N = 16
-N = 2 * (5 + SEL)
+PERIOD = 1 / FREF
+N = 16
+SEL = codes.SEL[N]
 TARGET = N * FREF
-# Codes from the kick bench and the lock runs recorded in doc/failures.md. icp2 at full
-# scale gives a kick of about 0.13 of the error a cycle, and icp1 at code 12 damps the loop
-# near 0.7 with the balance point within about 3 ps of zero.
-ICP1_CODE = 12
-ICP2_CODE = 63
-STEP = 50e-12                # reference leads the first compared fb edge by this
-CYCLES = 30                  # compared reference cycles in the lock run
-LAST = 20
+STEP = 50e-12                # reference edges move earlier by this at the step
+LAST = 20                    # compared cycles of the final error and drift
 SETTLE_BOUND = 10e-12
 SIGN_THRESHOLD = 2e-12
+TEN_CYCLES = 10
+EDGE = core_deck.EDGE
+RSOURCE = core_deck.RSOURCE
+CPIN = core_deck.CPIN
 
-# SEQUENCE
-# The control logic is not built yet, so the bench drives its outputs as the sequencer will:
-# bias and ring parked during the operating point and enabled at WAKE, pumps enabled and
-# dividers released at RELEASE once the ring runs, PFD released half a cycle before the
-# first compared reference edge.
-WAKE = 20e-12
-RELEASE = 14e-9
-EDGE = 25e-12
-RSOURCE = 100.0
-CLOAD = 20e-15
-CPIN = 1e-15                 # reference pin wire
-RLOGIC = 1e3
-CLOGIC = 2e-15
-ALIGN_REF = 1e-9             # reference source edge of the alignment run
-# The models return NaN at 3 to 4 ps steps on this deck, and ngspice then aborts.
-TMAX = 2e-12
+# LOOP TOLERANCES
+# A locked cycle puts a few aC into the 12 pF of C1, under 1 uV, so vntol and chgtol sit far
+# below the defaults (1 uV, 10 fC). reltol stays at its default, because at 1e-4 every switching
+# edge takes sub-ps steps and the settling run costs three times as much; the tighter rerun
+# (make loop-tolerance) shows that the figures hold.
+TOLERANCES = {"reltol": 1e-3, "vntol": 1e-9, "chgtol": 1e-16}
+TIGHTER = {name: value / 10 for name, value in TOLERANCES.items()}
 
+# SETTLING RUN
+LEAD = 4                     # cycles in lock before the step
+SETTLE_TMAX = 40e-12
+# adc_bridge sees the oscillator only at time points, so fb moves by up to one step. A pacing
+# sine and cosine on two capacitors, switched on where the oscillator edge that makes fb falls
+# (35 ps before to 60 ps after each reference source edge), hold the step there near a fiftieth
+# of their period. Breakpoints would do the same at four times the points, because ngspice
+# cuts the step to a tenth after each one.
+PACE = 35e-12
+PACE_WINDOW = (-35e-12, 60e-12)
+# The models return NaN at steps of 3 to 4 ps while a block switches, so a slower pacing pair
+# holds the step near 2 ps from 40 ps before to 200 ps after every reference and fb edge, and
+# the step grows to SETTLE_TMAX only where nothing switches.
+PACE_SLOW = 100e-12
+PACE_SLOW_WINDOW = (-40e-12, 200e-12)
+DIGITAL_DELAY = 1e-12        # each bridge and divider
+DAC_RAMP = EDGE / 0.8        # fb edge, 0 to 100 %
+RLOGIC = core_deck.RLOGIC
+CLOGIC = core_deck.CLOGIC
+REFBUF_DELAY = 12.7e-12      # for the start phase only; the run measures its own
+SETTLE_KEEP = ("xrefbuf", "xpfd", "xlock", "xcp1", "xcp2", "xhold", "xbias")
+
+# TEN-CYCLE AND LONG RUNS
+ALIGN_REF = 3e-9             # reference edge of the alignment run, after the supply ramp
+LONG_CYCLES = 130
+LONG_TMAX = 2e-12
 
 class BenchError(RuntimeError):
     pass
@@ -58,232 +80,608 @@ def tie(bits):
     return " ".join("vdd" if bit else "0" for bit in bits)
 
 
-def reference_pwl(first, cycles, vdd, tstop):
-    # The reference sits low until one period before its first rising edge.
+def pump_codes():
+    return codes.icp1_code(N), codes.ICP2_NOMINAL
+
+
+# CORNER OUTSIDE SIGN-OFF
+
+def corner_environment(corner, folder):
+    """Header, netlist and start-up file of a corner, written as sign-off writes them, for runs
+    that outlast a sign-off bench (long lock runs, tolerance check)."""
+    limits = tomllib.loads((ROOT / "signoff" / "westrim.limits.toml").read_text())
+    config = tomllib.loads((ROOT / "signoff" / "westrim.toml").read_text())
+    entries = [entry for entry in limits["corner"] if entry["name"] == corner]
+    if not entries:
+        raise BenchError(f"no corner {corner!r} in the limits")
+    entry = entries[0]
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "asap7"
+    models = kit / "models" / "ngspice" / f"7nm_{entry['process'].upper()}.pm"
+    osdi = kit / "models" / "osdi" / "bsimcmg.osdi"
+    if not models.is_file() or not osdi.is_file():
+        raise BenchError(f"kit models not found under {kit}")
+    folder = Path(folder).resolve()
+    (folder / "spice").mkdir(parents=True, exist_ok=True)
+
+    params = entry.get("params", {})
+    header = [f"* {corner}", f".include {models}", ".option seed=1", f".temp {entry['temp']}",
+              f".param vdd={entry['vdd']}"] + [f".param {k}={v}" for k, v in params.items()]
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+    cells = config["library"]["cells"]
+    netlist = "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells)
+    (folder / "cells.spice").write_text(netlist)
+    (folder / "spice" / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+        f"osdi {osdi}\n")
+
+    os.environ.update({
+        "SIGNOFF_HEADER": str(folder / "header.spice"),
+        "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+        "SIGNOFF_DIR": str(folder),
+        "SIGNOFF_CORNER": corner,
+        "SIGNOFF_VDD": str(entry["vdd"]),
+        "SIGNOFF_RSCALE": str(params["rscale"]),
+        "SIGNOFF_CSCALE": str(params["cscale"]),
+        "SIGNOFF_CWIRE": str(params["cwire"]),
+        "SPICE_USERINIT_DIR": str(folder / "spice"),
+    })
+    return spice_run.environment()
+
+
+# CORNER FIT
+
+def corner_fit_of(env):
+    """The model bench's fit of the ring, bias and pumps at this corner, N = 16 only."""
+    from benches.model import measure_corner
+    return measure_corner(env, ratios=(N,))
+
+
+# SETTLING RUN DECK
+
+def core_cards(keep=SETTLE_KEEP):
+    """Instance cards of westrim_core kept for the settling run, continuation lines joined."""
+    cards = []
+    for line in (ROOT / "spice" / "westrim_core.sp").read_text().splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:].strip()
+        elif line.strip():
+            cards.append(line.strip())
+    kept = {card.split()[0].lower(): card for card in cards
+            if card.split()[0].lower() in keep}
+    missing = [name for name in keep if name not in kept]
+    if missing:
+        raise BenchError(f"westrim_core lacks {', '.join(missing)}")
+    return [kept[name] for name in keep]
+
+
+def settle_reference(first, cycles, lead, step, vdd):
+    """Rising edges (50 % times at the source) and PWL corners of the stepped reference."""
     ramp = EDGE / 0.8
+    edges = [first + k * PERIOD - (step if k >= lead else 0.0) for k in range(cycles)]
     points = [(0.0, 0.0)]
-    period = 1 / FREF
-    for cycle in range(cycles + 2):
-        rise = first + cycle * period
-        fall = rise + 0.5 * period
+    for rise in edges:
+        fall = rise + 0.5 * PERIOD
         for centre, start, end in ((rise, 0.0, vdd), (fall, vdd, 0.0)):
-            if centre + ramp > tstop:
-                break
             points.append((centre - 0.5 * ramp, start))
+            points.append((centre, 0.5 * vdd))
             points.append((centre + 0.5 * ramp, end))
+    return np.array(edges), points
+
+
+def pace_envelope(edges, window, tstop):
+    """PWL corners of a pacing envelope: 1 over the window around every edge."""
+    ramp = 5e-12
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        start, stop = edge + window[0], edge + window[1]
+        if stop + ramp > tstop:
+            break
+        points += [(start - ramp, 0.0), (start, 1.0), (stop, 1.0), (stop + ramp, 0.0)]
+    return points
+
+
+def pwl_text(points):
     return " ".join(f"{t:.13e} {v:.6g}" for t, v in points)
 
 
-def pfd_source(release, vdd):
-    if release is None:
-        return f"Vpfdrst pfdrst_src 0 dc {vdd:g}"
-    return f"Vpfdrst pfdrst_src 0 pwl(0 {vdd:g} {release:.6e} {vdd:g} {release + EDGE:.6e} 0)"
+def settle_cycles(params):
+    """Cycles after the step: 10/wn and the compared cycles."""
+    wn = loop_equations.natural_frequency(params)
+    return int(math.ceil(10 / wn / PERIOD)) + LAST
 
 
-def deck(name, header, netlist, band, vpre, vdd, pfd_release, ref_first, tstop):
-    band_bits = code_bits(band, 3)
-    sel_bits = code_bits(SEL, 2)
-    park_coarse = code_bits(64, 7)
-    park_fine = code_bits(64, 7)
-    if ref_first is None:
-        reference = "Vref refsrc 0 dc 0"
-    else:
-        reference = f"Vref refsrc 0 pwl({reference_pwl(ref_first, CYCLES, vdd, tstop)})"
-    return f"""westrim loop {name}
-.include {header}
-.include {netlist}
-.include {ROOT}/spice/ring.sp
-.include {ROOT}/spice/westrim_core.sp
+def settle_deck(name, env, item, icp1, icp2, vpre, cycles, tolerances=TOLERANCES,
+                tmax=SETTLE_TMAX, pace=PACE, step=STEP):
+    """Settling run: behavioural oscillator and dividers, every other loop block as transistors."""
+    vdd = env.vdd
+    fvco = item.f_lock
+    total = LEAD + cycles
+
+    # start phase
+    # The first reference edge sits half an oscillator cycle past 16 oscillator periods, so the
+    # oscillator crossing at phase zero is the divider's first output edge after the start.
+    fb_delay = 3 * DIGITAL_DELAY + 0.5 * DAC_RAMP
+    crossing = (N + 0.5) / fvco
+    first = crossing + fb_delay - REFBUF_DELAY
+    phase0 = -crossing * fvco
+    tstop = float(f"{first + (total - 0.5) * PERIOD:.6e}")
+    edges, reference = settle_reference(first, total, LEAD, step, vdd)
+    envelope = pace_envelope(edges, PACE_WINDOW, tstop)
+    both = np.sort(np.concatenate([edges, edges + 0.5 * PERIOD]))
+    envelope_slow = pace_envelope(both, PACE_SLOW_WINDOW, tstop)
+    pfd_release = first - 0.5 * PERIOD
+    cards = "\n".join(core_cards())
+    options = " ".join(f"{key}={value:g}" for key, value in tolerances.items())
+
+    text = f"""westrim loop settling run {name}
+.include {env.header}
+.include {env.netlist}
+
+* SETTLING CORE
+* The blocks of westrim_core that act on the loop, as transistors.
+.subckt settle_core ref_clk fb_clk ref_buf vctrl vbp
++ ia0 ia1 ia2 ia3 ia4 ia5 ib0 ib1 ib2 ib3 ib4 ib5 run pump_en hold_en preset pfd_rst
++ early late vdd vss
+{cards}
+
+* RING AND MONITOR GATE LOADS
+* The ring's gates on vbn (4 tails of 128 fins) and vbp (8 loads of 48 fins), as one device
+* each with drain on source, and the coarse line's 1-fin input inverter on ref_buf.
+Nring_vbn vss vbn vss vss nmos_slvt nfin=512 l=40n
+Nring_vbp vdd vbp vdd vdd pmos_slvt nfin=384 l=40n
+Ncoarse_p coarse_in ref_buf vdd vdd pmos_slvt nfin=1 l=20n
+Ncoarse_n coarse_in ref_buf vss vss nmos_slvt nfin=1 l=20n
+Cw_coarse_in coarse_in vss {{cwire}}
+.ends
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {{vdd}}
-{reference}
+Vref refsrc 0 pwl({pwl_text(reference)})
 Rref refsrc ref_clk {RSOURCE:g}
 Cref ref_clk 0 {CPIN:g}
 
+* TIME STEP PACING
+Venv envelope 0 pwl({pwl_text(envelope)})
+Bpace_sin pace_sin 0 V=v(envelope)*sin(2*pi*time/{pace:g})
+Bpace_cos pace_cos 0 V=v(envelope)*cos(2*pi*time/{pace:g})
+Cpace_sin pace_sin 0 {{1p*cscale}}
+Cpace_cos pace_cos 0 {{1p*cscale}}
+Venv_slow envelope_slow 0 pwl({pwl_text(envelope_slow)})
+Bslow_sin slow_sin 0 V=v(envelope_slow)*sin(2*pi*time/{pace * PACE_SLOW / PACE:g})
+Bslow_cos slow_cos 0 V=v(envelope_slow)*cos(2*pi*time/{pace * PACE_SLOW / PACE:g})
+Cslow_sin slow_sin 0 {{1p*cscale}}
+Cslow_cos slow_cos 0 {{1p*cscale}}
+
 * SEQUENCE
-* Logic outputs arrive through 1 kohm and 2 fF of wire, since 100 ohm onto bare gates
-* makes a 0.2 ps node that stalls the time step.
-Vrun run_src 0 pwl(0 0 {WAKE:.4e} 0 {WAKE + EDGE:.4e} {vdd:g})
-Rrun run_src run {RLOGIC:g}
-Crun run 0 {CLOGIC:g}
-Vpump pump_src 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {vdd:g})
-Rpump pump_src pump_en {RLOGIC:g}
-Cpump pump_en 0 {CLOGIC:g}
-Vdivrst divrst_src 0 pwl(0 {vdd:g} {RELEASE:.4e} {vdd:g} {RELEASE + EDGE:.4e} 0)
-Rdivrst divrst_src div_rst {RLOGIC:g}
-Cdivrst div_rst 0 {CLOGIC:g}
-{pfd_source(pfd_release, vdd)}
+Vpfdrst pfdrst_src 0 pwl(0 {vdd:g} {pfd_release:.6e} {vdd:g} {pfd_release + EDGE / 0.8:.6e} 0)
 Rpfdrst pfdrst_src pfd_rst {RLOGIC:g}
 Cpfdrst pfd_rst 0 {CLOGIC:g}
 
-* CORE
-* Codes are static in this run, so they are tied to the rails as the logic's outputs would hold them.
-xtop ref_clk clk_out fb_clk ref_buf
-+ {tie(band_bits)} {tie(sel_bits)}
-+ {tie(code_bits(ICP1_CODE, 6))} {tie(code_bits(ICP2_CODE, 6))}
-+ run pump_en vdd 0 div_rst pfd_rst
-+ {tie(park_coarse)}
-+ {tie(park_fine)} {tie(park_fine)}
-+ hit_top hit_bot early late vdd 0 westrim_core
-Cload clk_out 0 {CLOAD:g}
+* LOOP BLOCKS
+xtop ref_clk fb_clk ref_buf vctrl vbp
++ {tie(code_bits(icp1, 6))} {tie(code_bits(icp2, 6))} vdd vdd vdd 0 pfd_rst
++ early late vdd 0 settle_core
 
-.ic v(xtop.vctrl)={vpre:.6f} v(xtop.xhold.inner)={vpre:.6f}
-.options method=trap
+* OSCILLATOR
+.model ring_model westrim_osc
+Nosc vctrl vbp vdd 0 0 0 0 op on qp qn ring_model
++ f0={fvco:.9g} vc0={item.vc_lock:.6g} kv={item.kv:.6g} kv2={item.kv2:.6g} kp={item.kp:.6g}
++ voff={item.vbp_offset:.6g} vdd0={vdd:g} push=0 phase0={phase0:.9g}
+Bclk clk 0 V=v(op)-v(on)
+
+* DIVIDERS
+.model bridge_clk adc_bridge(in_low=0 in_high=0 rise_delay={DIGITAL_DELAY:g} fall_delay={DIGITAL_DELAY:g})
+.model div_two d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay={DIGITAL_DELAY:g} fall_delay={DIGITAL_DELAY:g})
+.model div_rest d_fdiv(div_factor={N // 2} high_cycles={N // 4} i_count=0 rise_delay={DIGITAL_DELAY:g} fall_delay={DIGITAL_DELAY:g})
+.model fb_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={0.5 * vdd:g} t_rise={DAC_RAMP:g} t_fall={DAC_RAMP:g})
+Aclk [clk] [clkd] bridge_clk
+Adiv2 clkd half div_two
+Adiv58 half fbd div_rest
+Afb [fbd] [fb_src] fb_dac
+Rfb fb_src fb_clk {RSOURCE:g}
+Cfb fb_clk 0 {{cwire}}
+
+.ic v(vctrl)={vpre:.6f} v(xtop.xhold.inner)={vpre:.6f}
+.options method=trap {options}
 .control
-tran 1e-12 {tstop:.6e} 0 {TMAX:g}
-let short_ps = ({tstop:.6e} - time[length(time)-1])*1e12
-echo stop_short_ps $&short_ps
-wrdata {name}.dat v(ref_buf) v(fb_clk) v(clk_out) v(xtop.vctrl) v(xtop.vbp) v(xtop.xhold.inner)
+pre_osdi {env.workdir / 'osc.osdi'}
+save v(ref_buf) v(fb_clk) v(vctrl) v(vbp) v(xtop.xhold.inner) @c.xtop.xhold.c1[i]
+tran 1e-12 {tstop:.6e} 0 {tmax:.4e}
+{spice_run.stop_echo(tstop)}
+wrdata {name}.dat v(ref_buf) v(fb_clk) v(vctrl) v(vbp) v(xtop.xhold.inner) @c.xtop.xhold.c1[i]
 rusage all
 .endc
 .end
 """
+    return text, tstop, edges
 
 
-PROBES = ["ref_buf", "fb_clk", "clk_out", "xtop.vctrl", "xtop.vbp", "xtop.xhold.inner"]
+SETTLE_PROBES = ["ref_buf", "fb_clk", "vctrl", "vbp", "xtop.xhold.inner", "@c.xtop.xhold.c1[i]"]
 
 
-def simulate(workdir, name, text, tstop):
-    before = os.times()
-    code, content, log = run_ngspice(workdir, name, text)
-    if "Transient op failed" in content:
-        # At ff and -40 C the operating point of the whole deck fails, even with 100 Mohm on
-        # every node. The run then starts from zero node voltages with the bench's own .ic
-        # (uic), and the parked bias and ring power up within the first ns. The alignment and
-        # lock decks share that start, so their fb edges still agree.
-        code, content, log = run_ngspice(workdir, name, start_from_zero(text))
-        print(f"{name}_uic_start = 1")
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    if code != 0:
-        raise BenchError(f"{name}: ngspice exit {code}, see {log}")
-    short = [line.split()[1] for line in content.splitlines() if line.startswith("stop_short_ps")]
-    if not short or float(short[-1]) > 0.01:
-        raise BenchError(f"{name}: run did not reach {tstop:.3e} s, see {log}")
-    data = measure.read_wrdata(workdir / f"{name}.dat", PROBES)
-    return data, cpu
+def run_cost(log):
+    """Transient CPU and accepted points from rusage all."""
+    fields = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        key, sep, value = line.partition("=")
+        if sep:
+            fields[key.strip()] = value.strip()
+    try:
+        return float(fields["Transient analysis time"]), int(fields["Accepted timepoints"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{log}: no rusage figures") from None
 
 
-def start_from_zero(text):
-    # The supply node is set too, or C1 to vdd starts uncharged and lifts vctrl by vdd.
-    lines = text.splitlines()
-    index = next(i for i, line in enumerate(lines) if line.startswith("tran "))
-    lines[index] += " uic"
-    control = lines.index(".control")
-    lines.insert(control, ".ic v(vdd)={vdd}")
-    return "\n".join(lines)
-
-
-def run_ngspice(workdir, name, text):
-    (workdir / f"{name}.sp").write_text(text)
-    log = workdir / f"{name}.log"
-    with open(log, "w") as out:
-        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out,
-                              stderr=subprocess.STDOUT).returncode
-    return code, log.read_text(), log
-
-
-def preset(osc):
-    """Band nearest the target at mid-span, then the control that gives the target in it."""
-    mid = 0.5 * (vco.SPAN[0] + vco.SPAN[1])
-    table = {}
-    for band in vco.BANDS:
-        f, *_ = osc.frequency(f"search_b{band}", mid, band, f_guess=TARGET)
-        table[band] = f
-    band = min(table, key=lambda b: abs(np.log(table[b] / TARGET)))
-    known = [(mid, table[band])]
-    dv = mid + (0.02 if table[band] < TARGET else -0.02)
-    for attempt in range(5):
-        f, *_ = osc.frequency(f"preset_{attempt}", dv, band, f_guess=TARGET)
-        if abs(f / TARGET - 1) < 0.002:
-            return band, dv, f, table
-        known.append((dv, f))
-        (v1, f1), (v2, f2) = known[-2], known[-1]
-        dv = v2 + (v1 - v2) * (TARGET - f2) / (f1 - f2)
-    raise BenchError(f"no preset control within 0.2% of {TARGET / 1e9} GHz in band {band}")
-
-
-def main():
-    header, netlist, workdir, vdd = vco.environment()
-    osc = vco.Oscillator()
-
-    # PRESET CODES AND CONTROL
-    band, dv, f_preset, table = preset(osc)
-    vpre = vdd - dv
-    print(f"preset_band = {band}")
-    print(f"preset_vctrl_v = {vpre:.4f}")
-    print(f"preset_ghz = {f_preset / 1e9:.4f}")
-
-    # ALIGNMENT RUN
-    # The PFD stays in reset, so the loop is open and the fb edges of the lock run are known
-    # until its PFD is released.
-    t_align = RELEASE + 2.5 * N / TARGET + 0.5e-9
-    data, cpu_align = simulate(workdir, "align", deck("align", header, netlist, band, vpre, vdd,
-                                                       None, ALIGN_REF, t_align), t_align)
-    fb = measure.crossings(data["time"], data["fb_clk"], 0.5 * vdd, "rise")
-    if fb.size < 2:
-        raise BenchError(f"alignment run: {fb.size} fb edges")
-    first_fb = fb[1]
-    buffered = measure.crossings(data["time"], data["ref_buf"], 0.5 * vdd, "rise")
-    if buffered.size < 1 or not 0 < buffered[0] - ALIGN_REF < 0.2e-9:
-        raise BenchError("alignment run: no reference edge through refbuf")
-    refbuf_delay = buffered[0] - ALIGN_REF
-    print(f"refbuf_delay_ps = {refbuf_delay * 1e12:.2f}")
-
-    # LOCK RUN
-    # The first compared reference edge at the PFD leads the second fb edge by STEP, a 50 ps
-    # phase error.
-    ref_first = first_fb - STEP - refbuf_delay
-    pfd_release = ref_first - 0.5 / FREF
-    tstop = ref_first + (CYCLES - 0.5) / FREF
-    data, cpu_lock = simulate(workdir, "lock", deck("lock", header, netlist, band, vpre, vdd,
-                                                     pfd_release, ref_first, tstop), tstop)
+def loop_errors(data, vdd, after, current):
+    """Reference edges at the PFD, per-cycle phase errors and per-cycle charge into C1."""
     t = data["time"]
     ref = measure.crossings(t, data["ref_buf"], 0.5 * vdd, "rise")
     fb = measure.crossings(t, data["fb_clk"], 0.5 * vdd, "rise")
-    out = measure.crossings(t, data["clk_out"], 0.5 * vdd, "rise")
-    ref = ref[ref > pfd_release]
-    fb = fb[fb > pfd_release]
+    ref = ref[ref > after]
+    fb = fb[fb > after - 0.25 * PERIOD]
+    # The last reference edge keeps half a cycle of run for its pump pulses.
+    ref = ref[ref + 0.5 * PERIOD <= t[-1]]
     errors = measure.phase_errors(ref, fb)
-    np.savetxt(workdir / "phase_error.txt", np.column_stack([ref, errors]),
-               header="ref_edge_s phase_error_s")
+    charges = measure.cycle_charges(t, data[current], measure.centred_bounds(ref))
+    return ref, fb, errors, charges
 
-    # FIGURES
+
+def settling_run(env, fit, name="settle", tolerances=TOLERANCES, tmax=SETTLE_TMAX, pace=PACE):
+    item = fit.ratio(N)
+    icp1, icp2 = pump_codes()
+    params = fit.loop_params(N, icp1, icp2)
+    cycles = settle_cycles(params)
+    vpre = env.vdd - item.vc_lock
+    text, tstop, edges = settle_deck(name, env, item, icp1, icp2, vpre, cycles, tolerances,
+                                     tmax, pace)
+    before = spice_run.cpu_seconds()
+    data = spice_run.run(env.workdir, name, text, stop=tstop, probes=SETTLE_PROBES)
+    cpu = spice_run.cpu_seconds() - before
+    ref, fb, errors, charges = loop_errors(data, env.vdd, edges[0] - 0.25 * PERIOD,
+                                           "@c.xtop.xhold.c1[i]")
+    if ref.size != edges.size:
+        raise BenchError(f"{name}: {ref.size} reference edges at the PFD, {edges.size} expected")
+    seconds, points = run_cost(env.workdir / f"{name}.log")
+
+    # The time step at each oscillator edge that made fb bounds the bridge's error on it.
+    t = data["time"]
+    paired = fb[np.min(np.abs(fb[:, None] - ref[None, :]), axis=1) < 0.5 * PERIOD]
+    crossing = paired - (3 * DIGITAL_DELAY + 0.5 * DAC_RAMP)
+    index = np.clip(np.searchsorted(t, crossing), 1, t.size - 1)
+    edge_step = float(np.max(t[index] - t[index - 1]))
+    np.savetxt(env.workdir / f"{name}_cycles.txt",
+               np.column_stack([ref, errors, charges]),
+               header="ref_edge_s phase_error_s c1_charge_c (settling run, behavioural oscillator and dividers)")
+    return {"ref": ref, "errors": errors, "charges": charges, "cpu": cpu, "points": points,
+            "tran_s": seconds, "params": params, "vctrl": float(data["vctrl"][-1]),
+            "inner": float(data["xtop.xhold.inner"][-1]), "cycles": cycles,
+            "edge_step": edge_step}
+
+
+# WHOLE TRANSISTOR DECK
+
+def whole_deck(name, env, item, vctrl, tstop, ref_first, ref_cycles, pfd_release, tmax=LONG_TMAX,
+               tolerances=TOLERANCES):
+    icp1, icp2 = pump_codes()
+    return core_deck.deck(name, env, band=item.band, sel=SEL, icp1=icp1, icp2=icp2, vctrl=vctrl,
+                          tstop=tstop, tmax=tmax, ref_first=ref_first, ref_cycles=ref_cycles,
+                          pfd_release=pfd_release, tolerances=tolerances)
+
+
+def alignment(env, item, vctrl, name="align"):
+    """fb edge with the PFD in reset and the refbuf delay, from one run of the whole deck."""
+    tstop = core_deck.RELEASE + 1.3 * N / TARGET + 0.5e-9
+    text = whole_deck(name, env, item, vctrl, tstop, ALIGN_REF, 1, None)
+    before = spice_run.cpu_seconds()
+    data = spice_run.run(env.workdir, name, text, stop=tstop, probes=core_deck.PROBES, retry=True)
+    cpu = spice_run.cpu_seconds() - before
+    fb = measure.crossings(data["time"], data["fb_clk"], 0.5 * env.vdd, "rise")
+    fb = fb[fb > core_deck.RELEASE]
+    if fb.size < 1:
+        raise BenchError("alignment run: no fb edge after the release")
+    buffered = measure.crossings(data["time"], data["ref_buf"], 0.5 * env.vdd, "rise")
+    if buffered.size < 1 or not 0 < buffered[0] - ALIGN_REF < 0.2e-9:
+        raise BenchError("alignment run: no reference edge through refbuf")
+    return fb[0], buffered[0] - ALIGN_REF, cpu
+
+
+def stepped_start(first_fb, refbuf_delay, cycles):
+    """Reference source edge, PFD release and stop for a run whose first compared error is STEP."""
+    ref_first = first_fb - STEP - refbuf_delay
+    pfd_release = ref_first - 0.5 * PERIOD
+    tstop = float(f"{ref_first + (cycles - 0.5) * PERIOD:.6e}")
+    return ref_first, pfd_release, tstop
+
+
+def whole_figures(data, vdd, pfd_release):
+    t = data["time"]
+    ref, fb, errors, charges = loop_errors(data, vdd, pfd_release, "@c.xtop.xhold.c1[i]")
+    out = measure.crossings(t, data["clk_out"], 0.5 * vdd, "rise")
+    counted = fb[(fb > pfd_release) & (fb < t[-1])]
+    counts = measure.count_errors(counted, out, N)
+    signs = measure.sign_errors(errors, charges, SIGN_THRESHOLD)
+    return ref, errors, charges, counts, signs
+
+
+def ten_cycle_run(env, item, vctrl):
+    first_fb, refbuf_delay, cpu_align = alignment(env, item, vctrl)
+    ref_first, pfd_release, tstop = stepped_start(first_fb, refbuf_delay, TEN_CYCLES + 1)
+    text = whole_deck("ten", env, item, vctrl, tstop, ref_first, TEN_CYCLES + 2, pfd_release)
+    before = spice_run.cpu_seconds()
+    data = spice_run.run(env.workdir, "ten", text, stop=tstop, probes=core_deck.PROBES, retry=True)
+    cpu = spice_run.cpu_seconds() - before
+    ref, errors, charges, counts, signs = whole_figures(data, env.vdd, pfd_release)
+    if errors.size < TEN_CYCLES:
+        raise BenchError(f"ten-cycle run: {errors.size} compared cycles")
+    ref, errors, charges = ref[:TEN_CYCLES], errors[:TEN_CYCLES], charges[:TEN_CYCLES]
+    np.savetxt(env.workdir / "ten_cycles.txt", np.column_stack([ref, errors, charges]),
+               header="ref_edge_s phase_error_s c1_charge_c (ten-cycle run, whole transistor deck)")
+    return {"errors": errors, "charges": charges, "counts": counts, "signs": signs,
+            "refbuf_delay": refbuf_delay, "cpu_align": cpu_align, "cpu": cpu}
+
+
+# MODEL RESPONSE
+
+def model_step(env, fit):
+    icp1, icp2 = pump_codes()
+    folder = env.workdir / "model_step"
+    out = loop_model.fitted_step(fit, folder, n=N, icp1_code=icp1, icp2_code=icp2, step=STEP,
+                                 cycles=TEN_CYCLES, lead=LEAD, osdi=env.workdir / "osc.osdi")
+    np.savetxt(env.workdir / "model_cycles.txt", out["errors"],
+               header="phase_error_s (behavioural model deck, first stepped cycle first)")
+    return out
+
+
+def agreement(model_errors, lead_errors, transistor_errors):
+    # Agreement: the largest per-cycle difference between the two step responses, in percent
+    # of the step. Each response is taken from its own error before the step, which is the
+    # model's static phase offset and zero for the transistor run, whose alignment run sets it.
+    lead_errors = np.asarray(lead_errors, dtype=float)
+    if lead_errors.ndim != 1 or lead_errors.size == 0 or not np.all(np.isfinite(lead_errors)):
+        raise ValueError("the model's errors before the step are missing or not finite")
+    offset = float(np.mean(lead_errors))
+    return loop_equations.step_agreement_pct(np.asarray(model_errors) - offset,
+                                             np.asarray(transistor_errors), STEP)
+
+
+# SPLIT BENCH
+
+def settling_figures(settle):
+    errors = settle["errors"][LEAD:]
+    ref = settle["ref"][LEAD:]
     final = measure.final_error(errors, LAST)
-    counts = measure.count_errors(fb, out, N)
-    # Net charge into C1 over each reference cycle, from the change of its own node across a
-    # window centred on the reference edge, where the pump pulses fall.
-    c1 = 12e-12 * float(os.environ.get("SIGNOFF_CSCALE", "nan"))
-    if not np.isfinite(c1):
-        raise BenchError("SIGNOFF_CSCALE is missing")
-    half = 0.5 / FREF
-    windows = [(edge - half, edge + half) for edge in ref if edge + half <= t[-1]]
-    held = data["xtop.xhold.inner"]
-    charges = np.array([c1 * (np.interp(b, t, held) - np.interp(a, t, held)) for a, b in windows])
-    signs = measure.sign_errors(errors[:len(charges)], charges, SIGN_THRESHOLD)
-    tail = out[out > ref[-LAST]]
-    print(f"first_error_ps = {errors[0] * 1e12:.2f}")
+    drift = measure.drift(errors, LAST)
     print(f"final_error_ps = {final * 1e12:.3f}")
-    # A run that never settles still gives its final error, which is the row; the settling
-    # time is then reported as missing, never as a number.
+    print("final_error_ps: settling run (behavioural oscillator and dividers)")
+    print(f"drift_ps = {drift * 1e12:.3f}")
+    print("drift_ps: settling run")
     try:
-        settle = measure.settling_time(ref, errors, SETTLE_BOUND)
-        print(f"settle_ns = {(settle - ref[0]) * 1e9:.1f}")
+        settled = measure.settling_time(ref, errors, SETTLE_BOUND)
+        print(f"settle_ns = {(settled - ref[0]) * 1e9:.1f}")
+        print("settle_ns: settling run")
     except measure.MeasureError as err:
-        print(f"loop bench: no settling time: {err}", file=sys.stderr)
-    print(f"count_errors = {counts}")
-    print(f"sign_errors = {signs}")
-    print(f"f_out_ghz = {measure.frequency(tail) / 1e9:.5f}")
-    print(f"vctrl_final_v = {data['xtop.vctrl'][-1]:.4f}")
-    print(f"cpu_lock_s = {cpu_lock:.0f}")
-    usage = os.times()
-    print(f"cpu_total_s = {usage.children_user + usage.children_system:.0f}")
+        print(f"loop bench: settling run has no settling time: {err}", file=sys.stderr)
+    print(f"settle_first_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"settle_cycles = {errors.size}")
+    print(f"settle_vctrl_v = {settle['vctrl']:.5f}")
+    print(f"settle_points = {settle['points']}")
+    print(f"settle_fb_step_max_ps = {settle['edge_step'] * 1e12:.3f}")
+    print(f"settle_point_ms = {settle['tran_s'] / settle['points'] * 1e3:.3f}")
+    print(f"cpu_settle_s = {settle['cpu']:.0f}")
+
+
+def main():
+    start = spice_run.cpu_seconds()
+    env = spice_run.environment()
+    loop_model.build_osdi(env.workdir / "osc.osdi")
+
+    # BLOCK BENCHES AND FIT
+    fit = corner_fit_of(env)
+    fit.save(env.workdir / "fit.json")
+    item = fit.ratio(N)
+    icp1, icp2 = pump_codes()
+    params = fit.loop_params(N, icp1, icp2)
+    print(f"preset_band = {item.band}")
+    print(f"preset_vctrl_v = {env.vdd - item.vc_lock:.4f}")
+    print(f"icp1_code = {icp1}")
+    print(f"icp2_code = {icp2}")
+    for key, value in loop_equations.summary(params).items():
+        print(f"fit_{key} = {value:.3f}")
+    cpu_fit = spice_run.cpu_seconds() - start
+    print(f"cpu_fit_s = {cpu_fit:.0f}")
+
+    # SETTLING RUN
+    settle = settling_run(env, fit)
+    settling_figures(settle)
+
+    # TEN CYCLES ON TRANSISTORS
+    vctrl = settle["inner"]
+    ten = ten_cycle_run(env, item, vctrl)
+    print(f"ten_first_error_ps = {ten['errors'][0] * 1e12:.2f}")
+    print(f"ten_last_error_ps = {ten['errors'][-1] * 1e12:.2f}")
+    print(f"refbuf_delay_ps = {ten['refbuf_delay'] * 1e12:.2f}")
+    print(f"count_errors = {ten['counts']}")
+    print("count_errors: ten-cycle run (whole transistor deck)")
+    print(f"sign_errors = {ten['signs']}")
+    print("sign_errors: ten-cycle run (whole transistor deck)")
+    print(f"cpu_align_s = {ten['cpu_align']:.0f}")
+    print(f"cpu_ten_s = {ten['cpu']:.0f}")
+
+    # MODEL RESPONSE AND AGREEMENT
+    model = model_step(env, fit)
+    pct = agreement(model["errors"], model["lead_errors"], ten["errors"])
+    print(f"step_agreement_pct = {pct:.2f}")
+    print("step_agreement_pct: model deck against the ten-cycle run")
+    print(f"cpu_model_s = {model['cpu_s']:.1f}")
+    print(f"cpu_s = {spice_run.cpu_seconds() - start:.0f}")
+
+
+# LONG RUN
+# The whole transistor deck from the preset with the 50 ps step until settled. It outlasts a
+# sign-off bench, so it runs outside sign-off with its own corner files, and ngspice writes
+# its rawfile as it goes, so a run still going can be read.
+
+LONG_PROBES = core_deck.PROBES
+
+
+def batch_deck(text, raw_probes):
+    """The deck with its control section replaced by .save and .tran, for ngspice -b -r."""
+    lines = text.splitlines()
+    start = lines.index(".control")
+    end = lines.index(".endc")
+    tran = [line for line in lines[start:end] if line.startswith("tran ")]
+    if len(tran) != 1:
+        raise BenchError("deck has no single tran line")
+    vectors = " ".join(probe if probe.startswith(("@", "i(")) else f"v({probe})"
+                       for probe in raw_probes)
+    return "\n".join(lines[:start] + [f".save {vectors}", "." + tran[0]] + lines[end + 1:]) + "\n"
+
+
+def long_run(corner, cycles, folder):
+    import resource
+    import subprocess
+
+    env = corner_environment(corner, folder)
+    fit = corner_fit_of(env)
+    fit.save(env.workdir / "fit.json")
+    item = fit.ratio(N)
+    band, dv, f = item.band, item.vc_lock, item.f_lock
+    vctrl = env.vdd - dv
+    cycles = max(cycles, settle_cycles(fit.loop_params(N, *pump_codes())))
+    first_fb, refbuf_delay, _ = alignment(env, item, vctrl, name="long_align")
+    ref_first, pfd_release, tstop = stepped_start(first_fb, refbuf_delay, cycles + 1)
+    text = whole_deck("long", env, item, vctrl, tstop, ref_first, cycles + 2, pfd_release)
+    (env.workdir / "long.sp").write_text(batch_deck(text, LONG_PROBES))
+    (env.workdir / "long_setup.txt").write_text(
+        f"corner {corner}\nvdd {env.vdd}\nband {band}\nvctrl_v {vctrl:.6f}\n"
+        f"preset_ghz {f / 1e9:.5f}\n"
+        f"pfd_release_s {pfd_release:.6e}\nstop_s {tstop:.6e}\ncycles {cycles}\n"
+        f"icp1 {pump_codes()[0]}\nicp2 {pump_codes()[1]}\n"
+        f"tolerances {' '.join(f'{k}={v:g}' for k, v in TOLERANCES.items())}\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(env.workdir / "long.log", "w") as out:
+        code = subprocess.run(["ngspice", "-b", "-r", "long.raw", "long.sp"], cwd=env.workdir,
+                              stdout=out, stderr=subprocess.STDOUT).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    (env.workdir / "long_cpu.txt").write_text(f"cpu_long_s {cpu:.0f}\nexit {code}\n")
+    long_report(env.workdir)
+    if code != 0:
+        raise BenchError(f"long run: ngspice exit {code}, see {env.workdir / 'long.log'}")
+
+
+def long_report(folder):
+    folder = Path(folder)
+    setup = dict(line.split(None, 1) for line in (folder / "long_setup.txt").read_text().splitlines())
+    vdd = float(setup["vdd"])
+    pfd_release = float(setup["pfd_release_s"])
+    stop = float(setup["stop_s"])
+    data = measure.read_raw(folder / "long.raw", LONG_PROBES, partial=True)
+    t = data["time"]
+    ref, errors, charges, counts, signs = whole_figures(data, vdd, pfd_release)
+    lines = [f"corner = {setup['corner']}",
+             f"simulated_ns = {t[-1] * 1e9:.2f}",
+             f"stop_ns = {stop * 1e9:.2f}",
+             f"compared_cycles = {errors.size}",
+             f"count_errors = {counts}",
+             f"sign_errors = {signs}"]
+    if errors.size >= LAST:
+        lines += [f"final_error_ps = {measure.final_error(errors, LAST) * 1e12:.3f}",
+                  f"drift_ps = {measure.drift(errors, LAST) * 1e12:.3f}"]
+    try:
+        settled = measure.settling_time(ref, errors, SETTLE_BOUND)
+        lines.append(f"settle_ns = {(settled - ref[0]) * 1e9:.1f}")
+    except measure.MeasureError as err:
+        lines.append(f"settle_ns: none ({err})")
+    cpu = folder / "long_cpu.txt"
+    if cpu.is_file():
+        lines += cpu.read_text().splitlines()
+    np.savetxt(folder / "long_cycles.txt", np.column_stack([ref, errors, charges]),
+               header="ref_edge_s phase_error_s c1_charge_c (long run, whole transistor deck)")
+    print("\n".join(lines))
+    (folder / "long_figures.txt").write_text("\n".join(lines) + "\n")
+
+
+# TOLERANCE CHECK
+# The tt settling run again at ten times tighter tolerances and half the step and pacing period.
+
+def tolerance_check(folder, base=None):
+    """The tighter settling run against a loop bench run's own (base) or a fresh one."""
+    env = corner_environment("tt", folder)
+    loop_model.build_osdi(env.workdir / "osc.osdi")
+    if base is None:
+        fit = corner_fit_of(env)
+        fit.save(env.workdir / "fit.json")
+        normal = settling_run(env, fit, name="settle")
+    else:
+        base = Path(base)
+        fit = corner_fit.CornerFit.load(base / "fit.json")
+    tight = settling_run(env, fit, name="settle_tight", tolerances=TIGHTER,
+                         tmax=SETTLE_TMAX / 2, pace=PACE / 2)
+    if base is not None:
+        # The bench's own settling run may still be going when the tighter run starts.
+        cycles = np.loadtxt(base / "settle_cycles.txt", ndmin=2)
+        if cycles.shape[1] != 3 or not np.all(np.isfinite(cycles)):
+            raise BenchError(f"{base / 'settle_cycles.txt'}: not a settling run table")
+        log = base / "command.log"
+        cpu = [line.split("=")[1] for line in log.read_text().splitlines()
+               if line.startswith("cpu_settle_s =")] if log.is_file() else []
+        normal = {"errors": cycles[:, 1], "charges": cycles[:, 2],
+                  "cpu": float(cpu[-1]) if cpu else float("nan")}
+    if normal["errors"].size != tight["errors"].size:
+        raise BenchError("the two settling runs compare different cycles")
+    finals = [measure.final_error(run["errors"][LEAD:], LAST) for run in (normal, tight)]
+    judged = np.abs(normal["errors"]) > SIGN_THRESHOLD
+    flips = np.sign(normal["charges"]) != np.sign(tight["charges"])
+    lines = [f"final_error_ps = {finals[0] * 1e12:.3f}",
+             f"final_error_tight_ps = {finals[1] * 1e12:.3f}",
+             f"final_error_move_ps = {abs(finals[1] - finals[0]) * 1e12:.3f}",
+             f"largest_error_move_ps = {np.max(np.abs(tight['errors'] - normal['errors'])) * 1e12:.3f}",
+             f"charge_sign_flips = {int(np.count_nonzero(flips & judged))}",
+             f"charge_sign_flips_all_cycles = {int(np.count_nonzero(flips))}",
+             f"tight_fb_step_max_ps = {tight['edge_step'] * 1e12:.3f}",
+             f"cpu_settle_s = {normal['cpu']:.0f}",
+             f"cpu_settle_tight_s = {tight['cpu']:.0f}",
+             f"points_tight = {tight['points']}"]
+    print("\n".join(lines))
+    (env.workdir / "tolerance.txt").write_text("\n".join(lines) + "\n")
+    if abs(finals[1] - finals[0]) >= 0.5e-12 or np.any(flips & judged):
+        raise BenchError("the loop tolerances move the settling run")
+
+
+def settle_only(corner, folder):
+    env = corner_environment(corner, folder)
+    loop_model.build_osdi(env.workdir / "osc.osdi")
+    fit = corner_fit_of(env)
+    settling_figures(settling_run(env, fit))
+
+
+def command_line():
+    parser = argparse.ArgumentParser(description="westrim loop bench")
+    parser.add_argument("mode", nargs="?", default="bench",
+                        choices=["bench", "long", "long-report", "tolerance", "settle"])
+    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
+    parser.add_argument("--cycles", type=int, default=LONG_CYCLES)
+    parser.add_argument("--folder")
+    parser.add_argument("--base", help="loop bench run folder whose settling run the tolerance check reuses")
+    arguments = parser.parse_args()
+    folder = Path(arguments.folder or ROOT / "build" / "loop" / f"{arguments.mode}-{arguments.corner}")
+    if arguments.mode == "bench":
+        main()
+    elif arguments.mode == "long":
+        long_run(arguments.corner, arguments.cycles, folder)
+    elif arguments.mode == "long-report":
+        long_report(folder)
+    elif arguments.mode == "tolerance":
+        tolerance_check(folder, arguments.base)
+    else:
+        settle_only(arguments.corner, folder)
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (BenchError, vco.BenchError, measure.MeasureError) as err:
+        command_line()
+    except (BenchError, spice_run.SimError, measure.MeasureError, corner_fit.FitError,
+            loop_model.ModelError, core_deck.DeckError, ValueError, OSError) as err:
         print(f"loop bench failed: {err}", file=sys.stderr)
         sys.exit(1)

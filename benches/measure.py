@@ -136,6 +136,78 @@ def read_wrdata(path, names, single_scale=False):
     return result
 
 
+def _raw_name(name):
+    name = _bare_name(name)
+    if name.startswith("i(@") and name.endswith(")"):
+        return name[2:-1]
+    return name
+
+
+def read_raw(path, names, partial=False):
+    """Read an ngspice binary rawfile of one real transient plot into arrays keyed "time" and by names.
+
+    names must be the file's vectors after time, in order, where v(x) and x
+    are equal, and so are i(@c1[i]) and @c1[i]. ngspice in batch mode writes
+    the file as it runs, so partial=True reads a run still going, up to its
+    last whole time point; otherwise the point count of the header must match.
+    """
+    names = list(names)
+    if not names:
+        raise MeasureError("read_raw: no vector names given")
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    content = path.read_bytes()
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no binary section")
+    lines = content[:marker].decode("ascii", errors="replace").splitlines()
+
+    # header
+    fields = {}
+    listed = []
+    in_variables = False
+    for line in lines:
+        if in_variables and line.startswith(("\t", " ")):
+            listed.append(line.split())
+            continue
+        in_variables = False
+        key, sep, value = line.partition(":")
+        if sep:
+            fields[key.strip()] = value.strip()
+            in_variables = key.strip() == "Variables"
+    if fields.get("Flags") != "real" or "Transient" not in fields.get("Plotname", ""):
+        raise MeasureError(f"{path}: not a real transient plot")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: header lacks the variable or point count") from None
+    found = [entry[1] if len(entry) >= 3 else "" for entry in listed]
+    expected = ["time"] + [_raw_name(name) for name in names]
+    if len(found) != count or [_raw_name(name) for name in found] != expected:
+        raise MeasureError(f"{path}: vectors {found} do not match {expected}")
+
+    # data
+    body = content[marker + len("Binary:\n"):]
+    width = 8 * count
+    whole = len(body) // width
+    if not partial and (len(body) != whole * width or whole != points):
+        raise MeasureError(f"{path}: {len(body)} bytes for {points} points of {count} vectors")
+    if whole < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    data = np.frombuffer(body[:whole * width], dtype="<f8").reshape(whole, count)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: NaN or infinity in data")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    result = {"time": time.copy()}
+    for column, name in enumerate(names, start=1):
+        result[name] = data[:, column].copy()
+    return result
+
+
 # EDGES
 
 def crossings(t, v, level, edge="rise"):
@@ -228,6 +300,17 @@ def settling_time(times, errors, bound, hold=20):
     return float(times[first])
 
 
+def drift(errors, last=20):
+    """Change of the error across the last cycles, from a straight line fitted to them."""
+    errors = _vector(errors, "errors")
+    if isinstance(last, bool) or not isinstance(last, (int, np.integer)) or last < 2:
+        raise MeasureError(f"last must be an integer of 2 or more, got {last!r}")
+    if errors.size < last:
+        raise MeasureError(f"{errors.size} cycles given, need at least {last}")
+    slope = np.polyfit(np.arange(last, dtype=float), errors[-last:], 1)[0]
+    return float(slope * (last - 1))
+
+
 # CYCLE COUNT AND SIGN
 
 def cycle_counts(ref_edges, out_edges):
@@ -266,6 +349,17 @@ def cycle_charges(t, current, ref_edges):
     current_at_edge = np.interp(ref, t, current)
     at_edge = charge[sample] + 0.5 * (current[sample] + current_at_edge) * (ref - t[sample])
     return np.diff(at_edge)
+
+
+def centred_bounds(ref_edges):
+    """Cycle bounds halfway between reference edges, half a median period outside the first and last.
+
+    A cycle so bounded holds the whole pump pulse of its reference edge,
+    whether fb leads or lags.
+    """
+    ref = _increasing(ref_edges, "reference edges")
+    half = 0.5 * np.median(np.diff(ref))
+    return np.concatenate([[ref[0] - half], 0.5 * (ref[1:] + ref[:-1]), [ref[-1] + half]])
 
 
 def sign_errors(errors, charges, threshold=2e-12):

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -9,6 +7,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import spice_run  # noqa: E402
+from spice_run import SimError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -23,8 +23,12 @@ RIPPLE_FREQ = 100e6
 SETTLE = 1.0e-9
 PERIODS = 8
 MIN_EDGES = 5
-RIPPLE_START = 1.5e-9
-RIPPLE_PERIODS = 2
+# The ripple fit starts half a ripple period after the ripple, past the bias's response to its onset,
+# and spans a little over one ripple period.
+RIPPLE_START = 0.5e-9
+RIPPLE_PERIODS = 1.6
+# A stop on the sine's own breakpoint ends the run with "timestep too small" at its last point.
+STOP_OFFSET = 5e-12
 WAKE_TIME = 1e-9
 WAKE_STOP = 12e-9
 
@@ -34,25 +38,41 @@ WAKE_STOP = 12e-9
 DIV_SEL = 0
 DIV_RATIO = 2 * (5 + DIV_SEL)
 RELEASE = 0.5e-9  # rst falls after the ring's first edges in every band
-FB_PERIODS = 2.5  # run length after the release, in fb periods
-FB_NEEDED = 2.2  # shortest window that still holds two fb rising edges
+# The second fb edge comes 18.4 to 19.4 ring periods after the release at tt, later at higher
+# frequency, so 21.5 ring periods hold it with the ring edge after it. The run is 7% longer for the
+# error of the guessed frequency.
+FB_PERIODS = 2.3  # run length after the release, in fb periods
+FB_NEEDED = 2.15  # shortest window that still holds two fb rising edges
 DIV_TOLERANCE = 0.25  # ring periods, half of a slip by one ring half-period
+GUESS = (1.0e9, 4.0e9)  # band 0 guess runs, below every corner's band 0
+GUESS_PERIODS = 4  # a few percent is enough for the divider run's length
+GUESS_MARGIN = 0.98
+BAND_RATIO = 0.93  # next band's frequency over this band's
+
+# TIME STEP
+# Trap at 50 steps a cycle for frequency, capped per corner where the models return NaN. The band 7
+# divider deck runs at 4 ps at tt and ss and at 3 ps at ff, and stops at 6 ps at tt and 4 ps at ff.
+# A run that stops is retried at half the step. kick.py and loop.py keep the 2 ps they were tuned with.
+STEPS_PER_CYCLE = 50
+KEEP_STEP = 2e-12
+MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 3e-12}
 
 BLOCKS = ("delay_cell", "bias_gen", "hold", "d2s", "div2")  # every run
 CHAIN_BLOCKS = ("div58",)  # divider runs
 
 
-class BenchError(RuntimeError):
-    pass
+# kick.py and loop.py still import these names from here.
+BenchError = SimError
+RETRIES = spice_run.RETRIES
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"missing environment: {', '.join(missing)}")
-    return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-            Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    env = spice_run.environment()
+    return env.header, env.netlist, env.workdir, env.vdd
+
+
+def child_cpu():
+    return spice_run.cpu_seconds() - time.process_time()
 
 
 def missing_blocks(text, blocks=BLOCKS):
@@ -110,6 +130,8 @@ def deck(name, dv, band, vdd_scale, ripple, tstop, step, header, netlist, extra=
 
     # vctrl is forced from a source stacked on vdd behind 1k, so vdd - vctrl holds through supply
     # steps and ripple.
+    # Gmin stepping always fails on these decks, after 5 to 9 s of CPU, before source stepping
+    # finds the same operating point, so gminsteps=0 goes to source stepping at once.
     # rst is driven like the logic cell that releases it (1 kohm and 2 fF of wire), and 2 fF on fb stands
     # for the PFD and lock detector inputs.
     return f"""vco {name}
@@ -136,7 +158,7 @@ Xdiv2 clk rst q vdd 0 div2
 {chain}
 {extra}
 {start}
-.options method=trap
+.options method=trap gminsteps=0
 .control
 tran {step:.3e} {tstop:.6e}
 wrdata {name}.dat {probes}
@@ -144,85 +166,6 @@ rusage all
 .endc
 .end
 """
-
-
-RETRIES = []
-
-
-def simulate(name, workdir, text, stop, probes=PROBES):
-    # ngspice can stop on "timestep too small" where the models return NaN, so a run that
-    # stops early is repeated at half the step, and a failed operating point is solved alone.
-    for _ in range(4):
-        outcome, data = _ngspice(name, workdir, text, stop, probes)
-        if outcome == "ok":
-            return data
-        RETRIES.append(f"{name}:{outcome}")
-        if outcome == "op":
-            text = from_op(name, workdir, text)
-        else:
-            text = halve_step(text)
-    raise BenchError(f"{name}: ngspice failed, see {workdir / (name + '.log')}")
-
-
-def _ngspice(name, workdir, text, stop, probes):
-    (workdir / f"{name}.sp").write_text(text)
-    log = workdir / f"{name}.log"
-    data_file = workdir / f"{name}.dat"
-    data_file.unlink(missing_ok=True)
-    with open(log, "w") as out:
-        subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=out,
-                       stderr=subprocess.STDOUT, check=False)
-    content = log.read_text()
-    if "Transient op failed" in content:
-        return "op", None
-    if not data_file.is_file():
-        raise BenchError(f"{name}: no output, see {log}")
-    data = measure.read_wrdata(data_file, probes)
-    if data["time"][-1] < stop * (1 - 1e-9):
-        if "Timestep too small" in content:
-            return "step", None
-        raise BenchError(f"{name}: stopped at {data['time'][-1]:.3e} s before {stop:.3e} s")
-    return "ok", data
-
-
-def halve_step(text):
-    lines = text.splitlines()
-    index = next(index for index, line in enumerate(lines) if line.startswith("tran "))
-    words = lines[index].split()
-    words[1] = f"{float(words[1]) / 2:.3e}"
-    lines[index] = " ".join(words)
-    return "\n".join(lines)
-
-
-def from_op(name, workdir, text):
-    lines = text.splitlines()
-    control = lines.index(".control")
-    op_text = "\n".join(lines[:control] + [".options rshunt=1e8"] + lines[control:control + 1]
-                        + ["op", "print all", ".endc", ".end"])
-    (workdir / f"{name}_op.sp").write_text(op_text)
-    result = subprocess.run(["ngspice", "-b", f"{name}_op.sp"], cwd=workdir, capture_output=True,
-                            text=True, check=False)
-    (workdir / f"{name}_op.log").write_text(result.stdout + result.stderr)
-    values = {}
-    for line in result.stdout.splitlines():
-        key, sep, value = line.partition(" = ")
-        key = key.strip()
-        if sep and "#" not in key and key not in ("0", "gnd"):
-            try:
-                values[key] = float(value)
-            except ValueError:
-                continue
-    if not values:
-        raise BenchError(f"{name}: operating point failed, see {workdir / (name + '_op.log')}")
-
-    # every node from the op, with the deck's own .ic on top
-    own = [line for line in lines if line.startswith(".ic")]
-    start = ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())
-    body = [line for line in lines if not line.startswith(".ic")]
-    tran = next(index for index, line in enumerate(body) if line.startswith("tran "))
-    body[tran] += " uic"
-    control = body.index(".control")
-    return "\n".join(body[:control] + [start] + own + body[control:])
 
 
 def ring_edges(data, after, required=MIN_EDGES):
@@ -275,29 +218,41 @@ def chain_faults(data, vdd):
 # OSCILLATOR RUNS
 
 class Oscillator:
-    def __init__(self):
-        self.header, self.netlist, self.workdir, self.vdd = environment()
+    def __init__(self, max_step=KEEP_STEP):
+        self.max_step = max_step
+        env = spice_run.environment()
+        self.header, self.netlist, self.workdir, self.vdd = env.header, env.netlist, env.workdir, env.vdd
+        self.corner = env.corner
         self.require(BLOCKS)
         self.runs = 0
+        self.op_alone = False
 
     def require(self, blocks):
         missing = missing_blocks(self.netlist.read_text(), blocks)
         if missing:
-            raise BenchError(f"netlist {self.netlist} lacks {', '.join(missing)}, "
-                             "and the bench runs the real blocks only")
+            raise SimError(f"netlist {self.netlist} lacks {', '.join(missing)}, "
+                           "and the bench runs the real blocks only")
 
     def run(self, name, dv, band, vdd_scale=1.0, ripple=False, periods=PERIODS, f_guess=4e9,
             stop=None, extra="", wake=False, divider=False):
         if stop is None and ripple:
-            stop = RIPPLE_START + RIPPLE_PERIODS / RIPPLE_FREQ
+            stop = RIPPLE_START + RIPPLE_PERIODS / RIPPLE_FREQ + STOP_OFFSET
         elif stop is None:
             stop = SETTLE + periods / f_guess
         stop = round(stop, 13)
-        step = min(2e-12, 1 / f_guess / 50)
+        step = min(self.max_step, 1 / f_guess / STEPS_PER_CYCLE)
         text = deck(name, dv, band, vdd_scale, ripple, stop, step, self.header, self.netlist, extra,
                     wake, divider)
         self.runs += 1
-        return simulate(name, self.workdir, text, stop, probe_names(divider))
+        # Where one operating point has failed (every deck at ff), the next ones fail as well after
+        # about 4 s of source stepping, so later runs solve the operating point alone at once.
+        if self.op_alone:
+            text = spice_run.from_op(self.workdir, name, text)
+        retries = len(spice_run.RETRIES)
+        data = spice_run.run(self.workdir, name, text, stop, probe_names(divider), retry=True)
+        if any(entry.endswith(":op") for entry in spice_run.RETRIES[retries:]):
+            self.op_alone = True
+        return data
 
     def frequency(self, name, dv, band, vdd_scale=1.0, f_guess=4e9, periods=PERIODS):
         # A guess far above the real frequency leaves too few edges, so the run is repeated
@@ -375,7 +330,7 @@ def band_guess(table, f):
         if low < np.log(f) < high:
             guesses[band] = SPAN[0] + (SPAN[1] - SPAN[0]) * (np.log(f) - low) / (high - low)
     if not guesses:
-        raise BenchError(f"no band reaches {f / 1e9} GHz")
+        raise SimError(f"no band reaches {f / 1e9} GHz")
     band = min(guesses, key=lambda b: abs(guesses[b] - mid))
     return band, float(guesses[band])
 
@@ -391,30 +346,77 @@ def next_control(known, f):
     return low[0] + (high[0] - low[0]) * (f - low[1]) / (high[1] - low[1])
 
 
-def operating_point(osc, target, table):
+def curve_control(known, f):
+    """Control for f from a quadratic in log frequency through the nearest bracket and the next nearest point."""
+    secant = next_control(known, f)
+    low = max((point for point in known if point[1] < f), key=lambda point: point[1])
+    high = min((point for point in known if point[1] > f), key=lambda point: point[1])
+    others = [point for point in known if point[0] not in (low[0], high[0])]
+    if not others:
+        return secant
+    third = min(others, key=lambda point: abs(np.log(point[1] / f)))
+    controls = np.array([low[0], high[0], third[0]], dtype=float)
+    levels = np.log(np.array([low[1], high[1], third[1]], dtype=float) / f)
+    roots = np.roots(np.polyfit(controls, levels, 2))
+    inside = [root.real for root in roots if abs(root.imag) < 1e-12
+              and min(low[0], high[0]) <= root.real <= max(low[0], high[0])]
+    if not inside:
+        return secant
+    return float(min(inside, key=lambda root: abs(root - secant)))
+
+
+def borrowed_points(reference, table, band):
+    """Band 0's inner points moved to a band by the log offset between the bands, interpolated
+    linearly over the span from the two ends."""
+    table = np.asarray(table, dtype=float)
+    offsets = np.log(table[band] / table[0])
+    moved = []
+    for dv, f in reference:
+        if SPAN[0] < dv < SPAN[1]:
+            moved.append((dv, f * float(np.exp(np.interp(dv, SPAN, offsets)))))
+    return moved
+
+
+def operating_point(osc, target, table, points=None):
     # Take the band whose log-interpolated control lies nearest mid-span, then refine the
-    # control by secant steps until the frequency is within 1% of the target.
+    # control on a quadratic through the known points until the frequency is within 1% of the target.
+    # points maps a band to the (control, frequency) pairs of earlier runs in it, and gains this search's.
     f = target * 1e9
     band, dv = band_guess(table, f)
     tag = int(round(target * 10))
-    known = [(SPAN[0], table[band, 0]), (SPAN[1], table[band, 1])]
+    points = {} if points is None else points
+    known = points.setdefault(band, [(SPAN[0], table[band, 0]), (SPAN[1], table[band, 1])])
+    if len(known) > 2:
+        dv = curve_control(known, f)
+    elif band != 0 and len(points.get(0, [])) > 2:
+        dv = curve_control(known + borrowed_points(points[0], table, band), f)
     for attempt in range(4):
         measured, data, edges = osc.frequency(f"op{tag}_{attempt}", dv, band, f_guess=f)
+        known.append((dv, measured))
         if abs(measured / f - 1) < 0.01:
             return band, dv, measured, data, edges
-        known.append((dv, measured))
-        dv = next_control(known, f)
-    raise BenchError(f"{target} GHz not reached within 1% in band {band}")
+        dv = curve_control(known, f)
+    raise SimError(f"{target} GHz not reached within 1% in band {band}")
 
 
 def main():
-    osc = Oscillator()
+    env = spice_run.environment()
+    if env.corner not in MAX_STEP:
+        raise SimError(f"no maximum step for corner {env.corner}")
+    osc = Oscillator(MAX_STEP[env.corner])
+    osc.require(CHAIN_BLOCKS)
     vdd = osc.vdd
+    print(f"max_step_ps = {osc.max_step * 1e12:.2f}")
+    phase = Phases()
 
     # BAND SWEEP WITH THE DIVIDER CHAIN
+    # A divider run's length follows the guessed frequency, and a guess above the real one repeats
+    # the run, so band 0 is first measured in short runs without div58.
+    guess = tuple(osc.frequency(f"b0_{end}_guess", dv, 0, f_guess=f, periods=GUESS_PERIODS)[0]
+                  for end, dv, f in zip(("slow", "fast"), SPAN, GUESS))
+    guess = tuple(GUESS_MARGIN * f for f in guess)
     # Each run releases the dividers and counts ring periods for every fb and div2 period.
     table = np.zeros((len(BANDS), 2))
-    guess = (1.2e9, 6e9)
     chain_errors = 0
     half_errors = 0
     for band in BANDS:
@@ -429,7 +431,7 @@ def main():
             if chain_fault or half_fault:
                 print(f"{name}: divider fault (div2 {int(half_fault)}, chain {int(chain_fault)})",
                       file=sys.stderr)
-        guess = tuple(0.93 * table[band])
+        guess = tuple(BAND_RATIO * table[band])
     print(f"f_min_ghz = {table[:, 0].min() / 1e9:.4f}")
     print(f"f_max_ghz = {table[:, 1].max() / 1e9:.4f}")
     print(f"band_overlap_pct = {measure.band_overlap_pct(table):.2f}")
@@ -437,6 +439,7 @@ def main():
     print(f"div_errors = {chain_errors}")
     print(f"div_ok = {int(chain_errors == 0)}")
     print(f"div2_ok = {int(half_errors == 0)}")
+    phase.done("sweep")
 
     # WAKE FROM THE ZERO-CURRENT STATE
     # Time from en to the first edge after which every period stays within 1% of the final one.
@@ -444,12 +447,17 @@ def main():
     data = osc.run("wake", mid, 0, f_guess=table[0].mean(), stop=WAKE_STOP, wake=True)
     settled = settled_edge(ring_edges(data, WAKE_TIME))
     print(f"wake_ns = {(settled - WAKE_TIME) * 1e9:.2f}")
+    phase.done("wake")
 
     # OPERATING POINTS, KV, POWER AND PUSHING
+    # Band 0 at mid-span gives the bend of the tuning curve, which the first control of every
+    # search borrows. The wake run is no such point: its vctrl still settles through 1k into C1.
+    f_mid, *_ = osc.frequency("b0_mid", mid, 0, f_guess=np.sqrt(table[0, 0] * table[0, 1]))
+    points = {0: [(SPAN[0], table[0, 0]), (SPAN[1], table[0, 1]), (mid, f_mid)]}
     worst = 0.0
     for target in TARGETS_GHZ:
         tag = int(round(target * 10))
-        band, dv, f0, data, edges = operating_point(osc, target, table)
+        band, dv, f0, data, edges = operating_point(osc, target, table, points)
         print(f"op{tag}_band = {band}")
         print(f"op{tag}_dv_mv = {dv * 1e3:.1f}")
         print(f"op{tag}_ghz = {f0 / 1e9:.4f}")
@@ -458,7 +466,7 @@ def main():
             window = data["time"] > edges[0]
             power = np.mean(data["i(vmeter)"][window]) * vdd
             if power <= 0:
-                raise BenchError(f"ring and bias supply current has the wrong sign ({power:.3e} W)")
+                raise SimError(f"ring and bias supply current has the wrong sign ({power:.3e} W)")
             print(f"ring_bias_power_mw = {power * 1e3:.3f}")
             f_lo, *_ = osc.frequency("kv_lo", dv - KV_STEP, band, f_guess=f0)
             f_hi, *_ = osc.frequency("kv_hi", dv + KV_STEP, band, f_guess=f0)
@@ -481,12 +489,26 @@ def main():
         print(f"pushing_dc_{tag} = {dc:.4f}")
         print(f"pushing_ac_{tag} = {ac:.4f}")
         worst = max(worst, measure.worst_magnitude([dc, ac]))
+        phase.done(f"op{tag}")
     print(f"pushing_pct_per_pct = {worst:.4f}")
     print(f"runs = {osc.runs}")
+    print(f"op_alone = {int(osc.op_alone)}")
     print(f"retried_runs = {len(RETRIES)}")
     if RETRIES:
         print("retried: " + " ".join(RETRIES), file=sys.stderr)
-    print(f"cpu_s = {time.process_time() + child_cpu():.1f}")
+    print(f"cpu_s = {spice_run.cpu_seconds():.1f}")
+
+
+class Phases:
+    """CPU of each part of the bench, printed as it ends."""
+
+    def __init__(self):
+        self.mark = spice_run.cpu_seconds()
+
+    def done(self, name):
+        now = spice_run.cpu_seconds()
+        print(f"cpu_{name}_s = {now - self.mark:.1f}")
+        self.mark = now
 
 
 def count_devices(texts, top):
@@ -508,7 +530,7 @@ def count_devices(texts, top):
 
     def expand(cell):
         if cell not in cells:
-            raise BenchError(f"subcircuit {cell} not found for the device count")
+            raise SimError(f"subcircuit {cell} not found for the device count")
         return sum(1 if item == "n" else expand(item) for item in cells[cell])
 
     return sum(expand(cell) for cell in top)
@@ -530,17 +552,12 @@ def step_cost(log):
         return (float(fields["Transient analysis time"]), int(fields["Accepted timepoints"]),
                 int(fields["Transient iterations"]))
     except (KeyError, ValueError):
-        raise BenchError(f"{log}: no rusage figures") from None
-
-
-def child_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
+        raise SimError(f"{log}: no rusage figures") from None
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError) as err:
+    except (SimError, measure.MeasureError) as err:
         print(f"vco bench failed: {err}", file=sys.stderr)
         sys.exit(1)

@@ -131,10 +131,21 @@ def step_response(p, step, cycles, leak=0.0):
     run exactly between edges, so the reference sampling is modelled rather
     than approximated by a delay. leak (A) is drawn from vctrl.
     """
+    return free_response(p, step, cycles, leak=leak)
+
+
+def free_response(p, error0, cycles, control0=0.0, leak=0.0):
+    """Phase error (s, fb minus reference) at each reference edge from a given start.
+
+    The first compared fb edge lags its reference edge by error0, and vdd - vctrl
+    (and vbp with it) starts control0 (V) above its locking value. Pumps act from
+    the first edge on, as after a wake or a reference step.
+    """
     if not isinstance(cycles, int) or cycles < 1:
         raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
-    if not math.isfinite(step):
-        raise ValueError("step must be finite")
+    for name, value in (("error0", error0), ("control0", control0), ("leak", leak)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} must be finite, got {value!r}")
     fvco = p.n * p.fref
     period = p.period
 
@@ -152,10 +163,10 @@ def step_response(p, step, cycles, leak=0.0):
                       [0, 0, 0, 0]], dtype=float)
     transition = expm(a * period)
 
-    state = np.array([0.0, 0.0, 0.0, 1.0])
+    state = np.array([control0, control0, 0.0, 1.0])
     errors = np.empty(cycles)
     for cycle in range(cycles):
-        error = step - state[2] / fvco
+        error = error0 - state[2] / fvco
         errors[cycle] = error
 
         # An error > 0 (fb lags) asserts up, which lowers vctrl and vbp.
@@ -167,6 +178,21 @@ def step_response(p, step, cycles, leak=0.0):
             state[1] += p.icp2 * error / p.c_bias
         state = transition @ state
     return errors
+
+
+def settled_cycle(errors, bound, hold=20):
+    """First cycle from which |error| stays under bound to the end; raises when fewer than hold remain."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be a finite 1-D sequence")
+    if isinstance(bound, bool) or not isinstance(bound, (int, float)) or not bound > 0:
+        raise ValueError(f"bound must be positive, got {bound!r}")
+    outside = np.nonzero(np.abs(errors) >= bound)[0]
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if errors.size - first < hold:
+        raise ValueError(f"error stays under {bound:.3e} s for only {errors.size - first} cycles "
+                         f"at the end, need {hold}")
+    return first
 
 
 def step_agreement_pct(errors, reference, step):

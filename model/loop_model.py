@@ -4,6 +4,10 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
+from model import codes
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "osc.va"
 OSDI = ROOT / "build" / "model" / "osc.osdi"
@@ -228,8 +232,8 @@ def build_osdi(target=OSDI):
     return target
 
 
-def read_vcd(path):
-    """Rising-edge times of each signal in an ngspice eprvcd file."""
+def _vcd_changes(path):
+    """Value changes (time, value) of each signal in an ngspice eprvcd file, initial dump first."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no event dump")
@@ -263,13 +267,27 @@ def read_vcd(path):
             raise ModelError(f"{path}:{number}: unread line {line.strip()!r}")
     if scale is None or not codes:
         raise ModelError(f"{path}: no timescale or no signals")
+    return state
 
-    # A rise is a change to 1 from 0, timed after the dump of initial values.
+
+def read_vcd_edges(path):
+    """Rising and falling times of each signal, as {name: (rises, falls)}.
+
+    A rise is a change to 1 from 0 and a fall one to 0 from 1, timed after the
+    dump of initial values.
+    """
     edges = {}
-    for name, changes in state.items():
-        edges[name] = [time for (time, value), (_, last) in zip(changes[1:], changes[:-1])
-                       if value == "1" and last == "0" and time is not None]
+    for name, changes in _vcd_changes(path).items():
+        pairs = list(zip(changes[1:], changes[:-1]))
+        edges[name] = tuple([time for (time, value), (_, last) in pairs
+                             if value == new and last == old and time is not None]
+                            for new, old in (("1", "0"), ("0", "1")))
     return edges
+
+
+def read_vcd(path):
+    """Rising-edge times of each signal in an ngspice eprvcd file."""
+    return {name: rises for name, (rises, _) in read_vcd_edges(path).items()}
 
 
 def run(setup, folder, header=None, osdi=None):
@@ -310,3 +328,47 @@ def run(setup, folder, header=None, osdi=None):
             raise ModelError(f"{name}: {len(edges.get(name, []))} rising edges in {setup.cycles} cycles")
     return {"ref": edges["refd"], "fb": edges["fbd"], "vctrl_final": vctrl, "cpu_s": cpu,
             "log": log}
+
+
+# FITTED LOOP
+
+def setup_from_fit(fit, n, icp1_code, icp2_code, **changes):
+    """Loop setup at a corner fit, N and pump codes; the deck runs without device models."""
+    item = fit.ratio(n)
+    icp1_up, icp1_dn = icp1_code * item.icp1_up, icp1_code * item.icp1_dn
+    icp2_up, icp2_dn = icp2_code * item.icp2_up, icp2_code * item.icp2_dn
+    # The pump's own PFD reset pulse takes both currents, so only their difference acts.
+    values = dict(fref=fit.fref, n=n, vc0=item.vc_lock, kv=item.kv, kv2=item.kv2,
+                  kp_ratio=item.kp / item.kv, icp1=icp1_up, icp2=icp2_up,
+                  mismatch1=icp1_dn / icp1_up - 1, mismatch2=icp2_dn / icp2_up - 1,
+                  c1=fit.c1, gm_b=item.gm_b, f_bias=item.f_bias, vdd=fit.vdd,
+                  tmax=min(1e-12, 0.02 / (n * fit.fref)))
+    values.update(changes)
+    return LoopSetup(**values)
+
+
+def fitted_step(fit, folder, n=16, icp1_code=None, icp2_code=None, step=50e-12, cycles=30,
+                lead=10, osdi=None, **changes):
+    """Per-cycle phase error (s, fb minus reference) of the model deck after a reference step.
+
+    The loop runs lead cycles in lock before the reference edges move earlier by
+    step; the first returned error is the first stepped edge. Codes default to
+    the register reset values.
+    """
+    icp1_code = codes.icp1_code(n) if icp1_code is None else icp1_code
+    icp2_code = codes.ICP2_NOMINAL if icp2_code is None else icp2_code
+    setup = setup_from_fit(fit, n, icp1_code, icp2_code, step=step, step_cycle=lead,
+                           cycles=lead + cycles, **changes)
+    out = run(setup, folder, osdi=osdi)
+    ref = np.asarray(out["ref"][:setup.cycles])
+    fb = np.asarray(out["fb"])
+    half = 0.5 * setup.period
+    errors = []
+    for cycle, time in enumerate(ref):
+        near = fb[np.abs(fb - time) < half]
+        if near.size != 1:
+            raise ModelError(f"reference cycle {cycle}: {near.size} fb edges")
+        errors.append(near[0] - time)
+    errors = np.array(errors)
+    return {"errors": errors[lead:], "lead_errors": errors[:lead], "ref": ref[lead:],
+            "cpu_s": out["cpu_s"], "setup": setup, "log": out["log"]}

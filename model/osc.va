@@ -14,6 +14,7 @@ module westrim_osc(vctrl, vbp, vdd, vss, b0, b1, b2, op, on, qp, qn);
   (* type="instance" *) parameter real kv = 6.0e9 from [0:inf);   // Hz/V of vdd - vctrl, vbp following
   (* type="instance" *) parameter real kv2 = 0.0;                  // Hz/V^2
   (* type="instance" *) parameter real kp = 2.7e9 from [0:inf);   // Hz/V of vdd - vbp at fixed vctrl
+  (* type="instance" *) parameter real voff = 0.0;                 // V of vbp - vctrl at f0
   (* type="instance" *) parameter real vdd0 = 0.7 from (0:inf);
   (* type="instance" *) parameter real push = 0.0;                 // %/% of supply, both controls fixed to vdd
   (* type="instance" *) parameter real bstep = 0.0 from [0:inf);  // added period per band code, fraction of band 0
@@ -36,7 +37,7 @@ module westrim_osc(vctrl, vbp, vdd, vss, b0, b1, b2, op, on, qp, qn);
          + 1.0*(1 + tanh((V(b1, vss) - 0.5*s)/0.02))
          + 2.0*(1 + tanh((V(b2, vss) - 0.5*s)/0.02));
 
-    f = f0 + kv*(u - vc0) + kv2*(u - vc0)*(u - vc0) + kp*(w - u);
+    f = f0 + kv*(u - vc0) + kv2*(u - vc0)*(u - vc0) + kp*(w - u + voff);
     f = f*(1 + push*(s - vdd0)/vdd0)/(1 + bstep*code);
     if (f < fmin)
       f = fmin;

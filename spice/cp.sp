@@ -1,4 +1,4 @@
-.subckt cp up upb dn dnb c0 c1 c2 c3 c4 c5 vbn out en vdd vss
+.subckt cp up upb dn dnb c0 c1 c2 c3 c4 c5 vbn out en vdd vss params: unit=1
 * ENABLE
 Nmenp enb en vdd vdd pmos_lvt nfin=1 l=20n
 Nmenn enb en vss vss nmos_lvt nfin=1 l=20n
@@ -6,8 +6,10 @@ Nmpoff pd en vdd vdd pmos_lvt nfin=1 l=20n
 Nmnoff nb enb vss vss nmos_lvt nfin=1 l=20n
 
 * REFERENCE FROM VBN
-Nmref pd vbn ra vss nmos_slvt nfin=1 l=40n $ one fin of the ring's tail device, so the pump tracks the ring bias
-Nmrefen ra en vss vss nmos_slvt nfin=2 l=20n
+* unit is a whole number of reference fins and scales every leg's current. The proportional
+* pump takes 2, so its nominal code sits near mid-scale.
+Nmref pd vbn ra vss nmos_slvt nfin={unit} l=40n $ unit fins of the ring's tail device, so the pump tracks the ring bias
+Nmrefen ra en vss vss nmos_slvt nfin={2*unit} l=20n
 Nmpdio pd pd vdd vdd pmos_slvt nfin=16 l=60n $ 16 fins: unit leg is one sixteenth of the reference
 
 * SINK BIAS
@@ -73,9 +75,19 @@ Nmpw4 sp4 c4b vdd vdd pmos_lvt nfin=16 l=20n
 Nmsp5 tp pd sp5 vdd pmos_slvt nfin=32 l=60n
 Nmpw5 sp5 c5b vdd vdd pmos_lvt nfin=32 l=20n
 
+* DUMP SWITCH DELAY
+* upb leads up by about 5 ps at the pfd's rising edge, so the sink's dump switch opened before its
+* output switch closed and the legs drew that charge from the output, about 7 ps of balance.
+* Two inverters delay the dump switch by about 12 ps, so the sink makes before it breaks, as the
+* source does with dnb.
+Nmdb1p ub1 upb vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins: sets the delay against the pfd's skew
+Nmdb1n ub1 upb vss vss nmos_lvt nfin=2 l=20n
+Nmdb2p ubd ub1 vdd vdd pmos_lvt nfin=2 l=20n
+Nmdb2n ubd ub1 vss vss nmos_lvt nfin=2 l=20n
+
 * STEERING SWITCHES
 Nmupo out up tn vss nmos_slvt nfin=4 l=20n $ 4 fins: 40 uA at the top of the span
-Nmupd dump upb tn vss nmos_slvt nfin=4 l=20n
+Nmupd dump ubd tn vss nmos_slvt nfin=4 l=20n
 Nmdno out dnb tp vdd pmos_slvt nfin=8 l=20n $ 8 fins: 40 uA at the bottom of the span
 Nmdnd dump dn tp vdd pmos_slvt nfin=8 l=20n
 
@@ -104,6 +116,8 @@ Cw_rp rp vss {cwire}
 Cw_rsn rsn vss {cwire}
 Cw_rsp rsp vss {cwire}
 Cw_at at vss {cwire}
+Cw_ub1 ub1 vss {cwire}
+Cw_ubd ubd vss {cwire}
 Cw_c0b c0b vss {cwire}
 Cw_c1b c1b vss {cwire}
 Cw_c2b c2b vss {cwire}

@@ -47,9 +47,10 @@ Nm20 a2 b2 vss vss nmos_lvt nfin=1 l=20n
 * 14 to 12 fins: 20 fF plus div2 at 7 GHz ff and 5 GHz ss, trip point at vdd/2
 Nm21 out a2 vdd vdd pmos_lvt nfin=14 l=20n
 Nm22 out a2 vss vss nmos_lvt nfin=12 l=20n
-* dummy driver keeps b2 loaded like a2
-Nm23 bd b2 vdd vdd pmos_lvt nfin=14 l=20n
-Nm24 bd b2 vss vss nmos_lvt nfin=12 l=20n
+* Dummy gates keep b2 loaded like a2. Their drains sit on the rails: a dummy inverter's unloaded
+* output was a 0.05 ps node on which the models returned NaN at 2 ps steps at ff.
+Nm23 vdd b2 vdd vdd pmos_lvt nfin=14 l=20n
+Nm24 vss b2 vss vss nmos_lvt nfin=12 l=20n
 
 * WIRE LOADS
 Cw_enb enb vss {cwire}
@@ -62,5 +63,4 @@ Cw_fb fb vss {cwire}
 Cw_a2 a2 vss {cwire}
 Cw_b2 b2 vss {cwire}
 Cw_out out vss {cwire}
-Cw_bd bd vss {cwire}
 .ends

@@ -14,7 +14,7 @@ xlock up dn ref_buf fb_clk early late vdd vss lock_det
 * PUMPS
 * icp1 charges the loop capacitor, icp2 kicks the bias generator's vbp.
 xcp1 up upb dn dnb ia0 ia1 ia2 ia3 ia4 ia5 vbn vctrl pump_en vdd vss cp
-xcp2 up upb dn dnb ib0 ib1 ib2 ib3 ib4 ib5 vbn vbp pump_en vdd vss cp
+xcp2 up upb dn dnb ib0 ib1 ib2 ib3 ib4 ib5 vbn vbp pump_en vdd vss cp unit=2
 
 * LOOP CAPACITOR AND BIAS
 xhold vctrl hold_en preset vdd vss hold
@@ -32,7 +32,9 @@ xdiv58 half div_rst sel0 sel1 fb_clk vdd vss div58
 xcoarse ref_buf cc0 cc1 cc2 cc3 cc4 cc5 cc6 dref vdd vss coarse_dly
 xfine_top dref ft0 ft1 ft2 ft3 ft4 ft5 ft6 dtop vdd vss vcdl
 xfine_bot dref fb0 fb1 fb2 fb3 fb4 fb5 fb6 dbot vdd vss vcdl
-xcmp_top dtop clk_out hit_top vdd vss edge_cmp
-xcmp_bot dbot clk_out hit_bot vdd vss edge_cmp
+* The delayed reference clocks each comparator and clk_out is its data, so q holds one decision
+* a reference cycle (clk_out high at the delayed edge) for the logic to sample.
+xcmp_top clk_out dtop hit_top vdd vss edge_cmp
+xcmp_bot clk_out dbot hit_bot vdd vss edge_cmp
 
 .ends

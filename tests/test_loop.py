@@ -195,6 +195,16 @@ def test_read_vcd_refuses_garbled(tmp_path, text):
         loop_model.read_vcd(path)
 
 
+def test_read_vcd_edges_rises_and_falls(tmp_path):
+    path = tmp_path / "run.vcd"
+    path.write_text(VCD)
+    edges = loop_model.read_vcd_edges(path)
+    assert edges["refd"][0] == pytest.approx([100e-12, 4100e-12], abs=1e-18)
+    assert edges["refd"][1] == pytest.approx([2100e-12], abs=1e-18)
+    assert edges["fbd"][0] == pytest.approx([4120e-12], abs=1e-18)
+    assert edges["fbd"][1] == pytest.approx([150e-12], abs=1e-18)
+
+
 def test_read_vcd_missing(tmp_path):
     with pytest.raises(loop_model.ModelError):
         loop_model.read_vcd(tmp_path / "none.vcd")
@@ -231,3 +241,46 @@ def test_closed_loop_follows_equations(tmp_path):
     after = errors[setup.step_cycle:]
     assert after[0] == pytest.approx(setup.step, abs=2e-12)
     assert loop.step_agreement_pct(after, predicted, setup.step) < 5
+
+
+# FREE RESPONSE AND SETTLING
+
+def test_free_response_equals_step_response():
+    p = replace(plain(1.0), f_bias=60e6, sampling_delay=True)
+    assert loop.free_response(p, 50e-12, 80) == pytest.approx(loop.step_response(p, 50e-12, 80))
+
+
+def test_free_response_control_offset_runs_fast():
+    # With pumps too weak to act, a control kv x 1 mV above lock gains kv x 1 mV x T cycles a
+    # reference period, so fb leads by that over fvco each cycle.
+    p = replace(plain(1.0), icp1=1e-18, icp2=1e-18)
+    errors = loop.free_response(p, 0.0, 4, control0=1e-3)
+    per_cycle = p.kv * 1e-3 * p.period / (p.n * p.fref)
+    assert errors == pytest.approx([0, -per_cycle, -2 * per_cycle, -3 * per_cycle], rel=1e-6)
+    slower = loop.free_response(p, 0.0, 4, control0=-1e-3)
+    assert slower[3] == pytest.approx(3 * per_cycle, rel=1e-6)
+
+
+def test_free_response_refuses_bad_start():
+    with pytest.raises(ValueError):
+        loop.free_response(plain(), float("nan"), 10)
+    with pytest.raises(ValueError):
+        loop.free_response(plain(), 0.0, 10, control0=None)
+    with pytest.raises(ValueError):
+        loop.free_response(plain(), 0.0, 0)
+
+
+def test_settled_cycle_known_answer():
+    errors = np.array([50, -20, 12, 9, -9.9, 3, 1, 0.5] + [0.1] * 20) * 1e-12
+    assert loop.settled_cycle(errors, 10e-12) == 3
+    assert loop.settled_cycle(errors[::-1][:8], 60e-12, hold=8) == 0
+
+
+def test_settled_cycle_refuses_short_hold():
+    errors = np.array([50] * 30 + [1] * 10) * 1e-12
+    with pytest.raises(ValueError):
+        loop.settled_cycle(errors, 10e-12)
+    with pytest.raises(ValueError):
+        loop.settled_cycle([], 10e-12)
+    with pytest.raises(ValueError):
+        loop.settled_cycle(errors, 0.0)

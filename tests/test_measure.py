@@ -7,15 +7,18 @@ import pytest
 from measure import (
     MeasureError,
     band_overlap_pct,
+    centred_bounds,
     count_errors,
     cycle_charges,
     crossings,
     cycle_counts,
+    drift,
     final_error,
     frequency,
     periods,
     phase_errors,
     pushing_pct_per_pct,
+    read_raw,
     read_wrdata,
     ripple_pushing_pct_per_pct,
     settling_time,
@@ -144,6 +147,58 @@ def test_read_wrdata_second_sweep_fails(tmp_path):
         read_wrdata(path, ["v(a)", "v(b)"])
 
 
+# READ_RAW
+
+def test_read_raw_case():
+    # ramp of 1 V/ns into 1 kohm and 1 pF: i(C) = 1 mA (1 - exp(-t/1 ns)) into its first node
+    data = read_raw(CASES / "raw_ramp.raw", ["v(a)", "@c1[i]"])
+    t = data["time"]
+    assert t[0] == 0.0 and t[-1] == pytest.approx(1 * NS)
+    assert data["v(a)"] == pytest.approx(t / NS, abs=1e-12)
+    assert data["@c1[i]"] == pytest.approx(1e-3 * (1 - np.exp(-t / NS)), rel=2e-3, abs=1e-9)
+    assert read_raw(CASES / "raw_ramp.raw", ["a", "i(@c1[i])"])["a"] == pytest.approx(t / NS)
+
+
+def test_read_raw_swapped_names_fail():
+    with pytest.raises(MeasureError, match="do not match"):
+        read_raw(CASES / "raw_ramp.raw", ["@c1[i]", "a"])
+    with pytest.raises(MeasureError, match="do not match"):
+        read_raw(CASES / "raw_ramp.raw", ["a"])
+
+
+def test_read_raw_run_still_going(tmp_path):
+    whole = (CASES / "raw_ramp.raw").read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(whole[:-30])
+    with pytest.raises(MeasureError, match="bytes"):
+        read_raw(cut, ["a", "@c1[i]"])
+    data = read_raw(cut, ["a", "@c1[i]"], partial=True)
+    full = read_raw(CASES / "raw_ramp.raw", ["a", "@c1[i]"])
+    assert data["time"].size == full["time"].size - 2
+    assert data["a"] == pytest.approx(full["a"][:-2])
+
+
+@pytest.mark.parametrize("edit", [
+    lambda b: b.replace(b"Binary:", b"Values:"),
+    lambda b: b.replace(b"Flags: real", b"Flags: complex"),
+    lambda b: b.replace(b"No. Variables: 3", b"No. Variables: x"),
+    lambda b: b[:b.find(b"Binary:") + 8] + b"\x00" * 40,
+    lambda b: b[:b.find(b"Binary:") + 8] + b"\x00\x00\x00\x00\x00\x00\xf8\x7f" * 6,
+])
+def test_read_raw_garbled(tmp_path, edit):
+    bad = tmp_path / "bad.raw"
+    bad.write_bytes(edit((CASES / "raw_ramp.raw").read_bytes()))
+    with pytest.raises(MeasureError):
+        read_raw(bad, ["a", "@c1[i]"], partial=True)
+
+
+def test_read_raw_missing(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        read_raw(tmp_path / "none.raw", ["a"])
+    with pytest.raises(MeasureError):
+        read_raw(CASES / "raw_ramp.raw", [])
+
+
 # CROSSINGS
 
 def test_crossings_piecewise_exact():
@@ -264,6 +319,34 @@ def test_final_error_bad_input(errors):
         final_error(errors)
 
 
+def test_drift_of_a_ramp_both_signs():
+    early = [50 * PS] * 10
+    rising = list(np.arange(20) * 0.1 * PS)
+    assert drift(early + rising) == pytest.approx(1.9 * PS)
+    assert drift(early + rising[::-1]) == pytest.approx(-1.9 * PS)
+    assert drift(rising[::-1] + rising, last=20) == pytest.approx(1.9 * PS)
+    assert drift(rising + rising[::-1], last=20) == pytest.approx(-1.9 * PS)
+
+
+def test_drift_of_a_flat_and_a_ringing_tail():
+    assert drift([50 * PS] + [-3 * PS] * 20) == pytest.approx(0.0, abs=1e-18)
+    rising = np.arange(20) * 0.1 * PS
+    assert drift(rising - 7 * PS) == pytest.approx(drift(rising + 7 * PS))
+    assert drift(np.arange(40) * 0.1 * PS, last=40) == pytest.approx(3.9 * PS)
+
+
+@pytest.mark.parametrize("errors, last", [
+    ([1 * PS] * 19, 20),
+    ([], 20),
+    ([1 * PS] * 19 + [float("nan")], 20),
+    ([1 * PS] * 20, 1),
+    ([1 * PS] * 20, 2.5),
+])
+def test_drift_bad_input(errors, last):
+    with pytest.raises(MeasureError):
+        drift(errors, last)
+
+
 def decaying(count=60):
     cycle = np.arange(count)
     return cycle * 4 * NS, 50 * PS * np.exp(-cycle / 10) * (-1.0) ** cycle
@@ -377,6 +460,45 @@ def test_cycle_charges_ramp_between_samples():
     # integral of i = t from 0.5 to 2.5 is (2.5**2 - 0.5**2) / 2 = 3
     assert cycle_charges(t, current, [0.5, 2.5]) == pytest.approx([3.0])
     assert cycle_charges(t, current, [0.5, 1.5, 2.5]) == pytest.approx([1.0, 2.0])
+
+
+def test_centred_bounds():
+    ref = np.array([1.0, 2.0, 3.0, 4.5]) * 4 * NS
+    bounds = centred_bounds(ref)
+    assert bounds == pytest.approx(np.array([0.5, 1.5, 2.5, 3.75, 5.0]) * 4 * NS)
+
+
+@pytest.mark.parametrize("ref", [[1.0], [2.0, 1.0], [1.0, float("nan")]])
+def test_centred_bounds_bad_input(ref):
+    with pytest.raises(MeasureError):
+        centred_bounds(ref)
+
+
+def pump_current(t, ref, widths, current):
+    """Capacitor current of pump pulses that start at each reference edge (a negative width
+    starts the pulse that much before it, as when fb leads)."""
+    out = np.zeros_like(t)
+    for edge, width in zip(ref, widths):
+        start, stop = (edge, edge + width) if width > 0 else (edge + width, edge)
+        sign = -1.0 if width > 0 else 1.0
+        out += np.where((t >= start) & (t < stop), sign * current, 0.0)
+    return out
+
+
+def test_capacitor_charge_per_cycle_both_signs():
+    # fb lags by 30 ps (up sinks 2 uA from C1), then leads by 20 ps (dn sources 2 uA)
+    period = 4 * NS
+    ref = np.arange(1, 4) * period
+    t = np.arange(0, 4.5 * period, 0.25 * PS)
+    widths = [30 * PS, -20 * PS, 30 * PS]
+    current = pump_current(t, ref, widths, 2e-6)
+    charges = cycle_charges(t, current, centred_bounds(ref))
+    assert charges == pytest.approx([-60e-18, 40e-18, -60e-18], rel=0.02)
+    errors = [30 * PS, -20 * PS, 30 * PS]
+    assert sign_errors(errors, charges) == 0
+    assert sign_errors(errors, -charges) == 3
+    # bounded at the edges themselves, the leading pulse falls in the cycle before
+    assert cycle_charges(t, current, ref) == pytest.approx([40e-18 - 60e-18, -60e-18], rel=0.02)
 
 
 @pytest.mark.parametrize("t, current, ref", [
@@ -577,3 +699,59 @@ def test_pushing_bad_input(args):
 def test_worst_magnitude_bad_input(values):
     with pytest.raises(MeasureError):
         worst_magnitude(values)
+
+
+# LOCK PLOT INPUT
+
+def test_plot_table_refuses_missing_and_garbled(tmp_path):
+    import plot_lock
+    good = tmp_path / "good.txt"
+    np.savetxt(good, np.column_stack([np.arange(12.0), np.ones(12), -np.ones(12)]))
+    assert plot_lock.table(good, 3, 10).shape == (12, 3)
+    with pytest.raises(MeasureError, match="no such file"):
+        plot_lock.table(tmp_path / "none.txt", 3, 10)
+    with pytest.raises(MeasureError):
+        plot_lock.table(good, 3, 13)
+    with pytest.raises(MeasureError):
+        plot_lock.table(good, 2, 10)
+    bad = tmp_path / "bad.txt"
+    bad.write_text(good.read_text().replace("1.0", "x", 1).replace("1.000000000000000000e+00", "nan", 1))
+    with pytest.raises(MeasureError):
+        plot_lock.table(bad, 3, 10)
+
+
+# STEP AGREEMENT
+
+def loop_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(
+        "loop_bench", Path(__file__).resolve().parents[1] / "benches" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_agreement_known_answer_both_orders():
+    bench = loop_bench()
+    transistors = np.array([50.0, 40.0, 30.0, 20.0, 12.0, 6.0, 2.0, 0.0, -2.0, -3.0]) * PS
+    model = transistors.copy()
+    model[3] += 6 * PS
+    model[6] -= 4 * PS
+    lead = np.full(4, 1.5 * PS)
+    # the model's own pre-step error is taken off before the comparison
+    assert bench.agreement(model + 1.5 * PS, lead, transistors) == pytest.approx(12.0)
+    assert bench.agreement(transistors + 1.5 * PS, lead, model) == pytest.approx(12.0)
+    assert bench.agreement(model, np.zeros(4), transistors) == pytest.approx(12.0)
+    assert bench.agreement(model + 1.5 * PS, np.zeros(4), transistors) == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("model, lead, transistors", [
+    ([1 * PS] * 10, [0.0], [1 * PS] * 9),
+    ([1 * PS] * 10, [0.0], [float("nan")] + [1 * PS] * 9),
+    ([], [0.0], []),
+    ([1 * PS] * 10, [], [1 * PS] * 10),
+])
+def test_agreement_bad_input(model, lead, transistors):
+    bench = loop_bench()
+    with pytest.raises(ValueError):
+        bench.agreement(model, lead, transistors)

@@ -72,7 +72,8 @@ def test_bench_without_a_block_exits_with_message(tmp_path, bench, block):
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.7")
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.7", SIGNOFF_CORNER="tt",
+               SIGNOFF_RSCALE="1", SIGNOFF_CSCALE="1", SIGNOFF_CWIRE="0.15e-15")
     result = subprocess.run([sys.executable, str(BENCHES / bench)], env=env, capture_output=True,
                             text=True, timeout=60)
     assert result.returncode == 1
@@ -86,7 +87,9 @@ def test_oscillator_refuses_a_netlist_without_hold(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    for name, value in (("VDD", "0.7"), ("CORNER", "tt"), ("RSCALE", "1"), ("CSCALE", "1"),
+                        ("CWIRE", "0.15e-15")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
     with pytest.raises(vco.BenchError, match="lacks hold"):
         vco.Oscillator()
 
@@ -233,6 +236,18 @@ def test_ripple_fit_ignores_slow_drift():
     assert vco.ripple_fit(edges, 1.5 * NS, 100e6) == pytest.approx(1e-3, rel=0.02)
 
 
+@pytest.mark.parametrize("f0", [2.5e9, 4e9])
+def test_ripple_fit_over_the_bench_window(f0):
+    # one ripple period and a little more, with drift, as the bench runs it
+    start = vco.RIPPLE_START
+    stop = start + vco.RIPPLE_PERIODS / vco.RIPPLE_FREQ
+    # fm_edges leaves out the last whole cycle, which the run keeps
+    edges = fm_edges(f0, 1e-3, start, 100e6, start + 0.5 / 100e6, stop + 1 / f0, theta=0.7, drift=2e6)
+    assert edges[-1] < stop
+    assert vco.ripple_fit(edges, start, 100e6) == pytest.approx(1e-3, rel=0.02)
+    assert vco.ripple_fit(edges, start, 100e6) != pytest.approx(5e-4, rel=0.1)
+
+
 def test_ripple_fit_of_a_clean_clock_is_zero():
     edges = np.arange(6.5 * NS, 21.5 * NS, 250 * PS)
     assert vco.ripple_fit(edges, 1.5 * NS, 100e6) < 1e-9
@@ -342,6 +357,88 @@ def test_secant_with_falling_frequency():
 def test_secant_without_bracket_fails():
     with pytest.raises(MeasureError):
         vco.next_control([(0.25, 2e9), (0.45, 3e9)], 4e9)
+
+
+# log f rises by 8 /V less 20 /V^2 from 2 GHz at 0.25 V
+SLOPE, BEND = 8.0, 20.0
+
+
+def log_quadratic(dv):
+    return 2e9 * np.exp(SLOPE * (dv - 0.25) - BEND * (dv - 0.25) ** 2)
+
+
+def quadratic_root(f):
+    return 0.25 + (SLOPE - np.sqrt(SLOPE ** 2 - 4 * BEND * np.log(f / 2e9))) / (2 * BEND)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("target", [3.0e9, 4.0e9])
+def test_curve_hits_a_log_quadratic_exactly(order, target):
+    known = [(dv, log_quadratic(dv)) for dv in (0.25, 0.45, 0.35)][::order]
+    exact = quadratic_root(target)
+    assert vco.curve_control(known, target) == pytest.approx(exact, abs=1e-9)
+    # the secant alone lands well away
+    assert abs(vco.next_control(known, target) - exact) > 1e-3
+
+
+def test_curve_falls_back_to_secant_with_two_points():
+    known = [(0.25, 6e9), (0.45, 2e9)]
+    assert vco.curve_control(known, 5e9) == pytest.approx(0.30, abs=1e-12)
+
+
+def test_curve_with_falling_frequency():
+    known = [(dv, log_quadratic(0.7 - dv)) for dv in (0.25, 0.45, 0.39)]
+    exact = 0.7 - quadratic_root(3e9)
+    assert vco.curve_control(known, 3e9) == pytest.approx(exact, abs=1e-9)
+
+
+def test_curve_without_bracket_fails():
+    with pytest.raises(MeasureError):
+        vco.curve_control([(0.25, 2e9), (0.45, 3e9), (0.35, 2.5e9)], 4e9)
+
+
+class CurveOscillator:
+    """Stand-in for vco.Oscillator whose band 0 follows log_quadratic and band 1 runs 10% slower."""
+
+    def __init__(self):
+        self.calls = []
+
+    def frequency(self, name, dv, band, f_guess):
+        self.calls.append((name, dv, band))
+        f = log_quadratic(dv) * (1.0, 0.9)[band]
+        return f, {"name": name}, np.array([0.0, 1 / f])
+
+
+def test_operating_point_search_keeps_points():
+    table = np.array([[log_quadratic(dv) for dv in vco.SPAN], [0.9 * log_quadratic(dv) for dv in vco.SPAN]])
+    osc = CurveOscillator()
+    points = {}
+    band, dv, f, *_ = vco.operating_point(osc, 3.5, table, points)
+    assert (band, f) == (0, pytest.approx(3.5e9, rel=0.01))
+    assert len(osc.calls) == 2
+    assert len(points[0]) == 4
+    # with the first search's points the next target in the band is hit in one run
+    band, dv, f, *_ = vco.operating_point(osc, 3.3, table, points)
+    assert (band, f) == (0, pytest.approx(3.3e9, rel=1e-6))
+    assert len(osc.calls) == 3 and len(points[0]) == 5
+
+
+def test_operating_point_borrows_the_shape_of_band_0():
+    table = np.array([[log_quadratic(dv) for dv in vco.SPAN], [0.9 * log_quadratic(dv) for dv in vco.SPAN]])
+    osc = CurveOscillator()
+    points = {0: [(vco.SPAN[0], table[0, 0]), (vco.SPAN[1], table[0, 1]), (0.35, log_quadratic(0.35))]}
+    # 2.6 GHz lies nearest mid-span in band 1, which has only its two ends
+    band, dv, f, *_ = vco.operating_point(osc, 2.6, table, points)
+    assert (band, f) == (1, pytest.approx(2.6e9, rel=1e-6))
+    assert len(osc.calls) == 1
+    assert len(points[0]) == 3
+
+
+def test_borrowed_points_follow_the_offset():
+    table = np.array([[2e9, 8e9], [1e9, 6e9]])
+    moved = vco.borrowed_points([(0.25, 2e9), (0.35, 4e9), (0.45, 8e9)], table, 1)
+    # offset is log(1/2) at the slow end and log(3/4) at the fast end, halfway at 0.35
+    assert moved == [(0.35, pytest.approx(4e9 * np.sqrt(0.5 * 0.75)))]
 
 
 # DEVICE COUNT AND STEP COST

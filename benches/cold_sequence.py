@@ -1,0 +1,554 @@
+import argparse
+import math
+import re
+import resource
+import subprocess
+import sys
+import textwrap
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.special import erfinv
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import loop_model  # noqa: E402
+from model.fit import CornerFit  # noqa: E402
+
+COSIM = ROOT / "build" / "cosim" / "westrim_ctrl_cosim.so"
+OUTPUTS_H = ROOT / "build" / "cosim" / "_obj_dir" / "outputs.h"
+FITS = ROOT / "model" / "fits"
+SAMPLER = ROOT / "benches" / "cold_sampler.va"
+
+TREF = 4e-9
+FIRST_EDGE = 2e-9               # 50 % time of the first reference edge at the source
+MONITOR_Z = math.sqrt(2) * erfinv(1 - 2 * 200 / 4096)
+
+
+class ColdStartError(RuntimeError):
+    """A cold start that did not run or cannot be read; never plot it as a result."""
+
+
+@dataclass(frozen=True)
+class ColdSetup:
+    corner: str = "tt"
+    n: int = 16
+    cycles: int = 185_000       # bound of the run: the first calibration at N = 1024, about 30 CPU min
+    tmax: float = 40e-12        # six steps an output period; the comparators take their edges back
+    seed: int = 7
+    jitter_ps: float = 3.0      # output edge against the reference, rms
+    reset_cycles: int = 5
+    write_cycle: int = 10       # MON_N = 1, so the monitor counts N = 1024
+
+    # FRONT END
+    # Linear lines from the front end's tt run (transistors): zero delays and average steps.
+    coarse_zero_ps: float = 202.7
+    coarse_step_ps: float = 8.66
+    fine_zero_ps: float = 27.0
+    fine_step_ps: float = 0.525
+    offset_top_ps: float = 1.0
+    offset_bot_ps: float = -1.5
+
+    # HOLD AND LOCK DETECTOR
+    preset_u: float = 0.375     # vdd - vctrl at the preset tap
+    preset_tau: float = 30e-9
+    flag_delay: float = 50e-12
+
+    @property
+    def tstop(self):
+        return FIRST_EDGE + self.cycles * TREF
+
+    def sigma_ps(self, estimate):
+        """Monitor estimate (fine codes, 8 fractional bits) as rms jitter in ps."""
+        return estimate / 256.0 * self.fine_step_ps / (2.0 * MONITOR_Z)
+
+
+# BAND LAW
+
+def band_step(fit):
+    """Added period per band code, fraction of band 0, least squares over the fitted ratios.
+
+    The oscillator divides the band-0 law of the N = 16 fit by 1 + bstep x band. Each other
+    ratio's fit gives one point: its band and the band-0 frequency at its own lock control.
+    """
+    base = fit.ratio(16)
+    if base.band != 0:
+        raise ColdStartError(f"the N = 16 fit is in band {base.band}, not band 0")
+    xs, ys = [], []
+    for item in fit.ratios:
+        if item.band == 0:
+            continue
+        du = item.vc_lock - base.vc_lock
+        f_band0 = base.f_lock + base.kv * du + base.kv2 * du * du
+        xs.append(item.band)
+        ys.append(f_band0 / item.f_lock - 1.0)
+    if not xs:
+        raise ColdStartError("no fitted ratio outside band 0")
+    xs, ys = np.array(xs, float), np.array(ys, float)
+    step = float(np.dot(xs, ys) / np.dot(xs, xs))
+    if not 0.0 < step < 1.0:
+        raise ColdStartError(f"band step {step} out of range")
+    return step
+
+
+# COSIM PORTS
+
+VECTORS = {
+    "out_o": ([f"rdata{i}" for i in range(7, -1, -1)] + ["locked", "band2", "band1", "band0",
+              "sel1", "sel0"] + [f"icp1_{i}" for i in range(5, -1, -1)]
+              + [f"icp2_{i}" for i in range(5, -1, -1)]
+              + ["run", "pump_en", "hold_en", "preset", "div_rst", "pfd_rst"]),
+    "line_o": ([f"cc{i}" for i in range(6, -1, -1)] + [f"ft{i}" for i in range(6, -1, -1)]
+               + [f"fb{i}" for i in range(6, -1, -1)]),
+    "estimate_o": [f"est{i}" for i in range(15, -1, -1)],
+    "state_o": [f"st{i}" for i in range(3, -1, -1)],
+}
+
+# clk, rst_n, standby, reg_we, reg_addr = 0x06 (MON_N), reg_wdata = 0x01, fb, early, late, hits
+INPUTS = (["refd", "rstn", "lo", "we", "lo", "lo", "hi", "hi", "lo"] + ["lo"] * 7 + ["hi"]
+          + ["fbd", "early", "late", "hit_top", "hit_bot"])
+
+
+def output_names(outputs_h=OUTPUTS_H):
+    """d_cosim output bits in index order, from the vectors' order in the generated outputs.h."""
+    path = Path(outputs_h)
+    if not path.is_file():
+        raise ColdStartError(f"{path} missing; run `make cosim`")
+    names, seen = [], set()
+    for text in path.read_text().splitlines():
+        m = re.match(r"VL_DATA\(\d*,(\w+),(\d+),(\d+)\)$", text.strip())
+        if not m:
+            continue
+        port, msb, lsb = m.group(1), int(m.group(2)), int(m.group(3))
+        if port not in VECTORS or len(VECTORS[port]) != msb - lsb + 1 or port in seen:
+            raise ColdStartError(f"{path}: port {port}[{msb}:{lsb}] does not match the wrapper")
+        seen.add(port)
+        names += VECTORS[port]
+    if seen != set(VECTORS):
+        raise ColdStartError(f"{path}: vectors {sorted(seen)}, expected {sorted(VECTORS)}")
+    return names
+
+
+# DECK
+
+def _summer(node, prefix, bits, unit):
+    # Linear sum of code bits on a 1 ohm load; a B-source over many nodes costs far more a step.
+    lines = [f"R{node} {node} 0 1"]
+    for i in range(bits):
+        lines.append(f"G{node}{i} 0 {node} {prefix}{i} 0 {unit * (1 << i):.6g}")
+    return lines
+
+
+def _line(setup, node, fine, offset):
+    # Delay in ramp volts (1 V a ns): codes, zero delays, offset and the jitter.
+    zero = (setup.coarse_zero_ps + setup.fine_zero_ps + offset) * 1e-3
+    return (_summer(node, "c", 7, setup.coarse_step_ps * 1e-3)
+            + [f"G{node}f{i} 0 {node} {fine}{i} 0 {setup.fine_step_ps * 1e-3 * (1 << i):.6g}"
+               for i in range(7)]
+            + [f"I{node} 0 {node} {zero:.6g}", f"G{node}j 0 {node} jit 0 1"])
+
+
+def _write_pulse(vdd, setup):
+    # reg_we from the falling reference edge before the write edge to the one after it.
+    start = FIRST_EDGE + (setup.write_cycle - 0.5) * TREF
+    return (f"pwl(0 0 {start:.6e} 0 {start + 20e-12:.6e} {vdd:g} {start + TREF:.6e} {vdd:g} "
+            f"{start + TREF + 20e-12:.6e} 0)")
+
+
+def _bits(prefix, count):
+    return " ".join(f"{prefix}{i}" for i in range(count))
+
+
+PLOTTED = (["locked", "band2", "band1", "band0", "preset", "pump_en"]
+           + [f"icp2_{i}" for i in range(6)] + [f"est{i}" for i in range(16)]
+           + [f"st{i}" for i in range(4)])
+
+
+def deck_text(setup, fit, osdi, sampler, cosim, names, vcd):
+    base = fit.ratio(16)
+    ratio = fit.ratio(setup.n)
+    vdd = fit.vdd
+    fvco = setup.n * fit.fref
+    cbias = ratio.gm_b / (2 * math.pi * ratio.f_bias)
+    gpre = fit.c1 / setup.preset_tau
+    release = FIRST_EDGE + (setup.reset_cycles - 0.5) * TREF
+    half = 0.5 * 25e-12 / 0.8
+
+    lines = [
+        "westrim cold start, behavioural loop with the control logic",
+        f".param vdd={vdd:g}",
+        f".options seed={setup.seed} interp method=trap",
+        "",
+        "* SUPPLY AND REFERENCE",
+        "* One pulse source: breakpoints of two sources that nearly coincide stall the time step",
+        "* once the time's last bit passes about 3e-21 s (after 15.26 us).",
+        "Vdd vdd 0 {vdd}",
+        f"Vref refsrc 0 pulse(0 {vdd:g} {FIRST_EDGE - half:.6e} {2 * half:.4e} {2 * half:.4e} "
+        f"{TREF / 2 - 2 * half:.6e} {TREF:.6e})",
+        "Rref refsrc ref 100",
+        "Cref ref 0 1f",
+        "",
+        "* RESET AND REGISTER WRITE",
+        f"Vrst rstsrc 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {vdd:g})",
+        f"Vwe wesrc 0 {_write_pulse(vdd, setup)}",
+        "",
+        "* BRIDGES",
+        f".model bridge_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 "
+        "fall_delay=1e-12)",
+        "* Data to the comparator flops passes ahead of a delayed edge seen at the same time point.",
+        "* XSPICE raises every delay under 1 ps to 1 ps.",
+        ".model bridge_fast adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)",
+        ".model bridge_line adc_bridge(in_low=0 in_high=0 rise_delay=2e-12 fall_delay=2e-12)",
+        ".model bridge_code dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=1e-12 t_fall=1e-12)",
+        f".model bridge_band dac_bridge(out_low=0 out_high={vdd:g} out_undef=0 t_rise=10e-12 "
+        "t_fall=10e-12)",
+        "Ain [ref rstsrc wesrc] [refd rstn we] bridge_in",
+        ".model tie_low d_pulldown",
+        ".model tie_high d_pullup",
+        "Alo lo tie_low",
+        "Ahi hi tie_high",
+        "",
+        "* CONTROL LOGIC",
+        "* The output delay is longer than the largest step, so d_cosim never cuts a step short to",
+        "* place an output; those cuts stalled the run near 15.26 us in ulp-sized steps.",
+        f".model ctrl d_cosim(simulation=\"{cosim}\" delay={2.5 * setup.tmax:g})",
+        f"Actrl [{' '.join(INPUTS)}] [{' '.join(names)}] ctrl",
+        "",
+        "* PFD",
+        ".model pfd_ff d_dff(clk_delay=10e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 "
+        "rise_delay=1e-12 fall_delay=1e-12)",
+        "* The gate and the flip-flop's own 1 ps make up a 30 ps reset delay.",
+        ".model pfd_and d_and(rise_delay=29e-12 fall_delay=1e-12)",
+        ".model gate_or d_or(rise_delay=1e-12 fall_delay=1e-12)",
+        ".model gate_and d_and(rise_delay=1e-12 fall_delay=1e-12)",
+        ".model gate_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+        "Aup hi refd NULL rstall upd NULL pfd_ff",
+        "Adn hi fbd NULL rstall dnd NULL pfd_ff",
+        "Apair [upd dnd] rstpair pfd_and",
+        "Arst [rstpair pfd_rst] rstall gate_or",
+        "",
+        "* PUMPS",
+        "* An asserted up sinks current from vctrl and vbp, which speeds the ring up.",
+        ".model pump_gate dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=10e-12 t_fall=10e-12)",
+        "Agate [upd dnd pump_en preset] [upa dna pen pre] pump_gate",
+        f"Acode [{_bits('icp1_', 6)} {_bits('icp2_', 6)}] [{_bits('i1_', 6)} {_bits('i2_', 6)}] "
+        "bridge_code",
+        *_summer("icode1", "i1_", 6, 1.0),
+        *_summer("icode2", "i2_", 6, 1.0),
+        f"Bcp1 vctrl 0 I=v(pen)*{ratio.icp1_up:.6g}*v(icode1)"
+        f"*(v(upa)-{ratio.icp1_dn / ratio.icp1_up:.6g}*v(dna))",
+        f"Bcp2 vbp 0 I=v(pen)*{ratio.icp2_up:.6g}*v(icode2)"
+        f"*(v(upa)-{ratio.icp2_dn / ratio.icp2_up:.6g}*v(dna))",
+        "",
+        "* LOOP CAPACITOR, PRESET AND BIAS POLE",
+        f"C1 vctrl vdd {fit.c1:g}",
+        f"Bpre vctrl 0 I=v(pre)*{gpre:.6g}*(v(vctrl)-({vdd - setup.preset_u:g}))",
+        f"Gbias 0 vbp vctrl vbp {ratio.gm_b:.6g}",
+        f"Cbias vbp vdd {cbias:.6g}",
+        "",
+        "* OSCILLATOR",
+        "* Band-0 law of the N = 16 fit; each band code adds bstep of the band-0 period.",
+        "Aband [band0 band1 band2] [b0 b1 b2] bridge_band",
+        ".model ring_model westrim_osc",
+        "Nring vctrl vbp vdd 0 b0 b1 b2 op on qp qn ring_model",
+        f"+ f0={base.f_lock:.9g} vc0={base.vc_lock:.6g} kv={base.kv:.6g} kv2={base.kv2:.6g} "
+        f"kp={base.kp:.6g} vdd0={vdd:g} bstep={band_step(fit):.6g} phase0=0",
+        "Eclk clk 0 op on 1",
+        "Aclk [clk] [clkd] bridge_fast",
+        "",
+        "* DIVIDER",
+        "* Its clock is gated while run is low or div_rst is high, so it holds its count.",
+        f".model divider d_fdiv(div_factor={setup.n} high_cycles={setup.n // 2} i_count=0 "
+        "rise_delay=1e-12 fall_delay=1e-12)",
+        "Adivrst div_rst div_run gate_inv",
+        "Adivgate [clkd run div_run] clkg gate_and",
+        "Adiv clkg fbd divider",
+        "",
+        "* LOCK DETECTOR",
+        f".model flag_delay d_buffer(rise_delay={setup.flag_delay:g} fall_delay={setup.flag_delay:g})",
+        ".model flag_ff d_dff(clk_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)",
+        "Arefdl refd refdl flag_delay",
+        "Afbdl fbd fbdl flag_delay",
+        "Alate upd refdl NULL NULL late NULL flag_ff",
+        "Aearly dnd fbdl NULL NULL early NULL flag_ff",
+        "",
+        "* MONITOR FRONT END",
+        "* A 1 V/ns ramp from each reference edge crosses the line delay plus the seeded edge",
+        "* jitter (1 mV a ps), which gives each delayed edge. The ramp tops out at 1.8 ns, so that",
+        "* its corners keep clear of the reference's breakpoints.",
+        f"Vramp ramp 0 pulse(0 1.8 {FIRST_EDGE:.6e} 1.8e-9 10e-12 1e-12 {TREF:.6e})",
+        f"Vjit jit 0 dc 0 trrandom(2 {TREF:.6e} {FIRST_EDGE + 2.5e-9:.6e} "
+        f"{setup.jitter_ps * 1e-3:g} 0)",
+        f"Aline [{_bits('cc', 7)} {_bits('ft', 7)} {_bits('fb', 7)}] "
+        f"[{_bits('c', 7)} {_bits('t', 7)} {_bits('u', 7)}] bridge_code",
+        *_line(setup, "lt", "t", setup.offset_top_ps),
+        *_line(setup, "lb", "u", setup.offset_bot_ps),
+        "Ect ct 0 ramp lt 1",
+        "Ecb cb 0 ramp lb 1",
+        "Adly [ct cb] [dtop dbot] bridge_line",
+        "* A delayed edge is seen at the first time point after its crossing, up to a step late,",
+        "* so the data is the output level taken back to the crossing through the phase.",
+        f".model sampler westrim_sampler fvco={fvco:.9g}",
+        "Nsample_top op on qp qn vdd vctrl ct datatop sampler",
+        "Nsample_bot op on qp qn vdd vctrl cb databot sampler",
+        "Adata [datatop databot] [dtopd dbotd] bridge_fast",
+        "* edge_cmp as westrim_core wires it: latch, then two stages on the same delayed edge.",
+        ".model cmp_ff d_dff(clk_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)",
+        "Atop1 dtopd dtop NULL NULL top1 NULL cmp_ff",
+        "Atop2 top1 dtop NULL NULL top2 NULL cmp_ff",
+        "Atop3 top2 dtop NULL NULL hit_top NULL cmp_ff",
+        "Abot1 dbotd dbot NULL NULL bot1 NULL cmp_ff",
+        "Abot2 bot1 dbot NULL NULL bot2 NULL cmp_ff",
+        "Abot3 bot2 dbot NULL NULL hit_bot NULL cmp_ff",
+        "",
+        f".ic v(vctrl)={vdd:g} v(vbp)={vdd:g}",
+        f".tran 20e-9 {setup.tstop:.9e} 0 {setup.tmax:g}",
+        "",
+        ".control",
+        f"pre_osdi {osdi}",
+        f"pre_osdi {sampler}",
+        "set num_threads=1",
+        f"esave {' '.join(PLOTTED)}",
+        "save v(vctrl)",
+        "run",
+        "rusage traniter tranpoints",
+        f"let short_ps = ({setup.tstop:.9e} - time[length(time)-1])*1e12",
+        "echo stop_short_ps $&short_ps",
+        "wrdata vctrl.dat v(vctrl)",
+        f"eprvcd {' '.join(PLOTTED)} > {vcd}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# EVENT DUMP
+
+def read_changes(path):
+    """Value changes of each 1-bit signal of an eprvcd file: {name: [(time, 0 or 1)]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise ColdStartError(f"{path}: no event dump")
+    units = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+    scale, now = None, 0.0
+    codes, changes = {}, {}
+    for number, text in enumerate(path.read_text().splitlines(), start=1):
+        words = text.split()
+        if not words or words[0] in ("$date", "$version", "$enddefinitions", "$dumpvars", "$end",
+                                     "$scope", "$upscope"):
+            continue
+        if words[0] == "$timescale":
+            value = "".join(words[1:-1])
+            digits = value.rstrip("munpfs")
+            if not digits or value[len(digits):] not in units:
+                raise ColdStartError(f"{path}:{number}: timescale {value!r}")
+            scale = float(digits) * units[value[len(digits):]]
+        elif words[0] == "$var":
+            if len(words) != 6:
+                raise ColdStartError(f"{path}:{number}: {text.strip()!r}")
+            codes[words[3]] = words[4]
+            changes[words[4]] = []
+        elif text.startswith("#"):
+            if scale is None or not text[1:].isdigit():
+                raise ColdStartError(f"{path}:{number}: time {text.strip()!r}")
+            now = int(text[1:]) * scale
+        elif text[0] in "01xzXZ" and text[1:] in codes:
+            # Initial values come before the first time stamp; x and z read as 0.
+            changes[codes[text[1:]]].append((now, int(text[0] == "1")))
+        else:
+            raise ColdStartError(f"{path}:{number}: unread line {text.strip()!r}")
+    if scale is None or not codes:
+        raise ColdStartError(f"{path}: no timescale or no signals")
+    return changes
+
+
+def bus(changes, names):
+    """Step waveform (times, values) of a bus from its bit names, most significant first."""
+    for name in names:
+        if not changes.get(name):
+            raise ColdStartError(f"signal {name} missing from the event dump")
+    times = np.array(sorted({t for name in names for t, _ in changes[name]}))
+    values = np.zeros(len(times), dtype=int)
+    for name in names:
+        when = np.array([t for t, _ in changes[name]])
+        level = np.array([v for _, v in changes[name]])
+        index = np.searchsorted(when, times, side="right") - 1
+        values = 2 * values + np.where(index >= 0, level[np.maximum(index, 0)], 0)
+    return times, values
+
+
+def value_at(times, values, t):
+    index = int(np.searchsorted(times, t, side="right")) - 1
+    return values[max(index, 0)]
+
+
+# RUN
+
+def build_sampler(target):
+    target = Path(target)
+    result = subprocess.run(["openvaf", str(SAMPLER), "-o", str(target)], capture_output=True,
+                            text=True)
+    if result.returncode != 0 or not target.is_file():
+        raise ColdStartError(f"openvaf failed on {SAMPLER}:\n{result.stdout}{result.stderr}")
+    return target
+
+
+def run(setup, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not COSIM.is_file():
+        raise ColdStartError(f"{COSIM} missing; run `make cosim`")
+    names = output_names()
+    fit = CornerFit.load(FITS / f"{setup.corner}.json")
+    osdi = loop_model.build_osdi()
+    sampler = build_sampler(folder / "sampler.osdi")
+    deck = folder / "cold_start.sp"
+    vcd = folder / "cold_start.vcd"
+    for old in (vcd, folder / "vctrl.dat"):
+        if old.exists():
+            old.unlink()
+    deck.write_text(deck_text(setup, fit, osdi.resolve(), sampler.resolve(), COSIM.resolve(),
+                              names, vcd.name))
+
+    # The log is written as the run goes, so a long run can be followed.
+    log = folder / "cold_start.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with log.open("w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if result.returncode != 0:
+        raise ColdStartError(f"ngspice exit {result.returncode}, see {log}")
+    text = log.read_text(errors="replace")
+    if "time is behind vtime" in text:
+        raise ColdStartError(f"d_cosim lost step with the analog time, see {log}")
+    short = None
+    for text in text.splitlines():
+        words = text.split()
+        if len(words) == 2 and words[0] == "stop_short_ps":
+            short = float(words[1])
+    if short is None or short > 1.0:
+        raise ColdStartError(f"run stopped {short} ps before {setup.tstop} s, see {log}")
+    (folder / "cpu_s.txt").write_text(f"{cpu:.1f}\n")
+    return read_run(folder)
+
+
+def read_run(folder):
+    folder = Path(folder)
+    data = folder / "vctrl.dat"
+    if not data.is_file():
+        raise ColdStartError(f"{data} missing")
+    table = np.loadtxt(data, ndmin=2)
+    if table.shape[1] < 2 or len(table) < 10:
+        raise ColdStartError(f"{data}: {table.shape} is no vctrl trace")
+    changes = read_changes(folder / "cold_start.vcd")
+    cpu = folder / "cpu_s.txt"
+    out = {"time": table[:, 0], "vctrl": table[:, 1],
+           "cpu_s": float(cpu.read_text()) if cpu.is_file() else float("nan")}
+    out["locked"] = bus(changes, ["locked"])
+    out["band"] = bus(changes, ["band2", "band1", "band0"])
+    out["icp2"] = bus(changes, [f"icp2_{i}" for i in range(5, -1, -1)])
+    out["estimate"] = bus(changes, [f"est{i}" for i in range(15, -1, -1)])
+    out["state"] = bus(changes, [f"st{i}" for i in range(3, -1, -1)])
+    return out
+
+
+def milestones(out, setup):
+    """Times and codes of the sequence's steps; None where the run did not reach them."""
+    t_locked, locked = out["locked"]
+    t_band, band = out["band"]
+    t_est, est = out["estimate"]
+    t_icp2, icp2 = out["icp2"]
+    rises = t_locked[1:][(locked[1:] == 1) & (locked[:-1] == 0)]
+    first_lock = float(rises[0]) if rises.size else None
+    changed = t_est[1:][est[1:] != est[:-1]]
+    first_estimate = float(changed[0]) if changed.size else None
+    after_lock = t_icp2 > (first_lock or setup.tstop)
+    return {
+        "first_lock_us": first_lock * 1e6 if first_lock else None,
+        "lock_band": int(value_at(t_band, band, first_lock)) if first_lock else None,
+        "lock_losses": int(np.sum((locked[1:] == 0) & (locked[:-1] == 1))),
+        "first_estimate_us": first_estimate * 1e6 if first_estimate else None,
+        "first_estimate_ps": (setup.sigma_ps(float(value_at(t_est, est, first_estimate)))
+                              if first_estimate else None),
+        "final_estimate_ps": setup.sigma_ps(float(est[-1])),
+        "icp2_final": int(icp2[-1]),
+        "icp2_changes": int(np.sum(after_lock)),
+        "end_us": setup.tstop * 1e6,
+    }
+
+
+# PLOT
+
+def title(marks, setup):
+    """Plot title that says how far the bounded run got."""
+    steps = ["reset", "band search"]
+    if marks["first_lock_us"]:
+        steps.append(f"lock at {marks['first_lock_us']:.1f} us in band {marks['lock_band']}")
+    if marks["first_estimate_us"]:
+        steps.append(f"calibration done at {marks['first_estimate_us']:.0f} us")
+    if marks["icp2_changes"]:
+        steps.append(f"trim to icp2 {marks['icp2_final']}")
+    missing = ("" if marks["icp2_changes"] else
+               f"; run bounded at {setup.cycles} cycles, trim not reached")
+    return (f"Cold start, model deck at {setup.corner} (N = {setup.n}, monitor N = 1024): "
+            + ", ".join(steps) + missing)
+
+def plot(out, setup, path, text):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, axes = plt.subplots(5, 1, figsize=(6.4, 6.4), sharex=True)
+    us = 1e6
+    axes[0].plot(out["time"] * us, out["vctrl"], lw=0.8)
+    axes[0].set_ylabel("vctrl (V)")
+    for ax, key in zip(axes[1:4], ("band", "locked", "icp2")):
+        t, v = out[key]
+        ax.step(np.append(t, setup.tstop) * us, np.append(v, v[-1]), where="post", lw=0.8)
+        ax.set_ylabel(key)
+    t, v = out["estimate"]
+    sigma = setup.sigma_ps(v.astype(float))
+    axes[4].step(np.append(t, setup.tstop) * us, np.append(sigma, sigma[-1]), where="post", lw=0.8)
+    axes[4].axhline(setup.jitter_ps, color="grey", lw=0.6, ls="--")
+    axes[4].set_ylabel("estimate (ps)")
+    axes[4].set_xlabel("time (us)")
+    axes[4].set_xscale("symlog", linthresh=10.0)
+    for ax in axes:
+        ax.grid(True, lw=0.3)
+    fig.suptitle(textwrap.fill(text, 90), fontsize=8)
+    fig.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--folder", default=str(ROOT / "build" / "cold_sequence"))
+    parser.add_argument("--cycles", type=int, default=ColdSetup.cycles)
+    parser.add_argument("--plot", default=None)
+    parser.add_argument("--title", default=None)
+    parser.add_argument("--replot", action="store_true", help="read the last run again")
+    args = parser.parse_args()
+    setup = replace(ColdSetup(), cycles=args.cycles)
+    try:
+        out = read_run(args.folder) if args.replot else run(setup, args.folder)
+        marks = milestones(out, setup)
+    except (ColdStartError, OSError, ValueError) as error:
+        print(f"cold start error: {error}", file=sys.stderr)
+        return 1
+    for key, value in marks.items():
+        print(f"{key} = {value}")
+    print(f"cpu_s = {out['cpu_s']:.1f}")
+    if args.plot:
+        plot(out, setup, args.plot, args.title or title(marks, setup))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

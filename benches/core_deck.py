@@ -1,0 +1,277 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice_run  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# REFERENCE
+FREF = 250e6
+EDGE = 25e-12                # 10 to 90% edge of the reference and of every logic output
+RSOURCE = 100.0
+CPIN = 1e-15                 # reference pin wire
+CLOAD = 20e-15               # clk_out load
+
+# SEQUENCE
+# The deck starts with every node and the supply at 0 V, which is the exact solution with
+# the supply off, so no operating point is solved. The supply then rises with the logic in
+# reset: run and pump_en low, div_rst and pfd_rst high.
+RAMP = 2e-9                  # vdd from 0 to its corner value
+WAKE = 2.5e-9                # run rises: bias and ring start
+RELEASE = 16e-9              # pump_en rises and div_rst falls
+RLOGIC = 1e3                 # logic output resistance and wire
+CLOGIC = 2e-15
+
+# CODES
+MONITOR_PARK = 64            # coarse and fine lines at mid-code, monitor idle
+
+# RUN SETTINGS
+TMAX = 2e-12
+DEFAULT_TOLERANCES = {"reltol": 1e-3, "vntol": 1e-6, "chgtol": 1e-14}
+PROBES = ["ref_buf", "fb_clk", "clk_out", "xtop.vctrl", "xtop.vbp", "xtop.xhold.inner",
+          "@c.xtop.xhold.c1[i]"]
+BLOCKS = ("refbuf", "pfd", "cp", "hold", "bias_gen", "delay_cell", "d2s", "div2", "div58",
+          "lock_det", "coarse_dly", "vcdl", "edge_cmp")
+
+
+class DeckError(ValueError):
+    pass
+
+
+def code_bits(value, width, name):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 1 << width:
+        raise DeckError(f"{name} must be an integer from 0 to {(1 << width) - 1}, got {value!r}")
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def tie(bits):
+    return " ".join("vdd" if bit else "0" for bit in bits)
+
+
+def _pwl(points):
+    return " ".join(f"{t:.13e} {v:.6g}" for t, v in points)
+
+
+def reference_points(first, cycles, vdd, tstop):
+    """PWL corners of the reference source: low until first, then cycles rising edges at FREF."""
+    ramp = EDGE / 0.8
+    points = [(0.0, 0.0)]
+    if first is None or cycles == 0:
+        return points
+    if first - 0.5 * ramp <= RAMP:
+        raise DeckError(f"first reference edge {first:.3e} s lies within the supply ramp")
+    period = 1 / FREF
+    for cycle in range(cycles):
+        rise = first + cycle * period
+        fall = rise + 0.5 * period
+        for centre, start, end in ((rise, 0.0, vdd), (fall, vdd, 0.0)):
+            if centre + 0.5 * ramp > tstop:
+                return points
+            points.append((centre - 0.5 * ramp, start))
+            points.append((centre + 0.5 * ramp, end))
+    return points
+
+
+def logic_points(vdd, high_at_start, change):
+    """PWL corners of a logic output: follows the supply ramp while high, toggles at change."""
+    ramp = EDGE / 0.8
+    if high_at_start:
+        points = [(0.0, 0.0), (RAMP, vdd)]
+    else:
+        points = [(0.0, 0.0)]
+    if change is not None:
+        if change <= RAMP:
+            raise DeckError(f"logic change at {change:.3e} s lies within the supply ramp")
+        start, end = (vdd, 0.0) if high_at_start else (0.0, vdd)
+        points += [(change, start), (change + ramp, end)]
+    return points
+
+
+def deck(name, env, *, band, sel, icp1, icp2, vctrl, tstop, tmax=TMAX, ref_first=None,
+         ref_cycles=0, pfd_release=None, release=RELEASE, tolerances=DEFAULT_TOLERANCES,
+         probes=PROBES, extra=""):
+    """Text of the whole transistor deck; it writes name.dat with probes and echoes stop_short_ps."""
+    band_bits = code_bits(band, 3, "band")
+    sel_bits = code_bits(sel, 2, "sel")
+    ia = code_bits(icp1, 6, "icp1")
+    ib = code_bits(icp2, 6, "icp2")
+    park = code_bits(MONITOR_PARK, 7, "monitor code")
+    vdd = env.vdd
+    if not 0 < vctrl < vdd:
+        raise DeckError(f"preset vctrl {vctrl} V lies outside 0 to {vdd} V")
+    if not tstop > 0 or not 0 < tmax <= tstop:
+        raise DeckError(f"stop {tstop} s and maximum step {tmax} s do not make a run")
+    if not WAKE < release:
+        raise DeckError(f"release at {release:.3e} s comes before wake at {WAKE:.3e} s")
+    missing = {"reltol", "vntol", "chgtol"} - set(tolerances)
+    if missing:
+        raise DeckError(f"tolerances lack {', '.join(sorted(missing))}")
+    absent = missing_blocks(env.netlist)
+    if absent:
+        raise DeckError(f"netlist {env.netlist} lacks {', '.join(absent)}, and the deck runs the real blocks only")
+    options = " ".join(f"{key}={value:g}" for key, value in tolerances.items())
+    vectors = " ".join(probe if probe.startswith(("@", "i(")) else f"v({probe})" for probe in probes)
+    if ref_first is None and ref_cycles:
+        raise DeckError("reference cycles given without a first edge")
+    reference = _pwl(reference_points(ref_first, ref_cycles, vdd, tstop))
+
+    # C1 keeps its preset charge while the supply rises, so its inner node and vctrl start
+    # vdd - vctrl below ground and reach vctrl with the supply.
+    start = vctrl - vdd
+    return f"""westrim core {name}
+.include {env.header}
+.include {env.netlist}
+.include {ROOT}/spice/ring.sp
+.include {ROOT}/spice/westrim_core.sp
+
+* SUPPLY RAMP
+Vdd vdd 0 pwl({_pwl([(0.0, 0.0), (RAMP, vdd)])})
+
+* REFERENCE
+Vref refsrc 0 pwl({reference})
+Rref refsrc ref_clk {RSOURCE:g}
+Cref ref_clk 0 {CPIN:g}
+
+* RESET SEQUENCE
+* Logic outputs arrive through 1 kohm and 2 fF of wire, as from the control logic's cells.
+Vrun run_src 0 pwl({_pwl(logic_points(vdd, False, WAKE))})
+Rrun run_src run {RLOGIC:g}
+Crun run 0 {CLOGIC:g}
+Vpump pump_src 0 pwl({_pwl(logic_points(vdd, False, release))})
+Rpump pump_src pump_en {RLOGIC:g}
+Cpump pump_en 0 {CLOGIC:g}
+Vdivrst divrst_src 0 pwl({_pwl(logic_points(vdd, True, release))})
+Rdivrst divrst_src div_rst {RLOGIC:g}
+Cdivrst div_rst 0 {CLOGIC:g}
+Vpfdrst pfdrst_src 0 pwl({_pwl(logic_points(vdd, True, pfd_release))})
+Rpfdrst pfdrst_src pfd_rst {RLOGIC:g}
+Cpfdrst pfd_rst 0 {CLOGIC:g}
+
+* CORE
+* Static codes are tied to the rails as the logic's outputs hold them; the monitor is parked.
+xtop ref_clk clk_out fb_clk ref_buf
++ {tie(band_bits)} {tie(sel_bits)}
++ {tie(ia)} {tie(ib)}
++ run pump_en vdd 0 div_rst pfd_rst
++ {tie(park)}
++ {tie(park)} {tie(park)}
++ hit_top hit_bot early late vdd 0 westrim_core
+Cload clk_out 0 {CLOAD:g}
+{extra}
+.ic v(xtop.xhold.inner)={start:.6f} v(xtop.vctrl)={start:.6f}
+.options method=trap {options}
+.control
+save {vectors}
+tran {min(tmax, 1e-12):.4e} {tstop:.6e} 0 {tmax:.4e} uic
+{spice_run.stop_echo(tstop)}
+wrdata {name}.dat {vectors}
+.endc
+.end
+"""
+
+
+def missing_blocks(netlist):
+    """Leaf blocks that the netlist, or a file it includes, does not define."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise DeckError(f"netlist {path} is missing")
+    defined = set()
+    for line in _lines(path):
+        words = line.lower().split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            defined.add(words[1])
+    return [block for block in BLOCKS if block not in defined]
+
+
+def _lines(path, depth=0):
+    # One level of .include, as the netlists that signoff and the design runs write.
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if depth == 0 and words[:1] and words[0].lower() == ".include" and len(words) > 1:
+            included = Path(words[1].strip("'\""))
+            if not included.is_absolute():
+                included = path.parent / included
+            if not included.is_file():
+                raise DeckError(f"{path} includes {included}, which is missing")
+            yield from _lines(included, depth + 1)
+        else:
+            yield line
+
+
+# START CHECK
+# Supply ramp, wake, divider and pump release and a few closed-loop reference cycles of the
+# whole deck, at each maximum step given, longest first.
+CHECK_DV = 0.35              # vdd - vctrl, mid-span
+CHECK_BAND = {"tt": 0, "ss": 0, "ff": 4}   # band nearest 4.0 GHz at mid-span
+CHECK_CYCLES = 4
+CHECK_SEL = 3
+
+
+def start_check(env, tmax, tolerances=DEFAULT_TOLERANCES):
+    """Run the start deck at one maximum step; returns (reached stop, figures, CPU s)."""
+    ref_first = RELEASE + 1e-9
+    pfd_release = ref_first - 0.5 / FREF
+    tstop = round(ref_first + (CHECK_CYCLES - 0.5) / FREF, 13)
+    name = f"start_{tmax * 1e12:g}ps"
+    text = deck(name, env, band=CHECK_BAND[env.corner], sel=CHECK_SEL, icp1=12, icp2=32,
+                vctrl=env.vdd - CHECK_DV, tstop=tstop, tmax=tmax, ref_first=ref_first,
+                ref_cycles=CHECK_CYCLES, pfd_release=pfd_release, tolerances=tolerances)
+    before = spice_run.cpu_seconds()
+    try:
+        data = spice_run.run(env.workdir, name, text, stop=tstop, probes=PROBES)
+    except spice_run.SimError as err:
+        print(f"{name}: {err}", file=sys.stderr)
+        return False, {}, spice_run.cpu_seconds() - before
+    cpu = spice_run.cpu_seconds() - before
+    t = data["time"]
+    half = 0.5 * env.vdd
+    out = measure.crossings(t, data["clk_out"], half, "rise")
+    fb = measure.crossings(t, data["fb_clk"], half, "rise")
+    out = out[out > RELEASE]
+    fb = fb[fb > RELEASE]
+    figures = {"points": t.size, "fb_edges": fb.size,
+               "vctrl_v": float(data["xtop.vctrl"][-1])}
+    if out.size > 2:
+        figures["f_out_ghz"] = measure.frequency(out[-10:]) / 1e9
+    return True, figures, cpu
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="start check of the whole transistor deck")
+    parser.add_argument("steps_ps", nargs="*", type=float, help="maximum steps to try, in ps")
+    for key, value in DEFAULT_TOLERANCES.items():
+        parser.add_argument(f"--{key}", type=float, default=value)
+    args = parser.parse_args(argv)
+    tolerances = {key: getattr(args, key) for key in DEFAULT_TOLERANCES}
+    env = spice_run.environment()
+    steps = sorted((step * 1e-12 for step in args.steps_ps), reverse=True) or [TMAX]
+    for key, value in tolerances.items():
+        print(f"{key} = {value:g}")
+    largest = None
+    for tmax in steps:
+        ok, figures, cpu = start_check(env, tmax, tolerances)
+        tag = f"{tmax * 1e12:g}ps".replace(".", "p")
+        print(f"start_{tag} = {int(ok)}")
+        print(f"start_{tag}_cpu_s = {cpu:.1f}")
+        for key, value in figures.items():
+            print(f"start_{tag}_{key} = {value:.6g}")
+        if ok and largest is None:
+            largest = tmax
+    print(f"cpu_s = {spice_run.cpu_seconds():.1f}")
+    if largest is None:
+        print("core deck: no step ran to the stop time", file=sys.stderr)
+        return 1
+    print(f"largest_step_ps = {largest * 1e12:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (DeckError, spice_run.SimError, measure.MeasureError) as err:
+        print(f"core deck failed: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,379 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+# The model package is imported before the benches, which put benches/ first on the path,
+# so that "model" names the package and not this file.
+sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(ROOT))
+
+from model import codes, loop, loop_model  # noqa: E402
+from model import fit as fitting  # noqa: E402
+from model.fit import CornerFit, FitError, RatioFit  # noqa: E402
+
+import kick  # noqa: E402
+import measure  # noqa: E402
+import pump  # noqa: E402
+import spice_run  # noqa: E402
+import vco  # noqa: E402
+from spice_run import SimError  # noqa: E402
+
+FREF = fitting.FREF
+RATIOS = fitting.RATIOS
+KV_STEP = 0.01
+
+# VBP STEP RUN
+# A small current drawn out of vbp moves vbp by about 10 mV, linear enough for Kp, and the
+# run lasts four bias-pole time constants after the step.
+STEP_CURRENT = 3e-6
+STEP_EDGE = 20e-12
+BASE_TIMES = (2e-9, 8e-9)
+AFTER_TIME = 8e-9
+
+# HOLD RUN
+STANDBY = 20e-6
+STANDBY_START = 0.3e-6
+
+
+# OSCILLATOR
+
+def step_source(t_step, current):
+    # Positive current sinks charge from vbp, as an asserted up does.
+    return (f"Istep vbp 0 pwl(0 0 {t_step:.4e} 0 {t_step + STEP_EDGE:.4e} {current:.4e})")
+
+
+def settled_mean(data, name):
+    window = data["time"] > vco.SETTLE
+    return float(np.mean(data[name][window]))
+
+
+def oscillator_fit(osc, n, table):
+    """Lock control, gains and bias figures of the ring at N x fref (no pump figures yet)."""
+    target = n * FREF
+    band, dv, f_op, data, _ = vco.operating_point(osc, target / 1e9, table)
+
+    # KV FROM +-10 MV
+    points = [(dv, f_op, data)]
+    for label, delta in (("lo", -KV_STEP), ("hi", KV_STEP)):
+        f, run, _ = osc.frequency(f"kv{n}_{label}", dv + delta, band, f_guess=f_op)
+        points.append((dv + delta, f, run))
+    controls = [point[0] for point in points]
+    kv, kv2, f_centre = fitting.quadratic_gain(controls, [point[1] for point in points], dv)
+    vc_lock = fitting.lock_control(dv, f_centre, kv, kv2, target)
+
+    # bias at lock, interpolated between the three runs
+    offsets = [settled_mean(run, "vbp") - settled_mean(run, "vctrl") for *_, run in points]
+    vbns = [settled_mean(run, "vbn") for *_, run in points]
+    order = np.argsort(controls)
+    at_lock = lambda values: float(np.interp(vc_lock, np.array(controls)[order],
+                                             np.array(values)[order]))
+
+    # KP, GM_B AND BIAS POLE
+    # A run that starts from a solved-alone operating point (ff) can still be settling at the
+    # step, so it takes a longer lead once the corner has needed one, or repeats with it.
+    solved_alone = any(entry.endswith(":op") for entry in spice_run.RETRIES)
+    leads = BASE_TIMES[1:] if solved_alone else BASE_TIMES
+    for attempt, lead in enumerate(leads):
+        t_step = vco.SETTLE + lead
+        run = osc.run(f"step{n}_{attempt}", vc_lock, band, f_guess=target, stop=t_step + AFTER_TIME,
+                      extra=step_source(t_step, STEP_CURRENT))
+        edges = vco.ring_edges(run, vco.SETTLE)
+        try:
+            step = fitting.vbp_step(run["time"], run["vbp"], edges, t_step + 0.5 * STEP_EDGE,
+                                    STEP_CURRENT)
+            break
+        except fitting.SettlingError:
+            if attempt == len(leads) - 1:
+                raise
+    return {"n": n, "band": band, "f_lock": f_centre + kv * (vc_lock - dv)
+            + kv2 * (vc_lock - dv) ** 2, "vc_lock": vc_lock, "vbp_offset": at_lock(offsets),
+            "vbn": at_lock(vbns), "kv": kv, "kv2": kv2, "kp": step["kp"], "gm_b": step["gm_b"],
+            "f_bias": step["f_bias"], "step_fit_rms": step["fit_rms"], "f_step_base": step["f_base"]}
+
+
+# PUMPS
+
+def pump_figures(env, bias, library):
+    """Per-code pump currents {n: {"icp1_up": A, ...}} at each N's locked vbn, vctrl and vbp.
+
+    bias is {n: (vbn, vctrl, vbp)}. icp1 is taken at its code for that N, and icp2
+    as the least-squares unit through ICP2_MIN, the nominal code and ICP2_MAX.
+    """
+    icp2_codes = sorted({codes.ICP2_MIN, codes.ICP2_NOMINAL, codes.ICP2_MAX})
+    result = {}
+    for n, (vbn, vctrl, vbp) in bias.items():
+        icp1 = codes.icp1_code(n)
+        table = pump.pump_currents(env, vbn, vctrl, vbp, sorted({icp1, *icp2_codes}),
+                                   library=library, name=f"currents{n}")
+        result[n] = {"table": table}
+        for direction in ("up", "dn"):
+            result[n][f"icp1_{direction}"] = table["icp1"][direction][icp1] / icp1
+            try:
+                unit, spread = fitting.unit_current(
+                    icp2_codes, [table["icp2"][direction][code] for code in icp2_codes])
+            except FitError as err:
+                raise measure.MeasureError(f"icp2 {direction} at N = {n}: {err}") from None
+            result[n][f"icp2_{direction}"] = unit
+            result[n][f"icp2_{direction}_spread_pct"] = spread
+    return result
+
+
+# HOLD DROOP
+
+def hold_deck(env, vctrl, stop):
+    # Standby as the control logic leaves it: hold switch open, pumps and bias off, the
+    # loop capacitor at the locked vctrl.
+    return f"""model hold droop
+.include {env.header}
+.include {env.netlist}
+Vdd vdd 0 {{vdd}}
+Xhold vctrl 0 0 vdd 0 hold
+Xcp1 0 vdd 0 vdd 0 0 0 0 0 0 vbn vctrl 0 vdd 0 cp
+Xbias vctrl vbp vbn 0 vdd 0 bias_gen
+.ic v(xhold.inner)={vctrl:.6f} v(vctrl)={vctrl:.6f}
+.options method=trap
+.control
+tran 1n {stop:.4e} 0 5n
+wrdata hold.dat v(xhold.inner)
+.endc
+.end
+"""
+
+
+def hold_droop(env, vctrl):
+    stop = STANDBY_START + STANDBY
+    data = spice_run.run(env.workdir, "hold", hold_deck(env, vctrl, stop), stop=stop,
+                         probes=["xhold.inner"])
+    return fitting.droop(data["time"], data["xhold.inner"], env.vdd, STANDBY_START, STANDBY)
+
+
+# CORNER FIT
+
+def measure_corner(env, ratios=RATIOS, report=None):
+    """Fit the loop model at env's corner from transistor runs of the ring, bias, pumps and hold."""
+    say = report or (lambda name, value: None)
+    osc = vco.Oscillator()
+    table = kick.band_table(osc)
+
+    rings = {}
+    for n in ratios:
+        rings[n] = oscillator_fit(osc, n, table)
+        for key in ("band", "vc_lock", "vbp_offset", "vbn", "kv", "kv2", "kp", "gm_b", "f_bias",
+                    "step_fit_rms"):
+            say(f"n{n}_{key}", rings[n][key])
+
+    bias = {n: (ring["vbn"], env.vdd - ring["vc_lock"], env.vdd - ring["vc_lock"] + ring["vbp_offset"])
+            for n, ring in rings.items()}
+    library, _ = pump.cell_library(env)
+    pumps = pump_figures(env, bias, library)
+    for n in ratios:
+        for key, value in pumps[n].items():
+            if key != "table":
+                say(f"n{n}_{key}", value)
+
+    # BALANCE AND LEAK
+    # The net charge into C1 at zero phase error, at the top ratio's codes, is held as a leak
+    # current, since the loop settles where the pump cancels it.
+    top = max(ratios)
+    icp1_code = codes.icp1_code(top)
+    balance = pump.balance(env, bias[top][1], pumps[top]["table"],
+                           codes={"icp1": icp1_code, "icp2": codes.ICP2_NOMINAL}, library=library)
+    icp1 = icp1_code * 0.5 * (pumps[top]["icp1_up"] + pumps[top]["icp1_dn"])
+    leak = -balance["c1"] * 1e-12 * icp1 * FREF
+    say("balance_icp1_ps", balance["c1"])
+    say("balance_icp2_ps", balance["icp2"])
+    say("leak", leak)
+
+    droop = hold_droop(env, env.vdd - rings[top]["vc_lock"])
+    say("droop", droop)
+
+    c1 = fitting.C1 * env.cscale
+    items = []
+    for n in ratios:
+        ring = rings[n]
+        c_vbp = ring["gm_b"] / (2 * np.pi * ring["f_bias"])
+        items.append(RatioFit(
+            n=n, band=int(ring["band"]), f_lock=ring["f_lock"], vc_lock=ring["vc_lock"],
+            vbp_offset=ring["vbp_offset"], vbn=ring["vbn"], kv=ring["kv"], kv2=ring["kv2"],
+            kp=ring["kp"], gm_b=ring["gm_b"], f_bias=ring["f_bias"], c_vbp=c_vbp,
+            ring_load_vbp=c_vbp - fitting.C_VBP * env.cscale,
+            icp1_up=pumps[n]["icp1_up"], icp1_dn=pumps[n]["icp1_dn"],
+            icp2_up=pumps[n]["icp2_up"], icp2_dn=pumps[n]["icp2_dn"]))
+    return CornerFit(corner=env.corner, vdd=env.vdd, cscale=env.cscale, c1=c1, droop=droop,
+                     balance_icp1_ps=balance["c1"], balance_icp2_ps=balance["icp2"],
+                     ratios=tuple(items), leak=leak)
+
+
+# LOOP ROWS
+
+def loop_rows(fit, out):
+    """Bandwidth and phase margin at every N, each at ICP2_MIN, the nominal code and ICP2_MAX."""
+    for n in (item.n for item in fit.ratios):
+        for label, code in (("min", codes.ICP2_MIN), ("nom", codes.ICP2_NOMINAL),
+                            ("max", codes.ICP2_MAX)):
+            summary = loop.summary(fit.loop_params(n, codes.icp1_code(n), code))
+            out(f"fn_n{n}_{label}_mhz", summary["fn_mhz"])
+            out(f"zeta_n{n}_{label}", summary["zeta"])
+            out(f"bandwidth_n{n}_{label}_mhz", summary["bandwidth_mhz"])
+            out("bandwidth_mhz", summary["bandwidth_mhz"])
+            out(f"phase_margin_n{n}_{label}_deg", summary["phase_margin_deg"])
+            out("phase_margin_deg", summary["phase_margin_deg"])
+
+
+# MODEL DECK AGAINST THE EQUATIONS
+# The deck's pulses, bridges and bias pole against the equations' impulses: the largest
+# per-cycle difference after a 50 ps step, in percent of the step, must stay under this.
+DECK_STEP = 50e-12
+DECK_CYCLES = 40
+DECK_BOUND_PCT = 5.0
+
+
+def deck_check(fit, folder, osdi, n, icp2_code, step, cycles):
+    out = loop_model.fitted_step(fit, folder, n=n, icp2_code=icp2_code, step=step, cycles=cycles,
+                                 osdi=osdi)
+    # The pumps' mismatch gives the deck a static offset, which the equations leave out.
+    offset = float(np.mean(out["lead_errors"]))
+    params = fit.loop_params(n, codes.icp1_code(n), icp2_code)
+    predicted = loop.free_response(params, out["errors"][0] - offset, cycles)
+    difference = loop.step_agreement_pct(out["errors"] - offset, predicted, step)
+    return difference, offset, out["cpu_s"]
+
+
+# RELOCK
+# Wake is counted from the standby request: two cycles of its synchroniser, 100 ns for the
+# bias and ring, then the reference edge that releases the divider and the next, at which the
+# pumps start and the first fb edge is compared. The first fb edge lags its reference by one
+# ring period of divider and release latency plus the wake phase, swept over a ring period.
+WAKE_WAIT = 100e-9
+WAKE_CYCLES = 4
+WAKE_PHASES = 8
+RELOCK_BOUND = 10e-12
+RELOCK_CYCLES = 400
+RELOCK_DECK_CYCLES = 80
+
+
+def wake_errors(fit, n):
+    return [(phase + WAKE_PHASES) / WAKE_PHASES / (n * fit.fref) for phase in range(WAKE_PHASES)]
+
+
+def relock_ns(fit, n, icp2_code, error0):
+    """Wake to the first cycle after which the phase error stays under 10 ps; raises when it never does."""
+    params = fit.loop_params(n, codes.icp1_code(n), icp2_code)
+    errors = loop.free_response(params, error0, RELOCK_CYCLES, control0=fit.droop,
+                                leak=fit.leak or 0.0)
+    cycle = loop.settled_cycle(errors, RELOCK_BOUND)
+    return (WAKE_WAIT + (WAKE_CYCLES + cycle) / fit.fref) * 1e9
+
+
+def relock_rows(fit, out):
+    """Worst relock time of each N over the wake phases and the three icp2 codes; failures listed."""
+    worst = {}
+    failures = []
+    for n in (item.n for item in fit.ratios):
+        try:
+            times = [relock_ns(fit, n, code, error0)
+                     for code in (codes.ICP2_MIN, codes.ICP2_NOMINAL, codes.ICP2_MAX)
+                     for error0 in wake_errors(fit, n)]
+        except ValueError as err:
+            failures.append(f"no relock at N = {n}: {err}")
+            continue
+        worst[n] = max(times)
+        out(f"relock_n{n}_ns", worst[n])
+        out("relock_ns", worst[n])
+    return worst, failures
+
+
+# MONITOR
+
+def monitor_rows(env, out):
+    """Monitor and front-end rows; False when a part they need is missing."""
+    try:
+        import frontend
+        from model import monitor
+    except ImportError as err:
+        print(f"model bench: monitor rows not run, {err}", file=sys.stderr)
+        return False
+    curves = frontend.front_end(env)
+    for name in ("delay_step_ps", "comparator_window_ps", "comparator_offset_ps"):
+        out(name, curves[name])
+    # The first two mismatch seeds stand for the top and bottom comparators.
+    offsets = curves["comparator_offsets_ps"]
+    rows = monitor.monitor_rows(curves["coarse_ps"], curves["fine_top_ps"], curves["fine_bot_ps"],
+                                curves["comparator_window_ps"], (offsets[0], offsets[1]), seed=1)
+    for name in ("monitor_error_3ps_pct", "monitor_error_8ps_pct", "monitor_fail_3ps",
+                 "monitor_fail_8ps", "monitor_cases"):
+        out(name, rows[name])
+    out("frontend_cpu_s", curves["cpu_s"])
+    out("monitor_cpu_s", rows["cpu_s"])
+    return True
+
+
+def main():
+    env = spice_run.environment()
+    out = lambda name, value: print(f"{name} = {value:.6g}")
+    failures = []
+
+    # FIT
+    fit = measure_corner(env, report=lambda name, value: out(f"fit_{name}", value))
+    fit.save(env.workdir / "fit.json")
+    for item in fit.ratios:
+        out(f"kv_n{item.n}_ghz_per_v", item.kv / 1e9)
+        out(f"kp_over_kv_n{item.n}", item.kp / item.kv)
+        out(f"gm_b_n{item.n}_ms", item.gm_b * 1e3)
+        out(f"bias_pole_n{item.n}_mhz", item.f_bias / 1e6)
+        out(f"icp1_unit_n{item.n}_ua", 0.5 * (item.icp1_up + item.icp1_dn) * 1e6)
+        out(f"icp2_unit_n{item.n}_ua", 0.5 * (item.icp2_up + item.icp2_dn) * 1e6)
+        out(f"band_n{item.n}", item.band)
+        out(f"vc_lock_n{item.n}_mv", item.vc_lock * 1e3)
+    out("droop_mv", fit.droop * 1e3)
+    out("balance_icp1_ps", fit.balance_icp1_ps)
+    out("balance_icp2_ps", fit.balance_icp2_ps)
+    out("leak_na", fit.leak * 1e9)
+
+    # LOOP EQUATIONS
+    loop_rows(fit, out)
+
+    # MODEL DECK
+    osdi = loop_model.build_osdi(env.workdir / "osc.osdi")
+    difference, offset, cpu = deck_check(fit, env.workdir / "deck_step", osdi, 16,
+                                         codes.ICP2_NOMINAL, DECK_STEP, DECK_CYCLES)
+    out("deck_step_difference_pct", difference)
+    out("deck_static_offset_ps", offset * 1e12)
+    out("deck_step_cpu_s", cpu)
+    if difference > DECK_BOUND_PCT:
+        failures.append(f"model deck differs from the equations by {difference:.2f}% of the step")
+
+    # RELOCK
+    # The sweep runs on the equations' sampled response; the deck checks its largest wake error
+    # at the outer ratios.
+    _, relock_failures = relock_rows(fit, out)
+    failures += relock_failures
+    for n in (16, 10):
+        error0 = max(wake_errors(fit, n))
+        difference, _, cpu = deck_check(fit, env.workdir / f"deck_wake{n}", osdi, n,
+                                        codes.ICP2_NOMINAL, error0, RELOCK_DECK_CYCLES)
+        out(f"deck_wake_n{n}_difference_pct", difference)
+        out(f"deck_wake_n{n}_cpu_s", cpu)
+        if difference > DECK_BOUND_PCT:
+            failures.append(f"model deck differs from the equations by {difference:.2f}% "
+                            f"of the wake error at N = {n}")
+
+    # MONITOR
+    if not monitor_rows(env, out):
+        failures.append("monitor rows missing")
+
+    out("cpu_s", spice_run.cpu_seconds())
+    if failures:
+        raise SimError("; ".join(failures))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimError, measure.MeasureError, FitError, loop_model.ModelError, ValueError) as err:
+        print(f"model bench failed: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,207 @@
+import re
+from pathlib import Path
+
+import pytest
+
+import core_deck
+from core_deck import DeckError
+from spice_run import Env
+
+NS = 1e-9
+PS = 1e-12
+VDD = 0.7
+
+
+# FIXTURES
+
+def netlist(tmp_path, blocks=core_deck.BLOCKS, include=False, name="netlist.sp"):
+    text = "\n".join(f".subckt {block} a b vdd vss\n.ends" for block in blocks)
+    if include:
+        part = tmp_path / "cells.sp"
+        part.write_text(text)
+        text = f"* cells\n.include {part}\n"
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def env(tmp_path, **changes):
+    values = dict(header=tmp_path / "header.sp", netlist=netlist(tmp_path), workdir=tmp_path,
+                  vdd=VDD, corner="tt", rscale=1.0, cscale=1.0, cwire=0.15e-15)
+    values.update(changes)
+    return Env(**values)
+
+
+def make(tmp_path, **changes):
+    args = dict(band=5, sel=3, icp1=12, icp2=63, vctrl=0.35, tstop=30 * NS)
+    args.update(changes)
+    return core_deck.deck("run", env(tmp_path), **args)
+
+
+def core_line(text):
+    # The instance continues over + lines; join them into one word list.
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.startswith("xtop "))
+    words = lines[start].split()
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words
+
+
+def pwl_of(text, source):
+    line = next(line for line in text.splitlines() if line.startswith(source + " "))
+    values = [float(x) for x in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def flat(points):
+    return [value for point in points for value in point]
+
+
+# CODES
+
+def test_codes_go_least_significant_bit_first(tmp_path):
+    words = core_line(make(tmp_path, band=1, sel=2, icp1=12, icp2=33))
+    assert words[5:8] == ["vdd", "0", "0"]
+    assert words[8:10] == ["0", "vdd"]
+    assert words[10:16] == ["0", "0", "vdd", "vdd", "0", "0"]
+    assert words[16:22] == ["vdd", "0", "0", "0", "0", "vdd"]
+
+
+def test_pump_codes_land_on_their_own_pins_in_both_orders(tmp_path):
+    one = core_line(make(tmp_path, icp1=1, icp2=62))
+    two = core_line(make(tmp_path, icp1=62, icp2=1))
+    assert one[10:16] == two[16:22] == ["vdd", "0", "0", "0", "0", "0"]
+    assert one[16:22] == two[10:16] == ["0", "vdd", "vdd", "vdd", "vdd", "vdd"]
+
+
+def test_control_pins_and_parked_monitor(tmp_path):
+    words = core_line(make(tmp_path))
+    assert words[22:28] == ["run", "pump_en", "vdd", "0", "div_rst", "pfd_rst"]
+    park = ["0"] * 6 + ["vdd"]
+    assert words[28:35] == words[35:42] == words[42:49] == park
+    assert words[-3:] == ["vdd", "0", "westrim_core"]
+
+
+@pytest.mark.parametrize("field,value", [("band", 8), ("sel", -1), ("icp1", 64), ("icp2", 2.0),
+                                         ("icp2", True)])
+def test_code_out_of_range_is_refused(tmp_path, field, value):
+    with pytest.raises(DeckError):
+        make(tmp_path, **{field: value})
+
+
+# SEQUENCE
+
+def test_reference_edges_at_their_times():
+    first = 20 * NS
+    points = core_deck.reference_points(first, 3, VDD, 40 * NS)
+    half = 0.5 * core_deck.EDGE / 0.8
+    assert len(points) == 1 + 4 * 3
+    assert points[1] == pytest.approx((first - half, 0.0))
+    assert points[2] == pytest.approx((first + half, VDD))
+    assert points[3] == pytest.approx((first + 2 * NS - half, VDD))
+    assert points[4] == pytest.approx((first + 2 * NS + half, 0.0))
+    assert points[5][0] == pytest.approx(first + 4 * NS - half)
+
+
+def test_reference_stops_before_the_stop_time():
+    points = core_deck.reference_points(20 * NS, 10, VDD, 23 * NS)
+    assert points[-1][0] < 23 * NS
+    assert len(points) == 1 + 4
+
+
+def test_reference_edge_in_the_ramp_is_refused():
+    with pytest.raises(DeckError):
+        core_deck.reference_points(core_deck.RAMP, 2, VDD, 40 * NS)
+
+
+def test_reset_outputs_follow_the_ramp_then_release(tmp_path):
+    text = make(tmp_path, release=16 * NS, pfd_release=17 * NS)
+    ramp = core_deck.RAMP
+    assert flat(pwl_of(text, "Vdd")) == pytest.approx([0, 0, ramp, VDD])
+    divrst = pwl_of(text, "Vdivrst")
+    assert flat(divrst[:3]) == pytest.approx([0, 0, ramp, VDD, 16 * NS, VDD])
+    assert divrst[-1][1] == 0
+    pump = pwl_of(text, "Vpump")
+    assert pump[0] == (0, 0) and pump[1] == pytest.approx((16 * NS, 0))
+    assert pump[-1][1] == pytest.approx(VDD)
+    run = pwl_of(text, "Vrun")
+    assert run[1] == pytest.approx((core_deck.WAKE, 0))
+    assert pwl_of(text, "Vpfdrst")[2] == pytest.approx((17 * NS, VDD))
+
+
+def test_pfd_held_in_reset_without_a_release(tmp_path):
+    assert flat(pwl_of(make(tmp_path), "Vpfdrst")) == pytest.approx([0, 0, core_deck.RAMP, VDD])
+
+
+def test_release_before_wake_is_refused(tmp_path):
+    with pytest.raises(DeckError):
+        make(tmp_path, release=1 * NS)
+
+
+# START AND RUN SETTINGS
+
+def test_preset_starts_below_ground_by_the_held_voltage(tmp_path):
+    text = make(tmp_path, vctrl=0.30)
+    line = next(line for line in text.splitlines() if line.startswith(".ic"))
+    assert "v(xtop.xhold.inner)=-0.400000" in line
+    assert "v(xtop.vctrl)=-0.400000" in line
+
+
+def test_preset_outside_the_supply_is_refused(tmp_path):
+    with pytest.raises(DeckError):
+        make(tmp_path, vctrl=0.75)
+
+
+def test_step_tolerances_and_saves(tmp_path):
+    text = make(tmp_path, tmax=3 * PS, tolerances={"reltol": 1e-4, "vntol": 1e-9, "chgtol": 1e-19})
+    tran = next(line for line in text.splitlines() if line.startswith("tran "))
+    words = tran.split()
+    assert float(words[2]) == pytest.approx(30 * NS)
+    assert float(words[4]) == pytest.approx(3 * PS)
+    assert words[-1] == "uic"
+    assert ".options method=trap reltol=0.0001 vntol=1e-09 chgtol=1e-19" in text
+    save = next(line for line in text.splitlines() if line.startswith("save "))
+    wrdata = next(line for line in text.splitlines() if line.startswith("wrdata "))
+    assert save.split()[1:] == wrdata.split()[2:]
+    assert "@c.xtop.xhold.c1[i]" in save.split()
+    assert wrdata.split()[1] == "run.dat"
+    assert "echo stop_short_ps" in text
+
+
+def test_probes_keep_their_order(tmp_path):
+    text = make(tmp_path, probes=["xtop.vbp", "clk_out"])
+    wrdata = next(line for line in text.splitlines() if line.startswith("wrdata "))
+    assert wrdata.split()[2:] == ["v(xtop.vbp)", "v(clk_out)"]
+
+
+def test_missing_tolerance_is_refused(tmp_path):
+    with pytest.raises(DeckError):
+        make(tmp_path, tolerances={"reltol": 1e-4, "vntol": 1e-9})
+
+
+def test_step_longer_than_the_run_is_refused(tmp_path):
+    with pytest.raises(DeckError):
+        make(tmp_path, tstop=1 * PS, tmax=2 * PS)
+
+
+# NETLIST
+
+def test_netlist_through_an_include_is_read(tmp_path):
+    assert core_deck.missing_blocks(netlist(tmp_path, include=True)) == []
+
+
+def test_missing_block_is_named_and_refused(tmp_path):
+    blocks = [block for block in core_deck.BLOCKS if block != "edge_cmp"]
+    path = netlist(tmp_path, blocks, name="short.sp")
+    assert core_deck.missing_blocks(path) == ["edge_cmp"]
+    with pytest.raises(DeckError, match="edge_cmp"):
+        core_deck.deck("run", env(tmp_path, netlist=path), band=0, sel=0, icp1=1, icp2=1,
+                       vctrl=0.35, tstop=30 * NS)
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(DeckError):
+        core_deck.missing_blocks(tmp_path / "none.sp")

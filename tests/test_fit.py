@@ -1,0 +1,250 @@
+import json
+import math
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import fit  # noqa: E402
+from model.fit import CornerFit, FitError, RatioFit  # noqa: E402
+
+
+def ratio(n=16, **changes):
+    values = dict(n=n, band=3, f_lock=n * 250e6, vc_lock=0.345, vbp_offset=-0.004, vbn=0.31,
+                  kv=32e9, kv2=-20e9, kp=10.9e9, gm_b=0.284e-3, f_bias=82.5e6,
+                  c_vbp=0.548e-12, ring_load_vbp=0.048e-12, icp1_up=0.21e-6, icp1_dn=0.23e-6,
+                  icp2_up=0.42e-6, icp2_dn=0.44e-6)
+    values.update(changes)
+    return RatioFit(**values)
+
+
+def corner(**changes):
+    values = dict(corner="tt", vdd=0.7, cscale=1.0, c1=12e-12, droop=7e-5, balance_icp1_ps=None,
+                  balance_icp2_ps=0.4, ratios=(ratio(16), ratio(10)))
+    values.update(changes)
+    return CornerFit(**values)
+
+
+# OSCILLATOR GAIN
+
+def curve(x):
+    return 4.0e9 + 32e9 * x - 20e9 * x * x
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 0, 1]])
+def test_quadratic_gain_known_curve(order):
+    centre = 0.345
+    controls = np.array([centre - 0.01, centre, centre + 0.01])[order]
+    kv, kv2, f0 = fit.quadratic_gain(controls, curve(controls - centre), centre)
+    assert kv == pytest.approx(32e9, rel=1e-9)
+    assert kv2 == pytest.approx(-20e9, rel=1e-6)
+    assert f0 == pytest.approx(4.0e9, rel=1e-12)
+
+
+def test_lock_control_solves_the_curve():
+    centre = 0.345
+    target = 4.1e9
+    control = fit.lock_control(centre, 4.0e9, 32e9, -20e9, target)
+    assert curve(control - centre) == pytest.approx(target, rel=1e-12)
+    assert control - centre == pytest.approx(0.1e9 / 32e9, rel=0.01)
+    below = fit.lock_control(centre, 4.0e9, 32e9, -20e9, 3.9e9)
+    assert below < centre < control
+
+
+@pytest.mark.parametrize("controls, freqs", [
+    ([0.3, 0.31], [4e9, 4.3e9]),
+    ([0.3, 0.3, 0.31], [4e9, 4e9, 4.3e9]),
+    ([0.3, 0.31, float("nan")], [4e9, 4.3e9, 4.6e9]),
+    ([0.3, 0.31, 0.32], [4e9, -4.3e9, 4.6e9]),
+])
+def test_quadratic_gain_refuses_bad_points(controls, freqs):
+    with pytest.raises(FitError):
+        fit.quadratic_gain(controls, freqs, 0.31)
+
+
+def test_lock_control_refuses_unreachable_target():
+    with pytest.raises(FitError):
+        fit.lock_control(0.345, 4.0e9, 32e9, -200e9, 6e9)
+    with pytest.raises(FitError):
+        fit.lock_control(0.345, 4.0e9, -32e9, 0.0, 4.1e9)
+
+
+# VBP STEP
+
+def synthetic_step(kp=10.9e9, gm_b=0.284e-3, f_bias=82.5e6, current=3e-6, f0=4.0e9, t_step=3e-9,
+                   stop=11e-9):
+    """Ring edges and a sampled vbp for a current step out of vbp, with ring ripple on vbp."""
+    tau = 1 / (2 * math.pi * f_bias)
+    amplitude = -current / gm_b
+    time = np.arange(0, stop, 0.5e-12)
+    after = np.clip(time - t_step, 0, None)
+    settle = amplitude * (1 - np.exp(-after / tau))
+    vbp = 0.35 + settle + 2e-3 * np.sin(2 * math.pi * 2 * f0 * time)
+    freq = f0 - kp * settle
+    phase = np.cumsum(freq) * 0.5e-12
+    edges = time[np.nonzero(np.diff(np.floor(phase)) > 0)[0] + 1]
+    return time, vbp, edges, t_step, current
+
+
+def test_vbp_step_known_answer():
+    result = fit.vbp_step(*synthetic_step())
+    assert result["kp"] == pytest.approx(10.9e9, rel=0.03)
+    assert result["gm_b"] == pytest.approx(0.284e-3, rel=0.02)
+    assert result["f_bias"] == pytest.approx(82.5e6, rel=0.05)
+    assert result["dvbp"] < 0
+
+
+def test_vbp_step_sees_halved_gain_and_doubled_pole():
+    result = fit.vbp_step(*synthetic_step(kp=5.45e9, f_bias=165e6))
+    assert result["kp"] == pytest.approx(5.45e9, rel=0.03)
+    assert result["f_bias"] == pytest.approx(165e6, rel=0.05)
+
+
+def test_vbp_step_sign_of_current_matters():
+    time, vbp, edges, t_step, current = synthetic_step()
+    with pytest.raises(FitError):
+        fit.vbp_step(time, vbp, edges, t_step, -current)
+    with pytest.raises(FitError):
+        fit.vbp_step(time, vbp, edges, t_step, 0.0)
+
+
+def test_vbp_step_refuses_short_or_garbled_runs():
+    time, vbp, edges, t_step, current = synthetic_step()
+    with pytest.raises(FitError):
+        fit.vbp_step(time, vbp, edges[edges < t_step + 1e-9], t_step, current)
+    with pytest.raises(FitError):
+        fit.vbp_step(time, vbp[:-5], edges, t_step, current)
+    with pytest.raises(FitError):
+        fit.vbp_step(time, vbp, edges[::-1], t_step, current)
+
+
+def test_vbp_step_refuses_drift_before_the_step():
+    time, vbp, edges, t_step, current = synthetic_step()
+    drifting = vbp + 4e-3 * np.exp(-time / 1e-9)
+    with pytest.raises(fit.SettlingError):
+        fit.vbp_step(time, drifting, edges, t_step, current)
+    # the same drift is settled when the step comes 8 ns later
+    time, vbp, edges, t_step, current = synthetic_step(t_step=9e-9, stop=17e-9)
+    result = fit.vbp_step(time, vbp + 4e-3 * np.exp(-time / 1e-9), edges, t_step, current)
+    assert result["gm_b"] == pytest.approx(0.284e-3, rel=0.02)
+
+
+def test_period_means_known_answer():
+    time = np.linspace(0, 4, 401)
+    values = np.where(time < 2, 1.0, 3.0)
+    means = fit.period_means(time, values, [0, 1, 3, 4])
+    assert means == pytest.approx([1.0, 2.0, 3.0], abs=0.01)
+
+
+# PUMP CURRENTS
+
+def test_unit_current_known_answer():
+    unit, spread = fit.unit_current([20, 32, 44], [4.0e-6, 6.4e-6, 8.8e-6])
+    assert unit == pytest.approx(0.2e-6, rel=1e-12)
+    assert spread == pytest.approx(0, abs=1e-9)
+    # unit = (10 x 2.0 + 20 x 4.4) / 500 uA = 0.216 uA, and code 10 sits 7.41% below it
+    unit, spread = fit.unit_current([10, 20], [2.0e-6, 4.4e-6])
+    assert unit == pytest.approx(0.216e-6, rel=1e-9)
+    assert spread == pytest.approx(7.407, abs=0.01)
+
+
+@pytest.mark.parametrize("codes, currents", [
+    ([0, 32], [0.0, 6e-6]), ([12.5], [2e-6]), ([12], [-2e-6]), ([12, 13], [2e-6]),
+    ([], []), ([12], [float("nan")]),
+])
+def test_unit_current_refuses_garbled(codes, currents):
+    with pytest.raises(FitError):
+        fit.unit_current(codes, currents)
+
+
+# HOLD DROOP
+
+def test_droop_known_answer_and_sign():
+    time = np.linspace(0, 21e-6, 2101)
+    falling = 0.355 - 3.5 * time          # vctrl falls 70 uV over 20 us: vdd - vctrl rises
+    assert fit.droop(time, falling, 0.7, 0.5e-6) == pytest.approx(70e-6, rel=1e-6)
+    assert fit.droop(time, 0.355 + 3.5 * time, 0.7, 0.5e-6) == pytest.approx(-70e-6, rel=1e-6)
+
+
+def test_droop_refuses_short_run():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(FitError):
+        fit.droop(time, np.full(101, 0.35), 0.7, 0.3e-6)
+
+
+# CORNER FIT
+
+def test_corner_fit_round_trip(tmp_path):
+    original = corner()
+    path = tmp_path / "fit.json"
+    original.save(path)
+    loaded = CornerFit.load(path)
+    assert loaded == original
+    assert [item.n for item in loaded.ratios] == [10, 16]
+    assert loaded.ratio(16).kp == 10.9e9
+
+
+def test_loop_params_use_mean_pump_current():
+    params = corner().loop_params(16, 12, 32)
+    assert params.icp1 == pytest.approx(12 * 0.22e-6)
+    assert params.icp2 == pytest.approx(32 * 0.43e-6)
+    assert params.kp == 10.9e9 and params.kv == 32e9 and params.c1 == 12e-12
+    assert params.f_bias == 82.5e6
+    assert corner().loop_params(16, 12, 32, f_bias=False).f_bias is None
+
+
+@pytest.mark.parametrize("code", [0, 64, 12.0, True])
+def test_loop_params_refuse_bad_codes(code):
+    with pytest.raises(FitError):
+        corner().loop_params(16, code, 32)
+
+
+def test_missing_ratio_raises():
+    with pytest.raises(FitError):
+        corner().ratio(12)
+
+
+@pytest.mark.parametrize("change", [
+    {"n": 11}, {"band": 8}, {"kv": -1.0}, {"gm_b": float("nan")}, {"kp": "10e9"}, {"icp1_up": 0.0},
+])
+def test_ratio_fit_refuses_bad_values(change):
+    with pytest.raises(FitError):
+        ratio(**change)
+
+
+def test_corner_fit_refuses_repeated_ratio():
+    with pytest.raises(FitError):
+        corner(ratios=(ratio(16), ratio(16)))
+    with pytest.raises(FitError):
+        corner(vdd=0.0)
+
+
+@pytest.mark.parametrize("text", ["", "[1, 2]", '{"corner": "tt"}', "{not json"])
+def test_load_refuses_garbled(tmp_path, text):
+    path = tmp_path / "fit.json"
+    path.write_text(text)
+    with pytest.raises(FitError):
+        CornerFit.load(path)
+
+
+def test_load_refuses_missing_field(tmp_path):
+    data = corner().to_dict()
+    del data["ratios"][0]["kp"]
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(FitError):
+        CornerFit.load(path)
+
+
+def test_load_missing_file(tmp_path):
+    with pytest.raises(FitError):
+        CornerFit.load(tmp_path / "none.json")
+
+
+def test_replace_keeps_checks():
+    with pytest.raises(FitError):
+        replace(ratio(), f_bias=0.0)

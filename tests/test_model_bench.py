@@ -1,0 +1,118 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import codes, loop  # noqa: E402  (the package, before benches/ joins the path)
+from model.fit import CornerFit, RatioFit  # noqa: E402
+from benches import model as bench  # noqa: E402
+import measure  # noqa: E402
+from spice_run import SimError  # noqa: E402
+
+
+def ratio(n, **changes):
+    values = dict(n=n, band=3, f_lock=n * 250e6, vc_lock=0.33, vbp_offset=-0.0007, vbn=0.27,
+                  kv=32e9, kv2=28e9, kp=12.2e9, gm_b=0.289e-3, f_bias=88e6, c_vbp=0.523e-12,
+                  ring_load_vbp=0.023e-12, icp1_up=0.185e-6, icp1_dn=0.185e-6,
+                  icp2_up=0.353e-6, icp2_dn=0.353e-6)
+    values.update(changes)
+    return RatioFit(**values)
+
+
+def corner(**changes):
+    values = dict(corner="tt", vdd=0.7, cscale=1.0, c1=12e-12, droop=1.2e-4, balance_icp1_ps=None,
+                  balance_icp2_ps=None, ratios=tuple(ratio(n) for n in (10, 12, 14, 16)))
+    values.update(changes)
+    return CornerFit(**values)
+
+
+# PUMP FIGURES
+
+def test_pump_figures_take_icp1_at_its_code_and_icp2_as_a_unit(monkeypatch):
+    asked = []
+
+    def fake_currents(env, vbn, vctrl, vbp, code_list, library=None, name=None):
+        asked.append((vbn, vctrl, vbp, tuple(code_list)))
+        # icp1 sinks 0.2 uA a code on up and 0.21 on dn, icp2 0.35 and 0.36, with a leak of 0.1 uA
+        return {"icp1": {"up": {c: 0.2e-6 * c + 0.1e-6 for c in code_list},
+                         "dn": {c: 0.21e-6 * c for c in code_list}},
+                "icp2": {"up": {c: 0.35e-6 * c for c in code_list},
+                         "dn": {c: 0.36e-6 * c for c in code_list}}}
+
+    monkeypatch.setattr(bench.pump, "pump_currents", fake_currents)
+    result = bench.pump_figures(None, {16: (0.27, 0.37, 0.369)}, library="cells")
+    code = codes.icp1_code(16)
+    assert asked == [(0.27, 0.37, 0.369, tuple(sorted({code, codes.ICP2_MIN, codes.ICP2_NOMINAL,
+                                                        codes.ICP2_MAX})))]
+    assert result[16]["icp1_up"] == pytest.approx(0.2e-6 + 0.1e-6 / code)
+    assert result[16]["icp1_dn"] == pytest.approx(0.21e-6)
+    assert result[16]["icp2_up"] == pytest.approx(0.35e-6)
+    assert result[16]["icp2_dn"] == pytest.approx(0.36e-6)
+
+
+def test_pump_figures_refuse_a_wrong_sign(monkeypatch):
+    def fake_currents(env, vbn, vctrl, vbp, code_list, library=None, name=None):
+        return {"icp1": {"up": {c: 1e-7 for c in code_list}, "dn": {c: 1e-7 for c in code_list}},
+                "icp2": {"up": {c: -1e-7 for c in code_list}, "dn": {c: 1e-7 for c in code_list}}}
+
+    monkeypatch.setattr(bench.pump, "pump_currents", fake_currents)
+    with pytest.raises(measure.MeasureError):
+        bench.pump_figures(None, {16: (0.27, 0.37, 0.369)}, library="cells")
+
+
+# RELOCK
+
+def test_wake_errors_span_one_ring_period_after_one_period():
+    errors = bench.wake_errors(corner(), 16)
+    period = 1 / 4e9
+    assert len(errors) == 8
+    assert errors[0] == pytest.approx(period)
+    assert errors[-1] == pytest.approx(1.875 * period)
+    assert np.all(np.diff(errors) > 0)
+
+
+def test_relock_counts_wake_wait_and_settling():
+    fit = corner()
+    params = fit.loop_params(16, codes.icp1_code(16), codes.ICP2_NOMINAL)
+    error0 = 300e-12
+    errors = loop.free_response(params, error0, bench.RELOCK_CYCLES, control0=fit.droop)
+    cycle = loop.settled_cycle(errors, 10e-12)
+    assert 10 < cycle < 200
+    expected = (100e-9 + (4 + cycle) * 4e-9) * 1e9
+    assert bench.relock_ns(fit, 16, codes.ICP2_NOMINAL, error0) == pytest.approx(expected)
+    # a larger wake error never relocks sooner
+    assert bench.relock_ns(fit, 16, codes.ICP2_NOMINAL, 2 * error0) >= expected
+
+
+def test_relock_rows_print_worst_of_each_ratio():
+    printed = []
+    worst, failures = bench.relock_rows(corner(), lambda name, value: printed.append((name, value)))
+    assert failures == []
+    judged = [value for name, value in printed if name == "relock_ns"]
+    assert judged == [worst[n] for n in (10, 12, 14, 16)]
+    assert all(value > 100 for value in judged)
+
+
+def test_leak_sets_a_static_error_and_can_stop_relock():
+    # 0.2 nA drawn from vctrl against 8 x 0.185 uA leaves -0.54 ps; 5 nA leaves -13.5 ps
+    small = corner(leak=0.2e-9)
+    assert bench.relock_ns(small, 16, codes.ICP2_NOMINAL, 300e-12) < 1000
+    large = corner(leak=5e-9)
+    printed = []
+    worst, failures = bench.relock_rows(large, lambda name, value: printed.append((name, value)))
+    assert 16 not in worst and any("N = 16" in failure for failure in failures)
+    assert "relock_ns" not in [name for name, _ in printed]
+
+
+def test_loop_rows_print_twelve_judged_pairs():
+    printed = []
+    bench.loop_rows(corner(), lambda name, value: printed.append((name, value)))
+    names = [name for name, _ in printed]
+    assert names.count("bandwidth_mhz") == 12 and names.count("phase_margin_deg") == 12
+    labelled = dict(printed)
+    assert labelled["bandwidth_n16_min_mhz"] < labelled["bandwidth_n16_max_mhz"]
+    assert labelled["phase_margin_n16_min_deg"] < labelled["phase_margin_n16_nom_deg"]

@@ -1,0 +1,227 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import pump
+from measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+PS = 1e-12
+NS = 1e-9
+UA = 1e-6
+AC = 1e-18
+
+
+# SYNTHETIC PULSES
+
+def pulse_current(t, start, width, current, edge=2 * PS):
+    """Trapezoid pulse of a current, flat for width between the mid points of its edges."""
+    rise = np.clip((t - (start - 0.5 * edge)) / edge, 0, 1)
+    fall = np.clip((t - (start + width - 0.5 * edge)) / edge, 0, 1)
+    return current * (rise - fall)
+
+
+def pump_run(up_width, dn_width, current=2.6 * UA, leak=0.0, edges=(2 * NS, 6 * NS), stop=8 * NS):
+    """Output current of a pump on a fine grid: up sinks, dn sources, both from each edge."""
+    t = np.linspace(0, stop, 160001)
+    total = np.full_like(t, leak)
+    for edge in edges:
+        total -= pulse_current(t, edge, up_width, current)
+        total += pulse_current(t, edge, dn_width, current)
+    return t, total
+
+
+# CHARGE OF A WINDOW
+
+def test_charge_of_a_known_pulse():
+    t = np.linspace(0, 4 * NS, 40001)
+    current = pulse_current(t, 1 * NS, 50 * PS, 2.6 * UA)
+    assert pump.cycle_charge(t, current, 0, 4 * NS) == pytest.approx(130 * AC, rel=1e-3)
+    assert pump.cycle_charge(t, current, 0, 1 * NS + 25 * PS) == pytest.approx(65 * AC, rel=1e-2)
+
+
+def test_charge_of_a_constant_leak():
+    t = np.array([0, 1, 2, 4]) * NS
+    current = np.full(4, 2 * 1e-9)
+    assert pump.cycle_charge(t, current, 0.5 * NS, 3.5 * NS) == pytest.approx(6 * AC, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(-1 * NS, 2 * NS), (1 * NS, 5 * NS), (3 * NS, 2 * NS)])
+def test_window_outside_the_run_fails(start, stop):
+    t = np.linspace(0, 4 * NS, 11)
+    with pytest.raises(MeasureError):
+        pump.cycle_charge(t, np.zeros(11), start, stop)
+
+
+@pytest.mark.parametrize("t, current", [
+    (np.linspace(0, 1, 5), np.zeros(4)),
+    (np.linspace(0, 1, 5), np.array([0, 1, np.nan, 0, 0])),
+    (np.array([0, 2, 1, 3, 4]), np.zeros(5)),
+    (np.linspace(0, 1, 5), ["a", "b", "c", "d", "e"]),
+])
+def test_garbled_waveform_fails(t, current):
+    with pytest.raises(MeasureError):
+        pump.cycle_charge(t, current, 0.1, 0.9)
+
+
+# BALANCE IN PS
+
+def test_balance_of_a_known_charge():
+    assert pump.balance_ps(2.6 * AC, 2.6 * UA) == pytest.approx(1.0)
+    assert pump.balance_ps(-5.2 * AC, 2.6 * UA) == pytest.approx(-2.0)
+    assert pump.balance_ps(13 * AC, 13 * UA) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("current", [0, -2.6 * UA, np.nan, "x"])
+def test_balance_needs_a_positive_current(current):
+    with pytest.raises(MeasureError):
+        pump.balance_ps(2.6 * AC, current)
+
+
+def test_longer_up_pulse_gives_negative_balance():
+    # Up sinks for 2 ps longer than dn sources, so the loop must settle with fb leading by 2 ps.
+    t, current = pump_run(52 * PS, 50 * PS)
+    charge = pump.cycle_charge(t, current, 4 * NS, 8 * NS)
+    assert charge == pytest.approx(-5.2 * AC, rel=1e-2)
+    assert pump.balance_ps(charge, 2.6 * UA) == pytest.approx(-2.0, rel=1e-2)
+
+
+def test_longer_dn_pulse_gives_positive_balance():
+    t, current = pump_run(50 * PS, 53 * PS)
+    charge = pump.cycle_charge(t, current, 4 * NS, 8 * NS)
+    assert pump.balance_ps(charge, 2.6 * UA) == pytest.approx(3.0, rel=1e-2)
+
+
+def test_window_charges_follow_each_node():
+    t, first = pump_run(52 * PS, 50 * PS)
+    _, second = pump_run(50 * PS, 51 * PS, current=13 * UA, leak=1e-9)
+    data = {"time": t, "@c.xhold.c1[i]": first + 0.5e-9, "i(vmeter1)": first, "i(vmeter2)": second}
+    charges = pump.window_charges(data, [2 * NS, 6 * NS])
+    assert charges["icp1"] == pytest.approx([-5.2 * AC, -5.2 * AC], rel=1e-2)
+    assert charges["c1"] == pytest.approx([-3.2 * AC, -3.2 * AC], rel=1e-2)
+    assert charges["icp2"] == pytest.approx([17 * AC, 17 * AC], rel=1e-2)
+
+
+# SPREAD AND CURRENTS
+
+def test_three_sigma_of_known_values():
+    values = [1.0, -1.0, 1.0, -1.0]
+    assert pump.three_sigma(values) == pytest.approx(3 * np.std(values, ddof=1))
+    assert pump.three_sigma([0.2, 0.2, 0.2]) == pytest.approx(0, abs=1e-12)
+
+
+def test_three_sigma_needs_two_values():
+    with pytest.raises(MeasureError):
+        pump.three_sigma([0.3])
+
+
+def test_mean_current_in_both_orders():
+    table = {"icp1": {"up": {12: 2.0 * UA}, "dn": {12: 3.0 * UA}},
+             "icp2": {"up": {32: 14.0 * UA}, "dn": {32: 12.0 * UA}}}
+    assert pump.mean_current(table, "icp1", 12) == pytest.approx(2.5 * UA)
+    assert pump.mean_current(table, "icp2", 32) == pytest.approx(13.0 * UA)
+    with pytest.raises(MeasureError):
+        pump.mean_current(table, "icp1", 13)
+
+
+@pytest.mark.parametrize("code", [-1, 64, 1.5, True, "3"])
+def test_code_out_of_range_fails(code):
+    with pytest.raises(MeasureError):
+        pump.code_bits(code)
+
+
+def test_code_bits_lsb_first():
+    assert pump.code_bits(12) == [0, 0, 1, 1, 0, 0]
+    assert pump.code_bits(32) == [0, 0, 0, 0, 0, 1]
+
+
+# DC POINTS
+
+def test_points_from_a_run():
+    table = pump.parse_points((CASES / "pump_points.txt").read_text(), [0, 1, 12])
+    assert table["icp1"]["up"][12] == pytest.approx(2.564194688 * UA)
+    assert table["icp1"]["dn"][12] == pytest.approx(2.5591238 * UA)
+    assert table["icp2"]["up"][1] == pytest.approx(0.4160942616 * UA)
+    assert table["icp2"]["dn"][1] == pytest.approx(0.41557015014 * UA)
+
+
+def test_points_missing_a_code_fail():
+    with pytest.raises(MeasureError):
+        pump.parse_points((CASES / "pump_points.txt").read_text(), [0, 1, 12, 32])
+
+
+def test_points_with_a_wrong_sign_fail():
+    text = (CASES / "pump_points.txt").read_text().replace("i(vo1) = -2.564194688e-06",
+                                                            "i(vo1) = 2.564194688e-06")
+    with pytest.raises(MeasureError):
+        pump.parse_points(text, [0, 1, 12])
+
+
+def test_points_garbled_fail():
+    text = (CASES / "pump_points.txt").read_text().replace("2.5591238000e-06", "2.55nan")
+    with pytest.raises(MeasureError):
+        pump.parse_points(text, [0, 1, 12])
+    with pytest.raises(MeasureError):
+        pump.parse_points("", [1])
+
+
+def test_bias_from_a_log():
+    assert pump.parse_bias("v(vbn) = 2.8416501206e-01\nv(vbp) = 3.5420017431e-01\n") == \
+        pytest.approx((0.28416501206, 0.35420017431))
+    with pytest.raises(MeasureError):
+        pump.parse_bias("v(vbn) = 2.8416501206e-01\n")
+
+
+# MISMATCH COPIES
+
+CELL = """.subckt cp up out vdd vss params: unit=1
+* REFERENCE
+Nmref pd vbn ra vss nmos_slvt nfin={unit} l=40n $ unit fins
+Nmsw out up pd vss nmos_lvt nfin=4 l=20n
+Cw pd vss {cwire}
+.ends cp
+.subckt pfd ref fb up vdd vss
+Nma up ref vdd vdd pmos_lvt nfin=2 l=20n
+.ends pfd
+"""
+
+
+def test_mismatch_copy_renames_and_offsets_every_device():
+    copy = pump.mismatch_cell(CELL, "cp", "cp_s3_1", np.random.default_rng(3))
+    lines = copy.splitlines()
+    assert lines[0] == ".subckt cp_s3_1 up out vdd vss params: unit=1"
+    assert lines[-1] == ".ends cp_s3_1"
+    devices = [line for line in lines if line.startswith("N")]
+    assert len(devices) == 2 and all("delvtrand=" in line for line in devices)
+    assert "$" not in copy and "Cw pd vss {cwire}" in copy
+    assert "pfd" not in copy
+
+
+def test_mismatch_copy_repeats_per_seed():
+    first = pump.mismatch_cell(CELL, "cp", "x", np.random.default_rng(5))
+    again = pump.mismatch_cell(CELL, "cp", "x", np.random.default_rng(5))
+    other = pump.mismatch_cell(CELL, "cp", "x", np.random.default_rng(6))
+    assert first == again and first != other
+
+
+def test_mismatch_copy_of_a_missing_or_continued_cell_fails():
+    with pytest.raises(pump.SimError):
+        pump.mismatch_cell(CELL, "hold", "x", np.random.default_rng(1))
+    continued = CELL.replace("nfin=4 l=20n\n", "nfin=4\n+ l=20n\n")
+    with pytest.raises(pump.SimError):
+        pump.mismatch_cell(continued, "cp", "x", np.random.default_rng(1))
+
+
+def test_op_values_skip_branches():
+    values = pump.parse_op("vctrl = 3.55e-01\nvop0#branch = 1e-9\nxcp1.pd = 4.2e-01\nnoise line\n")
+    assert values == {"vctrl": 0.355, "xcp1.pd": 0.42}
+    with pytest.raises(pump.SimError):
+        pump.parse_op("nothing here\n")
+
+
+def test_mean_current_at_code_zero_takes_leakage_of_either_sign():
+    table = {"icp1": {"up": {0: -1e-12, 1: 0.2 * UA}, "dn": {0: 3e-12, 1: -0.2 * UA}}}
+    assert pump.mean_current(table, "icp1", 0) == pytest.approx(1e-12)
+    with pytest.raises(MeasureError):
+        pump.mean_current(table, "icp1", 1)
