@@ -34,9 +34,9 @@ class ColdStartError(RuntimeError):
 @dataclass(frozen=True)
 class ColdSetup:
     corner: str = "tt"
-    n: int = 16
-    cycles: int = 185_000       # bound of the run: the first calibration at N = 1024, about 30 CPU min
-    tmax: float = 40e-12        # six steps an output period; the comparators take their edges back
+    n: int = 16                 # SEL keeps its reset value
+    cycles: int = 185_000       # bound of the run, through the first calibration
+    tmax: float = 40e-12        # six steps an output period, see the front end
     seed: int = 7
     jitter_ps: float = 3.0      # output edge against the reference, rms
     reset_cycles: int = 5
@@ -106,9 +106,10 @@ VECTORS = {
     "state_o": [f"st{i}" for i in range(3, -1, -1)],
 }
 
-# clk, rst_n, standby, reg_we, reg_addr = 0x06 (MON_N), reg_wdata = 0x01, fb, early, late, hits
-INPUTS = (["refd", "rstn", "lo", "we", "lo", "lo", "hi", "hi", "lo"] + ["lo"] * 7 + ["hi"]
-          + ["fbd", "early", "late", "hit_top", "hit_bot"])
+# clk, rst_n, standby, reg_we, reg_addr, reg_wdata = 0x01, fb, early, late, hits. The address is
+# 0x06 (MON_N) for the write, then 0x10, so that reg_rdata shows STATUS.
+INPUTS = (["refd", "rstn", "lo", "we", "status", "lo", "write", "write", "lo"] + ["lo"] * 7
+          + ["hi", "fbd", "early", "late", "hit_top", "hit_bot"])
 
 
 def output_names(outputs_h=OUTPUTS_H):
@@ -163,10 +164,13 @@ def _bits(prefix, count):
 
 PLOTTED = (["locked", "band2", "band1", "band0", "preset", "pump_en"]
            + [f"icp2_{i}" for i in range(6)] + [f"est{i}" for i in range(16)]
-           + [f"st{i}" for i in range(4)])
+           + [f"st{i}" for i in range(4)] + [f"cc{i}" for i in range(7)]
+           + [f"rdata{i}" for i in range(6)] + ["hit_top", "hit_bot"])
 
 
 def deck_text(setup, fit, osdi, sampler, cosim, names, vcd):
+    if setup.n != 16:
+        raise ColdStartError("the deck writes no SEL, so N stays at 16")
     base = fit.ratio(16)
     ratio = fit.ratio(setup.n)
     vdd = fit.vdd
@@ -174,6 +178,7 @@ def deck_text(setup, fit, osdi, sampler, cosim, names, vcd):
     cbias = ratio.gm_b / (2 * math.pi * ratio.f_bias)
     gpre = fit.c1 / setup.preset_tau
     release = FIRST_EDGE + (setup.reset_cycles - 0.5) * TREF
+    status_at = FIRST_EDGE + (setup.write_cycle + 1.5) * TREF
     half = 0.5 * 25e-12 / 0.8
 
     lines = [
@@ -193,18 +198,20 @@ def deck_text(setup, fit, osdi, sampler, cosim, names, vcd):
         "* RESET AND REGISTER WRITE",
         f"Vrst rstsrc 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {vdd:g})",
         f"Vwe wesrc 0 {_write_pulse(vdd, setup)}",
+        f"Vaddr addrsrc 0 pwl(0 0 {status_at:.6e} 0 {status_at + 20e-12:.6e} {vdd:g})",
         "",
         "* BRIDGES",
         f".model bridge_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 "
         "fall_delay=1e-12)",
-        "* Data to the comparator flops passes ahead of a delayed edge seen at the same time point.",
+        "* Data to the comparator flops passes ahead of a delayed edge seen at the same step.",
         "* XSPICE raises every delay under 1 ps to 1 ps.",
         ".model bridge_fast adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)",
         ".model bridge_line adc_bridge(in_low=0 in_high=0 rise_delay=2e-12 fall_delay=2e-12)",
         ".model bridge_code dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=1e-12 t_fall=1e-12)",
         f".model bridge_band dac_bridge(out_low=0 out_high={vdd:g} out_undef=0 t_rise=10e-12 "
         "t_fall=10e-12)",
-        "Ain [ref rstsrc wesrc] [refd rstn we] bridge_in",
+        "Ain [ref rstsrc wesrc addrsrc] [refd rstn we status] bridge_in",
+        "Aaddr status write gate_inv",
         ".model tie_low d_pulldown",
         ".model tie_high d_pullup",
         "Alo lo tie_low",
@@ -267,7 +274,8 @@ def deck_text(setup, fit, osdi, sampler, cosim, names, vcd):
         "Adiv clkg fbd divider",
         "",
         "* LOCK DETECTOR",
-        f".model flag_delay d_buffer(rise_delay={setup.flag_delay:g} fall_delay={setup.flag_delay:g})",
+        f".model flag_delay d_buffer(rise_delay={setup.flag_delay:g} "
+        f"fall_delay={setup.flag_delay:g})",
         ".model flag_ff d_dff(clk_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)",
         "Arefdl refd refdl flag_delay",
         "Afbdl fbd fbdl flag_delay",
@@ -454,6 +462,11 @@ def read_run(folder):
     out["icp2"] = bus(changes, [f"icp2_{i}" for i in range(5, -1, -1)])
     out["estimate"] = bus(changes, [f"est{i}" for i in range(15, -1, -1)])
     out["state"] = bus(changes, [f"st{i}" for i in range(3, -1, -1)])
+    # Runs made before the dump held the coarse code and STATUS lack them.
+    if changes.get("cc0"):
+        out["coarse"] = bus(changes, [f"cc{i}" for i in range(6, -1, -1)])
+        out["monitor_fail"] = bus(changes, ["rdata2"])
+        out["hits"] = sum(len(changes[name]) for name in ("hit_top", "hit_bot"))
     return out
 
 
@@ -468,7 +481,7 @@ def milestones(out, setup):
     changed = t_est[1:][est[1:] != est[:-1]]
     first_estimate = float(changed[0]) if changed.size else None
     after_lock = t_icp2 > (first_lock or setup.tstop)
-    return {
+    marks = {
         "first_lock_us": first_lock * 1e6 if first_lock else None,
         "lock_band": int(value_at(t_band, band, first_lock)) if first_lock else None,
         "lock_losses": int(np.sum((locked[1:] == 0) & (locked[:-1] == 1))),
@@ -480,6 +493,14 @@ def milestones(out, setup):
         "icp2_changes": int(np.sum(after_lock)),
         "end_us": setup.tstop * 1e6,
     }
+    if "coarse" in out:
+        coarse = out["coarse"][1]
+        fail = out["monitor_fail"][1]
+        marks["coarse_changes"] = int(np.sum(coarse[1:] != coarse[:-1]))
+        marks["coarse_final"] = int(coarse[-1])
+        marks["monitor_fail"] = int(fail[-1])
+        marks["hit_changes"] = out["hits"]
+    return marks
 
 
 # PLOT
@@ -491,6 +512,8 @@ def title(marks, setup):
         steps.append(f"lock at {marks['first_lock_us']:.1f} us in band {marks['lock_band']}")
     if marks["first_estimate_us"]:
         steps.append(f"calibration done at {marks['first_estimate_us']:.0f} us")
+    elif marks["first_lock_us"]:
+        steps.append(f"no estimate by {marks['end_us']:.0f} us")
     if marks["icp2_changes"]:
         steps.append(f"trim to icp2 {marks['icp2_final']}")
     missing = ("" if marks["icp2_changes"] else
@@ -503,21 +526,24 @@ def plot(out, setup, path, text):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    fig, axes = plt.subplots(5, 1, figsize=(6.4, 6.4), sharex=True)
+    keys = ["band", "locked", "icp2"] + (["coarse"] if "coarse" in out else [])
+    fig, axes = plt.subplots(len(keys) + 2, 1, figsize=(6.4, 1.3 * (len(keys) + 2)), sharex=True)
     us = 1e6
     axes[0].plot(out["time"] * us, out["vctrl"], lw=0.8)
     axes[0].set_ylabel("vctrl (V)")
-    for ax, key in zip(axes[1:4], ("band", "locked", "icp2")):
+    for ax, key in zip(axes[1:-1], keys):
         t, v = out[key]
         ax.step(np.append(t, setup.tstop) * us, np.append(v, v[-1]), where="post", lw=0.8)
         ax.set_ylabel(key)
     t, v = out["estimate"]
     sigma = setup.sigma_ps(v.astype(float))
-    axes[4].step(np.append(t, setup.tstop) * us, np.append(sigma, sigma[-1]), where="post", lw=0.8)
-    axes[4].axhline(setup.jitter_ps, color="grey", lw=0.6, ls="--")
-    axes[4].set_ylabel("estimate (ps)")
-    axes[4].set_xlabel("time (us)")
-    axes[4].set_xscale("symlog", linthresh=10.0)
+    axes[-1].step(np.append(t, setup.tstop) * us, np.append(sigma, sigma[-1]), where="post",
+                  lw=0.8)
+    axes[-1].axhline(setup.jitter_ps, color="grey", lw=0.6, ls="--")
+    axes[-1].set_ylabel("estimate (ps)")
+    axes[-1].set_xlabel("time (us)")
+    axes[-1].set_xscale("symlog", linthresh=10.0)
+    axes[-1].set_xlim(0.0, setup.tstop * us)
     for ax in axes:
         ax.grid(True, lw=0.3)
     fig.suptitle(textwrap.fill(text, 90), fontsize=8)

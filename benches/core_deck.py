@@ -206,20 +206,20 @@ def _lines(path, depth=0):
 # Supply ramp, wake, divider and pump release and a few closed-loop reference cycles of the
 # whole deck, at each maximum step given, longest first.
 CHECK_DV = 0.35              # vdd - vctrl, mid-span
-CHECK_BAND = {"tt": 0, "ss": 0, "ff": 4}   # band nearest 4.0 GHz at mid-span
+CHECK_BAND = {"tt": 0, "ss": 0, "ff": 4}   # ring at 4.0 to 4.8 GHz at mid-span
 CHECK_CYCLES = 4
 CHECK_SEL = 3
 
 
-def start_check(env, tmax, tolerances=DEFAULT_TOLERANCES):
+def start_check(env, tmax, tolerances=DEFAULT_TOLERANCES, cycles=CHECK_CYCLES):
     """Run the start deck at one maximum step; returns (reached stop, figures, CPU s)."""
     ref_first = RELEASE + 1e-9
     pfd_release = ref_first - 0.5 / FREF
-    tstop = round(ref_first + (CHECK_CYCLES - 0.5) / FREF, 13)
+    tstop = round(ref_first + (cycles - 0.5) / FREF, 13)
     name = f"start_{tmax * 1e12:g}ps"
     text = deck(name, env, band=CHECK_BAND[env.corner], sel=CHECK_SEL, icp1=12, icp2=32,
                 vctrl=env.vdd - CHECK_DV, tstop=tstop, tmax=tmax, ref_first=ref_first,
-                ref_cycles=CHECK_CYCLES, pfd_release=pfd_release, tolerances=tolerances)
+                ref_cycles=cycles, pfd_release=pfd_release, tolerances=tolerances)
     before = spice_run.cpu_seconds()
     try:
         data = spice_run.run(env.workdir, name, text, stop=tstop, probes=PROBES)
@@ -245,6 +245,7 @@ def main(argv):
     parser.add_argument("steps_ps", nargs="*", type=float, help="maximum steps to try, in ps")
     for key, value in DEFAULT_TOLERANCES.items():
         parser.add_argument(f"--{key}", type=float, default=value)
+    parser.add_argument("--cycles", type=int, default=CHECK_CYCLES, help="closed-loop reference cycles")
     args = parser.parse_args(argv)
     tolerances = {key: getattr(args, key) for key in DEFAULT_TOLERANCES}
     env = spice_run.environment()
@@ -253,7 +254,7 @@ def main(argv):
         print(f"{key} = {value:g}")
     largest = None
     for tmax in steps:
-        ok, figures, cpu = start_check(env, tmax, tolerances)
+        ok, figures, cpu = start_check(env, tmax, tolerances, args.cycles)
         tag = f"{tmax * 1e12:g}ps".replace(".", "p")
         print(f"start_{tag} = {int(ok)}")
         print(f"start_{tag}_cpu_s = {cpu:.1f}")

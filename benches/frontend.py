@@ -11,6 +11,7 @@ import measure  # noqa: E402
 import spice_run  # noqa: E402
 from spice_run import SimError  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 CODES = 128
 BITS = 7
 
@@ -30,19 +31,38 @@ SETTLE_V = 50e-6  # largest extrapolated correction, a fifth of the smallest fin
 STILL_V = 0.3e-6  # a drop that moves less over 4 ns counts as settled
 DAC_STEP = "1n"
 
+# CLOCK OUTPUT
+# clk_out at 4 GHz, the top of the range, gives the shortest d cycle before each decision.
+OUT_PERIOD = 250e-12
+OUT_EDGE = 50e-12  # ring phase edges into d2s, a fifth of the period
+OUT_CYCLES = 6
+OUT_LOAD = "20f"  # clock tree root and wire, as in the core deck
+SLOPE_AGREE = 0.25  # the trial's d driver against d2s on its load
+
 # COMPARATOR
+# In the core each edge_cmp is clocked by its fine line's output and takes clk_out as d, so
+# q high means clk_out was high at the delayed edge. A flip is t(d) - t(clk) at the pins,
+# mid-rail: q is high below it and low above it. The logic inverts q into a hit, so a hit
+# needs the output edge later than the delayed reference by the flip, which adds to the
+# line's delay as the monitor model's offsets do.
 SEEDS = range(1, 11)
 SIGMA_VT = 0.015
-TCK = 250e-12
-CLK_AT = 40e-12
-CLK_HIGH = 100e-12
-# One clock cycle with d low before each trial, as in the monitor, where precharge is not
-# complete within 125 ps and the last decision before d's edge is a miss.
-TRIAL_AT = CLK_AT + TCK
-CMP_STOP = TRIAL_AT + 180e-12  # past the clock's fall, when the set-reset latch holds the decision
-CMP_STEP = "1p"  # flips within 0.01 ps of the 0.5 ps runs, relative to the nominal
-BRACKET_PS = (-3.0, 6.0)  # d-to-clk source offset searched for every flip
-ROUNDS = 6  # 9 ps halved six times: 0.14 ps
+# Fine codes whose line-output edges clock the trials: the slowest and the fastest.
+CLOCK_CODES = (127, 0)
+# The reference clock is low for 2 ns before each decision, so precharge is complete and the
+# trials start from the operating point with clk low. d toggles as clk_out does before the edge.
+D_HISTORY = 1  # clk_out cycles before the decisive rise
+LEAD = 60e-12  # from the operating point to d's first fall
+CMP_AFTER = 200e-12  # past clk_out's fall, which ends a hang of the sense amplifier near the flip
+CMP_STEP = "1p"
+WIDE_PS = (-16.0, 16.0)  # nominal flip searched at the pins, both clock codes
+WIDE_ROUNDS = 7  # 32 ps halved seven times: 0.25 ps
+NARROW_PS = 2.0  # every comparator searched within this of its code's nominal
+# 4 ps halved four times: 0.25 ps. A fifth round cost 30 CPU s at ss and moved the 3 sigma at
+# tt by 0.07 ps.
+ROUNDS = 4
+BEYOND_PS = 8.0  # a seed outside the narrow bracket is searched again over this, on its side
+BEYOND_ROUNDS = 5  # 0.25 ps
 RESOLVE_V = 5e-3
 NOISE_FREQ = (1e4, 1e12)
 # Noise slower than one hit count of 4096 reference cycles (16.4 us) is offset, not window.
@@ -65,6 +85,19 @@ class Bench:
         for block in ("coarse_dly", "vcdl", "edge_cmp"):
             if not _defines(self.netlist, block):
                 raise SimError(f"front end: {block} not in the netlist")
+        # A netlist without d2s or div2 sends the clk_out deck to the repository's blocks;
+        # out_from_netlist says which served.
+        self.out_from_netlist = all(_defines(self.netlist, b) for b in ("d2s", "div2"))
+        self.out_blocks = None
+        if not self.out_from_netlist:
+            text = "".join((ROOT / "spice" / f"{b}.sp").read_text() for b in ("d2s", "div2"))
+            if not all(_defines(text, b) for b in ("d2s", "div2")):
+                raise SimError("front end: d2s or div2 not found")
+            self.out_blocks = self.workdir / "out_blocks.sp"
+            self.out_blocks.write_text(text)
+        self.level = None
+        self.clock_ramps = {}
+        self.cells_text = []
 
     def head(self, title):
         return (f"* {title}\n.include {self.env.header}\n.include {self.env.netlist}\n"
@@ -89,6 +122,29 @@ INV = """.subckt bench_inv a y vdd vss
 Np y a vdd vdd pmos_slvt nfin=2 l=20n
 Nn y a vss vss nmos_slvt nfin=2 l=20n
 .ends bench_inv
+"""
+
+# Drivers and loads of the comparator trials, copies of the devices they stand for.
+TRIAL_CELLS = """.subckt out_stage a y vdd vss
+Np y a vdd vdd pmos_lvt nfin=5 l=20n $ d2s second stage
+Nn y a vss vss nmos_lvt nfin=4 l=20n
+.ends out_stage
+.subckt out_driver a y vdd vss
+Np y a vdd vdd pmos_lvt nfin=14 l=20n $ d2s output driver
+Nn y a vss vss nmos_lvt nfin=12 l=20n
+.ends out_driver
+.subckt div2_gates a y vdd vss
+Np y a vdd vdd pmos_lvt nfin=6 l=20n $ div2 clock gates: 4 + 2 fins
+Nn y a vss vss nmos_lvt nfin=6 l=20n $ 3 + 3 fins
+.ends div2_gates
+.subckt cmp_input a y vdd vss
+Np y a vdd vdd pmos_slvt nfin=4 l=20n $ the other comparator's input buffer
+Nn y a vss vss nmos_slvt nfin=4 l=20n
+.ends cmp_input
+.subckt line_out a y vdd vss
+Np y a vdd vdd pmos_slvt nfin=2 l=20n $ vcdl output buffer
+Nn y a vss vss nmos_slvt nfin=2 l=20n
+.ends line_out
 """
 
 
@@ -177,14 +233,15 @@ def coarse_run(bench, code, stop):
         first_after(data["time"], data["ref"], half, EDGE_AT)
 
 
-def fine_run(bench, codes, stop, level):
-    """Fine delays of the top and bottom lines at two codes, dref to each comparator's d, and the
-    slopes of d at level. Both lines hang on the coarse line as in the core."""
+def fine_run(bench, codes, stop):
+    """Fine delays of the top and bottom lines at two codes, dref to each comparator's clock,
+    and the ramp time of the falling edge at the output buffer's gate (a2). Both lines hang on
+    the coarse line as in the core."""
     top, bottom = codes
     fbits = " ".join(f"f{k}" for k in range(BITS))
     pbits = " ".join(f"p{k}" for k in range(BITS))
     cbits = " ".join(f"c{k}" for k in range(BITS))
-    probes = ["cout", "dtop", "dbot"]
+    probes = ["cout", "dtop", "dbot", "xft.a2", "xfb.a2"]
     name = f"fine_f{top}_f{bottom}"
     # The coarse line at mid code gives the fine lines their input edge; the fine range is 1%
     # longer behind the sharper edge of code 0.
@@ -192,16 +249,69 @@ def fine_run(bench, codes, stop, level):
             bench.bits("c", PARK_CODE) + bench.bits("f", top) + bench.bits("p", bottom) +
             f"Xcd ref {cbits} cout vdd 0 coarse_dly\n"
             f"Xft cout {fbits} dtop vdd 0 vcdl\nXfb cout {pbits} dbot vdd 0 vcdl\n"
-            "Vck clk 0 0\nXct dtop clk qtop vdd 0 edge_cmp\nXcb dbot clk qbot vdd 0 edge_cmp\n"
+            "Vdq dq 0 0\nXct dq dtop qtop vdd 0 edge_cmp\nXcb dq dbot qbot vdd 0 edge_cmp\n"
             f".options method=trap\n.control\ntran {LINE_STEP} {stop:.6e} 0 {LINE_STEP}\n"
             f"wrdata {name}.dat {' '.join(f'v({p})' for p in probes)}\n.endc\n.end\n")
     data = bench.run(name, text, stop, probes)
     t_c = first_after(data["time"], data["cout"], bench.vdd / 2, EDGE_AT)
-    delays, slopes = [], []
-    for out in ("dtop", "dbot"):
+    delays, ramps, slopes = [], [], []
+    for out, gate in (("dtop", "xft.a2"), ("dbot", "xfb.a2")):
         delays.append(first_after(data["time"], data[out], bench.vdd / 2, t_c) - t_c)
-        slopes.append(slope_at(data["time"], data[out], level, t_c))
-    return t_c, delays, slopes
+        ramps.append(fall_ramp(data["time"], data[gate], bench.vdd, t_c))
+        slopes.append(slope_at(data["time"], data[out], bench.vdd / 2, t_c))
+    return t_c, delays, (ramps, slopes)
+
+
+def fall_ramp(t, v, vdd, after):
+    """Full-swing ramp time of the first falling edge after a time, from its 80 to 20 % fall."""
+    t80 = measure.crossings(t, v, 0.8 * vdd, "fall")
+    t20 = measure.crossings(t, v, 0.2 * vdd, "fall")
+    t80, t20 = t80[t80 > after], t20[t20 > after]
+    if t80.size == 0 or t20.size == 0 or t20[0] <= t80[0]:
+        raise measure.MeasureError(f"no falling edge after {after:.3e} s")
+    return float((t20[0] - t80[0]) / 0.6)
+
+
+# CLOCK OUTPUT EDGE
+
+def out_edge(bench, level):
+    """Slowest rising slope of clk_out at level (V/s), from d2s on its core load: 20 fF, div2 and
+    two comparator inputs. The ring phases are trapezoids through 100 ohm, starting at mid-rail
+    so that the coupled swing is centred on the inverters' trip point from the first edge."""
+    vdd = bench.vdd
+    half = OUT_PERIOD / 2
+    p3, n3 = [f"0 {vdd / 2:g}"], [f"0 {vdd / 2:g}"]
+    for k in range(2 * OUT_CYCLES):
+        t = 20e-12 + k * half
+        high = k % 2 == 0
+        old = vdd / 2 if k == 0 else (0 if high else vdd)
+        new = vdd if high else 0
+        p3 += [f"{t:.6e} {old:g}", f"{t + OUT_EDGE:.6e} {new:g}"]
+        n3 += [f"{t:.6e} {vdd - old:g}", f"{t + OUT_EDGE:.6e} {vdd - new:g}"]
+    stop = _rounded(20e-12 + OUT_CYCLES * OUT_PERIOD)
+    include = f".include {bench.out_blocks}\n" if bench.out_blocks else ""
+    text = (bench.head("clk_out edge") + include +
+            f"Vp sp 0 PWL({' '.join(p3)})\nRp sp p3 100\nVn sn 0 PWL({' '.join(n3)})\nRn sn n3 100\n"
+            "Cwp p3 0 {cwire}\nCwn n3 0 {cwire}\nVen en 0 {vdd}\nVrs rst 0 0\nVk k 0 0\n"
+            "Xd2s p3 n3 clk_out en vdd 0 d2s\n"
+            f"Cl clk_out 0 {{{OUT_LOAD}*cscale}}\n"
+            "Xdiv clk_out rst half vdd 0 div2\nXh half hl vdd 0 bench_inv\nCwh hl 0 {cwire}\n"
+            "Xc1 clk_out k q1 vdd 0 edge_cmp\nXc2 clk_out k q2 vdd 0 edge_cmp\n"
+            f".options method=trap\n.control\ntran {LINE_STEP} {stop:.6e} 0 {LINE_STEP}\n"
+            "wrdata out_edge.dat v(clk_out)\n.endc\n.end\n")
+    data = bench.run("out_edge", text, stop, ["clk_out"])
+    return rising_slopes(data["time"], data["clk_out"], level, 2 * OUT_PERIOD)
+
+
+def rising_slopes(t, v, level, after):
+    """Slope at every rising crossing of level after a time (V/s); fails with fewer than two."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    times = measure.crossings(t, v, level, "rise")
+    times = times[times > after]
+    if times.size < 2:
+        raise measure.MeasureError(f"{times.size} rising edges after {after:.3e} s, two needed")
+    return np.array([slope_at(t, v, level, tc - 1e-15) for tc in times])
 
 
 def _rounded(t):
@@ -259,9 +369,9 @@ def line_figures(curve):
             "nonmonotonic": int(np.sum(steps <= 0))}
 
 
-def measure_lines(bench, level):
+def measure_lines(bench):
     currents = dac_sweep(bench)
-    coarse, fine, slopes = [], [], []
+    coarse = []
     # Each run's stop follows the last delay, scaled by the DAC current.
     estimate = 600e-12
     for i, code in enumerate(COARSE_CODES):
@@ -272,16 +382,17 @@ def measure_lines(bench, level):
     coarse_ps = line_curve(currents["coarse"], COARSE_CODES, np.array(coarse) * 1e12)
     t_c = EDGE_AT + coarse_ps[PARK_CODE] * 1e-12 + 60e-12
     # Each run pairs a low code on the top line with a high code on the bottom line.
-    fine = {}
+    fine, ramps, slopes = {}, {}, {}
     for low, high in FINE_PAIRS:
         limit = 250e-12 if not fine else 1.3 * max(fine.values())
-        t_c, delays, slopes_run = fine_run(bench, (low, high), _rounded(t_c + limit + 40e-12), level)
+        t_c, delays, (ramps_run, slopes_run) = fine_run(bench, (low, high), _rounded(t_c + limit + 40e-12))
         fine[low], fine[high] = delays
-        slopes += slopes_run
+        ramps[low], ramps[high] = ramps_run
+        slopes[low], slopes[high] = slopes_run
     fine = [fine[c] for c in FINE_CODES]
     fine_ps = line_curve(currents["fine"], FINE_CODES, np.array(fine) * 1e12)
     return {"coarse_ps": coarse_ps, "fine_ps": fine_ps, "coarse_points_ps": np.array(coarse) * 1e12,
-            "fine_points_ps": np.array(fine) * 1e12, "slopes": np.array(slopes),
+            "fine_points_ps": np.array(fine) * 1e12, "ramps": ramps, "line_slopes": slopes,
             "currents": currents}
 
 
@@ -386,46 +497,76 @@ def mismatch_cell(netlist, seed):
     return "\n".join(out) + "\n"
 
 
-def offset_round(bench, cells, offsets_ps, tag):
-    """One trial for each comparator: a clock cycle with d low, then d rising offset after the next
-    clock edge. Each comparator has its own d and clock drivers."""
+def d_edges(rise, history=D_HISTORY, period=OUT_PERIOD):
+    """Source edges of a clk_out-like d around its decisive rise: (start time, level after)."""
+    if history < 1:
+        raise ValueError("d starts high, so at least one cycle comes before the rise")
+    edges = []
+    for k in range(history, 0, -1):
+        edges += [(rise - k * period + period / 2, 0), (rise - (k - 1) * period, 1)]
+    edges.append((rise + period / 2, 0))
+    return edges
+
+
+def offset_round(bench, cells, offsets_ps, tag, history=D_HISTORY, prior=1):
+    """One trial for each (comparator, clock code): d toggles as clk_out from high, and rises at
+    its source offset from the clock edge; each comparator has its own d and clock drivers."""
     vdd = bench.vdd
+    trial_at = LEAD + (history - 0.5) * OUT_PERIOD
     parts, probes = [], []
-    for i, (cell, off) in enumerate(zip(cells, offsets_ps)):
-        t0 = TRIAL_AT + off * 1e-12
-        parts.append(f"Vds{i} ds{i} 0 PWL(0 0 {t0:.6e} 0 {t0 + EDGE:.6e} {vdd})\n"
-                     f"Rds{i} ds{i} dd{i} 100\nXda{i} dd{i} de{i} vdd 0 bench_inv\n"
-                     f"Xdb{i} de{i} d{i} vdd 0 bench_inv\n"
-                     f"Rck{i} cks ck{i} 100\nXka{i} ck{i} ce{i} vdd 0 bench_inv\n"
-                     f"Xkb{i} ce{i} clk{i} vdd 0 bench_inv\n"
-                     f"Xc{i} d{i} clk{i} q{i} vdd 0 {cell}\nXq{i} q{i} ql{i} vdd 0 bench_inv\n")
+    for i, ((cell, code), off) in enumerate(zip(cells, offsets_ps)):
+        rise = trial_at + off * 1e-12 - EDGE / 2
+        pts = [f"0 {vdd}"]
+        level = vdd
+        for t, new in d_edges(rise, history, OUT_PERIOD):
+            pts += [f"{t:.6e} {level:g}", f"{t + EDGE:.6e} {new * vdd:g}"]
+            level = new * vdd
+        ramp = bench.clock_ramps[code]
+        clock = (f"0 {vdd} {trial_at - ramp / 2:.6e} {vdd} {trial_at + ramp / 2:.6e} 0")
+        parts.append(f"Vds{i} ds{i} 0 PWL({' '.join(pts)})\nRds{i} ds{i} dd{i} 100\n"
+                     f"Xda{i} dd{i} de{i} vdd 0 out_stage\nXdb{i} de{i} d{i} vdd 0 out_driver\n"
+                     f"Cdl{i} d{i} 0 {{{OUT_LOAD}*cscale}}\nXdv{i} d{i} dv{i} vdd 0 div2_gates\n"
+                     f"Xdo{i} d{i} do{i} vdd 0 cmp_input\n"
+                     f"Vks{i} ks{i} 0 PWL({clock})\nRks{i} ks{i} kg{i} 100\n"
+                     f"Xko{i} kg{i} clk{i} vdd 0 line_out\n"
+                     f"Xc{i} d{i} clk{i} q{i} vdd 0 {cell}\nXq{i} q{i} ql{i} vdd 0 bench_inv\n"
+                     + "".join(f"Cw{n}{i} {n}{i} 0 {{cwire}}\n"
+                               for n in ("dd", "de", "d", "dv", "do", "kg", "clk", "ql")))
         probes += [f"d{i}", f"clk{i}", f"xc{i}.op", f"xc{i}.on", f"xc{i}.s", f"xc{i}.sb"]
-        # the set-reset latch starts from a miss, as the first clock edge leaves it
-        parts.append(f".nodeset v(xc{i}.s)=0 v(xc{i}.sb)={vdd}\n")
-    clock = ["0 0"]
-    for t in (CLK_AT, TRIAL_AT):
-        clock += [f"{t:.6e} 0", f"{t + EDGE:.6e} {vdd}", f"{t + EDGE + CLK_HIGH:.6e} {vdd}",
-                  f"{t + 2 * EDGE + CLK_HIGH:.6e} 0"]
-    text = (bench.head(f"comparator trials, {tag}") + "".join(c for c in bench.cells_text) +
-            f"Vck cks 0 PWL({' '.join(clock)})\n" + "".join(parts) +
-            f".options method=trap\n.control\ntran {CMP_STEP} {CMP_STOP:.6e} 0 {CMP_STEP}\n"
+        # The set-reset latch starts from the previous decision, q high unless prior is 0. A
+        # nodeset left it at its metastable point (s and sb near 0.3 V), so .ic holds it.
+        parts.append(f".ic v(xc{i}.s)={prior * vdd:g} v(xc{i}.sb)={(1 - prior) * vdd:g}\n")
+    stop = _rounded(trial_at + CMP_AFTER)
+    text = (bench.head(f"comparator trials, {tag}") + TRIAL_CELLS + "".join(bench.cells_text) +
+            "".join(parts) +
+            f".options method=trap\n.control\ntran {CMP_STEP} {stop:.6e} 0 {CMP_STEP}\n"
             f"wrdata {tag}.dat {' '.join(f'v({p})' for p in probes)}\n.endc\n.end\n")
-    data = bench.run(tag, text, CMP_STOP, probes)
+    data = bench.run(tag, text, stop, probes)
     half = vdd / 2
-    deltas, hits, t_int = [], [], []
+    deltas, highs, t_int, slopes, clock_slopes = [], [], [], [], []
+    after = trial_at - 0.5 * OUT_PERIOD
     for i in range(len(cells)):
-        t_d = first_after(data["time"], data[f"d{i}"], half, 0.0)
-        t_k = first_after(data["time"], data[f"clk{i}"], half, TRIAL_AT)
+        t_k = first_after(data["time"], data[f"clk{i}"], half, 0.0)
+        t_d = first_after(data["time"], data[f"d{i}"], half, after)
         deltas.append((t_d - t_k) * 1e12)
-        # s high is a hit
-        hits.append(decision(data[f"xc{i}.sb"], data[f"xc{i}.s"], vdd))
+        highs.append(decision(data[f"xc{i}.sb"], data[f"xc{i}.s"], vdd))
         t_int.append(integration_time(data["time"], data[f"clk{i}"], data[f"xc{i}.op"],
-                                      data[f"xc{i}.on"], vdd, after=TRIAL_AT))
-    return np.array(deltas), np.array(hits), np.array(t_int)
+                                      data[f"xc{i}.on"], vdd))
+        slopes.append(slope_at(data["time"], data[f"d{i}"], bench.level, after))
+        clock_slopes.append(slope_at(data["time"], data[f"clk{i}"], half, 0.0))
+    return np.array(deltas), np.array(highs), np.array(t_int), np.array(slopes), np.array(clock_slopes)
+
+
+def trial_round(bench, cells, offsets_ps, tag, history=D_HISTORY):
+    """offset_round with one deck a comparator: a joint deck steps every comparator at the
+    pace of the slowest to resolve, which cost three times the CPU at tt."""
+    parts = [offset_round(bench, [cell], [off], f"{tag}_{i}", history)
+             for i, (cell, off) in enumerate(zip(cells, offsets_ps))]
+    return tuple(np.concatenate([p[k] for p in parts]) for k in range(len(parts[0])))
 
 
 def decision(op, on, vdd):
-    """Hit when op ends below on (for the set-reset latch: sb below s).
+    """1 when op ends below on (for the set-reset latch: sb below s, q high), else 0.
 
     The sign at the end of the trial decides when the pair is resolved or still regenerating
     (its difference grew over the last tenth of the samples); otherwise it fails.
@@ -435,16 +576,17 @@ def decision(op, on, vdd):
     resolved = abs(end) > 0.2 * vdd
     growing = abs(end) > RESOLVE_V and abs(end) > 1.5 * abs(before) and end * before > 0
     if not (resolved or growing):
-        raise measure.MeasureError(f"sense amplifier unresolved at the end of the trial: op - on = {end:.3f} V")
+        raise measure.MeasureError(f"pair unresolved at the end of the trial: difference {end:.3f} V")
     return 1 if end < 0 else 0
 
 
-def flip_point(deltas, hits):
-    """Offset (ps) midway between the latest hit and the earliest miss; hits must all come first."""
+def flip_point(deltas, highs):
+    """Offset (ps) midway between the latest q high and the earliest q low; q high must all
+    come first, at the earlier d edges."""
     d = measure._vector(deltas, "offsets", 2)
-    h = np.asarray(hits)
+    h = np.asarray(highs)
     if h.shape != d.shape or not np.all(np.isin(h, (0, 1))):
-        raise measure.MeasureError("hits must be 0 or 1, one for each offset")
+        raise measure.MeasureError("decisions must be 0 or 1, one for each offset")
     order = np.argsort(d, kind="stable")
     d, h = d[order], h[order]
     ones, zeros = np.nonzero(h == 1)[0], np.nonzero(h == 0)[0]
@@ -460,29 +602,87 @@ def offset_3sigma(flips):
     return 3.0 * float(np.std(flips, ddof=1))
 
 
-def measure_offsets(bench, seeds=SEEDS):
-    """Flip point of the nominal comparator and of each seed, by bisection in joint rounds."""
-    names = ["edge_cmp"] + [f"edge_cmp_s{s}" for s in seeds]
-    bench.cells_text = [mismatch_cell(bench.netlist, s) for s in seeds]
-    lo = np.full(len(names), BRACKET_PS[0])
-    hi = np.full(len(names), BRACKET_PS[1])
-    trials = [[] for _ in names]
-    # A flip outside the bracket leaves one decision only, which flip_point refuses.
-    for r in range(ROUNDS):
+def bisect(bench, cells, centre_ps, half_ps, rounds, skew, tag, history, trials):
+    """Joint bisection of each cell's flip over pin offsets centre +- half; trials gathers
+    (pin offset, q high) for each cell."""
+    lo = np.asarray(centre_ps, float) - half_ps
+    hi = np.asarray(centre_ps, float) + half_ps
+    shift = np.array([skew[code] for _, code in cells])
+    result = None
+    for r in range(rounds):
         mid = 0.5 * (lo + hi)
-        deltas, hits, t_int = offset_round(bench, names, mid, f"cmp_r{r}")
-        for i in range(len(names)):
-            trials[i].append((mid[i], deltas[i], hits[i]))
-            if hits[i]:
+        result = trial_round(bench, cells, mid - shift, f"{tag}_r{r}", history)
+        deltas, highs = result[0], result[1]
+        for i, cell in enumerate(cells):
+            trials.setdefault(cell, []).append((deltas[i], highs[i]))
+            # q high: d rose early enough, so the flip lies later
+            if highs[i]:
                 lo[i] = mid[i]
             else:
                 hi[i] = mid[i]
-    flips = []
-    for i in range(len(names)):
-        arr = np.array(trials[i])
-        flips.append(flip_point(arr[:, 1], arr[:, 2]))
-    flips = np.array(flips)
-    return flips[0], flips[1:] - flips[0], t_int[0]
+    return result
+
+
+def measure_offsets(bench, seeds=SEEDS, history=D_HISTORY, codes=CLOCK_CODES):
+    """Nominal flip at each clock code, and each seed's flip less the nominal at that code.
+
+    A trial at source offset zero gives each code's skew between source and pin offsets. The
+    nominal flip is bisected over a wide bracket, then every comparator over a narrow one around
+    it, and a seed outside that once more on its side; each flip is midway between the latest
+    q high and the earliest q low."""
+    bench.cells_text = [mismatch_cell(bench.netlist, s) for s in seeds]
+    nominal = [("edge_cmp", code) for code in codes]
+    trials = {}
+    first = trial_round(bench, nominal, np.zeros(len(codes)), "cmp_skew", history)
+    skew = {code: first[0][i] for i, code in enumerate(codes)}
+    for i, cell in enumerate(nominal):
+        trials.setdefault(cell, []).append((first[0][i], first[1][i]))
+    slopes = list(first[3])
+    clock_slopes = {code: first[4][i] for i, code in enumerate(codes)}
+    bisect(bench, nominal, np.full(len(codes), 0.5 * sum(WIDE_PS)), 0.5 * (WIDE_PS[1] - WIDE_PS[0]),
+           WIDE_ROUNDS, skew, "cmp_wide", history, trials)
+    centre = {code: flip_of(trials[("edge_cmp", code)]) for code in codes}
+    cells = nominal + [(f"edge_cmp_s{s}", code) for code in codes for s in seeds]
+    last = bisect(bench, cells, [centre[code] for _, code in cells], NARROW_PS, ROUNDS, skew,
+                  "cmp", history, trials)
+    # All q high puts the flip above the bracket, all q low below it.
+    beyond = [cell for cell in cells if len({h for _, h in trials[cell]}) == 1]
+    if beyond:
+        side = [1 if trials[cell][0][1] else -1 for cell in beyond]
+        bisect(bench, beyond, [centre[code] + k * (NARROW_PS + BEYOND_PS / 2)
+                               for (_, code), k in zip(beyond, side)],
+               BEYOND_PS / 2, BEYOND_ROUNDS, skew, "cmp_beyond", history, trials)
+    slopes += list(last[3])
+    out = {}
+    for i, code in enumerate(codes):
+        flip = flip_of(trials[("edge_cmp", code)])
+        offs = np.array([flip_of(trials[(f"edge_cmp_s{s}", code)]) for s in seeds]) - flip
+        out[code] = {"flip": flip, "offsets": offs, "t_int": float(last[2][i]),
+                     "clock_slope": float(clock_slopes[code])}
+    return out, float(np.min(slopes))
+
+
+def offset_figures(per_code, codes=CLOCK_CODES):
+    """Flips and 3 sigma offsets of the slow and fast clock codes; the code with the larger
+    spread gives comparator_offset_ps and the seeds' offsets."""
+    slow, fast = codes
+    sigma = {c: offset_3sigma(per_code[c]["offsets"]) for c in codes}
+    worst = slow if sigma[slow] >= sigma[fast] else fast
+    return {"comparator_flip_slow_ps": float(per_code[slow]["flip"]),
+            "comparator_flip_fast_ps": float(per_code[fast]["flip"]),
+            "comparator_flip_nominal_ps": float(per_code[worst]["flip"]),
+            "comparator_offset_slow_ps": sigma[slow],
+            "comparator_offset_fast_ps": sigma[fast],
+            "comparator_offset_ps": sigma[worst],
+            "comparator_offset_code": worst,
+            "comparator_offsets_ps": np.asarray(per_code[worst]["offsets"], float),
+            "comparator_offsets_slow_ps": np.asarray(per_code[slow]["offsets"], float),
+            "comparator_offsets_fast_ps": np.asarray(per_code[fast]["offsets"], float)}
+
+
+def flip_of(trials):
+    arr = np.array(trials, float)
+    return flip_point(arr[:, 0], arr[:, 1])
 
 
 # FRONT END
@@ -492,29 +692,39 @@ def front_end(env, workdir=None, offsets=True):
     cpu0 = spice_run.cpu_seconds()
     bench = Bench(env, workdir)
     level = balance_level(bench)
-    lines = measure_lines(bench, level)
+    bench.level = level
+    lines = measure_lines(bench)
+    bench.clock_ramps = {code: lines["ramps"][code] for code in CLOCK_CODES}
+    out_slopes = out_edge(bench, level)
     freq, _, inoise, unbalance = noise_run(bench, level)
     # The latch's stable states sit hundreds of mV apart; a few mV is the balance point.
     if abs(unbalance) > UNBALANCE_V:
         raise SimError(f"noise: op and on differ by {unbalance * 1e3:.2f} mV, not at the balance point")
     if offsets:
-        nominal, offs, t_int = measure_offsets(bench)
+        per_code, trial_slope = measure_offsets(bench)
     else:
         bench.cells_text = []
-        t_int = offset_round(bench, ["edge_cmp"], [0.5 * sum(BRACKET_PS)], "cmp_nominal")[2][0]
+        nominal = [("edge_cmp", code) for code in CLOCK_CODES]
+        first = trial_round(bench, nominal, np.zeros(len(CLOCK_CODES)), "cmp_nominal")
+        per_code = {code: {"t_int": float(first[2][i]), "clock_slope": float(first[4][i])}
+                    for i, code in enumerate(CLOCK_CODES)}
+        trial_slope = float(np.min(first[3]))
 
     # WINDOW
     # The sense amplifier integrates its input from the clock edge until its outputs' common
-    # mode reaches mid-rail, so its noise bandwidth is 1/(2 T_int). The rms input noise over
-    # that band, divided by the line's slope at the balance level, is the window.
+    # mode has fallen by a quarter of the supply, so its noise bandwidth is 1/(2 T_int). The
+    # rms input noise over that band, divided by clk_out's slowest slope at the balance level,
+    # is the window; the shorter T_int of the two clock codes gives the wider band.
+    t_int = min(v["t_int"] for v in per_code.values())
     v_noise = input_noise(freq, inoise, 1.0 / COUNT_TIME, 1.0 / (2.0 * t_int))
-    # the slowest edge, at the top code, gives the widest window
-    slope = float(np.min(lines["slopes"]))
+    slope = float(np.min(out_slopes))
     coarse = line_figures(lines["coarse_ps"])
     fine = line_figures(lines["fine_ps"])
     out = {
         "coarse_ps": lines["coarse_ps"],
         "fine_top_ps": lines["fine_ps"],
+        # The two fine lines are one subcircuit with equal loads and no mismatch in the kit's
+        # models, so the bottom line's curve is the top line's.
         "fine_bot_ps": lines["fine_ps"].copy(),
         "delay_step_ps": fine["step"],
         "comparator_window_ps": comparator_window(v_noise, slope),
@@ -522,6 +732,14 @@ def front_end(env, workdir=None, offsets=True):
         "integration_time_ps": t_int * 1e12,
         "balance_level_v": level,
         "d_slope_v_per_ps": slope * 1e-12,
+        "d2s_from_netlist": int(bench.out_from_netlist),
+        "trial_d_slope_v_per_ps": trial_slope * 1e-12,
+        "clock_ramp_slow_ps": bench.clock_ramps[CLOCK_CODES[0]] * 1e12,
+        "clock_ramp_fast_ps": bench.clock_ramps[CLOCK_CODES[1]] * 1e12,
+        "line_slope_slow_v_per_ps": lines["line_slopes"][CLOCK_CODES[0]] * 1e-12,
+        "trial_clock_slope_slow_v_per_ps": per_code[CLOCK_CODES[0]]["clock_slope"] * 1e-12,
+        "line_slope_fast_v_per_ps": lines["line_slopes"][CLOCK_CODES[1]] * 1e-12,
+        "trial_clock_slope_fast_v_per_ps": per_code[CLOCK_CODES[1]]["clock_slope"] * 1e-12,
         "coarse_range_ps": coarse["range"],
         "coarse_step_ps": coarse["step"],
         "coarse_step_max_ps": coarse["step_max"],
@@ -534,10 +752,11 @@ def front_end(env, workdir=None, offsets=True):
         "coarse_points_ps": lines["coarse_points_ps"],
         "fine_points_ps": lines["fine_points_ps"],
     }
+    if abs(trial_slope / slope - 1) > SLOPE_AGREE:
+        raise SimError(f"trial d slope {trial_slope * 1e-12:.4f} V/ps is not clk_out's "
+                       f"{slope * 1e-12:.4f} V/ps")
     if offsets:
-        out["comparator_flip_nominal_ps"] = float(nominal)
-        out["comparator_offsets_ps"] = offs
-        out["comparator_offset_ps"] = offset_3sigma(offs)
+        out.update(offset_figures(per_code))
     out["cpu_s"] = spice_run.cpu_seconds() - cpu0
     return out
 
@@ -554,8 +773,9 @@ def main():
             print(f"{key} = {value:.5g}")
     print("coarse delay against code (ps): " + ", ".join(f"{v:.2f}" for v in fe["coarse_ps"]))
     print("fine delay against code (ps): " + ", ".join(f"{v:.3f}" for v in fe["fine_top_ps"]))
-    if "comparator_offsets_ps" in fe:
-        print("comparator offsets (ps): " + ", ".join(f"{v:.3f}" for v in fe["comparator_offsets_ps"]))
+    for key in ("comparator_offsets_slow_ps", "comparator_offsets_fast_ps"):
+        if key in fe:
+            print(f"{key[:-3]} (ps): " + ", ".join(f"{v:.3f}" for v in fe[key]))
     return 0
 
 

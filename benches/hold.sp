@@ -22,13 +22,33 @@ Ren esrc en 100
 Xhold vctrl en preset vdd vss hold
 Xcp1 lo hi lo hi lo lo lo lo lo hi vbnb vctrl en vdd vss cp
 Xbias vctrl vbp vbn en vdd vss bias_gen
+
+* RUN-MODE LEAKAGE
+* A second hold block in run mode with vctrl held at the loop's lock value, for the DC current
+* that it draws from vctrl. It has no load of its own, so its meter reads only the block.
+Vfix vfix 0 {vdd-0.33}
+Vmrun vfix vrun 0
+Xrun vrun hi lo vdd vss hold
 .ic v(xhold.inner)={vdd-0.55} v(vctrl)={vdd-0.55}
 
 .options method=trap
 .tran 0.1n 20.3u 0 0.5n
 .control
+* RUN-MODE LEAKAGE
+* The op solves the run-mode block with C1 open, so i(vmrun) is its DC draw from vctrl. It runs
+* first, because vectors made after it would land in its plot. A failed op leaves no vector of
+* length one, so the length is checked.
+set runfail = 1
+op
+let nrun = length(i(vmrun))
+if nrun = 1
+  let run_leak = i(vmrun)*1e9
+  echo "run_mode_leak_na = $&run_leak"
+  set runfail = 0
+end
+
 run
-let fails = 0
+let fails = $runfail
 let tend = -1
 meas tran tend find time at=20.3u
 if tend < 0

@@ -370,19 +370,21 @@ def whole_deck(name, env, item, vctrl, tstop, ref_first, ref_cycles, pfd_release
 
 def alignment(env, item, vctrl, name="align"):
     """fb edge with the PFD in reset and the refbuf delay, from one run of the whole deck."""
-    tstop = core_deck.RELEASE + 1.3 * N / TARGET + 0.5e-9
+    tstop = core_deck.RELEASE + 2.3 * N / TARGET + 0.5e-9
     text = whole_deck(name, env, item, vctrl, tstop, ALIGN_REF, 1, None)
     before = spice_run.cpu_seconds()
     data = spice_run.run(env.workdir, name, text, stop=tstop, probes=core_deck.PROBES, retry=True)
     cpu = spice_run.cpu_seconds() - before
     fb = measure.crossings(data["time"], data["fb_clk"], 0.5 * env.vdd, "rise")
     fb = fb[fb > core_deck.RELEASE]
-    if fb.size < 1:
-        raise BenchError("alignment run: no fb edge after the release")
+    if fb.size < 2:
+        raise BenchError(f"alignment run: {fb.size} fb edges after the release")
     buffered = measure.crossings(data["time"], data["ref_buf"], 0.5 * env.vdd, "rise")
     if buffered.size < 1 or not 0 < buffered[0] - ALIGN_REF < 0.2e-9:
         raise BenchError("alignment run: no reference edge through refbuf")
-    return fb[0], buffered[0] - ALIGN_REF, cpu
+    # The first compared edge is the second fb edge, because the pumps' sinks take about 8 ns
+    # after pump_en to come up, and up pulses before then charge C1 the wrong way.
+    return fb[1], buffered[0] - ALIGN_REF, cpu
 
 
 def stepped_start(first_fb, refbuf_delay, cycles):
@@ -425,8 +427,11 @@ def ten_cycle_run(env, item, vctrl):
 def model_step(env, fit):
     icp1, icp2 = pump_codes()
     folder = env.workdir / "model_step"
+    # The model deck runs at least 20 cycles after its step; the first ten are compared.
     out = loop_model.fitted_step(fit, folder, n=N, icp1_code=icp1, icp2_code=icp2, step=STEP,
-                                 cycles=TEN_CYCLES, lead=LEAD, osdi=env.workdir / "osc.osdi")
+                                 cycles=max(TEN_CYCLES, LAST), lead=LEAD,
+                                 osdi=env.workdir / "osc.osdi")
+    out["errors"] = out["errors"][:TEN_CYCLES]
     np.savetxt(env.workdir / "model_cycles.txt", out["errors"],
                header="phase_error_s (behavioural model deck, first stepped cycle first)")
     return out
@@ -537,7 +542,7 @@ def batch_deck(text, raw_probes):
     return "\n".join(lines[:start] + [f".save {vectors}", "." + tran[0]] + lines[end + 1:]) + "\n"
 
 
-def long_run(corner, cycles, folder):
+def long_run(corner, cycles, folder, tmax=LONG_TMAX):
     import resource
     import subprocess
 
@@ -550,14 +555,14 @@ def long_run(corner, cycles, folder):
     cycles = max(cycles, settle_cycles(fit.loop_params(N, *pump_codes())))
     first_fb, refbuf_delay, _ = alignment(env, item, vctrl, name="long_align")
     ref_first, pfd_release, tstop = stepped_start(first_fb, refbuf_delay, cycles + 1)
-    text = whole_deck("long", env, item, vctrl, tstop, ref_first, cycles + 2, pfd_release)
+    text = whole_deck("long", env, item, vctrl, tstop, ref_first, cycles + 2, pfd_release, tmax)
     (env.workdir / "long.sp").write_text(batch_deck(text, LONG_PROBES))
     (env.workdir / "long_setup.txt").write_text(
         f"corner {corner}\nvdd {env.vdd}\nband {band}\nvctrl_v {vctrl:.6f}\n"
         f"preset_ghz {f / 1e9:.5f}\n"
         f"pfd_release_s {pfd_release:.6e}\nstop_s {tstop:.6e}\ncycles {cycles}\n"
         f"icp1 {pump_codes()[0]}\nicp2 {pump_codes()[1]}\n"
-        f"tolerances {' '.join(f'{k}={v:g}' for k, v in TOLERANCES.items())}\n")
+        f"tolerances {' '.join(f'{k}={v:g}' for k, v in TOLERANCES.items())}\ntmax {tmax:g}\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(env.workdir / "long.log", "w") as out:
         code = subprocess.run(["ngspice", "-b", "-r", "long.raw", "long.sp"], cwd=env.workdir,
@@ -649,6 +654,25 @@ def tolerance_check(folder, base=None):
         raise BenchError("the loop tolerances move the settling run")
 
 
+def ten_only(folder, base):
+    """The ten-cycle run and the model's step from a tt bench run's fit and settled vctrl."""
+    env = corner_environment("tt", folder)
+    loop_model.build_osdi(env.workdir / "osc.osdi")
+    base = Path(base)
+    fit = corner_fit.CornerFit.load(base / "fit.json")
+    settled = measure.read_wrdata(base / "settle.dat", SETTLE_PROBES)
+    ten = ten_cycle_run(env, fit.ratio(N), float(settled["xtop.xhold.inner"][-1]))
+    print(f"ten_errors_ps = {' '.join(f'{e * 1e12:.2f}' for e in ten['errors'])}")
+    print(f"ten_charges_ac = {' '.join(f'{q * 1e18:.1f}' for q in ten['charges'])}")
+    print(f"count_errors = {ten['counts']}")
+    print(f"sign_errors = {ten['signs']}")
+    model = model_step(env, fit)
+    print(f"model_errors_ps = {' '.join(f'{e * 1e12:.2f}' for e in model['errors'])}")
+    print(f"step_agreement_pct = {agreement(model['errors'], model['lead_errors'], ten['errors']):.2f}")
+    print(f"cpu_align_s = {ten['cpu_align']:.0f}")
+    print(f"cpu_ten_s = {ten['cpu']:.0f}")
+
+
 def settle_only(corner, folder):
     env = corner_environment(corner, folder)
     loop_model.build_osdi(env.workdir / "osc.osdi")
@@ -659,9 +683,10 @@ def settle_only(corner, folder):
 def command_line():
     parser = argparse.ArgumentParser(description="westrim loop bench")
     parser.add_argument("mode", nargs="?", default="bench",
-                        choices=["bench", "long", "long-report", "tolerance", "settle"])
+                        choices=["bench", "long", "long-report", "tolerance", "settle", "ten"])
     parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
     parser.add_argument("--cycles", type=int, default=LONG_CYCLES)
+    parser.add_argument("--tmax", type=float, default=LONG_TMAX, help="maximum step of the long run")
     parser.add_argument("--folder")
     parser.add_argument("--base", help="loop bench run folder whose settling run the tolerance check reuses")
     arguments = parser.parse_args()
@@ -669,11 +694,13 @@ def command_line():
     if arguments.mode == "bench":
         main()
     elif arguments.mode == "long":
-        long_run(arguments.corner, arguments.cycles, folder)
+        long_run(arguments.corner, arguments.cycles, folder, arguments.tmax)
     elif arguments.mode == "long-report":
         long_report(folder)
     elif arguments.mode == "tolerance":
         tolerance_check(folder, arguments.base)
+    elif arguments.mode == "ten":
+        ten_only(folder, arguments.base)
     else:
         settle_only(arguments.corner, folder)
 

@@ -69,8 +69,9 @@ def oscillator_fit(osc, n, table):
     offsets = [settled_mean(run, "vbp") - settled_mean(run, "vctrl") for *_, run in points]
     vbns = [settled_mean(run, "vbn") for *_, run in points]
     order = np.argsort(controls)
-    at_lock = lambda values: float(np.interp(vc_lock, np.array(controls)[order],
-                                             np.array(values)[order]))
+
+    def at_lock(values):
+        return float(np.interp(vc_lock, np.array(controls)[order], np.array(values)[order]))
 
     # KP, GM_B AND BIAS POLE
     # A run that starts from a solved-alone operating point (ff) can still be settling at the
@@ -92,7 +93,7 @@ def oscillator_fit(osc, n, table):
     return {"n": n, "band": band, "f_lock": f_centre + kv * (vc_lock - dv)
             + kv2 * (vc_lock - dv) ** 2, "vc_lock": vc_lock, "vbp_offset": at_lock(offsets),
             "vbn": at_lock(vbns), "kv": kv, "kv2": kv2, "kp": step["kp"], "gm_b": step["gm_b"],
-            "f_bias": step["f_bias"], "step_fit_rms": step["fit_rms"], "f_step_base": step["f_base"]}
+            "f_bias": step["f_bias"], "step_fit_rms": step["fit_rms"]}
 
 
 # PUMPS
@@ -270,21 +271,30 @@ def relock_ns(fit, n, icp2_code, error0):
 
 
 def relock_rows(fit, out):
-    """Worst relock time of each N over the wake phases and the three icp2 codes; failures listed."""
+    """Worst relock time of each N over the wake phases and the three icp2 codes; misses listed.
+
+    relock_ns is judged at every value printed, so when any N never comes within
+    the bound none is printed, and the row stands unmeasured rather than met on the
+    others. The settled error of each such N is printed instead.
+    """
     worst = {}
-    failures = []
+    misses = []
     for n in (item.n for item in fit.ratios):
         try:
-            times = [relock_ns(fit, n, code, error0)
-                     for code in (codes.ICP2_MIN, codes.ICP2_NOMINAL, codes.ICP2_MAX)
-                     for error0 in wake_errors(fit, n)]
+            worst[n] = max(relock_ns(fit, n, code, error0)
+                           for code in (codes.ICP2_MIN, codes.ICP2_NOMINAL, codes.ICP2_MAX)
+                           for error0 in wake_errors(fit, n))
         except ValueError as err:
-            failures.append(f"no relock at N = {n}: {err}")
+            params = fit.loop_params(n, codes.icp1_code(n), codes.ICP2_NOMINAL)
+            errors = loop.free_response(params, 0.0, RELOCK_CYCLES, leak=fit.leak or 0.0)
+            out(f"relock_n{n}_settled_error_ps", errors[-1] * 1e12)
+            misses.append(f"no relock at N = {n}: {err}")
             continue
-        worst[n] = max(times)
         out(f"relock_n{n}_ns", worst[n])
-        out("relock_ns", worst[n])
-    return worst, failures
+    if not misses:
+        for n in worst:
+            out("relock_ns", worst[n])
+    return worst, misses
 
 
 # MONITOR
@@ -314,8 +324,10 @@ def monitor_rows(env, out):
 
 def main():
     env = spice_run.environment()
-    out = lambda name, value: print(f"{name} = {value:.6g}")
     failures = []
+
+    def out(name, value):
+        print(f"{name} = {value:.6g}")
 
     # FIT
     fit = measure_corner(env, report=lambda name, value: out(f"fit_{name}", value))
@@ -348,10 +360,11 @@ def main():
         failures.append(f"model deck differs from the equations by {difference:.2f}% of the step")
 
     # RELOCK
-    # The sweep runs on the equations' sampled response; the deck checks its largest wake error
-    # at the outer ratios.
-    _, relock_failures = relock_rows(fit, out)
-    failures += relock_failures
+    # The sweep runs on the equations' sampled response, and the deck checks its largest wake
+    # error at the outer ratios. A loop that never relocks misses the row but is no failed run.
+    _, misses = relock_rows(fit, out)
+    for miss in misses:
+        print(f"model bench: {miss}", file=sys.stderr)
     for n in (16, 10):
         error0 = max(wake_errors(fit, n))
         difference, _, cpu = deck_check(fit, env.workdir / f"deck_wake{n}", osdi, n,

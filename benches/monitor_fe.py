@@ -30,8 +30,7 @@ def check_lines(bench, fe):
     t_c = frontend.EDGE_AT + fe["coarse_ps"][frontend.PARK_CODE] * 1e-12 + 60e-12
     limit = 1.3 * fe["fine_top_ps"][-1] * 1e-12
     for pair in CHECK_FINE:
-        t_c, delays, _ = frontend.fine_run(bench, pair, frontend._rounded(t_c + limit + 40e-12),
-                                           fe["balance_level_v"])
+        t_c, delays, _ = frontend.fine_run(bench, pair, frontend._rounded(t_c + limit + 40e-12))
         for code, delay in zip(pair, delays):
             rows.append(("vcdl", code, delay * 1e12, fe["fine_top_ps"][code]))
     return rows
@@ -62,9 +61,10 @@ def main():
     if not LINES_ONLY:
         with open(env.workdir / "monitor_fe_offsets.csv", "w", newline="") as fh:
             w = csv.writer(fh)
-            w.writerow(["seed", "flip_minus_nominal_ps"])
-            for seed, off in zip(frontend.SEEDS, fe["comparator_offsets_ps"]):
-                w.writerow([seed, f"{off:.4f}"])
+            w.writerow(["seed", "slow_clock_ps", "fast_clock_ps"])
+            for seed, slow, fast in zip(frontend.SEEDS, fe["comparator_offsets_slow_ps"],
+                                        fe["comparator_offsets_fast_ps"]):
+                w.writerow([seed, f"{slow:.4f}", f"{fast:.4f}"])
 
     # FIGURES
     for key, value in fe.items():
@@ -77,7 +77,8 @@ def main():
     print("coarse delay against code (ps): " + ", ".join(f"{v:.2f}" for v in fe["coarse_ps"]))
     print("fine delay against code (ps): " + ", ".join(f"{v:.3f}" for v in fe["fine_top_ps"]))
     if not LINES_ONLY:
-        print("comparator offsets (ps): " + ", ".join(f"{v:.3f}" for v in fe["comparator_offsets_ps"]))
+        for key in ("comparator_offsets_slow_ps", "comparator_offsets_fast_ps"):
+            print(f"{key[:-3]} (ps): " + ", ".join(f"{v:.3f}" for v in fe[key]))
     print(f"front_end_cpu_s = {fe['cpu_s']:.4g}")
     print(f"cpu_s = {spice_run.cpu_seconds() - cpu0:.4g}")
 

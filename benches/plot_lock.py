@@ -54,7 +54,8 @@ def main(run, target):
     bottom.plot(index, model[:ten.shape[0]] * 1e12, "s--", label="behavioural model deck")
     bottom.set_ylabel("phase error at PFD (ps)")
     bottom.set_xlabel("reference cycle from the 50 ps step")
-    bottom.set_ylim(min(-5.0, bottom.get_ylim()[0]), STEP_PS * 1.15)
+    highest = max(STEP_PS, ten[:, 1].max() * 1e12, model.max() * 1e12)
+    bottom.set_ylim(min(-5.0, bottom.get_ylim()[0]), highest * 1.15)
     bottom.set_title(f"ten-cycle run at {corner} against the model", fontsize=9)
     bottom.legend(loc="upper right", fontsize=8)
 

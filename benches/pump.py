@@ -13,11 +13,14 @@ import spice_run  # noqa: E402
 from spice_run import SimError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import codes as loop_codes  # noqa: E402
 
 # PUMPS
+# The nominal codes are the control logic's reset values at N = 16.
 PUMPS = ("icp1", "icp2")
 UNITS = {"icp1": 1, "icp2": 2}
-NOMINAL = {"icp1": 12, "icp2": 32}
+NOMINAL = {"icp1": loop_codes.icp1_code(16), "icp2": loop_codes.ICP2_NOMINAL}
 CODES = tuple(range(64))
 DIRECTIONS = ("up", "dn")
 
@@ -82,6 +85,13 @@ def balance_ps(charge, current):
     charge = measure._scalar(charge, "charge")
     current = measure._scalar(current, "current", positive=True)
     return charge / current * 1e12
+
+
+def spread_ps(charges, current):
+    """Largest change of the charge between successive cycles, in ps of the pump current."""
+    charges = measure._vector(charges, "charges", 2)
+    current = measure._scalar(current, "current", positive=True)
+    return float(np.max(np.abs(np.diff(charges))) / current * 1e12)
 
 
 def three_sigma(values):
@@ -537,7 +547,7 @@ def main(argv=None):
     # BALANCE AT ZERO PHASE ERROR
     nominal = balance(env, vctrl, currents, library=library)
     report_balance("balance", nominal)
-    spread = max(abs(np.diff(nominal["charges"][key])).max() / nominal["current"][pump] * 1e12
+    spread = max(spread_ps(nominal["charges"][key], nominal["current"][pump])
                  for key, pump in (("c1", "icp1"), ("icp2", "icp2")))
     print_figure("balance_cycle_spread_ps", spread, 3)
     # C1 takes the pump's charge plus whatever else draws on vctrl (the hold block, the bias inputs).
@@ -549,11 +559,16 @@ def main(argv=None):
         tight = balance(env, vctrl, currents, tolerances=TIGHTER, tmax=TMAX / 2, edges=2,
                         library=library, name="balance_tight")
         report_balance("tighter", tight)
-        shift = max(abs(tight[key] - nominal[key]) for key in ("c1", "icp1", "icp2"))
+        # The tighter run measures only the first cycle after the settling pulse, so it is
+        # compared with the same cycle of the nominal run.
+        shift = max(abs(tight["charges"][key][0] - nominal["charges"][key][0]) / nominal["current"][pump]
+                    for key, pump in (("c1", "icp1"), ("icp1", "icp1"), ("icp2", "icp2"))) * 1e12
         print_figure("balance_tolerance_shift_ps", shift, 3)
 
     # MISMATCH SEEDS
     if args.seeds == "on" or (args.seeds == "auto" and typical):
+        # Each seed's charge is converted at the nominal currents, so the spread reads in ps of the
+        # nominal pump.
         points = {"c1": [], "icp2": []}
         for seed in SEEDS:
             seeded, cells = mismatch_library(env, library, seed)

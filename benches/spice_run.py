@@ -118,8 +118,9 @@ def _attempt(workdir, name, text, stop, probes):
     else:
         short = False
         where = ""
-    if short and STEP_FAILED in content:
-        return "step", None, f"timestep too small, {where}"
+    # ngspice aborts the analysis on this message, even where the data reach the stop.
+    if STEP_FAILED in content:
+        return "step", None, f"timestep too small, {where or 'no stop given'}"
     if code != 0:
         return "exit", None, f"ngspice exit {code}"
     if short:

@@ -50,12 +50,14 @@ GUESS_MARGIN = 0.98
 BAND_RATIO = 0.93  # next band's frequency over this band's
 
 # TIME STEP
-# Trap at 50 steps a cycle for frequency, capped per corner where the models return NaN. The band 7
-# divider deck runs at 4 ps at tt and ss and at 3 ps at ff, and stops at 6 ps at tt and 4 ps at ff.
-# A run that stops is retried at half the step. kick.py and loop.py keep the 2 ps they were tuned with.
+# Trap at 50 steps a cycle for frequency, capped per corner where the models return NaN, for the
+# divider decks and for the others. The band 7 divider deck runs at 4 ps at tt and ss and at 3 ps
+# at ff, and stops at 6 ps at tt and 4 ps at ff. At ff six in ten of the other decks stopped at
+# 3 ps, so they take 2 ps. A run that stops is retried at half the step. kick.py and loop.py keep
+# the 2 ps they were tuned with.
 STEPS_PER_CYCLE = 50
 KEEP_STEP = 2e-12
-MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 3e-12}
+MAX_STEP = {"tt": (4e-12, 4e-12), "ss": (4e-12, 4e-12), "ff": (3e-12, 2e-12)}
 
 BLOCKS = ("delay_cell", "bias_gen", "hold", "d2s", "div2")  # every run
 CHAIN_BLOCKS = ("div58",)  # divider runs
@@ -218,14 +220,16 @@ def chain_faults(data, vdd):
 # OSCILLATOR RUNS
 
 class Oscillator:
-    def __init__(self, max_step=KEEP_STEP):
+    def __init__(self, max_step=KEEP_STEP, chain_step=None):
         self.max_step = max_step
+        self.chain_step = max_step if chain_step is None else chain_step
         env = spice_run.environment()
         self.header, self.netlist, self.workdir, self.vdd = env.header, env.netlist, env.workdir, env.vdd
         self.corner = env.corner
         self.require(BLOCKS)
         self.runs = 0
         self.op_alone = False
+        self.steps = {}
 
     def require(self, blocks):
         missing = missing_blocks(self.netlist.read_text(), blocks)
@@ -234,13 +238,14 @@ class Oscillator:
                            "and the bench runs the real blocks only")
 
     def run(self, name, dv, band, vdd_scale=1.0, ripple=False, periods=PERIODS, f_guess=4e9,
-            stop=None, extra="", wake=False, divider=False):
+            stop=None, extra="", wake=False, divider=False, step=None):
         if stop is None and ripple:
             stop = RIPPLE_START + RIPPLE_PERIODS / RIPPLE_FREQ + STOP_OFFSET
         elif stop is None:
             stop = SETTLE + periods / f_guess
         stop = round(stop, 13)
-        step = min(self.max_step, 1 / f_guess / STEPS_PER_CYCLE)
+        if step is None:
+            step = min(self.chain_step if divider else self.max_step, 1 / f_guess / STEPS_PER_CYCLE)
         text = deck(name, dv, band, vdd_scale, ripple, stop, step, self.header, self.netlist, extra,
                     wake, divider)
         self.runs += 1
@@ -252,13 +257,15 @@ class Oscillator:
         data = spice_run.run(self.workdir, name, text, stop, probe_names(divider), retry=True)
         if any(entry.endswith(":op") for entry in spice_run.RETRIES[retries:]):
             self.op_alone = True
+        halvings = spice_run.RETRIES[retries:].count(f"{name}:step")
+        self.steps[name] = step / 2 ** halvings
         return data
 
-    def frequency(self, name, dv, band, vdd_scale=1.0, f_guess=4e9, periods=PERIODS):
+    def frequency(self, name, dv, band, vdd_scale=1.0, f_guess=4e9, periods=PERIODS, step=None):
         # A guess far above the real frequency leaves too few edges, so the run is repeated
         # once at a third of the guess.
         for _ in range(2):
-            data = self.run(name, dv, band, vdd_scale, periods=periods, f_guess=f_guess)
+            data = self.run(name, dv, band, vdd_scale, periods=periods, f_guess=f_guess, step=step)
             edges = ring_edges(data, SETTLE, required=0)
             if edges.size >= MIN_EDGES:
                 return measure.frequency(edges), data, edges
@@ -281,6 +288,24 @@ class Oscillator:
                 return f, data
             f_guess = 0.95 * f
         raise measure.MeasureError(f"{name}: no run long enough for {FB_NEEDED} fb periods")
+
+
+def matched_frequencies(osc, runs):
+    """Frequencies of frequency runs (keyword dicts) at one step, the finest that any of them took."""
+    # A run retried at half the step runs faster by the trap rule's own error, about 0.1% between
+    # 4 and 2 ps at 4 GHz, which swamps the difference that a pair of runs measures. So the
+    # coarser runs are repeated at the finest step.
+    found = [osc.frequency(**run)[0] for run in runs]
+    names = [run["name"] for run in runs]
+    for _ in range(3):
+        finest = min(osc.steps[name] for name in names)
+        coarse = [index for index, name in enumerate(names) if osc.steps[name] > finest * (1 + 1e-6)]
+        if not coarse:
+            return found
+        for index in coarse:
+            names[index] = f"{runs[index]['name']}_at{len(osc.steps)}"
+            found[index] = osc.frequency(**{**runs[index], "name": names[index], "step": finest})[0]
+    raise SimError(f"runs {', '.join(names)} found no common step")
 
 
 # MEASUREMENTS
@@ -403,10 +428,12 @@ def main():
     env = spice_run.environment()
     if env.corner not in MAX_STEP:
         raise SimError(f"no maximum step for corner {env.corner}")
-    osc = Oscillator(MAX_STEP[env.corner])
+    chain_step, max_step = MAX_STEP[env.corner]
+    osc = Oscillator(max_step, chain_step)
     osc.require(CHAIN_BLOCKS)
     vdd = osc.vdd
     print(f"max_step_ps = {osc.max_step * 1e12:.2f}")
+    print(f"chain_max_step_ps = {osc.chain_step * 1e12:.2f}")
     phase = Phases()
 
     # BAND SWEEP WITH THE DIVIDER CHAIN
@@ -468,12 +495,14 @@ def main():
             if power <= 0:
                 raise SimError(f"ring and bias supply current has the wrong sign ({power:.3e} W)")
             print(f"ring_bias_power_mw = {power * 1e3:.3f}")
-            f_lo, *_ = osc.frequency("kv_lo", dv - KV_STEP, band, f_guess=f0)
-            f_hi, *_ = osc.frequency("kv_hi", dv + KV_STEP, band, f_guess=f0)
+            f_lo, f_hi = matched_frequencies(osc, [
+                dict(name="kv_lo", dv=dv - KV_STEP, band=band, f_guess=f0),
+                dict(name="kv_hi", dv=dv + KV_STEP, band=band, f_guess=f0)])
             print(f"kv_ghz_per_v = {(f_hi - f_lo) / (2 * KV_STEP) / 1e9:.3f}")
 
-        f_up, *_ = osc.frequency(f"push{tag}_up", dv, band, 1 + PUSH_STEP, f_guess=f0)
-        f_dn, *_ = osc.frequency(f"push{tag}_dn", dv, band, 1 - PUSH_STEP, f_guess=f0)
+        f_up, f_dn = matched_frequencies(osc, [
+            dict(name=f"push{tag}_up", dv=dv, band=band, vdd_scale=1 + PUSH_STEP, f_guess=f0),
+            dict(name=f"push{tag}_dn", dv=dv, band=band, vdd_scale=1 - PUSH_STEP, f_guess=f0)])
         dc = measure.pushing_pct_per_pct(f_dn, f_up, 1 - PUSH_STEP, 1 + PUSH_STEP)
         data = osc.run(f"push{tag}_ripple", dv, band, ripple=True, f_guess=f0)
         ac = ripple_pushing(data, vdd)

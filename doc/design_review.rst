@@ -16,37 +16,37 @@ The plan was read against the specification by reviewers who had no part in it. 
      - At wake the divider was released one ring period plus divider latency after the reference edge. The phase error then stayed above the 60 ps lock window for six cycles, so loss of lock fired and a band search ran, far beyond the 1 us relock limit.
      - high
      - Close the hold switch first, reset the PFD, preload div58 so the first fb edge lands on the reference edge, clear the lock and frequency counters, mask loss of lock for 128 reference cycles, and never enter band search from wake.
-     - Not built yet: model relock at every corner and N with the wake phase swept over one ring period in eight steps, and a logic case that fails if band search follows wake. The preload of div58 is built and its latency is printed by ``benches/div58.sp``.
+     - The ``model`` bench prints relock_ns at every N with the wake phase swept over one ring period in eight steps (row relock, every corner). The logic bench cases ``wake_20us`` and ``wake_phases`` fail if band search follows wake. ``benches/div58.sp`` prints the preload's latency.
    * - R2
      - A detector that samples up and dn on the delayed reference only sees fb lagging. An fb lead of any size reads as locked, so lock could be declared during pull-in.
      - high
      - ``lock_det`` samples on a delayed reference and a delayed fb and reports early and late.
-     - ``benches/lock_det.sp`` with fb leading and lagging by 30, 60 and 200 ps. The logic case with fb leading by 200 ps is not built yet.
+     - ``benches/lock_det.sp`` with fb leading and lagging by 30, 60 and 200 ps, and the logic bench cases ``fb_lead_200ps`` and ``fb_lag_200ps``, which must count misses.
    * - R3
      - With 5% overlap, eight bands and a count over 64 cycles, a binary search could keep a band that cannot reach the target. The same search then picked the same band again without ever setting band_fail.
      - high
      - Binary search plus a neighbour comparison over 256 cycles, keep the band nearest the target, retry the neighbour after a loss of lock, band_fail after a second failure, and overlap designed well above 5%.
-     - Overlap: the ``vco`` bench (row band_overlap) at every corner. The search itself is not built yet (model sweep of the target across every band boundary, and a logic case with a gap between bands).
+     - Overlap: the ``vco`` bench (row band_overlap) at every corner. The search: the logic bench case ``band_gap`` must end in band_fail, and the cold-start cases at each sel. The model sweep of the target across every band boundary is not built.
    * - R4
      - A 5-bit coarse line of 15 ps steps reaches 465 ps, but calibration against the output period needs the next rising edge up to 800 ps away at N = 10. Calibration failed for 84% of output phases.
      - high
      - A starved coarse line with a 7-bit DAC, at least 850 ps at ff and at most 15 ps a step at ss, searched in both directions, with a failure flag.
-     - ``benches/monitor_fe.py`` prints the coarse range and step. The monitor model sweep over one output period is not built yet.
+     - ``benches/monitor_fe.py`` and ``benches/frontend.py`` print the coarse range and step at every corner. The ``model`` bench runs the monitor model at N = 10 and 16 with the reference-to-output offset swept over one output period (rows monitor_3ps and monitor_8ps). The logic bench case ``cal_no_edge`` checks the failure flag.
    * - R5
      - 63 fine steps of 0.7 ps give 44 ps. At 8 ps rms each line moves 13.3 ps from its median, which may sit a coarse step off mid-code, so a line saturated for 42% of positions.
      - high
      - A 7-bit fine line of at least 50 ps at ff, the coarse code re-centred after the medians, clamped codes, an iteration cap and monitor_fail.
-     - ``benches/monitor_fe.py`` prints the fine step and range. The monitor model at 8 ps and the logic case with the DAC at its end are not built yet.
+     - ``benches/frontend.py`` prints the fine step and range. The ``model`` bench's row monitor_8ps runs the monitor model at 8 ps on each corner's measured curves, and the logic bench case ``fine_dac_end`` must set monitor_fail.
    * - R6
      - The update algorithm stops one code past the crossing, so each of the four codes is off by up to a step. At 3 ps rms and a 1 ps step that alone took the monitor error to 29% against 25%.
      - medium
      - Interpolate each final position from the hit counts at the two codes around the crossing, and a fine step of at most 0.8 ps.
-     - Not built yet: monitor model at 3 ps over fixed seeds with sub-step offsets swept.
+     - The ``model`` bench's row monitor_3ps (monitor model at 3 ps, fixed seeds, offsets swept over one output period, which covers every sub-step position). ``tests/test_monitor_rtl.py`` shows that the RTL engine and the monitor model give the same codes, counts and estimate on recorded decision streams.
    * - R7
      - The proportional path's resistor was taken as if a kick on vbp were a step on vctrl. The replica amplifier holds vbn, so a kick moves only the loads, which by square law gives 0.3 to 0.6 of Kv and a phase margin of 18 to 44 degrees.
      - high
      - Measure the phase kick per unit charge on the running ring and bias generator, give the model's oscillator vbp as an input, and set ICP2_MIN and ICP2_MAX from the measured gain.
-     - ``benches/kick.py`` at tt prints the kick per unit charge, Kp against Kv and the bias pole. The loop bench's pump codes come from it and from per-cycle fits of the transistor lock runs (``doc/failures.md``). The agreement row at ICP2_MIN and ICP2_MAX is not built yet.
+     - The ``model`` bench measures Kp, gm_b and the bias pole at every corner and prints bandwidth and phase margin at ICP2_MIN, nominal and ICP2_MAX for every N. The agreement row is run at the nominal code only; its run at ICP2_MIN and ICP2_MAX is not built.
    * - R8
      - C1 holds vdd - vctrl, but the ring is biased from vbp and vbn. With the bias pole near 41 MHz, most of 5 mV at 100 MHz appears across vdd - vbp, about 22 ps peak-to-peak, while a DC pushing bench shows nothing.
      - high
@@ -66,7 +66,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - A 5% supply step at ss in the top band keeps the phase error above the lock window for about 22 cycles, so loss of lock fires while the loop is recovering. The retry moves to a band that cannot reach 4.0 GHz and band_fail ends the clock until reset. Writing sel ends the same way.
      - high
      - Retry first in the same band with the pumps running, then run a full band search, and set band_fail only if that fails. Clear the failure count on lock, and start a band search when sel is written.
-     - Not built yet: the control logic. The rule stands in ``signoff/pending`` under ``ctrl_retry``.
+     - The logic bench case ``supply_step_ss`` (relock in its own band, no search) and ``sel_write``.
    * - S2
      - The top band must reach 4.0 GHz at ss with capacitors at +20%, so at ff it runs far above 4 GHz. A divider that drops edges there reads a low count in band search and picks a faster band still, and in acquisition sends vctrl to its fast end.
      - high
@@ -76,14 +76,54 @@ The plan was read against the specification by reviewers who had no part in it. 
      - After a standby of a few milliseconds, hold leakage can remove all of vdd - vctrl. At wake the ring does not start, the divider release waits for a ring edge that never comes, and the retry reuses the same band and vctrl forever. Standby during band search leaves the search unfinished.
      - high
      - A wake timeout: with no ring edge or no lock, preset vctrl and retry in the held band, then run a full band search. Restart an interrupted search at wake.
-     - Not built yet: the control logic. The rule stands in ``signoff/pending`` under ``ctrl_wake_timeout``. ``benches/hold.sp`` prints the droop in standby.
+     - The logic bench cases ``wake_dead_ring``, ``wake_band_drift``, ``standby_search`` and ``sel_in_standby``. ``benches/hold.sp`` prints the droop in standby and the run-mode leakage into vctrl.
    * - S4
      - In the split lock run, the only long step response comes from a behavioural oscillator fitted from the same benches as the model, so agreement cannot see a wrong Kp. A transistor run that starts in lock and stays under 2 ps gives lock_sign nothing to judge and reports zero errors even with the pump polarity reversed.
      - high
      - Apply the 50 ps reference step in the all-transistor run and compute agreement from it, and fail lock_sign when no cycle exceeds 2 ps.
-     - The ``loop`` bench applies the 50 ps step to the whole transistor deck, and its sign count fails when no cycle exceeds 2 ps (``tests/test_measure.py``). Agreement is not built yet.
+     - The ``loop`` bench applies the 50 ps step to the ten-cycle whole transistor run, computes agreement from it, and its sign count fails when no cycle exceeds 2 ps (``tests/test_measure.py``).
    * - S5
      - Delay in a starved line varies as 1/I, so equal current steps give coarse steps that differ by about 4:1. Scaling the fine step from one local coarse step against an average coarse step reads sigma 33% low at ff.
      - high
      - Measure every coarse step between two output edges in fine codes and set their sum equal to the output period, and give the monitor model the measured delay-against-code curves of both lines.
-     - ``benches/monitor_fe.py`` writes both lines' delay-against-code curves and prints the ratio of the largest to the smallest coarse step. The engine and the monitor model are not built yet (``signoff/pending`` under ``monitor_step_cal``).
+     - ``benches/frontend.py`` gives the model bench both lines' delay-against-code curves at every corner. The engine measures the three coarse steps next to each of the two output edges in fine codes and takes their mean for the steps between, since a step can be measured only where an output edge falls within the fine range. Every step is not measured, so ``monitor_step_cal`` stays in ``signoff/pending``.
+   * - V1
+     - The lock row read the loop's undershoot, 7.09 ps at cycle 30 after a 50 ps step with damping near 1, and ss was still 16.6 ps off after 30 cycles.
+     - high
+     - The ``loop`` bench takes the split form. A settling run (Verilog-A oscillator and XSPICE dividers fitted at the corner, every other loop block as transistors) runs for at least 10/wn after the step plus 20 compared cycles, and ten reference cycles of the whole transistor deck carry the same step. ``make lock-long`` runs the whole deck until settled, outside CI.
+     - ``loop`` bench at every corner: final_error_ps and drift_ps from the settling run, count_errors and sign_errors from the ten-cycle run. ``make lock-long`` results in the README.
+   * - V2
+     - At the default tolerances a per-cycle charge of a few aC on C1 lies under vntol and reltol, and the pumps' balance point moved from +2.8 to -8 ps without a traced cause.
+     - high
+     - Loop decks set reltol 1e-4, vntol 1e-9 and chgtol 1e-16, and take per-cycle charge from C1's own current. The pump bench measures the net charge at zero phase error at each corner's locked vbn.
+     - ``make loop-tolerance`` repeats the tt settling run at ten times tighter tolerance and half the step. ``benches/pump.py`` prints the balance in ps at every corner and its 3 sigma over ten mismatch seeds at tt.
+   * - V3
+     - At ff the whole deck's operating point failed and the start from zero stopped at 2.56 ns; the models returned NaN at 3 to 4 ps steps at every corner.
+     - high
+     - ``benches/core_deck.py`` starts the whole deck with no operating point, from zero with a 2 ns supply ramp and the logic in reset. The d2s dummy driver, whose unloaded output was a 0.05 ps node, now has its drains on the rails.
+     - ``python3 benches/core_deck.py`` start checks at tt, ss and ff, with the largest step that runs recorded in ``doc/failures.md``. The ``loop`` and ``vco`` benches start at every corner.
+   * - V4
+     - icp2 ran at code 63, so the trim could only lower the proportional gain, and pump currents at the loop's own bias were not measured.
+     - high
+     - cp takes an instance parameter ``unit``; the proportional pump runs at unit 2 with its nominal code 41 in 27 to 63. ``model/codes.py`` holds the codes, chosen from the three corners' fits, and the RTL's reset values equal them.
+     - The ``model`` bench prints bandwidth and phase margin at ICP2_MIN, nominal and ICP2_MAX for N = 10, 12, 14 and 16 at every corner, with pump currents at that corner's locked vbn. ``tests/test_model_codes.py`` compares the RTL with ``model/codes.py``.
+   * - V5
+     - Kv is 17.5 to 51 GHz/V against the plan's 6, and the control-path noise budget was made at 6 GHz/V.
+     - medium
+     - Measure first; lower Kv only if the model's rows or the control-path noise share miss.
+     - The ``model`` bench's bandwidth and phase margin rows at every corner and N are met with today's Kv. The noise budget and its control-path share at ss are not built yet (``signoff/pending``).
+   * - V6
+     - The vco bench cost 14 to 20 CPU minutes a corner and the loop bench 32, past what a 2-core CI machine can run in 120 minutes.
+     - high
+     - The split loop bench, a cheaper vco bench, and every command bench printing cpu_s.
+     - Each command bench prints cpu_s. The CPU of each bench in the CI run is recorded in the README, with the whole sign-off run's sum.
+   * - V7
+     - The comparator window came from an assumed 2 mV of input noise.
+     - medium
+     - The window comes from the comparator's own device noise: .noise at the decision's bias point, integrated over the sense amplifier's integration time and referred to input time through clk_out's slope.
+     - ``benches/frontend.py`` (comparator_window_ps, printed by the ``model`` bench at every corner and used by the monitor model).
+   * - V8
+     - On a clean clone ``make loop`` stopped with an error before writing its plot, because ``signoff sim`` exits non-zero when a row misses.
+     - medium
+     - ``make loop`` reads the bench's own figures and writes the plot whenever the simulation ran, and fails only when it did not.
+     - Both README commands run on a clean clone with an empty HOME.

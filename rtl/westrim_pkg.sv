@@ -23,7 +23,7 @@ package westrim_pkg;
   localparam logic [1:0] ResetSel     = 2'd3;
   localparam logic [5:0] Icp1Sel0     = 6'd8;
   localparam logic [5:0] Icp1Sel1     = 6'd8;
-  localparam logic [5:0] Icp1Sel2     = 6'd9;
+  localparam logic [5:0] Icp1Sel2     = 6'd8;
   localparam logic [5:0] Icp1Sel3     = 6'd8;
   localparam logic [5:0] ResetIcp2    = 6'd41;
   localparam logic [5:0] ResetIcp2Min = 6'd27;

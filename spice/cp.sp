@@ -78,12 +78,12 @@ Nmpw5 sp5 c5b vdd vdd pmos_lvt nfin=32 l=20n
 * DUMP SWITCH DELAY
 * upb leads up by about 5 ps at the pfd's rising edge, so the sink's dump switch opened before its
 * output switch closed and the legs drew that charge from the output, about 7 ps of balance.
-* Two inverters delay the dump switch by about 12 ps, so the sink makes before it breaks, as the
-* source does with dnb.
-Nmdb1p ub1 upb vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins: sets the delay against the pfd's skew
-Nmdb1n ub1 upb vss vss nmos_lvt nfin=2 l=20n
-Nmdb2p ubd ub1 vdd vdd pmos_lvt nfin=2 l=20n
-Nmdb2n ubd ub1 vss vss nmos_lvt nfin=2 l=20n
+* Two inverters delay the dump switch, so the sink makes before it breaks, as the source does
+* with dnb.
+Nmdb1p ub1 upb vdd vdd pmos_lvt nfin=4 l=20n $ 4 fins: least ff balance of the sizes tried (1, 2 and 4 fins)
+Nmdb1n ub1 upb vss vss nmos_lvt nfin=4 l=20n
+Nmdb2p ubd ub1 vdd vdd pmos_lvt nfin=4 l=20n
+Nmdb2n ubd ub1 vss vss nmos_lvt nfin=4 l=20n
 
 * STEERING SWITCHES
 Nmupo out up tn vss nmos_slvt nfin=4 l=20n $ 4 fins: 40 uA at the top of the span

@@ -1,8 +1,8 @@
 .subckt edge_cmp d clk q vdd vss
 * INPUT BUFFER
 * The pair compares d with its own complement: a fixed threshold puts its device near threshold, where its mismatch sets the offset.
-* Both gates hang on buffers, so the clock edge's kickback never reaches the delay line's output.
-Nb1p db d vdd vdd pmos_slvt nfin=4 l=20n $ 4 fins: db as steep as the line output
+* Both gates hang on buffers, so the clock edge's kickback never reaches clk_out.
+Nb1p db d vdd vdd pmos_slvt nfin=4 l=20n $ 4 fins: db three times as steep as clk_out
 Nb1n db d vss vss nmos_slvt nfin=4 l=20n
 Nb2p dp db vdd vdd pmos_slvt nfin=4 l=20n
 Nb2n dp db vss vss nmos_slvt nfin=4 l=20n
@@ -18,16 +18,23 @@ Npc1 op clk vdd vdd pmos_slvt nfin=1 l=20n $ 1 fin: precharge within the low hal
 Npc2 on clk vdd vdd pmos_slvt nfin=1 l=20n
 Npc3 xp clk vdd vdd pmos_slvt nfin=1 l=20n
 Npc4 xn clk vdd vdd pmos_slvt nfin=1 l=20n
+* SENSE BUFFERS
+* op and on drive inverters, both low while the pair precharges, so the set-reset latch's
+* state never loads one side more than the other at the decision.
+Nop1 opb op vdd vdd pmos_slvt nfin=1 l=20n $ 1 fin: equal light loads on op and on
+Nop2 opb op vss vss nmos_slvt nfin=1 l=20n
+Non1 onb on vdd vdd pmos_slvt nfin=1 l=20n
+Non2 onb on vss vss nmos_slvt nfin=1 l=20n
 * SET-RESET LATCH
-* op falls when d was high at the clock edge, which sets s.
-Nsa1 s op vdd vdd pmos_slvt nfin=1 l=20n $ 1 fin: equal light loads on op and on
-Nsa2 s sb vdd vdd pmos_slvt nfin=1 l=20n
-Nsa3 s op ns1 vss nmos_slvt nfin=2 l=20n
-Nsa4 ns1 sb vss vss nmos_slvt nfin=2 l=20n
-Nsb1 sb on vdd vdd pmos_slvt nfin=1 l=20n
-Nsb2 sb s vdd vdd pmos_slvt nfin=1 l=20n
-Nsb3 sb on ns2 vss nmos_slvt nfin=2 l=20n
-Nsb4 ns2 s vss vss nmos_slvt nfin=2 l=20n
+* op falls when d was high at the clock edge, so opb rises and sets s.
+Nsa1 ps1 onb vdd vdd pmos_slvt nfin=2 l=20n $ 2 fins: each pull-up is a two-device stack
+Nsa2 s sb ps1 vdd pmos_slvt nfin=2 l=20n
+Nsa3 s onb vss vss nmos_slvt nfin=1 l=20n
+Nsa4 s sb vss vss nmos_slvt nfin=1 l=20n
+Nsb1 ps2 opb vdd vdd pmos_slvt nfin=2 l=20n
+Nsb2 sb s ps2 vdd pmos_slvt nfin=2 l=20n
+Nsb3 sb opb vss vss nmos_slvt nfin=1 l=20n
+Nsb4 sb s vss vss nmos_slvt nfin=1 l=20n
 * CLOCK PHASES FOR THE RESOLVING STAGES
 Nk1p ckb clk vdd vdd pmos_slvt nfin=2 l=20n $ 2 fins: drives eight gate pairs
 Nk1n ckb clk vss vss nmos_slvt nfin=2 l=20n
@@ -78,8 +85,10 @@ Cw_op op vss {cwire}
 Cw_on on vss {cwire}
 Cw_s s vss {cwire}
 Cw_sb sb vss {cwire}
-Cw_ns1 ns1 vss {cwire}
-Cw_ns2 ns2 vss {cwire}
+Cw_opb opb vss {cwire}
+Cw_onb onb vss {cwire}
+Cw_ps1 ps1 vss {cwire}
+Cw_ps2 ps2 vss {cwire}
 Cw_ckb ckb vss {cwire}
 Cw_cki cki vss {cwire}
 Cw_m1 m1 vss {cwire}

@@ -13,16 +13,21 @@ Nmsn inner en vctrl vss nmos_sram nfin=128 l=20n $ 128 fins: about 360 ohm at ss
 Nmsp inner enb vctrl vdd pmos_sram nfin=128 l=20n
 
 * STANDBY BUFFER
-* Follower from the inner node to vctrl, on only while en is low, so the open switch sees no voltage.
-Rb bd vss {400k*rscale} $ about 1 uA of bias
-Nmbd bb bb vdd vdd pmos_lvt nfin=1 l=40n
-Nmbe bb enb bd vss nmos_lvt nfin=1 l=20n
-Nmbo bb enb vdd vdd pmos_lvt nfin=1 l=20n
-Nmbt bt bb vdd vdd pmos_lvt nfin=2 l=40n
-Nmba bg inner bt vdd pmos_slvt nfin=4 l=40n
-Nmbb vctrl vctrl bt vdd pmos_slvt nfin=4 l=40n
-Nmbc bg bg vss vss nmos_lvt nfin=2 l=40n
-Nmbm vctrl bg vss vss nmos_lvt nfin=2 l=40n
+* Follower from the inner node to bo. It runs in both modes so that bo, and the tap through its
+* guard, sit at vctrl: every open switch on vctrl then has both ends off the rails and its gate
+* reverse-biased, which cuts a fin's leakage at ss, 125 C from up to 260 pA to a few pA.
+Rb bb vss {400k*rscale} $ about 1 uA of bias
+Nmbd bb bb vdd vdd pmos_lvt nfin=1 l=40n $ half the tail's fins
+Nmbt bt bb vdd vdd pmos_lvt nfin=2 l=40n $ 2 fins: about 2 uA of tail, well above the tap's leakage
+Nmba bg inner bt vdd pmos_slvt nfin=4 l=40n $ slvt input: headroom under the tail at ff
+Nmbb bo bo bt vdd pmos_slvt nfin=4 l=40n $ matches Nmba
+Nmbc bg bg vss vss nmos_lvt nfin=2 l=40n $ long mirror for low offset
+Nmbm bo bg vss vss nmos_lvt nfin=2 l=40n $ matches Nmbc
+
+* BUFFER GATE
+* Closed only in standby. 4 fins pass the idle pumps' leakage, up to 0.2 uA at ss, within 6 mV.
+Nmgn bo enb vctrl vss nmos_sram nfin=4 l=20n
+Nmgp bo en vctrl vdd pmos_sram nfin=4 l=20n
 
 * PRESET TAP
 * Divider of 2 kohm with its switches, to about vdd - 0.375 V, drawn only while preset is high,
@@ -36,15 +41,21 @@ Nmtn db preset vss vss nmos_lvt nfin=48 l=20n
 Nmpn tap preset vctrl vss nmos_lvt nfin=48 l=20n $ 48 fins: about 150 ohm
 Nmpp tap presetb vctrl vdd pmos_lvt nfin=48 l=20n
 
+* TAP GUARD
+* While preset is low the tap follows bo, so the open preset switch sees no voltage and the
+* divider's switches leak into the follower, not into vctrl.
+Nmqn tap presetb bo vss nmos_lvt nfin=2 l=20n $ 2 fins: carries the divider's 0.14 uA of leakage at ss
+Nmqp tap preset bo vdd pmos_lvt nfin=2 l=20n
+
 * WIRE LOADS
 Cw_inner inner vss {cwire}
 Cw_vctrl vctrl vss {cwire}
 Cw_enb enb vss {cwire}
 Cw_presetb presetb vss {cwire}
-Cw_bd bd vss {cwire}
 Cw_bb bb vss {cwire}
 Cw_bt bt vss {cwire}
 Cw_bg bg vss {cwire}
+Cw_bo bo vss {cwire}
 Cw_dt dt vss {cwire}
 Cw_tap tap vss {cwire}
 Cw_db db vss {cwire}

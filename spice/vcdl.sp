@@ -59,7 +59,7 @@ Npp2 a2 a1 sp2 vdd pmos_slvt nfin=2 l=20n
 Nnn2 a2 a1 sn2 vss nmos_slvt nfin=2 l=20n
 Nsn2 sn2 vbn vss vss nmos_slvt nfin=4 l=40n
 * OUTPUT BUFFER
-Nop out a2 vdd vdd pmos_slvt nfin=2 l=20n $ 2 fins: drives the comparator input pair
+Nop out a2 vdd vdd pmos_slvt nfin=2 l=20n $ 2 fins: clocks the comparator's tail, precharge and clock phases
 Non out a2 vss vss nmos_slvt nfin=2 l=20n
 * WIRE LOADS
 Cw_r0 r0 vss {cwire}

@@ -1,6 +1,7 @@
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import core_deck
@@ -205,3 +206,40 @@ def test_missing_block_is_named_and_refused(tmp_path):
 def test_missing_netlist_is_refused(tmp_path):
     with pytest.raises(DeckError):
         core_deck.missing_blocks(tmp_path / "none.sp")
+
+
+# START CHECK
+
+def square(t, period, delay=0.0):
+    return np.where(np.mod(t - delay, period) < 0.5 * period, VDD, 0.0)
+
+
+def fake_run(f_out, fb_period):
+    def run(workdir, name, text, stop=None, probes=None, retry=False):
+        t = np.arange(0, stop, 1 * PS)
+        data = {"time": t, "ref_buf": np.zeros_like(t), "clk_out": square(t, 1 / f_out),
+                "fb_clk": np.where(t > core_deck.RELEASE, square(t, fb_period, core_deck.RELEASE), VDD),
+                "xtop.vctrl": np.full_like(t, 0.35), "xtop.vbp": np.full_like(t, 0.35),
+                "xtop.xhold.inner": np.full_like(t, 0.35), "@c.xtop.xhold.c1[i]": np.zeros_like(t)}
+        return data
+    return run
+
+
+def test_start_check_reads_frequency_and_fb_edges(tmp_path, monkeypatch):
+    # fb rises every 2 ns from 18 ns; the run stops 3.5 reference periods after 17 ns, at 31 ns.
+    monkeypatch.setattr(core_deck.spice_run, "run", fake_run(4.0e9, 2 * NS))
+    ok, figures, cpu = core_deck.start_check(env(tmp_path), 2 * PS)
+    assert ok
+    assert figures["f_out_ghz"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["fb_edges"] == 7
+    assert figures["vctrl_v"] == pytest.approx(0.35)
+    ok, figures, cpu = core_deck.start_check(env(tmp_path), 2 * PS, cycles=8)
+    assert figures["fb_edges"] == 15
+
+
+def test_start_check_reports_a_stopped_run(tmp_path, monkeypatch):
+    def stopped(*args, **kwargs):
+        raise core_deck.spice_run.SimError("start: timestep too small")
+    monkeypatch.setattr(core_deck.spice_run, "run", stopped)
+    ok, figures, cpu = core_deck.start_check(env(tmp_path), 2 * PS)
+    assert not ok and figures == {}

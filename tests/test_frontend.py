@@ -181,7 +181,8 @@ def test_flip_point_in_both_orders():
     assert flip_point(deltas[order], hits[order]) == pytest.approx(0.25)
 
 
-@pytest.mark.parametrize("hits", [[0, 0, 0, 1, 1, 1], [1, 1, 1, 1, 1, 1], [1, 0, 1, 0, 0, 0], [1, 1, 2, 0, 0, 0]])
+@pytest.mark.parametrize("hits", [[0, 0, 0, 1, 1, 1], [1, 1, 1, 1, 1, 1], [1, 0, 1, 0, 0, 0],
+                                  [1, 1, 2, 0, 0, 0]])
 def test_flip_point_refuses_bad_decisions(hits):
     with pytest.raises(MeasureError):
         flip_point([-2.0, -1.0, 0.0, 0.5, 1.0, 2.0], hits)
@@ -262,3 +263,144 @@ def test_noise_spectrum_case_reads():
 def test_garbled_noise_case_fails():
     with pytest.raises(MeasureError):
         read_wrdata(CASES / "frontend_noise_garbled.dat", ["onoise_spectrum", "inoise_spectrum"])
+
+
+# CLOCK EDGES
+
+def test_d_edges_toggle_around_the_rise():
+    p = frontend.OUT_PERIOD
+    one = frontend.d_edges(500 * PS, history=1)
+    assert [t for t, _ in one] == pytest.approx([500 * PS - p / 2, 500 * PS, 500 * PS + p / 2])
+    assert [level for _, level in one] == [0, 1, 0]
+    two = frontend.d_edges(800 * PS, history=2)
+    assert [level for _, level in two] == [0, 1, 0, 1, 0]
+    assert two[2][0] == pytest.approx(800 * PS - p / 2)
+    assert np.diff([t for t, _ in two]) == pytest.approx(np.full(4, p / 2))
+    with pytest.raises(ValueError):
+        frontend.d_edges(800 * PS, history=0)
+
+
+def test_fall_ramp_of_known_edge():
+    t = np.arange(0, 300 * PS, 0.5 * PS)
+    # rise at 20 ps (ignored), fall from 100 ps over 60 ps full swing
+    v = np.clip((t - 20 * PS) * 0.07 / PS, 0, 0.7) - np.clip((t - 100 * PS) * 0.7 / (60 * PS), 0, 0.7)
+    assert frontend.fall_ramp(t, v, 0.7, 0.0) == pytest.approx(60 * PS, rel=1e-3)
+    with pytest.raises(MeasureError):
+        frontend.fall_ramp(t, v, 0.7, 200 * PS)
+
+
+def test_rising_slopes_of_each_edge():
+    t = np.arange(0, 1000 * PS, 0.5 * PS)
+    # 250 ps clock, rises of 0.02 then 0.04 V/ps alternately
+    v = np.zeros_like(t)
+    for k, start in enumerate(np.arange(0, 1000, 250) * PS):
+        rate = 0.02 if k % 2 == 0 else 0.04
+        v = np.where(t >= start, np.clip((t - start) * rate / PS, 0, 0.7), v)
+        v = np.where(t >= start + 125 * PS, 0.0, v)
+    slopes = frontend.rising_slopes(t, v, 0.33, 0.0)
+    assert slopes * PS == pytest.approx([0.02, 0.04, 0.02, 0.04], rel=1e-6)
+    with pytest.raises(MeasureError):
+        frontend.rising_slopes(t, v, 0.33, 600 * PS)
+
+
+# OFFSET SEARCH
+# A fake round stands for the trial decks: every (cell, code) has a known flip at the pins and
+# each code a known skew from source to pin offsets; q is high below the flip.
+
+class FakeBench:
+    netlist = ".subckt edge_cmp d clk q vdd vss\nNa q d vss vss nmos_slvt nfin=1 l=20n\n.ends edge_cmp\n"
+    cells_text = []
+
+
+def fake_round(flips, skew):
+    def round_(bench, cells, offsets_ps, tag, history=1):
+        deltas = np.array([off + skew[code] for (_, code), off in zip(cells, offsets_ps)])
+        highs = np.array([int(d < flips[cell]) for cell, d in zip(cells, deltas)])
+        n = len(cells)
+        return deltas, highs, np.full(n, 6e-12), np.full(n, 0.02e12), np.full(n, 0.05e12)
+    return round_
+
+
+@pytest.mark.parametrize("codes", [(127, 0), (0, 127)])
+def test_offset_search_finds_known_flips(monkeypatch, codes):
+    seeds = (1, 2, 3)
+    skew = {127: 10.2, 0: 20.5}
+    nominal = {127: 3.1, 0: -1.7}
+    shift = {1: 0.4, 2: -0.9, 3: 1.3}
+    flips = {("edge_cmp", c): nominal[c] for c in codes}
+    flips.update({(f"edge_cmp_s{s}", c): nominal[c] + shift[s] * (1 if c == 127 else 0.5)
+                  for s in seeds for c in codes})
+    monkeypatch.setattr(frontend, "offset_round", fake_round(flips, skew))
+    per_code, slope = frontend.measure_offsets(FakeBench(), seeds=seeds, codes=codes)
+    resolution = 2 * frontend.NARROW_PS / 2 ** frontend.ROUNDS
+    for c in codes:
+        assert per_code[c]["flip"] == pytest.approx(nominal[c], abs=resolution)
+        scale = 1 if c == 127 else 0.5
+        assert per_code[c]["offsets"] == pytest.approx([shift[s] * scale for s in seeds], abs=resolution)
+    assert slope == pytest.approx(0.02e12)
+    assert per_code[codes[0]]["clock_slope"] == pytest.approx(0.05e12)
+
+
+@pytest.mark.parametrize("far", [3.0, -5.5])
+def test_offset_search_goes_beyond_the_narrow_bracket(monkeypatch, far):
+    flips = {("edge_cmp", 127): 0.0, ("edge_cmp", 0): 0.0, ("edge_cmp_s1", 127): far,
+             ("edge_cmp_s1", 0): 0.3}
+    monkeypatch.setattr(frontend, "offset_round", fake_round(flips, {127: 1.0, 0: -2.0}))
+    per_code, _ = frontend.measure_offsets(FakeBench(), seeds=(1,))
+    assert per_code[127]["offsets"][0] == pytest.approx(far, abs=0.25)
+    assert per_code[0]["offsets"][0] == pytest.approx(0.3, abs=0.25)
+
+
+def test_offset_search_fails_far_outside(monkeypatch):
+    flips = {("edge_cmp", 127): 0.0, ("edge_cmp", 0): 0.0, ("edge_cmp_s1", 127): 12.0,
+             ("edge_cmp_s1", 0): 0.0}
+    monkeypatch.setattr(frontend, "offset_round", fake_round(flips, {127: 0.0, 0: 0.0}))
+    with pytest.raises(MeasureError):
+        frontend.measure_offsets(FakeBench(), seeds=(1,))
+
+
+def per_code_case(slow_offsets, fast_offsets):
+    return {127: {"flip": 2.0, "offsets": np.array(slow_offsets)},
+            0: {"flip": -1.0, "offsets": np.array(fast_offsets)}}
+
+
+@pytest.mark.parametrize("wide", ["slow", "fast"])
+def test_offset_figures_take_the_wider_code(wide):
+    narrow, broad = [0.1, -0.1, 0.05, -0.05], [0.4, -0.4, 0.2, -0.2]
+    case = per_code_case(broad, narrow) if wide == "slow" else per_code_case(narrow, broad)
+    fig = frontend.offset_figures(case)
+    assert fig["comparator_offset_ps"] == pytest.approx(offset_3sigma(broad))
+    assert fig["comparator_offsets_ps"] == pytest.approx(broad)
+    assert fig["comparator_offset_code"] == (127 if wide == "slow" else 0)
+    assert fig["comparator_flip_nominal_ps"] == pytest.approx(2.0 if wide == "slow" else -1.0)
+    assert fig["comparator_flip_slow_ps"] == pytest.approx(2.0)
+    assert fig["comparator_flip_fast_ps"] == pytest.approx(-1.0)
+
+
+def test_offset_figures_refuse_a_missing_code():
+    with pytest.raises(KeyError):
+        frontend.offset_figures({127: {"flip": 2.0, "offsets": np.zeros(4)}})
+
+
+# CLOCK OUTPUT BLOCKS
+
+def stub_env(tmp_path, blocks):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {b} a b\n.ends {b}\n" for b in blocks))
+    return frontend.spice_run.Env(header=tmp_path / "header.sp", netlist=netlist, workdir=tmp_path,
+                                  vdd=0.7, corner="tt", rscale=1.0, cscale=1.0, cwire=1.5e-16)
+
+
+def test_d2s_from_netlist_or_repository(tmp_path):
+    lines = ["coarse_dly", "vcdl", "edge_cmp"]
+    own = frontend.Bench(stub_env(tmp_path, lines + ["d2s", "div2"]), tmp_path / "a")
+    assert own.out_from_netlist and own.out_blocks is None
+    repo = frontend.Bench(stub_env(tmp_path, lines), tmp_path / "b")
+    assert not repo.out_from_netlist
+    text = repo.out_blocks.read_text()
+    assert ".subckt d2s" in text and ".subckt div2" in text
+
+
+def test_bench_refuses_a_netlist_without_the_comparator(tmp_path):
+    with pytest.raises(frontend.SimError):
+        frontend.Bench(stub_env(tmp_path, ["coarse_dly", "vcdl"]), tmp_path / "c")

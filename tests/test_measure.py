@@ -755,3 +755,44 @@ def test_agreement_bad_input(model, lead, transistors):
     bench = loop_bench()
     with pytest.raises(ValueError):
         bench.agreement(model, lead, transistors)
+
+
+def clock_wave(t, rises, vdd, edge=20 * PS, high=2 * NS):
+    """Rail-to-rail clock with linear edges, rising at each time in rises."""
+    wave = np.zeros_like(t)
+    for rise in rises:
+        wave = np.maximum(wave, np.interp(t, [rise - edge / 2, rise + edge / 2,
+                                              rise + high - edge / 2, rise + high + edge / 2],
+                                          [0, vdd, vdd, 0], left=0, right=0))
+    return wave
+
+
+def test_loop_errors_and_charges_from_waveforms():
+    # fb lags 30 ps, leads 20 ps, lags 10 ps; C1 takes 2 uA for each pulse, sunk while fb lags
+    bench = loop_bench()
+    period = 4 * NS
+    vdd = 0.7
+    ref = np.array([1.0, 2.0, 3.0]) * period
+    lag = np.array([30.0, -20.0, 10.0]) * PS
+    t = np.arange(0, 3.6 * period, 0.25 * PS)
+    current = pump_current(t, ref, lag, 2e-6)
+    data = {"time": t, "ref_buf": clock_wave(t, ref, vdd), "fb_clk": clock_wave(t, ref + lag, vdd),
+            "c1": current}
+    edges, fb, errors, charges = bench.loop_errors(data, vdd, 0.5 * period, "c1")
+    assert edges == pytest.approx(ref, abs=0.01 * PS)
+    assert errors == pytest.approx(lag, abs=0.01 * PS)
+    assert charges == pytest.approx([-60e-18, 40e-18, -20e-18], rel=0.02)
+    assert sign_errors(errors, charges) == 0
+    data["c1"] = -current
+    assert sign_errors(*bench.loop_errors(data, vdd, 0.5 * period, "c1")[2:]) == 3
+
+
+def test_loop_errors_refuse_a_missing_fb_edge():
+    bench = loop_bench()
+    period = 4 * NS
+    ref = np.array([1.0, 2.0, 3.0]) * period
+    t = np.arange(0, 3.6 * period, 1 * PS)
+    data = {"time": t, "ref_buf": clock_wave(t, ref, 0.7), "fb_clk": clock_wave(t, ref[[0, 2]], 0.7),
+            "c1": np.zeros_like(t)}
+    with pytest.raises(MeasureError, match="no fb edge"):
+        bench.loop_errors(data, 0.7, 0.5 * period, "c1")

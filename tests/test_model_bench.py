@@ -90,22 +90,26 @@ def test_relock_counts_wake_wait_and_settling():
 
 def test_relock_rows_print_worst_of_each_ratio():
     printed = []
-    worst, failures = bench.relock_rows(corner(), lambda name, value: printed.append((name, value)))
-    assert failures == []
+    worst, misses = bench.relock_rows(corner(), lambda name, value: printed.append((name, value)))
+    assert misses == []
     judged = [value for name, value in printed if name == "relock_ns"]
     assert judged == [worst[n] for n in (10, 12, 14, 16)]
+    assert [value for name, value in printed if name.startswith("relock_n1")] == judged
     assert all(value > 100 for value in judged)
 
 
 def test_leak_sets_a_static_error_and_can_stop_relock():
-    # 0.2 nA drawn from vctrl against 8 x 0.185 uA leaves -0.54 ps; 5 nA leaves -13.5 ps
+    # 0.2 nA drawn from vctrl against icp1 of about 1.5 uA leaves about -0.5 ps, 5 nA about -13 ps
     small = corner(leak=0.2e-9)
     assert bench.relock_ns(small, 16, codes.ICP2_NOMINAL, 300e-12) < 1000
     large = corner(leak=5e-9)
     printed = []
-    worst, failures = bench.relock_rows(large, lambda name, value: printed.append((name, value)))
-    assert 16 not in worst and any("N = 16" in failure for failure in failures)
+    worst, misses = bench.relock_rows(large, lambda name, value: printed.append((name, value)))
+    assert 16 not in worst and any("N = 16" in miss for miss in misses)
     assert "relock_ns" not in [name for name, _ in printed]
+    settled = dict(printed)["relock_n16_settled_error_ps"]
+    icp1 = codes.icp1_code(16) * 0.185e-6
+    assert settled == pytest.approx(-5e-9 * 4e-9 / icp1 * 1e12, rel=0.02)
 
 
 def test_loop_rows_print_twelve_judged_pairs():
@@ -116,3 +120,15 @@ def test_loop_rows_print_twelve_judged_pairs():
     labelled = dict(printed)
     assert labelled["bandwidth_n16_min_mhz"] < labelled["bandwidth_n16_max_mhz"]
     assert labelled["phase_margin_n16_min_deg"] < labelled["phase_margin_n16_nom_deg"]
+
+
+def test_one_ratio_without_relock_withholds_every_relock_value():
+    # 2 nA leaves about 5 ps at 0.185 uA a code but 20 ps where N = 10 has 0.05 uA a code
+    weak = ratio(10, icp1_up=0.05e-6, icp1_dn=0.05e-6)
+    fit = corner(leak=2e-9, ratios=(weak,) + tuple(ratio(n) for n in (12, 14, 16)))
+    printed = []
+    worst, misses = bench.relock_rows(fit, lambda name, value: printed.append((name, value)))
+    names = [name for name, _ in printed]
+    assert sorted(worst) == [12, 14, 16] and len(misses) == 1
+    assert "relock_ns" not in names
+    assert "relock_n16_ns" in names and "relock_n10_settled_error_ps" in names

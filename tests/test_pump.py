@@ -225,3 +225,10 @@ def test_mean_current_at_code_zero_takes_leakage_of_either_sign():
     assert pump.mean_current(table, "icp1", 0) == pytest.approx(1e-12)
     with pytest.raises(MeasureError):
         pump.mean_current(table, "icp1", 1)
+
+
+def test_spread_in_both_orders():
+    assert pump.spread_ps([1 * AC, 3.6 * AC, 2 * AC], 2.6 * UA) == pytest.approx(1.0)
+    assert pump.spread_ps([2 * AC, 3.6 * AC, 1 * AC], 2.6 * UA) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        pump.spread_ps([1 * AC], 2.6 * UA)

@@ -230,3 +230,10 @@ def test_failed_op_without_retry_raises(fake_ngspice):
     deck = divider_deck("tran 1e-12 1e-9").replace("divider", "divider opfail")
     with pytest.raises(SimError, match="operating point failed"):
         spice_run.run(fake_ngspice, "div", deck, stop=1e-9, probes=["v(in)", "v(out)"])
+
+
+def test_step_failure_at_the_last_point_is_retried(fake_ngspice):
+    # the stand-in stops at 0.5 ns, which is the stop asked for, but still reports the failure
+    with pytest.raises(SimError, match="timestep too small"):
+        spice_run.run(fake_ngspice, "div", divider_deck("tran 2e-12 1e-9"), stop=0.5e-9,
+                      probes=["v(in)", "v(out)"])

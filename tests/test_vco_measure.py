@@ -601,3 +601,59 @@ def test_flat_vbp_fails():
     kicked["vbp"] = reference["vbp"].copy()
     with pytest.raises(MeasureError):
         kick.analyse_kick(reference, kicked, CHARGE, F0)
+
+
+# TIME STEP
+
+@pytest.mark.parametrize("divider, f_guess, step", [
+    (True, 1e9, 3e-12), (False, 1e9, 2e-12), (True, 12e9, 1 / 12e9 / 50), (False, 4e9, 2e-12)])
+def test_run_caps_the_step_by_deck_kind(monkeypatch, divider, f_guess, step):
+    osc = vco.Oscillator.__new__(vco.Oscillator)
+    osc.max_step, osc.chain_step = 2e-12, 3e-12
+    osc.header, osc.netlist, osc.workdir, osc.runs, osc.op_alone = "h", "n", Path("."), 0, False
+    osc.steps = {}
+    seen = {}
+
+    def fake_run(workdir, name, text, stop, probes, retry):
+        seen["tran"] = next(line for line in text.splitlines() if line.startswith("tran "))
+        return {}
+    monkeypatch.setattr(vco.spice_run, "run", fake_run)
+    osc.run("x", 0.35, 0, f_guess=f_guess, divider=divider)
+    assert float(seen["tran"].split()[1]) == pytest.approx(step, rel=1e-3)
+
+
+class StepOscillator:
+    """Stand-in whose frequency reads 0.1% high per ps of step, and whose first run named in halve
+    is retried at half the step."""
+
+    def __init__(self, halve):
+        self.halve = set(halve)
+        self.steps = {}
+        self.calls = []
+
+    def frequency(self, name, dv, band, vdd_scale=1.0, f_guess=4e9, step=None):
+        step = 4e-12 if step is None else step
+        if name in self.halve:
+            self.halve.discard(name)
+            step /= 2
+        self.steps[name] = step
+        self.calls.append((name, step))
+        return 4e9 * vdd_scale * (1 + 1e-3 * step / 1e-12), {}, np.empty(0)
+
+
+@pytest.mark.parametrize("halved", ["up", "dn"])
+def test_matched_frequencies_repeat_the_coarser_run(halved):
+    osc = StepOscillator([halved])
+    runs = [dict(name="up", dv=0.3, band=0, vdd_scale=1.02), dict(name="dn", dv=0.3, band=0, vdd_scale=0.98)]
+    f_up, f_dn = vco.matched_frequencies(osc, runs)
+    # both at 2 ps: the pair differs by the supply alone
+    assert f_up / f_dn == pytest.approx(1.02 / 0.98, rel=1e-12)
+    assert len(osc.calls) == 3 and osc.calls[-1][1] == 2e-12
+    assert osc.calls[-1][0].startswith("dn" if halved == "up" else "up")
+
+
+def test_matched_frequencies_leave_equal_steps_alone():
+    osc = StepOscillator([])
+    runs = [dict(name="lo", dv=0.29, band=0), dict(name="hi", dv=0.31, band=0)]
+    vco.matched_frequencies(osc, runs)
+    assert len(osc.calls) == 2

@@ -1,8 +1,8 @@
 # westrim
 
-westrim is a 2.5 to 4.0 GHz clock IP for the mesh network-on-chip of a switch die, on the ASAP7 kit at 0.7 V. It is a self-biased integer-N ring PLL with a dual charge pump, fed by a 250 MHz reference, with an on-chip jitter monitor that will let the control logic trim the proportional-to-integral pump ratio to least jitter. Every analog block is a hand-written SPICE subcircuit of ASAP7 FinFETs. This is a pre-layout design on predictive models: nothing analog is drawn on ASAP7, and wire loads of 0.15 fF on every local net stand in for layout.
+westrim is a 2.5 to 4.0 GHz clock IP for the mesh network-on-chip of a switch die, on the ASAP7 kit at 0.7 V. It is a self-biased integer-N ring PLL with a dual charge pump, fed by a 250 MHz reference, with an on-chip jitter monitor that lets the control logic trim the proportional-to-integral pump ratio to least jitter. Every analog block is a hand-written SPICE subcircuit of ASAP7 FinFETs, and the control logic is synthesisable SystemVerilog. This is a pre-layout design on predictive models: nothing analog is drawn on ASAP7, and wire loads of 0.15 fF on every local net stand in for layout.
 
-The whole loop locks at the typical corner on transistors: from a 50 ps reference phase step the phase error at the PFD falls to within 7.1 ps over the last 20 of 30 reference cycles. At ss the loop is still 16.6 ps off after 30 cycles, and the ff lock run does not complete. The control logic, the fitted loop model, the ripple and power benches and the other rows are not built yet and stand in `signoff/pending`.
+The oscillator rows are met at every corner on transistors, and the control logic passes its self-checking bench (24 cases) and its reset test. The fitted loop model meets bandwidth, phase margin, relock and both monitor rows at tt, ss and ff. The loop is not yet shown locked to the specification's 10 ps. The settling run at tt (behavioural oscillator and dividers, every other loop block on transistors) settles to a static offset of +12 ps, and the ten-cycle run of the whole transistor deck starts about 0.2% off frequency, so the agreement row reads 99%. Those rows, and every row and part not built yet, stand in `signoff/pending`.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -28,8 +28,8 @@ The whole loop locks at the typical corner on transistors: from a 50 ps referenc
 |---|---|---|
 | refbuf | `spice/refbuf.sp` | two-inverter reference buffer |
 | pfd | `spice/pfd.sp` | tristate PFD with reset delay and a clear input for wake |
-| cp | `spice/cp.sp` | current-steering pump, six binary legs mirrored from vbn, used for icp1 and icp2 |
-| hold | `spice/hold.sp` | 12 pF loop capacitor to vdd, high-threshold isolation switch, standby follower, preset tap |
+| cp | `spice/cp.sp` | current-steering pump, six binary legs mirrored from vbn, instance parameter `unit`; icp1 at unit 1, icp2 at unit 2 |
+| hold | `spice/hold.sp` | 12 pF loop capacitor to vdd, high-threshold isolation switch, standby follower behind a high-threshold gate, preset tap |
 | bias_gen | `spice/bias_gen.sp` | replica-bias amplifier, vbp buffer with its capacitor to vdd, start-up path |
 | delay_cell | `spice/delay_cell.sp` | differential pair with symmetric loads and three binary band capacitors |
 | ring | `spice/ring.sp` | four delay cells with one crossed link, parked in standby |
@@ -39,69 +39,130 @@ The whole loop locks at the typical corner on transistors: from a 50 ps referenc
 | lock_det | `spice/lock_det.sp` | samples up and dn on delayed ref and delayed fb, reports early and late |
 | coarse_dly | `spice/coarse_dly.sp` | monitor coarse line, 7-bit resistor-string DAC, starved stages |
 | vcdl | `spice/vcdl.sp` | monitor fine line, 7-bit DAC |
-| edge_cmp | `spice/edge_cmp.sp` | strong-arm edge comparator with two resolving stages |
+| edge_cmp | `spice/edge_cmp.sp` | strong-arm edge comparator clocked by its delayed reference, sampling clk_out, with two resolving stages |
 | westrim_core | `spice/westrim_core.sp` | the analog top that joins them |
+| westrim_ctrl | `rtl/westrim_ctrl.sv` | control logic: sequencer, band search, lock detection, registers, standby and wake, monitor engine (`rtl/westrim_monitor.sv`) and trim |
 
 ## Results
 
-The table gives each figure with the run that made it. Rows not listed here are pending. "All-corner run" is `signoff sim signoff/westrim.toml BENCH` with no corner given, which runs the bench at tt, ss and ff side by side, on the committed files. "Transistors" means the ASAP7 schematic with wire loads, and "model" the behavioural ngspice loop.
+Each figure names the run that made it. "All-corner run" is `signoff sim signoff/westrim.toml BENCH` with no corner given, which runs the bench at tt, ss and ff side by side on the files of its time. "Transistors" means the ASAP7 schematic with wire loads, "settling run" the loop bench's run with the Verilog-A oscillator and XSPICE dividers and every other loop block on transistors, and "model" the fitted behavioural loop and its equations.
+
+### Loop
 
 | Row or figure | Limit | tt | ss | ff | Run | Kind |
 |---|---|---|---|---|---|---|
-| lock_tt, lock: largest phase error, last 20 of 30 cycles (ps) | at most 10 | 7.09 | 16.6 | no run (stops) | all-corner run, loop bench | transistors, whole deck |
-| lock_count: cycles with a wrong feedback count | 0 | 0 | 0 | no run | all-corner run, loop bench | transistors |
-| lock_sign: cycles over 2 ps with wrong-sign charge | 0 | 1 | 2 | no run | all-corner run, loop bench | transistors |
-| settling to 10 ps after the 50 ps step (ns) | | 36 | never | no run | all-corner run, loop bench | transistors |
-| output frequency, last 20 cycles (GHz) | 4.0 | 4.0006 | 4.0007 | no run | all-corner run, loop bench | transistors |
-| vco_low: f_min (GHz) | at most 2.5 | 0.999 | 1.214 | 0.819 | all-corner run, vco bench | transistors |
-| vco_high: f_max (GHz) | at least 4.0 | 7.946 | 5.138 | 12.43 | all-corner run, vco bench | transistors |
-| band_overlap (%) | at least 5 | 126.9 | 84.4 | 158.0 | all-corner run, vco bench | transistors |
-| pushing, worst of DC and 100 MHz (%/%) | at most 0.3 | 0.074 | 0.086 | 0.081 | all-corner run, vco bench | transistors |
-| div_chain: divider runs with a wrong ratio, every band, both span ends | 0 (project row) | 0 | 0 | 0 | all-corner run, vco bench | transistors |
-| Kv at 4.0 GHz (GHz/V) | | 32.0 | 17.5 | 49.9 | all-corner run, vco bench | transistors |
-| ring and bias power at 4.0 GHz (mW) | 3.0 (budget) | 1.23 | 1.47 | 1.15 | all-corner run, vco bench | transistors |
-| kick on vbp (ps/fC), Kp (GHz/V), Kp/Kv | | 9.63, 10.9, 0.341 | | | `signoff sim signoff/westrim.toml kick --corner tt` | transistors |
-| gm_b (mS), bias pole (MHz) | | 0.284, 82.5 | | | same kick run | transistors |
-| monitor fine step, average (ps) | 0.4 to 0.8 | 0.525 | 0.576 | 0.472 | monitor_fe bench, lines at ss and ff | transistors |
-| monitor fine range (ps) | at least 50 at ff | 66.7 | 73.1 | 59.9 | same | transistors |
-| monitor coarse range (ps) | at least 850 at ff | 1100 | 1293 | 944 | same | transistors |
-| monitor coarse step, average and largest (ps) | largest at most 15 at ss | 8.66, 9.72 | 10.18, 10.76 | 7.43, 7.91 | same | transistors |
-| coarse steps, largest over smallest | | 1.36 | 1.35 | 1.23 | same | transistors |
-| comparator flip code, offset 3 sigma over 10 seeds (ps) | | 68, 0.95 | | | monitor_fe bench at tt | transistors |
-| behavioural loop: final error, settling (ps, ns) | | 0.78, 24 | | | `model_loop` bench at tt | model |
+| lock_tt, lock: largest phase error, last 20 of 184 cycles after the 50 ps step (ps) | at most 10 | 12.52 | no run | no run | loop bench at tt, settling run | settling run |
+| error drift over the last 20 cycles (ps) | | −0.41 | | | same | settling run |
+| settling to 10 ps (ns) | | never (static +12 ps) | | | same | settling run |
+| lock_count: cycles of the ten-cycle run with a wrong count | 0 | 0 | no run | no run | `python3 benches/loop.py ten` at tt, outside sign-off | transistors, whole deck |
+| lock_sign: cycles over 2 ps with wrong-sign charge on C1 | 0 | 0 (all ten over 2 ps) | no run | no run | same | transistors, whole deck |
+| agreement: largest per-cycle difference, model against the ten-cycle run, share of the step (%) | at most 20 | 99.3 | no run | no run | same, with `loop_model.fitted_step` | model against transistors |
+| whole-deck long run (`make lock-long`), error after 31 compared cycles (ps) | | 33.1 (from 50, not settled) | 8 cycles only | stopped at 2 ps step | long run at tt and ss, stopped | transistors, whole deck |
 
-The monitor figures come from runs of `benches/monitor_fe.py` at tt and of its line part at ss and ff, on the blocks as committed. The comparator window that this bench prints (0.0096 ps at tt) reflects only an assumed 2 mV of input noise, since the transient has no device noise, so it is not a measured window. The pushing row is the worse of DC pushing and pushing from 5 mV at 100 MHz on the supply, with bias_gen and the hold block in place and vdd − vctrl held, at the four output frequencies.
+We define agreement as the largest difference, cycle by cycle over the ten compared cycles, between the model deck's phase error and the whole transistor deck's, after the same 50 ps reference step, as a share of the step. In the tt run the whole deck's error grows from 50 to 57.7 ps while C1 takes charge of the right sign, because the run starts 0.16 mV from the whole deck's own lock control. The row therefore reads a 0.2% frequency error and not the step response. The settling run settles to +12 ps, where C1 takes no net charge, while the pump bench puts the pumps' own balance at 0.17 ps at tt. The difference is not traced yet (`doc/failures.md`).
 
-Block benches at tt (plain decks in `benches/`, one run each on the committed blocks):
+The sign-off run of the loop bench at tt stopped at its time limit in the ten-cycle run, on a machine at a load average of 9 to 12, so no lock row was judged by sign-off. The figures above come from its settling run and from the ten-cycle run made outside sign-off on the same decks.
 
-| Block | Figures |
+### Oscillator
+
+| Row or figure | Limit | tt | ss | ff | Run | Kind |
+|---|---|---|---|---|---|---|
+| vco_low: f_min (GHz) | at most 2.5 | 0.9991 | 1.2133 | 0.8186 | all-corner run, vco bench | transistors |
+| vco_high: f_max (GHz) | at least 4.0 | 7.9412 | 5.1319 | 12.4087 | same | transistors |
+| band_overlap (%) | at least 5 | 126.87 | 84.30 | 158.03 | same | transistors |
+| pushing, worst of DC and 100 MHz (%/%) | at most 0.3 | 0.0744 | 0.0871 | 0.0813 | same | transistors |
+| div_chain: divider runs with a wrong ratio | 0 (project row) | 0 | 0 | 0 | same | transistors |
+| Kv at 4.0 GHz (GHz/V) | | 31.90 | 17.47 | 51.48 | same | transistors |
+| ring and bias power at 4.0 GHz (mW) | 3.0 (budget) | 1.234 | 1.486 | 1.178 | same | transistors |
+| wake from standby to a settled ring (ns) | | 9.20 | 9.27 | 7.01 | same | transistors |
+
+### Loop model
+
+The model bench fits the loop at each corner from transistor runs of that corner: the oscillator's lock control, Kv, Kp, gm_b and bias pole at each N, the pump currents at that corner's locked vbn, the pump balance and the hold droop. It then evaluates the loop equations and checks them against one step response of the behavioural deck. Bandwidth and phase margin are printed at N = 10, 12, 14 and 16, each at ICP2_MIN (27), nominal (41) and ICP2_MAX (63), with icp1 at code 8.
+
+| Row or figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bandwidth: least and most of 12 values (MHz) | 5 to 20 | 6.05, 14.47 | 5.54, 17.80 | 6.94, 13.20 |
+| phase_margin: least and most of 12 values (deg) | at least 50 | 64.26, 73.14 | 68.03, 73.56 | 53.05, 72.01 |
+| relock at N = 10, 12, 14, 16 (ns) | at most 1000 | 576, 556, 540, 512 | 628, 612, 580, 540 | 496, 484, 480, 484 |
+| monitor_3ps: estimate against 3 ps injected (%) | at most 25 | 5.63 | 7.07 | 3.71 |
+| monitor_8ps: estimate against 8 ps injected (%) | at most 25 | 5.28 | 5.13 | 4.08 |
+| delay_step (ps) | | 0.534 | 0.586 | 0.479 |
+| comparator_window (ps rms) | | 0.113 | 0.283 | 0.057 |
+| comparator_offset, 3 sigma (ps) | | 3.22 | 5.00 | 2.12 |
+| Kv, Kp at N = 16 (GHz/V) | | 31.99, 12.17 | 17.50, 7.56 | 51.45, 17.39 |
+| gm_b (mS), bias pole (MHz) at N = 16 | | 0.289, 88.0 | 0.248, 63.7 | 0.377, 137.8 |
+| icp1 balance at codes 8 and 41 (ps) | | 0.16 | 0.87 | 6.33 |
+| hold droop over 20 µs (mV) | | 0.121 | 0.046 | 0.308 |
+| model deck against the loop equations, 50 ps step (% of step, bench fails above 5) | | 1.51 | 2.94 | 1.46 |
+| cpu_s of the model bench | | 634 | 530 | 756 |
+
+Every figure in this table comes from `signoff sim signoff/westrim.toml model --corner CORNER` on the committed blocks, one run a corner, which judged bandwidth, phase_margin, relock, monitor_3ps and monitor_8ps met at all three corners. delay_step and the comparator rows are transistor figures from the front-end runs inside the same bench. The monitor rows run the monitor model on that corner's measured line curves, comparator window and comparator offsets, at N = 10 and 16 with the reference-to-output offset swept over one output period, and give the worst case. The lower end of the icp2 range is set by phase margin at ff and N = 16, and the upper end by bandwidth at ss and N = 10. `model/codes.py` holds the codes, generated by `model/select_codes.py` from the corner fits in `model/fits`.
+
+Relock is the time from wake after 20 µs of standby until the phase error stays under 10 ps, with the wake phase swept over one ring period in eight steps, worst of the sweep. The sweep uses the sampled loop response of `model/loop.py`, which the bench checks against the behavioural deck at the largest wake error for N = 16 and 10. It assumes the first fb edge lags by one ring period plus the wake phase.
+
+### Charge pump, hold and front end
+
+| Figure | tt | ss | ff | Run | Kind |
+|---|---|---|---|---|---|
+| lock control vdd − vctrl (mV), vbn (V) | 330.9, 0.274 | 369.7, 0.305 | 317.5, 0.261 | pump bench | transistors |
+| icp1 unit and code 8 (µA) | 0.184, 1.48 | 0.248, 2.18 | 0.164, 1.32 | same | transistors |
+| icp2 unit and code 41 (µA) | 0.352, 14.5 | 0.466, 19.4 | 0.316, 13.0 | same | transistors |
+| icp1 balance at zero phase error, from C1's own current (ps) | 0.17 | 0.87 | 6.31 | same | transistors |
+| icp2 balance at zero phase error (ps) | 1.26 | 0.44 | 1.93 | same | transistors |
+| icp1 and icp2 balance, 3 sigma over ten mismatch seeds (ps) | 161, 88 | | | same, at tt | transistors |
+| hold: current drawn from vctrl in run mode (nA) | 0.046 | 0.054 | 0.068 | hold block bench | transistors |
+| hold: preset settling to 2 mV (ns), droop over 20 µs of standby (mV) | 49.0, 0.072 | 72.2, 0.048 | 29.6, 0.140 | same | transistors |
+| fine step (ps), fine range (ps) | 0.534, 67.8 | 0.586, 74.4 | 0.479, 60.8 | monitor_fe bench | transistors |
+| coarse range (ps), average and largest coarse step (ps) | 1101.5, 8.67, 9.74 | 1294.2, 10.19, 10.79 | 945.1, 7.44, 7.94 | same | transistors |
+| comparator window, from its own device noise (ps rms) | 0.113 | 0.283 | 0.057 | same | transistors, .noise |
+| comparator offset, 3 sigma over ten seeds (ps) | 3.23 | 5.00 | 2.12 | same | transistors |
+
+The pump figures come from `benches/pump.py` at each corner's lock point with icp1 at code 8 and icp2 at code 41 (ss and ff from `signoff sim`, tt from the same script with the tt header, since its ten mismatch seeds exceed the bench's time limit there). The pump bench's balance at tt moves by 0.011 ps at ten times tighter tolerance and half the step. The comparator window is the input-referred noise of the sense amplifier at the decision's bias point, integrated over its integration time and referred to input time through clk_out's slope. The comparator now samples clk_out on the delayed reference edge, so its offset is three times the figure measured the other way round, and it exceeds the 3 ps a side that the fine range's budget allows (`signoff/pending`).
+
+### Logic
+
+| Row or figure | Limit | Value | Run | Kind |
+|---|---|---|---|---|
+| logic_bench: failed checks | 0 | 0 | `signoff sim signoff/westrim.toml logic` | RTL against a behavioural loop |
+| logic_cases: cases run | at least 8 | 24 | same | same |
+| logic_reset: outputs unknown after reset in Icarus | 0 | 0 | same | RTL |
+| synthesis with generic cells (`make logic-synth`) | no latch | 11870 cells, no latch | Yosys | RTL |
+| monitor engine against the monitor model | equal | equal on every recorded stream | `tests/test_monitor_rtl.py` | RTL against Python |
+
+The cold start of the model deck with the control logic through d_cosim (`make cold-start`) runs reset, band search (bands 4, 6, 5, 4) and lock at 5.4 µs in band 4, but gives no monitor estimate within its 740 µs run, so the trim is not reached (`doc/plots/cold_sequence_tt.png`).
+
+### Block benches
+
+| Block | Figures at tt |
 |---|---|
 | refbuf | delay 12.2 ps rising, 13.2 ps falling, 10 to 90% edge 5.7 ps, loaded by the PFD, lock_det and coarse line |
-| pfd | reset pulse 45 ps (plan: about 30 ps), no dead zone: up and dn 52.1 and 50.9 ps at zero error |
-| cp | unit 0.63 µA, mid code 19.5 µA, full scale 37.7 µA with vbn at 0.4 V; up/down mismatch 1.2 to 1.6% at mid code, 2.8 to 3.2% at full scale |
-| hold | preset settles within 2 mV in 49 ns; droop over 20 µs of standby 0.07 mV (0.05 mV at ss, 125 °C) |
+| pfd | reset pulse 45 ps (plan: about 30 ps), no dead zone: up and dn 52.0 and 50.7 ps at zero error |
+| cp | unit 0.633 µA, mid code 19.5 µA with vbn at 0.4 V |
 | lock_det | fb lagging or leading by 30 ps: neither flag; by 60 and 200 ps: late or early alone |
 | delay_cell | delay 27.9 ps, swing 352 mV at vdd − vctrl = 0.35 V |
-| d2s | duty cycle 49.9% (49.8% ss, 49.9% ff), delay 39 ps, 64 µW with the 20 fF load |
+| d2s | duty cycle 49.94% (49.81% ss, 49.95% ff), delay 39.2 ps, 61.4 µW with the 20 fF load |
 | div2, div58 | ratios 10, 12, 14, 16 at every corner; d2s and div2 divide correctly to 12 GHz at tt and 8 GHz at ss; first fb edge on the (N − 1)th ring edge after reset |
 
-The divider and buffer figures at ss and ff come from the same decks run at those corners.
+The refbuf, pfd, lock_det, delay_cell and div figures are from the earlier runs of those decks; the blocks did not change. The d2s figures are from runs of its deck at the three corners after its dummy driver changed.
 
 ## Simulation cost
 
-We measured the cost of one device-step (one accepted time point of one BSIM-CMG device, Newton iterations included) on the vco bench's 4.0 GHz ripple transient of 130 devices: 20.2 µs at tt (3.2 Newton iterations a point), 28.1 µs at ss (6.4) and 15.5 µs at ff (3.1, at the halved step), in the all-corner vco run. The whole loop deck holds 878 devices. Its tt lock run of 134 ns at a 2 ps maximum step took 70,233 time points and 1503 s of transient analysis, 24 µs a device-step at 3.3 Newton iterations a point. With the preset search and the alignment run the loop bench costs about 32 minutes a corner, just over the 30 minutes at which the split form would be allowed.
+Every command bench prints its CPU seconds (cpu_s, its own process and its ngspice children). The figures below come from the runs named in the results, made while the machine ran other simulations at a load average of 8 to 13 on 8 cores, which raises the cost of a device-step by 1.5 to 3 times over an idle machine.
 
-| Bench | CPU at tt | at ss | at ff | Run |
+| Bench | tt | ss | ff | Run |
 |---|---|---|---|---|
-| loop (preset search, alignment and lock runs) | 1935 s | 1894 s | stops early | all-corner run, loop bench |
-| vco | 894 s | 850 s | 1220 s | all-corner run |
-| kick | 132 s | | | `signoff sim` at tt |
-| monitor_fe | 1404 s (two ngspice at a time) | 418 s (lines only) | 446 s (lines only) | monitor_fe runs |
-| refbuf, pfd, cp, lock_det, hold | 33, 143, 217, 173, 49 s | | | block bench runs at tt |
-| delay_cell, d2s, div2, div58 | 4, 71, 246, 422 s | 69, 200, 350 s (d2s, div2, div58) | 46, 275, 388 s (d2s, div2, div58) | block bench runs |
-| model_loop | 13 s | | | `model_loop` bench at tt |
+| vco | 670 s | 553 s | 1116 s | all-corner run |
+| model | 634 s | 530 s | 756 s | model runs at each corner |
+| loop: fit, settling run | 96 s, 1349 s | | | sign-off run at tt |
+| loop: alignment, ten-cycle run | about 390 s, 1150 s | | | `benches/loop.py ten` at tt |
+| logic | 100 s (once) | | | `signoff sim` |
+| pump | 1624 s with ten seeds and the tolerance check | 212 s | 389 s | pump runs |
+| monitor_fe | 309 s | 324 s | 288 s | monitor_fe runs |
 
-`signoff run` runs the benches that its rows name (vco and loop) at the three corners side by side. Our last complete CI run on a clean clone took 35 minutes of wall time on 8 cores, with an earlier set of pump codes. We keep the lock run whole rather than split into a behavioural settling run and ten transistor cycles, because it fits a CI run on 8 cores. On a 2-core machine the loop and vco runs would take over an hour and a half of wall time, and the split form would then be needed.
+`signoff run` runs the vco, model, loop and logic benches, those that its rows name, at the three corners side by side. With the loop bench at about 50 CPU minutes a corner the whole run comes to about 230 CPU minutes, over the 200 that a 2-core CI machine allows, and the loop bench's cost stands in `signoff/pending`.
+
+The whole transistor deck holds about 880 devices. It starts with no operating point, from zero with a 2 ns supply ramp and the logic in reset (`benches/core_deck.py`). Over 31 ns it runs at a 2 ps maximum step at tt, 5 ps at ss and 1.5 ps at ff, where 2 ps stops with a NaN from the device models. The loop bench's settling run holds about 390 devices and took 83,846 points for 188 reference cycles at tt. The vco bench now holds its step at 50 points a cycle up to 4 ps at tt and ss, and 3 ps (divider runs) or 2 ps at ff, and takes 18.0, 15.6 and 31.5 million device-steps at tt, ss and ff, against about 44, 30 and 79 million before.
 
 ## Use
 
@@ -109,33 +170,44 @@ Two commands do all the set-up on a fresh machine with the tools below installed
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, runs the typical lock of the whole transistor deck, prints its figures and writes `doc/plots/lock_tt.png` |
+| `make loop` | installs the Python packages, runs the loop bench at tt (fit, settling run, ten-cycle run, model step), prints its figures and writes `doc/plots/lock_tt.png`; it fails only when the runs did not complete |
 | `make test` | installs the Python packages, compiles the Verilog-A oscillator, runs the pytest suite, then `signoff run signoff/westrim.toml` |
 
-`make bench B=NAME CORNER=tt` runs one bench at one corner while designing. CI runs `.ci/run`, which installs the pinned Python packages, checks the tools, runs `make test` and prints `signoff/pending`.
+Other targets run outside CI:
 
-The project needs these tools on the PATH: ngspice (45, with OSDI), OpenVAF, Verilator, Icarus Verilog, GNU make, Python 3.11 and `signoff`. `signoff` is the sign-off command of this machine. It judges every row of the specification against the locked limits, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`. The kit is read from `$PDK_ROOT/asap7`.
+| Command | What it does |
+|---|---|
+| `make bench B=NAME CORNER=tt` | one bench at one corner |
+| `make lock-long` | the whole transistor deck until settled at tt, ss and ff side by side, over an hour of CPU each |
+| `make loop-tolerance BASE=FOLDER` | the tt settling run again at ten times tighter tolerances and half the step |
+| `make logic`, `make logic-synth` | the logic bench, and a Yosys synthesis check of `rtl/` |
+| `make cosim`, `make cold-start` | the d_cosim library of the control logic, and the cold start in the model deck |
+
+CI runs `.ci/run`, which installs the pinned Python packages, checks the tools, runs `make test` and prints `signoff/pending`.
+
+The project needs these tools on the PATH: ngspice (45, with OSDI and XSPICE), OpenVAF, Verilator, Icarus Verilog, Yosys, GNU make, Python 3.11 and `signoff`. `signoff` is the sign-off command of this machine. It judges every row of the specification against the locked limits, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`. The kit is read from `$PDK_ROOT/asap7`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file, plus the `ring` and `westrim_core` parents |
-| `benches/` | plain ngspice decks for each block, Python command benches (vco, kick, monitor_fe, loop, model_loop), the measurement code `measure.py` and the plot scripts |
-| `model/` | Verilog-A oscillator, behavioural loop deck writer and the linear loop equations |
+| `benches/` | plain ngspice decks for each block; command benches (vco, kick, pump, monitor_fe, model, loop, logic, model_loop); the ngspice runner `spice_run.py`, the whole-deck writer `core_deck.py`, the front-end measurements `frontend.py`, the measurement code `measure.py`, the cold start and the plot scripts |
+| `model/` | Verilog-A oscillator, per-corner fit, register codes and their generator, behavioural loop deck writer, linear loop equations, and the monitor model |
+| `rtl/`, `tb/` | control logic and monitor engine; the Verilator logic bench, the monitor's unit bench and the Icarus reset test |
 | `signoff/` | `westrim.toml`, the locked limits copy and the pending list |
-| `doc/` | design review table, design failures, plots (`doc/plots/lock_tt.png` made by `benches/plot_lock.py` from the tt loop run, `doc/plots/tuning.png` by `benches/plot_tuning.py` from the vco bench logs of the CI run) |
-| `tests/` | pytest tests of the measurement code and the loop equations, with their input cases |
+| `doc/` | design review table, design failures, plots (`lock_tt.png` by `benches/plot_lock.py` from the tt loop runs, `tuning.png` by `benches/plot_tuning.py` from the vco bench logs, `cold_sequence_tt.png` by `benches/cold_sequence.py`) |
+| `tests/` | pytest tests of the measurement code, the runner, the fit and loop equations, the monitor model against the RTL, and the logic bench's parsers, with their input cases |
 
 ## Registers
 
-The control logic (`rtl/westrim_ctrl.sv`) runs on ref_clk and is written through an 8-bit register port with a 5-bit address. A write takes effect on the reference edge that samples reg_we, and reg_rdata follows reg_addr without a clock. Every register keeps its value through standby.
+The control logic (`rtl/westrim_ctrl.sv`) runs on ref_clk and is written through an 8-bit register port with a 5-bit address. A write takes effect on the reference edge that samples reg_we, and reg_rdata follows reg_addr without a clock. The registers leave reset two reference edges after rst_n rises, through the reset synchroniser, so a write on either of those edges is lost. Every register keeps its value through standby.
 
 | Address | Name | Access | Reset | Meaning |
 |---|---|---|---|---|
 | 0x00 | CTRL | rw | 0x03 | bit 0 trim enable, bit 1 monitor enable; bits 7 to 2 must be 0 |
 | 0x01 | SEL | rw | 3 | divider select, N = 2 x (5 + SEL); a write starts a full band search and loads ICP1 for the new N |
-| 0x02 | ICP1 | rw | 8 | integral pump code; a write of SEL loads 8, 8, 9 or 8 for SEL 0 to 3 |
+| 0x02 | ICP1 | rw | 8 | integral pump code; a write of SEL loads the code for the new N (8 at every SEL) |
 | 0x03 | ICP2 | rw | 41 | proportional pump code, held within ICP2_MIN to ICP2_MAX; the trim writes its result here |
 | 0x04 | ICP2_MIN | rw | 27 | lowest code the trim may use |
 | 0x05 | ICP2_MAX | rw | 63 | highest code the trim may use |

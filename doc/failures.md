@@ -12,6 +12,16 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **Whole-deck operating point failed** once the monitor and the final pumps were in. Gmin and source stepping both failed, or the transient died a few hundred ps later with "timestep too small". The lock deck now parks the bias and ring (run low) and the pumps (pump_en low) through the operating point, as the sequencer does after reset, and enables them in the transient. The operating point then converges by source stepping.
 - **Whole-deck operating point failed at ff**, even with the bias and ring parked, and also when solved alone with 100 MΩ from every node to ground. With 1 MΩ it converged, but the transient from it stopped 9.7 ns later with "timestep too small". The lock bench now falls back to a start from zero node voltages (uic) with the loop capacitor and the supply preset, in the alignment and lock runs alike. Without the supply in the preset, C1 started uncharged and lifted vctrl to 1.1 V. With it, the ff alignment run still stops at 2.6 ns with "timestep too small" at the 2 ps step. The vco bench gets past the same fault by halving the step, which would double the 30 minutes of the ff lock run. This is still open, and the ff lock figures stand in `signoff/pending`.
 - **The whole deck's operating point takes 45 s.** Dynamic and true gmin stepping fail on the flip-flops of the deck, and ngspice falls back to source stepping. We left it, since it costs under a minute a run.
+- **Settling run at chgtol 1e-19 took 1 ps steps where nothing switched.** With reltol 1e-4, vntol 1e-9 and chgtol 1e-19 the loop bench's settling deck (behavioural oscillator, transistor PFD, pumps, hold, bias and lock detector) stepped near 1.1 ps through the quiet part of every cycle, about 21 ms a point, so a 130-cycle run would have taken hours. The charge test of every small device charge sat at chgtol, and with chgtol at 1e-14 or 1e-16 the quiet steps reach the maximum step. A trial tt settling run at reltol 1e-4 still took 930 s for 34 cycles, so the loop decks now use reltol 1e-3, vntol 1e-9 and chgtol 1e-16, and a tighter rerun (reltol 1e-4, vntol 1e-10, chgtol 1e-17 at half the step) checks them. That check at tt has not finished yet.
+- **A breakpoint grid for the oscillator bridge cost four points per breakpoint.** The adc_bridge behind the behavioural oscillator sees a crossing only at the next time point, so fb moves by up to one step. A PWL grid of 0.5 ps breakpoints around each reference edge held the step, but ngspice cuts the step to a tenth after each breakpoint, which gave about 1300 points a cycle. A sine and a cosine on two capacitors, switched on around each edge, now pace the step by their truncation error instead.
+- **Settling deck stopped with "timestep too small" at 10 and 40 ps maximum steps.** Both stops came while the PFD switched on an fb edge, after the step had grown back from a breakpoint to 8 to 10 ps, where the models return NaN as in the vco and lock benches at 3 to 4 ps. A slower pacing pair now holds the step near 2 ps from 40 ps before to 200 ps after every reference and fb edge.
+- **fb drifted 8 ps a cycle before the step** in a trial settling run with the oscillator's voff at zero. bias_gen holds vbp about 0.8 mV below vctrl at tt, which Kp turns into 0.2% of frequency. The behavioural oscillator now takes the vbp offset of the model bench's fit.
+- **Settling run at tt ended 12.5 ps off, against the 10 ps bound of the lock row.** A trial settling run with codes 12 and 32 (reltol 1e-4, fallback fit) balanced near +1.5 ps. The sign-off settling run at tt with icp1 code 8 and icp2 code 41 undershot to −10.1 ps at cycle 16 after the 50 ps step and settled at a static +10.4 to +12.5 ps, with a final error of 12.52 ps and a drift of −0.41 ps over the last 20 of 184 cycles. C1's charge per cycle was −1.5 aC/ps × (error − 12 ps), so the pumps balanced at +12 ps and three cycles at +2 to +9 ps took charge of the wrong sign. That run read the pump cell from before the delayed dump switch (11.4 ps of icp1 balance at tt in the pump bench) and the hold block from before its standby gate, and no settling run with the final pumps and hold block has been made, so the lock row at tt stays open.
+- **The sign-off loop bench at tt ran out of time.** It stopped at its 90-minute wall-time limit in the ten-cycle run, after the fit (96 s of CPU) and the settling run (1349 s), so sign-off measured none of the rows lock_tt, lock, lock_count, lock_sign and agreement. The ten-cycle figures below come from the same decks run outside sign-off. The bench's run time at tt is still open.
+- **The ten-cycle run did not start in lock, so the agreement row read 99.3%.** The long tt run from the fit's preset vctrl (0.369194 V) fell from 55 ps by only about 3 ps a cycle. The ten-cycle run outside sign-off, started at the settling run's final C1 voltage (0.369357 V) with the alignment on the second fb edge, saw the error grow from 50.06 to 57.71 ps over seven cycles while C1 took charge of the right sign (−73 to −86 aC a cycle), with no count or sign errors, while the model deck fell from 49.66 to 7.03 ps, which gave a step agreement of 99.32% against the 20% limit. At Kv = 32 GHz/V the start is in lock only if vctrl is within about 0.03 mV of the ring's own lock voltage, and the settling run's final voltage was 0.16 mV above the fit's, so the row measured a frequency error of about 0.2% that the weak integral path removes slowly, not the step response. We propose to measure the fb period in the alignment run with the PFD in reset, trim the preset vctrl by the frequency error over Kv and align again (about 400 s more), and this is still open.
+- **The model step of the ten-cycle run failed its own setup check.** The model deck ran only ten cycles after its step, and the loop setup refuses fewer than 20, so the run stopped after the ten-cycle figures. The model step now runs 20 cycles and compares the first ten.
+- **The whole deck corrects the step more slowly than the settling run.** In the long tt run the error went 50.0, 54.9, 52.7, 49.7 and on to 30.7 ps over 14 cycles, against 42.1, 34.5, 25.8, 19.1 and 13.8 ps in the settling run. C1's charge is about −1.0 aC/ps × (error − 7 ps) in the whole deck and −1.5 aC/ps × (error − 12 ps) in the settling run, so icp1 gives about two thirds of its DC current with the ring running, and the proportional correction is under half the kick bench's (vbp steps of −0.84 mV at 52.7 ps of error, as in the settling run, move the error by only about 3 ps a cycle). The settling run loads vbn and vbp with static gates only, so ring activity on vbn does not reach its pumps, and the cause in the whole deck is not traced yet.
+- **Wrong-sign charge in the first two compared cycles of the whole deck.** To save 4 ns, the alignment took the first fb edge after the release as the first compared edge, 3.8 ns after pump_en rises. C1 then took +86 and +76 aC in the two ns after pump_en with the PFD still in reset, and +29.6 and +5.3 aC on the first two pump pulses at +50 and +55 ps of error, where about −45 aC was due, so the long tt run counted two sign errors. The pumps' sinks take about 8 ns after pump_en to come up, and the alignment again takes the second fb edge, 7.8 ns after pump_en.
 
 ## Oscillator core
 
@@ -23,6 +33,10 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **Time step aborts.** ngspice stopped with "timestep too small" at 3 to 4 ps maximum steps at tt and 2 ps at ff, where the models return NaN. The benches use a 2 ps maximum step, and the vco bench halves it and reruns a run that stops early.
 - **Operating point failed at ff.** At −40 °C the operating point failed through NaN. The benches park the ring with its own en during the operating point and enable it after 20 ps.
 - **vctrl collapsed at wake in the bench.** The hold block's capacitor node had no defined start, so vctrl fell from 0.35 V to 0.15 V. The benches set that node with vctrl at the start.
+- **Ripple run stopped at its own last point.** The tt vco run stopped in push25_ripple with "Timestep too small" (timestep 2.5e-24 s at 21.5 ns) and ngspice exit 1, because the stop time, 1.5 ns plus two ripple periods, fell on a breakpoint of the supply's sine. The earlier runner ignored the exit code once the data reached the stop, so the failure went unseen. The ripple run now stops 5 ps past the fit window, off every source breakpoint, and the runner treats any non-zero exit as a failure.
+- **Operating point search stalled at ss.** The ss vco run failed with "3.5 GHz not reached within 1% in band 0". The search took the wake run's frequency as a third point of band 0 at mid-span, but that run's vctrl still settles through 1 kΩ into the 12 pF hold after wake, so its frequency lay about 4% under a steady run at the same control and the quadratic through it pointed each step back towards it (3.72, 3.67, 3.66 and 3.65 GHz against 3.5). A steady band 0 run at mid-span of 8 periods now gives the third point, and the wake run gives none.
+- **DC pushing read from a pair of runs at two steps.** In the all-corner vco run of 14:56, push40_up stopped at 4 ps and ran at 2 ps while push40_dn ran at 4 ps. The trap rule's own frequency error differs by about 0.1% between the two steps at 4 GHz, so DC pushing at tt and 4.0 GHz read 0.0355 %/% against 0.0106 %/% in the two runs before, where both halves shared a step. The bench now repeats the coarser run of a pair at the finer run's step and reads DC pushing and Kv from the matched pair (0.0108 %/% at tt in the final all-corner run). The row's worst figure, the 100 MHz ripple at 2.5 GHz, was not affected.
+- **The vco bench still misses the cost aim of design review V6.** The committed bench cost 894, 850 and 1220 s at tt, ss and ff in the CI run, about 44, 30 and 79 million device-steps. With gmin stepping off, a step cap per corner, shorter guess and ripple runs and a quadratic search for the operating point, the final all-corner vco run took 18.0, 15.6 and 31.5 million device-steps with every row met, about 6, 7 and 8 CPU minutes a corner at the CI's cost per step, against the aim of 5 minutes. The rest is the slow-end divider runs, whose step the models' NaN in div2 holds at 3 to 4 ps, so this is open until the divider runs at 8 ps.
 
 ## Output buffer and dividers
 
@@ -32,6 +46,9 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **Divider transients stalled** with "timestep too small" when rst was driven through 100 Ω onto bare gates, a 0.2 ps node. The benches drive rst through 1 kΩ and 2 fF of wire, as a logic output would.
 - **Bench logic.** Counts compared as floats ended a sweep early, a crossing count passed a d2s output that swung only 0.13 to 0.53 V at 20 GHz, and a failed run could pass the stop check on the previous run's vectors. Counts are rounded, outputs must swing rail to rail within 10%, and each run starts with `destroy all`.
 - **div58 in every vco run** nearly tripled the cost of a step. It sits only in the band-sweep runs, where the chain's ratio is checked.
+- **d2s dummy driver stopped the divider decks.** The vco bench's band 7 slow-end divider deck at tt stopped with "timestep too small" at 4, 8 and 16 ps maximum steps at a d2s output edge, and a d2s and div2 deck alone at ff stopped at 7.1 ns at 2 ps. Driven alone by two 1 GHz sines at 8 ps, d2s ran without its output drivers, without the nmos halves of its feedback switches or with 50 kΩ feedback resistors. The dummy inverter that loaded b2 like a2 drove only its wire load, a 0.05 ps node where the models returned NaN, and its two devices are now dummy gates with their drains on the rails. d2s then runs alone at 8 ps, and the d2s bench gives 49.94, 49.81 and 49.95% duty at tt, ss and ff and 61.4 µW at tt (was 64 µW), with every vco row still met at tt and ff.
+- **div2 and div58 limit the step of the divider decks.** With the new d2s the tt divider deck runs at 4 ps and stops at 6 and 8 ps, still at 8 ps without div58, and at 8 ps only without div2 and div58, while 1 fF on any one of div2's nodes did not cure it. Alone at its real clock, div58 runs at 3 ps at ff, 4 ps at tt and 5 ps at ss, with the failing points on its next-state gates and stack nodes of 0.15 fF of wire, where 1 fF on every node lets it run at 5 ps but 1 fF on either half of its nodes only moves the stop, and chgtol 1e-17 lets it run at 5 ps at ff by shortening the step at each edge. The vco bench caps the step per corner at the largest that ran and retries a stopped run at half the step. The NaN in div2 and div58 is open.
+- **The vco decks' operating point at ff fails with div58 in reset.** With div58 left out, the operating point of the b0_fast deck at ff converges, and with it in, gmin, source stepping and the transient op all fail. In reset with its clock low, div58's keeper and next-state stack nodes sit between two off devices, which at −40 °C leaves almost no conductance. The vco bench solves the operating point alone with `rshunt` of 100 MΩ and starts from it with `uic`. A supply-ramp start ran the b0_fast deck at ff at 3 ps without a shunt, but left no ring edge by 7.2 ns, so the vco decks keep the fallback.
 
 ## Monitor front end
 
@@ -41,6 +58,17 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **Comparator offset of 3.4 ps (3σ)** against a mid-supply divider threshold, because the threshold-side input sat near threshold. Comparing d with its own complement gave 1.0 ps, then 0.95 ps with the input buffer below.
 - **Clock kickback onto the line output.** Fine steps measured at the d pin ran 0.28 to 1.19 ps at ss and ff near the clock edge, because the latch's clock edge kicked back through the input pair. A two-inverter input buffer inside edge_cmp gives 0.45 to 0.66 ps over corners.
 - **Bench stop check** compared the end time against an unrounded stop time and failed a good run. The stop time is rounded before it is written.
+- **DAC sweep by DC analysis cost 500 Newton iterations a point.** A DC sweep of the DAC code through behavioural bit sources ran dynamic gmin stepping at every point and took 36 s for the 128 codes of the coarse line alone. The sweep is now a transient that steps the code at a fixed dwell, and the delay curve is interpolated against the DAC current measured there.
+- **The fine line's vbn drifted at the end of a code's dwell.** After a carry, vbn settles with a 3 ns time constant from a kick of up to 8 mV, so a 20 ns dwell left 78 µV of drift at code 120 and the settling check failed. A 26 ns dwell with gear integration (trap rang by about 10 µV at 1 ns steps) fixed it first. The front-end bench now samples the drop three times, 4 ns apart, at the end of each 22 ns dwell, extrapolates its final value from the exponential decay and fails a correction over 50 µV, and the largest correction was 5 µV (fine line at ss).
+- **The first noise deck ran at the wrong bias point.** It found dp and db balanced with the clock low and then ran the noise analysis with the clock high, where the input pair's gate leakage moved them 10 mV apart. op and on stayed within 2 mV, so the deck now checks op against on (20 mV) rather than dp against db.
+- **Reading the sense amplifier's outputs gave no decision near the flip.** Read 90 ps after the clock with d rising during evaluation, op and on parted to 0.65 and 0.35 V and then drifted back together for over 60 ps. Each trial now runs past the clock's fall and reads the set-reset latch, which holds the decision the flip-flops pass on.
+- **Trials without a clock cycle before them gave a different offset.** Trials started from the operating point, with the first clock edge the decisive one, gave 1.057 ps (3σ) at tt against 0.954 ps from the committed four-cycle bench on the same seeds, and 0.949 ps with one clock cycle of d low before each trial. At 4 GHz the sense amplifier does not finish precharging in 125 ps, so the last decision before d's edge bears on the flip, and every trial now has that cycle. To save it, we tried an operating point with the clock high and d low, but the resolved sense amplifier converged poorly (218 CPU s at tt against 103 s) and seed 2 flipped at +0.87 ps against −0.16 ps, so we kept the real cycle.
+- **With clk_out as data the comparator's decision followed the previous one.** With clk_out as d the sense amplifier hangs near the flip, with op and on at about 0.64 and 0.29 V until clk_out falls 125 ps later. During that hang the set-reset latch's gates loaded op and on unequally, so the nominal flip moved by about 0.3 ps and seed 6's by about 1 ps with the previous decision (tt, hang trials). A cross-coupled nmos pair from op and on to the tail, tried first, ended the hang within a few ps but let the latch decide every trial, with q following the previous decision at every offset from −0.1 to 2.4 ps, so it was not kept. op and on now drive two 1-fin inverters, both low during precharge, and the latch is two NOR gates on their outputs, after which the previous decision moved neither flip by more than the 0.2 ps step of the sweep. The hang itself stays open and ends in the decision it started towards.
+- **The trials' latch did not take its `.nodeset`.** The operating point left s and sb at their metastable point (0.29 and 0.30 V for seed 6) or in the other state. The trials now set them with `.ic`.
+- **One deck for all comparators was three times slower.** One deck of 22 comparators took 38 to 57 s of wall time a bisection round at tt, and 57.2 CPU s against 19.5 s for 22 decks of one comparator doing the same trials, because a joint deck steps every comparator at the pace of the slowest to resolve, and front_end took 341 CPU s at tt against its 240 s budget. With one deck a comparator, front_end took 187.5 CPU s at tt.
+- **A seed outside the narrow bracket stopped the front end at ss.** At ss seed 3 flipped 3.2 ps before the nominal, outside the ±2 ps narrow bracket, and the front end stopped with "decisions do not change over the offsets". That also made the model bench exit at ss after its loop rows, so sign-off judged none of its rows there. A seed whose decisions do not change is now searched again over 8 ps on its side.
+- **Five narrow bisection rounds passed the CPU budget at ss.** With five rounds front_end took 280.7 CPU s at ss in the monitor_fe bench against about 240 s. Four rounds (0.25 ps a flip) took 237.2 CPU s and moved the 3σ figures by 0.003 to 0.11 ps.
+- **Comparator offset of 3.2 ps at tt and 5.0 ps at ss (3σ) with clk_out as data.** With d driven from two inverters at 0.111 V/ps the monitor_fe bench had given 0.953, 1.518 and 0.651 ps at tt, ss and ff. With the comparator as wired it gave 3.225, 4.996 and 2.117 ps at clock code 127 and 2.360, 4.174 and 1.600 ps at code 0, and five bisection rounds gave 3.159, 4.972 and 2.114 ps at code 127, because clk_out reaches only 0.0185 V/ps at tt and 0.0100 V/ps at ss and turns the comparator's voltage offset into more time. The model bench at tt read 3.10 ps. This is above the 3 ps a side that the architecture's fine-range budget holds for offsets at tt and ss, and it stays open until the model's 8 ps rows at each corner, a steeper clk_out or a larger input pair settle it. The trials' clock is also 13 to 24% steeper than the line's own output, which understates the offset by about 0.15 ps at tt, and each seed's offset differs between the two clock codes by up to 0.65 ps at tt and 1.0 ps at ss, which one median calibration does not remove.
 
 ## Loop model
 
@@ -48,6 +76,11 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **ngspice's `echo` prints five digits.** The check that a run reached its stop time failed on complete runs. The deck now prints the shortfall in ps.
 - **Reference PWL times printed with seven digits** rounded the edges by about 1 ps at 1 µs. Times are now printed with 13 digits.
 - **`rusage` prints nothing in batch mode.** CPU time is taken from the ngspice child's resource usage instead.
+- **The model bench and the model package shared a name.** A bench script that puts the benches first on the import path and then imports `model` loaded the bench itself and failed with a circular import. `model` is now a regular package, and every caller imports it before anything from the benches.
+- **32 pump instances in one operating point failed at ff.** The first pump measurement of the model bench solved them all at once, and at ff (−40 °C) gmin and source stepping failed and ngspice fell back to a transient operating point that ran for minutes. The pump bench's measurement solves both pumps once with the sources altered point by point, so each operating point starts from its neighbour's solution, and the model bench now calls it.
+- **The ff fit took vbp while it was still settling.** At ff every oscillator run starts from an operating point solved alone, and vbp still moved when the current step came at 3 ns, so the first ff fit gave Kp 10.3 GHz/V, gm_b 0.263 mS and a bias pole of 166 MHz at N = 10, against 11.3 GHz/V, 0.361 mS and 132 MHz from a run whose step came at 9 ns. The step fit now refuses a run whose vbp drifts by more than 2% of the step in the 2 ns before it, and the bench repeats such a run with the step at 9 ns, or puts the step at 9 ns from the start once the corner has needed an operating point solved alone.
+- **Kp from the current step differs from the kick bench by 12%.** At tt and N = 16 the model bench's current step gives 12.2 GHz/V against 10.9 GHz/V from the kick bench's 100 ps pulse at the same point, while gm_b (0.289 against 0.284 mS) and the bias pole (88 against 82.5 MHz) agree. The ratio of the frequency change to the vbp change in the step run rises from 11.0 GHz/V in the first period after the step to 12.3 GHz/V after 8 ns, so the ring follows vbp with a slower second mode. The model uses the step's final value, and the cause is not traced yet.
+- **The model bench passes its CPU budget at tt and ff.** The sign-off model runs took 736 s at tt and 861 s at ff against 600 to 720 s, of which the front end took 333 and 176 s and the pump bench's balance run about 150 s. This is still open.
 
 ## Measurement code
 
@@ -63,3 +96,59 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **lock_det flagged 30 ps both ways** with a 94 ps delay, because the PFD's clock-to-up (26 ps) and reset width (45 ps) add to the sampled pulse. A 141 ps delay missed 60 ps. Sixteen stages (about 125 ps) flag 60 ps and not 30 ps.
 - **Operating point of the flip-flop benches failed** with gmin and source stepping. A 1 GΩ `rshunt` in those benches fixed it. It is left out of the hold bench, where it would leak from C1.
 - **Preset settling took 124 ns at ss**, because switches of 440 to 690 Ω dominated. Wider switches and retuned resistors gave 49 ns at tt and 72 ns at ss.
+
+## Whole-deck start
+
+- **The node ngspice named was not the cause.** Every abort of the whole deck named ref_clk, once run, at times when the reference was idle. ngspice's convergence test stops at the first node in its list that holds NaN, and ref_clk is the first node of the deck that no source sets, so with `set ngdebug` the log names whichever node we place first. After a failed Newton step ngspice retries at an eighth of the step from the failed iterate, so a NaN in the models repeats at every retry and the step falls to about 1e-23 s, and one bad Newton step anywhere ends the run. We find the switching blocks at each abort from the node voltages of the last accepted points instead, and the NaN's source inside the models is still not found.
+- **Whole-deck operating point failed at ff, now avoided by a supply ramp.** The whole deck now starts with the supply and every node at 0 V, the exact solution with the supply off, and ramps vdd over 2 ns with the logic in reset (run and pump_en low, div_rst and pfd_rst high, each through 1 kΩ and 2 fF of wire), so no operating point is solved. C1 keeps its preset charge through the ramp, since its inner node and vctrl start vdd − vctrl below ground and reach vctrl with the supply. At ff the start check passes the ramp, the wake and the ring start and runs the release and four closed-loop reference cycles at 1.5 ps (chgtol 1e-14) and at 2 ps (chgtol 1e-17). The plain block decks of refbuf, pfd, lock_det, d2s, div2 and div58 still solve their operating point with `rshunt`.
+- **The whole deck does not hold a 2 ps step at ff.** The 31 ns start check at ff stopped at 7.62, 7.92 and 17.79 ns at 4, 3 and 2 ps with chgtol 1e-14, at 9.76 and 9.43 ns at 4 and 3 ps with chgtol 1e-17 and at 29.8 ns at 2 ps with the loop tolerances, and it ran at 1.5 ps with chgtol 1e-14 and at 2 ps with chgtol 1e-17. The stops fall where the reference edge through the monitor lines reaches the edge comparators' input buffers as a clk_out edge clocks them, with div2 switching, although each block alone runs at 4 ps or more. Over 95 ns the 2 ps run with chgtol 1e-17 stopped at 73.7 ns while the 1.5 ps run completed, and the long ff lock run at 2 ps stopped at 20.37 ns at the first reference edge after the PFD release (351 s of CPU), where ngspice again named ref_clk. The ff runs now use 1.5 ps, the long ff lock run was restarted at 1 ps and the runner halves the step of a stopped run, but a NaN remains a chance event per Newton step, so a long run can still stop. tt runs at 2 ps (3 ps with chgtol 1e-17) and ss at 5 ps.
+- **Bias settles slowly at ss after wake.** With the ring enabled at 2.5 ns, the start runs at ss showed the ring frequency still rising about 1% a ns at 16 ns (3.437, 3.518 and 3.570 GHz over 12 to 18 ns), with vbp moving 12 mV from 14 to 16 ns, while ff settled by 12 ns. A loop run that needs a settled ring at ss releases the dividers later (20 ns or more), and the product itself waits 100 ns after wake.
+
+## Charge pump and loop capacitor
+
+- **Pump balance of 11.4 ps (icp1) and −3.4 ps (icp2) at tt, 21.0 and −0.2 ps at ff.** The first balance runs of the pump bench at the loop's own vbn (code 12 and code 32) put about +25 aC a cycle into vctrl and −39 aC into vbp at tt, which two pulse currents fitted as a fixed +41 aC and an up pulse effectively 7 ps longer than dn. upb falls about 5 ps before up rises, so the sink's dump switch opened before its output switch closed, the legs discharged tn by 33 to 87 mV and the output then paid that charge back, while the source side makes before it breaks because its output switch takes dnb, which also leads. Two inverters now delay the sink's dump switch, and with inverters of 2 fins the tight-tolerance bench gave 1.44 and 0.84 ps at tt, 0.60 and −0.02 ps at ss, but 6.10 and 1.81 ps at ff.
+- **Pump balance at ff still misses 1 ps after three sizings of the delay.** Diagnostic runs of the pump bench at default tolerance (icp1 and icp2, about 1 aC from the tight runs) gave 5.23 and 1.57 ps at ff with 1-fin inverters, 6.84 and 1.80 ps with 2 fins (tt 1.07 and 0.60, ss 0.71 and 0.09), 3.44 and 1.53 ps with 4 fins (tt 0.71 and 1.42, ss 0.17 and 0.47), and 4.16 and 1.64 ps with 4 then 2 fins (tt 1.04 and 1.34). A dump buffer with longer devices doubled the ff residue to 13.98 ps, and halving its capacitor left it at 7.20 ps, so we kept 4 fins. At the model's codes (icp1 8, icp2 41) the tight-tolerance bench gives 0.17 and 1.26 ps at tt, 0.87 and 0.44 ps at ss and 6.31 and 1.93 ps at ff. icp1 at ff, with a fixed charge of about +8 aC a cycle, and icp2 at tt and ff still miss the 1 ps aim, and their cause is not traced.
+- **Dummy switches at the pump output did nothing.** Half-size dummies on the output (nmos on upb, pmos on dn) moved the balance by under 0.1 ps in the pump bench, so the charge was not the output switches' channel charge. They were left out.
+- **The hold block leaked into vctrl in run mode.** With en high and preset low the follower was biased off, but its output devices sat on vctrl with their sources at the rails, and the preset tap floated to wherever the leakage of its switches put it (0.61 V at ss, 0.13 V at ff). DC runs of the block at vctrl = vdd − 0.33 V gave 2.09 nA at tt and, at ss, 51.6 nA into the buffer against 43.8 nA out of the preset switch, while the pump bench's balance runs saw 1.98 nA at tt and 30.7 nA at ss, that is −3.2 and −38.3 ps of C1 balance at icp1 code 12 (the model bench at ss read −55.4 ps at its codes). The follower now runs in both modes onto its own node, a gate of high-threshold devices (4 fins) joins that node to vctrl only in standby, and a 2-fin guard ties the tap to it while preset is low, which brings the run-mode draw to 0.047, 0.054 and 0.068 nA at tt, ss and ff in the DC runs and the pump bench's C1 balance at ss (icp1 code 8) to 0.87 ps with −0.004 nA from the hold and bias inputs. The follower now draws about 3 µA in run mode, and at ff the 0.1 nA aim is still missed above about vdd − 0.29 V of vctrl (0.138 nA at vdd − 0.25 V), mostly from gate tunnelling of the preset switch.
+- **A smaller preset switch missed the settling.** With 24 nmos and 72 pmos fins instead of 48 and 48, the run-mode draw of the hold block fell to 0.033, 0.044 and 0.041 nA at tt, ss and ff, but the hold bench at tt settled the preset within 2 mV in 52.3 ns against 49.0 ns. The 48 and 48 fins stay.
+- **Pump balance under mismatch is tens of ps.** With delvtrand of 15 mV sigma on every device of both pumps and the PFD, the pump bench at tt gave 20.9 ps (icp1) and 48.6 ps (icp2) for seed 1 and −54.0 and −20.9 ps for seed 2 at codes 12 and 32, and a DC run of seed 1's pumps gave up 1.45 µA against dn 10.38 µA for icp2 at code 32. The legs run near weak inversion at the loop's vbn (0.27 V), where 15 mV moves a device's current by about 40%, a code uses one or two leg devices on each side, and the 45 to 50 ps overlap of the PFD pulses turns the up and dn difference into tens of ps. Over ten seeds at the model's codes the 3σ is 160.9 ps (icp1, into C1) and 88.3 ps (icp2). This is open and needs legs with more overdrive, a shorter overlap or a trim of up against dn.
+- **Pump bench stalled with abstol at 1e-15.** With reltol 1e-4, vntol 1e-9, chgtol 1e-19 and abstol 1e-15 a 2.5 ns run did not finish in 150 s, while without abstol it took 28 s. abstol stays at its default, and the tenfold tighter rerun moves the charge by under 0.1 aC.
+- **Pump bench operating point failed at tight tolerances.** Gmin and source stepping both failed, and then the transient operating point stopped at the 100 Ω and 1 fF node in front of refbuf. The operating point is now solved alone at default tolerances with the PFD in reset and vctrl held, and the transient starts from it with `uic`. The first pulse is not measured, since the devices' internal nodes start from zero.
+- **The pump bench at tt passed its 30 minutes.** With the lock search (about 45 s), the 64-code DC table (about 45 s), the balance run, the tolerance check and ten seeds of about 150 s each, the sign-off pump run at tt stopped after six seeds, and the tt figures came from the same script run outside sign-off with the sign-off header (1624 CPU s). Runs at ss and ff without seeds took 160 to 340 CPU s, over the 5 minutes planned at ff. The bench needs a 60-minute limit or cheaper seeds, and this is open.
+
+## Control logic
+
+- **Comparator hits could not be read by the monitor engine.** As the core first wired it, each edge_cmp took the delayed reference as d and clk_out as its clock, and the engine sampled the raw q once a reference cycle on ref_clk, where q showed the delayed reference about two output periods before the reference edge and so saw one fixed output edge. The logic bench case hits_core_wiring then failed with monitor_fail after the coarse search, and the same wiring in the monitor model gave hits of 0 at every coarse code at N = 10 and 16 with the output in phase, so the calibration could not find a second edge. The core now clocks each edge_cmp by its delayed reference with clk_out as data, the logic inverts q into a hit, and the logic bench models that wiring, so the sign-off logic run passes all 24 cases with no failure. The front end was characterised again in this arrangement (see the comparator offset under Monitor front end).
+- **The hit polarity was not observable in the logic bench.** Its comparator model made the output's falling edge exactly half a period after the jittered rising edge, so logic that counted falling edges read the same dead zone, and the logic without the hit inversion still passed hits_core_wiring. The falling edge now carries its own 6 ps of jitter from a separate random stream, and each trim case checks the estimate against the rising edge's jitter within 25%. The logic without the inversion then failed all four trim cases (hits_core_wiring estimate 6.93 against 3.60 ps, trim_up 6.42 against 2.00 ps).
+- **trim_limit stopped early on measurement noise.** With the falling-edge noise drawn from the shared random stream, trim_limit stopped at code 37 instead of the limit for seed 7, while seeds 1 to 4 reached it. The trim compares single measurements, one measurement scatters by 3 to 4% where the curve falls by about 5% a code, and a noisy low reading ends the trim early. The falling-edge noise now has its own stream, which leaves every case's rising-edge sequence as before, but the trim rule's sensitivity to measurement noise on a shallow curve stays open (at N = 1024 trim_limit stopped at code 40 against the limit 27, see the next entry).
+- **The MON_N write of the trim and monitor cases was lost.** The cases write MON_N = 1 right after rst_n rises, on the second reference edge, while the reset synchroniser still holds the registers in reset, so every monitor case ran at the default N = 4096. A copy of the logic bench with three cycles before the write ran at N = 1024, where trim_down, trim_up, hits_core_wiring, fine_dac_end and cal_no_edge passed and trim_limit stopped at code 40 against 27. The register write rules now say that a write on either of the first two edges after rst_n rises is lost, and the cases stay at N = 4096 until the trim copes with the larger scatter, which is open.
+- **fine_dac_end first used too little jitter.** At 20 ps of jitter the fine codes came close to their ends (3 and 73) without a clamp, so the monitor rightly reported no failure and the case failed. At 40 ps the dead zone (about 130 ps) is twice the fine range, a code reaches its end and monitor_fail is set as the case expects.
+- **The reset pump codes fell out of step with the model's code choice.** The model's code selection moved to icp1 8, 8, 9 and 8 with icp2 41 in 27 to 63, and later to icp1 8 at every ratio, and the test comparing the RTL package with the model's codes failed both times. The package follows the model's codes now, the logic bench's loop gains are normalised to the reset codes, and the trim and bad-write cases take their codes from the package.
+- **Icarus rejected an enum comparison inside a port connection.** It reported "This assignment requires an explicit cast" on unrelated assignments of the same enum values. The expression is now a named signal assigned outside the instance.
+- **The first reset test read 26 output bits as x.** It held rst_ni low from time zero, so no falling edge reached the asynchronous resets. A real reset falls from an unknown power-up state, so the test now starts with rst_ni high and drops it at 0.5 ns, and the reset values then hold at every sample.
+- **The logic bench's loop model stalled with "Inactive region did not converge".** An event time less than the 1 fs precision ahead rounded to a zero delay, and the loop waited again. Events now keep their exact times and the delay is only the wait.
+- **The d_cosim shim reads output bits through a 32-bit shift.** An output vector wider than 32 bits would read bits 32 and up wrongly. Every cosim output vector is now at most 32 bits, and the monitor's codes go out in vectors of their own.
+
+## Cold start in the model deck
+
+- **Behavioural sources made the cold-start deck slow.** B-sources over many code bits cost about 40% of each step, and a B-source with atanh, sin and cos for the comparator data raised the step cost fourfold and the Newton iterations from 3.3 to 5.3 a step. The code bits are now linear sums (G-sources into 1 Ω), and the comparator data comes from a small compiled Verilog-A model whose output is scaled to nanovolts, so that it never holds back convergence.
+- **d_cosim stalled the run near 15.26 µs.** d_cosim cuts the time step to place each logic output when the step runs past the output delay, and with a 10 ps delay and 20 ps steps the run crept by about 1e-20 s with "XSPICE time is behind vtime". The output delay is now 2.5 maximum steps (50 ps), so outputs are placed without a cut. XSPICE also raises every digital delay under 1 ps to 1 ps, so the comparator data now leads its clock by 1 and 2 ps.
+- **Two reference pulses in series stalled the run at 2^-16 s.** Each 50% crossing fell on a breakpoint, and the end of one pulse's edge and the start of the other's are the same time computed two ways, which differed by a bit once the time's last bit passed about 3e-21 s (15.26 µs). ngspice then crept in 1e-20 s steps and never left 15.26 µs. The reference is now one pulse source with 25 ps edges.
+- **The long cold start set no estimate.** The 740 µs run (46 CPU minutes, over the 30 aimed for) locked at 5.36 µs and never set the estimate, although the engine's window count in the logic bench puts the first estimate near 660 µs after lock at N = 1024. Its dump held neither the coarse code nor STATUS, so a running and a failed calibration cannot be told apart. The deck now reads STATUS after the MON_N write and dumps the coarse code, and a 60 µs run shows the coarse search running on the deck's decisions (codes 64, 65, 63 and on to 72, one window every 4.31 µs) with no monitor_fail. Whether the calibration completes is open.
+- **The cold-start deck kept every node.** At every 2 ps step over 8 µs it held 2.1 GB of memory and wrote a 283 MB data file. It now saves vctrl and vbp only, with a 1 ns output step through `linearize`.
+- **The d_cosim outputs came in the wrong order.** d_cosim numbers its outputs in the order of the generated outputs header (state, estimate, out, line), not in the wrapper's port order, so the first cold-start run read the band and enables from the wrong bits. The deck writers read the order from that header and refuse a header they do not know.
+- **The second cold start at tt ran three times slower.** A rerun of the 8 µs model cold start with the committed fit and the RTL of that time was stopped after 28 CPU minutes without reaching 8 µs, against 541.6 CPU s for the first run. Its cause is not traced, and the cold-start plot is the first run's.
+
+## Monitor engine and model
+
+- **Step calibration from one step at each edge was off by up to 40%.** The first engine measured one coarse step at each of the two output edges and took their mean for every step between them. With a binary DNL of 15% at every carry of the coarse DAC, a stress case in the monitor model rather than a measured curve, the estimates were off by 28 to 42%. Only steps near an edge can be measured, because the edge must fall inside the 67 ps fine range, so the engine now measures three consecutive steps at each edge (eight median runs), which brought the same case to 13 to 22%. This departs from the fix of design review S5, and measured curves with such steps may still show the error.
+- **Re-centring toggled between two coarse codes.** With a half-step threshold, uneven steps put the median just outside half a mean step on both sides, so the engine moved the coarse code back and forth and failed after two moves in 2 of 32 cases of that stress case. The threshold is now three quarters of a mean coarse step, which leaves 24 ps of the fine range needed at 8 ps.
+- **Icarus refused the first monitor RTL.** Named assignment patterns for structs and a conditional operator between enum values do not compile in Icarus 13, which the reset test uses. The line registers now start through a function, and the state choice is an if statement.
+- **Setup slack of −287 ps at the slow corner.** A trial synthesis on the ASAP7 RVT SS libraries at 4 ns found the nearest-to-mid choice among the eight calibration codes (seven chained 17-bit compares) feeding the coarse code in one cycle, next to the period multiply. The choice is now updated as each calibration run ends and the multiply has its own state, which gives +929 ps.
+
+## Benches and tools
+
+- **Solver messages on stderr garbled the points in the ngspice log.** A message such as "Starting dynamic gmin stepping" split the printed lines, so the pump bench's DC points were garbled and the model bench's tt sign-off run lost the line "point 22" and failed. Each point is now written to a file of its own by redirection.
+- **A device current without a `save` line read one value.** Without a `save` line ngspice writes the last value of a device current such as C1's at every time point, so the pump bench read a single value of C1's current. The deck now saves every probe before `tran`.
+- **Vectors made after an operating point land in its plot.** An `op` after the transient in the hold bench put the bench's failure count out of reach ("&fails: no such variable"). The run-mode operating point now runs first and passes its result on in a shell variable.
+- **ngspice in a subfolder found no `.spiceinit`.** Outside sign-off, ngspice runs started in a subfolder of the run folder did not load the BSIM-CMG model, and the front-end run failed with "Unknown model type bsimcmg_va". The sign-off runs were not affected, and the development environment now sets HOME to the run folder.
