@@ -91,17 +91,17 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The lock row read the loop's undershoot, 7.09 ps at cycle 30 after a 50 ps step with damping near 1, and ss was still 16.6 ps off after 30 cycles.
      - high
      - The ``loop`` bench takes the split form. A settling run (Verilog-A oscillator and XSPICE dividers fitted at the corner, every other loop block as transistors) runs for at least 10/wn after the step plus 20 compared cycles, and ten reference cycles of the whole transistor deck carry the same step. ``make lock-long`` runs the whole deck until settled, outside CI.
-     - ``loop`` bench at every corner: final_error_ps and drift_ps from the settling run, count_errors and sign_errors from the ten-cycle run. ``make lock-long`` results in the README.
+     - ``loop`` bench at every corner: final_error_ps and drift_ps from the settling run, count_errors and sign_errors from the ten-cycle run. In the CI run the settling run ends within 4.7, 3.6 and 2.6 ps at tt, ss and ff, and the ten-cycle runs count no error; at ff the first compared cycle takes charge of the wrong sign (``signoff/pending``). ``make lock-long`` has not run to the end at any corner (README).
    * - V2
      - At the default tolerances a per-cycle charge of a few aC on C1 lies under vntol and reltol, and the pumps' balance point moved from +2.8 to -8 ps without a traced cause.
      - high
      - Loop decks set reltol 1e-4, vntol 1e-9 and chgtol 1e-16, and take per-cycle charge from C1's own current. The pump bench measures the net charge at zero phase error at each corner's locked vbn.
-     - ``make loop-tolerance`` repeats the tt settling run at ten times tighter tolerance and half the step. ``benches/pump.py`` prints the balance in ps at every corner and its 3 sigma over ten mismatch seeds at tt.
+     - ``make loop-tolerance`` repeats the tt settling run at ten times tighter tolerance and half the step; it has not run to the end yet (``signoff/pending``). ``benches/pump.py`` prints the balance in ps at every corner, 0.17, 0.87 and 6.3 ps for icp1, and its 3 sigma over ten mismatch seeds at tt, 161 ps; the balance at ff and the spread under mismatch stand in ``signoff/pending``. The pump bench's tt balance moves by 0.011 ps at ten times tighter tolerance.
    * - V3
      - At ff the whole deck's operating point failed and the start from zero stopped at 2.56 ns; the models returned NaN at 3 to 4 ps steps at every corner.
      - high
      - ``benches/core_deck.py`` starts the whole deck with no operating point, from zero with a 2 ns supply ramp and the logic in reset. The d2s dummy driver, whose unloaded output was a 0.05 ps node, now has its drains on the rails.
-     - ``python3 benches/core_deck.py`` start checks at tt, ss and ff, with the largest step that runs recorded in ``doc/failures.md``. The ``loop`` and ``vco`` benches start at every corner.
+     - ``python3 benches/core_deck.py`` start checks at tt, ss and ff. Over 31 ns the whole deck runs at 2 ps at tt, 5 ps at ss and 1.5 ps at ff (README). The ``vco`` bench starts at every corner; the ``loop`` bench's runs start at every corner, the whole deck at ff at a 1 ps step after its own retry.
    * - V4
      - icp2 ran at code 63, so the trim could only lower the proportional gain, and pump currents at the loop's own bias were not measured.
      - high
@@ -116,7 +116,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The vco bench cost 14 to 20 CPU minutes a corner and the loop bench 32, past what a 2-core CI machine can run in 120 minutes.
      - high
      - The split loop bench, a cheaper vco bench, and every command bench printing cpu_s.
-     - Each command bench prints cpu_s. The CPU of each bench in the CI run is recorded in the README, with the whole sign-off run's sum.
+     - Each command bench prints cpu_s. The CPU of each bench in the CI run is recorded in the README. The sum is 223 CPU minutes, over the 200 allowed, mostly the loop bench at 44 to 66 CPU minutes a corner (``signoff/pending`` under ``loop_cost``).
    * - V7
      - The comparator window came from an assumed 2 mV of input noise.
      - medium

@@ -2,7 +2,7 @@
 
 westrim is a 2.5 to 4.0 GHz clock IP for the mesh network-on-chip of a switch die, on the ASAP7 kit at 0.7 V. It is a self-biased integer-N ring PLL with a dual charge pump, fed by a 250 MHz reference, with an on-chip jitter monitor that lets the control logic trim the proportional-to-integral pump ratio to least jitter. Every analog block is a hand-written SPICE subcircuit of ASAP7 FinFETs, and the control logic is synthesisable SystemVerilog. This is a pre-layout design on predictive models: nothing analog is drawn on ASAP7, and wire loads of 0.15 fF on every local net stand in for layout.
 
-The oscillator rows are met at every corner on transistors, and the control logic passes its self-checking bench (24 cases) and its reset test. The fitted loop model meets bandwidth, phase margin, relock and both monitor rows at tt, ss and ff. The loop is not yet shown locked to the specification's 10 ps. The settling run at tt (behavioural oscillator and dividers, every other loop block on transistors) settles to a static offset of +12 ps, and the ten-cycle run of the whole transistor deck starts about 0.2% off frequency, so the agreement row reads 99%. Those rows, and every row and part not built yet, stand in `signoff/pending`.
+The oscillator rows are met at every corner on transistors, and the control logic passes its self-checking bench (24 cases) and its reset test. The fitted loop model meets bandwidth, phase margin, relock and both monitor rows at tt, ss and ff. The loop settles to within 4.7, 3.6 and 2.6 ps at tt, ss and ff in the settling run (behavioural oscillator and dividers, every other loop block on transistors), and the ten-cycle runs of the whole transistor deck count right at every corner. At ff the first compared cycle of the ten-cycle run takes charge of the wrong sign, and the whole deck corrects the 50 ps step far more slowly than the model, so lock_sign and agreement miss. Those rows, and every row and part not built yet, stand in `signoff/pending`.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -51,17 +51,17 @@ Each figure names the run that made it. "All-corner run" is `signoff sim signoff
 
 | Row or figure | Limit | tt | ss | ff | Run | Kind |
 |---|---|---|---|---|---|---|
-| lock_tt, lock: largest phase error, last 20 of 184 cycles after the 50 ps step (ps) | at most 10 | 12.52 | no run | no run | loop bench at tt, settling run | settling run |
-| error drift over the last 20 cycles (ps) | | −0.41 | | | same | settling run |
-| settling to 10 ps (ns) | | never (static +12 ps) | | | same | settling run |
-| lock_count: cycles of the ten-cycle run with a wrong count | 0 | 0 | no run | no run | `python3 benches/loop.py ten` at tt, outside sign-off | transistors, whole deck |
-| lock_sign: cycles over 2 ps with wrong-sign charge on C1 | 0 | 0 (all ten over 2 ps) | no run | no run | same | transistors, whole deck |
-| agreement: largest per-cycle difference, model against the ten-cycle run, share of the step (%) | at most 20 | 99.3 | no run | no run | same, with `loop_model.fitted_step` | model against transistors |
-| whole-deck long run (`make lock-long`), error after 31 compared cycles (ps) | | 33.1 (from 50, not settled) | 8 cycles only | stopped at 2 ps step | long run at tt and ss, stopped | transistors, whole deck |
+| lock_tt, lock: largest phase error, last 20 of 180 cycles after the 50 ps step (ps) | at most 10 | 4.693 | 3.563 | 2.594 | CI run, loop bench, settling run | settling run |
+| error drift over the last 20 cycles (ps) | | 0.367 | 0.312 | −0.200 | same | settling run |
+| settling to 10 ps after the step (ns) | | 180 | 28 | 248 | same | settling run |
+| lock_count: cycles of the ten-cycle run with a wrong count | 0 | 0 | 0 | 0 | CI run, loop bench, ten-cycle run | transistors, whole deck |
+| lock_sign: cycles over 2 ps with wrong-sign charge on C1 | 0 | 0 | 0 | 1 (first cycle) | same | transistors, whole deck |
+| agreement: largest per-cycle difference, model against the ten-cycle run, share of the step (%) | at most 20 | 66.27 | 337.24 | 225.20 | same, with the model deck's step | model against transistors |
+| whole-deck long run (`make lock-long`), error after 31 compared cycles (ps) | | 33.1 (from 50, not settled) | 8 cycles only | stopped at a 2 ps step | long runs on earlier pump and hold cells, stopped | transistors, whole deck |
 
-We define agreement as the largest difference, cycle by cycle over the ten compared cycles, between the model deck's phase error and the whole transistor deck's, after the same 50 ps reference step, as a share of the step. In the tt run the whole deck's error grows from 50 to 57.7 ps while C1 takes charge of the right sign, because the run starts 0.16 mV from the whole deck's own lock control. The row therefore reads a 0.2% frequency error and not the step response. The settling run settles to +12 ps, where C1 takes no net charge, while the pump bench puts the pumps' own balance at 0.17 ps at tt. The difference is not traced yet (`doc/failures.md`).
+"CI run" is the run of `.ci/run` on a clean clone of the committed files, whose `signoff run` ran the loop bench at the three corners. The settling run starts in lock at the fitted preset, takes the 50 ps step after four cycles and runs 10/wn plus 20 compared cycles (fn 2.50 MHz and damping 1.21 at tt). The ten-cycle run of the whole transistor deck starts from the settling run's final C1 voltage after an alignment run, with the same step. The `make loop` run on another clean clone with an empty HOME gave the same tt figures and wrote `doc/plots/lock_tt.png`.
 
-The sign-off run of the loop bench at tt stopped at its time limit in the ten-cycle run, on a machine at a load average of 9 to 12, so no lock row was judged by sign-off. The figures above come from its settling run and from the ten-cycle run made outside sign-off on the same decks.
+We define agreement as the largest difference, cycle by cycle over the ten compared cycles, between the model deck's phase error and the whole transistor deck's, after the same 50 ps reference step, as a share of the step. The whole deck corrects the step by about 1 ps a cycle at tt, while the model and the settling run correct it by 6 to 7 ps a cycle, and at ss the whole deck's error grows. Part of this is the start: the settling run's final control is the behavioural oscillator's lock point, which differs from the whole deck's by a fraction of a mV, or about 0.2% in frequency at Kv = 32 GHz/V. The proportional correction of the whole deck also looks weaker than the kick bench's. The cause is not traced yet (`doc/failures.md`), and agreement stands in `signoff/pending`.
 
 ### Oscillator
 
@@ -148,19 +148,17 @@ The refbuf, pfd, lock_det, delay_cell and div figures are from the earlier runs 
 
 ## Simulation cost
 
-Every command bench prints its CPU seconds (cpu_s, its own process and its ngspice children). The figures below come from the runs named in the results, made while the machine ran other simulations at a load average of 8 to 13 on 8 cores, which raises the cost of a device-step by 1.5 to 3 times over an idle machine.
+Every command bench prints its CPU seconds (cpu_s, its own process and its ngspice children). The figures below come from the CI run on a clean clone, in which `signoff run` ran the benches its rows name (vco, model, loop and logic) at the three corners side by side on 8 cores, beside one more loop run at tt.
 
-| Bench | tt | ss | ff | Run |
-|---|---|---|---|---|
-| vco | 670 s | 553 s | 1116 s | all-corner run |
-| model | 634 s | 530 s | 756 s | model runs at each corner |
-| loop: fit, settling run | 96 s, 1349 s | | | sign-off run at tt |
-| loop: alignment, ten-cycle run | about 390 s, 1150 s | | | `benches/loop.py ten` at tt |
-| logic | 100 s (once) | | | `signoff sim` |
-| pump | 1624 s with ten seeds and the tolerance check | 212 s | 389 s | pump runs |
-| monitor_fe | 309 s | 324 s | 288 s | monitor_fe runs |
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| vco | 565 s | 475 s | 977 s |
+| model | 619 s | 554 s | 732 s |
+| loop | 2652 s | 2745 s | 3974 s |
+| loop parts at tt: fit, settling run, alignment, ten-cycle run, model step | 256, 1112, 311, 970, 3 s | | |
+| logic (once) | 83 s | | |
 
-`signoff run` runs the vco, model, loop and logic benches, those that its rows name, at the three corners side by side. With the loop bench at about 50 CPU minutes a corner the whole run comes to about 230 CPU minutes, over the 200 that a 2-core CI machine allows, and the loop bench's cost stands in `signoff/pending`.
+The CI run took 68.8 minutes of wall time on 8 cores, and the whole sign-off run took 223 CPU minutes, over the 200 within which a 2-core CI machine finishes in its 120 minutes. The loop bench is the dearest part, 44 to 66 CPU minutes a corner against the plan's 25, and its cost stands in `signoff/pending`. Block benches and the pump and front-end benches are not run by `signoff run`. From their own runs: pump 212 s at ss and 389 s at ff (1624 s at tt with ten seeds and the tolerance check), monitor_fe 309, 324 and 288 s, made on a machine at a load average of 8 to 13.
 
 The whole transistor deck holds about 880 devices. It starts with no operating point, from zero with a 2 ns supply ramp and the logic in reset (`benches/core_deck.py`). Over 31 ns it runs at a 2 ps maximum step at tt, 5 ps at ss and 1.5 ps at ff, where 2 ps stops with a NaN from the device models. The loop bench's settling run holds about 390 devices and took 83,846 points for 188 reference cycles at tt. The vco bench now holds its step at 50 points a cycle up to 4 ps at tt and ss, and 3 ps (divider runs) or 2 ps at ff, and takes 18.0, 15.6 and 31.5 million device-steps at tt, ss and ff, against about 44, 30 and 79 million before.
 

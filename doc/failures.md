@@ -16,9 +16,9 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **A breakpoint grid for the oscillator bridge cost four points per breakpoint.** The adc_bridge behind the behavioural oscillator sees a crossing only at the next time point, so fb moves by up to one step. A PWL grid of 0.5 ps breakpoints around each reference edge held the step, but ngspice cuts the step to a tenth after each breakpoint, which gave about 1300 points a cycle. A sine and a cosine on two capacitors, switched on around each edge, now pace the step by their truncation error instead.
 - **Settling deck stopped with "timestep too small" at 10 and 40 ps maximum steps.** Both stops came while the PFD switched on an fb edge, after the step had grown back from a breakpoint to 8 to 10 ps, where the models return NaN as in the vco and lock benches at 3 to 4 ps. A slower pacing pair now holds the step near 2 ps from 40 ps before to 200 ps after every reference and fb edge.
 - **fb drifted 8 ps a cycle before the step** in a trial settling run with the oscillator's voff at zero. bias_gen holds vbp about 0.8 mV below vctrl at tt, which Kp turns into 0.2% of frequency. The behavioural oscillator now takes the vbp offset of the model bench's fit.
-- **Settling run at tt ended 12.5 ps off, against the 10 ps bound of the lock row.** A trial settling run with codes 12 and 32 (reltol 1e-4, fallback fit) balanced near +1.5 ps. The sign-off settling run at tt with icp1 code 8 and icp2 code 41 undershot to −10.1 ps at cycle 16 after the 50 ps step and settled at a static +10.4 to +12.5 ps, with a final error of 12.52 ps and a drift of −0.41 ps over the last 20 of 184 cycles. C1's charge per cycle was −1.5 aC/ps × (error − 12 ps), so the pumps balanced at +12 ps and three cycles at +2 to +9 ps took charge of the wrong sign. That run read the pump cell from before the delayed dump switch (11.4 ps of icp1 balance at tt in the pump bench) and the hold block from before its standby gate, and no settling run with the final pumps and hold block has been made, so the lock row at tt stays open.
+- **Settling run at tt ended 12.5 ps off, against the 10 ps bound of the lock row.** A trial settling run with codes 12 and 32 (reltol 1e-4, fallback fit) balanced near +1.5 ps. The sign-off settling run at tt with icp1 code 8 and icp2 code 41 undershot to −10.1 ps at cycle 16 after the 50 ps step and settled at a static +10.4 to +12.5 ps, with a final error of 12.52 ps and a drift of −0.41 ps over the last 20 of 184 cycles. C1's charge per cycle was −1.5 aC/ps × (error − 12 ps), so the pumps balanced at +12 ps and three cycles at +2 to +9 ps took charge of the wrong sign. That run read the pump cell from before the delayed dump switch (11.4 ps of icp1 balance at tt in the pump bench) and the hold block from before its standby gate, With the final pump and hold cells, the CI run's settling runs end at 4.69, 3.56 and 2.59 ps at tt, ss and ff, settling to about −3 to −5 ps at tt, so the lock rows are met.
 - **The sign-off loop bench at tt ran out of time.** It stopped at its 90-minute wall-time limit in the ten-cycle run, after the fit (96 s of CPU) and the settling run (1349 s), so sign-off measured none of the rows lock_tt, lock, lock_count, lock_sign and agreement. The ten-cycle figures below come from the same decks run outside sign-off. The bench's run time at tt is still open.
-- **The ten-cycle run did not start in lock, so the agreement row read 99.3%.** The long tt run from the fit's preset vctrl (0.369194 V) fell from 55 ps by only about 3 ps a cycle. The ten-cycle run outside sign-off, started at the settling run's final C1 voltage (0.369357 V) with the alignment on the second fb edge, saw the error grow from 50.06 to 57.71 ps over seven cycles while C1 took charge of the right sign (−73 to −86 aC a cycle), with no count or sign errors, while the model deck fell from 49.66 to 7.03 ps, which gave a step agreement of 99.32% against the 20% limit. At Kv = 32 GHz/V the start is in lock only if vctrl is within about 0.03 mV of the ring's own lock voltage, and the settling run's final voltage was 0.16 mV above the fit's, so the row measured a frequency error of about 0.2% that the weak integral path removes slowly, not the step response. We propose to measure the fb period in the alignment run with the PFD in reset, trim the preset vctrl by the frequency error over Kv and align again (about 400 s more), and this is still open.
+- **The ten-cycle run did not start in lock, so the agreement row read 99.3%.** The long tt run from the fit's preset vctrl (0.369194 V) fell from 55 ps by only about 3 ps a cycle. The ten-cycle run outside sign-off, started at the settling run's final C1 voltage (0.369357 V) with the alignment on the second fb edge, saw the error grow from 50.06 to 57.71 ps over seven cycles while C1 took charge of the right sign (−73 to −86 aC a cycle), with no count or sign errors, while the model deck fell from 49.66 to 7.03 ps, which gave a step agreement of 99.32% against the 20% limit. At Kv = 32 GHz/V the start is in lock only if vctrl is within about 0.03 mV of the ring's own lock voltage, and the settling run's final voltage was 0.16 mV above the fit's, so the row measured a frequency error of about 0.2% that the weak integral path removes slowly, not the step response. We propose to measure the fb period in the alignment run with the PFD in reset, trim the preset vctrl by the frequency error over Kv and align again (about 400 s more), and this is still open. With the final pump and hold cells the CI run gave 66.3% at tt, where the whole deck's error falls by only about 1 ps a cycle (50 to 40 ps over ten cycles) against 6 to 7 ps in the model, and 337% at ss, where it grows.
 - **The model step of the ten-cycle run failed its own setup check.** The model deck ran only ten cycles after its step, and the loop setup refuses fewer than 20, so the run stopped after the ten-cycle figures. The model step now runs 20 cycles and compares the first ten.
 - **The whole deck corrects the step more slowly than the settling run.** In the long tt run the error went 50.0, 54.9, 52.7, 49.7 and on to 30.7 ps over 14 cycles, against 42.1, 34.5, 25.8, 19.1 and 13.8 ps in the settling run. C1's charge is about −1.0 aC/ps × (error − 7 ps) in the whole deck and −1.5 aC/ps × (error − 12 ps) in the settling run, so icp1 gives about two thirds of its DC current with the ring running, and the proportional correction is under half the kick bench's (vbp steps of −0.84 mV at 52.7 ps of error, as in the settling run, move the error by only about 3 ps a cycle). The settling run loads vbn and vbp with static gates only, so ring activity on vbn does not reach its pumps, and the cause in the whole deck is not traced yet.
 - **Wrong-sign charge in the first two compared cycles of the whole deck.** To save 4 ns, the alignment took the first fb edge after the release as the first compared edge, 3.8 ns after pump_en rises. C1 then took +86 and +76 aC in the two ns after pump_en with the PFD still in reset, and +29.6 and +5.3 aC on the first two pump pulses at +50 and +55 ps of error, where about −45 aC was due, so the long tt run counted two sign errors. The pumps' sinks take about 8 ns after pump_en to come up, and the alignment again takes the second fb edge, 7.8 ns after pump_en.
