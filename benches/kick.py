@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import spice_run  # noqa: E402
 import vco  # noqa: E402
 
 TARGET_GHZ = 4.0
@@ -191,13 +191,13 @@ def main():
     print(f"gm_b_ms = {gm_b * 1e3:.3f}")
     print(f"bias_pole_mhz = {pole / 1e6:.1f}")
     print(f"runs = {osc.runs}")
-    print(f"retried_runs = {len(vco.RETRIES)}")
-    print(f"cpu_s = {time.process_time() + vco.child_cpu():.1f}")
+    print(f"retried_runs = {len(spice_run.RETRIES)}")
+    print(f"cpu_s = {spice_run.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (vco.BenchError, measure.MeasureError) as err:
+    except (spice_run.SimError, measure.MeasureError) as err:
         print(f"kick bench failed: {err}", file=sys.stderr)
         sys.exit(1)

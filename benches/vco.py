@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -63,18 +62,8 @@ BLOCKS = ("delay_cell", "bias_gen", "hold", "d2s", "div2")  # every run
 CHAIN_BLOCKS = ("div58",)  # divider runs
 
 
-# kick.py and loop.py still import these names from here.
 BenchError = SimError
 RETRIES = spice_run.RETRIES
-
-
-def environment():
-    env = spice_run.environment()
-    return env.header, env.netlist, env.workdir, env.vdd
-
-
-def child_cpu():
-    return spice_run.cpu_seconds() - time.process_time()
 
 
 def missing_blocks(text, blocks=BLOCKS):

@@ -116,12 +116,6 @@ def test_dividers_stay_in_reset_through_wake():
                                                   wake=True)
 
 
-def test_missing_environment_fails(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    with pytest.raises(vco.BenchError, match="SIGNOFF_NETLIST"):
-        vco.environment()
-
-
 # DIVIDER RATIO
 
 def test_ring_periods_count_exactly():
