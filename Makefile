@@ -52,7 +52,7 @@ clean:
 # three corners run side by side, one ngspice each; figures land in build/loop/long-CORNER.
 LONG_CORNERS := tt ss ff
 
-.PHONY: lock-long loop-tolerance $(addprefix lock-long-,$(LONG_CORNERS))
+.PHONY: lock-long loop-tolerance agreement-trim-ends $(addprefix lock-long-,$(LONG_CORNERS))
 
 lock-long: setup model
 	$(MAKE) -j3 $(addprefix lock-long-,$(LONG_CORNERS))
@@ -64,6 +64,16 @@ $(addprefix lock-long-,$(LONG_CORNERS)):
 # loop bench run folder, whose settling run and fit are then reused.
 loop-tolerance: setup model
 	$(PYTHON) benches/loop.py tolerance --folder build/loop/tolerance $(if $(BASE),--base $(BASE))
+
+# The ten-cycle run and model step at ICP2_MIN and ICP2_MAX (design review R7), from the fit and
+# settled vctrl of the loop bench run at CORNER in BASE.
+agreement-trim-ends: setup model
+	test -n "$(BASE)" || { echo "BASE names a loop bench run folder"; exit 1; }
+	ends=$$($(PYTHON) -c "from model import codes; print(codes.ICP2_MIN, codes.ICP2_MAX)") || exit 1; \
+	for code in $$ends; do \
+	  $(PYTHON) benches/loop.py ten --corner $(or $(CORNER),tt) --icp2 $$code \
+	    --folder build/loop/r7-$(or $(CORNER),tt)-$$code --base $(BASE) || exit 1; \
+	done
 
 # LOGIC
 LOGIC_RTL := rtl/westrim_pkg.sv rtl/westrim_sync.sv rtl/westrim_fb_count.sv rtl/westrim_lock.sv \

@@ -93,8 +93,10 @@ def logic_points(vdd, high_at_start, change):
 
 def deck(name, env, *, band, sel, icp1, icp2, vctrl, tstop, tmax=TMAX, ref_first=None,
          ref_cycles=0, pfd_release=None, release=RELEASE, tolerances=DEFAULT_TOLERANCES,
-         probes=PROBES, extra=""):
-    """Text of the whole transistor deck; it writes name.dat with probes and echoes stop_short_ps."""
+         probes=PROBES, extra="", staged=False):
+    """Text of the whole transistor deck; it writes name.dat with probes and echoes stop_short_ps.
+    A staged deck has its reference train, PFD release and C1 trim as sources parked past the
+    stop, for a staged run to set (see staged_sources)."""
     band_bits = code_bits(band, 3, "band")
     sel_bits = code_bits(sel, 2, "sel")
     ia = code_bits(icp1, 6, "icp1")
@@ -118,6 +120,15 @@ def deck(name, env, *, band, sel, icp1, icp2, vctrl, tstop, tmax=TMAX, ref_first
     if ref_first is None and ref_cycles:
         raise DeckError("reference cycles given without a first edge")
     reference = _pwl(reference_points(ref_first, ref_cycles, vdd, tstop))
+    if staged:
+        reference_cards = (f"Vref refsrc refmid pwl({reference})\n"
+                           f"Vref_train refmid 0 {train_pulse(vdd, PARKED)}")
+        pfd_cards = (f"Vpfdrst pfdrst_src pfdrst_mid pwl({_pwl(logic_points(vdd, True, None))})\n"
+                     f"Vpfd_release pfdrst_mid 0 {release_pulse(vdd, PARKED)}\n"
+                     f"Itrim 0 xtop.vctrl {trim_pulse(0.0, PARKED)}")
+    else:
+        reference_cards = f"Vref refsrc 0 pwl({reference})"
+        pfd_cards = f"Vpfdrst pfdrst_src 0 pwl({_pwl(logic_points(vdd, True, pfd_release))})"
 
     # C1 keeps its preset charge while the supply rises, so its inner node and vctrl start
     # vdd - vctrl below ground and reach vctrl with the supply.
@@ -132,7 +143,7 @@ def deck(name, env, *, band, sel, icp1, icp2, vctrl, tstop, tmax=TMAX, ref_first
 Vdd vdd 0 pwl({_pwl([(0.0, 0.0), (RAMP, vdd)])})
 
 * REFERENCE
-Vref refsrc 0 pwl({reference})
+{reference_cards}
 Rref refsrc ref_clk {RSOURCE:g}
 Cref ref_clk 0 {CPIN:g}
 
@@ -147,7 +158,7 @@ Cpump pump_en 0 {CLOGIC:g}
 Vdivrst divrst_src 0 pwl({_pwl(logic_points(vdd, True, release))})
 Rdivrst divrst_src div_rst {RLOGIC:g}
 Cdivrst div_rst 0 {CLOGIC:g}
-Vpfdrst pfdrst_src 0 pwl({_pwl(logic_points(vdd, True, pfd_release))})
+{pfd_cards}
 Rpfdrst pfdrst_src pfd_rst {RLOGIC:g}
 Cpfdrst pfd_rst 0 {CLOGIC:g}
 
@@ -172,6 +183,44 @@ wrdata {name}.dat {vectors}
 .endc
 .end
 """
+
+
+# STAGED SOURCES
+# A staged run sets these by alter while it is paused. Parked sources act only after PARKED.
+PARKED = 1.0
+TRIM_WIDTH = 1e-9
+
+
+def train_pulse(vdd, first):
+    """Reference train whose first rising edge is centred at first, as reference_points draws it."""
+    ramp = EDGE / 0.8
+    return (f"pulse(0 {vdd:g} {first - 0.5 * ramp:.13e} {ramp:.6e} {ramp:.6e} "
+            f"{0.5 / FREF - ramp:.6e} {1 / FREF:.6e})")
+
+
+def release_pulse(vdd, at):
+    """Series source that takes pfd_rst low from at, with the logic's edge."""
+    return f"pulse(0 {-vdd:g} {at:.13e} {EDGE / 0.8:.6e} {EDGE / 0.8:.6e} 10 20)"
+
+
+def trim_pulse(current, at):
+    """Current into vctrl for TRIM_WIDTH from at, with 50 ps edges."""
+    return f"pulse(0 {current:.6e} {at:.13e} 5e-11 5e-11 {TRIM_WIDTH - 50e-12:.6e} 10)"
+
+
+def alter_line(source, pulse):
+    values = pulse[pulse.index("(") + 1:pulse.rindex(")")]
+    return f"alter @{source}[pulse] = [ {values} ]"
+
+
+def split_control(text):
+    """The deck without its control section, and its tran line."""
+    lines = text.splitlines()
+    start, end = lines.index(".control"), lines.index(".endc")
+    tran = [line for line in lines[start:end] if line.startswith("tran ")]
+    if len(tran) != 1:
+        raise DeckError("deck has no single tran line")
+    return "\n".join(lines[:start] + lines[end + 1:]) + "\n", tran[0]
 
 
 def missing_blocks(netlist):

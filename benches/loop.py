@@ -46,10 +46,11 @@ LEAD = 4                     # cycles in lock before the step
 SETTLE_TMAX = 40e-12
 # adc_bridge sees the oscillator only at time points, so fb moves by up to one step. A pacing
 # sine and cosine on two capacitors, switched on where the oscillator edge that makes fb falls
-# (35 ps before to 60 ps after each reference source edge), hold the step there near a fiftieth
-# of their period. Breakpoints would do the same at four times the points, because ngspice
-# cuts the step to a tenth after each one.
-PACE = 35e-12
+# (35 ps before to 60 ps after each reference source edge), hold the step there near a twentieth
+# of their period at reltol 1e-3. At a 35 ps period the step at that edge was 1.8 ps, and fb's
+# period spread by 0.78 ps rms; 14 ps holds it near 0.7 ps. Breakpoints would do the same at
+# four times the points, because ngspice cuts the step to a tenth after each one.
+PACE = 14e-12
 PACE_WINDOW = (-35e-12, 60e-12)
 # The models return NaN at steps of 3 to 4 ps while a block switches, so a slower pacing pair
 # holds the step near 2 ps from 40 ps before to 200 ps after every reference and fb edge, and
@@ -67,6 +68,19 @@ SETTLE_KEEP = ("xrefbuf", "xpfd", "xlock", "xcp1", "xcp2", "xhold", "xbias")
 ALIGN_REF = 3e-9             # reference edge of the alignment run, after the supply ramp
 LONG_CYCLES = 130
 LONG_TMAX = 2e-12
+# Largest step of the whole deck, and its retry. The models return NaN at 3 ps at tt (at 17.9 ns,
+# after the release) and at 2 ps at ff (29.8 ns); ss runs at 4 ps, and there its ten-cycle run
+# followed the model within 1 ps a cycle. At the trim-end codes ss stopped at 4 ps and took the retry.
+WHOLE_TMAX = {"tt": (2e-12, 1e-12), "ss": (4e-12, 2e-12), "ff": (1.5e-12, 1e-12)}
+# The ten-cycle run starts free, with the PFD in reset, while the bias settles from wake; C1 is
+# then trimmed twice by the ring's own frequency error over Kv, each measured over one fb period.
+# The second trim takes out what the first left of the bias's tail and of Kv's error.
+FREE_SETTLE = 21.5e-9        # fb edges measured after this
+FREE_UNTIL = 30e-9           # first pause
+TRIM_SETTLE = 6e-9           # vbp follows a trim to 1 % within this at ss (tail near 2.5 ns)
+MEASURED_PERIODS = 1
+TRIMS = 2
+RESIDUAL = 5e-5              # frequency error left, as a share; 0.2 ps a reference cycle
 
 class BenchError(RuntimeError):
     pass
@@ -80,8 +94,13 @@ def tie(bits):
     return " ".join("vdd" if bit else "0" for bit in bits)
 
 
+# The ten-cycle run and model step also run at ICP2_MIN and ICP2_MAX outside sign-off
+# (design review R7); ICP2 holds the proportional code of the run.
+ICP2 = codes.ICP2_NOMINAL
+
+
 def pump_codes():
-    return codes.icp1_code(N), codes.ICP2_NOMINAL
+    return codes.icp1_code(N), ICP2
 
 
 # CORNER OUTSIDE SIGN-OFF
@@ -131,9 +150,10 @@ def corner_environment(corner, folder):
 # CORNER FIT
 
 def corner_fit_of(env):
-    """The model bench's fit of the ring, bias and pumps at this corner, N = 16 only."""
+    """The model bench's fit of the ring, bias and pumps at this corner, N = 16 only. The model
+    step does not take the leak, so the pump balance run is left out."""
     from benches.model import measure_corner
-    return measure_corner(env, ratios=(N,))
+    return measure_corner(env, ratios=(N,), balance=False)
 
 
 # SETTLING RUN DECK
@@ -191,7 +211,7 @@ def settle_cycles(params):
 
 
 def settle_deck(name, env, item, icp1, icp2, vpre, cycles, tolerances=TOLERANCES,
-                tmax=SETTLE_TMAX, pace=PACE, step=STEP):
+                tmax=SETTLE_TMAX, pace_scale=1.0, step=STEP):
     """Settling run: behavioural oscillator and dividers, every other loop block as transistors."""
     vdd = env.vdd
     fvco = item.f_lock
@@ -242,13 +262,13 @@ Cref ref_clk 0 {CPIN:g}
 
 * TIME STEP PACING
 Venv envelope 0 pwl({pwl_text(envelope)})
-Bpace_sin pace_sin 0 V=v(envelope)*sin(2*pi*time/{pace:g})
-Bpace_cos pace_cos 0 V=v(envelope)*cos(2*pi*time/{pace:g})
+Bpace_sin pace_sin 0 V=v(envelope)*sin(2*pi*time/{PACE * pace_scale:g})
+Bpace_cos pace_cos 0 V=v(envelope)*cos(2*pi*time/{PACE * pace_scale:g})
 Cpace_sin pace_sin 0 {{1p*cscale}}
 Cpace_cos pace_cos 0 {{1p*cscale}}
 Venv_slow envelope_slow 0 pwl({pwl_text(envelope_slow)})
-Bslow_sin slow_sin 0 V=v(envelope_slow)*sin(2*pi*time/{pace * PACE_SLOW / PACE:g})
-Bslow_cos slow_cos 0 V=v(envelope_slow)*cos(2*pi*time/{pace * PACE_SLOW / PACE:g})
+Bslow_sin slow_sin 0 V=v(envelope_slow)*sin(2*pi*time/{PACE_SLOW * pace_scale:g})
+Bslow_cos slow_cos 0 V=v(envelope_slow)*cos(2*pi*time/{PACE_SLOW * pace_scale:g})
 Cslow_sin slow_sin 0 {{1p*cscale}}
 Cslow_cos slow_cos 0 {{1p*cscale}}
 
@@ -326,14 +346,14 @@ def loop_errors(data, vdd, after, current):
     return ref, fb, errors, charges
 
 
-def settling_run(env, fit, name="settle", tolerances=TOLERANCES, tmax=SETTLE_TMAX, pace=PACE):
+def settling_run(env, fit, name="settle", tolerances=TOLERANCES, tmax=SETTLE_TMAX, pace_scale=1.0):
     item = fit.ratio(N)
     icp1, icp2 = pump_codes()
     params = fit.loop_params(N, icp1, icp2)
     cycles = settle_cycles(params)
     vpre = env.vdd - item.vc_lock
     text, tstop, edges = settle_deck(name, env, item, icp1, icp2, vpre, cycles, tolerances,
-                                     tmax, pace)
+                                     tmax, pace_scale)
     before = spice_run.cpu_seconds()
     data = spice_run.run(env.workdir, name, text, stop=tstop, probes=SETTLE_PROBES)
     cpu = spice_run.cpu_seconds() - before
@@ -360,18 +380,24 @@ def settling_run(env, fit, name="settle", tolerances=TOLERANCES, tmax=SETTLE_TMA
 
 # WHOLE TRANSISTOR DECK
 
+def whole_tmax(env):
+    if env.corner not in WHOLE_TMAX:
+        raise BenchError(f"no whole-deck step for corner {env.corner!r}")
+    return WHOLE_TMAX[env.corner]
+
+
 def whole_deck(name, env, item, vctrl, tstop, ref_first, ref_cycles, pfd_release, tmax=LONG_TMAX,
-               tolerances=TOLERANCES):
+               tolerances=TOLERANCES, staged=False):
     icp1, icp2 = pump_codes()
     return core_deck.deck(name, env, band=item.band, sel=SEL, icp1=icp1, icp2=icp2, vctrl=vctrl,
                           tstop=tstop, tmax=tmax, ref_first=ref_first, ref_cycles=ref_cycles,
-                          pfd_release=pfd_release, tolerances=tolerances)
+                          pfd_release=pfd_release, tolerances=tolerances, staged=staged)
 
 
-def alignment(env, item, vctrl, name="align"):
+def alignment(env, item, vctrl, name="align", tmax=LONG_TMAX):
     """fb edge with the PFD in reset and the refbuf delay, from one run of the whole deck."""
     tstop = core_deck.RELEASE + 2.3 * N / TARGET + 0.5e-9
-    text = whole_deck(name, env, item, vctrl, tstop, ALIGN_REF, 1, None)
+    text = whole_deck(name, env, item, vctrl, tstop, ALIGN_REF, 1, None, tmax=tmax)
     before = spice_run.cpu_seconds()
     data = spice_run.run(env.workdir, name, text, stop=tstop, probes=core_deck.PROBES, retry=True)
     cpu = spice_run.cpu_seconds() - before
@@ -405,21 +431,101 @@ def whole_figures(data, vdd, pfd_release):
     return ref, errors, charges, counts, signs
 
 
-def ten_cycle_run(env, item, vctrl):
-    first_fb, refbuf_delay, cpu_align = alignment(env, item, vctrl)
-    ref_first, pfd_release, tstop = stepped_start(first_fb, refbuf_delay, TEN_CYCLES + 1)
-    text = whole_deck("ten", env, item, vctrl, tstop, ref_first, TEN_CYCLES + 2, pfd_release)
+def frequency_error(edges):
+    """fb period over the given rising edges, and the ring's frequency error as a share."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)):
+        raise BenchError("fb frequency: fewer than two finite edges")
+    if np.any(np.diff(edges) <= 0):
+        raise BenchError("fb frequency: edges out of order")
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    return period, N / period / TARGET - 1
+
+
+def trim_voltage(error, kv):
+    """Change of vctrl that takes out a frequency error; a fast ring takes a higher vctrl,
+    since the ring runs on vdd - vctrl."""
+    if not kv > 0:
+        raise BenchError(f"Kv {kv} is not positive")
+    return error * TARGET / kv
+
+
+def first_compared_edge(last_edge, period, now, refbuf_delay):
+    """The first fb edge, carried on from the last measured one at its period, that leaves the
+    PFD half a reference cycle in reset before its stepped reference edge, after now."""
+    edge = last_edge + period
+    while edge - STEP - refbuf_delay - 0.5 * PERIOD < now + 0.2e-9:
+        edge += period
+    return edge
+
+
+def ten_cycle_run(env, item, vctrl, c1):
+    """Ten reference cycles of the whole deck after the 50 ps step, from a trimmed free run."""
+    ramp = EDGE / 0.8
+    state = {"trims": [], "errors": [], "refbuf_delay": None}
+
+    def fb_edges(data, after):
+        fb = measure.crossings(data["time"], data["fb_clk"], 0.5 * env.vdd, "rise")
+        return fb[fb > after]
+
+    def plan(data):
+        now = float(data["time"][-1])
+        if state["refbuf_delay"] is None:
+            buffered = measure.crossings(data["time"], data["ref_buf"], 0.5 * env.vdd, "rise")
+            if buffered.size < 1 or not 0 < buffered[0] - ALIGN_REF < 0.2e-9:
+                raise BenchError("ten-cycle run: no reference edge through refbuf")
+            state["refbuf_delay"] = buffered[0] - ALIGN_REF
+        settled = state["trims"][-1][0] + core_deck.TRIM_WIDTH + TRIM_SETTLE if state["trims"] else FREE_SETTLE
+        edges = fb_edges(data, settled)
+        if edges.size < MEASURED_PERIODS + 1:
+            raise BenchError(f"ten-cycle run: {edges.size} fb edges after {settled:.4e} s")
+        edges = edges[-(MEASURED_PERIODS + 1):]
+        period, error = frequency_error(edges)
+        state["errors"].append(error)
+        if abs(error) > RESIDUAL and len(state["trims"]) < TRIMS:
+            dv = trim_voltage(error, item.kv)
+            at = now + 0.1e-9
+            state["trims"].append((at, dv))
+            current = c1 * dv / core_deck.TRIM_WIDTH
+            stop = at + core_deck.TRIM_WIDTH + TRIM_SETTLE + (MEASURED_PERIODS + 1.2) * PERIOD
+            return [core_deck.alter_line("itrim", core_deck.trim_pulse(current, at))], stop, False
+        first_fb = first_compared_edge(edges[-1], period, now, state["refbuf_delay"])
+        ref_first = first_fb - STEP - state["refbuf_delay"]
+        pfd_release = ref_first - 0.5 * PERIOD
+        state.update(first_fb=first_fb, pfd_release=pfd_release, ref_first=ref_first)
+        commands = [core_deck.alter_line("vref_train", core_deck.train_pulse(env.vdd, ref_first)),
+                    core_deck.alter_line("vpfd_release",
+                                         core_deck.release_pulse(env.vdd, pfd_release))]
+        return commands, ref_first + (TEN_CYCLES + 0.5) * PERIOD, True
+
+    bound = (FREE_UNTIL + TRIMS * (core_deck.TRIM_WIDTH + TRIM_SETTLE + (MEASURED_PERIODS + 2.5) * PERIOD)
+             + (TEN_CYCLES + 3) * PERIOD)
     before = spice_run.cpu_seconds()
-    data = spice_run.run(env.workdir, "ten", text, stop=tstop, probes=core_deck.PROBES, retry=True)
+    steps = whole_tmax(env)
+    for attempt, (name, tmax) in enumerate(zip(("ten", "ten_retry"), steps)):
+        state.update(trims=[], errors=[], refbuf_delay=None)
+        text = whole_deck(name, env, item, vctrl, bound, ALIGN_REF, 1, None, tmax=tmax, staged=True)
+        circuit, tran = core_deck.split_control(text)
+        try:
+            data = spice_run.staged(env.workdir, name, circuit, tran, core_deck.PROBES,
+                                    FREE_UNTIL, plan)
+            break
+        except spice_run.StepError as err:
+            if attempt:
+                raise
+            spice_run.RETRIES.append(f"ten:{err}")
+            print(f"loop bench: {err}; the ten-cycle run is repeated at {steps[1]:.3g} s",
+                  file=sys.stderr)
     cpu = spice_run.cpu_seconds() - before
-    ref, errors, charges, counts, signs = whole_figures(data, env.vdd, pfd_release)
+    ref, errors, charges, counts, signs = whole_figures(data, env.vdd, state["pfd_release"])
     if errors.size < TEN_CYCLES:
         raise BenchError(f"ten-cycle run: {errors.size} compared cycles")
     ref, errors, charges = ref[:TEN_CYCLES], errors[:TEN_CYCLES], charges[:TEN_CYCLES]
     np.savetxt(env.workdir / "ten_cycles.txt", np.column_stack([ref, errors, charges]),
                header="ref_edge_s phase_error_s c1_charge_c (ten-cycle run, whole transistor deck)")
     return {"errors": errors, "charges": charges, "counts": counts, "signs": signs,
-            "refbuf_delay": refbuf_delay, "cpu_align": cpu_align, "cpu": cpu}
+            "refbuf_delay": state["refbuf_delay"], "cpu": cpu, "trims": state["trims"],
+            "frequency_errors": state["errors"], "first_fb": state["first_fb"]}
 
 
 # MODEL RESPONSE
@@ -475,6 +581,22 @@ def settling_figures(settle):
     print(f"cpu_settle_s = {settle['cpu']:.0f}")
 
 
+def ten_figures(ten):
+    for index, error in enumerate(ten["frequency_errors"]):
+        print(f"ten_free_error_{index}_pct = {error * 100:.4f}")
+    for index, (_, dv) in enumerate(ten["trims"]):
+        print(f"ten_trim_{index}_mv = {dv * 1e3:.4f}")
+    print(f"ten_first_error_ps = {ten['errors'][0] * 1e12:.2f}")
+    print(f"ten_last_error_ps = {ten['errors'][-1] * 1e12:.2f}")
+    print(f"ten_first_fb_ns = {ten['first_fb'] * 1e9:.3f}")
+    print(f"refbuf_delay_ps = {ten['refbuf_delay'] * 1e12:.2f}")
+    print(f"count_errors = {ten['counts']}")
+    print("count_errors: ten-cycle run (whole transistor deck)")
+    print(f"sign_errors = {ten['signs']}")
+    print("sign_errors: ten-cycle run (whole transistor deck)")
+    print(f"cpu_ten_s = {ten['cpu']:.0f}")
+
+
 def main():
     start = spice_run.cpu_seconds()
     env = spice_run.environment()
@@ -501,16 +623,8 @@ def main():
 
     # TEN CYCLES ON TRANSISTORS
     vctrl = settle["inner"]
-    ten = ten_cycle_run(env, item, vctrl)
-    print(f"ten_first_error_ps = {ten['errors'][0] * 1e12:.2f}")
-    print(f"ten_last_error_ps = {ten['errors'][-1] * 1e12:.2f}")
-    print(f"refbuf_delay_ps = {ten['refbuf_delay'] * 1e12:.2f}")
-    print(f"count_errors = {ten['counts']}")
-    print("count_errors: ten-cycle run (whole transistor deck)")
-    print(f"sign_errors = {ten['signs']}")
-    print("sign_errors: ten-cycle run (whole transistor deck)")
-    print(f"cpu_align_s = {ten['cpu_align']:.0f}")
-    print(f"cpu_ten_s = {ten['cpu']:.0f}")
+    ten = ten_cycle_run(env, item, vctrl, fit.c1)
+    ten_figures(ten)
 
     # MODEL RESPONSE AND AGREEMENT
     model = model_step(env, fit)
@@ -542,7 +656,7 @@ def batch_deck(text, raw_probes):
     return "\n".join(lines[:start] + [f".save {vectors}", "." + tran[0]] + lines[end + 1:]) + "\n"
 
 
-def long_run(corner, cycles, folder, tmax=LONG_TMAX):
+def long_run(corner, cycles, folder, tmax):
     import resource
     import subprocess
 
@@ -553,7 +667,7 @@ def long_run(corner, cycles, folder, tmax=LONG_TMAX):
     band, dv, f = item.band, item.vc_lock, item.f_lock
     vctrl = env.vdd - dv
     cycles = max(cycles, settle_cycles(fit.loop_params(N, *pump_codes())))
-    first_fb, refbuf_delay, _ = alignment(env, item, vctrl, name="long_align")
+    first_fb, refbuf_delay, _ = alignment(env, item, vctrl, name="long_align", tmax=tmax)
     ref_first, pfd_release, tstop = stepped_start(first_fb, refbuf_delay, cycles + 1)
     text = whole_deck("long", env, item, vctrl, tstop, ref_first, cycles + 2, pfd_release, tmax)
     (env.workdir / "long.sp").write_text(batch_deck(text, LONG_PROBES))
@@ -622,7 +736,7 @@ def tolerance_check(folder, base=None):
         base = Path(base)
         fit = corner_fit.CornerFit.load(base / "fit.json")
     tight = settling_run(env, fit, name="settle_tight", tolerances=TIGHTER,
-                         tmax=SETTLE_TMAX / 2, pace=PACE / 2)
+                         tmax=SETTLE_TMAX / 2, pace_scale=0.5)
     if base is not None:
         # The bench's own settling run may still be going when the tighter run starts.
         cycles = np.loadtxt(base / "settle_cycles.txt", ndmin=2)
@@ -654,23 +768,20 @@ def tolerance_check(folder, base=None):
         raise BenchError("the loop tolerances move the settling run")
 
 
-def ten_only(folder, base):
-    """The ten-cycle run and the model's step from a tt bench run's fit and settled vctrl."""
-    env = corner_environment("tt", folder)
+def ten_only(corner, folder, base):
+    """The ten-cycle run and the model's step from a bench run's fit and settled vctrl."""
+    env = corner_environment(corner, folder)
     loop_model.build_osdi(env.workdir / "osc.osdi")
     base = Path(base)
     fit = corner_fit.CornerFit.load(base / "fit.json")
     settled = measure.read_wrdata(base / "settle.dat", SETTLE_PROBES)
-    ten = ten_cycle_run(env, fit.ratio(N), float(settled["xtop.xhold.inner"][-1]))
+    ten = ten_cycle_run(env, fit.ratio(N), float(settled["xtop.xhold.inner"][-1]), fit.c1)
+    ten_figures(ten)
     print(f"ten_errors_ps = {' '.join(f'{e * 1e12:.2f}' for e in ten['errors'])}")
     print(f"ten_charges_ac = {' '.join(f'{q * 1e18:.1f}' for q in ten['charges'])}")
-    print(f"count_errors = {ten['counts']}")
-    print(f"sign_errors = {ten['signs']}")
     model = model_step(env, fit)
     print(f"model_errors_ps = {' '.join(f'{e * 1e12:.2f}' for e in model['errors'])}")
     print(f"step_agreement_pct = {agreement(model['errors'], model['lead_errors'], ten['errors']):.2f}")
-    print(f"cpu_align_s = {ten['cpu_align']:.0f}")
-    print(f"cpu_ten_s = {ten['cpu']:.0f}")
 
 
 def settle_only(corner, folder):
@@ -686,21 +797,29 @@ def command_line():
                         choices=["bench", "long", "long-report", "tolerance", "settle", "ten"])
     parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff"])
     parser.add_argument("--cycles", type=int, default=LONG_CYCLES)
-    parser.add_argument("--tmax", type=float, default=LONG_TMAX, help="maximum step of the long run")
+    parser.add_argument("--tmax", type=float, help="maximum step of the long run (default: the corner's whole-deck step)")
     parser.add_argument("--folder")
     parser.add_argument("--base", help="loop bench run folder whose settling run the tolerance check reuses")
+    parser.add_argument("--icp2", type=int, default=codes.ICP2_NOMINAL,
+                        help="proportional pump code of the ten-cycle run and model step (ten mode)")
     arguments = parser.parse_args()
     folder = Path(arguments.folder or ROOT / "build" / "loop" / f"{arguments.mode}-{arguments.corner}")
     if arguments.mode == "bench":
         main()
     elif arguments.mode == "long":
-        long_run(arguments.corner, arguments.cycles, folder, arguments.tmax)
+        long_run(arguments.corner, arguments.cycles, folder,
+                 arguments.tmax or WHOLE_TMAX[arguments.corner][0])
     elif arguments.mode == "long-report":
         long_report(folder)
     elif arguments.mode == "tolerance":
         tolerance_check(folder, arguments.base)
     elif arguments.mode == "ten":
-        ten_only(folder, arguments.base)
+        global ICP2
+        if not codes.ICP2_MIN <= arguments.icp2 <= codes.ICP2_MAX:
+            raise BenchError(f"icp2 {arguments.icp2} lies outside {codes.ICP2_MIN} to {codes.ICP2_MAX}")
+        ICP2 = arguments.icp2
+        print(f"icp2_code = {ICP2}")
+        ten_only(arguments.corner, folder, arguments.base)
     else:
         settle_only(arguments.corner, folder)
 

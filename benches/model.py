@@ -154,8 +154,9 @@ def hold_droop(env, vctrl):
 
 # CORNER FIT
 
-def measure_corner(env, ratios=RATIOS, report=None):
-    """Fit the loop model at env's corner from transistor runs of the ring, bias, pumps and hold."""
+def measure_corner(env, ratios=RATIOS, report=None, balance=True):
+    """Fit the loop model at env's corner from transistor runs of the ring, bias, pumps and hold.
+    Without balance the pump balance run is left out, and the fit holds no balance or leak."""
     say = report or (lambda name, value: None)
     osc = vco.Oscillator()
     table = kick.band_table(osc)
@@ -180,14 +181,18 @@ def measure_corner(env, ratios=RATIOS, report=None):
     # The net charge into C1 at zero phase error, at the top ratio's codes, is held as a leak
     # current, since the loop settles where the pump cancels it.
     top = max(ratios)
-    icp1_code = codes.icp1_code(top)
-    balance = pump.balance(env, bias[top][1], pumps[top]["table"],
-                           codes={"icp1": icp1_code, "icp2": codes.ICP2_NOMINAL}, library=library)
-    icp1 = icp1_code * 0.5 * (pumps[top]["icp1_up"] + pumps[top]["icp1_dn"])
-    leak = -balance["c1"] * 1e-12 * icp1 * FREF
-    say("balance_icp1_ps", balance["c1"])
-    say("balance_icp2_ps", balance["icp2"])
-    say("leak", leak)
+    measured = {"c1": None, "icp2": None}
+    leak = None
+    if balance:
+        icp1_code = codes.icp1_code(top)
+        measured = pump.balance(env, bias[top][1], pumps[top]["table"],
+                                codes={"icp1": icp1_code, "icp2": codes.ICP2_NOMINAL},
+                                library=library)
+        icp1 = icp1_code * 0.5 * (pumps[top]["icp1_up"] + pumps[top]["icp1_dn"])
+        leak = -measured["c1"] * 1e-12 * icp1 * FREF
+        say("balance_icp1_ps", measured["c1"])
+        say("balance_icp2_ps", measured["icp2"])
+        say("leak", leak)
 
     droop = hold_droop(env, env.vdd - rings[top]["vc_lock"])
     say("droop", droop)
@@ -205,7 +210,7 @@ def measure_corner(env, ratios=RATIOS, report=None):
             icp1_up=pumps[n]["icp1_up"], icp1_dn=pumps[n]["icp1_dn"],
             icp2_up=pumps[n]["icp2_up"], icp2_dn=pumps[n]["icp2_dn"]))
     return CornerFit(corner=env.corner, vdd=env.vdd, cscale=env.cscale, c1=c1, droop=droop,
-                     balance_icp1_ps=balance["c1"], balance_icp2_ps=balance["icp2"],
+                     balance_icp1_ps=measured["c1"], balance_icp2_ps=measured["icp2"],
                      ratios=tuple(items), leak=leak)
 
 

@@ -128,6 +128,82 @@ def _attempt(workdir, name, text, stop, probes):
     return "ok", data, ""
 
 
+# STAGED RUNS
+# A run that pauses at given times so that the bench can measure what ran and alter sources
+# before it resumes. ngspice runs in pipe mode; each stage ends with a marker line.
+
+MARKER = "westrim_stage_done"
+STAGE_SLACK = 5e-12
+
+
+def staged(workdir, name, circuit, tran, probes, stop, plan):
+    """Run circuit (no control section) to stop, then call plan(data) with the data so far;
+    plan returns (commands, next stop, last), and the run ends at the stop of the last stage.
+    Returns the whole run's data."""
+    workdir = Path(workdir)
+    (workdir / f"{name}.sp").write_text(circuit)
+    vectors = " ".join(probe if probe.startswith(("@", "i(")) else f"v({probe})" for probe in probes)
+    data_file = workdir / f"{name}.dat"
+    final = _number(tran.split()[2])
+    log = open(workdir / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-p"], cwd=workdir, stdin=subprocess.PIPE,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+    def send(lines):
+        try:
+            process.stdin.write("\n".join(lines) + "\n")
+            process.stdin.flush()
+        except BrokenPipeError:
+            raise SimError(f"{name}: ngspice ended early, see {log.name}") from None
+
+    def stage(until):
+        send([f"wrdata {name}.dat {vectors}", f"echo {MARKER}"])
+        for line in process.stdout:
+            log.write(line)
+            if line.rstrip().endswith(MARKER) and "echo" not in line:
+                break
+        else:
+            raise SimError(f"{name}: ngspice ended before {until:.4e} s, see {log.name}")
+        log.flush()
+        content = (workdir / f"{name}.log").read_text(errors="replace")
+        try:
+            data = measure.read_wrdata(data_file, probes)
+        except measure.MeasureError as err:
+            raise SimError(f"{name}: unreadable output at the stop {until:.4e} s ({err})") from None
+        if STEP_FAILED in content:
+            raise StepError(f"{name}: timestep too small, stopped at {data['time'][-1]:.4e} s")
+        # ngspice may stop on the last point short of the stop time.
+        if data["time"][-1] < until - STAGE_SLACK:
+            raise StepError(f"{name}: stopped at {data['time'][-1]:.4e} s before {until:.4e} s")
+        return data
+
+    try:
+        data_file.unlink(missing_ok=True)
+        send([f"source {name}.sp", f"save {vectors}", f"stop when time = {stop:.6e}", tran])
+        data = stage(stop)
+        last = False
+        while not last:
+            commands, stop, last = plan(data)
+            if stop > final:
+                raise SimError(f"{name}: stage stop {stop:.4e} s lies past the run's {final:.4e} s")
+            send(["delete all"] + list(commands) + [f"stop when time = {stop:.6e}", "resume"])
+            data = stage(stop)
+        send(["rusage all", f"echo {MARKER}", "quit"])
+        for line in process.stdout:
+            log.write(line)
+        process.wait(timeout=60)
+        return data
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        log.close()
+
+
+class StepError(SimError):
+    pass
+
+
 # RETRIES
 
 def halve_step(text):

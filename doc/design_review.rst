@@ -46,7 +46,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The proportional path's resistor was taken as if a kick on vbp were a step on vctrl. The replica amplifier holds vbn, so a kick moves only the loads, which by square law gives 0.3 to 0.6 of Kv and a phase margin of 18 to 44 degrees.
      - high
      - Measure the phase kick per unit charge on the running ring and bias generator, give the model's oscillator vbp as an input, and set ICP2_MIN and ICP2_MAX from the measured gain.
-     - The ``model`` bench measures Kp, gm_b and the bias pole at every corner and prints bandwidth and phase margin at ICP2_MIN, nominal and ICP2_MAX for every N. The agreement row is run at the nominal code only; its run at ICP2_MIN and ICP2_MAX is not built.
+     - The ``model`` bench measures Kp, gm_b and the bias pole at every corner and prints bandwidth and phase margin at ICP2_MIN, nominal and ICP2_MAX for every N. ``make agreement-trim-ends`` runs the ten-cycle run and the model step at ICP2_MIN (27) and ICP2_MAX (63): agreement 3.56 and 3.83% at tt, 8.29 and 7.47% at ff (README), where ICP2_MAX brings two wrong-sign cycles near the pumps' balance point (``pump_balance``).
    * - R8
      - C1 holds vdd - vctrl, but the ring is biased from vbp and vbn. With the bias pole near 41 MHz, most of 5 mV at 100 MHz appears across vdd - vbp, about 22 ps peak-to-peak, while a DC pushing bench shows nothing.
      - high
@@ -91,17 +91,17 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The lock row read the loop's undershoot, 7.09 ps at cycle 30 after a 50 ps step with damping near 1, and ss was still 16.6 ps off after 30 cycles.
      - high
      - The ``loop`` bench takes the split form. A settling run (Verilog-A oscillator and XSPICE dividers fitted at the corner, every other loop block as transistors) runs for at least 10/wn after the step plus 20 compared cycles, and ten reference cycles of the whole transistor deck carry the same step. ``make lock-long`` runs the whole deck until settled, outside CI.
-     - ``loop`` bench at every corner: final_error_ps and drift_ps from the settling run, count_errors and sign_errors from the ten-cycle run. In the CI run the settling run ends within 4.7, 3.6 and 2.6 ps at tt, ss and ff, and the ten-cycle runs count no error; at ff the first compared cycle takes charge of the wrong sign (``signoff/pending``). ``make lock-long`` has not run to the end at any corner (README).
+     - ``loop`` bench at every corner: final_error_ps and drift_ps from the settling run, count_errors, sign_errors and agreement from the staged ten-cycle run, which trims the whole deck to its own lock frequency before the step. The sign-off loop runs of this state end the settling run within 3.7, 3.1 and 2.2 ps at tt, ss and ff, and the ten-cycle runs count no error of either kind (README). ``make lock-long`` ran on earlier starts and was stopped before its end at every corner (README, ``signoff/pending``).
    * - V2
      - At the default tolerances a per-cycle charge of a few aC on C1 lies under vntol and reltol, and the pumps' balance point moved from +2.8 to -8 ps without a traced cause.
      - high
      - Loop decks set reltol 1e-4, vntol 1e-9 and chgtol 1e-16, and take per-cycle charge from C1's own current. The pump bench measures the net charge at zero phase error at each corner's locked vbn.
-     - ``make loop-tolerance`` repeats the tt settling run at ten times tighter tolerance and half the step; it has not run to the end yet (``signoff/pending``). ``benches/pump.py`` prints the balance in ps at every corner, 0.17, 0.87 and 6.3 ps for icp1, and its 3 sigma over ten mismatch seeds at tt, 161 ps; the balance at ff and the spread under mismatch stand in ``signoff/pending``. The pump bench's tt balance moves by 0.011 ps at ten times tighter tolerance.
+     - Loop decks run at reltol 1e-3, vntol 1e-9 and chgtol 1e-16, and per-cycle charge comes from C1's own current. ``make loop-tolerance`` repeats the tt settling run at ten times tighter tolerance and half the step and pacing period. It moves the final error by 0.255 ps and leaves C1's charge against the error unchanged (balance point −3.21 ps in both runs), but ten cycles within 0.3 ps of the balance point change the sign of a charge of at most 0.5 aC, so ``loop_tolerance`` stays in ``signoff/pending``. Its first run showed that the fb bridge's step, not the charge, moved the final error, and the fast pacing was tightened (``doc/failures.md``). ``benches/pump.py`` prints the balance in ps at every corner, 0.17, 0.87 and 6.3 ps for icp1, and its 3 sigma over ten mismatch seeds at tt, 161 ps; the balance at ff and the spread under mismatch stand in ``signoff/pending``. The pump bench's tt balance moves by 0.011 ps at ten times tighter tolerance.
    * - V3
      - At ff the whole deck's operating point failed and the start from zero stopped at 2.56 ns; the models returned NaN at 3 to 4 ps steps at every corner.
      - high
      - ``benches/core_deck.py`` starts the whole deck with no operating point, from zero with a 2 ns supply ramp and the logic in reset. The d2s dummy driver, whose unloaded output was a 0.05 ps node, now has its drains on the rails.
-     - ``python3 benches/core_deck.py`` start checks at tt, ss and ff. Over 31 ns the whole deck runs at 2 ps at tt, 5 ps at ss and 1.5 ps at ff (README). The ``vco`` bench starts at every corner; the ``loop`` bench's runs start at every corner, the whole deck at ff at a 1 ps step after its own retry.
+     - ``python3 benches/core_deck.py`` start checks at tt, ss and ff. Over 31 ns the whole deck runs at 2 ps at tt, 5 ps at ss and 1.5 ps at ff, and stops at 3 and 4 ps at tt and 2 ps at ff (README). The ``vco`` bench starts at every corner; the ``loop`` bench's whole-deck runs take 2, 4 and 1.5 ps, each with one retry at a smaller step.
    * - V4
      - icp2 ran at code 63, so the trim could only lower the proportional gain, and pump currents at the loop's own bias were not measured.
      - high
@@ -116,7 +116,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The vco bench cost 14 to 20 CPU minutes a corner and the loop bench 32, past what a 2-core CI machine can run in 120 minutes.
      - high
      - The split loop bench, a cheaper vco bench, and every command bench printing cpu_s.
-     - Each command bench prints cpu_s. The CPU of each bench in the CI run is recorded in the README. The sum is 223 CPU minutes, over the 200 allowed, mostly the loop bench at 44 to 66 CPU minutes a corner (``signoff/pending`` under ``loop_cost``).
+     - Each command bench prints cpu_s, and the README records each bench's CPU. The sum is about 228 CPU minutes, over the 200 allowed, mostly the loop bench at 50 to 60 CPU minutes a corner (``signoff/pending`` under ``loop_cost``).
    * - V7
      - The comparator window came from an assumed 2 mV of input noise.
      - medium

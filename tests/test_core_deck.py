@@ -243,3 +243,65 @@ def test_start_check_reports_a_stopped_run(tmp_path, monkeypatch):
     monkeypatch.setattr(core_deck.spice_run, "run", stopped)
     ok, figures, cpu = core_deck.start_check(env(tmp_path), 2 * PS)
     assert not ok and figures == {}
+
+
+# STAGED SOURCES
+
+def pulse_of(text, source):
+    line = next(line for line in text.splitlines() if line.startswith(source + " "))
+    return [float(x) for x in re.search(r"pulse\((.*)\)", line).group(1).split()]
+
+
+def test_staged_deck_parks_train_release_and_trim(tmp_path):
+    text = make(tmp_path, ref_first=3 * NS, ref_cycles=1, staged=True)
+    assert pulse_of(text, "Vref_train")[2] > 30 * NS
+    assert pulse_of(text, "Vpfd_release")[2] > 30 * NS
+    trim = pulse_of(text, "Itrim")
+    assert trim[1] == 0 and trim[2] > 30 * NS
+    assert "Itrim 0 xtop.vctrl" in text
+    # the PFD stays in reset until the release source acts
+    assert flat(pwl_of(text, "Vpfdrst")) == pytest.approx([0, 0, core_deck.RAMP, VDD])
+    # one alignment edge, then the parked train in series
+    assert "Vref refsrc refmid" in text and "Vref_train refmid 0" in text
+
+
+def test_unstaged_deck_has_no_staged_sources(tmp_path):
+    text = make(tmp_path)
+    assert "Vref_train" not in text and "Itrim" not in text and "Vpfd_release" not in text
+
+
+def test_train_pulse_centres_its_edges():
+    first = 40 * NS
+    v1, v2, delay, rise, fall, width, period = [
+        float(x) for x in core_deck.train_pulse(VDD, first)[6:-1].split()]
+    assert (v1, v2) == (0, VDD)
+    assert delay + 0.5 * rise == pytest.approx(first, abs=1e-16)
+    assert period == pytest.approx(4 * NS)
+    # falling edge centred half a period after the rising one
+    assert delay + rise + width + 0.5 * fall == pytest.approx(first + 2 * NS, abs=1e-16)
+
+
+def test_release_pulse_takes_reset_down_by_the_supply():
+    v1, v2, delay = [float(x) for x in core_deck.release_pulse(VDD, 30 * NS)[6:-1].split()][:3]
+    assert (v1, v2, delay) == (0, -VDD, pytest.approx(30 * NS))
+
+
+def test_trim_pulse_carries_current_for_its_width():
+    values = [float(x) for x in core_deck.trim_pulse(3e-6, 35 * NS)[6:-1].split()]
+    current, delay, rise, fall, width = values[1], values[2], values[3], values[4], values[5]
+    charge = current * (width + 0.5 * rise + 0.5 * fall)
+    assert charge == pytest.approx(3e-6 * core_deck.TRIM_WIDTH)
+    assert delay == pytest.approx(35 * NS)
+
+
+def test_alter_line_names_the_source_and_its_values():
+    line = core_deck.alter_line("itrim", core_deck.trim_pulse(-2e-6, 35 * NS))
+    assert line.startswith("alter @itrim[pulse] = [ 0 -2.000000e-06 ")
+    assert line.endswith(" ]")
+
+
+def test_split_control_strips_the_control_section(tmp_path):
+    circuit, tran = core_deck.split_control(make(tmp_path))
+    assert tran.startswith("tran ") and tran.endswith("uic")
+    assert ".control" not in circuit and "wrdata" not in circuit
+    assert circuit.rstrip().endswith(".end")

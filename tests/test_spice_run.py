@@ -237,3 +237,43 @@ def test_step_failure_at_the_last_point_is_retried(fake_ngspice):
     with pytest.raises(SimError, match="timestep too small"):
         spice_run.run(fake_ngspice, "div", divider_deck("tran 2e-12 1e-9"), stop=0.5e-9,
                       probes=["v(in)", "v(out)"])
+
+
+# STAGED RUNS
+
+STAGED = """divider with a parked pulse
+Vin in 0 pwl(0 0 1n 1)
+Vstep out2 0 pulse(0 0 1 1p 1p 1 2)
+R1 in out 1k
+R2 out 0 1k
+.end
+"""
+
+
+def test_staged_run_alters_a_source_only_after_the_stop(tmp_path):
+    calls = []
+
+    def plan(data):
+        calls.append(data["time"][-1])
+        return ["alter @vstep[pulse] = [ 0 0.5 0.6n 1p 1p 1 2 ]"], 1e-9, True
+
+    data = spice_run.staged(tmp_path, "div", STAGED, "tran 10p 2n 0 10p", ["in", "out2"],
+                            0.4e-9, plan)
+    assert len(calls) == 1 and calls[0] == pytest.approx(0.4e-9, abs=20e-12)
+    t = data["time"]
+    assert t[-1] == pytest.approx(1e-9, abs=20e-12)
+    assert np.all(data["out2"][t < 0.59e-9] == 0)
+    assert data["out2"][-1] == pytest.approx(0.5)
+    assert data["in"][-1] == pytest.approx(t[-1] * 1e9, rel=1e-3)
+
+
+def test_staged_stop_past_the_run_raises(tmp_path):
+    with pytest.raises(SimError, match="past the run"):
+        spice_run.staged(tmp_path, "div", STAGED, "tran 10p 2n 0 10p", ["in"], 0.4e-9,
+                         lambda data: ([], 3e-9, True))
+
+
+def test_staged_run_of_a_broken_deck_raises(tmp_path):
+    with pytest.raises(SimError):
+        spice_run.staged(tmp_path, "div", "broken\nR1 a\n.end\n", "tran 10p 2n 0 10p", ["a"],
+                         0.4e-9, lambda data: ([], 1e-9, True))
