@@ -51,18 +51,18 @@ Each figure names the run that made it. "All-corner run" is `signoff sim signoff
 
 | Row or figure | Limit | tt | ss | ff | Run | Kind |
 |---|---|---|---|---|---|---|
-| lock_tt, lock: largest phase error, last 20 of 180, 214 and 139 cycles after the 50 ps step (ps) | at most 10 | 3.718 | 3.083 | 2.218 | sign-off loop runs, settling run | settling run |
+| lock_tt, lock: largest phase error, last 20 of 180, 214 and 139 cycles after the 50 ps step (ps) | at most 10 | 3.718 | 3.083 | 2.218 | CI run, settling run | settling run |
 | error drift over the last 20 cycles (ps) | | −0.196 | 0.000 | −0.011 | same | settling run |
 | settling to 10 ps after the step (ns) | | 172 | 28 | 248 | same | settling run |
-| lock_count: cycles of the ten-cycle run with a wrong count | 0 | 0 | 0 | 0 | sign-off loop runs, ten-cycle run | transistors, whole deck |
+| lock_count: cycles of the ten-cycle run with a wrong count | 0 | 0 | 0 | 0 | CI run, ten-cycle run | transistors, whole deck |
 | lock_sign: cycles over 2 ps with wrong-sign charge on C1 | 0 | 0 | 0 | 0 | same | transistors, whole deck |
 | agreement: largest per-cycle difference, model against the ten-cycle run, share of the step (%) | at most 20 | 2.84 | 0.98 | 8.19 | same, with the model deck's step | model against transistors |
-| agreement at ICP2_MIN (27) and ICP2_MAX (63) (%) | at most 20 | 3.56, 3.83 | | | `make agreement-trim-ends` from the tt sign-off loop run | model against transistors |
-| ten-cycle run: first and tenth compared error (ps) | | 50.05, 8.14 | 49.76, 8.98 | 50.01, 8.40 | sign-off loop runs | transistors, whole deck |
-| ten-cycle run: ring's frequency error when free, C1 trims (%, mV) | | −0.160; −0.200, +0.007 | −0.939; −2.145, +0.092 | −0.581; −0.452 | same | transistors, whole deck |
+| agreement at ICP2_MIN (27) and ICP2_MAX (63) (%) | at most 20 | 3.56, 3.83 | 1.95, 1.37 | 8.29, 7.47 | `make agreement-trim-ends` from each sign-off loop run | model against transistors |
+| ten-cycle run: first and tenth compared error (ps) | | 50.05, 8.14 | 49.76, 8.98 | 50.01, 8.40 | CI run | transistors, whole deck |
+| ten-cycle run: ring's frequency error when free, C1 trims (%, mV) | | −0.160; −0.200, +0.007 | −0.939; −2.145, +0.092 | −0.581; −0.452 | sign-off loop runs | transistors, whole deck |
 | whole-deck long run (`make lock-long`): largest error over the last 20 compared cycles reached (ps) | | 1.84 after 97 of 180 cycles, within 10 ps from 160 ns | 56.5 after 100 of 220 cycles, still pulling in | 84.2 after 49 of 145 cycles, still pulling in | long runs, stopped at 413, 426 and 220 ns | transistors, whole deck |
 
-"Sign-off loop runs" are `signoff sim signoff/westrim.toml loop --corner C`, one a corner, on the committed files, run side by side on 8 cores beside other simulations. The settling run starts at the fitted preset, takes the 50 ps step after four cycles and runs 10/wn plus 20 compared cycles (fn 2.50 MHz and damping 1.21 at tt). At tt and ss its error stays within 6 ps over the four lead cycles. At ff its error runs from −44 to −146 ps over the four lead cycles, so the step comes at −134 ps, and the error comes within 10 ps 248 ns later; we have not traced that drift, which the ff settling run of the previous CI run showed too.
+"CI run" is the run of `.ci/run` on a clean clone of commit 1b545ae with an empty HOME, whose `signoff run` ran the loop bench at the three corners and ended SIGNOFF OPEN. "Sign-off loop runs" are `signoff sim signoff/westrim.toml loop --corner C` on the same files, one a corner, run before it; every loop figure of the CI run equals theirs, and the trim figures, which sign-off does not keep, come from them. The settling run starts at the fitted preset, takes the 50 ps step after four cycles and runs 10/wn plus 20 compared cycles (fn 2.50 MHz and damping 1.21 at tt). At tt and ss its error stays within 6 ps over the four lead cycles. At ff its error runs from −44 to −146 ps over the four lead cycles, so the step comes at −134 ps, and the error comes within 10 ps 248 ns later; we have not traced that drift, which the ff settling run of the previous CI run showed too.
 
 The ten-cycle run of the whole transistor deck is one staged run in ngspice's pipe mode, started from the settling run's final C1 voltage. The deck runs free with the PFD in reset to 30 ns, by which time vbp has settled from wake. The bench then trims C1, up to twice, by a 1 ns current pulse sized from the measured fb period over Kv, since the whole deck's ring runs 0.16 to 0.87% off the fitted oscillator at the same control. Each trim is measured one fb period, 6 ns after it. The reference train and the PFD's release are then set by `alter`, 50 ps ahead of the fb edge that the trimmed period gives. The whole deck runs at a 2, 4 and 1.5 ps maximum step (tt, ss, ff), each with one retry at 1, 2 and 1 ps.
 
@@ -70,7 +70,7 @@ We define agreement as the largest difference, cycle by cycle over the ten compa
 
 The tolerance check (`make loop-tolerance`, against the tt sign-off loop run's settling run) repeated the tt settling run at reltol 1e-4, vntol 1e-10 and chgtol 1e-17 with half the maximum step and pacing periods. It took 5312 CPU s and 363,949 points. The final error moved from 3.718 to 3.463 ps, by 0.255 ps against the 0.5 ps allowed, and no cycle's error moved by more than 0.52 ps. Over the last 60 cycles both runs put C1's charge on the same line against the phase error: balance point −3.21 ps in both, slope −1.64 and −1.55 aC/ps, residue 0.08 and 0.00 aC. Ten cycles changed the sign of their charge, each within 0.3 ps of that balance point and with at most 0.5 aC, where the two runs' errors fell on either side of it. The check asks for no flip, so it stands in `signoff/pending` under `loop_tolerance`.
 
-At ICP2_MIN and ICP2_MAX (`make agreement-trim-ends`), agreement is 3.56 and 3.83% at tt and 8.29 and 7.47% at ff, with no count error. At ff and ICP2_MAX two cycles take charge of the wrong sign, the last two at 4.75 and 2.91 ps with +1.2 and +1.4 aC. The fast loop there reaches the pumps' balance point within ten cycles, and at ff icp1's balance is 6.3 ps (`pump_balance` in `signoff/pending`). The ss runs stopped with a NaN at 4 ps and ran again at 2 ps.
+At ICP2_MIN and ICP2_MAX (`make agreement-trim-ends`, from each corner's sign-off loop run), agreement is 3.56 and 3.83% at tt, 1.95 and 1.37% at ss and 8.29 and 7.47% at ff, with no count error. At ff and ICP2_MAX two cycles take charge of the wrong sign, the last two at 4.75 and 2.91 ps with +1.2 and +1.4 aC. The fast loop there reaches the pumps' balance point within ten cycles, and at ff icp1's balance is 6.3 ps (`pump_balance` in `signoff/pending`). The ss runs stopped with a NaN at 4 ps and ran again at 2 ps.
 
 The long runs start from the fitted preset vctrl with one alignment run, not from the trimmed start of the ten-cycle run, so at ss and ff the whole deck starts 0.83 and 0.57% off its own lock frequency and pulls in over many cycles. Each ran on one core for about two hours beside other runs and was stopped before the CI run, short of its stop time. They counted no count error. The one sign error is the ff run's first compared cycle, 7.8 ns after pump_en, at 19.1 ps of error with +24.6 aC, where the pumps are not yet up (`doc/failures.md`). The tt run held its error under 10 ps from 160 ns and ended its last 20 cycles within 1.84 ps.
 
@@ -159,17 +159,17 @@ The refbuf, pfd, lock_det, delay_cell and div figures are from the earlier runs 
 
 ## Simulation cost
 
-Every command bench prints its CPU seconds (cpu_s, its own process and its ngspice children). The vco, model and logic figures below come from the previous CI run on a clean clone, in which `signoff run` ran the benches its rows name at the three corners side by side on 8 cores; those benches have not changed since. The loop figures come from the sign-off loop runs of this state, made side by side with other simulations on the same 8 cores; their fit still held the pump balance run, about 130 s a corner, which the loop bench now leaves out.
+Every command bench prints its CPU seconds (cpu_s, its own process and its ngspice children). The figures below come from the CI run of commit 1b545ae on a clean clone, in which `signoff run` ran the benches its rows name (vco, model, loop and logic) at the three corners side by side on 8 cores. Two ten-cycle runs at the trim ends ran beside it for its first 25 minutes.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 565 s | 475 s | 977 s |
-| model | 619 s | 554 s | 732 s |
-| loop | 3428 s | 2993 s | 3624 s |
-| loop parts: fit, settling run, ten-cycle run | 227, 1462, 1737 s | 211, 1721, 1057 s | 319, 1359, 1943 s |
+| vco | 448 s | 361 s | 818 s |
+| model | 497 s | 440 s | 686 s |
+| loop | 2854 s | 2347 s | 2957 s |
+| loop parts: fit, settling run, ten-cycle run | 74, 1173, 1605 s | 71, 1339, 935 s | 93, 1081, 1781 s |
 | logic (once) | 83 s | | |
 
-Together they come to about 228 CPU minutes, less the balance runs, over the 200 within which a 2-core CI machine finishes in its 120 minutes, and the cost stands in `signoff/pending` under `loop_cost`. The loop bench is the dearest part. Its settling run now paces the oscillator edge that makes fb more finely (about 17% more points, `doc/failures.md`), and its ten-cycle run is longer than the alignment and ten-cycle runs it replaced, since it waits for the bias and trims C1. Block benches and the pump and front-end benches are not run by `signoff run`. From their own runs: pump 212 s at ss and 389 s at ff (1624 s at tt with ten seeds and the tolerance check), monitor_fe 309, 324 and 288 s, made on a machine at a load average of 8 to 13.
+The CI run took 50.5 minutes of wall time from `.ci/run` to its end, and the whole sign-off run took 191.5 CPU minutes, under the 200 within which a 2-core CI machine finishes in its 120 minutes. The loop bench is the dearest part, 39 to 49 CPU minutes a corner. The same benches cost more in the previous CI run and in the sign-off loop runs (vco 977 s and loop 3624 s at ff, for instance), which shared the machine with more simulations; the margin to 200 is small on a loaded machine. Block benches and the pump and front-end benches are not run by `signoff run`. From their own runs: pump 212 s at ss and 389 s at ff (1624 s at tt with ten seeds and the tolerance check), monitor_fe 309, 324 and 288 s, made on a machine at a load average of 8 to 13.
 
 The whole transistor deck holds about 880 devices. It starts with no operating point, from zero with a 2 ns supply ramp and the logic in reset (`benches/core_deck.py`). Over 31 ns it runs at a 2 ps maximum step at tt, 5 ps at ss and 1.5 ps at ff; it stops with a NaN from the device models at 3 and 4 ps at tt and 2 ps at ff. The loop bench's settling run holds about 390 devices and took 97,415 points for 184 reference cycles at tt. The vco bench now holds its step at 50 points a cycle up to 4 ps at tt and ss, and 3 ps (divider runs) or 2 ps at ff, and takes 18.0, 15.6 and 31.5 million device-steps at tt, ss and ff, against about 44, 30 and 79 million before.
 
