@@ -96,7 +96,7 @@ def deck(name, env, *, band, sel, icp1, icp2, vctrl, tstop, tmax=TMAX, ref_first
          probes=PROBES, extra="", staged=False):
     """Text of the whole transistor deck; it writes name.dat with probes and echoes stop_short_ps.
     A staged deck has its reference train, PFD release and C1 trim as sources parked past the
-    stop, for a staged run to set (see staged_sources)."""
+    stop, for a staged run to set (STAGED SOURCES below)."""
     band_bits = code_bits(band, 3, "band")
     sel_bits = code_bits(sel, 2, "sel")
     ia = code_bits(icp1, 6, "icp1")

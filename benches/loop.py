@@ -461,7 +461,6 @@ def first_compared_edge(last_edge, period, now, refbuf_delay):
 
 def ten_cycle_run(env, item, vctrl, c1):
     """Ten reference cycles of the whole deck after the 50 ps step, from a trimmed free run."""
-    ramp = EDGE / 0.8
     state = {"trims": [], "errors": [], "refbuf_delay": None}
 
     def fb_edges(data, after):
@@ -645,15 +644,12 @@ LONG_PROBES = core_deck.PROBES
 
 def batch_deck(text, raw_probes):
     """The deck with its control section replaced by .save and .tran, for ngspice -b -r."""
-    lines = text.splitlines()
-    start = lines.index(".control")
-    end = lines.index(".endc")
-    tran = [line for line in lines[start:end] if line.startswith("tran ")]
-    if len(tran) != 1:
-        raise BenchError("deck has no single tran line")
+    circuit, tran = core_deck.split_control(text)
     vectors = " ".join(probe if probe.startswith(("@", "i(")) else f"v({probe})"
                        for probe in raw_probes)
-    return "\n".join(lines[:start] + [f".save {vectors}", "." + tran[0]] + lines[end + 1:]) + "\n"
+    lines = circuit.splitlines()
+    end = lines.index(".end")
+    return "\n".join(lines[:end] + [f".save {vectors}", "." + tran] + lines[end:]) + "\n"
 
 
 def long_run(corner, cycles, folder, tmax):
