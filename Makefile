@@ -106,3 +106,43 @@ logic-synth:
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -p "read_slang $(filter-out rtl/westrim_ctrl_cosim.sv,$(LOGIC_RTL)) --top westrim_ctrl; \
 		synth -top westrim_ctrl; check -assert; select -assert-none t:\$$dlatch t:\$$_DLATCH_*"
+
+# CROSSINGS
+# Each block's shortest bench once at the four crossings of the specification's ranges and at ss
+# and ff beside them, one signoff sim a run; outside CI, about 4 CPU hours on one core. Figures
+# land in build/crossings.
+.PHONY: crossings
+
+crossings: setup
+	$(PYTHON) benches/crossings.py
+
+# RIPPLE SWEEP
+# Ripple-on runs of the whole deck at tt, each from the saved state of a ripple bench run
+# (BASE, or a fresh tt bench run), two side by side, several CPU hours in all. The bench's status
+# is ignored, because a missed row still leaves its saved state; the sweep fails without it.
+# Results, failures too, go to build/ripple/sweep.json and doc/plots/ripple_sweep.png.
+RIPPLE_BASE = $(or $(BASE),build/signoff/ripple-tt/spec/ripple_deck/tt)
+
+.PHONY: ripple ripple-sweep
+
+# The ripple bench at one corner, outside the sign-off run.
+ripple: setup model
+	signoff sim $(CONFIG) ripple_deck --corner $(or $(CORNER),tt) --out build/signoff/ripple-$(or $(CORNER),tt)
+
+ripple-sweep: setup model
+	$(if $(BASE),,-signoff sim $(CONFIG) ripple_deck --corner tt --out build/signoff/ripple-tt)
+	RIPPLE_JOBS=2 $(PYTHON) benches/ripple.py sweep --base $(RIPPLE_BASE) \
+		--folder build/ripple/sweep --out build/ripple/sweep.json
+	$(PYTHON) benches/plot_ripple.py build/ripple/sweep.json doc/plots/ripple_sweep.png
+
+# TRIM PLOT
+# The trim through the RTL on the noise budget's tables of a tt model bench run (BASE, its run
+# folder), with the estimate at every code; about 6 CPU minutes. Writes doc/plots/trim_tt.png.
+TRIM_BASE = $(or $(BASE),build/signoff/model-tt/spec/model/tt)
+
+.PHONY: trim-plot
+
+trim-plot: setup
+	$(PYTHON) model/trim.py build/trim/plot-tt $(TRIM_BASE)/trim/table_n10.txt \
+		$(TRIM_BASE)/trim/table_n16.txt noise_budget 1
+	$(PYTHON) benches/plot_trim.py build/trim/plot-tt/trim_study.json doc/plots/trim_tt.png

@@ -64,6 +64,9 @@ ROUNDS = 4
 BEYOND_PS = 8.0  # a seed outside the narrow bracket is searched again over this, on its side
 BEYOND_ROUNDS = 5  # 0.25 ps
 RESOLVE_V = 5e-3
+# A trial still balanced at its end sat within the sense amplifier's metastable window of the
+# flip (seen at ss with the wire loads doubled), so the bench takes it as the flip, not a failure.
+HANG = -1
 NOISE_FREQ = (1e4, 1e12)
 # Noise slower than one hit count of 4096 reference cycles (16.4 us) is offset, not window.
 COUNT_TIME = 4096 / 250e6
@@ -549,7 +552,7 @@ def offset_round(bench, cells, offsets_ps, tag, history=D_HISTORY, prior=1):
         t_k = first_after(data["time"], data[f"clk{i}"], half, 0.0)
         t_d = first_after(data["time"], data[f"d{i}"], half, after)
         deltas.append((t_d - t_k) * 1e12)
-        highs.append(decision(data[f"xc{i}.sb"], data[f"xc{i}.s"], vdd))
+        highs.append(decision(data[f"xc{i}.sb"], data[f"xc{i}.s"], vdd, hang=True))
         t_int.append(integration_time(data["time"], data[f"clk{i}"], data[f"xc{i}.op"],
                                       data[f"xc{i}.on"], vdd))
         slopes.append(slope_at(data["time"], data[f"d{i}"], bench.level, after))
@@ -565,31 +568,40 @@ def trial_round(bench, cells, offsets_ps, tag, history=D_HISTORY):
     return tuple(np.concatenate([p[k] for p in parts]) for k in range(len(parts[0])))
 
 
-def decision(op, on, vdd):
+def decision(op, on, vdd, hang=False):
     """1 when op ends below on (for the set-reset latch: sb below s, q high), else 0.
 
     The sign at the end of the trial decides when the pair is resolved or still regenerating
-    (its difference grew over the last tenth of the samples); otherwise it fails.
+    (its difference grew over the last tenth of the samples). A pair that is neither fails,
+    unless hang is set: then it returns HANG, a trial that sat on the flip.
     """
     diff = measure._vector(op, "op", 10) - measure._vector(on, "on", 10)
     end, before = diff[-1], diff[-1 - diff.size // 10]
     resolved = abs(end) > 0.2 * vdd
     growing = abs(end) > RESOLVE_V and abs(end) > 1.5 * abs(before) and end * before > 0
     if not (resolved or growing):
+        if hang:
+            return HANG
         raise measure.MeasureError(f"pair unresolved at the end of the trial: difference {end:.3f} V")
     return 1 if end < 0 else 0
 
 
 def flip_point(deltas, highs):
     """Offset (ps) midway between the latest q high and the earliest q low; q high must all
-    come first, at the earlier d edges."""
+    come first, at the earlier d edges. Trials that hung (HANG) sat on the flip, which is then
+    their mean, between every q high and every q low."""
     d = measure._vector(deltas, "offsets", 2)
     h = np.asarray(highs)
-    if h.shape != d.shape or not np.all(np.isin(h, (0, 1))):
-        raise measure.MeasureError("decisions must be 0 or 1, one for each offset")
+    if h.shape != d.shape or not np.all(np.isin(h, (0, 1, HANG))):
+        raise measure.MeasureError("decisions must be 0, 1 or HANG, one for each offset")
     order = np.argsort(d, kind="stable")
     d, h = d[order], h[order]
     ones, zeros = np.nonzero(h == 1)[0], np.nonzero(h == 0)[0]
+    hung = np.nonzero(h == HANG)[0]
+    if hung.size:
+        if (ones.size and ones.max() > hung.min()) or (zeros.size and zeros.min() < hung.max()):
+            raise measure.MeasureError("a hung trial lies outside the bracket of its decisions")
+        return float(np.mean(d[hung]))
     if ones.size == 0 or zeros.size == 0:
         raise measure.MeasureError("decisions do not change over the offsets")
     if ones.max() > zeros.min():
@@ -615,8 +627,11 @@ def bisect(bench, cells, centre_ps, half_ps, rounds, skew, tag, history, trials)
         deltas, highs = result[0], result[1]
         for i, cell in enumerate(cells):
             trials.setdefault(cell, []).append((deltas[i], highs[i]))
+            # hung: the trial sat on the flip, so the bracket closes there
+            if highs[i] == HANG:
+                lo[i] = hi[i] = mid[i]
             # q high: d rose early enough, so the flip lies later
-            if highs[i]:
+            elif highs[i]:
                 lo[i] = mid[i]
             else:
                 hi[i] = mid[i]
@@ -646,7 +661,8 @@ def measure_offsets(bench, seeds=SEEDS, history=D_HISTORY, codes=CLOCK_CODES):
     last = bisect(bench, cells, [centre[code] for _, code in cells], NARROW_PS, ROUNDS, skew,
                   "cmp", history, trials)
     # All q high puts the flip above the bracket, all q low below it.
-    beyond = [cell for cell in cells if len({h for _, h in trials[cell]}) == 1]
+    beyond = [cell for cell in cells if len({h for _, h in trials[cell]}) == 1
+              and trials[cell][0][1] != HANG]
     if beyond:
         side = [1 if trials[cell][0][1] else -1 for cell in beyond]
         bisect(bench, beyond, [centre[code] + k * (NARROW_PS + BEYOND_PS / 2)

@@ -24,8 +24,10 @@ CASES = [
     ("standby_search", 200), ("sel_in_standby", 200),
     ("fine_dac_end", 40000), ("cal_no_edge", 40000),
     ("trim_down", 40000), ("trim_up", 40000), ("trim_limit", 40000), ("hits_core_wiring", 40000),
-    ("reset_phases", 40000), ("bad_writes", 200), ("crossing", 200),
+    ("reset_phases", 40000), ("bad_writes", 200), ("crossing", 200), ("trim_table", 40000),
 ]
+# The loop model takes its jitter from this table where a case names one.
+CASE_ARGS = {"trim_table": [f"+jitter_table={ROOT / 'tests' / 'cases' / 'trim' / 'logic_table.txt'}"]}
 SEED = 7
 
 
@@ -126,8 +128,8 @@ def main():
         binary = build_logic(workdir)
         results = []
         for name, limit_us in CASES:
-            text = run([str(binary), f"+case={name}", f"+seed={SEED}", f"+limit_us={limit_us}"],
-                       workdir, workdir / f"case_{name}.log")
+            text = run([str(binary), f"+case={name}", f"+seed={SEED}", f"+limit_us={limit_us}",
+                        *CASE_ARGS.get(name, [])], workdir, workdir / f"case_{name}.log")
             results.append(parse_case(text, name))
 
         reset_binary = build_reset(workdir)

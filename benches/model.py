@@ -11,12 +11,13 @@ ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(ROOT))
 
-from model import codes, loop, loop_model  # noqa: E402
+from model import codes, loop, loop_model, noise, trim  # noqa: E402
 from model import fit as fitting  # noqa: E402
 from model.fit import CornerFit, FitError, RatioFit  # noqa: E402
 
 import kick  # noqa: E402
 import measure  # noqa: E402
+import noise_sources  # noqa: E402
 import pump  # noqa: E402
 import spice_run  # noqa: E402
 import vco  # noqa: E402
@@ -302,6 +303,38 @@ def relock_rows(fit, out):
     return worst, misses
 
 
+# JITTER AFTER TRIM
+# The trim runs through the RTL from the nominal code on each ratio's budget, with the monitor
+# drawing Gaussian edges of the budget's jitter at each code. At N = 10 the ring, pumps and bias
+# are taken at N = 10's own lock point; the edge runs stay at 4.0 GHz.
+TRIM_SEED = 1
+TRIM_RATIOS = (10, 16)
+
+
+def jitter_rows(env, fit, budgets, out):
+    trim_codes = range(codes.ICP2_MIN, codes.ICP2_MAX + 1)
+    tables = {16: budgets["by_code"]}
+    for n in TRIM_RATIOS:
+        if n in tables:
+            continue
+        ring = noise_sources.ring_from_isf(env, fit, n=n)
+        sources = noise_sources.measure_sources(env, fit, n=n)
+        tables[n] = noise.jitter_by_code(fit, sources, ring, n, trim_codes)
+        out(f"jitter_least_n{n}_ps", min(tables[n].values()))
+    study = trim.trim_study(tables, Path(env.workdir) / "trim", TRIM_SEED, source="noise_budget",
+                            sweep=False)
+    for n, result in sorted(study["ratios"].items()):
+        out(f"trim_code_n{n}", result["trimmed_code"])
+        out(f"trim_estimate_n{n}_ps", result["trimmed_estimate_ps"])
+        out(f"trim_jitter_n{n}_ps", result["injected_at_trimmed_ps"])
+        out(f"trim_least_code_n{n}", result["least_code"])
+        out(f"trim_excess_n{n}_pct", result["trim_excess_pct"])
+    out("trim_excess_pct", study["worst_trim_excess_pct"])
+    out("trim_cpu_s", study["cpu_s"])
+    out("jitter_rms_ps", study["ratios"][16]["injected_at_trimmed_ps"])
+    return study
+
+
 # MONITOR
 
 def monitor_rows(env, out):
@@ -380,6 +413,13 @@ def main():
             failures.append(f"model deck differs from the equations by {difference:.2f}% "
                             f"of the wake error at N = {n}")
 
+    # NOISE BUDGET AND TRIM
+    # Estimates from simulated device noise and sensitivities; jitter_rms_ps is printed at the
+    # code the trim ends at.
+    ring = noise_sources.ring_from_isf(env, fit, out=out)
+    budgets = noise_sources.noise_rows(env, fit, ring, out)
+    jitter_rows(env, fit, budgets, out)
+
     # MONITOR
     if not monitor_rows(env, out):
         failures.append("monitor rows missing")
@@ -392,6 +432,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (SimError, measure.MeasureError, FitError, loop_model.ModelError, ValueError) as err:
+    except (SimError, measure.MeasureError, FitError, loop_model.ModelError, trim.TrimError,
+            ValueError) as err:
         print(f"model bench failed: {err}", file=sys.stderr)
         sys.exit(1)

@@ -6,6 +6,7 @@ import pytest
 
 import frontend
 from frontend import (
+    HANG,
     comparator_window,
     dac_current,
     decision,
@@ -193,6 +194,15 @@ def test_flip_point_refuses_nan():
         flip_point([-1.0, np.nan, 1.0], [1, 1, 0])
 
 
+def test_flip_point_takes_hung_trials():
+    assert flip_point([-2.0, -1.0, 0.5, 0.7, 2.0], [1, 1, HANG, HANG, 0]) == pytest.approx(0.6)
+    assert flip_point([2.0, 0.7, 0.5, -1.0, -2.0], [0, HANG, HANG, 1, 1]) == pytest.approx(0.6)
+    with pytest.raises(MeasureError):
+        flip_point([-2.0, -1.0, 0.5, 2.0], [1, HANG, 1, 0])
+    with pytest.raises(MeasureError):
+        flip_point([-2.0, -1.0, 0.5, 2.0], [1, 0, HANG, 0])
+
+
 def test_offset_three_sigma():
     flips = np.array([0.3, -0.3, 0.1, -0.1, 0.0])
     assert offset_3sigma(flips) == pytest.approx(3 * math.sqrt(0.2 / 4))
@@ -218,6 +228,8 @@ def test_decision_refuses_unresolved_pair():
         decision(flat - 0.03, flat + 0.03, 0.7)
     with pytest.raises(MeasureError):
         decision(flat, flat + 0.001, 0.7)
+    assert decision(flat - 0.03, flat + 0.03, 0.7, hang=True) == HANG
+    assert decision(np.linspace(0.7, 0.02, n), np.full(n, 0.69), 0.7, hang=True) == 1
 
 
 # NOISE

@@ -59,6 +59,10 @@ module westrim_loop_model
   real    sigma_min   = 2.0;
   real    sigma_slope = 0.4;           // ps a code away from the best code
   int     sigma_best  = 28;
+  bit     table_mode  = 1'b0;          // jitter from a table of icp2 codes, read at time zero
+  string  table_path  = "";
+  real    table_sigma[64];
+  bit     table_has[64];
   bit     ref_run     = 1'b1;
   int     seed        = 1;
   bit     fb_free     = 1'b0;          // fb from a free source, for the crossing checks
@@ -140,7 +144,13 @@ module westrim_loop_model
   function automatic real jitter();
     real s;
     s = sigma_ps;
-    if (trim_curve) begin
+    if (table_mode) begin
+      if (!table_has[icp2_i]) begin
+        $display("ERROR jitter table %s has no code %0d", table_path, icp2_i);
+        $fatal(1, "jitter table has no code %0d", icp2_i);
+      end
+      s = table_sigma[icp2_i];
+    end else if (trim_curve) begin
       s = sigma_min + sigma_slope * ((int'(icp2_i) > sigma_best) ? real'(int'(icp2_i) - sigma_best)
                                                                   : real'(sigma_best - int'(icp2_i)));
     end
@@ -163,6 +173,103 @@ module westrim_loop_model
     phase = t - (t_anchor + k * period + jitter() * gauss());
     phase = phase - period * $floor(phase / period);
     return phase < period / 2.0 + fall_sigma_ps * fall_gauss();
+  endfunction
+
+  // JITTER TABLE
+  // One line "code sigma_ps" a code. Verilator's $sscanf skips characters it cannot convert,
+  // so each line is split and checked here character by character.
+  function automatic bit is_digit(byte c);
+    return c >= "0" && c <= "9";
+  endfunction
+
+  function automatic bit is_space(byte c);
+    return c == " " || c == "\t" || c == "\n" || c == "\r";
+  endfunction
+
+  function automatic bit is_code(string word);
+    if (word.len() == 0 || word.len() > 2) return 1'b0;
+    for (int i = 0; i < word.len(); i++) begin
+      if (!is_digit(word[i])) return 1'b0;
+    end
+    return 1'b1;
+  endfunction
+
+  // digits, an optional point and digits, an optional exponent; no sign
+  function automatic bit is_number(string word);
+    int i, mantissa, exponent;
+    i = 0;
+    mantissa = 0;
+    while (i < word.len() && is_digit(word[i])) begin
+      i++;
+      mantissa++;
+    end
+    if (i < word.len() && word[i] == ".") begin
+      i++;
+      while (i < word.len() && is_digit(word[i])) begin
+        i++;
+        mantissa++;
+      end
+    end
+    if (mantissa == 0) return 1'b0;
+    if (i < word.len() && (word[i] == "e" || word[i] == "E")) begin
+      i++;
+      if (i < word.len() && (word[i] == "+" || word[i] == "-")) i++;
+      exponent = 0;
+      while (i < word.len() && is_digit(word[i])) begin
+        i++;
+        exponent++;
+      end
+      if (exponent == 0) return 1'b0;
+    end
+    return i == word.len();
+  endfunction
+
+  function automatic void table_error(string path, int number, string detail);
+    $display("ERROR jitter table %s line %0d: %s", path, number, detail);
+    $fatal(1, "jitter table %s: %s", path, detail);
+  endfunction
+
+  function automatic void load_table(string path);
+    int    fd, number, code, start;
+    string line, words[$];
+    real   value;
+    fd = $fopen(path, "r");
+    if (fd == 0) table_error(path, 0, "cannot open");
+    foreach (table_has[i]) table_has[i] = 1'b0;
+    number = 0;
+    while ($fgets(line, fd) > 0) begin
+      number++;
+      // split into words
+      words.delete();
+      start = -1;
+      for (int i = 0; i <= line.len(); i++) begin
+        if (i == line.len() || is_space(line[i])) begin
+          if (start >= 0) words.push_back(line.substr(start, i - 1));
+          start = -1;
+        end else if (start < 0) begin
+          start = i;
+        end
+      end
+      if (words.size() != 2 || !is_code(words[0]) || !is_number(words[1])) begin
+        table_error(path, number, {"garbled line: ", line});
+      end
+      code  = words[0].atoi();
+      value = words[1].atoreal();
+      if (code > 63) table_error(path, number, $sformatf("code %0d above 63", code));
+      if (table_has[code]) table_error(path, number, $sformatf("code %0d given twice", code));
+      if (!(value > 0.0 && value < 1000.0)) begin
+        table_error(path, number, $sformatf("sigma %g ps out of range", value));
+      end
+      table_has[code]   = 1'b1;
+      table_sigma[code] = value;
+    end
+    $fclose(fd);
+    // every code the trim may reach
+    for (int c = int'(ResetIcp2Min); c <= int'(ResetIcp2Max); c++) begin
+      if (!table_has[c]) table_error(path, number, $sformatf("code %0d missing", c));
+    end
+    table_path = path;
+    table_mode = 1'b1;
   endfunction
 
   function automatic real line_delay(logic [6:0] fine, real offset);
@@ -196,7 +303,9 @@ module westrim_loop_model
 
   // EVENT LOOP
   initial begin
-    real now, next;
+    real   now, next;
+    string path;
+    if ($value$plusargs("jitter_table=%s", path)) load_table(path);
     void'($urandom(seed));
     fall_state = fall_state ^ seed;
     ref_clk_o = 1'b0;

@@ -196,6 +196,7 @@ module westrim_tb;
     ok = !u_dut.trim_pending_q;
   endtask
 
+  // Writes on the first two reference edges after this are lost in the reset synchroniser.
   task automatic reset_dut();
     rst_n = 1'b0;
     cycles(4);
@@ -526,11 +527,13 @@ module westrim_tb;
     cold_lock("after_wake", 3, ok);
   endtask
 
+  // The monitor cases run at the reset count, N = 4096. At N = 1024 the estimate scatters by
+  // about 4 % near 10 ps, as much as trim_limit's 0.4 ps a code, and that trim stops early.
   task automatic case_monitor_fail(input string tag);
     bit ok;
     logic [7:0] d;
     reset_dut();
-    write_reg(AddrMonN, 8'd1);
+    cycles(2);
     write_reg(AddrCtrl, 8'h03);
     cold_lock(tag, 3, ok);
     if (!ok) return;
@@ -559,7 +562,7 @@ module westrim_tb;
     u_model.trim_curve = 1'b1;
     u_model.sigma_best = best;
     reset_dut();
-    write_reg(AddrMonN, 8'd1);
+    cycles(2);
     write_reg(AddrCtrl, 8'h03);
     if (s != int'(ResetSel)) write_reg(AddrSel, 8'(s));
     cold_lock(tag, s, ok);
@@ -585,6 +588,118 @@ module westrim_tb;
     expect_ps = u_model.sigma_min + u_model.sigma_slope * real'(distance);
     check(sigma > 0.75 * expect_ps && sigma < 1.25 * expect_ps, {tag, "_estimate"},
           $sformatf("estimate %0.2f ps, rising edge %0.2f ps", sigma, expect_ps));
+  endtask
+
+  // JITTER TABLE CASES
+  // The loop model reads the table named by +jitter_table.
+  function automatic int table_least(int low, int high);
+    int best;
+    best = low;
+    for (int c = low; c <= high; c++) begin
+      if (u_model.table_sigma[c] < u_model.table_sigma[best]) best = c;
+    end
+    return best;
+  endfunction
+
+  function automatic real estimate_ps(logic [15:0] estimate);
+    return real'(estimate) / 256.0 * u_model.fine_step / (2.0 * MonitorZ);
+  endfunction
+
+  task automatic read_estimate(output logic [15:0] estimate);
+    logic [7:0] low, high;
+    read_reg(AddrEstLow, low);
+    read_reg(AddrEstHigh, high);
+    estimate = {high, low};
+  endtask
+
+  task automatic case_trim_table();
+    bit ok;
+    int least, distance;
+    logic [7:0]  status, low, high;
+    logic [15:0] estimate;
+    real sigma;
+    check(u_model.table_mode, "table_loaded", u_model.table_path);
+    if (!u_model.table_mode) return;
+    reset_dut();
+    cycles(2);
+    write_reg(AddrCtrl, 8'h03);
+    cold_lock("trim_table", 3, ok);
+    if (!ok) return;
+    read_reg(AddrIcp2Min, low);
+    read_reg(AddrIcp2Max, high);
+    least = table_least(int'(low), int'(high));
+    wait_trim(30000.0, ok);
+    read_reg(AddrStatus, status);
+    check(ok && status[StatusTrimDone] && !status[StatusMonitorFail], "trim_table_done",
+          $sformatf("status 0x%02h", status));
+    distance = int'(icp2) - least;
+    if (distance < 0) distance = -distance;
+    check(distance <= 1, "trim_table_code", $sformatf("icp2 %0d, least jitter at %0d", icp2, least));
+    check(locked, "trim_table_still_locked", "");
+    read_estimate(estimate);
+    sigma = estimate_ps(estimate);
+    check(sigma > 0.75 * u_model.table_sigma[icp2] && sigma < 1.25 * u_model.table_sigma[icp2],
+          "trim_table_estimate", $sformatf("estimate %0.2f ps, table %0.2f ps", sigma,
+          u_model.table_sigma[icp2]));
+  endtask
+
+  // TRIM STUDY
+  // From lock at one ratio: the trim from the nominal code, then the estimate at each code
+  // with the trim off unless +no_sweep. The monitor measures only while a trim is pending,
+  // which a write of SEL arms, so each code costs a relock and a full calibration.
+  task automatic case_trim_study();
+    bit ok;
+    int s, low, high, mon_n;
+    logic [7:0]  status, value;
+    logic [15:0] estimate;
+    if (!$value$plusargs("sel=%d", s) || s < 0 || s > 3) begin
+      check(1'b0, "sel_given", "+sel=0 to 3 is needed");
+      return;
+    end
+    check(u_model.table_mode, "table_loaded", u_model.table_path);
+    if (!u_model.table_mode) return;
+    if (!$value$plusargs("mon_n=%d", mon_n)) mon_n = int'(ResetMonN);
+    reset_dut();
+    cycles(2);
+    write_reg(AddrCtrl, 8'h03);
+    write_reg(AddrMonN, 8'(mon_n));
+    if (s != int'(ResetSel)) write_reg(AddrSel, 8'(s));
+    read_reg(AddrSel, value);
+    check(int'(value) == s, "sel_written", $sformatf("sel %0d", value));
+    read_reg(AddrMonN, value);
+    check(int'(value) == mon_n, "mon_n_written", $sformatf("mon_n %0d", value));
+    read_reg(AddrIcp2Min, value);
+    low = int'(value);
+    read_reg(AddrIcp2Max, value);
+    high = int'(value);
+    $display("TRIM setup ratio=%0d fine_step_ps=%0.6f n=%0d m=%0d low=%0d high=%0d", 10 + 2 * s,
+             u_model.fine_step, u_dut.u_monitor.cnt_n_i, u_dut.u_monitor.cnt_m_i, low, high);
+    cold_lock("study", s, ok);
+    if (!ok) return;
+
+    // trim from the nominal code
+    wait_trim(30000.0, ok);
+    read_reg(AddrStatus, status);
+    read_estimate(estimate);
+    check(ok && status[StatusTrimDone] && !status[StatusMonitorFail] && locked, "trim_ended",
+          $sformatf("status 0x%02h, icp2 %0d", status, icp2));
+    $display("TRIM end code=%0d estimate=%0d status=0x%02h", icp2, estimate, status);
+
+    // estimate at each code, trim off
+    if ($test$plusargs("no_sweep")) return;
+    write_reg(AddrCtrl, 8'h02);
+    for (int c = low; c <= high; c++) begin
+      write_reg(AddrIcp2, 8'(c));
+      write_reg(AddrSel, 8'(s));
+      cycles(2);
+      wait_locked(40.0, ok);
+      if (ok) wait_trim(30000.0, ok);
+      read_reg(AddrStatus, status);
+      read_estimate(estimate);
+      check(ok && !status[StatusMonitorFail] && int'(icp2) == c && locked, $sformatf("code_%0d", c),
+            $sformatf("status 0x%02h, icp2 %0d", status, icp2));
+      $display("TRIM code=%0d estimate=%0d status=0x%02h", c, estimate, status);
+    end
   endtask
 
   task automatic expect_reset_outputs(input string tag);
@@ -769,33 +884,40 @@ module westrim_tb;
     trace = $test$plusargs("trace");
     u_model.wake_phase = 0.5;
     #(100.0);
-    case (case_name)
-      "cold_sel0":       case_cold(0);
-      "cold_sel1":       case_cold(1);
-      "cold_sel2":       case_cold(2);
-      "cold_sel3":       case_cold(3);
-      "band_gap":        case_gap();
-      "supply_step_ss":  case_supply_step();
-      "sel_write":       case_sel_write();
-      "fb_lead_200ps":   case_lead(200.0, "lead");
-      "fb_lag_200ps":    case_lead(-200.0, "lag");
-      "wake_20us":       case_wake();
-      "wake_dead_ring":  case_dead_wake();
-      "standby_search":  case_standby_search();
-      "wake_phases":     case_wake_phases();
-      "wake_band_drift": case_wake_drift();
-      "sel_in_standby":  case_sel_in_standby();
-      "fine_dac_end":    case_fine_end();
-      "cal_no_edge":     case_cal_fail();
-      "trim_down":       case_trim(int'(ResetIcp2) - 4, int'(ResetIcp2) - 4, 3, "trim_down");
-      "trim_up":         case_trim(int'(ResetIcp2) + 5, int'(ResetIcp2) + 5, 3, "trim_up");
-      "trim_limit":      case_trim(int'(ResetIcp2Min) - 7, int'(ResetIcp2Min), 3, "trim_limit");
-      "hits_core_wiring": case_trim(int'(ResetIcp2) - 4, int'(ResetIcp2) - 4, 0, "core_wiring");
-      "reset_phases":    case_reset_phases();
-      "bad_writes":      case_bad_writes();
-      "crossing":        case_crossing();
-      default:           check(1'b0, "known_case", case_name);
-    endcase
+    // The trim study is a run mode for model/trim.py, not a case of the logic bench.
+    if ($test$plusargs("trim_study")) begin
+      case_name = "trim_study";
+      case_trim_study();
+    end else begin
+      case (case_name)
+        "cold_sel0":       case_cold(0);
+        "cold_sel1":       case_cold(1);
+        "cold_sel2":       case_cold(2);
+        "cold_sel3":       case_cold(3);
+        "band_gap":        case_gap();
+        "supply_step_ss":  case_supply_step();
+        "sel_write":       case_sel_write();
+        "fb_lead_200ps":   case_lead(200.0, "lead");
+        "fb_lag_200ps":    case_lead(-200.0, "lag");
+        "wake_20us":       case_wake();
+        "wake_dead_ring":  case_dead_wake();
+        "standby_search":  case_standby_search();
+        "wake_phases":     case_wake_phases();
+        "wake_band_drift": case_wake_drift();
+        "sel_in_standby":  case_sel_in_standby();
+        "fine_dac_end":    case_fine_end();
+        "cal_no_edge":     case_cal_fail();
+        "trim_down":       case_trim(int'(ResetIcp2) - 4, int'(ResetIcp2) - 4, 3, "trim_down");
+        "trim_up":         case_trim(int'(ResetIcp2) + 5, int'(ResetIcp2) + 5, 3, "trim_up");
+        "trim_limit":      case_trim(int'(ResetIcp2Min) - 7, int'(ResetIcp2Min), 3, "trim_limit");
+        "hits_core_wiring": case_trim(int'(ResetIcp2) - 4, int'(ResetIcp2) - 4, 0, "core_wiring");
+        "reset_phases":    case_reset_phases();
+        "bad_writes":      case_bad_writes();
+        "crossing":        case_crossing();
+        "trim_table":      case_trim_table();
+        default:           check(1'b0, "known_case", case_name);
+      endcase
+    end
     finish_case();
   end
 

@@ -1,0 +1,253 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import codes  # noqa: E402,F401  (the package, before benches/ joins the path)
+from benches import ripple as bench  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+CASES = ROOT / "tests" / "cases" / "ripple"
+OUT_PERIOD = bench.PERIOD / bench.N
+
+
+def clock(tie, count=160, start=3 * NS, period=OUT_PERIOD):
+    index = np.arange(count)
+    return start + index * period + tie(index * period)
+
+
+# TIE PEAK-TO-PEAK
+
+def test_ripple_tie_amplitude():
+    # A supply sine from t = 0 gives a TIE of cosine phase, which the line leaves whole.
+    peak = 3 * PS
+    edges = clock(lambda t: peak * (1 - np.cos(2 * np.pi * 100e6 * t)))
+    assert bench.dj_pp(edges) == pytest.approx(2 * peak, rel=0.03)
+
+
+def test_ripple_tie_factor_two_fails():
+    edges = clock(lambda t: 1.5 * PS * np.cos(2 * np.pi * 100e6 * t))
+    assert abs(bench.dj_pp(edges) - 6 * PS) > 0.3 * 6 * PS
+
+
+def test_sine_phase_reads_high_by_the_line_tilt():
+    # Over four ripple periods the line takes a tilt from a sine-phase TIE, and the reading
+    # rises by 15 %; the figure errs high, never low.
+    peak = 3 * PS
+    reading = bench.dj_pp(clock(lambda t: peak * np.sin(2 * np.pi * 100e6 * t)))
+    assert 2 * peak < reading < 1.16 * 2 * peak
+
+
+def test_linear_drift_is_removed_exactly():
+    drift = clock(lambda t: 0 * t, period=OUT_PERIOD * (1 + 2e-4)) + 17 * PS
+    assert bench.dj_pp(drift) < 1e-6 * PS
+    modulated = lambda t: 2 * PS * np.cos(2 * np.pi * 200e6 * t)  # noqa: E731
+    with_drift = clock(lambda t: modulated(t) + 0.01 * t)
+    assert bench.dj_pp(with_drift) == pytest.approx(bench.dj_pp(clock(modulated)), abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_single_displaced_edge_either_sign(sign):
+    def tie(t):
+        out = np.zeros_like(t)
+        out[80] = sign * 4 * PS
+        return out
+    reading = bench.dj_pp(clock(tie))
+    assert reading == pytest.approx(4 * PS, rel=0.02)
+
+
+def test_too_few_edges_raise():
+    with pytest.raises(bench.measure.MeasureError):
+        bench.dj_pp(clock(lambda t: 0 * t, count=bench.MIN_EDGES - 1))
+
+
+def test_nan_edge_raises():
+    edges = clock(lambda t: 0 * t)
+    edges[40] = float("nan")
+    with pytest.raises(bench.measure.MeasureError):
+        bench.dj_pp(edges)
+
+
+def test_missed_edge_raises():
+    edges = np.delete(clock(lambda t: 0 * t), 50)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.dj_pp(edges)
+
+
+# RESTART JUMP
+
+def test_restart_jump_known_shift():
+    origin = 130 * NS
+    continued = origin + 0.1 * NS + np.arange(5) * OUT_PERIOD
+    restart = np.arange(160) * OUT_PERIOD + 0.1 * NS
+    largest, mean = bench.restart_jump(continued, restart + 0.3 * PS, origin)
+    assert largest == pytest.approx(0.3 * PS, abs=1e-6 * PS)
+    assert mean == pytest.approx(0.3 * PS, abs=1e-6 * PS)
+    largest, early = bench.restart_jump(continued, restart - 0.7 * PS, origin)
+    assert early == pytest.approx(-0.7 * PS, abs=1e-6 * PS)
+    assert largest == pytest.approx(0.7 * PS, abs=1e-6 * PS)
+
+
+def test_restart_jump_takes_the_largest_either_sign():
+    origin = 130 * NS
+    continued = origin + np.arange(4) * OUT_PERIOD + 10 * PS
+    for moves in ([0.1, -0.6, 0.2, 0.0], [0.6, -0.1, 0.2, 0.0]):
+        restart = continued - origin + np.array(moves) * PS
+        restart = np.concatenate([restart, restart[-1] + np.arange(1, 20) * OUT_PERIOD])
+        assert bench.restart_jump(continued, restart, origin)[0] == pytest.approx(0.6 * PS, abs=1e-6 * PS)
+
+
+def test_restart_jump_needs_edges_past_the_save():
+    with pytest.raises(bench.measure.MeasureError):
+        bench.restart_jump(130 * NS + np.arange(2) * OUT_PERIOD, np.arange(40) * OUT_PERIOD, 130 * NS)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.restart_jump(130 * NS + np.arange(5) * OUT_PERIOD + 0.1 * OUT_PERIOD,
+                           np.arange(40) * OUT_PERIOD + 0.6 * OUT_PERIOD, 130 * NS)
+
+
+# SAVED STATE AND .IC
+
+def test_nodes_from_wrnodev():
+    time, state = bench.read_nodes(CASES / "settle_nodes.ic")
+    assert time == pytest.approx(130.259 * NS, rel=1e-9)
+    assert state == {"vsupply": 0.7, "vdd": 0.698731, "xtop.vctrl": 0.368406, "clk_out": 0.0123456}
+
+
+@pytest.mark.parametrize("name", ["settle_nodes_garbled.ic", "settle_nodes_untimed.ic",
+                                  "settle_nodes_nan.ic", "absent.ic"])
+def test_garbled_node_file_raises(name):
+    with pytest.raises((bench.measure.MeasureError, OSError)):
+        bench.read_nodes(CASES / name)
+
+
+def test_saved_state_takes_probed_values(tmp_path):
+    (tmp_path / "settle_nodes.ic").write_text((CASES / "settle_nodes.ic").read_text())
+
+    class Env:
+        workdir = tmp_path
+    settled = {"nodes": "settle_nodes.ic", "pause": 130.2591234 * NS,
+               "probed": {"xtop.vctrl": 0.3684063127}}
+    state, origin = bench.saved_state(Env, settled)
+    assert state["xtop.vctrl"] == 0.3684063127
+    assert state["vdd"] == 0.698731
+    assert origin == settled["pause"]
+    with pytest.raises(bench.BenchError):
+        bench.saved_state(Env, dict(settled, pause=131 * NS))
+    with pytest.raises(bench.BenchError):
+        bench.saved_state(Env, dict(settled, probed={"xtop.vbn": 0.27}))
+
+
+def test_ic_lines_keep_sub_microvolt():
+    value = 0.369230123456789
+    lines = bench.ic_lines({"xtop.vctrl": value, "clk_out": 0.7})
+    assert lines[1].startswith(".ic v(xtop.vctrl)=")
+    written = float(lines[1].split("=")[1])
+    assert abs(written - value) < 1e-9
+    with pytest.raises(bench.measure.MeasureError):
+        bench.ic_lines({"xtop.vctrl": float("nan")})
+    with pytest.raises(bench.measure.MeasureError):
+        bench.ic_lines({})
+
+
+# CONTINUED REFERENCE
+
+def test_continued_reference_edge():
+    ref_first = 70 * NS
+    origin = ref_first + 16.75 * bench.PERIOD + 0.1 * PS
+    assert bench.continued_edge(ref_first, origin) == pytest.approx(0.25 * bench.PERIOD - 0.1 * PS,
+                                                                    abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("phase", [0.1, 0.3, 0.999])
+def test_restart_outside_the_low_half_raises(phase):
+    with pytest.raises(ValueError):
+        bench.continued_edge(70 * NS, 70 * NS + (16 + phase) * bench.PERIOD)
+
+
+def test_restart_before_the_train_raises():
+    with pytest.raises(ValueError):
+        bench.continued_edge(70 * NS, 60 * NS)
+
+
+CIRCUIT = """westrim core settle
+Vdd vdd 0 pwl(0 0 2e-9 0.7)
+Vref refsrc refmid pwl(0 0 1e-9 0)
+Vref_train refmid 0 pulse(0 0.7 0.999 3e-11 3e-11 2e-9 4e-9)
+Vrun run_src 0 pwl(0 0 2.5e-9 0.7)
+Vpump pump_src 0 pwl(0 0 16e-9 0.7)
+Vdivrst divrst_src 0 pwl(0 0 2e-9 0.7 16e-9 0.7 16.03e-9 0)
+Vpfdrst pfdrst_src pfdrst_mid pwl(0 0 2e-9 0.7)
+Vpfd_release pfdrst_mid 0 pulse(0 -0.7 1 3e-11 3e-11 10 20)
+Itrim 0 xtop.vctrl pulse(0 0 1 5e-11 5e-11 9.5e-10 10)
+.subckt inner a b
+.ends
+.ic v(xtop.xhold.inner)=-0.3 v(xtop.vctrl)=-0.3
+.options method=trap
+.end
+"""
+
+
+def test_restart_deck_continues_every_source():
+    circuit = bench.settle_circuit(CIRCUIT, 0.7)
+    edge = 1 * NS
+    text = bench.restart_deck("ripple_on", circuit, {"xtop.vctrl": 0.369}, 0.7, edge, 5e-3, 100e6,
+                              40 * NS, 1.25 * PS)
+    cards = {line.split()[0].lower(): line for line in text.splitlines() if line.split()}
+    assert cards["vdd"] == "Vdd vsupply 0 sin(0.7 0.005 1e+08 0 0 0)"
+    assert cards["rsupply"] == "Rsupply vsupply vdd 0.5"
+    delay = float(cards["vref_train"].split("(")[1].split()[2])
+    assert delay == pytest.approx(edge - 0.5 * bench.core_deck.EDGE / 0.8, abs=1e-18)
+    assert cards["vrun"].endswith(" 0.7") and cards["vpump"].endswith(" 0.7")
+    assert cards["vdivrst"].endswith(" 0") and cards["itrim"].endswith(" 0")
+    assert ".ic v(xtop.vctrl)=3.690000000000e-01" in text
+    assert "xhold.inner)=-0.3" not in text
+    assert ".ends" in text and "uic" not in text
+    off = bench.restart_deck("ripple_off", circuit, {"xtop.vctrl": 0.369}, 0.7, edge, 0.0, 100e6,
+                             40 * NS, 1.25 * PS)
+    assert "Vdd vsupply 0 0.7\n" in off
+
+
+def test_restart_deck_needs_each_card_once():
+    with pytest.raises(bench.BenchError):
+        bench.with_cards(CIRCUIT.replace("Itrim", "*Itrim"), {"itrim": "Itrim 0 xtop.vctrl 0"})
+    with pytest.raises(bench.BenchError):
+        bench.with_cards(CIRCUIT + "Vrun x 0 0\n", {"vrun": "Vrun run_src 0 0.7"})
+
+
+# SWEEP WINDOWS
+
+@pytest.mark.parametrize("freq, period", [(100e6, 20 * NS), (1e9, 4 * NS), (25e6, 40 * NS),
+                                          (1e6, 1000 * NS), (300e6, 20 * NS)])
+def test_common_period(freq, period):
+    assert bench.common_period(freq) == pytest.approx(period, rel=1e-12)
+
+
+def test_sweep_window_holds_whole_common_periods():
+    for freq in (1e9, 500e6, 200e6, 50e6, 10e6):
+        window = bench.sweep_window(freq)
+        assert window >= bench.SWEEP_MIN_WINDOW - 1e-18
+        assert math.isclose(window / bench.common_period(freq), round(window / bench.common_period(freq)))
+
+
+# SWEEP PLOT INPUT
+
+def test_plot_refuses_a_sweep_without_figures(tmp_path):
+    from benches import plot_ripple
+    path = tmp_path / "sweep.json"
+    path.write_text('{"corner": "tt", "points": [{"freq_hz": 1e6, "peak_v": 0.005, "not_run": "x"}]}')
+    with pytest.raises(plot_ripple.PlotError):
+        plot_ripple.load(path)
+    path.write_text('{"corner": "tt", "points": [{"freq_hz": 1e8, "peak_v": 0.005, "dj_pp_ps": "x"}]}')
+    with pytest.raises(plot_ripple.PlotError):
+        plot_ripple.load(path)
+    path.write_text('{"corner": "tt", "points": [{"freq_hz": 1e8, "peak_v": 0.005, "dj_pp_ps": 2.5,'
+                    ' "kind": "whole transistor deck"}]}')
+    corner, points, measured = plot_ripple.load(path)
+    assert corner == "tt" and measured[0]["dj_pp_ps"] == 2.5
+    plot_ripple.plot(path, tmp_path / "sweep.png")
+    assert (tmp_path / "sweep.png").stat().st_size > 0
