@@ -51,17 +51,17 @@ The plan was read against the specification by reviewers who had no part in it. 
      - C1 holds vdd - vctrl, but the ring is biased from vbp and vbn. With the bias pole near 41 MHz, most of 5 mV at 100 MHz appears across vdd - vbp, about 22 ps peak-to-peak, while a DC pushing bench shows nothing.
      - high
      - A capacitor from vbp to vdd in ``bias_gen``, and pushing measured at DC and with 5 mV at 100 MHz with bias_gen and C1 in place.
-     - The ``vco`` bench (row pushing) at every corner. The ripple row is not built yet.
+     - The ``vco`` bench (row pushing) at every corner. The ``ripple`` bench (``benches/ripple.py``, ``make ripple``) runs the whole transistor deck with 5 mV at 100 MHz through 0.5 ohm: 2.75 ps peak-to-peak at tt and 5.43 ps at ss in its first runs, which failed their ripple-off check (README). It runs outside the sign-off run for its cost, and ripple_jitter stands in ``signoff/pending``.
    * - R9
      - About 800 BSIM-CMG devices put a 350 ns lock run at 23 to 56 minutes a corner, beyond the CI budget on small machines.
      - high
      - Measure the cost of one device-step first, plan the split lock run, settle the ripple run coarsely, and keep long sweeps in make targets.
-     - The cost per device-step and every bench's CPU time are recorded in the README.
+     - The cost per device-step and every bench's CPU time are recorded in the README. The ripple bench settles at the restarts' 1.25 ps step, since the ring's simulated frequency depends on the step, and costs 57 to 110 CPU minutes a corner against the plan's 20 (``cpu_budget`` in ``signoff/pending``).
    * - R10
      - A 0.1% frequency error at the start of the ripple run leaves about 15 ps of TIE transient that outlasts the measuring window.
      - medium
      - Settle with ripple off, save the node voltages, measure with ripple on, and fail the bench unless a ripple-off run from the same state stays under 1 ps.
-     - Not built yet: the ``ripple`` bench.
+     - The ``ripple`` bench saves every node after its settle and restarts the ripple-on and ripple-off runs from them with ``.ic``, and fails when the ripple-off run moves 1 ps or more. In its first runs that check caught a start transient of 1.14 ps at tt and 4.55 ps at ss, from a settle run at a coarser step than the restarts; the settle now runs at the restarts' step, and the rerun is recorded in the README.
    * - S1
      - A 5% supply step at ss in the top band keeps the phase error above the lock window for about 22 cycles, so loss of lock fires while the loop is recovering. The retry moves to a band that cannot reach 4.0 GHz and band_fail ends the clock until reset. Writing sel ends the same way.
      - high
@@ -111,7 +111,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - Kv is 17.5 to 51 GHz/V against the plan's 6, and the control-path noise budget was made at 6 GHz/V.
      - medium
      - Measure first; lower Kv only if the model's rows or the control-path noise share miss.
-     - The ``model`` bench's bandwidth and phase margin rows at every corner and N are met with today's Kv. The noise budget and its control-path share at ss are not built yet (``signoff/pending``).
+     - The ``model`` bench's bandwidth and phase margin rows at every corner and N are met with today's Kv. Its noise budget (``model/noise.py`` from ``benches/isf.py`` and ``benches/noise_sources.py``) prints the control-path share: 5.59 ps at ss at the nominal code and 4.57 ps at ICP2_MAX, mostly the replica amplifier's noise times Kv, against 2.0 ps. The lower Kv that V5 then asks for is not made (``kv_lowering`` in ``signoff/pending``).
    * - V6
      - The vco bench cost 14 to 20 CPU minutes a corner and the loop bench 32, past what a 2-core CI machine can run in 120 minutes.
      - high

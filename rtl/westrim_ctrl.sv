@@ -507,6 +507,8 @@ module westrim_ctrl
   logic [15:0] mon_estimate;
   logic [8:0]  mon_timer_q, mon_timer_d;
   logic [5:0]  best_code_q, best_code_d;
+  logic [5:0]  probe_code_q, probe_code_d;
+  logic [3:0]  misses_q, misses_d;
   logic [15:0] best_estimate_q, best_estimate_d;
   logic        up_q, up_d;
   logic        turned_q, turned_d;
@@ -518,13 +520,13 @@ module westrim_ctrl
   logic        mon_allowed;
 
   assign mon_allowed  = (state_q == StLock) && locked_q && monitor_en && trim_pending_q && !standby;
-  assign candidate    = up_q ? best_code_q + 1'b1 : best_code_q - 1'b1;
-  assign candidate_ok = up_q ? (best_code_q < icp2_max) : (best_code_q > icp2_min);
+  assign candidate    = up_q ? probe_code_q + 1'b1 : probe_code_q - 1'b1;
+  assign candidate_ok = up_q ? (probe_code_q < icp2_max) : (probe_code_q > icp2_min);
 
-  // The trim steps icp2 one code at a time while the estimate falls. A rise, an equal
-  // estimate or a limit returns to the best code, and turns once if the first direction
-  // gave nothing; the trim ends with both neighbours of the best code measured higher
-  // or outside ICP2_MIN to ICP2_MAX.
+  // The trim steps icp2 one code at a time from the last code measured. A code that beats
+  // the best estimate becomes the best; TrimPatience codes in a row that do not, or a limit,
+  // return to the best code, and the trim turns once if the first direction gave nothing.
+  // It ends when both directions have run out so, or at ICP2_MIN or ICP2_MAX.
   always_comb begin
     mon_state_d     = mon_state_q;
     mon_en_d        = mon_allowed;
@@ -532,6 +534,8 @@ module westrim_ctrl
     mon_start       = 1'b0;
     mon_cal         = 1'b0;
     best_code_d     = best_code_q;
+    probe_code_d    = probe_code_q;
+    misses_d        = misses_q;
     best_estimate_d = best_estimate_q;
     up_d            = up_q;
     turned_d        = turned_q;
@@ -564,6 +568,8 @@ module westrim_ctrl
             estimate_d      = mon_estimate;
             best_estimate_d = mon_estimate;
             best_code_d     = icp2;
+            probe_code_d    = icp2;
+            misses_d        = '0;
             up_d            = 1'b1;
             turned_d        = 1'b0;
             improved_d      = 1'b0;
@@ -579,14 +585,19 @@ module westrim_ctrl
 
       MonStep: begin
         if (candidate_ok) begin
-          trim_we     = 1'b1;
-          trim_code   = candidate;
-          mon_timer_d = '0;
-          mon_state_d = MonSettle;
+          trim_we      = 1'b1;
+          trim_code    = candidate;
+          probe_code_d = candidate;
+          mon_timer_d  = '0;
+          mon_state_d  = MonSettle;
         end else if (!improved_q && !turned_q) begin
-          up_d     = !up_q;
-          turned_d = 1'b1;
+          up_d         = !up_q;
+          turned_d     = 1'b1;
+          probe_code_d = best_code_q;
+          misses_d     = '0;
         end else begin
+          // a limit reached past the best code leaves icp2 there, so the best is written back
+          trim_we     = 1'b1;
           trim_done_d = 1'b1;
           trim_finish = 1'b1;
           mon_state_d = MonIdle;
@@ -612,13 +623,19 @@ module westrim_ctrl
             best_estimate_d = mon_estimate;
             estimate_d      = mon_estimate;
             improved_d      = 1'b1;
+            misses_d        = '0;
             mon_state_d     = MonStep;
+          end else if (32'(misses_q) + 1 < TrimPatience) begin
+            misses_d    = misses_q + 1'b1;
+            mon_state_d = MonStep;
           end else begin
-            trim_we = 1'b1;
+            trim_we  = 1'b1;
+            misses_d = '0;
             if (!improved_q && !turned_q) begin
-              up_d        = !up_q;
-              turned_d    = 1'b1;
-              mon_state_d = MonStep;
+              up_d         = !up_q;
+              turned_d     = 1'b1;
+              probe_code_d = best_code_q;
+              mon_state_d  = MonStep;
             end else begin
               trim_done_d = 1'b1;
               trim_finish = 1'b1;
@@ -650,6 +667,8 @@ module westrim_ctrl
       mon_en_q        <= 1'b0;
       mon_timer_q     <= '0;
       best_code_q     <= '0;
+      probe_code_q    <= '0;
+      misses_q        <= '0;
       best_estimate_q <= '0;
       up_q            <= 1'b1;
       turned_q        <= 1'b0;
@@ -662,6 +681,8 @@ module westrim_ctrl
       mon_en_q        <= mon_en_d;
       mon_timer_q     <= mon_timer_d;
       best_code_q     <= best_code_d;
+      probe_code_q    <= probe_code_d;
+      misses_q        <= misses_d;
       best_estimate_q <= best_estimate_d;
       up_q            <= up_d;
       turned_q        <= turned_d;

@@ -68,6 +68,11 @@ package westrim_pkg;
   // WAKE AND TRIM
   localparam int unsigned WakeCycles    = 25;    // 100 ns of bias and ring start
   localparam int unsigned TrimSettle    = 256;
+  // Codes in a row that may measure no lower than the best before the trim turns or ends.
+  // At a count of 4096 the estimate scatters by 1.3 to 1.5% a measurement, about as much as one
+  // code moves the loop's jitter, and a trial of the trim on the noise budget ended within 3% of
+  // the least in every case at 8, against 22% when it stopped at the first higher reading.
+  localparam int unsigned TrimPatience  = 8;
 
   // SEQUENCER STATES
   typedef enum logic [3:0] {

@@ -2,7 +2,7 @@
 
 westrim is a 2.5 to 4.0 GHz clock IP for the mesh network-on-chip of a switch die, on the ASAP7 kit at 0.7 V. It is a self-biased integer-N ring PLL with a dual charge pump, fed by a 250 MHz reference, with an on-chip jitter monitor that lets the control logic trim the proportional-to-integral pump ratio to least jitter. Every analog block is a hand-written SPICE subcircuit of ASAP7 FinFETs, and the control logic is synthesisable SystemVerilog. This is a pre-layout design on predictive models: nothing analog is drawn on ASAP7, and wire loads of 0.15 fF on every local net stand in for layout.
 
-The oscillator rows are met at every corner on transistors, and the control logic passes its self-checking bench (24 cases) and its reset test. The fitted loop model meets bandwidth, phase margin, relock and both monitor rows at tt, ss and ff. The loop settles to within 4.7, 3.6 and 2.6 ps at tt, ss and ff in the settling run (behavioural oscillator and dividers, every other loop block on transistors), and the ten-cycle runs of the whole transistor deck count right at every corner. At ff the first compared cycle of the ten-cycle run takes charge of the wrong sign, and the whole deck corrects the 50 ps step far more slowly than the model, so lock_sign and agreement miss. Those rows, and every row and part not built yet, stand in `signoff/pending`.
+The oscillator rows are met at every corner on transistors, and the control logic passes its self-checking bench (25 cases) and its reset test. The fitted loop model meets bandwidth, phase margin, relock and both monitor rows at tt, ss and ff. The loop settles to within 3.7, 3.1 and 2.2 ps at tt, ss and ff in the settling run (behavioural oscillator and dividers, every other loop block on transistors), and the ten-cycle runs of the whole transistor deck count right and correct with the right sign at every corner. The noise budget, an estimate from simulated device noise, puts the integrated jitter at ss at 5.98 ps where the trim ends and 4.91 ps at the best code, against 5 ps, with the replica amplifier's noise through a high Kv as its largest share. The ripple bench gives 2.7 ps peak-to-peak at tt but has not yet passed its own ripple-off check, and it runs outside sign-off because of its cost. Those rows, and every row and part not built yet, stand in `signoff/pending`.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -112,6 +112,99 @@ Every figure in this table comes from `signoff sim signoff/westrim.toml model --
 
 Relock is the time from wake after 20 µs of standby until the phase error stays under 10 ps, with the wake phase swept over one ring period in eight steps, worst of the sweep. The sweep uses the sampled loop response of `model/loop.py`, which the bench checks against the behavioural deck at the largest wake error for N = 16 and 10. It assumes the first fb edge lags by one ring period plus the wake phase.
 
+### Noise budget and trim
+
+The model bench estimates the loop's random jitter from simulated sensitivities and device noise, since ngspice's devices are silent in transient. The ring's impulse sensitivity function comes from 24 small charge kicks spread over one period of the ring at N = 16, in one transient (`benches/isf.py`). Each kick is placed from the edges seen so far, because the ring runs up to 0.8% off its fitted frequency. The ring's device noise comes from `.noise` on one delay cell with its nodes held at their voltages at several phases of the same cycle, and the ring's phase noise is the cycle's mean of the sensitivity times the noise. Every other loop block's noise comes from `.noise` at its bias point in the locked loop (`benches/noise_sources.py`). The pumps are weighted by their on-time in a reference period, the replica amplifier is referred to vctrl, the vbp buffer to vbp and the hold switch to vctrl. The dividers, PFD and d2s enter as edge timing noise, the input noise of each block's output stage over its edge slope. `model/noise.py` takes each source through its transfer function of the fitted loop at the same corner, sums them and integrates from 10 kHz to 125 MHz at 4.0 GHz.
+
+The trim then runs through the RTL (`model/trim.py`, the logic bench's Verilator build in its trim study mode), with Gaussian output edges whose rms at each icp2 code is the budget's estimate at that code. It starts from the nominal code 41, and jitter_rms_ps is the budget at the code where it ends.
+
+| ps rms, estimate from device noise | tt, code 41 | tt, code 63 | ss, code 41 | ss, code 63 | ff, code 41 | ff, code 63 |
+|---|---|---|---|---|---|---|
+| ring (thermal and flicker through its ISF) | 2.11 | 1.75 | 2.15 | 1.79 | 2.30 | 1.89 |
+| replica amplifier, referred to vctrl | 5.81 | 4.75 | 5.09 | 4.15 | 6.87 | 5.62 |
+| vbp buffer | 2.54 | 2.07 | 2.06 | 1.67 | 2.76 | 2.25 |
+| icp1 pump, icp2 pump | 0.48, 0.62 | 0.39, 0.75 | 0.32, 0.50 | 0.26, 0.59 | 0.69, 0.67 | 0.56, 0.81 |
+| hold switch | 1.00 | 0.82 | 0.85 | 0.70 | 1.08 | 0.89 |
+| dividers, PFD, d2s | 0.008, 0.008, 0.002 | 0.010, 0.010, 0.002 | 0.014, 0.014, 0.003 | 0.017, 0.017, 0.003 | 0.006, 0.006, 0.001 | 0.007, 0.007, 0.001 |
+| control path (pumps, bias, buffer, hold), against 2.0 (design review V5) | 6.47 | 5.32 | 5.59 | 4.57 | 7.55 | 6.16 |
+| total | 6.80 | 5.60 | 5.98 | 4.91 | 7.89 | 6.48 |
+
+| Row or figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| ring phase noise at 1 MHz, free running (dBc/Hz) | | −83.2 | −83.2 | −82.5 |
+| ring flicker corner (kHz) | | 20.1 | 19.8 | 15.3 |
+| code the RTL trim ends at, N = 10 and 16 | | 46, 53 | 45, 41 | 41, 41 |
+| jitter: budget at the trimmed code, N = 16 (ps rms) | at most 5 at ss | 6.04 | 5.98 | 7.89 |
+| trim_optimum (stretch): trimmed jitter above the least of the sweep, worst of N = 10 and 16 (%) | at most 10 | 14.9 | 21.8 | 21.8 |
+| noise sources' CPU, trim's CPU (s) | | 47, 94 | 44, 90 | 53, 93 |
+
+Every figure in these tables comes from `signoff sim signoff/westrim.toml model --corner CORNER` on the files of commit 8a25b7e, one run a corner, on a machine loaded with other simulations. The jitter row misses at ss, and it stands in `signoff/pending`. The least-jitter code is ICP2_MAX (63) at every corner, because a wider loop suppresses the bias noise, which enters as oscillator noise does. The replica amplifier's noise, about 8 nV/√Hz white referred to vctrl, reaches the output multiplied by Kv (17.5 to 51 GHz/V), and it is the largest share at every corner. The control-path share at ss is 5.59 ps at the nominal code, against the 2.0 ps within which design review V5 keeps the plan's Kv, so V5 asks for a lower Kv. That ring change is not made (`kv_lowering` in `signoff/pending`).
+
+The trim steps one code at a time and stops at the first rise. The budget changes by about 1.1% a code, while the monitor's estimate scatters by 1.3 to 1.5% a measurement at a count of 4096, so the trim stops early: at ss it ends at the nominal code. With a count of 16384 it ended at 42, 48 and 52 over three seeds at ss (`model/trim.py` on the ss bench run's tables, outside sign-off). At ICP2_MAX the ss budget is 4.91 ps, under the limit by 0.09 ps.
+
+![output phase noise by source at ss](doc/plots/phase_noise_ss.png)
+
+`doc/plots/phase_noise_ss.png` is written by `benches/plot_noise.py` from the ss model bench run's `noise_budget.json`, at code 63. `doc/plots/trim_tt.png` is written by `make trim-plot` from the tt model bench run's tables: the trim through the RTL with the estimate at every code (trim off), at N = 10 and 16. There the estimate follows the injected jitter within the monitor's scatter, and the trim ends at codes 46 and 53, 14.9 and 7.9% above the least.
+
+![trim against the injected jitter at tt](doc/plots/trim_tt.png)
+
+### Ripple
+
+The ripple bench (`benches/ripple.py`) runs the whole transistor deck at 4.0 GHz. It starts as the loop bench's ten-cycle run does, but with no phase step, runs 16 locked cycles, and saves every node. Two runs then start from the saved nodes with `.ic` for 40 ns at 1.25 ps, one with 5 mV peak at 100 MHz on the supply through 0.5 Ω and one with the same source at DC. dj_pp is the peak-to-peak TIE of clk_out's rising edges against a least-squares line. The bench fails when the ripple-off run moves 1 ps or more, which would mean that its window still holds a start transient (design review R10). The restarts use `.ic` without `uic`, because the kit's devices have internal nodes that `.ic` cannot name and `uic` starts them at 0 V.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| dj_pp, ripple on (ps) | 2.747 | 5.426 | not run | first ripple runs |
+| dj_pp_off, ripple off (ps), bench fails at 1 | 1.138 | 4.554 | not run | same |
+| ripple on less ripple off, edge by edge (ps), diagnostic only | 2.61 | 3.11 | | same |
+| supply current (mA), IR drop on 0.5 Ω (mV) | 2.00, 1.00 | 2.50, 1.25 | | same |
+| CPU: start, settle, both restarts (s) | 73, 2449, 2188 | 67, 1367, 1988 | | same |
+
+"First ripple runs" are `signoff sim signoff/westrim.toml ripple --corner tt` and, at ss, the same bench's settle with its restarts rerun by `benches/ripple.py finish`, on the bench as it stood before its last two changes. Both failed their ripple-off check. The ring's simulated frequency depends on the maximum time step, and those settles ran at 2 and 4 ps while the restarts ran at 1.25 ps, so each restart began about 0.02% off frequency and the loop answered it. The settle now runs at the restarts' step, and a check compares the ripple-off run's first edges with the settle's own continuation. On a short tt deck the two then agreed within 0.016 ps. The ff run was stopped during its settle.
+
+The bench costs 57 to 78 CPU minutes a corner as it was run, and about 110 at tt with the settle at 1.25 ps. Three corners would put the sign-off run far past its 200 CPU minutes, so the bench is named `ripple_deck` in `signoff/westrim.toml`, a name no row reads, and runs outside sign-off as `make ripple CORNER=C`. The ripple_jitter row stands in `signoff/pending`.
+
+`make ripple-sweep` restarts the tt bench's saved state with ripple on. It ran from the first tt ripple run, so every point carries that run's restart step, and its figures are upper bounds (the ripple-off floor over 20 ns was 0.47 ps).
+
+| Ripple | dj_pp (ps) | Window | Kind |
+|---|---|---|---|
+| 1 GHz, 5 mV | 1.13 | 20 ns | transistors, whole deck |
+| 500 MHz, 5 mV | 1.50 | 20 ns | same |
+| 200 MHz, 5 mV | 2.31 | 20 ns | same |
+| 100 MHz, 2.5 mV | 1.45 | 20 ns | same |
+| 100 MHz, 5 mV | 2.747 (the bench's own run) | 40 ns | same |
+| 100 MHz, 10 mV | 5.25 | 20 ns | same |
+| 50 MHz, 5 mV | 2.38 | 20 ns | same |
+| 25 MHz, 5 mV | not run | | |
+| 1, 2, 5 and 10 MHz, 5 mV | not run | | settling-run deck, behavioural oscillator with fitted pushing |
+
+![ripple sweep at tt](doc/plots/ripple_sweep.png)
+
+`doc/plots/ripple_sweep.png` is written by `benches/plot_ripple.py` from the sweep's JSON.
+
+### Wire loads
+
+`doc/wire_load.md` gives every row's figure and margin with the wire loads at 0.15 and 0.3 fF side by side, with the runs that made them.
+
+### Crossings
+
+Each block's shortest bench ran once, outside CI, at four crossings of the specification's ranges (`make crossings`, `benches/crossings.py`): ss at −40 °C (ss_cold), ff at 125 °C and 0.665 V (ff_hot_low), ss with R and C at −20% (ss_rc_low) and ff with R and C at +20% (ff_rc_high). `signoff sim` refuses `--at rscale` and `--at cscale` for a deck bench, because it reads only the deck's own text, so for those two crossings of a deck bench the deck that signoff wrote at ss or ff was run with its rscale and cscale lines changed (marked "stand-in"). The deck benches of refbuf, pfd, lock_det and delay_cell hold no R or C of their own, so the stand-in equals the corner there.
+
+| Block (bench) | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|
+| refbuf | works, delay 13.9 ps | works, 11.9 ps | works (stand-in) | works (stand-in) |
+| pfd | works, reset 51.8 ps | works, 44.8 ps | works (stand-in) | works (stand-in) |
+| hold | works, droop −0.033 mV over 20 µs | works, −0.123 mV | works (stand-in) | works (stand-in) |
+| lock_det | works, flags at 60 ps, none at 30 | works, same | works (stand-in), no flag at 60 ps | works (stand-in), early flag at 30 ps |
+| delay_cell | works, 45.3 ps | works, 16.5 ps | works (stand-in), 25.8 ps | works (stand-in), 28.6 ps |
+| d2s | works, duty 49.84% | works, 50.31% | works (stand-in), 50.04% | works (stand-in), 49.82% |
+| div2 | works, to 24 GHz | works, to 32 GHz | not run | not run |
+| cp, div58 | not run | not run | not run | not run |
+| ring and bias_gen (kick) | **fails**: band 0 stops at the fast end of the span | **misses vco_low**: band 7's slow end at 2.754 GHz | works, 1.755 to 7.14 GHz | works, 0.561 to 9.08 GHz |
+| coarse_dly, vcdl, edge_cmp (monitor_fe) | works; offset 4.05 ps, largest fine step 0.81 ps, largest coarse step 15.7 ps | works; offset 3.08 ps | works; offset 3.91 ps, fine range 47.1 ps | works; offset 2.61 ps |
+
+At ss_cold the ring in band 0 makes three edges at vdd − vctrl = 0.45 V and then stops with both outputs at 0.318 V, so the cell's gain is below one there; band 0 still reaches 4.78 GHz at 0.42 V. At ff_hot_low the loads and tail run near threshold at the span's slow end, where current rises steeply with temperature. Both stand in `signoff/pending` with their proposed fixes. lock_det's window moves with temperature: at 125 °C (ss, ss_rc_low) a 60 ps error raises no flag, and at −40 °C (ff, ff_rc_high) a 30 ps lead raises one; no row of the specification judges it. The comparator offsets are over the fine range's 3 ps budget at three crossings, as at tt and ss (`comparator_offset`). cp and div58 were run at ss only, and div2 at the two temperature crossings only, before the runs were stopped to free the machine for CI. The runs are in `build/crossings/` of the machine that made them, not committed.
+
 ### Charge pump, hold and front end
 
 | Figure | tt | ss | ff | Run | Kind |
@@ -192,6 +285,10 @@ Other targets run outside CI:
 | `make agreement-trim-ends BASE=FOLDER CORNER=tt` | the ten-cycle run and model step at ICP2_MIN and ICP2_MAX (design review R7) |
 | `make logic`, `make logic-synth` | the logic bench, and a Yosys synthesis check of `rtl/` |
 | `make cosim`, `make cold-start` | the d_cosim library of the control logic, and the cold start in the model deck |
+| `make ripple CORNER=tt` | the ripple bench at one corner, 80 to 110 CPU minutes |
+| `make ripple-sweep [BASE=FOLDER]` | ripple-on runs from the saved state of a tt ripple bench run, over frequency and amplitude, and `doc/plots/ripple_sweep.png` |
+| `make trim-plot [BASE=FOLDER]` | the trim through the RTL on a tt model bench run's budget tables, with the estimate at every code, and `doc/plots/trim_tt.png` |
+| `make crossings` | each block's shortest bench at the four crossings and at ss and ff, about 4 CPU hours |
 
 CI runs `.ci/run`, which installs the pinned Python packages, checks the tools, runs `make test` and prints `signoff/pending`.
 
@@ -202,11 +299,11 @@ The project needs these tools on the PATH: ngspice (45, with OSDI and XSPICE), O
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file, plus the `ring` and `westrim_core` parents |
-| `benches/` | plain ngspice decks for each block; command benches (vco, kick, pump, monitor_fe, model, loop, logic, model_loop); the ngspice runner `spice_run.py`, the whole-deck writer `core_deck.py`, the front-end measurements `frontend.py`, the measurement code `measure.py`, the cold start and the plot scripts |
-| `model/` | Verilog-A oscillator, per-corner fit, register codes and their generator, behavioural loop deck writer, linear loop equations, and the monitor model |
+| `benches/` | plain ngspice decks for each block; command benches (vco, kick, pump, monitor_fe, model, loop, logic, model_loop, ripple); the ngspice runner `spice_run.py`, the whole-deck writer `core_deck.py`, the front-end measurements `frontend.py`, the ring's noise `isf.py`, the other blocks' noise `noise_sources.py`, the measurement code `measure.py`, the crossing driver `crossings.py`, the wire-load table `wire_table.py`, the cold start and the plot scripts |
+| `model/` | Verilog-A oscillator, per-corner fit, register codes and their generator, behavioural loop deck writer, linear loop equations, the noise budget (`noise.py`), the trim study through the RTL (`trim.py`), and the monitor model |
 | `rtl/`, `tb/` | control logic and monitor engine; the Verilator logic bench, the monitor's unit bench and the Icarus reset test |
 | `signoff/` | `westrim.toml`, the locked limits copy and the pending list |
-| `doc/` | design review table, design failures, plots (`lock_tt.png` by `benches/plot_lock.py` from the tt loop runs, `tuning.png` by `benches/plot_tuning.py` from the vco bench logs, `cold_sequence_tt.png` by `benches/cold_sequence.py`) |
+| `doc/` | design review table, design failures, plots (`lock_tt.png` by `benches/plot_lock.py` from the tt loop runs, `tuning.png` by `benches/plot_tuning.py` from the vco bench logs, `cold_sequence_tt.png` by `benches/cold_sequence.py`, `phase_noise_ss.png` by `benches/plot_noise.py`, `trim_tt.png` by `make trim-plot`, `ripple_sweep.png` by `make ripple-sweep`); `wire_load.md` with its table from `benches/wire_table.py` |
 | `tests/` | pytest tests of the measurement code, the runner, the fit and loop equations, the monitor model against the RTL, and the logic bench's parsers, with their input cases |
 
 ## Registers
@@ -264,6 +361,6 @@ Standby opens the hold switch and stops pumps, ring, bias, dividers, the fb coun
 
 Each edge_cmp is clocked by its delayed reference and samples clk_out, so hit_top and hit_bot are 1 when the output was high at the delayed edge. They show that decision two delayed edges later and hold it for a reference period. The logic inverts them on the way into the monitor, which counts a hit when the delayed edge leads the output's rising edge, and every window waits 48 reference cycles after a code change, well past the comparators' pipeline.
 
-Once locked, the monitor calibrates and measures, and the trim steps ICP2 one code at a time, starting upwards and waiting 256 cycles before each measurement. It keeps going while the estimate falls. A rise, an equal estimate or a limit returns ICP2 to the best code, and the trim turns once if the first direction brought nothing. It ends with both neighbours of the best code measured higher or outside the limits. A monitor failure restores the best code and ends the trim.
+Once locked, the monitor calibrates and measures, and the trim steps ICP2 one code at a time, starting upwards and waiting 256 cycles before each measurement. Each step starts from the last code measured, and a code whose estimate is below the best becomes the best. Eight codes in a row that are not below it, or a limit, return ICP2 to the best code, and the trim turns once if the first direction brought nothing; it ends when both directions have run out so. The estimate scatters by 1.3 to 1.5% a measurement at a count of 4096, about as much as one code moves the loop's jitter, so a single higher reading does not end a slope. A monitor failure restores the best code and ends the trim.
 
 fb_clk edges reach the reference domain through a 12-bit Gray counter clocked by fb_clk, sampled by a two-flop synchroniser and decoded to binary. Each fb edge changes one bit, so a sample taken during an edge reads either neighbour count. In the logic bench we check the count against the edges the bench drives, at one, near one and 4.8 edges a reference cycle, with fb edges on the reference edge and 1 ps to either side, and we check that every counter step changes exactly one bit.

@@ -159,3 +159,20 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **Vectors made after an operating point land in its plot.** An `op` after the transient in the hold bench put the bench's failure count out of reach ("&fails: no such variable"). The run-mode operating point now runs first and passes its result on in a shell variable.
 - **ngspice in a subfolder found no `.spiceinit`.** Outside sign-off, ngspice runs started in a subfolder of the run folder did not load the BSIM-CMG model, and the front-end run failed with "Unknown model type bsimcmg_va". The sign-off runs were not affected, and the development environment now sets HOME to the run folder.
 - **The sign-off run was over 200 CPU minutes.** Three attempts cut the cost. The vco bench went from about 44, 30 and 79 to 18.0, 15.6 and 31.5 million device-steps (tt, ss, ff). The comparator window came from `.noise` instead of transient seeds, under 240 CPU s a corner for the front end. The loop bench's fit now leaves out the pump balance run, which its model step does not use (about 130 s a corner). Its whole deck runs at 4 ps at ss, where 2 ps had been used, and at 1.5 ps at ff from the start, where a failed 2 ps attempt had come first. The finer fb pacing of the settling run and the longer ten-cycle run took back part of that. The sign-off loop runs cost 3428, 2993 and 3624 CPU s on a loaded machine, which put the sum near 228 CPU minutes. The CI run of the same files, with fewer simulations beside it, took 2854, 2347 and 2957 s for the loop bench and 191.5 CPU minutes in all, under 200 with a small margin.
+
+## Noise, ripple, crossings and wire loads
+
+- **A comparator trial hung at ss with the wire loads doubled.** The model bench stopped with "pair unresolved at the end of the trial: difference 0.043 V": one bisection trial of the comparator offsets sat so close to the flip that the sense amplifier was still balanced 200 ps after its clock. Such a trial lies within the metastable window of the flip, so the front end now takes a hung trial as the flip and closes that comparator's bracket there, and a pair that hangs anywhere else still fails.
+- **The ring's kicks delivered up to 14% too much charge.** ngspice sets no breakpoints for a source changed by `alter` during a run, so a sharp current pulse was sampled unevenly. The kicks are now smooth 8 ps pulses, whose charge holds wherever the steps fall.
+- **The kick schedule wrapped through the period at ff.** The ring runs up to 0.8% off its fitted frequency, so kicks placed from the fitted period drifted twice through the cycle. The run now pauses before each kick and places it from the edges seen so far. An early ff kick at 4 ns also read 50% high, because the ring had not settled; the first kick now waits until it has (7.1 ns at ff).
+- **The ISF run stopped with a NaN at 4 ps.** At tt the longer kick run stopped at 22.5 ns with a NaN at the bias generator, so it runs at 2 ps at every corner.
+- **The per-node flicker sum was unstable.** Summing each output's flicker density against the ISF nearly cancels over the cycle, and two tt runs whose kick phases differed by a few degrees gave 4.9e5 and 1.2e5 rad² Hz². Each device's flicker is now one source reaching both outputs, which moved by 1.6% between the same runs.
+- **The ripple bench failed its own ripple-off check.** The ripple-off run moved 1.138 ps at tt and 4.554 ps at ss. The ring's simulated frequency depends on the maximum step, and the settles ran at 2 and 4 ps while the restarts ran at 1.25 ps, so each restart began about 0.02% off frequency. The settle now runs at the restarts' step, and the ripple-off run's first edges are checked against the settle's own continuation.
+- **A `uic` restart moved the ring's edges by 0.9 ps.** The kit's devices have internal nodes that `.ic` cannot name, and under `uic` they start at 0 V. The restarts use `.ic` without `uic`, which followed the original run within 0.01 ps on an inverter ring of the kit. A snapshot restart (`snsave`, `snload`) moved vctrl by 0.18 mV at its first point and was dropped.
+- **The ripple bench printed elapsed time as CPU.** The restarts' "CPU" was ngspice's transient analysis time, which is elapsed time. They are now printed as elapsed, and the pair's CPU is printed as `cpu_restarts_s`.
+- **The logic bench's monitor cases never ran at the count they wrote.** They wrote MON_N on the two edges after reset, which the reset synchroniser drops, so they always ran at 4096. The dead write is gone; at 1024 the `trim_limit` case would stop early, because near 10 ps the estimate scatters as much as the case's 0.4 ps a code.
+- **The trim stopped early on the noise budget.** The budget changes by about 1.1% a code near the nominal code, while the monitor's estimate scatters by 1.3 to 1.5% a measurement, so the one-code trim read a rise and stopped. At ss it ended at the nominal code (5.98 ps against 4.91 ps at ICP2_MAX), a count of 16384 took it only to codes 42 to 52, and letting three codes in a row read no lower took it to 46 to 59. The trim now steps from the last code measured and stops after eight such codes, which on the ss tables ended at 62 and 63 over three seeds.
+- **The control-path noise is over its budget.** The replica amplifier's white noise, about 8 nV/√Hz referred to vctrl, times Kv gives 5.1 ps at ss against the control path's 2.0 ps. Design review V5's lower Kv is not made.
+- **The ring stops at ss and −40 °C.** In band 0 at vdd − vctrl = 0.45 V the kick bench's ring made three edges and settled with both outputs at 0.318 V. A clamp of the control span near 0.42 V or a wider input pair is proposed, not made.
+- **vco_low misses at ff, 125 °C and 0.665 V.** Band 7's slow end runs at 2.754 GHz, because the loads and tail run near threshold there and their current rises steeply with temperature. A lower slow end of the span or larger band capacitors are proposed, not made.
+- **signoff cannot set rscale or cscale for a deck bench.** It reads only the deck's own text, so the passive crossings of the deck benches run the deck that signoff wrote at ss or ff with those two lines changed.
