@@ -130,8 +130,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="rows at 1x and 2x wire load, side by side")
     parser.add_argument("--single", nargs="+", required=True, help="values.csv files at 1x")
     parser.add_argument("--double", nargs="+", required=True, help="values.csv files at 2x")
+    parser.add_argument("--leave-out", nargs="*", default=[], help="rows given elsewhere")
     arguments = parser.parse_args(argv)
     limits = read_limits()
+    for name in arguments.leave_out:
+        if name not in limits:
+            raise TableError(f"no row {name}")
+        del limits[name]
     lines = compare(read_values(arguments.single), read_values(arguments.double), limits)
     if not lines:
         raise TableError("no row in either table")

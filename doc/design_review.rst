@@ -116,7 +116,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The vco bench cost 14 to 20 CPU minutes a corner and the loop bench 32, past what a 2-core CI machine can run in 120 minutes.
      - high
      - The split loop bench, a cheaper vco bench, and every command bench printing cpu_s.
-     - Each command bench prints cpu_s, and the README records each bench's CPU from the CI run. The sum is 191.5 CPU minutes, under the 200 allowed, mostly the loop bench at 39 to 49 CPU minutes a corner. On a machine loaded with other simulations the same benches cost up to a fifth more.
+     - Each command bench prints cpu_s, and the README records each bench's CPU from the CI run. The CI run of a9a61aa took 245.6 CPU minutes, over the 200 allowed, mostly the loop bench at 44 to 54 CPU minutes a corner and the model bench, which now runs the noise budget and the trim, at 17 to 20. The ripple bench, at 57 to 110 CPU minutes a corner, runs outside the sign-off run. ``cpu_budget`` stands in ``signoff/pending``.
    * - V7
      - The comparator window came from an assumed 2 mV of input noise.
      - medium

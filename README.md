@@ -2,7 +2,7 @@
 
 westrim is a 2.5 to 4.0 GHz clock IP for the mesh network-on-chip of a switch die, on the ASAP7 kit at 0.7 V. It is a self-biased integer-N ring PLL with a dual charge pump, fed by a 250 MHz reference, with an on-chip jitter monitor that lets the control logic trim the proportional-to-integral pump ratio to least jitter. Every analog block is a hand-written SPICE subcircuit of ASAP7 FinFETs, and the control logic is synthesisable SystemVerilog. This is a pre-layout design on predictive models: nothing analog is drawn on ASAP7, and wire loads of 0.15 fF on every local net stand in for layout.
 
-The oscillator rows are met at every corner on transistors, and the control logic passes its self-checking bench (25 cases) and its reset test. The fitted loop model meets bandwidth, phase margin, relock and both monitor rows at tt, ss and ff. The loop settles to within 3.7, 3.1 and 2.2 ps at tt, ss and ff in the settling run (behavioural oscillator and dividers, every other loop block on transistors), and the ten-cycle runs of the whole transistor deck count right and correct with the right sign at every corner. The noise budget, an estimate from simulated device noise, puts the integrated jitter at ss at 5.98 ps where the trim ends and 4.91 ps at the best code, against 5 ps, with the replica amplifier's noise through a high Kv as its largest share. The ripple bench gives 2.7 ps peak-to-peak at tt but has not yet passed its own ripple-off check, and it runs outside sign-off because of its cost. Those rows, and every row and part not built yet, stand in `signoff/pending`.
+The oscillator rows are met at every corner on transistors, and the control logic passes its self-checking bench (25 cases) and its reset test. The fitted loop model meets bandwidth, phase margin, relock and both monitor rows at tt, ss and ff. The loop settles to within 3.7, 3.1 and 2.2 ps at tt, ss and ff in the settling run (behavioural oscillator and dividers, every other loop block on transistors), and the ten-cycle runs of the whole transistor deck count right and correct with the right sign at every corner. The noise budget, an estimate from simulated device noise, puts the integrated jitter at ss at 4.91 ps where the trim through the RTL ends, against 5 ps, with the replica amplifier's noise through a high Kv as its largest share. The ripple bench gives 2.7 ps peak-to-peak at tt but has not yet passed its own ripple-off check, and it runs outside sign-off because of its cost. Those rows, and every row and part not built yet, stand in `signoff/pending`.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -133,18 +133,17 @@ The trim then runs through the RTL (`model/trim.py`, the logic bench's Verilator
 |---|---|---|---|---|
 | ring phase noise at 1 MHz, free running (dBc/Hz) | | −83.2 | −83.2 | −82.5 |
 | ring flicker corner (kHz) | | 20.1 | 19.8 | 15.3 |
-| code the RTL trim ends at, N = 10 and 16 | | 46, 53 | 45, 41 | 41, 41 |
-| jitter: budget at the trimmed code, N = 16 (ps rms) | at most 5 at ss | 6.04 | 5.98 | 7.89 |
-| trim_optimum (stretch): trimmed jitter above the least of the sweep, worst of N = 10 and 16 (%) | at most 10 | 14.9 | 21.8 | 21.8 |
-| noise sources' CPU, trim's CPU (s) | | 47, 94 | 44, 90 | 53, 93 |
+| code the RTL trim ends at, N = 10 and 16 | | 63, 62 | 59, 63 | 62, 63 |
+| jitter: budget at the trimmed code, N = 16 (ps rms) | at most 5 at ss | 5.64 | 4.91 | 6.48 |
+| trim_optimum (stretch): trimmed jitter above the least of the sweep, worst of N = 10 and 16 (%) | at most 10 | 0.70 | 2.69 | 0.71 |
 
-Every figure in these tables comes from `signoff sim signoff/westrim.toml model --corner CORNER` on the files of commit 8a25b7e, one run a corner, on a machine loaded with other simulations. The jitter row misses at ss, and it stands in `signoff/pending`. The least-jitter code is ICP2_MAX (63) at every corner, because a wider loop suppresses the bias noise, which enters as oscillator noise does. The replica amplifier's noise, about 8 nV/√Hz white referred to vctrl, reaches the output multiplied by Kv (17.5 to 51 GHz/V), and it is the largest share at every corner. The control-path share at ss is 5.59 ps at the nominal code, against the 2.0 ps within which design review V5 keeps the plan's Kv, so V5 asks for a lower Kv. That ring change is not made (`kv_lowering` in `signoff/pending`).
+The budget tables above come from `signoff sim signoff/westrim.toml model --corner CORNER` on the files of commit 8a25b7e, one run a corner, on a machine loaded with other simulations. The trim's codes, jitter and trim_optimum come from the CI run of commit a9a61aa, whose budgets equal those runs'. The least-jitter code is ICP2_MAX (63) at every corner, because a wider loop suppresses the bias noise, which enters as oscillator noise does. The replica amplifier's noise, about 8 nV/√Hz white referred to vctrl, reaches the output multiplied by Kv (17.5 to 51 GHz/V), and it is the largest share at every corner. The jitter row is met at ss with 0.09 ps to spare, at the top of the trim range. The control-path share at ss is 5.59 ps at the nominal code, against the 2.0 ps within which design review V5 keeps the plan's Kv, so V5 asks for a lower Kv. That ring change is not made (`kv_lowering` in `signoff/pending`), and it is what would give the jitter row a real margin.
 
-The trim steps one code at a time and stops at the first rise. The budget changes by about 1.1% a code, while the monitor's estimate scatters by 1.3 to 1.5% a measurement at a count of 4096, so the trim stops early: at ss it ends at the nominal code. With a count of 16384 it ended at 42, 48 and 52 over three seeds at ss (`model/trim.py` on the ss bench run's tables, outside sign-off). At ICP2_MAX the ss budget is 4.91 ps, under the limit by 0.09 ps.
+The budget changes by about 1.1% a code near the nominal code, while the monitor's estimate scatters by 1.3 to 1.5% a measurement at a count of 4096. A trim that stopped at the first code measured no lower than the best therefore stopped early: at ss it ended at the nominal code (5.98 ps, model bench runs of commit 8a25b7e), and a count of 16384 took it only to codes 42, 48 and 52 over three seeds. Letting three codes in a row read no lower took it to 46 to 59. The trim now stops after eight such codes, which ended at 62 or 63 over three seeds on the ss tables (`model/trim.py` on the ss bench run's tables, outside sign-off).
 
 ![output phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
-`doc/plots/phase_noise_ss.png` is written by `benches/plot_noise.py` from the ss model bench run's `noise_budget.json`, at code 63. `doc/plots/trim_tt.png` is written by `make trim-plot` from the tt model bench run's tables: the trim through the RTL with the estimate at every code (trim off), at N = 10 and 16. There the estimate follows the injected jitter within the monitor's scatter, and the trim ends at codes 46 and 53, 14.9 and 7.9% above the least.
+`doc/plots/phase_noise_ss.png` is written by `benches/plot_noise.py` from the ss model bench run's `noise_budget.json`, at code 63. `doc/plots/trim_tt.png` is written by `make trim-plot` from the tt model bench run's tables: the trim through the RTL with the estimate at every code (trim off), at N = 10 and 16. There the estimate follows the injected jitter within the monitor's scatter, and the trim ends at codes 63 and 62, 0.0 and 0.7% above the least.
 
 ![trim against the injected jitter at tt](doc/plots/trim_tt.png)
 
@@ -252,17 +251,18 @@ The refbuf, pfd, lock_det, delay_cell and div figures are from the earlier runs 
 
 ## Simulation cost
 
-Every command bench prints its CPU seconds (cpu_s, its own process and its ngspice children). The figures below come from the CI run of commit 1b545ae on a clean clone, in which `signoff run` ran the benches its rows name (vco, model, loop and logic) at the three corners side by side on 8 cores. Two ten-cycle runs at the trim ends ran beside it for its first 25 minutes.
+Every command bench prints its CPU seconds (cpu_s, its own process and its ngspice children). The figures below come from the CI run of commit a9a61aa on a clean clone, in which `signoff run` ran the benches its rows name (vco, model, loop and logic) at the three corners side by side on 8 cores. A ripple bench run and a 2x loop run, both at the lowest priority, and a trim plot ran beside it.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 448 s | 361 s | 818 s |
-| model | 497 s | 440 s | 686 s |
-| loop | 2854 s | 2347 s | 2957 s |
-| loop parts: fit, settling run, ten-cycle run | 74, 1173, 1605 s | 71, 1339, 935 s | 93, 1081, 1781 s |
-| logic (once) | 83 s | | |
+| vco | 647 s | 555 s | 1062 s |
+| model | 1123 s | 1034 s | 1204 s |
+| model parts: front end, ring noise (N = 16), other sources (N = 16), trim | 201, 92, 46, 103 s | 209, 117, 41, 82 s | 175, 110, 50, 85 s |
+| loop | 3102 s | 2665 s | 3217 s |
+| loop parts: fit, settling run, ten-cycle run | 96, 1415, 1590 s | 97, 1644, 921 s | 124, 1293, 1797 s |
+| logic (once) | 125 s | | |
 
-The CI run took 50.5 minutes of wall time from `.ci/run` to its end, and the whole sign-off run took 191.5 CPU minutes, under the 200 within which a 2-core CI machine finishes in its 120 minutes. The loop bench is the dearest part, 39 to 49 CPU minutes a corner. The same benches cost more in the previous CI run and in the sign-off loop runs (vco 977 s and loop 3624 s at ff, for instance), which shared the machine with more simulations; the margin to 200 is small on a loaded machine. Block benches and the pump and front-end benches are not run by `signoff run`. From their own runs: pump 212 s at ss and 389 s at ff (1624 s at tt with ten seeds and the tolerance check), monitor_fe 309, 324 and 288 s, made on a machine at a load average of 8 to 13.
+The CI run took 55.7 minutes of wall time from `.ci/run` to its end, and the whole sign-off run took 245.6 CPU minutes, over the 200 within which a 2-core CI machine finishes in its 120 minutes (`cpu_budget` in `signoff/pending`). Against the previous CI run, the model bench now also runs the ring's noise and the other blocks' noise at N = 10 and 16 and the trim through the RTL, 520 to 630 CPU s a corner more. The vco bench cost 30 to 54% more and the loop bench 9 to 14% more than in the previous CI run with the same figures, on a machine that was not idle. The ripple bench is not in the sign-off run: it costs 57 to 78 CPU minutes a corner as first run and about 110 at tt with its settle at the restarts' step. Block benches and the pump and front-end benches are not run by `signoff run`. From their own runs: pump 212 s at ss and 389 s at ff (1624 s at tt with ten seeds and the tolerance check), monitor_fe 309, 324 and 288 s, cp 388 s and div58 571 s at ss, made on a machine at a load average of 8 to 13.
 
 The whole transistor deck holds about 880 devices. It starts with no operating point, from zero with a 2 ns supply ramp and the logic in reset (`benches/core_deck.py`). Over 31 ns it runs at a 2 ps maximum step at tt, 5 ps at ss and 1.5 ps at ff; it stops with a NaN from the device models at 3 and 4 ps at tt and 2 ps at ff. The loop bench's settling run holds about 390 devices and took 97,415 points for 184 reference cycles at tt. The vco bench now holds its step at 50 points a cycle up to 4 ps at tt and ss, and 3 ps (divider runs) or 2 ps at ff, and takes 18.0, 15.6 and 31.5 million device-steps at tt, ss and ff, against about 44, 30 and 79 million before.
 
