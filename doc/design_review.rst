@@ -51,17 +51,17 @@ The plan was read against the specification by reviewers who had no part in it. 
      - C1 holds vdd - vctrl, but the ring is biased from vbp and vbn. With the bias pole near 41 MHz, most of 5 mV at 100 MHz appears across vdd - vbp, about 22 ps peak-to-peak, while a DC pushing bench shows nothing.
      - high
      - A capacitor from vbp to vdd in ``bias_gen``, and pushing measured at DC and with 5 mV at 100 MHz with bias_gen and C1 in place.
-     - The ``vco`` bench (row pushing) at every corner. The ``ripple`` bench (``benches/ripple.py``, ``make ripple``) runs the whole transistor deck with 5 mV at 100 MHz through 0.5 ohm: 2.75 ps peak-to-peak at tt and 5.43 ps at ss in its first runs, which failed their ripple-off check (README). It runs outside the sign-off run for its cost, and ripple_jitter stands in ``signoff/pending``.
+     - The ``vco`` bench (row pushing) at every corner. The ``ripple`` bench (``benches/ripple.py``, ``make ripple``) runs the whole transistor deck with 5 mV at 100 MHz through 0.5 ohm: 2.75 ps peak-to-peak at tt and 5.43 ps at ss in its first runs, which failed their ripple-off check, and 2.752 ps at tt in its rerun, which passed it (README). It runs outside the sign-off run for its cost, and ripple_jitter stands in ``signoff/pending``.
    * - R9
      - About 800 BSIM-CMG devices put a 350 ns lock run at 23 to 56 minutes a corner, beyond the CI budget on small machines.
      - high
      - Measure the cost of one device-step first, plan the split lock run, settle the ripple run coarsely, and keep long sweeps in make targets.
-     - The cost per device-step and every bench's CPU time are recorded in the README. The ripple bench settles at the restarts' 1.25 ps step, since the ring's simulated frequency depends on the step, and costs 57 to 110 CPU minutes a corner against the plan's 20 (``cpu_budget`` in ``signoff/pending``).
+     - The cost per device-step and every bench's CPU time are recorded in the README. The ripple bench settles at the restarts' 1.25 ps step, since the ring's simulated frequency depends on the step, and costs 57 to 93 CPU minutes a corner against the plan's 20 (``cpu_budget`` in ``signoff/pending``).
    * - R10
      - A 0.1% frequency error at the start of the ripple run leaves about 15 ps of TIE transient that outlasts the measuring window.
      - medium
      - Settle with ripple off, save the node voltages, measure with ripple on, and fail the bench unless a ripple-off run from the same state stays under 1 ps.
-     - The ``ripple`` bench saves every node after its settle and restarts the ripple-on and ripple-off runs from them with ``.ic``, and fails when the ripple-off run moves 1 ps or more. In its first runs that check caught a start transient of 1.14 ps at tt and 4.55 ps at ss, from a settle run at a coarser step than the restarts; the settle now runs at the restarts' step, and the rerun is recorded in the README.
+     - The ``ripple`` bench saves every node after its settle and restarts the ripple-on and ripple-off runs from them with ``.ic``, and fails when the ripple-off run moves 1 ps or more. In its first runs that check caught a start transient of 1.14 ps at tt and 4.55 ps at ss, from a settle run at a coarser step than the restarts. The settle now runs at the restarts' step, and the rerun at tt gives 0.167 ps without ripple and 2.752 ps with it (README); ss and ff have not run with it.
    * - S1
      - A 5% supply step at ss in the top band keeps the phase error above the lock window for about 22 cycles, so loss of lock fires while the loop is recovering. The retry moves to a band that cannot reach 4.0 GHz and band_fail ends the clock until reset. Writing sel ends the same way.
      - high
@@ -116,7 +116,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The vco bench cost 14 to 20 CPU minutes a corner and the loop bench 32, past what a 2-core CI machine can run in 120 minutes.
      - high
      - The split loop bench, a cheaper vco bench, and every command bench printing cpu_s.
-     - Each command bench prints cpu_s, and the README records each bench's CPU from the CI run. The CI run of a9a61aa took 245.6 CPU minutes, over the 200 allowed, mostly the loop bench at 44 to 54 CPU minutes a corner and the model bench, which now runs the noise budget and the trim, at 17 to 20. The ripple bench, at 57 to 110 CPU minutes a corner, runs outside the sign-off run. ``cpu_budget`` stands in ``signoff/pending``.
+     - Each command bench prints cpu_s, and the README records each bench's CPU from the CI run. The CI run of a9a61aa took 245.6 CPU minutes, over the 200 allowed, mostly the loop bench at 44 to 54 CPU minutes a corner and the model bench, which now runs the noise budget and the trim, at 17 to 20. The ripple bench, at 57 to 93 CPU minutes a corner, runs outside the sign-off run. ``cpu_budget`` stands in ``signoff/pending``.
    * - V7
      - The comparator window came from an assumed 2 mV of input noise.
      - medium

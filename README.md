@@ -2,7 +2,7 @@
 
 westrim is a 2.5 to 4.0 GHz clock IP for the mesh network-on-chip of a switch die, on the ASAP7 kit at 0.7 V. It is a self-biased integer-N ring PLL with a dual charge pump, fed by a 250 MHz reference, with an on-chip jitter monitor that lets the control logic trim the proportional-to-integral pump ratio to least jitter. Every analog block is a hand-written SPICE subcircuit of ASAP7 FinFETs, and the control logic is synthesisable SystemVerilog. This is a pre-layout design on predictive models: nothing analog is drawn on ASAP7, and wire loads of 0.15 fF on every local net stand in for layout.
 
-The oscillator rows are met at every corner on transistors, and the control logic passes its self-checking bench (25 cases) and its reset test. The fitted loop model meets bandwidth, phase margin, relock and both monitor rows at tt, ss and ff. The loop settles to within 3.7, 3.1 and 2.2 ps at tt, ss and ff in the settling run (behavioural oscillator and dividers, every other loop block on transistors), and the ten-cycle runs of the whole transistor deck count right and correct with the right sign at every corner. The noise budget, an estimate from simulated device noise, puts the integrated jitter at ss at 4.91 ps where the trim through the RTL ends, against 5 ps, with the replica amplifier's noise through a high Kv as its largest share. The ripple bench gives 2.7 ps peak-to-peak at tt but has not yet passed its own ripple-off check, and it runs outside sign-off because of its cost. Those rows, and every row and part not built yet, stand in `signoff/pending`.
+The oscillator rows are met at every corner on transistors, and the control logic passes its self-checking bench (25 cases) and its reset test. The fitted loop model meets bandwidth, phase margin, relock and both monitor rows at tt, ss and ff. The loop settles to within 3.7, 3.1 and 2.2 ps at tt, ss and ff in the settling run (behavioural oscillator and dividers, every other loop block on transistors), and the ten-cycle runs of the whole transistor deck count right and correct with the right sign at every corner. The noise budget, an estimate from simulated device noise, puts the integrated jitter at ss at 4.91 ps where the trim through the RTL ends, against 5 ps, with the replica amplifier's noise through a high Kv as its largest share. The ripple bench gives 2.75 ps peak-to-peak at tt with 5 mV at 100 MHz, against 10 ps, and a ripple-off run of 0.17 ps; it runs outside sign-off because of its cost, and ss and ff have not run with its last change. Those rows, and every row and part not built yet, stand in `signoff/pending`.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -159,9 +159,9 @@ The ripple bench (`benches/ripple.py`) runs the whole transistor deck at 4.0 GHz
 | supply current (mA), IR drop on 0.5 Ω (mV) | 2.00, 1.00 | 2.50, 1.25 | | same |
 | CPU: start, settle, both restarts (s) | 73, 2449, 2188 | 67, 1367, 1988 | | same |
 
-"First ripple runs" are `signoff sim signoff/westrim.toml ripple --corner tt` and, at ss, the same bench's settle with its restarts rerun by `benches/ripple.py finish`, on the bench as it stood before its last two changes. Both failed their ripple-off check. The ring's simulated frequency depends on the maximum time step, and those settles ran at 2 and 4 ps while the restarts ran at 1.25 ps, so each restart began about 0.02% off frequency and the loop answered it. The settle now runs at the restarts' step, and a check compares the ripple-off run's first edges with the settle's own continuation. On a short tt deck the two then agreed within 0.016 ps. The ff run was stopped during its settle.
+"First ripple runs" are `signoff sim signoff/westrim.toml ripple --corner tt` (the bench's name then) and, at ss, the same bench's settle with its restarts rerun by `benches/ripple.py finish`, on the bench as it stood before its last two changes. Both failed their ripple-off check. The ring's simulated frequency depends on the maximum time step, and those settles ran at 2 and 4 ps while the restarts ran at 1.25 ps, so each restart began about 0.02% off frequency and the loop answered it. The settle now runs at the restarts' step, and a check compares the ripple-off run's first edges with the settle's own continuation. On a short tt deck the two then agreed within 0.016 ps. A rerun of the bench at tt with that settle (`make ripple CORNER=tt`, on commit a9a61aa's files, beside the CI run at the lowest priority) passed its checks: dj_pp 2.752 ps with ripple and 0.167 ps without, a restart jump of 0.002 ps, 1.996 mA and 1.00 mV of IR drop, and the fb phase error within 1.82 ps with ripple and 0.29 ps without. It cost 5601 CPU s (start 69, settle 3169 for 108,900 points, restarts 2362). ss and ff have not run with it. The ff run was stopped during its settle.
 
-The bench costs 57 to 78 CPU minutes a corner as it was run, and about 110 at tt with the settle at 1.25 ps. Three corners would put the sign-off run far past its 200 CPU minutes, so the bench is named `ripple_deck` in `signoff/westrim.toml`, a name no row reads, and runs outside sign-off as `make ripple CORNER=C`. The ripple_jitter row stands in `signoff/pending`.
+The bench cost 57 to 78 CPU minutes a corner in its first runs, and 93 at tt with the settle at 1.25 ps. Three corners would put the sign-off run far past its 200 CPU minutes, so the bench is named `ripple_deck` in `signoff/westrim.toml`, a name no row reads, and runs outside sign-off as `make ripple CORNER=C`. The ripple_jitter row stands in `signoff/pending`.
 
 `make ripple-sweep` restarts the tt bench's saved state with ripple on. It ran from the first tt ripple run, so every point carries that run's restart step, and its figures are upper bounds (the ripple-off floor over 20 ns was 0.47 ps).
 
@@ -227,10 +227,10 @@ The pump figures come from `benches/pump.py` at each corner's lock point with ic
 
 | Row or figure | Limit | Value | Run | Kind |
 |---|---|---|---|---|
-| logic_bench: failed checks | 0 | 0 | `signoff sim signoff/westrim.toml logic` | RTL against a behavioural loop |
-| logic_cases: cases run | at least 8 | 24 | same | same |
+| logic_bench: failed checks | 0 | 0 | CI run of a9a61aa | RTL against a behavioural loop |
+| logic_cases: cases run, with `trim_table` (the trim on a jitter table must end within one code of its least) | at least 8 | 25 | same | same |
 | logic_reset: outputs unknown after reset in Icarus | 0 | 0 | same | RTL |
-| synthesis with generic cells (`make logic-synth`) | no latch | 11870 cells, no latch | Yosys | RTL |
+| synthesis with generic cells (`make logic-synth`) | no latch | 11973 cells, no latch (commit a9a61aa) | Yosys | RTL |
 | monitor engine against the monitor model | equal | equal on every recorded stream | `tests/test_monitor_rtl.py` | RTL against Python |
 
 The cold start of the model deck with the control logic through d_cosim (`make cold-start`) runs reset, band search (bands 4, 6, 5, 4) and lock at 5.4 µs in band 4, but gives no monitor estimate within its 740 µs run, so the trim is not reached (`doc/plots/cold_sequence_tt.png`).
@@ -262,7 +262,7 @@ Every command bench prints its CPU seconds (cpu_s, its own process and its ngspi
 | loop parts: fit, settling run, ten-cycle run | 96, 1415, 1590 s | 97, 1644, 921 s | 124, 1293, 1797 s |
 | logic (once) | 125 s | | |
 
-The CI run took 55.7 minutes of wall time from `.ci/run` to its end, and the whole sign-off run took 245.6 CPU minutes, over the 200 within which a 2-core CI machine finishes in its 120 minutes (`cpu_budget` in `signoff/pending`). Against the previous CI run, the model bench now also runs the ring's noise and the other blocks' noise at N = 10 and 16 and the trim through the RTL, 520 to 630 CPU s a corner more. The vco bench cost 30 to 54% more and the loop bench 9 to 14% more than in the previous CI run with the same figures, on a machine that was not idle. The ripple bench is not in the sign-off run: it costs 57 to 78 CPU minutes a corner as first run and about 110 at tt with its settle at the restarts' step. Block benches and the pump and front-end benches are not run by `signoff run`. From their own runs: pump 212 s at ss and 389 s at ff (1624 s at tt with ten seeds and the tolerance check), monitor_fe 309, 324 and 288 s, cp 388 s and div58 571 s at ss, made on a machine at a load average of 8 to 13.
+The CI run took 55.7 minutes of wall time from `.ci/run` to its end, and the whole sign-off run took 245.6 CPU minutes, over the 200 within which a 2-core CI machine finishes in its 120 minutes (`cpu_budget` in `signoff/pending`). Against the previous CI run, the model bench now also runs the ring's noise and the other blocks' noise at N = 10 and 16 and the trim through the RTL, 520 to 630 CPU s a corner more. The vco bench cost 30 to 54% more and the loop bench 9 to 14% more than in the previous CI run with the same figures, on a machine that was not idle. The ripple bench is not in the sign-off run: it cost 57 to 78 CPU minutes a corner in its first runs and 93 at tt with its settle at the restarts' step. Block benches and the pump and front-end benches are not run by `signoff run`. From their own runs: pump 212 s at ss and 389 s at ff (1624 s at tt with ten seeds and the tolerance check), monitor_fe 309, 324 and 288 s, cp 388 s and div58 571 s at ss, made on a machine at a load average of 8 to 13.
 
 The whole transistor deck holds about 880 devices. It starts with no operating point, from zero with a 2 ns supply ramp and the logic in reset (`benches/core_deck.py`). Over 31 ns it runs at a 2 ps maximum step at tt, 5 ps at ss and 1.5 ps at ff; it stops with a NaN from the device models at 3 and 4 ps at tt and 2 ps at ff. The loop bench's settling run holds about 390 devices and took 97,415 points for 184 reference cycles at tt. The vco bench now holds its step at 50 points a cycle up to 4 ps at tt and ss, and 3 ps (divider runs) or 2 ps at ff, and takes 18.0, 15.6 and 31.5 million device-steps at tt, ss and ff, against about 44, 30 and 79 million before.
 
@@ -285,7 +285,7 @@ Other targets run outside CI:
 | `make agreement-trim-ends BASE=FOLDER CORNER=tt` | the ten-cycle run and model step at ICP2_MIN and ICP2_MAX (design review R7) |
 | `make logic`, `make logic-synth` | the logic bench, and a Yosys synthesis check of `rtl/` |
 | `make cosim`, `make cold-start` | the d_cosim library of the control logic, and the cold start in the model deck |
-| `make ripple CORNER=tt` | the ripple bench at one corner, 80 to 110 CPU minutes |
+| `make ripple CORNER=tt` | the ripple bench at one corner, about 93 CPU minutes at tt |
 | `make ripple-sweep [BASE=FOLDER]` | ripple-on runs from the saved state of a tt ripple bench run, over frequency and amplitude, and `doc/plots/ripple_sweep.png` |
 | `make trim-plot [BASE=FOLDER]` | the trim through the RTL on a tt model bench run's budget tables, with the estimate at every code, and `doc/plots/trim_tt.png` |
 | `make crossings` | each block's shortest bench at the four crossings and at ss and ff, about 4 CPU hours |

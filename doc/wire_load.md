@@ -101,5 +101,5 @@ One bench failed at 2x before it was mended. At ss the model bench stopped in th
 
 ## Not run at 2x
 
-- The ripple bench, which runs outside the sign-off run for its cost (80 to 110 CPU minutes a corner) and has not yet passed its own ripple-off check at 1x. The ripple_jitter row has no 2x figure.
+- The ripple bench, which runs outside the sign-off run for its cost (93 CPU minutes at tt) and has passed its own ripple-off check at 1x only at tt. The ripple_jitter row has no 2x figure.
 - The tt ten-cycle run of the loop bench, as above.
