@@ -167,7 +167,7 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **The kick schedule wrapped through the period at ff.** The ring runs up to 0.8% off its fitted frequency, so kicks placed from the fitted period drifted twice through the cycle. The run now pauses before each kick and places it from the edges seen so far. An early ff kick at 4 ns also read 50% high, because the ring had not settled; the first kick now waits until it has (7.1 ns at ff).
 - **The ISF run stopped with a NaN at 4 ps.** At tt the longer kick run stopped at 22.5 ns with a NaN at the bias generator, so it runs at 2 ps at every corner.
 - **The per-node flicker sum was unstable.** Summing each output's flicker density against the ISF nearly cancels over the cycle, and two tt runs whose kick phases differed by a few degrees gave 4.9e5 and 1.2e5 rad² Hz². Each device's flicker is now one source reaching both outputs, which moved by 1.6% between the same runs.
-- **The ripple bench failed its own ripple-off check.** The ripple-off run moved 1.138 ps at tt and 4.554 ps at ss. The ring's simulated frequency depends on the maximum step, and the settles ran at 2 and 4 ps while the restarts ran at 1.25 ps, so each restart began about 0.02% off frequency. The settle now runs at the restarts' step, and the ripple-off run's first edges are checked against the settle's own continuation.
+- **The ripple bench failed its own ripple-off check.** The ripple-off run moved 1.138 ps at tt and 4.554 ps at ss. The ring's simulated frequency depends on the maximum step, and the settles ran at 2 and 4 ps while the restarts ran at 1.25 ps, so each restart began about 0.02% off frequency. The settle now runs at the restarts' step, and the ripple-off run's first edges are checked against the settle's own continuation. The rerun at tt (`make ripple CORNER=tt` on commit a9a61aa's files) then gave 0.167 ps without ripple, a restart jump of 0.002 ps and 2.752 ps with ripple, against 10 ps, for 5601 CPU s. ss and ff have not run with it, so ripple_jitter stands in `signoff/pending` after these two attempts.
 - **A `uic` restart moved the ring's edges by 0.9 ps.** The kit's devices have internal nodes that `.ic` cannot name, and under `uic` they start at 0 V. The restarts use `.ic` without `uic`, which followed the original run within 0.01 ps on an inverter ring of the kit. A snapshot restart (`snsave`, `snload`) moved vctrl by 0.18 mV at its first point and was dropped.
 - **The ripple bench printed elapsed time as CPU.** The restarts' "CPU" was ngspice's transient analysis time, which is elapsed time. They are now printed as elapsed, and the pair's CPU is printed as `cpu_restarts_s`.
 - **The logic bench's monitor cases never ran at the count they wrote.** They wrote MON_N on the two edges after reset, which the reset synchroniser drops, so they always ran at 4096. The dead write is gone; at 1024 the `trim_limit` case would stop early, because near 10 ps the estimate scatters as much as the case's 0.4 ps a code.
