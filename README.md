@@ -187,7 +187,7 @@ The bench cost 57 to 78 CPU minutes a corner in its first runs, and 93 at tt wit
 
 ### Crossings
 
-Each block's shortest bench ran once, outside CI, at four crossings of the specification's ranges (`make crossings`, `benches/crossings.py`): ss at −40 °C (ss_cold), ff at 125 °C and 0.665 V (ff_hot_low), ss with R and C at −20% (ss_rc_low) and ff with R and C at +20% (ff_rc_high). `signoff sim` refuses `--at rscale` and `--at cscale` for a deck bench, because it reads only the deck's own text, so for those two crossings of a deck bench the deck that signoff wrote at ss or ff was run with its rscale and cscale lines changed (marked "stand-in"). The deck benches of refbuf, pfd, lock_det and delay_cell hold no R or C of their own, so the stand-in equals the corner there.
+Each block's shortest bench ran once, outside CI, at four crossings of the specification's ranges (`make crossings`, `benches/crossings.py`): ss at −40 °C (ss_cold), ff at 125 °C and 0.665 V (ff_hot_low), ss with R and C at −20% (ss_rc_low) and ff with R and C at +20% (ff_rc_high). `signoff sim` refuses `--at rscale` and `--at cscale` for a deck bench, because it reads only the deck's own text, so for those two crossings of a deck bench the deck that signoff wrote at ss or ff was run with its rscale and cscale lines changed (marked "stand-in"). The deck benches of refbuf, pfd, lock_det and delay_cell hold no R or C of their own, so the stand-in equals the corner there. Every figure in the table is from transistors (the schematic with wire loads), in runs of `make crossings` on the files of commit 8a25b7e and the work before it.
 
 | Block (bench) | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|
