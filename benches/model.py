@@ -418,7 +418,14 @@ def main():
     # code the trim ends at.
     ring = noise_sources.ring_from_isf(env, fit, out=out)
     budgets = noise_sources.noise_rows(env, fit, ring, out)
-    jitter_rows(env, fit, budgets, out)
+    study = jitter_rows(env, fit, budgets, out)
+
+    # FLICKER TEN TIMES LARGER
+    # The kit gives no flicker coefficients, so the trimmed jitter is also printed with every
+    # flicker part ten times the device model's default.
+    scaled, scaled_ring = noise.scale_flicker(budgets["sources"], ring, 10)
+    trimmed = study["ratios"][16]["trimmed_code"]
+    out("jitter_flicker10_ps", noise.budget(fit, scaled, scaled_ring, 16, trimmed)["total_ps"])
 
     # MONITOR
     if not monitor_rows(env, out):

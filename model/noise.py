@@ -209,6 +209,58 @@ def dbc_per_hz(density):
     return 10 * np.log10(np.asarray(density, dtype=float) / 2)
 
 
+# FLICKER SCALING
+# The kit's cards carry no noise parameters, so every flicker density is the device model's
+# default. The budget is also given with every flicker coefficient ten times larger. A measured
+# density is split into white and flicker parts by a fit of W + F/f below FLICKER_FIT_HIGH,
+# under the bias and buffer poles, and only the F/f part is scaled.
+FLICKER_FIT_HIGH = 3e6
+
+
+def flicker_split(freq, values, name, f_high=FLICKER_FIT_HIGH):
+    """(W, F) of S(f) = W + F/f fitted to a density below f_high, each at least zero."""
+    freq, values = _density(freq, values, name)
+    keep = freq <= f_high
+    if np.count_nonzero(keep) < 3:
+        raise NoiseError(f"{name}: fewer than three points below {f_high:.3g} Hz")
+    f, s = freq[keep], values[keep]
+    if not np.any(s > 0):
+        return 0.0, 0.0
+    # Relative residuals, so the white floor is fitted as closely as the flicker end.
+    weight = 1.0 / np.where(s > 0, s, np.max(s))
+    matrix = np.column_stack([np.ones_like(f), 1.0 / f]) * weight[:, None]
+    (white, flicker), *_ = np.linalg.lstsq(matrix, s * weight, rcond=None)
+    return max(float(white), 0.0), max(float(flicker), 0.0)
+
+
+def scale_flicker(sources, ring, factor):
+    """Copies of the sources and the ring with every flicker part multiplied by factor.
+
+    The edge sources (dividers, PFD, d2s) are timing figures without a split and stay as they
+    are; their share is under a tenth of a percent of the total.
+    """
+    factor = _number(factor, "flicker factor", positive=True)
+    check_sources(sources)
+    freq = np.asarray(sources["freq"], dtype=float)
+
+    def scaled(values, name):
+        _, flicker = flicker_split(freq, values, name)
+        return np.asarray(values, dtype=float) + (factor - 1.0) * flicker / freq
+
+    out = dict(sources)
+    out["icp1"] = dict(sources["icp1"], density=scaled(sources["icp1"]["density"], "icp1"))
+    out["icp2"] = dict(sources["icp2"], density={
+        code: scaled(density, f"icp2 code {code}")
+        for code, density in sources["icp2"]["density"].items()})
+    out["bias"] = dict(sources["bias"], vctrl=scaled(sources["bias"]["vctrl"], "bias vctrl"),
+                       vbp=scaled(sources["bias"]["vbp"], "bias vbp"))
+    out["hold"] = dict(sources["hold"], vctrl=scaled(sources["hold"]["vctrl"], "hold vctrl"))
+    if ring is None:
+        return out, None
+    ring_density(ring, np.array([1e6]))
+    return out, {"white": ring["white"], "flicker": ring["flicker"] * factor}
+
+
 # BUDGET
 
 def check_sources(sources):

@@ -336,3 +336,58 @@ def test_plot_refuses_a_file_that_is_no_budget():
     from benches import plot_noise
     with pytest.raises(SystemExit):
         plot_noise.load(CASES / "sources_flat.json")
+
+
+# FLICKER SCALING
+
+def test_flicker_split_recovers_white_and_flicker():
+    freq = np.logspace(3, 9, 61)
+    white, flicker = 2e-18, 3e-13
+    got = noise.flicker_split(freq, white + flicker / freq, "known")
+    assert got[0] == pytest.approx(white, rel=1e-6)
+    assert got[1] == pytest.approx(flicker, rel=1e-6)
+
+
+def test_flicker_split_of_white_alone_has_no_flicker():
+    freq = np.logspace(3, 9, 61)
+    white, flicker = noise.flicker_split(freq, np.full_like(freq, 5e-18), "white")
+    assert white == pytest.approx(5e-18, rel=1e-9)
+    assert flicker == pytest.approx(0.0, abs=1e-30)
+
+
+def test_scale_flicker_multiplies_only_the_flicker_part():
+    sources = flat_sources()
+    freq = np.asarray(sources["freq"], dtype=float)
+    white, flicker = 1e-17, 1e-12
+    shaped = dict(sources)
+    shaped["bias"] = dict(sources["bias"], vctrl=white + flicker / freq, vbp=np.full_like(freq, white))
+    scaled, ring = noise.scale_flicker(shaped, {"white": 1e-2, "flicker": 4e3}, 10)
+    assert scaled["bias"]["vctrl"][0] == pytest.approx(white + 10 * flicker / freq[0], rel=1e-6)
+    assert scaled["bias"]["vctrl"][-1] == pytest.approx(white + 10 * flicker / freq[-1], rel=1e-6)
+    assert scaled["bias"]["vbp"][0] == pytest.approx(white, rel=1e-6)
+    assert ring == {"white": 1e-2, "flicker": 4e4}
+    assert shaped["bias"]["vctrl"][0] == pytest.approx(white + flicker / freq[0])
+
+
+def test_scale_flicker_raises_jitter_of_a_flicker_source():
+    sources = flat_sources()
+    freq = np.asarray(sources["freq"], dtype=float)
+    shaped = quiet(sources)
+    shaped["bias"] = dict(shaped["bias"], vctrl=1e-16 + 1e-10 / freq)
+    fit = Fit()
+    one = noise.budget(fit, shaped, None, 16, 41)["total_ps"]
+    scaled, _ = noise.scale_flicker(shaped, None, 10)
+    ten = noise.budget(fit, scaled, None, 16, 41)["total_ps"]
+    assert one < ten < math.sqrt(10) * one * 1.0001
+
+
+def test_scale_flicker_refuses_garbled_input():
+    sources = flat_sources()
+    broken = dict(sources)
+    broken["hold"] = dict(sources["hold"], vctrl=np.full(len(sources["freq"]), np.nan))
+    with pytest.raises(noise.NoiseError, match="NaN"):
+        noise.scale_flicker(broken, None, 10)
+    with pytest.raises(noise.NoiseError):
+        noise.scale_flicker(sources, None, 0)
+    with pytest.raises(noise.NoiseError, match="fewer than three"):
+        noise.flicker_split(np.logspace(3, 9, 7), np.ones(7), "sparse", f_high=2e4)
