@@ -1,43 +1,40 @@
 .subckt bias_gen vctrl vbp vbn en vdd vss
-* Junctions: nfin x 27 nm of fin pitch by 34 nm of diffusion (54 nm gate pitch less the 20 nm
-* gate), perimeter nfin x 27 nm plus both 34 nm sides; the kit's cards give no junction
-* parameters, so the device model's defaults apply.
 * ENABLE
-Nm1 enb en vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nm2 enb en vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nm1 enb en vss vss nmos_lvt nfin=1 l=20n
+Nm2 enb en vdd vdd pmos_lvt nfin=1 l=20n
 
 * AMPLIFIER TAIL
 * The tail is a fixed current switched by en, not mirrored from vbn, so the amplifier always
 * pulls vbn up from the zero-current state and no separate start-up device is needed.
-Nm3 atail enb vdd vdd pmos_lvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: fast enough for vbn to track 100 MHz supply ripple
+Nm3 atail enb vdd vdd pmos_lvt nfin=8 l=40n $ 8 fins: fast enough for vbn to track 100 MHz supply ripple
 
 * AMPLIFIER PAIR
-Nm4 amir rep atail vdd pmos_slvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ pmos pair: inputs sit 0.2 to 0.45 V above vss
-Nm5 vbn vctrl atail vdd pmos_slvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nm4 amir rep atail vdd pmos_slvt nfin=8 l=40n $ pmos pair: inputs sit 0.2 to 0.45 V above vss
+Nm5 vbn vctrl atail vdd pmos_slvt nfin=8 l=40n
 
 * AMPLIFIER MIRROR
-Nm6 amir amir vss vss nmos_slvt nfin=4 l=40n asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Nm7 vbn amir vss vss nmos_slvt nfin=4 l=40n asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nm6 amir amir vss vss nmos_slvt nfin=4 l=40n
+Nm7 vbn amir vss vss nmos_slvt nfin=4 l=40n
 
 * REPLICA HALF CELL
 * Quarter of a delay cell. The load's bias gate takes vctrl, not vbp, so a pump kick on vbp
 * does not reach vbn through the amplifier.
-Nm8 rep vdd rtail vss nmos_slvt nfin=16 l=40n asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
-Nm9 rtail vbn vss vss nmos_slvt nfin=32 l=40n asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
-Nm10 rep rep vdd vdd pmos_slvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07
-Nm11 rep vctrl vdd vdd pmos_slvt nfin=12 l=40n asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07
+Nm8 rep vdd rtail vss nmos_slvt nfin=16 l=40n
+Nm9 rtail vbn vss vss nmos_slvt nfin=32 l=40n
+Nm10 rep rep vdd vdd pmos_slvt nfin=12 l=40n
+Nm11 rep vctrl vdd vdd pmos_slvt nfin=12 l=40n
 
 * VBP BUFFER HALF CELL
 * A sixteenth of a delay cell with both loads diode-connected, so vbp sits at vctrl and the
 * proportional pump sees about 0.28 mS, which gives about 10 ps of phase per fC at 4.0 GHz.
-Nm12 vbp vdd btail vss nmos_slvt nfin=4 l=40n asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Nm13 btail vbn vss vss nmos_slvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Nm14 vbp vbp vdd vdd pmos_slvt nfin=3 l=40n asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
-Nm15 vbp vbp vdd vdd pmos_slvt nfin=3 l=40n asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07
+Nm12 vbp vdd btail vss nmos_slvt nfin=4 l=40n
+Nm13 btail vbn vss vss nmos_slvt nfin=8 l=40n
+Nm14 vbp vbp vdd vdd pmos_slvt nfin=3 l=40n
+Nm15 vbp vbp vdd vdd pmos_slvt nfin=3 l=40n
 
 * STANDBY CLAMPS
-Nm16 vbn enb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nm17 vbp en vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nm16 vbn enb vss vss nmos_lvt nfin=1 l=20n
+Nm17 vbp en vdd vdd pmos_lvt nfin=1 l=20n
 
 * BIAS CAPACITORS
 * 50 fF only on vbn, so the amplifier still tracks 100 MHz supply ripple.

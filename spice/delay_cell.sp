@@ -1,28 +1,25 @@
 .subckt delay_cell inp inn outp outn vbp vbn b0 b1 b2 vdd vss
-* Junctions: nfin x 27 nm of fin pitch by 34 nm of diffusion (54 nm gate pitch less the 20 nm
-* gate), perimeter nfin x 27 nm plus both 34 nm sides; the kit's cards give no junction
-* parameters, so the device model's defaults apply.
 * INPUT PAIR
-Nm1 outn inp tail vss nmos_slvt nfin=64 l=40n asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06 $ 64 fins: carries the fast-end current with its drain at vctrl = 0.25 V
-Nm2 outp inn tail vss nmos_slvt nfin=64 l=40n asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06
+Nm1 outn inp tail vss nmos_slvt nfin=64 l=40n $ 64 fins: carries the fast-end current with its drain at vctrl = 0.25 V
+Nm2 outp inn tail vss nmos_slvt nfin=64 l=40n
 
 * TAIL
-Nm3 tail vbn vss vss nmos_slvt nfin=128 l=40n asej=1.175e-13 adej=1.175e-13 psej=3.524e-06 pdej=3.524e-06 $ 128 fins: fast-end current within the amplifier's vbn range
+Nm3 tail vbn vss vss nmos_slvt nfin=128 l=40n $ 128 fins: fast-end current within the amplifier's vbn range
 
 * SYMMETRIC LOADS
-Nm4 outn outn vdd vdd pmos_slvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=1.364e-06 pdej=1.364e-06 $ 48 fins: sets the cell current, about 0.38 mA at 4.0 GHz tt
-Nm5 outn vbp vdd vdd pmos_slvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=1.364e-06 pdej=1.364e-06
-Nm6 outp outp vdd vdd pmos_slvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=1.364e-06 pdej=1.364e-06
-Nm7 outp vbp vdd vdd pmos_slvt nfin=48 l=40n asej=4.406e-14 adej=4.406e-14 psej=1.364e-06 pdej=1.364e-06
+Nm4 outn outn vdd vdd pmos_slvt nfin=48 l=40n $ 48 fins: sets the cell current, about 0.38 mA at 4.0 GHz tt
+Nm5 outn vbp vdd vdd pmos_slvt nfin=48 l=40n
+Nm6 outp outp vdd vdd pmos_slvt nfin=48 l=40n
+Nm7 outp vbp vdd vdd pmos_slvt nfin=48 l=40n
 
 * BAND CAPACITORS
 * Each switch is sized to about a tenth of its capacitor's reactance at 6 GHz.
-Nm8 cp0 b0 vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nm9 cp1 b1 vss vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Nm10 cp2 b2 vss vss nmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Nm11 cn0 b0 vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nm12 cn1 b1 vss vss nmos_lvt nfin=4 l=20n asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Nm13 cn2 b2 vss vss nmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nm8 cp0 b0 vss vss nmos_lvt nfin=2 l=20n
+Nm9 cp1 b1 vss vss nmos_lvt nfin=4 l=20n
+Nm10 cp2 b2 vss vss nmos_lvt nfin=8 l=20n
+Nm11 cn0 b0 vss vss nmos_lvt nfin=2 l=20n
+Nm12 cn1 b1 vss vss nmos_lvt nfin=4 l=20n
+Nm13 cn2 b2 vss vss nmos_lvt nfin=8 l=20n
 Cp0 outp cp0 {5f*cscale}
 Cp1 outp cp1 {10f*cscale}
 Cp2 outp cp2 {20f*cscale}
