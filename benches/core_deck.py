@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -93,10 +94,11 @@ def logic_points(vdd, high_at_start, change):
 
 def deck(name, env, *, band, sel, icp1, icp2, vctrl, tstop, tmax=TMAX, ref_first=None,
          ref_cycles=0, pfd_release=None, release=RELEASE, tolerances=DEFAULT_TOLERANCES,
-         probes=PROBES, extra="", staged=False):
+         probes=PROBES, extra="", staged=False, monitor=True):
     """Text of the whole transistor deck; it writes name.dat with probes and echoes stop_short_ps.
     A staged deck has its reference train, PFD release and C1 trim as sources parked past the
-    stop, for a staged run to set (STAGED SOURCES below)."""
+    stop, for a staged run to set (STAGED SOURCES below). Without monitor the core is the
+    loop-alone core (LOOP-ALONE CORE below)."""
     band_bits = code_bits(band, 3, "band")
     sel_bits = code_bits(sel, 2, "sel")
     ia = code_bits(icp1, 6, "icp1")
@@ -130,6 +132,13 @@ def deck(name, env, *, band, sel, icp1, icp2, vctrl, tstop, tmax=TMAX, ref_first
         reference_cards = f"Vref refsrc 0 pwl({reference})"
         pfd_cards = f"Vpfdrst pfdrst_src 0 pwl({_pwl(logic_points(vdd, True, pfd_release))})"
 
+    if monitor:
+        core, core_cards = "westrim_core", f".include {ROOT}/spice/westrim_core.sp"
+        core_note = "the monitor is parked"
+    else:
+        core, core_cards = LOOP_CORE, loop_core(env.netlist)
+        core_note = "the monitor's internals are left out"
+
     # C1 keeps its preset charge while the supply rises, so its inner node and vctrl start
     # vdd - vctrl below ground and reach vctrl with the supply.
     start = vctrl - vdd
@@ -137,7 +146,7 @@ def deck(name, env, *, band, sel, icp1, icp2, vctrl, tstop, tmax=TMAX, ref_first
 .include {env.header}
 .include {env.netlist}
 .include {ROOT}/spice/ring.sp
-.include {ROOT}/spice/westrim_core.sp
+{core_cards}
 
 * SUPPLY RAMP
 Vdd vdd 0 pwl({_pwl([(0.0, 0.0), (RAMP, vdd)])})
@@ -163,14 +172,14 @@ Rpfdrst pfdrst_src pfd_rst {RLOGIC:g}
 Cpfdrst pfd_rst 0 {CLOGIC:g}
 
 * CORE
-* Static codes are tied to the rails as the logic's outputs hold them; the monitor is parked.
+* Static codes are tied to the rails as the logic's outputs hold them; {core_note}.
 xtop ref_clk clk_out fb_clk ref_buf
 + {tie(band_bits)} {tie(sel_bits)}
 + {tie(ia)} {tie(ib)}
 + run pump_en vdd 0 div_rst pfd_rst
 + {tie(park)}
 + {tie(park)} {tie(park)}
-+ hit_top hit_bot early late vdd 0 westrim_core
++ hit_top hit_bot early late vdd 0 {core}
 Cload clk_out 0 {CLOAD:g}
 {extra}
 .ic v(xtop.xhold.inner)={start:.6f} v(xtop.vctrl)={start:.6f}
@@ -223,6 +232,135 @@ def split_control(text):
     return "\n".join(lines[:start] + lines[end + 1:]) + "\n", tran[0]
 
 
+# LOOP-ALONE CORE
+# The runs that judge the loop alone leave out the monitor, idle in mission mode: the coarse
+# line, both fine lines and both comparators, about 280 of the core's 880 devices. Each of their
+# devices with a terminal on a loop net stays as the load it puts there, with the wire loads of
+# its own nets: the coarse line's input inverter on ref_buf and each comparator's input inverter
+# on clk_out. The comparators' clock inputs hang on the fine lines and leave with them.
+LOOP_CORE = "westrim_loop"
+MONITOR = ("xcoarse", "xfine_top", "xfine_bot", "xcmp_top", "xcmp_bot")
+CORE_FILE = ROOT / "spice" / "westrim_core.sp"
+SUPPLIES = ("vdd", "vss")
+TERMINALS = {"n": 4, "r": 2, "c": 2}
+
+
+def cards(lines):
+    """Cards of a netlist, lower case, continuation lines joined, comments dropped."""
+    out = []
+    for raw in lines:
+        line = re.split(r"\s\$", raw)[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not out:
+                raise DeckError("continuation line with no card before it")
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def subckt(lines, name):
+    """Ports and body cards of one subcircuit."""
+    ports, body = None, []
+    for card in cards(lines):
+        words = card.split()
+        if ports is None:
+            if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
+                ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+        elif words[0] == ".ends":
+            return ports, body
+        else:
+            body.append(card)
+    raise DeckError(f"no complete subcircuit {name}")
+
+
+def card_nets(card):
+    """Nets of a device, resistor, capacitor or instance card."""
+    words = card.split()
+    kind = words[0][0]
+    if kind == "x":
+        plain = [word for word in words[1:] if "=" not in word]
+        return plain[:-1]
+    if kind not in TERMINALS or len(words) <= TERMINALS[kind]:
+        raise DeckError(f"card {words[0]}: cannot read its nets")
+    return words[1:1 + TERMINALS[kind]]
+
+
+def renamed(card, name, nets):
+    words = card.split()
+    count = len(card_nets(card))
+    return " ".join([name] + nets + words[1 + count:])
+
+
+def monitor_loads(netlist, core_file=CORE_FILE):
+    """Cards of the monitor's devices on loop nets and of the wire loads of their own nets, by
+    monitor instance."""
+    _, body = subckt(Path(core_file).read_text().splitlines(), "westrim_core")
+    names = [card.split()[0] for card in body]
+    missing = [name for name in MONITOR if name not in names]
+    if missing:
+        raise DeckError(f"westrim_core lacks {', '.join(missing)}")
+    loop_nets = {net for card in body if card.split()[0] not in MONITOR
+                 for net in card_nets(card)} - set(SUPPLIES)
+    leaves = list(_lines(Path(netlist)))
+    loads = {}
+    for card in body:
+        instance = card.split()[0]
+        if instance not in MONITOR:
+            continue
+        words = [word for word in card.split() if "=" not in word]
+        ports, block = subckt(leaves, words[-1])
+        nets = words[1:-1]
+        if len(nets) != len(ports):
+            raise DeckError(f"{instance}: {len(nets)} nets for the {len(ports)} ports of {words[-1]}")
+        outside = dict(zip(ports, nets))
+        stem = instance[1:]
+
+        def net_of(net):
+            return outside.get(net, f"{stem}_{net}")
+
+        kept, local = [], set()
+        for item in block:
+            kind = item[0]
+            if kind == "x":
+                raise DeckError(f"{words[-1]}: instance {item.split()[0]} inside a monitor block")
+            if kind not in TERMINALS:
+                continue
+            terminals = card_nets(item)
+            if any(outside.get(net) in loop_nets for net in terminals):
+                kept.append(renamed(item, f"{kind}{stem}_{item.split()[0][1:]}",
+                                    [net_of(net) for net in terminals]))
+                local |= {net for net in terminals if net not in outside}
+        for item in block:
+            terminals = card_nets(item) if item[0] in TERMINALS else []
+            if (item[0] == "c" and len(set(terminals) & local) == 1
+                    and set(terminals) - local <= set(SUPPLIES)
+                    and not any(outside.get(net) in loop_nets for net in terminals)):
+                kept.append(renamed(item, f"c{stem}_{item.split()[0][1:]}",
+                                    [net_of(net) for net in terminals]))
+        if kept:
+            loads[instance] = kept
+    if not loads:
+        raise DeckError("the monitor puts no device on a loop net; check westrim_core")
+    return loads
+
+
+def loop_core(netlist, core_file=CORE_FILE):
+    """Text of the loop-alone core: westrim_core's ports and cards without the monitor's
+    instances, and the monitor's loads on loop nets."""
+    lines = Path(core_file).read_text().splitlines()
+    ports, body = subckt(lines, "westrim_core")
+    loads = [card for cards_of in monitor_loads(netlist, core_file).values() for card in cards_of]
+    header = [f".subckt {LOOP_CORE} " + " ".join(ports[:4])]
+    header += ["+ " + " ".join(ports[i:i + 12]) for i in range(4, len(ports), 12)]
+    kept = [card for card in body if card.split()[0] not in MONITOR]
+    return "\n".join(["* LOOP-ALONE CORE", "* westrim_core without the monitor's internals."]
+                     + header + kept + ["* MONITOR LOADS ON LOOP NETS"] + loads
+                     + [f".ends {LOOP_CORE}"])
+
+
 def missing_blocks(netlist):
     """Leaf blocks that the netlist, or a file it includes, does not define."""
     path = Path(netlist)
@@ -260,7 +398,7 @@ CHECK_CYCLES = 4
 CHECK_SEL = 3
 
 
-def start_check(env, tmax, tolerances=DEFAULT_TOLERANCES, cycles=CHECK_CYCLES):
+def start_check(env, tmax, tolerances=DEFAULT_TOLERANCES, cycles=CHECK_CYCLES, monitor=True):
     """Run the start deck at one maximum step; returns (reached stop, figures, CPU s)."""
     ref_first = RELEASE + 1e-9
     pfd_release = ref_first - 0.5 / FREF
@@ -268,7 +406,7 @@ def start_check(env, tmax, tolerances=DEFAULT_TOLERANCES, cycles=CHECK_CYCLES):
     name = f"start_{tmax * 1e12:g}ps"
     text = deck(name, env, band=CHECK_BAND[env.corner], sel=CHECK_SEL, icp1=12, icp2=32,
                 vctrl=env.vdd - CHECK_DV, tstop=tstop, tmax=tmax, ref_first=ref_first,
-                ref_cycles=cycles, pfd_release=pfd_release, tolerances=tolerances)
+                ref_cycles=cycles, pfd_release=pfd_release, tolerances=tolerances, monitor=monitor)
     before = spice_run.cpu_seconds()
     try:
         data = spice_run.run(env.workdir, name, text, stop=tstop, probes=PROBES)
@@ -295,6 +433,8 @@ def main(argv):
     for key, value in DEFAULT_TOLERANCES.items():
         parser.add_argument(f"--{key}", type=float, default=value)
     parser.add_argument("--cycles", type=int, default=CHECK_CYCLES, help="closed-loop reference cycles")
+    parser.add_argument("--loop-alone", action="store_true",
+                        help="the loop-alone core, without the monitor's internals")
     args = parser.parse_args(argv)
     tolerances = {key: getattr(args, key) for key in DEFAULT_TOLERANCES}
     env = spice_run.environment()
@@ -303,7 +443,7 @@ def main(argv):
         print(f"{key} = {value:g}")
     largest = None
     for tmax in steps:
-        ok, figures, cpu = start_check(env, tmax, tolerances, args.cycles)
+        ok, figures, cpu = start_check(env, tmax, tolerances, args.cycles, not args.loop_alone)
         tag = f"{tmax * 1e12:g}ps".replace(".", "p")
         print(f"start_{tag} = {int(ok)}")
         print(f"start_{tag}_cpu_s = {cpu:.1f}")

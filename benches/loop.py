@@ -43,6 +43,10 @@ TIGHTER = {name: value / 10 for name, value in TOLERANCES.items()}
 
 # SETTLING RUN
 LEAD = 4                     # cycles in lock before the step
+# The run lasts until the fitted loop's step response stays within a tenth of the bound, then
+# the compared cycles: 88, 108 and 61 cycles at tt, ss and ff against 10/wn's 160, 194 and 119.
+SETTLE_SHARE = 0.1
+SETTLE_HORIZON = 2000
 SETTLE_TMAX = 40e-12
 # adc_bridge sees the oscillator only at time points, so fb moves by up to one step. A pacing
 # sine and cosine on two capacitors, switched on where the oscillator edge that makes fb falls
@@ -205,9 +209,16 @@ def pwl_text(points):
 
 
 def settle_cycles(params):
-    """Cycles after the step: 10/wn and the compared cycles."""
-    wn = loop_equations.natural_frequency(params)
-    return int(math.ceil(10 / wn / PERIOD)) + LAST
+    """Cycles after the step: the fitted loop's settling to SETTLE_SHARE of the bound, then the
+    compared cycles."""
+    # An unstable fit overflows; its errors are then not finite and settled_cycle refuses them.
+    with np.errstate(over="ignore", invalid="ignore"):
+        errors = loop_equations.step_response(params, STEP, SETTLE_HORIZON)
+    try:
+        settled = loop_equations.settled_cycle(errors, SETTLE_SHARE * SETTLE_BOUND, hold=LAST)
+    except ValueError as err:
+        raise BenchError(f"the fitted loop does not settle in {SETTLE_HORIZON} cycles: {err}") from None
+    return settled + LAST
 
 
 def settle_deck(name, env, item, icp1, icp2, vpre, cycles, tolerances=TOLERANCES,
@@ -231,6 +242,7 @@ def settle_deck(name, env, item, icp1, icp2, vpre, cycles, tolerances=TOLERANCES
     envelope_slow = pace_envelope(both, PACE_SLOW_WINDOW, tstop)
     pfd_release = first - 0.5 * PERIOD
     cards = "\n".join(core_cards())
+    coarse_load = "\n".join(core_deck.monitor_loads(env.netlist)["xcoarse"])
     options = " ".join(f"{key}={value:g}" for key, value in tolerances.items())
 
     text = f"""westrim loop settling run {name}
@@ -246,12 +258,11 @@ def settle_deck(name, env, item, icp1, icp2, vpre, cycles, tolerances=TOLERANCES
 
 * RING AND MONITOR GATE LOADS
 * The ring's gates on vbn (4 tails of 128 fins) and vbp (8 loads of 48 fins), as one device
-* each with drain on source, and the coarse line's 1-fin input inverter on ref_buf.
-Nring_vbn vss vbn vss vss nmos_slvt nfin=512 l=40n
-Nring_vbp vdd vbp vdd vdd pmos_slvt nfin=384 l=40n
-Ncoarse_p coarse_in ref_buf vdd vdd pmos_slvt nfin=1 l=20n
-Ncoarse_n coarse_in ref_buf vss vss nmos_slvt nfin=1 l=20n
-Cw_coarse_in coarse_in vss {{cwire}}
+* each with drain on source, and the coarse line's input inverter on ref_buf as the loop-alone
+* core keeps it.
+Nring_vbn vss vbn vss vss nmos_slvt nfin=512 l=40n asej=4.700e-13 adej=4.700e-13 psej=1.3892e-05 pdej=1.3892e-05
+Nring_vbp vdd vbp vdd vdd pmos_slvt nfin=384 l=40n asej=3.525e-13 adej=3.525e-13 psej=1.0436e-05 pdej=1.0436e-05
+{coarse_load}
 .ends
 
 * SUPPLY AND REFERENCE
@@ -387,11 +398,12 @@ def whole_tmax(env):
 
 
 def whole_deck(name, env, item, vctrl, tstop, ref_first, ref_cycles, pfd_release, tmax=LONG_TMAX,
-               tolerances=TOLERANCES, staged=False):
+               tolerances=TOLERANCES, staged=False, monitor=True):
     icp1, icp2 = pump_codes()
     return core_deck.deck(name, env, band=item.band, sel=SEL, icp1=icp1, icp2=icp2, vctrl=vctrl,
                           tstop=tstop, tmax=tmax, ref_first=ref_first, ref_cycles=ref_cycles,
-                          pfd_release=pfd_release, tolerances=tolerances, staged=staged)
+                          pfd_release=pfd_release, tolerances=tolerances, staged=staged,
+                          monitor=monitor)
 
 
 def alignment(env, item, vctrl, name="align", tmax=LONG_TMAX):
@@ -460,7 +472,8 @@ def first_compared_edge(last_edge, period, now, refbuf_delay):
 
 
 def ten_cycle_run(env, item, vctrl, c1):
-    """Ten reference cycles of the whole deck after the 50 ps step, from a trimmed free run."""
+    """Ten reference cycles of the whole deck after the 50 ps step, from a trimmed free run. The
+    monitor idles in mission mode, so the deck is the loop-alone core with the monitor's loads."""
     state = {"trims": [], "errors": [], "refbuf_delay": None}
 
     def fb_edges(data, after):
@@ -503,7 +516,8 @@ def ten_cycle_run(env, item, vctrl, c1):
     steps = whole_tmax(env)
     for attempt, (name, tmax) in enumerate(zip(("ten", "ten_retry"), steps)):
         state.update(trims=[], errors=[], refbuf_delay=None)
-        text = whole_deck(name, env, item, vctrl, bound, ALIGN_REF, 1, None, tmax=tmax, staged=True)
+        text = whole_deck(name, env, item, vctrl, bound, ALIGN_REF, 1, None, tmax=tmax, staged=True,
+                          monitor=False)
         circuit, tran = core_deck.split_control(text)
         try:
             data = spice_run.staged(env.workdir, name, circuit, tran, core_deck.PROBES,

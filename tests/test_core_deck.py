@@ -305,3 +305,128 @@ def test_split_control_strips_the_control_section(tmp_path):
     assert tran.startswith("tran ") and tran.endswith("uic")
     assert ".control" not in circuit and "wrdata" not in circuit
     assert circuit.rstrip().endswith(".end")
+
+
+# LOOP-ALONE CORE
+
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+CELLS = ("refbuf", "pfd", "cp", "hold", "bias_gen", "delay_cell", "d2s", "div2", "div58",
+         "lock_det", "coarse_dly", "vcdl", "edge_cmp")
+# monitor instance, its block, and the block's devices that must stay, with the loop net at their gate
+LOADS = {"xcoarse": ("coarse_dly", {"nip": "ref_buf", "nin": "ref_buf"}),
+         "xcmp_top": ("edge_cmp", {"nb1p": "clk_out", "nb1n": "clk_out"}),
+         "xcmp_bot": ("edge_cmp", {"nb1p": "clk_out", "nb1n": "clk_out"})}
+MATCHED = ("nfin", "l", "asej", "adej", "psej", "pdej")
+
+
+def real_netlist(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text("\n".join((SPICE / f"{cell}.sp").read_text() for cell in CELLS))
+    return path
+
+
+def device_params(line):
+    words = line.split()
+    return {"name": words[0].lower(), "nets": [w.lower() for w in words[1:5]],
+            "model": words[5].lower(), **dict(re.findall(r"\b(\w+)=(\S+)", line.lower()))}
+
+
+def block_device(block, name):
+    for line in (SPICE / f"{block}.sp").read_text().splitlines():
+        if line.lower().startswith(name + " "):
+            return device_params(line.split(" $ ")[0])
+    raise AssertionError(f"{block} has no {name}")
+
+
+def core_instances(text, name):
+    joined = re.sub(r"\n\+", " ", text)
+    start = joined.index(f".subckt {name}")
+    body = joined[start:joined.index(".ends", start)].splitlines()
+    return body[0].split()[2:], {line.split()[0].lower(): line.lower() for line in body[1:]
+                                 if line.lower().startswith("x")}
+
+
+def test_loop_core_keeps_every_loop_card_and_leaves_out_the_monitor(tmp_path):
+    text = core_deck.loop_core(real_netlist(tmp_path))
+    ports, loop = core_instances(text, "westrim_loop")
+    full_ports, full = core_instances((SPICE / "westrim_core.sp").read_text(), "westrim_core")
+    assert ports == [p.lower() for p in full_ports]
+    left_out = set(full) - set(loop)
+    assert left_out == {"xcoarse", "xfine_top", "xfine_bot", "xcmp_top", "xcmp_bot"}
+    for name, card in loop.items():
+        assert card.split() == full[name].split()
+
+
+def test_monitor_loads_match_the_real_first_stages(tmp_path):
+    loads = core_deck.monitor_loads(real_netlist(tmp_path))
+    assert set(loads) == set(LOADS)
+    drains = []
+    for instance, (block, gates) in LOADS.items():
+        devices = [device_params(card) for card in loads[instance] if card.startswith("n")]
+        stem = instance[1:]
+        assert sorted(d["name"] for d in devices) == sorted(f"n{stem}_{n[1:]}" for n in gates)
+        for device in devices:
+            real = block_device(block, "n" + device["name"][len(stem) + 2:])
+            assert device["model"] == real["model"]
+            for key in MATCHED:
+                assert float(device[key].rstrip("n")) == float(real[key].rstrip("n")), key
+            drain, gate, source, bulk = device["nets"]
+            assert gate == gates[real["name"]]
+            assert (source, bulk) == tuple(real["nets"][2:])
+            assert drain == f"{stem}_{real['nets'][0]}"
+            drains.append(drain)
+        # the inverter's output keeps its wire load, once
+        for drain in {d["nets"][0] for d in devices}:
+            caps = [card for card in loads[instance] if card.startswith("c") and card.split()[1] == drain]
+            assert len(caps) == 1 and caps[0].split()[2:] == ["vss", "{cwire}"]
+    # every comparator's load drives its own net
+    assert len(set(drains)) == 3
+
+
+def test_loop_core_carries_junctions_on_every_load(tmp_path):
+    for cards in core_deck.monitor_loads(real_netlist(tmp_path)).values():
+        for card in cards:
+            if card.startswith("n"):
+                assert {"asej", "adej", "psej", "pdej"} <= set(device_params(card))
+
+
+def core_without(tmp_path, dropped):
+    text = (SPICE / "westrim_core.sp").read_text()
+    kept = [line for line in text.splitlines() if not line.lower().startswith(dropped + " ")]
+    path = tmp_path / "core.sp"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def test_core_without_a_monitor_instance_is_refused(tmp_path):
+    with pytest.raises(DeckError, match="xcmp_bot"):
+        core_deck.loop_core(real_netlist(tmp_path), core_without(tmp_path, "xcmp_bot"))
+
+
+def test_monitor_block_missing_from_the_netlist_is_refused(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text("\n".join((SPICE / f"{cell}.sp").read_text() for cell in CELLS
+                              if cell != "edge_cmp"))
+    with pytest.raises(DeckError, match="edge_cmp"):
+        core_deck.monitor_loads(path)
+
+
+def test_monitor_block_with_an_instance_inside_is_refused(tmp_path):
+    path = real_netlist(tmp_path)
+    path.write_text(path.read_text().replace(".ends edge_cmp", "Xinner a b c inv\n.ends edge_cmp"))
+    with pytest.raises(DeckError, match="xinner"):
+        core_deck.monitor_loads(path)
+
+
+def test_deck_without_the_monitor_runs_the_loop_core(tmp_path):
+    path = real_netlist(tmp_path)
+    text = core_deck.deck("run", env(tmp_path, netlist=path), band=5, sel=3, icp1=12, icp2=63,
+                          vctrl=0.35, tstop=30 * NS, monitor=False)
+    assert "westrim_core.sp" not in text
+    assert ".subckt westrim_loop" in text
+    assert core_line(text)[-1] == "westrim_loop"
+    full = core_deck.deck("run", env(tmp_path, netlist=path), band=5, sel=3, icp1=12, icp2=63,
+                          vctrl=0.35, tstop=30 * NS)
+    assert "spice/westrim_core.sp" in full and core_line(full)[-1] == "westrim_core"
+    # the two decks differ in the core only
+    assert core_line(text)[:-1] == core_line(full)[:-1]

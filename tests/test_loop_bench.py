@@ -62,3 +62,47 @@ def test_first_compared_edge_skips_an_edge_too_close_to_now():
     assert edge == pytest.approx(40 * NS + 2 * PERIOD)
     release = edge - bench.STEP - 12 * PS - 0.5 * PERIOD
     assert release > 42.5 * NS
+
+
+# SETTLING RUN LENGTH
+
+def loop_params(**changes):
+    from model import loop as equations
+    values = dict(icp1=2.0e-6, icp2=13.5e-6, kv=32e9, kp=12e9, c1=12e-12, gm_b=2.8e-4, n=16,
+                  fref=250e6, f_bias=85e6)
+    values.update(changes)
+    return equations.LoopParams(**values)
+
+
+def test_settling_run_lasts_until_the_fitted_step_stays_within_a_tenth_of_the_bound():
+    from model import loop as equations
+    params = loop_params()
+    cycles = bench.settle_cycles(params)
+    errors = equations.step_response(params, bench.STEP, cycles + 200)
+    settled = cycles - bench.LAST
+    # the last cycle outside 1 ps comes just before the compared tail's lead-in
+    assert abs(errors[settled - 1]) >= 1 * PS
+    assert np.all(np.abs(errors[settled:]) < 1 * PS)
+    # a tenth of the bound, not a fifth: the 2 ps point comes earlier
+    assert equations.settled_cycle(errors, 2 * PS) < settled
+
+
+def test_a_slower_loop_runs_longer():
+    # a quarter of the integral current halves wn
+    assert bench.settle_cycles(loop_params(icp1=0.5e-6, icp2=6.75e-6)) > bench.settle_cycles(loop_params())
+
+
+def test_settling_run_is_shorter_than_ten_over_wn_for_the_fitted_corners():
+    from model import fit, loop as equations
+    import math
+    for corner in ("tt", "ss", "ff"):
+        params = fit.CornerFit.load(ROOT / "model" / "fits" / f"{corner}.json").loop_params(
+            bench.N, *bench.pump_codes())
+        old = math.ceil(10 / equations.natural_frequency(params) / PERIOD) + bench.LAST
+        assert bench.LAST + 20 < bench.settle_cycles(params) < old
+
+
+def test_a_loop_that_never_settles_is_refused():
+    # a pump thousands of times too strong makes the sampled loop unstable
+    with pytest.raises(bench.BenchError):
+        bench.settle_cycles(loop_params(icp1=2.0e-2, icp2=1.35e-1))
