@@ -44,7 +44,7 @@ TIGHTER = {name: value / 10 for name, value in TOLERANCES.items()}
 # SETTLING RUN
 LEAD = 4                     # cycles in lock before the step
 # The run lasts until the fitted loop's step response stays within a tenth of the bound, then
-# the compared cycles: 88, 108 and 61 cycles at tt, ss and ff against 10/wn's 160, 194 and 119.
+# the compared cycles; with the fits of model/fits that is 60% of the 10/wn it ran before.
 SETTLE_SHARE = 0.1
 SETTLE_HORIZON = 2000
 SETTLE_TMAX = 40e-12
