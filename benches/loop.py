@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import sys
 import tomllib
@@ -42,10 +43,6 @@ TIGHTER = {name: value / 10 for name, value in TOLERANCES.items()}
 
 # SETTLING RUN
 LEAD = 4                     # cycles in lock before the step
-# The run lasts until the fitted loop's step response stays within a tenth of the bound, then
-# the compared cycles; with the fits of model/fits that is 60% of the 10/wn it ran before.
-SETTLE_SHARE = 0.1
-SETTLE_HORIZON = 2000
 SETTLE_TMAX = 40e-12
 # adc_bridge sees the oscillator only at time points, so fb moves by up to one step. A pacing
 # sine and cosine on two capacitors, switched on where the oscillator edge that makes fb falls
@@ -208,16 +205,9 @@ def pwl_text(points):
 
 
 def settle_cycles(params):
-    """Cycles after the step: the fitted loop's settling to SETTLE_SHARE of the bound, then the
-    compared cycles."""
-    # An unstable fit overflows; its errors are then not finite and settled_cycle refuses them.
-    with np.errstate(over="ignore", invalid="ignore"):
-        errors = loop_equations.step_response(params, STEP, SETTLE_HORIZON)
-    try:
-        settled = loop_equations.settled_cycle(errors, SETTLE_SHARE * SETTLE_BOUND, hold=LAST)
-    except ValueError as err:
-        raise BenchError(f"the fitted loop does not settle in {SETTLE_HORIZON} cycles: {err}") from None
-    return settled + LAST
+    """Cycles after the step: 10/wn and the compared cycles."""
+    wn = loop_equations.natural_frequency(params)
+    return int(math.ceil(10 / wn / PERIOD)) + LAST
 
 
 def settle_deck(name, env, item, icp1, icp2, vpre, cycles, tolerances=TOLERANCES,
