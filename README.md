@@ -66,7 +66,7 @@ Each figure names the run that made it. "All-corner run" is `signoff sim signoff
 
 The ten-cycle run of the whole transistor deck is one staged run in ngspice's pipe mode, started from the settling run's final C1 voltage. The deck runs free with the PFD in reset to 30 ns, by which time vbp has settled from wake. The bench then trims C1, up to twice, by a 1 ns current pulse sized from the measured fb period over Kv, since the whole deck's ring runs 0.16 to 0.87% off the fitted oscillator at the same control. Each trim is measured one fb period, 6 ns after it. The reference train and the PFD's release are then set by `alter`, 50 ps ahead of the fb edge that the trimmed period gives. The whole deck runs at a 2, 4 and 1.5 ps maximum step (tt, ss, ff), each with one retry at 1, 2 and 1 ps.
 
-The ten-cycle run's deck is the loop-alone core (`loop_core` in `benches/core_deck.py`): westrim_core without the monitor's coarse line, fine lines and comparators, 279 of its 897 devices, which idle in mission mode. The monitor's devices with a terminal on a loop net stay as the loads they are, with the wire loads of their outputs: the coarse line's input inverter on ref_buf and each comparator's input inverter on clk_out. The comparators' clock inputs hang on the fine lines and leave with them. The deck writer takes these devices from the netlist of the run, so they keep the real devices' model, fins, length and junctions, and a test checks them against `spice/`. A start check of both decks at tt (`benches/core_deck.py` at 2 ps, 31 ns, on the files of commit dbcb91b) took 15,578 points in each, gave clk_out at 4.59992 and 4.59991 GHz and vctrl within 0.1 µV, and cost 553 CPU s with the monitor and 374 without.
+The ten-cycle run's deck is the loop-alone core (`loop_core` in `benches/core_deck.py`): westrim_core without the monitor's coarse line, fine lines and comparators, 279 of its 897 devices, which idle in mission mode. The monitor's devices with a terminal on a loop net stay as the loads they are, with the wire loads of their outputs: the coarse line's input inverter on ref_buf and each comparator's input inverter on clk_out. The comparators' clock inputs hang on the fine lines and leave with them. The deck writer takes these devices from the netlist of the run, so they keep the real devices' model, fins, length and junctions, and a test checks them against `spice/`. A start check of both decks at tt (`benches/core_deck.py` at 2 ps, 31 ns, on the files of commit dbcb91b) took 15,578 points in each, gave clk_out at 4.59992 and 4.59991 GHz and vctrl within 0.1 µV, and cost 553 CPU s with the monitor and 374 without. Ten-cycle runs on the loop-alone core (`benches/loop.py ten --corner C`, commit 6e4ca82, from the fits and final C1 voltages of settling runs of commit 8992792, on a machine at a load average of 7 to 12) counted no count error and no sign error at tt, ss and ff, with agreement 2.95, 2.82 and 2.80% and 1318, 757 and 1424 CPU s; these are transistor figures, and they are not sign-off runs.
 
 We define agreement as the largest difference, cycle by cycle over the ten compared cycles, between the model deck's phase error and the whole transistor deck's, after the same 50 ps reference step, as a share of the step. The model's error is taken from its own static offset before the step. The whole deck's is taken as it is, since its start is aligned to zero.
 
