@@ -62,3 +62,4 @@ def test_first_compared_edge_skips_an_edge_too_close_to_now():
     assert edge == pytest.approx(40 * NS + 2 * PERIOD)
     release = edge - bench.STEP - 12 * PS - 0.5 * PERIOD
     assert release > 42.5 * NS
+
