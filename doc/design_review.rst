@@ -46,22 +46,22 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The proportional path's resistor was taken as if a kick on vbp were a step on vctrl. The replica amplifier holds vbn, so a kick moves only the loads, which by square law gives 0.3 to 0.6 of Kv and a phase margin of 18 to 44 degrees.
      - high
      - Measure the phase kick per unit charge on the running ring and bias generator, give the model's oscillator vbp as an input, and set ICP2_MIN and ICP2_MAX from the measured gain.
-     - The ``model`` bench measures Kp, gm_b and the bias pole at every corner and prints bandwidth and phase margin at ICP2_MIN, nominal and ICP2_MAX for every N. ``make agreement-trim-ends`` runs the ten-cycle run and the model step at ICP2_MIN (27) and ICP2_MAX (63): agreement 3.56 and 3.83% at tt, 1.95 and 1.37% at ss, 8.29 and 7.47% at ff (README), where ICP2_MAX brings two wrong-sign cycles near the pumps' balance point (``pump_balance``).
+     - The ``model`` bench measures Kp, gm_b and the bias pole at every corner and prints bandwidth and phase margin at ICP2_MIN, nominal and ICP2_MAX for every N. ``make agreement-trim-ends`` runs the ten-cycle run and the model step at ICP2_MIN (27) and ICP2_MAX (63): agreement 3.56 and 3.83% at tt, 1.95 and 1.37% at ss, 8.29 and 7.47% at ff (``doc/results.md``), where ICP2_MAX brings two wrong-sign cycles near the pumps' balance point (``pump_balance``).
    * - R8
      - C1 holds vdd - vctrl, but the ring is biased from vbp and vbn. With the bias pole near 41 MHz, most of 5 mV at 100 MHz appears across vdd - vbp, about 22 ps peak-to-peak, while a DC pushing bench shows nothing.
      - high
      - A capacitor from vbp to vdd in ``bias_gen``, and pushing measured at DC and with 5 mV at 100 MHz with bias_gen and C1 in place.
-     - The ``vco`` bench (row pushing) at every corner. The ``ripple`` bench (``benches/ripple.py``, ``make ripple``) runs the whole transistor deck with 5 mV at 100 MHz through 0.5 ohm: 2.75 ps peak-to-peak at tt and 5.43 ps at ss in its first runs, which failed their ripple-off check, and 2.752 ps at tt in its rerun, which passed it (README). It runs outside the sign-off run for its cost, and ripple_jitter stands in ``signoff/pending``.
+     - The ``vco`` bench (row pushing) at every corner. The ``ripple`` bench (``benches/ripple.py``, ``make ripple``) runs the whole transistor deck with 5 mV at 100 MHz through 0.5 ohm: 2.75 ps peak-to-peak at tt and 5.43 ps at ss in its first runs, which failed their ripple-off check, and 2.752 ps at tt in its rerun, which passed it (``doc/results.md``). It runs outside the sign-off run for its cost, and ripple_jitter stands in ``signoff/pending``.
    * - R9
      - About 800 BSIM-CMG devices put a 350 ns lock run at 23 to 56 minutes a corner, beyond the CI budget on small machines.
      - high
      - Measure the cost of one device-step first, plan the split lock run, settle the ripple run coarsely, and keep long sweeps in make targets.
-     - The cost per device-step and every bench's CPU time are recorded in the README. The ripple bench settles at the restarts' 1.25 ps step, since the ring's simulated frequency depends on the step, and costs 57 to 93 CPU minutes a corner against the plan's 20 (``cpu_budget`` in ``signoff/pending``).
+     - The cost per device-step and every bench's CPU time are recorded in ``doc/results.md``. The ripple bench settles at the restarts' 1.25 ps step, since the ring's simulated frequency depends on the step, and costs 57 to 93 CPU minutes a corner against the plan's 20 (``cpu_budget`` in ``signoff/pending``).
    * - R10
      - A 0.1% frequency error at the start of the ripple run leaves about 15 ps of TIE transient that outlasts the measuring window.
      - medium
      - Settle with ripple off, save the node voltages, measure with ripple on, and fail the bench unless a ripple-off run from the same state stays under 1 ps.
-     - The ``ripple`` bench saves every node after its settle and restarts the ripple-on and ripple-off runs from them with ``.ic``, and fails when the ripple-off run moves 1 ps or more. In its first runs that check caught a start transient of 1.14 ps at tt and 4.55 ps at ss, from a settle run at a coarser step than the restarts. The settle now runs at the restarts' step, and the rerun at tt gives 0.167 ps without ripple and 2.752 ps with it (README); ss and ff have not run with it.
+     - The ``ripple`` bench saves every node after its settle and restarts the ripple-on and ripple-off runs from them with ``.ic``, and fails when the ripple-off run moves 1 ps or more. In its first runs that check caught a start transient of 1.14 ps at tt and 4.55 ps at ss, from a settle run at a coarser step than the restarts. The settle now runs at the restarts' step, and the rerun at tt gives 0.167 ps without ripple and 2.752 ps with it (``doc/results.md``); ss and ff have not run with it.
    * - S1
      - A 5% supply step at ss in the top band keeps the phase error above the lock window for about 22 cycles, so loss of lock fires while the loop is recovering. The retry moves to a band that cannot reach 4.0 GHz and band_fail ends the clock until reset. Writing sel ends the same way.
      - high
@@ -91,7 +91,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The lock row read the loop's undershoot, 7.09 ps at cycle 30 after a 50 ps step with damping near 1, and ss was still 16.6 ps off after 30 cycles.
      - high
      - The ``loop`` bench takes the split form. A settling run (Verilog-A oscillator and XSPICE dividers fitted at the corner, every other loop block as transistors) runs for at least 10/wn after the step plus 20 compared cycles, and ten reference cycles of the whole transistor deck carry the same step. ``make lock-long`` runs the whole deck until settled, outside CI.
-     - ``loop`` bench at every corner: final_error_ps and drift_ps from the settling run, count_errors, sign_errors and agreement from the staged ten-cycle run, which trims the whole deck to its own lock frequency before the step. The sign-off loop runs of this state end the settling run within 3.7, 3.1 and 2.2 ps at tt, ss and ff, and the ten-cycle runs count no error of either kind (README). ``make lock-long`` ran on earlier starts and was stopped before its end at every corner (README, ``signoff/pending``).
+     - ``loop`` bench at every corner: final_error_ps and drift_ps from the settling run, count_errors, sign_errors and agreement from the staged ten-cycle run, which trims the whole deck to its own lock frequency before the step. The sign-off loop runs of this state end the settling run within 3.7, 3.1 and 2.2 ps at tt, ss and ff, and the ten-cycle runs count no error of either kind (``doc/results.md``). ``make lock-long`` ran on earlier starts and was stopped before its end at every corner (``doc/results.md``, ``signoff/pending``).
    * - V2
      - At the default tolerances a per-cycle charge of a few aC on C1 lies under vntol and reltol, and the pumps' balance point moved from +2.8 to -8 ps without a traced cause.
      - high
@@ -101,7 +101,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - At ff the whole deck's operating point failed and the start from zero stopped at 2.56 ns; the models returned NaN at 3 to 4 ps steps at every corner.
      - high
      - ``benches/core_deck.py`` starts the whole deck with no operating point, from zero with a 2 ns supply ramp and the logic in reset. The d2s dummy driver, whose unloaded output was a 0.05 ps node, now has its drains on the rails.
-     - ``python3 benches/core_deck.py`` start checks at tt, ss and ff. Over 31 ns the whole deck runs at 2 ps at tt, 5 ps at ss and 1.5 ps at ff, and stops at 3 and 4 ps at tt and 2 ps at ff (README). The ``vco`` bench starts at every corner; the ``loop`` bench's whole-deck runs take 2, 4 and 1.5 ps, each with one retry at a smaller step.
+     - ``python3 benches/core_deck.py`` start checks at tt, ss and ff. Over 31 ns the whole deck runs at 2 ps at tt, 5 ps at ss and 1.5 ps at ff, and stops at 3 and 4 ps at tt and 2 ps at ff (``doc/results.md``). The ``vco`` bench starts at every corner; the ``loop`` bench's whole-deck runs take 2, 4 and 1.5 ps, each with one retry at a smaller step.
    * - V4
      - icp2 ran at code 63, so the trim could only lower the proportional gain, and pump currents at the loop's own bias were not measured.
      - high
@@ -116,7 +116,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - The vco bench cost 14 to 20 CPU minutes a corner and the loop bench 32, past what a 2-core CI machine can run in 120 minutes.
      - high
      - The split loop bench, a cheaper vco bench, and every command bench printing cpu_s.
-     - Each command bench prints cpu_s, and the README records each bench's CPU from the CI run. The CI run of a9a61aa took 245.6 CPU minutes, over the 200 allowed, mostly the loop bench at 44 to 54 CPU minutes a corner and the model bench, which now runs the noise budget and the trim, at 17 to 20. The ripple bench, at 57 to 93 CPU minutes a corner, runs outside the sign-off run. ``cpu_budget`` stands in ``signoff/pending``.
+     - Each command bench prints cpu_s, and ``doc/results.md`` records each bench's CPU from the CI run. The CI run of a9a61aa took 245.6 CPU minutes, over the 200 allowed, mostly the loop bench at 44 to 54 CPU minutes a corner and the model bench, which now runs the noise budget and the trim, at 17 to 20. The ripple bench, at 57 to 93 CPU minutes a corner, runs outside the sign-off run. ``cpu_budget`` stands in ``signoff/pending``.
    * - V7
      - The comparator window came from an assumed 2 mV of input noise.
      - medium

@@ -176,3 +176,8 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **The ring stops at ss and −40 °C.** In band 0 at vdd − vctrl = 0.45 V the kick bench's ring made three edges and settled with both outputs at 0.318 V. A clamp of the control span near 0.42 V or a wider input pair is proposed, not made.
 - **vco_low misses at ff, 125 °C and 0.665 V.** Band 7's slow end runs at 2.754 GHz, because the loads and tail run near threshold there and their current rises steeply with temperature. A lower slow end of the span or larger band capacitors are proposed, not made.
 - **signoff cannot set rscale or cscale for a deck bench.** It reads only the deck's own text, so the passive crossings of the deck benches run the deck that signoff wrote at ss or ff with those two lines changed.
+
+## Second core
+
+- **Junction areas alone broke the lock rows.** With ASEJ, ADEJ, PSEJ and PDEJ on every device (fin pitch by the diffusion between gates, the device model's default junction parameters), the first pumps' switch nodes carry more charge, and their balance at zero phase error moved from −3.2, +0.9 and +6.3 ps to about −12 ps at tt (pump bench deck) and −11.8 ps at ff (model bench fit). The settling run then ended at 15.2 ps at tt and 15.4 ps at ff against 10, and the model's relock at ff stayed 11.8 ps off (loop and model benches at each corner on commit 28e6d8a's files, outside sign-off). The junction areas were taken back out (commit d40fee3) and land with the second core's pumps, whose balance with junctions is 1.3, 2.8 and 0.7 ps for icp1 at tt, ss and ff at three units (model bench fits on the joined branch). `tests/test_junctions.py` keeps the product check as a listed miss until then.
+- **The stacked pumps with the first ring lost relock at ss.** The pumps in strong inversion (stacks of four 400 nm gates at one density) with junction areas and the first ring gave icp1 a balance of 9.6 ps at ss, so the model's relock never stayed within 10 ps (model bench at ss on the joined pumps and junction branch). With the first ring's Kv, icp1 runs at 1.5 to 2 µA, and each aC of switching charge costs about 0.7 ps; the second core's lower Kv raises icp1 threefold and divides that by three.
