@@ -249,8 +249,8 @@ def settle_deck(name, env, item, icp1, icp2, vpre, cycles, tolerances=TOLERANCES
 * The ring's gates on vbn (4 tails of 128 fins) and vbp (8 loads of 48 fins), as one device
 * each with drain on source, and the coarse line's input inverter on ref_buf as the loop-alone
 * core keeps it.
-Nring_vbn vss vbn vss vss nmos_slvt nfin=512 l=40n asej=4.700e-13 adej=4.700e-13 psej=1.3892e-05 pdej=1.3892e-05
-Nring_vbp vdd vbp vdd vdd pmos_slvt nfin=384 l=40n asej=3.525e-13 adej=3.525e-13 psej=1.0436e-05 pdej=1.0436e-05
+Nring_vbn vss vbn vss vss nmos_slvt nfin=512 l=40n
+Nring_vbp vdd vbp vdd vdd pmos_slvt nfin=384 l=40n
 {coarse_load}
 .ends
 

@@ -369,7 +369,9 @@ def test_monitor_loads_match_the_real_first_stages(tmp_path):
             real = block_device(block, "n" + device["name"][len(stem) + 2:])
             assert device["model"] == real["model"]
             for key in MATCHED:
-                assert float(device[key].rstrip("n")) == float(real[key].rstrip("n")), key
+                assert (key in device) == (key in real), key
+                if key in real:
+                    assert float(device[key].rstrip("n")) == float(real[key].rstrip("n")), key
             drain, gate, source, bulk = device["nets"]
             assert gate == gates[real["name"]]
             assert (source, bulk) == tuple(real["nets"][2:])
@@ -383,11 +385,15 @@ def test_monitor_loads_match_the_real_first_stages(tmp_path):
     assert len(set(drains)) == 3
 
 
-def test_loop_core_carries_junctions_on_every_load(tmp_path):
-    for cards in core_deck.monitor_loads(real_netlist(tmp_path)).values():
-        for card in cards:
+def test_loop_core_loads_carry_the_real_devices_junctions(tmp_path):
+    junctions = {"asej", "adej", "psej", "pdej"}
+    for instance, (block, _) in LOADS.items():
+        for card in core_deck.monitor_loads(real_netlist(tmp_path))[instance]:
             if card.startswith("n"):
-                assert {"asej", "adej", "psej", "pdej"} <= set(device_params(card))
+                device = device_params(card)
+                stem = instance[1:]
+                real = block_device(block, "n" + device["name"][len(stem) + 2:])
+                assert junctions & set(device) == junctions & set(real)
 
 
 def core_without(tmp_path, dropped):
