@@ -49,19 +49,23 @@ Nm16 vbn enb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e
 Nm17 vbp en vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: holds vbp at vdd against leakage only
 
 * FAST-END CLAMP
-* A comparator turns on Nc7, which sources current into vctrl when vdd - vctrl exceeds 0.75 vdd
-* (0.50 V at ss), so the pumps cannot drive the ring past its span. Inside the span Nc7's gate
-* sits at vss with its source at vctrl, so its leakage into vctrl stays at a few pA.
+* A two-stage comparator turns on Nc7, which sources current into vctrl when vdd - vctrl
+* exceeds 0.75 vdd (0.50 V at ss), so the pumps cannot drive the ring past its span. Its second
+* stage lifts Nc7's gate to vdd, because a gate driven from the first stage would sit only a
+* threshold above vctrl. Inside the span Nc7's gate sits at vss with its source at vctrl, so its
+* leakage into vctrl stays at a few pA.
 Rc1 vdd cref {225k*rscale}
 Rc2 cref crb {75k*rscale}
 Nc0 crb en vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: divider switch, 2 uA
 Nc1 ctail pref vdd vdd pmos_lvt nfin=2 l=40n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: the reference's current
-Nc2 cg vctrl ctail vdd pmos_slvt nfin=2 l=40n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: small gate load on vctrl
-Nc3 cd cref ctail vdd pmos_slvt nfin=2 l=40n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ matches Nc2
+Nc2 cd vctrl ctail vdd pmos_slvt nfin=2 l=40n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: small gate load on vctrl
+Nc3 cx cref ctail vdd pmos_slvt nfin=2 l=40n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ matches Nc2
 Nc4 cd cd vss vss nmos_lvt nfin=2 l=40n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: mirror of the reference's current
-Nc5 cg cd vss vss nmos_lvt nfin=2 l=40n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ matches Nc4
+Nc5 cx cd vss vss nmos_lvt nfin=2 l=40n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ matches Nc4
+Nc8 cg cx vss vss nmos_lvt nfin=2 l=40n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: outruns Nc9 with cx a threshold up
+Nc9 cg pref vdd vdd pmos_lvt nfin=1 l=40n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: half the reference's current lifts cg
 Nc6 cg enb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: holds the clamp off in standby
-Nc7 vdd cg vctrl vss nmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: outruns the largest pump current at 0.3 V of gate drive
+Nc7 vdd cg vctrl vss nmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: sources 0.2 mA with its gate at vdd
 
 * BIAS CAPACITORS
 * 50 fF only on vbn, so the amplifier still tracks 100 MHz supply ripple.
@@ -84,5 +88,6 @@ Cw_cref cref vss {cwire}
 Cw_crb crb vss {cwire}
 Cw_ctail ctail vss {cwire}
 Cw_cg cg vss {cwire}
+Cw_cx cx vss {cwire}
 Cw_cd cd vss {cwire}
 .ends
