@@ -18,22 +18,22 @@ Nr3 pref en vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-
 Nm3 atail pref vdd vdd pmos_lvt nfin=128 l=40n asej=1.175e-13 adej=1.175e-13 psej=3.524e-06 pdej=3.524e-06 $ 128 fins: 64 times the reference, gm set by the noise share
 
 * AMPLIFIER PAIR
-Nm4 amir rep atail vdd pmos_slvt nfin=128 l=80n asej=1.175e-13 adej=1.175e-13 psej=3.524e-06 pdej=3.524e-06 $ pmos pair near weak inversion for gm, twice the minimum length for flicker
-Nm5 vbn vctrl atail vdd pmos_slvt nfin=128 l=80n asej=1.175e-13 adej=1.175e-13 psej=3.524e-06 pdej=3.524e-06 $ matches Nm4
+Nm4 amir rep atail vdd pmos_slvt nfin=128 l=40n asej=1.175e-13 adej=1.175e-13 psej=3.524e-06 pdej=3.524e-06 $ pmos pair near weak inversion, its gm set by the noise share
+Nm5 vbn vctrl atail vdd pmos_slvt nfin=128 l=40n asej=1.175e-13 adej=1.175e-13 psej=3.524e-06 pdej=3.524e-06 $ matches Nm4
 
 * AMPLIFIER MIRROR
 Nm6 amir amir vss vss nmos_slvt nfin=64 l=80n asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06 $ 64 fins: diode at the ring's vbn, so the output sees no systematic offset
 Nm7 vbn amir vss vss nmos_slvt nfin=64 l=80n asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06 $ matches Nm6
 
 * REPLICA HALF CELL
-* Half of a delay cell with its fixed load. The load's bias gate takes vctrl, not vbp, so a
-* pump kick on vbp does not reach vbn through the amplifier. Half rather than a quarter, because
-* its tail's noise referred to vctrl falls with the square root of its size.
-Nm8 rep vdd rtail vss nmos_slvt nfin=44 l=40n asej=4.039e-14 adej=4.039e-14 psej=1.256e-06 pdej=1.256e-06 $ half of the cell's pair device
-Nm9 rtail vbn vss vss nmos_slvt nfin=64 l=40n asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06 $ half of the cell's tail
-Nm10 rep rep vdd vdd pmos_slvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ half of a symmetric load
-Nm11 rep vctrl vdd vdd pmos_slvt nfin=8 l=40n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ half of a symmetric load
-Rrep vdd rep {1800*rscale}
+* One side of a delay cell at full size, with its fixed load. The load's bias gate takes vctrl,
+* not vbp, so a pump kick on vbp does not reach vbn through the amplifier. Full size rather than a
+* quarter, because its tail's noise referred to vctrl falls with the square root of its size.
+Nm8 rep vdd rtail vss nmos_slvt nfin=88 l=40n asej=8.078e-14 adej=8.078e-14 psej=2.444e-06 pdej=2.444e-06 $ the cell's pair device
+Nm9 rtail vbn vss vss nmos_slvt nfin=128 l=40n asej=1.175e-13 adej=1.175e-13 psej=3.524e-06 pdej=3.524e-06 $ the cell's tail
+Nm10 rep rep vdd vdd pmos_slvt nfin=16 l=40n asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07 $ the cell's symmetric load
+Nm11 rep vctrl vdd vdd pmos_slvt nfin=16 l=40n asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07 $ the cell's symmetric load
+Rrep vdd rep {900*rscale}
 
 * VBP BUFFER HALF CELL
 * An eighth of a delay cell with both loads diode-connected and its fixed load, so vbp sits at
@@ -68,9 +68,10 @@ Nc6 cg enb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-0
 Nc7 vdd cg vctrl vss nmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: sources 0.2 mA with its gate at vdd
 
 * BIAS CAPACITORS
-* 50 fF only on vbn, so the amplifier still tracks 100 MHz supply ripple.
+* 0.5 pF on vbn is the replica loop's dominant pole: a 10 mV step on vctrl overshoots 6% at ff
+* (54% with 50 fF), and the loop still tracks 100 MHz supply ripple.
 * 0.5 pF on vbp holds vdd - vbp against ripple above the buffer's bandwidth and sets the vbp pole.
-Cvbn vbn vss {0.05p*cscale}
+Cvbn vbn vss {0.5p*cscale}
 Cvbp vbp vdd {0.5p*cscale}
 
 * WIRE LOADS
