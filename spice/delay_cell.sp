@@ -24,23 +24,23 @@ Rfn vdd outn {900*rscale}
 
 * BAND CAPACITORS
 * Each switch is sized to about a tenth of its capacitor's reactance at 10 GHz.
-Nm8 cp0 b0 vss vss nmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07 $ 12 fins: about 100 ohm, a tenth of 14.5 fF's reactance at 10 GHz
+Nm8 cp0 b0 vss vss nmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07 $ 12 fins: about 100 ohm, a tenth of 16 fF's reactance at 10 GHz
 Nm9 cp1 b1 vss vss nmos_lvt nfin=24 l=20n asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07 $ 24 fins: scaled with its capacitor
 Nm10 cp2 b2 vss vss nmos_lvt nfin=48 l=20n asej=4.406e-14 adej=4.406e-14 psej=1.364e-06 pdej=1.364e-06 $ 48 fins: scaled with its capacitor
 Nm11 cn0 b0 vss vss nmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07 $ matches Nm8
 Nm12 cn1 b1 vss vss nmos_lvt nfin=24 l=20n asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07 $ matches Nm9
 Nm13 cn2 b2 vss vss nmos_lvt nfin=48 l=20n asej=4.406e-14 adej=4.406e-14 psej=1.364e-06 pdej=1.364e-06 $ matches Nm10
-Cp0 outp cp0 {14.5f*cscale}
-Cp1 outp cp1 {29f*cscale}
-Cp2 outp cp2 {58f*cscale}
-Cn0 outn cn0 {14.5f*cscale}
-Cn1 outn cn1 {29f*cscale}
-Cn2 outn cn2 {58f*cscale}
+Cp0 outp cp0 {16f*cscale}
+Cp1 outp cp1 {32f*cscale}
+Cp2 outp cp2 {64f*cscale}
+Cn0 outn cn0 {16f*cscale}
+Cn1 outn cn1 {32f*cscale}
+Cn2 outn cn2 {64f*cscale}
 
 * FIXED CAPACITORS
-* 39 fF puts band 0's fast end above 4.0 GHz at ss and band 7's slow end under 2.5 GHz at ff.
-Cfp outp vss {39f*cscale}
-Cfn outn vss {39f*cscale}
+* 42 fF puts band 0's fast end above 4.0 GHz at ss and band 7's slow end under 2.5 GHz at ff, 125 C, 0.665 V.
+Cfp outp vss {42f*cscale}
+Cfn outn vss {42f*cscale}
 
 * WIRE LOADS
 Cw_outp outp vss {cwire}
