@@ -119,13 +119,25 @@ The whole bias generator draws 20 to 150 pA from vctrl at mid-span, nearly all o
 | ss, −40 °C | 0.40 | 3.96 | 684 | 33.5 | 9.8 | 122 | 0.64 | 0.46 |
 | ss, −40 °C | 0.45 | 3.61 | 759 | 32.2 | 8.0 | 166 | 2.32 | 1.74 |
 
-At the lock points (vco bench: 327 mV at tt, 371 mV at ss) the density referred to vctrl is about 4.8 nV/√Hz white with a flicker corner near 280 kHz at tt, and 6.3 nV/√Hz with a corner near 300 kHz at ss, against the first core's 8.1 nV/√Hz and 420 kHz at tt. The flicker figures use the device model's default coefficients. Through a second-order loop at fn = 3.3 MHz and ζ = 1 (a hand estimate, not the project's budget), the ss lock point's density at Kv = 7.0 GHz/V gives about 0.87 ps for the amplifier and replica, and the vbp node's whole noise at Kp = 0.387·Kv gives at most 0.74 ps. With the plan's 0.5 ps for the pumps and 0.3 ps for the hold, the control path comes to about 1.3 ps against 2.0 ps. The model bench's budget is to be run when the pumps are redone.
+At the lock points (vco bench: 327 mV at tt, 371 mV at ss) the density referred to vctrl is about 4.8 nV/√Hz white with a flicker corner near 280 kHz at tt, and 6.3 nV/√Hz with a corner near 300 kHz at ss, against the first core's 8.1 nV/√Hz and 420 kHz at tt. The flicker figures use the device model's default coefficients. Through a second-order loop at fn = 3.3 MHz and ζ = 1 (a hand estimate, not the project's budget), the ss lock point's density at Kv = 7.0 GHz/V gives about 0.87 ps for the amplifier and replica, and the vbp node's whole noise at Kp = 0.387·Kv gives at most 0.74 ps (kick bench: Kp/Kv is 0.381 at ss). With the plan's 0.5 ps for the pumps and 0.3 ps for the hold, the control path comes to about 1.3 ps against 2.0 ps. The model bench's budget is to be run when the pumps are redone.
 
 The amplifier's tail has under 0.1 V at the slow end of the span at every corner, and at mid-span at ff and at ss, −40 °C (review finding X4). It still regulates there, with the replica within 0.5 mV of vctrl, but at a lower gm. At the hot fast end the replica's own tail runs out of headroom and the replica misses vctrl by up to 14 mV at ss (30 mV at ss with R and C −20%).
 
 ### Kick
 
-`signoff sim signoff/westrim.toml kick --corner tt --out build/kick-tt` (tt only): at 4.0 GHz in band 1 at vdd − vctrl = 327.5 mV, Kv is 9.46 GHz/V, Kp 3.66 GHz/V, Kp/Kv 0.387, gm_b 0.334 mS, 2.74 ps/fC and the bias pole 97 MHz, ten times the loop's planned unity gain. The kick bench was not run at ss, ff or the crossings.
+`signoff sim signoff/westrim.toml kick --corner C --out build/kick-C` (not run at the crossings):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band and vdd − vctrl at 4.0 GHz (mV) | 1, 327.5 | 0, 375.6 | 4, 370.6 |
+| Kv (GHz/V) | 9.457 | 7.106 | 11.496 |
+| Kp (GHz/V) | 3.659 | 2.710 | 4.528 |
+| Kp/Kv | 0.387 | 0.381 | 0.394 |
+| gm_b (mS) | 0.334 | 0.308 | 0.546 |
+| phase per charge on vbp (ps/fC) | 2.74 | 2.18 | 2.08 |
+| bias pole (MHz) | 97.0 | 74.9 | 184.9 |
+
+The bias pole stays above 50 MHz, five times the loop's planned unity gain, at every corner.
 
 ### Crossings
 
