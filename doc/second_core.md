@@ -43,7 +43,7 @@ The vbp buffer is an eighth of a cell side with both loads diode-connected and i
 
 ## Measured figures
 
-Every figure here is from transistors (schematic with junction areas and wire loads) at commit 9ec8c3f, the final ring and bias, unless another is named. Device-model defaults stand in for the kit's empty junction and noise sections.
+Every figure here is from transistors (schematic with junction areas and wire loads) at commit 9ec8c3f, the final ring and bias, unless another is named. Later commits change only comments, benches and this note. Device-model defaults stand in for the kit's empty junction and noise sections.
 
 ### Oscillator
 
