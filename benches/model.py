@@ -382,6 +382,7 @@ def main():
     out("droop_mv", fit.droop * 1e3)
     out("balance_icp1_ps", fit.balance_icp1_ps)
     out("balance_icp2_ps", fit.balance_icp2_ps)
+    out("balance_ps", max(abs(fit.balance_icp1_ps), abs(fit.balance_icp2_ps)))
     out("leak_na", fit.leak * 1e9)
 
     # LOOP EQUATIONS

@@ -30,9 +30,8 @@ PERIOD = 1 / FREF
 TARGET_GHZ = 4.0
 
 # BALANCE RUN
-# The run starts by uic from the operating point, and the devices' internal nodes, which .ic does
-# not reach, settle within the first pulse, so the cycle of the first edge is not measured.
-# The cycles after it must agree.
+# The run starts from the operating point with every node held by .ic. The cycle of the first
+# edge is not measured, and the cycles after it must agree.
 EDGE = 25e-12
 RSOURCE = 100.0
 CPIN = 1e-15
@@ -336,10 +335,14 @@ def parse_op(text):
 
 
 def start_from_op(workdir, name, text):
-    """The deck started by uic from its own operating point, solved at default tolerances.
+    """The deck started from its own operating point, solved at default tolerances.
 
     At tight tolerances the operating point of the flip-flops fails in every stepping mode,
-    while at the defaults it converges, so it is solved alone and handed to the transient.
+    while at the defaults it converges, so it is solved alone and handed to the transient as
+    .ic on every node. The transient then solves its own operating point with those nodes
+    held, so the devices' internal nodes, which .ic does not reach, start at their solution;
+    a start by uic put them at zero and kicked the pumps' bias nodes, whose gate load of the
+    stacked legs takes tens of ns to recover.
     """
     lines = text.splitlines()
     control = lines.index(".control")
@@ -355,7 +358,8 @@ def start_from_op(workdir, name, text):
     values = parse_op((Path(workdir) / f"{name}_op.log").read_text(errors="replace"))
     start = ".ic " + " ".join(f"v({node})={value:.10g}" for node, value in values.items())
     rest = [line for line in lines if not line.lower().startswith(".ic")]
-    return spice_run.start_from_zero("\n".join(rest), [start] + own)
+    control = rest.index(".control")
+    return "\n".join(rest[:control] + [start] + own + rest[control:]) + "\n"
 
 
 BALANCE_PROBES = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "@c.xhold.c1[i]", "i(vmeter1)",
