@@ -507,8 +507,9 @@ def report_balance(label, result):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--dv", type=float, help="vdd - vctrl at lock, in V (skips the lock search)")
-    parser.add_argument("--seeds", choices=("auto", "on", "off"), default="auto",
-                        help="mismatch seeds: auto runs them at tt only")
+    parser.add_argument("--seeds", choices=("auto", "on", "off"), default="off",
+                        help="mismatch seeds in the loop's deck: auto runs them at tt only; the "
+                             "mismatch bench runs the sign-off seeds")
     parser.add_argument("--tolerance-check", choices=("auto", "on", "off"), default="auto",
                         help="rerun at ten times tighter tolerance and half the step: auto at tt only")
     args = parser.parse_args(argv)
