@@ -161,7 +161,8 @@ Nmdnd dump dn tp vdd pmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=2
 * The buffer holds dump at out, so tn and tp stay near out while the legs are steered away.
 * Its offset times the load of tn and tp is charge into the output at every switching, so the
 * input pair is sixteen one-fin devices a side, each carrying its own offset, and the mirror is
-* a long stack, whose drain voltages then give no systematic offset (-6.5 mV with 40 nm).
+* a long stack, so neither gives a systematic offset: dump - out is -1.4, +2.4 and -1.4 mV at
+* tt, ss and ff lock controls, against -6.5 mV at tt with a 40 nm mirror.
 Nmot_1 ot pd ot_1 vdd pmos_slvt nfin={96*unit} l=400n asej={96*unit*9.18e-16} adej={96*unit*9.18e-16} psej={96*unit*2.7e-08+6.8e-08} pdej={96*unit*2.7e-08+6.8e-08} $ 96 units: sinks or sources the full-scale current
 Nmot_2 ot_1 pd ot_2 vdd pmos_slvt nfin={96*unit} l=400n asej={96*unit*9.18e-16} adej={96*unit*9.18e-16} psej={96*unit*2.7e-08+6.8e-08} pdej={96*unit*2.7e-08+6.8e-08}
 Nmot_3 ot_2 pd ot_3 vdd pmos_slvt nfin={96*unit} l=400n asej={96*unit*9.18e-16} adej={96*unit*9.18e-16} psej={96*unit*2.7e-08+6.8e-08} pdej={96*unit*2.7e-08+6.8e-08}
@@ -198,14 +199,14 @@ Nmob_13 dump dump ot vdd pmos_slvt nfin=1 l=60n asej=9.18e-16 adej=9.18e-16 psej
 Nmob_14 dump dump ot vdd pmos_slvt nfin=1 l=60n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nmob_15 dump dump ot vdd pmos_slvt nfin=1 l=60n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nmob_16 dump dump ot vdd pmos_slvt nfin=1 l=60n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nmoc_1 og og oc_1 vss nmos_slvt nfin={16*unit} l=200n asej={16*unit*9.18e-16} adej={16*unit*9.18e-16} psej={16*unit*2.7e-08+6.8e-08} pdej={16*unit*2.7e-08+6.8e-08} $ 16 units of stack: half the tail current at the legs' density
-Nmoc_2 oc_1 og oc_2 vss nmos_slvt nfin={16*unit} l=200n asej={16*unit*9.18e-16} adej={16*unit*9.18e-16} psej={16*unit*2.7e-08+6.8e-08} pdej={16*unit*2.7e-08+6.8e-08}
-Nmoc_3 oc_2 og oc_3 vss nmos_slvt nfin={16*unit} l=200n asej={16*unit*9.18e-16} adej={16*unit*9.18e-16} psej={16*unit*2.7e-08+6.8e-08} pdej={16*unit*2.7e-08+6.8e-08}
-Nmoc_4 oc_3 og vss vss nmos_slvt nfin={16*unit} l=200n asej={16*unit*9.18e-16} adej={16*unit*9.18e-16} psej={16*unit*2.7e-08+6.8e-08} pdej={16*unit*2.7e-08+6.8e-08}
-Nmod_1 dump og od_1 vss nmos_slvt nfin={16*unit} l=200n asej={16*unit*9.18e-16} adej={16*unit*9.18e-16} psej={16*unit*2.7e-08+6.8e-08} pdej={16*unit*2.7e-08+6.8e-08}
-Nmod_2 od_1 og od_2 vss nmos_slvt nfin={16*unit} l=200n asej={16*unit*9.18e-16} adej={16*unit*9.18e-16} psej={16*unit*2.7e-08+6.8e-08} pdej={16*unit*2.7e-08+6.8e-08}
-Nmod_3 od_2 og od_3 vss nmos_slvt nfin={16*unit} l=200n asej={16*unit*9.18e-16} adej={16*unit*9.18e-16} psej={16*unit*2.7e-08+6.8e-08} pdej={16*unit*2.7e-08+6.8e-08}
-Nmod_4 od_3 og vss vss nmos_slvt nfin={16*unit} l=200n asej={16*unit*9.18e-16} adej={16*unit*9.18e-16} psej={16*unit*2.7e-08+6.8e-08} pdej={16*unit*2.7e-08+6.8e-08}
+Nmoc_1 og og oc_1 vss nmos_slvt nfin={32*unit} l=200n asej={32*unit*9.18e-16} adej={32*unit*9.18e-16} psej={32*unit*2.7e-08+6.8e-08} pdej={32*unit*2.7e-08+6.8e-08} $ 32 unit fins, 4 gates of 200 nm: og sits near out at every corner, so both halves of the pair see one drain voltage
+Nmoc_2 oc_1 og oc_2 vss nmos_slvt nfin={32*unit} l=200n asej={32*unit*9.18e-16} adej={32*unit*9.18e-16} psej={32*unit*2.7e-08+6.8e-08} pdej={32*unit*2.7e-08+6.8e-08}
+Nmoc_3 oc_2 og oc_3 vss nmos_slvt nfin={32*unit} l=200n asej={32*unit*9.18e-16} adej={32*unit*9.18e-16} psej={32*unit*2.7e-08+6.8e-08} pdej={32*unit*2.7e-08+6.8e-08}
+Nmoc_4 oc_3 og vss vss nmos_slvt nfin={32*unit} l=200n asej={32*unit*9.18e-16} adej={32*unit*9.18e-16} psej={32*unit*2.7e-08+6.8e-08} pdej={32*unit*2.7e-08+6.8e-08}
+Nmod_1 dump og od_1 vss nmos_slvt nfin={32*unit} l=200n asej={32*unit*9.18e-16} adej={32*unit*9.18e-16} psej={32*unit*2.7e-08+6.8e-08} pdej={32*unit*2.7e-08+6.8e-08}
+Nmod_2 od_1 og od_2 vss nmos_slvt nfin={32*unit} l=200n asej={32*unit*9.18e-16} adej={32*unit*9.18e-16} psej={32*unit*2.7e-08+6.8e-08} pdej={32*unit*2.7e-08+6.8e-08}
+Nmod_3 od_2 og od_3 vss nmos_slvt nfin={32*unit} l=200n asej={32*unit*9.18e-16} adej={32*unit*9.18e-16} psej={32*unit*2.7e-08+6.8e-08} pdej={32*unit*2.7e-08+6.8e-08}
+Nmod_4 od_3 og vss vss nmos_slvt nfin={32*unit} l=200n asej={32*unit*9.18e-16} adej={32*unit*9.18e-16} psej={32*unit*2.7e-08+6.8e-08} pdej={32*unit*2.7e-08+6.8e-08}
 Cdump dump vss {50f*cscale} $ dominant pole of the buffer
 
 * WIRE LOADS
