@@ -42,7 +42,7 @@ READ_BEFORE = 100e-12
 COARSE_STEP = 12e-12
 COARSE_RANGE = (16e-12, 124e-12)
 FINE_STEP = 4e-12
-FINE_SPAN = 8e-12
+FINE_SPAN = 4e-12
 WINDOW_TMAX = 10e-12
 WINDOW_PROBES = ["v(early)", "v(late)"]
 
@@ -270,13 +270,22 @@ Vmeter2 o2 vbp 0
 BALANCE_PROBES = ["i(vmeter1)", "i(vmeter2)"]
 
 
-def balance_deck(name, env, library, vbn, vctrl, vbp, cells=None):
+def start_lines(name, guess):
+    """Nodesets from a guess of the operating point, or control lines that print it to a file."""
+    if guess:
+        return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in guess.items()), ""
+    return "", f"op\nprint all > {name}_op.txt\n"
+
+
+def balance_deck(name, env, library, vbn, vctrl, vbp, cells=None, guess=None):
     edges = np.array([BALANCE_EDGE])
     stop = round(float(BALANCE_EDGE + 0.5 * BALANCE_PERIOD), 13)
     text = core(env, library, vbn, vctrl, vbp, edges, edges, BALANCE_PERIOD, cells)
-    text += f"""{pump.options_line(pump.TIGHT)}
+    nodeset, printed = start_lines(name, guess)
+    text += f"""{nodeset}
+{pump.options_line(pump.TIGHT)}
 .control
-save {" ".join(BALANCE_PROBES)}
+{printed}save {" ".join(BALANCE_PROBES)}
 tran 1e-12 {stop:.6e} 0 {pump.TMAX:g}
 wrdata {name}.dat {" ".join(BALANCE_PROBES)}
 .endc
@@ -295,13 +304,15 @@ def window_plan(lags, leads):
     return ref, fb, errors
 
 
-def window_deck(name, env, library, vbn, vctrl, vbp, lags, leads, cells=None):
+def window_deck(name, env, library, vbn, vctrl, vbp, lags, leads, cells=None, guess=None):
     ref, fb, errors = window_plan(lags, leads)
     stop = round(float(ref[-1] + WINDOW_PERIOD), 13)
     text = core(env, library, vbn, vctrl, vbp, ref, fb, WINDOW_PERIOD, cells, load_only=True)
-    text += f""".options method=trap
+    nodeset, printed = start_lines(name, guess)
+    text += f"""{nodeset}
+.options method=trap
 .control
-save {" ".join(WINDOW_PROBES)}
+{printed}save {" ".join(WINDOW_PROBES)}
 tran 1e-12 {stop:.6e} 0 {WINDOW_TMAX:g}
 wrdata {name}.dat {" ".join(WINDOW_PROBES)}
 .endc
@@ -314,9 +325,17 @@ wrdata {name}.dat {" ".join(WINDOW_PROBES)}
 
 # RUNS
 
-def run_balance(env, library, vbn, vctrl, vbp, currents, cells=None, name="balance"):
-    """Balance in ps of both pumps at zero phase error, charge over nominal current."""
-    text, edges, stop = balance_deck(name, env, library, vbn, vctrl, vbp, cells)
+def printed_op(env, name):
+    """Node voltages that a run printed after its own op, as a guess for the seeded runs."""
+    return pump.parse_op((Path(env.workdir) / f"{name}_op.txt").read_text(errors="replace"))
+
+
+def run_balance(env, library, vbn, vctrl, vbp, currents, cells=None, name="balance", guess=None):
+    """Balance in ps of both pumps at zero phase error, charge over nominal current.
+
+    Without a guess the run also prints its operating point, which printed_op reads back.
+    """
+    text, edges, stop = balance_deck(name, env, library, vbn, vctrl, vbp, cells, guess)
     data = spice_run.run(env.workdir, name, text, stop=stop, probes=BALANCE_PROBES, retry=True)
     t = data["time"]
     start, end = max(edges[-1] - 0.5 * BALANCE_PERIOD, t[0]), min(edges[-1] + 0.5 * BALANCE_PERIOD, t[-1])
@@ -327,9 +346,10 @@ def run_balance(env, library, vbn, vctrl, vbp, currents, cells=None, name="balan
     return result
 
 
-def run_window(env, library, vbn, vctrl, vbp, lags, leads, cells=None, name="window"):
+def run_window(env, library, vbn, vctrl, vbp, lags, leads, cells=None, name="window", guess=None):
     """Lag and lead thresholds in s from one sweep; MeasureError when a side is not bracketed."""
-    text, errors, reads, stop = window_deck(name, env, library, vbn, vctrl, vbp, lags, leads, cells)
+    text, errors, reads, stop = window_deck(name, env, library, vbn, vctrl, vbp, lags, leads, cells,
+                                            guess)
     data = spice_run.run(env.workdir, name, text, stop=stop, probes=WINDOW_PROBES, retry=True)
     t = data["time"]
     raised = (flag_states(t, data["v(early)"], reads, env.vdd)
@@ -341,22 +361,32 @@ def run_window(env, library, vbn, vctrl, vbp, lags, leads, cells=None, name="win
     return thresholds
 
 
+def within_step(threshold):
+    """Fine sweep over the coarse step below a coarse threshold, both ends included."""
+    return np.round(np.arange(threshold - COARSE_STEP, threshold + 0.5 * FINE_STEP, FINE_STEP), 15)
+
+
+def centres_of(thresholds):
+    """Centres of the seeds' sweeps: half a step under the nominal thresholds."""
+    return {kind: value - 0.5 * FINE_STEP for kind, value in thresholds.items()}
+
+
 def fine_sweep(centre):
     low = max(FINE_STEP, centre - FINE_SPAN)
     return np.round(np.arange(low, centre + FINE_SPAN + 0.5 * FINE_STEP, FINE_STEP), 15)
 
 
-def seed_window(env, library, vbn, vctrl, vbp, centres, cells, name):
+def seed_window(env, library, vbn, vctrl, vbp, centres, cells, name, guess=None):
     """Fine thresholds of one seed around the nominal ones, widened once by a coarse sweep."""
     try:
         return run_window(env, library, vbn, vctrl, vbp, fine_sweep(centres["lag"]),
-                          fine_sweep(centres["lead"]), cells, name)
+                          fine_sweep(centres["lead"]), cells, name, guess)
     except measure.MeasureError as err:
         print(f"note: {name}: fine sweep not bracketed ({err}), sweeping coarse first")
     coarse = np.arange(COARSE_RANGE[0], COARSE_RANGE[1] + 0.5 * COARSE_STEP, COARSE_STEP)
-    rough = run_window(env, library, vbn, vctrl, vbp, coarse, coarse, cells, f"{name}_coarse")
-    return run_window(env, library, vbn, vctrl, vbp, fine_sweep(rough["lag"] - 0.5 * COARSE_STEP),
-                      fine_sweep(rough["lead"] - 0.5 * COARSE_STEP), cells, f"{name}_fine")
+    rough = run_window(env, library, vbn, vctrl, vbp, coarse, coarse, cells, f"{name}_coarse", guess)
+    return run_window(env, library, vbn, vctrl, vbp, within_step(rough["lag"]),
+                      within_step(rough["lead"]), cells, f"{name}_fine", guess)
 
 
 # BENCH
@@ -391,15 +421,17 @@ def main(argv=None):
 
     # ZERO MISMATCH
     nominal = run_balance(env, library, vbn, vctrl, vbp, currents)
+    # The seeded runs start their op from the nominal one, which saves its gmin stepping.
+    balance_guess = printed_op(env, "balance")
     for key in pump.PUMPS:
         pump.print_figure(f"balance_{key}_ps", nominal[key], 3)
     pump.print_figure("balance_ps", worst_balance(list(nominal.values())), 3)
     loads = window_library(env, library)
     coarse = np.arange(COARSE_RANGE[0], COARSE_RANGE[1] + 0.5 * COARSE_STEP, COARSE_STEP)
     rough = run_window(env, loads, vbn, vctrl, vbp, coarse, coarse, name="window_coarse")
-    centres = {kind: value - 0.5 * COARSE_STEP for kind, value in rough.items()}
-    fine = run_window(env, loads, vbn, vctrl, vbp, fine_sweep(centres["lag"]),
-                      fine_sweep(centres["lead"]), name="window")
+    window_guess = printed_op(env, "window_coarse")
+    fine = run_window(env, loads, vbn, vctrl, vbp, within_step(rough["lag"]),
+                      within_step(rough["lead"]), name="window", guess=window_guess)
     pump.print_figure("window_lag_nominal_ps", fine["lag"] * 1e12, 1)
     pump.print_figure("window_lead_nominal_ps", fine["lead"] * 1e12, 1)
 
@@ -408,8 +440,10 @@ def main(argv=None):
     windows = []
     for seed in SEEDS:
         seeded, cells = seeded_library(env, library, seed)
-        result = run_balance(env, seeded, vbn, vctrl, vbp, currents, cells, f"balance_s{seed}")
-        thresholds = seed_window(env, seeded, vbn, vctrl, vbp, fine, cells, f"window_s{seed}")
+        result = run_balance(env, seeded, vbn, vctrl, vbp, currents, cells, f"balance_s{seed}",
+                             balance_guess)
+        thresholds = seed_window(env, seeded, vbn, vctrl, vbp, centres_of(fine), cells,
+                                 f"window_s{seed}", window_guess)
         for key in pump.PUMPS:
             points[key].append(result[key])
             print(f"seed_{seed}_balance_{key}_ps = {result[key]:.3f}")
@@ -427,11 +461,12 @@ def main(argv=None):
     window = min(windows)
     pump.print_figure("window_ps", window, 1)
     pump.print_figure("window_margin_ps", window_margin(window, spread), 1)
-    # The 3 sigma offset of icp2 at its nominal current, through Kp / (gm_b f) of the tt fit.
+    # icp2's charge at the 3 sigma offset, since the loop settles where icp1's charge nets zero,
+    # through Kp / (gm_b f) of the tt fit.
     per_fc = ps_per_fc(fit)
     pump.print_figure("vbp_ps_per_fc", per_fc, 3)
     icp2 = pump.mean_current(currents, "icp2", pump.NOMINAL["icp2"])
-    pump.print_figure("periodic_jitter_pp_ps", periodic_jitter_pp(spreads["icp2"], icp2, per_fc), 3)
+    pump.print_figure("periodic_jitter_pp_ps", periodic_jitter_pp(spread, icp2, per_fc), 3)
     print(f"retried_runs = {len(spice_run.RETRIES)}")
     print(f"cpu_s = {spice_run.cpu_seconds():.1f}")
 

@@ -157,3 +157,16 @@ def test_fine_sweep_spans_the_centre():
     assert sweep[0] == pytest.approx(50 * PS - span) and sweep[-1] == pytest.approx(50 * PS + span)
     assert np.diff(sweep) == pytest.approx(step)
     assert mismatch.fine_sweep(1 * PS)[0] == pytest.approx(step)
+
+
+def test_within_step_brackets_the_coarse_step():
+    sweep = mismatch.within_step(76 * PS)
+    assert sweep[0] == pytest.approx(76 * PS - mismatch.COARSE_STEP)
+    assert sweep[-1] == pytest.approx(76 * PS)
+    assert np.diff(sweep) == pytest.approx(mismatch.FINE_STEP)
+
+
+def test_centres_sit_half_a_step_under():
+    centres = mismatch.centres_of({"lag": 78 * PS, "lead": 74 * PS})
+    assert centres["lag"] == pytest.approx(78 * PS - 0.5 * mismatch.FINE_STEP)
+    assert centres["lead"] == pytest.approx(74 * PS - 0.5 * mismatch.FINE_STEP)
