@@ -397,12 +397,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     env = spice_run.environment()
+    library, added = pump.cell_library(env)
     if env.corner != "tt":
         # The rows of this bench are at tt, where the specification states mismatch.
         print(f"note: mismatch runs at tt only, nothing run at {env.corner}")
         print(f"cpu_s = {spice_run.cpu_seconds():.1f}")
         return
-    library, added = pump.cell_library(env)
     if added:
         print(f"note: {', '.join(added)} and ring taken from spice/, not from the signoff netlist")
 
