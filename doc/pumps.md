@@ -27,3 +27,56 @@ The pfd's reset now takes the and of both outputs straight to its or with rst, w
 The window sweep runs once coarse (12 ps steps) and once fine (4 ps) at zero mismatch, then 4 ps steps around the nominal threshold for each seed, with a coarse sweep first where a seed's threshold falls outside. window_ps is the least over the seeds of the smaller side, on a 4 ps grid. periodic_jitter_pp_ps is icp2's charge at the 3 sigma offset (icp2's nominal current times balance_3sigma_ps, the worse pump's, since the loop settles where icp1's charge nets zero) times Kp / (gm_b f) of the tt fit at N = 16, 10.54 ps/fC; it is a bound, since the charge of the offset and the charge of the overlap largely cancel within each cycle.
 
 ## Results
+
+Every figure below is from transistors (the schematic with wire loads), at commit a7ce796 for cp and pfd unless a row says otherwise.
+
+### Currents at each corner's lock control
+
+Pump bench (`signoff sim signoff/westrim.toml pump --corner C --out build/pump-C`), which finds the lock control on the oscillator's transistors, against the figures of the first pumps (README).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock control vdd − vctrl (mV), vbn (V) | 336.0, 0.278 | 379.0, 0.313 | FF_LOCK |
+| icp1 unit (µA), against the first pumps | 0.1845 (0.184, +0.3%) | 0.2331 (0.248, −6.0%) | FF_I1U |
+| icp1 at code 8 (µA) | 1.482 (1.48, +0.1%) | 1.976 (2.18, −9.4%) | FF_I18 |
+| icp2 unit (µA) | 0.368 (0.352, +4.5%) | 0.453 (0.466, −2.8%) | FF_I2U |
+| icp2 at code 41 (µA) | 15.11 (14.5, +4.2%) | 18.98 (19.4, −2.1%) | FF_I241 |
+| icp1 code 0, off legs' leakage (µA) | 0.003 | 0.099 | FF_I10 |
+| up against dn at code 8 and 41, 200(dn − up)/(dn + up) (%) | 0.21, 0.13 | 5.06, 0.94 | FF_MIS |
+| icp1 balance at zero phase error, from C1's own current (ps) | 4.01 | 9.59 | FF_B1 |
+| icp2 balance at zero phase error (ps) | 0.43 | 0.76 | FF_B2 |
+| bench CPU (s) | 1269.3 (with the tolerance check) | 561.7 | FF_CPU |
+
+The lock searches of these runs settled 5 and 9 mV from the first pumps' runs (330.9 and 369.7 mV), on the same ring; the currents are compared at each run's own lock control. At ss the replica amplifier's input pair sits 33 mV off out, its drains at nb and vss, so the sink and source legs differ by 5% at code 8 there; the 20 nm pair is unchanged from the first pumps.
+
+### Mismatch at tt
+
+Mismatch bench (`signoff sim signoff/westrim.toml mismatch --corner tt --out build/mismatch-tt`), on the cp and pfd of commit a7ce796 and the bench of commit a39af32 (the bench's later commit changes only what it does at ss and ff).
+
+| Figure | Value |
+|---|---|
+| lock control (tt fit, N = 16), vbn | 330.8 mV, 0.274 V |
+| balance at zero mismatch, icp1 and icp2 (ps) | 5.12, 0.59 |
+| balance, 3 sigma over ten seeds, icp1 and icp2 (ps) | 84.2, 30.2 |
+| balance, seed mean, icp1 and icp2 (ps) | 8.36, 0.26 |
+| lock_det's window at zero mismatch, lag and lead (ps) | 80, 76 |
+| window_ps, least over the seeds (ps) | 76 |
+| window_margin_ps = window − (3 sigma + 15) (ps) | −23.2 |
+| periodic_jitter_pp_ps, icp2's charge at 84.2 ps through 10.54 ps/fC (ps) | 12.7 |
+| CPU, bench and its ngspice runs (s) | 322.6 |
+
+The balance at zero mismatch here (5.12 ps) is held outputs at the tt fit's lock control; the pump bench's (4.01 ps) is the loop's own C1, hold and bias at its own lock search. The bench's CPU is over its budget of 300 s by 23 s, of which about 25 s went to seed 3, whose lag threshold fell below its sweep and took the coarse sweep.
+
+### Attempts on the spread
+
+All at tt, ten seeds of 15 mV sigma on every device of both pumps and the pfd (and lock_det in the bench's last form). The first pumps' spread is the pump bench's (loop deck, 4 ns cycles, README); every other figure is the held-output deck of the mismatch bench as it stood at each attempt (attempt 1 with 4 ns cycles and a settling edge), run from `build/scratch` outside the sign-off command, and the final row is the sign-off bench's own run.
+
+| Attempt | What changed | icp1, icp2 3 sigma (ps) | zero mismatch icp1, icp2 (ps) |
+|---|---|---|---|
+| first pumps | legs at one sixteenth of the mirror's density, near weak inversion | 161, 88 | −9.5, 0.0 |
+| 1 | every current device a stack of eight 200 nm gates at one density, code switches at the drain; pfd without its delay pair, reset gates slvt (up 53 ps) | 349, 114 (seven seeds) | −17.3, −5.5 |
+| 2 | stacks of four 400 nm gates; dump buffer mirror a long stack and pair at 60 nm (four devices a side); flip-flops slvt too (up 48 ps) | 189, 62 | 6.3, 0.3 |
+| 3 | dump buffer pair sixteen one-fin devices a side; code switches at most 8 fins | 70, 31 | 7.6, 1.1 |
+| final | dump buffer mirror at 32 unit fins, so its offset stays within 2.4 mV at every corner (ss: +11.8 mV in attempt 3, icp1 balance 32 ps at ss) | 84, 30 | 5.1, 0.6 |
+
+A 15 mV shift on one gate of a leg now moves its current by 4% (top gate) or 1% (others), against 59% on the first pumps' leg, and a run with mismatch on the dump buffer alone (attempt 2's pumps) gave 160 ps (icp1) and 31 ps (icp2) at 3 sigma, nearly all of attempt 2's spread. The dump buffer holds dump at out, and its offset moves tn and tp by that offset at each switching; the charge of their load, about 5 to 7 fF with the code switches' drains, goes into the output. At 10 mV of offset that is 50 to 70 aC, and icp1 at 1.4 µA turns each aC into 0.7 ps, so the spread of icp1 is out of reach in this pump without one of: a cascode between the legs and tn and tp, which takes the legs' drains off the steering nodes (about 2 fF left) at the cost of about 80 mV of headroom; a dump buffer whose offset is trimmed or chopped; or icp1 raised with the lower Kv of the second core's ring, as the plan asks (4.5 µA at code 8 divides the ps by three). The pump bench's loop deck gave the first pumps' −12.3 ps at tt with junctions (`build/scratch/h_orig_tt`), where its README figure of 0.17 ps predates the junction areas.
