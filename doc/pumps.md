@@ -36,16 +36,20 @@ Pump bench (`signoff sim signoff/westrim.toml pump --corner C --out build/pump-C
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock control vdd − vctrl (mV), vbn (V) | 336.0, 0.278 | 379.0, 0.313 | FF_LOCK |
-| icp1 unit (µA), against the first pumps | 0.1845 (0.184, +0.3%) | 0.2331 (0.248, −6.0%) | FF_I1U |
-| icp1 at code 8 (µA) | 1.482 (1.48, +0.1%) | 1.976 (2.18, −9.4%) | FF_I18 |
-| icp2 unit (µA) | 0.368 (0.352, +4.5%) | 0.453 (0.466, −2.8%) | FF_I2U |
-| icp2 at code 41 (µA) | 15.11 (14.5, +4.2%) | 18.98 (19.4, −2.1%) | FF_I241 |
-| icp1 code 0, off legs' leakage (µA) | 0.003 | 0.099 | FF_I10 |
-| up against dn at code 8 and 41, 200(dn − up)/(dn + up) (%) | 0.21, 0.13 | 5.06, 0.94 | FF_MIS |
-| icp1 balance at zero phase error, from C1's own current (ps) | 4.01 | 9.59 | FF_B1 |
-| icp2 balance at zero phase error (ps) | 0.43 | 0.76 | FF_B2 |
-| bench CPU (s) | 1269.3 (with the tolerance check) | 561.7 | FF_CPU |
+| lock control vdd − vctrl (mV), vbn (V) | 336.0, 0.278 | 379.0, 0.313 | 314.6, 0.259 |
+| icp1 unit (µA), against the first pumps | 0.1845 (0.184, +0.3%) | 0.2331 (0.248, −6.0%) | 0.1519 (0.164, −7.4%) |
+| icp1 at code 8 (µA) | 1.482 (1.48, +0.1%) | 1.976 (2.18, −9.4%) | 1.216 (1.32, −7.9%) |
+| icp2 unit (µA) | 0.368 (0.352, +4.5%) | 0.453 (0.466, −2.8%) | 0.3034 (0.316, −4.0%) |
+| icp2 at code 41 (µA) | 15.11 (14.5, +4.2%) | 18.98 (19.4, −2.1%) | 12.44 (13.0, −4.3%) |
+| icp1 code 0, off legs' leakage (µA) | 0.003 | 0.099 | 0.0002 |
+| up against dn at code 8 and 41, 200(dn − up)/(dn + up) (%) | 0.21, 0.13 | 5.06, 0.94 | 0.12, 0.17 |
+| icp1 balance at zero phase error, from C1's own current (ps) | 4.01 | 9.59 | 14.73 |
+| icp2 balance at zero phase error (ps) | 0.43 | 0.76 | 1.76 |
+| bench CPU (s) | 1269.3 (with the tolerance check) | 561.7 | lock search and 128 code points, failed; then 33.7 and 416 for currents and balance |
+
+At ff the pump bench found its lock control (314.6 mV) and then failed: the operating point of two of its 128 code points (up at code 16, dn at code 38) did not converge, and ngspice printed the previous point's currents after them, which the bench caught. The ff column is therefore from the same functions run outside the sign-off command (`build/scratch/harness.py`, `build/scratch/h_final_ff`) at that lock control, with codes 0, 1, 8, 41 and 63 only, and the loop deck's balance at three edges. A nodeset from the neighbouring code's solution makes code 16 converge in 3.5 s, against 80 s and a failure without it.
+
+At one bias the change is smaller than against the README: at tt's fit control (vbn 0.2738 V) the first pumps give 1.484 and 14.50 µA at codes 8 and 41 and these pumps 1.404 and 14.31 µA (−5.4% and −1.3%, `build/scratch/h_orig_tt` and the mismatch bench); at ff's lock control the first pumps give 1.259 and 12.44 µA and these 1.216 and 12.44 µA (−3.4% and 0%). The pmos diode's drain, where Nmref (the ring-tail mirror, 40 nm) sits, moved from about 0.34 to 0.33 V at tt, which lowers icp1's reference by a few per cent.
 
 The lock searches of these runs settled 5 and 9 mV from the first pumps' runs (330.9 and 369.7 mV), on the same ring; the currents are compared at each run's own lock control. At ss the replica amplifier's input pair sits 33 mV off out, its drains at nb and vss, so the sink and source legs differ by 5% at code 8 there; the 20 nm pair is unchanged from the first pumps.
 
@@ -80,3 +84,27 @@ All at tt, ten seeds of 15 mV sigma on every device of both pumps and the pfd (a
 | final | dump buffer mirror at 32 unit fins, so its offset stays within 2.4 mV at every corner (ss: +11.8 mV in attempt 3, icp1 balance 32 ps at ss) | 84, 30 | 5.1, 0.6 |
 
 A 15 mV shift on one gate of a leg now moves its current by 4% (top gate) or 1% (others), against 59% on the first pumps' leg, and a run with mismatch on the dump buffer alone (attempt 2's pumps) gave 160 ps (icp1) and 31 ps (icp2) at 3 sigma, nearly all of attempt 2's spread. The dump buffer holds dump at out, and its offset moves tn and tp by that offset at each switching; the charge of their load, about 5 to 7 fF with the code switches' drains, goes into the output. At 10 mV of offset that is 50 to 70 aC, and icp1 at 1.4 µA turns each aC into 0.7 ps, so the spread of icp1 is out of reach in this pump without one of: a cascode between the legs and tn and tp, which takes the legs' drains off the steering nodes (about 2 fF left) at the cost of about 80 mV of headroom; a dump buffer whose offset is trimmed or chopped; or icp1 raised with the lower Kv of the second core's ring, as the plan asks (4.5 µA at code 8 divides the ps by three). The pump bench's loop deck gave the first pumps' −12.3 ps at tt with junctions (`build/scratch/h_orig_tt`), where its README figure of 0.17 ps predates the junction areas.
+
+### PFD
+
+pfd deck (`signoff sim signoff/westrim.toml pfd --corner C --out build/pfd-C`), both pumps and lock_det as load, against the first pfd at tt with junction areas (`build/pfd-tt-base`, commit 85dedf1).
+
+| Figure | first pfd, tt | tt | ss | ff |
+|---|---|---|---|---|
+| reset pulse (ps) | 57.0 | 39.6 | 51.4 | PFD_FF_R |
+| up and dn at zero error (ps) | 65.4, 64.2 | 48.2, 46.9 | 64.0, 62.2 | PFD_FF_0 |
+| ref to up (ps) | 32.4 | 29.3 | 39.5 | PFD_FF_D |
+| up at 20 and 60 ps lag (ps) | 83.5, 124.2 | 66.8, 107.3 | 81.4, 122.3 | PFD_FF_L |
+| dn at 20 and 60 ps lead (ps) | 82.3, 122.1 | 65.3, 105.2 | 79.5, 119.3 | PFD_FF_E |
+| rst clears up | yes | yes | yes | PFD_FF_C |
+
+Up and dn grow by the phase error from zero error on (18.6 and 59.1 ps more at 20 and 60 ps of lag at tt), so there is no dead zone. Taking out the delay pair alone brought up from 65.4 to 56.7 ps; the latches' loop sets the rest, and slvt flip-flops and reset gates took it to 48.2 ps. The plan's 25 ps would need a reset path with fewer gates than the flip-flops' own reset inputs give.
+
+### Balance at zero mismatch
+
+| Pump, loop deck of the pump bench (ps) | tt | ss | ff |
+|---|---|---|---|
+| first pumps with junction areas, icp1 and icp2 | −12.3, −0.03 | not run | ORIG_FF |
+| these pumps, icp1 and icp2 | 4.01, 0.43 | 9.59, 0.76 | 14.73, 1.76 |
+
+The first pumps' row is from `build/scratch/harness.py` on the files of commit 85dedf1 at this step's lock controls; the README's 0.17, 0.87 and 6.31 ps predate the junction areas. icp1's balance is positive at every corner and grows from tt to ff. At 1.4 µA each aC of net charge is 0.7 ps, so the row's 1 ps asks for under 1.5 aC a cycle, against the 6 to 18 aC here. The dump buffer's systematic offset (−1.4, +2.4 and −1.4 mV) accounts for about −8, +14 and −8 aC of it; the rest is the steering switches' own charge and the sink's make-before-break, which we have not taken apart. The model bench, whose balance_ps the pump_balance row reads, and the loop bench were not rerun on these pumps. With icp1's balance at 9.6 and 14.7 ps at ss and ff, the loop would settle that far from zero error, which is near or over the 10 ps of the lock rows, so those rows are at risk at ss and ff until the loop bench has run.
