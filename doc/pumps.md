@@ -49,7 +49,7 @@ Pump bench (`signoff sim signoff/westrim.toml pump --corner C --out build/pump-C
 
 At ff the pump bench found its lock control (314.6 mV) and then failed: the operating point of two of its 128 code points (up at code 16, dn at code 38) did not converge, and ngspice printed the previous point's currents after them, which the bench caught. The ff column is therefore from the same functions run outside the sign-off command (`build/scratch/harness.py`, `build/scratch/h_final_ff`) at that lock control, with codes 0, 1, 8, 41 and 63 only, and the loop deck's balance at three edges. A nodeset from the neighbouring code's solution makes code 16 converge in 3.5 s, against 80 s and a failure without it.
 
-At one bias the change is smaller than against the README: at tt's fit control (vbn 0.2738 V) the first pumps give 1.484 and 14.50 µA at codes 8 and 41 and these pumps 1.404 and 14.31 µA (−5.4% and −1.3%, `build/scratch/h_orig_tt` and the mismatch bench); at ff's lock control the first pumps give 1.259 and 12.44 µA and these 1.216 and 12.44 µA (−3.4% and 0%). The pmos diode's drain, where Nmref (the ring-tail mirror, 40 nm) sits, moved from about 0.34 to 0.33 V at tt, which lowers icp1's reference by a few per cent.
+At one bias the change is smaller than against the README: at tt's fit control (vbn 0.2738 V) the first pumps give 1.484 and 14.50 µA at codes 8 and 41 and these pumps 1.404 and 14.31 µA (−5.4% and −1.3%, `build/scratch/h_orig_tt` and the mismatch bench); at ff's lock control the first pumps give 1.259 and 12.44 µA and these 1.216 and 12.44 µA (−3.4% and 0%). We have not traced the 5% at tt to a device.
 
 The lock searches of these runs settled 5 and 9 mV from the first pumps' runs (330.9 and 369.7 mV), on the same ring; the currents are compared at each run's own lock control. At ss the replica amplifier's input pair sits 33 mV off out, its drains at nb and vss, so the sink and source legs differ by 5% at code 8 there; the 20 nm pair is unchanged from the first pumps.
 
@@ -91,20 +91,20 @@ pfd deck (`signoff sim signoff/westrim.toml pfd --corner C --out build/pfd-C`), 
 
 | Figure | first pfd, tt | tt | ss | ff |
 |---|---|---|---|---|
-| reset pulse (ps) | 57.0 | 39.6 | 51.4 | PFD_FF_R |
-| up and dn at zero error (ps) | 65.4, 64.2 | 48.2, 46.9 | 64.0, 62.2 | PFD_FF_0 |
-| ref to up (ps) | 32.4 | 29.3 | 39.5 | PFD_FF_D |
-| up at 20 and 60 ps lag (ps) | 83.5, 124.2 | 66.8, 107.3 | 81.4, 122.3 | PFD_FF_L |
-| dn at 20 and 60 ps lead (ps) | 82.3, 122.1 | 65.3, 105.2 | 79.5, 119.3 | PFD_FF_E |
-| rst clears up | yes | yes | yes | PFD_FF_C |
+| reset pulse (ps) | 57.0 | 39.6 | 51.4 | 31.7 |
+| up and dn at zero error (ps) | 65.4, 64.2 | 48.2, 46.9 | 64.0, 62.2 | 38.2, 37.3 |
+| ref to up (ps) | 32.4 | 29.3 | 39.5 | 22.6 |
+| up at 20 and 60 ps lag (ps) | 83.5, 124.2 | 66.8, 107.3 | 81.4, 122.3 | 57.4, 97.5 |
+| dn at 20 and 60 ps lead (ps) | 82.3, 122.1 | 65.3, 105.2 | 79.5, 119.3 | 56.1, 95.9 |
+| rst clears up | yes | yes | yes | yes (after the deck's fix) |
 
-Up and dn grow by the phase error from zero error on (18.6 and 59.1 ps more at 20 and 60 ps of lag at tt), so there is no dead zone. Taking out the delay pair alone brought up from 65.4 to 56.7 ps; the latches' loop sets the rest, and slvt flip-flops and reset gates took it to 48.2 ps. The plan's 25 ps would need a reset path with fewer gates than the flip-flops' own reset inputs give.
+Up and dn grow by the phase error from zero error on (18.6 and 59.1 ps more at 20 and 60 ps of lag at tt), so there is no dead zone. Taking out the delay pair alone brought up from 65.4 to 56.7 ps; the latches' loop sets the rest, and slvt flip-flops and reset gates took it to 48.2 ps. At ss the pulse is 64 ps. The plan's 25 ps would need a reset path with fewer gates than the flip-flops' own reset inputs give.
 
 ### Balance at zero mismatch
 
 | Pump, loop deck of the pump bench (ps) | tt | ss | ff |
 |---|---|---|---|
-| first pumps with junction areas, icp1 and icp2 | −12.3, −0.03 | not run | ORIG_FF |
+| first pumps with junction areas, icp1 and icp2 | −12.3, −0.03 | ORIG_SS | −12.8, −0.07 |
 | these pumps, icp1 and icp2 | 4.01, 0.43 | 9.59, 0.76 | 14.73, 1.76 |
 
-The first pumps' row is from `build/scratch/harness.py` on the files of commit 85dedf1 at this step's lock controls; the README's 0.17, 0.87 and 6.31 ps predate the junction areas. icp1's balance is positive at every corner and grows from tt to ff. At 1.4 µA each aC of net charge is 0.7 ps, so the row's 1 ps asks for under 1.5 aC a cycle, against the 6 to 18 aC here. The dump buffer's systematic offset (−1.4, +2.4 and −1.4 mV) accounts for about −8, +14 and −8 aC of it; the rest is the steering switches' own charge and the sink's make-before-break, which we have not taken apart. The model bench, whose balance_ps the pump_balance row reads, and the loop bench were not rerun on these pumps. With icp1's balance at 9.6 and 14.7 ps at ss and ff, the loop would settle that far from zero error, which is near or over the 10 ps of the lock rows, so those rows are at risk at ss and ff until the loop bench has run.
+The first pumps' row is from `build/scratch/harness.py` on the files of commit 85dedf1 at this step's lock controls; the README's 0.17, 0.87 and 6.31 ps predate the junction areas. icp1's balance is positive at every corner and grows from tt to ff; the first pumps' was about −12.5 ps at tt and ff, of the same size at ff. At 1.4 µA each aC of net charge is 0.7 ps, so the row's 1 ps asks for under 1.5 aC a cycle, against the 6 to 18 aC here. The dump buffer's systematic offset (−1.4, +2.4 and −1.4 mV) accounts for about −8, +14 and −8 aC of it; the rest is the steering switches' own charge and the sink's make-before-break, which we have not taken apart. The model bench, whose balance_ps the pump_balance row reads, and the loop bench were not rerun on these pumps. With icp1's balance at 9.6 and 14.7 ps at ss and ff, the loop would settle that far from zero error, which is near or over the 10 ps of the lock rows, so those rows are at risk at ss and ff until the loop bench has run, as they were with the first pumps' −12.3 and −12.8 ps once the junction areas went in.
