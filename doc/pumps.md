@@ -49,7 +49,7 @@ Pump bench (`signoff sim signoff/westrim.toml pump --corner C --out build/pump-C
 
 At ff the pump bench found its lock control (314.6 mV) and then failed: the operating point of two of its 128 code points (up at code 16, dn at code 38) did not converge, and ngspice printed the previous point's currents after them, which the bench caught. The ff column is therefore from the same functions run outside the sign-off command (`build/scratch/harness.py`, `build/scratch/h_final_ff`) at that lock control, with codes 0, 1, 8, 41 and 63 only, and the loop deck's balance at three edges. A nodeset from the neighbouring code's solution makes code 16 converge in 3.5 s, against 80 s and a failure without it.
 
-At one bias the change is smaller than against the README: at tt's fit control (vbn 0.2738 V) the first pumps give 1.484 and 14.50 µA at codes 8 and 41 and these pumps 1.404 and 14.31 µA (−5.4% and −1.3%, `build/scratch/h_orig_tt` and the mismatch bench); at ff's lock control the first pumps give 1.259 and 12.44 µA and these 1.216 and 12.44 µA (−3.4% and 0%). We have not traced the 5% at tt to a device.
+At one bias the change is smaller than against the README: at tt's fit control (vbn 0.2738 V) the first pumps give 1.484 and 14.50 µA at codes 8 and 41 and these pumps 1.404 and 14.31 µA (−5.4% and −1.3%, `build/scratch/h_orig_tt` and the mismatch bench); at ff's lock control the first pumps give 1.259 and 12.44 µA and these 1.216 and 12.44 µA (−3.4% and 0%). At ss's lock control the first pumps give 2.342 and 20.90 µA (`build/scratch/h_orig_ss`) and these pumps 1.976 and 18.98 µA, −15.6% and −9.2%, so icp1 misses the step's 10% at ss when both are taken at one bias; against the README's ss figures, taken at a lock control 9 mV away, it reads −9.4%. The cause is the ring-tail mirror Nmref (40 nm), whose drain is pd: the stacked pmos diode holds pd at 0.334, 0.242 and 0.399 V at tt, ss and ff, against 0.522, 0.520 and 0.530 V with the first pumps' 60 nm diode, and the short device's current falls with its drain voltage. A cascode on Nmref cannot raise its drain above pd; keeping its drain near 0.5 V takes a short diode for Nmref's current and one more mirror into the stacked diode, which we have not built.
 
 The lock searches of these runs settled 5 and 9 mV from the first pumps' runs (330.9 and 369.7 mV), on the same ring; the currents are compared at each run's own lock control. At ss the replica amplifier's input pair sits 33 mV off out, its drains at nb and vss, so the sink and source legs differ by 5% at code 8 there; the 20 nm pair is unchanged from the first pumps.
 
@@ -104,7 +104,7 @@ Up and dn grow by the phase error from zero error on (18.6 and 59.1 ps more at 2
 
 | Pump, loop deck of the pump bench (ps) | tt | ss | ff |
 |---|---|---|---|
-| first pumps with junction areas, icp1 and icp2 | −12.3, −0.03 | ORIG_SS | −12.8, −0.07 |
+| first pumps with junction areas, icp1 and icp2 | −12.3, −0.03 | −2.97, −0.22 | −12.8, −0.07 |
 | these pumps, icp1 and icp2 | 4.01, 0.43 | 9.59, 0.76 | 14.73, 1.76 |
 
-The first pumps' row is from `build/scratch/harness.py` on the files of commit 85dedf1 at this step's lock controls; the README's 0.17, 0.87 and 6.31 ps predate the junction areas. icp1's balance is positive at every corner and grows from tt to ff; the first pumps' was about −12.5 ps at tt and ff, of the same size at ff. At 1.4 µA each aC of net charge is 0.7 ps, so the row's 1 ps asks for under 1.5 aC a cycle, against the 6 to 18 aC here. The dump buffer's systematic offset (−1.4, +2.4 and −1.4 mV) accounts for about −8, +14 and −8 aC of it; the rest is the steering switches' own charge and the sink's make-before-break, which we have not taken apart. The model bench, whose balance_ps the pump_balance row reads, and the loop bench were not rerun on these pumps. With icp1's balance at 9.6 and 14.7 ps at ss and ff, the loop would settle that far from zero error, which is near or over the 10 ps of the lock rows, so those rows are at risk at ss and ff until the loop bench has run, as they were with the first pumps' −12.3 and −12.8 ps once the junction areas went in.
+The first pumps' row is from `build/scratch/harness.py` on the files of commit 85dedf1 at this step's lock controls; the README's 0.17, 0.87 and 6.31 ps predate the junction areas. icp1's balance is positive at every corner and grows from tt to ff; the first pumps' was −12.3, −3.0 and −12.8 ps, so these pumps are better at tt, worse at ss and of the same size at ff. At 1.4 µA each aC of net charge is 0.7 ps, so the row's 1 ps asks for under 1.5 aC a cycle, against the 6 to 18 aC here. The dump buffer's systematic offset (−1.4, +2.4 and −1.4 mV) accounts for about −8, +14 and −8 aC of it; the rest is the steering switches' own charge and the sink's make-before-break, which we have not taken apart. The model bench, whose balance_ps the pump_balance row reads, and the loop bench were not rerun on these pumps. With icp1's balance at 9.6 and 14.7 ps at ss and ff, the loop would settle that far from zero error, which is near or over the 10 ps of the lock rows, so those rows are at risk at ss and ff until the loop bench has run, as they were at tt and ff with the first pumps' −12.3 and −12.8 ps once the junction areas went in.
