@@ -36,7 +36,7 @@ Pump bench (`signoff sim signoff/westrim.toml pump --corner C --out build/pump-C
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| lock control vdd − vctrl (mV), vbn (V) | 336.0, 0.278 | 379.0, 0.313 | 314.6, 0.259 |
+| lock control vdd − vctrl (mV), vbn (V) | 336.0, 0.278 | 379.0, 0.313 | 314.6, 0.259 (ff column: see below) |
 | icp1 unit (µA), against the first pumps | 0.1845 (0.184, +0.3%) | 0.2331 (0.248, −6.0%) | 0.1519 (0.164, −7.4%) |
 | icp1 at code 8 (µA) | 1.482 (1.48, +0.1%) | 1.976 (2.18, −9.4%) | 1.216 (1.32, −7.9%) |
 | icp2 unit (µA) | 0.368 (0.352, +4.5%) | 0.453 (0.466, −2.8%) | 0.3034 (0.316, −4.0%) |
@@ -49,7 +49,7 @@ Pump bench (`signoff sim signoff/westrim.toml pump --corner C --out build/pump-C
 
 At ff the pump bench found its lock control (314.6 mV) and then failed: the operating point of two of its 128 code points (up at code 16, dn at code 38) did not converge, and ngspice printed the previous point's currents after them, which the bench caught. The ff column is therefore from the same functions run outside the sign-off command (`build/scratch/harness.py`, `build/scratch/h_final_ff`) at that lock control, with codes 0, 1, 8, 41 and 63 only, and the loop deck's balance at three edges. A nodeset from the neighbouring code's solution makes code 16 converge in 3.5 s, against 80 s and a failure without it.
 
-At one bias the change is smaller than against the README: at tt's fit control (vbn 0.2738 V) the first pumps give 1.484 and 14.50 µA at codes 8 and 41 and these pumps 1.404 and 14.31 µA (−5.4% and −1.3%, `build/scratch/h_orig_tt` and the mismatch bench); at ff's lock control the first pumps give 1.259 and 12.44 µA and these 1.216 and 12.44 µA (−3.4% and 0%). At ss's lock control the first pumps give 2.342 and 20.90 µA (`build/scratch/h_orig_ss`) and these pumps 1.976 and 18.98 µA, −15.6% and −9.2%, so icp1 misses the step's 10% at ss when both are taken at one bias; against the README's ss figures, taken at a lock control 9 mV away, it reads −9.4%. The cause is the ring-tail mirror Nmref (40 nm), whose drain is pd: the stacked pmos diode holds pd at 0.334, 0.242 and 0.399 V at tt, ss and ff, against 0.522, 0.520 and 0.530 V with the first pumps' 60 nm diode, and the short device's current falls with its drain voltage. A cascode on Nmref cannot raise its drain above pd; keeping its drain near 0.5 V takes a short diode for Nmref's current and one more mirror into the stacked diode, which we have not built.
+Taken at one bias the comparison differs from the README's: at tt's fit control (vbn 0.2738 V) the first pumps give 1.484 and 14.50 µA at codes 8 and 41 and these pumps 1.404 and 14.31 µA (−5.4% and −1.3%, `build/scratch/h_orig_tt` and the mismatch bench); at ff's lock control the first pumps give 1.259 and 12.44 µA and these 1.216 and 12.44 µA (−3.4% and 0%). At ss's lock control the first pumps give 2.342 and 20.90 µA (`build/scratch/h_orig_ss`) and these pumps 1.976 and 18.98 µA, −15.6% and −9.2%, so icp1 misses the step's 10% at ss when both are taken at one bias; against the README's ss figures, taken at a lock control 9 mV away, it reads −9.4%. The cause is the ring-tail mirror Nmref (40 nm), whose drain is pd: the stacked pmos diode holds pd at 0.334, 0.242 and 0.399 V at tt, ss and ff, against 0.522, 0.520 and 0.530 V with the first pumps' 60 nm diode, and the short device's current falls with its drain voltage. A cascode on Nmref cannot raise its drain above pd; keeping its drain near 0.5 V takes a short diode for Nmref's current and one more mirror into the stacked diode, which we have not built.
 
 The lock searches of these runs settled 5 and 9 mV from the first pumps' runs (330.9 and 369.7 mV), on the same ring; the currents are compared at each run's own lock control. At ss the replica amplifier's input pair sits 33 mV off out, its drains at nb and vss, so the sink and source legs differ by 5% at code 8 there; the 20 nm pair is unchanged from the first pumps.
 
