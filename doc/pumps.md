@@ -108,3 +108,18 @@ Up and dn grow by the phase error from zero error on (18.6 and 59.1 ps more at 2
 | these pumps, icp1 and icp2 | 4.01, 0.43 | 9.59, 0.76 | 14.73, 1.76 |
 
 The first pumps' row is from `build/scratch/harness.py` on the files of commit 85dedf1 at this step's lock controls; the README's 0.17, 0.87 and 6.31 ps predate the junction areas. icp1's balance is positive at every corner and grows from tt to ff; the first pumps' was −12.3, −3.0 and −12.8 ps, so these pumps are better at tt, worse at ss and of the same size at ff. At 1.4 µA each aC of net charge is 0.7 ps, so the row's 1 ps asks for under 1.5 aC a cycle, against the 6 to 18 aC here. The dump buffer's systematic offset (−1.4, +2.4 and −1.4 mV) accounts for about −8, +14 and −8 aC of it; the rest is the steering switches' own charge and the sink's make-before-break, which we have not taken apart. The model bench, whose balance_ps the pump_balance row reads, and the loop bench were not rerun on these pumps. With icp1's balance at 9.6 and 14.7 ps at ss and ff, the loop would settle that far from zero error, which is near or over the 10 ps of the lock rows, so those rows are at risk at ss and ff until the loop bench has run, as they were at tt and ff with the first pumps' −12.3 and −12.8 ps once the junction areas went in.
+
+### cp deck at tt
+
+`signoff sim signoff/westrim.toml cp --corner tt --out build/cp-tt` holds vbn at 0.4 V, 126 mV above the tt lock bias, so a unit runs at 0.49 to 0.52 µA, 2.7 times its lock current, and both pumps (unit 1) drive 12 pF held at vdd − 0.5 V (out at 0.20 V, below the span) and vdd − 0.25 V (0.45 V).
+
+| Figure | low output (0.20 V) | high output (0.45 V) |
+|---|---|---|
+| code 32 sink, source (µA) | 15.52, 17.72 | 14.36, 15.13 |
+| code 32 mismatch (%) | 13.2 | 5.2 |
+| code 63 sink, source (µA) | 30.33, 37.75 | 34.12, 30.24 |
+| code 63 mismatch (%) | 21.8 | −12.1 |
+| charge a cycle at zero error (fC), offset (ps) | 0.176, 11.3 | 0.107, 7.4 |
+| power a pump (µW) | 48.3 | |
+
+At this bias the stacks need more headroom than the span's ends leave them, so the sink falls at the low output and the source at the high one; at the lock bias (pump bench) up and dn agree within 0.2% at tt. We did not run this deck on the first pumps in this step, nor at ss and ff.
