@@ -315,8 +315,8 @@ def edge_circuit(bias, name):
     pumps = f"""Vbn vbn 0 {bias['vbn']:.6f}
 Vctrl vctrl 0 {bias['vctrl']:.6f}
 Vvbp vbp 0 {bias['vbp']:.6f}
-Xcp1 up upb dn dnb 0 0 0 vdd 0 0 vbn vctrl vdd vdd 0 cp unit=1
-Xcp2 up upb dn dnb vdd 0 0 vdd 0 vdd vbn vbp vdd vdd 0 cp unit=2
+Xcp1 up upb dn dnb 0 0 0 vdd 0 0 vbn vctrl vdd vdd 0 cp unit={pump.UNITS['icp1']}
+Xcp2 up upb dn dnb vdd 0 0 vdd 0 vdd vbn vbp vdd vdd 0 cp unit={pump.UNITS['icp2']}
 """
     return {
         "d2s": f"""Ven en 0 {{vdd}}
@@ -420,8 +420,8 @@ Xlock up dn ref fb early late vdd 0 lock_det
 Vbn vbn 0 {bias['vbn']:.6f}
 Vctrl vctrl 0 {bias['vctrl']:.6f}
 Vvbp vbp 0 {bias['vbp']:.6f}
-Xcp1 up upb dn dnb 0 0 0 vdd 0 0 vbn vctrl vdd vdd 0 cp unit=1
-Xcp2 up upb dn dnb vdd 0 0 vdd 0 vdd vbn vbp vdd vdd 0 cp unit=2
+Xcp1 up upb dn dnb 0 0 0 vdd 0 0 vbn vctrl vdd vdd 0 cp unit={pump.UNITS['icp1']}
+Xcp2 up upb dn dnb vdd 0 0 vdd 0 vdd vbn vbp vdd vdd 0 cp unit={pump.UNITS['icp2']}
 .options method=trap interp rshunt=1e10
 .control
 tran 1p {PFD_STOP:.4e} 0 {TMAX:g}

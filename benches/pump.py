@@ -19,7 +19,7 @@ from model import codes as loop_codes  # noqa: E402
 # PUMPS
 # The nominal codes are the control logic's reset values at N = 16.
 PUMPS = ("icp1", "icp2")
-UNITS = {"icp1": 1, "icp2": 2}
+UNITS = {"icp1": 3, "icp2": 6}
 NOMINAL = {"icp1": loop_codes.icp1_code(16), "icp2": loop_codes.ICP2_NOMINAL}
 CODES = tuple(range(64))
 DIRECTIONS = ("up", "dn")
