@@ -181,3 +181,17 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 
 - **Junction areas alone broke the lock rows.** With ASEJ, ADEJ, PSEJ and PDEJ on every device (fin pitch by the diffusion between gates, the device model's default junction parameters), the first pumps' switch nodes carry more charge, and their balance at zero phase error moved from −3.2, +0.9 and +6.3 ps to about −12 ps at tt (pump bench deck) and −11.8 ps at ff (model bench fit). The settling run then ended at 15.2 ps at tt and 15.4 ps at ff against 10, and the model's relock at ff stayed 11.8 ps off (loop and model benches at each corner on commit 28e6d8a's files, outside sign-off). The junction areas were taken back out (commit d40fee3) and land with the second core's pumps, whose balance with junctions is 1.3, 2.8 and 0.7 ps for icp1 at tt, ss and ff at three units (model bench fits on the joined branch). `tests/test_junctions.py` keeps the product check as a listed miss until then.
 - **The stacked pumps with the first ring lost relock at ss.** The pumps in strong inversion (stacks of four 400 nm gates at one density) with junction areas and the first ring gave icp1 a balance of 9.6 ps at ss, so the model's relock never stayed within 10 ps (model bench at ss on the joined pumps and junction branch). With the first ring's Kv, icp1 runs at 1.5 to 2 µA, and each aC of switching charge costs about 0.7 ps; the second core's lower Kv raises icp1 threefold and divides that by three.
+- **The ring with a resistor load did not oscillate.** With a 32-fin pair the resistor beside each symmetric load took the cell's gain under what a four-stage ring needs. The pair went to 128 fins, and then the whole cell was scaled to two thirds with an 88-fin pair.
+- **The resistor-loaded ring drew 2.8 mW at tt.** With 620 ohm and 24-fin loads the ring and bias were over the 3.0 mW budget with the bias added. The whole cell was scaled to two thirds (900 ohm, 16-fin loads, smaller capacitors): 1.979 mW at tt.
+- **The replica's noise was 9.6 nV/√Hz at tt and 14 at ss.** A quarter-size replica's tail set it. The replica is now a full-size cell side and the amplifier a 128-fin pair at about 0.6 mA: 4.6 and 6.4 nV/√Hz at 0.35 V.
+- **The amplifier's mirror at 160 nm left a 20 mV systematic offset**, its diode at 0.42 V against vbn at 0.29 V. It is now 64 fins at 80 nm.
+- **The replica loop overshot 54% at ff** with 50 fF on vbn for a 10 mV step on vctrl. 0.5 pF on vbn gives 6%.
+- **The first clamp held vdd − vctrl only at 0.64 V**, because its one-stage comparator lifted the clamp device's gate only a threshold above vctrl. A second stage lifts the gate to vdd, and the clamp now holds at 480 to 545 mV.
+- **Band 7's slow end was 2.552 GHz at ff, 125 °C and 0.665 V.** The fixed and band capacitors went from 39 and 14.5 fF to 42 and 16 fF: 2.349 GHz.
+- **Kv is 13.5 GHz/V at ff with R and C at +20%.** The fixed load's ±20% does not follow the load devices (design review X5). A fixed load that follows them is the next change (`kv_crossing` in `signoff/pending`).
+- **Stacked pump legs with the code switch at the source floated.** Off stacks left their inner nodes without a path, which gave singular-matrix warnings and gmin stepping at every operating point. The switches moved to the drain (commit e003beb); each operating point still needs gmin stepping, and with the pump in standby at ff and −40 °C it does not converge at all (`second_core` in `signoff/pending`).
+- **A `uic` start of the pump bench read a balance of −733 ps.** BSIM-CMG's internal nodes started at 0 V and kicked pd by 0.19 V, and the stacks' gate load settles in about 15 ns. The pump bench kept with the stacked pumps (commit e003beb) solves the transient's own operating point from held values.
+- **The dump buffer's offset set the stacked pumps' spread.** Mismatch on the dump buffer alone gave 160 of icp1's 189 ps at 3σ (attempt 2). A split pair and a 32-unit mirror brought the spread to 84 ps (icp1) and 30 ps (icp2), and the systematic offset at ss from +11.8 to +2.4 mV. Three attempts are recorded in `doc/pumps.md`; a cascode between the legs and the steering nodes, or the second core's threefold icp1, is the next step.
+- **Removing the PFD's delay pair took up only from 65 to 57 ps.** The loop through the latches' reset inputs sets most of the width; slvt flip-flops took it to 48 ps, not the plan's 25 ps.
+- **The pfd deck counted a cleared up of −86 nV at ff as a failed measure**, against a "< 0" sentinel. The deck kept with the stacked pumps (commit e003beb) tests against −0.5 V.
+- **A shortened settling run ended 38.4 ps off at ff.** Taken from the fitted loop's settling time (60% of 10/wn), the ff run was still pulling in from its start, which misses lock by 0.98 mV of vctrl, and while fb led by more than about 45 ps its edges fell outside the pacing windows. The settling run is back at 10/wn.

@@ -1,81 +1,211 @@
 # Second analog core
 
-The second core keeps the pins, the loop architecture and every block's ports, and changes delay_cell, ring, bias_gen, cp and pfd. It answers design review W1 to W5: the first core's bands moved its tuning curve by 30 to 40% while the control span covered 1 to 8 GHz, so Kv was 17.5 to 51 GHz/V and the replica amplifier's noise set the jitter; its pump legs ran in weak inversion; and the span's ends stopped the ring at ss and −40 °C and missed 2.5 GHz at ff, 125 °C and 0.665 V. This note is the plan that was reviewed before the change. The figures in it are targets and hand estimates unless a run is named; the measured figures go to the README and `doc/wire_load.md` with their runs.
+The second core keeps the pins, the loop architecture and every block's ports, and changes delay_cell, ring, bias_gen, cp and pfd. It answers design review W1 to W5: the first core's bands moved its tuning curve by 30 to 40% while the control span covered 1 to 8 GHz, so Kv was 17.5 to 51 GHz/V and the replica amplifier's noise set the jitter; its pump legs ran in weak inversion; and the span's ends stopped the ring at ss and −40 °C and missed 2.5 GHz at ff, 125 °C and 0.665 V. The ring and bias part is built and measured on transistors (schematic with junction areas and wire loads); the figures below name their runs. The pump and PFD part is still the plan, and the loop's pump codes and model fit are redone after this step.
+
+The second core is not yet in `spice/`. Its ring and bias generator meet every oscillator row at the three corners and the four crossings, but its first loop trial misses the bandwidth row at ss, so the product netlists are still the first core's. Its files are kept in the project's history: the ring, bias generator and their benches at commit 562fadf, the stacked pumps, the PFD and the mismatch bench at commit e003beb (`doc/pumps.md`), and the first loop trial, which joins them with the pumps at three and six units, at commit 8cbb4ef. `git checkout COMMIT -- FILE` brings a file back.
 
 ## Ring and bias
 
 ### Where the frequency comes from
 
-In the first core the symmetric load's conductance is the only load, G_sym ≈ 2k·(vdd − vctrl − Vt), so f is proportional to the overdrive and Kv/f = 1/(vdd − vctrl − Vt), about 8 /V at the tt lock point. No overdrive that fits a 0.7 V supply gives Kv/f near the 3 /V that 12 GHz/V at 4.0 GHz needs.
+In the first core the symmetric load's conductance was the only load, G_sym ≈ 2k·(vdd − vctrl − Vt), so f followed the overdrive and Kv/f = 1/(vdd − vctrl − Vt), about 8 /V at the tt lock point.
 
-The second cell adds a fixed load conductance G_f beside the symmetric load on each output: a resistor from vdd to the output. The cell's frequency is then
+The second cell has a fixed load conductance G_f beside the symmetric load on each output, a 900 Ω resistor from vdd to the output. The cell's frequency is then
 
 f ≈ (G_sym(vctrl) + G_f) / (c·C), Kv ≈ (dG_sym/dvctrl) / (c·C), so Kv/f = (dG_sym/dvctrl) / (G_sym + G_f).
 
-With G_f about twice G_sym at the lock point, Kv/f falls by three, to about 2.7 /V at tt, 11 GHz/V at 4.0 GHz. The capacitor bands change C and so scale f and Kv together, which keeps Kv/f the same in every band. A resistor holds its conductance when the supply moves (C1 holds vdd − vctrl, and the resistor sees only the swing), so pushing stays set by the symmetric load as before.
+G_f is about twice G_sym at mid-span, so Kv/f falls to 1.8 to 2.9 /V over the corners. The capacitor bands change C and so scale f and Kv together, which keeps Kv/f the same in every band. The resistor sees only the swing, which C1 holds, so pushing stays small (0.018 to 0.051 %/%).
 
-The replica half cell carries the same G_f, so the replica amplifier still sets vbn until the replica's low level sits at vctrl, and the cell's swing still ends at vctrl. A share of the tail current added beside the mirrored tail would be undone by the replica loop, which would lower vbn until the total current again gave a swing to vctrl, leaving f(vctrl) as it was; the conductance share is outside that correction.
+The replica side in bias_gen carries the same resistor, so the replica amplifier still sets vbn until the replica's low level sits at vctrl, and the cell's swing still ends at vctrl. A share of tail current added beside the mirrored tail would be undone by the replica loop, which would lower vbn until the total current again gave a swing to vctrl and leave f(vctrl) as it was. The resistor is outside that correction. We kept the plan's resistor: a pmos load held on by a fixed gate voltage would also sit outside the replica's correction, but its conductance follows vdd − Vt, which would bring pushing near 1.5 %/%.
 
-### Bands
+### Delay cell
 
-The bands carry process, voltage, temperature and the four output frequencies, and the control trims within a band. Three binary capacitor bits per output, with a larger step than the first core's, give C = C0 + b·Cu for b = 0 to 7.
+| Device | Size | Reason |
+|---|---|---|
+| input pair | 88 fins slvt, 40 nm | gain above 1.5 at the slow end of the span with R and C at −20% |
+| tail | 128 fins slvt, 40 nm | fast-end current at ss with vbn inside the amplifier's range |
+| symmetric loads | 4 × 16 fins slvt, 40 nm | about a third of the load conductance at mid-span |
+| fixed loads | 900 Ω to vdd on each output | Kv/f near 2.3 /V at tt |
+| fixed capacitor | 42 fF on each output | band 0's fast end over 4.0 GHz at ss, band 7's slow end under 2.5 GHz at ff |
+| band capacitors | 16, 32 and 64 fF, switches of 12, 24 and 48 fins | band 7's capacitance about 2.9 times band 0's, adjacent bands 11 to 25% apart |
 
-| Figure | Target |
-|---|---|
-| ratio of band 7's capacitance to band 0's | about 3.2 |
-| frequency step between adjacent bands | 31% at band 0, 7.5% at band 7 |
-| tuning range of each band over the span | at least the largest step plus 5% overlap, about 40% of its centre |
-| lowest band 7 frequency over the span, at every corner and crossing | under 2.5 GHz |
-| highest band 0 frequency over the span, at every corner and crossing | over 4.0 GHz |
-| Kv at 4.0 GHz in the band the search picks | at most 12 GHz/V at every corner, at most 2:1 between corners |
-
-Since f is nearly linear in vdd − vctrl once G_f dominates, Kv changes little along the span, and the preset at mid-span puts the band search's pick within half a band step of the centre.
+A cell draws about 0.6 mA at the tt lock point, 1.6 times the first core's, because the resistor carries two thirds of the current. We scaled the whole cell (devices, resistor and capacitors) down together until the ring and bias fitted the 3.0 mW budget at tt.
 
 ### Span and clamp
 
-The span runs from vdd − vctrl of about 0.25 V (slow end, the symmetric load near threshold, G_f still loading the output) to about 0.42 V (fast end). At the fast end the output's low level approaches the pair's and tail's headroom, which is what stopped the first ring at ss and −40 °C. A clamp holds vdd − vctrl under the span's fast end, so the ring's gain stays above 1.5 at every corner and crossing. The clamp is a high-threshold follower from vdd into vctrl whose gate sits a threshold above the span's end, referenced to vdd. In the span its gate is at least 150 mV under its threshold, which keeps its leakage into vctrl near the hold switch's, a few pA at ss and 125 °C. The slow end needs no clamp, because G_f keeps the cell's gain above one there.
+The span stays 0.25 to 0.45 V of vdd − vctrl, the vco bench's span. The cell's gain, measured by the clamp bench on a cell driven about the ring's own balanced common mode, stays above 1.5 over the whole span and at the clamp point at every corner and crossing (table below). The slow end is the lower one, because G_f holds the load conductance while the pair's current falls. A ring that stops at the slow end restarts by itself, since the PFD then sees no fb edge and pumps towards the fast end.
+
+The fast end gets a clamp. A two-stage comparator compares vctrl with 0.25·vdd from a 300 kΩ divider and, once vctrl falls below it, lifts the gate of an 8-fin nmos from vdd into vctrl to vdd. The clamp point is therefore 0.72 to 0.74 vdd (480 to 545 mV), 30 to 95 mV past the span's end. Inside the span the comparator holds that gate at vss with the source at vctrl, so the device's leakage into vctrl is a few pA. The plan's threshold-biased follower could not give both: its leakage falls by only one decade for each 80 mV at 125 °C, so a follower with a few pA at mid-span would still carry only about a nA at the clamp point and could not hold the pumps. Pulled to vss through 1 kΩ (about 0.15 to 0.2 mA, far above any pump current), vctrl stays within 45 mV of the clamp point and the ring runs in bands 0 and 7 at every corner and crossing.
 
 ### Replica amplifier
 
-The amplifier gets a real tail current source, mirrored from a fixed reference, in place of the switch in triode. Its gm is set by its noise share: the first core's amplifier gave 8.1 nV/√Hz white referred to vctrl, and four times its current halves that. With Kv three times lower the amplifier's share at ss falls from 5.09 ps to about 0.9 ps.
+The amplifier's tail is now a 128-fin pmos mirrored at 64 times a 2-fin diode that a 40 kΩ resistor loads, about 0.6 mA at tt. It does not depend on vbn, so the amplifier pulls vbn up from the zero-current state with no start-up device, and the clamp's comparator takes its current from the same diode. The pair is 128 fins at minimum length, near weak inversion for gm, and the mirror 64 fins at 80 nm so that its diode sits at the ring's vbn and the output has no systematic offset. The replica side is a full-size copy of one side of a cell with its resistor, since its tail's noise referred to vctrl falls with the square root of its size. In trial runs at ss and 0.35 V a half-size replica gave 8.5 nV/√Hz against 6.4 for the full one. 0.5 pF on vbn is the replica loop's dominant pole: in trial runs a 10 mV step on vctrl overshot by 6% at ff, against 54% with the first core's 50 fF.
 
-## Pumps and PFD
+The vbp buffer is an eighth of a cell side with both loads diode-connected and its resistor, so vbp sits at vctrl, and 0.5 pF from vbp to vdd holds vdd − vbp against ripple above the buffer's bandwidth.
 
-The legs and their mirrors run in strong inversion at one density: each leg is one or more unit devices of the mirror's own size, long enough that the unit sits well above threshold at the tt lock bias (gm/Id about 10 /V or less), with source degeneration where the headroom allows. The mirror that takes the reference from vbn runs at the same density as the legs, and the up and dn legs match at the output voltage through the sink's replica amplifier, as now. The PFD's reset delay is shortened, so the both-on overlap falls from about 52 ps towards 25 ps, which halves the charge that a current mismatch puts into each cycle.
+## Measured figures
 
-icp1 rises with the lower Kv so that fn and damping stay where they are: ωn² = Icp1·Kv/(N·C1), so Kv three times lower asks for icp1 three times higher, about 4.5 µA at code 8. The proportional path keeps R = (Icp2/Icp1)·(Kp/Kv)/gm_b, so icp2 rises by the same factor or gm_b falls, with the bias pole still five times above the unity gain.
+Every figure here is from transistors (schematic with junction areas and wire loads) at commit 9ec8c3f, the final ring and bias, unless another is named. Later commits change only comments, benches and this note. Device-model defaults stand in for the kit's empty junction and noise sections.
 
-If the spread needs it, the logic sets a small pump trim from lock_det's early and late counts. The plan does not expect to need it.
+### Oscillator
 
-## Expected loop at 4.0 GHz
+`signoff sim signoff/westrim.toml vco --corner C --out build/vco-C`. Each band's frequency at the slow end (vdd − vctrl = 0.25 V) and the fast end (0.45 V), in GHz:
+
+| Band | tt slow | tt fast | ss slow | ss fast | ff slow | ff fast |
+|---|---|---|---|---|---|---|
+| 0 | 4.207 | 6.450 | 3.203 | 4.550 | 6.070 | 9.610 |
+| 1 | 3.351 | 5.297 | 2.560 | 3.730 | 4.883 | 7.993 |
+| 2 | 2.748 | 4.401 | 2.097 | 3.084 | 4.034 | 6.712 |
+| 3 | 2.322 | 3.740 | 1.767 | 2.606 | 3.431 | 5.757 |
+| 4 | 2.000 | 3.226 | 1.517 | 2.238 | 2.966 | 5.000 |
+| 5 | 1.759 | 2.839 | 1.330 | 1.961 | 2.619 | 4.426 |
+| 6 | 1.566 | 2.529 | 1.182 | 1.740 | 2.339 | 3.960 |
+| 7 | 1.413 | 2.280 | 1.063 | 1.565 | 2.115 | 3.585 |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Kv (GHz/V) | 10 | 8 | 12 |
-| Kp/Kv | about 0.35 | about 0.35 | about 0.35 |
-| icp1 at code 8 (µA) | 4.5 | 5.5 | 4 |
-| icp2 at code 41 (µA) | 40 | 50 | 35 |
-| fn (MHz) | 3.3 | 3.3 | 3.3 |
-| damping | about 1 | about 1 | about 1 |
-| bias pole (MHz) | over 50 | over 50 | over 50 |
+| vco_low, band 7's slow end (GHz, at most 2.5) | 1.413 | 1.063 | 2.115 |
+| vco_high, band 0's fast end (GHz, at least 4.0) | 6.450 | 4.550 | 9.610 |
+| band overlap (%, at least 5) | 22.95 | 15.22 | 27.34 |
+| band and vdd − vctrl at 4.0 GHz (mV) | 1, 327 | 0, 371 | 4, 370 |
+| Kv at 4.0 GHz (GHz/V, at most 12) | 9.420 | 7.039 | 11.489 |
+| pushing, worse of DC and 100 MHz (%/%, at most 0.3) | 0.0229 | 0.0511 | 0.0178 |
+| pushing at 100 MHz, 4.0 GHz (%/%) | 0.0109 | 0.0328 | 0.0178 |
+| div_errors | 0 | 0 | 0 |
+| ring and bias power at 4.0 GHz (mW, budget 3.0 at tt) | 1.979 | 1.958 | 3.214 |
+| wake from the zero-current state (ns) | 6.36 | 7.73 | 4.33 |
+| bench CPU (s) | 665 | 800 | 984 |
 
-## Noise shares at ss, nominal code
+Kv spreads 1.63 to 1 over the corners (limit 2 to 1). The bench's CPU is over its 8 minutes a corner. The band sweep takes 520 to 670 s of it, because each of the 16 runs carries div58 at a 4 ps step (3 ps at ff), which the models need.
 
-| Source | First core (ps rms) | Target (ps rms) |
-|---|---|---|
-| ring | 2.15 | 2.5 |
-| replica amplifier | 5.09 | 0.9 |
-| vbp buffer | 2.06 | 0.8 |
-| pumps | 0.59 | 0.5 |
-| hold switch | 0.85 | 0.3 |
-| control path (amplifier, buffer, pumps, hold) | 5.59 | at most 2.0 |
-| dividers, PFD, d2s | 0.03 | 1.0 |
-| total, against 4.0 at ss after trim and 5 at tt and ff | 5.98 | about 3.3 |
+### Clamp and gain
+
+`signoff sim signoff/westrim.toml clamp --corner tt --out build/clamp-tt`, and `python3 benches/crossings.py --bench clamp` for ss, ff and the crossings (runs under build/crossings/RUN/clamp). The clamp point is where the clamp sources 1 µA into vctrl. Its leakage is the current of the clamp's own terminals on vctrl (positive into vctrl). The gain is the cell's differential DC gain about the ring's balanced common mode. The pulled runs hold vctrl through 1 kΩ to vss.
+
+| Run | clamp point (mV) | clamp leakage at 0.35 V, at 0.45 V (pA) | gain at 0.25 V, 0.45 V, clamp | held vdd − vctrl (mV) | band 0, band 7 held at the clamp (GHz) |
+|---|---|---|---|---|---|
+| tt | 515 | -2.7, 0.4 | 2.57, 3.02, 2.97 | 523 | 7.34, 2.64 |
+| ss | 485 | 3.0, 120.8 | 1.96, 2.39, 2.41 | 524 | 4.83, 1.66 |
+| ff | 540 | -6.5, -1.4 | 3.02, 3.68, 3.32 | 543 | 11.82, 4.59 |
+| ss, −40 °C | 490 | -1.1, 0.3 | 2.97, 3.63, 3.54 | 517 | 5.23, 1.78 |
+| ff, 125 °C, 0.665 V | 485 | 6.1, 253.6 | 1.96, 2.37, 2.38 | 499 | 9.76, 3.79 |
+| ss, R and C −20% | 480 | 3.8, 175.0 | 1.69, 2.04, 2.05 | 524 | 7.85, 2.96 |
+| ff, R and C +20% | 545 | -6.7, -1.5 | 3.55, 4.28, 3.70 | 546 | 7.68, 2.72 |
+
+The whole bias generator draws 20 to 150 pA from vctrl at mid-span, nearly all of it the amplifier pair's gate current (the kit's cards enable the gate current model). At icp1 of 4 µA and a 4 ns reference period, 150 pA is 0.15 ps of static phase offset, and the clamp's own 0.25 nA at the hot fast end is 0.25 ps.
+
+### Amplifier noise and headroom
+
+`signoff sim signoff/westrim.toml bias_noise --corner C --out build/noise-C`: .noise of vbn referred to vctrl with the parked ring as load, default solver.
+
+| Run | vdd − vctrl (V) | white (nV/√Hz) | flicker corner (kHz) | at 10 kHz (nV/√Hz) | vbp white (nV/√Hz) | tail's vdd − source (mV) | replica − vctrl (mV) | vbp − vctrl (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.25 | 5.88 | 141 | 22.9 | 14.2 | 38 | 0.09 | 0.08 |
+| tt | 0.30 | 5.08 | 224 | 24.7 | 12.6 | 67 | -0.11 | -0.08 |
+| tt | 0.35 | 4.60 | 333 | 27.1 | 11.5 | 102 | -0.03 | -0.03 |
+| tt | 0.40 | 4.28 | 456 | 29.5 | 10.5 | 142 | 0.49 | 0.35 |
+| tt | 0.45 | 4.00 | 529 | 29.7 | 8.9 | 184 | 2.17 | 1.64 |
+| ss | 0.25 | 7.32 | 147 | 29.1 | 16.4 | 71 | -0.48 | -0.37 |
+| ss | 0.30 | 6.78 | 214 | 32.2 | 15.6 | 103 | -0.48 | -0.36 |
+| ss | 0.35 | 6.40 | 281 | 34.7 | 14.5 | 138 | 0.04 | 0.05 |
+| ss | 0.40 | 6.19 | 316 | 35.6 | 12.7 | 175 | 2.33 | 1.86 |
+| ss | 0.45 | 7.30 | 282 | 39.7 | 9.8 | 205 | 13.93 | 11.56 |
+| ff | 0.25 | 5.08 | 123 | 18.5 | 12.7 | 20 | 0.33 | 0.27 |
+| ff | 0.30 | 3.98 | 204 | 18.5 | 10.3 | 45 | 0.02 | 0.01 |
+| ff | 0.35 | 3.41 | 330 | 20.0 | 8.9 | 78 | -0.04 | -0.03 |
+| ff | 0.40 | 3.11 | 505 | 22.6 | 8.0 | 118 | 0.22 | 0.15 |
+| ff | 0.45 | 2.91 | 704 | 25.0 | 7.3 | 162 | 0.87 | 0.60 |
+| ss, −40 °C | 0.25 | 6.25 | 206 | 29.1 | 14.3 | 22 | 0.41 | 0.34 |
+| ss, −40 °C | 0.30 | 4.99 | 330 | 29.3 | 12.3 | 48 | 0.18 | 0.14 |
+| ss, −40 °C | 0.35 | 4.34 | 496 | 31.2 | 10.8 | 82 | 0.20 | 0.15 |
+| ss, −40 °C | 0.40 | 3.96 | 684 | 33.5 | 9.8 | 122 | 0.64 | 0.46 |
+| ss, −40 °C | 0.45 | 3.61 | 759 | 32.2 | 8.0 | 166 | 2.32 | 1.74 |
+
+At the lock points (vco bench: 327 mV at tt, 371 mV at ss) the density referred to vctrl is about 4.8 nV/√Hz white with a flicker corner near 280 kHz at tt, and 6.3 nV/√Hz with a corner near 300 kHz at ss, against the first core's 8.1 nV/√Hz and 420 kHz at tt. The flicker figures use the device model's default coefficients. Through a second-order loop at fn = 3.3 MHz and ζ = 1 (a hand estimate, not the project's budget), the ss lock point's density at Kv = 7.0 GHz/V gives about 0.87 ps for the amplifier and replica, and the vbp node's whole noise at Kp = 0.387·Kv gives at most 0.74 ps (kick bench: Kp/Kv is 0.381 at ss). With the plan's 0.5 ps for the pumps and 0.3 ps for the hold, the control path comes to about 1.3 ps against 2.0 ps. The model bench's budget is to be run when the pumps are redone.
+
+The amplifier's tail has under 0.1 V at the slow end of the span at every corner, and at mid-span at ff and at ss, −40 °C (review finding X4). It still regulates there, with the replica within 0.5 mV of vctrl, but at a lower gm. At the hot fast end the replica's own tail runs out of headroom and the replica misses vctrl by up to 14 mV at ss (30 mV at ss with R and C −20%).
+
+### Kick
+
+`signoff sim signoff/westrim.toml kick --corner C --out build/kick-C` (not run at the crossings):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band and vdd − vctrl at 4.0 GHz (mV) | 1, 327.5 | 0, 375.6 | 4, 370.6 |
+| Kv (GHz/V) | 9.457 | 7.106 | 11.496 |
+| Kp (GHz/V) | 3.659 | 2.710 | 4.528 |
+| Kp/Kv | 0.387 | 0.381 | 0.394 |
+| gm_b (mS) | 0.334 | 0.308 | 0.546 |
+| phase per charge on vbp (ps/fC) | 2.74 | 2.18 | 2.08 |
+| bias pole (MHz) | 97.0 | 74.9 | 184.9 |
+
+The bias pole stays above 50 MHz, five times the loop's planned unity gain, at every corner.
+
+### Crossings
+
+`python3 benches/crossings.py --bench vco --run RUN` runs the whole vco bench at each crossing (every band at both span ends, with div58). Runs under build/crossings/RUN/vco.
+
+| Figure | ss, −40 °C | ff, 125 °C, 0.665 V | ss, R and C −20% | ff, R and C +20% |
+|---|---|---|---|---|
+| band 0 slow, fast (GHz) | 2.990, 4.654 | 6.446, 9.326 | 5.951, 7.641 | 3.118, 5.843 |
+| band 1 slow, fast (GHz) | 2.349, 3.767 | 5.286, 7.862 | 4.935, 6.447 | 2.430, 4.727 |
+| band 2 slow, fast (GHz) | 1.908, 3.093 | 4.417, 6.664 | 4.139, 5.446 | 1.972, 3.891 |
+| band 3 slow, fast (GHz) | 1.601, 2.606 | 3.780, 5.745 | 3.543, 4.675 | 1.656, 3.289 |
+| band 4 slow, fast (GHz) | 1.373, 2.235 | 3.280, 5.004 | 3.068, 4.051 | 1.421, 2.830 |
+| band 5 slow, fast (GHz) | 1.203, 1.958 | 2.902, 4.437 | 2.711, 3.576 | 1.247, 2.486 |
+| band 6 slow, fast (GHz) | 1.068, 1.739 | 2.596, 3.972 | 2.418, 3.189 | 1.109, 2.212 |
+| band 7 slow, fast (GHz) | 0.961, 1.565 | 2.349, 3.598 | 2.183, 2.879 | 0.999, 1.994 |
+| vco_low (GHz, at most 2.5) | 0.961 | 2.349 | 2.183 | 0.999 |
+| vco_high (GHz, at least 4.0) | 4.654 | 9.326 | 7.641 | 5.843 |
+| band overlap (%, at least 5) | 23.01 | 19.79 | 8.00 | 41.01 |
+| band and vdd − vctrl at 4.0 GHz (mV) | 0, 386 | 4, 341 | 3, 329 | 0, 334 |
+| Kv at 4.0 GHz (GHz/V) | 9.520 | 8.594 | 6.116 | 13.495 |
+| pushing (%/%) | 0.0522 | 0.0551 | 0.0625 | 0.0187 |
+| div_errors | 0 | 0 | 0 | 0 |
+| ring and bias power at 4.0 GHz (mW) | 1.987 | 2.688 | 2.177 | 1.992 |
+| bench CPU (s) | 834 | 697 | 536 | 1330 |
+
+## Review findings on the ring and bias
+
+The review of this plan (findings X1 to X9) was answered as follows. X2, X6 and X8 belong to the pumps, the PFD and the loop, which are redone in the next step.
+
+| ID | Failing case as stated | What we did | Run that shows it |
+|---|---|---|---|
+| X1 | A threshold-biased follower leaks 9 to 100 nA per fin in the span's fast half at 125 °C, or holds only far past the span | Comparator-driven clamp whose device's gate sits at vss inside the span; it holds vctrl within 45 mV of its point against about 0.2 mA | clamp bench at every corner and crossing: 1 to 7 pA at mid-span, 0.25 nA at most at the fast end (0.25 ps of offset at icp1 = 4 µA) |
+| X2 | Bandwidth outside 5 to 20 MHz at the trim ends over corners | Not in this step. Kv is measured for the pump redesign: 7.0 to 11.5 GHz/V at the corners, up to 13.5 at ff with R and C +20% | vco bench at corners and crossings |
+| X3 | Overlap 0.1% at ss, 125 °C, 0.665 V, R and C −20% with a capacitor ratio of 3.2 | Frequency ratio of band 0 to band 7 about 3.0 over a span of 0.25 to 0.45 V rather than 0.42 V, band-0 step 21 to 26% | vco bench at ss with R and C −20%: 8.00% overlap |
+| X4 | The amplifier's new tail has no headroom at one end of the span at 0.665 V | Confirmed, not fixed: the tail's vdd − source is 38, 102, 184 mV at tt; 71, 138, 205 mV at ss; 20, 78, 162 mV at ff; 22, 82, 166 mV at ss, −40 °C (0.25, 0.35 and 0.45 V); the replica tracks vctrl within 0.5 mV at the slow end in triode, and misses by 14 mV at the fast end at ss (30 mV with R and C −20% in a trial run) | bias_noise bench at tt, ss, ff and ss, −40 °C; a complementary input pair is the fix, listed in signoff/pending |
+| X5 | Kv at 4.0 GHz over 12 GHz/V and spread over 2:1, worst at ff with R and C +20% | At the corners Kv is 7.0 to 11.5 GHz/V (1.63:1). At ff with R and C +20% it is 13.5 GHz/V, and over corners and crossings it spreads 6.1 to 13.5 GHz/V (2.2:1). Not fixed: the resistor's spread does not follow the load devices. The review's MOS load at a vdd-referenced bias is the next change, listed in signoff/pending | vco bench at corners and crossings |
+| X6 | Pumps from vbn follow the tail current and jump where the tail leaves saturation | Not in this step (pumps). vbn at the fast end is 0.34 to 0.39 V in trial operating points | |
+| X7 | Slow-end gain 1.51 at ss, 125 °C, R and C −20%, against 1.41 needed | Pair of 88 fins at 40 nm for gm at the hot slow end, 1.5 required at both ends and at the clamp point; least gain 1.69, at that crossing's slow end | clamp bench at every corner and crossing |
+| X8 | Periodic jitter of a static offset understated, ten seeds too few for 3σ | Not in this step (pumps, mismatch bench) | |
+| X9 | The replica balances at zero current at vdd − vctrl = 0 | Not changed. The hold presets vctrl to mid-span before band search and keeps it through standby, and the amplifier's tail comes from a fixed reference, so vbn rises as soon as vctrl is inside the span. A slow-side clamp was not added | vco bench wake run from the zero-current state: 4.3 to 7.7 ns |
+
+## Pumps and PFD
+
+Every current device of cp is a stack of four 400 nm gates at one density, so mirror masters, replica and legs run in strong inversion (gm/Id about 14 /V for the nmos and 10 /V for the pmos at the tt lock bias, against about 31 /V before). Each code switch sits at the drain of its leg's stack, and the dump buffer has a split pair and a long mirror. The PFD's reset loses its delay pair, and its flip-flops and reset gates are slvt, which takes up and dn at zero error from 65 to 48 ps at tt. `doc/pumps.md` gives the design, its figures on the first ring and the three recorded attempts on the spread.
+
+icp1 rises with the lower Kv so that fn and damping stay where they are: ωn² = Icp1·Kv/(N·C1) with Kv in Hz/V, so with Kv 3.4 times lower at tt (9.42 against 32 GHz/V) icp1 rises about threefold. The pumps take three and six units (icp1, icp2) for that, and R = (Icp2/Icp1)·(Kp/Kv)/gm_b keeps its value with Kp/Kv of 0.387 and gm_b of 0.334 mS at tt.
+
+### First loop trial
+
+We joined the ring, the stacked pumps at three and six units and the junction areas (commit 8cbb4ef) and ran the model bench at each corner (`signoff sim signoff/westrim.toml model --corner C`, outside the sign-off run). This is the first recorded attempt at the loop rows on the second core.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Kv at N = 16 (GHz/V), band | 9.46, 1 | 7.11, 0 | not reached |
+| Kp/Kv at N = 16 | 0.400 | 0.267 | not reached |
+| icp1 unit at three units (µA) | 0.630 | 0.663 | not reached |
+| icp1 and icp2 balance at zero mismatch (ps) | 1.31, −0.99 | 2.81, −1.30 | 0.73, −0.36 |
+| bandwidth at N = 16, ICP2_MIN to ICP2_MAX (MHz) | 5.70 to 11.58 | 3.74 to 5.73 | not reached |
+| least phase margin at N = 16 (deg) | 61.8 | 43.6 | not reached |
+
+At ss the bandwidth is under 5 MHz and the margin under 50 degrees at ICP2_MIN (27), which is design review X2. With the tt and ss fits, `model/select_codes.py` finds icp1 codes 28, 28, 30 and 14 (N = 10, 12, 14, 16) and an icp2 window of 47 to 63, so a narrower trim range would hold both. At ff the bench stopped at its hold droop run, whose operating point with the stacked pump in standby does not converge at −40 °C (cp alone with en low and vbn at 0 fails at ff and converges at tt and ss). The pumps' standby state needs a defined path for the stacks' inner nodes before the loop is tried again.
 
 ## Mismatch
 
-At 15 mV σ on every device of both pumps, the PFD and lock_det, the pumps' static phase offset is at most 15 ps at 3σ over ten fixed seeds at tt, which with icp2 gives under 1 ps of periodic jitter. lock_det's quiet window is at least that spread plus 15 ps, about 30 ps, against its present 30 to 60 ps.
+The plan holds the pumps' static phase offset to 15 ps at 3σ over ten fixed seeds at tt, with lock_det's quiet window at least that spread plus 15 ps. The mismatch bench (`benches/mismatch.py` at commit e003beb) gives 84 ps (icp1) and 30 ps (icp2) at 3σ for the stacked pumps on the first ring's tt lock bias, and a quiet window of 76 ps, so neither holds yet. The dump buffer's offset moves the steering nodes at each switching, and at icp1 of 1.4 µA each aC is 0.7 ps; the threefold icp1 of the second core divides that by three, and a cascode between the legs and the steering nodes is the next step. Design review X8 also shows that ten seeds bound σ only within a factor of 1.83, and that a 15 ps offset gives about 1.8 ps of periodic jitter.
 
 ## Junctions
 
-Every device carries its source and drain junction areas and perimeters from the fin pitch (27 nm) and the diffusion between gates (54 nm gate pitch less the 20 nm gate, 34 nm). The kit's cards carry no junction parameters, so the device model's defaults apply (0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias). On the first core this slowed the delay cell from 27.9 to 29.2 ps at tt (delay_cell deck).
+Every device carries its source and drain junction areas and perimeters from the fin pitch (27 nm) and the diffusion between gates (54 nm gate pitch less the 20 nm gate, 34 nm). The kit's cards carry no junction parameters, so the device model's defaults apply (0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias). On the first core this slowed the delay cell from 27.9 to 29.2 ps at tt (delay_cell deck), and it moved the first pumps' balance to about −12 ps at tt and ff, which took the loop's final error past 10 ps, so the junction areas are held out of `spice/` until the second core lands (`doc/failures.md`).
