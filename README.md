@@ -2,7 +2,7 @@
 
 westrim is a 2.5 to 4.0 GHz clock IP for the mesh network-on-chip of a switch die, on the ASAP7 kit at 0.7 V. It is a self-biased integer-N ring PLL with a dual charge pump, fed by a 250 MHz reference, with an on-chip jitter monitor that lets the control logic trim the proportional-to-integral pump ratio to least jitter. Every analog block is a hand-written SPICE subcircuit of ASAP7 FinFETs, and the control logic is synthesisable SystemVerilog. This is a pre-layout design on predictive models: nothing analog is drawn on ASAP7, and wire loads of 0.15 fF on every local net stand in for layout.
 
-The oscillator rows are met at every corner on transistors, and the control logic passes its self-checking bench (25 cases) and its reset test. The fitted loop model meets bandwidth, phase margin, relock and both monitor rows at tt, ss and ff. The loop settles to within 3.7, 3.1 and 2.2 ps at tt, ss and ff in the settling run (behavioural oscillator and dividers, every other loop block on transistors), and the ten-cycle runs of the whole transistor deck count right and correct with the right sign at every corner. The noise budget, an estimate from simulated device noise, puts the integrated jitter at ss at 4.91 ps where the trim through the RTL ends, against 5 ps, with the replica amplifier's noise through a high Kv as its largest share. The ripple bench gives 2.75 ps peak-to-peak at tt with 5 mV at 100 MHz, against 10 ps, and a ripple-off run of 0.17 ps; it runs outside sign-off because of its cost, and ss and ff have not run with its last change. Those rows, and every row and part not built yet, stand in `signoff/pending`.
+The product netlists are the first analog core's. Its oscillator rows are met at every corner on transistors, the fitted loop model meets bandwidth, phase margin, relock and both monitor rows at tt, ss and ff, the loop settles within 10 ps at every corner, and the control logic passes its bench and reset test. Its Kv of 17.5 to 51 GHz/V lets the replica amplifier's noise set the jitter, its pumps run near weak inversion, and its span ends stop the ring at two crossings, so a second analog core is under way (`doc/second_core.md`): a ring and bias generator with a fixed load share and bands that carry process, voltage and temperature (Kv 7.0 to 11.5 GHz/V, every oscillator row met at the corners and crossings), and pumps in strong inversion. It is kept in the project's history until its loop meets the bandwidth row at ss. Every row and part not met or built stands in `signoff/pending`.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -45,6 +45,8 @@ The oscillator rows are met at every corner on transistors, and the control logi
 
 ## Results
 
+Every figure below is from the CI run of commit CI_COMMIT (`.ci/run` on a clean clone, whose `signoff run` ran every bench that a row names at tt, ss and ff). "Transistors" is the ASAP7 schematic with 0.15 fF on every local net and no junction areas (they land with the second core, with the device model's default junction parameters of 0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias, since the kit's cards give none; flicker noise likewise takes the device model's default coefficients), "settling run" the loop bench's run with the Verilog-A oscillator and XSPICE dividers and every other loop block on transistors, "ten-cycle run" the loop-alone core of the whole transistor deck, and "model" the fitted loop and its equations. `doc/results.md` gives every run's detail, `doc/wire_load.md` the margins with every wire load doubled.
+
 RESULTS TABLE
 
 ## Use
@@ -84,5 +86,5 @@ The project needs these tools on the PATH: ngspice (45, with OSDI and XSPICE), O
 | `model/` | Verilog-A oscillator, per-corner fit, register codes and their generator, behavioural loop deck writer, linear loop equations, the noise budget (`noise.py`), the trim study through the RTL (`trim.py`), and the monitor model |
 | `rtl/`, `tb/` | control logic and monitor engine; the Verilator logic bench, the monitor's unit bench and the Icarus reset test |
 | `signoff/` | `westrim.toml`, the locked limits copy and the pending list |
-| `doc/` | design review table, design failures, plots (`lock_tt.png` by `benches/plot_lock.py` from the tt loop runs, `tuning.png` by `benches/plot_tuning.py` from the vco bench logs, `cold_sequence_tt.png` by `benches/cold_sequence.py`, `phase_noise_ss.png` by `benches/plot_noise.py`, `trim_tt.png` by `make trim-plot`, `ripple_sweep.png` by `make ripple-sweep`); `wire_load.md` with its table from `benches/wire_table.py` |
+| `doc/` | results by run (`results.md`), the control logic's registers and sequence (`control.md`), the second core's note and its pumps' note, design review table, design failures, plots (`lock_tt.png` by `benches/plot_lock.py` from the tt loop runs, `tuning.png` by `benches/plot_tuning.py` from the vco bench logs, `cold_sequence_tt.png` by `benches/cold_sequence.py`, `phase_noise_ss.png` by `benches/plot_noise.py`, `trim_tt.png` by `make trim-plot`, `ripple_sweep.png` by `make ripple-sweep`); `wire_load.md` with its table from `benches/wire_table.py` |
 | `tests/` | pytest tests of the measurement code, the runner, the fit and loop equations, the monitor model against the RTL, and the logic bench's parsers, with their input cases |
