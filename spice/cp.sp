@@ -43,7 +43,7 @@ Nmrcp_3 rcp_2 pd rcp_3 vdd pmos_slvt nfin={8*unit} l=400n asej={8*unit*9.18e-16}
 Nmrcp_4 rcp_3 pd vdd vdd pmos_slvt nfin={8*unit} l=400n asej={8*unit*9.18e-16} adej={8*unit*9.18e-16} psej={8*unit*2.7e-08+6.8e-08} pdej={8*unit*2.7e-08+6.8e-08}
 Nmrsp rp vss rsp vdd pmos_lvt nfin={8*unit} l=20n asej={8*unit*9.18e-16} adej={8*unit*9.18e-16} psej={8*unit*2.7e-08+6.8e-08} pdej={8*unit*2.7e-08+6.8e-08} $ 8 units: code switch density as in the legs
 Nmrwp rep vss rp vdd pmos_slvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmrwn rep vdd rn vss nmos_slvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmrwn rep en rn vss nmos_slvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ gate on en, not vdd: opens in standby so the replica halves can be tied to their own rails
 Nmrsn rn vdd rsn vss nmos_lvt nfin={8*unit} l=20n asej={8*unit*9.18e-16} adej={8*unit*9.18e-16} psej={8*unit*2.7e-08+6.8e-08} pdej={8*unit*2.7e-08+6.8e-08} $ 8 units: code switch density as in the legs
 Nmrcn_1 rsn nb rcn_1 vss nmos_slvt nfin={8*unit} l=400n asej={8*unit*9.18e-16} adej={8*unit*9.18e-16} psej={8*unit*2.7e-08+6.8e-08} pdej={8*unit*2.7e-08+6.8e-08} $ 8 units, as the source replica
 Nmrcn_2 rcn_1 nb rcn_2 vss nmos_slvt nfin={8*unit} l=400n asej={8*unit*9.18e-16} adej={8*unit*9.18e-16} psej={8*unit*2.7e-08+6.8e-08} pdej={8*unit*2.7e-08+6.8e-08}
@@ -75,7 +75,8 @@ Nmc5n c5b c5 vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e
 
 * SINK LEGS
 * Leg b is 2^b units: one stack with 2^b unit fins under its code switch. The switch sits at
-* the drain, so an off leg's stack holds its inner nodes at the rail and none floats. A code
+* the drain, so in run mode an off leg's stack holds its inner nodes at the rail; in standby
+* the stack is off too, and the standby ties below set them. A code
 * switch takes at most 8 fins, since its drain loads tn or tp, and each switching moves the
 * charge of that load times the dump buffer's offset into the output.
 Nmsw0 tn c0 sn0 vss nmos_lvt nfin={min(1*unit,8)} l=20n asej={min(1*unit,8)*9.18e-16} adej={min(1*unit,8)*9.18e-16} psej={min(1*unit,8)*2.7e-08+6.8e-08} pdej={min(1*unit,8)*2.7e-08+6.8e-08}
@@ -208,6 +209,65 @@ Nmod_2 od_1 og od_2 vss nmos_slvt nfin={32*unit} l=200n asej={32*unit*9.18e-16} 
 Nmod_3 od_2 og od_3 vss nmos_slvt nfin={32*unit} l=200n asej={32*unit*9.18e-16} adej={32*unit*9.18e-16} psej={32*unit*2.7e-08+6.8e-08} pdej={32*unit*2.7e-08+6.8e-08}
 Nmod_4 od_3 og vss vss nmos_slvt nfin={32*unit} l=200n asej={32*unit*9.18e-16} adej={32*unit*9.18e-16} psej={32*unit*2.7e-08+6.8e-08} pdej={32*unit*2.7e-08+6.8e-08}
 Cdump dump vss {50f*cscale} $ dominant pole of the buffer
+
+* STANDBY TIES
+* In standby every stack is off, so its inner nodes, the leg drains, the replica leg and the
+* buffer's gate node sat between off devices only. At ff, -40 C their leakage is too small
+* to set them and the operating point failed. Each tie closes only while en is low. The
+* legs' drains go to their own rails, so dump, tn and tp rest mid-rail between the matched
+* code switches and the steering switches on out keep their gates reverse-biased.
+* Pmos stack inner nodes to vdd
+Nmkpdio_1 pdio_1 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmkpdio_2 pdio_2 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmkpdio_3 pdio_3 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmkpmir_1 pmir_1 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmkpmir_2 pmir_2 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmkpmir_3 pmir_3 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmkrcp_1 rcp_1 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmkrcp_2 rcp_2 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmkrcp_3 rcp_3 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmkat_1 at_1 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmkat_2 at_2 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmkat_3 at_3 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmkot_1 ot_1 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmkot_2 ot_2 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmkot_3 ot_3 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp0_1 sp0_1 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp0_2 sp0_2 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp0_3 sp0_3 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp1_1 sp1_1 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp1_2 sp1_2 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp1_3 sp1_3 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp2_1 sp2_1 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp2_2 sp2_2 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp2_3 sp2_3 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp3_1 sp3_1 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp3_2 sp3_2 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp3_3 sp3_3 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp4_1 sp4_1 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp4_2 sp4_2 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp4_3 sp4_3 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp5_1 sp5_1 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp5_2 sp5_2 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp5_3 sp5_3 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+* Leg drains to their rails
+Nmksp0 sp0 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp1 sp1 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp2 sp2 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp3 sp3 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp4 sp4 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksp5 sp5 en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksn0 sn0 enb vss vss nmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksn1 sn1 enb vss vss nmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksn2 sn2 enb vss vss nmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksn3 sn3 enb vss vss nmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksn4 sn4 enb vss vss nmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmksn5 sn5 enb vss vss nmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+* Replica halves and amplifier
+Nmkrep rep en vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmkrsn rsn enb vss vss nmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmkat at enb vss vss nmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
+Nmkog og enb vss vss nmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
 
 * WIRE LOADS
 Cw_out out vss {cwire}
