@@ -8,6 +8,16 @@ Each leg's code switch now sits between the steering node (tn or tp) and the leg
 
 The dump buffer holds the dump node at out while the legs are steered away from the output. Its offset moves tn and tp by that offset at each switching, and the charge of their load then goes into the output, the largest term of the pumps' spread under mismatch. We split its input pair into sixteen one-fin devices a side at 60 nm and made its mirror a stack of four 200 nm gates at 32 unit fins, whose gate sits near out at every corner. Its systematic offset is -1.4, +2.4 and -1.4 mV at the tt, ss and ff lock controls (against -6.5, +11.8 and -1.1 mV with the 40 nm mirror and 20 nm pair).
 
+In standby (en low) pd goes to vdd and nb to vss, so every stack is off, and its inner nodes, the leg drains, the replica leg and the dump buffer sat between off devices only. At ff, -40 C their leakage was too small to set them and the standby operating point failed ("trouble with node xcp1.enb", NaN on every node), while tt and ss converged. We tie them in standby with one-fin sram devices, closed only while en is low: the pmos stacks' inner nodes and the source legs' drains to vdd, the sink legs' drains to vss, the replica leg split at Nmrwn (its gate now en instead of vdd) with the rep half to vdd and the rsn half to vss, and the amplifier's source node and the buffer's gate node to vss. dump, tn and tp then rest mid-rail between the matched code switches, so both steering switches on out keep their gates reverse-biased. In run mode the ties are off and the currents at codes 8 and 41 move by under 0.01% at ff and ss.
+
+| Standby leak into out, pA (cp alone, en low, vbn 0) | out 0.35 V before | after | out 0.45 V before | after |
+|---|---|---|---|---|
+| tt, 25 C, 0.700 V | -6 | -1.5 | -6.2 | -4.8 |
+| ss, 125 C, 0.665 V | -35 | +47 | -355 | +482 |
+| ff, -40 C, 0.735 V | no operating point | -2.7 | no operating point | -6.5 |
+
+At ss, 125 C the pump's leak into out grows in size because dump now rests 30 to 40 mV above out, and the dn steering switch's gate is then less reverse-biased. In standby the hold block's follower carries that current and C1 stays isolated: the hold droop over 20 us at ss is 0.04555 mV before and after.
+
 The pfd's reset now takes the and of both outputs straight to its or with rst, without the delay pair, and both flip-flops and the reset gates are slvt. The loop through the latches alone holds up and dn on for long enough that both pumps' switches turn fully on.
 
 | Port | Change |
