@@ -12,11 +12,11 @@ In standby (en low) pd goes to vdd and nb to vss, so every stack is off, and its
 
 | Standby leak into out, pA (cp alone, en low, vbn 0) | out 0.35 V before | after | out 0.45 V before | after |
 |---|---|---|---|---|
-| tt, 25 C, 0.700 V | -6 | -1.5 | -6.2 | -4.8 |
+| tt, 25 C, 0.700 V | -2.8 | -1.5 | -6.2 | -4.8 |
 | ss, 125 C, 0.665 V | -35 | +47 | -355 | +482 |
 | ff, -40 C, 0.735 V | no operating point | -2.7 | no operating point | -6.5 |
 
-At ss, 125 C the pump's leak into out grows in size because dump now rests 30 to 40 mV above out, and the dn steering switch's gate is then less reverse-biased. In standby the hold block's follower carries that current and C1 stays isolated: the hold droop over 20 us at ss is 0.04555 mV before and after.
+Figures of a few pA lie near the solver's current tolerance (abstol 1 pA). At ss, 125 C the pump's leak into out grows in size because dump now rests 30 to 40 mV above out, and the dn steering switch's gate is then less reverse-biased. In standby the hold block's follower carries that current and C1 stays isolated: the hold droop over 20 us at ss is 0.04555 mV before and after.
 
 The pfd's reset now takes the and of both outputs straight to its or with rst, without the delay pair, and both flip-flops and the reset gates are slvt. The loop through the latches alone holds up and dn on for long enough that both pumps' switches turn fully on.
 
