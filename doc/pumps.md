@@ -18,6 +18,8 @@ In standby (en low) pd goes to vdd and nb to vss, so every stack is off, and its
 
 Figures of a few pA lie near the solver's current tolerance (abstol 1 pA). At ss, 125 C the pump's leak into out grows in size because dump now rests 30 to 40 mV above out, and the dn steering switch's gate is then less reverse-biased. In standby the hold block's follower carries that current and C1 stays isolated: the hold droop over 20 us at ss is 0.04555 mV before and after.
 
+The ties do not yet clear the model bench's hold droop run at ff: cp and bias_gen in one deck still fail their standby operating point at ff, -40 C, even with no node shared but vdd, vctrl and ground, while each block alone converges only through dynamic gmin stepping. A tie on ra, the nmos stacks' inner nodes, dump to out and ot to vss did not clear it either, nor did they remove the gmin stepping from cp alone, so the remaining cause is open.
+
 The pfd's reset now takes the and of both outputs straight to its or with rst, without the delay pair, and both flip-flops and the reset gates are slvt. The loop through the latches alone holds up and dn on for long enough that both pumps' switches turn fully on.
 
 | Port | Change |
