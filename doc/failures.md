@@ -195,3 +195,4 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **Removing the PFD's delay pair took up only from 65 to 57 ps.** The loop through the latches' reset inputs sets most of the width; slvt flip-flops took it to 48 ps, not the plan's 25 ps.
 - **The pfd deck counted a cleared up of −86 nV at ff as a failed measure**, against a "< 0" sentinel. The deck kept with the stacked pumps (commit e003beb) tests against −0.5 V.
 - **A shortened settling run ended 38.4 ps off at ff.** Taken from the fitted loop's settling time (60% of 10/wn), the ff run was still pulling in from its start, which misses lock by 0.98 mV of vctrl, and while fb led by more than about 45 ps its edges fell outside the pacing windows. The settling run is back at 10/wn.
+- **The stacked pump in standby had no operating point at ff.** With en low every stack is off, and the stacks' inner nodes, the legs' drains, the replica group and the dump buffer's nodes sit only between off devices; from an all-zero first guess at −40 °C ngspice found no solution. Standby ties (1-fin sram devices that conduct only while en is low, commit 6062774) hold those nodes at a rail and leave the run-mode currents unchanged within 0.01%, and the pump alone then converges at every corner. Its standby leakage into out at ss rose from −35 to +47 pA at 0.35 V, because the dump node now rests 30 to 40 mV above out. The model bench's hold droop run at ff (hold, pump and the second core's bias generator in standby) still does not converge, and the cause is not found.

@@ -200,7 +200,7 @@ We joined the ring, the stacked pumps at three and six units and the junction ar
 | bandwidth at N = 16, ICP2_MIN to ICP2_MAX (MHz) | 5.70 to 11.58 | 3.74 to 5.73 | not reached |
 | least phase margin at N = 16 (deg) | 61.8 | 43.6 | not reached |
 
-At ss the bandwidth is under 5 MHz and the margin under 50 degrees at ICP2_MIN (27), which is design review X2. With the tt and ss fits, `model/select_codes.py` finds icp1 codes 28, 28, 30 and 14 (N = 10, 12, 14, 16) and an icp2 window of 47 to 63, so a narrower trim range would hold both. At ff the bench stopped at its hold droop run, whose operating point with the stacked pump in standby does not converge at −40 °C (cp alone with en low and vbn at 0 fails at ff and converges at tt and ss). The pumps' standby state needs a defined path for the stacks' inner nodes before the loop is tried again.
+At ss the bandwidth is under 5 MHz and the margin under 50 degrees at ICP2_MIN (27), which is design review X2. With the tt and ss fits, `model/select_codes.py` finds icp1 codes 28, 28, 30 and 14 (N = 10, 12, 14, 16) and an icp2 window of 47 to 63, so a narrower trim range would hold both. At ff the bench stopped at its hold droop run, whose operating point with the stacked pump in standby does not converge at −40 °C (cp alone with en low and vbn at 0 fails at ff and converges at tt and ss). Standby ties on the pump's floating nodes (commit 6062774) make the pump alone converge at ff, but the hold droop run with the new bias generator still does not, so the ff column of this trial is open.
 
 ## Mismatch
 
