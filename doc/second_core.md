@@ -2,7 +2,7 @@
 
 The second core keeps the pins, the loop architecture and every block's ports, and changes delay_cell, ring, bias_gen, cp and pfd. It answers design review W1 to W5: the first core's bands moved its tuning curve by 30 to 40% while the control span covered 1 to 8 GHz, so Kv was 17.5 to 51 GHz/V and the replica amplifier's noise set the jitter; its pump legs ran in weak inversion; and the span's ends stopped the ring at ss and −40 °C and missed 2.5 GHz at ff, 125 °C and 0.665 V. The ring and bias part is built and measured on transistors (schematic with junction areas and wire loads); the figures below name their runs. The pump and PFD part is still the plan, and the loop's pump codes and model fit are redone after this step.
 
-The second core is not yet in `spice/`. Its ring and bias generator meet every oscillator row at the three corners and the four crossings, but its first loop trial misses the bandwidth row at ss, so the product netlists are still the first core's. Its files are kept in the project's history: the ring, bias generator and their benches at commit 562fadf, the stacked pumps, the PFD and the mismatch bench at commit e003beb (`doc/pumps.md`), and the first loop trial, which joins them with the pumps at three and six units, at commit 8cbb4ef. `git checkout COMMIT -- FILE` brings a file back.
+The second core is not yet in `spice/`. Its ring and bias generator meet every oscillator row at the three corners and the four crossings, but its first loop trial misses the bandwidth row at ss, so the product netlists are still the first core's. Its files are kept in the project's history: the ring, bias generator and their benches at commit 562fadf, the stacked pumps, the PFD and the mismatch bench at commit e003beb (`doc/pumps.md`), and the first loop trial, which joins them with the pumps at three and six units, at commit 8cbb4ef, with the pump's standby ties after it at commit f147458. `git checkout COMMIT -- FILE` brings a file back.
 
 ## Ring and bias
 
