@@ -45,9 +45,32 @@ The product netlists are the first analog core's. Its oscillator rows are met at
 
 ## Results
 
-Every figure below is from the CI run of commit CI_COMMIT (`.ci/run` on a clean clone, whose `signoff run` ran every bench that a row names at tt, ss and ff). "Transistors" is the ASAP7 schematic with 0.15 fF on every local net and no junction areas (they land with the second core, with the device model's default junction parameters of 0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias, since the kit's cards give none; flicker noise likewise takes the device model's default coefficients), "settling run" the loop bench's run with the Verilog-A oscillator and XSPICE dividers and every other loop block on transistors, "ten-cycle run" the loop-alone core of the whole transistor deck, and "model" the fitted loop and its equations. `doc/results.md` gives every run's detail, `doc/wire_load.md` the margins with every wire load doubled.
+Every figure below is from the CI run of commit 640972c (`.ci/run` on a clean clone, whose `signoff run` ran every bench that a row names at tt, ss and ff). "Transistors" is the ASAP7 schematic with 0.15 fF on every local net and no junction areas (they land with the second core, with the device model's default junction parameters of 0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias, since the kit's cards give none; flicker noise likewise takes the device model's default coefficients), "settling run" the loop bench's run with the Verilog-A oscillator and XSPICE dividers and every other loop block on transistors, "ten-cycle run" the loop-alone core of the whole transistor deck, and "model" the fitted loop and its equations. `doc/results.md` gives every run's detail, `doc/wire_load.md` the margins with every wire load doubled.
 
-RESULTS TABLE
+| Row | Limit | tt | ss | ff | Kind |
+|---|---|---|---|---|---|
+| vco_low: lowest frequency of band 7 over the span (GHz) | at most 2.5 | 0.9991 | 1.2133 | 0.8186 | transistors |
+| vco_high: highest frequency of band 0 over the span (GHz) | at least 4.0 | 7.9412 | 5.1319 | 12.4087 | transistors |
+| band_overlap (%) | at least 5 | 126.87 | 84.30 | 158.03 | transistors |
+| pushing, worse of DC and 100 MHz (%/%) | at most 0.3 | 0.0744 | 0.0871 | 0.0813 | transistors |
+| div_chain: divider runs with a wrong ratio (project row) | 0 | 0 | 0 | 0 | transistors |
+| kv_4g: Kv at 4.0 GHz (GHz/V, project row, pending) | at most 12 | 31.90 | 17.47 | 51.48 | transistors |
+| lock_tt, lock: largest phase error over the last 20 cycles (ps) | at most 10 | 3.718 | 3.083 | 2.218 | settling run |
+| lock_count: cycles with a wrong count | 0 | 0 | 0 | 0 | ten-cycle run |
+| lock_sign: cycles over 2 ps with wrong-sign charge | 0 | 0 | 0 | 0 | ten-cycle run |
+| agreement: model against the ten-cycle run, share of the 50 ps step (%) | at most 20 | 1.90 | 1.68 | 8.37 | model against transistors |
+| ripple_jitter (ps, pending) | at most 10 | 2.752 (`make ripple`, commit a9a61aa, outside sign-off) | not run | not run | transistors |
+| bandwidth: least and most of 12 values (MHz) | 5 to 20 | 6.05, 14.47 | 5.54, 17.80 | 6.94, 13.20 | model |
+| phase_margin: least of 12 values (deg) | at least 50 | 64.26 | 68.03 | 53.05 | model |
+| jitter: budget after the trim through the RTL (ps rms, estimate from device noise) | at most 5 at ss | 5.64 | 4.91 | 6.48 | model |
+| jitter_tt_ff, jitter_ss_margin (project rows, pending) | 5 at tt and ff, 4.0 at ss | 5.64 | 4.91 | 6.48 | model |
+| control_noise: control path at the nominal code (ps rms, project row, pending) | at most 2.0 at ss | 6.47 | 5.59 | 7.55 | model |
+| trimmed jitter with every flicker part ten times larger (ps rms) | | 7.08 | 6.60 | 7.51 | model |
+| trim_optimum (stretch): above the least of the sweep (%) | at most 10 | 0.70 | 2.69 | 0.71 | model |
+| relock: worst of N = 10 to 16 (ns) | at most 1000 | 576 | 628 | 496 | model |
+| monitor_3ps, monitor_8ps (%) | at most 25 | 5.63, 5.28 | 7.07, 5.13 | 3.71, 4.08 | model with transistor front-end figures |
+| logic_bench failures, logic_cases, logic_reset unknowns | 0, at least 8, 0 | 0, 25, 0 | | | RTL |
+| power, standby_power, flow rows | | not built | | | |
 
 ## Use
 

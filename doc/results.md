@@ -10,15 +10,15 @@ Each figure names the run that made it. "All-corner run" is `signoff sim signoff
 | lock_tt, lock: largest phase error, last 20 of 180, 214 and 139 cycles after the 50 ps step (ps) | at most 10 | 3.718 | 3.083 | 2.218 | CI run, settling run | settling run |
 | error drift over the last 20 cycles (ps) | | −0.196 | 0.000 | −0.011 | same | settling run |
 | settling to 10 ps after the step (ns) | | 172 | 28 | 248 | same | settling run |
-| lock_count: cycles of the ten-cycle run with a wrong count | 0 | 0 | 0 | 0 | CI run, ten-cycle run | transistors, whole deck |
-| lock_sign: cycles over 2 ps with wrong-sign charge on C1 | 0 | 0 | 0 | 0 | same | transistors, whole deck |
-| agreement: largest per-cycle difference, model against the ten-cycle run, share of the step (%) | at most 20 | 2.84 | 0.98 | 8.19 | same, with the model deck's step | model against transistors |
+| lock_count: cycles of the ten-cycle run with a wrong count | 0 | 0 | 0 | 0 | CI run, ten-cycle run | transistors, loop-alone core |
+| lock_sign: cycles over 2 ps with wrong-sign charge on C1 | 0 | 0 | 0 | 0 | same | transistors, loop-alone core |
+| agreement: largest per-cycle difference, model against the ten-cycle run, share of the step (%) | at most 20 | 1.90 | 1.68 | 8.37 | same, with the model deck's step | model against transistors |
 | agreement at ICP2_MIN (27) and ICP2_MAX (63) (%) | at most 20 | 3.56, 3.83 | 1.95, 1.37 | 8.29, 7.47 | `make agreement-trim-ends` from each sign-off loop run | model against transistors |
-| ten-cycle run: first and tenth compared error (ps) | | 50.05, 8.14 | 49.76, 8.98 | 50.01, 8.40 | CI run | transistors, whole deck |
+| ten-cycle run: first and tenth compared error (ps) | | 50.06, 7.06 | 49.51, 9.62 | 49.90, 8.43 | CI run | transistors, loop-alone core |
 | ten-cycle run: ring's frequency error when free, C1 trims (%, mV) | | −0.160; −0.200, +0.007 | −0.939; −2.145, +0.092 | −0.581; −0.452 | sign-off loop runs | transistors, whole deck |
 | whole-deck long run (`make lock-long`): largest error over the last 20 compared cycles reached (ps) | | 1.84 after 97 of 180 cycles, within 10 ps from 160 ns | 56.5 after 100 of 220 cycles, still pulling in | 84.2 after 49 of 145 cycles, still pulling in | long runs, stopped at 413, 426 and 220 ns | transistors, whole deck |
 
-"CI run" is the run of `.ci/run` on a clean clone of commit 1b545ae with an empty HOME, whose `signoff run` ran the loop bench at the three corners and ended SIGNOFF OPEN. "Sign-off loop runs" are `signoff sim signoff/westrim.toml loop --corner C` on the same files, one a corner, run before it; every loop figure of the CI run equals theirs, and the trim figures, which sign-off does not keep, come from them. The settling run starts at the fitted preset, takes the 50 ps step after four cycles and runs 10/wn plus 20 compared cycles (fn 2.50 MHz and damping 1.21 at tt). At tt and ss its error stays within 6 ps over the four lead cycles. At ff its error runs from −44 to −146 ps over the four lead cycles, so the step comes at −134 ps, and the error comes within 10 ps 248 ns later; we have not traced that drift, which the ff settling run of the previous CI run showed too.
+"CI run" is the run of `.ci/run` on a clean clone of commit 640972c with an empty HOME, whose `signoff run` ran the loop bench at the three corners and ended SIGNOFF OPEN; its settling runs give the same figures as those of commit 1b545ae, and its ten-cycle runs are on the loop-alone core. "Sign-off loop runs" are `signoff sim signoff/westrim.toml loop --corner C` on the files of commit 1b545ae, one a corner; the C1 trim figures, which sign-off does not keep, come from them, as do the figures at the trim ends below, which ran on the whole deck. The settling run starts at the fitted preset, takes the 50 ps step after four cycles and runs 10/wn plus 20 compared cycles (fn 2.50 MHz and damping 1.21 at tt). At tt and ss its error stays within 6 ps over the four lead cycles. At ff its error runs from −44 to −146 ps over the four lead cycles, so the step comes at −134 ps, and the error comes within 10 ps 248 ns later; we have not traced that drift, which the ff settling run of the previous CI run showed too.
 
 The ten-cycle run of the whole transistor deck is one staged run in ngspice's pipe mode, started from the settling run's final C1 voltage. The deck runs free with the PFD in reset to 30 ns, by which time vbp has settled from wake. The bench then trims C1, up to twice, by a 1 ns current pulse sized from the measured fb period over Kv, since the whole deck's ring runs 0.16 to 0.87% off the fitted oscillator at the same control. Each trim is measured one fb period, 6 ns after it. The reference train and the PFD's release are then set by `alter`, 50 ps ahead of the fb edge that the trimmed period gives. The whole deck runs at a 2, 4 and 1.5 ps maximum step (tt, ss, ff), each with one retry at 1, 2 and 1 ps.
 
@@ -94,6 +94,7 @@ The trim then runs through the RTL (`model/trim.py`, the logic bench's Verilator
 | code the RTL trim ends at, N = 10 and 16 | | 63, 62 | 59, 63 | 62, 63 |
 | jitter: budget at the trimmed code, N = 16 (ps rms) | at most 5 at ss | 5.64 | 4.91 | 6.48 |
 | trim_optimum (stretch): trimmed jitter above the least of the sweep, worst of N = 10 and 16 (%) | at most 10 | 0.70 | 2.69 | 0.71 |
+| trimmed jitter with every flicker part ten times the device model's default (ps rms, CI run of 640972c) | | 7.08 | 6.60 | 7.51 |
 
 The budget tables above come from `signoff sim signoff/westrim.toml model --corner CORNER` on the files of commit 8a25b7e, one run a corner, on a machine loaded with other simulations. The trim's codes, jitter and trim_optimum come from the CI run of commit a9a61aa, whose budgets equal those runs'. The least-jitter code is ICP2_MAX (63) at every corner, because a wider loop suppresses the bias noise, which enters as oscillator noise does. The replica amplifier's noise, about 8 nV/√Hz white referred to vctrl, reaches the output multiplied by Kv (17.5 to 51 GHz/V), and it is the largest share at every corner. The jitter row is met at ss with 0.09 ps to spare, at the top of the trim range. The control-path share at ss is 5.59 ps at the nominal code, against the 2.0 ps within which design review V5 keeps the plan's Kv, so V5 asks for a lower Kv. That ring change is not made (`kv_lowering` in `signoff/pending`), and it is what would give the jitter row a real margin.
 
@@ -209,18 +210,17 @@ The refbuf, pfd, lock_det, delay_cell and div figures are from the earlier runs 
 
 ## Simulation cost
 
-Every command bench prints its CPU seconds (cpu_s, its own process and its ngspice children). The figures below come from the CI run of commit a9a61aa on a clean clone, in which `signoff run` ran the benches its rows name (vco, model, loop and logic) at the three corners side by side on 8 cores. A ripple bench run and a 2x loop run, both at the lowest priority, and a trim plot ran beside it.
+Every command bench prints its CPU seconds (cpu_s, its own process and its ngspice children). The figures below come from the CI run of commit 640972c on a clean clone, in which `signoff run` ran the benches its rows name (vco, model, loop and logic) at the three corners side by side on 8 cores. For its first ten minutes one loop bench run and one pump trial of the second core ran beside it.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| vco | 647 s | 555 s | 1062 s |
-| model | 1123 s | 1034 s | 1204 s |
-| model parts: front end, ring noise (N = 16), other sources (N = 16), trim | 201, 92, 46, 103 s | 209, 117, 41, 82 s | 175, 110, 50, 85 s |
-| loop | 3102 s | 2665 s | 3217 s |
-| loop parts: fit, settling run, ten-cycle run | 96, 1415, 1590 s | 97, 1644, 921 s | 124, 1293, 1797 s |
-| logic (once) | 125 s | | |
+| vco | 648 s | 549 s | 1214 s |
+| model | 1229 s | 1163 s | 1460 s |
+| loop | 3041 s | 2849 s | 3177 s |
+| loop parts: fit, settling run, ten-cycle run on the loop-alone core | 106, 1740, 1192 s | 109, 2013, 724 s | 141, 1589, 1445 s |
+| logic (once) | 156 s | | |
 
-The CI run took 55.7 minutes of wall time from `.ci/run` to its end, and the whole sign-off run took 245.6 CPU minutes, over the 200 within which a 2-core CI machine finishes in its 120 minutes (`cpu_budget` in `signoff/pending`). Against the previous CI run, the model bench now also runs the ring's noise and the other blocks' noise at N = 10 and 16 and the trim through the RTL, 520 to 630 CPU s a corner more. The vco bench cost 30 to 54% more and the loop bench 9 to 14% more than in the previous CI run with the same figures, on a machine that was not idle. The ripple bench is not in the sign-off run: it cost 57 to 78 CPU minutes a corner in its first runs and 93 at tt with its settle at the restarts' step. Block benches and the pump and front-end benches are not run by `signoff run`. From their own runs: pump 212 s at ss and 389 s at ff (1624 s at tt with ten seeds and the tolerance check), monitor_fe 309, 324 and 288 s, cp 388 s and div58 571 s at ss, made on a machine at a load average of 8 to 13.
+The CI run took about 57 minutes of wall time, and the whole sign-off run took 258.1 CPU minutes, over the 200 within which a 2-core CI machine finishes in its 120 minutes (`cpu_budget` in `signoff/pending`). The ten-cycle runs on the loop-alone core cost 400, 197 and 352 s less than the whole deck's in the previous CI run of commit a9a61aa (1590, 921 and 1797 s there), while the settling runs, whose decks did not change, cost 325, 369 and 296 s more than there (1415, 1644 and 1293 s), and the ff vco bench 152 s more, on a machine that was not idle. The ripple bench is not in the sign-off run (57 to 93 CPU minutes a corner in its earlier runs). Block benches and the pump and front-end benches are not run by `signoff run`.
 
 The whole transistor deck holds about 880 devices. It starts with no operating point, from zero with a 2 ns supply ramp and the logic in reset (`benches/core_deck.py`). Over 31 ns it runs at a 2 ps maximum step at tt, 5 ps at ss and 1.5 ps at ff; it stops with a NaN from the device models at 3 and 4 ps at tt and 2 ps at ff. The loop bench's settling run holds about 390 devices and took 97,415 points for 184 reference cycles at tt. The vco bench now holds its step at 50 points a cycle up to 4 ps at tt and ss, and 3 ps (divider runs) or 2 ps at ff, and takes 18.0, 15.6 and 31.5 million device-steps at tt, ss and ff, against about 44, 30 and 79 million before.
 
