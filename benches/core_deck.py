@@ -39,6 +39,13 @@ BLOCKS = ("refbuf", "pfd", "cp", "hold", "bias_gen", "delay_cell", "d2s", "div2"
           "lock_det", "coarse_dly", "vcdl", "edge_cmp")
 
 
+# JUNCTIONS
+# Fin pitch by the diffusion between gates, as every device of spice/ carries them.
+FIN_PITCH = 27e-9
+DIFFUSION = 34e-9
+FIN_AREA = FIN_PITCH * DIFFUSION
+
+
 class DeckError(ValueError):
     pass
 
@@ -345,6 +352,47 @@ def monitor_loads(netlist, core_file=CORE_FILE):
     if not loads:
         raise DeckError("the monitor puts no device on a loop net; check westrim_core")
     return loads
+
+
+def ring_gate_loads(netlist, ring="ring", bias=("vbn", "vbp")):
+    """One card per bias net of the ring, a device with drain on source that carries the fins,
+    model and length of every ring device whose gate is on that net, with their junctions."""
+    leaves = list(_lines(Path(netlist)))
+    ports, body = subckt(leaves, ring)
+    missing = [net for net in bias if net not in ports]
+    if missing:
+        raise DeckError(f"{ring} has no port {', '.join(missing)}")
+    fins = {net: {} for net in bias}
+    for card in body:
+        if card[0] != "x":
+            continue
+        words = [word for word in card.split() if "=" not in word]
+        cell_ports, cell = subckt(leaves, words[-1])
+        outside = dict(zip(cell_ports, words[1:-1]))
+        for item in cell:
+            if item[0] != "n":
+                continue
+            gate = outside.get(card_nets(item)[1])
+            if gate not in fins:
+                continue
+            words_of = item.split()
+            params = dict(re.findall(r"\b(\w+)=(\S+)", item))
+            try:
+                count = int(params["nfin"])
+            except (KeyError, ValueError):
+                raise DeckError(f"{words[-1]} {words_of[0]}: no whole fin count") from None
+            key = (words_of[5], params.get("l", ""))
+            fins[gate][key] = fins[gate].get(key, 0) + count
+    out = []
+    for net in bias:
+        if len(fins[net]) != 1:
+            raise DeckError(f"{ring}: {len(fins[net])} device kinds on {net}, one expected")
+        (model, length), count = next(iter(fins[net].items()))
+        rail = "vss" if model.startswith("nmos") else "vdd"
+        area, perimeter = count * FIN_AREA, count * FIN_PITCH + 2 * DIFFUSION
+        out.append(f"nring_{net} {rail} {net} {rail} {rail} {model} nfin={count} l={length} "
+                   f"asej={area:.4e} adej={area:.4e} psej={perimeter:.4e} pdej={perimeter:.4e}")
+    return out
 
 
 def loop_core(netlist, core_file=CORE_FILE):

@@ -82,6 +82,14 @@ BENCHES = {bench.name: bench for bench in (
     Bench("div58", ("div58",), tuple(f"ratio_sel{k}" for k in range(4)) + ("fmax_ghz",)),
     Bench("kick", ("bias_gen", "ring"), ("band", "dv_mv", "f0_ghz", "kv_ghz_per_v", "kp_ghz_per_v",
                                          "kp_over_kv", "gm_b_ms", "bias_pole_mhz", "cpu_s"), deck=False),
+    Bench("clamp", ("bias_gen", "delay_cell"), ("clamp_dv_mv", "clamp_leak_mid_pa", "clamp_leak_fast_end_pa",
+                                               "gain_slow", "gain_fast", "gain_clamp", "gain_min",
+                                               "pulled_b0_dv_mv", "pulled_b0_ghz", "pulled_b7_dv_mv",
+                                               "pulled_b7_ghz", "cpu_s"), deck=False),
+    Bench("vco", ("bias_gen", "ring"), tuple(f"band{band}_{end}_ghz" for band in range(8)
+                                             for end in ("slow", "fast"))
+          + ("f_min_ghz", "f_max_ghz", "band_overlap_pct", "div_errors", "kv_ghz_per_v",
+             "pushing_pct_per_pct", "cpu_s"), deck=False),
     Bench("monitor_fe", ("coarse_dly", "vcdl", "edge_cmp"),
           ("delay_step_ps", "fine_range_ps", "fine_step_max_ps", "coarse_range_ps", "coarse_step_ps",
            "coarse_step_max_ps", "coarse_nonmonotonic", "fine_nonmonotonic", "comparator_window_ps",
@@ -102,6 +110,9 @@ COARSE_STEP_BUDGET_PS = 15.0
 # One output period at 2.5 GHz, which the coarse line must span to reach any output edge.
 COARSE_SPAN_PS = 400.0
 DIVIDE_TOLERANCE = 0.25
+# Least cell gain at which the four-stage ring still runs with margin, and the span's fast end.
+GAIN_MIN = 1.5
+SPAN_FAST_MV = 1e3 * vco.SPAN[1]
 
 
 # FIGURE LINES
@@ -207,6 +218,22 @@ def faults_kick(f):
         if name in f and ((sense == "max" and f[name] > limit) or (sense == "min" and f[name] < limit)):
             faults.append(f"{name} = {f[name]:.4g} misses {'at most' if sense == 'max' else 'at least'} {limit}")
     return faults
+
+
+def faults_clamp(f):
+    faults = []
+    if f["gain_min"] < GAIN_MIN:
+        faults.append(f"gain_min = {f['gain_min']:.3g} under {GAIN_MIN}")
+    if f["clamp_dv_mv"] <= SPAN_FAST_MV:
+        faults.append(f"clamp at {f['clamp_dv_mv']:.0f} mV acts inside the span")
+    for band in (0, 7):
+        if f[f"pulled_b{band}_ghz"] <= 0:
+            faults.append(f"band {band} does not run at the clamp")
+    return faults
+
+
+def faults_vco(f):
+    return faults_kick(f) + _flag(f, "div_errors", 0)
 
 
 def faults_monitor_fe(f):
@@ -382,6 +409,10 @@ SHOWN = {
     "div58": ("ratio_sel0", "ratio_sel3", "fmax_ghz"),
     "kick": ("f_min_ghz", "f_max_ghz", "band_overlap_pct", "kv_ghz_per_v", "kp_ghz_per_v", "gm_b_ms",
              "bias_pole_mhz"),
+    "clamp": ("clamp_dv_mv", "clamp_leak_mid_pa", "gain_slow", "gain_fast", "gain_clamp", "pulled_b0_ghz",
+              "pulled_b7_ghz"),
+    "vco": ("band0_fast_ghz", "band7_slow_ghz", "f_min_ghz", "f_max_ghz", "band_overlap_pct", "div_errors",
+            "kv_ghz_per_v", "pushing_pct_per_pct"),
     "monitor_fe": ("delay_step_ps", "comparator_window_ps", "comparator_offset_ps", "fine_range_ps",
                    "coarse_range_ps"),
 }

@@ -492,7 +492,9 @@ def kick_run(env, workdir, band, vc_lock, period):
     # generator's enable node, so the kicks keep the kick bench's 2 ps at every corner.
     step = min(vco.KEEP_STEP, vco.MAX_STEP[env.corner][1], period / vco.STEPS_PER_CYCLE)
     slots = KICKS + 3
-    bound = round(FIRST_PAUSE + (slots * (SPACING + 1.5) + 1) * period, 13)
+    # The run's end leaves room for the longest settling wait before the first kick; the last
+    # stage ends the run before it.
+    bound = round(SETTLE_LIMIT + (SETTLE_PERIODS + slots * (SPACING + 1.5) + 1) * period, 13)
     name = "isf_kicks"
     # Where an operating point has failed in this process (every deck at ff), the run starts
     # from one solved alone, as the vco bench does.

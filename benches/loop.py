@@ -232,6 +232,7 @@ def settle_deck(name, env, item, icp1, icp2, vpre, cycles, tolerances=TOLERANCES
     pfd_release = first - 0.5 * PERIOD
     cards = "\n".join(core_cards())
     coarse_load = "\n".join(core_deck.monitor_loads(env.netlist)["xcoarse"])
+    ring_load = "\n".join(core_deck.ring_gate_loads(env.netlist))
     options = " ".join(f"{key}={value:g}" for key, value in tolerances.items())
 
     text = f"""westrim loop settling run {name}
@@ -246,11 +247,9 @@ def settle_deck(name, env, item, icp1, icp2, vpre, cycles, tolerances=TOLERANCES
 {cards}
 
 * RING AND MONITOR GATE LOADS
-* The ring's gates on vbn (4 tails of 128 fins) and vbp (8 loads of 48 fins), as one device
-* each with drain on source, and the coarse line's input inverter on ref_buf as the loop-alone
-* core keeps it.
-Nring_vbn vss vbn vss vss nmos_slvt nfin=512 l=40n
-Nring_vbp vdd vbp vdd vdd pmos_slvt nfin=384 l=40n
+* The ring's gates on vbn and vbp, as one device each with drain on source, and the coarse
+* line's input inverter on ref_buf as the loop-alone core keeps it.
+{ring_load}
 {coarse_load}
 .ends
 

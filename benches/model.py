@@ -38,6 +38,7 @@ AFTER_TIME = 8e-9
 # HOLD RUN
 STANDBY = 20e-6
 STANDBY_START = 0.3e-6
+HOLD_OP_OPTIONS = "rshunt=1e9"
 
 
 # OSCILLATOR
@@ -148,8 +149,13 @@ wrdata hold.dat v(xhold.inner)
 
 def hold_droop(env, vctrl):
     stop = STANDBY_START + STANDBY
-    data = spice_run.run(env.workdir, "hold", hold_deck(env, vctrl, stop), stop=stop,
-                         probes=["xhold.inner"])
+    # At ff and -40 C the standby operating point of the stacked pump and the bias generator
+    # together fails in every stepping mode, so it is solved with a 1 GOhm shunt on every node
+    # and handed to the run as .ic on every node. The run itself has no shunt, and its nodes
+    # settle within STANDBY_START, so the droop window sees only the devices' leakage.
+    deck = pump.start_from_op(env.workdir, "hold", hold_deck(env, vctrl, stop),
+                              op_options=HOLD_OP_OPTIONS)
+    data = spice_run.run(env.workdir, "hold", deck, stop=stop, probes=["xhold.inner"])
     return fitting.droop(data["time"], data["xhold.inner"], env.vdd, STANDBY_START, STANDBY)
 
 
@@ -382,6 +388,7 @@ def main():
     out("droop_mv", fit.droop * 1e3)
     out("balance_icp1_ps", fit.balance_icp1_ps)
     out("balance_icp2_ps", fit.balance_icp2_ps)
+    out("balance_ps", max(abs(fit.balance_icp1_ps), abs(fit.balance_icp2_ps)))
     out("leak_na", fit.leak * 1e9)
 
     # LOOP EQUATIONS

@@ -315,8 +315,8 @@ def edge_circuit(bias, name):
     pumps = f"""Vbn vbn 0 {bias['vbn']:.6f}
 Vctrl vctrl 0 {bias['vctrl']:.6f}
 Vvbp vbp 0 {bias['vbp']:.6f}
-Xcp1 up upb dn dnb 0 0 0 vdd 0 0 vbn vctrl vdd vdd 0 cp unit=1
-Xcp2 up upb dn dnb vdd 0 0 vdd 0 vdd vbn vbp vdd vdd 0 cp unit=2
+Xcp1 up upb dn dnb 0 0 0 vdd 0 0 vbn vctrl vdd vdd 0 cp unit={pump.UNITS['icp1']}
+Xcp2 up upb dn dnb vdd 0 0 vdd 0 vdd vbn vbp vdd vdd 0 cp unit={pump.UNITS['icp2']}
 """
     return {
         "d2s": f"""Ven en 0 {{vdd}}
@@ -361,7 +361,9 @@ def edge_deck(env, library, bias, name):
     sweep = (f"dc vforce {0.3 * env.vdd:g} {0.7 * env.vdd:g} 2e-3\n" + find
              + "let lo = trip - 4e-3\nlet hi = trip + 4e-3\ndc vforce $&lo $&hi 1e-4\n" + find)
     sweep += "alter vforce dc=$&trip\nop\n"
-    return header(env, library, f"noise {name}") + edge_circuit(bias, name) + force + f""".options rshunt=1e10
+    # 1 GOhm shunts: at ff and -40 C the divider's first sweep point had no operating point with
+    # 10 GOhm, and at ff the d2s density moves by under 0.01% between the two.
+    return header(env, library, f"noise {name}") + edge_circuit(bias, name) + force + f""".options rshunt=1e9
 .control
 {sweep}print v({output})
 {noise_line(f"v({output})", "vforce", EDGE_SWEEP)}
@@ -420,8 +422,8 @@ Xlock up dn ref fb early late vdd 0 lock_det
 Vbn vbn 0 {bias['vbn']:.6f}
 Vctrl vctrl 0 {bias['vctrl']:.6f}
 Vvbp vbp 0 {bias['vbp']:.6f}
-Xcp1 up upb dn dnb 0 0 0 vdd 0 0 vbn vctrl vdd vdd 0 cp unit=1
-Xcp2 up upb dn dnb vdd 0 0 vdd 0 vdd vbn vbp vdd vdd 0 cp unit=2
+Xcp1 up upb dn dnb 0 0 0 vdd 0 0 vbn vctrl vdd vdd 0 cp unit={pump.UNITS['icp1']}
+Xcp2 up upb dn dnb vdd 0 0 vdd 0 vdd vbn vbp vdd vdd 0 cp unit={pump.UNITS['icp2']}
 .options method=trap interp rshunt=1e10
 .control
 tran 1p {PFD_STOP:.4e} 0 {TMAX:g}

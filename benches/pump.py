@@ -19,7 +19,7 @@ from model import codes as loop_codes  # noqa: E402
 # PUMPS
 # The nominal codes are the control logic's reset values at N = 16.
 PUMPS = ("icp1", "icp2")
-UNITS = {"icp1": 1, "icp2": 2}
+UNITS = {"icp1": 3, "icp2": 6}
 NOMINAL = {"icp1": loop_codes.icp1_code(16), "icp2": loop_codes.ICP2_NOMINAL}
 CODES = tuple(range(64))
 DIRECTIONS = ("up", "dn")
@@ -30,9 +30,8 @@ PERIOD = 1 / FREF
 TARGET_GHZ = 4.0
 
 # BALANCE RUN
-# The run starts by uic from the operating point, and the devices' internal nodes, which .ic does
-# not reach, settle within the first pulse, so the cycle of the first edge is not measured.
-# The cycles after it must agree.
+# The run starts from the operating point with every node held by .ic. The cycle of the first
+# edge is not measured, and the cycles after it must agree.
 EDGE = 25e-12
 RSOURCE = 100.0
 CPIN = 1e-15
@@ -335,11 +334,15 @@ def parse_op(text):
     return values
 
 
-def start_from_op(workdir, name, text):
-    """The deck started by uic from its own operating point, solved at default tolerances.
+def start_from_op(workdir, name, text, op_options=""):
+    """The deck started from its own operating point, solved at default tolerances.
 
     At tight tolerances the operating point of the flip-flops fails in every stepping mode,
-    while at the defaults it converges, so it is solved alone and handed to the transient.
+    while at the defaults it converges, so it is solved alone and handed to the transient as
+    .ic on every node. The transient then solves its own operating point with those nodes
+    held, so the devices' internal nodes, which .ic does not reach, start at their solution;
+    a start by uic put them at zero and kicked the pumps' bias nodes, whose gate load of the
+    stacked legs takes tens of ns to recover. op_options go to the lone op only.
     """
     lines = text.splitlines()
     control = lines.index(".control")
@@ -349,13 +352,15 @@ def start_from_op(workdir, name, text):
             enumerate(re.findall(r"v\(([^)]+)\)=(\S+)", " ".join(own), re.I))]
     body = [line for line in lines[:control]
             if not line.lower().startswith((".options", ".ic"))]
-    op_text = "\n".join(body + held + [".options method=trap", ".control", "set numdgt=10", "op",
+    op_text = "\n".join(body + held + [f".options method=trap {op_options}".rstrip(), ".control",
+                                        "set numdgt=10", "op",
                                         "print all", ".endc", ".end"])
     spice_run.run(workdir, f"{name}_op", op_text + "\n")
     values = parse_op((Path(workdir) / f"{name}_op.log").read_text(errors="replace"))
     start = ".ic " + " ".join(f"v({node})={value:.10g}" for node, value in values.items())
     rest = [line for line in lines if not line.lower().startswith(".ic")]
-    return spice_run.start_from_zero("\n".join(rest), [start] + own)
+    control = rest.index(".control")
+    return "\n".join(rest[:control] + [start] + own + rest[control:]) + "\n"
 
 
 BALANCE_PROBES = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "@c.xhold.c1[i]", "i(vmeter1)",
@@ -503,8 +508,9 @@ def report_balance(label, result):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--dv", type=float, help="vdd - vctrl at lock, in V (skips the lock search)")
-    parser.add_argument("--seeds", choices=("auto", "on", "off"), default="auto",
-                        help="mismatch seeds: auto runs them at tt only")
+    parser.add_argument("--seeds", choices=("auto", "on", "off"), default="off",
+                        help="mismatch seeds in the loop's deck: auto runs them at tt only; the "
+                             "mismatch bench runs the sign-off seeds")
     parser.add_argument("--tolerance-check", choices=("auto", "on", "off"), default="auto",
                         help="rerun at ten times tighter tolerance and half the step: auto at tt only")
     args = parser.parse_args(argv)

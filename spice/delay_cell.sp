@@ -1,36 +1,46 @@
 .subckt delay_cell inp inn outp outn vbp vbn b0 b1 b2 vdd vss
+* Junctions: nfin x 27 nm of fin pitch by 34 nm of diffusion (54 nm gate pitch less the 20 nm
+* gate), perimeter nfin x 27 nm plus both 34 nm sides; the kit's cards give no junction
+* parameters, so the device model's defaults apply.
 * INPUT PAIR
-Nm1 outn inp tail vss nmos_slvt nfin=64 l=40n $ 64 fins: carries the fast-end current with its drain at vctrl = 0.25 V
-Nm2 outp inn tail vss nmos_slvt nfin=64 l=40n
+Nm1 outn inp tail vss nmos_slvt nfin=88 l=40n asej=8.078e-14 adej=8.078e-14 psej=2.444e-06 pdej=2.444e-06 $ 88 fins: gain above 1.5 at the slow end with R and C at -20%
+Nm2 outp inn tail vss nmos_slvt nfin=88 l=40n asej=8.078e-14 adej=8.078e-14 psej=2.444e-06 pdej=2.444e-06 $ matches Nm1
 
 * TAIL
-Nm3 tail vbn vss vss nmos_slvt nfin=128 l=40n $ 128 fins: fast-end current within the amplifier's vbn range
+Nm3 tail vbn vss vss nmos_slvt nfin=128 l=40n asej=1.175e-13 adej=1.175e-13 psej=3.524e-06 pdej=3.524e-06 $ 128 fins: fast-end current at ss with vbn inside the amplifier's range
 
 * SYMMETRIC LOADS
-Nm4 outn outn vdd vdd pmos_slvt nfin=48 l=40n $ 48 fins: sets the cell current, about 0.38 mA at 4.0 GHz tt
-Nm5 outn vbp vdd vdd pmos_slvt nfin=48 l=40n
-Nm6 outp outp vdd vdd pmos_slvt nfin=48 l=40n
-Nm7 outp vbp vdd vdd pmos_slvt nfin=48 l=40n
+* The symmetric loads carry the control's share of the load conductance.
+Nm4 outn outn vdd vdd pmos_slvt nfin=16 l=40n asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07 $ 16 fins: a third of the load conductance at mid-span
+Nm5 outn vbp vdd vdd pmos_slvt nfin=16 l=40n asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07 $ matches Nm4
+Nm6 outp outp vdd vdd pmos_slvt nfin=16 l=40n asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07 $ matches Nm4
+Nm7 outp vbp vdd vdd pmos_slvt nfin=16 l=40n asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07 $ matches Nm4
+
+* FIXED LOADS
+* Band-independent conductance that the replica loop does not correct, about twice the
+* symmetric loads' at mid-span, so Kv/f falls to about 2.3 /V.
+Rfp vdd outp {900*rscale}
+Rfn vdd outn {900*rscale}
 
 * BAND CAPACITORS
-* Each switch is sized to about a tenth of its capacitor's reactance at 6 GHz.
-Nm8 cp0 b0 vss vss nmos_lvt nfin=2 l=20n
-Nm9 cp1 b1 vss vss nmos_lvt nfin=4 l=20n
-Nm10 cp2 b2 vss vss nmos_lvt nfin=8 l=20n
-Nm11 cn0 b0 vss vss nmos_lvt nfin=2 l=20n
-Nm12 cn1 b1 vss vss nmos_lvt nfin=4 l=20n
-Nm13 cn2 b2 vss vss nmos_lvt nfin=8 l=20n
-Cp0 outp cp0 {5f*cscale}
-Cp1 outp cp1 {10f*cscale}
-Cp2 outp cp2 {20f*cscale}
-Cn0 outn cn0 {5f*cscale}
-Cn1 outn cn1 {10f*cscale}
-Cn2 outn cn2 {20f*cscale}
+* Each switch is sized to about a tenth of its capacitor's reactance at 10 GHz.
+Nm8 cp0 b0 vss vss nmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07 $ 12 fins: about 100 ohm, a tenth of 16 fF's reactance at 10 GHz
+Nm9 cp1 b1 vss vss nmos_lvt nfin=24 l=20n asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07 $ 24 fins: scaled with its capacitor
+Nm10 cp2 b2 vss vss nmos_lvt nfin=48 l=20n asej=4.406e-14 adej=4.406e-14 psej=1.364e-06 pdej=1.364e-06 $ 48 fins: scaled with its capacitor
+Nm11 cn0 b0 vss vss nmos_lvt nfin=12 l=20n asej=1.102e-14 adej=1.102e-14 psej=3.92e-07 pdej=3.92e-07 $ matches Nm8
+Nm12 cn1 b1 vss vss nmos_lvt nfin=24 l=20n asej=2.203e-14 adej=2.203e-14 psej=7.16e-07 pdej=7.16e-07 $ matches Nm9
+Nm13 cn2 b2 vss vss nmos_lvt nfin=48 l=20n asej=4.406e-14 adej=4.406e-14 psej=1.364e-06 pdej=1.364e-06 $ matches Nm10
+Cp0 outp cp0 {16f*cscale}
+Cp1 outp cp1 {32f*cscale}
+Cp2 outp cp2 {64f*cscale}
+Cn0 outn cn0 {16f*cscale}
+Cn1 outn cn1 {32f*cscale}
+Cn2 outn cn2 {64f*cscale}
 
-* FIXED LOAD
-* 40 fF puts 4.0 GHz near mid-span of band 0 at tt, with the ss fast end above 4.0 GHz.
-Cfp outp vss {40f*cscale}
-Cfn outn vss {40f*cscale}
+* FIXED CAPACITORS
+* 42 fF puts band 0's fast end above 4.0 GHz at ss and band 7's slow end under 2.5 GHz at ff, 125 C, 0.665 V.
+Cfp outp vss {42f*cscale}
+Cfn outn vss {42f*cscale}
 
 * WIRE LOADS
 Cw_outp outp vss {cwire}

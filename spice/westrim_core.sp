@@ -13,8 +13,8 @@ xlock up dn ref_buf fb_clk early late vdd vss lock_det
 
 * PUMPS
 * icp1 charges the loop capacitor, icp2 kicks the bias generator's vbp.
-xcp1 up upb dn dnb ia0 ia1 ia2 ia3 ia4 ia5 vbn vctrl pump_en vdd vss cp
-xcp2 up upb dn dnb ib0 ib1 ib2 ib3 ib4 ib5 vbn vbp pump_en vdd vss cp unit=2
+xcp1 up upb dn dnb ia0 ia1 ia2 ia3 ia4 ia5 vbn vctrl pump_en vdd vss cp unit=3
+xcp2 up upb dn dnb ib0 ib1 ib2 ib3 ib4 ib5 vbn vbp pump_en vdd vss cp unit=6
 
 * LOOP CAPACITOR AND BIAS
 xhold vctrl hold_en preset vdd vss hold

@@ -369,9 +369,7 @@ def test_monitor_loads_match_the_real_first_stages(tmp_path):
             real = block_device(block, "n" + device["name"][len(stem) + 2:])
             assert device["model"] == real["model"]
             for key in MATCHED:
-                assert (key in device) == (key in real), key
-                if key in real:
-                    assert float(device[key].rstrip("n")) == float(real[key].rstrip("n")), key
+                assert float(device[key].rstrip("n")) == float(real[key].rstrip("n")), key
             drain, gate, source, bulk = device["nets"]
             assert gate == gates[real["name"]]
             assert (source, bulk) == tuple(real["nets"][2:])
@@ -385,15 +383,11 @@ def test_monitor_loads_match_the_real_first_stages(tmp_path):
     assert len(set(drains)) == 3
 
 
-def test_loop_core_loads_carry_the_real_devices_junctions(tmp_path):
-    junctions = {"asej", "adej", "psej", "pdej"}
-    for instance, (block, _) in LOADS.items():
-        for card in core_deck.monitor_loads(real_netlist(tmp_path))[instance]:
+def test_loop_core_carries_junctions_on_every_load(tmp_path):
+    for cards in core_deck.monitor_loads(real_netlist(tmp_path)).values():
+        for card in cards:
             if card.startswith("n"):
-                device = device_params(card)
-                stem = instance[1:]
-                real = block_device(block, "n" + device["name"][len(stem) + 2:])
-                assert junctions & set(device) == junctions & set(real)
+                assert {"asej", "adej", "psej", "pdej"} <= set(device_params(card))
 
 
 def core_without(tmp_path, dropped):
@@ -436,3 +430,50 @@ def test_deck_without_the_monitor_runs_the_loop_core(tmp_path):
     assert "spice/westrim_core.sp" in full and core_line(full)[-1] == "westrim_core"
     # the two decks differ in the core only
     assert core_line(text)[:-1] == core_line(full)[:-1]
+
+
+# RING GATE LOADS
+
+TOY_RING = """.subckt cell a b vbp vbn vdd vss
+Nm1 a vbn vss vss nmos_slvt nfin=3 l=40n
+Nm2 a vbp vdd vdd pmos_slvt nfin=5 l=40n
+Nm3 b a vss vss nmos_slvt nfin=7 l=40n
+.ends
+.subckt ring vbp vbn vdd vss
+Xc0 p q vbp vbn vdd vss cell
+Xc1 q p vbp vbn vdd vss cell
+.ends
+"""
+
+
+def test_ring_gate_loads_of_the_real_ring_count_every_bias_gate(tmp_path):
+    path = tmp_path / "ring.sp"
+    path.write_text((SPICE / "delay_cell.sp").read_text() + (SPICE / "ring.sp").read_text())
+    vbn, vbp = (device_params(card) for card in core_deck.ring_gate_loads(path))
+    # Four cells: one 128-fin tail on vbn, two 16-fin loads on vbp.
+    assert (vbn["nets"], vbn["model"], vbn["nfin"]) == (["vss", "vbn", "vss", "vss"], "nmos_slvt", "512")
+    assert (vbp["nets"], vbp["model"], vbp["nfin"]) == (["vdd", "vbp", "vdd", "vdd"], "pmos_slvt", "128")
+
+
+def test_ring_gate_loads_of_a_toy_ring(tmp_path):
+    path = tmp_path / "toy.sp"
+    path.write_text(TOY_RING)
+    vbn, vbp = (device_params(card) for card in core_deck.ring_gate_loads(path))
+    assert vbn["nfin"] == "6" and vbp["nfin"] == "10"
+    assert float(vbn["asej"]) == pytest.approx(6 * 27e-9 * 34e-9)
+    assert float(vbp["psej"]) == pytest.approx(10 * 27e-9 + 68e-9)
+    # Order of the bias nets follows the request, not the netlist.
+    first, _ = core_deck.ring_gate_loads(path, bias=("vbp", "vbn"))
+    assert device_params(first)["nfin"] == "10"
+
+
+@pytest.mark.parametrize("change", [
+    ("nfin=3", "nfin={3*unit}"),
+    (".subckt ring vbp vbn vdd vss", ".subckt ring vbp bias vdd vss"),
+    (".ends\n.subckt ring", "Nm4 b vbp vdd vdd pmos_lvt nfin=1 l=40n\n.ends\n.subckt ring"),
+])
+def test_ring_gate_loads_fail_on_a_garbled_ring(tmp_path, change):
+    path = tmp_path / "toy.sp"
+    path.write_text(TOY_RING.replace(*change, 1))
+    with pytest.raises(DeckError):
+        core_deck.ring_gate_loads(path)

@@ -174,3 +174,30 @@ def test_garbled_band_run_fails(band_runs):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError):
         crossings.band_figures(band_runs)
+
+
+# CLAMP AND OSCILLATOR AT THE CROSSINGS
+
+CLAMP_FIGURES = {"clamp_dv_mv": 500.0, "gain_min": 1.8, "pulled_b0_ghz": 7.0, "pulled_b7_ghz": 3.0}
+
+
+def test_clamp_that_works():
+    assert crossings.faults_clamp(CLAMP_FIGURES) == []
+
+
+@pytest.mark.parametrize("name, value, word", [
+    ("gain_min", 1.4, "gain_min"),
+    ("clamp_dv_mv", 440.0, "clamp"),
+    ("pulled_b0_ghz", 0.0, "band"),
+    ("pulled_b7_ghz", 0.0, "band"),
+])
+def test_clamp_faults(name, value, word):
+    faults = crossings.faults_clamp({**CLAMP_FIGURES, name: value})
+    assert len(faults) == 1 and faults[0].startswith(word)
+
+
+def test_vco_divider_error_fails():
+    figures = {"f_min_ghz": 2.2, "f_max_ghz": 5.0, "band_overlap_pct": 12.0, "div_errors": 0}
+    assert crossings.faults_vco(figures) == []
+    assert crossings.faults_vco({**figures, "div_errors": 2}) == ["div_errors = 2, expected 0"]
+    assert len(crossings.faults_vco({**figures, "f_min_ghz": 2.6, "div_errors": 1})) == 2

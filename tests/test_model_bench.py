@@ -99,17 +99,19 @@ def test_relock_rows_print_worst_of_each_ratio():
 
 
 def test_leak_sets_a_static_error_and_can_stop_relock():
-    # 0.2 nA drawn from vctrl against icp1 of about 1.5 uA leaves about -0.5 ps, 5 nA about -13 ps
+    # 0.2 nA drawn from vctrl leaves well under 1 ps; a leak of 5 times 4 ps of icp1's charge
+    # a cycle leaves about -20 ps, past the 10 ps that relock asks for.
+    icp1 = codes.icp1_code(16) * 0.185e-6
     small = corner(leak=0.2e-9)
     assert bench.relock_ns(small, 16, codes.ICP2_NOMINAL, 300e-12) < 1000
-    large = corner(leak=5e-9)
+    leak = 20e-12 * icp1 / 4e-9
+    large = corner(leak=leak)
     printed = []
     worst, misses = bench.relock_rows(large, lambda name, value: printed.append((name, value)))
     assert 16 not in worst and any("N = 16" in miss for miss in misses)
     assert "relock_ns" not in [name for name, _ in printed]
     settled = dict(printed)["relock_n16_settled_error_ps"]
-    icp1 = codes.icp1_code(16) * 0.185e-6
-    assert settled == pytest.approx(-5e-9 * 4e-9 / icp1 * 1e12, rel=0.02)
+    assert settled == pytest.approx(-leak * 4e-9 / icp1 * 1e12, rel=0.02)
 
 
 def test_loop_rows_print_twelve_judged_pairs():
@@ -123,8 +125,9 @@ def test_loop_rows_print_twelve_judged_pairs():
 
 
 def test_one_ratio_without_relock_withholds_every_relock_value():
-    # 2 nA leaves about 5 ps at 0.185 uA a code but 20 ps where N = 10 has 0.05 uA a code
-    weak = ratio(10, icp1_up=0.05e-6, icp1_dn=0.05e-6)
+    # 2 nA leaves a few ps at 0.185 uA a code, and N = 10's unit is set so that it leaves 20 ps
+    unit = 2e-9 * 4e-9 / (20e-12 * codes.icp1_code(10))
+    weak = ratio(10, icp1_up=unit, icp1_dn=unit)
     fit = corner(leak=2e-9, ratios=(weak,) + tuple(ratio(n) for n in (12, 14, 16)))
     printed = []
     worst, misses = bench.relock_rows(fit, lambda name, value: printed.append((name, value)))

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import noise_sources  # noqa: E402
-from model import loop, noise  # noqa: E402
+from model import codes, loop, noise  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "noise"
 MeasureError = noise_sources.measure.MeasureError
@@ -38,7 +38,10 @@ class Fit:
 
 
 def flat_sources():
-    return noise_sources.from_json(json.loads((CASES / "sources_flat.json").read_text()))
+    # The case's icp1 density is flat, so it stands at the product's icp1 code for N = 16.
+    sources = noise_sources.from_json(json.loads((CASES / "sources_flat.json").read_text()))
+    sources["icp1"] = dict(sources["icp1"], code=codes.icp1_code(16))
+    return sources
 
 
 def quiet(sources):
@@ -319,8 +322,9 @@ def test_pump_codes_between_measured_ones_are_linear():
 
 
 def test_measured_codes_hold_the_ends_and_nominal():
-    chosen = noise_sources.measured_codes(list(range(27, 64)))
-    assert chosen[0] == 27 and chosen[-1] == 63 and 41 in chosen
+    chosen = noise_sources.measured_codes(list(range(codes.ICP2_MIN, codes.ICP2_MAX + 1)))
+    assert chosen[0] == codes.ICP2_MIN and chosen[-1] == codes.ICP2_MAX
+    assert codes.ICP2_NOMINAL in chosen
     assert all(b - a <= 4 for a, b in zip(chosen, chosen[1:]))
 
 
