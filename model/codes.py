@@ -4,9 +4,9 @@
 # and phase margin hold at every divide ratio over ICP2_MIN..ICP2_MAX, with a guard of
 # 5.5 to 18 MHz and 52 degrees.
 SEL = {10: 0, 12: 1, 14: 2, 16: 3}
-ICP1 = {10: 8, 12: 8, 14: 8, 16: 8}     # icp1 code for each N
-ICP2_NOMINAL = 41
-ICP2_MIN = 27
+ICP1 = {10: 22, 12: 20, 14: 19, 16: 14}     # icp1 code for each N
+ICP2_NOMINAL = 54
+ICP2_MIN = 47
 ICP2_MAX = 63
 
 

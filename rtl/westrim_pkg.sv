@@ -21,12 +21,12 @@ package westrim_pkg;
   // Pump codes follow the fitted loop model's defaults. A write of sel loads icp1 for the
   // new ratio, so the loop keeps its bandwidth over N.
   localparam logic [1:0] ResetSel     = 2'd3;
-  localparam logic [5:0] Icp1Sel0     = 6'd8;
-  localparam logic [5:0] Icp1Sel1     = 6'd8;
-  localparam logic [5:0] Icp1Sel2     = 6'd8;
-  localparam logic [5:0] Icp1Sel3     = 6'd8;
-  localparam logic [5:0] ResetIcp2    = 6'd41;
-  localparam logic [5:0] ResetIcp2Min = 6'd27;
+  localparam logic [5:0] Icp1Sel0     = 6'd22;
+  localparam logic [5:0] Icp1Sel1     = 6'd20;
+  localparam logic [5:0] Icp1Sel2     = 6'd19;
+  localparam logic [5:0] Icp1Sel3     = 6'd14;
+  localparam logic [5:0] ResetIcp2    = 6'd54;
+  localparam logic [5:0] ResetIcp2Min = 6'd47;
   localparam logic [5:0] ResetIcp2Max = 6'd63;
   localparam logic [4:0] ResetMonN    = 5'd4;
   localparam logic [7:0] ResetMonM    = 8'd200;

@@ -4,6 +4,13 @@
 module westrim_tb;
   import westrim_pkg::*;
 
+  // TEST CODES
+  // Both sit inside the reset ICP2 window and differ from the reset values, so a write that is
+  // refused or clamped shows.
+  localparam logic [7:0] KeptIcp2 = 8'((ResetIcp2 == ResetIcp2Min + 1'b1) ? ResetIcp2Min + 2'd2
+                                                                            : ResetIcp2Min + 1'b1);
+  localparam logic [7:0] LowMax   = 8'(ResetIcp2Min + 3'd4);
+
   // DUT AND MODEL
   logic       clk, fb_clk, early, late, hit_top, hit_bot;
   logic       rst_n = 1'b0;
@@ -367,7 +374,7 @@ module westrim_tb;
     logic [7:0] d;
     reset_dut();
     monitor_off();
-    write_reg(AddrIcp2, 8'd30);
+    write_reg(AddrIcp2, KeptIcp2);
     cold_lock("before_standby", 3, ok);
     if (!ok) return;
     cycles(500);
@@ -379,7 +386,7 @@ module westrim_tb;
     check(!run && !pump_en && !hold_en && div_rst && !locked, "standby_outputs",
           $sformatf("run %0d pump %0d hold %0d div_rst %0d", run, pump_en, hold_en, div_rst));
     #(20.0e6);
-    check(band == u_dut.band_q && icp2 == 6'd30 && sel == 2'd3, "codes_kept",
+    check(band == u_dut.band_q && icp2 == KeptIcp2[5:0] && sel == 2'd3, "codes_kept",
           $sformatf("band %0d icp2 %0d sel %0d", band, icp2, sel));
     standby = 1'b0;
     t_wake  = $realtime;
@@ -400,7 +407,7 @@ module westrim_tb;
           "no_band_search", $sformatf("searches %0d, presets %0d, lock failures %0d",
           search_entries - entries, preset_rises - rises_p, fail_events - fails));
     read_reg(AddrIcp2, d);
-    check(d == 8'd30, "register_kept", $sformatf("icp2 %0d", d));
+    check(d == KeptIcp2, "register_kept", $sformatf("icp2 %0d", d));
   endtask
 
   task automatic case_dead_wake();
@@ -806,12 +813,12 @@ module westrim_tb;
     bad_write(AddrMonM, 8'd0, AddrMonM, 8'd200, "m_0");
     bad_write(AddrMonK, 8'd0, AddrMonK, 8'd41, "k_0");
     // ICP2_MAX comes down first, so that ICP2 can be written above it.
-    write_reg(AddrIcp2Max, 8'd50);
-    bad_write(AddrIcp2Min, 8'd51, AddrIcp2Min, 8'(ResetIcp2Min), "min_above_max");
-    bad_write(AddrIcp2Max, 8'(ResetIcp2Min - 1'b1), AddrIcp2Max, 8'd50, "max_below_min");
+    write_reg(AddrIcp2Max, LowMax);
+    bad_write(AddrIcp2Min, LowMax + 1'b1, AddrIcp2Min, 8'(ResetIcp2Min), "min_above_max");
+    bad_write(AddrIcp2Max, 8'(ResetIcp2Min - 1'b1), AddrIcp2Max, LowMax, "max_below_min");
     bad_write(AddrIcp1, 8'd64, AddrIcp1, 8'd63, "icp1_clamped");
-    bad_write(AddrIcp2, 8'd5, AddrIcp2, 8'(ResetIcp2Min), "icp2_below_min");
-    bad_write(AddrIcp2, 8'd60, AddrIcp2, 8'd50, "icp2_above_max");
+    bad_write(AddrIcp2, 8'(ResetIcp2Min - 1'b1), AddrIcp2, 8'(ResetIcp2Min), "icp2_below_min");
+    bad_write(AddrIcp2, LowMax + 1'b1, AddrIcp2, LowMax, "icp2_above_max");
     bad_write(AddrIcp2Max, 8'd99, AddrIcp2Max, 8'd63, "max_clamped");
     bad_write(AddrBand, 8'd1, AddrBand, 8'(band), "read_only");
     bad_write(5'h1f, 8'd1, 5'h1f, 8'd0, "unmapped");
