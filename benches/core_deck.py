@@ -248,6 +248,7 @@ def split_control(text):
 LOOP_CORE = "westrim_loop"
 MONITOR = ("xcoarse", "xfine_top", "xfine_bot", "xcmp_top", "xcmp_bot")
 CORE_FILE = ROOT / "spice" / "westrim_core.sp"
+RING_FILE = ROOT / "spice" / "ring.sp"
 SUPPLIES = ("vdd", "vss")
 TERMINALS = {"n": 4, "r": 2, "c": 2}
 
@@ -354,10 +355,11 @@ def monitor_loads(netlist, core_file=CORE_FILE):
     return loads
 
 
-def ring_gate_loads(netlist, ring="ring", bias=("vbn", "vbp")):
+def ring_gate_loads(netlist, ring_file=RING_FILE, ring="ring", bias=("vbn", "vbp")):
     """One card per bias net of the ring, a device with drain on source that carries the fins,
-    model and length of every ring device whose gate is on that net, with their junctions."""
-    leaves = list(_lines(Path(netlist)))
+    model and length of every ring device whose gate is on that net, with their junctions.
+    The ring comes from ring_file, as the whole deck includes it, and its cells from netlist."""
+    leaves = list(_lines(Path(netlist))) + Path(ring_file).read_text().splitlines()
     ports, body = subckt(leaves, ring)
     missing = [net for net in bias if net not in ports]
     if missing:

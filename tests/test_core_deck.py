@@ -447,8 +447,9 @@ Xc1 q p vbp vbn vdd vss cell
 
 
 def test_ring_gate_loads_of_the_real_ring_count_every_bias_gate(tmp_path):
-    path = tmp_path / "ring.sp"
-    path.write_text((SPICE / "delay_cell.sp").read_text() + (SPICE / "ring.sp").read_text())
+    # The cells come from the netlist and the ring from spice/, as the loop bench has them.
+    path = tmp_path / "cells.sp"
+    path.write_text((SPICE / "delay_cell.sp").read_text())
     vbn, vbp = (device_params(card) for card in core_deck.ring_gate_loads(path))
     # Four cells: one 128-fin tail on vbn, two 16-fin loads on vbp.
     assert (vbn["nets"], vbn["model"], vbn["nfin"]) == (["vss", "vbn", "vss", "vss"], "nmos_slvt", "512")
@@ -458,12 +459,12 @@ def test_ring_gate_loads_of_the_real_ring_count_every_bias_gate(tmp_path):
 def test_ring_gate_loads_of_a_toy_ring(tmp_path):
     path = tmp_path / "toy.sp"
     path.write_text(TOY_RING)
-    vbn, vbp = (device_params(card) for card in core_deck.ring_gate_loads(path))
+    vbn, vbp = (device_params(card) for card in core_deck.ring_gate_loads(path, ring_file=path))
     assert vbn["nfin"] == "6" and vbp["nfin"] == "10"
     assert float(vbn["asej"]) == pytest.approx(6 * 27e-9 * 34e-9)
     assert float(vbp["psej"]) == pytest.approx(10 * 27e-9 + 68e-9)
     # Order of the bias nets follows the request, not the netlist.
-    first, _ = core_deck.ring_gate_loads(path, bias=("vbp", "vbn"))
+    first, _ = core_deck.ring_gate_loads(path, ring_file=path, bias=("vbp", "vbn"))
     assert device_params(first)["nfin"] == "10"
 
 
@@ -476,4 +477,4 @@ def test_ring_gate_loads_fail_on_a_garbled_ring(tmp_path, change):
     path = tmp_path / "toy.sp"
     path.write_text(TOY_RING.replace(*change, 1))
     with pytest.raises(DeckError):
-        core_deck.ring_gate_loads(path)
+        core_deck.ring_gate_loads(path, ring_file=path)
