@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from model import codes as loop_codes  # noqa: E402
 from model.monitor import ONE, z_score  # noqa: E402
 
 # These lists must match the logic bench's (benches/logic.py).
@@ -55,8 +56,10 @@ def write_table(path, table):
     Path(path).write_text("".join(f"{code} {table[code]:.6g}\n" for code in sorted(table)))
 
 
-def read_table(path, low=27, high=CODE_MAX):
-    """The table of a file; a garbled line, a repeated code or a code missing from low to high fails."""
+def read_table(path, low=None, high=CODE_MAX):
+    """The table of a file; a garbled line, a repeated code or a code missing from low (the reset
+    ICP2_MIN unless given) to high fails."""
+    low = loop_codes.ICP2_MIN if low is None else low
     try:
         text = Path(path).read_text()
     except OSError as error:

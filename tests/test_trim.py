@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "trim"
 sys.path.insert(0, str(ROOT))
 
-from model import trim  # noqa: E402
+from model import codes, trim  # noqa: E402
 
 
 # BENCH LINES
@@ -142,6 +142,16 @@ def test_table_round_trip(tmp_path):
     assert sorted(back) == list(range(27, 64))
     assert all(back[c] == pytest.approx(table[c], rel=1e-5) for c in table)
     assert path.read_text().splitlines()[0] == "27 3.69"
+
+
+def test_table_of_the_reset_window_reads_and_one_short_of_it_fails(tmp_path):
+    low = codes.ICP2_MIN
+    path = tmp_path / "window.txt"
+    trim.write_table(path, {code: 2.0 for code in range(low, 64)})
+    assert sorted(trim.read_table(path)) == list(range(low, 64))
+    trim.write_table(path, {code: 2.0 for code in range(low + 1, 64)})
+    with pytest.raises(trim.TrimError):
+        trim.read_table(path)
 
 
 def test_made_up_tables_are_least_near_40():
