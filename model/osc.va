@@ -20,12 +20,16 @@ module westrim_osc(vctrl, vbp, vdd, vss, b0, b1, b2, op, on, qp, qn);
   (* type="instance" *) parameter real bstep = 0.0 from [0:inf);  // added period per band code, fraction of band 0
   (* type="instance" *) parameter real fmin = 0.5e9 from (0:inf);
   (* type="instance" *) parameter real fmax = 8.0e9 from (0:inf);
+  // Stopped ring: below ustop of vdd - vctrl the frequency falls to zero over a few
+  // stopw, so the outputs stand still. Zero leaves the law as it was.
+  (* type="instance" *) parameter real ustop = 0.0 from [0:inf);
+  parameter real stopw = 2e-3 from (0:inf);
 
   // OUTPUT
   (* type="instance" *) parameter real phase0 = 0.0;               // cycles at time zero
   parameter real sharp = 3.0 from (0:inf);                          // tanh squash of the sine
 
-  real u, w, s, code, f, ph, a, b, norm, half;
+  real u, w, s, code, f, ph, a, b, norm, half, gate;
 
   analog begin
     u = V(vdd, vctrl);
@@ -43,6 +47,13 @@ module westrim_osc(vctrl, vbp, vdd, vss, b0, b1, b2, op, on, qp, qn);
       f = fmin;
     if (f > fmax)
       f = fmax;
+
+    // STOP
+    // A smooth gate rather than a jump, to keep Newton steps small; fmin holds above it.
+    if (ustop > 0) begin
+      gate = 0.5*(1 + tanh((u - ustop)/stopw));
+      f = f*gate;
+    end
 
     // PHASE
     // OpenVAF drops the initial condition of idt after the operating point, so the
