@@ -33,6 +33,7 @@ class LoopSetup:
     kv2: float = 0.0
     kp_ratio: float = 0.45          # kp / kv, until the kick bench measures it
     push: float = 0.0
+    ustop: float = 0.0              # vdd - vctrl below which the ring stops; 0 never stops
 
     # PFD
     reset_delay: float = 30e-12
@@ -55,6 +56,7 @@ class LoopSetup:
     cycles: int = 300
     tmax: float = 1e-12
     vdd: float = 0.7
+    watch_ring: bool = False        # dump the ring's edges and print vctrl's extremes
 
     def validate(self):
         positive = ["fref", "edge", "rsource", "cload", "vc0", "kv", "reset_delay",
@@ -64,15 +66,17 @@ class LoopSetup:
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
                 raise ValueError(f"{name} must be a positive number, got {value!r}")
         for name in ["kv2", "kp_ratio", "push", "icp2", "mismatch1", "mismatch2", "leak", "step",
-                     "preset_offset"]:
+                     "preset_offset", "ustop"]:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"{name} must be a finite number, got {value!r}")
         if self.f0 is not None and (not isinstance(self.f0, (int, float))
                                     or not math.isfinite(self.f0) or self.f0 <= 0):
             raise ValueError(f"f0 must be None or a positive number, got {self.f0!r}")
-        if self.kp_ratio < 0 or self.icp2 < 0:
-            raise ValueError("kp_ratio and icp2 must not be negative")
+        if self.kp_ratio < 0 or self.icp2 < 0 or self.ustop < 0:
+            raise ValueError("kp_ratio, icp2 and ustop must not be negative")
+        if not isinstance(self.watch_ring, bool):
+            raise ValueError(f"watch_ring must be True or False, got {self.watch_ring!r}")
         if not isinstance(self.n, int) or self.n < 2:
             raise ValueError(f"n must be an integer of 2 or more, got {self.n!r}")
         if not 1 <= self.step_cycle <= self.cycles - 20:
@@ -187,6 +191,8 @@ def deck_text(setup, osdi, vcd, header=None):
         "Nring vctrl vbp vdd 0 b0 b1 b2 op on qp qn ring_model",
         f"+ f0={fvco:.9g} vc0={setup.vc0:g} kv={setup.kv:.6g} kv2={setup.kv2:.6g} kp={kp:.6g}",
         f"+ vdd0={setup.vdd:g} push={setup.push:g} phase0={phase0:.9g}",
+        # Only a stopping ring names ustop, so every other deck reads as before.
+        *([f"+ ustop={setup.ustop:g}"] if setup.ustop > 0 else []),
         "Bclk clk 0 V=v(op)-v(on)",
         "",
         "* DIVIDER",
@@ -209,7 +215,10 @@ def deck_text(setup, osdi, vcd, header=None):
         "echo stop_short_ps $&short_ps",
         "let vctrl_end = v(vctrl)[length(time)-1]",
         "echo vctrl_final $&vctrl_end",
-        f"eprvcd refd fbd upd dnd > {vcd}",
+        *(["let vctrl_lo = vecmin(v(vctrl))", "echo vctrl_min $&vctrl_lo",
+            "let vctrl_hi = vecmax(v(vctrl))", "echo vctrl_max $&vctrl_hi"]
+          if setup.watch_ring else []),
+        f"eprvcd refd fbd upd dnd{' clkd' if setup.watch_ring else ''} > {vcd}",
         ".endc",
         ".end",
         "",
@@ -312,22 +321,34 @@ def run(setup, folder, header=None, osdi=None):
     # run checks
     if result.returncode != 0:
         raise ModelError(f"ngspice exit {result.returncode}, see {log}")
-    short = vctrl = None
+    printed = {}
     for line in result.stdout.splitlines():
         words = line.split()
-        if len(words) == 2 and words[0] == "stop_short_ps":
-            short = float(words[1])
-        if len(words) == 2 and words[0] == "vctrl_final":
-            vctrl = float(words[1])
+        if len(words) == 2 and words[0] in ("stop_short_ps", "vctrl_final", "vctrl_min",
+                                            "vctrl_max"):
+            printed[words[0]] = float(words[1])
+    short = printed.get("stop_short_ps")
     if short is None or short > 1e-3:
         raise ModelError(f"run stopped {short} ps before {setup.tstop} s, see {log}")
 
     edges = read_vcd(vcd)
-    for name in ("refd", "fbd"):
+    # A stopping ring gives fewer fb edges, which its case judges itself.
+    for name in ("refd",) if setup.watch_ring else ("refd", "fbd"):
         if len(edges.get(name, [])) < setup.cycles - 1:
             raise ModelError(f"{name}: {len(edges.get(name, []))} rising edges in {setup.cycles} cycles")
-    return {"ref": edges["refd"], "fb": edges["fbd"], "vctrl_final": vctrl, "cpu_s": cpu,
-            "log": log}
+    out = {"ref": edges["refd"], "fb": edges.get("fbd", []),
+           "vctrl_final": printed.get("vctrl_final"),
+           "cpu_s": cpu, "log": log}
+    if setup.watch_ring:
+        for name in ("vctrl_min", "vctrl_max"):
+            if name not in printed:
+                raise ModelError(f"{name} not printed, see {log}")
+            out[name] = printed[name]
+        for name in ("fbd", "clkd"):
+            if name not in edges:
+                raise ModelError(f"no {name} in {vcd}")
+        out["ring"] = edges["clkd"]
+    return out
 
 
 # FITTED LOOP
