@@ -135,6 +135,15 @@ ripple-sweep: setup model
 		--folder build/ripple/sweep --out build/ripple/sweep.json
 	$(PYTHON) benches/plot_ripple.py build/ripple/sweep.json doc/plots/ripple_sweep.png
 
+# RING STOP
+# The closed loop at N = 16 from a stopped ring (vdd - vctrl 0.15 V, stop at 0.25 V) at tt, ss and
+# ff from model/fits, through restart to relock (design review W3); about 3 CPU minutes, outside
+# the sign-off run. Figures print at the end; runs land in build/ring_stop.
+.PHONY: ring-stop
+
+ring-stop: setup model
+	$(PYTHON) model/ring_stop.py --folder build/ring_stop
+
 # TRIM PLOT
 # The trim through the RTL on the noise budget's tables of a tt model bench run (BASE, its run
 # folder), with the estimate at every code; about 6 CPU minutes. Writes doc/plots/trim_tt.png.
