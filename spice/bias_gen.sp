@@ -50,7 +50,7 @@ Nm17 vbp en vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-
 
 * FAST-END CLAMP
 * A two-stage comparator turns on Nc7, which sources current into vctrl when vdd - vctrl
-* exceeds 0.75 vdd (0.50 V at ss), so the pumps cannot drive the ring past its span. Its second
+* exceeds about 0.73 vdd (0.485 V at ss), so the pumps cannot drive the ring past its span. Its second
 * stage lifts Nc7's gate to vdd, because a gate driven from the first stage would sit only a
 * threshold above vctrl. Inside the span Nc7's gate sits at vss with its source at vctrl, so its
 * leakage into vctrl stays at a few pA.
@@ -68,7 +68,7 @@ Nc6 cg enb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-0
 Nc7 vdd cg vctrl vss nmos_lvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: sources 0.2 mA with its gate at vdd
 
 * BIAS CAPACITORS
-* 0.5 pF on vbn is the replica loop's dominant pole: a 10 mV step on vctrl overshoots 6% at ff
+* 0.5 pF on vbn is the replica loop's dominant pole. A 10 mV step on vctrl overshoots 6% at ff
 * (54% with 50 fF), and the loop still tracks 100 MHz supply ripple.
 * 0.5 pF on vbp holds vdd - vbp against ripple above the buffer's bandwidth and sets the vbp pole.
 Cvbn vbn vss {0.5p*cscale}
