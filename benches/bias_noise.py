@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import re
 import sys
 from pathlib import Path
 
@@ -12,8 +13,9 @@ from spice_run import SimError  # noqa: E402
 
 # CONTROL POINTS
 # The 4.0 GHz lock point lies between 0.30 and 0.40 V of vdd - vctrl at every corner (vco bench,
-# op40_dv_mv), so the densities are printed at these three points.
-POINTS = (0.30, 0.35, 0.40)
+# op40_dv_mv). The span's ends show the amplifier's headroom.
+POINTS = (0.25, 0.30, 0.35, 0.40, 0.45)
+OP_NODES = ("vdd", "xbias.atail", "xbias.rep", "vctrl", "vbp")
 SWEEP = (1e3, 1e9)
 POINTS_PER_DECADE = 20
 WHITE_BAND = (10e6, 50e6)
@@ -52,6 +54,22 @@ def flicker_corner(freq, density, white):
     return float(np.exp(np.log(freq[index - 1]) + weight * np.log(freq[index] / freq[index - 1])))
 
 
+def op_values(text, nodes=OP_NODES):
+    """Node voltages from an ngspice print of v(node) lines; a missing or garbled node fails."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^v\((\S+)\)\s*=\s*(\S+)\s*$", line.strip())
+        if match and match.group(1) in nodes:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise measure.MeasureError(f"v({match.group(1)}): garbled value {match.group(2)!r}") from None
+    missing = [node for node in nodes if node not in found]
+    if missing:
+        raise measure.MeasureError(f"no operating point for {', '.join(missing)}")
+    return found
+
+
 # DECK
 
 def noise_deck(header, netlist, dv, name):
@@ -66,6 +84,7 @@ Xbias vctrl vbp vbn vdd vdd 0 bias_gen
 Xring vbp vbn 0 0 0 0 p0 p1 p2 p3 n0 n1 n2 n3 vdd 0 ring
 .control
 op
+print {" ".join(f"v({node})" for node in OP_NODES)}
 noise v(vbn) vctrl dec {POINTS_PER_DECADE} {SWEEP[0]:g} {SWEEP[1]:g}
 setplot previous
 wrdata {name}_vbn.dat inoise_spectrum
@@ -97,6 +116,10 @@ def main():
         log = (env.workdir / f"{name}.log").read_text(errors="replace")
         if "klu" in log.lower():
             raise SimError(f"{name}: the noise run used KLU")
+        node = op_values(log)
+        print(f"amp_tail_vsd_mv_{tag} = {(node['vdd'] - node['xbias.atail']) * 1e3:.1f}")
+        print(f"replica_error_mv_{tag} = {(node['xbias.rep'] - node['vctrl']) * 1e3:.2f}")
+        print(f"vbp_error_mv_{tag} = {(node['vbp'] - node['vctrl']) * 1e3:.2f}")
         freq, vbn = spectrum(env.workdir / f"{name}_vbn.dat")
         white = white_density(freq, vbn)
         print(f"vctrl_white_nv_{tag} = {white * 1e9:.3f}")

@@ -111,11 +111,12 @@ while k < 6
 end
 
 * RESET INPUT
+* A cleared up can read a few nV below zero, so the unset mark is -1 V and not any negative value.
 let upset = -1
 let upclr = -1
 meas tran upset find v(up) at=25900p
 meas tran upclr find v(up) at=27500p
-if upset < 0 or upclr < 0
+if upset < -0.5 or upclr < -0.5
   let fails = fails + 1
 else
   let rst_ok = 0

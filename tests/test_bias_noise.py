@@ -44,3 +44,30 @@ def test_negative_density_fails():
     density[50] = -1e-9
     with pytest.raises(measure.MeasureError):
         bias_noise.white_density(FREQ, density)
+
+
+# OPERATING POINT
+
+OP_LOG = """Circuit: bias noise
+v(vdd) = 6.650000e-01
+v(xbias.atail) = 5.930000e-01
+v(xbias.rep) = 3.150400e-01
+v(vctrl) = 3.150000e-01
+v(vbp) = 3.149000e-01
+"""
+
+
+def test_operating_point_lines():
+    values = bias_noise.op_values(OP_LOG)
+    assert values["vdd"] - values["xbias.atail"] == pytest.approx(0.072)
+    assert values["xbias.rep"] - values["vctrl"] == pytest.approx(0.04e-3)
+
+
+def test_missing_node_fails():
+    with pytest.raises(measure.MeasureError):
+        bias_noise.op_values(OP_LOG.replace("v(vbp)", "v(other)"))
+
+
+def test_garbled_node_fails():
+    with pytest.raises(measure.MeasureError):
+        bias_noise.op_values(OP_LOG.replace("3.149000e-01", "nan(ind)x"))

@@ -170,3 +170,27 @@ def test_centres_sit_half_a_step_under():
     centres = mismatch.centres_of({"lag": 78 * PS, "lead": 74 * PS})
     assert centres["lag"] == pytest.approx(78 * PS - 0.5 * mismatch.FINE_STEP)
     assert centres["lead"] == pytest.approx(74 * PS - 0.5 * mismatch.FINE_STEP)
+
+
+# PUMP INPUT LOAD
+
+def test_input_load_keeps_the_gated_devices_on_the_output():
+    text = (CASES / "cp_small.sp").read_text()
+    load = mismatch.input_load(text)
+    lines = [line.split() for line in load.splitlines() if line.startswith("N")]
+    assert [words[0] for words in lines] == ["Nmupo", "Nmdb1p", "Nmdno", "Nmdnd"]
+    # drains and sources off the ports go to out; gates, rails and sizes stay
+    assert lines[0][1:5] == ["out", "up", "out", "vss"]
+    assert lines[1][1:5] == ["out", "upb", "vdd", "vdd"]
+    assert "nfin=8" in lines[2] and "$" not in load
+    assert load.splitlines()[0].startswith(".subckt cp_inputs up upb dn dnb out vdd vss")
+
+
+def test_input_load_of_a_missing_or_garbled_cell_fails():
+    text = (CASES / "cp_small.sp").read_text()
+    with pytest.raises(mismatch.SimError):
+        mismatch.input_load(text, cell="pfd")
+    with pytest.raises(mismatch.SimError, match="port"):
+        mismatch.input_load(text.replace(" dnb c0", " c0"))
+    with pytest.raises(mismatch.SimError, match="no device"):
+        mismatch.input_load(".subckt cp up upb dn dnb out vdd vss\nR1 out vss 1k\n.ends cp\n")

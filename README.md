@@ -27,11 +27,11 @@ The product netlists are the first analog core's. Its oscillator rows are met at
 | Block | File | Function |
 |---|---|---|
 | refbuf | `spice/refbuf.sp` | two-inverter reference buffer |
-| pfd | `spice/pfd.sp` | tristate PFD with reset delay and a clear input for wake |
-| cp | `spice/cp.sp` | current-steering pump, six binary legs mirrored from vbn, instance parameter `unit`; icp1 at unit 1, icp2 at unit 2 |
+| pfd | `spice/pfd.sp` | tristate PFD with slvt flip-flops, no reset delay pair, and a clear input for wake |
+| cp | `spice/cp.sp` | current-steering pump, six binary legs mirrored from vbn, every current device a stack of four 400 nm gates at one density, instance parameter `unit`; icp1 at unit 3, icp2 at unit 6 |
 | hold | `spice/hold.sp` | 12 pF loop capacitor to vdd, high-threshold isolation switch, standby follower behind a high-threshold gate, preset tap |
-| bias_gen | `spice/bias_gen.sp` | replica-bias amplifier, vbp buffer with its capacitor to vdd, start-up path |
-| delay_cell | `spice/delay_cell.sp` | differential pair with symmetric loads and three binary band capacitors |
+| bias_gen | `spice/bias_gen.sp` | replica-bias amplifier on a mirrored tail with a full-size replica, vbp buffer with its capacitor to vdd, fast-end clamp on vctrl |
+| delay_cell | `spice/delay_cell.sp` | differential pair with symmetric loads, a fixed 900 Ω load on each output and three binary band capacitors |
 | ring | `spice/ring.sp` | four delay cells with one crossed link, parked in standby |
 | d2s | `spice/d2s.sp` | AC-coupled differential-to-CMOS converter with duty-cycle balance |
 | div2 | `spice/div2.sp` | TSPC divide-by-2 |

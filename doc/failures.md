@@ -195,4 +195,10 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **Removing the PFD's delay pair took up only from 65 to 57 ps.** The loop through the latches' reset inputs sets most of the width; slvt flip-flops took it to 48 ps, not the plan's 25 ps.
 - **The pfd deck counted a cleared up of −86 nV at ff as a failed measure**, against a "< 0" sentinel. The deck kept with the stacked pumps (commit e003beb) tests against −0.5 V.
 - **A shortened settling run ended 38.4 ps off at ff.** Taken from the fitted loop's settling time (60% of 10/wn), the ff run was still pulling in from its start, which misses lock by 0.98 mV of vctrl, and while fb led by more than about 45 ps its edges fell outside the pacing windows. The settling run is back at 10/wn.
-- **The stacked pump in standby had no operating point at ff.** With en low every stack is off, and the stacks' inner nodes, the legs' drains, the replica group and the dump buffer's nodes sit only between off devices; from an all-zero first guess at −40 °C ngspice found no solution. Standby ties (1-fin sram devices that conduct only while en is low, commit 6062774) hold those nodes at a rail and leave the run-mode currents unchanged within 0.01%, and the pump alone then converges at every corner. Its standby leakage into out at ss rose from −35 to +47 pA at 0.35 V, because the dump node now rests 30 to 40 mV above out. The model bench's hold droop run at ff (hold, pump and the second core's bias generator in standby) still does not converge, and the cause is not found.
+- **The stacked pump in standby had no operating point at ff.** With en low every stack is off, and the stacks' inner nodes, the legs' drains, the replica group and the dump buffer's nodes sit only between off devices; from an all-zero first guess at −40 °C ngspice found no solution. Standby ties (1-fin sram devices that conduct only while en is low, commit 6062774) hold those nodes at a rail and leave the run-mode currents unchanged within 0.01%, and the pump alone then converges at every corner. Its standby leakage into out at ss rose from −35 to +47 pA at 0.35 V, because the dump node now rests 30 to 40 mV above out. The model bench's hold droop run at ff (hold, pump and the second core's bias generator in standby) still did not converge.
+- **The hold droop run at ff had no operating point.** Pump and bias generator in standby each converge alone at ff and −40 °C, but together every stepping mode failed, with a singular matrix at a stack device's internal drain node. The run's operating point is now solved alone with a 1 GΩ shunt on every node and handed to the run as .ic on every node; the run itself has no shunt, and the droop is read after 0.3 µs (`benches/model.py`, `hold_droop`). With it the ff droop is 0.19 mV over 20 µs (model bench at ff on the second core).
+- **The divider's noise deck had no operating point at ff.** Its first sweep point failed with 10 GΩ shunts. The edge decks now use 1 GΩ, which moves the d2s density at ff by under 0.01%.
+- **The ISF kick run ran past its end at ss.** The second core's bias generator, with 0.5 pF on vbn, takes longer to settle from its operating point, so the kick plan's settling wait took the last kick past the run's end, which allowed only the first 4 ns for it. The run's end now allows the whole 12 ns settling limit.
+- **The settling run's ring load was the first core's.** Its deck carried the ring's gates on vbn and vbp as two fixed devices, 512 and 384 fins, written for the first ring; the second ring has 128 fins on vbp. The deck now takes both from the ring's netlist (`core_deck.ring_gate_loads`, with tests).
+- **The logic bench wrote pump codes outside the new window.** Its wake case wrote ICP2 = 30 and its bad-write case ICP2_MAX = 50, which the second core's window of 47 to 63 clamps or refuses. Both now take codes from the reset window (`KeptIcp2`, `LowMax` in `tb/logic/westrim_tb.sv`).
+- **Two model tests assumed icp1 at code 8.** Their leak currents were sized for 1.5 µA of icp1; they now scale with the product's code.

@@ -1,8 +1,8 @@
 # Second analog core
 
-The second core keeps the pins, the loop architecture and every block's ports, and changes delay_cell, ring, bias_gen, cp and pfd. It answers design review W1 to W5: the first core's bands moved its tuning curve by 30 to 40% while the control span covered 1 to 8 GHz, so Kv was 17.5 to 51 GHz/V and the replica amplifier's noise set the jitter; its pump legs ran in weak inversion; and the span's ends stopped the ring at ss and −40 °C and missed 2.5 GHz at ff, 125 °C and 0.665 V. The ring and bias part is built and measured on transistors (schematic with junction areas and wire loads); the figures below name their runs. The pump and PFD part is still the plan, and the loop's pump codes and model fit are redone after this step.
+The second core keeps the pins, the loop architecture and every block's ports, and changes delay_cell, ring, bias_gen, cp and pfd. It answers design review W1 to W5: the first core's bands moved its tuning curve by 30 to 40% while the control span covered 1 to 8 GHz, so Kv was 17.5 to 51 GHz/V and the replica amplifier's noise set the jitter; its pump legs ran in weak inversion; and the span's ends stopped the ring at ss and −40 °C and missed 2.5 GHz at ff, 125 °C and 0.665 V.
 
-The second core is not yet in `spice/`. Its ring and bias generator meet every oscillator row at the three corners and the four crossings, but its first loop trial misses the bandwidth row at ss, so the product netlists are still the first core's. Its files are kept in the project's history: the ring, bias generator and their benches at commit 562fadf, the stacked pumps, the PFD and the mismatch bench at commit e003beb (`doc/pumps.md`), and the first loop trial, which joins them with the pumps at three and six units, at commit 8cbb4ef, with the pump's standby ties after it at commit f147458. `git checkout COMMIT -- FILE` brings a file back.
+The second core is in `spice/` since commit 1821439, with junction areas on every device, the stacked pumps at three and six units and the pump codes chosen from its own fits (commit 2d0f992). Its ring and bias generator meet every oscillator row at the three corners and the four crossings, and its loop meets bandwidth, phase margin, relock, jitter and both monitor rows at tt, ss and ff in the model, and settles within 10 ps on transistors (section "In the loop"). The development steps are kept in the project's history: the ring and bias at commit 562fadf, the stacked pumps and the mismatch bench at commit e003beb (`doc/pumps.md`), and the first loop trial at commits 8cbb4ef and f147458. Junction areas alone (commit 28e6d8a) and the stacked pumps alone on the first ring each broke a met row (`doc/failures.md`), so the ring, pumps and junction areas landed in one step.
 
 ## Ring and bias
 
@@ -204,8 +204,21 @@ At ss the bandwidth is under 5 MHz and the margin under 50 degrees at ICP2_MIN (
 
 ## Mismatch
 
-The plan holds the pumps' static phase offset to 15 ps at 3σ over ten fixed seeds at tt, with lock_det's quiet window at least that spread plus 15 ps. The mismatch bench (`benches/mismatch.py` at commit e003beb) gives 84 ps (icp1) and 30 ps (icp2) at 3σ for the stacked pumps on the first ring's tt lock bias, and a quiet window of 76 ps, so neither holds yet. The dump buffer's offset moves the steering nodes at each switching, and at icp1 of 1.4 µA each aC is 0.7 ps; the threefold icp1 of the second core divides that by three, and a cascode between the legs and the steering nodes is the next step. Design review X8 also shows that ten seeds bound σ only within a factor of 1.83, and that a 15 ps offset gives about 1.8 ps of periodic jitter.
+The plan holds the pumps' static phase offset to 15 ps at 3σ over ten fixed seeds at tt, with lock_det's quiet window at least that spread plus 15 ps. The mismatch bench (`benches/mismatch.py`) is in the sign-off run (rows `pump_balance_spread` and `lock_window_margin`). On the first ring's bias the stacked pumps gave 84 ps (icp1) and 30 ps (icp2) after three recorded attempts (`doc/pumps.md`). On the second core, with icp1 at code 14 of three units and icp2 at code 54 of six, the sign-off run's bench at tt (`make signoff` on commit 93ebe0f, mismatch bench, transistors) gives:
+
+| Figure | tt |
+|---|---|
+| vdd − vctrl at lock (mV) | 327.7 |
+| icp1, icp2 at their codes (µA) | 8.82, 65.6 |
+| balance at zero mismatch, icp1 and icp2 (ps) | 0.47, −2.22 |
+| 3σ over ten seeds, icp1 and icp2 (ps, limit 15) | 47.6, 24.9 |
+| lock_det's quiet window, least over the seeds (ps) | 78.0 |
+| window less the 3σ spread and 15 ps (ps, at least 0) | 15.4 |
+| periodic jitter of the 3σ offset, peak to peak (ps) | 8.72 |
+| bench CPU (s) | 356 |
+
+So lock is declared under mismatch, with 15.4 ps to spare, but the spread is three times the plan's 15 ps. icp1 is six times the first ring's, and the spread in ps fell only from 84 to 48, so the switching charge's spread grew with the pump's size: about 0.42 fC at 3σ against 0.12 fC. This is the fourth recorded attempt at the spread; a cascode between the legs and the steering nodes, which keeps the steering nodes still at each switching, is the next. Design review X8 also shows that ten seeds bound σ only within a factor of 1.83.
 
 ## Junctions
 
-Every device carries its source and drain junction areas and perimeters from the fin pitch (27 nm) and the diffusion between gates (54 nm gate pitch less the 20 nm gate, 34 nm). The kit's cards carry no junction parameters, so the device model's defaults apply (0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias). On the first core this slowed the delay cell from 27.9 to 29.2 ps at tt (delay_cell deck), and it moved the first pumps' balance to about −12 ps at tt and ff, which took the loop's final error past 10 ps, so the junction areas are held out of `spice/` until the second core lands (`doc/failures.md`).
+Every device carries its source and drain junction areas and perimeters from the fin pitch (27 nm) and the diffusion between gates (54 nm gate pitch less the 20 nm gate, 34 nm), with the reason in one comment per file. The kit's cards carry no junction parameters, so the device model's defaults apply (0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias). `tests/test_junctions.py` fails when a device line of `spice/` lacks any of the four. On the first core the junction areas slowed the delay cell from 27.9 to 29.2 ps at tt (delay_cell deck) and moved the first pumps' balance to about −12 ps, which took the loop's final error past 10 ps; with the second core's pumps the balance at zero mismatch is under 1.8 ps at every corner (section "In the loop").
