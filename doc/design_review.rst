@@ -131,7 +131,7 @@ The plan was read against the specification by reviewers who had no part in it. 
 Second analog core
 ------------------
 
-The review of logic, model and corners found W1 to W12, and W1 to W6 are answered by the second analog core. Its plan (``doc/second_core.md``) was reviewed before its design by a reviewer who had no part in it and was given only the specification and that plan. The reviewer worked its cases by hand and with small ngspice runs of a ring cell sized to the plan's own figures, and found X1 to X9. The second core's ring, bias generator and pumps are built and measured at block level, but its loop does not yet meet the bandwidth row at ss, so it is held out of the product netlists (``second_core`` in ``signoff/pending``). The runs named below are those of the second core's blocks unless a row says otherwise. The second core's netlists and its new benches (``benches/clamp.py``, ``benches/bias_noise.py``, ``benches/mismatch.py``) are held in the project's history with it, as ``doc/second_core.md`` says, and are not in the sign-off run yet.
+The review of logic, model and corners found W1 to W12, and W1 to W6 are answered by the second analog core. Its plan (``doc/second_core.md``) was reviewed before its design by a reviewer who had no part in it and was given only the specification and that plan. The reviewer worked its cases by hand and with small ngspice runs of a ring cell sized to the plan's own figures, and found X1 to X9. The second core is in the product netlists since commit 1821439, with its pump codes from its own fits (commit 2d0f992), and its mismatch bench is in the sign-off run. The runs named below are those of the second core unless a row says otherwise; ``doc/second_core.md`` gives their tables.
 
 .. list-table::
    :header-rows: 1
@@ -146,22 +146,22 @@ The review of logic, model and corners found W1 to W12, and W1 to W6 are answere
      - Pump legs in weak inversion (gm/Id about 31 /V): a 15 mV shift on one leg moves icp1's up current by 59%, and the balance spreads 161 ps (icp1) and 88 ps (icp2) at 3 sigma over ten seeds, so about a third of parts never declare lock.
      - high
      - Every current device of cp a stack of four 400 nm gates at one density (gm/Id 10 to 14 /V at tt), code switches at the drain, a dump buffer with a split pair and a long mirror; the PFD's reset without its delay pair, so its overlap falls; icp1 and icp2 at three and six units with the lower Kv.
-     - ``benches/mismatch.py`` (ten seeds of 15 mV on both pumps, the PFD and lock_det at the tt lock control): 84 ps (icp1) and 30 ps (icp2) at 3 sigma on the first ring's bias after three recorded attempts (``doc/pumps.md``), against 15. The balance at zero mismatch with the second ring and three units is 1.31, 2.81 and 0.73 ps for icp1 at tt, ss and ff (model bench fits). Not met; ``pump_mismatch`` and ``second_core`` in ``signoff/pending``.
+     - ``mismatch`` bench in the sign-off run (ten seeds of 15 mV on both pumps, the PFD and lock_det at the tt lock control): 47.6 ps (icp1) and 24.9 ps (icp2) at 3 sigma on the second core (run of commit 93ebe0f), the fourth recorded attempt after 161, 189 and 84 ps, against 15; lock_det's window holds the spread with 15.4 ps to spare, so lock is declared under mismatch (``lock_window_margin`` met). Balance at zero mismatch 1.75, 1.69 and 0.52 ps at tt, ss and ff against 1 (model bench). Not met; ``pump_balance`` and ``pump_balance_spread`` in ``signoff/pending``.
    * - W2
      - The replica amplifier's noise times a Kv of 17.5 to 51 GHz/V sets the jitter; the jitter row holds at ss by 0.09 ps at the top trim code only.
      - high
      - A 900 ohm fixed load beside each symmetric load, carried in the replica too, lowers Kv/f to 1.8 to 2.9 /V; capacitor bands carry process, voltage and temperature; a full-size replica and a 128-fin amplifier pair on a mirrored tail.
-     - ``vco`` bench: Kv at 4.0 GHz 9.42, 7.04 and 11.49 GHz/V at tt, ss and ff (1.63:1), every vco row met. ``benches/bias_noise.py``: the amplifier's noise referred to vctrl about 4.8 and 6.3 nV/rtHz at tt and ss, against 8.1 nV/rtHz. The budget on the second core has not run. Project rows ``kv_4g``, ``control_noise``, ``jitter_tt_ff`` and ``jitter_ss_margin`` stand in ``signoff/pending``.
+     - ``vco`` bench: Kv at 4.0 GHz 9.42, 7.04 and 11.49 GHz/V at tt, ss and ff (1.63:1), every vco row met. ``benches/bias_noise.py``: the amplifier's noise referred to vctrl about 4.8 and 6.3 nV/rtHz at tt and ss, against 8.1 nV/rtHz. ``model`` bench on commit b79b39c: trimmed jitter 2.22, 2.93 and 1.58 ps and control-path share 1.31, 1.56 and 1.05 ps at tt, ss and ff; ``kv_4g``, ``control_noise``, ``jitter_tt_ff`` and ``jitter_ss_margin`` met.
    * - W3
      - The span's fast end put the tail in triode, so the ring stopped at ss and −40 °C, and band 7's slow end ran at 2.754 GHz at ff, 125 °C and 0.665 V.
      - high
      - Bands that carry the range, a pair sized for a gain of 1.5 at both span ends, and a clamp: a two-stage comparator against a quarter of vdd drives an 8-fin device from vdd into vctrl, whose gate sits at vss inside the span.
-     - ``benches/clamp.py`` and the ``vco`` bench at the four crossings (``benches/crossings.py``): the ring runs at both ends of every band and with vctrl pulled into the clamp, least gain 1.69, band 7's slow end at most 2.349 GHz, clamp leakage 1 to 7 pA at mid-span.
+     - ``benches/clamp.py`` and the ``vco`` bench at the four crossings (``benches/crossings.py``): the ring runs at both ends of every band and with vctrl pulled into the clamp, least gain 1.69, band 7's slow end at most 2.349 GHz, clamp leakage 1 to 7 pA at mid-span. ``make ring-stop`` (model): a ring stopped below the span restarts and relocks within 356 to 936 ns of the start at tt, ss and ff, with the stop placed at the span's slow end by assumption.
    * - W4
      - No device carried junction areas, so every transistor figure ran without junction capacitance.
      - high
      - ASEJ, ADEJ, PSEJ and PDEJ on every device from the 27 nm fin pitch and 34 nm of diffusion between gates, with the device model's default junction parameters.
-     - ``tests/test_junctions.py``. With junction areas the first pumps' balance took the settling run to 15.2 and 15.4 ps at tt and ff, so the areas were taken back out and land with the second core's pumps; the test stands as a listed miss (``junction_areas`` in ``signoff/pending``).
+     - ``tests/test_junctions.py`` passes on every device line of ``spice/``. With junction areas the first pumps' balance took the settling run to 15.2 and 15.4 ps at tt and ff, so the areas landed with the second core's pumps, whose settling runs end at 3.24, 1.47 and 3.02 ps (loop bench on commit 93ebe0f).
    * - W5
      - Every flicker figure is the device model's default, and the budget did not say so.
      - medium
@@ -171,7 +171,7 @@ The review of logic, model and corners found W1 to W12, and W1 to W6 are answere
      - The ripple row runs outside sign-off and the run takes 245.6 CPU minutes against 200.
      - high
      - A loop-alone deck without the monitor's internals and with their input loads, taken so far by the ten-cycle run; the ripple bench is to take it too.
-     - The ten-cycle run takes the loop-alone core, 279 fewer devices: 374 against 553 CPU s in a start check at tt, and 400, 197 and 352 CPU s less than the whole deck at tt, ss and ff in the CI run of 640972c, with count and sign errors 0 and agreement 1.90, 1.68 and 8.37% (``doc/results.md``). That run took 258.1 CPU minutes in all. The ripple bench is not yet in the sign-off run; ``ripple_jitter`` and ``cpu_budget`` stand in ``signoff/pending``.
+     - The ten-cycle run takes the loop-alone core, 279 fewer devices: 374 against 553 CPU s in a start check at tt, and 400, 197 and 352 CPU s less than the whole deck at tt, ss and ff in the CI run of 640972c, with count and sign errors 0 and agreement 1.90, 1.68 and 8.37% (``doc/results.md``). That run took 258.1 CPU minutes in all. On the second core the benches of the sign-off run took about 347 CPU minutes (vco 43.0, model 83.5, loop 212.3, mismatch 5.9, logic 2.6; the runs named in ``doc/second_core.md``), the loop bench's settling runs being the largest part. The ripple bench is not yet in the sign-off run; ``ripple_jitter`` and ``cpu_budget`` stand in ``signoff/pending``.
    * - X1
      - A follower clamp biased a threshold above the span's end leaks 9 to 100 nA per fin at ff and 125 °C inside the span, 9 to 100 ps of static offset, or holds only far past the span.
      - high
@@ -180,8 +180,8 @@ The review of logic, model and corners found W1 to W12, and W1 to W6 are answere
    * - X2
      - The loop's bandwidth leaves 5 to 20 MHz at the trim range's ends: 3.9 to 4.8 MHz and 43 to 48 degrees at code 27 at ss, 125 °C, 0.665 V with R and C at −20%, and 23 MHz at code 63 at ff with R and C at +20%.
      - high
-     - Not fixed. Pumps taken from a reference that does not follow the tail current, and a narrower spread of Kv.
-     - The model bench on the second core with the pumps at three and six units gives 5.70 to 11.58 MHz at tt but 3.74 MHz and 43.6 degrees at N = 16, ICP2_MIN at ss (first recorded attempt); ``second_core`` in ``signoff/pending``.
+     - A narrower trim window chosen from the three fits: ICP2 47 to 63 (nominal 54) with icp1 22, 20, 19 and 14, where the selector holds 5.5 MHz and 52 degrees at every corner and ratio. A pump reference that does not follow the tail (X6) is not built.
+     - First attempt (window 27 to 63): 3.74 MHz and 43.6 degrees at N = 16, ICP2_MIN at ss. Second (window 47 to 63, model bench on commit b79b39c): least bandwidth 9.37, 5.48 and 11.88 MHz, most 15.73 MHz, least margin 59.2, 52.5 and 52.2 degrees at tt, ss and ff. The R and C crossings of this case have not run on the loop.
    * - X3
      - With a capacitor ratio of 3.2 the bands overlap by 0.1% at ss, 125 °C, 0.665 V with R and C at −20%.
      - high
@@ -200,8 +200,8 @@ The review of logic, model and corners found W1 to W12, and W1 to W6 are answere
    * - X6
      - Pumps mirrored from vbn follow the tail current, which moves 0.75 to 1.30 times with the lock's place in its band, and jump where the tail leaves saturation.
      - medium
-     - Not fixed; a pump reference that does not follow the tail, scaled by band, is proposed with X2.
-     - Covered by the X2 runs when made; ``second_core`` in ``signoff/pending``.
+     - Not fixed; a pump reference that does not follow the tail, scaled by band, is proposed.
+     - The X2 runs hold the rows at the three corners without it; ``pump_reference`` in ``signoff/pending``.
    * - X7
      - A four-stage ring needs a stage gain of at least 1.41, and the weak end is the hot slow end (1.51 at ss, 125 °C, R and C −20%).
      - low
@@ -211,7 +211,7 @@ The review of logic, model and corners found W1 to W12, and W1 to W6 are answere
      - A 15 ps static offset gives about 1.8 ps of periodic jitter, not under 1 ps, and ten seeds bound sigma only within a factor of 1.83 at 95%.
      - low
      - The mismatch bench prints the periodic jitter of its 3 sigma offset; the budget of the spread is to be restated with the pumps' next design.
-     - ``benches/mismatch.py`` prints periodic_jitter_pp_ps (12.7 ps at the 84 ps spread of the stacked pumps on the first ring's bias).
+     - ``benches/mismatch.py`` prints periodic_jitter_pp_ps: 12.7 ps at the 84 ps spread on the first ring's bias, 8.72 ps at the second core's 47.6 ps (run of commit 93ebe0f).
    * - X9
      - At vdd − vctrl = 0 the replica balances at zero tail current, so the pumps carry none.
      - low

@@ -2,7 +2,7 @@
 
 westrim is a 2.5 to 4.0 GHz clock IP for the mesh network-on-chip of a switch die, on the ASAP7 kit at 0.7 V. It is a self-biased integer-N ring PLL with a dual charge pump, fed by a 250 MHz reference, with an on-chip jitter monitor that lets the control logic trim the proportional-to-integral pump ratio to least jitter. Every analog block is a hand-written SPICE subcircuit of ASAP7 FinFETs, and the control logic is synthesisable SystemVerilog. This is a pre-layout design on predictive models: nothing analog is drawn on ASAP7, and wire loads of 0.15 fF on every local net stand in for layout.
 
-The product netlists are the first analog core's. Its oscillator rows are met at every corner on transistors, the fitted loop model meets bandwidth, phase margin, relock and both monitor rows at tt, ss and ff, the loop settles within 10 ps at every corner, and the control logic passes its bench and reset test. Its Kv of 17.5 to 51 GHz/V lets the replica amplifier's noise set the jitter, its pumps run near weak inversion, and its span ends stop the ring at two crossings, so a second analog core is under way (`doc/second_core.md`): a ring and bias generator with a fixed load share and bands that carry process, voltage and temperature (Kv 7.0 to 11.5 GHz/V, every oscillator row met at the corners and crossings), and pumps in strong inversion. It is kept in the project's history until its loop meets the bandwidth row at ss. Every row and part not met or built stands in `signoff/pending`.
+The product netlists are the second analog core's (`doc/second_core.md`): a ring whose cells carry a fixed load beside their symmetric loads, so Kv at 4.0 GHz is 7.0 to 11.5 GHz/V, with capacitor bands that carry process, voltage and temperature and a fast-end clamp; a bias generator whose replica amplifier runs on a real tail; pumps whose current devices are stacks of long gates in strong inversion; and junction areas on every device. Its oscillator rows are met at every corner on transistors, the fitted loop model meets bandwidth, phase margin, relock, jitter and both monitor rows at tt, ss and ff, the loop settles within 10 ps at every corner, and the control logic passes its bench and reset test. The estimated jitter after the trim is 2.22, 2.93 and 1.58 ps at tt, ss and ff, against 5.64, 4.91 and 6.48 ps on the first core. The pumps' static phase offset under mismatch still spreads 47.6 ps at 3σ against 15, though lock is still declared, and power, the logic's flow, the planted faults and the datasheet are not built. Every row and part not met or built stands in `signoff/pending`.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -45,32 +45,53 @@ The product netlists are the first analog core's. Its oscillator rows are met at
 
 ## Results
 
-Every figure below is from the CI run of commit 640972c (`.ci/run` on a clean clone, whose `signoff run` ran every bench that a row names at tt, ss and ff). "Transistors" is the ASAP7 schematic with 0.15 fF on every local net and no junction areas (they land with the second core, with the device model's default junction parameters of 0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias, since the kit's cards give none; flicker noise likewise takes the device model's default coefficients), "settling run" the loop bench's run with the Verilog-A oscillator and XSPICE dividers and every other loop block on transistors, "ten-cycle run" the loop-alone core of the whole transistor deck, and "model" the fitted loop and its equations. `doc/results.md` gives every run's detail, `doc/wire_load.md` the margins with every wire load doubled.
+The figures below are from three sets of runs on the second core, which differ only in benches and comments that no figure reads: the `make signoff` run of commit 93ebe0f for the vco, mismatch and logic benches (its loop bench stopped on a deck error, mended in that commit), `signoff sim signoff/westrim.toml loop --corner C` on commit 93ebe0f, and `signoff sim signoff/westrim.toml model --corner C` on commit b79b39c. "Transistors" is the ASAP7 schematic with 0.15 fF on every local net and junction areas on every device, with the device model's default junction parameters of 0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias, since the kit's cards give none; flicker noise likewise takes the device model's default coefficients. "Settling run" is the loop bench's run with the Verilog-A oscillator and XSPICE dividers and every other loop block on transistors, "ten-cycle run" the loop-alone core of the whole transistor deck, and "model" the fitted loop and its equations. `doc/second_core.md` gives the second core's figures in detail. `doc/results.md` gives the first core's run detail, and `doc/wire_load.md` the first core's margins with every wire load doubled.
 
 | Row | Limit | tt | ss | ff | Kind |
 |---|---|---|---|---|---|
-| vco_low: lowest frequency of band 7 over the span (GHz) | at most 2.5 | 0.9991 | 1.2133 | 0.8186 | transistors |
-| vco_high: highest frequency of band 0 over the span (GHz) | at least 4.0 | 7.9412 | 5.1319 | 12.4087 | transistors |
-| band_overlap (%) | at least 5 | 126.87 | 84.30 | 158.03 | transistors |
-| pushing, worse of DC and 100 MHz (%/%) | at most 0.3 | 0.0744 | 0.0871 | 0.0813 | transistors |
+| vco_low: lowest frequency of band 7 over the span (GHz) | at most 2.5 | 1.4130 | 1.0632 | 2.1155 | transistors |
+| vco_high: highest frequency of band 0 over the span (GHz) | at least 4.0 | 6.4497 | 4.5504 | 9.6098 | transistors |
+| band_overlap (%) | at least 5 | 22.95 | 15.22 | 27.34 | transistors |
+| pushing, worse of DC and 100 MHz (%/%) | at most 0.3 | 0.0229 | 0.0511 | 0.0178 | transistors |
 | div_chain: divider runs with a wrong ratio (project row) | 0 | 0 | 0 | 0 | transistors |
-| kv_4g: Kv at 4.0 GHz (GHz/V, project row, pending) | at most 12 | 31.90 | 17.47 | 51.48 | transistors |
-| lock_tt, lock: largest phase error over the last 20 cycles (ps) | at most 10 | 3.718 | 3.083 | 2.218 | settling run |
+| kv_4g: Kv at 4.0 GHz (GHz/V, project row) | at most 12 | 9.420 | 7.039 | 11.489 | transistors |
+| lock_tt, lock: largest phase error over the last 20 cycles (ps) | at most 10 | 3.237 | 1.472 | 3.017 | settling run |
 | lock_count: cycles with a wrong count | 0 | 0 | 0 | 0 | ten-cycle run |
 | lock_sign: cycles over 2 ps with wrong-sign charge | 0 | 0 | 0 | 0 | ten-cycle run |
-| agreement: model against the ten-cycle run, share of the 50 ps step (%) | at most 20 | 1.90 | 1.68 | 8.37 | model against transistors |
-| ripple_jitter (ps, pending) | at most 10 | 2.752 (`make ripple`, commit a9a61aa, outside sign-off) | not run | not run | transistors |
-| bandwidth: least and most of 12 values (MHz) | 5 to 20 | 6.05, 14.47 | 5.54, 17.80 | 6.94, 13.20 | model |
-| phase_margin: least of 12 values (deg) | at least 50 | 64.26 | 68.03 | 53.05 | model |
-| jitter: budget after the trim through the RTL (ps rms, estimate from device noise) | at most 5 at ss | 5.64 | 4.91 | 6.48 | model |
-| jitter_tt_ff, jitter_ss_margin (project rows, pending) | 5 at tt and ff, 4.0 at ss | 5.64 | 4.91 | 6.48 | model |
-| control_noise: control path at the nominal code (ps rms, project row, pending) | at most 2.0 at ss | 6.47 | 5.59 | 7.55 | model |
-| trimmed jitter with every flicker part ten times larger (ps rms) | | 7.08 | 6.60 | 7.51 | model |
-| trim_optimum (stretch): above the least of the sweep (%) | at most 10 | 0.70 | 2.69 | 0.71 | model |
-| relock: worst of N = 10 to 16 (ns) | at most 1000 | 576 | 628 | 496 | model |
-| monitor_3ps, monitor_8ps (%) | at most 25 | 5.63, 5.28 | 7.07, 5.13 | 3.71, 4.08 | model with transistor front-end figures |
+| agreement: model against the ten-cycle run, share of the 50 ps step (%) | at most 20 | 6.97 | 5.67 | 4.88 | model against transistors |
+| ripple_jitter (ps, pending) | at most 10 | not run on the second core | | | |
+| bandwidth: least and most of 12 values (MHz) | 5 to 20 | 9.37, 13.81 | 5.48, 9.28 | 11.88, 15.73 | model |
+| phase_margin: least of 12 values (deg) | at least 50 | 59.22 | 52.50 | 52.23 | model |
+| jitter: budget after the trim through the RTL (ps rms, estimate from device noise) | at most 5 at ss | 2.22 | 2.93 | 1.58 | model |
+| jitter_tt_ff, jitter_ss_margin (project rows) | 5 at tt and ff, 4.0 at ss | 2.22 | 2.93 | 1.58 | model |
+| control_noise: control path at the nominal code (ps rms, project row) | at most 2.0 at ss | 1.31 | 1.56 | 1.05 | model |
+| trimmed jitter with every flicker part ten times larger (ps rms) | | 2.37 | 3.18 | 1.71 | model |
+| trim_optimum (stretch): above the least of the sweep (%) | at most 10 | 0.70 | 0.77 | 0.00 | model |
+| relock: worst of N = 10 to 16 (ns) | at most 1000 | 380 | 540 | 324 | model |
+| monitor_3ps, monitor_8ps (%) | at most 25 | 4.38, 4.72 | 8.08, 5.68 | 5.33, 4.25 | model with transistor front-end figures |
+| pump_balance: worse pump's offset at zero mismatch (ps, project row, pending) | at most 1 | 1.75 | 1.69 | 0.52 | transistors |
+| pump_balance_spread: 3σ over ten seeds (ps, project row, pending) | at most 15 at tt | 47.6 | | | transistors |
+| lock_window_margin: lock_det's window less the spread and 15 ps (ps, project row) | at least 0 at tt | 15.4 | | | transistors |
 | logic_bench failures, logic_cases, logic_reset unknowns | 0, at least 8, 0 | 0, 25, 0 | | | RTL |
 | power, standby_power, flow rows | | not built | | | |
+
+### Phase noise by source
+
+The budget's share of each source at the nominal code (ICP2 = 54), N = 16, 4.0 GHz, integrated from 10 kHz to 125 MHz (model bench runs above), and the total at the code the trim through the RTL ends at. Each share is that source alone; a total is the quadrature sum of every source, the dividers, PFD and d2s included (each under 0.02 ps).
+
+| Source (ps rms) | tt | ss | ff |
+|---|---|---|---|
+| ring | 1.97 | 2.71 | 1.32 |
+| replica amplifier | 0.91 | 1.29 | 0.71 |
+| vbp buffer | 0.85 | 0.72 | 0.69 |
+| hold switch | 0.27 | 0.44 | 0.21 |
+| icp2 pump | 0.25 | 0.09 | 0.22 |
+| icp1 pump | 0.19 | 0.20 | 0.21 |
+| control path (pumps, bias, buffer, hold) | 1.31 | 1.56 | 1.05 |
+| total at the nominal code | 2.36 | 3.13 | 1.69 |
+| total at the trimmed code | 2.22 | 2.93 | 1.58 |
+
+![phase noise at ss](doc/plots/phase_noise_ss.png)
 
 ## Use
 
@@ -95,6 +116,7 @@ Other targets run outside CI:
 | `make ripple-sweep [BASE=FOLDER]` | ripple-on runs from the saved state of a tt ripple bench run, over frequency and amplitude, and `doc/plots/ripple_sweep.png` |
 | `make trim-plot [BASE=FOLDER]` | the trim through the RTL on a tt model bench run's budget tables, with the estimate at every code, and `doc/plots/trim_tt.png` |
 | `make crossings` | each block's shortest bench at the four crossings and at ss and ff, about 4 CPU hours |
+| `make ring-stop` | the closed loop in the model from a stopped ring at tt, ss and ff, through restart to relock, about 3 CPU minutes |
 
 CI runs `.ci/run`, which installs the pinned Python packages, checks the tools, runs `make test` and prints `signoff/pending`.
 

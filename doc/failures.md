@@ -202,3 +202,7 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **The settling run's ring load was the first core's.** Its deck carried the ring's gates on vbn and vbp as two fixed devices, 512 and 384 fins, written for the first ring; the second ring has 128 fins on vbp. The deck now takes both from the ring's netlist (`core_deck.ring_gate_loads`, with tests).
 - **The logic bench wrote pump codes outside the new window.** Its wake case wrote ICP2 = 30 and its bad-write case ICP2_MAX = 50, which the second core's window of 47 to 63 clamps or refuses. Both now take codes from the reset window (`KeptIcp2`, `LowMax` in `tb/logic/westrim_tb.sv`).
 - **Two model tests assumed icp1 at code 8.** Their leak currents were sized for 1.5 µA of icp1; they now scale with the product's code.
+- **The loop bench stopped in the first whole run on the second core.** Its ring gate loads looked for the ring in the bench's netlist, which signoff writes from the listed cells only, while the decks take `spice/ring.sp` by include. The loader now reads the ring from `spice/ring.sp` and its cells from the netlist, as the decks do (commit 93ebe0f).
+- **The model bench stopped at its trim in the same run.** The trim study's table reader asked for every code from 27, the first core's ICP2_MIN, while the budget now writes codes 47 to 63. It now reads from the reset ICP2_MIN (commit 32e7e38).
+- **Three fixes were lost between the second core's branches.** The pfd deck's −0.5 V sentinel and the pump input-load tests (branch pumps) and the amplifier headroom figures of `benches/bias_noise.py` (branch ring) were not in the joined branch, which had taken an earlier state of each; the pfd crossing at ff failed on the old sentinel again. They were taken back from their commits (e003beb, 562fadf).
+- **The model and loop benches' wall-clock limits fitted the first core only.** The second core's loop bench takes 69 to 73 CPU minutes a corner and the model bench up to 34, which under the whole run's eleven benches on eight cores would pass 90 and 40 minutes of wall clock. The limits are now 150 and 60 minutes; the CPU itself stands in `cpu_budget`.

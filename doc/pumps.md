@@ -84,8 +84,11 @@ All at tt, ten seeds of 15 mV sigma on every device of both pumps and the pfd (a
 | 2 | stacks of four 400 nm gates; dump buffer mirror a long stack and pair at 60 nm (four devices a side); flip-flops slvt too (up 48 ps) | 189, 62 | 6.3, 0.3 |
 | 3 | dump buffer pair sixteen one-fin devices a side; code switches at most 8 fins | 70, 31 | 7.6, 1.1 |
 | final | dump buffer mirror at 32 unit fins, so its offset stays within 2.4 mV at every corner (ss: +11.8 mV in attempt 3, icp1 balance 32 ps at ss) | 84, 30 | 5.1, 0.6 |
+| 4 | the second core: pumps at three and six units, icp1 at code 14 (8.8 µA) and icp2 at code 54 (65.6 µA), the second ring's lock bias (mismatch bench in the `make signoff` run of commit 93ebe0f) | 47.6, 24.9 | 0.47, −2.22 |
 
 A 15 mV shift on one gate of a leg now moves its current by 4% (top gate) or 1% (others), against 59% on the first pumps' leg, and a run with mismatch on the dump buffer alone (attempt 2's pumps) gave 160 ps (icp1) and 31 ps (icp2) at 3 sigma, nearly all of attempt 2's spread. The dump buffer holds dump at out, and its offset moves tn and tp by that offset at each switching; the charge of their load, about 5 to 7 fF with the code switches' drains, goes into the output. At 10 mV of offset that is 50 to 70 aC, and icp1 at 1.4 µA turns each aC into 0.7 ps, so the spread of icp1 is out of reach in this pump without one of: a cascode between the legs and tn and tp, which takes the legs' drains off the steering nodes (about 2 fF left) at the cost of about 80 mV of headroom; a dump buffer whose offset is trimmed or chopped; or icp1 raised with the lower Kv of the second core's ring, as the plan asks (4.5 µA at code 8 divides the ps by three). The pump bench's loop deck gave the first pumps' −12.3 ps at tt with junctions (`build/scratch/h_orig_tt`), where its README figure of 0.17 ps predates the junction areas.
+
+Attempt 4 raised icp1 six times over the first ring's, but the spread in ps fell only from 84 to 48, because the pumps at three and six units carry three and six times the switch and steering-node charge: the spread is about 0.42 fC at 3 sigma against 0.12 fC. So raising icp1 alone does not reach 15 ps, and the cascode between the legs and the steering nodes is the next attempt. lock_det's quiet window of 78 ps still holds the 47.6 ps spread with 15.4 ps to spare, so lock is declared under mismatch.
 
 ### PFD
 

@@ -202,6 +202,60 @@ We joined the ring, the stacked pumps at three and six units and the junction ar
 
 At ss the bandwidth is under 5 MHz and the margin under 50 degrees at ICP2_MIN (27), which is design review X2. With the tt and ss fits, `model/select_codes.py` finds icp1 codes 28, 28, 30 and 14 (N = 10, 12, 14, 16) and an icp2 window of 47 to 63, so a narrower trim range would hold both. At ff the bench stopped at its hold droop run, whose operating point with the stacked pump in standby does not converge at −40 °C (cp alone with en low and vbn at 0 fails at ff and converges at tt and ss). Standby ties on the pump's floating nodes (commit 6062774) make the pump alone converge at ff, but the hold droop run with the new bias generator still does not, so the ff column of this trial is open.
 
+## In the loop
+
+We landed the ring, bias generator, stacked pumps and junction areas together (commit 1821439), fitted the loop model at tt, ss and ff (`signoff sim signoff/westrim.toml model --corner C`, runs at commit 1821439's files, fits in `model/fits`), and let `model/select_codes.py` choose the pump codes from the three fits (commit 2d0f992): icp1 22, 20, 19 and 14 at N = 10, 12, 14 and 16, and an ICP2 window of 47 to 63 with the nominal code 54. This is the second recorded attempt at the loop rows on the second core. The narrower window answers design review X2: at ss the proportional path is weaker (Kp/Kv 0.27 against 0.40 at tt and ff), and the window starts where bandwidth and margin hold there with the selector's guard of 5.5 MHz and 52 degrees.
+
+Model bench (`signoff sim signoff/westrim.toml model --corner C` on commit b79b39c, fitted model from transistor runs):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band and Kv at N = 16 (GHz/V) | 1, 9.46 | 0, 7.11 | 4, 11.50 |
+| Kv at N = 10 (GHz/V) | 6.17 | 4.98 | 6.79 |
+| Kp/Kv at N = 16 | 0.400 | 0.267 | 0.401 |
+| icp1 and icp2 current a code at N = 16 (µA) | 0.630, 1.212 | 0.653, 1.040 | 0.963, 1.888 |
+| bandwidth, least and most of 12 values (MHz, 5 to 20) | 9.37, 13.81 | 5.48, 9.28 | 11.88, 15.73 |
+| phase margin, least of 12 values (deg, at least 50) | 59.22 | 52.50 | 52.23 |
+| relock, worst of N = 10 to 16 (ns, at most 1000) | 380 | 540 | 324 |
+| balance at zero mismatch, icp1 and icp2 (ps) | 0.31, −1.75 | 1.69, 0.83 | 0.00, −0.52 |
+| hold droop over 20 µs of standby (mV) | 0.125 | 0.046 | 0.187 |
+| jitter at the trimmed code (ps rms, estimate from device noise) | 2.22 | 2.93 | 1.58 |
+| control-path share at the nominal code (ps rms) | 1.31 | 1.56 | 1.05 |
+| trimmed jitter, every flicker part ten times larger (ps rms) | 2.37 | 3.18 | 1.71 |
+| trim excess over the least of the sweep (%) | 0.70 | 0.77 | 0.00 |
+| monitor error at 3 and 8 ps (%) | 4.38, 4.72 | 8.08, 5.68 | 5.33, 4.25 |
+| bench CPU (s) | 1582 | 1415 | 2015 |
+
+Loop bench (`signoff sim signoff/westrim.toml loop --corner C` on commit 93ebe0f; settling run with the behavioural oscillator and dividers and every other loop block on transistors, ten-cycle run on the loop-alone transistor core):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| final error, last 20 cycles (ps, at most 10) | 3.237 | 1.472 | 3.017 |
+| count and sign errors | 0, 0 | 0, 0 | 0, 0 |
+| agreement of model and ten-cycle run (%, at most 20) | 6.97 | 5.67 | 4.88 |
+| vctrl at the settled lock (V) | 0.372 | 0.295 | 0.364 |
+| fitted bandwidth and margin at the nominal codes (MHz, deg) | 10.54, 69.25 | 5.84, 57.41 | 13.18, 62.35 |
+| CPU of fit, settling run and ten-cycle run (s) | 153, 2473, 1620 | 118, 2936, 1056 | 176, 1982, 2217 |
+
+Every row that the first core met is met again, and the project rows `kv_4g`, `control_noise`, `jitter_tt_ff` and `jitter_ss_margin` are now met. The jitter at ss fell from 4.91 to 2.93 ps, mostly because the replica amplifier's share fell with Kv (5.09 to 1.29 ps at ss). The ring is now the largest share at every corner. `pump_balance` (1 ps at zero mismatch) misses at tt and ss by icp2 and icp1, and `pump_balance_spread` misses (section "Mismatch"); both stand in `signoff/pending`. X6, a pump reference that does not follow the tail current, is not built; the narrower window holds the rows at the three corners without it.
+
+### Stopped ring
+
+We checked in the model that a ring stopped below the span restarts and relocks without the control logic (design review W3). The behavioural oscillator takes an instance parameter `ustop`: below that value of vdd − vctrl its frequency falls to zero over about 2 mV and its phase stands still; at 0, the default, the law is unchanged. `make ring-stop` (`model/ring_stop.py`) starts the closed loop at N = 16 and the reset pump codes with vdd − vctrl = 0.15 V and the stop at the span's slow end, 0.25 V, from the fits in `model/fits`, over 400 reference cycles at a 1 ps step with each fit's leak. With no fb edge, the PFD holds up high after the first reference edge, so vctrl falls at icp1/C1 (0.73, 0.63 and 1.40 mV/ns at tt, ss and ff), and the ring then pulls in and locks in its own band. The band bits are tied and no logic runs in this deck, so no band search can take place, and the fast-end clamp is not in it either; vdd − vctrl never rose more than 4 mV past its lock value. The stop at 0.25 V is an assumption: on transistors the ring runs at both ends of every band's span, so its real stop lies lower and has not been measured (`ring_stop_transistors` in `signoff/pending`).
+
+Run: `make ring-stop` on commit e47ed46 (fitted model):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band held | 1 | 0 | 4 |
+| restart (ns from the start) | 138.2 | 158.9 | 72.3 |
+| relock within 10 ps (ns from the start) | 676.1 | 936.1 | 356.1 |
+| relock after restart (ns) | 537.9 | 777.2 | 283.8 |
+| final phase error (ps) | 0.80 | 2.20 | 0.58 |
+| CPU (s) | 50.9 | 50.5 | 48.1 |
+
+The restart comes 18 to 40 reference cycles after the start, before the logic's 64-cycle dead-ring count would fire; that comparison is arithmetic, not a run with the logic. From the ramp rates, a start more than about 190, 160 and 360 mV below the stop (tt, ss, ff) would pass that count first and send the logic into its preset path. While up is held, icp2 pulls vbp about 0.18 to 0.20 V below vctrl in the model's linear buffer; how the transistor bias generator behaves there is not shown.
+
 ## Mismatch
 
 The plan holds the pumps' static phase offset to 15 ps at 3σ over ten fixed seeds at tt, with lock_det's quiet window at least that spread plus 15 ps. The mismatch bench (`benches/mismatch.py`) is in the sign-off run (rows `pump_balance_spread` and `lock_window_margin`). On the first ring's bias the stacked pumps gave 84 ps (icp1) and 30 ps (icp2) after three recorded attempts (`doc/pumps.md`). On the second core, with icp1 at code 14 of three units and icp2 at code 54 of six, the sign-off run's bench at tt (`make signoff` on commit 93ebe0f, mismatch bench, transistors) gives:
