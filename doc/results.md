@@ -1,5 +1,6 @@
 # Results by run
 
+This note holds the first analog core's runs, which the second core replaced in `spice/` at commit 1821439. The second core's figures and their runs are in `doc/second_core.md` and the README.
 
 Each figure names the run that made it. "All-corner run" is `signoff sim signoff/westrim.toml BENCH` with no corner given, which runs the bench at tt, ss and ff side by side on the files of its time. "Transistors" means the ASAP7 schematic with wire loads, "settling run" the loop bench's run with the Verilog-A oscillator and XSPICE dividers and every other loop block on transistors, and "model" the fitted behavioural loop and its equations.
 

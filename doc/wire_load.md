@@ -1,5 +1,7 @@
 # Wire-load study
 
+This study ran on the first analog core. It has not run again on the second core, which replaced it in `spice/` at commit 1821439 (`crossings_second_core` in `signoff/pending`).
+
 On ASAP7 nothing analog is drawn, so no extracted netlist exists, and the wire load on every local net stands for layout. Each net carries cwire, 0.15 fF at every sign-off corner. For this study we doubled every such load to 0.3 fF and ran again every bench that judges a row, at tt, ss and ff. The model and loop benches measure the blocks again at the doubled loads, so the loop model is re-fitted from the gains measured there, and the loop's codes stay as they are.
 
 ## Runs
