@@ -6,9 +6,9 @@ The control logic (`rtl/westrim_ctrl.sv`) runs on ref_clk and is written through
 |---|---|---|---|---|
 | 0x00 | CTRL | rw | 0x03 | bit 0 trim enable, bit 1 monitor enable; bits 7 to 2 must be 0 |
 | 0x01 | SEL | rw | 3 | divider select, N = 2 x (5 + SEL); a write starts a full band search and loads ICP1 for the new N |
-| 0x02 | ICP1 | rw | 8 | integral pump code; a write of SEL loads the code for the new N (8 at every SEL) |
-| 0x03 | ICP2 | rw | 41 | proportional pump code, held within ICP2_MIN to ICP2_MAX; the trim writes its result here |
-| 0x04 | ICP2_MIN | rw | 27 | lowest code the trim may use |
+| 0x02 | ICP1 | rw | 14 | integral pump code; a write of SEL loads the code for the new N (22, 20, 19 and 14 at SEL 0 to 3) |
+| 0x03 | ICP2 | rw | 54 | proportional pump code, held within ICP2_MIN to ICP2_MAX; the trim writes its result here |
+| 0x04 | ICP2_MIN | rw | 47 | lowest code the trim may use |
 | 0x05 | ICP2_MAX | rw | 63 | highest code the trim may use |
 | 0x06 | MON_N | rw | 4 | monitor count N in units of 1024, 1 to 16 |
 | 0x07 | MON_M | rw | 200 | monitor M per 4096 counts of N, 1 to 255 |
