@@ -205,4 +205,6 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **The loop bench stopped in the first whole run on the second core.** Its ring gate loads looked for the ring in the bench's netlist, which signoff writes from the listed cells only, while the decks take `spice/ring.sp` by include. The loader now reads the ring from `spice/ring.sp` and its cells from the netlist, as the decks do (commit 93ebe0f).
 - **The model bench stopped at its trim in the same run.** The trim study's table reader asked for every code from 27, the first core's ICP2_MIN, while the budget now writes codes 47 to 63. It now reads from the reset ICP2_MIN (commit 32e7e38).
 - **Three fixes were lost between the second core's branches.** The pfd deck's −0.5 V sentinel and the pump input-load tests (branch pumps) and the amplifier headroom figures of `benches/bias_noise.py` (branch ring) were not in the joined branch, which had taken an earlier state of each; the pfd crossing at ff failed on the old sentinel again. They were taken back from their commits (e003beb, 562fadf).
+- **The pumps' spread under mismatch is still three times the plan's.** Attempts recorded: the first pumps 161 ps (icp1) at 3σ; stacked pumps 189, 70 and 84 ps on the first ring (attempts 1 to 3, `doc/pumps.md`); the second core at three and six units 47.6 ps (attempt 4, mismatch bench in the run of commit 93ebe0f), against 15. The pumps' switch and steering-node charge grew with their size, so the sixfold icp1 bought less than a factor of two. A cascode between the legs and the steering nodes is the next attempt (`pump_balance_spread` in `signoff/pending`).
+- **The pumps' balance at zero mismatch misses 1 ps.** First pumps −3.2 to 6.3 ps (about −12 with junctions); stacked pumps on the first ring 4.0, 9.6 and 14.7 ps; second core at the first codes 1.31, 2.81 and 0.73 ps; at the final codes 1.75, 1.69 and 0.52 ps (tt, ss, ff; model bench on commit b79b39c). icp2 at tt and icp1 at ss miss (`pump_balance` in `signoff/pending`).
 - **The model and loop benches' wall-clock limits fitted the first core only.** The second core's loop bench takes 69 to 73 CPU minutes a corner and the model bench up to 34, which under the whole run's eleven benches on eight cores would pass 90 and 40 minutes of wall clock. The limits are now 150 and 60 minutes; the CPU itself stands in `cpu_budget`.
