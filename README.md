@@ -45,7 +45,7 @@ The product netlists are the second analog core's (`doc/second_core.md`): a ring
 
 ## Results
 
-The figures below are from three sets of runs on the second core, which differ only in benches and comments that no figure reads: the `make signoff` run of commit 93ebe0f for the vco, mismatch and logic benches (its loop bench stopped on a deck error, mended in that commit), `signoff sim signoff/westrim.toml loop --corner C` on commit 93ebe0f, and `signoff sim signoff/westrim.toml model --corner C` on commit b79b39c. "Transistors" is the ASAP7 schematic with 0.15 fF on every local net and junction areas on every device, with the device model's default junction parameters of 0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias, since the kit's cards give none; flicker noise likewise takes the device model's default coefficients. "Settling run" is the loop bench's run with the Verilog-A oscillator and XSPICE dividers and every other loop block on transistors, "ten-cycle run" the loop-alone core of the whole transistor deck, and "model" the fitted loop and its equations. `doc/second_core.md` gives the second core's figures in detail. `doc/results.md` gives the first core's run detail, and `doc/wire_load.md` the first core's margins with every wire load doubled.
+Every figure below is from the CI run of commit ad76d60 (`.ci/run` on a clean clone, whose `signoff run` ran every bench that a row names at tt, ss and ff, 71.8 minutes on 8 cores and 338.0 CPU minutes). The same figures came from the separate runs that `doc/second_core.md` names. "Transistors" is the ASAP7 schematic with 0.15 fF on every local net and junction areas on every device, with the device model's default junction parameters of 0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias, since the kit's cards give none; flicker noise likewise takes the device model's default coefficients. "Settling run" is the loop bench's run with the Verilog-A oscillator and XSPICE dividers and every other loop block on transistors, "ten-cycle run" the loop-alone core of the whole transistor deck, and "model" the fitted loop and its equations. `doc/second_core.md` gives the second core's figures in detail. `doc/results.md` gives the first core's run detail, and `doc/wire_load.md` the first core's margins with every wire load doubled.
 
 | Row | Limit | tt | ss | ff | Kind |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The figures below are from three sets of runs on the second core, which differ o
 
 ### Phase noise by source
 
-The budget's share of each source at the nominal code (ICP2 = 54), N = 16, 4.0 GHz, integrated from 10 kHz to 125 MHz (model bench runs above), and the total at the code the trim through the RTL ends at. Each share is that source alone; a total is the quadrature sum of every source, the dividers, PFD and d2s included (each under 0.02 ps).
+The budget's share of each source at the nominal code (ICP2 = 54), N = 16, 4.0 GHz, integrated from 10 kHz to 125 MHz (model bench in the same CI run), and the total at the code the trim through the RTL ends at. Each share is that source alone; a total is the quadrature sum of every source, the dividers, PFD and d2s included (each under 0.02 ps).
 
 | Source (ps rms) | tt | ss | ff |
 |---|---|---|---|
