@@ -59,7 +59,7 @@ Every figure below is from the CI run of commit ad76d60 (`.ci/run` on a clean cl
 | lock_count: cycles with a wrong count | 0 | 0 | 0 | 0 | ten-cycle run |
 | lock_sign: cycles over 2 ps with wrong-sign charge | 0 | 0 | 0 | 0 | ten-cycle run |
 | agreement: model against the ten-cycle run, share of the 50 ps step (%) | at most 20 | 6.97 | 5.67 | 4.88 | model against transistors |
-| ripple_jitter (ps, pending) | at most 10 | not run on the second core | | | |
+| ripple_jitter (ps, pending) | at most 10 | not measured on the second core (a tt run outside sign-off was stopped after its settle) | | | |
 | bandwidth: least and most of 12 values (MHz) | 5 to 20 | 9.37, 13.81 | 5.48, 9.28 | 11.88, 15.73 | model |
 | phase_margin: least of 12 values (deg) | at least 50 | 59.22 | 52.50 | 52.23 | model |
 | jitter: budget after the trim through the RTL (ps rms, estimate from device noise) | at most 5 at ss | 2.22 | 2.93 | 1.58 | model |
@@ -92,6 +92,10 @@ The budget's share of each source at the nominal code (ICP2 = 54), N = 16, 4.0 G
 | total at the trimmed code | 2.22 | 2.93 | 1.58 |
 
 ![phase noise at ss](doc/plots/phase_noise_ss.png)
+
+### Crossings
+
+Each block's shortest bench ran once at ss, −40 °C; ff, 125 °C, 0.665 V; ss with R and C at −20%; and ff with R and C at +20%, outside CI (transistors, `benches/crossings.py` on commit 77f040a's files; the table is in `doc/second_core.md`, section "Crossings of every block"). Every block works at every crossing, with two exceptions. The cp deck at ss with R and C −20% stopped on a timestep failure. The kick bench's quick band-overlap estimate gives 3.79% there, while the vco bench, which judges the row, gives 8.00%. Both stand in `signoff/pending`. The oscillator rows hold at all four crossings: band 7's slow end is at most 2.349 GHz, band 0's fast end at least 4.654 GHz, overlap at least 8.00%, and the least cell gain 1.69.
 
 ## Use
 

@@ -256,6 +256,36 @@ Run: `make ring-stop` on commit e47ed46 (fitted model):
 
 The restart comes 18 to 40 reference cycles after the start, before the logic's 64-cycle dead-ring count would fire; that comparison is arithmetic, not a run with the logic. From the ramp rates, a start more than about 190, 160 and 360 mV below the stop (tt, ss, ff) would pass that count first and send the logic into its preset path. While up is held, icp2 pulls vbp about 0.18 to 0.20 V below vctrl in the model's linear buffer; how the transistor bias generator behaves there is not shown.
 
+## Crossings of every block
+
+Each block's shortest bench ran once at ss and ff and at the four crossings, outside CI (`python3 benches/crossings.py --bench B --run R`, runs side by side on commit 77f040a's files, table by `python3 benches/crossings.py --table-only` from the runs' records; transistors). The vco and clamp runs at the crossings are those of commit 562fadf, whose ring and bias differ from the product's only in comments. As for the first core, signoff refuses `--at rscale` and `--at cscale` for a deck bench, so for the R and C crossings of a deck bench the deck that signoff wrote at ss or ff ran with its rscale and cscale changed ("stand-in").
+
+| Bench | ss | ff | ss, −40 °C | ff, 125 °C, 0.665 V | ss, R and C −20% | ff, R and C +20% |
+|---|---|---|---|---|---|---|
+| refbuf | works | works | works | works | works (stand-in) | works (stand-in) |
+| pfd | works | works | works | works | works (stand-in) | works (stand-in) |
+| cp | works | works | works | works | fails (stand-in) | works (stand-in) |
+| hold | works | works | works | works | works (stand-in) | works (stand-in) |
+| lock_det | works | works | works | works | works (stand-in) | works (stand-in) |
+| delay_cell | works | works | works | works | works (stand-in) | works (stand-in) |
+| d2s | works | works | works | works | works (stand-in) | works (stand-in) |
+| div2 | works | works | works | works | works (stand-in) | works (stand-in) |
+| div58 | works | works | works | works | works (stand-in) | DIV58_FF_RC |
+| kick | works | works | works | works | misses band overlap | works |
+| clamp | works | works | works | works | works | works |
+| vco | works | works | works | works | works | works |
+| monitor_fe | works | works | works | works | works | works |
+
+The runs took 642 CPU minutes. Two cases fail, and both stand in `signoff/pending`:
+- **cp at ss with R and C −20%.** The stand-in deck stopped at 8.4 ns with a timestep too small at the pump's supply source, so no figure came out. The cause has not been found (`crossing_cp_ss_rc_low`).
+- **kick at ss with R and C −20%.** The kick bench's quick estimate of band overlap is 3.79%, against 5. The vco bench, which judges the row, gives 8.00% at that crossing (section "Crossings" above). Both are the smallest overlap of any case (design review X3).
+
+The other findings:
+- **lock_det.** At ss, −40 °C, at ff, 125 °C, 0.665 V, and at ss with R and C −20%, lock_det raises no flag at 30 or 60 ps of phase error. Its window moves with the corner, as on the first core, and no row of the specification judges it there.
+- **monitor_fe.** The comparator's untrimmed offset is 3.5 to 4.3 ps at the three slow or hot crossings, against the fine range's 3 ps budget (`comparator_offset`). At ss, −40 °C the largest fine step is 0.87 ps and the largest coarse step 18.8 ps, against budgets of 0.8 and 15 ps. At ff with R and C +20% the largest fine step is 0.84 ps.
+
+The wire-load study has not run on the second core.
+
 ## Mismatch
 
 The plan holds the pumps' static phase offset to 15 ps at 3σ over ten fixed seeds at tt, with lock_det's quiet window at least that spread plus 15 ps. The mismatch bench (`benches/mismatch.py`) is in the sign-off run (rows `pump_balance_spread` and `lock_window_margin`). On the first ring's bias the stacked pumps gave 84 ps (icp1) and 30 ps (icp2) after three recorded attempts (`doc/pumps.md`). On the second core, with icp1 at code 14 of three units and icp2 at code 54 of six, the sign-off run's bench at tt (`make signoff` on commit 93ebe0f, mismatch bench, transistors) gives:
