@@ -270,13 +270,13 @@ Each block's shortest bench ran once at ss and ff and at the four crossings, out
 | delay_cell | works | works | works | works | works (stand-in) | works (stand-in) |
 | d2s | works | works | works | works | works (stand-in) | works (stand-in) |
 | div2 | works | works | works | works | works (stand-in) | works (stand-in) |
-| div58 | works | works | works | works | works (stand-in) | DIV58_FF_RC |
+| div58 | works | works | works | works | works (stand-in) | works (stand-in) |
 | kick | works | works | works | works | misses band overlap | works |
 | clamp | works | works | works | works | works | works |
 | vco | works | works | works | works | works | works |
 | monitor_fe | works | works | works | works | works | works |
 
-The runs took 642 CPU minutes. Two cases fail, and both stand in `signoff/pending`:
+The runs took 654 CPU minutes. Two cases fail, and both stand in `signoff/pending`:
 - **cp at ss with R and C −20%.** The stand-in deck stopped at 8.4 ns with a timestep too small at the pump's supply source, so no figure came out. The cause has not been found (`crossing_cp_ss_rc_low`).
 - **kick at ss with R and C −20%.** The kick bench's quick estimate of band overlap is 3.79%, against 5. The vco bench, which judges the row, gives 8.00% at that crossing (section "Crossings" above). Both are the smallest overlap of any case (design review X3).
 
