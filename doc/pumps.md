@@ -4,7 +4,7 @@
 
 We rebuilt cp with every current device as a stack of four gates of 400 nm, with unit fins per unit of current: the pmos diode that takes the reference from the ring-tail mirror (16 units), the sink diode (16), the replica legs (8 and 8), the amplifier tail (16), the dump buffer's tail (96) and every leg (2^b units for bit b). Mirror masters, replica and legs therefore run at one density, and `unit` now scales every device's fins, so icp1 (unit 1) and icp2 (unit 2) run at the same density too. At the tt lock bias a unit runs at gm/Id of about 14 /V (nmos) and 10 /V (pmos), against about 31 /V before; 9 and 5 /V at ss, 19 and 14 /V at ff. The ring-tail mirror (Nmref) and the steering switches are unchanged, so the pumps still track the ring's bias and load the pfd as before.
 
-These pumps are not in `spice/` yet. They are kept at commit e003beb and land with the second core, because on the first ring their balance at zero mismatch misses its row (below).
+These pumps are in `spice/` with the second core since commit 1821439, at three units (icp1) and six (icp2). The figures below were made on the first ring at commit e003beb unless a row says otherwise; the second core's are in `doc/second_core.md`.
 
 Each leg's code switch now sits between the steering node (tn or tp) and the leg's stack, so an off stack holds its inner nodes at the rail; with the switch at the source the off stacks' nodes floated and every operating point needed gmin stepping with singular-matrix warnings. A code switch takes at most 8 fins, since its drain loads tn or tp.
 

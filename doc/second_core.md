@@ -167,7 +167,7 @@ The bias pole stays above 50 MHz, five times the loop's planned unity gain, at e
 
 ## Review findings on the ring and bias
 
-The review of this plan (findings X1 to X9) was answered as follows. X2, X6 and X8 belong to the pumps, the PFD and the loop, which are redone in the next step.
+The review of this plan (findings X1 to X9) was answered as follows. X2, X6 and X8 belong to the pumps, the PFD and the loop; their answers are in `doc/design_review.rst` and the section "In the loop" below.
 
 | ID | Failing case as stated | What we did | Run that shows it |
 |---|---|---|---|
