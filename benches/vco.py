@@ -38,15 +38,19 @@ DIV_SEL = 0
 DIV_RATIO = 2 * (5 + DIV_SEL)
 RELEASE = 0.5e-9  # rst falls after the ring's first edges in every band
 # The second fb edge comes 18.4 to 19.4 ring periods after the release at tt, later at higher
-# frequency, so 21.5 ring periods hold it with the ring edge after it. The run is 7% longer for the
-# error of the guessed frequency.
-FB_PERIODS = 2.3  # run length after the release, in fb periods
+# frequency, so 21.5 ring periods hold it with the ring edge after it. The run is 4.7% longer for
+# the error of the guessed frequency, and a guess that still falls short repeats the run.
+FB_PERIODS = 2.25  # run length after the release, in fb periods
 FB_NEEDED = 2.15  # shortest window that still holds two fb rising edges
 DIV_TOLERANCE = 0.25  # ring periods, half of a slip by one ring half-period
 GUESS = (1.0e9, 4.0e9)  # band 0 guess runs, below every corner's band 0
 GUESS_PERIODS = 4  # a few percent is enough for the divider run's length
 GUESS_MARGIN = 0.98
-BAND_RATIO = 0.93  # next band's frequency over this band's
+# Band 1 runs at 0.797 to 0.832 of band 0 at tt, ss and ff. From band 2 on, the period grows by a
+# nearly even step a band, and a step 10% longer than the last one gives a guess from 1.4% low
+# to 0.9% high. A guess above the frequency that FB_NEEDED allows repeats the divider run.
+FIRST_BAND_RATIO = 0.80
+PERIOD_STEP_MARGIN = 1.1
 
 # TIME STEP
 # Trap at 50 steps a cycle for frequency, capped per corner where the models return NaN, for the
@@ -331,6 +335,25 @@ def settled_edge(edges, tolerance=0.01, tail=5):
     return float(edges[0] if off.size == 0 else edges[off[-1] + 1])
 
 
+def next_band_guess(table, band):
+    """Frequencies (slow, fast) that size the divider runs of band + 1, from the measured bands
+    0 to band: the last period step extrapolated PERIOD_STEP_MARGIN long, or FIRST_BAND_RATIO
+    below the last band where no step is known or the last step does not slow the ring."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 2 or not 0 <= band < table.shape[0]:
+        raise measure.MeasureError(f"band table of shape {table.shape} has no band {band}")
+    known = table[:band + 1]
+    if not np.all(np.isfinite(known)) or np.any(known <= 0):
+        raise measure.MeasureError(f"bands 0 to {band} must hold positive frequencies")
+    fallback = FIRST_BAND_RATIO * known[band]
+    if band == 0:
+        return tuple(fallback)
+    periods = 1 / known[band - 1:]
+    step = periods[1] - periods[0]
+    guess = 1 / (periods[1] + PERIOD_STEP_MARGIN * np.maximum(step, 0.0))
+    return tuple(np.where(step > 0, guess, fallback))
+
+
 def band_guess(table, f):
     """Band whose log-interpolated control for f lies nearest mid-span, and that control."""
     table = np.asarray(table, dtype=float)
@@ -447,7 +470,8 @@ def main():
             if chain_fault or half_fault:
                 print(f"{name}: divider fault (div2 {int(half_fault)}, chain {int(chain_fault)})",
                       file=sys.stderr)
-        guess = tuple(BAND_RATIO * table[band])
+        if band + 1 < len(BANDS):
+            guess = next_band_guess(table, band)
     print(f"f_min_ghz = {table[:, 0].min() / 1e9:.4f}")
     print(f"f_max_ghz = {table[:, 1].max() / 1e9:.4f}")
     print(f"band_overlap_pct = {measure.band_overlap_pct(table):.2f}")

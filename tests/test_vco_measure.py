@@ -333,6 +333,66 @@ def test_garbled_band_table_fails(table):
         vco.band_guess(table, 4e9)
 
 
+# NEXT BAND GUESS
+
+# Periods 200 and 250 ps at the slow end, 100 and 120 ps at the fast end.
+TWO_BANDS = [(5e9, 10e9), (4e9, 1 / 120e-12)]
+
+
+def test_next_band_extrapolates_the_last_step():
+    slow, fast = vco.next_band_guess(TWO_BANDS, 1)
+    assert 1 / slow == pytest.approx(250e-12 + 1.1 * 50e-12, rel=1e-12)
+    assert 1 / fast == pytest.approx(120e-12 + 1.1 * 20e-12, rel=1e-12)
+
+
+def test_next_band_uses_the_last_two_bands():
+    # A step taken from bands 0 and 1 (50 ps) instead of 1 and 2 (100 ps) lands elsewhere.
+    table = TWO_BANDS + [(1 / 350e-12, 1 / 200e-12)]
+    slow, fast = vco.next_band_guess(table, 2)
+    assert 1 / slow == pytest.approx(350e-12 + 1.1 * 100e-12, rel=1e-12)
+    assert 1 / fast == pytest.approx(200e-12 + 1.1 * 80e-12, rel=1e-12)
+
+
+def test_next_band_from_band_0_takes_the_ratio():
+    slow, fast = vco.next_band_guess(TWO_BANDS, 0)
+    assert (slow, fast) == pytest.approx((0.80 * 5e9, 0.80 * 10e9), rel=1e-12)
+
+
+def test_next_band_falls_back_where_the_ring_does_not_slow():
+    # Fast end: band 1 runs faster than band 0, so its step is no guide.
+    slow, fast = vco.next_band_guess([(5e9, 8e9), (4e9, 9e9)], 1)
+    assert 1 / slow == pytest.approx(250e-12 + 1.1 * 50e-12, rel=1e-12)
+    assert fast == pytest.approx(0.80 * 9e9, rel=1e-12)
+
+
+def read_bands():
+    rows = (Path(__file__).parent / "cases/vco_bands.csv").read_text().split()[1:]
+    tables = {}
+    for row in rows:
+        corner, band, slow, fast = row.split(",")
+        tables.setdefault(corner, []).append((float(slow) * 1e9, float(fast) * 1e9))
+    return tables
+
+
+# Bands measured at tt, ss and ff: every guess leaves the divider run long enough.
+@pytest.mark.parametrize("corner, table", sorted(read_bands().items()))
+def test_next_band_guess_holds_two_fb_periods(corner, table):
+    table = np.array(table)
+    for band in range(len(table) - 1):
+        guess = np.array(vco.next_band_guess(table, band))
+        held = vco.FB_PERIODS * table[band + 1] / guess
+        assert np.all(held >= vco.FB_NEEDED), (corner, band, held)
+        assert np.all(held < 1.1 * vco.FB_NEEDED), (corner, band, held)
+
+
+@pytest.mark.parametrize("table, band", [
+    ([(5e9, np.nan), (4e9, 8e9)], 1), ([(5e9, 9e9), (-4e9, 8e9)], 1), (TWO_BANDS, 2),
+    (TWO_BANDS, -1), ([5e9, 9e9], 0), ([(5e9, 9e9, 1e9)], 0)])
+def test_garbled_next_band_input_fails(table, band):
+    with pytest.raises(MeasureError):
+        vco.next_band_guess(table, band)
+
+
 # The known points bend, so a step from any but the nearest bracket lands elsewhere.
 @pytest.mark.parametrize("known", [
     [(0.25, 2e9), (0.45, 6e9), (0.30, 3.5e9), (0.40, 4.5e9)],
