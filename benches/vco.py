@@ -256,11 +256,14 @@ class Oscillator:
 
     def frequency(self, name, dv, band, vdd_scale=1.0, f_guess=4e9, periods=PERIODS, step=None):
         # A guess far above the real frequency leaves too few edges, so the run is repeated
-        # once at a third of the guess.
-        for _ in range(2):
-            data = self.run(name, dv, band, vdd_scale, periods=periods, f_guess=f_guess, step=step)
+        # once at a third of the guess, under its own name so that its cost shows in the logs.
+        for attempt in range(2):
+            run_name = name if attempt == 0 else f"{name}_r{attempt}"
+            data = self.run(run_name, dv, band, vdd_scale, periods=periods, f_guess=f_guess,
+                            step=step)
             edges = ring_edges(data, SETTLE, required=0)
             if edges.size >= MIN_EDGES:
+                self.steps[name] = self.steps[run_name]
                 return measure.frequency(edges), data, edges
             f_guess /= 3
         raise measure.MeasureError(f"{name}: only {edges.size} ring edges")
@@ -269,9 +272,10 @@ class Oscillator:
         # The run ends FB_PERIODS fb periods after the release at the guessed frequency, so a
         # guess well above the real frequency is repeated at the measured one.
         self.require(CHAIN_BLOCKS)
-        for _ in range(3):
+        for attempt in range(3):
             stop = RELEASE + FB_PERIODS * DIV_RATIO / f_guess
-            data = self.run(name, dv, band, f_guess=f_guess, stop=stop, divider=True)
+            data = self.run(name if attempt == 0 else f"{name}_r{attempt}", dv, band,
+                            f_guess=f_guess, stop=stop, divider=True)
             edges = ring_edges(data, SETTLE, required=0)
             if edges.size < MIN_EDGES:
                 f_guess /= 3

@@ -711,3 +711,49 @@ def test_matched_frequencies_leave_equal_steps_alone():
     runs = [dict(name="lo", dv=0.29, band=0), dict(name="hi", dv=0.31, band=0)]
     vco.matched_frequencies(osc, runs)
     assert len(osc.calls) == 2
+
+
+# REPEATED RUNS
+
+def named_oscillator(monkeypatch, edges_of):
+    """Oscillator whose runs record their names and steps, and whose ring edges come from edges_of(stop)."""
+    osc = vco.Oscillator.__new__(vco.Oscillator)
+    osc.steps, osc.names = {}, []
+
+    def fake_run(name, dv, band, vdd_scale=1.0, periods=vco.PERIODS, f_guess=4e9, stop=None,
+                 divider=False, step=None):
+        stop = vco.SETTLE + periods / f_guess if stop is None else stop
+        osc.names.append(name)
+        osc.steps[name] = 1e-12 * len(osc.names)
+        return {"stop": stop}
+    monkeypatch.setattr(osc, "run", fake_run)
+    monkeypatch.setattr(osc, "require", lambda blocks: None)
+    monkeypatch.setattr(vco, "ring_edges", lambda data, after, required=0: edges_of(data["stop"]))
+    return osc
+
+
+def edges_at(f):
+    return lambda stop: np.arange(vco.SETTLE + 10 * PS, stop, 1 / f)
+
+
+def test_repeated_frequency_run_keeps_its_own_name(monkeypatch):
+    # A 12 GHz guess leaves three 4 GHz edges; the repeat at 4 GHz holds eight.
+    osc = named_oscillator(monkeypatch, edges_at(4e9))
+    f, _, _ = osc.frequency("x", 0.35, 0, f_guess=12e9)
+    assert f == pytest.approx(4e9, rel=1e-9)
+    assert osc.names == ["x", "x_r1"]
+    assert osc.steps["x"] == osc.steps["x_r1"] == 2e-12
+
+
+def test_repeated_divider_run_keeps_its_own_name(monkeypatch):
+    osc = named_oscillator(monkeypatch, edges_at(4e9))
+    f, data = osc.divided("b0_slow", 0.25, 0, 8e9)
+    assert f == pytest.approx(4e9, rel=1e-9)
+    assert osc.names == ["b0_slow", "b0_slow_r1"]
+    assert (data["stop"] - vco.RELEASE) * f >= vco.FB_NEEDED * vco.DIV_RATIO
+
+
+def test_divider_run_at_a_good_guess_runs_once(monkeypatch):
+    osc = named_oscillator(monkeypatch, edges_at(4e9))
+    osc.divided("b0_slow", 0.25, 0, 4e9)
+    assert osc.names == ["b0_slow"]
