@@ -55,12 +55,16 @@ PERIOD_STEP_MARGIN = 1.1
 # TIME STEP
 # Trap at 50 steps a cycle for frequency, capped per corner where the models return NaN, for the
 # divider decks and for the others. The band 7 divider deck runs at 4 ps at tt and ss and at 3 ps
-# at ff, and stops at 6 ps at tt and 4 ps at ff. At ff six in ten of the other decks stopped at
-# 3 ps, so they take 2 ps. A run that stops is retried at half the step. kick.py and loop.py keep
-# the 2 ps they were tuned with.
+# at ff, and stops at 6 ps at tt and 4 ps at ff. Every deck without div58 from the CI run of
+# ad76d60 ran to its stop again at 6 ps (or 50 steps a cycle) at tt and ss and at 3 and 4 ps at
+# ff, with pushing within its fit's error. A run that stops is retried at half the step. kick.py
+# and loop.py keep the 2 ps they were tuned with.
+# Kv keeps the finer step it was signed off at: at the coarser step it reads 0.2 to 0.3% lower,
+# the trap rule's own error, against a margin of 4% at ff.
 STEPS_PER_CYCLE = 50
 KEEP_STEP = 2e-12
-MAX_STEP = {"tt": (4e-12, 4e-12), "ss": (4e-12, 4e-12), "ff": (3e-12, 2e-12)}
+MAX_STEP = {"tt": (4e-12, 6e-12), "ss": (4e-12, 6e-12), "ff": (3e-12, 4e-12)}
+KV_MAX_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 2e-12}
 
 BLOCKS = ("delay_cell", "bias_gen", "hold", "d2s", "div2")  # every run
 CHAIN_BLOCKS = ("div58",)  # divider runs
@@ -442,7 +446,7 @@ def operating_point(osc, target, table, points=None):
 
 def main():
     env = spice_run.environment()
-    if env.corner not in MAX_STEP:
+    if env.corner not in MAX_STEP or env.corner not in KV_MAX_STEP:
         raise SimError(f"no maximum step for corner {env.corner}")
     chain_step, max_step = MAX_STEP[env.corner]
     osc = Oscillator(max_step, chain_step)
@@ -450,6 +454,7 @@ def main():
     vdd = osc.vdd
     print(f"max_step_ps = {osc.max_step * 1e12:.2f}")
     print(f"chain_max_step_ps = {osc.chain_step * 1e12:.2f}")
+    print(f"kv_max_step_ps = {KV_MAX_STEP[env.corner] * 1e12:.2f}")
     phase = Phases()
 
     # BAND SWEEP WITH THE DIVIDER CHAIN
@@ -512,9 +517,10 @@ def main():
             if power <= 0:
                 raise SimError(f"ring and bias supply current has the wrong sign ({power:.3e} W)")
             print(f"ring_bias_power_mw = {power * 1e3:.3f}")
+            kv_step = min(KV_MAX_STEP[env.corner], 1 / f0 / STEPS_PER_CYCLE)
             f_lo, f_hi = matched_frequencies(osc, [
-                dict(name="kv_lo", dv=dv - KV_STEP, band=band, f_guess=f0),
-                dict(name="kv_hi", dv=dv + KV_STEP, band=band, f_guess=f0)])
+                dict(name="kv_lo", dv=dv - KV_STEP, band=band, f_guess=f0, step=kv_step),
+                dict(name="kv_hi", dv=dv + KV_STEP, band=band, f_guess=f0, step=kv_step)])
             print(f"kv_ghz_per_v = {(f_hi - f_lo) / (2 * KV_STEP) / 1e9:.3f}")
 
         f_up, f_dn = matched_frequencies(osc, [
