@@ -116,6 +116,14 @@ logic-synth:
 crossings: setup
 	$(PYTHON) benches/crossings.py
 
+# CROSSING ROWS
+# The crossing cases kept as rows (signoff/crossings.toml): the vco, clamp and pump benches at
+# the four crossings, as their own sign-off run into build/signoff/crossings.
+.PHONY: crossings-signoff
+
+crossings-signoff: setup model
+	signoff run signoff/crossings.toml
+
 # RIPPLE SWEEP
 # Ripple-on runs of the whole deck at tt, each from the saved state of a ripple bench run
 # (BASE, or a fresh tt bench run), two side by side, several CPU hours in all. The bench's status

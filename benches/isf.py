@@ -490,7 +490,7 @@ def kick_run(env, workdir, band, vc_lock, period):
     """The staged kick transient: its data, its KickPlan and the maximum step it ran at."""
     # At tt the 4 ps of the vco bench stopped this run at 22.5 ns with a NaN at the bias
     # generator's enable node, so the kicks keep the kick bench's 2 ps at every corner.
-    step = min(vco.KEEP_STEP, vco.MAX_STEP[env.corner][1], period / vco.STEPS_PER_CYCLE)
+    step = min(vco.KEEP_STEP, vco.MAX_STEP[env.process][1], period / vco.STEPS_PER_CYCLE)
     slots = KICKS + 3
     # The run's end leaves room for the longest settling wait before the first kick; the last
     # stage ends the run before it.
@@ -531,8 +531,8 @@ def ring_noise(env, item):
     is the same with each output's whole flicker density taken as one source of its own.
     """
     band, f_lock, vc_lock = _item_figures(item)
-    if env.corner not in vco.MAX_STEP:
-        raise SimError(f"no maximum step for corner {env.corner}")
+    if env.process not in vco.MAX_STEP:
+        raise SimError(f"no maximum step for process {env.process}")
     cpu_start = spice_run.cpu_seconds()
     workdir = Path(env.workdir) / ("ring_noise" if getattr(item, "n", 16) == 16 else f"ring_noise{item.n}")
     workdir.mkdir(parents=True, exist_ok=True)

@@ -138,6 +138,7 @@ def corner_environment(corner, folder):
         "SIGNOFF_NETLIST": str(folder / "cells.spice"),
         "SIGNOFF_DIR": str(folder),
         "SIGNOFF_CORNER": corner,
+        "SIGNOFF_PROCESS": corner,
         "SIGNOFF_VDD": str(entry["vdd"]),
         "SIGNOFF_RSCALE": str(params["rscale"]),
         "SIGNOFF_CSCALE": str(params["cscale"]),

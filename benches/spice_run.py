@@ -23,6 +23,7 @@ class Env:
     rscale: float
     cscale: float
     cwire: float
+    process: str
 
 
 PATHS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
@@ -30,7 +31,7 @@ NUMBERS = ("SIGNOFF_VDD", "SIGNOFF_RSCALE", "SIGNOFF_CSCALE", "SIGNOFF_CWIRE")
 
 
 def environment(need_netlist=True):
-    names = [name for name in PATHS + ("SIGNOFF_CORNER",) + NUMBERS
+    names = [name for name in PATHS + ("SIGNOFF_CORNER", "SIGNOFF_PROCESS") + NUMBERS
              if need_netlist or name != "SIGNOFF_NETLIST"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
@@ -49,7 +50,8 @@ def environment(need_netlist=True):
                corner=os.environ["SIGNOFF_CORNER"],
                rscale=values["SIGNOFF_RSCALE"],
                cscale=values["SIGNOFF_CSCALE"],
-               cwire=values["SIGNOFF_CWIRE"])
+               cwire=values["SIGNOFF_CWIRE"],
+               process=os.environ["SIGNOFF_PROCESS"])
 
 
 # RUNS

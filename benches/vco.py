@@ -446,15 +446,16 @@ def operating_point(osc, target, table, points=None):
 
 def main():
     env = spice_run.environment()
-    if env.corner not in MAX_STEP or env.corner not in KV_MAX_STEP:
-        raise SimError(f"no maximum step for corner {env.corner}")
-    chain_step, max_step = MAX_STEP[env.corner]
+    # Steps follow the process, so a corner of another configuration at that process runs too.
+    if env.process not in MAX_STEP or env.process not in KV_MAX_STEP:
+        raise SimError(f"no maximum step for process {env.process}")
+    chain_step, max_step = MAX_STEP[env.process]
     osc = Oscillator(max_step, chain_step)
     osc.require(CHAIN_BLOCKS)
     vdd = osc.vdd
     print(f"max_step_ps = {osc.max_step * 1e12:.2f}")
     print(f"chain_max_step_ps = {osc.chain_step * 1e12:.2f}")
-    print(f"kv_max_step_ps = {KV_MAX_STEP[env.corner] * 1e12:.2f}")
+    print(f"kv_max_step_ps = {KV_MAX_STEP[env.process] * 1e12:.2f}")
     phase = Phases()
 
     # BAND SWEEP WITH THE DIVIDER CHAIN
@@ -517,7 +518,7 @@ def main():
             if power <= 0:
                 raise SimError(f"ring and bias supply current has the wrong sign ({power:.3e} W)")
             print(f"ring_bias_power_mw = {power * 1e3:.3f}")
-            kv_step = min(KV_MAX_STEP[env.corner], 1 / f0 / STEPS_PER_CYCLE)
+            kv_step = min(KV_MAX_STEP[env.process], 1 / f0 / STEPS_PER_CYCLE)
             f_lo, f_hi = matched_frequencies(osc, [
                 dict(name="kv_lo", dv=dv - KV_STEP, band=band, f_guess=f0, step=kv_step),
                 dict(name="kv_hi", dv=dv + KV_STEP, band=band, f_guess=f0, step=kv_step)])

@@ -28,7 +28,7 @@ def netlist(tmp_path, blocks=core_deck.BLOCKS, include=False, name="netlist.sp")
 
 def env(tmp_path, **changes):
     values = dict(header=tmp_path / "header.sp", netlist=netlist(tmp_path), workdir=tmp_path,
-                  vdd=VDD, corner="tt", rscale=1.0, cscale=1.0, cwire=0.15e-15)
+                  vdd=VDD, corner="tt", process="tt", rscale=1.0, cscale=1.0, cwire=0.15e-15)
     values.update(changes)
     return Env(**values)
 

@@ -400,7 +400,8 @@ def stub_env(tmp_path, blocks):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {b} a b\n.ends {b}\n" for b in blocks))
     return frontend.spice_run.Env(header=tmp_path / "header.sp", netlist=netlist, workdir=tmp_path,
-                                  vdd=0.7, corner="tt", rscale=1.0, cscale=1.0, cwire=1.5e-16)
+                                  vdd=0.7, corner="tt", process="tt", rscale=1.0, cscale=1.0,
+                                  cwire=1.5e-16)
 
 
 def test_d2s_from_netlist_or_repository(tmp_path):

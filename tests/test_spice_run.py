@@ -111,7 +111,7 @@ def test_from_op_restores_gmin_stepping(tmp_path):
 # ENVIRONMENT
 
 NAMES = dict(SIGNOFF_HEADER="/h.sp", SIGNOFF_NETLIST="/n.sp", SIGNOFF_DIR="/w", SIGNOFF_VDD="0.7",
-             SIGNOFF_CORNER="ss", SIGNOFF_RSCALE="1.2", SIGNOFF_CSCALE="0.8",
+             SIGNOFF_CORNER="ss", SIGNOFF_PROCESS="ss", SIGNOFF_RSCALE="1.2", SIGNOFF_CSCALE="0.8",
              SIGNOFF_CWIRE="0.15e-15")
 
 

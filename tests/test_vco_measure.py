@@ -72,7 +72,7 @@ def test_bench_without_a_block_exits_with_message(tmp_path, bench, block):
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.7", SIGNOFF_CORNER="tt",
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="0.7", SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt",
                SIGNOFF_RSCALE="1", SIGNOFF_CSCALE="1", SIGNOFF_CWIRE="0.15e-15")
     result = subprocess.run([sys.executable, str(BENCHES / bench)], env=env, capture_output=True,
                             text=True, timeout=60)
@@ -87,8 +87,8 @@ def test_oscillator_refuses_a_netlist_without_hold(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for name, value in (("VDD", "0.7"), ("CORNER", "tt"), ("RSCALE", "1"), ("CSCALE", "1"),
-                        ("CWIRE", "0.15e-15")):
+    for name, value in (("VDD", "0.7"), ("CORNER", "tt"), ("PROCESS", "tt"), ("RSCALE", "1"),
+                        ("CSCALE", "1"), ("CWIRE", "0.15e-15")):
         monkeypatch.setenv(f"SIGNOFF_{name}", value)
     with pytest.raises(vco.BenchError, match="lacks hold"):
         vco.Oscillator()
