@@ -60,7 +60,9 @@ Vtail tdrain 0 0.2
 Ntail tdrain vbn 0 0 nmos_slvt nfin=32 l=40n
 
 * A 1 Gohm shunt on every node lets the operating point converge with the flip-flops' loops.
-.options method=trap rshunt=1e9
+* xmu 0.4 damps trap's ringing: at ss with R and C -20% plain trap stopped on a timestep too
+* small at the fb edge of 8.4 ns.
+.options method=trap xmu=0.4 rshunt=1e9
 .tran 1p 45n 0 1p
 .control
 run
