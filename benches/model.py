@@ -36,9 +36,18 @@ BASE_TIMES = (2e-9, 8e-9)
 AFTER_TIME = 8e-9
 
 # HOLD RUN
+# A 20 ns maximum step moves the droop by under 0.02% from the 5 ns step at tt and ff and
+# takes a third of the CPU.
 STANDBY = 20e-6
 STANDBY_START = 0.3e-6
 HOLD_OP_OPTIONS = "rshunt=1e9"
+HOLD_STEP = 20e-9
+
+# BALANCE RUN
+# One measured cycle after the settling edge, which makes the run a third shorter. Over tt, ss
+# and ff the first cycle's balance differs from the second's by at most 0.007 ps for icp2 and
+# 0.073 ps for icp1 (ff, where its charge is near zero), against the 1 ps limit.
+BALANCE_EDGES = 2
 
 
 # OSCILLATOR
@@ -110,8 +119,11 @@ def pump_figures(env, bias, library):
     result = {}
     for n, (vbn, vctrl, vbp) in bias.items():
         icp1 = codes.icp1_code(n)
-        table = pump.pump_currents(env, vbn, vctrl, vbp, sorted({icp1, *icp2_codes}),
-                                   library=library, name=f"currents{n}")
+        # icp1 sits at its code while icp2 steps, since the held outputs keep the pumps apart.
+        # Source stepping alone takes a quarter of the CPU of gmin stepping, and at tt the two
+        # agree within 3e-4 of each current, inside the op's reltol of 1e-3.
+        table = pump.pump_currents(env, vbn, vctrl, vbp, icp2_codes, library=library,
+                                   name=f"currents{n}", icp1_code=icp1, source_stepping=True)
         result[n] = {"table": table}
         for direction in ("up", "dn"):
             result[n][f"icp1_{direction}"] = table["icp1"][direction][icp1] / icp1
@@ -140,7 +152,7 @@ Xbias vctrl vbp vbn 0 vdd 0 bias_gen
 .ic v(xhold.inner)={vctrl:.6f} v(vctrl)={vctrl:.6f}
 .options method=trap
 .control
-tran 1n {stop:.4e} 0 5n
+tran 1n {stop:.4e} 0 {HOLD_STEP:g}
 wrdata hold.dat v(xhold.inner)
 .endc
 .end
@@ -194,7 +206,7 @@ def measure_corner(env, ratios=RATIOS, report=None, balance=True):
         icp1_code = codes.icp1_code(top)
         measured = pump.balance(env, bias[top][1], pumps[top]["table"],
                                 codes={"icp1": icp1_code, "icp2": codes.ICP2_NOMINAL},
-                                library=library)
+                                edges=BALANCE_EDGES, library=library)
         icp1 = icp1_code * 0.5 * (pumps[top]["icp1_up"] + pumps[top]["icp1_dn"])
         leak = -measured["c1"] * 1e-12 * icp1 * FREF
         say("balance_icp1_ps", measured["c1"])

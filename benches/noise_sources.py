@@ -441,8 +441,9 @@ def locked_bias(env, fit, n=N):
     return {"vctrl": vctrl, "vbn": item.vbn, "vbp": vctrl + item.vbp_offset}
 
 
-def run_noise(workdir, name, text):
-    spice_run.run(workdir, name, text)
+def run_noise(workdir, name, text, outputs=()):
+    # The edge decks of d2s and the dividers do not depend on N, so the later ratio copies them.
+    spice_run.run_once(workdir, name, text, outputs)
     return check_solver(Path(workdir) / f"{name}.log")
 
 
@@ -458,7 +459,8 @@ def measure_sources(env, fit, icp2_codes=None, n=N):
     share = duty_share(OVERLAP, 1 / FREF)
 
     # PUMPS
-    run_noise(workdir, "pumps", pump_deck(env, library, bias, icp1_code, icp2_codes))
+    run_noise(workdir, "pumps", pump_deck(env, library, bias, icp1_code, icp2_codes),
+              outputs=["icp1.dat"] + [f"icp2_{code}.dat" for code in icp2_codes])
     freq, data = read_spectrum(workdir / "icp1.dat", ["onoise_spectrum"])
     icp1 = share * data["onoise_spectrum"] ** 2
     icp2 = {}
@@ -470,7 +472,8 @@ def measure_sources(env, fit, icp2_codes=None, n=N):
     icp2 = between_codes(icp2, trim)
 
     # BIAS GENERATOR
-    run_noise(workdir, "bias", bias_deck(env, library, bias))
+    run_noise(workdir, "bias", bias_deck(env, library, bias),
+              outputs=["bias_vbn.dat", "bias_vbp.dat"])
     _, vbn = read_spectrum(workdir / "bias_vbn.dat", ["onoise_spectrum", "inoise_spectrum"])
     _, vbp = read_spectrum(workdir / "bias_vbp.dat", ["onoise_spectrum", "inoise_spectrum"])
     vctrl_referred = vbn["inoise_spectrum"]
@@ -478,13 +481,13 @@ def measure_sources(env, fit, icp2_codes=None, n=N):
     buffer = vbp_buffer_density(vbp["onoise_spectrum"], vbp_gain, vctrl_referred)
 
     # HOLD SWITCH
-    run_noise(workdir, "hold", hold_deck(env, library, bias))
+    run_noise(workdir, "hold", hold_deck(env, library, bias), outputs=["hold.dat"])
     _, hold = read_spectrum(workdir / "hold.dat", ["onoise_spectrum"])
 
     # EDGES
     # The edge runs stay at 4.0 GHz for every N, since their stop times are set for it.
-    chain = spice_run.run(workdir, "chain", chain_deck(env, library, bias), stop=CHAIN_STOP,
-                          probes=CHAIN_PROBES)
+    chain = spice_run.run_once(workdir, "chain", chain_deck(env, library, bias), stop=CHAIN_STOP,
+                               probes=CHAIN_PROBES)
     pfd = spice_run.run(workdir, "pfdslope", pfd_deck(env, library, bias), stop=PFD_STOP,
                         probes=PFD_PROBES)
     # The first edges are skipped, while clk and half settle from the start.
@@ -497,7 +500,8 @@ def measure_sources(env, fit, icp2_codes=None, n=N):
                                    "rise", after=after)
         slope, duration, _ = edge_figures(data["time"], data[f"v({block['force']})"], 0, env.vdd,
                                           block["edge"], before=t_out + EDGE)
-        log = run_noise(workdir, f"edge_{name}", edge_deck(env, library, bias, name))
+        log = run_noise(workdir, f"edge_{name}", edge_deck(env, library, bias, name),
+                        outputs=[f"edge_{name}.dat"])
         at = printed(log, f"v({block['output']})")
         if abs(at - env.vdd / 2) > 0.05 * env.vdd:
             raise SimError(f"edge_{name}: output at {at:.3f} V, not at its switching point")

@@ -118,12 +118,20 @@ def mean_current(table, pump, code):
 
 # DC RESULTS
 
+# The first point's icp1 against the others' when icp1 sits at one code, relative: each op
+# converges to within reltol (1e-3) of its currents.
+ICP1_AGREE = 1e-3
+ABORTED = ("simulation(s) aborted", "simulation aborted")
 POINT = re.compile(r"^point\s+(\w+)\s+(\d+)\s*$")
 VALUE = re.compile(r"^\s*(i\(vo[12]\))\s*=\s*(\S+)\s*$", re.I)
 
 
-def parse_points(text, codes):
-    """Pump output currents from the DC run's points: a "point DIRECTION CODE" line, then both meters."""
+def parse_points(text, codes, icp1_code=None):
+    """Pump output currents from the DC run's points: a "point DIRECTION CODE" line, then both meters.
+
+    With icp1_code, icp1 sat at that code through every point while codes stepped icp2 alone,
+    so icp1 is read at its code from the first point and must agree at every other.
+    """
     table = {pump: {direction: {} for direction in DIRECTIONS} for pump in PUMPS}
     point = None
     seen = {}
@@ -150,10 +158,19 @@ def parse_points(text, codes):
             sign = -1 if direction == "up" else 1
             for pump, meter in zip(PUMPS, ("i(vo1)", "i(vo2)")):
                 current = sign * values[meter]
-                if code > 0 and current <= 0:
+                at = icp1_code if pump == "icp1" and icp1_code is not None else code
+                if at > 0 and current <= 0:
                     raise measure.MeasureError(
-                        f"{pump} {direction} at code {code} has the wrong sign ({values[meter]:.4e} A)")
-                table[pump][direction][code] = current
+                        f"{pump} {direction} at code {at} has the wrong sign ({values[meter]:.4e} A)")
+                if at != code and at in table[pump][direction]:
+                    first = table[pump][direction][at]
+                    # The outputs and bias are held by sources, so icp2's code cannot move icp1.
+                    if abs(current - first) > ICP1_AGREE * abs(first):
+                        raise measure.MeasureError(
+                            f"icp1 {direction} at code {at} moves with icp2's code "
+                            f"({first:.6e} A, then {current:.6e} A at code {code})")
+                    continue
+                table[pump][direction][at] = current
     return table
 
 
@@ -206,8 +223,15 @@ def parse_bias(text):
     return values["vbn"], values["vbp"]
 
 
-def currents_deck(name, env, library, vbn, vctrl, vbp, codes):
+def currents_deck(name, env, library, vbn, vctrl, vbp, codes, icp1_code=None, source_stepping=False):
+    """DC points of both pumps; with icp1_code, icp1 is tied at that code and codes step icp2 alone.
+    source_stepping skips gmin stepping, which every point otherwise needs first."""
     vdd = env.vdd
+    options = ".options gminsteps=0\n" if source_stepping else ""
+    if icp1_code is None:
+        icp1_bits = "c0 c1 c2 c3 c4 c5"
+    else:
+        icp1_bits = " ".join("vdd" if bit else "0" for bit in code_bits(icp1_code))
     lines = []
     for direction in DIRECTIONS:
         on = direction == "up"
@@ -237,9 +261,9 @@ Vc4 c4 0 0
 Vc5 c5 0 0
 Vo1 o1 vctrl 0
 Vo2 o2 vbp 0
-Xcp1 up upb dn dnb c0 c1 c2 c3 c4 c5 vbn o1 vdd vdd 0 cp unit={UNITS['icp1']}
+Xcp1 up upb dn dnb {icp1_bits} vbn o1 vdd vdd 0 cp unit={UNITS['icp1']}
 Xcp2 up upb dn dnb c0 c1 c2 c3 c4 c5 vbn o2 vdd vdd 0 cp unit={UNITS['icp2']}
-.control
+{options}.control
 set numdgt=10
 {control}
 .endc
@@ -410,24 +434,36 @@ def bias_point(env, library, vctrl, name="bias"):
     return parse_bias((Path(env.workdir) / f"{name}.log").read_text(errors="replace"))
 
 
-def pump_currents(env, vbn, vctrl, vbp, codes=CODES, library=None, name="currents"):
+def pump_currents(env, vbn, vctrl, vbp, codes=CODES, library=None, name="currents", icp1_code=None,
+                  source_stepping=False):
     """Output currents in A of both pumps per code, up and dn, with the outputs held at vctrl and vbp.
 
     Returns {"icp1": {"up": {code: A}, "dn": {code: A}}, "icp2": {...}}. Every current is a
-    magnitude: up sinks it from the output and dn sources it.
+    magnitude: up sinks it from the output and dn sources it. With icp1_code, icp1 is measured
+    at that code only and codes are icp2's, which saves the points that only one pump needs.
+    With source_stepping the points skip gmin stepping, and a run in which any fails is repeated
+    with it.
     """
     if library is None:
         library, _ = cell_library(env)
     codes = [int(code) for code in codes]
-    for code in codes:
+    for code in codes + ([] if icp1_code is None else [int(icp1_code)]):
         code_bits(code)
     # Each point is written to its own file, since the log interleaves ngspice's notes with it.
     points = Path(env.workdir) / f"{name}.txt"
     points.unlink(missing_ok=True)
-    spice_run.run(env.workdir, name, currents_deck(name, env, library, vbn, vctrl, vbp, codes))
+    spice_run.run(env.workdir, name, currents_deck(name, env, library, vbn, vctrl, vbp, codes,
+                                                   icp1_code, source_stepping))
+    # A failed op leaves the last point's plot current, so its print would repeat that point.
+    log = (Path(env.workdir) / f"{name}.log").read_text(errors="replace")
+    if any(mark in log for mark in ABORTED):
+        if not source_stepping:
+            raise SimError(f"{name}: an operating point failed, see {name}.log")
+        spice_run.RETRIES.append(f"{name}:source")
+        return pump_currents(env, vbn, vctrl, vbp, codes, library, name, icp1_code)
     if not points.is_file():
         raise SimError(f"{name}: no {points.name} written")
-    return parse_points(points.read_text(errors="replace"), codes)
+    return parse_points(points.read_text(errors="replace"), codes, icp1_code)
 
 
 def window_charges(data, edges):

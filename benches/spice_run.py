@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import time
 from dataclasses import dataclass
@@ -126,6 +127,39 @@ def _attempt(workdir, name, text, stop, probes):
     if short:
         return "short", None, f"{where} before {stop:.4e} s"
     return "ok", data, ""
+
+
+# REPEATED DECKS
+# ngspice gives the same output for the same deck, so a deck whose text matches one already run
+# in this process is not run again: its deck, log and output files are copied from the earlier
+# run's folder. Only decks whose includes are absolute paths may use this, since the key is the
+# text alone.
+_DONE = {}
+
+
+def run_once(workdir, name, text, outputs=(), stop=None, probes=None):
+    """run(), or the copy of an earlier run of the same name and text in another folder.
+
+    outputs are the other files the deck writes (name.dat is copied when probes are given).
+    """
+    workdir = Path(workdir)
+    earlier = _DONE.get((name, text))
+    if earlier is None or earlier == workdir:
+        data = run(workdir, name, text, stop=stop, probes=probes)
+        _DONE[(name, text)] = workdir
+        return data
+    files = [f"{name}.sp", f"{name}.log", *outputs] + ([f"{name}.dat"] if probes else [])
+    for file in files:
+        source = earlier / file
+        if not source.is_file():
+            raise SimError(f"{name}: earlier run in {earlier} lacks {file}")
+        shutil.copyfile(source, workdir / file)
+    if not probes:
+        return None
+    try:
+        return measure.read_wrdata(workdir / f"{name}.dat", probes)
+    except measure.MeasureError as err:
+        raise SimError(f"{name}: copied output unreadable ({err})") from None
 
 
 # STAGED RUNS

@@ -35,19 +35,21 @@ def corner(**changes):
 def test_pump_figures_take_icp1_at_its_code_and_icp2_as_a_unit(monkeypatch):
     asked = []
 
-    def fake_currents(env, vbn, vctrl, vbp, code_list, library=None, name=None):
-        asked.append((vbn, vctrl, vbp, tuple(code_list)))
+    def fake_currents(env, vbn, vctrl, vbp, code_list, library=None, name=None, icp1_code=None,
+                      source_stepping=False):
+        asked.append((vbn, vctrl, vbp, tuple(code_list), icp1_code))
         # icp1 sinks 0.2 uA a code on up and 0.21 on dn, icp2 0.35 and 0.36, with a leak of 0.1 uA
-        return {"icp1": {"up": {c: 0.2e-6 * c + 0.1e-6 for c in code_list},
-                         "dn": {c: 0.21e-6 * c for c in code_list}},
+        return {"icp1": {"up": {icp1_code: 0.2e-6 * icp1_code + 0.1e-6},
+                         "dn": {icp1_code: 0.21e-6 * icp1_code}},
                 "icp2": {"up": {c: 0.35e-6 * c for c in code_list},
                          "dn": {c: 0.36e-6 * c for c in code_list}}}
 
     monkeypatch.setattr(bench.pump, "pump_currents", fake_currents)
     result = bench.pump_figures(None, {16: (0.27, 0.37, 0.369)}, library="cells")
     code = codes.icp1_code(16)
-    assert asked == [(0.27, 0.37, 0.369, tuple(sorted({code, codes.ICP2_MIN, codes.ICP2_NOMINAL,
-                                                        codes.ICP2_MAX})))]
+    # icp2 alone steps its three codes, with icp1 held at its own
+    assert asked == [(0.27, 0.37, 0.369, (codes.ICP2_MIN, codes.ICP2_NOMINAL, codes.ICP2_MAX),
+                      code)]
     assert result[16]["icp1_up"] == pytest.approx(0.2e-6 + 0.1e-6 / code)
     assert result[16]["icp1_dn"] == pytest.approx(0.21e-6)
     assert result[16]["icp2_up"] == pytest.approx(0.35e-6)
@@ -55,8 +57,9 @@ def test_pump_figures_take_icp1_at_its_code_and_icp2_as_a_unit(monkeypatch):
 
 
 def test_pump_figures_refuse_a_wrong_sign(monkeypatch):
-    def fake_currents(env, vbn, vctrl, vbp, code_list, library=None, name=None):
-        return {"icp1": {"up": {c: 1e-7 for c in code_list}, "dn": {c: 1e-7 for c in code_list}},
+    def fake_currents(env, vbn, vctrl, vbp, code_list, library=None, name=None, icp1_code=None,
+                      source_stepping=False):
+        return {"icp1": {"up": {icp1_code: 1e-7}, "dn": {icp1_code: 1e-7}},
                 "icp2": {"up": {c: -1e-7 for c in code_list}, "dn": {c: 1e-7 for c in code_list}}}
 
     monkeypatch.setattr(bench.pump, "pump_currents", fake_currents)

@@ -166,6 +166,75 @@ def test_points_garbled_fail():
         pump.parse_points("", [1])
 
 
+# ICP1 HELD AT ITS CODE
+
+def test_points_with_icp1_held_read_icp1_at_its_code():
+    text = (CASES / "pump_points_icp1_held.txt").read_text()
+    table = pump.parse_points(text, [47, 54, 63], icp1_code=22)
+    assert table["icp1"]["up"] == {22: pytest.approx(15.01608904 * UA)}
+    assert table["icp1"]["dn"] == {22: pytest.approx(15.067057806 * UA)}
+    assert table["icp2"]["up"][63] == pytest.approx(82.37640921 * UA)
+    assert table["icp2"]["dn"][47] == pytest.approx(61.721331127 * UA)
+
+
+def test_points_with_icp1_moving_fail():
+    # icp1 at the last point 1% above the first
+    text = (CASES / "pump_points_icp1_held.txt").read_text().replace(
+        "i(vo1) = 1.5067057575e-05", "i(vo1) = 1.5217728151e-05")
+    with pytest.raises(MeasureError, match="moves with icp2"):
+        pump.parse_points(text, [47, 54, 63], icp1_code=22)
+
+
+def test_points_with_icp1_held_missing_a_code_fail():
+    with pytest.raises(MeasureError):
+        pump.parse_points((CASES / "pump_points_icp1_held.txt").read_text(), [22, 47, 54, 63],
+                          icp1_code=22)
+
+
+class FakeEnv:
+    def __init__(self, workdir):
+        self.workdir, self.header, self.vdd = workdir, "header.sp", 0.7
+
+
+def test_currents_deck_ties_icp1_and_skips_gmin_stepping(tmp_path):
+    deck = pump.currents_deck("c", FakeEnv(tmp_path), "lib.sp", 0.28, 0.37, 0.36, [47, 63],
+                              icp1_code=22, source_stepping=True)
+    # 22 is 010110, lsb first 0 1 1 0 1 0
+    assert "Xcp1 up upb dn dnb 0 vdd vdd 0 vdd 0 vbn o1" in deck
+    assert "Xcp2 up upb dn dnb c0 c1 c2 c3 c4 c5 vbn o2" in deck
+    assert ".options gminsteps=0" in deck
+    plain = pump.currents_deck("c", FakeEnv(tmp_path), "lib.sp", 0.28, 0.37, 0.36, [47, 63])
+    assert "Xcp1 up upb dn dnb c0 c1 c2 c3 c4 c5 vbn o1" in plain
+    assert "gminsteps" not in plain
+
+
+def test_currents_repeat_with_gmin_stepping_after_a_failed_point(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(workdir, name, text, **kwargs):
+        decks.append(text)
+        failed = "gminsteps=0" in text
+        (workdir / f"{name}.log").write_text("op simulation(s) aborted\n" if failed else "")
+        (workdir / f"{name}.txt").write_text((CASES / "pump_points_icp1_held.txt").read_text())
+
+    monkeypatch.setattr(pump.spice_run, "run", fake_run)
+    table = pump.pump_currents(FakeEnv(tmp_path), 0.28, 0.37, 0.36, [47, 54, 63], library="lib.sp",
+                               name="c", icp1_code=22, source_stepping=True)
+    assert len(decks) == 2 and "gminsteps=0" not in decks[1]
+    assert table["icp1"]["up"][22] == pytest.approx(15.01608904 * UA)
+
+
+def test_currents_with_a_failed_point_and_gmin_stepping_fail(tmp_path, monkeypatch):
+    def fake_run(workdir, name, text, **kwargs):
+        (workdir / f"{name}.log").write_text("op simulation(s) aborted\n")
+        (workdir / f"{name}.txt").write_text((CASES / "pump_points_icp1_held.txt").read_text())
+
+    monkeypatch.setattr(pump.spice_run, "run", fake_run)
+    with pytest.raises(pump.SimError, match="operating point failed"):
+        pump.pump_currents(FakeEnv(tmp_path), 0.28, 0.37, 0.36, [47, 54, 63], library="lib.sp",
+                           name="c", icp1_code=22)
+
+
 def test_bias_from_a_log():
     assert pump.parse_bias("v(vbn) = 2.8416501206e-01\nv(vbp) = 3.5420017431e-01\n") == \
         pytest.approx((0.28416501206, 0.35420017431))

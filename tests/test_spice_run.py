@@ -277,3 +277,47 @@ def test_staged_run_of_a_broken_deck_raises(tmp_path):
     with pytest.raises(SimError):
         spice_run.staged(tmp_path, "div", "broken\nR1 a\n.end\n", "tran 10p 2n 0 10p", ["a"],
                          0.4e-9, lambda data: ([], 1e-9, True))
+
+
+# REPEATED DECKS
+
+def test_run_once_copies_a_repeated_deck(tmp_path, monkeypatch):
+    first, second = tmp_path / "a", tmp_path / "b"
+    first.mkdir()
+    second.mkdir()
+    monkeypatch.setattr(spice_run, "_DONE", {})
+    ran = spice_run.run_once(first, "div", divider_deck(), stop=1e-9, probes=["v(in)", "v(out)"])
+
+    def no_run(*args):
+        raise AssertionError("a repeated deck ran again")
+
+    monkeypatch.setattr(spice_run, "_attempt", no_run)
+    copied = spice_run.run_once(second, "div", divider_deck(), stop=1e-9,
+                                probes=["v(in)", "v(out)"])
+    assert np.array_equal(copied["v(out)"], ran["v(out)"])
+    assert (second / "div.log").read_text() == (first / "div.log").read_text()
+    assert (second / "div.sp").read_text() == divider_deck()
+
+
+def test_run_once_runs_a_changed_deck(tmp_path, monkeypatch):
+    first, second = tmp_path / "a", tmp_path / "b"
+    first.mkdir()
+    second.mkdir()
+    monkeypatch.setattr(spice_run, "_DONE", {})
+    spice_run.run_once(first, "div", divider_deck(), stop=1e-9, probes=["v(in)", "v(out)"])
+    # 2 k on top: v(out) is a third of the ramp, not half
+    other = divider_deck().replace("R1 in out 1k", "R1 in out 2k")
+    data = spice_run.run_once(second, "div", other, stop=1e-9, probes=["v(in)", "v(out)"])
+    end = data["v(out)"][-1]
+    assert end == pytest.approx(1 / 3, abs=1e-4)
+
+
+def test_run_once_fails_when_the_earlier_output_is_gone(tmp_path, monkeypatch):
+    first, second = tmp_path / "a", tmp_path / "b"
+    first.mkdir()
+    second.mkdir()
+    monkeypatch.setattr(spice_run, "_DONE", {})
+    spice_run.run_once(first, "div", divider_deck(), stop=1e-9, probes=["v(in)", "v(out)"])
+    (first / "div.dat").unlink()
+    with pytest.raises(SimError, match="lacks div.dat"):
+        spice_run.run_once(second, "div", divider_deck(), stop=1e-9, probes=["v(in)", "v(out)"])
