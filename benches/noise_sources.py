@@ -441,8 +441,13 @@ def locked_bias(env, fit, n=N):
     return {"vctrl": vctrl, "vbn": item.vbn, "vbp": vctrl + item.vbp_offset}
 
 
+def edge_run_bias(env, fit, n):
+    """Pump bias of the edge runs: N = 16's when the fit holds it, else n's own."""
+    return locked_bias(env, fit, N if any(item.n == N for item in fit.ratios) else n)
+
+
 def run_noise(workdir, name, text, outputs=()):
-    # The edge decks of d2s and the dividers do not depend on N, so the later ratio copies them.
+    # The edge decks do not depend on N, so a later ratio copies them.
     spice_run.run_once(workdir, name, text, outputs)
     return check_solver(Path(workdir) / f"{name}.log")
 
@@ -485,11 +490,15 @@ def measure_sources(env, fit, icp2_codes=None, n=N):
     _, hold = read_spectrum(workdir / "hold.dat", ["onoise_spectrum"])
 
     # EDGES
-    # The edge runs stay at 4.0 GHz for every N, since their stop times are set for it.
-    chain = spice_run.run_once(workdir, "chain", chain_deck(env, library, bias), stop=CHAIN_STOP,
-                               probes=CHAIN_PROBES)
-    pfd = spice_run.run(workdir, "pfdslope", pfd_deck(env, library, bias), stop=PFD_STOP,
-                        probes=PFD_PROBES)
+    # The edge runs stay at 4.0 GHz for every N, since their stop times are set for it. The pumps
+    # are only the pfd's load there, and at N = 10's pump bias the pfd's edge sigma was within
+    # 0.2% of that at N = 16's (CI runs at tt, ss and ff), so every N takes N = 16's bias in the
+    # edge runs, and a later ratio copies them.
+    edge_bias = edge_run_bias(env, fit, n)
+    chain = spice_run.run_once(workdir, "chain", chain_deck(env, library, edge_bias),
+                               stop=CHAIN_STOP, probes=CHAIN_PROBES)
+    pfd = spice_run.run_once(workdir, "pfdslope", pfd_deck(env, library, edge_bias), stop=PFD_STOP,
+                             probes=PFD_PROBES)
     # The first edges are skipped, while clk and half settle from the start.
     runs = {"d2s": (chain, CHAIN_SETTLE), "div2": (chain, CHAIN_SETTLE),
             "div58": (chain, CHAIN_SETTLE), "pfd": (pfd, REF_EDGE)}
@@ -500,7 +509,7 @@ def measure_sources(env, fit, icp2_codes=None, n=N):
                                    "rise", after=after)
         slope, duration, _ = edge_figures(data["time"], data[f"v({block['force']})"], 0, env.vdd,
                                           block["edge"], before=t_out + EDGE)
-        log = run_noise(workdir, f"edge_{name}", edge_deck(env, library, bias, name),
+        log = run_noise(workdir, f"edge_{name}", edge_deck(env, library, edge_bias, name),
                         outputs=[f"edge_{name}.dat"])
         at = printed(log, f"v({block['output']})")
         if abs(at - env.vdd / 2) > 0.05 * env.vdd:

@@ -395,3 +395,27 @@ def test_scale_flicker_refuses_garbled_input():
         noise.scale_flicker(sources, None, 0)
     with pytest.raises(noise.NoiseError, match="fewer than three"):
         noise.flicker_split(np.logspace(3, 9, 7), np.ones(7), "sparse", f_high=2e4)
+
+
+# EDGE RUN BIAS
+
+def test_edge_runs_take_the_top_ratios_pump_bias():
+    from types import SimpleNamespace
+
+    def item(n, vc_lock, vbn):
+        return SimpleNamespace(n=n, vc_lock=vc_lock, vbn=vbn, vbp_offset=-0.001)
+
+    env = SimpleNamespace(vdd=0.7)
+    ten, sixteen = item(10, 0.344, 0.294), item(16, 0.328, 0.287)
+    # ratio() looks an item up by n, as CornerFit's does
+    fit = SimpleNamespace(ratios=(ten, sixteen),
+                          ratio=lambda n: {10: ten, 16: sixteen}[n])
+    assert noise_sources.edge_run_bias(env, fit, 10) == pytest.approx(
+        {"vctrl": 0.372, "vbn": 0.287, "vbp": 0.371})
+    assert noise_sources.edge_run_bias(env, fit, 16) == noise_sources.locked_bias(env, fit, 16)
+    # without N = 16 a ratio keeps its own bias
+    alone = SimpleNamespace(ratios=(ten,), ratio=lambda n: {10: ten}[n])
+    assert noise_sources.edge_run_bias(env, alone, 10) == pytest.approx(
+        {"vctrl": 0.356, "vbn": 0.294, "vbp": 0.355})
+    with pytest.raises(KeyError):
+        noise_sources.edge_run_bias(env, SimpleNamespace(ratios=(), ratio=lambda n: {}[n]), 10)
