@@ -17,9 +17,12 @@ from spice_run import SimError  # noqa: E402
 # cells; p3 and n3 also carry d2s and the standby clamp. The run pauses before each kick, and
 # the kick is placed at its phase from the edges run so far, since the ring runs up to 0.8% off
 # the fitted frequency and its bias still drifts through the run.
+# Replayed on the CI kick runs of tt, ss and ff at N = 10 and 16, three edges a side after two
+# periods of recovery moved the white coefficient by 0.34% at most from the fit over every edge
+# after three, so the kicks are five periods apart, not six.
 KICKS = 24
-SPACING = 6                  # periods from a kick to the next, at least
-RECOVERY = 3                 # periods after a kick left out of the edge fit
+SPACING = 5                  # periods from a kick to the next, at least
+RECOVERY = 2                 # periods after a kick left out of the edge fit
 FIRST_PAUSE = 4e-9
 # The first kick waits until the period moves by less than SETTLED over SETTLE_PERIODS. At ff,
 # where the run starts from an operating point solved alone, the period still falls by 0.3%

@@ -313,7 +313,7 @@ def test_plan_places_full_half_and_null_kicks():
         place = np.mod((centre - edges[edges < centre][-1]) / period, 1.0)
         weight = 0.5 if abs(place - 0.3) < 0.02 else 0.1
         edges = np.where(edges > centre, edges + weight * PS * charge / isf.KICK_CHARGE, edges)
-        assert stop > centre + 5 * period
+        assert stop > centre + (isf.SPACING - 1) * period
         if last:
             break
         now = stop
