@@ -31,12 +31,18 @@ def fill_bands(first, last, count=8):
     return 1 / (1 / outer[0] + (1 / outer[1] - 1 / outer[0]) * codes)
 
 
+# Frequency guesses (slow, fast end) of the outer bands' runs. Band 7's fast end runs at 1.6 to
+# 3.6 GHz, too few edges for a 6 GHz guess at every corner, which then ran again at 2 GHz; it
+# now starts there.
+OUTER_GUESSES = {0: (1.2e9, 6e9), 7: (1.2e9, 2e9)}
+
+
 def band_table(osc):
     # Only the outer bands are simulated; the inner ones are placed by 1/f linear in band code,
     # which is enough to choose the band and bracket the control search.
     outer = []
-    for band in (0, 7):
-        outer.append([osc.frequency(f"b{band}_{index}", dv, band, f_guess=(1.2e9, 6e9)[index])[0]
+    for band, guesses in OUTER_GUESSES.items():
+        outer.append([osc.frequency(f"b{band}_{index}", dv, band, f_guess=guesses[index])[0]
                       for index, dv in enumerate(vco.SPAN)])
     return fill_bands(*outer)
 

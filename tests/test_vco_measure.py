@@ -651,3 +651,22 @@ def test_matched_frequencies_leave_equal_steps_alone():
     runs = [dict(name="lo", dv=0.29, band=0), dict(name="hi", dv=0.31, band=0)]
     vco.matched_frequencies(osc, runs)
     assert len(osc.calls) == 2
+
+
+def test_band_table_asks_each_outer_end_at_its_own_guess():
+    asked = []
+
+    class FakeOscillator:
+        # band 0 runs at 4 and 6 GHz, band 7 at 1.4 and 2.3 GHz
+        ends = {(0, 0): 4e9, (0, 1): 6e9, (7, 0): 1.4e9, (7, 1): 2.3e9}
+
+        def frequency(self, name, dv, band, f_guess):
+            asked.append((name, dv, band, f_guess))
+            return self.ends[(band, vco.SPAN.index(dv))], None, None
+
+    table = kick.band_table(FakeOscillator())
+    assert asked == [("b0_0", vco.SPAN[0], 0, 1.2e9), ("b0_1", vco.SPAN[1], 0, 6e9),
+                     ("b7_0", vco.SPAN[0], 7, 1.2e9), ("b7_1", vco.SPAN[1], 7, 2e9)]
+    assert table[0] == pytest.approx([4e9, 6e9])
+    assert table[7] == pytest.approx([1.4e9, 2.3e9])
+    assert np.all(np.diff(table[:, 0]) < 0)
