@@ -87,8 +87,7 @@ def oscillator_fit(osc, n, table):
     # KP, GM_B AND BIAS POLE
     # A run that starts from a solved-alone operating point (ff) can still be settling at the
     # step, so it takes a longer lead once the corner has needed one, or repeats with it.
-    solved_alone = any(entry.endswith(":op") for entry in spice_run.RETRIES)
-    leads = BASE_TIMES[1:] if solved_alone else BASE_TIMES
+    leads = BASE_TIMES[1:] if ops_failed() else BASE_TIMES
     for attempt, lead in enumerate(leads):
         t_step = vco.SETTLE + lead
         run = osc.run(f"step{n}_{attempt}", vc_lock, band, f_guess=target, stop=t_step + AFTER_TIME,
@@ -109,6 +108,11 @@ def oscillator_fit(osc, n, table):
 
 # PUMPS
 
+def ops_failed():
+    """True once an operating point has failed in this process, as every one does at ff."""
+    return any(entry.endswith(":op") for entry in spice_run.RETRIES)
+
+
 def pump_figures(env, bias, library):
     """Per-code pump currents {n: {"icp1_up": A, ...}} at each N's locked vbn, vctrl and vbp.
 
@@ -121,9 +125,12 @@ def pump_figures(env, bias, library):
         icp1 = codes.icp1_code(n)
         # icp1 sits at its code while icp2 steps, since the held outputs keep the pumps apart.
         # Source stepping alone takes a quarter of the CPU of gmin stepping, and at tt the two
-        # agree within 3e-4 of each current, inside the op's reltol of 1e-3.
+        # agree within 3e-4 of each current, inside the op's reltol of 1e-3. Where operating
+        # points have failed (ff), it failed at the first point after 118 s, so the points
+        # keep gmin stepping there.
         table = pump.pump_currents(env, vbn, vctrl, vbp, icp2_codes, library=library,
-                                   name=f"currents{n}", icp1_code=icp1, source_stepping=True)
+                                   name=f"currents{n}", icp1_code=icp1,
+                                   source_stepping=not ops_failed())
         result[n] = {"table": table}
         for direction in ("up", "dn"):
             result[n][f"icp1_{direction}"] = table["icp1"][direction][icp1] / icp1

@@ -452,11 +452,18 @@ def pump_currents(env, vbn, vctrl, vbp, codes=CODES, library=None, name="current
     # Each point is written to its own file, since the log interleaves ngspice's notes with it.
     points = Path(env.workdir) / f"{name}.txt"
     points.unlink(missing_ok=True)
-    spice_run.run(env.workdir, name, currents_deck(name, env, library, vbn, vctrl, vbp, codes,
-                                                   icp1_code, source_stepping))
-    # A failed op leaves the last point's plot current, so its print would repeat that point.
-    log = (Path(env.workdir) / f"{name}.log").read_text(errors="replace")
-    if any(mark in log for mark in ABORTED):
+    deck = currents_deck(name, env, library, vbn, vctrl, vbp, codes, icp1_code, source_stepping)
+    try:
+        spice_run.run(env.workdir, name, deck)
+        # A failed op leaves the last point's plot current, so its print would repeat that point.
+        log = (Path(env.workdir) / f"{name}.log").read_text(errors="replace")
+        failed = any(mark in log for mark in ABORTED)
+    except SimError:
+        # spice_run.run raises on the transient-op message that a failed op also prints.
+        if not source_stepping:
+            raise
+        failed = True
+    if failed:
         if not source_stepping:
             raise SimError(f"{name}: an operating point failed, see {name}.log")
         spice_run.RETRIES.append(f"{name}:source")

@@ -138,3 +138,21 @@ def test_one_ratio_without_relock_withholds_every_relock_value():
     assert sorted(worst) == [12, 14, 16] and len(misses) == 1
     assert "relock_ns" not in names
     assert "relock_n16_ns" in names and "relock_n10_settled_error_ps" in names
+
+
+def test_pump_figures_keep_gmin_stepping_once_an_op_failed(monkeypatch):
+    asked = []
+
+    def fake_currents(env, vbn, vctrl, vbp, code_list, library=None, name=None, icp1_code=None,
+                      source_stepping=False):
+        asked.append(source_stepping)
+        return {"icp1": {"up": {icp1_code: 1e-6}, "dn": {icp1_code: 1e-6}},
+                "icp2": {"up": {c: 1e-7 * c for c in code_list},
+                         "dn": {c: 1e-7 * c for c in code_list}}}
+
+    monkeypatch.setattr(bench.pump, "pump_currents", fake_currents)
+    monkeypatch.setattr(bench.spice_run, "RETRIES", [])
+    bench.pump_figures(None, {16: (0.27, 0.37, 0.369)}, library="cells")
+    monkeypatch.setattr(bench.spice_run, "RETRIES", ["b0_0:op"])
+    bench.pump_figures(None, {16: (0.27, 0.37, 0.369)}, library="cells")
+    assert asked == [True, False]

@@ -224,6 +224,24 @@ def test_currents_repeat_with_gmin_stepping_after_a_failed_point(tmp_path, monke
     assert table["icp1"]["up"][22] == pytest.approx(15.01608904 * UA)
 
 
+def test_currents_repeat_when_the_run_itself_reports_the_failed_op(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(workdir, name, text, **kwargs):
+        decks.append(text)
+        (workdir / f"{name}.txt").write_text((CASES / "pump_points_icp1_held.txt").read_text())
+        (workdir / f"{name}.log").write_text("")
+        # ngspice prints the transient-op message for a failed op too, and run() raises on it
+        if "gminsteps=0" in text:
+            raise pump.SimError(f"{name}: operating point failed")
+
+    monkeypatch.setattr(pump.spice_run, "run", fake_run)
+    table = pump.pump_currents(FakeEnv(tmp_path), 0.28, 0.37, 0.36, [47, 54, 63], library="lib.sp",
+                               name="c", icp1_code=22, source_stepping=True)
+    assert len(decks) == 2 and "gminsteps=0" not in decks[1]
+    assert table["icp2"]["dn"][63] == pytest.approx(81.067998849 * UA)
+
+
 def test_currents_with_a_failed_point_and_gmin_stepping_fail(tmp_path, monkeypatch):
     def fake_run(workdir, name, text, **kwargs):
         (workdir / f"{name}.log").write_text("op simulation(s) aborted\n")
