@@ -276,15 +276,31 @@ Each block's shortest bench ran once at ss and ff and at the four crossings, out
 | vco | works | works | works | works | works | works |
 | monitor_fe | works | works | works | works | works | works |
 
-The runs took 654 CPU minutes. Two cases fail, and both stand in `signoff/pending`:
-- **cp at ss with R and C −20%.** The stand-in deck stopped at 8.4 ns with a timestep too small at the pump's supply source, so no figure came out. The cause has not been found (`crossing_cp_ss_rc_low`).
+The runs took 654 CPU minutes. Two cases failed:
+- **cp at ss with R and C −20%.** The stand-in deck stopped at 8.4 ns with a timestep too small at the pump's supply source, so no figure came out. The same deck at that corner of `signoff/crossings.toml` (below) stopped at the same point, at the fb source's edge, and with gear as well; with trap at xmu 0.4, which damps trap's ringing, it runs through, so the pump deck now runs so at every corner. At ss its figures move by at most 0.3% (offset 69.40 against 69.61 ps).
 - **kick at ss with R and C −20%.** The kick bench's quick estimate of band overlap is 3.79%, against 5. The vco bench, which judges the row, gives 8.00% at that crossing (section "Crossings" above). Both are the smallest overlap of any case (design review X3).
 
 The other findings:
 - **lock_det.** At ss, −40 °C, at ff, 125 °C, 0.665 V, and at ss with R and C −20%, lock_det raises no flag at 30 or 60 ps of phase error. Its window moves with the corner, as on the first core, and no row of the specification judges it there.
 - **monitor_fe.** The comparator's untrimmed offset is 3.5 to 4.3 ps at the three slow or hot crossings, against the fine range's 3 ps budget (`comparator_offset`). At ss, −40 °C the largest fine step is 0.87 ps and the largest coarse step 18.8 ps, against budgets of 0.8 and 15 ps. At ff with R and C +20% the largest fine step is 0.84 ps.
 
-The wire-load study has not run on the second core.
+### Crossing rows
+
+The crossings at which the first core failed, and the R and C crossings that signoff cannot run from the main configuration, are kept as rows of a second configuration, `signoff/crossings.toml`, whose corners are the four crossings: the oscillator rows of the specification with its limits, div_chain and kv_4g, the cell's least gain at the span's ends and the clamp point (`ring_gain`, at least 1.5, so the ring never stops), and the pump deck. `make crossings-signoff` runs it; CI does not, for its cost of about 100 CPU minutes. Each bench ran once at each crossing (`signoff sim signoff/crossings.toml BENCH --corner C`, commit 34a6027 for vco and clamp and for the pump deck at three crossings with plain trap, and commit d481f41 for the pump deck at ss with R and C −20% at xmu 0.4; the circuits are the product's; transistors):
+
+| Row | ss, −40 °C | ff, 125 °C, 0.665 V | ss, R and C −20% | ff, R and C +20% |
+|---|---|---|---|---|
+| vco_low (GHz, at most 2.5) | 0.9613 | 2.3493 | 2.1828 | 0.9991 |
+| vco_high (GHz, at least 4.0) | 4.6539 | 9.3262 | 7.6407 | 5.8434 |
+| band_overlap (%, at least 5) | 23.01 | 19.79 | 8.00 | 41.00 |
+| div_chain (runs, 0) | 0 | 0 | 0 | 0 |
+| kv_4g (GHz/V, at most 12) | 9.528 | 8.600 | 6.115 | 13.522 (missed) |
+| ring_gain (at least 1.5) | 2.966 | 1.955 | 1.694 | 3.550 |
+| pump deck | runs | runs | runs | runs |
+
+Both of the first core's failing cases hold: the ring runs at ss, −40 °C with a least gain of 2.97, and band 7's slow end is 2.349 GHz at ff, 125 °C, 0.665 V. Kv at ff with R and C +20% misses (design review X5), and stands in `signoff/pending` as `crossings:spec:kv_4g`.
+
+The wire-load study on the second core is in `doc/wire_load.md`.
 
 ## Mismatch
 
