@@ -305,18 +305,29 @@ def renamed(card, name, nets):
 def monitor_loads(netlist, core_file=CORE_FILE):
     """Cards of the monitor's devices on loop nets and of the wire loads of their own nets, by
     monitor instance."""
+    loads = block_loads(netlist, MONITOR, core_file)
+    if not loads:
+        raise DeckError("the monitor puts no device on a loop net; check westrim_core")
+    return loads
+
+
+def block_loads(netlist, instances, core_file=CORE_FILE):
+    """Cards of the devices that the named instances of westrim_core put on the nets of the
+    instances kept, and of the wire loads of their own nets, by instance. A kept device whose
+    gate hangs on an inner net that no kept device drives is a pass device; its gate goes to
+    the rail that holds it on, as its clock holds it while a pump pulse goes by."""
     _, body = subckt(Path(core_file).read_text().splitlines(), "westrim_core")
     names = [card.split()[0] for card in body]
-    missing = [name for name in MONITOR if name not in names]
+    missing = [name for name in instances if name not in names]
     if missing:
         raise DeckError(f"westrim_core lacks {', '.join(missing)}")
-    loop_nets = {net for card in body if card.split()[0] not in MONITOR
+    loop_nets = {net for card in body if card.split()[0] not in instances
                  for net in card_nets(card)} - set(SUPPLIES)
     leaves = list(_lines(Path(netlist)))
     loads = {}
     for card in body:
         instance = card.split()[0]
-        if instance not in MONITOR:
+        if instance not in instances:
             continue
         words = [word for word in card.split() if "=" not in word]
         ports, block = subckt(leaves, words[-1])
@@ -329,18 +340,45 @@ def monitor_loads(netlist, core_file=CORE_FILE):
         def net_of(net):
             return outside.get(net, f"{stem}_{net}")
 
-        kept, local = [], set()
+        chosen = []
         for item in block:
             kind = item[0]
             if kind == "x":
-                raise DeckError(f"{words[-1]}: instance {item.split()[0]} inside a monitor block")
+                raise DeckError(f"{words[-1]}: instance {item.split()[0]} inside a loaded block")
             if kind not in TERMINALS:
                 continue
             terminals = card_nets(item)
             if any(outside.get(net) in loop_nets for net in terminals):
-                kept.append(renamed(item, f"{kind}{stem}_{item.split()[0][1:]}",
-                                    [net_of(net) for net in terminals]))
-                local |= {net for net in terminals if net not in outside}
+                chosen.append(item)
+
+        # held gates
+        driven = {net for item in chosen if item[0] == "n"
+                  for net in (card_nets(item)[0], card_nets(item)[2])}
+        held = {}
+        for item in chosen:
+            if item[0] != "n":
+                continue
+            gate = card_nets(item)[1]
+            if gate in outside or gate in driven:
+                continue
+            model = item.split()[5]
+            if not model.startswith(("nmos", "pmos")):
+                raise DeckError(f"{words[-1]} {item.split()[0]}: model {model} is neither nmos nor pmos")
+            rail = outside.get("vdd" if model.startswith("nmos") else "vss")
+            if rail not in SUPPLIES:
+                raise DeckError(f"{instance}: no supply port to hold {item.split()[0]} on")
+            held[item.split()[0]] = (gate, rail)
+
+        kept, local = [], set()
+        for item in chosen:
+            terminals = card_nets(item)
+            mapped = [net_of(net) for net in terminals]
+            if item.split()[0] in held:
+                gate, rail = held[item.split()[0]]
+                mapped[1] = rail
+            kept.append(renamed(item, f"{item[0]}{stem}_{item.split()[0][1:]}", mapped))
+            local |= {net for index, net in enumerate(terminals) if net not in outside
+                      and not (item.split()[0] in held and index == 1)}
         for item in block:
             terminals = card_nets(item) if item[0] in TERMINALS else []
             if (item[0] == "c" and len(set(terminals) & local) == 1
@@ -350,8 +388,6 @@ def monitor_loads(netlist, core_file=CORE_FILE):
                                     [net_of(net) for net in terminals]))
         if kept:
             loads[instance] = kept
-    if not loads:
-        raise DeckError("the monitor puts no device on a loop net; check westrim_core")
     return loads
 
 

@@ -43,26 +43,41 @@ TIGHTER = {name: value / 10 for name, value in TOLERANCES.items()}
 
 # SETTLING RUN
 LEAD = 4                     # cycles in lock before the step
-SETTLE_TMAX = 40e-12
-# adc_bridge sees the oscillator only at time points, so fb moves by up to one step. A pacing
-# sine and cosine on two capacitors, switched on where the oscillator edge that makes fb falls
-# (35 ps before to 60 ps after each reference source edge), hold the step there near a twentieth
-# of their period at reltol 1e-3. At a 35 ps period the step at that edge was 1.8 ps, and fb's
-# period spread by 0.78 ps rms; 14 ps holds it near 0.7 ps. Breakpoints would do the same at
-# four times the points, because ngspice cuts the step to a tenth after each one.
-PACE = 14e-12
-PACE_WINDOW = (-35e-12, 60e-12)
-# The models return NaN at steps of 3 to 4 ps while a block switches, so a slower pacing pair
-# holds the step near 2 ps from 40 ps before to 200 ps after every reference and fb edge, and
-# the step grows to SETTLE_TMAX only where nothing switches.
+# No 4 GHz waveform is left in the deck, so only the pacing windows need short steps. At 40 ps
+# the tt run's final error moved by 0.04 ps and its cycles by 0.29 ps rms, for 22.6k points
+# against 16.6k.
+SETTLE_TMAX = 100e-12
+# The run goes on until the fitted loop's own step response stays within this bound, then for
+# the LAST compared cycles. The transistor loop's tail runs a few percent of the step behind the
+# model's (agreement 5 to 7 %), so 0.5 % of the step, not 2 %, keeps the final error within
+# 0.3 ps of the fully settled figure on the CI runs' own error tables at all three corners.
+SETTLE_MODEL_BOUND = 0.005 * STEP
+SETTLE_HORIZON = 2000        # cycles of the model response searched
+# The models return NaN at steps of 3 to 4 ps while a block switches, so a pacing sine and
+# cosine on two capacitors hold the step near 2 to 4 ps from 40 ps before to 200 ps after every
+# reference edge, rising and falling, and the step grows to SETTLE_TMAX only where nothing
+# switches. fb's edges fall within the same windows while the error stays under 40 ps, and so
+# do fb's two edges before the first reference edge. The envelope is a smooth function of time,
+# because each corner of a PWL envelope cut the step to a tenth and cost 60 points a cycle.
 PACE_SLOW = 100e-12
 PACE_SLOW_WINDOW = (-40e-12, 200e-12)
-DIGITAL_DELAY = 1e-12        # each bridge and divider
-DAC_RAMP = EDGE / 0.8        # fb edge, 0 to 100 %
+PACE_SOFT = 0.02             # envelope edge, in cosine units: about 17 ps
+# FB EDGE
+# The oscillator's own fb output (westrim_osc_fb) stands for the bridge, both dividers and the
+# DAC that the run used before, which put fb's 50 % point three 1 ps digital delays and half
+# the DAC's 0 to 100 % ramp after the ring's crossing; that delay is folded into the start
+# phase, and the edge's 20-80 % time is the ramp's.
+DIGITAL_DELAY = 1e-12
+DAC_RAMP = EDGE / 0.8
+FB_DELAY = 3 * DIGITAL_DELAY + 0.5 * DAC_RAMP
+FB_RISE = 0.6 * DAC_RAMP     # 20-80 %
 RLOGIC = core_deck.RLOGIC
 CLOGIC = core_deck.CLOGIC
 REFBUF_DELAY = 12.7e-12      # for the start phase only; the run measures its own
-SETTLE_KEEP = ("xrefbuf", "xpfd", "xlock", "xcp1", "xcp2", "xhold", "xbias")
+# lock_det acts on nothing in the loop's analog path, so it stays out and only its loads on
+# ref_buf, fb_clk, up and dn stay in (core_deck.block_loads).
+SETTLE_KEEP = ("xrefbuf", "xpfd", "xcp1", "xcp2", "xhold", "xbias")
+SETTLE_LEFT_OUT = ("xlock",)
 
 # TEN-CYCLE AND LONG RUNS
 ALIGN_REF = 3e-9             # reference edge of the alignment run, after the supply ramp
@@ -81,6 +96,20 @@ TRIM_SETTLE = 6e-9           # vbp follows a trim to 1 % within this at ss (tail
 MEASURED_PERIODS = 1
 TRIMS = 2
 RESIDUAL = 5e-5              # frequency error left, as a share; 0.2 ps a reference cycle
+# The ten-cycle run releases the pumps and divider at 8 ns rather than 16, because the ring and
+# bias are within 1 % of their end by then at every corner (CI run of ad76d60). It trims once two
+# successive one-period errors after TEN_FREE_SETTLE agree within RESIDUAL, which the release's
+# own disturbance (the pumps' sinks come up about 8 ns after pump_en) and the bias's tail at ss
+# delay, or at TEN_FREE_LIMIT, where the run used to trim. Every pause falls PAUSE_SLACK after
+# the fb edge it waits for, as foreseen from the last period; a pause that comes too early is
+# carried on to the next edge.
+TEN_RELEASE = 8e-9
+TEN_FREE_SETTLE = 12e-9
+TEN_FREE_LIMIT = 30e-9
+PAUSE_SLACK = 0.25e-9
+# The run ends where the tenth compared cycle's pump pulses and the eleventh fb edge, which
+# closes the last counted cycle, are in.
+TEN_TAIL = 0.4e-9
 
 class BenchError(RuntimeError):
     pass
@@ -200,38 +229,66 @@ def pace_envelope(edges, window, tstop):
     return points
 
 
+def pace_expression(first, step_at, step, window, half=0.5 * PERIOD, soft=PACE_SOFT):
+    """B-source expression of the pacing envelope: near 1 over the window around every edge
+    of the grid first + k * half, moved earlier by step from step_at on, near 0 between."""
+    centre = 0.5 * (window[0] + window[1])
+    width = 0.5 * (window[1] - window[0])
+    if not 0 < width < 0.5 * half:
+        raise BenchError(f"pacing window {window} does not fit in {half:.3e} s")
+    level = math.cos(2 * math.pi * width / half)
+    origin = f"({first + centre:.13e} - {step:.6e}*u(time - {step_at:.13e}))"
+    return (f"0.5*(1 + tanh((cos(2*pi*(time - {origin})/{half:.6e}) - {level:.9f})/{soft:g}))")
+
+
 def pwl_text(points):
     return " ".join(f"{t:.13e} {v:.6g}" for t, v in points)
 
 
 def settle_cycles(params):
-    """Cycles after the step: 10/wn and the compared cycles."""
+    """Cycles after the step: those until the loop equations' step response stays within
+    SETTLE_MODEL_BOUND, and the compared cycles."""
+    errors = loop_equations.step_response(params, STEP, SETTLE_HORIZON)
+    try:
+        settled = loop_equations.settled_cycle(errors, SETTLE_MODEL_BOUND, hold=LAST)
+    except ValueError as err:
+        raise BenchError(f"the fitted loop does not settle within {SETTLE_HORIZON} cycles: {err}") from None
+    return settled + LAST
+
+
+def wn_cycles(params):
+    """Cycles of 10/wn and the compared cycles, for runs that start from the preset."""
     wn = loop_equations.natural_frequency(params)
     return int(math.ceil(10 / wn / PERIOD)) + LAST
 
 
 def settle_deck(name, env, item, icp1, icp2, vpre, cycles, tolerances=TOLERANCES,
                 tmax=SETTLE_TMAX, pace_scale=1.0, step=STEP):
-    """Settling run: behavioural oscillator and dividers, every other loop block as transistors."""
+    """Settling run: behavioural oscillator with its divided output, every other loop block
+    that acts on the loop as transistors."""
     vdd = env.vdd
     fvco = item.f_lock
     total = LEAD + cycles
 
     # start phase
-    # The first reference edge sits half an oscillator cycle past 16 oscillator periods, so the
-    # oscillator crossing at phase zero is the divider's first output edge after the start.
-    fb_delay = 3 * DIGITAL_DELAY + 0.5 * DAC_RAMP
+    # The first reference edge sits half an oscillator cycle past 16 oscillator periods, where
+    # the ring's phase reaches zero and fb rises, FB_DELAY later.
     crossing = (N + 0.5) / fvco
-    first = crossing + fb_delay - REFBUF_DELAY
-    phase0 = -crossing * fvco
+    first = crossing + FB_DELAY - REFBUF_DELAY
+    phase0 = -(crossing + FB_DELAY) * fvco
     tstop = float(f"{first + (total - 0.5) * PERIOD:.6e}")
     edges, reference = settle_reference(first, total, LEAD, step, vdd)
-    envelope = pace_envelope(edges, PACE_WINDOW, tstop)
-    both = np.sort(np.concatenate([edges, edges + 0.5 * PERIOD]))
-    envelope_slow = pace_envelope(both, PACE_SLOW_WINDOW, tstop)
+    # The grid moves with the reference at the step, a quarter period before the stepped edge.
+    envelope_slow = pace_expression(first, edges[LEAD] - 0.25 * PERIOD + step, step,
+                                    PACE_SLOW_WINDOW)
     pfd_release = first - 0.5 * PERIOD
     cards = "\n".join(core_cards())
     coarse_load = "\n".join(core_deck.monitor_loads(env.netlist)["xcoarse"])
+    left_out = core_deck.block_loads(env.netlist, SETTLE_LEFT_OUT)
+    missing = [name for name in SETTLE_LEFT_OUT if name not in left_out]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} put no load on a loop net; check westrim_core")
+    lock_load = "\n".join(card for name in SETTLE_LEFT_OUT for card in left_out[name])
     ring_load = "\n".join(core_deck.ring_gate_loads(env.netlist))
     options = " ".join(f"{key}={value:g}" for key, value in tolerances.items())
 
@@ -243,14 +300,17 @@ def settle_deck(name, env, item, icp1, icp2, vpre, cycles, tolerances=TOLERANCES
 * The blocks of westrim_core that act on the loop, as transistors.
 .subckt settle_core ref_clk fb_clk ref_buf vctrl vbp
 + ia0 ia1 ia2 ia3 ia4 ia5 ib0 ib1 ib2 ib3 ib4 ib5 run pump_en hold_en preset pfd_rst
-+ early late vdd vss
++ vdd vss
 {cards}
 
-* RING AND MONITOR GATE LOADS
+* RING, MONITOR AND LOCK DETECTOR LOADS
 * The ring's gates on vbn and vbp, as one device each with drain on source, and the coarse
-* line's input inverter on ref_buf as the loop-alone core keeps it.
+* line's input inverter on ref_buf as the loop-alone core keeps it. lock_det leaves its input
+* inverters on ref_buf and fb_clk and its sampling pass gates on up and dn, held on as during a
+* pump pulse, each with its own net's wire load; the latch behind each pass gate is left out.
 {ring_load}
 {coarse_load}
+{lock_load}
 .ends
 
 * SUPPLY AND REFERENCE
@@ -260,12 +320,7 @@ Rref refsrc ref_clk {RSOURCE:g}
 Cref ref_clk 0 {CPIN:g}
 
 * TIME STEP PACING
-Venv envelope 0 pwl({pwl_text(envelope)})
-Bpace_sin pace_sin 0 V=v(envelope)*sin(2*pi*time/{PACE * pace_scale:g})
-Bpace_cos pace_cos 0 V=v(envelope)*cos(2*pi*time/{PACE * pace_scale:g})
-Cpace_sin pace_sin 0 {{1p*cscale}}
-Cpace_cos pace_cos 0 {{1p*cscale}}
-Venv_slow envelope_slow 0 pwl({pwl_text(envelope_slow)})
+Benv_slow envelope_slow 0 V={envelope_slow}
 Bslow_sin slow_sin 0 V=v(envelope_slow)*sin(2*pi*time/{PACE_SLOW * pace_scale:g})
 Bslow_cos slow_cos 0 V=v(envelope_slow)*cos(2*pi*time/{PACE_SLOW * pace_scale:g})
 Cslow_sin slow_sin 0 {{1p*cscale}}
@@ -279,24 +334,14 @@ Cpfdrst pfd_rst 0 {CLOGIC:g}
 * LOOP BLOCKS
 xtop ref_clk fb_clk ref_buf vctrl vbp
 + {tie(code_bits(icp1, 6))} {tie(code_bits(icp2, 6))} vdd vdd vdd 0 pfd_rst
-+ early late vdd 0 settle_core
++ vdd 0 settle_core
 
-* OSCILLATOR
-.model ring_model westrim_osc
-Nosc vctrl vbp vdd 0 0 0 0 op on qp qn ring_model
+* OSCILLATOR AND DIVIDER
+* fb rises where the ring's phase, FB_DELAY ago, reached a multiple of N.
+.model fb_model westrim_osc_fb
+Nosc vctrl vbp vdd 0 0 0 0 fb_src fb_model
 + f0={fvco:.9g} vc0={item.vc_lock:.6g} kv={item.kv:.6g} kv2={item.kv2:.6g} kp={item.kp:.6g}
-+ voff={item.vbp_offset:.6g} vdd0={vdd:g} push=0 phase0={phase0:.9g}
-Bclk clk 0 V=v(op)-v(on)
-
-* DIVIDERS
-.model bridge_clk adc_bridge(in_low=0 in_high=0 rise_delay={DIGITAL_DELAY:g} fall_delay={DIGITAL_DELAY:g})
-.model div_two d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay={DIGITAL_DELAY:g} fall_delay={DIGITAL_DELAY:g})
-.model div_rest d_fdiv(div_factor={N // 2} high_cycles={N // 4} i_count=0 rise_delay={DIGITAL_DELAY:g} fall_delay={DIGITAL_DELAY:g})
-.model fb_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={0.5 * vdd:g} t_rise={DAC_RAMP:g} t_fall={DAC_RAMP:g})
-Aclk [clk] [clkd] bridge_clk
-Adiv2 clkd half div_two
-Adiv58 half fbd div_rest
-Afb [fbd] [fb_src] fb_dac
++ voff={item.vbp_offset:.6g} vdd0={vdd:g} push=0 phase0={phase0:.9g} ndiv={N} trise={FB_RISE:.6g}
 Rfb fb_src fb_clk {RSOURCE:g}
 Cfb fb_clk 0 {{cwire}}
 
@@ -362,15 +407,14 @@ def settling_run(env, fit, name="settle", tolerances=TOLERANCES, tmax=SETTLE_TMA
         raise BenchError(f"{name}: {ref.size} reference edges at the PFD, {edges.size} expected")
     seconds, points = run_cost(env.workdir / f"{name}.log")
 
-    # The time step at each oscillator edge that made fb bounds the bridge's error on it.
+    # The time step across each compared fb crossing bounds the interpolation's error on it.
     t = data["time"]
     paired = fb[np.min(np.abs(fb[:, None] - ref[None, :]), axis=1) < 0.5 * PERIOD]
-    crossing = paired - (3 * DIGITAL_DELAY + 0.5 * DAC_RAMP)
-    index = np.clip(np.searchsorted(t, crossing), 1, t.size - 1)
+    index = np.clip(np.searchsorted(t, paired), 1, t.size - 1)
     edge_step = float(np.max(t[index] - t[index - 1]))
     np.savetxt(env.workdir / f"{name}_cycles.txt",
                np.column_stack([ref, errors, charges]),
-               header="ref_edge_s phase_error_s c1_charge_c (settling run, behavioural oscillator and dividers)")
+               header="ref_edge_s phase_error_s c1_charge_c (settling run, behavioural oscillator and divider)")
     return {"ref": ref, "errors": errors, "charges": charges, "cpu": cpu, "points": points,
             "tran_s": seconds, "params": params, "vctrl": float(data["vctrl"][-1]),
             "inner": float(data["xtop.xhold.inner"][-1]), "cycles": cycles,
@@ -386,12 +430,12 @@ def whole_tmax(env):
 
 
 def whole_deck(name, env, item, vctrl, tstop, ref_first, ref_cycles, pfd_release, tmax=LONG_TMAX,
-               tolerances=TOLERANCES, staged=False, monitor=True):
+               tolerances=TOLERANCES, staged=False, monitor=True, release=core_deck.RELEASE):
     icp1, icp2 = pump_codes()
     return core_deck.deck(name, env, band=item.band, sel=SEL, icp1=icp1, icp2=icp2, vctrl=vctrl,
                           tstop=tstop, tmax=tmax, ref_first=ref_first, ref_cycles=ref_cycles,
                           pfd_release=pfd_release, tolerances=tolerances, staged=staged,
-                          monitor=monitor)
+                          monitor=monitor, release=release)
 
 
 def alignment(env, item, vctrl, name="align", tmax=LONG_TMAX):
@@ -459,10 +503,29 @@ def first_compared_edge(last_edge, period, now, refbuf_delay):
     return edge
 
 
+def next_pause(last_edge, period, after, drift=0.0):
+    """Pause PAUSE_SLACK past the first fb edge after after, foreseen from the last edge at its
+    period; drift (s) widens the slack for an edge whose period is changing."""
+    if not period > 0:
+        raise BenchError(f"fb period {period} is not positive")
+    edge = last_edge + period
+    while edge < after:
+        edge += period
+    return edge + PAUSE_SLACK + abs(drift)
+
+
+def free_run_settled(errors):
+    """True when the last two one-period frequency errors agree within RESIDUAL."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise BenchError("free-run errors are not a finite sequence")
+    return errors.size >= 2 and abs(errors[-1] - errors[-2]) < RESIDUAL
+
+
 def ten_cycle_run(env, item, vctrl, c1):
     """Ten reference cycles of the whole deck after the 50 ps step, from a trimmed free run. The
     monitor idles in mission mode, so the deck is the loop-alone core with the monitor's loads."""
-    state = {"trims": [], "errors": [], "refbuf_delay": None}
+    state = {}
 
     def fb_edges(data, after):
         fb = measure.crossings(data["time"], data["fb_clk"], 0.5 * env.vdd, "rise")
@@ -475,19 +538,30 @@ def ten_cycle_run(env, item, vctrl, c1):
             if buffered.size < 1 or not 0 < buffered[0] - ALIGN_REF < 0.2e-9:
                 raise BenchError("ten-cycle run: no reference edge through refbuf")
             state["refbuf_delay"] = buffered[0] - ALIGN_REF
-        settled = state["trims"][-1][0] + core_deck.TRIM_WIDTH + TRIM_SETTLE if state["trims"] else FREE_SETTLE
+        trimmed = bool(state["trims"])
+        settled = state["trims"][-1][0] + core_deck.TRIM_WIDTH + TRIM_SETTLE if trimmed else TEN_FREE_SETTLE
         edges = fb_edges(data, settled)
         if edges.size < MEASURED_PERIODS + 1:
-            raise BenchError(f"ten-cycle run: {edges.size} fb edges after {settled:.4e} s")
-        edges = edges[-(MEASURED_PERIODS + 1):]
-        period, error = frequency_error(edges)
+            every = fb_edges(data, TEN_RELEASE)
+            if every.size < 2:
+                raise BenchError(f"ten-cycle run: {every.size} fb edges after the release at {now:.4e} s")
+            return [], next_pause(every[-1], every[-1] - every[-2], now), False
+        period, error = frequency_error(edges[-(MEASURED_PERIODS + 1):])
+        if not trimmed:
+            state["free"] = [frequency_error(edges[i:i + MEASURED_PERIODS + 1])[1]
+                             for i in range(edges.size - MEASURED_PERIODS)]
+            if not free_run_settled(state["free"]) and now < TEN_FREE_LIMIT:
+                return [], next_pause(edges[-1], period, now), False
         state["errors"].append(error)
         if abs(error) > RESIDUAL and len(state["trims"]) < TRIMS:
             dv = trim_voltage(error, item.kv)
             at = now + 0.1e-9
             state["trims"].append((at, dv))
             current = c1 * dv / core_deck.TRIM_WIDTH
-            stop = at + core_deck.TRIM_WIDTH + TRIM_SETTLE + (MEASURED_PERIODS + 1.2) * PERIOD
+            after = at + core_deck.TRIM_WIDTH + TRIM_SETTLE
+            # The trim moves the period by the error; the edges drift by it up to the pause.
+            first = next_pause(edges[-1], period, after, error * (after - edges[-1]))
+            stop = first + MEASURED_PERIODS * PERIOD
             return [core_deck.alter_line("itrim", core_deck.trim_pulse(current, at))], stop, False
         first_fb = first_compared_edge(edges[-1], period, now, state["refbuf_delay"])
         ref_first = first_fb - STEP - state["refbuf_delay"]
@@ -496,20 +570,22 @@ def ten_cycle_run(env, item, vctrl, c1):
         commands = [core_deck.alter_line("vref_train", core_deck.train_pulse(env.vdd, ref_first)),
                     core_deck.alter_line("vpfd_release",
                                          core_deck.release_pulse(env.vdd, pfd_release))]
-        return commands, ref_first + (TEN_CYCLES + 0.5) * PERIOD, True
+        return commands, ref_first + TEN_CYCLES * PERIOD + TEN_TAIL, True
 
-    bound = (FREE_UNTIL + TRIMS * (core_deck.TRIM_WIDTH + TRIM_SETTLE + (MEASURED_PERIODS + 2.5) * PERIOD)
+    bound = (TEN_FREE_LIMIT + 2 * PERIOD
+             + TRIMS * (core_deck.TRIM_WIDTH + TRIM_SETTLE + (MEASURED_PERIODS + 2.5) * PERIOD)
              + (TEN_CYCLES + 3) * PERIOD)
+    first_pause = TEN_FREE_SETTLE + (MEASURED_PERIODS + 1) * PERIOD
     before = spice_run.cpu_seconds()
     steps = whole_tmax(env)
     for attempt, (name, tmax) in enumerate(zip(("ten", "ten_retry"), steps)):
-        state.update(trims=[], errors=[], refbuf_delay=None)
+        state.update(trims=[], errors=[], free=[], refbuf_delay=None)
         text = whole_deck(name, env, item, vctrl, bound, ALIGN_REF, 1, None, tmax=tmax, staged=True,
-                          monitor=False)
+                          monitor=False, release=TEN_RELEASE)
         circuit, tran = core_deck.split_control(text)
         try:
             data = spice_run.staged(env.workdir, name, circuit, tran, core_deck.PROBES,
-                                    FREE_UNTIL, plan)
+                                    first_pause, plan)
             break
         except spice_run.StepError as err:
             if attempt:
@@ -526,7 +602,8 @@ def ten_cycle_run(env, item, vctrl, c1):
                header="ref_edge_s phase_error_s c1_charge_c (ten-cycle run, whole transistor deck)")
     return {"errors": errors, "charges": charges, "counts": counts, "signs": signs,
             "refbuf_delay": state["refbuf_delay"], "cpu": cpu, "trims": state["trims"],
-            "frequency_errors": state["errors"], "first_fb": state["first_fb"]}
+            "frequency_errors": state["errors"], "free_errors": state["free"],
+            "first_fb": state["first_fb"], "end": float(data["time"][-1])}
 
 
 # MODEL RESPONSE
@@ -564,7 +641,7 @@ def settling_figures(settle):
     final = measure.final_error(errors, LAST)
     drift = measure.drift(errors, LAST)
     print(f"final_error_ps = {final * 1e12:.3f}")
-    print("final_error_ps: settling run (behavioural oscillator and dividers)")
+    print("final_error_ps: settling run (behavioural oscillator and divider)")
     print(f"drift_ps = {drift * 1e12:.3f}")
     print("drift_ps: settling run")
     try:
@@ -590,6 +667,8 @@ def ten_figures(ten):
     print(f"ten_first_error_ps = {ten['errors'][0] * 1e12:.2f}")
     print(f"ten_last_error_ps = {ten['errors'][-1] * 1e12:.2f}")
     print(f"ten_first_fb_ns = {ten['first_fb'] * 1e9:.3f}")
+    print(f"ten_free_periods = {len(ten['free_errors'])}")
+    print(f"ten_end_ns = {ten['end'] * 1e9:.3f}")
     print(f"refbuf_delay_ps = {ten['refbuf_delay'] * 1e12:.2f}")
     print(f"count_errors = {ten['counts']}")
     print("count_errors: ten-cycle run (whole transistor deck)")

@@ -532,7 +532,7 @@ def behavioural_run(env, setup, freq, peak, window, name):
     is the run's last window, after 10/wn of settling."""
     fit, item = setup["fit"], setup["item"]
     icp1, icp2 = loop.pump_codes()
-    settling = loop.settle_cycles(fit.loop_params(N, icp1, icp2)) - loop.LAST
+    settling = loop.wn_cycles(fit.loop_params(N, icp1, icp2)) - loop.LAST
     cycles = settling + int(round(window / PERIOD))
     text, tstop, _ = loop.settle_deck(name, env, item, icp1, icp2, env.vdd - item.vc_lock, cycles,
                                       step=0.0)

@@ -71,3 +71,66 @@ module westrim_osc(vctrl, vbp, vdd, vss, b0, b1, b2, op, on, qp, qn);
     V(qn, vss) <+ s - half*(1 + b);
   end
 endmodule
+
+// Divided feedback clock of the same oscillator, for runs that need only fb.
+module westrim_osc_fb(vctrl, vbp, vdd, vss, b0, b1, b2, fb);
+  input vctrl, vbp, vdd, vss, b0, b1, b2;
+  output fb;
+  electrical vctrl, vbp, vdd, vss, b0, b1, b2, fb;
+
+  // FREQUENCY LAW
+  // As westrim_osc, parameter for parameter.
+  (* type="instance" *) parameter real f0 = 4.0e9 from (0:inf);
+  (* type="instance" *) parameter real vc0 = 0.35;
+  (* type="instance" *) parameter real kv = 6.0e9 from [0:inf);
+  (* type="instance" *) parameter real kv2 = 0.0;
+  (* type="instance" *) parameter real kp = 2.7e9 from [0:inf);
+  (* type="instance" *) parameter real voff = 0.0;
+  (* type="instance" *) parameter real vdd0 = 0.7 from (0:inf);
+  (* type="instance" *) parameter real push = 0.0;
+  (* type="instance" *) parameter real bstep = 0.0 from [0:inf);
+  (* type="instance" *) parameter real fmin = 0.5e9 from (0:inf);
+  (* type="instance" *) parameter real fmax = 8.0e9 from (0:inf);
+  (* type="instance" *) parameter real ustop = 0.0 from [0:inf);
+  parameter real stopw = 2e-3 from (0:inf);
+
+  // OUTPUT
+  // One rising edge each ndiv ring cycles, at ring phase k*ndiv, rail to rail of vdd0 as the
+  // divider's output stage drives it; trise is its 20-80% time at f0.
+  (* type="instance" *) parameter real phase0 = 0.0;               // ring cycles at time zero
+  (* type="instance" *) parameter integer ndiv = 16 from [2:inf);
+  (* type="instance" *) parameter real trise = 18.75e-12 from (0:inf);
+
+  real u, w, s, code, f, ph, sharp, gate;
+
+  analog begin
+    u = V(vdd, vctrl);
+    w = V(vdd, vbp);
+    s = V(vdd, vss);
+
+    code = 0.5*(1 + tanh((V(b0, vss) - 0.5*s)/0.02))
+         + 1.0*(1 + tanh((V(b1, vss) - 0.5*s)/0.02))
+         + 2.0*(1 + tanh((V(b2, vss) - 0.5*s)/0.02));
+
+    f = f0 + kv*(u - vc0) + kv2*(u - vc0)*(u - vc0) + kp*(w - u + voff);
+    f = f*(1 + push*(s - vdd0)/vdd0)/(1 + bstep*code);
+    if (f < fmin)
+      f = fmin;
+    if (f > fmax)
+      f = fmax;
+
+    // STOP
+    if (ustop > 0) begin
+      gate = 0.5*(1 + tanh((u - ustop)/stopw));
+      f = f*gate;
+    end
+
+    // PHASE
+    ph = idt(f, 0.0) + phase0;
+
+    // EDGE
+    // 20-80% of 0.5*(1 + tanh(x)) spans x = -atanh(0.6) to atanh(0.6).
+    sharp = 2*atanh(0.6)*ndiv/(`M_TWO_PI*f0*trise);
+    V(fb, vss) <+ 0.5*vdd0*(1 + tanh(sharp*sin(`M_TWO_PI*ph/ndiv))/tanh(sharp));
+  end
+endmodule

@@ -478,3 +478,34 @@ def test_ring_gate_loads_fail_on_a_garbled_ring(tmp_path, change):
     path.write_text(TOY_RING.replace(*change, 1))
     with pytest.raises(DeckError):
         core_deck.ring_gate_loads(path, ring_file=path)
+
+
+# LOCK DETECTOR LOADS
+
+def test_lock_det_loads_keep_its_inputs_and_hold_its_pass_gates_on(tmp_path):
+    loads = core_deck.block_loads(real_netlist(tmp_path), ("xlock",))
+    assert set(loads) == {"xlock"}
+    devices = {d["name"]: d for d in (device_params(card) for card in loads["xlock"]
+                                      if card.startswith("n"))}
+    # input inverters on ref_buf and fb_clk, pass gates on up and dn
+    assert sorted(devices) == ["nlock_mfd1n", "nlock_mfd1p", "nlock_mfet1n", "nlock_mfet1p",
+                               "nlock_mflt1n", "nlock_mflt1p", "nlock_mrd1n", "nlock_mrd1p"]
+    assert devices["nlock_mrd1p"]["nets"] == ["lock_rd1", "ref_buf", "vdd", "vdd"]
+    assert devices["nlock_mfd1n"]["nets"] == ["lock_fd1", "fb_clk", "vss", "vss"]
+    # an n pass gate is held on by vdd on its gate, a p pass gate by vss
+    assert devices["nlock_mflt1n"]["nets"] == ["lock_fla", "vdd", "up", "vss"]
+    assert devices["nlock_mflt1p"]["nets"] == ["lock_fla", "vss", "up", "vdd"]
+    assert devices["nlock_mfet1n"]["nets"] == ["lock_fea", "vdd", "dn", "vss"]
+    assert devices["nlock_mfet1p"]["nets"] == ["lock_fea", "vss", "dn", "vdd"]
+    for device in devices.values():
+        real = block_device("lock_det", "n" + device["name"][len("nlock_"):])
+        for key in MATCHED:
+            assert device[key] == real[key], key
+    # wire loads on the inner nets that stay, none on the held clock nets
+    caps = sorted(card.split()[1] for card in loads["xlock"] if card.startswith("c"))
+    assert caps == ["lock_fd1", "lock_fea", "lock_fla", "lock_rd1"]
+
+
+def test_loaded_block_missing_from_the_core_is_refused(tmp_path):
+    with pytest.raises(DeckError, match="xlock"):
+        core_deck.block_loads(real_netlist(tmp_path), ("xlock",), core_without(tmp_path, "xlock"))

@@ -284,3 +284,56 @@ def test_settled_cycle_refuses_short_hold():
         loop.settled_cycle([], 10e-12)
     with pytest.raises(ValueError):
         loop.settled_cycle(errors, 0.0)
+
+
+# DIVIDED OSCILLATOR
+
+FB_DECK = """divided oscillator
+Vdd vdd 0 0.7
+Vmid mid 0 0.35
+Vlow low 0 0.25
+Vb b 0 0
+.model fbosc westrim_osc_fb
+* vdd - vctrl = 0.35 V (4.0 GHz) and 0.45 V (4.6 GHz), start half a ring cycle before zero
+Nmid mid mid vdd 0 b b b fbmid fbosc f0=4e9 vc0=0.35 kv=6e9 kp=2.7e9 phase0=-0.5 ndiv=16 trise=18.75e-12
+Nlow low low vdd 0 b b b fblow fbosc f0=4e9 vc0=0.35 kv=6e9 kp=2.7e9 phase0=-0.5 ndiv=16 trise=18.75e-12
+Neight mid mid vdd 0 b b b fbeight fbosc f0=4e9 vc0=0.35 kv=6e9 kp=2.7e9 phase0=-0.5 ndiv=8 trise=18.75e-12
+.options method=trap
+.tran 1e-12 12e-9 0 0.5e-12
+.control
+pre_osdi {osdi}
+set num_threads=1
+run
+wrdata fb.dat v(fbmid) v(fblow) v(fbeight)
+.endc
+.end
+"""
+
+
+def test_divided_oscillator_rises_once_every_n_ring_cycles(tmp_path):
+    import subprocess
+    osdi = loop_model.build_osdi(tmp_path / "osc.osdi")
+    (tmp_path / "fb.sp").write_text(FB_DECK.format(osdi=osdi.resolve()))
+    result = subprocess.run(["ngspice", "-b", "fb.sp"], cwd=tmp_path, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    data = np.loadtxt(tmp_path / "fb.dat")
+    time = data[:, 0]
+    assert time[-1] == pytest.approx(12e-9, rel=1e-6)
+    mid, low, eight = data[:, 1], data[:, 3], data[:, 5]
+    # rail to rail of vdd0, low at the start
+    assert mid.min() == pytest.approx(0.0, abs=1e-6) and mid.max() == pytest.approx(0.7, abs=1e-6)
+    assert mid[0] < 0.01
+    # rising edges where the ring's phase reaches a multiple of N: 0.5 + 16 k cycles from the start
+    rises = measure.crossings(time, mid, 0.35, "rise")
+    np.testing.assert_allclose(rises, [0.125e-9, 4.125e-9, 8.125e-9], atol=0.02e-12)
+    falls = measure.crossings(time, mid, 0.35, "fall")
+    np.testing.assert_allclose(falls[:3], [2.125e-9, 6.125e-9, 10.125e-9], atol=0.02e-12)
+    rises = measure.crossings(time, low, 0.35, "rise")
+    np.testing.assert_allclose(np.diff(rises), 16 / 4.6e9, rtol=1e-6)
+    rises = measure.crossings(time, eight, 0.35, "rise")
+    np.testing.assert_allclose(np.diff(rises), 8 / 4e9, rtol=1e-6)
+    # 20-80 % time of the edge
+    r20 = measure.crossings(time, mid, 0.14, "rise")[1]
+    r80 = measure.crossings(time, mid, 0.56, "rise")[1]
+    assert r80 - r20 == pytest.approx(18.75e-12, rel=0.03)

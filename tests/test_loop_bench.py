@@ -63,3 +63,165 @@ def test_first_compared_edge_skips_an_edge_too_close_to_now():
     release = edge - bench.STEP - 12 * PS - 0.5 * PERIOD
     assert release > 42.5 * NS
 
+
+
+# SETTLING RUN LENGTH
+
+CASES = ROOT / "tests" / "cases"
+
+
+def tt_params():
+    from model import fit as corner_fit
+    fit = corner_fit.CornerFit.load(CASES / "loop_fit_tt.json")
+    return fit.loop_params(bench.N, *bench.pump_codes())
+
+
+def test_settle_cycles_of_the_tt_fit():
+    # The CI fit at tt: the model's error stays within 0.25 ps from cycle 93 on, 10/wn is 120.
+    assert bench.settle_cycles(tt_params()) == 93 + bench.LAST
+    assert bench.wn_cycles(tt_params()) == 120 + bench.LAST
+
+
+def test_settle_cycles_end_where_the_model_stays_within_the_bound():
+    from model import loop as equations
+    params = tt_params()
+    settled = bench.settle_cycles(params) - bench.LAST
+    errors = equations.step_response(params, bench.STEP, 400)
+    assert abs(errors[settled - 1]) >= bench.SETTLE_MODEL_BOUND
+    assert np.all(np.abs(errors[settled:]) < bench.SETTLE_MODEL_BOUND)
+
+
+def test_settle_cycles_follow_a_slower_loop(monkeypatch):
+    from dataclasses import replace
+    params = tt_params()
+    slow = replace(params, icp1=params.icp1 / 4, icp2=params.icp2 / 2)
+    assert bench.settle_cycles(slow) > bench.settle_cycles(params)
+    # a bound twice as wide ends the run sooner
+    fast = bench.settle_cycles(params)
+    monkeypatch.setattr(bench, "SETTLE_MODEL_BOUND", 2 * bench.SETTLE_MODEL_BOUND)
+    assert bench.settle_cycles(params) < fast
+
+
+def test_settle_cycles_refuse_a_loop_that_does_not_settle(monkeypatch):
+    monkeypatch.setattr(bench, "SETTLE_HORIZON", 40)
+    with pytest.raises(bench.BenchError):
+        bench.settle_cycles(tt_params())
+
+
+# PACING ENVELOPE
+
+def envelope_at(expression, time):
+    from math import cos, pi, tanh
+    return eval(expression, {"cos": cos, "pi": pi, "tanh": tanh,
+                             "u": lambda x: 1.0 if x > 0 else 0.0, "time": time})
+
+
+def test_pacing_envelope_opens_over_the_window_of_every_edge():
+    first = 4.13 * NS
+    step_at = first + 4 * PERIOD - 0.25 * PERIOD
+    text = bench.pace_expression(first, step_at, 50 * PS, (-40 * PS, 200 * PS))
+    # before the step: rising edges at first + k T, falling edges half a period later
+    for edge in (first - PERIOD, first, first + 0.5 * PERIOD, first + 3.5 * PERIOD):
+        assert envelope_at(text, edge + 80 * PS) > 0.99
+        assert envelope_at(text, edge - 40 * PS) == pytest.approx(0.5, abs=1e-6)
+        assert envelope_at(text, edge + 200 * PS) == pytest.approx(0.5, abs=1e-6)
+        assert envelope_at(text, edge - 100 * PS) < 0.01
+        assert envelope_at(text, edge + 260 * PS) < 0.01
+        assert envelope_at(text, edge + 1 * NS) < 1e-9
+    # after the step every edge comes 50 ps earlier
+    for edge in (first + 4 * PERIOD - 50 * PS, first + 6.5 * PERIOD - 50 * PS):
+        assert envelope_at(text, edge - 40 * PS) == pytest.approx(0.5, abs=1e-6)
+        assert envelope_at(text, edge + 200 * PS) == pytest.approx(0.5, abs=1e-6)
+        assert envelope_at(text, edge + 230 * PS) < 0.1
+
+
+def test_pacing_window_wider_than_half_the_grid_is_refused():
+    with pytest.raises(bench.BenchError):
+        bench.pace_expression(4 * NS, 20 * NS, 50 * PS, (-40 * PS, 2.1 * NS))
+    with pytest.raises(bench.BenchError):
+        bench.pace_expression(4 * NS, 20 * NS, 50 * PS, (40 * PS, 40 * PS))
+
+
+# TEN-CYCLE RUN PAUSES
+
+def test_next_pause_follows_the_first_edge_after_the_time():
+    assert bench.next_pause(20 * NS, 4 * NS, 21 * NS) == pytest.approx(24 * NS + bench.PAUSE_SLACK)
+    assert bench.next_pause(20 * NS, 4 * NS, 25 * NS) == pytest.approx(28 * NS + bench.PAUSE_SLACK)
+    assert bench.next_pause(20 * NS, 4.01 * NS, 30 * NS) == pytest.approx(32.03 * NS + bench.PAUSE_SLACK)
+    # drift widens the slack, whatever its sign
+    assert bench.next_pause(20 * NS, 4 * NS, 21 * NS, -60 * PS) == pytest.approx(
+        24 * NS + bench.PAUSE_SLACK + 60 * PS)
+
+
+def test_next_pause_refuses_a_period_that_is_not_positive():
+    for period in (0.0, -4 * NS, float("nan")):
+        with pytest.raises(bench.BenchError):
+            bench.next_pause(20 * NS, period, 21 * NS)
+
+
+def test_free_run_settles_when_two_periods_agree():
+    assert bench.free_run_settled([1.2e-3, 1.27e-3, 1.272e-3])
+    assert not bench.free_run_settled([1.272e-3, 1.2e-3])
+    assert not bench.free_run_settled([1.2e-3, 1.272e-3])
+    assert not bench.free_run_settled([1.2e-3])
+    assert not bench.free_run_settled([])
+    # agreement within the residual, on either side
+    assert bench.free_run_settled([-6.0e-3, -6.0e-3 + 0.9 * bench.RESIDUAL])
+    assert bench.free_run_settled([-6.0e-3 + 0.9 * bench.RESIDUAL, -6.0e-3])
+    assert not bench.free_run_settled([-6.0e-3, -6.0e-3 + 1.1 * bench.RESIDUAL])
+
+
+def test_free_run_refuses_garbled_errors():
+    with pytest.raises(bench.BenchError):
+        bench.free_run_settled([1e-3, float("nan")])
+    with pytest.raises(bench.BenchError):
+        bench.free_run_settled([[1e-3, 1e-3]])
+
+
+# SETTLING RUN DECK
+
+SPICE = ROOT / "spice"
+CELLS = ("refbuf", "pfd", "cp", "hold", "bias_gen", "delay_cell", "d2s", "div2", "div58",
+         "lock_det", "coarse_dly", "vcdl", "edge_cmp")
+
+
+def settle_text(tmp_path, step=bench.STEP):
+    from model import fit as corner_fit
+    from spice_run import Env
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("\n".join((SPICE / f"{cell}.sp").read_text() for cell in CELLS))
+    env = Env(header=tmp_path / "header.sp", netlist=netlist, workdir=tmp_path, vdd=0.7,
+              corner="tt", rscale=1.0, cscale=1.0, cwire=0.15e-15)
+    item = corner_fit.CornerFit.load(CASES / "loop_fit_tt.json").ratio(bench.N)
+    return bench.settle_deck("settle", env, item, 14, 54, 0.7 - item.vc_lock, 30, step=step), item
+
+
+def test_settle_deck_runs_the_divided_oscillator_without_lock_det(tmp_path):
+    (text, tstop, edges), item = settle_text(tmp_path)
+    assert "adc_bridge" not in text and "d_fdiv" not in text and "dac_bridge" not in text
+    assert "westrim_osc_fb" in text and " op on " not in text
+    assert "xlock" not in text.lower().split("* ring, monitor")[0]
+    assert "nlock_mflt1n lock_fla vdd up vss" in text
+    # ripple's behavioural runs set the pushing on this one card
+    assert text.count(" push=0 ") == 1
+    osc = " ".join(line for line in text.splitlines() if line.startswith(("Nosc", "+ f0", "+ voff")))
+    values = dict(word.split("=") for word in osc.split() if "=" in word)
+    assert int(values["ndiv"]) == bench.N
+    assert float(values["trise"]) == pytest.approx(18.75 * PS)
+    # fb rises FB_DELAY after the ring's phase reaches 16 cycles, at the crossing of the start
+    crossing = (bench.N + 0.5) / item.f_lock
+    assert float(values["phase0"]) == pytest.approx(-(crossing + bench.FB_DELAY) * item.f_lock, rel=1e-8)
+    assert bench.FB_DELAY == pytest.approx(3 * PS + 15.625 * PS)
+    assert edges[0] == pytest.approx(crossing + bench.FB_DELAY - bench.REFBUF_DELAY, abs=1e-16)
+    assert edges.size == bench.LEAD + 30
+    assert edges[bench.LEAD] - edges[bench.LEAD - 1] == pytest.approx(PERIOD - bench.STEP, abs=1e-16)
+
+
+def test_settle_deck_paces_from_the_first_grid_edge(tmp_path):
+    (text, _, edges), _ = settle_text(tmp_path)
+    line = next(line for line in text.splitlines() if line.startswith("Benv_slow"))
+    expression = line.split("V=", 1)[1]
+    # the window around fb's rise one period before the first reference edge, and after the step
+    assert envelope_at(expression, edges[0] - PERIOD + 80 * PS) > 0.99
+    assert envelope_at(expression, edges[bench.LEAD] + 80 * PS) > 0.99
+    assert envelope_at(expression, edges[bench.LEAD] + 260 * PS) < 0.01
