@@ -313,9 +313,7 @@ def monitor_loads(netlist, core_file=CORE_FILE):
 
 def block_loads(netlist, instances, core_file=CORE_FILE):
     """Cards of the devices that the named instances of westrim_core put on the nets of the
-    instances kept, and of the wire loads of their own nets, by instance. A kept device whose
-    gate hangs on an inner net that no kept device drives is a pass device; its gate goes to
-    the rail that holds it on, as its clock holds it while a pump pulse goes by."""
+    instances kept, and of the wire loads of their own nets, by instance (PASS DEVICES below)."""
     _, body = subckt(Path(core_file).read_text().splitlines(), "westrim_core")
     names = [card.split()[0] for card in body]
     missing = [name for name in instances if name not in names]
@@ -351,34 +349,72 @@ def block_loads(netlist, instances, core_file=CORE_FILE):
             if any(outside.get(net) in loop_nets for net in terminals):
                 chosen.append(item)
 
-        # held gates
-        driven = {net for item in chosen if item[0] == "n"
-                  for net in (card_nets(item)[0], card_nets(item)[2])}
-        held = {}
-        for item in chosen:
-            if item[0] != "n":
-                continue
-            gate = card_nets(item)[1]
-            if gate in outside or gate in driven:
-                continue
+        # PASS DEVICES
+        # A chosen device whose gate hangs on an inner net that no chosen device drives is a pass
+        # device. Its clock holds it on while a pump pulse goes by, so that clock net goes to the
+        # rail that turns it on, for every device on the net. The node behind it then carries the
+        # loop net's pulse, and the devices on that node count as loads too, once; such a device
+        # held off keeps its diffusion there, its far side tied to the node.
+        def rail_on(item):
             model = item.split()[5]
             if not model.startswith(("nmos", "pmos")):
                 raise DeckError(f"{words[-1]} {item.split()[0]}: model {model} is neither nmos nor pmos")
             rail = outside.get("vdd" if model.startswith("nmos") else "vss")
             if rail not in SUPPLIES:
                 raise DeckError(f"{instance}: no supply port to hold {item.split()[0]} on")
-            held[item.split()[0]] = (gate, rail)
+            return rail
+
+        def channel(item):
+            nets = card_nets(item)
+            return {nets[0], nets[2]}
+
+        devices = [item for item in chosen if item[0] == "n"]
+        driven = set().union(*(channel(item) for item in devices)) if devices else set()
+        held = {}
+        for item in devices:
+            gate = card_nets(item)[1]
+            if gate in outside or gate in driven:
+                continue
+            rail = rail_on(item)
+            if held.get(gate, rail) != rail:
+                raise DeckError(f"{instance}: clock net {gate} would be held at both rails")
+            held[gate] = rail
+        far = {net for item in devices if card_nets(item)[1] in held
+               for net in channel(item) if net not in outside}
+        behind = [item for item in block if item[0] == "n" and item not in chosen
+                  and set(card_nets(item)) & far]
+        driven |= set().union(*(channel(item) for item in behind)) if behind else set()
+        off = []
+        for item in behind:
+            gate = card_nets(item)[1]
+            if gate in far or gate in driven or gate in outside:
+                continue
+            if gate not in held:
+                raise DeckError(f"{instance} {item.split()[0]}: gate {gate} behind a pass device has no driver")
+            if held[gate] == rail_on(item):
+                raise DeckError(f"{instance} {item.split()[0]}: a second pass device held on")
+            off.append(item)
+        conducting = [item for item in devices + behind if not any(item is o for o in off)]
+        tied = {}
+        for item in off:
+            near = channel(item) & far
+            for net in channel(item) - far:
+                if net not in outside and not any(net in channel(other) for other in conducting):
+                    tied[net] = next(iter(near))
+        chosen = chosen + behind
 
         kept, local = [], set()
         for item in chosen:
             terminals = card_nets(item)
-            mapped = [net_of(net) for net in terminals]
-            if item.split()[0] in held:
-                gate, rail = held[item.split()[0]]
-                mapped[1] = rail
+            mapped = []
+            for index, net in enumerate(terminals):
+                if net in held:
+                    mapped.append(held[net])
+                else:
+                    mapped.append(net_of(tied.get(net, net)))
             kept.append(renamed(item, f"{item[0]}{stem}_{item.split()[0][1:]}", mapped))
-            local |= {net for index, net in enumerate(terminals) if net not in outside
-                      and not (item.split()[0] in held and index == 1)}
+            local |= {tied.get(net, net) for net in terminals
+                      if net not in outside and net not in held}
         for item in block:
             terminals = card_nets(item) if item[0] in TERMINALS else []
             if (item[0] == "c" and len(set(terminals) & local) == 1

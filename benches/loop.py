@@ -54,12 +54,17 @@ SETTLE_TMAX = 100e-12
 SETTLE_MODEL_BOUND = 0.005 * STEP
 SETTLE_HORIZON = 2000        # cycles of the model response searched
 # The models return NaN at steps of 3 to 4 ps while a block switches, so a pacing sine and
-# cosine on two capacitors hold the step near 2 to 4 ps from 40 ps before to 200 ps after every
+# cosine on two capacitors hold the step near 2 to 6 ps from 40 ps before to 200 ps after every
 # reference edge, rising and falling, and the step grows to SETTLE_TMAX only where nothing
 # switches. fb's edges fall within the same windows while the error stays under 40 ps, and so
 # do fb's two edges before the first reference edge. The envelope is a smooth function of time,
 # because each corner of a PWL envelope cut the step to a tenth and cost 60 points a cycle.
-PACE_SLOW = 100e-12
+# The lock offset depends on the step 100 to 250 ps after each edge, well after the pump
+# pulses: at tt the mean error of the last 20 cycles was -1.78, -3.34 and -2.40 ps with
+# pacing periods of 100, 50 and 25 ps, and its cycle-to-cycle spread 0.16, 0.03 and 0.04 ps.
+# 50 ps keeps the spread low within the CPU budget; the offset's own spread of about 1 ps is
+# the run's numerical uncertainty.
+PACE_SLOW = 50e-12
 PACE_SLOW_WINDOW = (-40e-12, 200e-12)
 PACE_SOFT = 0.02             # envelope edge, in cosine units: about 17 ps
 # FB EDGE

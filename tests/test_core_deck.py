@@ -487,23 +487,77 @@ def test_lock_det_loads_keep_its_inputs_and_hold_its_pass_gates_on(tmp_path):
     assert set(loads) == {"xlock"}
     devices = {d["name"]: d for d in (device_params(card) for card in loads["xlock"]
                                       if card.startswith("n"))}
-    # input inverters on ref_buf and fb_clk, pass gates on up and dn
-    assert sorted(devices) == ["nlock_mfd1n", "nlock_mfd1p", "nlock_mfet1n", "nlock_mfet1p",
-                               "nlock_mflt1n", "nlock_mflt1p", "nlock_mrd1n", "nlock_mrd1p"]
+    # input inverters on ref_buf and fb_clk, pass gates on up and dn and the latch stage behind
+    assert sorted(devices) == sorted(
+        f"nlock_m{name}" for name in ("rd1p", "rd1n", "fd1p", "fd1n", "flt1n", "flt1p", "fet1n",
+                                      "fet1p", "fli1p", "fli1n", "flt2n", "flt2p", "fei1p",
+                                      "fei1n", "fet2n", "fet2p"))
     assert devices["nlock_mrd1p"]["nets"] == ["lock_rd1", "ref_buf", "vdd", "vdd"]
     assert devices["nlock_mfd1n"]["nets"] == ["lock_fd1", "fb_clk", "vss", "vss"]
-    # an n pass gate is held on by vdd on its gate, a p pass gate by vss
+    # an n pass gate is held on by vdd on its clock net, a p pass gate by vss
     assert devices["nlock_mflt1n"]["nets"] == ["lock_fla", "vdd", "up", "vss"]
     assert devices["nlock_mflt1p"]["nets"] == ["lock_fla", "vss", "up", "vdd"]
     assert devices["nlock_mfet1n"]["nets"] == ["lock_fea", "vdd", "dn", "vss"]
     assert devices["nlock_mfet1p"]["nets"] == ["lock_fea", "vss", "dn", "vdd"]
+    # behind it the latch's inverter stays, and its feedback gate, off on the same clock nets,
+    # keeps its diffusion with its far side tied to the latch node
+    assert devices["nlock_mfli1n"]["nets"] == ["lock_flab", "lock_fla", "vss", "vss"]
+    assert devices["nlock_mflt2n"]["nets"] == ["lock_fla", "vss", "lock_fla", "vss"]
+    assert devices["nlock_mflt2p"]["nets"] == ["lock_fla", "vdd", "lock_fla", "vdd"]
+    assert devices["nlock_mfet2p"]["nets"] == ["lock_fea", "vdd", "lock_fea", "vdd"]
     for device in devices.values():
         real = block_device("lock_det", "n" + device["name"][len("nlock_"):])
         for key in MATCHED:
             assert device[key] == real[key], key
-    # wire loads on the inner nets that stay, none on the held clock nets
+    # wire loads on the inner nets that stay, none on the held clock nets or the tied ones
     caps = sorted(card.split()[1] for card in loads["xlock"] if card.startswith("c"))
-    assert caps == ["lock_fd1", "lock_fea", "lock_fla", "lock_rd1"]
+    assert caps == ["lock_fd1", "lock_fea", "lock_feab", "lock_fla", "lock_flab", "lock_rd1"]
+
+
+TOY_CORE = """.subckt westrim_core a b vdd vss
+xkeep a b vdd vss keeper
+xtoy a b vdd vss toy
+.ends
+"""
+TOY_KEEPER = """.subckt keeper a b vdd vss
+Rk a b 1k
+.ends
+"""
+
+
+def toy_loads(tmp_path, body):
+    core = tmp_path / "core.sp"
+    core.write_text(TOY_CORE)
+    cells = tmp_path / "toy.sp"
+    cells.write_text(TOY_KEEPER + ".subckt toy a b vdd vss\n" + body + ".ends\n")
+    return core_deck.block_loads(cells, ("xtoy",), core)
+
+
+def test_pass_gate_clock_held_on_both_ways(tmp_path):
+    # a p pass gate first, then an n one, on clock nets the block drives from a net of its own
+    loads = toy_loads(tmp_path, "Nck ckb ck vss vss nmos_lvt nfin=1 l=20n\n"
+                                "Np x ck a vdd pmos_lvt nfin=2 l=20n\n"
+                                "Nn x ckb a vss nmos_lvt nfin=3 l=20n\n"
+                                "Ni y x vss vss nmos_lvt nfin=4 l=20n\n"
+                                "Cw_x x vss {cwire}\nCw_ck ck vss {cwire}\n")
+    cards = {card.split()[0]: card.split()[1:5] for card in loads["xtoy"]}
+    assert cards["ntoy_p"] == ["toy_x", "vss", "a", "vdd"]
+    assert cards["ntoy_n"] == ["toy_x", "vdd", "a", "vss"]
+    assert cards["ntoy_i"] == ["toy_y", "toy_x", "vss", "vss"]
+    assert "ntoy_ck" not in cards and "ctoy_w_ck" not in cards
+    assert cards["ctoy_w_x"][:2] == ["toy_x", "vss"]
+
+
+def test_pass_gate_clock_at_both_rails_is_refused(tmp_path):
+    with pytest.raises(DeckError, match="both rails"):
+        toy_loads(tmp_path, "Np x ck a vdd pmos_lvt nfin=1 l=20n\n"
+                            "Nn x ck a vss nmos_lvt nfin=1 l=20n\n")
+
+
+def test_second_pass_gate_held_on_is_refused(tmp_path):
+    with pytest.raises(DeckError, match="second pass device"):
+        toy_loads(tmp_path, "Nn x ck a vss nmos_lvt nfin=1 l=20n\n"
+                            "Nm z ck x vss nmos_lvt nfin=1 l=20n\n")
 
 
 def test_loaded_block_missing_from_the_core_is_refused(tmp_path):
