@@ -45,7 +45,7 @@ def main(run, target):
                 label="last 20 cycles")
     top.set_ylabel("phase error at PFD (ps)")
     top.set_xlabel("reference cycle from the 50 ps step")
-    top.set_title(f"settling run at {corner}: behavioural oscillator and dividers, "
+    top.set_title(f"settling run at {corner}: behavioural oscillator with its divided output, "
                   "other blocks transistors", fontsize=9)
     top.legend(loc="upper right", fontsize=8)
 

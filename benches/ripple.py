@@ -489,8 +489,9 @@ def finish(env, begin):
 # Ripple-on runs of the whole deck from a bench run's saved state, each over whole common periods
 # of ripple and reference, at least 20 ns. Below 25 MHz a common period is 100 ns to 1 us, hours
 # on the whole deck, so those points run on the loop bench's settling-run deck instead: Verilog-A
-# oscillator and XSPICE dividers, every other loop block on transistors, the oscillator's supply
-# pushing fitted from two ring runs at +-2 % supply. Their TIE is taken on fb_clk, one edge in N,
+# oscillator with its divided fb output, the loop's other blocks on transistors (lock_det as its
+# loads), the oscillator's supply pushing fitted from two ring runs at +-2 % supply; the settling
+# span before the TIE window stays 10/wn (loop.wn_cycles), as the run starts from the preset. Their TIE is taken on fb_clk, one edge in N,
 # ample below 10 MHz, and a ripple-off run of the same deck gives its floor.
 
 DECK_POINTS = [(1e9, 5e-3), (500e6, 5e-3), (200e6, 5e-3), (100e6, 2.5e-3), (100e6, 10e-3),
