@@ -305,18 +305,27 @@ def renamed(card, name, nets):
 def monitor_loads(netlist, core_file=CORE_FILE):
     """Cards of the monitor's devices on loop nets and of the wire loads of their own nets, by
     monitor instance."""
+    loads = block_loads(netlist, MONITOR, core_file)
+    if not loads:
+        raise DeckError("the monitor puts no device on a loop net; check westrim_core")
+    return loads
+
+
+def block_loads(netlist, instances, core_file=CORE_FILE):
+    """Cards of the devices that the named instances of westrim_core put on the nets of the
+    instances kept, and of the wire loads of their own nets, by instance (PASS DEVICES below)."""
     _, body = subckt(Path(core_file).read_text().splitlines(), "westrim_core")
     names = [card.split()[0] for card in body]
-    missing = [name for name in MONITOR if name not in names]
+    missing = [name for name in instances if name not in names]
     if missing:
         raise DeckError(f"westrim_core lacks {', '.join(missing)}")
-    loop_nets = {net for card in body if card.split()[0] not in MONITOR
+    loop_nets = {net for card in body if card.split()[0] not in instances
                  for net in card_nets(card)} - set(SUPPLIES)
     leaves = list(_lines(Path(netlist)))
     loads = {}
     for card in body:
         instance = card.split()[0]
-        if instance not in MONITOR:
+        if instance not in instances:
             continue
         words = [word for word in card.split() if "=" not in word]
         ports, block = subckt(leaves, words[-1])
@@ -329,18 +338,83 @@ def monitor_loads(netlist, core_file=CORE_FILE):
         def net_of(net):
             return outside.get(net, f"{stem}_{net}")
 
-        kept, local = [], set()
+        chosen = []
         for item in block:
             kind = item[0]
             if kind == "x":
-                raise DeckError(f"{words[-1]}: instance {item.split()[0]} inside a monitor block")
+                raise DeckError(f"{words[-1]}: instance {item.split()[0]} inside a loaded block")
             if kind not in TERMINALS:
                 continue
             terminals = card_nets(item)
             if any(outside.get(net) in loop_nets for net in terminals):
-                kept.append(renamed(item, f"{kind}{stem}_{item.split()[0][1:]}",
-                                    [net_of(net) for net in terminals]))
-                local |= {net for net in terminals if net not in outside}
+                chosen.append(item)
+
+        # PASS DEVICES
+        # A chosen device whose gate hangs on an inner net that no chosen device drives is a pass
+        # device. Its clock holds it on while a pump pulse goes by, so that clock net goes to the
+        # rail that turns it on, for every device on the net. The node behind it then carries the
+        # loop net's pulse, and the devices on that node count as loads too, once; such a device
+        # held off keeps its diffusion there, its far side tied to the node.
+        def rail_on(item):
+            model = item.split()[5]
+            if not model.startswith(("nmos", "pmos")):
+                raise DeckError(f"{words[-1]} {item.split()[0]}: model {model} is neither nmos nor pmos")
+            rail = outside.get("vdd" if model.startswith("nmos") else "vss")
+            if rail not in SUPPLIES:
+                raise DeckError(f"{instance}: no supply port to hold {item.split()[0]} on")
+            return rail
+
+        def channel(item):
+            nets = card_nets(item)
+            return {nets[0], nets[2]}
+
+        devices = [item for item in chosen if item[0] == "n"]
+        driven = set().union(*(channel(item) for item in devices)) if devices else set()
+        held = {}
+        for item in devices:
+            gate = card_nets(item)[1]
+            if gate in outside or gate in driven:
+                continue
+            rail = rail_on(item)
+            if held.get(gate, rail) != rail:
+                raise DeckError(f"{instance}: clock net {gate} would be held at both rails")
+            held[gate] = rail
+        far = {net for item in devices if card_nets(item)[1] in held
+               for net in channel(item) if net not in outside}
+        behind = [item for item in block if item[0] == "n" and item not in chosen
+                  and set(card_nets(item)) & far]
+        driven |= set().union(*(channel(item) for item in behind)) if behind else set()
+        off = []
+        for item in behind:
+            gate = card_nets(item)[1]
+            if gate in far or gate in driven or gate in outside:
+                continue
+            if gate not in held:
+                raise DeckError(f"{instance} {item.split()[0]}: gate {gate} behind a pass device has no driver")
+            if held[gate] == rail_on(item):
+                raise DeckError(f"{instance} {item.split()[0]}: a second pass device held on")
+            off.append(item)
+        conducting = [item for item in devices + behind if not any(item is o for o in off)]
+        tied = {}
+        for item in off:
+            near = channel(item) & far
+            for net in channel(item) - far:
+                if net not in outside and not any(net in channel(other) for other in conducting):
+                    tied[net] = next(iter(near))
+        chosen = chosen + behind
+
+        kept, local = [], set()
+        for item in chosen:
+            terminals = card_nets(item)
+            mapped = []
+            for index, net in enumerate(terminals):
+                if net in held:
+                    mapped.append(held[net])
+                else:
+                    mapped.append(net_of(tied.get(net, net)))
+            kept.append(renamed(item, f"{item[0]}{stem}_{item.split()[0][1:]}", mapped))
+            local |= {tied.get(net, net) for net in terminals
+                      if net not in outside and net not in held}
         for item in block:
             terminals = card_nets(item) if item[0] in TERMINALS else []
             if (item[0] == "c" and len(set(terminals) & local) == 1
@@ -350,8 +424,6 @@ def monitor_loads(netlist, core_file=CORE_FILE):
                                     [net_of(net) for net in terminals]))
         if kept:
             loads[instance] = kept
-    if not loads:
-        raise DeckError("the monitor puts no device on a loop net; check westrim_core")
     return loads
 
 
