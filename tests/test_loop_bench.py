@@ -191,7 +191,7 @@ def settle_text(tmp_path, step=bench.STEP):
     netlist = tmp_path / "cells.sp"
     netlist.write_text("\n".join((SPICE / f"{cell}.sp").read_text() for cell in CELLS))
     env = Env(header=tmp_path / "header.sp", netlist=netlist, workdir=tmp_path, vdd=0.7,
-              corner="tt", rscale=1.0, cscale=1.0, cwire=0.15e-15)
+              corner="tt", process="tt", rscale=1.0, cscale=1.0, cwire=0.15e-15)
     item = corner_fit.CornerFit.load(CASES / "loop_fit_tt.json").ratio(bench.N)
     return bench.settle_deck("settle", env, item, 14, 54, 0.7 - item.vc_lock, 30, step=step), item
 
