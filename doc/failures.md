@@ -208,3 +208,13 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **The pumps' spread under mismatch is still three times the plan's.** Attempts recorded: the first pumps 161 ps (icp1) at 3σ; stacked pumps 189, 70 and 84 ps on the first ring (attempts 1 to 3, `doc/pumps.md`); the second core at three and six units 47.6 ps (attempt 4, mismatch bench in the run of commit 93ebe0f), against 15. The pumps' switch and steering-node charge grew with their size, so the sixfold icp1 bought less than a factor of two. A cascode between the legs and the steering nodes is the next attempt (`pump_balance_spread` in `signoff/pending`).
 - **The pumps' balance at zero mismatch misses 1 ps.** First pumps −3.2 to 6.3 ps (about −12 with junctions); stacked pumps on the first ring 4.0, 9.6 and 14.7 ps; second core at the first codes 1.31, 2.81 and 0.73 ps; at the final codes 1.75, 1.69 and 0.52 ps (tt, ss, ff; model bench on commit b79b39c). icp2 at tt and icp1 at ss miss (`pump_balance` in `signoff/pending`).
 - **The model and loop benches' wall-clock limits fitted the first core only.** The second core's loop bench takes 69 to 73 CPU minutes a corner and the model bench up to 34, which under the whole run's eleven benches on eight cores would pass 90 and 40 minutes of wall clock. The limits are now 150 and 60 minutes; the CPU itself stands in `cpu_budget`.
+
+## Cost of the sign-off run on the second core
+
+- **The vco bench ran eight divider runs a corner twice, unseen.** Its guess for the next band's period was 0.93 of the band before, while bands 1 to 4 run at 0.80 to 0.86 of it, so those runs came out too short, ran again under the same name and left no log of the first (124 to 211 CPU s a corner). The guess now extrapolates the period step of the bands before, and a repeated run keeps its own name.
+- **The vco bench's decks without div58 ran at a finer step than they need.** The caps of 4 ps (tt, ss) and 2 ps (ff) came from the first core. Every deck of the CI run without div58 ran to its end at 6 ps (tt, ss) and 4 ps (ff), and those are the caps now; Kv keeps the step it was signed off at, since at the coarser step it reads 0.2 to 0.3% low.
+- **The model bench's current points failed at ff with source stepping alone.** The first operating point failed after 118 s, and the fallback to gmin stepping never ran, because the runner already raises on ngspice's failed-op line and the test had faked only the log text. Points now keep gmin stepping once an operating point has failed in the bench process, and the fallback catches the raised error; both cases have tests.
+- **Twelve ISF kicks read the ring's white noise 4 to 6% low**, because linear interpolation clips the sensitivity's peak. The bench keeps 24 kicks, five periods apart with two periods of recovery.
+- **The first settling deck on the divided oscillator stopped at 0.12 ns on a timestep too small.** fb rises once before the first reference edge, outside every pacing window, where the old DAC bridge had cut the step with its breakpoints. The pacing windows now cover the reference grid from the first period.
+- **The settling run's lock offset moves with the step 100 to 250 ps after each edge.** Without lock_det the mean error of the last 20 tt cycles was −1.78, −3.34 and −2.40 ps at pacing periods of 100, 50 and 25 ps, and lock_det's own switching had held the steps short there. The fast pacing period is now 50 ps, which keeps the cycle-to-cycle spread at 0.03 ps and the decks with and without lock_det within 0.25 ps of each other. Between 50 and 25 ps of pacing the tt final error still moves by 0.9 ps, so `make loop-tolerance` (0.5 ps) is expected to fail on this deck, as it would have on the old deck between 100 and 50 ps (`loop_tolerance` in `signoff/pending`). Trap's ringing in C1's current after each edge at 100 ps of pacing points to a study with xmu or gear as the next step.
+- **The pump deck stopped at 8.4 ns at ss with R and C −20%,** on a timestep too small at the fb source's edge, with trap and with gear alike. Trap at xmu 0.4 damps the ringing and runs through; the deck now uses it at every corner, which moves its ss figures by at most 0.3%.
