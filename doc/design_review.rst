@@ -156,7 +156,7 @@ The review of logic, model and corners found W1 to W12, and W1 to W6 are answere
      - The span's fast end put the tail in triode, so the ring stopped at ss and −40 °C, and band 7's slow end ran at 2.754 GHz at ff, 125 °C and 0.665 V.
      - high
      - Bands that carry the range, a pair sized for a gain of 1.5 at both span ends, and a clamp: a two-stage comparator against a quarter of vdd drives an 8-fin device from vdd into vctrl, whose gate sits at vss inside the span.
-     - ``benches/clamp.py`` and the ``vco`` bench at the four crossings (``benches/crossings.py``): the ring runs at both ends of every band and with vctrl pulled into the clamp, least gain 1.69, band 7's slow end at most 2.349 GHz, clamp leakage 1 to 7 pA at mid-span. ``make ring-stop`` (model): a ring stopped below the span restarts and relocks within 356 to 936 ns of the start at tt, ss and ff, with the stop placed at the span's slow end by assumption.
+     - ``benches/clamp.py`` and the ``vco`` bench at the four crossings (``benches/crossings.py``): the ring runs at both ends of every band and with vctrl pulled into the clamp, least gain 1.69, band 7's slow end at most 2.349 GHz, clamp leakage 1 to 7 pA at mid-span. Both cases are kept as rows of ``signoff/crossings.toml``, whose corners are the four crossings (``make crossings-signoff``, outside CI): at ss, −40 °C the least gain is 2.97, and at ff, 125 °C, 0.665 V band 7's slow end is 2.349 GHz (vco and clamp benches at commit 34a6027). ``make ring-stop`` (model): a ring stopped below the span restarts and relocks within 356 to 936 ns of the start at tt, ss and ff, with the stop placed at the span's slow end by assumption.
    * - W4
      - No device carried junction areas, so every transistor figure ran without junction capacitance.
      - high
@@ -196,7 +196,7 @@ The review of logic, model and corners found W1 to W12, and W1 to W6 are answere
      - Kv at 4.0 GHz over 12 GHz/V and over 2:1 between corners, because the resistor's ±20% does not follow the load devices.
      - medium
      - Met at the three corners (7.04 to 11.49 GHz/V, 1.63:1). A fixed load that follows the load devices is proposed for the crossings.
-     - ``vco`` bench: 13.50 GHz/V at ff with R and C at +20%, 2.2:1 over corners and crossings (``kv_crossing`` in ``signoff/pending``).
+     - ``vco`` bench: 13.52 GHz/V at ff with R and C at +20% (``signoff/crossings.toml`` at commit 34a6027), 2.2:1 over corners and crossings (``crossings:spec:kv_4g`` in ``signoff/pending``).
    * - X6
      - Pumps mirrored from vbn follow the tail current, which moves 0.75 to 1.30 times with the lock's place in its band, and jump where the tail leaves saturation.
      - medium
