@@ -41,7 +41,13 @@ MIN_EDGES = 16
 # restarts take the step that the settle ran at.
 RESTART_TMAX = (1.25e-12, 1e-12)
 RETRY_SCALE = 0.8
-LOCKED_CYCLES = 16           # locked reference cycles after the alignment, before the save
+# The settle runs locked until the last FLAT_CYCLES phase errors lie within FLAT_SPREAD, and
+# saves there, between LOCKED_MIN and LOCKED_CYCLES locked cycles. A flat phase leaves little
+# of the start transient for the window; the ripple-off check still judges what is left.
+LOCKED_MIN = 6
+LOCKED_CYCLES = 16
+FLAT_CYCLES = 4
+FLAT_SPREAD = 0.2e-12
 KV_STEP = 0.01
 SAVE_TAIL = 1.2e-9           # settle run on past the save, for the restart's continuity check
 TAIL_EDGES = 4
@@ -72,6 +78,18 @@ def dj_pp(edges, min_edges=MIN_EDGES):
 def window_edges(t, v, level, start, stop):
     edges = measure.crossings(t, v, level, "rise")
     return edges[(edges >= start) & (edges <= stop)]
+
+
+def flat_lock(errors, count=FLAT_CYCLES, spread=FLAT_SPREAD):
+    """Whether the last count compared phase errors lie within spread, and their spread."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < count:
+        raise measure.MeasureError(f"{errors.size if errors.ndim == 1 else 0} compared cycles, "
+                                   f"need at least {count}")
+    if not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("phase errors are not finite")
+    last = float(np.ptp(errors[-count:]))
+    return last <= spread, last
 
 
 def restart_jump(continued_edges, restart_edges, restart_origin):
@@ -215,7 +233,9 @@ class Start:
 # SETTLE
 
 def settle(env, start, c1):
-    """Staged run of the whole deck: free, trimmed, aligned with no step, locked, then saved."""
+    """Staged run of the loop-alone deck: free, trimmed, aligned with no step, locked until its
+    phase is flat, then saved. The monitor idles in mission mode, so its internals are left
+    out and its input loads kept, as in the loop bench's ten-cycle run."""
     item = Start(start["band"], start["kv"])
     vctrl = env.vdd - start["vc_lock"]
     state = {}
@@ -226,9 +246,19 @@ def settle(env, start, c1):
 
     def plan(data):
         now = float(data["time"][-1])
-        if "end" in state:
+        if "ref_first" in state:
+            # locked: save once the phase is flat
+            ref = measure.crossings(data["time"], data["ref_buf"], 0.5 * env.vdd, "rise")
+            fb = measure.crossings(data["time"], data["fb_clk"], 0.5 * env.vdd, "rise")
+            ref = ref[(ref > state["pfd_release"]) & (ref < now - 0.5 * PERIOD)]
+            errors = measure.phase_errors(ref, fb)
+            cycles = int(round((now - state["ref_first"]) / PERIOD - 0.75))
+            flat, spread = flat_lock(errors)
+            state["spreads"].append(spread)
+            if not flat and cycles < LOCKED_CYCLES:
+                return [], state["ref_first"] + (cycles + 1.75) * PERIOD, False
             # The pause is the run's last point, a few ps either side of the asked stop.
-            state["pause"] = now
+            state.update(end=now, pause=now, locked_cycles=cycles, flat=flat)
             state["probed"] = {probe: float(data[probe][-1]) for probe in SETTLE_PROBES
                                if not probe.startswith(("@", "i("))}
             return [f"wrnodev {state['nodes']}"], now + SAVE_TAIL, True
@@ -255,15 +285,14 @@ def settle(env, start, c1):
             stop = at + core_deck.TRIM_WIDTH + loop.TRIM_SETTLE + (loop.MEASURED_PERIODS + 1.2) * PERIOD
             return [core_deck.alter_line("itrim", core_deck.trim_pulse(current, at))], stop, False
 
-        # align with no step, then run locked to the save
+        # align with no step, then run locked
         first_fb = loop.first_compared_edge(edges[-1], period, now, state["refbuf_delay"])
         ref_first = first_fb - state["refbuf_delay"]
         pfd_release = ref_first - 0.5 * PERIOD
-        end = ref_first + (LOCKED_CYCLES + 0.75) * PERIOD
-        state.update(first_fb=first_fb, ref_first=ref_first, pfd_release=pfd_release, end=end)
+        state.update(first_fb=first_fb, ref_first=ref_first, pfd_release=pfd_release)
         commands = [core_deck.alter_line("vref_train", core_deck.train_pulse(env.vdd, ref_first)),
                     core_deck.alter_line("vpfd_release", core_deck.release_pulse(env.vdd, pfd_release))]
-        return commands, end, False
+        return commands, ref_first + (LOCKED_MIN + 0.75) * PERIOD, False
 
     bound = (loop.FREE_UNTIL + loop.TRIMS * (core_deck.TRIM_WIDTH + loop.TRIM_SETTLE
                                              + (loop.MEASURED_PERIODS + 2.5) * PERIOD)
@@ -271,9 +300,9 @@ def settle(env, start, c1):
     steps = tuple(min(whole, restart) for whole, restart in zip(loop.whole_tmax(env), RESTART_TMAX))
     for attempt, (name, tmax) in enumerate(zip(("settle", "settle_retry"), steps)):
         state.clear()
-        state.update(trims=[], errors=[], refbuf_delay=None, nodes=f"{name}_nodes.ic")
+        state.update(trims=[], errors=[], spreads=[], refbuf_delay=None, nodes=f"{name}_nodes.ic")
         text = loop.whole_deck(name, env, item, vctrl, bound, loop.ALIGN_REF, 1, None, tmax=tmax,
-                               staged=True)
+                               staged=True, monitor=False)
         circuit, tran = core_deck.split_control(text)
         circuit = settle_circuit(circuit, env.vdd)
         try:
@@ -392,7 +421,8 @@ def main():
     before = spice_run.cpu_seconds()
     settled = settle(env, start, c1)
     record = {key: settled[key] for key in ("name", "nodes", "tmax", "end", "pause", "probed", "ref_first",
-                                             "pfd_release", "errors", "trims")}
+                                             "pfd_release", "errors", "trims", "spreads",
+                                             "locked_cycles", "flat")}
     record.update(corner=env.corner, cpu_start_s=cpu_start, cpu_settle_s=spice_run.cpu_seconds() - before)
     (env.workdir / "settle.json").write_text(json.dumps(record, indent=1) + "\n")
     finish(env, begin)
@@ -416,9 +446,12 @@ def finish(env, begin):
     ref = ref[(ref > settled["pfd_release"]) & (ref < settled["end"] - 0.5 * PERIOD)]
     locked = measure.phase_errors(ref, fb)
     np.savetxt(env.workdir / "settle_cycles.txt", np.column_stack([ref, locked]),
-               header="ref_edge_s phase_error_s (settle, whole transistor deck, ripple off)")
+               header="ref_edge_s phase_error_s (settle, loop-alone transistor deck, ripple off)")
     print(f"settle_first_error_ps = {locked[0] * 1e12:.3f}")
     print(f"settle_last_error_ps = {locked[-1] * 1e12:.3f}")
+    print(f"settle_locked_cycles = {settled['locked_cycles']}")
+    print(f"settle_flat = {int(settled['flat'])}")
+    print(f"settle_flat_spread_ps = {settled['spreads'][-1] * 1e12:.3f}")
     print(f"settle_step_ps = {settled['tmax'] * 1e12:g}")
     print(f"settle_end_ns = {settled['pause'] * 1e9:.4f}")
     print(f"settle_vctrl_v = {settled['probed']['xtop.vctrl']:.9f}")
@@ -456,7 +489,8 @@ def finish(env, begin):
                    header=f"edge_s tie_s (clk_out rising, ripple {label}, least-squares line)")
 
     print(f"dj_pp_ps = {on['dj_pp'] * 1e12:.3f}")
-    print("dj_pp_ps: whole transistor deck, 5 mV peak at 100 MHz through 0.5 ohm, 40 ns")
+    print("dj_pp_ps: loop-alone transistor deck (monitor idle, its input loads kept), "
+          "5 mV peak at 100 MHz through 0.5 ohm, 40 ns")
     print(f"dj_pp_off_ps = {off['dj_pp'] * 1e12:.3f}")
     print(f"edges_on = {on['edges'].size}")
     print(f"supply_current_ma = {on['current'] * 1e3:.4f}")

@@ -110,6 +110,43 @@ def test_restart_jump_needs_edges_past_the_save():
                            np.arange(40) * OUT_PERIOD + 0.6 * OUT_PERIOD, 130 * NS)
 
 
+# FLAT LOCK
+
+def test_flat_lock_reads_the_last_cycles_only():
+    errors = np.array([5.0, -3.0, 1.2, 0.30, 0.25, 0.20, 0.15]) * PS
+    flat, spread = bench.flat_lock(errors)
+    assert flat and spread == pytest.approx(0.15 * PS, abs=1e-6 * PS)
+
+
+def test_flat_lock_decay_known_spread():
+    # A phase decaying as 2 ps * exp(-k / 10): the last four of twelve spread 2(e^-0.8 - e^-1.1).
+    errors = 2 * PS * np.exp(-np.arange(12) / 10)
+    flat, spread = bench.flat_lock(errors)
+    assert spread == pytest.approx(2 * PS * (np.exp(-0.8) - np.exp(-1.1)), rel=1e-9)
+    assert not flat
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_flat_lock_step_in_either_direction(sign):
+    errors = np.full(8, 0.4 * PS)
+    errors[-2] += sign * 0.25 * PS
+    flat, spread = bench.flat_lock(errors)
+    assert not flat and spread == pytest.approx(0.25 * PS, abs=1e-6 * PS)
+    errors[-2] = 0.4 * PS + sign * 0.19 * PS
+    assert bench.flat_lock(errors)[0]
+
+
+def test_flat_lock_needs_finite_cycles():
+    with pytest.raises(bench.measure.MeasureError):
+        bench.flat_lock(np.zeros(bench.FLAT_CYCLES - 1))
+    errors = np.zeros(8)
+    errors[-1] = float("nan")
+    with pytest.raises(bench.measure.MeasureError):
+        bench.flat_lock(errors)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.flat_lock(np.zeros((2, 4)))
+
+
 # SAVED STATE AND .IC
 
 def test_nodes_from_wrnodev():
