@@ -44,9 +44,11 @@ RETRY_SCALE = 0.8
 # The settle runs locked until the last FLAT_CYCLES phase errors lie within FLAT_SPREAD, and
 # saves there, between LOCKED_MIN and LOCKED_CYCLES locked cycles. A flat phase leaves little
 # of the start transient for the window; the ripple-off check still judges what is left.
+# At ss the ring still drifts 100 ppm after its trims and the phase runs 0.5 ps a cycle at
+# cycle 10, so the bound is long. Six cycles keep a slow swing's turning point from reading flat.
 LOCKED_MIN = 6
-LOCKED_CYCLES = 16
-FLAT_CYCLES = 4
+LOCKED_CYCLES = 40
+FLAT_CYCLES = 6
 FLAT_SPREAD = 0.2e-12
 KV_STEP = 0.01
 SAVE_TAIL = 1.2e-9           # settle run on past the save, for the restart's continuity check

@@ -113,17 +113,30 @@ def test_restart_jump_needs_edges_past_the_save():
 # FLAT LOCK
 
 def test_flat_lock_reads_the_last_cycles_only():
-    errors = np.array([5.0, -3.0, 1.2, 0.30, 0.25, 0.20, 0.15]) * PS
+    errors = np.array([5.0, -3.0, 1.2, 0.30, 0.27, 0.24, 0.21, 0.18, 0.15]) * PS
     flat, spread = bench.flat_lock(errors)
     assert flat and spread == pytest.approx(0.15 * PS, abs=1e-6 * PS)
+    errors[2] = 0.6 * PS
+    assert bench.flat_lock(errors)[0]
+    errors[3] = 0.6 * PS
+    assert not bench.flat_lock(errors)[0]
 
 
 def test_flat_lock_decay_known_spread():
-    # A phase decaying as 2 ps * exp(-k / 10): the last four of twelve spread 2(e^-0.8 - e^-1.1).
+    # A phase decaying as 2 ps * exp(-k / 10): the last six of twelve spread 2(e^-0.6 - e^-1.1).
     errors = 2 * PS * np.exp(-np.arange(12) / 10)
     flat, spread = bench.flat_lock(errors)
-    assert spread == pytest.approx(2 * PS * (np.exp(-0.8) - np.exp(-1.1)), rel=1e-9)
+    assert spread == pytest.approx(2 * PS * (np.exp(-0.6) - np.exp(-1.1)), rel=1e-9)
     assert not flat
+
+
+def test_flat_lock_turning_point_is_not_flat():
+    # A swing of 8 ps peaking at cycle 10: the four cycles about its peak spread 0.14 ps, the
+    # last six 0.44 ps.
+    k = np.arange(13)
+    errors = 8 * PS * (k / 10) * np.exp(1 - k / 10)
+    assert bench.flat_lock(errors, count=4) == (True, pytest.approx(0.1402 * PS, abs=1e-4 * PS))
+    assert bench.flat_lock(errors) == (False, pytest.approx(0.4408 * PS, abs=1e-4 * PS))
 
 
 @pytest.mark.parametrize("sign", [1, -1])
