@@ -59,7 +59,7 @@ Every figure below is from the CI run of commit ad76d60 (`.ci/run` on a clean cl
 | lock_count: cycles with a wrong count | 0 | 0 | 0 | 0 | ten-cycle run |
 | lock_sign: cycles over 2 ps with wrong-sign charge | 0 | 0 | 0 | 0 | ten-cycle run |
 | agreement: model against the ten-cycle run, share of the 50 ps step (%) | at most 20 | 6.97 | 5.67 | 4.88 | model against transistors |
-| ripple_jitter (ps, pending) | at most 10 | not measured on the second core (a tt run outside sign-off was stopped after its settle) | | | |
+| ripple_jitter (ps, pending) | at most 10 | 1.617 (ripple off 0.223), bench run on commit 66c862c, not the CI run | not finished (settle saved after 40 cycles at 15.2 ps) | 1.355 from the ripple-on restart, ripple off not finished | loop-alone transistor deck |
 | bandwidth: least and most of 12 values (MHz) | 5 to 20 | 9.37, 13.81 | 5.48, 9.28 | 11.88, 15.73 | model |
 | phase_margin: least of 12 values (deg) | at least 50 | 59.22 | 52.50 | 52.23 | model |
 | jitter: budget after the trim through the RTL (ps rms, estimate from device noise) | at most 5 at ss | 2.22 | 2.93 | 1.58 | model |
@@ -116,7 +116,7 @@ Other targets run outside CI:
 | `make agreement-trim-ends BASE=FOLDER CORNER=tt` | the ten-cycle run and model step at ICP2_MIN and ICP2_MAX (design review R7) |
 | `make logic`, `make logic-synth` | the logic bench, and a Yosys synthesis check of `rtl/` |
 | `make cosim`, `make cold-start` | the d_cosim library of the control logic, and the cold start in the model deck |
-| `make ripple CORNER=tt` | the ripple bench at one corner, about 93 CPU minutes at tt |
+| `make ripple CORNER=tt` | the sign-off run's ripple bench at one corner, about 84 CPU minutes at tt |
 | `make ripple-sweep [BASE=FOLDER]` | ripple-on runs from the saved state of a tt ripple bench run, over frequency and amplitude, and `doc/plots/ripple_sweep.png` |
 | `make trim-plot [BASE=FOLDER]` | the trim through the RTL on a tt model bench run's budget tables, with the estimate at every code, and `doc/plots/trim_tt.png` |
 | `make crossings` | each block's shortest bench at the four crossings and at ss and ff, about 4 CPU hours |
