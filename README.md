@@ -118,7 +118,7 @@ Other targets run outside CI:
 | `make agreement-trim-ends BASE=FOLDER CORNER=tt` | the ten-cycle run and model step at ICP2_MIN and ICP2_MAX (design review R7) |
 | `make logic`, `make logic-synth` | the logic bench, and a Yosys synthesis check of `rtl/` |
 | `make cosim`, `make cold-start` | the d_cosim library of the control logic, and the cold start in the model deck |
-| `make ripple CORNER=tt` | the sign-off run's ripple bench at one corner, about 84 CPU minutes at tt |
+| `make ripple CORNER=tt` | the ripple bench at one corner, outside the sign-off run, about 84 CPU minutes at tt |
 | `make ripple-sweep [BASE=FOLDER]` | ripple-on runs from the saved state of a tt ripple bench run, over frequency and amplitude, and `doc/plots/ripple_sweep.png` |
 | `make trim-plot [BASE=FOLDER]` | the trim through the RTL on a tt model bench run's budget tables, with the estimate at every code, and `doc/plots/trim_tt.png` |
 | `make crossings` | each block's shortest bench at the four crossings and at ss and ff, about 4 CPU hours |

@@ -121,7 +121,7 @@ The ripple bench (`benches/ripple.py`) runs the whole transistor deck at 4.0 GHz
 
 "First ripple runs" are `signoff sim signoff/westrim.toml ripple --corner tt` (the bench's name then) and, at ss, the same bench's settle with its restarts rerun by `benches/ripple.py finish`, on the bench as it stood before its last two changes. Both failed their ripple-off check. The ring's simulated frequency depends on the maximum time step, and those settles ran at 2 and 4 ps while the restarts ran at 1.25 ps, so each restart began about 0.02% off frequency and the loop answered it. The settle now runs at the restarts' step, and a check compares the ripple-off run's first edges with the settle's own continuation. On a short tt deck the two then agreed within 0.016 ps. A rerun of the bench at tt with that settle (`make ripple CORNER=tt`, on commit a9a61aa's files, beside the CI run at the lowest priority) passed its checks: dj_pp 2.752 ps with ripple and 0.167 ps without, a restart jump of 0.002 ps, 1.996 mA and 1.00 mV of IR drop, and the fb phase error within 1.82 ps with ripple and 0.29 ps without. It cost 5601 CPU s (start 69, settle 3169 for 108,900 points, restarts 2362). ss and ff have not run with it. The ff run was stopped during its settle.
 
-The bench cost 57 to 78 CPU minutes a corner in its first runs, and 93 at tt with the settle at 1.25 ps. Three corners would put the sign-off run far past its 200 CPU minutes, so the bench is named `ripple_deck` in `signoff/westrim.toml`, a name no row reads, and runs outside sign-off as `make ripple CORNER=C`. The ripple_jitter row stands in `signoff/pending`. On the second core the bench runs the loop-alone core in the sign-off run as `ripple` (`doc/second_core.md`, "Supply ripple").
+The bench cost 57 to 78 CPU minutes a corner in its first runs, and 93 at tt with the settle at 1.25 ps. Three corners would put the sign-off run far past its 200 CPU minutes, so the bench is named `ripple_deck` in `signoff/westrim.toml`, a name no row reads, and runs outside sign-off as `make ripple CORNER=C`. The ripple_jitter row stands in `signoff/pending`. On the second core the bench runs the loop-alone core (`doc/second_core.md`, "Supply ripple"), still outside the sign-off run.
 
 `make ripple-sweep` restarts the tt bench's saved state with ripple on. It ran from the first tt ripple run, so every point carries that run's restart step, and its figures are upper bounds (the ripple-off floor over 20 ns was 0.47 ps).
 

@@ -258,7 +258,7 @@ The restart comes 18 to 40 reference cycles after the start, before the logic's 
 
 ### Supply ripple
 
-The ripple bench (`benches/ripple.py`, bench `ripple` in `signoff/westrim.toml`, read by the ripple_jitter row at every corner) now runs the loop-alone transistor core, as the loop bench's ten-cycle run does: the monitor idles in mission mode, so its internals are left out and its input loads on ref_buf and clk_out stay. The settle runs at the restarts' 1.25 ps step: free run, up to two C1 trims, the PFD released with no step, then locked until the last six compared phase errors lie within 0.2 ps (at least 6 and at most 40 locked cycles), where it saves every node. The ripple-on and ripple-off restarts then run as two ngspice processes side by side (`RIPPLE_JOBS`, 2 by default). The ripple-off run must stay under 1 ps, and the restart's first edges must follow the settle's own within 0.5 ps.
+The ripple bench (`benches/ripple.py`, bench `ripple_deck` in `signoff/westrim.toml`, which no row reads) now runs the loop-alone transistor core, as the loop bench's ten-cycle run does: the monitor idles in mission mode, so its internals are left out and its input loads on ref_buf and clk_out stay. The settle runs at the restarts' 1.25 ps step: free run, up to two C1 trims, the PFD released with no step, then locked until the last six compared phase errors lie within 0.2 ps (at least 6 and at most 40 locked cycles), where it saves every node. The ripple-on and ripple-off restarts then run as two ngspice processes side by side (`RIPPLE_JOBS`, 2 by default). The ripple-off run must stay under 1 ps, and the restart's first edges must follow the settle's own within 0.5 ps.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -273,11 +273,11 @@ The ripple bench (`benches/ripple.py`, bench `ripple` in `signoff/westrim.toml`,
 | CPU: start, settle, both restarts, whole bench (s) | 91, 2919, 2032, 5043 | 73, 5661, , | 93, 2482, , |
 | commit | 66c862c | 0c7b9ea | 0c7b9ea |
 
-Runs: `nice -n 5 signoff sim signoff/westrim.toml ripple --corner C --out build/signoff/ripple-C`, loop-alone transistor deck. The tt run took the first form of the flatness test (four cycles, at most 16); with six cycles its save would have come a few cycles later. Two corners ran side by side (tt with ss, then ss with ff), each with `RIPPLE_JOBS=1`, so their restarts ran one after the other. The ss and ff runs had not finished when this note was written; the ff ripple-on figure is the bench's `dj_pp` applied to its finished ripple-on restart (`ripple_on.dat`), not the bench's own print, and it is judged only with the ripple-off run beside it.
+Runs: `nice -n 5 signoff sim signoff/westrim.toml ripple --corner C --out build/signoff/ripple-C`, with the bench named `ripple` as it was then, loop-alone transistor deck. The tt run took the first form of the flatness test (four cycles, at most 16); with six cycles its save would have come a few cycles later. Two corners ran side by side (tt with ss, then ss with ff), each with `RIPPLE_JOBS=1`, so their restarts ran one after the other. The ss and ff runs had not finished when this note was written; the ff ripple-on figure is the bench's `dj_pp` applied to its finished ripple-on restart (`ripple_on.dat`), not the bench's own print, and it is judged only with the ripple-off run beside it.
 
 At ss the ring slows by itself. Before the PFD release, with vctrl, vbp and vbn fixed within 5 µV, clk_out's period error moved from −16 to −140 ppm in 20 ns after the second trim, and after the release the phase error rose 0.5 ps a cycle and still 0.3 ps a cycle after 26 cycles (12 ps). The loop tracks a slowing ring with a standing phase error, and 16 locked cycles would have saved the state in the middle of that pull-in; the first ss attempt (commit 66c862c) was stopped at cycle 10 and the bound raised to 40. The drift is seen only at ss (125 °C, band 0, where every band switch is off), so the floating band-capacitor nodes, which start at 0 V and charge through the off switches' leakage, are the likely cause; it is not proven.
 
-The bench costs 84 CPU minutes at tt against the plan's 12 and an aim of 30. The restarts alone are 2 × 32,128 points at about 33 ms a point, 34 CPU minutes, so 30 minutes cannot be reached at 1.25 ps over 40 ns on this deck. Of the settle, the 30 ns free run costs about 800 s, each trim about 430 s and each locked cycle about 110 s.
+The bench costs 84 CPU minutes at tt against the plan's 12 and an aim of 30. The restarts alone are 2 × 32,128 points at about 33 ms a point, 34 CPU minutes, so 30 minutes cannot be reached at 1.25 ps over 40 ns on this deck. Three corners would add about 300 CPU minutes to the sign-off run, whose other benches now take about 190, so the bench stays outside it as `ripple_deck` (`make ripple CORNER=C`), and ripple_jitter stands in `signoff/pending`. Of the settle, the 30 ns free run costs about 800 s, each trim about 430 s and each locked cycle about 110 s.
 
 ## Crossings of every block
 
