@@ -59,7 +59,7 @@ Every figure below is from the CI run of commit ad76d60 (`.ci/run` on a clean cl
 | lock_count: cycles with a wrong count | 0 | 0 | 0 | 0 | ten-cycle run |
 | lock_sign: cycles over 2 ps with wrong-sign charge | 0 | 0 | 0 | 0 | ten-cycle run |
 | agreement: model against the ten-cycle run, share of the 50 ps step (%) | at most 20 | 6.97 | 5.67 | 4.88 | model against transistors |
-| ripple_jitter (ps, pending) | at most 10 | 1.617 (ripple off 0.223), bench run on commit 66c862c, not the CI run | not finished (settle saved after 40 cycles at 15.2 ps) | 1.355 from the ripple-on restart, ripple off not finished | loop-alone transistor deck |
+| ripple_jitter (ps, pending) | at most 10 | 1.617 (ripple off 0.223), bench run on commit 66c862c, not the CI run | stopped before its restarts (settle saved after 40 cycles at 15.2 ps, not flat) | 1.355 from the ripple-on restart; stopped before the ripple-off restart | loop-alone transistor deck |
 | bandwidth: least and most of 12 values (MHz) | 5 to 20 | 9.37, 13.81 | 5.48, 9.28 | 11.88, 15.73 | model |
 | phase_margin: least of 12 values (deg) | at least 50 | 59.22 | 52.50 | 52.23 | model |
 | jitter: budget after the trim through the RTL (ps rms, estimate from device noise) | at most 5 at ss | 2.22 | 2.93 | 1.58 | model |

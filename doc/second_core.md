@@ -273,7 +273,7 @@ The ripple bench (`benches/ripple.py`, bench `ripple_deck` in `signoff/westrim.t
 | CPU: start, settle, both restarts, whole bench (s) | 91, 2919, 2032, 5043 | 73, 5661, , | 93, 2482, , |
 | commit | 66c862c | 0c7b9ea | 0c7b9ea |
 
-Runs: `nice -n 5 signoff sim signoff/westrim.toml ripple --corner C --out build/signoff/ripple-C`, with the bench named `ripple` as it was then, loop-alone transistor deck. The tt run took the first form of the flatness test (four cycles, at most 16); with six cycles its save would have come a few cycles later. Two corners ran side by side (tt with ss, then ss with ff), each with `RIPPLE_JOBS=1`, so their restarts ran one after the other. The ss and ff runs had not finished when this note was written; the ff ripple-on figure is the bench's `dj_pp` applied to its finished ripple-on restart (`ripple_on.dat`), not the bench's own print, and it is judged only with the ripple-off run beside it.
+Runs: `nice -n 5 signoff sim signoff/westrim.toml ripple --corner C --out build/signoff/ripple-C`, with the bench named `ripple` as it was then, loop-alone transistor deck. The tt run took the first form of the flatness test (four cycles, at most 16); with six cycles its save would have come a few cycles later. Two corners ran side by side (tt with ss, then ss with ff), each with `RIPPLE_JOBS=1`, so their restarts ran one after the other. The ss and ff runs were stopped before their restarts ended, so neither has a ripple-off figure; the ff ripple-on figure is the bench's `dj_pp` applied to its finished ripple-on restart (`ripple_on.dat`), not the bench's own print, and it is judged only with the ripple-off run beside it.
 
 At ss the ring slows by itself. Before the PFD release, with vctrl, vbp and vbn fixed within 5 µV, clk_out's period error moved from −16 to −140 ppm in 20 ns after the second trim, and after the release the phase error rose 0.5 ps a cycle and still 0.3 ps a cycle after 26 cycles (12 ps). The loop tracks a slowing ring with a standing phase error, and 16 locked cycles would have saved the state in the middle of that pull-in; the first ss attempt (commit 66c862c) was stopped at cycle 10 and the bound raised to 40. The drift is seen only at ss (125 °C, band 0, where every band switch is off), so the floating band-capacitor nodes, which start at 0 V and charge through the off switches' leakage, are the likely cause; it is not proven.
 
