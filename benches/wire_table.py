@@ -131,8 +131,15 @@ def main(argv=None):
     parser.add_argument("--single", nargs="+", required=True, help="values.csv files at 1x")
     parser.add_argument("--double", nargs="+", required=True, help="values.csv files at 2x")
     parser.add_argument("--leave-out", nargs="*", default=[], help="rows given elsewhere")
+    parser.add_argument("--limits", nargs="+", default=[LIMITS],
+                        help="files whose [[spec]] rows are read, the specification's by default")
     arguments = parser.parse_args(argv)
-    limits = read_limits()
+    limits = {}
+    for path in arguments.limits:
+        for name, limit in read_limits(path).items():
+            if name in limits:
+                raise TableError(f"row {name} in two limits files")
+            limits[name] = limit
     for name in arguments.leave_out:
         if name not in limits:
             raise TableError(f"no row {name}")

@@ -54,3 +54,31 @@ def test_garbled_and_missing_fail(tmp_path):
         wire_table.read_values([tmp_path / "absent.csv"])
     with pytest.raises(wire_table.TableError):
         wire_table.worst([], LIMITS["lock"])
+
+
+def test_project_rows_from_a_second_file(tmp_path):
+    project = tmp_path / "project.toml"
+    project.write_text('[[spec]]\nname = "kv_4g"\nfigure = "vco.kv"\nmax = 12\n')
+    single = tmp_path / "one.csv"
+    single.write_text("row,where,value,unit,netlist\nkv_4g,ff,11.5,GHz/V,schematic\n"
+                      "kv_4g,tt,9.4,GHz/V,schematic\n")
+    double = tmp_path / "two.csv"
+    double.write_text("row,where,value,unit,netlist\nkv_4g,ff cwire=3e-16,12.5,GHz/V,schematic\n")
+    import contextlib, io
+    text = io.StringIO()
+    with contextlib.redirect_stdout(text):
+        wire_table.main(["--single", str(single), "--double", str(double), "--limits", str(project)])
+    lines = [[cell.strip() for cell in line.strip("|").split("|")]
+             for line in text.getvalue().splitlines() if line.startswith("| kv_4g")]
+    assert lines[0][1:] == ["tt", "at most 12", "9.4", "not run", "2.6", "not run"]
+    assert lines[1][1:] == ["ff", "at most 12", "11.5", "12.5", "0.5", "-0.5"]
+
+
+def test_a_row_in_two_limits_files_fails(tmp_path):
+    project = tmp_path / "project.toml"
+    project.write_text('[[spec]]\nname = "vco_low"\nfigure = "vco.f"\nmax = 2.5\n')
+    single = tmp_path / "one.csv"
+    single.write_text("row,where,value,unit,netlist\nvco_low,tt,1.4,GHz,schematic\n")
+    with pytest.raises(wire_table.TableError, match="two limits files"):
+        wire_table.main(["--single", str(single), "--double", str(single), "--limits",
+                         str(wire_table.LIMITS), str(project)])
