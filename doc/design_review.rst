@@ -171,7 +171,7 @@ The review of logic, model and corners found W1 to W12, and W1 to W6 are answere
      - The ripple row runs outside sign-off and the run takes 245.6 CPU minutes against 200.
      - high
      - A loop-alone deck without the monitor's internals and with their input loads, taken so far by the ten-cycle run; the ripple bench is to take it too.
-     - The ten-cycle run takes the loop-alone core, 279 fewer devices: 374 against 553 CPU s in a start check at tt, and 400, 197 and 352 CPU s less than the whole deck at tt, ss and ff in the CI run of 640972c, with count and sign errors 0 and agreement 1.90, 1.68 and 8.37% (``doc/results.md``). That run took 258.1 CPU minutes in all. On the second core the CI run of ad76d60 took 338.0 CPU minutes (vco 41.4, model 82.0, loop 206.2, mismatch 6.0, logic 2.4), the loop bench's settling runs being the largest part. The ripple bench is not yet in the sign-off run; ``ripple_jitter`` and ``cpu_budget`` stand in ``signoff/pending``.
+     - The ten-cycle run takes the loop-alone core, 279 fewer devices: 374 against 553 CPU s in a start check at tt, and 400, 197 and 352 CPU s less than the whole deck at tt, ss and ff in the CI run of 640972c (``doc/results.md``). On the second core the CI run of ad76d60 took 338.0 CPU minutes. The settling run now runs a Verilog-A oscillator whose output is the divided feedback edge, without lock_det (its input loads kept), for the fitted loop's own settling time; the ten-cycle run releases its pumps sooner; the vco bench guesses each band's divider run and no longer repeats eight runs unseen; the model bench leaves out repeated and unused runs. The CI run of 7211a40 took 199.7 CPU minutes (vco 30.6, model 65.3, loop 95.4, mismatch 6.1, logic 2.2), every row met before still met. The ripple bench takes the loop-alone core too, but costs 84 CPU minutes at tt, its two restarts alone 34, so it still runs outside the sign-off run; ``ripple_jitter`` and ``cpu_budget`` stand in ``signoff/pending``.
    * - X1
      - A follower clamp biased a threshold above the span's end leaks 9 to 100 nA per fin at ff and 125 °C inside the span, 9 to 100 ps of static offset, or holds only far past the span.
      - high

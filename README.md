@@ -2,7 +2,7 @@
 
 westrim is a 2.5 to 4.0 GHz clock IP for the mesh network-on-chip of a switch die, on the ASAP7 kit at 0.7 V. It is a self-biased integer-N ring PLL with a dual charge pump, fed by a 250 MHz reference, with an on-chip jitter monitor that lets the control logic trim the proportional-to-integral pump ratio to least jitter. Every analog block is a hand-written SPICE subcircuit of ASAP7 FinFETs, and the control logic is synthesisable SystemVerilog. This is a pre-layout design on predictive models: nothing analog is drawn on ASAP7, and wire loads of 0.15 fF on every local net stand in for layout.
 
-The product netlists are the second analog core's (`doc/second_core.md`): a ring whose cells carry a fixed load beside their symmetric loads, so Kv at 4.0 GHz is 7.0 to 11.5 GHz/V, with capacitor bands that carry process, voltage and temperature and a fast-end clamp; a bias generator whose replica amplifier runs on a real tail; pumps whose current devices are stacks of long gates in strong inversion; and junction areas on every device. Its oscillator rows are met at every corner on transistors, the fitted loop model meets bandwidth, phase margin, relock, jitter and both monitor rows at tt, ss and ff, the loop settles within 10 ps at every corner, and the control logic passes its bench and reset test. The estimated jitter after the trim is 2.22, 2.93 and 1.58 ps at tt, ss and ff, against 5.64, 4.91 and 6.48 ps on the first core. The pumps' static phase offset under mismatch still spreads 47.6 ps at 3σ against 15, though lock is still declared, and power, the logic's flow, the planted faults and the datasheet are not built. Every row and part not met or built stands in `signoff/pending`.
+The product netlists are the second analog core's (`doc/second_core.md`): a ring whose cells carry a fixed load beside their symmetric loads, so Kv at 4.0 GHz is 7.0 to 11.5 GHz/V, with capacitor bands that carry process, voltage and temperature and a fast-end clamp; a bias generator whose replica amplifier runs on a real tail; pumps whose current devices are stacks of long gates in strong inversion; and junction areas on every device. Its oscillator rows are met at every corner on transistors, the fitted loop model meets bandwidth, phase margin, relock, jitter and both monitor rows at tt, ss and ff, the loop settles within 10 ps at every corner, and the control logic passes its bench and reset test. The estimated jitter after the trim is 2.22, 2.91 and 1.57 ps at tt, ss and ff, against 5.64, 4.91 and 6.48 ps on the first core. The pumps' static phase offset under mismatch still spreads 47.6 ps at 3σ against 15, though lock is still declared, and power, the logic's flow, the planted faults and the datasheet are not built. Every row and part not met or built stands in `signoff/pending`.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -45,35 +45,37 @@ The product netlists are the second analog core's (`doc/second_core.md`): a ring
 
 ## Results
 
-Every figure below is from the CI run of commit ad76d60 (`.ci/run` on a clean clone, whose `signoff run` ran every bench that a row names at tt, ss and ff, 71.8 minutes on 8 cores and 338.0 CPU minutes). The same figures came from the separate runs that `doc/second_core.md` names. "Transistors" is the ASAP7 schematic with 0.15 fF on every local net and junction areas on every device, with the device model's default junction parameters of 0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias, since the kit's cards give none; flicker noise likewise takes the device model's default coefficients. "Settling run" is the loop bench's run with the Verilog-A oscillator and XSPICE dividers and every other loop block on transistors, "ten-cycle run" the loop-alone core of the whole transistor deck, and "model" the fitted loop and its equations. `doc/second_core.md` gives the second core's figures in detail. `doc/results.md` gives the first core's run detail, and `doc/wire_load.md` the first core's margins with every wire load doubled.
+Every figure below is from the CI run of commit 7211a40 (`.ci/run` on a clean clone, whose `signoff run` ran every bench that a row names at tt, ss and ff, 39.0 minutes on 8 cores and 199.7 CPU minutes: vco 30.6, model 65.3, loop 95.4, mismatch 6.1, logic 2.2), except the ripple row, whose bench runs outside the sign-off run. "Transistors" is the ASAP7 schematic with 0.15 fF on every local net and junction areas on every device, with the device model's default junction parameters of 0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias, since the kit's cards give none; flicker noise likewise takes the device model's default coefficients. "Settling run" is the loop bench's run with a Verilog-A oscillator whose output is the divided feedback edge and every other loop block on transistors (lock_det left out, its input loads kept), "ten-cycle run" the loop-alone core of the whole transistor deck, and "model" the fitted loop and its equations. `doc/second_core.md` gives the second core's figures in detail, `doc/wire_load.md` every margin with every wire load doubled, and `doc/results.md` the first core's run detail.
 
 | Row | Limit | tt | ss | ff | Kind |
 |---|---|---|---|---|---|
 | vco_low: lowest frequency of band 7 over the span (GHz) | at most 2.5 | 1.4130 | 1.0632 | 2.1155 | transistors |
-| vco_high: highest frequency of band 0 over the span (GHz) | at least 4.0 | 6.4497 | 4.5504 | 9.6098 | transistors |
-| band_overlap (%) | at least 5 | 22.95 | 15.22 | 27.34 | transistors |
-| pushing, worse of DC and 100 MHz (%/%) | at most 0.3 | 0.0229 | 0.0511 | 0.0178 | transistors |
+| vco_high: highest frequency of band 0 over the span (GHz) | at least 4.0 | 6.4496 | 4.5504 | 9.6093 | transistors |
+| band_overlap (%) | at least 5 | 22.96 | 15.22 | 27.35 | transistors |
+| pushing, worse of DC and 100 MHz (%/%) | at most 0.3 | 0.0225 | 0.0514 | 0.0181 | transistors |
 | div_chain: divider runs with a wrong ratio (project row) | 0 | 0 | 0 | 0 | transistors |
-| kv_4g: Kv at 4.0 GHz (GHz/V, project row) | at most 12 | 9.420 | 7.039 | 11.489 | transistors |
-| lock_tt, lock: largest phase error over the last 20 cycles (ps) | at most 10 | 3.237 | 1.472 | 3.017 | settling run |
+| kv_4g: Kv at 4.0 GHz (GHz/V, project row) | at most 12 | 9.418 | 7.056 | 11.501 | transistors |
+| lock_tt, lock: largest phase error over the last 20 cycles (ps) | at most 10 | 3.384 | 1.332 | 3.191 | settling run |
 | lock_count: cycles with a wrong count | 0 | 0 | 0 | 0 | ten-cycle run |
 | lock_sign: cycles over 2 ps with wrong-sign charge | 0 | 0 | 0 | 0 | ten-cycle run |
-| agreement: model against the ten-cycle run, share of the 50 ps step (%) | at most 20 | 6.97 | 5.67 | 4.88 | model against transistors |
-| ripple_jitter (ps, pending) | at most 10 | 1.617 (ripple off 0.223), bench run on commit 66c862c, not the CI run | stopped before its restarts (settle saved after 40 cycles at 15.2 ps, not flat) | 1.355 from the ripple-on restart; stopped before the ripple-off restart | loop-alone transistor deck |
-| bandwidth: least and most of 12 values (MHz) | 5 to 20 | 9.37, 13.81 | 5.48, 9.28 | 11.88, 15.73 | model |
-| phase_margin: least of 12 values (deg) | at least 50 | 59.22 | 52.50 | 52.23 | model |
-| jitter: budget after the trim through the RTL (ps rms, estimate from device noise) | at most 5 at ss | 2.22 | 2.93 | 1.58 | model |
-| jitter_tt_ff, jitter_ss_margin (project rows) | 5 at tt and ff, 4.0 at ss | 2.22 | 2.93 | 1.58 | model |
+| agreement: model against the ten-cycle run, share of the 50 ps step (%) | at most 20 | 7.32 | 6.38 | 6.59 | model against transistors |
+| ripple_jitter (ps, pending) | at most 10 | 1.617 (ripple off 0.223), ripple bench on commit 66c862c, outside the sign-off run | stopped before its restarts (settle saved after 40 cycles at 15.2 ps, not flat) | 1.355 from the ripple-on restart; stopped before the ripple-off restart | loop-alone transistor deck |
+| bandwidth: least and most of 12 values (MHz) | 5 to 20 | 9.38, 13.81 | 5.48, 9.28 | 11.88, 15.73 | model |
+| phase_margin: least of 12 values (deg) | at least 50 | 59.23 | 52.50 | 52.23 | model |
+| jitter: budget after the trim through the RTL (ps rms, estimate from device noise) | at most 5 at ss | 2.22 | 2.91 | 1.57 | model |
+| jitter_tt_ff, jitter_ss_margin (project rows) | 5 at tt and ff, 4.0 at ss | 2.22 | 2.91 | 1.57 | model |
 | control_noise: control path at the nominal code (ps rms, project row) | at most 2.0 at ss | 1.31 | 1.56 | 1.05 | model |
-| trimmed jitter with every flicker part ten times larger (ps rms) | | 2.37 | 3.18 | 1.71 | model |
-| trim_optimum (stretch): above the least of the sweep (%) | at most 10 | 0.70 | 0.77 | 0.00 | model |
+| trimmed jitter with every flicker part ten times larger (ps rms) | | 2.37 | 3.16 | 1.71 | model |
+| trim_optimum (stretch): above the least of the sweep (%) | at most 10 | 0.70 | 0.00 | 0.00 | model |
 | relock: worst of N = 10 to 16 (ns) | at most 1000 | 380 | 540 | 324 | model |
 | monitor_3ps, monitor_8ps (%) | at most 25 | 4.38, 4.72 | 8.08, 5.68 | 5.33, 4.25 | model with transistor front-end figures |
-| pump_balance: worse pump's offset at zero mismatch (ps, project row, pending) | at most 1 | 1.75 | 1.69 | 0.52 | transistors |
+| pump_balance: worse pump's offset at zero mismatch (ps, project row, pending) | at most 1 | 1.76 | 1.69 | 0.52 | transistors |
 | pump_balance_spread: 3σ over ten seeds (ps, project row, pending) | at most 15 at tt | 47.6 | | | transistors |
 | lock_window_margin: lock_det's window less the spread and 15 ps (ps, project row) | at least 0 at tt | 15.4 | | | transistors |
 | logic_bench failures, logic_cases, logic_reset unknowns | 0, at least 8, 0 | 0, 25, 0 | | | RTL |
 | power, standby_power, flow rows | | not built | | | |
+
+With every wire load doubled (cwire 0.3 fF, `doc/wire_load.md`) every row met here is still met at every corner; the thinnest margin is the phase margin at ss, 50.60 degrees against 50.
 
 ### Phase noise by source
 
@@ -81,7 +83,7 @@ The budget's share of each source at the nominal code (ICP2 = 54), N = 16, 4.0 G
 
 | Source (ps rms) | tt | ss | ff |
 |---|---|---|---|
-| ring | 1.97 | 2.71 | 1.32 |
+| ring | 1.97 | 2.72 | 1.32 |
 | replica amplifier | 0.91 | 1.29 | 0.71 |
 | vbp buffer | 0.85 | 0.72 | 0.69 |
 | hold switch | 0.27 | 0.44 | 0.21 |
@@ -89,7 +91,7 @@ The budget's share of each source at the nominal code (ICP2 = 54), N = 16, 4.0 G
 | icp1 pump | 0.19 | 0.20 | 0.21 |
 | control path (pumps, bias, buffer, hold) | 1.31 | 1.56 | 1.05 |
 | total at the nominal code | 2.36 | 3.13 | 1.69 |
-| total at the trimmed code | 2.22 | 2.93 | 1.58 |
+| total at the trimmed code | 2.22 | 2.91 | 1.57 |
 
 ![phase noise at ss](doc/plots/phase_noise_ss.png)
 

@@ -226,16 +226,18 @@ Model bench (`signoff sim signoff/westrim.toml model --corner C` on commit b79b3
 | monitor error at 3 and 8 ps (%) | 4.38, 4.72 | 8.08, 5.68 | 5.33, 4.25 |
 | bench CPU (s) | 1582 | 1415 | 2015 |
 
-Loop bench (`signoff sim signoff/westrim.toml loop --corner C` on commit 93ebe0f; settling run with the behavioural oscillator and dividers and every other loop block on transistors, ten-cycle run on the loop-alone transistor core):
+Loop bench (the CI run of commit 7211a40; settling run with a Verilog-A oscillator whose output is the divided feedback edge and every other loop block on transistors, lock_det left out with its input loads kept, for the fitted loop's own settling time to 0.5% of the step and 20 compared cycles; ten-cycle run on the loop-alone transistor core):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| final error, last 20 cycles (ps, at most 10) | 3.237 | 1.472 | 3.017 |
+| final error, last 20 cycles (ps, at most 10) | 3.384 | 1.332 | 3.191 |
 | count and sign errors | 0, 0 | 0, 0 | 0, 0 |
-| agreement of model and ten-cycle run (%, at most 20) | 6.97 | 5.67 | 4.88 |
+| agreement of model and ten-cycle run (%, at most 20) | 7.32 | 6.38 | 6.59 |
 | vctrl at the settled lock (V) | 0.372 | 0.295 | 0.364 |
 | fitted bandwidth and margin at the nominal codes (MHz, deg) | 10.54, 69.25 | 5.84, 57.41 | 13.18, 62.35 |
-| CPU of fit, settling run and ten-cycle run (s) | 153, 2473, 1620 | 118, 2936, 1056 | 176, 1982, 2217 |
+| CPU of fit, settling run and ten-cycle run (s) | 119, 486, 1351 | 116, 554, 877 | 152, 318, 1739 |
+
+The run of commit 93ebe0f, on the earlier settling deck (the oscillator's 4 GHz outputs through XSPICE dividers, lock_det on transistors, 10/ωn and 20 cycles), gave final errors of 3.237, 1.472 and 3.017 ps and agreement of 6.97, 5.67 and 4.88% for 2473, 2936 and 1982 CPU s of settling run.
 
 Every row that the first core met is met again, and the project rows `kv_4g`, `control_noise`, `jitter_tt_ff` and `jitter_ss_margin` are now met. The jitter at ss fell from 4.91 to 2.93 ps, mostly because the replica amplifier's share fell with Kv (5.09 to 1.29 ps at ss). The ring is now the largest share at every corner. `pump_balance` (1 ps at zero mismatch) misses at tt and ss by icp2 and icp1, and `pump_balance_spread` misses (section "Mismatch"); both stand in `signoff/pending`. X6, a pump reference that does not follow the tail current, is not built; the narrower window holds the rows at the three corners without it.
 

@@ -1,107 +1,114 @@
 # Wire-load study
 
-This study ran on the first analog core. It has not run again on the second core, which replaced it in `spice/` at commit 1821439 (`crossings_second_core` in `signoff/pending`).
-
-On ASAP7 nothing analog is drawn, so no extracted netlist exists, and the wire load on every local net stands for layout. Each net carries cwire, 0.15 fF at every sign-off corner. For this study we doubled every such load to 0.3 fF and ran again every bench that judges a row, at tt, ss and ff. The model and loop benches measure the blocks again at the doubled loads, so the loop model is re-fitted from the gains measured there, and the loop's codes stay as they are.
+On ASAP7 nothing analog is drawn, so no extracted netlist exists, and the wire load on every local net stands for layout. Each net carries cwire, 0.15 fF at every sign-off corner. For this study we doubled every such load to 0.3 fF and ran again every bench that judges a row, at tt, ss and ff, on the second analog core. The model and loop benches measure the blocks again at the doubled loads, so the loop model is re-fitted from the gains measured there, and the loop's codes stay as they are. The first core's study is kept in the project's history (this file at commit f621aa4).
 
 ## Runs
 
 | Bench | 1x run | 2x run |
 |---|---|---|
-| vco, loop, model, logic | the CI run of commit a9a61aa (`.ci/run` on a clean clone) | `signoff sim signoff/westrim.toml BENCH --corner C --at cwire=0.3e-15`, one run a bench and corner, made while this work was under way: vco and loop with the benches of commit 303c0a1, model with those of commit 8a25b7e. Every block and the vco and loop benches are the same in a9a61aa, and its model bench differs only in the trim (below) |
-| ripple | not run (see below) | not run |
+| vco, model, loop, mismatch | the CI run of commit 7211a40 (`.ci/run` on a clean clone) | `signoff sim signoff/westrim.toml BENCH --corner C --at cwire=0.3e-15`, one run a bench and corner: vco and model at commit 81f9b99, loop at commit ea6bcf3, mismatch at commit 388355b; the model bench at ss with its DAC sweep's dwell at 26 ns (below) |
+| ripple | not in the sign-off run; tt at commit 66c862c (`doc/second_core.md`, "Supply ripple") | not run |
 
-The logic rows are RTL figures, which no wire load touches, so they were not run at 2x. The machine was loaded with other simulations during every 2x run, so their CPU figures are not sign-off figures.
+Every block of those commits is the same as in 7211a40, and so are the vco, model and loop benches. The mismatch bench of 388355b read the pump currents before the model bench's change to them; at 1x it gives 47.573 and 15.4 ps both there (CI run of ad76d60) and in 7211a40. The logic rows are RTL figures, which no wire load touches, so they were not run at 2x. The machine was loaded with other simulations during every 2x run, so their CPU figures are not sign-off figures.
 
-## Rows at 1x and 2x
+The model bench at ss at 2x first stopped in the front end's DAC sweep (`DAC not settled at code 112: 50.4 uV to go`): after its 22 ns dwell a code's extrapolated correction was 50.4 µV, against the 50 µV the sweep allows, since the doubled load slows vbn's settling. The figures below at ss come from the same bench with the dwell at 26 ns in a scratch copy of commit cc1a8c9, whose benches are those of 7211a40; the product bench keeps 22 ns, and `dac_dwell_2x` in `signoff/pending` holds the change.
 
-The table below was written by `benches/wire_table.py` from the `values.csv` files of the runs above. The margin is the distance to the nearer limit, positive when the row is met. A row is read only at the corners the specification names for it.
+## Rows of the specification at 1x and 2x
+
+The tables below were written by `benches/wire_table.py` from the `values.csv` files of the runs above. The margin is the distance to the nearer limit, positive when met. A row is read only at the corners the specification names for it.
 
 | Row | Corner | Limit | 1x | 2x | Margin 1x | Margin 2x |
 |---|---|---|---|---|---|---|
-| vco_low | tt | at most 2.5 GHz | 0.9991 | 0.9974 | 1.501 | 1.503 |
-| vco_low | ss | at most 2.5 GHz | 1.213 | 1.211 | 1.287 | 1.289 |
-| vco_low | ff | at most 2.5 GHz | 0.8186 | 0.8172 | 1.681 | 1.683 |
-| vco_high | tt | at least 4 GHz | 7.941 | 7.848 | 3.941 | 3.848 |
-| vco_high | ss | at least 4 GHz | 5.132 | 5.078 | 1.132 | 1.078 |
-| vco_high | ff | at least 4 GHz | 12.41 | 12.25 | 8.409 | 8.246 |
-| band_overlap | tt | at least 5 % | 126.9 | 127 | 121.9 | 122 |
-| band_overlap | ss | at least 5 % | 84.3 | 84.47 | 79.3 | 79.47 |
-| band_overlap | ff | at least 5 % | 158 | 158.2 | 153 | 153.2 |
-| pushing | tt | at most 0.3 %/% | 0.0744 | 0.0744 | 0.2256 | 0.2256 |
-| pushing | ss | at most 0.3 %/% | 0.0871 | 0.0864 | 0.2129 | 0.2136 |
-| pushing | ff | at most 0.3 %/% | 0.0813 | 0.0803 | 0.2187 | 0.2197 |
-| lock_tt | tt | at most 10 ps | 3.718 | not run | 6.282 | not run |
-| lock | tt | at most 10 ps | 3.718 | not run | 6.282 | not run |
-| lock | ss | at most 10 ps | 3.083 | 2.551 | 6.917 | 7.449 |
-| lock | ff | at most 10 ps | 2.218 | 1.769 | 7.782 | 8.231 |
-| lock_count | tt | at most 0  | 0 | not run | 0 | not run |
+| vco_low | tt | at most 2.5 GHz | 1.413 | 1.412 | 1.087 | 1.088 |
+| vco_low | ss | at most 2.5 GHz | 1.063 | 1.062 | 1.437 | 1.438 |
+| vco_low | ff | at most 2.5 GHz | 2.115 | 2.113 | 0.3845 | 0.3867 |
+| vco_high | tt | at least 4 GHz | 6.45 | 6.381 | 2.45 | 2.381 |
+| vco_high | ss | at least 4 GHz | 4.55 | 4.507 | 0.5504 | 0.5072 |
+| vco_high | ff | at least 4 GHz | 9.609 | 9.494 | 5.609 | 5.494 |
+| band_overlap | tt | at least 5 % | 22.96 | 23.34 | 17.96 | 18.34 |
+| band_overlap | ss | at least 5 % | 15.22 | 15.54 | 10.22 | 10.54 |
+| band_overlap | ff | at least 5 % | 27.35 | 27.8 | 22.35 | 22.8 |
+| pushing | tt | at most 0.3 %/% | 0.0225 | 0.0223 | 0.2775 | 0.2777 |
+| pushing | ss | at most 0.3 %/% | 0.0514 | 0.0513 | 0.2486 | 0.2487 |
+| pushing | ff | at most 0.3 %/% | 0.0181 | 0.0192 | 0.2819 | 0.2808 |
+| lock_tt | tt | at most 10 ps | 3.384 | 3.263 | 6.616 | 6.737 |
+| lock | tt | at most 10 ps | 3.384 | 3.263 | 6.616 | 6.737 |
+| lock | ss | at most 10 ps | 1.332 | 0.825 | 8.668 | 9.175 |
+| lock | ff | at most 10 ps | 3.191 | 3.387 | 6.809 | 6.613 |
+| lock_count | tt | at most 0  | 0 | 0 | 0 | 0 |
 | lock_count | ss | at most 0  | 0 | 0 | 0 | 0 |
 | lock_count | ff | at most 0  | 0 | 0 | 0 | 0 |
-| lock_sign | tt | at most 0  | 0 | not run | 0 | not run |
+| lock_sign | tt | at most 0  | 0 | 0 | 0 | 0 |
 | lock_sign | ss | at most 0  | 0 | 0 | 0 | 0 |
 | lock_sign | ff | at most 0  | 0 | 0 | 0 | 0 |
-| agreement | tt | at most 20 % | 2.84 | not run | 17.16 | not run |
-| agreement | ss | at most 20 % | 0.98 | 2.16 | 19.02 | 17.84 |
-| agreement | ff | at most 20 % | 8.19 | 5.94 | 11.81 | 14.06 |
-| bandwidth | tt | at least 5, at most 20 MHz | 6.052 | 6.049 | 1.052 | 1.049 |
-| bandwidth | ss | at least 5, at most 20 MHz | 5.536 | 5.525 | 0.5356 | 0.5249 |
-| bandwidth | ff | at least 5, at most 20 MHz | 6.937 | 6.82 | 1.937 | 1.82 |
-| phase_margin | tt | at least 50 deg | 64.26 | 64.1 | 14.26 | 14.1 |
-| phase_margin | ss | at least 50 deg | 68.03 | 68.12 | 18.03 | 18.12 |
-| phase_margin | ff | at least 50 deg | 53.05 | 52.96 | 3.046 | 2.956 |
-| relock | tt | at most 1000 ns | 576 | 588 | 424 | 412 |
-| relock | ss | at most 1000 ns | 628 | 612 | 372 | 388 |
-| relock | ff | at most 1000 ns | 496 | 488 | 504 | 512 |
-| monitor_3ps | tt | at most 25 % | 5.633 | 4.777 | 19.37 | 20.22 |
-| monitor_3ps | ss | at most 25 % | 7.075 | 7.537 | 17.93 | 17.46 |
-| monitor_3ps | ff | at most 25 % | 3.709 | 5.656 | 21.29 | 19.34 |
-| monitor_8ps | tt | at most 25 % | 5.282 | 7.22 | 19.72 | 17.78 |
-| monitor_8ps | ss | at most 25 % | 5.135 | 5.538 | 19.87 | 19.46 |
-| monitor_8ps | ff | at most 25 % | 4.075 | 3.376 | 20.92 | 21.62 |
-| delay_step (stretch) | tt | none ps | 0.5341 | 0.6262 | no limit | no limit |
-| delay_step (stretch) | ss | none ps | 0.5858 | 0.7066 | no limit | no limit |
-| delay_step (stretch) | ff | none ps | 0.479 | 0.5463 | no limit | no limit |
-| comparator_window (stretch) | tt | none ps | 0.1128 | 0.08817 | no limit | no limit |
-| comparator_window (stretch) | ss | none ps | 0.2834 | 0.1934 | no limit | no limit |
-| comparator_window (stretch) | ff | none ps | 0.05669 | 0.03814 | no limit | no limit |
-| comparator_offset (stretch) | tt | none ps | 3.225 | 3.568 | no limit | no limit |
-| comparator_offset (stretch) | ss | none ps | 4.996 | 5.738 | no limit | no limit |
-| comparator_offset (stretch) | ff | none ps | 2.117 | 2.531 | no limit | no limit |
+| agreement | tt | at most 20 % | 7.32 | 6.29 | 12.68 | 13.71 |
+| agreement | ss | at most 20 % | 6.38 | 5.83 | 13.62 | 14.17 |
+| agreement | ff | at most 20 % | 6.59 | 6.12 | 13.41 | 13.88 |
+| bandwidth | tt | at least 5, at most 20 MHz | 9.375 | 9.423 | 4.375 | 4.423 |
+| bandwidth | ss | at least 5, at most 20 MHz | 5.475 | 5.412 | 0.4753 | 0.4117 |
+| bandwidth | ff | at least 5, at most 20 MHz | 15.73 | 15.76 | 4.268 | 4.242 |
+| phase_margin | tt | at least 50 deg | 59.23 | 59.14 | 9.227 | 9.136 |
+| phase_margin | ss | at least 50 deg | 52.5 | 50.6 | 2.5 | 0.6015 |
+| phase_margin | ff | at least 50 deg | 52.23 | 52.22 | 2.235 | 2.219 |
+| jitter | ss | at most 5 ps | 2.908 | 2.926 | 2.092 | 2.074 |
+| relock | tt | at most 1000 ns | 380 | 384 | 620 | 616 |
+| relock | ss | at most 1000 ns | 540 | 548 | 460 | 452 |
+| relock | ff | at most 1000 ns | 324 | 324 | 676 | 676 |
+| monitor_3ps | tt | at most 25 % | 4.379 | 5.206 | 20.62 | 19.79 |
+| monitor_3ps | ss | at most 25 % | 8.075 | 4.718 | 16.92 | 20.28 |
+| monitor_3ps | ff | at most 25 % | 5.329 | 5.039 | 19.67 | 19.96 |
+| monitor_8ps | tt | at most 25 % | 4.719 | 5.733 | 20.28 | 19.27 |
+| monitor_8ps | ss | at most 25 % | 5.679 | 6.213 | 19.32 | 18.79 |
+| monitor_8ps | ff | at most 25 % | 4.247 | 4.912 | 20.75 | 20.09 |
+| trim_optimum (stretch) | tt | at most 10 % | 0.6996 | 1.422 | 9.3 | 8.578 |
+| trim_optimum (stretch) | ss | at most 10 % | 0 | 0.7737 | 10 | 9.226 |
+| trim_optimum (stretch) | ff | at most 10 % | 0 | 0 | 10 | 10 |
+| delay_step (stretch) | tt | none ps | 0.5836 | 0.6754 | no limit | no limit |
+| delay_step (stretch) | ss | none ps | 0.659 | 0.7758 | no limit | no limit |
+| delay_step (stretch) | ff | none ps | 0.5115 | 0.5806 | no limit | no limit |
+| comparator_window (stretch) | tt | none ps | 0.07137 | 0.06699 | no limit | no limit |
+| comparator_window (stretch) | ss | none ps | 0.1829 | 0.1494 | no limit | no limit |
+| comparator_window (stretch) | ff | none ps | 0.03528 | 0.02957 | no limit | no limit |
+| comparator_offset (stretch) | tt | none ps | 3.64 | 4.17 | no limit | no limit |
+| comparator_offset (stretch) | ss | none ps | 5.566 | 5.706 | no limit | no limit |
+| comparator_offset (stretch) | ff | none ps | 2.468 | 2.694 | no limit | no limit |
 | logic_bench | tt | at most 0  | 0 | not run | 0 | not run |
 | logic_cases | tt | at least 8  | 25 | not run | 17 | not run |
 | logic_reset | tt | at most 0  | 0 | not run | 0 | not run |
 
-## Rows given apart from the table
+## Project rows at 1x and 2x
 
-| Row | Corner | Limit | 1x | 2x | Margin 1x | Margin 2x | Run at 2x |
-|---|---|---|---|---|---|---|---|
-| lock_tt, lock | tt | at most 10 ps | 3.718 | 4.528 | 6.282 | 5.472 | the settling run of the tt loop bench at 2x; its ten-cycle run did not finish |
-| lock_count, lock_sign, agreement | tt | 0, 0, at most 20% | 0, 0, 2.84 | not run | | | the tt loop bench at 2x was stopped by its 90-minute time-out twice, on a machine loaded with other runs, in its ten-cycle run |
-| jitter | ss | at most 5 ps | 4.911 | 4.874 | 0.089 | 0.126 | the trim study (`model/trim.py`, seed 1, no sweep, as the model bench runs it) on the budget tables of the ss model bench run at 2x; 1x from the CI run |
-| trim_optimum (stretch) | tt, ss, ff | at most 10% | 0.70, 2.69, 0.71 | 2.15, 0.00, 1.43 | | | the same study at each corner |
+| Row | Corner | Limit | 1x | 2x | Margin 1x | Margin 2x |
+|---|---|---|---|---|---|---|
+| div_chain | tt | at most 0  | 0 | 0 | 0 | 0 |
+| div_chain | ss | at most 0  | 0 | 0 | 0 | 0 |
+| div_chain | ff | at most 0  | 0 | 0 | 0 | 0 |
+| kv_4g | tt | at most 12 GHz/V | 9.418 | 9.423 | 2.582 | 2.577 |
+| kv_4g | ss | at most 12 GHz/V | 7.056 | 7.03 | 4.944 | 4.97 |
+| kv_4g | ff | at most 12 GHz/V | 11.5 | 11.51 | 0.499 | 0.492 |
+| control_noise | ss | at most 2 ps | 1.56 | 1.569 | 0.4398 | 0.4314 |
+| jitter_tt_ff | tt | at most 5 ps | 2.224 | 2.212 | 2.776 | 2.788 |
+| jitter_tt_ff | ff | at most 5 ps | 1.573 | 1.564 | 3.427 | 3.436 |
+| jitter_ss_margin | ss | at most 4 ps | 2.908 | 2.926 | 1.092 | 1.074 |
+| pump_balance | tt | at most 1 ps | 1.756 | 2.305 | -0.7561 | -1.305 |
+| pump_balance | ss | at most 1 ps | 1.69 | 2.144 | -0.6901 | -1.144 |
+| pump_balance | ff | at most 1 ps | 0.5173 | 0.7626 | 0.4827 | 0.2374 |
+| pump_balance_spread | tt | at most 15 ps | 47.57 | 54.09 | -32.57 | -39.09 |
+| lock_window_margin | tt | at least 0 ps | 15.4 | 42.9 | 15.4 | 42.9 |
 
-The model bench runs at 2x were made before the trim's change to eight codes of patience, so their own jitter and trim_optimum figures (5.94 ps at ss, trim ending at the nominal code) are the old trim's. The trim study above repeats only the trim on the tables those runs wrote, which the change does not touch.
+The logic rows are RTL figures and were not run at 2x.
 
 ## What moved
 
-The wire loads move little, because the kit's device capacitances are several times 0.15 fF at every net the loop relies on.
+Every row met at 1x is still met at 2x, at every corner. The rows that miss at 1x, pump_balance and pump_balance_spread, miss by more at 2x and stand in `signoff/pending`.
 
-| Figure at N = 16 | tt 1x, 2x | ss 1x, 2x | ff 1x, 2x |
-|---|---|---|---|
-| Kv (GHz/V) | 31.99, 31.70 | 17.50, 17.33 | 51.45, 52.21 |
-| Kp/Kv | 0.380, 0.380 | 0.432, 0.433 | 0.338, 0.343 |
-| bias pole (MHz) | 88.0, 88.7 | 63.7, 64.6 | 137.8, 132.3 |
-| icp2 unit at the locked vbn (µA) | 0.353, 0.358 | 0.472, 0.481 | 0.317, 0.295 |
-| ring phase noise at 1 MHz (dBc/Hz) | −83.2, −83.3 | −83.2, −83.3 | −82.5, −82.3 |
-| control-path jitter at code 41 (ps) | 6.47, 6.40 | 5.59, 5.55 | 7.55, 7.79 |
-| comparator window (ps rms) | 0.113, 0.088 | 0.283, 0.193 | 0.057, 0.038 |
-
-The top band's fast end falls by 1.2% at tt and 1.0% at ss, and the least overlap and pushing hardly change. The monitor's delay step grows by 14 to 21% (0.534 to 0.626 ps at tt, 0.586 to 0.707 ps at ss), still inside the 0.8 ps that design review R6 allows, and the comparator offset grows by 11 to 20%, which widens the miss that `comparator_offset` already records. The loop's bandwidth and margin move by under 2%. The settling run's final error moves from 3.72 to 4.53 ps at tt, from 3.08 to 2.55 ps at ss and from 2.22 to 1.77 ps at ff.
-
-One bench failed at 2x before it was mended. At ss the model bench stopped in the comparator offset trials, because one bisection trial sat so close to the flip that the sense amplifier was still balanced at the end of the trial. The front end now takes such a trial as the flip (`doc/failures.md`); at 1x no trial hung, so no 1x figure changed.
+- **Oscillator.** Band 0's fast end falls by 1.1% at tt and 1.2% at ff and by 0.9% at ss, where vco_high keeps 0.51 GHz of margin. Band overlap, pushing and Kv at 4.0 GHz hardly move; Kv at ff stays at 11.51 GHz/V against 12.
+- **Loop model at ss.** The least bandwidth falls from 5.48 to 5.41 MHz and the least phase margin from 52.50 to 50.60 degrees, at N = 16 and ICP2_MIN; the margin is then 0.60 degrees, the thinnest of the study. The loop is re-fitted from the gains measured at 2x; which block's load moves the margin most was not traced.
+- **Loop on transistors.** The settling run's final error moves from 3.38 to 3.26 ps at tt, from 1.33 to 0.83 ps at ss and from 3.19 to 3.39 ps at ff; no count or sign error at any corner, and agreement stays within 6.3 to 7.3%.
+- **Monitor.** The delay step grows by 14 to 18% (0.584 to 0.675 ps at tt, 0.659 to 0.776 ps at ss), still under the 0.8 ps of design review R6, and the comparator offset by 3 to 15%. Both monitor rows hold with at least 18.8 points of margin.
+- **Pumps.** The balance at zero mismatch moves from 1.76 to 2.31 ps at tt and from 1.69 to 2.14 ps at ss, and the 3σ spread from 47.6 to 54.1 ps. lock_det's quiet window grows with the load on its delay line, so its margin over the spread rises from 15.4 to 42.9 ps.
 
 ## Not run at 2x
 
-- The ripple bench, which runs outside the sign-off run for its cost (93 CPU minutes at tt) and has passed its own ripple-off check at 1x only at tt. The ripple_jitter row has no 2x figure.
-- The tt ten-cycle run of the loop bench, as above.
+- The ripple bench, which runs outside the sign-off run for its cost (`doc/second_core.md`, "Supply ripple"). The ripple_jitter row has no 2x figure.
+- The logic rows, as above.
