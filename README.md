@@ -97,9 +97,9 @@ The budget's share of each source at the nominal code (ICP2 = 54), N = 16, 4.0 G
 
 ### Crossings
 
-Each block's shortest bench ran once at ss, −40 °C; ff, 125 °C, 0.665 V; ss with R and C at −20%; and ff with R and C at +20%, outside CI (transistors, `benches/crossings.py` on commit 77f040a's files; the table is in `doc/second_core.md`, section "Crossings of every block"). Every block works at every crossing. The pump deck, which first stopped on a timestep failure at ss with R and C −20%, runs there since it uses trap at xmu 0.4. The kick bench's quick band-overlap estimate gives 3.79% at that crossing, while the vco bench, which judges the row, gives 8.00%; the difference stands in `signoff/pending`.
+Each block's shortest bench ran once at ss, −40 °C; ff, 125 °C, 0.665 V; ss with R and C at −20%; and ff with R and C at +20%, outside CI (transistors, `benches/crossings.py` on commit 77f040a's files; the table is in `doc/second_core.md`, section "Crossings of every block"). Every block works at every crossing but for the pump deck's numerics: with plain trap it stopped on a timestep failure at ss with R and C −20%, and with trap at xmu 0.4, which it now uses, at ss and −40 °C; the cause is not found and the case stands in `signoff/pending`. The kick bench's quick band-overlap estimate gives 3.79% at that crossing, while the vco bench, which judges the row, gives 8.00%; the difference stands in `signoff/pending`.
 
-The crossings are kept as rows in a second configuration, `signoff/crossings.toml` (`make crossings-signoff`, outside CI for its cost): the oscillator rows, div_chain, kv_4g, the cell's least gain and the pump deck at each crossing. Band 7's slow end is at most 2.349 GHz, band 0's fast end at least 4.654 GHz, overlap at least 8.00%, and the least cell gain 1.69, so the ring never stops. Kv at 4.0 GHz is 13.5 GHz/V at ff with R and C +20%, over the 12 GHz/V of the project row, and stands in `signoff/pending` (design review X5).
+The crossings are kept as rows in a second configuration, `signoff/crossings.toml` (`make crossings-signoff`, outside CI for its cost): the oscillator rows, div_chain, kv_4g, the cell's least gain and the pump deck's end time at each crossing. Band 7's slow end is at most 2.349 GHz, band 0's fast end at least 4.654 GHz, overlap at least 8.00%, and the least cell gain 1.69, so the ring never stops. Kv at 4.0 GHz is 13.5 GHz/V at ff with R and C +20%, over the 12 GHz/V of the project row, and stands in `signoff/pending` (design review X5).
 
 ## Use
 

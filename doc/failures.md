@@ -217,5 +217,5 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **Twelve ISF kicks read the ring's white noise 4 to 6% low**, because linear interpolation clips the sensitivity's peak. The bench keeps 24 kicks, five periods apart with two periods of recovery.
 - **The first settling deck on the divided oscillator stopped at 0.12 ns on a timestep too small.** fb rises once before the first reference edge, outside every pacing window, where the old DAC bridge had cut the step with its breakpoints. The pacing windows now cover the reference grid from the first period.
 - **The settling run's lock offset moves with the step 100 to 250 ps after each edge.** Without lock_det the mean error of the last 20 tt cycles was −1.78, −3.34 and −2.40 ps at pacing periods of 100, 50 and 25 ps, and lock_det's own switching had held the steps short there. The fast pacing period is now 50 ps, which keeps the cycle-to-cycle spread at 0.03 ps and the decks with and without lock_det within 0.25 ps of each other. Between 50 and 25 ps of pacing the tt final error still moves by 0.9 ps, so `make loop-tolerance` (0.5 ps) is expected to fail on this deck, as it would have on the old deck between 100 and 50 ps (`loop_tolerance` in `signoff/pending`). Trap's ringing in C1's current after each edge at 100 ps of pacing points to a study with xmu or gear as the next step.
-- **The pump deck stopped at 8.4 ns at ss with R and C −20%,** on a timestep too small at the fb source's edge, with trap and with gear alike. Trap at xmu 0.4 damps the ringing and runs through; the deck now uses it at every corner, which moves its ss figures by at most 0.3%.
+- **The pump deck stopped at 8.4 ns at ss with R and C −20%,** on a timestep too small at the fb source's edge, with trap and with gear alike. Trap at xmu 0.4 runs through there and moves the ss figures by at most 0.3%, so the deck now uses it; but with it the deck stops at 11.0 ns at ss and −40 °C, where codes and the reference switch together, on a timestep too small at the held output's source. Not mended: the cause is not found (`crossings:spec:pump_deck_end` in `signoff/pending`).
 - **The ripple bench's ss settle never flattened.** With 16 locked cycles the save would have come in the middle of a pull-in, since the phase error rose 0.5 ps a cycle after the release; with the flatness test over six cycles and up to 40 cycles it still ended 15.2 ps off, rising about 0.2 ps a cycle. Before the release, with vctrl, vbp and vbn held within 5 µV, the ring itself slowed by about 1.4 ppm a ns, and the loop tracks a slowing ring with a standing error. It is seen only at ss, in band 0 with every band switch off, so the floating band-capacitor nodes, which start at 0 V and charge through the off switches' leakage, are the likely cause; it is not proven. Starting those nodes at their leakage level, or waiting for a steady free-run frequency before the release, is the next step.

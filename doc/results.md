@@ -143,7 +143,7 @@ The bench cost 57 to 78 CPU minutes a corner in its first runs, and 93 at tt wit
 
 ## Wire loads
 
-`doc/wire_load.md` gives every row's figure and margin with the wire loads at 0.15 and 0.3 fF side by side, with the runs that made them.
+`doc/wire_load.md` gives every row's figure and margin with the wire loads at 0.15 and 0.3 fF side by side, with the runs that made them, now on the second core; the first core's study is that file at commit f621aa4.
 
 ## Crossings
 

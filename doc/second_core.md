@@ -321,9 +321,12 @@ The crossings at which the first core failed, and the R and C crossings that sig
 | div_chain (runs, 0) | 0 | 0 | 0 | 0 |
 | kv_4g (GHz/V, at most 12) | 9.528 | 8.600 | 6.115 | 13.522 (missed) |
 | ring_gain (at least 1.5) | 2.966 | 1.955 | 1.694 | 3.550 |
-| pump deck | runs | runs | runs | runs |
+| pump deck, plain trap (commit 34a6027) | runs | runs | stops at 8.4 ns | runs |
+| pump_deck_end at xmu 0.4 (ns, at least 45; commit 38c19bd's deck) | stops at 11.0 ns | 45 | 45 | 45 |
 
 Both of the first core's failing cases hold: the ring runs at ss, −40 °C with a least gain of 2.97, and band 7's slow end is 2.349 GHz at ff, 125 °C, 0.665 V. Kv at ff with R and C +20% misses (design review X5), and stands in `signoff/pending` as `crossings:spec:kv_4g`.
+
+The pump deck is numerically fragile at its source edges, where codes and clocks switch together. With plain trap it stopped at 8.4 ns at ss with R and C −20%; with trap at xmu 0.4 that crossing runs, but ss at −40 °C stops at 11.0 ns, again on a timestep too small (at the held output's source). The deck keeps xmu 0.4, with which tt, ss and ff run, and `crossings:spec:pump_deck_end` stands in `signoff/pending`; the cause is not found. The row reads the deck's end time, so that `signoff run` runs the deck at all: the whole run of this configuration on commit 38c19bd (`make crossings-signoff`, SIGNOFF OPEN, 5 of 6 rows, kv_4g open) left the pump deck out, since no row then read it.
 
 The wire-load study on the second core is in `doc/wire_load.md`.
 
