@@ -2,28 +2,53 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
+// FREQUENCY LAW
+// Shared by both modules. Instance parameters, so each instance takes its own corner's fit:
+// f0 in Hz at vdd - vctrl = vc0 in band 0; kv, kv2 and kp in Hz/V of vdd - vctrl and vdd - vbp;
+// voff the V of vbp - vctrl at f0; push in %/% of supply; bstep the added period a band code.
+// Below ustop of vdd - vctrl the frequency falls to zero over a few stopw, through a smooth
+// gate that keeps Newton steps small; zero leaves the law as it was. Band bits decode at half
+// supply, smoothly for the same reason.
+`define WESTRIM_FREQ_PARAMS \
+  (* type="instance" *) parameter real f0 = 4.0e9 from (0:inf); \
+  (* type="instance" *) parameter real vc0 = 0.35; \
+  (* type="instance" *) parameter real kv = 6.0e9 from [0:inf); \
+  (* type="instance" *) parameter real kv2 = 0.0; \
+  (* type="instance" *) parameter real kp = 2.7e9 from [0:inf); \
+  (* type="instance" *) parameter real voff = 0.0; \
+  (* type="instance" *) parameter real vdd0 = 0.7 from (0:inf); \
+  (* type="instance" *) parameter real push = 0.0; \
+  (* type="instance" *) parameter real bstep = 0.0 from [0:inf); \
+  (* type="instance" *) parameter real fmin = 0.5e9 from (0:inf); \
+  (* type="instance" *) parameter real fmax = 8.0e9 from (0:inf); \
+  (* type="instance" *) parameter real ustop = 0.0 from [0:inf); \
+  parameter real stopw = 2e-3 from (0:inf);
+
+`define WESTRIM_FREQ_LAW \
+    u = V(vdd, vctrl); \
+    w = V(vdd, vbp); \
+    s = V(vdd, vss); \
+    code = 0.5*(1 + tanh((V(b0, vss) - 0.5*s)/0.02)) \
+         + 1.0*(1 + tanh((V(b1, vss) - 0.5*s)/0.02)) \
+         + 2.0*(1 + tanh((V(b2, vss) - 0.5*s)/0.02)); \
+    f = f0 + kv*(u - vc0) + kv2*(u - vc0)*(u - vc0) + kp*(w - u + voff); \
+    f = f*(1 + push*(s - vdd0)/vdd0)/(1 + bstep*code); \
+    if (f < fmin) \
+      f = fmin; \
+    if (f > fmax) \
+      f = fmax; \
+    if (ustop > 0) begin \
+      gate = 0.5*(1 + tanh((u - ustop)/stopw)); \
+      f = f*gate; \
+    end
+
 module westrim_osc(vctrl, vbp, vdd, vss, b0, b1, b2, op, on, qp, qn);
   input vctrl, vbp, vdd, vss, b0, b1, b2;
   output op, on, qp, qn;
   electrical vctrl, vbp, vdd, vss, b0, b1, b2, op, on, qp, qn;
 
   // FREQUENCY LAW
-  // Instance parameters, so each instance takes its own corner's fit.
-  (* type="instance" *) parameter real f0 = 4.0e9 from (0:inf);   // Hz at vdd - vctrl = vc0, band 0
-  (* type="instance" *) parameter real vc0 = 0.35;                 // V of vdd - vctrl
-  (* type="instance" *) parameter real kv = 6.0e9 from [0:inf);   // Hz/V of vdd - vctrl, vbp following
-  (* type="instance" *) parameter real kv2 = 0.0;                  // Hz/V^2
-  (* type="instance" *) parameter real kp = 2.7e9 from [0:inf);   // Hz/V of vdd - vbp at fixed vctrl
-  (* type="instance" *) parameter real voff = 0.0;                 // V of vbp - vctrl at f0
-  (* type="instance" *) parameter real vdd0 = 0.7 from (0:inf);
-  (* type="instance" *) parameter real push = 0.0;                 // %/% of supply, both controls fixed to vdd
-  (* type="instance" *) parameter real bstep = 0.0 from [0:inf);  // added period per band code, fraction of band 0
-  (* type="instance" *) parameter real fmin = 0.5e9 from (0:inf);
-  (* type="instance" *) parameter real fmax = 8.0e9 from (0:inf);
-  // Stopped ring: below ustop of vdd - vctrl the frequency falls to zero over a few
-  // stopw, so the outputs stand still. Zero leaves the law as it was.
-  (* type="instance" *) parameter real ustop = 0.0 from [0:inf);
-  parameter real stopw = 2e-3 from (0:inf);
+  `WESTRIM_FREQ_PARAMS
 
   // OUTPUT
   (* type="instance" *) parameter real phase0 = 0.0;               // cycles at time zero
@@ -32,28 +57,7 @@ module westrim_osc(vctrl, vbp, vdd, vss, b0, b1, b2, op, on, qp, qn);
   real u, w, s, code, f, ph, a, b, norm, half, gate;
 
   analog begin
-    u = V(vdd, vctrl);
-    w = V(vdd, vbp);
-    s = V(vdd, vss);
-
-    // Band bits decode at half supply, smoothly to keep Newton steps small.
-    code = 0.5*(1 + tanh((V(b0, vss) - 0.5*s)/0.02))
-         + 1.0*(1 + tanh((V(b1, vss) - 0.5*s)/0.02))
-         + 2.0*(1 + tanh((V(b2, vss) - 0.5*s)/0.02));
-
-    f = f0 + kv*(u - vc0) + kv2*(u - vc0)*(u - vc0) + kp*(w - u + voff);
-    f = f*(1 + push*(s - vdd0)/vdd0)/(1 + bstep*code);
-    if (f < fmin)
-      f = fmin;
-    if (f > fmax)
-      f = fmax;
-
-    // STOP
-    // A smooth gate rather than a jump, to keep Newton steps small; fmin holds above it.
-    if (ustop > 0) begin
-      gate = 0.5*(1 + tanh((u - ustop)/stopw));
-      f = f*gate;
-    end
+    `WESTRIM_FREQ_LAW
 
     // PHASE
     // OpenVAF drops the initial condition of idt after the operating point, so the
@@ -79,20 +83,7 @@ module westrim_osc_fb(vctrl, vbp, vdd, vss, b0, b1, b2, fb);
   electrical vctrl, vbp, vdd, vss, b0, b1, b2, fb;
 
   // FREQUENCY LAW
-  // As westrim_osc, parameter for parameter.
-  (* type="instance" *) parameter real f0 = 4.0e9 from (0:inf);
-  (* type="instance" *) parameter real vc0 = 0.35;
-  (* type="instance" *) parameter real kv = 6.0e9 from [0:inf);
-  (* type="instance" *) parameter real kv2 = 0.0;
-  (* type="instance" *) parameter real kp = 2.7e9 from [0:inf);
-  (* type="instance" *) parameter real voff = 0.0;
-  (* type="instance" *) parameter real vdd0 = 0.7 from (0:inf);
-  (* type="instance" *) parameter real push = 0.0;
-  (* type="instance" *) parameter real bstep = 0.0 from [0:inf);
-  (* type="instance" *) parameter real fmin = 0.5e9 from (0:inf);
-  (* type="instance" *) parameter real fmax = 8.0e9 from (0:inf);
-  (* type="instance" *) parameter real ustop = 0.0 from [0:inf);
-  parameter real stopw = 2e-3 from (0:inf);
+  `WESTRIM_FREQ_PARAMS
 
   // OUTPUT
   // One rising edge each ndiv ring cycles, at ring phase k*ndiv, rail to rail of vdd0 as the
@@ -104,26 +95,7 @@ module westrim_osc_fb(vctrl, vbp, vdd, vss, b0, b1, b2, fb);
   real u, w, s, code, f, ph, sharp, gate;
 
   analog begin
-    u = V(vdd, vctrl);
-    w = V(vdd, vbp);
-    s = V(vdd, vss);
-
-    code = 0.5*(1 + tanh((V(b0, vss) - 0.5*s)/0.02))
-         + 1.0*(1 + tanh((V(b1, vss) - 0.5*s)/0.02))
-         + 2.0*(1 + tanh((V(b2, vss) - 0.5*s)/0.02));
-
-    f = f0 + kv*(u - vc0) + kv2*(u - vc0)*(u - vc0) + kp*(w - u + voff);
-    f = f*(1 + push*(s - vdd0)/vdd0)/(1 + bstep*code);
-    if (f < fmin)
-      f = fmin;
-    if (f > fmax)
-      f = fmax;
-
-    // STOP
-    if (ustop > 0) begin
-      gate = 0.5*(1 + tanh((u - ustop)/stopw));
-      f = f*gate;
-    end
+    `WESTRIM_FREQ_LAW
 
     // PHASE
     ph = idt(f, 0.0) + phase0;
