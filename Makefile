@@ -1,5 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/westrim.toml
+# Every configuration in signoff/ but the locked limits it includes.
+CONFIGS := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 STAMP := build/.setup
 
 .PHONY: all setup model pytest signoff test loop vco kick monitor_fe bench clean
@@ -25,8 +27,9 @@ model: build/model/osc.osdi
 pytest: setup model
 	$(PYTHON) -m pytest -q
 
+# Each configuration runs even when one before it fails, and any failure fails the target.
 signoff: setup model
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 
@@ -118,7 +121,8 @@ crossings: setup
 
 # CROSSING ROWS
 # The crossing cases kept as rows (signoff/crossings.toml): the vco, clamp and pump benches at
-# the four crossings, as their own sign-off run into build/signoff/crossings.
+# the four crossings, as their own sign-off run into build/signoff/crossings. make test runs it
+# too; this target runs it alone.
 .PHONY: crossings-signoff
 
 crossings-signoff: setup model
