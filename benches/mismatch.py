@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-import argparse
-import json
+import os
 import re
 import sys
 from pathlib import Path
@@ -8,43 +7,58 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kick  # noqa: E402
 import measure  # noqa: E402
 import pump  # noqa: E402
 import spice_run  # noqa: E402
+import vco  # noqa: E402
 from spice_run import SimError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
 # SETTING
-# The lock control comes from the tt loop fit at N = 16 (4.0 GHz), since a lock search on the
-# oscillator costs more than the whole bench's budget. The fit is the model bench's, from
-# transistor runs of the ring and bias at tt.
-FIT = ROOT / "model" / "fits" / "tt.json"
-FIT_RATIO = 16
-SEEDS = pump.SEEDS
+# Thirty fixed seeds of numpy's default generator. They are not the pump bench's ten, and no
+# seed was chosen for its outcome.
+SEEDS = tuple(range(1, 31))
 BLOCKS = ("cp", "cp", "pfd", "lock_det")
 OFFSET_ALLOWANCE_PS = 15.0
+TARGET_GHZ = 4.0
 
 # BALANCE RUN
-# Both pumps drive held outputs at vctrl and vbp through meters, from the operating point that
-# the transient solves itself, so the first edge is measured, over 1 ns centred on it. The pumps'
-# charge settles within 150 ps of the edge. lock_det is left out of this run: its load on up and
-# dn is the junction of a one-fin transmission gate on each.
-BALANCE_PERIOD = 1e-9
-BALANCE_EDGE = 1e-9
+# Both pumps drive held outputs at vctrl and vbp through meters, from an operating point with
+# the pfd already out of reset, so one edge at zero error is measured. Releasing the reset inside
+# the run costs a quarter of the run at these tolerances, for a few aC of ringing; the released
+# state is solved once on the nominal part and seeds the operating point of every run.
+BALANCE_EDGE = 0.3e-9
+BALANCE_BEFORE = 0.25e-9
+BALANCE_AFTER = 0.45e-9
+BALANCE_PROBES = ["i(vmeter1)", "i(vmeter2)", "v(up)", "v(dn)"]
+# The pump bench's chgtol of 0.1 aC takes steps of 0.2 ps through the edge. At 10 aC the seeds'
+# runs cost half as much, and the nominal part is run at both to show that the balance holds.
+BALANCE_TOLERANCES = {"reltol": 1e-4, "vntol": 1e-9, "chgtol": 1e-17}
+TOLERANCE_SHIFT_MAX = 0.1
 
 # WINDOW RUN
-# Phase errors one a cycle on a 0.8 ns reference, since lock_det's flags settle within half a
-# period of its delayed reference. Flags are read 100 ps before the next reference edge.
+# One phase error a 0.8 ns cycle, lag and lead cycles in turn, in one staged run. lock_det's flags
+# change about 610 ps after the reference edge and are read at 660 ps, where the run pauses and
+# the next error of the side just read is set, two cycles ahead, since a lead edge of the next
+# cycle may come before the pause.
 WINDOW_PERIOD = 0.8e-9
-WINDOW_FIRST = 0.8e-9
-READ_BEFORE = 100e-12
-COARSE_STEP = 12e-12
-COARSE_RANGE = (16e-12, 124e-12)
-FINE_STEP = 4e-12
-FINE_SPAN = 4e-12
+WINDOW_FIRST = 0.3e-9
+READ_AFTER = 0.66e-9
+PAUSE_AFTER = 0.665e-9
+REPEAT_AFTER = 1.0e-9
 WINDOW_TMAX = 10e-12
-WINDOW_PROBES = ["v(early)", "v(late)"]
+WINDOW_PROBES = ["early", "late"]
+SIDES = ("lag", "lead")
+# Errors are whole ps from 1 ps to ERROR_MAX, so a lead edge never reaches the previous cycle's
+# pulse or the pause before it.
+ERROR_MAX = 150
+SEARCH_TESTS = 16
+# The nominal part's search starts at the window that the second core's lock_det gave, and is
+# checked against a 1 ps sweep of CHECK_SPAN either side of its answer.
+NOMINAL_GUESS = 76
+CHECK_SPAN = 4
 
 
 # MEASUREMENT
@@ -89,6 +103,87 @@ def flag_threshold(errors, raised):
     return float(errors[np.argmax(raised)])
 
 
+class Sweep:
+    """Errors in whole ps tested in the given order; the answer is the sweep's first raise."""
+
+    def __init__(self, errors):
+        self.errors = [int(error) for error in errors]
+        self.results = {}
+
+    def next_error(self):
+        left = [error for error in self.errors if error not in self.results]
+        return left[0] if left else None
+
+    def record(self, error, raised):
+        self.results[int(error)] = bool(raised)
+
+    def threshold(self):
+        if self.next_error() is not None:
+            raise measure.MeasureError("the sweep is not finished")
+        found = flag_threshold(np.array(self.errors) * 1e-12,
+                               np.array([self.results[error] for error in self.errors]))
+        return float(round(found * 1e12))
+
+
+class Search:
+    """Least whole-ps error that raises a flag, from a guess.
+
+    The search steps away from the guess by 1, 3, 7 ps and so on until the flag changes, then
+    halves the bracket, and ends with a quiet error 1 ps under a raising one. Where the flag
+    rises once with the error this is the answer of a 1 ps sweep; a result against that (a quiet
+    error above a raising one) fails, and so does a bracket that leaves 1 to high ps or needs
+    more than tests errors.
+    """
+
+    def __init__(self, guess, high=ERROR_MAX, tests=SEARCH_TESTS):
+        self.high = int(high)
+        self.guess = int(guess)
+        if not 1 <= self.guess <= self.high:
+            raise measure.MeasureError(f"guess {guess} ps lies outside 1 to {high} ps")
+        self.tests = tests
+        self.results = {}
+        self.quiet = None
+        self.raising = None
+
+    def _bracketed(self):
+        return self.quiet is not None and self.raising is not None
+
+    def next_error(self):
+        if self._bracketed():
+            if self.raising - self.quiet == 1:
+                return None
+            return (self.quiet + self.raising) // 2
+        if not self.results:
+            return self.guess
+        step = 2 ** len(self.results) - 1
+        if self.raising is not None:
+            if self.raising == 1:
+                raise measure.MeasureError("1 ps already raises a flag")
+            return max(1, self.guess - step)
+        if self.quiet == self.high:
+            raise measure.MeasureError(f"no error up to {self.high} ps raises a flag")
+        return min(self.high, self.guess + step)
+
+    def record(self, error, raised):
+        error = int(error)
+        if len(self.results) >= self.tests:
+            raise measure.MeasureError(f"search from {self.guess} ps used {self.tests} errors")
+        self.results[error] = bool(raised)
+        if raised:
+            if self.quiet is not None and error <= self.quiet:
+                raise measure.MeasureError(f"{error} ps raises a flag, {self.quiet} ps does not")
+            self.raising = error if self.raising is None else min(self.raising, error)
+        else:
+            if self.raising is not None and error >= self.raising:
+                raise measure.MeasureError(f"{error} ps is quiet, {self.raising} ps raises a flag")
+            self.quiet = error if self.quiet is None else max(self.quiet, error)
+
+    def threshold(self):
+        if self.next_error() is not None:
+            raise measure.MeasureError("the search is not finished")
+        return float(self.raising)
+
+
 def window_of(lag, lead):
     """Quiet window of one detector: the smaller of its lag and lead thresholds."""
     lag = measure._scalar(lag, "lag threshold", positive=True)
@@ -111,17 +206,44 @@ def window_margin(window, spread):
     return window - (spread + OFFSET_ALLOWANCE_PS)
 
 
-def ps_per_fc(fit, ratio=FIT_RATIO):
-    """Ring edge shift per fC on vbp, Kp / (gm_b f), from a loop fit's entry for one N."""
+def tolerance_shift(first, second):
+    """Largest change of either pump's balance between two runs, in ps."""
     try:
-        entry = next(item for item in fit["ratios"] if item["n"] == ratio)
-        kp, gm_b, freq = (float(entry[key]) for key in ("kp", "gm_b", "f_lock"))
-    except (KeyError, TypeError, ValueError, StopIteration) as err:
-        raise measure.MeasureError(f"fit has no kp, gm_b and f_lock at N = {ratio} ({err!r})") from None
-    kp = measure._scalar(abs(kp), "kp", positive=True)
-    gm_b = measure._scalar(gm_b, "gm_b", positive=True)
-    freq = measure._scalar(freq, "f_lock", positive=True)
-    return kp / (gm_b * freq) * 1e-15 * 1e12
+        return max(abs(measure._scalar(first[key], key) - measure._scalar(second[key], key))
+                   for key in pump.PUMPS)
+    except KeyError as err:
+        raise measure.MeasureError(f"a run has no balance for {err}") from None
+
+
+def lock_offsets(icp1, icp2):
+    """icp2's offset at each part's lock point, in ps of its current.
+
+    The loop settles where icp1's net charge is zero, a phase error of minus icp1's balance, and
+    there icp2 delivers its own balance less icp1's each cycle.
+    """
+    icp1 = measure._vector(icp1, "icp1 balances", 2)
+    icp2 = measure._vector(icp2, "icp2 balances", 2)
+    if icp1.size != icp2.size:
+        raise measure.MeasureError(f"{icp1.size} icp1 balances against {icp2.size} icp2 balances")
+    return icp2 - icp1
+
+
+def ps_per_fc(kicks):
+    """Ring edge shift per fC on vbp, in ps, from kicks' late shifts (s) and charges (C).
+
+    Kicks of either sign must move the edges the same way per unit charge; the mean of their
+    magnitudes is returned.
+    """
+    ratios = []
+    for shift, charge in kicks:
+        shift = measure._scalar(shift, "shift")
+        charge = measure._scalar(charge, "charge")
+        if charge == 0 or shift == 0:
+            raise measure.MeasureError(f"a kick of {charge:.3e} C shifted the edges by {shift:.3e} s")
+        ratios.append(shift / charge * 1e-3)
+    if not ratios or len({np.sign(ratio) for ratio in ratios}) > 1:
+        raise measure.MeasureError(f"kicks of opposite charge give ratios {ratios} ps/fC")
+    return float(np.mean(np.abs(ratios)))
 
 
 def periodic_jitter_pp(offset_ps, current, per_fc):
@@ -132,24 +254,22 @@ def periodic_jitter_pp(offset_ps, current, per_fc):
     return abs(offset_ps) * 1e-12 * current * 1e15 * per_fc
 
 
-def lock_control(path=FIT, ratio=FIT_RATIO):
-    """vdd - vctrl at lock from a loop fit, in V."""
-    try:
-        fit = json.loads(Path(path).read_text())
-        entry = next(item for item in fit["ratios"] if item["n"] == ratio)
-        return measure._scalar(entry["vc_lock"], "vc_lock", positive=True), fit
-    except (OSError, ValueError, KeyError, StopIteration) as err:
-        raise measure.MeasureError(f"{path}: no lock control at N = {ratio} ({err!r})") from None
+def quiet_before(t, values, until, vdd, name):
+    """Fails unless a logic signal stays under 10% of the supply before a time."""
+    t = measure._increasing(t, "time")
+    values = measure._vector(values, name, 2)
+    early = t < until
+    if not np.any(early):
+        raise measure.MeasureError(f"no sample of {name} before {until:.4e} s")
+    peak = float(np.max(values[early]))
+    if peak > 0.1 * vdd:
+        raise measure.MeasureError(f"{name} reaches {peak:.3f} V before {until:.4e} s")
 
 
 # SEEDED CELLS
 
 def seeded_library(env, library, seed):
-    """The library with seeded copies of both pumps, the pfd and lock_det, and their names.
-
-    The generator draws for cp, cp and pfd in the pump bench's order, so a seed gives the same
-    pump and pfd offsets as the pump bench's mismatch mode, then for lock_det.
-    """
+    """The library with seeded copies of both pumps, the pfd and lock_det, and their names."""
     text = Path(library).read_text()
     rng = np.random.default_rng(seed)
     cells = {"cp1": f"cp_m{seed}_1", "cp2": f"cp_m{seed}_2", "pfd": f"pfd_m{seed}",
@@ -212,22 +332,27 @@ def edge_pwl(rises, vdd, period):
     return " ".join(f"{t:.13e} {v:.6g}" for t, v in points)
 
 
-def core(env, library, vbn, vctrl, vbp, ref_rises, fb_rises, period, cells=None, load_only=False):
+def pulse(vdd, rise, period, repeat):
+    """Pulse source text with a rising edge centred at rise, high for half a period."""
+    ramp = pump.EDGE / 0.8
+    return f"pulse(0 {vdd:g} {rise - 0.5 * ramp:.13e} {ramp:.6e} {ramp:.6e} {0.5 * period - ramp:.6e} {repeat:g})"
+
+
+def core(env, library, vbn, vctrl, vbp, clocks, cells=None, window=False, reset=False):
     """Circuit text of the clocks, pfd and both pumps with held outputs.
 
-    With load_only the pumps are their input devices alone (cp_inputs in the library) and
-    lock_det is in; without it, lock_det is out.
+    With window the pumps are their input devices alone (cp_inputs in the library) and
+    lock_det is in; without it, lock_det is out. With reset the pfd's reset is held.
     """
     cells = cells or {}
     ties = {name: " ".join("vdd" if bit else "0" for bit in pump.code_bits(pump.NOMINAL[name]))
             for name in pump.PUMPS}
-    detector = f"Xlock up dn ref fb early late vdd 0 {cells.get('lock_det', 'lock_det')}"
-    if not load_only:
-        detector = "* lock_det left out"
-    if load_only:
+    if window:
+        detector = f"Xlock up dn ref fb early late vdd 0 {cells.get('lock_det', 'lock_det')}"
         pumps = (f"Xcp1 up upb dn dnb o1 vdd 0 cp_inputs unit={pump.UNITS['icp1']}\n"
                  f"Xcp2 up upb dn dnb o2 vdd 0 cp_inputs unit={pump.UNITS['icp2']}")
     else:
+        detector = "* lock_det left out"
         pumps = (f"Xcp1 up upb dn dnb {ties['icp1']} vbn o1 vdd vdd 0 {cells.get('cp1', 'cp')} "
                  f"unit={pump.UNITS['icp1']}\n"
                  f"Xcp2 up upb dn dnb {ties['icp2']} vbn o2 vdd vdd 0 {cells.get('cp2', 'cp')} "
@@ -243,8 +368,7 @@ Vctrl vctrl 0 {vctrl:.6f}
 Vvbp vbp 0 {vbp:.6f}
 
 * CLOCKS THROUGH 100 OHM
-Vref refsrc 0 pwl({edge_pwl(ref_rises, env.vdd, period)})
-Vfb fbsrc 0 pwl({edge_pwl(fb_rises, env.vdd, period)})
+{clocks}
 Rref refsrc refin {pump.RSOURCE:g}
 Rfb fbsrc fbin {pump.RSOURCE:g}
 Cref refin 0 {pump.CPIN:g}
@@ -253,8 +377,7 @@ Xrbuf refin ref vdd 0 refbuf
 Xfbuf fbin fb vdd 0 refbuf
 
 * PFD AND LOCK DETECTOR
-* The pfd is held in reset through the operating point and released before the first edge.
-Vrst rstsrc 0 pwl(0 {env.vdd:g} {pump.RELEASE:.4e} {env.vdd:g} {pump.RELEASE + pump.EDGE:.4e} 0)
+Vrst rstsrc 0 dc {env.vdd if reset else 0:g}
 Rrst rstsrc rst {pump.RLOGIC:g}
 Crst rst 0 {pump.CLOGIC:g}
 Xpfd ref fb rst up upb dn dnb vdd 0 {cells.get('pfd', 'pfd')}
@@ -267,138 +390,198 @@ Vmeter2 o2 vbp 0
 """
 
 
-BALANCE_PROBES = ["i(vmeter1)", "i(vmeter2)"]
-
-
-def start_lines(name, guess):
-    """Nodesets from a guess of the operating point, or control lines that print it to a file."""
-    if guess:
-        return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in guess.items()), ""
-    return "", f"op\nprint all > {name}_op.txt\n"
-
-
-def balance_deck(name, env, library, vbn, vctrl, vbp, cells=None, guess=None):
+def balance_clocks(vdd):
     edges = np.array([BALANCE_EDGE])
-    stop = round(float(BALANCE_EDGE + 0.5 * BALANCE_PERIOD), 13)
-    text = core(env, library, vbn, vctrl, vbp, edges, edges, BALANCE_PERIOD, cells)
-    nodeset, printed = start_lines(name, guess)
-    text += f"""{nodeset}
-{pump.options_line(pump.TIGHT)}
+    period = 2 * (BALANCE_AFTER + 0.05e-9)
+    return (f"Vref refsrc 0 pwl({edge_pwl(edges, vdd, period)})\n"
+            f"Vfb fbsrc 0 pwl({edge_pwl(edges, vdd, period)})")
+
+
+def window_clocks(vdd, first_lag):
+    """Reference train, and fb as two pulse sources in series: cycle 0 at zero error on the
+    even source, the first lag test on the odd one."""
+    return (f"Vref refsrc 0 {pulse(vdd, WINDOW_FIRST, WINDOW_PERIOD, WINDOW_PERIOD)}\n"
+            f"Vfbeven fbsrc fbodd {fb_pulse(vdd, 0, 'lag', 0)}\n"
+            f"Vfbodd fbodd 0 {fb_pulse(vdd, 1, 'lag', first_lag)}")
+
+
+def cycle_edge(cycle, side, error_ps):
+    """fb edge of a window cycle: after the reference edge for lag, before it for lead."""
+    ref = WINDOW_FIRST + cycle * WINDOW_PERIOD
+    return ref + (1 if side == "lag" else -1) * error_ps * 1e-12
+
+
+def fb_pulse(vdd, cycle, side, error_ps):
+    """fb pulse of one cycle, set to repeat REPEAT_AFTER its reference edge.
+
+    ngspice takes a pulse source's next breakpoint only at the source's own last one, so a
+    pulse changed by alter would pass unseen. The repeat puts a break of this source after the
+    pause at which the pulse of its next cycle is set, and from that break the new edges are
+    found. The repeat itself never runs, since the pulse is changed first.
+    """
+    rise = cycle_edge(cycle, side, error_ps)
+    start = rise - 0.5 * pump.EDGE / 0.8
+    return pulse(vdd, rise, WINDOW_PERIOD, WINDOW_FIRST + cycle * WINDOW_PERIOD + REPEAT_AFTER - start)
+
+
+def start_lines(guess):
+    if not guess:
+        return ""
+    return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in guess.items())
+
+
+# RELEASED STATE
+# The pfd's flip-flops hold two states with reset released and both clocks low, so the
+# operating point with the reset held is solved first, then the released one from it with the
+# reset's own nets left free.
+
+def released_guess(env, name, circuit, probes):
+    held = op_print(env, f"{name}_reset", circuit(True), None)
+    free = {node: value for node, value in held.items() if not re.search(r"(^|\.)rst", node)}
+    released = op_print(env, f"{name}_released", circuit(False), free)
+    for probe in probes:
+        if probe not in released:
+            raise SimError(f"{name}: released operating point has no {probe}")
+        if released[probe] > 0.1 * env.vdd:
+            raise SimError(f"{name}: {probe} at {released[probe]:.3f} V with the reset released")
+    return released
+
+
+def op_print(env, name, circuit, guess):
+    text = circuit + f"{start_lines(guess)}\n.control\nop\nprint all > {name}.txt\n.endc\n.end\n"
+    spice_run.run(env.workdir, name, text)
+    return pump.parse_op((Path(env.workdir) / f"{name}.txt").read_text(errors="replace"))
+
+
+# BALANCE
+
+def balance_circuit(env, library, bias, cells=None):
+    vbn, vctrl, vbp = bias
+    return lambda reset: core(env, library, vbn, vctrl, vbp, balance_clocks(env.vdd), cells,
+                              reset=reset)
+
+
+def run_balance(env, library, bias, currents, guess, cells=None, name="balance",
+                tolerances=BALANCE_TOLERANCES):
+    """Balance in ps of both pumps at zero phase error, charge over nominal current."""
+    stop = round(BALANCE_EDGE + BALANCE_AFTER, 13)
+    text = balance_circuit(env, library, bias, cells)(False) + f"""{start_lines(guess)}
+{pump.options_line(tolerances)}
 .control
-{printed}save {" ".join(BALANCE_PROBES)}
+save {" ".join(BALANCE_PROBES)}
 tran 1e-12 {stop:.6e} 0 {pump.TMAX:g}
 wrdata {name}.dat {" ".join(BALANCE_PROBES)}
 .endc
 .end
 """
-    return text, edges, stop
-
-
-def window_plan(lags, leads):
-    """Reference edges, fb edges and (kind, error) of each cycle: lags, then leads."""
-    errors = [("lag", e) for e in lags] + [("lead", e) for e in leads]
-    ref = WINDOW_FIRST + WINDOW_PERIOD * np.arange(len(errors) + 1)
-    fb = ref.copy()
-    for index, (kind, error) in enumerate(errors, start=1):
-        fb[index] += error if kind == "lag" else -error
-    return ref, fb, errors
-
-
-def window_deck(name, env, library, vbn, vctrl, vbp, lags, leads, cells=None, guess=None):
-    ref, fb, errors = window_plan(lags, leads)
-    stop = round(float(ref[-1] + WINDOW_PERIOD), 13)
-    text = core(env, library, vbn, vctrl, vbp, ref, fb, WINDOW_PERIOD, cells, load_only=True)
-    nodeset, printed = start_lines(name, guess)
-    text += f"""{nodeset}
-.options method=trap
-.control
-{printed}save {" ".join(WINDOW_PROBES)}
-tran 1e-12 {stop:.6e} 0 {WINDOW_TMAX:g}
-wrdata {name}.dat {" ".join(WINDOW_PROBES)}
-.endc
-.end
-"""
-    # Cycle 0 is the settling cycle at zero error; cycle k's flags are read before edge k + 1.
-    reads = ref[1:] + WINDOW_PERIOD - READ_BEFORE
-    return text, errors, reads, stop
-
-
-# RUNS
-
-def printed_op(env, name):
-    """Node voltages that a run printed after its own op, as a guess for the seeded runs."""
-    return pump.parse_op((Path(env.workdir) / f"{name}_op.txt").read_text(errors="replace"))
-
-
-def run_balance(env, library, vbn, vctrl, vbp, currents, cells=None, name="balance", guess=None):
-    """Balance in ps of both pumps at zero phase error, charge over nominal current.
-
-    Without a guess the run also prints its operating point, which printed_op reads back.
-    """
-    text, edges, stop = balance_deck(name, env, library, vbn, vctrl, vbp, cells, guess)
     data = spice_run.run(env.workdir, name, text, stop=stop, probes=BALANCE_PROBES, retry=True)
     t = data["time"]
-    start, end = max(edges[-1] - 0.5 * BALANCE_PERIOD, t[0]), min(edges[-1] + 0.5 * BALANCE_PERIOD, t[-1])
+    # The pfd must start out of reset with both outputs low, as on the nominal part.
+    for probe in ("v(up)", "v(dn)"):
+        quiet_before(t, data[probe], BALANCE_EDGE - 0.1e-9, env.vdd, f"{name} {probe}")
     result = {}
     for key, probe in (("icp1", "i(vmeter1)"), ("icp2", "i(vmeter2)")):
-        charge = pump.cycle_charge(t, data[probe], start, end)
+        charge = pump.cycle_charge(t, data[probe], BALANCE_EDGE - BALANCE_BEFORE, stop)
         result[key] = pump.balance_ps(charge, pump.mean_current(currents, key, pump.NOMINAL[key]))
     return result
 
 
-def run_window(env, library, vbn, vctrl, vbp, lags, leads, cells=None, name="window", guess=None):
-    """Lag and lead thresholds in s from one sweep; MeasureError when a side is not bracketed."""
-    text, errors, reads, stop = window_deck(name, env, library, vbn, vctrl, vbp, lags, leads, cells,
-                                            guess)
-    data = spice_run.run(env.workdir, name, text, stop=stop, probes=WINDOW_PROBES, retry=True)
-    t = data["time"]
-    raised = (flag_states(t, data["v(early)"], reads, env.vdd)
-              | flag_states(t, data["v(late)"], reads, env.vdd))
-    thresholds = {}
-    for kind in ("lag", "lead"):
-        picks = [i for i, (side, _) in enumerate(errors) if side == kind]
-        thresholds[kind] = flag_threshold([errors[i][1] for i in picks], raised[picks])
-    return thresholds
+# WINDOW
+
+def window_circuit(env, library, bias, cells=None, first_lag=NOMINAL_GUESS):
+    vbn, vctrl, vbp = bias
+    return lambda reset: core(env, library, vbn, vctrl, vbp, window_clocks(env.vdd, first_lag),
+                              cells, window=True, reset=reset)
 
 
-def within_step(threshold):
-    """Fine sweep over the coarse step below a coarse threshold, both ends included."""
-    return np.round(np.arange(threshold - COARSE_STEP, threshold + 0.5 * FINE_STEP, FINE_STEP), 15)
+def run_window(env, library, bias, chooser, guess, cells=None, name="window"):
+    """Run the lag and lead choosers (Sweep or Search) in one staged run; thresholds in ps.
+
+    Odd cycles test lag, even cycles from 2 test lead, and a side that has finished runs its
+    cycles at zero error. Cycle 0 is at zero error and must raise nothing.
+    """
+    first = chooser["lag"].next_error()
+    if first is None:
+        raise measure.MeasureError(f"{name}: the lag side has nothing to test")
+    circuit = window_circuit(env, library, bias, cells, first)(False) + start_lines(guess) + "\n"
+    circuit += ".options method=trap\n.end\n"
+    bound = WINDOW_FIRST + (2 * SEARCH_TESTS + 4) * WINDOW_PERIOD
+    tran = f"tran 1e-12 {bound:.6e} 0 {WINDOW_TMAX:g}"
+    planned = {1: ("lag", first)}
+    state = {"cycle": 0}
+
+    def plan(data):
+        cycle = state["cycle"]
+        read = WINDOW_FIRST + cycle * WINDOW_PERIOD + READ_AFTER
+        t = data["time"]
+        raised = bool(flag_states(t, data["early"], [read], env.vdd)[0]
+                      | flag_states(t, data["late"], [read], env.vdd)[0])
+        if cycle == 0:
+            if raised:
+                raise measure.MeasureError(f"{name}: a flag rose at zero phase error")
+        elif planned[cycle][1] is not None:
+            side, error = planned[cycle]
+            chooser[side].record(error, raised)
+        elif raised:
+            raise measure.MeasureError(f"{name}: a flag rose at zero error in cycle {cycle}")
+        if all(chooser[side].next_error() is None for side in SIDES):
+            return [], data["time"][-1] + 2e-12, True
+        ahead = cycle + 2
+        side = "lag" if ahead % 2 else "lead"
+        error = chooser[side].next_error()
+        planned[ahead] = (side, error)
+        source = "vfbodd" if ahead % 2 else "vfbeven"
+        values = fb_pulse(env.vdd, ahead, side, error or 0)
+        state["cycle"] = cycle + 1
+        stop = WINDOW_FIRST + (cycle + 1) * WINDOW_PERIOD + PAUSE_AFTER
+        if stop > bound:
+            raise measure.MeasureError(f"{name}: no answer within {SEARCH_TESTS} tests a side")
+        command = f"alter @{source}[pulse] = [ {values[values.index('(') + 1:-1]} ]"
+        return [command], stop, False
+
+    spice_run.staged(env.workdir, name, circuit, tran, WINDOW_PROBES,
+                     WINDOW_FIRST + PAUSE_AFTER, plan)
+    return {side: chooser[side].threshold() for side in SIDES}
 
 
-def centres_of(thresholds):
-    """Centres of the seeds' sweeps: half a step under the nominal thresholds."""
-    return {kind: value - 0.5 * FINE_STEP for kind, value in thresholds.items()}
+# LOCK BIAS
 
-
-def fine_sweep(centre):
-    low = max(FINE_STEP, centre - FINE_SPAN)
-    return np.round(np.arange(low, centre + FINE_SPAN + 0.5 * FINE_STEP, FINE_STEP), 15)
-
-
-def seed_window(env, library, vbn, vctrl, vbp, centres, cells, name, guess=None):
-    """Fine thresholds of one seed around the nominal ones, widened once by a coarse sweep."""
+def lock_point(library):
+    """Oscillator, band, vdd - vctrl and frequency of the ring at 4.0 GHz at N = 16."""
+    # The oscillator reads its blocks from the environment's netlist, so it is pointed at the
+    # library that holds them while it is made.
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    os.environ["SIGNOFF_NETLIST"] = str(library)
     try:
-        return run_window(env, library, vbn, vctrl, vbp, fine_sweep(centres["lag"]),
-                          fine_sweep(centres["lead"]), cells, name, guess)
-    except measure.MeasureError as err:
-        print(f"note: {name}: fine sweep not bracketed ({err}), sweeping coarse first")
-    coarse = np.arange(COARSE_RANGE[0], COARSE_RANGE[1] + 0.5 * COARSE_STEP, COARSE_STEP)
-    rough = run_window(env, library, vbn, vctrl, vbp, coarse, coarse, cells, f"{name}_coarse", guess)
-    return run_window(env, library, vbn, vctrl, vbp, within_step(rough["lag"]),
-                      within_step(rough["lead"]), cells, f"{name}_fine", guess)
+        osc = vco.Oscillator()
+    finally:
+        os.environ["SIGNOFF_NETLIST"] = netlist
+    table = kick.band_table(osc)
+    band, dv, f0, _, _ = vco.operating_point(osc, TARGET_GHZ, table)
+    return osc, band, dv, f0
+
+
+def kick_per_fc(osc, band, dv, f0):
+    """Ring edge shift per fC drawn from vbp, mean of a sink and a source kick, in ps."""
+    reference = osc.run("kick_ref", dv, band, f_guess=f0, stop=kick.STOP, extra=kick.kick_source(0.0))
+    kicks = []
+    for sign, label in ((1, "sink"), (-1, "source")):
+        kicked = osc.run(f"kick_{label}", dv, band, f_guess=f0, stop=kick.STOP,
+                         extra=kick.kick_source(sign * kick.KICK_CURRENT))
+        result = kick.analyse_kick(reference, kicked, sign * kick.KICK_CHARGE, f0)
+        kicks.append((result["shift"], sign * kick.KICK_CHARGE))
+        pump.print_figure(f"kick_{label}_ps", result["shift"] * 1e12)
+    return ps_per_fc(kicks)
 
 
 # BENCH
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--dv", type=float, help="vdd - vctrl at lock, in V (default: the tt fit)")
-    args = parser.parse_args(argv)
-
+def main():
     env = spice_run.environment()
     if env.corner != "tt":
-        # The rows of this bench are at tt, where the specification states mismatch.
+        # The specification asks for a short fixed-seed mismatch run where matching matters. The
+        # kit has no mismatch models, so the bench draws its own 30 seeds, about 7 CPU minutes at
+        # one corner, and runs them at tt, where signoff runs mismatch samples.
         print(f"note: mismatch runs at tt only, nothing run at {env.corner}")
         print(f"cpu_s = {spice_run.cpu_seconds():.1f}")
         return
@@ -407,49 +590,67 @@ def main(argv=None):
         print(f"note: {', '.join(added)} and ring taken from spice/, not from the signoff netlist")
 
     # LOCK BIAS
-    dv, fit = lock_control()
-    if args.dv is not None:
-        dv = args.dv
+    osc, band, dv, f0 = lock_point(library)
+    print(f"lock_band = {band}")
+    pump.print_figure("lock_f_ghz", f0 / 1e9)
+    pump.print_figure("lock_dv_mv", dv * 1e3, 2)
+    print(f"lock_runs = {osc.runs}")
+    per_fc = kick_per_fc(osc, band, dv, f0)
+    pump.print_figure("vbp_ps_per_fc", per_fc, 3)
     vctrl = env.vdd - dv
     vbn, vbp = pump.bias_point(env, library, vctrl)
-    pump.print_figure("lock_dv_mv", dv * 1e3, 2)
+    bias = (vbn, vctrl, vbp)
     pump.print_figure("vbn_v", vbn)
     pump.print_figure("vbp_v", vbp)
     currents = pump.pump_currents(env, vbn, vctrl, vbp, sorted(set(pump.NOMINAL.values())), library)
+    icp2 = pump.mean_current(currents, "icp2", pump.NOMINAL["icp2"])
     for key in pump.PUMPS:
         pump.print_figure(f"{key}_nominal_ua", pump.mean_current(currents, key, pump.NOMINAL[key]) * 1e6)
 
     # ZERO MISMATCH
-    nominal = run_balance(env, library, vbn, vctrl, vbp, currents)
-    # The seeded runs start their op from the nominal one, which saves its gmin stepping.
-    balance_guess = printed_op(env, "balance")
+    balance_guess = released_guess(env, "balance", balance_circuit(env, library, bias), ("up", "dn"))
+    nominal = run_balance(env, library, bias, currents, balance_guess)
     for key in pump.PUMPS:
         pump.print_figure(f"balance_{key}_ps", nominal[key], 3)
     pump.print_figure("balance_ps", worst_balance(list(nominal.values())), 3)
+    tight = run_balance(env, library, bias, currents, balance_guess, name="balance_tight",
+                        tolerances=pump.TIGHT)
+    shift = tolerance_shift(nominal, tight)
+    pump.print_figure("balance_tolerance_shift_ps", shift, 3)
+    if shift > TOLERANCE_SHIFT_MAX:
+        raise measure.MeasureError(f"the balance moves by {shift:.3f} ps at the pump bench's "
+                                   f"tolerances, over {TOLERANCE_SHIFT_MAX} ps")
     loads = window_library(env, library)
-    coarse = np.arange(COARSE_RANGE[0], COARSE_RANGE[1] + 0.5 * COARSE_STEP, COARSE_STEP)
-    rough = run_window(env, loads, vbn, vctrl, vbp, coarse, coarse, name="window_coarse")
-    window_guess = printed_op(env, "window_coarse")
-    fine = run_window(env, loads, vbn, vctrl, vbp, within_step(rough["lag"]),
-                      within_step(rough["lead"]), name="window", guess=window_guess)
-    pump.print_figure("window_lag_nominal_ps", fine["lag"] * 1e12, 1)
-    pump.print_figure("window_lead_nominal_ps", fine["lead"] * 1e12, 1)
+    window_guess = released_guess(env, "window", window_circuit(env, loads, bias),
+                                  ("up", "dn", "early", "late"))
+    searched = run_window(env, loads, bias, {side: Search(NOMINAL_GUESS) for side in SIDES},
+                          window_guess, name="window")
+    swept = run_window(env, loads, bias,
+                       {side: Sweep(range(int(searched[side]) - CHECK_SPAN,
+                                          int(searched[side]) + CHECK_SPAN + 1)) for side in SIDES},
+                       window_guess, name="window_sweep")
+    for side in SIDES:
+        pump.print_figure(f"window_{side}_nominal_ps", searched[side], 1)
+        if swept[side] != searched[side]:
+            raise measure.MeasureError(f"the {side} search gives {searched[side]:.0f} ps, "
+                                       f"the 1 ps sweep {swept[side]:.0f} ps")
+    print("window_search_differs = 0")
 
     # SEEDS
     points = {key: [] for key in pump.PUMPS}
     windows = []
     for seed in SEEDS:
         seeded, cells = seeded_library(env, library, seed)
-        result = run_balance(env, seeded, vbn, vctrl, vbp, currents, cells, f"balance_s{seed}",
-                             balance_guess)
-        thresholds = seed_window(env, seeded, vbn, vctrl, vbp, centres_of(fine), cells,
-                                 f"window_s{seed}", window_guess)
+        result = run_balance(env, seeded, bias, currents, balance_guess, cells, f"balance_s{seed}")
+        thresholds = run_window(env, seeded, bias,
+                                {side: Search(int(searched[side])) for side in SIDES},
+                                window_guess, cells, f"window_s{seed}")
         for key in pump.PUMPS:
             points[key].append(result[key])
             print(f"seed_{seed}_balance_{key}_ps = {result[key]:.3f}")
-        print(f"seed_{seed}_window_lag_ps = {thresholds['lag'] * 1e12:.1f}")
-        print(f"seed_{seed}_window_lead_ps = {thresholds['lead'] * 1e12:.1f}")
-        windows.append(window_of(thresholds["lag"], thresholds["lead"]) * 1e12)
+        print(f"seed_{seed}_window_lag_ps = {thresholds['lag']:.0f}")
+        print(f"seed_{seed}_window_lead_ps = {thresholds['lead']:.0f}")
+        windows.append(window_of(thresholds["lag"], thresholds["lead"]))
 
     # FIGURES
     spreads = {key: pump.three_sigma(points[key]) for key in pump.PUMPS}
@@ -459,14 +660,15 @@ def main(argv=None):
     spread = max(spreads.values())
     pump.print_figure("balance_3sigma_ps", spread, 3)
     window = min(windows)
-    pump.print_figure("window_ps", window, 1)
+    pump.print_figure("window_ps", window, 0)
     pump.print_figure("window_margin_ps", window_margin(window, spread), 1)
-    # icp2's charge at the 3 sigma offset, since the loop settles where icp1's charge nets zero,
-    # through Kp / (gm_b f) of the tt fit.
-    per_fc = ps_per_fc(fit)
-    pump.print_figure("vbp_ps_per_fc", per_fc, 3)
-    icp2 = pump.mean_current(currents, "icp2", pump.NOMINAL["icp2"])
-    pump.print_figure("periodic_jitter_pp_ps", periodic_jitter_pp(spread, icp2, per_fc), 3)
+    # icp2's charge a cycle at each part's lock point, through the ring's shift per fC on vbp.
+    offsets = lock_offsets(points["icp1"], points["icp2"])
+    offset = pump.three_sigma(offsets)
+    pump.print_figure("icp2_lock_offset_3sigma_ps", offset, 3)
+    pump.print_figure("icp2_lock_charge_3sigma_fc", offset * 1e-12 * icp2 * 1e15, 3)
+    pump.print_figure("pj_3sigma_ps", periodic_jitter_pp(offset, icp2, per_fc), 3)
+    print(f"seeds = {len(SEEDS)}")
     print(f"retried_runs = {len(spice_run.RETRIES)}")
     print(f"cpu_s = {spice_run.cpu_seconds():.1f}")
 

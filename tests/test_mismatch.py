@@ -106,13 +106,221 @@ def test_window_margin():
         mismatch.window_margin(60.0, -1.0)
 
 
-# PERIODIC JITTER
+# SEARCH AGAINST THE 1 PS SWEEP
 
-def test_ps_per_fc_from_the_fit():
-    fit = mismatch.lock_control(CASES / "fit_n16.json")[1]
-    # 12 GHz/V over 0.3 mS at 4 GHz: 1e-2 cycles a fC of 250 ps, 10 ps
-    assert mismatch.ps_per_fc(fit) == pytest.approx(10.0)
-    assert mismatch.ps_per_fc(fit, ratio=10) == pytest.approx(8.4e9 / (2.8e-4 * 2.5e9) * 1e-3)
+def run_chooser(chooser, flag):
+    while (error := chooser.next_error()) is not None:
+        chooser.record(error, flag(error))
+    return chooser.threshold()
+
+
+def step_flag(threshold):
+    return lambda error: error >= threshold
+
+
+@pytest.mark.parametrize("threshold", [2, 3, 17, 75, 76, 77, 149, 150])
+@pytest.mark.parametrize("guess", [1, 60, 75, 76, 80, 150])
+def test_search_equals_the_sweep(threshold, guess):
+    swept = run_chooser(mismatch.Sweep(range(0, 151)), step_flag(threshold))
+    searched = run_chooser(mismatch.Search(guess), step_flag(threshold))
+    assert searched == swept == threshold
+
+
+def test_search_ends_on_a_quiet_error_under_a_raising_one():
+    search = mismatch.Search(76)
+    assert run_chooser(search, step_flag(71)) == 71
+    assert search.results[70] is False and search.results[71] is True
+    # a small offset from the guess costs a few errors
+    assert len(search.results) <= 6
+
+
+def test_search_from_both_sides_of_the_guess():
+    above, below = mismatch.Search(70), mismatch.Search(80)
+    assert run_chooser(above, step_flag(75)) == run_chooser(below, step_flag(75)) == 75
+    assert min(above.results) == 70 and max(below.results) == 80
+
+
+def test_search_catches_a_flag_that_falls_again():
+    # raises at 72 and 73, quiet at 74: a sweep from below answers 72, so the search must not
+    # quietly answer anything else
+    flag = lambda error: error in (72, 73) or error >= 80
+    search = mismatch.Search(74)
+    with pytest.raises(MeasureError, match="quiet|raises"):
+        for error in (74, 73, 80, 79):
+            search.record(error, flag(error))
+
+
+def test_search_without_a_raise_fails():
+    with pytest.raises(MeasureError, match="no error up to 150"):
+        run_chooser(mismatch.Search(76), lambda error: False)
+
+
+def test_search_raised_at_one_ps_fails():
+    # a threshold at 1 ps has no quiet error under it, where a sweep from 0 would answer 1
+    with pytest.raises(MeasureError, match="1 ps already"):
+        run_chooser(mismatch.Search(76), lambda error: True)
+
+
+def test_search_holds_to_its_count():
+    search = mismatch.Search(76, tests=3)
+    with pytest.raises(MeasureError, match="used 3"):
+        run_chooser(search, step_flag(10))
+
+
+def test_search_guess_outside_fails():
+    with pytest.raises(MeasureError):
+        mismatch.Search(0)
+    with pytest.raises(MeasureError):
+        mismatch.Search(151)
+
+
+def test_unfinished_chooser_has_no_answer():
+    with pytest.raises(MeasureError, match="not finished"):
+        mismatch.Search(76).threshold()
+    with pytest.raises(MeasureError, match="not finished"):
+        mismatch.Sweep([70, 71]).threshold()
+
+
+def test_sweep_tests_in_order_and_takes_the_first_raise():
+    sweep = mismatch.Sweep([72, 73, 74, 75, 76])
+    order = []
+    while (error := sweep.next_error()) is not None:
+        order.append(error)
+        sweep.record(error, error in (74, 76))
+    assert order == [72, 73, 74, 75, 76]
+    assert sweep.threshold() == 74
+
+
+# WINDOW CYCLES
+
+def test_cycle_edges_lag_after_and_lead_before():
+    ref = mismatch.WINDOW_FIRST + 3 * mismatch.WINDOW_PERIOD
+    assert mismatch.cycle_edge(3, "lag", 20) == pytest.approx(ref + 20 * PS)
+    assert mismatch.cycle_edge(3, "lead", 20) == pytest.approx(ref - 20 * PS)
+
+
+def test_lead_edges_come_after_the_pause_two_cycles_earlier():
+    # the error of a cycle is set at the pause after the cycle two before it
+    latest = mismatch.WINDOW_FIRST + mismatch.PAUSE_AFTER
+    assert mismatch.cycle_edge(2, "lead", mismatch.ERROR_MAX) > latest
+    assert mismatch.READ_AFTER < mismatch.PAUSE_AFTER < mismatch.WINDOW_PERIOD
+
+
+def pulse_values(text):
+    return [float(word) for word in text[text.index("(") + 1:text.rindex(")")].split()]
+
+
+def test_fb_pulse_is_centred_on_its_edge_and_repeats_after_the_pause():
+    low, high, delay, rise, fall, width, repeat = pulse_values(mismatch.fb_pulse(VDD, 4, "lead", 30))
+    ref = mismatch.WINDOW_FIRST + 4 * mismatch.WINDOW_PERIOD
+    assert (low, high) == (0, VDD)
+    assert delay + 0.5 * rise == pytest.approx(ref - 30 * PS)
+    assert delay + rise + width + 0.5 * fall == pytest.approx(ref - 30 * PS + 0.5 * mismatch.WINDOW_PERIOD)
+    # its repeat falls after the pause that sets cycle 6 and before cycle 6's earliest edge
+    assert delay + repeat == pytest.approx(ref + mismatch.REPEAT_AFTER)
+    assert ref + mismatch.PAUSE_AFTER < delay + repeat < mismatch.cycle_edge(6, "lead", mismatch.ERROR_MAX) - rise
+
+
+class FakeDetector:
+    """Stands in for the staged window run: flags from each cycle's fb edge against thresholds."""
+
+    def __init__(self, lag, lead):
+        self.thresholds = {"lag": lag, "lead": lead}
+        self.edges = {}
+        self.tested = []
+
+    def take(self, text):
+        values = pulse_values(text)
+        edge = values[2] + 0.5 * values[3]
+        cycle = round((edge - mismatch.WINDOW_FIRST) / mismatch.WINDOW_PERIOD)
+        self.edges[cycle] = edge
+
+    def raised(self, cycle):
+        error = (self.edges[cycle] - mismatch.WINDOW_FIRST - cycle * mismatch.WINDOW_PERIOD) / PS
+        side = "lag" if error > 0 else "lead"
+        return round(abs(error)) >= self.thresholds[side] if round(abs(error)) else False
+
+    def staged(self, workdir, name, circuit, tran, probes, stop, plan):
+        for source in ("Vfbeven", "Vfbodd"):
+            line = next(line for line in circuit.splitlines() if line.startswith(source))
+            self.take(line[line.index("pulse"):])
+        last = False
+        while not last:
+            t = np.arange(0, stop + 0.5 * PS, 1 * PS)
+            flag = np.zeros_like(t)
+            for cycle in self.edges:
+                start = mismatch.WINDOW_FIRST + cycle * mismatch.WINDOW_PERIOD + 0.61 * NS
+                if start < t[-1] and self.raised(cycle):
+                    flag[(t >= start) & (t < start + mismatch.WINDOW_PERIOD)] = VDD
+            commands, stop, last = plan({"time": t, "early": flag, "late": flag})
+            for command in commands:
+                values = command[command.index("= [") + 3:command.rindex("]")]
+                self.take(f"pulse({values})")
+        return None
+
+
+@pytest.mark.parametrize("lag, lead", [(77, 76), (70, 84), (90, 61)])
+def test_window_run_finds_both_thresholds(monkeypatch, tmp_path, lag, lead):
+    detector = FakeDetector(lag, lead)
+    monkeypatch.setattr(mismatch.spice_run, "staged", detector.staged)
+    env = mismatch.spice_run.Env(header=tmp_path / "h", netlist=None, workdir=tmp_path, vdd=VDD,
+                                 corner="tt", rscale=1, cscale=1, cwire=1.5e-16, process="tt")
+    choosers = {side: mismatch.Search(76) for side in mismatch.SIDES}
+    found = mismatch.run_window(env, tmp_path / "lib", (0.29, 0.37, 0.37), choosers, None)
+    assert found == {"lag": lag, "lead": lead}
+    # lag on odd cycles, lead on even ones
+    assert all((detector.edges[c] > mismatch.WINDOW_FIRST + c * mismatch.WINDOW_PERIOD) == (c % 2 == 1)
+               for c in detector.edges if c and detector.raised(c))
+
+
+def test_window_run_with_a_flag_at_zero_error_fails(monkeypatch, tmp_path):
+    detector = FakeDetector(77, 76)
+    detector.raised = lambda cycle: True
+    monkeypatch.setattr(mismatch.spice_run, "staged", detector.staged)
+    env = mismatch.spice_run.Env(header=tmp_path / "h", netlist=None, workdir=tmp_path, vdd=VDD,
+                                 corner="tt", rscale=1, cscale=1, cwire=1.5e-16, process="tt")
+    with pytest.raises(MeasureError, match="zero phase error"):
+        mismatch.run_window(env, tmp_path / "lib", (0.29, 0.37, 0.37),
+                            {side: mismatch.Search(76) for side in mismatch.SIDES}, None)
+
+
+def test_tolerance_shift_takes_the_worse_pump_in_either_order():
+    first, second = {"icp1": 0.40, "icp2": -2.20}, {"icp1": 0.45, "icp2": -2.28}
+    assert mismatch.tolerance_shift(first, second) == pytest.approx(0.08)
+    assert mismatch.tolerance_shift(second, first) == pytest.approx(0.08)
+    with pytest.raises(MeasureError):
+        mismatch.tolerance_shift({"icp1": 0.4}, second)
+
+
+# LOCK OFFSETS AND PERIODIC JITTER
+
+def test_lock_offset_is_icp2_less_icp1():
+    # icp1 at -16 ps locks the loop 16 ps late, where icp2 at +8 ps delivers 24 ps of charge
+    offsets = mismatch.lock_offsets([-16.0, 10.0], [8.0, -4.0])
+    assert offsets == pytest.approx([24.0, -14.0])
+
+
+def test_lock_offsets_of_unequal_lists_fail():
+    with pytest.raises(MeasureError):
+        mismatch.lock_offsets([1.0, 2.0, 3.0], [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        mismatch.lock_offsets([1.0, float("nan")], [1.0, 2.0])
+
+
+def test_ps_per_fc_of_two_kicks():
+    # 2 fC moving the edges 5.6 ps earlier, and -2 fC moving them 5.4 ps later: 2.75 ps/fC
+    kicks = [(-5.6 * PS, 2e-15), (5.4 * PS, -2e-15)]
+    assert mismatch.ps_per_fc(kicks) == pytest.approx(2.75)
+    assert mismatch.ps_per_fc(kicks[::-1]) == pytest.approx(2.75)
+
+
+def test_ps_per_fc_of_disagreeing_or_empty_kicks_fails():
+    with pytest.raises(MeasureError, match="opposite"):
+        mismatch.ps_per_fc([(-5.6 * PS, 2e-15), (-5.4 * PS, -2e-15)])
+    with pytest.raises(MeasureError):
+        mismatch.ps_per_fc([(0.0, 2e-15)])
+    with pytest.raises(MeasureError):
+        mismatch.ps_per_fc([])
 
 
 def test_periodic_jitter_of_a_known_offset():
@@ -123,53 +331,16 @@ def test_periodic_jitter_of_a_known_offset():
         mismatch.periodic_jitter_pp(10.0, 0.0, 10.0)
 
 
-def test_lock_control_from_the_fit():
-    dv, _ = mismatch.lock_control(CASES / "fit_n16.json")
-    assert dv == pytest.approx(0.331)
-    assert mismatch.lock_control(CASES / "fit_n16.json", ratio=10)[0] == pytest.approx(0.324)
+# START STATE
 
-
-@pytest.mark.parametrize("name", ["fit_garbled.json", "no_such_fit.json"])
-def test_lock_control_of_a_bad_fit_fails(name):
-    with pytest.raises(MeasureError):
-        mismatch.lock_control(CASES / name)
-
-
-def test_ps_per_fc_without_the_ratio_fails():
-    fit = mismatch.lock_control(CASES / "fit_n16.json")[1]
-    with pytest.raises(MeasureError):
-        mismatch.ps_per_fc(fit, ratio=14)
-
-
-# SWEEP PLAN
-
-def test_window_plan_puts_lag_after_and_lead_before():
-    ref, fb, errors = mismatch.window_plan([20 * PS, 30 * PS], [25 * PS])
-    assert [kind for kind, _ in errors] == ["lag", "lag", "lead"]
-    assert fb[0] == pytest.approx(ref[0])
-    assert (fb - ref)[1:] == pytest.approx([20 * PS, 30 * PS, -25 * PS])
-    assert np.diff(ref) == pytest.approx(mismatch.WINDOW_PERIOD)
-
-
-def test_fine_sweep_spans_the_centre():
-    sweep = mismatch.fine_sweep(50 * PS)
-    step, span = mismatch.FINE_STEP, mismatch.FINE_SPAN
-    assert sweep[0] == pytest.approx(50 * PS - span) and sweep[-1] == pytest.approx(50 * PS + span)
-    assert np.diff(sweep) == pytest.approx(step)
-    assert mismatch.fine_sweep(1 * PS)[0] == pytest.approx(step)
-
-
-def test_within_step_brackets_the_coarse_step():
-    sweep = mismatch.within_step(76 * PS)
-    assert sweep[0] == pytest.approx(76 * PS - mismatch.COARSE_STEP)
-    assert sweep[-1] == pytest.approx(76 * PS)
-    assert np.diff(sweep) == pytest.approx(mismatch.FINE_STEP)
-
-
-def test_centres_sit_half_a_step_under():
-    centres = mismatch.centres_of({"lag": 78 * PS, "lead": 74 * PS})
-    assert centres["lag"] == pytest.approx(78 * PS - 0.5 * mismatch.FINE_STEP)
-    assert centres["lead"] == pytest.approx(74 * PS - 0.5 * mismatch.FINE_STEP)
+def test_quiet_before_passes_a_low_signal_and_fails_a_high_one():
+    t = np.arange(0, 1 * NS, 1 * PS)
+    low = np.where(t < 0.5 * NS, 1e-6, VDD)
+    mismatch.quiet_before(t, low, 0.4 * NS, VDD, "up")
+    with pytest.raises(MeasureError, match="reaches"):
+        mismatch.quiet_before(t, low, 0.6 * NS, VDD, "up")
+    with pytest.raises(MeasureError, match="no sample"):
+        mismatch.quiet_before(t + 1 * NS, low, 0.4 * NS, VDD, "up")
 
 
 # PUMP INPUT LOAD

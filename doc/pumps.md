@@ -19,14 +19,18 @@ The pfd's reset now takes the and of both outputs straight to its or with rst, w
 
 ## Mismatch bench
 
-`benches/mismatch.py` runs at the tt lock control of N = 16 from the tt loop fit (`model/fits/tt.json`), since a lock search costs more than the bench's budget. It gives every device of both pumps, the pfd and lock_det a Gaussian delvtrand of 15 mV sigma from ten fixed seeds (numpy's default generator, seeds 1 to 10, drawn for cp, cp, pfd and lock_det in that order, so a seed gives the pumps and pfd the same offsets as the pump bench's mismatch mode).
+`benches/mismatch.py` finds its own lock bias at the corner: the ring, bias_gen and hold of the vco bench at the control that gives 4.0 GHz (N = 16), by the kick bench's band table and the vco bench's search, then a sink and a source kick of 2 fC on vbp at that control for the ring's edge shift per fC (vbp_ps_per_fc). It gives every device of both pumps, the pfd and lock_det a Gaussian delvtrand of 15 mV sigma from 30 fixed seeds (numpy's default generator, seeds 1 to 30, drawn for cp, cp, pfd and lock_det in that order, so seeds 1 to 10 give the pumps and pfd the offsets of the pump bench's mismatch mode).
 
 | Run | What it holds | Figure |
 |---|---|---|
-| balance | pfd and both pumps at their nominal codes into held outputs at vctrl and vbp, one edge at zero error from the transient's own operating point, charge over 1 ns centred on the edge | static phase offset = charge / nominal current |
-| window | pfd and lock_det with the pumps' input devices as load, 0.8 ns cycles with one phase error each, flags read 100 ps before the next reference edge | smallest swept lag or lead that raises early or late |
+| balance | pfd and both pumps at their nominal codes into held outputs at vctrl and vbp, one edge at zero error, charge from 250 ps before the edge to 450 ps after it | static phase offset = charge / nominal current |
+| window | pfd and lock_det with the pumps' input devices as load, 0.8 ns cycles with one phase error each, lag and lead in turn, flags read 660 ps after the reference edge | least whole-ps lag or lead that raises early or late |
 
-The window sweep runs once coarse (12 ps steps) and once fine (4 ps) at zero mismatch, then 4 ps steps around the nominal threshold for each seed, with a coarse sweep first where a seed's threshold falls outside. window_ps is the least over the seeds of the smaller side, on a 4 ps grid. periodic_jitter_pp_ps is icp2's charge at the 3 sigma offset (icp2's nominal current times balance_3sigma_ps, the worse pump's, since the loop settles where icp1's charge nets zero) times Kp / (gm_b f) of the tt fit at N = 16, 10.54 ps/fC; it is a bound, since the charge of the offset and the charge of the overlap largely cancel within each cycle.
+Every run starts from an operating point with the pfd's reset released and both outputs low. That state is solved once on the nominal part (from the operating point with the reset held) and seeds the operating point of every seed's run; a reset released inside each run cost a quarter of the balance run at its tolerances. The balance run fails if up or dn is above 10% of the supply before the edge.
+
+The window run is staged: at each read the run pauses and the next error of that side is set two cycles ahead by alter. Each side searches from a guess, stepping away by 1, 3 and 7 ps until the flag changes, then halving the bracket, and ends on a quiet error 1 ps under a raising one. Where the flag rises once with the error this is the answer of a 1 ps sweep; a quiet error above a raising one fails the run. The nominal part searches from 76 ps and is checked against a 1 ps sweep of its answer ±4 ps in the same deck (the bench fails on any difference), and each seed searches from the nominal thresholds. ngspice registers a pulse source's next edge only at that source's own last breakpoint, so each fb pulse repeats 1 ns after its reference edge, after the pause that changes it, and the new edges are found from there.
+
+pj_3sigma_ps is the periodic jitter of icp2's charge a cycle at each part's lock point, 3 sigma over the seeds: the loop settles where icp1's charge nets zero, a phase error of minus icp1's balance, and there icp2 delivers its own balance less icp1's, times its nominal current, times vbp_ps_per_fc. It is a bound, since the charge of the offset and the charge of the overlap largely cancel within each cycle.
 
 ## Results
 
