@@ -14,11 +14,9 @@ import spice_run  # noqa: E402
 import vco  # noqa: E402
 from spice_run import SimError  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-
 # SETTING
-# Thirty fixed seeds of numpy's default generator. They are not the pump bench's ten, and no
-# seed was chosen for its outcome.
+# Thirty fixed seeds of numpy's default generator, drawn for cp, cp, pfd and lock_det in that
+# order, so seeds 1 to 10 give the pumps and pfd the offsets of the pump bench's mismatch mode.
 SEEDS = tuple(range(1, 31))
 BLOCKS = ("cp", "cp", "pfd", "lock_det")
 OFFSET_ALLOWANCE_PS = 15.0
