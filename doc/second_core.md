@@ -347,6 +347,26 @@ The plan holds the pumps' static phase offset to 15 ps at 3σ over ten fixed see
 
 So lock is declared under mismatch, with 15.4 ps to spare, but the spread is three times the plan's 15 ps. icp1 is six times the first ring's, and the spread in ps fell only from 84 to 48, so the switching charge's spread grew with the pump's size: about 0.42 fC at 3σ against 0.12 fC. This is the fourth recorded attempt at the spread; a cascode between the legs and the steering nodes, which keeps the steering nodes still at each switching, is the next. Design review X8 also shows that ten seeds bound σ only within a factor of 1.83.
 
+### Thirty seeds and a 1 ps window
+
+Design review Y7 showed that ten seeds understate icp2's spread, that the window read on a 4 ps grid overstates the margin, and that the lock bias came from a committed copy of the model bench's fit. The bench now finds its own lock control on the ring, bias_gen and hold, measures the ring's edge shift per fC on vbp with its own kicks, runs 30 seeds, and reads lock_det's window on a 1 ps grid (`doc/pumps.md`, section Mismatch bench). On the same pumps and pfd (`signoff sim signoff/westrim.toml mismatch --corner tt`, bench of commit 934fd4f, transistors):
+
+| Figure | tt |
+|---|---|
+| vdd − vctrl at 4.0 GHz, band 1, from the bench's own search (mV) | 327.45 |
+| icp1, icp2 at their codes (µA) | 8.80, 65.5 |
+| balance at zero mismatch, icp1 and icp2 (ps) | 0.48, −2.20 |
+| 3σ over 30 seeds, icp1 and icp2 (ps, limit 15) | 54.4, 27.9 |
+| lock_det's quiet window at zero mismatch, lag and lead (ps) | 77, 76 |
+| lock_det's quiet window, least over the seeds (ps) | 74 |
+| window less the 3σ spread and 15 ps (ps, at least 0) | 4.6 |
+| ring edge shift per fC on vbp (ps) | 2.741 |
+| icp2's offset at each part's lock point, 3σ (ps) | 50.1 |
+| periodic jitter of the 3σ part, peak to peak (ps) | 8.99 |
+| bench CPU (s) | 441 |
+
+Lock is still declared under mismatch, but with 4.6 ps to spare, not 15.4. The periodic jitter is now taken at each part's own lock point (icp2's balance less icp1's), which the spread of icp1 alone bounded before; with the ripple bench's 1.617 ps at tt (commit 66c862c, loop-alone transistor deck) the 3σ part's deterministic jitter is about 10.6 ps against the specification's 10 ps (goal `dj_3sigma_tt_ps`, pending).
+
 ## Junctions
 
 Every device carries its source and drain junction areas and perimeters from the fin pitch (27 nm) and the diffusion between gates (54 nm gate pitch less the 20 nm gate, 34 nm), with the reason in one comment per file. The kit's cards carry no junction parameters, so the device model's defaults apply (0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias). `tests/test_junctions.py` fails when a device line of `spice/` lacks any of the four. On the first core the junction areas slowed the delay cell from 27.9 to 29.2 ps at tt (delay_cell deck) and moved the first pumps' balance to about −12 ps, which took the loop's final error past 10 ps; with the second core's pumps the balance at zero mismatch is under 1.8 ps at every corner (section "In the loop").
