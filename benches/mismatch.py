@@ -435,14 +435,18 @@ def start_lines(guess):
 
 def released_guess(env, name, circuit, probes):
     held = op_print(env, f"{name}_reset", circuit(True), None)
-    free = {node: value for node, value in held.items() if not re.search(r"(^|\.)rst", node)}
-    released = op_print(env, f"{name}_released", circuit(False), free)
+    released = op_print(env, f"{name}_released", circuit(False), without_reset(held))
     for probe in probes:
         if probe not in released:
             raise SimError(f"{name}: released operating point has no {probe}")
         if released[probe] > 0.1 * env.vdd:
             raise SimError(f"{name}: {probe} at {released[probe]:.3f} V with the reset released")
     return released
+
+
+def without_reset(values):
+    """Node voltages less the reset's own nets (rst, rstsrc and the pfd's rst nodes)."""
+    return {node: value for node, value in values.items() if not re.search(r"(^|\.)rst", node)}
 
 
 def op_print(env, name, circuit, guess):

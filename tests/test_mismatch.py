@@ -292,6 +292,12 @@ def test_tolerance_shift_takes_the_worse_pump_in_either_order():
         mismatch.tolerance_shift({"icp1": 0.4}, second)
 
 
+def test_released_guess_leaves_the_reset_nets_free():
+    held = {"rst": 0.7, "rstsrc": 0.7, "xpfd.rstb": 0.0, "xpfd.rsti": 0.0, "xpfd.rstib": 0.7,
+            "xpfd.mu": 0.7, "up": 0.0, "xlock.early": 0.0, "xpfd.qu": 0.0}
+    assert set(mismatch.without_reset(held)) == {"xpfd.mu", "up", "xlock.early", "xpfd.qu"}
+
+
 # LOCK OFFSETS AND PERIODIC JITTER
 
 def test_lock_offset_is_icp2_less_icp1():
