@@ -349,7 +349,7 @@ So lock is declared under mismatch, with 15.4 ps to spare, but the spread is thr
 
 ### Thirty seeds and a 1 ps window
 
-Design review Y7 showed that ten seeds understate icp2's spread, that the window read on a 4 ps grid overstates the margin, and that the lock bias came from a committed copy of the model bench's fit. The bench now finds its own lock control on the ring, bias_gen and hold, measures the ring's edge shift per fC on vbp with its own kicks, runs 30 seeds, and reads lock_det's window on a 1 ps grid (`doc/pumps.md`, section Mismatch bench). On the same pumps and pfd (`signoff sim signoff/westrim.toml mismatch --corner tt`, bench of commit 934fd4f, transistors):
+Design review Y7 showed that ten seeds understate icp2's spread, that the window read on a 4 ps grid overstates the margin, and that the lock bias came from a committed copy of the model bench's fit. The bench now finds its own lock control on the ring, bias_gen and hold, measures the ring's edge shift per fC on vbp with its own kicks, runs 30 seeds, and reads lock_det's window on a 1 ps grid (`doc/pumps.md`, section Mismatch bench). On the same pumps and pfd (`signoff sim signoff/westrim.toml mismatch --corner tt`, commit f6399bd, transistors):
 
 | Figure | tt |
 |---|---|
@@ -363,9 +363,9 @@ Design review Y7 showed that ten seeds understate icp2's spread, that the window
 | ring edge shift per fC on vbp (ps) | 2.741 |
 | icp2's offset at each part's lock point, 3σ (ps) | 50.1 |
 | periodic jitter of the 3σ part, peak to peak (ps) | 8.99 |
-| bench CPU (s) | 441 |
+| bench CPU (s) | 382 |
 
-Lock is still declared under mismatch, but with 4.6 ps to spare, not 15.4. The periodic jitter is now taken at each part's own lock point (icp2's balance less icp1's), which the spread of icp1 alone bounded before; with the ripple bench's 1.617 ps at tt (commit 66c862c, loop-alone transistor deck) the 3σ part's deterministic jitter is about 10.6 ps against the specification's 10 ps (goal `dj_3sigma_tt_ps`, pending).
+The same figures came from the bench's earlier commits 934fd4f and b834471, in 441 and 340 CPU s, so the CPU moves by a quarter with the machine's load. Lock is still declared under mismatch, but with 4.6 ps to spare, not 15.4. The periodic jitter is now taken at each part's own lock point (icp2's balance less icp1's), which the spread of icp1 alone bounded before; with the ripple bench's 1.617 ps at tt (commit 66c862c, loop-alone transistor deck) the 3σ part's deterministic jitter is about 10.6 ps against the specification's 10 ps (goal `dj_3sigma_tt_ps`, pending).
 
 ## Junctions
 
