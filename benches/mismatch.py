@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import copy
 import os
 import re
 import sys
@@ -499,16 +500,30 @@ def window_circuit(env, library, bias, cells=None, first_lag=NOMINAL_GUESS):
 def run_window(env, library, bias, chooser, guess, cells=None, name="window"):
     """Run the lag and lead choosers (Sweep or Search) in one staged run; thresholds in ps.
 
-    Odd cycles test lag, even cycles from 2 test lead, and a side that has finished runs its
-    cycles at zero error. Cycle 0 is at zero error and must raise nothing.
+    A run that stops on a timestep too small is repeated once from the start at half the
+    maximum step, with the choosers as they were given.
     """
+    for attempt, tmax in enumerate((WINDOW_TMAX, 0.5 * WINDOW_TMAX)):
+        fresh = copy.deepcopy(chooser)
+        try:
+            return staged_window(env, library, bias, fresh, guess, cells, name, tmax)
+        except spice_run.StepError:
+            if attempt:
+                raise
+            spice_run.RETRIES.append(f"{name}:step")
+    raise AssertionError("unreachable")
+
+
+def staged_window(env, library, bias, chooser, guess, cells, name, tmax):
+    """Odd cycles test lag, even cycles from 2 test lead, and a side that has finished runs its
+    cycles at zero error. Cycle 0 is at zero error and must raise nothing."""
     first = chooser["lag"].next_error()
     if first is None:
         raise measure.MeasureError(f"{name}: the lag side has nothing to test")
     circuit = window_circuit(env, library, bias, cells, first)(False) + start_lines(guess) + "\n"
     circuit += ".options method=trap\n.end\n"
     bound = WINDOW_FIRST + (2 * SEARCH_TESTS + 4) * WINDOW_PERIOD
-    tran = f"tran 1e-12 {bound:.6e} 0 {WINDOW_TMAX:g}"
+    tran = f"tran 1e-12 {bound:.6e} 0 {tmax:g}"
     planned = {1: ("lag", first)}
     state = {"cycle": 0}
 

@@ -273,6 +273,26 @@ def test_window_run_finds_both_thresholds(monkeypatch, tmp_path, lag, lead):
                for c in detector.edges if c and detector.raised(c))
 
 
+def test_window_run_repeats_once_at_half_the_step(monkeypatch, tmp_path):
+    detector = FakeDetector(77, 76)
+    steps = []
+
+    def staged(workdir, name, circuit, tran, probes, stop, plan):
+        steps.append(float(tran.split()[4]))
+        if len(steps) == 1:
+            raise mismatch.spice_run.StepError("timestep too small")
+        detector.edges.clear()
+        return detector.staged(workdir, name, circuit, tran, probes, stop, plan)
+
+    monkeypatch.setattr(mismatch.spice_run, "staged", staged)
+    env = mismatch.spice_run.Env(header=tmp_path / "h", netlist=None, workdir=tmp_path, vdd=VDD,
+                                 corner="tt", rscale=1, cscale=1, cwire=1.5e-16, process="tt")
+    choosers = {side: mismatch.Search(76) for side in mismatch.SIDES}
+    found = mismatch.run_window(env, tmp_path / "lib", (0.29, 0.37, 0.37), choosers, None)
+    assert found == {"lag": 77, "lead": 76}
+    assert steps == [mismatch.WINDOW_TMAX, 0.5 * mismatch.WINDOW_TMAX]
+
+
 def test_window_run_with_a_flag_at_zero_error_fails(monkeypatch, tmp_path):
     detector = FakeDetector(77, 76)
     detector.raised = lambda cycle: True
