@@ -1,39 +1,47 @@
-cp bench: both pumps driven by the pfd into 12 pF at the two ends of the control span
+cp bench: both pumps into 12 pF at the two ends of the control span, and their start and standby
 .include spice/refbuf.sp
 .include spice/pfd.sp
 .include spice/cp.sp
 .include spice/lock_det.sp
 
+* SETTINGS OF THE TWO RUNS
+* The first run steps codes and phase errors at unit 1 with vbn 0.4 V. The second, after
+* alterparam, holds both pumps at unit 3 and 6 (icp1 and icp2), vbn at a lock-like 0.29 V,
+* every code at 63, the clocks low, the pfd in reset and both outputs at vdd - 0.33 V, and
+* raises en at 3 ns.
+.param u1=1 u2=1 vbias=0.4 full=0 en0=1 clr=0 clk=1 dlo=0.5 dhi=0.25 rhold=1e15
+
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vbn vbn 0 0.4
-Ven en 0 {vdd}
-Vrst rst 0 0
+Vbn vbn 0 {vbias}
+Ven en 0 PWL(0 {vdd*en0} 3n {vdd*en0} 3.025n {vdd})
+Vrst rst 0 {vdd*clr}
 
 * CODES
 * by cycle: 32 settle, 32 up, 32 dn, 1 up, 1 dn, 63 up, 63 dn, then 32 at zero phase error
-Vc0 c0 0 PWL(0 0 11000p 0 11025p {vdd} 27000p {vdd} 27025p 0)
-Vc1 c1 0 PWL(0 0 19000p 0 19025p {vdd} 27000p {vdd} 27025p 0)
-Vc2 c2 0 PWL(0 0 19000p 0 19025p {vdd} 27000p {vdd} 27025p 0)
-Vc3 c3 0 PWL(0 0 19000p 0 19025p {vdd} 27000p {vdd} 27025p 0)
-Vc4 c4 0 PWL(0 0 19000p 0 19025p {vdd} 27000p {vdd} 27025p 0)
-Vc5 c5 0 PWL(0 {vdd} 11000p {vdd} 11025p 0 19000p 0 19025p {vdd})
+* A bit's low level is vdd in the second run, so every code is 63.
+Vc0 c0 0 PWL(0 {vdd*full} 11000p {vdd*full} 11025p {vdd} 27000p {vdd} 27025p {vdd*full})
+Vc1 c1 0 PWL(0 {vdd*full} 19000p {vdd*full} 19025p {vdd} 27000p {vdd} 27025p {vdd*full})
+Vc2 c2 0 PWL(0 {vdd*full} 19000p {vdd*full} 19025p {vdd} 27000p {vdd} 27025p {vdd*full})
+Vc3 c3 0 PWL(0 {vdd*full} 19000p {vdd*full} 19025p {vdd} 27000p {vdd} 27025p {vdd*full})
+Vc4 c4 0 PWL(0 {vdd*full} 19000p {vdd*full} 19025p {vdd} 27000p {vdd} 27025p {vdd*full})
+Vc5 c5 0 PWL(0 {vdd} 11000p {vdd} 11025p {vdd*full} 19000p {vdd*full} 19025p {vdd})
 
 * CLOCKS THROUGH 100 OHM
 * fb offset by cycle: 0, +600, -600, +600, -600, +600, -600, 0, 0, 0, 0 ps (positive is fb lagging)
-Vref rsrc 0 PWL(0 0 1000p 0 1025p {vdd} 3000p {vdd} 3025p 0 5000p 0 5025p {vdd} 7000p
-+ {vdd} 7025p 0 9000p 0 9025p {vdd} 11000p {vdd} 11025p 0 13000p 0 13025p {vdd} 15000p {vdd}
-+ 15025p 0 17000p 0 17025p {vdd} 19000p {vdd} 19025p 0 21000p 0 21025p {vdd} 23000p {vdd}
-+ 23025p 0 25000p 0 25025p {vdd} 27000p {vdd} 27025p 0 29000p 0 29025p {vdd} 31000p {vdd}
-+ 31025p 0 33000p 0 33025p {vdd} 35000p {vdd} 35025p 0 37000p 0 37025p {vdd} 39000p {vdd}
-+ 39025p 0 41000p 0 41025p {vdd} 43000p {vdd} 43025p 0)
-Vfb fsrc 0 PWL(0 0 1000p 0 1025p {vdd} 3000p {vdd} 3025p 0 5600p 0 5625p {vdd} 7600p {vdd}
-+ 7625p 0 8400p 0 8425p {vdd} 10400p {vdd} 10425p 0 13600p 0 13625p {vdd} 15600p {vdd}
-+ 15625p 0 16400p 0 16425p {vdd} 18400p {vdd} 18425p 0 21600p 0 21625p {vdd} 23600p {vdd}
-+ 23625p 0 24400p 0 24425p {vdd} 26400p {vdd} 26425p 0 29000p 0 29025p {vdd} 31000p {vdd}
-+ 31025p 0 33000p 0 33025p {vdd} 35000p {vdd} 35025p 0 37000p 0 37025p {vdd} 39000p {vdd}
-+ 39025p 0 41000p 0 41025p {vdd} 43000p {vdd} 43025p 0)
+Vref rsrc 0 PWL(0 0 1000p 0 1025p {vdd*clk} 3000p {vdd*clk} 3025p 0 5000p 0 5025p {vdd*clk} 7000p
++ {vdd*clk} 7025p 0 9000p 0 9025p {vdd*clk} 11000p {vdd*clk} 11025p 0 13000p 0 13025p {vdd*clk} 15000p {vdd*clk}
++ 15025p 0 17000p 0 17025p {vdd*clk} 19000p {vdd*clk} 19025p 0 21000p 0 21025p {vdd*clk} 23000p {vdd*clk}
++ 23025p 0 25000p 0 25025p {vdd*clk} 27000p {vdd*clk} 27025p 0 29000p 0 29025p {vdd*clk} 31000p {vdd*clk}
++ 31025p 0 33000p 0 33025p {vdd*clk} 35000p {vdd*clk} 35025p 0 37000p 0 37025p {vdd*clk} 39000p {vdd*clk}
++ 39025p 0 41000p 0 41025p {vdd*clk} 43000p {vdd*clk} 43025p 0)
+Vfb fsrc 0 PWL(0 0 1000p 0 1025p {vdd*clk} 3000p {vdd*clk} 3025p 0 5600p 0 5625p {vdd*clk} 7600p {vdd*clk}
++ 7625p 0 8400p 0 8425p {vdd*clk} 10400p {vdd*clk} 10425p 0 13600p 0 13625p {vdd*clk} 15600p {vdd*clk}
++ 15625p 0 16400p 0 16425p {vdd*clk} 18400p {vdd*clk} 18425p 0 21600p 0 21625p {vdd*clk} 23600p {vdd*clk}
++ 23625p 0 24400p 0 24425p {vdd*clk} 26400p {vdd*clk} 26425p 0 29000p 0 29025p {vdd*clk} 31000p {vdd*clk}
++ 31025p 0 33000p 0 33025p {vdd*clk} 35000p {vdd*clk} 35025p 0 37000p 0 37025p {vdd*clk} 39000p {vdd*clk}
++ 39025p 0 41000p 0 41025p {vdd*clk} 43000p {vdd*clk} 43025p 0)
 Rref rsrc refin 100
 Rfb fsrc fbin 100
 Xrbuf refin ref vdd vss refbuf
@@ -46,13 +54,15 @@ Xld up dn ref fb early late vdd vss lock_det
 * PUMPS INTO 12 PF, ONE AT EACH END OF THE SPAN
 * The pumps run from their own supply source, so their draw can be read apart.
 Vddcp vddcp 0 {vdd}
-Xcp1 up upb dn dnb c0 c1 c2 c3 c4 c5 vbn outlo en vddcp vss cp
-Xcp2 up upb dn dnb c0 c1 c2 c3 c4 c5 vbn outhi en vddcp vss cp
-Vslo outlo caplo 0
-Vshi outhi caphi 0
-Clo caplo vdd 12p
-Chi caphi vdd 12p
-.ic v(caplo)={vdd-0.5} v(caphi)={vdd-0.25} v(outlo)={vdd-0.5} v(outhi)={vdd-0.25}
+Xcp1 up upb dn dnb c0 c1 c2 c3 c4 c5 vbn outlo en vddcp vss cp unit={u1}
+Xcp2 up upb dn dnb c0 c1 c2 c3 c4 c5 vbn outhi en vddcp vss cp unit={u2}
+Clo outlo vdd 12p
+Chi outhi vdd 12p
+.ic v(outlo)={vdd-dlo} v(outhi)={vdd-dhi}
+* The second run holds both outputs through 1 ohm, in its operating point too.
+Vhold hold 0 {vdd-0.33}
+Rhlo outlo hold {rhold}
+Rhhi outhi hold {rhold}
 
 * RING TAIL DEVICE AT THE SAME VBN
 * One tail of the delay cell (32 fins, 40 nm) with its drain at 0.2 V, for the pump-to-tail ratio.
@@ -60,11 +70,15 @@ Vtail tdrain 0 0.2
 Ntail tdrain vbn 0 0 nmos_slvt nfin=32 l=40n
 
 * A 1 Gohm shunt on every node lets the operating point converge with the flip-flops' loops.
-* xmu 0.4 damps trap's ringing: at ss with R and C -20% plain trap stopped on a timestep too
-* small at the fb edge of 8.4 ns.
-.options method=trap xmu=0.4 rshunt=1e9
+* Gear, not trap: after a sharp edge trap rings on the stiff nodes (the clock inputs behind
+* 100 ohm, a 0 V meter in series with 12 pF), and at some corners no step after the edge
+* converged. Plain trap stopped at 8.4 ns at ss with R and C -20%, trap at xmu 0.4 at 11.0 ns
+* at ss and -40 C, and trap at xmu 0.4 in the second run at ff. The outputs' current is read from the
+* capacitors themselves.
+.options method=gear rshunt=1e9
 .tran 1p 45n 0 1p
 .control
+save all @clo[i] @chi[i]
 run
 let fails = 0
 let tend = -1
@@ -81,62 +95,62 @@ end
 * PUMP CURRENTS
 * averaged from 250 to 550 ps after the edge that opens the pulse
 let i_mid_sink_lo = 1
-meas tran i_mid_sink_lo avg i(vslo) from=5250p to=5550p
+meas tran i_mid_sink_lo avg @clo[i] from=5250p to=5550p
 if i_mid_sink_lo = 1
   let fails = fails + 1
 end
 let i_mid_sink_hi = 1
-meas tran i_mid_sink_hi avg i(vshi) from=5250p to=5550p
+meas tran i_mid_sink_hi avg @chi[i] from=5250p to=5550p
 if i_mid_sink_hi = 1
   let fails = fails + 1
 end
 let i_mid_source_lo = 1
-meas tran i_mid_source_lo avg i(vslo) from=8650p to=8950p
+meas tran i_mid_source_lo avg @clo[i] from=8650p to=8950p
 if i_mid_source_lo = 1
   let fails = fails + 1
 end
 let i_mid_source_hi = 1
-meas tran i_mid_source_hi avg i(vshi) from=8650p to=8950p
+meas tran i_mid_source_hi avg @chi[i] from=8650p to=8950p
 if i_mid_source_hi = 1
   let fails = fails + 1
 end
 let i_unit_sink_lo = 1
-meas tran i_unit_sink_lo avg i(vslo) from=13250p to=13550p
+meas tran i_unit_sink_lo avg @clo[i] from=13250p to=13550p
 if i_unit_sink_lo = 1
   let fails = fails + 1
 end
 let i_unit_sink_hi = 1
-meas tran i_unit_sink_hi avg i(vshi) from=13250p to=13550p
+meas tran i_unit_sink_hi avg @chi[i] from=13250p to=13550p
 if i_unit_sink_hi = 1
   let fails = fails + 1
 end
 let i_unit_source_lo = 1
-meas tran i_unit_source_lo avg i(vslo) from=16650p to=16950p
+meas tran i_unit_source_lo avg @clo[i] from=16650p to=16950p
 if i_unit_source_lo = 1
   let fails = fails + 1
 end
 let i_unit_source_hi = 1
-meas tran i_unit_source_hi avg i(vshi) from=16650p to=16950p
+meas tran i_unit_source_hi avg @chi[i] from=16650p to=16950p
 if i_unit_source_hi = 1
   let fails = fails + 1
 end
 let i_full_sink_lo = 1
-meas tran i_full_sink_lo avg i(vslo) from=21250p to=21550p
+meas tran i_full_sink_lo avg @clo[i] from=21250p to=21550p
 if i_full_sink_lo = 1
   let fails = fails + 1
 end
 let i_full_sink_hi = 1
-meas tran i_full_sink_hi avg i(vshi) from=21250p to=21550p
+meas tran i_full_sink_hi avg @chi[i] from=21250p to=21550p
 if i_full_sink_hi = 1
   let fails = fails + 1
 end
 let i_full_source_lo = 1
-meas tran i_full_source_lo avg i(vslo) from=24650p to=24950p
+meas tran i_full_source_lo avg @clo[i] from=24650p to=24950p
 if i_full_source_lo = 1
   let fails = fails + 1
 end
 let i_full_source_hi = 1
-meas tran i_full_source_hi avg i(vshi) from=24650p to=24950p
+meas tran i_full_source_hi avg @chi[i] from=24650p to=24950p
 if i_full_source_hi = 1
   let fails = fails + 1
 end
@@ -148,12 +162,12 @@ if icp_supply = 1
   let fails = fails + 1
 end
 let q_lo = 1
-meas tran q_lo integ i(vslo) from=32500p to=44500p
+meas tran q_lo integ @clo[i] from=32500p to=44500p
 if q_lo = 1
   let fails = fails + 1
 end
 let q_hi = 1
-meas tran q_hi integ i(vshi) from=32500p to=44500p
+meas tran q_hi integ @chi[i] from=32500p to=44500p
 if q_hi = 1
   let fails = fails + 1
 end
@@ -203,6 +217,73 @@ if fails = 0
   echo "power_per_pump_uw = $&pwr"
   echo "ring_tail_ua = $&tail_ua"
   echo "mid_to_tail_ratio = $&ratio"
+end
+set fails_first = "$&fails"
+
+* START AND STANDBY
+* Final levels from the operating point with en high.
+alterparam u1=3
+alterparam u2=6
+alterparam vbias=0.29
+alterparam full=1
+alterparam clr=1
+alterparam clk=0
+alterparam dlo=0.33
+alterparam dhi=0.33
+alterparam rhold=1
+reset
+op
+let pd1f = v(xcp1.pd)
+let nb1f = v(xcp1.nb)
+let pd2f = v(xcp2.pd)
+let nb2f = v(xcp2.nb)
+let vddf = v(vdd)
+set pd1f = "$&pd1f"
+set nb1f = "$&nb1f"
+set pd2f = "$&pd2f"
+set nb2f = "$&nb2f"
+set vddf = "$&vddf"
+
+* From standby, en rising at 3 ns. Each gate is settled once it stays within 1% of its final
+* drive: vdd - pd for the pmos legs, nb for the nmos legs.
+alterparam en0=0
+reset
+tran 2p 45n 0 20p
+let fails = $fails_first
+let tend_start = -1
+meas tran tend_start find time at=45n
+if tend_start < 0
+  let fails = fails + 1
+end
+let isb = 1
+meas tran isb avg i(vddcp) from=1n to=3n
+if isb = 1
+  let fails = fails + 1
+end
+let e_pd1 = abs(v(xcp1.pd) - $pd1f) - 0.01*($vddf - $pd1f)
+let e_nb1 = abs(v(xcp1.nb) - $nb1f) - 0.01*$nb1f
+let e_pd2 = abs(v(xcp2.pd) - $pd2f) - 0.01*($vddf - $pd2f)
+let e_nb2 = abs(v(xcp2.nb) - $nb2f) - 0.01*$nb2f
+let t_settle = 3n
+foreach node e_pd1 e_nb1 e_pd2 e_nb2
+  let err = $node
+  let t_in = -1
+  meas tran t_in when err=0 cross=last
+  if t_in < 0
+    let fails = fails + 1
+  end
+  if err[length(err)-1] > 0
+    let fails = fails + 1
+  end
+  if t_in > t_settle
+    let t_settle = t_in
+  end
+end
+if fails = 0
+  let start = 1e9*(t_settle - 3.025n)
+  let standby = -1e6*isb
+  echo "start_ns = $&start"
+  echo "standby_ua = $&standby"
 end
 echo "failed_measures = $&fails"
 .endc

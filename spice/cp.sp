@@ -59,19 +59,47 @@ Nmat_4 at_3 pd vdd vdd pmos_slvt nfin={16*unit} l=400n asej={16*unit*9.18e-16} a
 Nmaa nb out at vdd pmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Nmab vss rep at vdd pmos_slvt nfin=8 l=20n asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 
-* CODE INVERTERS
-Nmc0p c0b c0 vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nmc0n c0b c0 vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+* CODE GATES
+* Each leg's code switches close only while en is high. In standby an enabled leg's drains
+* sit on their standby ties, and closed switches would join vdd to vss through the source
+* tie, tp, dump, tn and the sink tie. A nand of the bit and en drives the source switch, and
+* its inverse the sink switch.
+Nmc0p c0b c0 vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: the switches' gates are static
+Nmc0q c0b en vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc0n c0b c0 c0m vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc0o c0m en vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc0gp c0g c0b vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc0gn c0g c0b vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nmc1p c1b c1 vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nmc1n c1b c1 vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc1q c1b en vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc1n c1b c1 c1m vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc1o c1m en vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc1gp c1g c1b vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc1gn c1g c1b vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nmc2p c2b c2 vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nmc2n c2b c2 vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc2q c2b en vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc2n c2b c2 c2m vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc2o c2m en vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc2gp c2g c2b vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc2gn c2g c2b vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nmc3p c3b c3 vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nmc3n c3b c3 vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc3q c3b en vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc3n c3b c3 c3m vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc3o c3m en vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc3gp c3g c3b vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc3gn c3g c3b vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nmc4p c4b c4 vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nmc4n c4b c4 vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc4q c4b en vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc4n c4b c4 c4m vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc4o c4m en vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc4gp c4g c4b vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc4gn c4g c4b vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nmc5p c5b c5 vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Nmc5n c5b c5 vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc5q c5b en vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc5n c5b c5 c5m vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc5o c5m en vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc5gp c5g c5b vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmc5gn c5g c5b vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 
 * SINK LEGS
 * Leg b is 2^b units: one stack with 2^b unit fins under its code switch. The switch sits at
@@ -79,32 +107,32 @@ Nmc5n c5b c5 vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e
 * the stack is off too, and the standby ties below set them. A code
 * switch takes at most 8 fins, since its drain loads tn or tp, and each switching moves the
 * charge of that load times the dump buffer's offset into the output.
-Nmsw0 tn c0 sn0 vss nmos_lvt nfin={min(1*unit,8)} l=20n asej={min(1*unit,8)*9.18e-16} adej={min(1*unit,8)*9.18e-16} psej={min(1*unit,8)*2.7e-08+6.8e-08} pdej={min(1*unit,8)*2.7e-08+6.8e-08}
+Nmsw0 tn c0g sn0 vss nmos_lvt nfin={min(1*unit,8)} l=20n asej={min(1*unit,8)*9.18e-16} adej={min(1*unit,8)*9.18e-16} psej={min(1*unit,8)*2.7e-08+6.8e-08} pdej={min(1*unit,8)*2.7e-08+6.8e-08}
 Nmsn0_1 sn0 nb sn0_1 vss nmos_slvt nfin={1*unit} l=400n asej={1*unit*9.18e-16} adej={1*unit*9.18e-16} psej={1*unit*2.7e-08+6.8e-08} pdej={1*unit*2.7e-08+6.8e-08} $ 1 unit
 Nmsn0_2 sn0_1 nb sn0_2 vss nmos_slvt nfin={1*unit} l=400n asej={1*unit*9.18e-16} adej={1*unit*9.18e-16} psej={1*unit*2.7e-08+6.8e-08} pdej={1*unit*2.7e-08+6.8e-08}
 Nmsn0_3 sn0_2 nb sn0_3 vss nmos_slvt nfin={1*unit} l=400n asej={1*unit*9.18e-16} adej={1*unit*9.18e-16} psej={1*unit*2.7e-08+6.8e-08} pdej={1*unit*2.7e-08+6.8e-08}
 Nmsn0_4 sn0_3 nb vss vss nmos_slvt nfin={1*unit} l=400n asej={1*unit*9.18e-16} adej={1*unit*9.18e-16} psej={1*unit*2.7e-08+6.8e-08} pdej={1*unit*2.7e-08+6.8e-08}
-Nmsw1 tn c1 sn1 vss nmos_lvt nfin={min(2*unit,8)} l=20n asej={min(2*unit,8)*9.18e-16} adej={min(2*unit,8)*9.18e-16} psej={min(2*unit,8)*2.7e-08+6.8e-08} pdej={min(2*unit,8)*2.7e-08+6.8e-08}
+Nmsw1 tn c1g sn1 vss nmos_lvt nfin={min(2*unit,8)} l=20n asej={min(2*unit,8)*9.18e-16} adej={min(2*unit,8)*9.18e-16} psej={min(2*unit,8)*2.7e-08+6.8e-08} pdej={min(2*unit,8)*2.7e-08+6.8e-08}
 Nmsn1_1 sn1 nb sn1_1 vss nmos_slvt nfin={2*unit} l=400n asej={2*unit*9.18e-16} adej={2*unit*9.18e-16} psej={2*unit*2.7e-08+6.8e-08} pdej={2*unit*2.7e-08+6.8e-08} $ 2 units
 Nmsn1_2 sn1_1 nb sn1_2 vss nmos_slvt nfin={2*unit} l=400n asej={2*unit*9.18e-16} adej={2*unit*9.18e-16} psej={2*unit*2.7e-08+6.8e-08} pdej={2*unit*2.7e-08+6.8e-08}
 Nmsn1_3 sn1_2 nb sn1_3 vss nmos_slvt nfin={2*unit} l=400n asej={2*unit*9.18e-16} adej={2*unit*9.18e-16} psej={2*unit*2.7e-08+6.8e-08} pdej={2*unit*2.7e-08+6.8e-08}
 Nmsn1_4 sn1_3 nb vss vss nmos_slvt nfin={2*unit} l=400n asej={2*unit*9.18e-16} adej={2*unit*9.18e-16} psej={2*unit*2.7e-08+6.8e-08} pdej={2*unit*2.7e-08+6.8e-08}
-Nmsw2 tn c2 sn2 vss nmos_lvt nfin={min(4*unit,8)} l=20n asej={min(4*unit,8)*9.18e-16} adej={min(4*unit,8)*9.18e-16} psej={min(4*unit,8)*2.7e-08+6.8e-08} pdej={min(4*unit,8)*2.7e-08+6.8e-08}
+Nmsw2 tn c2g sn2 vss nmos_lvt nfin={min(4*unit,8)} l=20n asej={min(4*unit,8)*9.18e-16} adej={min(4*unit,8)*9.18e-16} psej={min(4*unit,8)*2.7e-08+6.8e-08} pdej={min(4*unit,8)*2.7e-08+6.8e-08}
 Nmsn2_1 sn2 nb sn2_1 vss nmos_slvt nfin={4*unit} l=400n asej={4*unit*9.18e-16} adej={4*unit*9.18e-16} psej={4*unit*2.7e-08+6.8e-08} pdej={4*unit*2.7e-08+6.8e-08} $ 4 units
 Nmsn2_2 sn2_1 nb sn2_2 vss nmos_slvt nfin={4*unit} l=400n asej={4*unit*9.18e-16} adej={4*unit*9.18e-16} psej={4*unit*2.7e-08+6.8e-08} pdej={4*unit*2.7e-08+6.8e-08}
 Nmsn2_3 sn2_2 nb sn2_3 vss nmos_slvt nfin={4*unit} l=400n asej={4*unit*9.18e-16} adej={4*unit*9.18e-16} psej={4*unit*2.7e-08+6.8e-08} pdej={4*unit*2.7e-08+6.8e-08}
 Nmsn2_4 sn2_3 nb vss vss nmos_slvt nfin={4*unit} l=400n asej={4*unit*9.18e-16} adej={4*unit*9.18e-16} psej={4*unit*2.7e-08+6.8e-08} pdej={4*unit*2.7e-08+6.8e-08}
-Nmsw3 tn c3 sn3 vss nmos_lvt nfin={min(8*unit,8)} l=20n asej={min(8*unit,8)*9.18e-16} adej={min(8*unit,8)*9.18e-16} psej={min(8*unit,8)*2.7e-08+6.8e-08} pdej={min(8*unit,8)*2.7e-08+6.8e-08}
+Nmsw3 tn c3g sn3 vss nmos_lvt nfin={min(8*unit,8)} l=20n asej={min(8*unit,8)*9.18e-16} adej={min(8*unit,8)*9.18e-16} psej={min(8*unit,8)*2.7e-08+6.8e-08} pdej={min(8*unit,8)*2.7e-08+6.8e-08}
 Nmsn3_1 sn3 nb sn3_1 vss nmos_slvt nfin={8*unit} l=400n asej={8*unit*9.18e-16} adej={8*unit*9.18e-16} psej={8*unit*2.7e-08+6.8e-08} pdej={8*unit*2.7e-08+6.8e-08} $ 8 units
 Nmsn3_2 sn3_1 nb sn3_2 vss nmos_slvt nfin={8*unit} l=400n asej={8*unit*9.18e-16} adej={8*unit*9.18e-16} psej={8*unit*2.7e-08+6.8e-08} pdej={8*unit*2.7e-08+6.8e-08}
 Nmsn3_3 sn3_2 nb sn3_3 vss nmos_slvt nfin={8*unit} l=400n asej={8*unit*9.18e-16} adej={8*unit*9.18e-16} psej={8*unit*2.7e-08+6.8e-08} pdej={8*unit*2.7e-08+6.8e-08}
 Nmsn3_4 sn3_3 nb vss vss nmos_slvt nfin={8*unit} l=400n asej={8*unit*9.18e-16} adej={8*unit*9.18e-16} psej={8*unit*2.7e-08+6.8e-08} pdej={8*unit*2.7e-08+6.8e-08}
-Nmsw4 tn c4 sn4 vss nmos_lvt nfin={min(16*unit,8)} l=20n asej={min(16*unit,8)*9.18e-16} adej={min(16*unit,8)*9.18e-16} psej={min(16*unit,8)*2.7e-08+6.8e-08} pdej={min(16*unit,8)*2.7e-08+6.8e-08}
+Nmsw4 tn c4g sn4 vss nmos_lvt nfin={min(16*unit,8)} l=20n asej={min(16*unit,8)*9.18e-16} adej={min(16*unit,8)*9.18e-16} psej={min(16*unit,8)*2.7e-08+6.8e-08} pdej={min(16*unit,8)*2.7e-08+6.8e-08}
 Nmsn4_1 sn4 nb sn4_1 vss nmos_slvt nfin={16*unit} l=400n asej={16*unit*9.18e-16} adej={16*unit*9.18e-16} psej={16*unit*2.7e-08+6.8e-08} pdej={16*unit*2.7e-08+6.8e-08} $ 16 units
 Nmsn4_2 sn4_1 nb sn4_2 vss nmos_slvt nfin={16*unit} l=400n asej={16*unit*9.18e-16} adej={16*unit*9.18e-16} psej={16*unit*2.7e-08+6.8e-08} pdej={16*unit*2.7e-08+6.8e-08}
 Nmsn4_3 sn4_2 nb sn4_3 vss nmos_slvt nfin={16*unit} l=400n asej={16*unit*9.18e-16} adej={16*unit*9.18e-16} psej={16*unit*2.7e-08+6.8e-08} pdej={16*unit*2.7e-08+6.8e-08}
 Nmsn4_4 sn4_3 nb vss vss nmos_slvt nfin={16*unit} l=400n asej={16*unit*9.18e-16} adej={16*unit*9.18e-16} psej={16*unit*2.7e-08+6.8e-08} pdej={16*unit*2.7e-08+6.8e-08}
-Nmsw5 tn c5 sn5 vss nmos_lvt nfin={min(32*unit,8)} l=20n asej={min(32*unit,8)*9.18e-16} adej={min(32*unit,8)*9.18e-16} psej={min(32*unit,8)*2.7e-08+6.8e-08} pdej={min(32*unit,8)*2.7e-08+6.8e-08}
+Nmsw5 tn c5g sn5 vss nmos_lvt nfin={min(32*unit,8)} l=20n asej={min(32*unit,8)*9.18e-16} adej={min(32*unit,8)*9.18e-16} psej={min(32*unit,8)*2.7e-08+6.8e-08} pdej={min(32*unit,8)*2.7e-08+6.8e-08}
 Nmsn5_1 sn5 nb sn5_1 vss nmos_slvt nfin={32*unit} l=400n asej={32*unit*9.18e-16} adej={32*unit*9.18e-16} psej={32*unit*2.7e-08+6.8e-08} pdej={32*unit*2.7e-08+6.8e-08} $ 32 units
 Nmsn5_2 sn5_1 nb sn5_2 vss nmos_slvt nfin={32*unit} l=400n asej={32*unit*9.18e-16} adej={32*unit*9.18e-16} psej={32*unit*2.7e-08+6.8e-08} pdej={32*unit*2.7e-08+6.8e-08}
 Nmsn5_3 sn5_2 nb sn5_3 vss nmos_slvt nfin={32*unit} l=400n asej={32*unit*9.18e-16} adej={32*unit*9.18e-16} psej={32*unit*2.7e-08+6.8e-08} pdej={32*unit*2.7e-08+6.8e-08}
@@ -269,6 +297,59 @@ Nmkrsn rsn enb vss vss nmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9
 Nmkat at enb vss vss nmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
 Nmkog og enb vss vss nmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level, and leaks least onto the node in run mode
 
+* START BOOST
+* From the rise of en for about 15 ns (10 to 25 ns over corners and crossings), a diode
+* fifteen times the pd diode at its density, fed fifteen times its reference, drives pd,
+* and a diode three times the nb diode, fed from it, drives nb. Each settles to its node's
+* own level in a few ns, so the release leaves pd and nb near their final levels, and the
+* legs' gates no longer charge from the unit reference alone. rep is held at dump during
+* the window, so the replica amplifier starts near balance at release.
+* Window
+Rbt en bta {1meg*rscale} $ 1 Mohm into the gate capacitor: the window lasts 10 to 25 ns over corners and crossings
+Nmbtc vss bta vss vss nmos_lvt nfin=28 l=2u asej=2.57e-14 adej=2.57e-14 psej=8.24e-07 pdej=8.24e-07 $ gate capacitor, not a plate capacitor: it spreads less than C with R over the crossings
+Nmbtp btb bta vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: drives one nand input
+Nmbtn btb bta vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmbsp bstb en vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ bstb = nand(en, btb): low from the rise of en until bta crosses
+Nmbsq bstb btb vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmbsn bstb en bsm vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmbso bsm btb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nmbip bst bstb vdd vdd pmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: drives the boost switches' gates
+Nmbin bst bstb vss vss nmos_lvt nfin=2 l=20n asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+* Boost on pd
+Nmrefb pb vbn rab vss nmos_slvt nfin={15*unit} l=40n asej={15*unit*9.18e-16} adej={15*unit*9.18e-16} psej={15*unit*2.7e-08+6.8e-08} pdej={15*unit*2.7e-08+6.8e-08} $ 15 times the reference at its density, so pb settles where pd will
+Nmrefbe rab bst vss vss nmos_lvt nfin={30*unit} l=20n asej={30*unit*9.18e-16} adej={30*unit*9.18e-16} psej={30*unit*2.7e-08+6.8e-08} pdej={30*unit*2.7e-08+6.8e-08} $ lvt: leaks less than slvt in standby and run mode
+Nmpbd_1 pb pb pbd_1 vdd pmos_slvt nfin={240*unit} l=400n asej={240*unit*9.18e-16} adej={240*unit*9.18e-16} psej={240*unit*2.7e-08+6.8e-08} pdej={240*unit*2.7e-08+6.8e-08} $ 15 times the pd diode, one density: pb's level is pd's
+Nmpbd_2 pbd_1 pb pbd_2 vdd pmos_slvt nfin={240*unit} l=400n asej={240*unit*9.18e-16} adej={240*unit*9.18e-16} psej={240*unit*2.7e-08+6.8e-08} pdej={240*unit*2.7e-08+6.8e-08}
+Nmpbd_3 pbd_2 pb pbd_3 vdd pmos_slvt nfin={240*unit} l=400n asej={240*unit*9.18e-16} adej={240*unit*9.18e-16} psej={240*unit*2.7e-08+6.8e-08} pdej={240*unit*2.7e-08+6.8e-08}
+Nmpbd_4 pbd_3 pb vdd vdd pmos_slvt nfin={240*unit} l=400n asej={240*unit*9.18e-16} adej={240*unit*9.18e-16} psej={240*unit*2.7e-08+6.8e-08} pdej={240*unit*2.7e-08+6.8e-08}
+Nmpbs pd bst pb vss nmos_slvt nfin={4*unit} l=20n asej={4*unit*9.18e-16} adej={4*unit*9.18e-16} psej={4*unit*2.7e-08+6.8e-08} pdej={4*unit*2.7e-08+6.8e-08} $ nmos alone: off, its gate sits 0.3 V below both ends, so it leaks nothing into pd
+Nmkpb pb bst vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ turns the boost diode off outside the window
+* Boost on nb
+Nmnbf_1 fb pb nbf_1 vdd pmos_slvt nfin={48*unit} l=400n asej={48*unit*9.18e-16} adej={48*unit*9.18e-16} psej={48*unit*2.7e-08+6.8e-08} pdej={48*unit*2.7e-08+6.8e-08} $ 3 times the current into the nb diode, from pb, so nothing hangs on pd
+Nmnbf_2 nbf_1 pb nbf_2 vdd pmos_slvt nfin={48*unit} l=400n asej={48*unit*9.18e-16} adej={48*unit*9.18e-16} psej={48*unit*2.7e-08+6.8e-08} pdej={48*unit*2.7e-08+6.8e-08}
+Nmnbf_3 nbf_2 pb nbf_3 vdd pmos_slvt nfin={48*unit} l=400n asej={48*unit*9.18e-16} adej={48*unit*9.18e-16} psej={48*unit*2.7e-08+6.8e-08} pdej={48*unit*2.7e-08+6.8e-08}
+Nmnbf_4 nbf_3 pb vdd vdd pmos_slvt nfin={48*unit} l=400n asej={48*unit*9.18e-16} adej={48*unit*9.18e-16} psej={48*unit*2.7e-08+6.8e-08} pdej={48*unit*2.7e-08+6.8e-08}
+Nmnfs nbb bst fb vss nmos_slvt nfin={4*unit} l=20n asej={4*unit*9.18e-16} adej={4*unit*9.18e-16} psej={4*unit*2.7e-08+6.8e-08} pdej={4*unit*2.7e-08+6.8e-08} $ carries the feed only during the window
+Nmkfb fb bst vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ holds the feed stack at vdd outside the window
+Nmnbd_1 nbb nbb nbd_1 vss nmos_slvt nfin={48*unit} l=400n asej={48*unit*9.18e-16} adej={48*unit*9.18e-16} psej={48*unit*2.7e-08+6.8e-08} pdej={48*unit*2.7e-08+6.8e-08} $ 3 times the nb diode at its density
+Nmnbd_2 nbd_1 nbb nbd_2 vss nmos_slvt nfin={48*unit} l=400n asej={48*unit*9.18e-16} adej={48*unit*9.18e-16} psej={48*unit*2.7e-08+6.8e-08} pdej={48*unit*2.7e-08+6.8e-08}
+Nmnbd_3 nbd_2 nbb nbd_3 vss nmos_slvt nfin={48*unit} l=400n asej={48*unit*9.18e-16} adej={48*unit*9.18e-16} psej={48*unit*2.7e-08+6.8e-08} pdej={48*unit*2.7e-08+6.8e-08}
+Nmnbd_4 nbd_3 nbb vss vss nmos_slvt nfin={48*unit} l=400n asej={48*unit*9.18e-16} adej={48*unit*9.18e-16} psej={48*unit*2.7e-08+6.8e-08} pdej={48*unit*2.7e-08+6.8e-08}
+Nmnbt nb bstb nbb vdd pmos_slvt nfin={4*unit} l=20n asej={4*unit*9.18e-16} adej={4*unit*9.18e-16} psej={4*unit*2.7e-08+6.8e-08} pdej={4*unit*2.7e-08+6.8e-08} $ pmos alone: off, its gate sits 0.4 V above nb, so it leaks nothing from nb
+Nmknb nbb bstb vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ turns the boost diode off outside the window
+* Replica node
+Nmbrep rep bst dump vss nmos_lvt nfin={4*unit} l=20n asej={4*unit*9.18e-16} adej={4*unit*9.18e-16} psej={4*unit*2.7e-08+6.8e-08} pdej={4*unit*2.7e-08+6.8e-08} $ holds rep at dump, whose buffer takes the replica halves' difference; out takes nothing
+* Boost stacks' inner nodes, off outside the window
+Nmkpbd_1 pbd_1 bst vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level
+Nmkpbd_2 pbd_2 bst vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level
+Nmkpbd_3 pbd_3 bst vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level
+Nmknbf_1 nbf_1 bst vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level
+Nmknbf_2 nbf_2 bst vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level
+Nmknbf_3 nbf_3 bst vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level
+Nmknbd_1 nbd_1 bstb vss vss nmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level
+Nmknbd_2 nbd_2 bstb vss vss nmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level
+Nmknbd_3 nbd_3 bstb vss vss nmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin sram: only sets a level
+
 * WIRE LOADS
 Cw_out out vss {cwire}
 Cw_enb enb vss {cwire}
@@ -369,4 +450,34 @@ Cw_oc_3 oc_3 vss {cwire}
 Cw_od_1 od_1 vss {cwire}
 Cw_od_2 od_2 vss {cwire}
 Cw_od_3 od_3 vss {cwire}
+Cw_c0m c0m vss {cwire}
+Cw_c1m c1m vss {cwire}
+Cw_c2m c2m vss {cwire}
+Cw_c3m c3m vss {cwire}
+Cw_c4m c4m vss {cwire}
+Cw_c5m c5m vss {cwire}
+Cw_c0g c0g vss {cwire}
+Cw_c1g c1g vss {cwire}
+Cw_c2g c2g vss {cwire}
+Cw_c3g c3g vss {cwire}
+Cw_c4g c4g vss {cwire}
+Cw_c5g c5g vss {cwire}
+Cw_bta bta vss {cwire}
+Cw_btb btb vss {cwire}
+Cw_bsm bsm vss {cwire}
+Cw_bst bst vss {cwire}
+Cw_bstb bstb vss {cwire}
+Cw_pb pb vss {cwire}
+Cw_rab rab vss {cwire}
+Cw_pbd_1 pbd_1 vss {cwire}
+Cw_pbd_2 pbd_2 vss {cwire}
+Cw_pbd_3 pbd_3 vss {cwire}
+Cw_fb fb vss {cwire}
+Cw_nbf_1 nbf_1 vss {cwire}
+Cw_nbf_2 nbf_2 vss {cwire}
+Cw_nbf_3 nbf_3 vss {cwire}
+Cw_nbb nbb vss {cwire}
+Cw_nbd_1 nbd_1 vss {cwire}
+Cw_nbd_2 nbd_2 vss {cwire}
+Cw_nbd_3 nbd_3 vss {cwire}
 .ends cp
