@@ -244,11 +244,14 @@ set pd2f = "$&pd2f"
 set nb2f = "$&nb2f"
 set vddf = "$&vddf"
 
-* From standby, en rising at 3 ns. Each gate is settled once it stays within 1% of its final
-* drive: vdd - pd for the pmos legs, nb for the nmos legs.
+* From standby, en rising at 3 ns.
 alterparam en0=0
 reset
 tran 2p 45n 0 20p
+
+* START FIGURES
+* Each gate is settled once it stays within 1% of its final drive: vdd - pd for the pmos
+* legs, nb for the nmos legs. Time runs from the middle of en's edge.
 let fails = $fails_first
 let tend_start = -1
 meas tran tend_start find time at=45n
@@ -280,7 +283,7 @@ foreach node e_pd1 e_nb1 e_pd2 e_nb2
   end
 end
 if fails = 0
-  let start = 1e9*(t_settle - 3.025n)
+  let start = 1e9*(t_settle - 3.0125n)
   let standby = -1e6*isb
   echo "start_ns = $&start"
   echo "standby_ua = $&standby"
