@@ -26,7 +26,7 @@ The pfd's reset now takes the and of both outputs straight to its or with rst, w
 | balance | pfd and both pumps at their nominal codes into held outputs at vctrl and vbp, one edge at zero error, charge from 250 ps before the edge to 450 ps after it | static phase offset = charge / nominal current |
 | window | pfd and lock_det with the pumps' input devices as load, 0.8 ns cycles with one phase error each, lag and lead in turn, flags read 660 ps after the reference edge | least whole-ps lag or lead that raises early or late |
 
-Every run starts from an operating point with the pfd's reset released and both outputs low. That state is solved once on the nominal part (from the operating point with the reset held) and seeds the operating point of every seed's run; a reset released inside each run cost a quarter of the balance run at its tolerances. The balance run fails if up or dn is above 10% of the supply before the edge. It runs at a chgtol of 10 aC, against the pump bench's 0.1 aC, which halves its cost; the nominal part runs at both, and the bench fails if either pump's balance moves by more than 0.1 ps between them (0.010 ps in the run of commit f6399bd).
+Every run starts from an operating point with the pfd's reset released and both outputs low. That state is solved once on the nominal part (from the operating point with the reset held) and seeds the operating point of every seed's run; a reset released inside each run cost a quarter of the balance run at its tolerances. The balance run fails if up or dn is above 10% of the supply before the edge. It runs at a chgtol of 10 aC, against the pump bench's 0.1 aC, which halves its cost; the nominal part runs at both, and the bench fails if either pump's balance moves by more than 0.1 ps between them (0.010 ps in the runs of commits f6399bd and 0f4547b).
 
 The window run is staged: at each read the run pauses and the next error of that side is set two cycles ahead by alter. Each side searches from a guess, stepping away by 1, 3 and 7 ps until the flag changes, then halving the bracket, and ends on a quiet error 1 ps under a raising one. Where the flag rises once with the error this is the answer of a 1 ps sweep; a quiet error above a raising one fails the run. The nominal part searches from 76 ps and is checked against a 1 ps sweep of its answer ±4 ps in the same deck (the bench fails on any difference), and each seed searches from the nominal thresholds. ngspice registers a pulse source's next edge only at that source's own last breakpoint, so each fb pulse repeats 1 ns after its reference edge, after the pause that changes it, and the new edges are found from there.
 

@@ -349,23 +349,25 @@ So lock is declared under mismatch, with 15.4 ps to spare, but the spread is thr
 
 ### Thirty seeds and a 1 ps window
 
-Design review Y7 showed that ten seeds understate icp2's spread, that the window read on a 4 ps grid overstates the margin, and that the lock bias came from a committed copy of the model bench's fit. The bench now finds its own lock control on the ring, bias_gen and hold, measures the ring's edge shift per fC on vbp with its own kicks, runs 30 seeds, and reads lock_det's window on a 1 ps grid (`doc/pumps.md`, section Mismatch bench). On the same pumps and pfd (`signoff sim signoff/westrim.toml mismatch --corner tt`, commit f6399bd, transistors):
+Design review Y7 showed that ten seeds understate icp2's spread, that the window read on a 4 ps grid overstates the margin, and that the lock bias came from a committed copy of the model bench's fit. The bench now finds its own lock control on the ring, bias_gen and hold, measures the ring's edge shift per fC on vbp with its own kicks, runs 30 seeds, and reads lock_det's window on a 1 ps grid (`doc/pumps.md`, section Mismatch bench). `signoff sim signoff/westrim.toml mismatch --corner tt`, transistors, before and after the pumps' start boost and standby ties (Y5, Y6):
 
-| Figure | tt |
-|---|---|
-| vdd − vctrl at 4.0 GHz, band 1, from the bench's own search (mV) | 327.45 |
-| icp1, icp2 at their codes (µA) | 8.80, 65.5 |
-| balance at zero mismatch, icp1 and icp2 (ps) | 0.48, −2.20 |
-| 3σ over 30 seeds, icp1 and icp2 (ps, limit 15) | 54.4, 27.9 |
-| lock_det's quiet window at zero mismatch, lag and lead (ps) | 77, 76 |
-| lock_det's quiet window, least over the seeds (ps) | 74 |
-| window less the 3σ spread and 15 ps (ps, at least 0) | 4.6 |
-| ring edge shift per fC on vbp (ps) | 2.741 |
-| icp2's offset at each part's lock point, 3σ (ps) | 50.1 |
-| periodic jitter of the 3σ part, peak to peak (ps) | 8.99 |
-| bench CPU (s) | 382 |
+| Figure | commit f6399bd | commit 0f4547b |
+|---|---|---|
+| vdd − vctrl at 4.0 GHz, band 1, from the bench's own search (mV) | 327.45 | 327.45 |
+| icp1, icp2 at their codes (µA) | 8.80, 65.5 | 8.80, 65.5 |
+| balance at zero mismatch, icp1 and icp2 (ps) | 0.48, −2.20 | 0.40, −2.23 |
+| 3σ over 30 seeds, icp1 and icp2 (ps, limit 15) | 54.4, 27.9 | 46.7, 34.6 |
+| lock_det's quiet window at zero mismatch, lag and lead (ps) | 77, 76 | 77, 76 |
+| lock_det's quiet window, least over the seeds (ps) | 74 | 74 |
+| window less the 3σ spread and 15 ps (ps, at least 0) | 4.6 | 12.3 |
+| ring edge shift per fC on vbp (ps) | 2.741 | 2.741 |
+| icp2's offset at each part's lock point, 3σ (ps) | 50.1 | 65.8 |
+| periodic jitter of the 3σ part, peak to peak (ps) | 8.99 | 11.81 |
+| bench CPU (s) | 382 | 470 |
 
-The same figures came from the bench's earlier commits 934fd4f and b834471, in 441 and 340 CPU s, so the CPU moves by a quarter with the machine's load. Lock is still declared under mismatch, but with 4.6 ps to spare, not 15.4. The periodic jitter is now taken at each part's own lock point (icp2's balance less icp1's), which the spread of icp1 alone bounded before; with the ripple bench's 1.617 ps at tt (commit 66c862c, loop-alone transistor deck) the 3σ part's deterministic jitter is about 10.6 ps against the specification's 10 ps (goal `dj_3sigma_tt_ps`, pending).
+The pumps' new start and standby devices take their own draws, so from the merge on each seed gives every device a different offset; the per-seed balances of the two runs are not correlated (0.34 for icp1, −0.01 for icp2), and the change of each 3σ lies within the scatter of a σ taken from 30 seeds (about −20% to +34% at 95%). The bench's CPU moved between 340 and 441 s over three runs of the same code before the merge, with the machine's load, and the merged pumps' extra devices add to every balance run.
+
+Lock is still declared under mismatch. The periodic jitter is now taken at each part's own lock point (icp2's balance less icp1's), which the spread of icp1 alone bounded before. At 11.8 ps it is over the specification's 10 ps of deterministic jitter before the ripple's share (1.617 ps at tt, commit 66c862c, loop-alone transistor deck), so the goal `dj_3sigma_tt_ps` stands pending; an offset trim set at calibration (design review Y4) is the remedy, and it is not built.
 
 ## Junctions
 
