@@ -37,6 +37,21 @@ Cn0 outn cn0 {16f*cscale}
 Cn1 outn cn1 {32f*cscale}
 Cn2 outn cn2 {64f*cscale}
 
+* PLATE TIES
+* An off band's plates sit at vdd through resistors a hundred times their capacitor's reactance
+* at 4 GHz, so they never float, and the ties set only the plates' DC level, in about 4 ns at tt
+* and 7 ns at ss. Each pair's ties meet at the differential swing's null, fed by a one-fin switch
+* that conducts only while the band bit is low, so an on band draws no current through them.
+Nt0 t0 b0 vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ one sram fin: 9 kohm on, under 1 nA off
+Nt1 t1 b1 vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ matches Nt0
+Nt2 t2 b2 vdd vdd pmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ matches Nt0
+Rt0p cp0 t0 {250k*rscale} $ a hundred times 16 fF's 2.5 kohm at 4 GHz
+Rt0n cn0 t0 {250k*rscale}
+Rt1p cp1 t1 {125k*rscale} $ scaled with its capacitor, for the same 4 ns settling
+Rt1n cn1 t1 {125k*rscale}
+Rt2p cp2 t2 {62k*rscale} $ scaled with its capacitor
+Rt2n cn2 t2 {62k*rscale}
+
 * FIXED CAPACITORS
 * 42 fF puts band 0's fast end above 4.0 GHz at ss and band 7's slow end under 2.5 GHz at ff, 125 C, 0.665 V.
 Cfp outp vss {42f*cscale}
@@ -52,4 +67,7 @@ Cw_cp2 cp2 vss {cwire}
 Cw_cn0 cn0 vss {cwire}
 Cw_cn1 cn1 vss {cwire}
 Cw_cn2 cn2 vss {cwire}
+Cw_t0 t0 vss {cwire}
+Cw_t1 t1 vss {cwire}
+Cw_t2 t2 vss {cwire}
 .ends
