@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import sys
 from pathlib import Path
 
@@ -30,6 +31,17 @@ RIPPLE_PERIODS = 1.6
 STOP_OFFSET = 5e-12
 WAKE_TIME = 1e-9
 WAKE_STOP = 12e-9
+
+# BAND 0 DRIFT
+# The ring runs with every band on, so each band plate sits at 0 V through its switch, and steps
+# to band 0 at DRIFT_SWITCH, as after a band change. The period is fitted against time over
+# DRIFT_WINDOW after DRIFT_SETTLE, at the control that gives DRIFT_GHZ in band 0, or the span's
+# end nearest it where band 0 does not reach it.
+DRIFT_SWITCH = 1e-9
+DRIFT_SETTLE = 60e-9
+DRIFT_WINDOW = 50e-9
+DRIFT_GHZ = 4.0
+DRIFT_FROM = 7
 
 # DIVIDER CHAIN
 # sel = 0 is the hardest case: the load from state 111 goes straight to 011, so the path through
@@ -87,9 +99,22 @@ def probe_names(divider):
     return PROBES + (["fb"] if divider else [])
 
 
+def band_sources(band, level, band_from=None, switch=DRIFT_SWITCH):
+    """Band bit sources: DC at band, or band_from stepping to band at switch in 25 ps."""
+    lines = []
+    for bit in range(3):
+        end = (band >> bit) & 1
+        if band_from is None:
+            lines.append(f"Vb{bit} b{bit} 0 dc {{{end}*{level[1:-1]}}}")
+            continue
+        start = (band_from >> bit) & 1
+        lines.append(f"Vb{bit} b{bit} 0 pwl(0 {{{start}*{level[1:-1]}}} {switch:.4e} {{{start}*{level[1:-1]}}} "
+                     f"{switch + 25e-12:.4e} {{{end}*{level[1:-1]}}})")
+    return "\n".join(lines)
+
+
 def deck(name, dv, band, vdd_scale, ripple, tstop, step, header, netlist, extra="", wake=False,
-         divider=False):
-    bits = [(band >> bit) & 1 for bit in range(3)]
+         divider=False, band_from=None):
     sel = [(DIV_SEL >> bit) & 1 for bit in range(2)]
     level = f"{{vdd*{vdd_scale}}}"
     supply = f"dc {level}"
@@ -142,9 +167,7 @@ Vdv vdd vset dc {dv}
 Rset vset vctrl 1k
 Xhold vctrl en 0 vdd 0 hold
 {enable}
-Vb0 b0 0 dc {{{bits[0]}*vdd*{vdd_scale}}}
-Vb1 b1 0 dc {{{bits[1]}*vdd*{vdd_scale}}}
-Vb2 b2 0 dc {{{bits[2]}*vdd*{vdd_scale}}}
+{band_sources(band, level, band_from)}
 Vmeter vdd vosc dc 0
 Xbias vctrl vbp vbn en vosc 0 bias_gen
 Xring vbp vbn b0 b1 b2 ring_en p0 p1 p2 p3 n0 n1 n2 n3 vosc 0 ring
@@ -235,7 +258,7 @@ class Oscillator:
                            "and the bench runs the real blocks only")
 
     def run(self, name, dv, band, vdd_scale=1.0, ripple=False, periods=PERIODS, f_guess=4e9,
-            stop=None, extra="", wake=False, divider=False, step=None):
+            stop=None, extra="", wake=False, divider=False, step=None, band_from=None):
         if stop is None and ripple:
             stop = RIPPLE_START + RIPPLE_PERIODS / RIPPLE_FREQ + STOP_OFFSET
         elif stop is None:
@@ -244,7 +267,7 @@ class Oscillator:
         if step is None:
             step = min(self.chain_step if divider else self.max_step, 1 / f_guess / STEPS_PER_CYCLE)
         text = deck(name, dv, band, vdd_scale, ripple, stop, step, self.header, self.netlist, extra,
-                    wake, divider)
+                    wake, divider, band_from)
         self.runs += 1
         # Where one operating point has failed (every deck at ff), the next ones fail as well after
         # about 4 s of source stepping, so later runs solve the operating point alone at once.
@@ -341,6 +364,80 @@ def settled_edge(edges, tolerance=0.01, tail=5):
     if off.size and off[-1] >= period.size - tail:
         raise measure.MeasureError("ring not settled by the end of the run")
     return float(edges[0] if off.size == 0 else edges[off[-1] + 1])
+
+
+def cubic_edges(time, signal):
+    """Rising zero crossings of signal, each from a cubic through the two samples either side."""
+    time = measure._vector(time, "time", 4)
+    signal = measure._vector(signal, "signal", 4)
+    if time.size != signal.size:
+        raise measure.MeasureError(f"time has {time.size} samples, signal has {signal.size}")
+    if np.any(np.diff(time) < 0):
+        raise measure.MeasureError("time is not monotonic")
+    # ngspice repeats a time point at a source's breakpoint; the later sample is kept.
+    keep = np.append(np.diff(time) > 0, True)
+    time, signal = time[keep], signal[keep]
+    rising = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    rising = rising[(rising >= 1) & (rising <= time.size - 3)]
+    edges = np.empty(rising.size)
+    for k, i in enumerate(rising):
+        span = time[i + 1] - time[i]
+        x = (time[i - 1:i + 3] - time[i]) / span
+        roots = np.roots(np.polyfit(x, signal[i - 1:i + 3], 3))
+        real = roots[np.abs(roots.imag) < 1e-9].real
+        real = real[(real >= -1e-9) & (real <= 1 + 1e-9)]
+        if real.size == 0:
+            raise measure.MeasureError(f"no cubic root between samples at {time[i]:.4e} s")
+        linear = -signal[i] / (signal[i + 1] - signal[i])
+        edges[k] = time[i] + span * real[np.argmin(np.abs(real - linear))]
+    return edges
+
+
+def period_drift(edges, start, window, least=20):
+    """Slope of the ring period against time over [start, start + window], in ppm of the mean
+    period a ns, positive when the ring slows."""
+    edges = measure._increasing(edges, "ring edges")
+    start = measure._scalar(start, "drift start")
+    window = measure._scalar(window, "drift window", positive=True)
+    inside = edges[(edges >= start) & (edges <= start + window)]
+    if inside.size < least + 1:
+        raise measure.MeasureError(f"only {inside.size} ring edges in the drift window")
+    period = np.diff(inside)
+    # The window must be covered to within two periods at each end.
+    if inside[0] - start > 2 * period.max() or start + window - inside[-1] > 2 * period.max():
+        raise measure.MeasureError(
+            f"ring edges cover {inside[0]:.4e} to {inside[-1]:.4e} s, not the drift window "
+            f"{start:.4e} to {start + window:.4e} s")
+    # A quadratic in the edge count fits the edge times, whose interpolation error is the same at
+    # every edge, where a line through the periods would take that error twice and differenced.
+    count = np.arange(inside.size) - 0.5 * (inside.size - 1)
+    bend, mean_period, _ = np.polyfit(count, inside - inside.mean(), 2)
+    return float(2 * bend / mean_period ** 2 * 1e6 * 1e-9)
+
+
+def drift_control(known, f):
+    """Band 0 control for f from its known points, or the span's end nearest f outside them."""
+    low = min(known, key=lambda point: point[1])
+    high = max(known, key=lambda point: point[1])
+    if f <= low[1]:
+        return low[0]
+    if f >= high[1]:
+        return high[0]
+    return curve_control(known, f)
+
+
+def band_drift(osc, known):
+    # Band 0 after DRIFT_FROM, the control held; the period's slope after the settle.
+    dv = drift_control(known, DRIFT_GHZ * 1e9)
+    f_guess = float(np.interp(dv, *zip(*sorted(known))))
+    stop = DRIFT_SWITCH + DRIFT_SETTLE + DRIFT_WINDOW + STOP_OFFSET
+    data = osc.run("drift", dv, 0, f_guess=f_guess, stop=stop, band_from=DRIFT_FROM)
+    # Linear interpolation between 5 ps samples moves each edge by up to 0.01 ps with the
+    # samples' phase, a false slope of a few hundredths of a ppm a ns; a cubic leaves under 1e-4 ps.
+    edges = cubic_edges(data["time"], data["p3"] - data["n3"])
+    edges = edges[edges > DRIFT_SWITCH]
+    start = DRIFT_SWITCH + DRIFT_SETTLE
+    return dv, measure.frequency(edges[edges > start]), period_drift(edges, start, DRIFT_WINDOW)
 
 
 def next_band_guess(table, band):
@@ -444,7 +541,13 @@ def operating_point(osc, target, table, points=None):
     raise SimError(f"{target} GHz not reached within 1% in band {band}")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    # The crossing rows read the band table, the divider chain and Kv alone, so a crossing run
+    # leaves out the wake, the operating points below 4.0 GHz, pushing and the drift.
+    parser.add_argument("--crossing", action="store_true",
+                        help="band table, divider chain and Kv only")
+    args = parser.parse_args(argv)
     env = spice_run.environment()
     # Steps follow the process, so a corner of another configuration at that process runs too.
     if env.process not in MAX_STEP or env.process not in KV_MAX_STEP:
@@ -494,18 +597,30 @@ def main():
     # WAKE FROM THE ZERO-CURRENT STATE
     # Time from en to the first edge after which every period stays within 1% of the final one.
     mid = 0.5 * (SPAN[0] + SPAN[1])
-    data = osc.run("wake", mid, 0, f_guess=table[0].mean(), stop=WAKE_STOP, wake=True)
-    settled = settled_edge(ring_edges(data, WAKE_TIME))
-    print(f"wake_ns = {(settled - WAKE_TIME) * 1e9:.2f}")
-    phase.done("wake")
+    if not args.crossing:
+        data = osc.run("wake", mid, 0, f_guess=table[0].mean(), stop=WAKE_STOP, wake=True)
+        settled = settled_edge(ring_edges(data, WAKE_TIME))
+        print(f"wake_ns = {(settled - WAKE_TIME) * 1e9:.2f}")
+        phase.done("wake")
 
     # OPERATING POINTS, KV, POWER AND PUSHING
     # Band 0 at mid-span gives the bend of the tuning curve, which the first control of every
     # search borrows. The wake run is no such point: its vctrl still settles through 1k into C1.
     f_mid, *_ = osc.frequency("b0_mid", mid, 0, f_guess=np.sqrt(table[0, 0] * table[0, 1]))
     points = {0: [(SPAN[0], table[0, 0]), (SPAN[1], table[0, 1]), (mid, f_mid)]}
+
+    # BAND 0 DRIFT AFTER A BAND CHANGE
+    if not args.crossing:
+        dv, f, drift = band_drift(osc, points[0])
+        print(f"drift_dv_mv = {dv * 1e3:.1f}")
+        print(f"drift_ghz = {f / 1e9:.4f}")
+        print(f"drift_ppm_per_ns = {abs(drift):.4f}")
+        print(f"drift_signed_ppm_per_ns = {drift:.4f}")
+        phase.done("drift")
+
     worst = 0.0
-    for target in TARGETS_GHZ:
+    targets = TARGETS_GHZ[-1:] if args.crossing else TARGETS_GHZ
+    for target in targets:
         tag = int(round(target * 10))
         band, dv, f0, data, edges = operating_point(osc, target, table, points)
         print(f"op{tag}_band = {band}")
@@ -523,6 +638,9 @@ def main():
                 dict(name="kv_lo", dv=dv - KV_STEP, band=band, f_guess=f0, step=kv_step),
                 dict(name="kv_hi", dv=dv + KV_STEP, band=band, f_guess=f0, step=kv_step)])
             print(f"kv_ghz_per_v = {(f_hi - f_lo) / (2 * KV_STEP) / 1e9:.3f}")
+        if args.crossing:
+            phase.done(f"op{tag}")
+            continue
 
         f_up, f_dn = matched_frequencies(osc, [
             dict(name=f"push{tag}_up", dv=dv, band=band, vdd_scale=1 + PUSH_STEP, f_guess=f0),
@@ -543,7 +661,8 @@ def main():
         print(f"pushing_ac_{tag} = {ac:.4f}")
         worst = max(worst, measure.worst_magnitude([dc, ac]))
         phase.done(f"op{tag}")
-    print(f"pushing_pct_per_pct = {worst:.4f}")
+    if not args.crossing:
+        print(f"pushing_pct_per_pct = {worst:.4f}")
     print(f"runs = {osc.runs}")
     print(f"op_alone = {int(osc.op_alone)}")
     print(f"retried_runs = {len(RETRIES)}")

@@ -116,6 +116,19 @@ def test_dividers_stay_in_reset_through_wake():
                                                   wake=True)
 
 
+def test_band_step_for_the_drift_run():
+    text = vco.deck("x", 0.35, 0, 1.0, False, 5e-9, 2e-12, "h", "n", band_from=7)
+    lines = text.splitlines()
+    # every bit falls from vdd to 0 at the switch
+    for bit in range(3):
+        assert (f"Vb{bit} b{bit} 0 pwl(0 {{1*vdd*1.0}} 1.0000e-09 {{1*vdd*1.0}} 1.0250e-09 {{0*vdd*1.0}})"
+                in lines)
+    # band 6 to band 1 steps b0 up and b1 and b2 down
+    lines = vco.deck("x", 0.35, 1, 1.0, False, 5e-9, 2e-12, "h", "n", band_from=6).splitlines()
+    assert "Vb0 b0 0 pwl(0 {0*vdd*1.0} 1.0000e-09 {0*vdd*1.0} 1.0250e-09 {1*vdd*1.0})" in lines
+    assert "Vb2 b2 0 pwl(0 {1*vdd*1.0} 1.0000e-09 {1*vdd*1.0} 1.0250e-09 {0*vdd*1.0})" in lines
+
+
 # DIVIDER RATIO
 
 def test_ring_periods_count_exactly():
@@ -493,6 +506,120 @@ def test_borrowed_points_follow_the_offset():
     moved = vco.borrowed_points([(0.25, 2e9), (0.35, 4e9), (0.45, 8e9)], table, 1)
     # offset is log(1/2) at the slow end and log(3/4) at the fast end, halfway at 0.35
     assert moved == [(0.35, pytest.approx(4e9 * np.sqrt(0.5 * 0.75)))]
+
+
+# BAND 0 DRIFT
+
+def drifting_edges(ppm_per_ns, t0=10 * NS, t1=130 * NS, f0=4e9):
+    """Rising edges of a clock whose period grows linearly in time by ppm_per_ns."""
+    rate = ppm_per_ns * 1e-6 / 1e-9
+    edges = [t0]
+    while edges[-1] < t1:
+        edges.append(edges[-1] + (1 + rate * (edges[-1] - t0)) / f0)
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("ppm", [0.05, 0.5, -0.3, 20.0])
+def test_drift_recovers_a_linear_slope_and_sign(ppm):
+    edges = drifting_edges(ppm)
+    # the period at mid-window is 1 + rate (t - t0) times the first, so the slope per mean period
+    # is a little under the rate
+    mean = 1 + ppm * 1e-6 * (vco.DRIFT_WINDOW / 2 + 50 * NS - 10 * NS) / 1e-9
+    assert vco.period_drift(edges, 50 * NS, vco.DRIFT_WINDOW) == pytest.approx(ppm / mean, rel=2e-3)
+
+
+def test_drift_of_a_steady_clock_is_zero():
+    edges = 10 * NS + np.arange(500) / 4e9
+    assert abs(vco.period_drift(edges, 20 * NS, vco.DRIFT_WINDOW)) < 1e-6
+
+
+def test_drift_reads_only_its_window():
+    # a fast settle before the window and a steady ring inside it
+    early = drifting_edges(200.0, t0=0.0, t1=20 * NS)
+    steady = early[-1] + np.arange(1, 400) * (early[-1] - early[-2])
+    edges = np.concatenate([early, steady])
+    assert abs(vco.period_drift(edges, 30 * NS, vco.DRIFT_WINDOW)) < 1e-6
+    assert vco.period_drift(edges, 5 * NS, vco.DRIFT_WINDOW) > 1.0
+
+
+@pytest.mark.parametrize("end", [50 * NS, 70 * NS, 99 * NS])
+def test_drift_record_short_of_the_window_fails(end):
+    edges = drifting_edges(0.1, t1=end)
+    with pytest.raises(MeasureError):
+        vco.period_drift(edges, 50 * NS, vco.DRIFT_WINDOW)
+
+
+def test_drift_record_starting_late_fails():
+    edges = drifting_edges(0.1, t0=60 * NS)
+    with pytest.raises(MeasureError):
+        vco.period_drift(edges, 50 * NS, vco.DRIFT_WINDOW)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9], [3e-9, 2e-9, 4e-9], [1e-9, np.nan, 3e-9], "edges"])
+def test_drift_garbled_edges_fail(edges):
+    with pytest.raises(MeasureError):
+        vco.period_drift(edges, 0.0, vco.DRIFT_WINDOW)
+
+
+def test_drift_with_too_few_edges_fails():
+    edges = 50 * NS + np.arange(0, 51 * NS, 5 * NS)
+    with pytest.raises(MeasureError):
+        vco.period_drift(edges, 50 * NS, vco.DRIFT_WINDOW)
+
+
+def sampled_sine(f0=4e9, step=5 * PS, stop=20 * NS, seed=3):
+    # samples at an uneven step, as a simulator's, about a sine whose rising zeros are whole periods
+    rng = np.random.default_rng(seed)
+    t = np.cumsum(np.concatenate([[0.0], step * rng.uniform(0.6, 1.0, int(stop / step / 0.6))]))
+    t = t[t < stop]
+    return t, 0.2 * np.sin(2 * np.pi * f0 * t)
+
+
+def test_cubic_edges_land_on_the_zeros():
+    t, v = sampled_sine()
+    edges = vco.cubic_edges(t, v)
+    whole = np.round(edges * 4e9)
+    assert edges.size == 79 and np.all(np.diff(whole) == 1)
+    assert np.max(np.abs(edges - whole / 4e9)) < 1e-4 * PS
+    # linear interpolation misses by far more at the same samples
+    linear = vco.measure.crossings(t, v, 0.0, "rise")
+    assert np.max(np.abs(linear - np.round(linear * 4e9) / 4e9)) > 1e-3 * PS
+
+
+def test_cubic_edges_take_rising_edges_only():
+    t, v = sampled_sine()
+    falling = vco.cubic_edges(t, -v)
+    assert np.allclose(falling * 4e9 - 0.5, np.round(falling * 4e9 - 0.5), atol=1e-6)
+
+
+def test_cubic_edges_keep_the_later_of_a_repeated_sample():
+    t, v = sampled_sine()
+    t = np.insert(t, 100, t[100])
+    v = np.insert(v, 100, v[100])
+    assert vco.cubic_edges(t, v) == pytest.approx(vco.cubic_edges(*sampled_sine()), abs=1e-4 * PS)
+
+
+@pytest.mark.parametrize("case", ["backwards", "sizes", "short", "nan"])
+def test_cubic_edges_garbled_input_fails(case):
+    t, v = sampled_sine()
+    if case == "backwards":
+        t[50], t[51] = t[51], t[50]
+    elif case == "sizes":
+        v = v[:-1]
+    elif case == "short":
+        t, v = t[:3], v[:3]
+    else:
+        v[10] = np.nan
+    with pytest.raises(MeasureError):
+        vco.cubic_edges(t, v)
+
+
+def test_drift_control_inside_and_outside_band_0():
+    known = [(dv, log_quadratic(dv)) for dv in (vco.SPAN[0], vco.SPAN[1], 0.35)]
+    assert vco.drift_control(known, 4e9) == pytest.approx(quadratic_root(4e9), abs=1e-9)
+    # a band 0 that starts above the target is held at the slow end, one that ends below it at the fast end
+    assert vco.drift_control(known, 1e9) == vco.SPAN[0]
+    assert vco.drift_control(known, 20e9) == vco.SPAN[1]
 
 
 # DEVICE COUNT AND STEP COST
