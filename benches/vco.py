@@ -42,6 +42,7 @@ DRIFT_SETTLE = 60e-9
 DRIFT_WINDOW = 50e-9
 DRIFT_GHZ = 4.0
 DRIFT_FROM = 7
+DRIFT_HOLD_OHM = 10
 
 # DIVIDER CHAIN
 # sel = 0 is the hardest case: the load from state 111 goes straight to 011, so the path through
@@ -431,7 +432,11 @@ def band_drift(osc, known):
     dv = drift_control(known, DRIFT_GHZ * 1e9)
     f_guess = float(np.interp(dv, *zip(*sorted(known))))
     stop = DRIFT_SWITCH + DRIFT_SETTLE + DRIFT_WINDOW + STOP_OFFSET
-    data = osc.run("drift", dv, 0, f_guess=f_guess, stop=stop, band_from=DRIFT_FROM)
+    # The deck holds vctrl through 1 kohm into the hold's 12 pF, which settles a start from a
+    # solved operating point (every run at ff) over tens of ns; 10 ohm beside it holds vctrl
+    # within 0.1 ns, so the slope is the ring's alone.
+    data = osc.run("drift", dv, 0, f_guess=f_guess, stop=stop, band_from=DRIFT_FROM,
+                   extra=f"Rdrift vset vctrl {DRIFT_HOLD_OHM:g}")
     # Linear interpolation between 5 ps samples moves each edge by up to 0.01 ps with the
     # samples' phase, a false slope of a few hundredths of a ppm a ns; a cubic leaves under 1e-4 ps.
     edges = cubic_edges(data["time"], data["p3"] - data["n3"])
