@@ -28,8 +28,31 @@ The replica side in bias_gen carries the same resistor, so the replica amplifier
 | fixed loads | 900 Ω to vdd on each output | Kv/f near 2.3 /V at tt |
 | fixed capacitor | 42 fF on each output | band 0's fast end over 4.0 GHz at ss, band 7's slow end under 2.5 GHz at ff |
 | band capacitors | 16, 32 and 64 fF, switches of 12, 24 and 48 fins | band 7's capacitance about 2.9 times band 0's, adjacent bands 11 to 25% apart |
+| plate ties | 250, 125 and 62 kΩ from each plate to its pair's midpoint, fed from vdd by a one-fin sram pmos gated by the band bit | an off plate held at vdd; each resistor a hundred times its capacitor's reactance at 4 GHz |
 
 A cell draws about 0.6 mA at the tt lock point, 1.6 times the first core's, because the resistor carries two thirds of the current. We scaled the whole cell (devices, resistor and capacitors) down together until the ring and bias fitted the 3.0 mW budget at tt.
+
+### Band plates
+
+An off band switch used to leave its capacitor's bottom plate on the switch's junction alone. The plate started at 0 V after every start, band change and wake and was pumped up by the output's swing through the off switch, so the ring slowed for hundreds of ns (design review Y3). Each plate now meets vdd through a resistor a hundred times its capacitor's reactance at 4 GHz, and each pair's two resistors meet at a node fed by a one-fin sram pmos whose gate is the band bit, so the ties conduct only while the band is off and an on band draws nothing through them. The midpoint sits at the differential swing's null. The resistors set the plates' DC level with a time constant of RC, 4 ns at tt and about 7 ns at ss with R and C at +20%, and add about 1/R of conductance to each output, 2.5% of the fixed load's, so band 0 runs about 1.2% faster at a given control.
+
+We tried long-gate ties first (one sram fin, 0.4 to 1.5 µm of gate, 68 to 255 kΩ at tt). Once such a tie conducts, the plate sees the gate's own capacitance through the channel, which slowed band 0 by 1.2% over 40 ns as the plates rose, at 236 ppm a ns over the first 50 ns (the vco bench's deck at ss, band 7 to band 0 at 410 mV, in a scratch run; transistors). A resistor has no such capacitance in this pre-layout schematic; its drawn parasitic is not modelled.
+
+The vco bench measures the drift (`drift_ppm_per_ns`). The ring runs in band 7, so every plate sits at 0 V through its switch, and steps to band 0 at 1 ns with vctrl held at the control that gives 4.0 GHz in band 0, or at the span's slow end where band 0 starts above 4.0 GHz. The period's slope is fitted over 50 ns after a 60 ns settle, on edges interpolated by a cubic, since linear interpolation at a 5 ps step leaves a false slope of a few hundredths of a ppm a ns. `signoff sim signoff/westrim.toml vco --corner C` on commit a0f1485, transistors:
+
+| Figure | tt | ss | ff | ss, plates floating |
+|---|---|---|---|---|
+| drift (ppm a ns, project row at most 0.1) | 0.0005 | 0.0087 | 0.0006 | 0.898 |
+| band 0 frequency in the drift run (GHz) | 4.279 | 4.002 | 6.184 | 3.991 |
+| vco_low (GHz) | 1.4129 | 1.0631 | 2.1153 | |
+| vco_high (GHz) | 6.5207 | 4.5858 | 9.7296 | |
+| band overlap (%) | 22.16 | 14.52 | 26.47 | |
+| pushing (%/%) | 0.0220 | 0.0483 | 0.0179 | |
+| Kv at 4.0 GHz (GHz/V) | 9.284 | 6.938 | 11.416 | |
+| div_errors | 0 | 0 | 0 | |
+| bench CPU (s) | 310 | 347 | 459 | |
+
+The floating column is the same bench on a copy of that commit with the plate ties taken out. Fitted at other settles from the same two ss runs, the tied ring's drift falls with the ties' time constant, 22.4, 1.66, 0.129 and 0.038 ppm a ns (speeding up) after 0, 20, 40 and 50 ns, while the floating plates give 42.8, 5.69, 2.02 and 1.32 ppm a ns (slowing down). The 60 ns settle therefore lets the ties finish and still fails floating plates by a factor of nine.
 
 ### Span and clamp
 
