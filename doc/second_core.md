@@ -351,6 +351,21 @@ Both of the first core's failing cases hold: the ring runs at ss, −40 °C with
 
 The pump deck is numerically fragile at its source edges, where codes and clocks switch together. With plain trap it stopped at 8.4 ns at ss with R and C −20%; with trap at xmu 0.4 that crossing runs, but ss at −40 °C stops at 11.0 ns, again on a timestep too small (at the held output's source). The deck keeps xmu 0.4, with which tt, ss and ff run, and `crossings:spec:pump_deck_end` stands in `signoff/pending`; the cause is not found. The row reads the deck's end time, so that `signoff run` runs the deck at all: the whole run of this configuration on commit 38c19bd (`make crossings-signoff`, SIGNOFF OPEN, 5 of 6 rows, kv_4g open) left the pump deck out, since no row then read it.
 
+With the band plate ties the crossing configuration runs the vco bench with `--crossing`: the band table with the divider chain, and Kv at 4.0 GHz, without the wake, the operating points below 4.0 GHz, pushing and the drift, which no crossing row reads. `signoff sim signoff/crossings.toml B --corner C`, vco on commit a0f1485 at the R and C crossings and on commit f8b3bcc at the others (a0f1485 changed only the drift run, which a crossing run leaves out), clamp on the files of f8b3bcc; transistors:
+
+| Row | ss, −40 °C | ff, 125 °C, 0.665 V | ss, R and C −20% | ff, R and C +20% |
+|---|---|---|---|---|
+| vco_low (GHz, at most 2.5) | 0.9613 | 2.3490 | 2.1822 | 0.9990 |
+| vco_high (GHz, at least 4.0) | 4.7079 | 9.4040 | 7.7248 | 5.9025 |
+| band_overlap (%, at least 5) | 22.10 | 19.18 | 7.28 | 40.01 |
+| div_chain (runs, 0) | 0 | 0 | 0 | 0 |
+| kv_4g (GHz/V, at most 12) | 9.424 | 8.554 | 6.020 | 13.198 (missed) |
+| ring_gain (at least 1.5) | 2.966 | 1.955 | 1.694 | 3.550 |
+| vco bench CPU (s) | 307.5 | 181.7 | 196.1 | 433.8 |
+| clamp bench CPU (s) | 10.8 | 9.8 | 12.1 | 9.4 |
+
+CPU moves with the machine's load: runs of the same crossing path on the working tree before f8b3bcc took 173.6 and 381.3 s at the R and C crossings. The whole vco bench took 536 to 1330 s at the crossings before. The divider runs of the band table are now 93 to 96% of what is left, and every crossing row but kv_4g reads them.
+
 The wire-load study on the second core is in `doc/wire_load.md`.
 
 ## Mismatch
