@@ -188,6 +188,19 @@ def test_device_flicker_keeps_the_sign_between_outputs():
         isf.device_flicker(h_p, h_n, t_p[:-1], t_n)
 
 
+def test_flicker_floor_passes_a_shunted_band_switch_only():
+    freq = np.logspace(4, 8, 41)
+    flicker = 1e-16  # the output's b
+    corner = 3e7
+    shape = (freq / corner) ** 2 / (1 + (freq / corner) ** 2) / freq
+    # an off band switch behind its tie, 1e-5 of the output's flicker at the top of the band
+    _, departure = isf.flicker_level(freq, 1e-5 * flicker * shape, floor=isf.FLICKER_FLOOR * flicker)
+    assert departure < isf.FIT_RESIDUAL
+    # the same shape at a thousandth of the output's flicker fails
+    _, departure = isf.flicker_level(freq, 1e-3 * flicker * shape, floor=isf.FLICKER_FLOOR * flicker)
+    assert departure > isf.FIT_RESIDUAL
+
+
 def test_flicker_level_of_one_generator():
     freq = np.logspace(3, 10, 71)
     level, departure = isf.flicker_level(freq, 3e-18 / freq)
