@@ -54,6 +54,8 @@ The vco bench measures the drift (`drift_ppm_per_ns`). The ring runs in band 7, 
 
 The floating column is the same bench on a copy of that commit with the plate ties taken out. Fitted at other settles from the same two ss runs, the tied ring's drift falls with the ties' time constant, 22.4, 1.66, 0.129 and 0.038 ppm a ns (speeding up) after 0, 20, 40 and 50 ns, while the floating plates give 42.8, 5.69, 2.02 and 1.32 ppm a ns (slowing down). The 60 ns settle therefore lets the ties finish and still fails floating plates by a factor of nine.
 
+The ties also give the ring a memory of about one tie time constant. A step on vbp moves the outputs' common mode, an off plate follows it through its capacitor and then returns to vdd through its tie, and the switch's junction capacitance follows the plate. The model bench's step fit takes this into the proportional gain: at ss Kp at N = 16 rises from 1.89 to 2.78 GHz/V (N = 10 and 14: +18% and +17%) while Kv falls 1.7%, so the least phase margin at ss rises from 52.50 to 62.22 degrees, the least bandwidth from 5.48 to 6.73 MHz, and the trimmed jitter falls from 2.91 to 2.55 ps (`signoff sim signoff/westrim.toml model --corner ss` on a copy of commit c0b4175 and on commit 3077049, model with transistor fits). At tt and ff bandwidth, margin, jitter and relock move by under 3% from the CI run of commit 7211a40, whose ss figures the copy of c0b4175 repeats exactly (jitter 2.28 and 1.59 ps, least margin 59.59 and 52.23 degrees on commit 3077049); trim_optimum rises from 0.70 to 2.21% at tt and from 0 to 1.44% at ss (limit 10). The loop bench at ss settles to 1.666 ps with 2.64% agreement on commit 3077049.
+
 ### Span and clamp
 
 The span stays 0.25 to 0.45 V of vdd − vctrl, the vco bench's span. The cell's gain, measured by the clamp bench on a cell driven about the ring's own balanced common mode, stays above 1.5 over the whole span and at the clamp point at every corner and crossing (table below). The slow end is the lower one, because G_f holds the load conductance while the pair's current falls. A ring that stops at the slow end restarts by itself, since the PFD then sees no fb edge and pumps towards the fast end.
