@@ -129,16 +129,16 @@ crossings-signoff: setup model
 # (BASE, or a fresh tt bench run), two side by side, several CPU hours in all. The bench's status
 # is ignored, because a missed row still leaves its saved state; the sweep fails without it.
 # Results, failures too, go to build/ripple/sweep.json and doc/plots/ripple_sweep.png.
-RIPPLE_BASE = $(or $(BASE),build/signoff/ripple-tt/spec/ripple_deck/tt)
+RIPPLE_BASE = $(or $(BASE),build/signoff/ripple-tt/spec/ripple/tt)
 
 .PHONY: ripple ripple-sweep
 
-# The ripple bench at one corner, outside the sign-off run.
+# The ripple bench at one corner, as the sign-off run has it.
 ripple: setup model
-	signoff sim $(CONFIG) ripple_deck --corner $(or $(CORNER),tt) --out build/signoff/ripple-$(or $(CORNER),tt)
+	signoff sim $(CONFIG) ripple --corner $(or $(CORNER),tt) --out build/signoff/ripple-$(or $(CORNER),tt)
 
 ripple-sweep: setup model
-	$(if $(BASE),,-signoff sim $(CONFIG) ripple_deck --corner tt --out build/signoff/ripple-tt)
+	$(if $(BASE),,-signoff sim $(CONFIG) ripple --corner tt --out build/signoff/ripple-tt)
 	RIPPLE_JOBS=2 $(PYTHON) benches/ripple.py sweep --base $(RIPPLE_BASE) \
 		--folder build/ripple/sweep --out build/ripple/sweep.json
 	$(PYTHON) benches/plot_ripple.py build/ripple/sweep.json doc/plots/ripple_sweep.png

@@ -101,11 +101,12 @@ def logic_points(vdd, high_at_start, change):
 
 def deck(name, env, *, band, sel, icp1, icp2, vctrl, tstop, tmax=TMAX, ref_first=None,
          ref_cycles=0, pfd_release=None, release=RELEASE, tolerances=DEFAULT_TOLERANCES,
-         probes=PROBES, extra="", staged=False, monitor=True):
+         probes=PROBES, extra="", staged=False, monitor=True, left_out=()):
     """Text of the whole transistor deck; it writes name.dat with probes and echoes stop_short_ps.
     A staged deck has its reference train, PFD release and C1 trim as sources parked past the
     stop, for a staged run to set (STAGED SOURCES below). Without monitor the core is the
-    loop-alone core (LOOP-ALONE CORE below)."""
+    loop-alone core (LOOP-ALONE CORE below), and left_out names further instances of it that
+    stay only as their loads."""
     band_bits = code_bits(band, 3, "band")
     sel_bits = code_bits(sel, 2, "sel")
     ia = code_bits(icp1, 6, "icp1")
@@ -139,12 +140,16 @@ def deck(name, env, *, band, sel, icp1, icp2, vctrl, tstop, tmax=TMAX, ref_first
         reference_cards = f"Vref refsrc 0 pwl({reference})"
         pfd_cards = f"Vpfdrst pfdrst_src 0 pwl({_pwl(logic_points(vdd, True, pfd_release))})"
 
+    if monitor and left_out:
+        raise DeckError("instances are left out of the loop-alone core only")
     if monitor:
         core, core_cards = "westrim_core", f".include {ROOT}/spice/westrim_core.sp"
         core_note = "the monitor is parked"
     else:
-        core, core_cards = LOOP_CORE, loop_core(env.netlist)
+        core, core_cards = LOOP_CORE, loop_core(env.netlist, left_out=left_out)
         core_note = "the monitor's internals are left out"
+        if left_out:
+            core_note = f"the monitor's internals and {', '.join(left_out)} are left out"
 
     # C1 keeps its preset charge while the supply rises, so its inner node and vctrl start
     # vdd - vctrl below ground and reach vctrl with the supply.
@@ -469,17 +474,29 @@ def ring_gate_loads(netlist, ring_file=RING_FILE, ring="ring", bias=("vbn", "vbp
     return out
 
 
-def loop_core(netlist, core_file=CORE_FILE):
+def loop_core(netlist, core_file=CORE_FILE, left_out=()):
     """Text of the loop-alone core: westrim_core's ports and cards without the monitor's
-    instances, and the monitor's loads on loop nets."""
+    instances, and the monitor's loads on loop nets; each instance in left_out likewise stays
+    only as its loads."""
     lines = Path(core_file).read_text().splitlines()
     ports, body = subckt(lines, "westrim_core")
     loads = [card for cards_of in monitor_loads(netlist, core_file).values() for card in cards_of]
     header = [f".subckt {LOOP_CORE} " + " ".join(ports[:4])]
     header += ["+ " + " ".join(ports[i:i + 12]) for i in range(4, len(ports), 12)]
-    kept = [card for card in body if card.split()[0] not in MONITOR]
+    kept = [card for card in body if card.split()[0] not in MONITOR + tuple(left_out)]
+    further = []
+    if left_out:
+        overlap = [name for name in left_out if name in MONITOR]
+        if overlap:
+            raise DeckError(f"{', '.join(overlap)} already left out with the monitor")
+        found = block_loads(netlist, tuple(left_out), core_file)
+        silent = [name for name in left_out if name not in found]
+        if silent:
+            raise DeckError(f"{', '.join(silent)} put no load on a loop net; check westrim_core")
+        for name in left_out:
+            further += [f"* {name.upper()} LOADS ON LOOP NETS"] + found[name]
     return "\n".join(["* LOOP-ALONE CORE", "* westrim_core without the monitor's internals."]
-                     + header + kept + ["* MONITOR LOADS ON LOOP NETS"] + loads
+                     + header + kept + ["* MONITOR LOADS ON LOOP NETS"] + loads + further
                      + [f".ends {LOOP_CORE}"])
 
 

@@ -28,7 +28,7 @@ N = loop.N
 RIPPLE_FREQ = 100e6
 RIPPLE_PEAK = 5e-3
 RSUPPLY = 0.5
-WINDOW = 40e-9               # two common periods of ripple and reference
+WINDOW = 20e-9               # one common period of ripple and reference
 OFF_LIMIT = 1e-12            # ripple-off figure above which the window holds the start transient
 JUMP_LIMIT = 0.5e-12
 MIN_EDGES = 16
@@ -37,26 +37,49 @@ MIN_EDGES = 16
 # 200 steps a cycle at 4 GHz, with one retry at the smaller step after a NaN stop. The ring's
 # simulated frequency moves with the maximum step: a restart at 1.25 ps from a state settled at
 # 2 ps ran 2e-4 fast (0.05 ps a period), while one at 2 ps followed the settle within 0.02 ps.
-# The settle therefore runs at this step too, within the loop bench's whole-deck step, and the
-# restarts take the step that the settle ran at.
+# The ring-alone runs that give the control, the settle and the restarts therefore share it.
 RESTART_TMAX = (1.25e-12, 1e-12)
 RETRY_SCALE = 0.8
 # The settle runs locked until the last FLAT_CYCLES phase errors lie within FLAT_SPREAD, and
-# saves there, between LOCKED_MIN and LOCKED_CYCLES locked cycles. A flat phase leaves little
-# of the start transient for the window; the ripple-off check still judges what is left.
-# At ss the ring still drifts 100 ppm after its trims and the phase runs 0.5 ps a cycle at
-# cycle 10, so the bound is long. Six cycles keep a slow swing's turning point from reading flat.
-LOCKED_MIN = 6
-LOCKED_CYCLES = 40
-FLAT_CYCLES = 6
-FLAT_SPREAD = 0.2e-12
+# saves there, between LOCKED_MIN and LOCKED_CYCLES locked cycles. It starts from the ring's own
+# state near lock, so little is left to settle, and the ripple-off check judges what is left.
+LOCKED_MIN = 3
+LOCKED_CYCLES = 8
+FLAT_CYCLES = 3
+FLAT_SPREAD = 0.3e-12
 KV_STEP = 0.01
 SAVE_TAIL = 1.2e-9           # settle run on past the save, for the restart's continuity check
 TAIL_EDGES = 4
 JOBS = int(os.environ.get("RIPPLE_JOBS", "2"))
 
+# RING-ALONE START
+# The oscillator, its bias, C1 and the dividers of westrim_core, with the core's own instance and
+# net names, run alone from an operating point with the ring parked, at the restarts' step. Its
+# saved state starts the whole deck, so that bias, pumps and dividers start settled. The ring's
+# enable is a net of its own here, released after the operating point.
+RING_KEEP = ("xhold", "xbias", "xring", "xd2s", "xdiv2", "xdiv58")
+RING_CORE = "ripple_ring"
+RING_RELEASE = 20e-12
+DIV_RELEASE = 1e-9
+RING_SETTLE = 5e-9           # first pause; bias within 1 % of its end by then at every corner
+MEASURE_SPAN = 2e-9          # clk_out periods for the frequency error, 8 at 4 GHz
+RESIDUAL = loop.RESIDUAL     # frequency error left, as a share
+TRIMS = 2
+TRIM_SETTLE = loop.TRIM_SETTLE
+SAVE_LEAD = 2e-9            # save this long before an fb edge, so the whole deck can align on it
+STATE_NETS = ("vdd", "clk_out", "fb_clk")
+
+# WHOLE-DECK SETTLE
+# lock_det acts on nothing in the loop's analog path in mission mode, so it stays out of the
+# settle and restarts and only its loads on ref_buf, fb_clk, up and dn stay (core_deck.block_loads).
+LEFT_OUT = ("xlock",)
+ALIGN_EDGE = 0.2e-9          # one short reference pulse while the PFD is in reset, for refbuf's delay
+ALIGN_WIDTH = 0.3e-9
+RELEASE_ROOM = 0.1e-9
+
 PROBES = ["ref_buf", "fb_clk", "clk_out", "xtop.vctrl", "xtop.vbp", "vdd", "i(vdd)"]
 SETTLE_PROBES = core_deck.PROBES + ["xtop.vbn"]
+RING_PROBES = ["clk_out", "fb_clk", "xtop.vctrl", "xtop.vbp", "xtop.vbn"]
 # Sources of the staged deck that the restart replaces, each by its continued value.
 RESTART_CARDS = ("vdd", "vref", "vref_train", "vrun", "vpump", "vdivrst", "vpfdrst",
                  "vpfd_release", "itrim")
@@ -170,12 +193,6 @@ def with_cards(text, replaced):
     return "\n".join(lines) + "\n"
 
 
-def settle_circuit(circuit, vdd):
-    """The staged circuit with the supply behind RSUPPLY, as the restarts have it."""
-    supply = core_deck._pwl([(0.0, 0.0), (core_deck.RAMP, vdd)])
-    return with_cards(circuit, {"vdd": f"Vdd vsupply 0 pwl({supply})\nRsupply vsupply vdd {RSUPPLY:g}"})
-
-
 def restart_deck(name, circuit, state, vdd, edge, peak, freq, stop, tmax):
     """A restart of the settled deck: every node from the save, every source at its continued
     value, the supply at DC (peak 0) or with ripple."""
@@ -211,40 +228,236 @@ def restart_deck(name, circuit, state, vdd, edge, peak, freq, stop, tmax):
 # START
 
 def oscillator_start(env):
-    """Band, lock control (vdd - vctrl) and Kv at 4.0 GHz from the oscillator bench's runs."""
-    osc = vco.Oscillator()
-    table = kick.band_table(osc)
+    """Band, lock control (vdd - vctrl) and Kv at 4.0 GHz: the band and a first control from the
+    oscillator bench's runs at its own step, then three runs at the restarts' step."""
+    coarse = vco.Oscillator()
+    table = kick.band_table(coarse)
     target = N * FREF
-    band, dv, f_op, _, _ = vco.operating_point(osc, target / 1e9, table)
-    points = [(dv, f_op)]
-    for label, delta in (("lo", -KV_STEP), ("hi", KV_STEP)):
-        f, _, _ = osc.frequency(f"kv{N}_{label}", dv + delta, band, f_guess=f_op)
+    band, dv, f_op, _, _ = vco.operating_point(coarse, target / 1e9, table)
+    fine = vco.Oscillator(max_step=RESTART_TMAX[0])
+    points = []
+    for label, delta in (("mid", 0.0), ("lo", -KV_STEP), ("hi", KV_STEP)):
+        f, _, _ = fine.frequency(f"kv{N}_{label}", dv + delta, band, f_guess=f_op)
         points.append((dv + delta, f))
+    steps = set(fine.steps.values())
+    if steps != {RESTART_TMAX[0]}:
+        raise BenchError(f"the ring-alone runs took steps {sorted(steps)}, not {RESTART_TMAX[0]:.3g} s")
     kv, kv2, f_centre = fitting.quadratic_gain([p[0] for p in points], [p[1] for p in points], dv)
     vc_lock = fitting.lock_control(dv, f_centre, kv, kv2, target)
     return {"band": int(band), "vc_lock": float(vc_lock), "kv": float(kv),
-            "f_lock": float(f_centre + kv * (vc_lock - dv) + kv2 * (vc_lock - dv) ** 2)}
+            "coarse_ghz": float(f_op / 1e9), "runs": coarse.runs + fine.runs}
 
 
-class Start:
-    def __init__(self, band, kv):
-        self.band = band
-        self.kv = kv
+# RING-ALONE RUN
+
+def core_nets(env, band):
+    """westrim_core's ports and the top-level nets that the whole deck ties them to."""
+    icp1, icp2 = loop.pump_codes()
+    text = core_deck.deck("nets", env, band=band, sel=loop.SEL, icp1=icp1, icp2=icp2,
+                          vctrl=0.5 * env.vdd, tstop=1e-9, monitor=False, left_out=LEFT_OUT)
+    words = []
+    for line in text.splitlines():
+        if line.startswith("xtop "):
+            words = line.split()[1:]
+        elif words and line.startswith("+"):
+            words += line[1:].split()
+        elif words:
+            break
+    ports, _ = core_deck.subckt(core_deck.CORE_FILE.read_text().splitlines(), "westrim_core")
+    if len(words) != len(ports) + 1:
+        raise BenchError(f"the whole deck ties {len(words) - 1} nets to {len(ports)} ports")
+    return dict(zip(ports, words[:-1]))
+
+
+def ring_core():
+    """Ports and cards of the ring-alone core: westrim_core's oscillator, bias, C1 and divider
+    instances as they stand there, the ring's enable on ring_run."""
+    ports, body = core_deck.subckt(core_deck.CORE_FILE.read_text().splitlines(), "westrim_core")
+    kept = {card.split()[0]: card for card in body if card.split()[0] in RING_KEEP}
+    missing = [name for name in RING_KEEP if name not in kept]
+    if missing:
+        raise BenchError(f"westrim_core lacks {', '.join(missing)}")
+    cards = []
+    for name in RING_KEEP:
+        words = kept[name].split()
+        if name == "xring":
+            nets = core_deck.card_nets(kept[name])
+            if nets.count("run") != 1:
+                raise BenchError("the ring has no single run net")
+            index = 1 + nets.index("run")
+            words[index] = "ring_run"
+        cards.append(" ".join(words))
+    used = {net for card in cards for net in core_deck.card_nets(card)}
+    return [port for port in ports if port in used], cards
+
+
+def ring_deck(name, env, band, vpre, stop, tmax):
+    """Staged ring-alone deck from an operating point with the ring parked and C1 at vpre."""
+    nets = core_nets(env, band)
+    ports, cards = ring_core()
+    vdd = env.vdd
+    ramp = core_deck.EDGE / 0.8
+    options = " ".join(f"{key}={value:g}" for key, value in loop.TOLERANCES.items())
+    ring_src = core_deck._pwl([(0.0, 0.0), (RING_RELEASE, 0.0), (RING_RELEASE + ramp, vdd)])
+    divrst_src = core_deck._pwl([(0.0, vdd), (DIV_RELEASE, vdd), (DIV_RELEASE + ramp, 0.0)])
+    instance = " ".join(nets[port] for port in ports)
+    text = f"""westrim ripple ring-alone {name}
+.include {env.header}
+.include {env.netlist}
+.include {ROOT}/spice/ring.sp
+
+* RING-ALONE CORE
+.subckt {RING_CORE} {' '.join(ports)} ring_run
+{chr(10).join(cards)}
+.ends {RING_CORE}
+
+* SUPPLY
+* An ideal supply at the corner's value. The whole deck starts with vdd held there and then
+* drops through its 0.5 ohm, while C1 holds vdd - vctrl.
+Vdd vdd 0 {vdd:g}
+
+* ENABLES AND DIVIDER RESET
+Vrun run_src 0 {vdd:g}
+Rrun run_src run {core_deck.RLOGIC:g}
+Crun run 0 {core_deck.CLOGIC:g}
+Vring ring_src 0 pwl({ring_src})
+Rring ring_src ring_run {core_deck.RLOGIC:g}
+Cring ring_run 0 {core_deck.CLOGIC:g}
+Vdivrst divrst_src 0 pwl({divrst_src})
+Rdivrst divrst_src div_rst {core_deck.RLOGIC:g}
+Cdivrst div_rst 0 {core_deck.CLOGIC:g}
+Itrim 0 xtop.vctrl {core_deck.trim_pulse(0.0, core_deck.PARKED)}
+
+* CORE
+xtop {instance} ring_run {RING_CORE}
+Cload clk_out 0 {core_deck.CLOAD:g}
+
+.ic v(xtop.xhold.inner)={vpre:.9f} v(xtop.vctrl)={vpre:.9f}
+.options method=trap {options}
+.control
+tran {min(tmax, 1e-12):.4e} {stop:.6e} 0 {tmax:.4e}
+.endc
+.end
+"""
+    return text
+
+
+def ring_alone(env, start, c1, tmax):
+    """Ring-alone run at the lock control: trimmed until its clk_out frequency error is within
+    RESIDUAL, then saved SAVE_LEAD before an fb edge and run on past that edge."""
+    target = N * FREF
+    state = {"trims": [], "errors": []}
+
+    def plan(data):
+        now = float(data["time"][-1])
+        if "save" in state:
+            state.update(pause=now, probed={probe: float(data[probe][-1]) for probe in RING_PROBES
+                                            if probe.startswith("xtop.")})
+            return [f"wrnodev {state['nodes']}"], state["fb_next"] + 0.5e-9, True
+        t = data["time"]
+        clk = measure.crossings(t, data["clk_out"], 0.5 * env.vdd, "rise")
+        clk = clk[clk > now - MEASURE_SPAN]
+        if clk.size < 4:
+            raise BenchError(f"ring-alone run: {clk.size} clk_out edges before {now:.4e} s")
+        f = measure.frequency(clk)
+        error = f / target - 1
+        state["errors"].append(error)
+
+        # trim C1
+        if abs(error) > RESIDUAL and len(state["trims"]) < TRIMS:
+            dv = loop.trim_voltage(error, start["kv"])
+            at = now + 0.05e-9
+            state["trims"].append((at, dv))
+            stop = at + core_deck.TRIM_WIDTH + TRIM_SETTLE + MEASURE_SPAN
+            current = c1 * dv / core_deck.TRIM_WIDTH
+            return [core_deck.alter_line("itrim", core_deck.trim_pulse(current, at))], stop, False
+
+        # save before an fb edge
+        fb = measure.crossings(t, data["fb_clk"], 0.5 * env.vdd, "rise")
+        fb = fb[fb > DIV_RELEASE]
+        if fb.size < 1:
+            raise BenchError(f"ring-alone run: no fb edge after the divider's release by {now:.4e} s")
+        period = N / f
+        following = fb[-1] + period
+        while following - SAVE_LEAD < now + 0.05e-9:
+            following += period
+        state.update(save=following - SAVE_LEAD, fb_next=following, f=f, fb_period=period)
+        return [], state["save"], False
+
+    bound = (RING_SETTLE + TRIMS * (0.05e-9 + core_deck.TRIM_WIDTH + TRIM_SETTLE + MEASURE_SPAN)
+             + PERIOD + 1e-9)
+    name = "ring"
+    state["nodes"] = f"{name}_nodes.ic"
+    text = ring_deck(name, env, start["band"], env.vdd - start["vc_lock"], bound, tmax)
+    circuit, tran = core_deck.split_control(text)
+    data = spice_run.staged(env.workdir, name, circuit, tran, RING_PROBES, RING_SETTLE, plan)
+    t = data["time"]
+    pause = state["pause"]
+    fb = measure.crossings(t, data["fb_clk"], 0.5 * env.vdd, "rise")
+    fb = fb[fb > pause]
+    if fb.size != 1 or abs(fb[0] - state["fb_next"]) > 0.05 * state["fb_period"]:
+        raise BenchError(f"ring-alone run: fb edges {fb} after the save, one expected near "
+                         f"{state['fb_next']:.4e} s")
+    time, nodes = read_nodes(env.workdir / state["nodes"])
+    if abs(time - pause) > 1e-5 * pause:
+        raise BenchError(f"ring-alone state recorded at {time:.6e} s, not at the save {pause:.9e} s")
+    kept = {node: value for node, value in nodes.items()
+            if node.startswith("xtop.") or node in STATE_NETS}
+    missing = [net for net in STATE_NETS if net not in kept]
+    if missing:
+        raise BenchError(f"ring-alone state lacks {', '.join(missing)}")
+    # wrnodev writes six digits, so the bias and C1 nodes take the run's own values.
+    for probe, value in state["probed"].items():
+        if probe not in kept:
+            raise BenchError(f"ring-alone state lacks {probe}")
+        kept[probe] = value
+    seconds, points = loop.run_cost(env.workdir / f"{name}.log")
+    return {"state": kept, "fb_first": float(fb[0] - pause), "fb_period": state["fb_period"],
+            "errors": state["errors"], "trims": state["trims"], "pause": pause, "points": points,
+            "elapsed": seconds}
 
 
 # SETTLE
 
-def settle(env, start, c1):
-    """Staged run of the loop-alone deck: free, trimmed, aligned with no step, locked until its
-    phase is flat, then saved. The monitor idles in mission mode, so its internals are left
-    out and its input loads kept, as in the loop bench's ten-cycle run."""
-    item = Start(start["band"], start["kv"])
-    vctrl = env.vdd - start["vc_lock"]
-    state = {}
+def settle_deck(name, env, start, ring, tmax, stop):
+    """Staged whole loop-alone deck from the ring-alone state: supply behind RSUPPLY, enables on,
+    dividers running, PFD in reset, one short reference pulse for refbuf's delay, and the
+    reference train and PFD release parked for the plan to set."""
+    icp1, icp2 = loop.pump_codes()
+    vdd = env.vdd
+    text = core_deck.deck(name, env, band=start["band"], sel=loop.SEL, icp1=icp1, icp2=icp2,
+                          vctrl=vdd - start["vc_lock"], tstop=stop, tmax=tmax,
+                          tolerances=loop.TOLERANCES, probes=SETTLE_PROBES, staged=True,
+                          monitor=False, left_out=LEFT_OUT)
+    circuit, tran = core_deck.split_control(text)
+    words = tran.split()
+    if words[-1].lower() != "uic":
+        raise BenchError(f"settle: tran line {tran!r} does not start from zero")
+    ramp = core_deck.EDGE / 0.8
+    align = core_deck._pwl([(0.0, 0.0), (ALIGN_EDGE - 0.5 * ramp, 0.0), (ALIGN_EDGE + 0.5 * ramp, vdd),
+                            (ALIGN_EDGE + ALIGN_WIDTH - 0.5 * ramp, vdd),
+                            (ALIGN_EDGE + ALIGN_WIDTH + 0.5 * ramp, 0.0)])
+    circuit = with_cards(circuit, {
+        "vdd": f"Vdd vsupply 0 {vdd:g}\nRsupply vsupply vdd {RSUPPLY:g}",
+        "vref": f"Vref refsrc refmid pwl({align})",
+        "vrun": f"Vrun run_src 0 {vdd:g}",
+        "vpump": f"Vpump pump_src 0 {vdd:g}",
+        "vdivrst": "Vdivrst divrst_src 0 0",
+        "vpfdrst": f"Vpfdrst pfdrst_src pfdrst_mid {vdd:g}",
+    })
+    lines = [line for line in circuit.splitlines()
+             if not line.lower().startswith(".ic ") and line.strip().lower() != ".end"]
+    # Every node of the ring-alone run's save is held at the operating point, which solves the
+    # pumps, PFD and refbuf around them; the run then goes on from there.
+    circuit = "\n".join(lines + ic_lines(ring["state"]) + [".end"]) + "\n"
+    return circuit, " ".join(words[:-1])
 
-    def fb_edges(data, after):
-        fb = measure.crossings(data["time"], data["fb_clk"], 0.5 * env.vdd, "rise")
-        return fb[fb > after]
+
+def settle(env, start, ring):
+    """Whole loop-alone deck from the ring-alone state: refbuf's delay from one pulse, the
+    reference placed on the fb edge foreseen from the ring-alone run with no step, then locked
+    until the phase is flat, and saved."""
+    state = {}
 
     def plan(data):
         now = float(data["time"][-1])
@@ -264,52 +477,39 @@ def settle(env, start, c1):
             state["probed"] = {probe: float(data[probe][-1]) for probe in SETTLE_PROBES
                                if not probe.startswith(("@", "i("))}
             return [f"wrnodev {state['nodes']}"], now + SAVE_TAIL, True
-        if state["refbuf_delay"] is None:
-            buffered = measure.crossings(data["time"], data["ref_buf"], 0.5 * env.vdd, "rise")
-            if buffered.size < 1 or not 0 < buffered[0] - loop.ALIGN_REF < 0.2e-9:
-                raise BenchError("settle: no reference edge through refbuf")
-            state["refbuf_delay"] = buffered[0] - loop.ALIGN_REF
-        settled = (state["trims"][-1][0] + core_deck.TRIM_WIDTH + loop.TRIM_SETTLE
-                   if state["trims"] else loop.FREE_SETTLE)
-        edges = fb_edges(data, settled)
-        if edges.size < loop.MEASURED_PERIODS + 1:
-            raise BenchError(f"settle: {edges.size} fb edges after {settled:.4e} s")
-        edges = edges[-(loop.MEASURED_PERIODS + 1):]
-        period, error = loop.frequency_error(edges)
-        state["errors"].append(error)
 
-        # trim C1
-        if abs(error) > loop.RESIDUAL and len(state["trims"]) < loop.TRIMS:
-            dv = loop.trim_voltage(error, item.kv)
-            at = now + 0.1e-9
-            state["trims"].append((at, dv))
-            current = c1 * dv / core_deck.TRIM_WIDTH
-            stop = at + core_deck.TRIM_WIDTH + loop.TRIM_SETTLE + (loop.MEASURED_PERIODS + 1.2) * PERIOD
-            return [core_deck.alter_line("itrim", core_deck.trim_pulse(current, at))], stop, False
-
-        # align with no step, then run locked
-        first_fb = loop.first_compared_edge(edges[-1], period, now, state["refbuf_delay"])
-        ref_first = first_fb - state["refbuf_delay"]
-        pfd_release = ref_first - 0.5 * PERIOD
-        state.update(first_fb=first_fb, ref_first=ref_first, pfd_release=pfd_release)
+        # refbuf's delay, then the reference on a foreseen fb edge
+        buffered = measure.crossings(data["time"], data["ref_buf"], 0.5 * env.vdd, "rise")
+        if buffered.size != 1 or not 0 < buffered[0] - ALIGN_EDGE < 0.2e-9:
+            raise BenchError("settle: no single reference edge through refbuf")
+        delay = buffered[0] - ALIGN_EDGE
+        # The PFD leaves reset after the fb edge before, and well before the first reference edge.
+        ramp = core_deck.EDGE / 0.8
+        first_fb = ring["fb_first"]
+        while True:
+            ref_first = first_fb - delay
+            pfd_release = max(now + RELEASE_ROOM, ref_first - 0.5 * PERIOD,
+                              first_fb - ring["fb_period"] + 0.25 * PERIOD)
+            if (ref_first > ALIGN_EDGE + ALIGN_WIDTH + 2 * ramp
+                    and pfd_release <= ref_first - 0.25 * PERIOD):
+                break
+            first_fb += ring["fb_period"]
+        state.update(refbuf_delay=delay, first_fb=first_fb, ref_first=ref_first,
+                     pfd_release=pfd_release)
         commands = [core_deck.alter_line("vref_train", core_deck.train_pulse(env.vdd, ref_first)),
                     core_deck.alter_line("vpfd_release", core_deck.release_pulse(env.vdd, pfd_release))]
         return commands, ref_first + (LOCKED_MIN + 0.75) * PERIOD, False
 
-    bound = (loop.FREE_UNTIL + loop.TRIMS * (core_deck.TRIM_WIDTH + loop.TRIM_SETTLE
-                                             + (loop.MEASURED_PERIODS + 2.5) * PERIOD)
-             + (LOCKED_CYCLES + 3) * PERIOD + SAVE_TAIL)
-    steps = tuple(min(whole, restart) for whole, restart in zip(loop.whole_tmax(env), RESTART_TMAX))
+    first_stop = ALIGN_EDGE + ALIGN_WIDTH
+    bound = (first_stop + ring["fb_first"] + 2 * ring["fb_period"] + (LOCKED_CYCLES + 2) * PERIOD
+             + SAVE_TAIL)
+    steps = RESTART_TMAX
     for attempt, (name, tmax) in enumerate(zip(("settle", "settle_retry"), steps)):
         state.clear()
-        state.update(trims=[], errors=[], spreads=[], refbuf_delay=None, nodes=f"{name}_nodes.ic")
-        text = loop.whole_deck(name, env, item, vctrl, bound, loop.ALIGN_REF, 1, None, tmax=tmax,
-                               staged=True, monitor=False)
-        circuit, tran = core_deck.split_control(text)
-        circuit = settle_circuit(circuit, env.vdd)
+        state.update(spreads=[], nodes=f"{name}_nodes.ic")
+        circuit, tran = settle_deck(name, env, start, ring, tmax, bound)
         try:
-            data = spice_run.staged(env.workdir, name, circuit, tran, SETTLE_PROBES,
-                                    loop.FREE_UNTIL, plan)
+            data = spice_run.staged(env.workdir, name, circuit, tran, SETTLE_PROBES, first_stop, plan)
             break
         except spice_run.StepError as err:
             if attempt:
@@ -410,24 +610,39 @@ def run_pair(env, circuit, state, origin, ref_first, step, points):
 def main():
     begin = spice_run.cpu_seconds()
     env = spice_run.environment()
-
-    # START FROM THE OSCILLATOR RUNS
-    start = oscillator_start(env)
     c1 = fitting.C1 * env.cscale
+
+    # START FROM THE RING ALONE
+    start = oscillator_start(env)
     cpu_start = spice_run.cpu_seconds() - begin
     print(f"band = {start['band']}")
     print(f"preset_vctrl_v = {env.vdd - start['vc_lock']:.5f}")
     print(f"kv_ghz_per_v = {start['kv'] / 1e9:.3f}")
+    before = spice_run.cpu_seconds()
+    ring = ring_alone(env, start, c1, RESTART_TMAX[0])
+    cpu_ring = spice_run.cpu_seconds() - before
 
     # SETTLE WITH RIPPLE OFF
     before = spice_run.cpu_seconds()
-    settled = settle(env, start, c1)
-    record = {key: settled[key] for key in ("name", "nodes", "tmax", "end", "pause", "probed", "ref_first",
-                                             "pfd_release", "errors", "trims", "spreads",
-                                             "locked_cycles", "flat")}
-    record.update(corner=env.corner, cpu_start_s=cpu_start, cpu_settle_s=spice_run.cpu_seconds() - before)
+    settled = settle(env, start, ring)
+    record = {key: settled[key] for key in ("name", "nodes", "tmax", "end", "pause", "probed",
+                                             "ref_first", "pfd_release", "first_fb", "refbuf_delay",
+                                             "spreads", "locked_cycles", "flat")}
+    record.update(corner=env.corner, cpu_start_s=cpu_start, cpu_ring_s=cpu_ring,
+                  cpu_settle_s=spice_run.cpu_seconds() - before,
+                  ring={key: ring[key] for key in ("fb_first", "fb_period", "errors", "trims", "pause",
+                                                   "points")})
     (env.workdir / "settle.json").write_text(json.dumps(record, indent=1) + "\n")
     finish(env, begin)
+
+
+def points_run(folder):
+    """Accepted time points of every ngspice run in folder with a rusage report."""
+    total = 0
+    for log in sorted(Path(folder).glob("*.log")):
+        if "Accepted timepoints" in log.read_text(errors="replace"):
+            total += loop.run_cost(log)[1]
+    return total
 
 
 def finish(env, begin):
@@ -439,16 +654,22 @@ def finish(env, begin):
     t = data["time"]
     if t[-1] < settled["pause"]:
         raise BenchError(f"settle stopped at {t[-1]:.4e} s before its save at {settled['pause']:.4e} s")
-    for index, error in enumerate(settled["errors"]):
-        print(f"settle_free_error_{index}_pct = {error * 100:.4f}")
-    for index, (_, dv) in enumerate(settled["trims"]):
-        print(f"settle_trim_{index}_mv = {dv * 1e3:.4f}")
+    ring = settled["ring"]
+    for index, error in enumerate(ring["errors"]):
+        print(f"ring_error_{index}_ppm = {error * 1e6:.2f}")
+    for index, (_, dv) in enumerate(ring["trims"]):
+        print(f"ring_trim_{index}_mv = {dv * 1e3:.4f}")
+    print(f"ring_end_ns = {ring['pause'] * 1e9:.4f}")
+    print(f"ring_points = {ring['points']}")
     ref = measure.crossings(t, data["ref_buf"], 0.5 * env.vdd, "rise")
     fb = measure.crossings(t, data["fb_clk"], 0.5 * env.vdd, "rise")
     ref = ref[(ref > settled["pfd_release"]) & (ref < settled["end"] - 0.5 * PERIOD)]
     locked = measure.phase_errors(ref, fb)
     np.savetxt(env.workdir / "settle_cycles.txt", np.column_stack([ref, locked]),
                header="ref_edge_s phase_error_s (settle, loop-alone transistor deck, ripple off)")
+    first = fb[fb > settled["pfd_release"]]
+    print(f"settle_fb_foreseen_ps = {(first[0] - settled['first_fb']) * 1e12:.3f}")
+    print(f"refbuf_delay_ps = {settled['refbuf_delay'] * 1e12:.2f}")
     print(f"settle_first_error_ps = {locked[0] * 1e12:.3f}")
     print(f"settle_last_error_ps = {locked[-1] * 1e12:.3f}")
     print(f"settle_locked_cycles = {settled['locked_cycles']}")
@@ -459,6 +680,7 @@ def finish(env, begin):
     print(f"settle_vctrl_v = {settled['probed']['xtop.vctrl']:.9f}")
     print(f"settle_points = {settle_points}")
     print(f"cpu_start_s = {settled['cpu_start_s']:.0f}")
+    print(f"cpu_ring_s = {settled['cpu_ring_s']:.0f}")
     print(f"cpu_settle_s = {settled['cpu_settle_s']:.0f}")
 
     # SAVE EVERY NODE
@@ -491,8 +713,8 @@ def finish(env, begin):
                    header=f"edge_s tie_s (clk_out rising, ripple {label}, least-squares line)")
 
     print(f"dj_pp_ps = {on['dj_pp'] * 1e12:.3f}")
-    print("dj_pp_ps: loop-alone transistor deck (monitor idle, its input loads kept), "
-          "5 mV peak at 100 MHz through 0.5 ohm, 40 ns")
+    print("dj_pp_ps: loop-alone transistor deck (monitor idle and lock_det out, their input loads "
+          f"kept), 5 mV peak at 100 MHz through 0.5 ohm, {WINDOW * 1e9:g} ns")
     print(f"dj_pp_off_ps = {off['dj_pp'] * 1e12:.3f}")
     print(f"edges_on = {on['edges'].size}")
     print(f"supply_current_ma = {on['current'] * 1e3:.4f}")
@@ -504,15 +726,22 @@ def finish(env, begin):
         print(f"phase_error_{label}_pp_ps = {np.ptp(errors) * 1e12:.3f}")
     print(f"restart_jump_ps = {jump * 1e12:.3f}")
     print(f"restart_mean_jump_ps = {mean_jump * 1e12:.3f}")
+    restart_points = 0
     for label in ("on", "off"):
         run = runs[f"ripple_{label}"]
+        restart_points += run["points"]
         print(f"step_{label}_ps = {run['tmax'] * 1e12:g}")
         print(f"points_{label} = {run['points']}")
         print(f"elapsed_{label}_s = {run['elapsed']:.0f}")
     print(f"cpu_restarts_s = {cpu_restarts:.0f}")
+    print(f"cpu_restarts_per_point_ms = {cpu_restarts / restart_points * 1e3:.2f}")
     if spice_run.RETRIES:
         print(f"ripple bench: retries {', '.join(spice_run.RETRIES)}", file=sys.stderr)
-    print(f"cpu_s = {spice_run.cpu_seconds() - begin:.0f}")
+    cpu = spice_run.cpu_seconds() - begin
+    points = points_run(env.workdir)
+    print(f"points_all = {points}")
+    print(f"cpu_per_point_ms = {cpu / points * 1e3:.2f}")
+    print(f"cpu_s = {cpu:.0f}")
 
     if off["dj_pp"] >= OFF_LIMIT:
         raise BenchError(f"the ripple-off run moves {off['dj_pp'] * 1e12:.3f} ps peak-to-peak, "
