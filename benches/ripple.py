@@ -63,6 +63,7 @@ RING_RELEASE = 20e-12
 DIV_RELEASE = 1e-9
 RING_SETTLE = 5e-9           # first pause; bias within 1 % of its end by then at every corner
 MEASURE_SPAN = 2e-9          # clk_out periods for the frequency error, 8 at 4 GHz
+STEADY_COUNT = 4             # errors measured at most before a trim or the save
 RESIDUAL = loop.RESIDUAL     # frequency error left, as a share
 TRIMS = 2
 TRIM_SETTLE = loop.TRIM_SETTLE
@@ -134,6 +135,73 @@ def restart_jump(continued_edges, restart_edges, restart_origin):
             raise measure.MeasureError(f"settle edge at {edge:.4e} s has no restart edge")
         moves.append(nearest - edge)
     return float(np.max(np.abs(moves))), float(np.mean(moves))
+
+
+def span_error(clk_edges, now, target, span=MEASURE_SPAN):
+    """Frequency over the clk_out edges of the last span before now, and its error as a share."""
+    clk = np.asarray(clk_edges, dtype=float)
+    if clk.ndim != 1 or not np.all(np.isfinite(clk)):
+        raise measure.MeasureError("clk_out edges are not a finite sequence")
+    clk = clk[(clk > now - span) & (clk <= now)]
+    if clk.size < 4:
+        raise measure.MeasureError(f"{clk.size} clk_out edges in the {span:.3g} s before {now:.4e} s")
+    f = measure.frequency(clk)
+    return f, f / target - 1
+
+
+def ring_steady(errors, count=STEADY_COUNT, residual=RESIDUAL):
+    """Whether the last two frequency errors agree within residual; after count errors the
+    run goes on regardless, and the ripple-off check judges what is left."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("frequency errors are missing or not finite")
+    if errors.size >= count:
+        return True
+    return errors.size >= 2 and abs(errors[-1] - errors[-2]) < residual
+
+
+def save_point(fb_edges, period, now, lead=SAVE_LEAD):
+    """Save time, lead before the first fb edge foreseen from the last one at period that leaves
+    it after now, and that edge."""
+    fb = np.asarray(fb_edges, dtype=float)
+    if fb.ndim != 1 or fb.size < 1 or not np.all(np.isfinite(fb)):
+        raise measure.MeasureError("no fb edge to foresee the next from")
+    if not period > 0:
+        raise measure.MeasureError(f"fb period {period} is not positive")
+    following = fb[-1] + period
+    while following - lead < now + 0.05e-9:
+        following += period
+    return following - lead, following
+
+
+def start_state(nodes, probed):
+    """The ring-alone save that starts the whole deck: every node inside the core and the nets in
+    STATE_NETS, with the probed nodes at the run's own ten digits (wrnodev writes six)."""
+    kept = {node: value for node, value in nodes.items()
+            if node.startswith("xtop.") or node in STATE_NETS}
+    missing = [net for net in STATE_NETS + tuple(probed) if net not in kept]
+    if missing:
+        raise measure.MeasureError(f"ring-alone state lacks {', '.join(missing)}")
+    for probe, value in probed.items():
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"probed node {probe} is not finite")
+        kept[probe] = value
+    return kept
+
+
+def placement(fb_first, fb_period, delay, now, earliest):
+    """First fb edge to align on, its reference edge and the PFD release: the release comes after
+    now, after the fb edge before and a quarter cycle before the reference edge, which comes
+    after earliest."""
+    if not fb_period > 0 or not 0 < delay < PERIOD:
+        raise measure.MeasureError(f"fb period {fb_period} or refbuf delay {delay} out of range")
+    first = fb_first
+    while True:
+        ref_first = first - delay
+        release = max(now + RELEASE_ROOM, ref_first - 0.5 * PERIOD, first - fb_period + 0.25 * PERIOD)
+        if ref_first > earliest and release <= ref_first - 0.25 * PERIOD:
+            return first, ref_first, release
+        first += fb_period
 
 
 def common_period(freq):
@@ -343,10 +411,11 @@ tran {min(tmax, 1e-12):.4e} {stop:.6e} 0 {tmax:.4e}
 
 
 def ring_alone(env, start, c1, tmax):
-    """Ring-alone run at the lock control: trimmed until its clk_out frequency error is within
-    RESIDUAL, then saved SAVE_LEAD before an fb edge and run on past that edge."""
+    """Ring-alone run at the lock control: measured until two successive clk_out frequency errors
+    agree within RESIDUAL, trimmed while the error exceeds it, then saved SAVE_LEAD before an fb
+    edge and run on past that edge."""
     target = N * FREF
-    state = {"trims": [], "errors": []}
+    state = {"trims": [], "errors": [], "since": []}
 
     def plan(data):
         now = float(data["time"][-1])
@@ -356,36 +425,31 @@ def ring_alone(env, start, c1, tmax):
             return [f"wrnodev {state['nodes']}"], state["fb_next"] + 0.5e-9, True
         t = data["time"]
         clk = measure.crossings(t, data["clk_out"], 0.5 * env.vdd, "rise")
-        clk = clk[clk > now - MEASURE_SPAN]
-        if clk.size < 4:
-            raise BenchError(f"ring-alone run: {clk.size} clk_out edges before {now:.4e} s")
-        f = measure.frequency(clk)
-        error = f / target - 1
+        f, error = span_error(clk, now, target)
         state["errors"].append(error)
+        state["since"].append(error)
+        if not ring_steady(state["since"]):
+            return [], now + MEASURE_SPAN, False
 
         # trim C1
         if abs(error) > RESIDUAL and len(state["trims"]) < TRIMS:
             dv = loop.trim_voltage(error, start["kv"])
             at = now + 0.05e-9
             state["trims"].append((at, dv))
-            stop = at + core_deck.TRIM_WIDTH + TRIM_SETTLE + MEASURE_SPAN
+            state["since"] = []
             current = c1 * dv / core_deck.TRIM_WIDTH
+            stop = at + core_deck.TRIM_WIDTH + TRIM_SETTLE
             return [core_deck.alter_line("itrim", core_deck.trim_pulse(current, at))], stop, False
 
         # save before an fb edge
         fb = measure.crossings(t, data["fb_clk"], 0.5 * env.vdd, "rise")
-        fb = fb[fb > DIV_RELEASE]
-        if fb.size < 1:
-            raise BenchError(f"ring-alone run: no fb edge after the divider's release by {now:.4e} s")
-        period = N / f
-        following = fb[-1] + period
-        while following - SAVE_LEAD < now + 0.05e-9:
-            following += period
-        state.update(save=following - SAVE_LEAD, fb_next=following, f=f, fb_period=period)
-        return [], state["save"], False
+        save, following = save_point(fb[fb > DIV_RELEASE], N / f, now)
+        state.update(save=save, fb_next=following, f=f, fb_period=N / f)
+        return [], save, False
 
-    bound = (RING_SETTLE + TRIMS * (0.05e-9 + core_deck.TRIM_WIDTH + TRIM_SETTLE + MEASURE_SPAN)
-             + PERIOD + 1e-9)
+    # Each stage is bounded by count, so the stop only has to lie past the last of them.
+    bound = (RING_SETTLE + (TRIMS + 1) * (core_deck.TRIM_WIDTH + TRIM_SETTLE
+                                           + STEADY_COUNT * MEASURE_SPAN) + 2 * PERIOD)
     name = "ring"
     state["nodes"] = f"{name}_nodes.ic"
     text = ring_deck(name, env, start["band"], env.vdd - start["vc_lock"], bound, tmax)
@@ -401,16 +465,7 @@ def ring_alone(env, start, c1, tmax):
     time, nodes = read_nodes(env.workdir / state["nodes"])
     if abs(time - pause) > 1e-5 * pause:
         raise BenchError(f"ring-alone state recorded at {time:.6e} s, not at the save {pause:.9e} s")
-    kept = {node: value for node, value in nodes.items()
-            if node.startswith("xtop.") or node in STATE_NETS}
-    missing = [net for net in STATE_NETS if net not in kept]
-    if missing:
-        raise BenchError(f"ring-alone state lacks {', '.join(missing)}")
-    # wrnodev writes six digits, so the bias and C1 nodes take the run's own values.
-    for probe, value in state["probed"].items():
-        if probe not in kept:
-            raise BenchError(f"ring-alone state lacks {probe}")
-        kept[probe] = value
+    kept = start_state(nodes, state["probed"])
     seconds, points = loop.run_cost(env.workdir / f"{name}.log")
     return {"state": kept, "fb_first": float(fb[0] - pause), "fb_period": state["fb_period"],
             "errors": state["errors"], "trims": state["trims"], "pause": pause, "points": points,
@@ -485,15 +540,8 @@ def settle(env, start, ring):
         delay = buffered[0] - ALIGN_EDGE
         # The PFD leaves reset after the fb edge before, and well before the first reference edge.
         ramp = core_deck.EDGE / 0.8
-        first_fb = ring["fb_first"]
-        while True:
-            ref_first = first_fb - delay
-            pfd_release = max(now + RELEASE_ROOM, ref_first - 0.5 * PERIOD,
-                              first_fb - ring["fb_period"] + 0.25 * PERIOD)
-            if (ref_first > ALIGN_EDGE + ALIGN_WIDTH + 2 * ramp
-                    and pfd_release <= ref_first - 0.25 * PERIOD):
-                break
-            first_fb += ring["fb_period"]
+        first_fb, ref_first, pfd_release = placement(ring["fb_first"], ring["fb_period"], delay, now,
+                                                     ALIGN_EDGE + ALIGN_WIDTH + 2 * ramp)
         state.update(refbuf_delay=delay, first_fb=first_fb, ref_first=ref_first,
                      pfd_release=pfd_release)
         commands = [core_deck.alter_line("vref_train", core_deck.train_pulse(env.vdd, ref_first)),
@@ -642,6 +690,8 @@ def points_run(folder):
     for log in sorted(Path(folder).glob("*.log")):
         if "Accepted timepoints" in log.read_text(errors="replace"):
             total += loop.run_cost(log)[1]
+    if total == 0:
+        raise BenchError(f"{folder}: no ngspice run with a rusage report")
     return total
 
 

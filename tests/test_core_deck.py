@@ -563,3 +563,27 @@ def test_second_pass_gate_held_on_is_refused(tmp_path):
 def test_loaded_block_missing_from_the_core_is_refused(tmp_path):
     with pytest.raises(DeckError, match="xlock"):
         core_deck.block_loads(real_netlist(tmp_path), ("xlock",), core_without(tmp_path, "xlock"))
+
+
+# FURTHER INSTANCES LEFT OUT
+
+def test_loop_core_leaves_lock_det_out_as_its_loads(tmp_path):
+    path = real_netlist(tmp_path)
+    text = core_deck.loop_core(path, left_out=("xlock",))
+    _, loop = core_instances(text, "westrim_loop")
+    assert "xlock" not in loop and "xpfd" in loop and "xdiv58" in loop
+    loads = core_deck.block_loads(path, ("xlock",))["xlock"]
+    for card in loads:
+        assert card in text
+    assert core_deck.loop_core(path) == core_deck.loop_core(path, left_out=())
+
+
+def test_left_out_instances_are_refused_with_the_monitor_or_twice(tmp_path):
+    path = real_netlist(tmp_path)
+    with pytest.raises(DeckError, match="already left out"):
+        core_deck.loop_core(path, left_out=("xcoarse",))
+    with pytest.raises(DeckError, match="loop-alone core only"):
+        core_deck.deck("run", env(tmp_path, netlist=path), band=5, sel=3, icp1=12, icp2=63,
+                       vctrl=0.35, tstop=30 * NS, left_out=("xlock",))
+    with pytest.raises(DeckError, match="xnone"):
+        core_deck.loop_core(path, left_out=("xnone",))
