@@ -44,7 +44,7 @@ RETRY_SCALE = 0.8
 # saves there, between LOCKED_MIN and LOCKED_CYCLES locked cycles. It starts from the ring's own
 # state near lock, so little is left to settle, and the ripple-off check judges what is left.
 LOCKED_MIN = 3
-LOCKED_CYCLES = 8
+LOCKED_CYCLES = 4
 FLAT_CYCLES = 3
 FLAT_SPREAD = 0.3e-12
 KV_STEP = 0.01
@@ -67,7 +67,11 @@ STEADY_COUNT = 4             # errors measured at most before a trim or the save
 RESIDUAL = loop.RESIDUAL     # frequency error left, as a share
 TRIMS = 2
 TRIM_SETTLE = loop.TRIM_SETTLE
-SAVE_LEAD = 2e-9            # save this long before an fb edge, so the whole deck can align on it
+# The ring-alone save comes SAVE_LEAD before an fb edge. The whole deck runs to that edge and
+# aligns on the next, because fb_clk carries the PFD's and lock_det's inputs there, which delay
+# its edge by about 4.5 ps at tt against the ring-alone run's.
+SAVE_LEAD = 0.6e-9
+FB_SLACK = 0.1e-9
 STATE_NETS = ("vdd", "clk_out", "fb_clk")
 
 # WHOLE-DECK SETTLE
@@ -138,12 +142,16 @@ def restart_jump(continued_edges, restart_edges, restart_origin):
 
 
 def span_error(clk_edges, now, target, span=MEASURE_SPAN):
-    """Frequency over the clk_out edges of the last span before now, and its error as a share."""
+    """Frequency over the clk_out edges of the last span before now, and its error as a share.
+    div2 loads clk_out differently on alternate cycles, so its periods alternate, and only an
+    even number of them is taken."""
     clk = np.asarray(clk_edges, dtype=float)
     if clk.ndim != 1 or not np.all(np.isfinite(clk)):
         raise measure.MeasureError("clk_out edges are not a finite sequence")
     clk = clk[(clk > now - span) & (clk <= now)]
-    if clk.size < 4:
+    if clk.size % 2 == 0:
+        clk = clk[1:]
+    if clk.size < 5:
         raise measure.MeasureError(f"{clk.size} clk_out edges in the {span:.3g} s before {now:.4e} s")
     f = measure.frequency(clk)
     return f, f / target - 1
@@ -533,22 +541,27 @@ def settle(env, start, ring):
                                if not probe.startswith(("@", "i("))}
             return [f"wrnodev {state['nodes']}"], now + SAVE_TAIL, True
 
-        # refbuf's delay, then the reference on a foreseen fb edge
+        # refbuf's delay and the first fb edge, then the reference on the fb edge after it
         buffered = measure.crossings(data["time"], data["ref_buf"], 0.5 * env.vdd, "rise")
         if buffered.size != 1 or not 0 < buffered[0] - ALIGN_EDGE < 0.2e-9:
             raise BenchError("settle: no single reference edge through refbuf")
         delay = buffered[0] - ALIGN_EDGE
-        # The PFD leaves reset after the fb edge before, and well before the first reference edge.
+        fb = measure.crossings(data["time"], data["fb_clk"], 0.5 * env.vdd, "rise")
+        if fb.size != 1 or abs(fb[0] - ring["fb_first"]) > 0.05 * ring["fb_period"]:
+            raise BenchError(f"settle: fb edges {fb} in the first stage, one expected near "
+                             f"{ring['fb_first']:.4e} s")
+        # The PFD leaves reset after that fb edge, and well before the first reference edge.
         ramp = core_deck.EDGE / 0.8
-        first_fb, ref_first, pfd_release = placement(ring["fb_first"], ring["fb_period"], delay, now,
-                                                     ALIGN_EDGE + ALIGN_WIDTH + 2 * ramp)
+        first_fb, ref_first, pfd_release = placement(fb[0] + ring["fb_period"], ring["fb_period"],
+                                                     delay, now, ALIGN_EDGE + ALIGN_WIDTH + 2 * ramp)
+        state["fb_offset"] = fb[0] - ring["fb_first"]
         state.update(refbuf_delay=delay, first_fb=first_fb, ref_first=ref_first,
                      pfd_release=pfd_release)
         commands = [core_deck.alter_line("vref_train", core_deck.train_pulse(env.vdd, ref_first)),
                     core_deck.alter_line("vpfd_release", core_deck.release_pulse(env.vdd, pfd_release))]
         return commands, ref_first + (LOCKED_MIN + 0.75) * PERIOD, False
 
-    first_stop = ALIGN_EDGE + ALIGN_WIDTH
+    first_stop = max(ALIGN_EDGE + ALIGN_WIDTH, ring["fb_first"] + FB_SLACK)
     bound = (first_stop + ring["fb_first"] + 2 * ring["fb_period"] + (LOCKED_CYCLES + 2) * PERIOD
              + SAVE_TAIL)
     steps = RESTART_TMAX
@@ -675,7 +688,7 @@ def main():
     settled = settle(env, start, ring)
     record = {key: settled[key] for key in ("name", "nodes", "tmax", "end", "pause", "probed",
                                              "ref_first", "pfd_release", "first_fb", "refbuf_delay",
-                                             "spreads", "locked_cycles", "flat")}
+                                             "fb_offset", "spreads", "locked_cycles", "flat")}
     record.update(corner=env.corner, cpu_start_s=cpu_start, cpu_ring_s=cpu_ring,
                   cpu_settle_s=spice_run.cpu_seconds() - before,
                   ring={key: ring[key] for key in ("fb_first", "fb_period", "errors", "trims", "pause",
@@ -718,6 +731,7 @@ def finish(env, begin):
     np.savetxt(env.workdir / "settle_cycles.txt", np.column_stack([ref, locked]),
                header="ref_edge_s phase_error_s (settle, loop-alone transistor deck, ripple off)")
     first = fb[fb > settled["pfd_release"]]
+    print(f"settle_fb_offset_ps = {settled['fb_offset'] * 1e12:.3f}")
     print(f"settle_fb_foreseen_ps = {(first[0] - settled['first_fb']) * 1e12:.3f}")
     print(f"refbuf_delay_ps = {settled['refbuf_delay'] * 1e12:.2f}")
     print(f"settle_first_error_ps = {locked[0] * 1e12:.3f}")

@@ -328,6 +328,14 @@ def test_span_error_known_offset_and_sign():
         assert f == pytest.approx(TARGET * (1 + share), rel=1e-9)
 
 
+@pytest.mark.parametrize("count", [40, 41])
+def test_span_error_takes_whole_pairs_of_alternating_periods(count):
+    # clk_out edges alternately 0.2 ps early and late, as div2's load leaves them
+    edges = np.arange(count) * OUT_PERIOD + 0.2 * PS * (-1.0) ** np.arange(count)
+    _, error = bench.span_error(edges, edges[-1], TARGET, span=7.9 * OUT_PERIOD)
+    assert abs(error) < 1e-9
+
+
 def test_span_error_reads_the_last_span_only():
     early = np.arange(20) * OUT_PERIOD * 1.01
     late = early[-1] + np.arange(1, 41) * OUT_PERIOD
