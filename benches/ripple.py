@@ -40,11 +40,11 @@ MIN_EDGES = 16
 # The ring-alone runs that give the control, the settle and the restarts therefore share it.
 RESTART_TMAX = (1.25e-12, 1e-12)
 RETRY_SCALE = 0.8
-# The settle runs locked until the last FLAT_CYCLES phase errors lie within FLAT_SPREAD, and
-# saves there, between LOCKED_MIN and LOCKED_CYCLES locked cycles. It starts from the ring's own
-# state near lock, so little is left to settle, and the ripple-off check judges what is left.
-LOCKED_MIN = 3
-LOCKED_CYCLES = 4
+# The settle runs LOCKED_CYCLES locked cycles from the ring's own state near lock and saves there.
+# What is left of its start transient is mostly the walk to the pumps' static offset, about
+# 0.4 ps a cycle at tt, which the 20 ns window's line takes out but for about 0.1 ps; the
+# ripple-off check judges it. The spread of the last FLAT_CYCLES errors is printed.
+LOCKED_CYCLES = 3
 FLAT_CYCLES = 3
 FLAT_SPREAD = 0.3e-12
 KV_STEP = 0.01
@@ -70,7 +70,7 @@ TRIM_SETTLE = loop.TRIM_SETTLE
 # The ring-alone save comes SAVE_LEAD before an fb edge. The whole deck runs to that edge and
 # aligns on the next, because fb_clk carries the PFD's and lock_det's inputs there, which delay
 # its edge by about 4.5 ps at tt against the ring-alone run's.
-SAVE_LEAD = 0.6e-9
+SAVE_LEAD = 0.3e-9
 FB_SLACK = 0.1e-9
 STATE_NETS = ("vdd", "clk_out", "fb_clk")
 
@@ -306,7 +306,9 @@ def restart_deck(name, circuit, state, vdd, edge, peak, freq, stop, tmax):
 def oscillator_start(env):
     """Band, lock control (vdd - vctrl) and Kv at 4.0 GHz: the band and a first control from the
     oscillator bench's runs at its own step, then three runs at the restarts' step."""
-    coarse = vco.Oscillator()
+    if env.process not in vco.MAX_STEP:
+        raise BenchError(f"no maximum step for process {env.process}")
+    coarse = vco.Oscillator(max_step=vco.MAX_STEP[env.process][1])
     table = kick.band_table(coarse)
     target = N * FREF
     band, dv, f_op, _, _ = vco.operating_point(coarse, target / 1e9, table)
@@ -533,7 +535,7 @@ def settle(env, start, ring):
             cycles = int(round((now - state["ref_first"]) / PERIOD - 0.75))
             flat, spread = flat_lock(errors)
             state["spreads"].append(spread)
-            if not flat and cycles < LOCKED_CYCLES:
+            if cycles < LOCKED_CYCLES:
                 return [], state["ref_first"] + (cycles + 1.75) * PERIOD, False
             # The pause is the run's last point, a few ps either side of the asked stop.
             state.update(end=now, pause=now, locked_cycles=cycles, flat=flat)
@@ -559,7 +561,7 @@ def settle(env, start, ring):
                      pfd_release=pfd_release)
         commands = [core_deck.alter_line("vref_train", core_deck.train_pulse(env.vdd, ref_first)),
                     core_deck.alter_line("vpfd_release", core_deck.release_pulse(env.vdd, pfd_release))]
-        return commands, ref_first + (LOCKED_MIN + 0.75) * PERIOD, False
+        return commands, ref_first + (LOCKED_CYCLES + 0.75) * PERIOD, False
 
     first_stop = max(ALIGN_EDGE + ALIGN_WIDTH, ring["fb_first"] + FB_SLACK)
     bound = (first_stop + ring["fb_first"] + 2 * ring["fb_period"] + (LOCKED_CYCLES + 2) * PERIOD
