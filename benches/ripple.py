@@ -326,6 +326,29 @@ def oscillator_start(env):
             "coarse_ghz": float(f_op / 1e9), "runs": coarse.runs + fine.runs}
 
 
+# STAGED RUNS
+
+def staged_run(env, name, circuit, tran, probes, stop, plan, reset):
+    """A staged run; where ngspice finds no operating point, the point is solved alone with a
+    shunt on every node (spice_run.from_op) and the run starts from it, the deck's own .ic on top.
+    reset clears the plan's state before the second attempt."""
+    try:
+        return spice_run.staged(env.workdir, name, circuit, tran, probes, stop, plan)
+    except spice_run.SimError:
+        log = env.workdir / f"{name}.log"
+        if not log.is_file() or spice_run.OP_FAILED not in log.read_text(errors="replace"):
+            raise
+    # At ff and -40 C no stepping of ngspice's own finds the point of these decks.
+    spice_run.RETRIES.append(f"{name}:op")
+    print(f"ripple bench: {name} found no operating point; it starts from one solved alone",
+          file=sys.stderr)
+    lines = [line for line in circuit.splitlines() if line.strip().lower() != ".end"]
+    text = "\n".join(lines + [".control", tran, ".endc", ".end"]) + "\n"
+    circuit, tran = core_deck.split_control(spice_run.from_op(env.workdir, name, text))
+    reset()
+    return spice_run.staged(env.workdir, name, circuit, tran, probes, stop, plan)
+
+
 # RING-ALONE RUN
 
 def core_nets(env, band):
@@ -425,7 +448,12 @@ def ring_alone(env, start, c1, tmax):
     agree within RESIDUAL, trimmed while the error exceeds it, then saved SAVE_LEAD before an fb
     edge and run on past that edge."""
     target = N * FREF
-    state = {"trims": [], "errors": [], "since": []}
+    state = {}
+
+    def reset():
+        state.clear()
+        state.update(trims=[], errors=[], since=[], nodes="ring_nodes.ic")
+    reset()
 
     def plan(data):
         now = float(data["time"][-1])
@@ -461,10 +489,9 @@ def ring_alone(env, start, c1, tmax):
     bound = (RING_SETTLE + (TRIMS + 1) * (core_deck.TRIM_WIDTH + TRIM_SETTLE
                                            + STEADY_COUNT * MEASURE_SPAN) + 2 * PERIOD)
     name = "ring"
-    state["nodes"] = f"{name}_nodes.ic"
     text = ring_deck(name, env, start["band"], env.vdd - start["vc_lock"], bound, tmax)
     circuit, tran = core_deck.split_control(text)
-    data = spice_run.staged(env.workdir, name, circuit, tran, RING_PROBES, RING_SETTLE, plan)
+    data = staged_run(env, name, circuit, tran, RING_PROBES, RING_SETTLE, plan, reset)
     t = data["time"]
     pause = state["pause"]
     fb = measure.crossings(t, data["fb_clk"], 0.5 * env.vdd, "rise")
@@ -568,11 +595,13 @@ def settle(env, start, ring):
              + SAVE_TAIL)
     steps = RESTART_TMAX
     for attempt, (name, tmax) in enumerate(zip(("settle", "settle_retry"), steps)):
-        state.clear()
-        state.update(spreads=[], nodes=f"{name}_nodes.ic")
+        def reset():
+            state.clear()
+            state.update(spreads=[], nodes=f"{name}_nodes.ic")
+        reset()
         circuit, tran = settle_deck(name, env, start, ring, tmax, bound)
         try:
-            data = spice_run.staged(env.workdir, name, circuit, tran, SETTLE_PROBES, first_stop, plan)
+            data = staged_run(env, name, circuit, tran, SETTLE_PROBES, first_stop, plan, reset)
             break
         except spice_run.StepError as err:
             if attempt:

@@ -500,3 +500,44 @@ def test_settle_deck_continues_the_ring_state(tmp_path):
     assert ".ic v(xtop.vctrl)=3.723000000000e-01" in circuit
     assert "xhold.inner)=" not in circuit
     assert "uic" not in tran and tran.startswith("tran ")
+
+
+# OPERATING POINT FALLBACK
+
+def fake_env(tmp_path):
+    return bench.spice_run.Env(header=tmp_path / "h.sp", netlist=None, workdir=tmp_path, vdd=0.7,
+                               corner="ff", process="ff", rscale=1.0, cscale=1.0, cwire=0.15e-15)
+
+
+def test_staged_run_starts_from_a_solved_point_when_the_op_fails(tmp_path, monkeypatch):
+    calls, resets = [], []
+
+    def staged(workdir, name, circuit, tran, probes, stop, plan):
+        calls.append((circuit, tran))
+        if len(calls) == 1:
+            (workdir / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise bench.spice_run.SimError("unreadable output")
+        return {"time": np.array([0.0, stop])}
+
+    def from_op(workdir, name, text):
+        assert text.rstrip().endswith(".end") and "tran 1e-12 5e-09 0 1.25e-12" in text
+        return text.replace(".control", ".ic v(a)=0.1\n.control").replace("1.25e-12", "1.25e-12 uic")
+
+    monkeypatch.setattr(bench.spice_run, "staged", staged)
+    monkeypatch.setattr(bench.spice_run, "from_op", from_op)
+    data = bench.staged_run(fake_env(tmp_path), "ring", "title\nR1 a 0 1k\n.end\n",
+                            "tran 1e-12 5e-09 0 1.25e-12", ["a"], 1e-9, None,
+                            lambda: resets.append(1))
+    assert data["time"][-1] == 1e-9 and resets == [1]
+    assert calls[1][1].endswith("uic") and ".ic v(a)=0.1" in calls[1][0]
+
+
+def test_staged_run_raises_any_other_failure(tmp_path, monkeypatch):
+    def staged(workdir, name, circuit, tran, probes, stop, plan):
+        (workdir / f"{name}.log").write_text("Error: timestep too small\n")
+        raise bench.spice_run.SimError("stopped")
+
+    monkeypatch.setattr(bench.spice_run, "staged", staged)
+    with pytest.raises(bench.spice_run.SimError):
+        bench.staged_run(fake_env(tmp_path), "ring", "title\n.end\n", "tran 1e-12 5e-09",
+                         ["a"], 1e-9, None, lambda: None)
