@@ -41,10 +41,11 @@ MIN_EDGES = 16
 RESTART_TMAX = (1.25e-12, 1e-12)
 RETRY_SCALE = 0.8
 # The settle runs LOCKED_CYCLES locked cycles from the ring's own state near lock and saves there.
-# What is left of its start transient is mostly the walk to the pumps' static offset, about
-# 0.4 ps a cycle at tt, which the 20 ns window's line takes out but for about 0.1 ps; the
-# ripple-off check judges it. The spread of the last FLAT_CYCLES errors is printed.
-LOCKED_CYCLES = 3
+# What is left of its start transient is mostly the walk to the pumps' static offset, 0.3 to
+# 0.6 ps a cycle, which the 20 ns window's line takes out but for 0.1 to 0.2 ps (three locked
+# cycles gave 0.18 to 0.26 ps without ripple at tt, ss and ff); the ripple-off check judges it.
+# The spread of the last FLAT_CYCLES errors is printed.
+LOCKED_CYCLES = 2
 FLAT_CYCLES = 3
 FLAT_SPREAD = 0.3e-12
 KV_STEP = 0.01
