@@ -260,26 +260,33 @@ The restart comes 18 to 40 reference cycles after the start, before the logic's 
 
 ### Supply ripple
 
-The ripple bench (`benches/ripple.py`, bench `ripple_deck` in `signoff/westrim.toml`, which no row reads) now runs the loop-alone transistor core, as the loop bench's ten-cycle run does: the monitor idles in mission mode, so its internals are left out and its input loads on ref_buf and clk_out stay. The settle runs at the restarts' 1.25 ps step: free run, up to two C1 trims, the PFD released with no step, then locked until the last six compared phase errors lie within 0.2 ps (at least 6 and at most 40 locked cycles), where it saves every node. The ripple-on and ripple-off restarts then run as two ngspice processes side by side (`RIPPLE_JOBS`, 2 by default). The ripple-off run must stay under 1 ps, and the restart's first edges must follow the settle's own within 0.5 ps.
+The ripple bench (`benches/ripple.py`, bench `ripple` in `signoff/westrim.toml`, row ripple_jitter) runs the loop at 4.0 GHz in four steps. Every run takes the restarts' maximum step of 1.25 ps (200 steps a cycle), because the ring's simulated frequency moves with the step.
+
+- Start: the oscillator bench's ring-alone runs pick the band and a first control at the vco bench's coarse step, and three ring-alone runs at 1.25 ps around that control give the control for 4.0 GHz and Kv.
+- Ring-alone run: westrim_core's oscillator, bias generator, C1 and dividers, under the core's own instance and net names, start from an operating point with the ring parked and C1 at that control. The run reads clk_out's frequency over 2 ns windows until two agree within 50 ppm, trims C1 while the error is above 50 ppm (at most twice), and saves every node 0.3 ns before an fb edge. Each window takes an even number of periods, because div2 loads alternate clk_out edges differently.
+- Settle: the loop-alone deck starts from that save with the supply behind 0.5 Ω, its pumps, PFD and refbuf solved around the held nodes. The monitor's internals and lock_det, which act on nothing in the loop in mission mode, are left out and their input loads kept. The deck measures refbuf's delay on one reference pulse and its own first fb edge, places the reference on the next fb edge with no step, runs two locked cycles and saves every node.
+- Restarts: 20 ns, one common period of ripple and reference, with 5 mV peak at 100 MHz on the supply through 0.5 Ω and without, as two ngspice processes side by side. The ripple-off run must stay under 1 ps, and the restart's first clk_out edges must follow the settle's own within 0.5 ps.
+
+Where ngspice finds no operating point for a staged run (every ring-alone run at ff and −40 °C), the point is solved alone with a shunt on every node and the run starts from it.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| dj_pp, ripple on (ps, at most 10) | 1.617 | not finished | 1.355 (see below) |
-| dj_pp_off, ripple off (ps, bench fails at 1) | 0.223 | not finished | not finished |
-| restart jump (ps) | 0.003 | | |
-| fb phase error, ripple on and off: largest (ps) | 3.378, 2.261 | | |
-| locked cycles before the save, spread of the last six (ps) | 13 (last four 0.177) | 40, 0.908, not flat | 11, 0.194 |
-| phase error at the save (ps) | −2.230 | 15.201 | −1.151 |
-| supply current (mA), IR drop (mV) | 3.20, 1.60 | | |
-| settle points | 86,421 | 185,853 | 79,902 |
-| CPU: start, settle, both restarts, whole bench (s) | 91, 2919, 2032, 5043 | 73, 5661, , | 93, 2482, , |
-| commit | 66c862c | 0c7b9ea | 0c7b9ea |
+| dj_pp, ripple on (ps, at most 10) | 1.580 | 1.689 | 1.339 |
+| dj_pp_off, ripple off (ps, bench fails at 1) | 0.294 | 0.219 | 0.202 |
+| restart jump (ps) | 0.006 | 0.003 | 0.007 |
+| band, vdd − vctrl at the start (V), Kv (GHz/V) | 1, 0.3222, 9.36 | 0, 0.3648, 6.99 | 4, 0.3691, 11.48 |
+| ring-alone error at the save (ppm), C1 trims | 18.1, none | 30.6, none | −4.0, one of 0.372 mV |
+| fb edge after the ring-alone run's (ps) | 4.38 | 5.66 | 3.69 |
+| phase error at the first and last locked cycle (ps) | 0.13, −0.89 | 0.28, −0.08 | 0.11, −0.46 |
+| supply current (mA) | 3.12 | 3.25 | 4.87 |
+| points: ring-alone, settle, each restart, whole bench | 10,684, 13,217, 16,068, 68,722 | 10,728, 13,216, 16,068, 68,101 | 16,990, 13,219, 16,068, 76,313 |
+| CPU: start, ring-alone, settle, both restarts, whole bench (s) | 39, 50, 200, 410, 700 | 28, 46, 172, 466, 713 | 42, 81, 196, 419, 739 |
+| CPU a point: restarts, whole bench (ms) | 12.77, 10.18 | 14.51, 10.47 | 13.04, 9.68 |
+| commit | 2149879 | 2149879 | 2149879 |
 
-Runs: `nice -n 5 signoff sim signoff/westrim.toml ripple --corner C --out build/signoff/ripple-C`, with the bench named `ripple` as it was then, loop-alone transistor deck. The tt run took the first form of the flatness test (four cycles, at most 16); with six cycles its save would have come a few cycles later. Two corners ran side by side (tt with ss, then ss with ff), each with `RIPPLE_JOBS=1`, so their restarts ran one after the other. The ss and ff runs were stopped before their restarts ended, so neither has a ripple-off figure; the ff ripple-on figure is the bench's `dj_pp` applied to its finished ripple-on restart (`ripple_on.dat`), not the bench's own print, and it is judged only with the ripple-off run beside it.
+Runs: `signoff sim signoff/westrim.toml ripple --corner C --out build/signoff/ripple-ripple-C` on commit 2149879, loop-alone transistor deck, one corner at a time, with four other simulation jobs on the same 8-core machine. The 100 MHz ripple gives 1.3 to 1.7 ps, against 10 ps. What the ripple-off run keeps is div2's alternating load on clk_out, about 0.12 ps between even and odd edges, and the rest of the walk to the pumps' static offset, which the window's line takes out but for about 0.1 to 0.2 ps. At ff the three runs at 1.25 ps read the frequency 1 ns after the ring's release, before the bias has settled at −40 °C, so the ring-alone run started 1,070 ppm fast and one C1 trim took it to −4 ppm. With three locked cycles instead of two the same bench gave 1.589 and 0.259 ps at tt, 1.692 and 0.211 ps at ss (commit 633e476) and 1.342 and 0.183 ps at ff (commit 8c5f01f), for 897, 915 and 933 CPU s.
 
-At ss the ring slows by itself. Before the PFD release, with vctrl, vbp and vbn fixed within 5 µV, clk_out's period error moved from −16 to −140 ppm in 20 ns after the second trim, and after the release the phase error rose 0.5 ps a cycle and still 0.3 ps a cycle after 26 cycles (12 ps). The loop tracks a slowing ring with a standing phase error, and 16 locked cycles would have saved the state in the middle of that pull-in; the first ss attempt (commit 66c862c) was stopped at cycle 10 and the bound raised to 40. The drift is seen only at ss (125 °C, band 0, where every band switch is off), so the floating band-capacitor nodes, which start at 0 V and charge through the off switches' leakage, are the likely cause; it is not proven.
-
-The bench costs 84 CPU minutes at tt against the plan's 12 and an aim of 30. The restarts alone are 2 × 32,128 points at about 33 ms a point, 34 CPU minutes, so 30 minutes cannot be reached at 1.25 ps over 40 ns on this deck. Three corners would add about 300 CPU minutes to the sign-off run, whose other benches now take about 190, so the bench stays outside it as `ripple_deck` (`make ripple CORNER=C`), and ripple_jitter stands in `signoff/pending`. Of the settle, the 30 ns free run costs about 800 s, each trim about 430 s and each locked cycle about 110 s.
+The bench's CPU is set by the whole deck's points, about 45,000 a corner at 1.25 ps, and their cost moves with the machine's load: the restarts ran at 12.8 to 17.8 ms a point over these runs. Leaving lock_det out cut the whole deck's cost a point by 14%: 17.4 against 20.2 ms over 6,453 points of the start deck at tt (`benches/core_deck.py`'s deck from 7 to 14 ns, outside sign-off). The first form of this bench, which settled from the supply's ramp with trims and up to 40 locked cycles and measured over 40 ns, took 84 CPU minutes at tt (commit 66c862c).
 
 ## Crossings of every block
 
