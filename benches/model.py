@@ -178,11 +178,34 @@ def hold_droop(env, vctrl):
     return fitting.droop(data["time"], data["xhold.inner"], env.vdd, STANDBY_START, STANDBY)
 
 
+# PUMP START
+# Both pumps from standby to pump_en at the top ratio's lock bias and codes; every ratio's wake
+# takes this start, since the stacks' gate load on pd and nb does not change with the code.
+
+def start_figures(env, library, bias, pumps, n, say):
+    vbn, vctrl, vbp = bias[n]
+    curves = pump.pump_start(env, library, vbn, vctrl, vbp, codes.icp1_code(n),
+                             codes.ICP2_NOMINAL, pumps[n]["table"])
+    start = {}
+    for name in pump.PUMPS:
+        rise = fitting.pump_start(curves["time"], curves[name])
+        say(f"pump_start_{name}_ns", rise["settle"] * 1e9)
+        say(f"pump_start_{name}_delay_ns", rise["delay"] * 1e9)
+        say(f"pump_start_{name}_tau_ns", rise["tau"] * 1e9)
+        say(f"pump_start_{name}_fit_rms_pct", rise["fit_rms"] * 100)
+        start[name] = rise
+    np.savetxt(env.workdir / "pump_start.txt",
+               np.column_stack([curves["time"], curves["icp1"], curves["icp2"]]),
+               header="time_after_pump_en_s icp1_share icp2_share (pumps from standby, up and dn mean)")
+    return start
+
+
 # CORNER FIT
 
-def measure_corner(env, ratios=RATIOS, report=None, balance=True):
+def measure_corner(env, ratios=RATIOS, report=None, balance=True, start=True):
     """Fit the loop model at env's corner from transistor runs of the ring, bias, pumps and hold.
-    Without balance the pump balance run is left out, and the fit holds no balance or leak."""
+    Without balance the pump balance run is left out, and the fit holds no balance or leak;
+    without start the pump start run is left out, and the fit holds no start."""
     say = report or (lambda name, value: None)
     osc = vco.Oscillator()
     table = kick.band_table(osc)
@@ -220,6 +243,8 @@ def measure_corner(env, ratios=RATIOS, report=None, balance=True):
         say("balance_icp2_ps", measured["icp2"])
         say("leak", leak)
 
+    rises = start_figures(env, library, bias, pumps, top, say) if start else None
+
     droop = hold_droop(env, env.vdd - rings[top]["vc_lock"])
     say("droop", droop)
 
@@ -237,7 +262,10 @@ def measure_corner(env, ratios=RATIOS, report=None, balance=True):
             icp2_up=pumps[n]["icp2_up"], icp2_dn=pumps[n]["icp2_dn"]))
     return CornerFit(corner=env.corner, vdd=env.vdd, cscale=env.cscale, c1=c1, droop=droop,
                      balance_icp1_ps=measured["c1"], balance_icp2_ps=measured["icp2"],
-                     ratios=tuple(items), leak=leak)
+                     ratios=tuple(items), leak=leak,
+                     pump_start=None if rises is None else
+                     {name: {key: rise[key] for key in ("delay", "tau", "settle")}
+                      for name, rise in rises.items()})
 
 
 # LOOP ROWS
@@ -264,22 +292,27 @@ DECK_CYCLES = 40
 DECK_BOUND_PCT = 5.0
 
 
-def deck_check(fit, folder, osdi, n, icp2_code, step, cycles):
+def deck_check(fit, folder, osdi, n, icp2_code, step, cycles, pump_start=False):
+    """Largest per-cycle difference of the deck from the equations after a step, in percent of
+    it; with pump_start the pumps start at the step with the fit's measured rise, off before."""
     out = loop_model.fitted_step(fit, folder, n=n, icp2_code=icp2_code, step=step, cycles=cycles,
-                                 osdi=osdi)
+                                 osdi=osdi, pump_start=pump_start)
     # The pumps' mismatch gives the deck a static offset, which the equations leave out.
     offset = float(np.mean(out["lead_errors"]))
     params = fit.loop_params(n, codes.icp1_code(n), icp2_code)
-    predicted = loop.free_response(params, out["errors"][0] - offset, cycles)
+    gains = fit.start_gains(cycles) if pump_start else None
+    predicted = loop.free_response(params, out["errors"][0] - offset, cycles, gains=gains)
     difference = loop.step_agreement_pct(out["errors"] - offset, predicted, step)
     return difference, offset, out["cpu_s"]
 
 
 # RELOCK
 # Wake is counted from the standby request: two cycles of its synchroniser, 100 ns for the
-# bias and ring, then the reference edge that releases the divider and the next, at which the
-# pumps start and the first fb edge is compared. The first fb edge lags its reference by one
-# ring period of divider and release latency plus the wake phase, swept over a ring period.
+# bias and ring, then the reference edge that releases the divider and the next, at which
+# pump_en rises and the first fb edge is compared. The pumps' currents then rise as the pump
+# start run measured (zero at the first edge, since the bias has a dead time of several ns).
+# The first fb edge lags its reference by one ring period of divider and release latency plus
+# the wake phase, swept over a ring period.
 WAKE_WAIT = 100e-9
 WAKE_CYCLES = 4
 WAKE_PHASES = 8
@@ -296,7 +329,7 @@ def relock_ns(fit, n, icp2_code, error0):
     """Wake to the first cycle after which the phase error stays under 10 ps; raises when it never does."""
     params = fit.loop_params(n, codes.icp1_code(n), icp2_code)
     errors = loop.free_response(params, error0, RELOCK_CYCLES, control0=fit.droop,
-                                leak=fit.leak or 0.0)
+                                leak=fit.leak or 0.0, gains=fit.start_gains(RELOCK_CYCLES))
     cycle = loop.settled_cycle(errors, RELOCK_BOUND)
     return (WAKE_WAIT + (WAKE_CYCLES + cycle) / fit.fref) * 1e9
 
@@ -317,7 +350,8 @@ def relock_rows(fit, out):
                            for error0 in wake_errors(fit, n))
         except ValueError as err:
             params = fit.loop_params(n, codes.icp1_code(n), codes.ICP2_NOMINAL)
-            errors = loop.free_response(params, 0.0, RELOCK_CYCLES, leak=fit.leak or 0.0)
+            errors = loop.free_response(params, 0.0, RELOCK_CYCLES, leak=fit.leak or 0.0,
+                                        gains=fit.start_gains(RELOCK_CYCLES))
             out(f"relock_n{n}_settled_error_ps", errors[-1] * 1e12)
             misses.append(f"no relock at N = {n}: {err}")
             continue
@@ -409,6 +443,9 @@ def main():
     out("balance_icp2_ps", fit.balance_icp2_ps)
     out("balance_ps", max(abs(fit.balance_icp1_ps), abs(fit.balance_icp2_ps)))
     out("leak_na", fit.leak * 1e9)
+    for name in ("icp1", "icp2"):
+        out(f"pump_start_{name}_tau_ns", fit.pump_start[name]["tau"] * 1e9)
+    out("pump_start_ns", max(rise["settle"] for rise in fit.pump_start.values()) * 1e9)
 
     # LOOP EQUATIONS
     loop_rows(fit, out)
@@ -432,7 +469,8 @@ def main():
     for n in (16, 10):
         error0 = max(wake_errors(fit, n))
         difference, _, cpu = deck_check(fit, env.workdir / f"deck_wake{n}", osdi, n,
-                                        codes.ICP2_NOMINAL, error0, RELOCK_DECK_CYCLES)
+                                        codes.ICP2_NOMINAL, error0, RELOCK_DECK_CYCLES,
+                                        pump_start=True)
         out(f"deck_wake_n{n}_difference_pct", difference)
         out(f"deck_wake_n{n}_cpu_s", cpu)
         if difference > DECK_BOUND_PCT:

@@ -391,6 +391,96 @@ BALANCE_PROBES = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "@c.xhold.c1[i]", "i(vmet
                   "i(vmeter2)", "v(vctrl)", "v(vbn)"]
 
 
+# START AFTER PUMP_EN
+# Both pumps at their codes from standby, outputs and vbn held at the lock bias, as after wake
+# with the bias generator settled. One copy of each pump holds up on and one dn, so each
+# current flows throughout; pump_en rises at START_EN through the logic's wire. Between edges
+# nothing switches, so a 0.5 ns step follows the bias's tens of ns of rise.
+START_EN = 1e-9
+START_STOP = 401e-9
+START_TMAX = 0.5e-9
+START_METERS = {("icp1", "up"): "vo1u", ("icp1", "dn"): "vo1d",
+                ("icp2", "up"): "vo2u", ("icp2", "dn"): "vo2d"}
+START_PROBES = [f"i({meter})" for meter in START_METERS.values()]
+# Each share is taken over the run's own end, the mean of its last START_END_MEAN, which must
+# agree with the DC current at the same bias within START_END_AGREE, or the bias had not settled
+# by the stop. The transient's reltol of 1e-3 leaves up to 0.3 % between them at tt.
+START_END_MEAN = 20e-9
+START_END_AGREE = 5e-3
+
+
+def start_deck(name, env, library, vbn, vctrl, vbp, icp1_code, icp2_code):
+    vdd = env.vdd
+    ramp = EDGE / 0.8
+    ties = {"icp1": " ".join("vdd" if bit else "0" for bit in code_bits(icp1_code)),
+            "icp2": " ".join("vdd" if bit else "0" for bit in code_bits(icp2_code))}
+    outputs = {"icp1": "vctrl", "icp2": "vbp"}
+    # up on: up high, upb low; dn on: dn high, dnb low
+    steering = {"up": "vdd 0 0 vdd", "dn": "0 vdd vdd 0"}
+    pumps = []
+    for (pumpname, direction), meter in START_METERS.items():
+        node = f"o{meter[2:]}"
+        pumps.append(f"{meter.capitalize()} {node} {outputs[pumpname]} 0")
+        pumps.append(f"X{pumpname}{direction} {steering[direction]} {ties[pumpname]} vbn {node} en "
+                     f"vdd 0 cp unit={UNITS[pumpname]}")
+    pumps = "\n".join(pumps)
+    return f"""pump start
+.include {env.header}
+.include {library}
+Vdd vdd 0 {{vdd}}
+Vbn vbn 0 {vbn:.6f}
+Vctrl vctrl 0 {vctrl:.6f}
+Vvbp vbp 0 {vbp:.6f}
+Ven en_src 0 pwl(0 0 {START_EN:.4e} 0 {START_EN + ramp:.4e} {vdd:g})
+Ren en_src en {RLOGIC:g}
+Cen en 0 {CLOGIC:g}
+{pumps}
+.options method=trap
+.control
+save {" ".join(START_PROBES)}
+tran 1e-11 {START_STOP:.4e} 0 {START_TMAX:g}
+wrdata {name}.dat {" ".join(START_PROBES)}
+.endc
+.end
+"""
+
+
+def pump_start(env, library, vbn, vctrl, vbp, icp1_code, icp2_code, currents, name="start"):
+    """Each pump's current after pump_en over its settled value, up and dn mean:
+    {"time": s from pump_en, "icp1": share, "icp2": share, "end": {(pump, direction): end
+    current over the DC current}}.
+
+    currents is a pump_currents table with icp1 at icp1_code and icp2 at icp2_code.
+    """
+    text = start_deck(name, env, library, vbn, vctrl, vbp, icp1_code, icp2_code)
+    data = spice_run.run(env.workdir, name, text, stop=START_STOP, probes=START_PROBES, retry=True)
+    t = data["time"]
+    keep = t >= START_EN
+    result = {"time": t[keep] - START_EN, "end": {}}
+    codes = {"icp1": icp1_code, "icp2": icp2_code}
+    for pumpname in PUMPS:
+        shares = []
+        for direction in DIRECTIONS:
+            try:
+                final = currents[pumpname][direction][codes[pumpname]]
+            except KeyError:
+                raise measure.MeasureError(f"no DC current for {pumpname} {direction} "
+                                           f"at code {codes[pumpname]}") from None
+            final = measure._scalar(final, f"{pumpname} {direction} DC current", positive=True)
+            # Up sinks from the output, and the meter reads current into the pump's output.
+            sign = -1 if direction == "up" else 1
+            current = sign * data[f"i({START_METERS[(pumpname, direction)]})"][keep]
+            end = float(np.mean(current[t[keep] >= START_STOP - START_END_MEAN]))
+            result["end"][(pumpname, direction)] = end / final
+            if abs(end / final - 1) > START_END_AGREE:
+                raise measure.MeasureError(
+                    f"{pumpname} {direction} ends at {end / final:.4f} of its DC current after "
+                    f"{START_STOP * 1e9:.0f} ns; the start did not settle within the run")
+            shares.append(current / end)
+        result[pumpname] = 0.5 * (shares[0] + shares[1])
+    return result
+
+
 # MISMATCH COPIES
 
 def mismatch_cell(text, cell, copy, rng):

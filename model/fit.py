@@ -72,6 +72,9 @@ class CornerFit:
     ratios: tuple               # RatioFit for each N, in RATIOS order
     fref: float = FREF
     leak: float | None = None   # A drawn out of vctrl at lock, from the balance run
+    # {"icp1": {"delay": s, "tau": s, "settle": s}, "icp2": ...}: each pump's first-order rise
+    # after pump_en and its measured time to 1 %; None when not measured
+    pump_start: dict | None = None
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -82,6 +85,17 @@ class CornerFit:
         for name in ("balance_icp1_ps", "balance_icp2_ps", "leak"):
             if getattr(self, name) is not None:
                 object.__setattr__(self, name, _finite(getattr(self, name), name))
+        if self.pump_start is not None:
+            if not isinstance(self.pump_start, dict) or set(self.pump_start) != {"icp1", "icp2"}:
+                raise FitError("pump_start must give icp1 and icp2")
+            start = {}
+            for name, rise in self.pump_start.items():
+                if not isinstance(rise, dict) or set(rise) != {"delay", "tau", "settle"}:
+                    raise FitError(f"pump_start {name} must give delay, tau and settle")
+                start[name] = {"delay": _finite(rise["delay"], f"{name} start delay"),
+                               "tau": _finite(rise["tau"], f"{name} start tau", positive=True),
+                               "settle": _finite(rise["settle"], f"{name} start settle")}
+            object.__setattr__(self, "pump_start", start)
         ratios = tuple(self.ratios)
         if not ratios or not all(isinstance(item, RatioFit) for item in ratios):
             raise FitError("ratios must be RatioFit entries")
@@ -105,6 +119,16 @@ class CornerFit:
                                icp2=icp2_code * 0.5 * (item.icp2_up + item.icp2_dn),
                                kv=item.kv, kp=item.kp, c1=self.c1, gm_b=item.gm_b, n=n,
                                fref=self.fref, f_bias=item.f_bias if f_bias else None)
+
+    def start_gains(self, cycles):
+        """Each pump's share of its settled current at the reference edges after pump_en, which
+        rises at the first compared edge: an array of cycles rows of (icp1, icp2)."""
+        if self.pump_start is None:
+            raise FitError(f"no pump start measured for corner {self.corner}")
+        t = np.arange(cycles) / self.fref
+        return np.column_stack([start_gain(t, self.pump_start[name]["delay"],
+                                           self.pump_start[name]["tau"])
+                                for name in ("icp1", "icp2")])
 
     # JSON
 
@@ -289,3 +313,73 @@ def droop(time, vctrl, vdd, start, length=20e-6):
     end = min(end, time[-1])
     v0, v1 = np.interp([start, end], time, vctrl)
     return float((vdd - v1) - (vdd - v0))
+
+
+# PUMP START
+# A pump's current after pump_en, over its settled value, as a first-order rise after a dead
+# time. The first samples after pump_en carry the enable edge's own charge kick, a spike of
+# under 0.2 ns, so the fit starts START_SKIP after pump_en.
+START_BOUND = 0.01
+START_SKIP = 0.5e-9
+# The run's end must stay within a tenth of the bound over its last tenth, or it had not settled.
+START_TAIL = 0.1
+
+
+def start_gain(t, delay, tau):
+    """Share of the settled current at t (s) after pump_en: 0 until delay, then 1 - exp(-(t - delay)/tau)."""
+    t = np.asarray(t, dtype=float)
+    return 1 - np.exp(-np.clip(t - delay, 0.0, None) / tau)
+
+
+def settle_time(time, share, bound=START_BOUND):
+    """Time from which share stays within bound of 1 to the end, interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    share = np.asarray(share, dtype=float)
+    if time.ndim != 1 or time.shape != share.shape or time.size < 2:
+        raise FitError("settling needs equal-length time and share vectors")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(share))):
+        raise FitError("settling time or share holds NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise FitError("settling time is not increasing")
+    bound = _finite(bound, "bound", positive=True)
+    outside = np.nonzero(np.abs(share - 1) > bound)[0]
+    if outside.size == 0:
+        return float(time[0])
+    last = int(outside[-1])
+    if last == time.size - 1:
+        raise FitError(f"share ends at {share[-1]:.4f}, outside {bound:g} of 1")
+    # crossing of the bound between the last sample outside and the next
+    a, b = abs(share[last] - 1), abs(share[last + 1] - 1)
+    return float(time[last] + (a - bound) / (a - b) * (time[last + 1] - time[last]))
+
+
+def pump_start(time, share, bound=START_BOUND, skip=START_SKIP):
+    """Dead time, time constant and rms residual of a first-order rise fitted to a pump's share
+    of its settled current against time after pump_en, and the time it stays within bound."""
+    time = np.asarray(time, dtype=float)
+    share = np.asarray(share, dtype=float)
+    settled = settle_time(time, share, bound)
+    tail = time >= time[-1] - START_TAIL * (time[-1] - time[0])
+    if np.max(np.abs(share[tail] - 1)) > 0.1 * bound:
+        raise FitError("share still moves over the run's last tenth; the run is too short")
+    window = time >= time[0] + _finite(skip, "skip")
+    t, y = time[window], share[window]
+    if t.size < 10:
+        raise FitError("pump start needs ten samples after the skip")
+    # first guess: 63 % and 10 % points
+    above = np.nonzero(y >= 1 - math.exp(-1))[0]
+    early = np.nonzero(y >= 0.1)[0]
+    if above.size == 0 or early.size == 0:
+        raise FitError("share never reaches 63 % of its end")
+    tau0 = max(t[above[0]] - t[early[0]], 1e-12) / 0.9
+    delay0 = max(t[early[0]] - 0.1 * tau0, 0.0)
+    try:
+        (delay, tau), _ = curve_fit(start_gain, t, y, p0=(delay0, tau0), maxfev=5000)
+    except RuntimeError as err:
+        raise FitError(f"pump start does not fit a first-order rise ({err})") from None
+    if not (math.isfinite(delay) and math.isfinite(tau)) or tau <= 0:
+        raise FitError("pump start fit gives no rising pole")
+    if tau > t[-1]:
+        raise FitError(f"pump start pole of {tau:.3e} s is longer than the {t[-1]:.3e} s observed")
+    residual = float(np.sqrt(np.mean((y - start_gain(t, delay, tau)) ** 2)))
+    return {"delay": float(delay), "tau": float(tau), "settle": settled, "fit_rms": residual}

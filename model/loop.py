@@ -134,18 +134,26 @@ def step_response(p, step, cycles, leak=0.0):
     return free_response(p, step, cycles, leak=leak)
 
 
-def free_response(p, error0, cycles, control0=0.0, leak=0.0):
+def free_response(p, error0, cycles, control0=0.0, leak=0.0, gains=None):
     """Phase error (s, fb minus reference) at each reference edge from a given start.
 
     The first compared fb edge lags its reference edge by error0, and vdd - vctrl
     (and vbp with it) starts control0 (V) above its locking value. Pumps act from
-    the first edge on, as after a wake or a reference step.
+    the first edge on, as after a wake or a reference step; gains, when given, holds
+    a row (icp1, icp2) for each cycle, each pump's share of its current at that edge.
     """
     if not isinstance(cycles, int) or cycles < 1:
         raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
     for name, value in (("error0", error0), ("control0", control0), ("leak", leak)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"{name} must be finite, got {value!r}")
+    if gains is None:
+        gains = np.ones((cycles, 2))
+    gains = np.asarray(gains, dtype=float)
+    if gains.ndim != 2 or gains.shape[1] != 2 or gains.shape[0] < cycles:
+        raise ValueError(f"gains must hold a row (icp1, icp2) for each of {cycles} cycles")
+    if not np.all(np.isfinite(gains)) or np.any(gains < 0):
+        raise ValueError("gains must be finite and not negative")
     fvco = p.n * p.fref
     period = p.period
 
@@ -170,12 +178,13 @@ def free_response(p, error0, cycles, control0=0.0, leak=0.0):
         errors[cycle] = error
 
         # An error > 0 (fb lags) asserts up, which lowers vctrl and vbp.
-        state[0] += p.icp1 * error / p.c1
+        g1, g2 = gains[cycle]
+        state[0] += g1 * p.icp1 * error / p.c1
         if p.f_bias is None:
             state[1] = state[0]
-            state[2] += p.kp * p.icp2 * error / p.gm_b
+            state[2] += g2 * p.kp * p.icp2 * error / p.gm_b
         else:
-            state[1] += p.icp2 * error / p.c_bias
+            state[1] += g2 * p.icp2 * error / p.c_bias
         state = transition @ state
     return errors
 

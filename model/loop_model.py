@@ -48,6 +48,13 @@ class LoopSetup:
     c1: float = 12e-12              # scaled by cscale in the deck
     gm_b: float = 100e-6            # vbp buffer transconductance
     f_bias: float = 60e6            # bias pole
+    # Pump start: pump_en at start_at (s), then each pump's share of its current rises after a
+    # dead time with a time constant, as the model bench measures it; None: full from the start.
+    start_at: float | None = None
+    start_delay1: float = 0.0
+    start_tau1: float = 1e-9
+    start_delay2: float = 0.0
+    start_tau2: float = 1e-9
 
     # RUN
     step: float = 50e-12            # reference edges earlier by this from step_cycle on
@@ -70,6 +77,13 @@ class LoopSetup:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"{name} must be a finite number, got {value!r}")
+        if self.start_at is not None:
+            for name in ("start_at", "start_delay1", "start_tau1", "start_delay2", "start_tau2"):
+                value = getattr(self, name)
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise ValueError(f"{name} must be a finite number, got {value!r}")
+            if self.start_tau1 <= 0 or self.start_tau2 <= 0:
+                raise ValueError("start_tau1 and start_tau2 must be positive")
         if self.f0 is not None and (not isinstance(self.f0, (int, float))
                                     or not math.isfinite(self.f0) or self.f0 <= 0):
             raise ValueError(f"f0 must be None or a positive number, got {self.f0!r}")
@@ -142,6 +156,14 @@ def deck_text(setup, osdi, vcd, header=None):
     bridge = 1e-12
     phase0 = -(setup.first_edge - bridge) * fvco
 
+    def start(pump):
+        # share of the pump's current after pump_en, zero before its dead time
+        if setup.start_at is None:
+            return ""
+        begin = setup.start_at + getattr(setup, f"start_delay{pump}")
+        return (f"*(1-exp(-max(time-{begin:.12e},0)/"
+                f"{getattr(setup, f'start_tau{pump}'):.6e}))")
+
     lines = ["westrim behavioural loop"]
     if header:
         lines.append(f".include {header}")
@@ -174,8 +196,8 @@ def deck_text(setup, osdi, vcd, header=None):
         "",
         "* PUMPS",
         "* An asserted up sinks current from vctrl and vbp, which speeds the ring up.",
-        f"Bcp1 vctrl 0 I={setup.icp1:g}*(v(upa)-{1 + setup.mismatch1:.6g}*v(dna))",
-        f"Bcp2 vbp 0 I={setup.icp2:g}*(v(upa)-{1 + setup.mismatch2:.6g}*v(dna))",
+        f"Bcp1 vctrl 0 I={setup.icp1:g}*(v(upa)-{1 + setup.mismatch1:.6g}*v(dna)){start(1)}",
+        f"Bcp2 vbp 0 I={setup.icp2:g}*(v(upa)-{1 + setup.mismatch2:.6g}*v(dna)){start(2)}",
         f"Ileak vctrl 0 {setup.leak:g}",
         "",
         "* LOOP CAPACITOR AND BIAS POLE",
@@ -374,10 +396,21 @@ def fitted_step(fit, folder, n=16, icp1_code=None, icp2_code=None, step=50e-12, 
 
     The loop runs lead cycles in lock before the reference edges move earlier by
     step; the first returned error is the first stepped edge. Codes default to
-    the register reset values.
+    the register reset values. With pump_start=True the pumps start at the first
+    stepped edge with the fit's measured rise, and are off before it.
     """
     icp1_code = codes.icp1_code(n) if icp1_code is None else icp1_code
     icp2_code = codes.ICP2_NOMINAL if icp2_code is None else icp2_code
+    if changes.pop("pump_start", False):
+        # pump_en rises at the first stepped edge, as at the first compared edge after wake
+        rise = fit.pump_start
+        if rise is None:
+            raise ModelError(f"no pump start measured for corner {fit.corner}")
+        probe = setup_from_fit(fit, n, icp1_code, icp2_code, step=step, step_cycle=lead,
+                               cycles=lead + cycles, **changes)
+        changes.update(start_at=probe.reference_edges()[lead],
+                       start_delay1=rise["icp1"]["delay"], start_tau1=rise["icp1"]["tau"],
+                       start_delay2=rise["icp2"]["delay"], start_tau2=rise["icp2"]["tau"])
     setup = setup_from_fit(fit, n, icp1_code, icp2_code, step=step, step_cycle=lead,
                            cycles=lead + cycles, **changes)
     out = run(setup, folder, osdi=osdi)

@@ -248,3 +248,92 @@ def test_load_missing_file(tmp_path):
 def test_replace_keeps_checks():
     with pytest.raises(FitError):
         replace(ratio(), f_bias=0.0)
+
+
+# PUMP START
+
+def start_curve(delay=8e-9, tau=19e-9, stop=400e-9, step=0.5e-9):
+    t = np.arange(0.0, stop + step / 2, step)
+    return t, fit.start_gain(t, delay, tau)
+
+
+def test_pump_start_known_rise():
+    t, share = start_curve()
+    rise = fit.pump_start(t, share)
+    assert rise["tau"] == pytest.approx(19e-9, rel=1e-3)
+    assert rise["delay"] == pytest.approx(8e-9, rel=1e-3)
+    # 1 % left at delay + tau ln(100)
+    assert rise["settle"] == pytest.approx(8e-9 + 19e-9 * math.log(100), rel=2e-3)
+    assert rise["fit_rms"] < 1e-6
+
+
+def test_pump_start_catches_twice_the_time_constant():
+    t, share = start_curve(tau=38e-9, stop=600e-9)
+    rise = fit.pump_start(t, share)
+    assert rise["tau"] == pytest.approx(38e-9, rel=1e-3)
+    assert rise["settle"] == pytest.approx(8e-9 + 38e-9 * math.log(100), rel=2e-3)
+
+
+def test_pump_start_skips_the_enable_kick():
+    # a spike of 6.5 at pump_en, as the tt run shows, does not move the fit
+    t, share = start_curve(step=0.05e-9)
+    share = share.copy()
+    share[t < 0.15e-9] = 6.5
+    rise = fit.pump_start(t, share)
+    assert rise["tau"] == pytest.approx(19e-9, rel=1e-3)
+    assert rise["delay"] == pytest.approx(8e-9, rel=1e-3)
+
+
+def test_settle_time_of_an_overshoot_and_a_fall():
+    # the last sample outside the bound counts, above or below
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    assert fit.settle_time(t, np.array([0.0, 1.03, 0.98, 1.0, 1.0])) == pytest.approx(2.5)
+    assert fit.settle_time(t, np.array([0.0, 0.98, 1.03, 1.0, 1.0])) == pytest.approx(2 + 2 / 3)
+    assert fit.settle_time(t, np.ones(5)) == 0.0
+
+
+def test_pump_start_refuses_a_run_that_has_not_settled():
+    t, share = start_curve(stop=60e-9)
+    with pytest.raises(FitError):
+        fit.pump_start(t, share)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "unsorted", "flat", "mismatched"])
+def test_pump_start_refuses_garbled_input(case):
+    t, share = start_curve()
+    share = share.copy()
+    if case == "nan":
+        share[100] = np.nan
+    elif case == "short":
+        t, share = t[:1], share[:1]
+    elif case == "unsorted":
+        t = t.copy()
+        t[[10, 11]] = t[[11, 10]]
+    elif case == "flat":
+        share = np.zeros_like(share)
+    else:
+        share = share[:-1]
+    with pytest.raises(FitError):
+        fit.pump_start(t, share)
+
+
+def test_corner_fit_keeps_the_pump_start(tmp_path):
+    start = {"icp1": {"delay": 8e-9, "tau": 19e-9, "settle": 95e-9},
+             "icp2": {"delay": 7e-9, "tau": 18e-9, "settle": 91e-9}}
+    corner = CornerFit(corner="tt", vdd=0.7, cscale=1.0, c1=12e-12, droop=1e-4,
+                       balance_icp1_ps=None, balance_icp2_ps=None, ratios=(ratio(),),
+                       pump_start=start)
+    corner.save(tmp_path / "fit.json")
+    loaded = CornerFit.load(tmp_path / "fit.json")
+    assert loaded.pump_start == start
+    gains = loaded.start_gains(30)
+    assert gains.shape == (30, 2)
+    # edges 0 and 1 (0 and 4 ns) fall within the dead time, edge 10 at 40 ns
+    assert gains[:2] == pytest.approx(0.0)
+    assert gains[10] == pytest.approx([1 - math.exp(-32 / 19), 1 - math.exp(-33 / 18)])
+    with pytest.raises(FitError):
+        replace(corner, pump_start={"icp1": start["icp1"]})
+    with pytest.raises(FitError):
+        replace(corner, pump_start={**start, "icp2": {"delay": 7e-9, "tau": -1.0, "settle": 0.0}})
+    with pytest.raises(FitError):
+        replace(corner, pump_start=None).start_gains(30)

@@ -337,3 +337,38 @@ def test_divided_oscillator_rises_once_every_n_ring_cycles(tmp_path):
     r20 = measure.crossings(time, mid, 0.14, "rise")[1]
     r80 = measure.crossings(time, mid, 0.56, "rise")[1]
     assert r80 - r20 == pytest.approx(18.75e-12, rel=0.03)
+
+
+# PUMP START
+
+def test_free_response_gains_scale_each_pump():
+    # Pumps off for the first three edges hold the error there; then they act as at full current.
+    p = replace(plain(1.0), f_bias=60e6)
+    gains = np.ones((40, 2))
+    gains[:3] = 0.0
+    held = loop.free_response(p, 50e-12, 40, gains=gains)
+    assert held[:4] == pytest.approx([50e-12] * 4)
+    assert held[3:] == pytest.approx(loop.free_response(p, 50e-12, 37))
+    # icp2 alone at half its current acts less in the first cycle than at full
+    half = np.ones((40, 2))
+    half[:, 1] = 0.5
+    assert loop.free_response(p, 50e-12, 2, gains=half)[1] > loop.free_response(p, 50e-12, 2)[1]
+
+
+@pytest.mark.parametrize("gains", [np.ones((5, 2)), np.ones((40, 3)), -np.ones((40, 2)),
+                                   np.full((40, 2), np.nan)])
+def test_free_response_refuses_bad_gains(gains):
+    with pytest.raises(ValueError):
+        loop.free_response(plain(), 0.0, 40, gains=gains)
+
+
+def test_deck_pumps_take_the_start():
+    setup = loop_model.LoopSetup(start_at=40e-9, start_delay1=8e-9, start_tau1=19e-9,
+                                 start_delay2=7e-9, start_tau2=18e-9)
+    text = loop_model.deck_text(setup, Path("osc.osdi"), "x.vcd")
+    assert "*(1-exp(-max(time-4.800000000000e-08,0)/1.900000e-08))" in text
+    assert "*(1-exp(-max(time-4.700000000000e-08,0)/1.800000e-08))" in text
+    plain_text = loop_model.deck_text(loop_model.LoopSetup(), Path("osc.osdi"), "x.vcd")
+    assert "exp(" not in plain_text
+    with pytest.raises(ValueError):
+        loop_model.LoopSetup(start_at=40e-9, start_tau1=0.0).validate()

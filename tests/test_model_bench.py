@@ -23,9 +23,15 @@ def ratio(n, **changes):
     return RatioFit(**values)
 
 
+# the tt pump start: a first-order rise after a dead time
+START = {"icp1": {"delay": 8.5e-9, "tau": 18.8e-9, "settle": 95e-9},
+         "icp2": {"delay": 7.0e-9, "tau": 18.5e-9, "settle": 91e-9}}
+
+
 def corner(**changes):
     values = dict(corner="tt", vdd=0.7, cscale=1.0, c1=12e-12, droop=1.2e-4, balance_icp1_ps=None,
-                  balance_icp2_ps=None, ratios=tuple(ratio(n) for n in (10, 12, 14, 16)))
+                  balance_icp2_ps=None, ratios=tuple(ratio(n) for n in (10, 12, 14, 16)),
+                  pump_start=START)
     values.update(changes)
     return CornerFit(**values)
 
@@ -82,13 +88,34 @@ def test_relock_counts_wake_wait_and_settling():
     fit = corner()
     params = fit.loop_params(16, codes.icp1_code(16), codes.ICP2_NOMINAL)
     error0 = 300e-12
-    errors = loop.free_response(params, error0, bench.RELOCK_CYCLES, control0=fit.droop)
+    gains = fit.start_gains(bench.RELOCK_CYCLES)
+    errors = loop.free_response(params, error0, bench.RELOCK_CYCLES, control0=fit.droop,
+                                gains=gains)
     cycle = loop.settled_cycle(errors, 10e-12)
     assert 10 < cycle < 200
     expected = (100e-9 + (4 + cycle) * 4e-9) * 1e9
     assert bench.relock_ns(fit, 16, codes.ICP2_NOMINAL, error0) == pytest.approx(expected)
     # a larger wake error never relocks sooner
     assert bench.relock_ns(fit, 16, codes.ICP2_NOMINAL, 2 * error0) >= expected
+
+
+def test_relock_takes_the_pump_start():
+    # pumps at full current from the first edge relock sooner than after the measured start,
+    # and a start twice as slow relocks later still
+    fit = corner()
+    params = fit.loop_params(16, codes.icp1_code(16), codes.ICP2_NOMINAL)
+    full = loop.free_response(params, 300e-12, bench.RELOCK_CYCLES, control0=fit.droop)
+    at_once = (100e-9 + (4 + loop.settled_cycle(full, 10e-12)) * 4e-9) * 1e9
+    measured = bench.relock_ns(fit, 16, codes.ICP2_NOMINAL, 300e-12)
+    slow = corner(pump_start={name: {"delay": 2 * rise["delay"], "tau": 2 * rise["tau"],
+                                     "settle": 2 * rise["settle"]}
+                              for name, rise in START.items()})
+    assert at_once + 4 <= measured < bench.relock_ns(slow, 16, codes.ICP2_NOMINAL, 300e-12)
+
+
+def test_relock_without_a_measured_start_fails():
+    with pytest.raises(ValueError, match="no pump start"):
+        bench.relock_ns(corner(pump_start=None), 16, codes.ICP2_NOMINAL, 300e-12)
 
 
 def test_relock_rows_print_worst_of_each_ratio():
