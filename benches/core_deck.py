@@ -101,11 +101,12 @@ def logic_points(vdd, high_at_start, change):
 
 def deck(name, env, *, band, sel, icp1, icp2, vctrl, tstop, tmax=TMAX, ref_first=None,
          ref_cycles=0, pfd_release=None, release=RELEASE, tolerances=DEFAULT_TOLERANCES,
-         probes=PROBES, extra="", staged=False, monitor=True):
+         probes=PROBES, extra="", staged=False, monitor=True, pump_release=None):
     """Text of the whole transistor deck; it writes name.dat with probes and echoes stop_short_ps.
     A staged deck has its reference train, PFD release and C1 trim as sources parked past the
     stop, for a staged run to set (STAGED SOURCES below). Without monitor the core is the
-    loop-alone core (LOOP-ALONE CORE below)."""
+    loop-alone core (LOOP-ALONE CORE below). pump_release, when given, raises pump_en then
+    rather than with the divider's release."""
     band_bits = code_bits(band, 3, "band")
     sel_bits = code_bits(sel, 2, "sel")
     ia = code_bits(icp1, 6, "icp1")
@@ -118,6 +119,9 @@ def deck(name, env, *, band, sel, icp1, icp2, vctrl, tstop, tmax=TMAX, ref_first
         raise DeckError(f"stop {tstop} s and maximum step {tmax} s do not make a run")
     if not WAKE < release:
         raise DeckError(f"release at {release:.3e} s comes before wake at {WAKE:.3e} s")
+    pump_release = release if pump_release is None else pump_release
+    if not WAKE < pump_release:
+        raise DeckError(f"pump release at {pump_release:.3e} s comes before wake at {WAKE:.3e} s")
     missing = {"reltol", "vntol", "chgtol"} - set(tolerances)
     if missing:
         raise DeckError(f"tolerances lack {', '.join(sorted(missing))}")
@@ -168,7 +172,7 @@ Cref ref_clk 0 {CPIN:g}
 Vrun run_src 0 pwl({_pwl(logic_points(vdd, False, WAKE))})
 Rrun run_src run {RLOGIC:g}
 Crun run 0 {CLOGIC:g}
-Vpump pump_src 0 pwl({_pwl(logic_points(vdd, False, release))})
+Vpump pump_src 0 pwl({_pwl(logic_points(vdd, False, pump_release))})
 Rpump pump_src pump_en {RLOGIC:g}
 Cpump pump_en 0 {CLOGIC:g}
 Vdivrst divrst_src 0 pwl({_pwl(logic_points(vdd, True, release))})

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 from model import codes, fit as corner_fit, loop as loop_equations, loop_model  # noqa: E402
 import core_deck  # noqa: E402
 import measure  # noqa: E402
+import pump  # noqa: E402
 import spice_run  # noqa: E402
 
 # LOOP SETTING
@@ -115,6 +116,21 @@ PAUSE_SLACK = 0.25e-9
 # The run ends where the tenth compared cycle's pump pulses and the eleventh fb edge, which
 # closes the last counted cycle, are in.
 TEN_TAIL = 0.4e-9
+# PUMP BIAS
+# The pumps' bias, pd and nb of each pump, takes tens of ns to settle after pump_en, so the
+# ten-cycle run raises pump_en soon after wake, apart from the divider's release, while the PFD
+# stays in reset: up and dn stay off and no pump charge reaches the loop before the step. The
+# step's first compared cycle must come after every gate drive (vdd - pd, nb) stays within
+# BIAS_BOUND of its DC level in each reference period's mean; the run waits for that, pausing
+# every BIAS_WAIT, for at most TEN_BIAS_LIMIT, and checks it over the whole run at the end.
+TEN_PUMP_RELEASE = 3e-9
+BIAS_PROBES = [f"xtop.{node}" for node in pump.BIAS_NODES]
+BIAS_BOUND = 0.01
+BIAS_WAIT = 2 * PERIOD
+TEN_BIAS_LIMIT = 200e-9
+# The run's last period means against the DC levels: a larger difference means the DC run does
+# not stand for the bias of the run.
+BIAS_END_AGREE = 0.005
 
 class BenchError(RuntimeError):
     pass
@@ -436,12 +452,14 @@ def whole_tmax(env):
 
 
 def whole_deck(name, env, item, vctrl, tstop, ref_first, ref_cycles, pfd_release, tmax=LONG_TMAX,
-               tolerances=TOLERANCES, staged=False, monitor=True, release=core_deck.RELEASE):
+               tolerances=TOLERANCES, staged=False, monitor=True, release=core_deck.RELEASE,
+               pump_release=None, probes=core_deck.PROBES):
     icp1, icp2 = pump_codes()
     return core_deck.deck(name, env, band=item.band, sel=SEL, icp1=icp1, icp2=icp2, vctrl=vctrl,
                           tstop=tstop, tmax=tmax, ref_first=ref_first, ref_cycles=ref_cycles,
                           pfd_release=pfd_release, tolerances=tolerances, staged=staged,
-                          monitor=monitor, release=release)
+                          monitor=monitor, release=release, pump_release=pump_release,
+                          probes=probes)
 
 
 def alignment(env, item, vctrl, name="align", tmax=LONG_TMAX):
@@ -520,6 +538,52 @@ def next_pause(last_edge, period, after, drift=0.0):
     return edge + PAUSE_SLACK + abs(drift)
 
 
+def bias_settle(time, traces, levels, vdd, start, period=PERIOD, bound=BIAS_BOUND):
+    """When the pumps' bias settles after start (pump_en), from the run's pd and nb.
+
+    traces and levels are keyed alike by node, a node ending in "pd" or "nb"; each gate drive
+    (vdd - pd, nb) is averaged over every whole reference period from start and taken over its
+    DC level. Returns (time, share): the end of the last period whose mean lies outside bound,
+    or start when none does, and the last period's share furthest from 1; the time is None when
+    that last period is still outside.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise BenchError("bias settle: time is not an increasing finite vector")
+    if not traces or set(traces) != set(levels):
+        raise BenchError("bias settle: traces and levels name different nodes")
+    if not start >= time[0] or not period > 0:
+        raise BenchError(f"bias settle: start {start!r} or period {period!r} out of range")
+    count = int((time[-1] - start) // period)
+    if count < 1:
+        raise BenchError("bias settle: no whole period after pump_en")
+    bounds = start + period * np.arange(count + 1)
+    outside = -1
+    last = 1.0
+    for node, trace in traces.items():
+        trace = np.asarray(trace, dtype=float)
+        if trace.shape != time.shape or not np.all(np.isfinite(trace)):
+            raise BenchError(f"bias settle: {node} is not a finite trace of the run")
+        if node.endswith("pd"):
+            drive, level = vdd - trace, vdd - levels[node]
+        elif node.endswith("nb"):
+            drive, level = trace, levels[node]
+        else:
+            raise BenchError(f"bias settle: {node} is neither pd nor nb")
+        if not level > 0:
+            raise BenchError(f"bias settle: {node} has no gate drive at its DC level")
+        area = np.concatenate([[0.0], np.cumsum(0.5 * (drive[1:] + drive[:-1]) * np.diff(time))])
+        shares = np.diff(np.interp(bounds, time, area)) / period / level
+        away = np.nonzero(np.abs(shares - 1) > bound)[0]
+        if away.size:
+            outside = max(outside, int(away[-1]))
+        if abs(shares[-1] - 1) > abs(last - 1):
+            last = float(shares[-1])
+    if outside == count - 1:
+        return None, last
+    return float(bounds[outside + 1]), last
+
+
 def free_run_settled(errors):
     """True when the last two one-period frequency errors agree within RESIDUAL."""
     errors = np.asarray(errors, dtype=float)
@@ -532,6 +596,16 @@ def ten_cycle_run(env, item, vctrl, c1):
     """Ten reference cycles of the whole deck after the 50 ps step, from a trimmed free run. The
     monitor idles in mission mode, so the deck is the loop-alone core with the monitor's loads."""
     state = {}
+    # DC levels of the pumps' bias at the lock bias of the fit
+    library, _ = pump.cell_library(env)
+    lock = env.vdd - item.vc_lock
+    levels = pump.bias_levels(env, library, item.vbn, lock, lock + item.vbp_offset, *pump_codes(),
+                              name="ten_bias_levels")
+    levels = {f"xtop.{node}": value for node, value in levels.items()}
+
+    def bias(data):
+        return bias_settle(data["time"], {node: data[node] for node in BIAS_PROBES}, levels,
+                           env.vdd, TEN_PUMP_RELEASE)
 
     def fb_edges(data, after):
         fb = measure.crossings(data["time"], data["fb_clk"], 0.5 * env.vdd, "rise")
@@ -569,6 +643,14 @@ def ten_cycle_run(env, item, vctrl, c1):
             first = next_pause(edges[-1], period, after, error * (after - edges[-1]))
             stop = first + MEASURED_PERIODS * PERIOD
             return [core_deck.alter_line("itrim", core_deck.trim_pulse(current, at))], stop, False
+        # The step waits for the pumps' bias.
+        bias_at, _ = bias(data)
+        if bias_at is None:
+            if now > TEN_BIAS_LIMIT:
+                raise BenchError(f"ten-cycle run: the pumps' bias is not within {BIAS_BOUND:.0%} "
+                                 f"of its DC level {now * 1e9:.1f} ns after the start")
+            state["waits"] += 1
+            return [], next_pause(edges[-1], period, now + BIAS_WAIT), False
         first_fb = first_compared_edge(edges[-1], period, now, state["refbuf_delay"])
         ref_first = first_fb - STEP - state["refbuf_delay"]
         pfd_release = ref_first - 0.5 * PERIOD
@@ -578,19 +660,20 @@ def ten_cycle_run(env, item, vctrl, c1):
                                          core_deck.release_pulse(env.vdd, pfd_release))]
         return commands, ref_first + TEN_CYCLES * PERIOD + TEN_TAIL, True
 
-    bound = (TEN_FREE_LIMIT + 2 * PERIOD
+    bound = (max(TEN_FREE_LIMIT, TEN_BIAS_LIMIT) + 2 * PERIOD + BIAS_WAIT
              + TRIMS * (core_deck.TRIM_WIDTH + TRIM_SETTLE + (MEASURED_PERIODS + 2.5) * PERIOD)
              + (TEN_CYCLES + 3) * PERIOD)
     first_pause = TEN_FREE_SETTLE + (MEASURED_PERIODS + 1) * PERIOD
     before = spice_run.cpu_seconds()
     steps = whole_tmax(env)
     for attempt, (name, tmax) in enumerate(zip(("ten", "ten_retry"), steps)):
-        state.update(trims=[], errors=[], free=[], refbuf_delay=None)
+        state.update(trims=[], errors=[], free=[], refbuf_delay=None, waits=0)
         text = whole_deck(name, env, item, vctrl, bound, ALIGN_REF, 1, None, tmax=tmax, staged=True,
-                          monitor=False, release=TEN_RELEASE)
+                          monitor=False, release=TEN_RELEASE, pump_release=TEN_PUMP_RELEASE,
+                          probes=core_deck.PROBES + BIAS_PROBES)
         circuit, tran = core_deck.split_control(text)
         try:
-            data = spice_run.staged(env.workdir, name, circuit, tran, core_deck.PROBES,
+            data = spice_run.staged(env.workdir, name, circuit, tran, core_deck.PROBES + BIAS_PROBES,
                                     first_pause, plan)
             break
         except spice_run.StepError as err:
@@ -606,10 +689,30 @@ def ten_cycle_run(env, item, vctrl, c1):
     ref, errors, charges = ref[:TEN_CYCLES], errors[:TEN_CYCLES], charges[:TEN_CYCLES]
     np.savetxt(env.workdir / "ten_cycles.txt", np.column_stack([ref, errors, charges]),
                header="ref_edge_s phase_error_s c1_charge_c (ten-cycle run, whole transistor deck)")
+    bias_at, bias_end = bias(data)
     return {"errors": errors, "charges": charges, "counts": counts, "signs": signs,
             "refbuf_delay": state["refbuf_delay"], "cpu": cpu, "trims": state["trims"],
             "frequency_errors": state["errors"], "free_errors": state["free"],
-            "first_fb": state["first_fb"], "end": float(data["time"][-1])}
+            "first_fb": state["first_fb"], "end": float(data["time"][-1]),
+            "first_ref": float(ref[0]), "bias_settle": bias_at, "bias_end": bias_end,
+            "bias_waits": state["waits"]}
+
+
+def bias_check(ten):
+    """Failures of the pumps' bias in the ten-cycle run: unsettled at the end, settled after the
+    step's first compared cycle, or ending away from its DC level."""
+    failures = []
+    if abs(ten["bias_end"] - 1) > BIAS_END_AGREE:
+        failures.append(f"the pumps' bias ends at {ten['bias_end']:.4f} of its DC level, "
+                        f"beyond {BIAS_END_AGREE:.1%}")
+    if ten["bias_settle"] is None:
+        failures.append(f"the pumps' bias is still outside {BIAS_BOUND:.0%} of its DC level at "
+                        f"the end of the run")
+    elif ten["first_ref"] < ten["bias_settle"]:
+        failures.append(f"the step's first compared cycle at {ten['first_ref'] * 1e9:.2f} ns "
+                        f"comes before the pumps' bias settles within {BIAS_BOUND:.0%} at "
+                        f"{ten['bias_settle'] * 1e9:.2f} ns")
+    return failures
 
 
 # MODEL RESPONSE
@@ -676,6 +779,13 @@ def ten_figures(ten):
     print(f"ten_free_periods = {len(ten['free_errors'])}")
     print(f"ten_end_ns = {ten['end'] * 1e9:.3f}")
     print(f"refbuf_delay_ps = {ten['refbuf_delay'] * 1e12:.2f}")
+    if ten["bias_settle"] is not None:
+        print(f"ten_pump_settle_ns = {(ten['bias_settle'] - TEN_PUMP_RELEASE) * 1e9:.2f}")
+        print("ten_pump_settle_ns: ten-cycle run, pumps' bias within 1 % after pump_en")
+        print(f"ten_step_margin_ns = {(ten['first_ref'] - ten['bias_settle']) * 1e9:.2f}")
+    print(f"ten_first_compared_ns = {ten['first_ref'] * 1e9:.3f}")
+    print(f"ten_pump_end_share = {ten['bias_end']:.5f}")
+    print(f"ten_bias_waits = {ten['bias_waits']}")
     print(f"count_errors = {ten['counts']}")
     print("count_errors: ten-cycle run (whole transistor deck)")
     print(f"sign_errors = {ten['signs']}")
@@ -711,6 +821,9 @@ def main():
     vctrl = settle["inner"]
     ten = ten_cycle_run(env, item, vctrl, fit.c1)
     ten_figures(ten)
+    failures = bias_check(ten)
+    if failures:
+        raise BenchError("ten-cycle run: " + "; ".join(failures))
 
     # MODEL RESPONSE AND AGREEMENT
     model = model_step(env, fit)
@@ -860,6 +973,9 @@ def ten_only(corner, folder, base):
     settled = measure.read_wrdata(base / "settle.dat", SETTLE_PROBES)
     ten = ten_cycle_run(env, fit.ratio(N), float(settled["xtop.xhold.inner"][-1]), fit.c1)
     ten_figures(ten)
+    failures = bias_check(ten)
+    if failures:
+        raise BenchError("ten-cycle run: " + "; ".join(failures))
     print(f"ten_errors_ps = {' '.join(f'{e * 1e12:.2f}' for e in ten['errors'])}")
     print(f"ten_charges_ac = {' '.join(f'{q * 1e18:.1f}' for q in ten['charges'])}")
     model = model_step(env, fit)

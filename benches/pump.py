@@ -481,6 +481,59 @@ def pump_start(env, library, vbn, vctrl, vbp, icp1_code, icp2_code, currents, na
     return result
 
 
+# BIAS LEVELS
+# pd and nb of both pumps at a DC bias with pump_en high and up and dn off, as between the
+# pulses of a locked loop: the levels that the pumps' bias settles to after pump_en.
+BIAS_NODES = tuple(f"{instance}.{node}" for instance in ("xcp1", "xcp2") for node in ("pd", "nb"))
+LEVEL = re.compile(r"^\s*v\((xcp[12]\.(?:pd|nb))\)\s*=\s*(\S+)\s*$", re.I)
+
+
+def levels_deck(env, library, vbn, vctrl, vbp, icp1_code, icp2_code):
+    ties = [" ".join("vdd" if bit else "0" for bit in code_bits(code))
+            for code in (icp1_code, icp2_code)]
+    return f"""pump bias levels
+.include {env.header}
+.include {library}
+Vdd vdd 0 {{vdd}}
+Vbn vbn 0 {vbn:.6f}
+Vctrl vctrl 0 {vctrl:.6f}
+Vvbp vbp 0 {vbp:.6f}
+Xcp1 0 vdd 0 vdd {ties[0]} vbn vctrl vdd vdd 0 cp unit={UNITS['icp1']}
+Xcp2 0 vdd 0 vdd {ties[1]} vbn vbp vdd vdd 0 cp unit={UNITS['icp2']}
+.control
+set numdgt=10
+op
+print {" ".join(f"v({node})" for node in BIAS_NODES)}
+.endc
+.end
+"""
+
+
+def parse_levels(text):
+    values = {}
+    for line in text.splitlines():
+        match = LEVEL.match(line)
+        if match:
+            try:
+                values[match.group(1).lower()] = measure._scalar(float(match.group(2)), "level")
+            except ValueError:
+                raise measure.MeasureError(f"unreadable level in {line.strip()!r}") from None
+    missing = [node for node in BIAS_NODES if node not in values]
+    if missing:
+        raise measure.MeasureError(f"bias levels run printed no {', '.join(missing)}")
+    return values
+
+
+def bias_levels(env, library, vbn, vctrl, vbp, icp1_code, icp2_code, name="bias_levels"):
+    """{"xcp1.pd": V, "xcp1.nb": V, "xcp2.pd": V, "xcp2.nb": V} at the DC bias and codes."""
+    text = levels_deck(env, library, vbn, vctrl, vbp, icp1_code, icp2_code)
+    spice_run.run(env.workdir, name, text)
+    log = (Path(env.workdir) / f"{name}.log").read_text(errors="replace")
+    if any(mark in log for mark in ABORTED):
+        raise SimError(f"{name}: the operating point failed, see {name}.log")
+    return parse_levels(log)
+
+
 # MISMATCH COPIES
 
 def mismatch_cell(text, cell, copy, rng):

@@ -140,6 +140,15 @@ def test_pfd_held_in_reset_without_a_release(tmp_path):
 def test_release_before_wake_is_refused(tmp_path):
     with pytest.raises(DeckError):
         make(tmp_path, release=1 * NS)
+    with pytest.raises(DeckError):
+        make(tmp_path, release=16 * NS, pump_release=2 * NS)
+
+
+def test_pump_release_moves_pump_en_alone(tmp_path):
+    text = make(tmp_path, release=8 * NS, pump_release=3 * NS)
+    pump = pwl_of(text, "Vpump")
+    assert pump[1] == pytest.approx((3 * NS, 0)) and pump[-1][1] == pytest.approx(VDD)
+    assert pwl_of(text, "Vdivrst")[2] == pytest.approx((8 * NS, VDD))
 
 
 # START AND RUN SETTINGS

@@ -225,3 +225,96 @@ def test_settle_deck_paces_from_the_first_grid_edge(tmp_path):
     assert envelope_at(expression, edges[0] - PERIOD + 80 * PS) > 0.99
     assert envelope_at(expression, edges[bench.LEAD] + 80 * PS) > 0.99
     assert envelope_at(expression, edges[bench.LEAD] + 260 * PS) < 0.01
+
+
+# PUMP BIAS
+
+VDD = 0.7
+LEVELS = {"xtop.xcp1.pd": 0.32, "xtop.xcp1.nb": 0.32}
+
+
+def bias_run(tau_pd=19 * NS, tau_nb=19 * NS, stop=120 * NS, start=3 * NS):
+    # pd falls from vdd and nb rises from 0 after pump_en, each with its time constant
+    t = np.arange(0.0, stop, 10 * PS)
+    after = np.clip(t - start, 0.0, None)
+    pd = VDD - (VDD - 0.32) * (1 - np.exp(-after / tau_pd))
+    nb = 0.32 * (1 - np.exp(-after / tau_nb))
+    return t, {"xtop.xcp1.pd": pd, "xtop.xcp1.nb": nb}
+
+
+def expected_settle(tau, start=3 * NS):
+    # end of the first whole period whose mean lies within 1 %
+    k = 0
+    while True:
+        a, b = k * PERIOD, (k + 1) * PERIOD
+        mean = 1 - tau * (np.exp(-a / tau) - np.exp(-b / tau)) / PERIOD
+        if mean >= 0.99:
+            return start + k * PERIOD
+        k += 1
+
+
+def test_bias_settle_known_rise():
+    t, traces = bias_run()
+    at, last = bench.bias_settle(t, traces, LEVELS, VDD, 3 * NS)
+    assert at == pytest.approx(expected_settle(19 * NS))
+    assert 90 * NS < at < 100 * NS
+    assert 0.99 < last < 1
+
+
+def test_bias_settle_takes_the_slower_node_in_either_order():
+    t, traces = bias_run(tau_pd=38 * NS, stop=250 * NS)
+    slow = expected_settle(38 * NS)
+    assert bench.bias_settle(t, traces, LEVELS, VDD, 3 * NS)[0] == pytest.approx(slow)
+    t, traces = bias_run(tau_nb=38 * NS, stop=250 * NS)
+    assert bench.bias_settle(t, traces, LEVELS, VDD, 3 * NS)[0] == pytest.approx(slow)
+    # twice the time constant is caught
+    assert slow > 1.8 * (expected_settle(19 * NS) - 3 * NS)
+
+
+def test_bias_settle_reads_pd_as_a_drive_from_vdd():
+    # 3.5 mV below its level is 0.9 % more drive on pd (vdd - pd = 0.3835 V against 0.38 V),
+    # but 1.1 % less on nb
+    t = np.arange(0.0, 40 * NS, 10 * PS)
+    low = np.full(t.size, 0.3165)
+    level = np.full(t.size, 0.32)
+    at, last = bench.bias_settle(t, {"xtop.xcp1.pd": low, "xtop.xcp1.nb": level}, LEVELS, VDD,
+                                 3 * NS)
+    assert at == pytest.approx(3 * NS) and last == pytest.approx(0.3835 / 0.38)
+    at, last = bench.bias_settle(t, {"xtop.xcp1.pd": level, "xtop.xcp1.nb": low}, LEVELS, VDD,
+                                 3 * NS)
+    assert at is None and last == pytest.approx(0.3165 / 0.32)
+
+
+def test_bias_settle_none_while_still_rising():
+    t, traces = bias_run(stop=60 * NS)
+    at, last = bench.bias_settle(t, traces, LEVELS, VDD, 3 * NS)
+    assert at is None and last < 0.99
+
+
+@pytest.mark.parametrize("case", ["nan", "names", "node", "start", "short"])
+def test_bias_settle_refuses_garbled_input(case):
+    t, traces = bias_run()
+    levels = dict(LEVELS)
+    start = 3 * NS
+    if case == "nan":
+        traces["xtop.xcp1.pd"][500] = np.nan
+    elif case == "names":
+        levels = {"xtop.xcp2.pd": 0.32, "xtop.xcp1.nb": 0.32}
+    elif case == "node":
+        traces = {"xtop.xcp1.pd": traces["xtop.xcp1.pd"], "xtop.xcp1.vbn": traces["xtop.xcp1.nb"]}
+        levels = {"xtop.xcp1.pd": 0.32, "xtop.xcp1.vbn": 0.32}
+    elif case == "start":
+        start = -1 * NS
+    else:
+        t, traces = t[:100], {node: trace[:100] for node, trace in traces.items()}
+    with pytest.raises(bench.BenchError):
+        bench.bias_settle(t, traces, levels, VDD, start)
+
+
+def test_bias_check_fails_a_step_before_the_bias_settles():
+    ten = {"bias_end": 1.0002, "bias_settle": 95 * NS, "first_ref": 43.7 * NS}
+    failures = bench.bias_check(ten)
+    assert len(failures) == 1 and "43.70 ns comes before" in failures[0]
+    assert bench.bias_check(dict(ten, first_ref=96 * NS)) == []
+    assert "still outside" in bench.bias_check(dict(ten, bias_settle=None))[0]
+    assert "ends at" in bench.bias_check(dict(ten, first_ref=96 * NS, bias_end=0.99))[0]

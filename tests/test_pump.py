@@ -319,3 +319,42 @@ def test_spread_in_both_orders():
     assert pump.spread_ps([2 * AC, 3.6 * AC, 1 * AC], 2.6 * UA) == pytest.approx(1.0)
     with pytest.raises(MeasureError):
         pump.spread_ps([1 * AC], 2.6 * UA)
+
+
+# BIAS LEVELS
+
+LEVELS_LOG = """Circuit: pump bias levels
+v(xcp1.pd) = 3.206961014e-01
+v(xcp1.nb) = 3.232883918e-01
+v(xcp2.pd) = 3.206905256e-01
+v(xcp2.nb) = 3.226774061e-01
+"""
+
+
+def test_parse_levels_reads_each_node():
+    levels = pump.parse_levels(LEVELS_LOG)
+    assert levels == {"xcp1.pd": pytest.approx(0.3206961014), "xcp1.nb": pytest.approx(0.3232883918),
+                      "xcp2.pd": pytest.approx(0.3206905256), "xcp2.nb": pytest.approx(0.3226774061)}
+
+
+@pytest.mark.parametrize("text", [LEVELS_LOG.replace("v(xcp2.nb) = 3.226774061e-01\n", ""),
+                                  LEVELS_LOG.replace("3.206905256e-01", "nan?"), ""])
+def test_parse_levels_refuses_missing_or_garbled(text):
+    with pytest.raises(MeasureError):
+        pump.parse_levels(text)
+
+
+def test_start_deck_holds_up_and_dn_on_and_raises_pump_en(tmp_path):
+    from spice_run import Env
+    env = Env(header=tmp_path / "h.sp", netlist=tmp_path / "n.sp", workdir=tmp_path, vdd=0.7,
+              corner="tt", process="tt", rscale=1.0, cscale=1.0, cwire=0.15e-15)
+    text = pump.start_deck("start", env, tmp_path / "lib.sp", 0.287, 0.372, 0.372, 14, 54)
+    cards = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+    # up on: up high, upb low; dn on: dn high, dnb low; codes 14 = 0b001110, 54 = 0b110110
+    assert cards["Xicp1up"][1:5] == ["vdd", "0", "0", "vdd"]
+    assert cards["Xicp1dn"][1:5] == ["0", "vdd", "vdd", "0"]
+    assert cards["Xicp1up"][5:11] == ["0", "vdd", "vdd", "vdd", "0", "0"]
+    assert cards["Xicp2dn"][5:11] == ["0", "vdd", "vdd", "0", "vdd", "vdd"]
+    assert cards["Xicp2up"][12] == "o2u" and cards["Xicp1dn"][12] == "o1d"
+    assert "Vo2u o2u vbp 0" in text and "Vo1d o1d vctrl 0" in text
+    assert f"pwl(0 0 {pump.START_EN:.4e} 0" in text
