@@ -202,9 +202,9 @@ def corner_environment(corner, folder):
 
 def corner_fit_of(env):
     """The model bench's fit of the ring, bias and pumps at this corner, N = 16 only. The model
-    step does not take the leak, so the pump balance run is left out."""
+    step takes neither the leak nor the wake, so the pump balance and start runs are left out."""
     from benches.model import measure_corner
-    return measure_corner(env, ratios=(N,), balance=False)
+    return measure_corner(env, ratios=(N,), balance=False, start=False)
 
 
 # SETTLING RUN DECK
