@@ -394,11 +394,15 @@ BALANCE_PROBES = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "@c.xhold.c1[i]", "i(vmet
 # START AFTER PUMP_EN
 # Both pumps at their codes from standby, outputs and vbn held at the lock bias, as after wake
 # with the bias generator settled. One copy of each pump holds up on and one dn, so each
-# current flows throughout; pump_en rises at START_EN through the logic's wire. Between edges
-# nothing switches, so a 0.5 ns step follows the bias's tens of ns of rise.
+# current flows throughout; pump_en rises at START_EN through the logic's wire. Each output is
+# held through 1 ohm, and the run uses gear at a 20 ps step with a 1 Gohm shunt, as the cp deck
+# does: with trap the held outputs' currents rang from point to point by 2.5 % at ff, and at ff
+# with the start boost no step after en's edge converged at a 0.1 ns step or with the outputs
+# held by sources alone.
 START_EN = 1e-9
-START_STOP = 401e-9
-START_TMAX = 0.5e-9
+START_STOP = 121e-9
+START_TMAX = 20e-12
+START_HOLD = 1.0
 START_METERS = {("icp1", "up"): "vo1u", ("icp1", "dn"): "vo1d",
                 ("icp2", "up"): "vo2u", ("icp2", "dn"): "vo2d"}
 START_PROBES = [f"i({meter})" for meter in START_METERS.values()]
@@ -420,7 +424,8 @@ def start_deck(name, env, library, vbn, vctrl, vbp, icp1_code, icp2_code):
     pumps = []
     for (pumpname, direction), meter in START_METERS.items():
         node = f"o{meter[2:]}"
-        pumps.append(f"{meter.capitalize()} {node} {outputs[pumpname]} 0")
+        pumps.append(f"{meter.capitalize()} {node} m{meter[2:]} 0")
+        pumps.append(f"Rhold{meter[2:]} m{meter[2:]} {outputs[pumpname]} {START_HOLD:g}")
         pumps.append(f"X{pumpname}{direction} {steering[direction]} {ties[pumpname]} vbn {node} en "
                      f"vdd 0 cp unit={UNITS[pumpname]}")
     pumps = "\n".join(pumps)
@@ -435,10 +440,10 @@ Ven en_src 0 pwl(0 0 {START_EN:.4e} 0 {START_EN + ramp:.4e} {vdd:g})
 Ren en_src en {RLOGIC:g}
 Cen en 0 {CLOGIC:g}
 {pumps}
-.options method=trap
+.options method=gear rshunt=1e9
 .control
 save {" ".join(START_PROBES)}
-tran 1e-11 {START_STOP:.4e} 0 {START_TMAX:g}
+tran 2e-12 {START_STOP:.4e} 0 {START_TMAX:g}
 wrdata {name}.dat {" ".join(START_PROBES)}
 .endc
 .end

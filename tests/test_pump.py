@@ -356,5 +356,5 @@ def test_start_deck_holds_up_and_dn_on_and_raises_pump_en(tmp_path):
     assert cards["Xicp1up"][5:11] == ["0", "vdd", "vdd", "vdd", "0", "0"]
     assert cards["Xicp2dn"][5:11] == ["0", "vdd", "vdd", "0", "vdd", "vdd"]
     assert cards["Xicp2up"][12] == "o2u" and cards["Xicp1dn"][12] == "o1d"
-    assert "Vo2u o2u vbp 0" in text and "Vo1d o1d vctrl 0" in text
+    assert "Vo2u o2u m2u 0" in text and "Rhold2u m2u vbp 1" in text and "Vo1d o1d m1d 0" in text
     assert f"pwl(0 0 {pump.START_EN:.4e} 0" in text
