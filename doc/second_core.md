@@ -241,6 +241,27 @@ The run of commit 93ebe0f, on the earlier settling deck (the oscillator's 4 GHz 
 
 Every row that the first core met is met again, and the project rows `kv_4g`, `control_noise`, `jitter_tt_ff` and `jitter_ss_margin` are now met. The jitter at ss fell from 4.91 to 2.93 ps, mostly because the replica amplifier's share fell with Kv (5.09 to 1.29 ps at ss). The ring is now the largest share at every corner. `pump_balance` (1 ps at zero mismatch) misses at tt and ss by icp2 and icp1, and `pump_balance_spread` misses (section "Mismatch"); both stand in `signoff/pending`. X6, a pump reference that does not follow the tail current, is not built; the narrower window holds the rows at the three corners without it.
 
+### Pump start in the wake and the ten-cycle run
+
+The pumps' bias (pd and nb of each pump) starts from standby at pump_en, so the first cycles after a wake run on a fraction of the pumps' current. The model bench now measures that start at its corner: both pumps at the N = 16 lock bias and codes (icp1 14, icp2 54), outputs held through 1 Ω, up held on in one copy of each and dn in another, pump_en rising from standby (`benches/pump.py`, `pump_start`, gear at a 20 ps step to 121 ns). Each pump's mean of up and dn over its settled current is fitted to a first-order rise after a dead time (`model/fit.py`, `pump_start`), and the fit goes to the relock sweep (each pump's charge scaled at every reference edge after pump_en, which rises at the first compared edge) and to the model deck's wake check (the behavioural pumps' currents scaled by the same rise from the stepped edge, off before it). The settling time to 1% of the current is printed as `pump_start_ns`.
+
+The loop bench's ten-cycle run now raises pump_en at 3 ns, soon after wake and apart from the divider's release at 8 ns, while the PFD stays in reset, so no pump charge reaches the loop before the step. It probes pd and nb of both pumps, takes each gate drive (vdd − pd, nb) over its DC level at the fit's lock bias, averaged over each reference period, and holds the step until every drive stays within 1% (`ten_pump_settle_ns`, from pump_en). At its end it fails when the step's first compared cycle comes before that time, when a drive is still outside 1% at the end, or when the run's last period is over 0.5% from the DC level.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pump start to 1% of the current, icp1 and icp2, pumps before the start boost (ns, model bench on commits 08fd73d and d3f5031) | 95.3, 90.7 | 96.4, 86.3 | not run (see below) |
+| fitted dead time and time constant, icp1; icp2 (ns) | 8.49, 18.76; 6.99, 18.48 | 7.88, 19.34; 6.24, 15.98 | |
+| relock, worst of N = 10 to 16, with that start (ns, at most 1000) | 396 | 560 | |
+| deck wake check at N = 16 and 10 (% of the wake error, at most 5) | 1.51, 2.39 | 0.90, 1.85 | |
+| pump start to 1% of the current, icp1 and icp2, pumps with the start boost (ns, model bench on commit 2ab1888) | 24.3, 26.4 | SS_START | not run |
+| fitted dead time and time constant with the boost, icp1; icp2 (ns) | 2.24, 3.61; 2.37, 2.89 | SS_FIT | |
+| relock with the boost (ns) | 384 | SS_RELOCK | |
+| deck wake check with the boost at N = 16 and 10 (%) | 2.60, 4.07 | SS_DECK | |
+| ten-cycle run, pumps before the boost: bias within 1% after pump_en (ns), first compared cycle (ns), agreement (%) (loop bench on commit 8d7fc08) | 72.0, 91.7, 2.69 | | |
+| ten-cycle run, pumps with the boost (merge of the pump start): bias within 1% after pump_en (ns), first compared cycle (ns), agreement (%) (loop bench on commit 2ab1888) | 20.0, 51.7, 3.38 | | |
+
+Before, the ten-cycle run compared its step while the pumps still carried 10 to 15% less current than the model (design review Y5), and its agreement was 7.32% at tt; with the pumps settled it is 2.69% on the pumps before the boost and 3.38% with it. On the earlier pumps the run held its step four pauses (16 ns) for the bias, to 91.7 ns, and cost 1228 CPU s against 1351 in the CI run; with the boost it waited for none. The model bench's start run at ff on the pumps before the boost stopped on a check of its own: with trap, the held outputs' currents rang from point to point by 2.5% and the run's tail never read flat, so the run now uses gear and 1 Ω holds. With the boost the current overshoots by up to 2 to 4% near 15 ns, which the first-order rise leaves out (fit residual 1.1 and 1.5% rms at tt). Its time constant of about 3 ns is short against a reference period, and the deck's pumps follow the rise through each pulse while the equations take it at the pulse's edge, so the deck's wake check reads 4.07% at N = 10 against its 5%.
+
 ### Stopped ring
 
 We checked in the model that a ring stopped below the span restarts and relocks without the control logic (design review W3). The behavioural oscillator takes an instance parameter `ustop`: below that value of vdd − vctrl its frequency falls to zero over about 2 mV and its phase stands still; at 0, the default, the law is unchanged. `make ring-stop` (`model/ring_stop.py`) starts the closed loop at N = 16 and the reset pump codes with vdd − vctrl = 0.15 V and the stop at the span's slow end, 0.25 V, from the fits in `model/fits`, over 400 reference cycles at a 1 ps step with each fit's leak. With no fb edge, the PFD holds up high after the first reference edge, so vctrl falls at icp1/C1 (0.73, 0.63 and 1.40 mV/ns at tt, ss and ff), and the ring then pulls in and locks in its own band. The band bits are tied and no logic runs in this deck, so no band search can take place, and the fast-end clamp is not in it either; vdd − vctrl never rose more than 4 mV past its lock value. The stop at 0.25 V is an assumption: on transistors the ring runs at both ends of every band's span, so its real stop lies lower and has not been measured (`ring_stop_transistors` in `signoff/pending`).
