@@ -253,10 +253,10 @@ The loop bench's ten-cycle run now raises pump_en at 3 ns, soon after wake and a
 | fitted dead time and time constant, icp1; icp2 (ns) | 8.49, 18.76; 6.99, 18.48 | 7.88, 19.34; 6.24, 15.98 | |
 | relock, worst of N = 10 to 16, with that start (ns, at most 1000) | 396 | 560 | |
 | deck wake check at N = 16 and 10 (% of the wake error, at most 5) | 1.51, 2.39 | 0.90, 1.85 | |
-| pump start to 1% of the current, icp1 and icp2, pumps with the start boost (ns, model bench on commit 2ab1888) | 24.3, 26.4 | SS_START | not run |
-| fitted dead time and time constant with the boost, icp1; icp2 (ns) | 2.24, 3.61; 2.37, 2.89 | SS_FIT | |
-| relock with the boost (ns) | 384 | SS_RELOCK | |
-| deck wake check with the boost at N = 16 and 10 (%) | 2.60, 4.07 | SS_DECK | |
+| pump start to 1% of the current, icp1 and icp2, pumps with the start boost (ns, model bench on commit 2ab1888) | 24.3, 26.4 | 16.6, 22.1 | not run |
+| fitted dead time and time constant with the boost, icp1; icp2 (ns) | 2.24, 3.61; 2.37, 2.89 | 2.29, 3.67; 2.25, 2.80 | |
+| relock with the boost (ns) | 384 | 548 | |
+| deck wake check with the boost at N = 16 and 10 (%) | 2.60, 4.07 | 0.98, 2.56 | |
 | ten-cycle run, pumps before the boost: bias within 1% after pump_en (ns), first compared cycle (ns), agreement (%) (loop bench on commit 8d7fc08) | 72.0, 91.7, 2.69 | | |
 | ten-cycle run, pumps with the boost (merge of the pump start): bias within 1% after pump_en (ns), first compared cycle (ns), agreement (%) (loop bench on commit 2ab1888) | 20.0, 51.7, 3.38 | | |
 
