@@ -70,11 +70,11 @@ Vtail tdrain 0 0.2
 Ntail tdrain vbn 0 0 nmos_slvt nfin=32 l=40n
 
 * A 1 Gohm shunt on every node lets the operating point converge with the flip-flops' loops.
-* Gear, not trap: after a sharp edge trap rings on the stiff nodes (the clock inputs behind
-* 100 ohm, a 0 V meter in series with 12 pF), and at some corners no step after the edge
-* converged. Plain trap stopped at 8.4 ns at ss with R and C -20%, trap at xmu 0.4 at 11.0 ns
-* at ss and -40 C, and trap at xmu 0.4 in the second run at ff. The outputs' current is read from the
-* capacitors themselves.
+* The outputs' current is read from the capacitors themselves. A 0 V meter in series with each
+* 12 pF output left no step that converged after the edges at 11.0 ns at ss and -40 C, with
+* trap at xmu 0.4; without the meters the same deck ran past 15 ns. Gear, not trap: in the second
+* run trap at xmu 0.4 stopped on en's edge at ff, and on the first clock edge at tt with a 20 ps
+* step, while gear runs through both.
 .options method=gear rshunt=1e9
 .tran 1p 45n 0 1p
 .control

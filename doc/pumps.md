@@ -17,6 +17,28 @@ The pfd's reset now takes the and of both outputs straight to its or with rst, w
 | cp: up, upb, dn, dnb, c0 to c5, vbn, out, en, vdd, vss, parameter unit | none |
 | pfd: ref, fb, rst, up, upb, dn, dnb, vdd, vss | none |
 
+## Start and standby
+
+We made the pumps' bias settle within ten reference cycles of pump_en and took every path between the rails out of standby (design review Y5 and Y6).
+
+Standby. Each leg's code switches now close only while en is high: a nand of the code bit and en drives the source switch and its inverse the sink switch. In standby every enabled leg's drains sit on their ties with both switches open, so vdd no longer reaches vss through the source tie, tp, dump, tn and the sink tie at any code, and tn, tp and dump rest between open switches as they did at code 0.
+
+Start. pd and nb load the gates of every stacked leg, about 207 and 87 unit fins of 400 nm gates, and before they charged from the unit reference alone, with a small-signal time constant near 15 ns at tt. For a window after en rises, a diode fifteen times the pd diode at its density, fed fifteen times the reference, drives pd through an nmos switch, and a diode three times the nb diode, fed from the boost node, drives nb through a pmos switch. Each runs at its main diode's density, so it settles at the node's own level within a few ns and its release leaves pd and nb near their final levels. rep is held at dump during the window: with rep starting at vdd, the replica amplifier slewed for about 15 ns and rang after the release. The window is en through 1 MΩ into a 28-fin gate capacitor of 2 µm, about 16 ns at tt; with a plate capacitor it fell to 7 ns at ff, 125 °C with R and C at −20%, before pd had settled. Off, the boost switches sit with their gates beyond both ends, so they leak nothing into pd or nb, and the boost stacks' inner nodes are tied like the others.
+
+| Net or device | Role |
+|---|---|
+| c0g to c5g, c0m to c5m | sink switches' gates, nand's inner nodes |
+| bta, btb, bst, bstb, bsm | window: en through the RC, its inverse, boost and its inverse |
+| pb, rab, Nmrefb, Nmpbd | boost reference and diode on pd |
+| fb, nbb, Nmnbf, Nmnbd | boost feed and diode on nb |
+| Nmbrep | holds rep at dump during the window |
+
+`benches/cp.sp` runs a second transient after its first, both pumps at their product units (3 and 6) at a lock-like vbn of 0.29 V, codes 63, the pfd held in reset and the outputs held at vdd − 0.33 V, from standby with en rising at 3 ns. start_ns is the time from the middle of en's edge until pd and nb of both pumps stay within 1% of their final gate drive (vdd − pd, nb) from the operating point with en high; standby_ua is the pumps' supply current before en rises. At gm/Id of 10 to 14 /V, 1% of the drive is 3 to 5% of a leg's current.
+
+Results (transistors, cp deck, `signoff sim signoff/westrim.toml cp --corner C` and `signoff/crossings.toml` for the crossings):
+
+RESULTS_TABLE
+
 ## Mismatch bench
 
 `benches/mismatch.py` runs at the tt lock control of N = 16 from the tt loop fit (`model/fits/tt.json`), since a lock search costs more than the bench's budget. It gives every device of both pumps, the pfd and lock_det a Gaussian delvtrand of 15 mV sigma from ten fixed seeds (numpy's default generator, seeds 1 to 10, drawn for cp, cp, pfd and lock_det in that order, so a seed gives the pumps and pfd the same offsets as the pump bench's mismatch mode).
