@@ -223,11 +223,15 @@ def parse_bias(text):
     return values["vbn"], values["vbp"]
 
 
-def currents_deck(name, env, library, vbn, vctrl, vbp, codes, icp1_code=None, source_stepping=False):
+def currents_deck(name, env, library, vbn, vctrl, vbp, codes, icp1_code=None, source_stepping=False,
+                  shunt=False):
     """DC points of both pumps; with icp1_code, icp1 is tied at that code and codes step icp2 alone.
-    source_stepping skips gmin stepping, which every point otherwise needs first."""
+    source_stepping skips gmin stepping, which every point otherwise needs first. shunt puts
+    1 Gohm on every node."""
     vdd = env.vdd
     options = ".options gminsteps=0\n" if source_stepping else ""
+    if shunt:
+        options += ".options rshunt=1e9\n"
     if icp1_code is None:
         icp1_bits = "c0 c1 c2 c3 c4 c5"
     else:
@@ -583,14 +587,16 @@ def bias_point(env, library, vctrl, name="bias"):
 
 
 def pump_currents(env, vbn, vctrl, vbp, codes=CODES, library=None, name="currents", icp1_code=None,
-                  source_stepping=False):
+                  source_stepping=False, shunt=False):
     """Output currents in A of both pumps per code, up and dn, with the outputs held at vctrl and vbp.
 
     Returns {"icp1": {"up": {code: A}, "dn": {code: A}}, "icp2": {...}}. Every current is a
     magnitude: up sinks it from the output and dn sources it. With icp1_code, icp1 is measured
     at that code only and codes are icp2's, which saves the points that only one pump needs.
     With source_stepping the points skip gmin stepping, and a run in which any fails is repeated
-    with it.
+    with it. A run with gmin stepping in which any fails is repeated once with 1 Gohm on every
+    node, as the pumps' stacks at ff and -40 C need; its currents, under 1 nA at these levels,
+    are far below the op's reltol of the legs' microamps.
     """
     if library is None:
         library, _ = cell_library(env)
@@ -600,7 +606,8 @@ def pump_currents(env, vbn, vctrl, vbp, codes=CODES, library=None, name="current
     # Each point is written to its own file, since the log interleaves ngspice's notes with it.
     points = Path(env.workdir) / f"{name}.txt"
     points.unlink(missing_ok=True)
-    deck = currents_deck(name, env, library, vbn, vctrl, vbp, codes, icp1_code, source_stepping)
+    deck = currents_deck(name, env, library, vbn, vctrl, vbp, codes, icp1_code, source_stepping,
+                         shunt)
     try:
         spice_run.run(env.workdir, name, deck)
         # A failed op leaves the last point's plot current, so its print would repeat that point.
@@ -608,14 +615,17 @@ def pump_currents(env, vbn, vctrl, vbp, codes=CODES, library=None, name="current
         failed = any(mark in log for mark in ABORTED)
     except SimError:
         # spice_run.run raises on the transient-op message that a failed op also prints.
-        if not source_stepping:
+        if shunt:
             raise
         failed = True
     if failed:
-        if not source_stepping:
+        if shunt:
             raise SimError(f"{name}: an operating point failed, see {name}.log")
-        spice_run.RETRIES.append(f"{name}:source")
-        return pump_currents(env, vbn, vctrl, vbp, codes, library, name, icp1_code)
+        if source_stepping:
+            spice_run.RETRIES.append(f"{name}:source")
+            return pump_currents(env, vbn, vctrl, vbp, codes, library, name, icp1_code)
+        spice_run.RETRIES.append(f"{name}:shunt")
+        return pump_currents(env, vbn, vctrl, vbp, codes, library, name, icp1_code, shunt=True)
     if not points.is_file():
         raise SimError(f"{name}: no {points.name} written")
     return parse_points(points.read_text(errors="replace"), codes, icp1_code)

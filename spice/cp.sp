@@ -305,8 +305,8 @@ Nmkog og enb vss vss nmos_sram nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5
 * legs' gates no longer charge from the unit reference alone. rep is held at dump during
 * the window, so the replica amplifier starts near balance at release.
 * Window
-Rbt en bta {1meg*rscale} $ 1 Mohm into the gate capacitor: the window lasts 10 to 25 ns over corners and crossings
-Nmbtc vss bta vss vss nmos_lvt nfin=28 l=2u asej=2.57e-14 adej=2.57e-14 psej=8.24e-07 pdej=8.24e-07 $ gate capacitor: with a plate capacitor the window fell to 7 ns at ff, 125 C, R and C -20%, before pd had settled
+Rbt en bta {1meg*rscale} $ 1 Mohm into the window capacitor
+Cbtc bta vss {30f*cscale} $ 30 fF: the window is 12 to 27 ns with R and C at -20 and +20%, long enough for pd to settle and short enough for a 40 ns start; a gate capacitor here left its inner nodes without an operating point at ff, -40 C
 Nmbtp btb bta vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: drives one nand input
 Nmbtn btb bta vss vss nmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nmbsp bstb en vdd vdd pmos_lvt nfin=1 l=20n asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ bstb = nand(en, btb): low from the rise of en until bta crosses

@@ -242,8 +242,27 @@ def test_currents_repeat_when_the_run_itself_reports_the_failed_op(tmp_path, mon
     assert table["icp2"]["dn"][63] == pytest.approx(81.067998849 * UA)
 
 
-def test_currents_with_a_failed_point_and_gmin_stepping_fail(tmp_path, monkeypatch):
+def test_currents_with_a_failed_point_and_gmin_stepping_repeat_with_a_shunt(tmp_path, monkeypatch):
+    decks = []
+
     def fake_run(workdir, name, text, **kwargs):
+        decks.append(text)
+        failed = "rshunt" not in text
+        (workdir / f"{name}.log").write_text("op simulation(s) aborted\n" if failed else "")
+        (workdir / f"{name}.txt").write_text((CASES / "pump_points_icp1_held.txt").read_text())
+
+    monkeypatch.setattr(pump.spice_run, "run", fake_run)
+    table = pump.pump_currents(FakeEnv(tmp_path), 0.28, 0.37, 0.36, [47, 54, 63], library="lib.sp",
+                               name="c", icp1_code=22)
+    assert len(decks) == 2 and "rshunt" not in decks[0] and ".options rshunt=1e9" in decks[1]
+    assert table["icp1"]["up"][22] == pytest.approx(15.01608904 * UA)
+
+
+def test_currents_that_fail_with_the_shunt_too_fail(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(workdir, name, text, **kwargs):
+        decks.append(text)
         (workdir / f"{name}.log").write_text("op simulation(s) aborted\n")
         (workdir / f"{name}.txt").write_text((CASES / "pump_points_icp1_held.txt").read_text())
 
@@ -251,6 +270,7 @@ def test_currents_with_a_failed_point_and_gmin_stepping_fail(tmp_path, monkeypat
     with pytest.raises(pump.SimError, match="operating point failed"):
         pump.pump_currents(FakeEnv(tmp_path), 0.28, 0.37, 0.36, [47, 54, 63], library="lib.sp",
                            name="c", icp1_code=22)
+    assert len(decks) == 2
 
 
 def test_bias_from_a_log():
