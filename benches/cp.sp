@@ -1,15 +1,13 @@
-cp bench: both pumps into 12 pF at the two ends of the control span, and their start and standby
+cp bench: both pumps into 12 pF at the two ends of the control span
 .include spice/refbuf.sp
 .include spice/pfd.sp
 .include spice/cp.sp
 .include spice/lock_det.sp
 
-* SETTINGS OF THE TWO RUNS
-* The first run steps codes and phase errors at unit 1 with vbn 0.4 V. The second, after
-* alterparam, holds both pumps at unit 3 and 6 (icp1 and icp2), vbn at a lock-like 0.29 V,
-* every code at 63, the clocks low, the pfd in reset and both outputs at vdd - 0.33 V, and
-* raises en at 3 ns.
-.param u1=1 u2=1 vbias=0.4 full=0 en0=1 clr=0 clk=1 dlo=0.5 dhi=0.25 rhold=1e15
+* SETTINGS
+* Codes and phase errors are stepped at unit 1 with vbn 0.4 V. The pumps' start from standby
+* and their standby current run in the cp_start bench.
+.param u1=1 u2=1 vbias=0.4 full=0 en0=1 clr=0 clk=1 dlo=0.5 dhi=0.25
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -20,7 +18,6 @@ Vrst rst 0 {vdd*clr}
 
 * CODES
 * by cycle: 32 settle, 32 up, 32 dn, 1 up, 1 dn, 63 up, 63 dn, then 32 at zero phase error
-* A bit's low level is vdd in the second run, so every code is 63.
 Vc0 c0 0 PWL(0 {vdd*full} 11000p {vdd*full} 11025p {vdd} 27000p {vdd} 27025p {vdd*full})
 Vc1 c1 0 PWL(0 {vdd*full} 19000p {vdd*full} 19025p {vdd} 27000p {vdd} 27025p {vdd*full})
 Vc2 c2 0 PWL(0 {vdd*full} 19000p {vdd*full} 19025p {vdd} 27000p {vdd} 27025p {vdd*full})
@@ -59,10 +56,6 @@ Xcp2 up upb dn dnb c0 c1 c2 c3 c4 c5 vbn outhi en vddcp vss cp unit={u2}
 Clo outlo vdd 12p
 Chi outhi vdd 12p
 .ic v(outlo)={vdd-dlo} v(outhi)={vdd-dhi}
-* The second run holds both outputs through 1 ohm, in its operating point too.
-Vhold hold 0 {vdd-0.33}
-Rhlo outlo hold {rhold}
-Rhhi outhi hold {rhold}
 
 * RING TAIL DEVICE AT THE SAME VBN
 * One tail of the delay cell (32 fins, 40 nm) with its drain at 0.2 V, for the pump-to-tail ratio.
@@ -217,76 +210,6 @@ if fails = 0
   echo "power_per_pump_uw = $&pwr"
   echo "ring_tail_ua = $&tail_ua"
   echo "mid_to_tail_ratio = $&ratio"
-end
-set fails_first = "$&fails"
-
-* START AND STANDBY
-* Final levels from the operating point with en high.
-alterparam u1=3
-alterparam u2=6
-alterparam vbias=0.29
-alterparam full=1
-alterparam clr=1
-alterparam clk=0
-alterparam dlo=0.33
-alterparam dhi=0.33
-alterparam rhold=1
-reset
-op
-let pd1f = v(xcp1.pd)
-let nb1f = v(xcp1.nb)
-let pd2f = v(xcp2.pd)
-let nb2f = v(xcp2.nb)
-let vddf = v(vdd)
-set pd1f = "$&pd1f"
-set nb1f = "$&nb1f"
-set pd2f = "$&pd2f"
-set nb2f = "$&nb2f"
-set vddf = "$&vddf"
-
-* From standby, en rising at 3 ns.
-alterparam en0=0
-reset
-tran 2p 45n 0 20p
-
-* START FIGURES
-* Each gate is settled once it stays within 1% of its final drive: vdd - pd for the pmos
-* legs, nb for the nmos legs. Time runs from the middle of en's edge.
-let fails = $fails_first
-let tend_start = -1
-meas tran tend_start find time at=45n
-if tend_start < 0
-  let fails = fails + 1
-end
-let isb = 1
-meas tran isb avg i(vddcp) from=1n to=3n
-if isb = 1
-  let fails = fails + 1
-end
-let e_pd1 = abs(v(xcp1.pd) - $pd1f) - 0.01*($vddf - $pd1f)
-let e_nb1 = abs(v(xcp1.nb) - $nb1f) - 0.01*$nb1f
-let e_pd2 = abs(v(xcp2.pd) - $pd2f) - 0.01*($vddf - $pd2f)
-let e_nb2 = abs(v(xcp2.nb) - $nb2f) - 0.01*$nb2f
-let t_settle = 3n
-foreach node e_pd1 e_nb1 e_pd2 e_nb2
-  let err = $node
-  let t_in = -1
-  meas tran t_in when err=0 cross=last
-  if t_in < 0
-    let fails = fails + 1
-  end
-  if err[length(err)-1] > 0
-    let fails = fails + 1
-  end
-  if t_in > t_settle
-    let t_settle = t_in
-  end
-end
-if fails = 0
-  let start = 1e9*(t_settle - 3.0125n)
-  let standby = -1e6*isb
-  echo "start_ns = $&start"
-  echo "standby_ua = $&standby"
 end
 echo "failed_measures = $&fails"
 .endc

@@ -2,7 +2,7 @@ import re
 import subprocess
 from pathlib import Path
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "cp.sp"
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "cp_start.sp"
 
 
 # BENCH SECTION
