@@ -230,7 +230,10 @@ def pump_deck(env, library, bias, icp1_code, icp2_codes):
                   f"wrdata icp2_{code}.dat onoise_spectrum"]
     control = "\n".join(lines)
     sources = "\n".join(f"Vk{bit} k{bit} 0 0" for bit in range(6))
-    return header(env, library, "noise pumps") + f"""Vbn vbn 0 {bias['vbn']:.6f}
+    # At ff and -40 C the pumps' stacks left the operating point at a code step singular. 1 Gohm
+    # on every node gives it a solution and moves the output noise by under 0.2%.
+    return header(env, library, "noise pumps") + f""".options rshunt=1e9
+Vbn vbn 0 {bias['vbn']:.6f}
 Vctrl vctrl 0 dc {bias['vctrl']:.6f} ac 1
 Vvbp vbp 0 dc {bias['vbp']:.6f} ac 1
 Vup up 0 {{vdd}}
