@@ -51,7 +51,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - C1 holds vdd - vctrl, but the ring is biased from vbp and vbn. With the bias pole near 41 MHz, most of 5 mV at 100 MHz appears across vdd - vbp, about 22 ps peak-to-peak, while a DC pushing bench shows nothing.
      - high
      - A capacitor from vbp to vdd in ``bias_gen``, and pushing measured at DC and with 5 mV at 100 MHz with bias_gen and C1 in place.
-     - The ``vco`` bench (row pushing) at every corner. The ``ripple`` bench (``benches/ripple.py``, ``make ripple``) runs the whole transistor deck with 5 mV at 100 MHz through 0.5 ohm: 2.75 ps peak-to-peak at tt and 5.43 ps at ss in its first runs, which failed their ripple-off check, and 2.752 ps at tt in its rerun, which passed it (``doc/results.md``). It runs outside the sign-off run for its cost, and ripple_jitter stands in ``signoff/pending``.
+     - The ``vco`` bench (row pushing) at every corner. The ``ripple`` bench in the sign-off run runs the loop-alone transistor deck for 20 ns with 5 mV at 100 MHz through 0.5 ohm: 1.591, 1.699 and 1.350 ps peak-to-peak at tt, ss and ff against 10 ps (row ripple_jitter, CI run of commit 3710eac).
    * - R9
      - About 800 BSIM-CMG devices put a 350 ns lock run at 23 to 56 minutes a corner, beyond the CI budget on small machines.
      - high
@@ -61,7 +61,7 @@ The plan was read against the specification by reviewers who had no part in it. 
      - A 0.1% frequency error at the start of the ripple run leaves about 15 ps of TIE transient that outlasts the measuring window.
      - medium
      - Settle with ripple off, save the node voltages, measure with ripple on, and fail the bench unless a ripple-off run from the same state stays under 1 ps.
-     - The ``ripple`` bench saves every node after its settle and restarts the ripple-on and ripple-off runs from them with ``.ic``, and fails when the ripple-off run moves 1 ps or more. In its first runs that check caught a start transient of 1.14 ps at tt and 4.55 ps at ss, from a settle run at a coarser step than the restarts. The settle now runs at the restarts' step, and the rerun at tt gives 0.167 ps without ripple and 2.752 ps with it (``doc/results.md``); ss and ff have not run with it.
+     - The ``ripple`` bench restarts its ripple-on and ripple-off runs from every node saved after its settle with ``.ic`` and fails when the ripple-off run moves 1 ps or more. The settle starts from the bench's own ring-alone run near lock at the restarts' step and runs two locked cycles; the ripple-off run moves 0.294, 0.219 and 0.203 ps at tt, ss and ff (CI run of commit 3710eac). In its first runs the check caught 1.14 ps at tt and 4.55 ps at ss, from a settle at a coarser step than the restarts.
    * - S1
      - A 5% supply step at ss in the top band keeps the phase error above the lock window for about 22 cycles, so loss of lock fires while the loop is recovering. The retry moves to a band that cannot reach 4.0 GHz and band_fail ends the clock until reset. Writing sel ends the same way.
      - high
@@ -171,7 +171,7 @@ The review of logic, model and corners found W1 to W12, and W1 to W6 are answere
      - The ripple row runs outside sign-off and the run takes 245.6 CPU minutes against 200.
      - high
      - A loop-alone deck without the monitor's internals and with their input loads, taken so far by the ten-cycle run; the ripple bench is to take it too.
-     - The ten-cycle run takes the loop-alone core, 279 fewer devices: 374 against 553 CPU s in a start check at tt, and 400, 197 and 352 CPU s less than the whole deck at tt, ss and ff in the CI run of 640972c (``doc/results.md``). On the second core the CI run of ad76d60 took 338.0 CPU minutes. The settling run now runs a Verilog-A oscillator whose output is the divided feedback edge, without lock_det (its input loads kept), for the fitted loop's own settling time; the ten-cycle run releases its pumps sooner; the vco bench guesses each band's divider run and no longer repeats eight runs unseen; the model bench leaves out repeated and unused runs. The CI run of 7211a40 took 199.7 CPU minutes (vco 30.6, model 65.3, loop 95.4, mismatch 6.1, logic 2.2), every row met before still met. The ripple bench takes the loop-alone core too, but costs 84 CPU minutes at tt, its two restarts alone 34, so it still runs outside the sign-off run; ``ripple_jitter`` and ``cpu_budget`` stand in ``signoff/pending``.
+     - The ten-cycle run takes the loop-alone core, 279 fewer devices (``doc/results.md``). The ripple bench now runs in the sign-off run: ring-alone runs at the restarts' step give its control and its starting state, lock_det is left out with its input loads kept (14% less CPU a point), the settle runs two locked cycles and the two 20 ns restarts run side by side, 929, 923, 906 CPU s at tt, ss and ff against 16 minutes a corner (CI run of commit 3710eac). The whole run still takes more than 200 CPU minutes (``cpu_budget`` in ``signoff/pending``).
    * - X1
      - A follower clamp biased a threshold above the span's end leaks 9 to 100 nA per fin at ff and 125 °C inside the span, 9 to 100 ps of static offset, or holds only far past the span.
      - high
@@ -217,3 +217,63 @@ The review of logic, model and corners found W1 to W12, and W1 to W6 are answere
      - low
      - The preset puts vctrl at mid-span before band search, and the amplifier's tail comes from a fixed reference.
      - ``vco`` bench wake from the zero-current state: 4.3 to 7.7 ns. A power-up run from vctrl = vdd has not run.
+
+Review of the second analog core
+--------------------------------
+
+The second core was reviewed after it met its jitter and Kv targets, by a reviewer who had no part in it, with held-out runs of its blocks. The review found Y1 to Y9. Y2, Y3 and Y5 to Y7 are answered in the product and the sign-off run; Y1, Y4, Y8 and Y9 belong to the calibrating pump offset and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y1
+     - The PFD keeps both pulses on for 37 to 62 ps, 1.5 to 2.5 times the plan's 25 ps, with no reset delay as a designed element, and every pump mismatch scales with that time.
+     - medium
+     - Not fixed yet. Flip-flops with a fast reset and a sized reset delay are planned with the calibrating pump offset.
+     - None yet (``pfd_reset_delay`` in ``signoff/pending``).
+   * - Y2
+     - ``signoff/crossings.toml`` was never run by CI, so a change that stops the ring again at ss and −40 °C would land green.
+     - high
+     - ``make test`` runs ``signoff run`` on every configuration in ``signoff/``, the locked limits file aside. The vco bench runs at the crossings without pushing, drift and the wake (``--crossing``), which no crossing row reads.
+     - The crossing rows in the CI log of commit 3710eac: every crossing row met but ``crossings:spec:kv_4g`` (13.198 GHz/V at ff with R and C +20%), which stays in ``signoff/pending``. The pump deck now reaches its end at every crossing (``pump_deck_end``; its stop came from 0 V meters in series with the held outputs).
+   * - Y3
+     - The band capacitors' bottom plates float while their switches are off, so the ring slows by about 900 ppm over the first 150 ns at ss after every start, band change and wake.
+     - high
+     - Each off plate is held at vdd through a resistor a hundred times its capacitor's reactance at 4 GHz (250, 125 and 62 kΩ), each pair's resistors fed by a one-fin sram pmos whose gate is the band bit.
+     - ``vco`` bench, drift_ppm_per_ns (project row ``band_drift``, at most 0.1): 0.0005, 0.0087 and 0.0006 ppm a ns at tt, ss and ff (commit a0f1485), against 0.898 at ss with the ties taken out of a copy. The ripple bench's settle at ss now flattens, and its ripple-off run moves 0.219 ps (CI run of commit 3710eac).
+   * - Y4
+     - At a 3σ pump mismatch the reference spur alone gives 8.7 ps peak-to-peak of periodic jitter, so a 3σ part with the 100 MHz ripple sits near the 10 ps row.
+     - high
+     - Not fixed yet: the offset trim of the calibrating pump offset.
+     - Goal ``dj_3sigma_tt_ps`` (the mismatch bench's ``pj_3sigma_ps`` plus the ripple bench's tt figure, at most 10 ps), pending: 10.40 ps for the spur alone on 30 seeds plus 1.591 ps of ripple (CI run of commit 3710eac).
+   * - Y5
+     - The pumps' bias takes about 80 ns to settle after pump_en, while the wake sequence, the model's relock and the ten-cycle run assume about 8.
+     - medium
+     - For a window of 12 to 27 ns after pump_en (1 Mohm into 30 fF), diodes fifteen and three times the pd and nb diodes at their density drive pd and nb to their own levels, and rep is held at dump. The model bench measures the pumps' start at its corner and gives the behavioural pumps that rise in the relock sweep; the ten-cycle run raises pump_en at 3 ns with the PFD in reset and holds its step until pd and nb of both pumps stay within 1% of their DC drive, and fails otherwise.
+     - ``cp_start`` deck, start_ns (row ``pump_start``, at most 40 ns, every corner and crossing): 23.3, 34.3, 14.9 ns at tt, ss and ff and 17.5 to 32.3 ns at the crossings; model bench pump_start_ns 30.4, 35.1, 26.5 ns and relock 392, 452, 332 ns; the loop bench's bias check, settled 24, 32, 16 ns after pump_en (CI run of commit 3710eac).
+   * - Y6
+     - In standby with codes set the pumps draw 129 µA through their standby ties, code switches and dump steering switches.
+     - medium
+     - Each leg's code switches close only while en is high (a nand of the bit and en for the source switch, its inverse for the sink switch), so no enabled leg meets its standby tie.
+     - ``cp_start`` deck, standby_ua at codes 63 (row ``pump_standby``, at most 1 µA at tt): 0.671 µA at tt (CI run of commit 3710eac), against 192 µA before. The power bench's standby figure is not built.
+   * - Y7
+     - On 30 seeds it never used the mismatch bench gave 44.0 ps (icp1) and 36.2 ps (icp2) at 3σ against 47.6 and 24.9 on its own ten; its 4 ps window grid read 78 ps where a 1 ps sweep reads 75; its lock bias came from a committed copy of the model bench's fit.
+     - medium
+     - 30 fixed seeds; lock_det's window searched per part and side to 1 ps, the nominal part's search checked against a 1 ps sweep; the lock control from the bench's own ring search and the edge shift per fC from its own kicks; the rows' reason gives the bench's cost and the kit's lack of mismatch models.
+     - ``mismatch`` bench at tt (CI run of commit 3710eac): 50.8 ps (icp1) and 31.7 ps (icp2) at 3σ, window 74 ps, margin 8.2 ps, 373 CPU s; ``tests/test_mismatch.py`` holds the search equal to the 1 ps sweep.
+   * - Y8
+     - The monitor's model and budget leave out the delay lines' own jitter, which the comparators add to every estimate.
+     - medium
+     - Not fixed yet.
+     - None yet (``monitor_line_jitter`` in ``signoff/pending``).
+   * - Y9
+     - The trim always walks to the top of its window, because the least jitter lies at or beyond ICP2_MAX at every corner and N.
+     - high
+     - Not fixed yet: a stated reference noise and a wider ICP2 window.
+     - None yet (``trim_window_optimum`` in ``signoff/pending``).

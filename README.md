@@ -2,7 +2,7 @@
 
 westrim is a 2.5 to 4.0 GHz clock IP for the mesh network-on-chip of a switch die, on the ASAP7 kit at 0.7 V. It is a self-biased integer-N ring PLL with a dual charge pump, fed by a 250 MHz reference, with an on-chip jitter monitor that lets the control logic trim the proportional-to-integral pump ratio to least jitter. Every analog block is a hand-written SPICE subcircuit of ASAP7 FinFETs, and the control logic is synthesisable SystemVerilog. This is a pre-layout design on predictive models: nothing analog is drawn on ASAP7, and wire loads of 0.15 fF on every local net stand in for layout.
 
-The product netlists are the second analog core's (`doc/second_core.md`): a ring whose cells carry a fixed load beside their symmetric loads, so Kv at 4.0 GHz is 7.0 to 11.5 GHz/V, with capacitor bands that carry process, voltage and temperature and a fast-end clamp; a bias generator whose replica amplifier runs on a real tail; pumps whose current devices are stacks of long gates in strong inversion; and junction areas on every device. Its oscillator rows are met at every corner on transistors, the fitted loop model meets bandwidth, phase margin, relock, jitter and both monitor rows at tt, ss and ff, the loop settles within 10 ps at every corner, and the control logic passes its bench and reset test. The estimated jitter after the trim is 2.22, 2.91 and 1.57 ps at tt, ss and ff, against 5.64, 4.91 and 6.48 ps on the first core. The pumps' static phase offset under mismatch still spreads 47.6 ps at 3σ against 15, though lock is still declared, and power, the logic's flow, the planted faults and the datasheet are not built. Every row and part not met or built stands in `signoff/pending`.
+The product netlists are the second analog core's (`doc/second_core.md`): a ring whose cells carry a fixed load beside their symmetric loads, so Kv at 4.0 GHz is 6.9 to 11.4 GHz/V, with capacitor bands that carry process, voltage and temperature, whose off plates are tied to vdd through weak switched resistors so the ring holds its frequency after a band change or a wake, and a fast-end clamp; a bias generator whose replica amplifier runs on a real tail; pumps whose current devices are stacks of long gates in strong inversion, whose bias starts within 40 ns of pump_en through a start boost and which draw under 1 µA in standby; and junction areas on every device. Its oscillator rows are met at every corner and crossing on transistors, the fitted loop model meets bandwidth, phase margin, relock, jitter and both monitor rows at tt, ss and ff, the loop settles within 10 ps at every corner, the ripple row is met at every corner on the transistor loop inside the sign-off run, and the control logic passes its bench and reset test. The estimated jitter after the trim is 2.28, 2.55 and 1.59 ps at tt, ss and ff. The pumps' static phase offset under mismatch still spreads 50.8 ps at 3σ against 15, though lock is still declared, so a 3σ part's deterministic jitter is over 10 ps; Kv at ff with R and C +20% is over its project row; the sign-off run takes more than its 200 CPU minutes; and power, the logic's flow, the planted faults and the datasheet are not built. Every row and part not met or built stands in `signoff/pending`.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -28,10 +28,10 @@ The product netlists are the second analog core's (`doc/second_core.md`): a ring
 |---|---|---|
 | refbuf | `spice/refbuf.sp` | two-inverter reference buffer |
 | pfd | `spice/pfd.sp` | tristate PFD with slvt flip-flops, no reset delay pair, and a clear input for wake |
-| cp | `spice/cp.sp` | current-steering pump, six binary legs mirrored from vbn, every current device a stack of four 400 nm gates at one density, instance parameter `unit`; icp1 at unit 3, icp2 at unit 6 |
+| cp | `spice/cp.sp` | current-steering pump, six binary legs mirrored from vbn, every current device a stack of four 400 nm gates at one density, instance parameter `unit`; icp1 at unit 3, icp2 at unit 6; a start boost on its bias for a window after en, and code switches that open in standby |
 | hold | `spice/hold.sp` | 12 pF loop capacitor to vdd, high-threshold isolation switch, standby follower behind a high-threshold gate, preset tap |
 | bias_gen | `spice/bias_gen.sp` | replica-bias amplifier on a mirrored tail with a full-size replica, vbp buffer with its capacitor to vdd, fast-end clamp on vctrl |
-| delay_cell | `spice/delay_cell.sp` | differential pair with symmetric loads, a fixed 900 Ω load on each output and three binary band capacitors |
+| delay_cell | `spice/delay_cell.sp` | differential pair with symmetric loads, a fixed 900 Ω load on each output and three binary band capacitors, each off capacitor's plate tied to vdd through a weak switched resistor |
 | ring | `spice/ring.sp` | four delay cells with one crossed link, parked in standby |
 | d2s | `spice/d2s.sp` | AC-coupled differential-to-CMOS converter with duty-cycle balance |
 | div2 | `spice/div2.sp` | TSPC divide-by-2 |
@@ -45,37 +45,41 @@ The product netlists are the second analog core's (`doc/second_core.md`): a ring
 
 ## Results
 
-Every figure below is from the CI run of commit 7211a40 (`.ci/run` on a clean clone, whose `signoff run` ran every bench that a row names at tt, ss and ff, 39.0 minutes on 8 cores and 199.7 CPU minutes: vco 30.6, model 65.3, loop 95.4, mismatch 6.1, logic 2.2), except the ripple row, whose bench runs outside the sign-off run. "Transistors" is the ASAP7 schematic with 0.15 fF on every local net and junction areas on every device, with the device model's default junction parameters of 0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias, since the kit's cards give none; flicker noise likewise takes the device model's default coefficients. "Settling run" is the loop bench's run with a Verilog-A oscillator whose output is the divided feedback edge and every other loop block on transistors (lock_det left out, its input loads kept), "ten-cycle run" the loop-alone core of the whole transistor deck, and "model" the fitted loop and its equations. `doc/second_core.md` gives the second core's figures in detail, `doc/wire_load.md` every margin with every wire load doubled, and `doc/results.md` the first core's run detail.
+Every figure below is from the CI run of commit 3710eac (`.ci/run` on a clean clone, whose `signoff run` ran every bench that a row names at tt, ss and ff, and then the crossing configuration at its four corners, 42.1 minutes on 8 cores and 224.7 CPU minutes: vco 19.9, model 47.3, loop 57.0, ripple 46.0, mismatch 6.2, logic 1.0, cp_start 1.9; crossings: vco 14.7, clamp 0.7, pump deck 28.2, cp_start 1.9). "Transistors" is the ASAP7 schematic with 0.15 fF on every local net and junction areas on every device, with the device model's default junction parameters of 0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias, since the kit's cards give none; flicker noise likewise takes the device model's default coefficients. "Settling run" is the loop bench's run with a Verilog-A oscillator whose output is the divided feedback edge and every other loop block on transistors (lock_det left out, its input loads kept), "ten-cycle run" the loop-alone core of the whole transistor deck, stepped once the pumps' bias has settled, and "model" the fitted loop and its equations. `doc/second_core.md` gives the second core's figures in detail, `doc/wire_load.md` every margin with every wire load doubled, and `doc/results.md` the first core's run detail.
 
 | Row | Limit | tt | ss | ff | Kind |
 |---|---|---|---|---|---|
-| vco_low: lowest frequency of band 7 over the span (GHz) | at most 2.5 | 1.4130 | 1.0632 | 2.1155 | transistors |
-| vco_high: highest frequency of band 0 over the span (GHz) | at least 4.0 | 6.4496 | 4.5504 | 9.6093 | transistors |
-| band_overlap (%) | at least 5 | 22.96 | 15.22 | 27.35 | transistors |
-| pushing, worse of DC and 100 MHz (%/%) | at most 0.3 | 0.0225 | 0.0514 | 0.0181 | transistors |
+| vco_low: lowest frequency of band 7 over the span (GHz) | at most 2.5 | 1.4129 | 1.0631 | 2.1153 | transistors |
+| vco_high: highest frequency of band 0 over the span (GHz) | at least 4.0 | 6.5207 | 4.5858 | 9.7296 | transistors |
+| band_overlap (%) | at least 5 | 22.16 | 14.52 | 26.47 | transistors |
+| pushing, worse of DC and 100 MHz (%/%) | at most 0.3 | 0.0220 | 0.0483 | 0.0179 | transistors |
 | div_chain: divider runs with a wrong ratio (project row) | 0 | 0 | 0 | 0 | transistors |
-| kv_4g: Kv at 4.0 GHz (GHz/V, project row) | at most 12 | 9.418 | 7.056 | 11.501 | transistors |
-| lock_tt, lock: largest phase error over the last 20 cycles (ps) | at most 10 | 3.384 | 1.332 | 3.191 | settling run |
+| kv_4g: Kv at 4.0 GHz (GHz/V, project row) | at most 12 | 9.284 | 6.938 | 11.416 | transistors |
+| band_drift: band 0's drift 60 ns after a step from band 7 (ppm a ns, project row) | at most 0.1 | 0.0005 | 0.0087 | 0.0006 | transistors |
+| lock_tt, lock: largest phase error over the last 20 cycles (ps) | at most 10 | 3.355 | 1.685 | 3.311 | settling run |
 | lock_count: cycles with a wrong count | 0 | 0 | 0 | 0 | ten-cycle run |
 | lock_sign: cycles over 2 ps with wrong-sign charge | 0 | 0 | 0 | 0 | ten-cycle run |
-| agreement: model against the ten-cycle run, share of the 50 ps step (%) | at most 20 | 7.32 | 6.38 | 6.59 | model against transistors |
-| ripple_jitter (ps, pending) | at most 10 | 1.617 (ripple off 0.223), ripple bench on commit 66c862c, outside the sign-off run | stopped before its restarts (settle saved after 40 cycles at 15.2 ps, not flat) | 1.355 from the ripple-on restart; stopped before the ripple-off restart | loop-alone transistor deck |
-| bandwidth: least and most of 12 values (MHz) | 5 to 20 | 9.38, 13.81 | 5.48, 9.28 | 11.88, 15.73 | model |
-| phase_margin: least of 12 values (deg) | at least 50 | 59.23 | 52.50 | 52.23 | model |
-| jitter: budget after the trim through the RTL (ps rms, estimate from device noise) | at most 5 at ss | 2.22 | 2.91 | 1.57 | model |
-| jitter_tt_ff, jitter_ss_margin (project rows) | 5 at tt and ff, 4.0 at ss | 2.22 | 2.91 | 1.57 | model |
-| control_noise: control path at the nominal code (ps rms, project row) | at most 2.0 at ss | 1.31 | 1.56 | 1.05 | model |
-| trimmed jitter with every flicker part ten times larger (ps rms) | | 2.37 | 3.16 | 1.71 | model |
-| trim_optimum (stretch): above the least of the sweep (%) | at most 10 | 0.70 | 0.00 | 0.00 | model |
-| relock: worst of N = 10 to 16 (ns) | at most 1000 | 380 | 540 | 324 | model |
+| agreement: model against the ten-cycle run, share of the 50 ps step (%) | at most 20 | 1.41 | 2.13 | 2.37 | model against transistors |
+| ripple_jitter: peak-to-peak TIE, 5 mV at 100 MHz through 0.5 Ω (ps) | at most 10 | 1.591 (ripple off 0.294) | 1.699 (ripple off 0.219) | 1.350 (ripple off 0.203) | loop-alone transistor deck, lock_det left out with its loads |
+| bandwidth: least and most of 12 values (MHz) | 5 to 20 | 9.24, 13.82 | 6.73, 10.64 | 11.88, 15.63 | model |
+| phase_margin: least of 12 values (deg) | at least 50 | 59.59 | 62.22 | 52.24 | model |
+| jitter: budget after the trim through the RTL (ps rms, estimate from device noise) | at most 5 at ss | 2.28 | 2.55 | 1.59 | model |
+| jitter_tt_ff, jitter_ss_margin (project rows) | 5 at tt and ff, 4.0 at ss | 2.28 | 2.55 | 1.59 | model |
+| control_noise: control path at the nominal code (ps rms, project row) | at most 2.0 at ss | 1.32 | 1.43 | 1.06 | model |
+| trimmed jitter with every flicker part ten times larger (ps rms) | | 2.42 | 2.78 | 1.72 | model |
+| trim_optimum (stretch): above the least of the sweep (%) | at most 10 | 2.21 | 1.44 | 0.00 | model |
+| relock: worst of N = 10 to 16, with the pumps' measured start (ns) | at most 1000 | 392 | 452 | 332 | model |
 | monitor_3ps, monitor_8ps (%) | at most 25 | 4.38, 4.72 | 8.08, 5.68 | 5.33, 4.25 | model with transistor front-end figures |
-| pump_balance: worse pump's offset at zero mismatch (ps, project row, pending) | at most 1 | 1.76 | 1.69 | 0.52 | transistors |
-| pump_balance_spread: 3σ over ten seeds (ps, project row, pending) | at most 15 at tt | 47.6 | | | transistors |
-| lock_window_margin: lock_det's window less the spread and 15 ps (ps, project row) | at least 0 at tt | 15.4 | | | transistors |
+| pump_start: pumps' bias within 1% after pump_en (ns, project row) | at most 40 | 23.3 | 34.3 | 14.9 | transistors |
+| pump_standby: both pumps' supply current in standby at code 63 (µA, project row) | at most 1 at tt | 0.671 | | | transistors |
+| pump_balance: worse pump's offset at zero mismatch (ps, project row, pending) | at most 1 | 1.61 | 1.37 | 0.51 | transistors |
+| pump_balance_spread: 3σ over 30 seeds, icp1 and icp2 (ps, project row, pending) | at most 15 at tt | 50.8, 31.7 | | | transistors |
+| lock_window_margin: lock_det's window less the spread and 15 ps (ps, project row) | at least 0 at tt | 8.2 | | | transistors |
+| dj_3sigma_tt_ps: periodic jitter of the 3σ part plus the ripple (ps, goal, pending) | at most 10 at tt | 10.40 + 1.591 | | | transistors |
 | logic_bench failures, logic_cases, logic_reset unknowns | 0, at least 8, 0 | 0, 25, 0 | | | RTL |
 | power, standby_power, flow rows | | not built | | | |
 
-With every wire load doubled (cwire 0.3 fF, `doc/wire_load.md`) every row met here is still met at every corner; the thinnest margin is the phase margin at ss, 50.60 degrees against 50.
+With every wire load doubled (cwire 0.3 fF, `doc/wire_load.md`, on commit 7211a40, before the band plates' ties and the pumps' start boost) every row met there was still met at every corner; the thinnest margin was the phase margin at ss, 50.60 degrees against 50. The study has not run again on this commit.
 
 ### Phase noise by source
 
@@ -83,23 +87,34 @@ The budget's share of each source at the nominal code (ICP2 = 54), N = 16, 4.0 G
 
 | Source (ps rms) | tt | ss | ff |
 |---|---|---|---|
-| ring | 1.97 | 2.72 | 1.32 |
-| replica amplifier | 0.91 | 1.29 | 0.71 |
-| vbp buffer | 0.85 | 0.72 | 0.69 |
-| hold switch | 0.27 | 0.44 | 0.21 |
-| icp2 pump | 0.25 | 0.09 | 0.22 |
-| icp1 pump | 0.19 | 0.20 | 0.21 |
-| control path (pumps, bias, buffer, hold) | 1.31 | 1.56 | 1.05 |
-| total at the nominal code | 2.36 | 3.13 | 1.69 |
-| total at the trimmed code | 2.22 | 2.91 | 1.57 |
+| ring | 2.03 | 2.34 | 1.34 |
+| replica amplifier | 0.91 | 1.05 | 0.71 |
+| vbp buffer | 0.86 | 0.88 | 0.69 |
+| hold switch | 0.27 | 0.36 | 0.21 |
+| icp2 pump | 0.26 | 0.12 | 0.22 |
+| icp1 pump | 0.19 | 0.17 | 0.21 |
+| control path (pumps, bias, buffer, hold) | 1.32 | 1.43 | 1.06 |
+| total at the nominal code | 2.42 | 2.74 | 1.70 |
+| total at the trimmed code | 2.28 | 2.55 | 1.59 |
 
 ![phase noise at ss](doc/plots/phase_noise_ss.png)
 
 ### Crossings
 
-Each block's shortest bench ran once at ss, −40 °C; ff, 125 °C, 0.665 V; ss with R and C at −20%; and ff with R and C at +20%, outside CI (transistors, `benches/crossings.py` on commit 77f040a's files; the table is in `doc/second_core.md`, section "Crossings of every block"). Every block works at every crossing but for the pump deck's numerics: with plain trap it stopped on a timestep failure at ss with R and C −20%, and with trap at xmu 0.4, which it now uses, at ss and −40 °C; the cause is not found and the case stands in `signoff/pending`. The kick bench's quick band-overlap estimate gives 3.79% at that crossing, while the vco bench, which judges the row, gives 8.00%; the difference stands in `signoff/pending`.
+The crossings are rows of a second configuration, `signoff/crossings.toml`, whose corners are ss at −40 °C; ff at 125 °C and 0.665 V; ss with R and C at −20%; and ff with R and C at +20%. `make test` runs it after the main configuration, so CI runs every crossing row on every landing. The vco bench runs there without pushing, drift and the wake (`--crossing`), which no crossing row reads. Figures from the same CI run (transistors):
 
-The crossings are kept as rows in a second configuration, `signoff/crossings.toml` (`make crossings-signoff`, outside CI for its cost): the oscillator rows, div_chain, kv_4g, the cell's least gain and the pump deck's end time at each crossing. Band 7's slow end is at most 2.349 GHz, band 0's fast end at least 4.654 GHz, overlap at least 8.00%, and the least cell gain 1.69, so the ring never stops. Kv at 4.0 GHz is 13.5 GHz/V at ff with R and C +20%, over the 12 GHz/V of the project row, and stands in `signoff/pending` (design review X5).
+| Row | Limit | ss, −40 °C | ff, 125 °C, 0.665 V | ss, R and C −20% | ff, R and C +20% |
+|---|---|---|---|---|---|
+| vco_low (GHz) | at most 2.5 | 0.9613 | 2.3490 | 2.1822 | 0.9990 |
+| vco_high (GHz) | at least 4.0 | 4.7079 | 9.4040 | 7.7248 | 5.9025 |
+| band_overlap (%) | at least 5 | 22.10 | 19.18 | 7.28 | 40.01 |
+| div_chain | 0 | 0 | 0 | 0 | 0 |
+| kv_4g (GHz/V, pending at ff with R and C +20%) | at most 12 | 9.424 | 8.554 | 6.020 | 13.198 |
+| ring_gain: the cell's least gain | at least 1.5 | 2.966 | 1.955 | 1.694 | 3.550 |
+| pump_deck_end (ns) | at least 45 | 45 | 45 | 45 | 45 |
+| pump_start (ns) | at most 40 | 32.3 | 17.5 | 18.4 | 30.7 |
+
+Kv at 4.0 GHz at ff with R and C +20% is over the 12 GHz/V of the project row and stands in `signoff/pending` (design review X5). Each block's shortest bench also ran once at every crossing outside CI (`benches/crossings.py`, table in `doc/second_core.md`, section "Crossings of every block"). The kick bench's quick band-overlap estimate at ss with R and C −20% reads 2.81% where the vco bench, which judges the row, measures 7.28%, because the estimate places the six inner bands linearly (`doc/failures.md`); it stands in `signoff/pending`.
 
 ## Use
 
@@ -108,7 +123,7 @@ Two commands do all the set-up on a fresh machine with the tools below installed
 | Command | What it does |
 |---|---|
 | `make loop` | installs the Python packages, runs the loop bench at tt (fit, settling run, ten-cycle run, model step), prints its figures and writes `doc/plots/lock_tt.png`; it fails only when the runs did not complete |
-| `make test` | installs the Python packages, compiles the Verilog-A oscillator, runs the pytest suite, then `signoff run signoff/westrim.toml` |
+| `make test` | installs the Python packages, compiles the Verilog-A oscillator, runs the pytest suite, then `signoff run` on `signoff/westrim.toml` and `signoff/crossings.toml` |
 
 Other targets run outside CI:
 
@@ -120,7 +135,7 @@ Other targets run outside CI:
 | `make agreement-trim-ends BASE=FOLDER CORNER=tt` | the ten-cycle run and model step at ICP2_MIN and ICP2_MAX (design review R7) |
 | `make logic`, `make logic-synth` | the logic bench, and a Yosys synthesis check of `rtl/` |
 | `make cosim`, `make cold-start` | the d_cosim library of the control logic, and the cold start in the model deck |
-| `make ripple CORNER=tt` | the ripple bench at one corner, outside the sign-off run, about 84 CPU minutes at tt |
+| `make ripple CORNER=tt` | the ripple bench at one corner, as the sign-off run has it, about 15 CPU minutes at tt |
 | `make ripple-sweep [BASE=FOLDER]` | ripple-on runs from the saved state of a tt ripple bench run, over frequency and amplitude, and `doc/plots/ripple_sweep.png` |
 | `make trim-plot [BASE=FOLDER]` | the trim through the RTL on a tt model bench run's budget tables, with the estimate at every code, and `doc/plots/trim_tt.png` |
 | `make crossings` | each block's shortest bench at the four crossings and at ss and ff, about 4 CPU hours |

@@ -219,3 +219,27 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **The settling run's lock offset moves with the step 100 to 250 ps after each edge.** Without lock_det the mean error of the last 20 tt cycles was −1.78, −3.34 and −2.40 ps at pacing periods of 100, 50 and 25 ps, and lock_det's own switching had held the steps short there. The fast pacing period is now 50 ps, which keeps the cycle-to-cycle spread at 0.03 ps and the decks with and without lock_det within 0.25 ps of each other. Between 50 and 25 ps of pacing the tt final error still moves by 0.9 ps, so `make loop-tolerance` (0.5 ps) is expected to fail on this deck, as it would have on the old deck between 100 and 50 ps (`loop_tolerance` in `signoff/pending`). Trap's ringing in C1's current after each edge at 100 ps of pacing points to a study with xmu or gear as the next step.
 - **The pump deck stopped at 8.4 ns at ss with R and C −20%,** on a timestep too small at the fb source's edge, with trap and with gear alike. Trap at xmu 0.4 runs through there and moves the ss figures by at most 0.3%, so the deck now uses it; but with it the deck stops at 11.0 ns at ss and −40 °C, where codes and the reference switch together, on a timestep too small at the held output's source. Not mended: the cause is not found (`crossings:spec:pump_deck_end` in `signoff/pending`).
 - **The ripple bench's ss settle never flattened.** With 16 locked cycles the save would have come in the middle of a pull-in, since the phase error rose 0.5 ps a cycle after the release; with the flatness test over six cycles and up to 40 cycles it still ended 15.2 ps off, rising about 0.2 ps a cycle. Before the release, with vctrl, vbp and vbn held within 5 µV, the ring itself slowed by about 1.4 ppm a ns, and the loop tracks a slowing ring with a standing error. It is seen only at ss, in band 0 with every band switch off, so the floating band-capacitor nodes, which start at 0 V and charge through the off switches' leakage, are the likely cause; it is not proven. Starting those nodes at their leakage level, or waiting for a steady free-run frequency before the release, is the next step.
+
+## Ripple and crossings in the sign-off run
+
+- **Band plates floated.** An off band switch left its capacitor's bottom plate on the switch's junction alone, so after every start, band change and wake the plate started at 0 V and was pumped up by the output's swing, and the ring drifted. Each plate now meets vdd through a resistor a hundred times its capacitor's reactance at 4 GHz, fed by a one-fin pmos gated by the band bit. The vco bench's drift over 50 ns after a 60 ns settle is 0.0005, 0.0087 and 0.0006 ppm a ns at tt, ss and ff (commit a0f1485), against 0.898 at ss with the ties taken out of a copy.
+- **Long-gate plate ties loaded the ring.** One-fin pmos ties of 0.4 to 1.5 µm showed the plate their gate capacitance once they conducted, and band 0 slowed by 1.2% over 40 ns as the plates rose, at 236 ppm a ns (scratch run of the vco deck at ss). Resistors with a one-fin switch replaced them.
+- **The drift run first read the hold's settling at ff.** Every ff run starts from an operating point solved alone, after which the hold's 12 pF settled through the deck's 1 kΩ over tens of ns, 0.039 ppm a ns at a 60 ns settle. The drift run now holds vctrl through 10 Ω beside it (0.0006).
+- **The model bench stopped at ss on the ring-noise shape check after the plate ties.** An off band switch's flicker now reaches the output through the tie's high-pass at about 30 MHz, under 1e-5 of the output's flicker, but the check's floor was 1e-6 of it. Departures under 1e-4 of the output's flicker, which move the flicker sum by under 0.01%, now pass, and the same shape at 1e-3 still fails (commit 3077049).
+- **The kick bench's band overlap at ss with R and C −20% is an estimate that reads low.** The kick bench simulates bands 0 and 7 only and places the six inner bands with the period linear in band code. The ring's first band step is shorter than the mean (band 1's slow end 5.011 GHz measured against 4.829 placed), so the estimate puts the least overlap, between bands 0 and 1, at 2.81% (commit f8b3bcc; 3.79% before the plate ties) where the vco bench measures 7.28%. Its outer bands agree with the vco bench's within 0.1%, and the same fill through the vco bench's outer bands gives 2.85%, so the estimator alone makes the difference. The row is judged by the vco bench; the estimate is not mended (`crossing_kick_ss_rc_low` in `signoff/pending`).
+- **The ripple bench's first C1 trim read a biased frequency.** The ring-alone run read clk_out's frequency over seven periods, and div2 loads alternate clk_out edges differently, so the reading was about 60 ppm high and the trim took a ring 25 ppm fast to 79 ppm slow (tt run at commit f9271b6). Each reading now takes an even number of periods.
+- **The whole deck's first fb edge came 4.4 ps after the ring-alone run's.** fb_clk carries the PFD's inputs in the whole deck and not in the ring-alone run, so the settle started 4.49 ps off, walked about 0.5 ps a cycle and was not flat after 8 locked cycles (settle 547 CPU s, bench 1239 CPU s, same run). The whole deck now runs to its own first fb edge and places the reference on the next one; the offset is 4.38, 5.66 and 3.69 ps at tt, ss and ff.
+- **The ripple bench's ring-alone run had no operating point at ff.** At −40 °C gmin and source stepping both failed (ff run on commit 633e476). Staged runs of the ripple bench now start from an operating point solved alone with a shunt on every node, as the vco decks do at ff.
+- **The ring's drift in the ripple settle is gone with the band plates' ties.** Before commit 5d109ec the tt ring-alone run slowed about 7 ppm a ns between 6 and 13 ns in band 1 with C1 held; with the ties it held within about 2 ppm over 10 ns, and the ss settle started at 0.28 ps and ended at −0.08 ps (commit 2149879). The ss settle had not flattened in 40 locked cycles before (15.2 ps, commit 0c7b9ea).
+- **The mismatch bench overstated lock_det's margin and read a stale lock bias.** On ten seeds, with the window read on a 4 ps grid offset from the nominal, it gave 47.6 ps (icp1) and 24.9 ps (icp2) at 3σ, a 78 ps window and 15.4 ps of margin, at the lock control of the committed tt fit (design review Y7). It now runs 30 seeds, searches each part's window to 1 ps (checked against a 1 ps sweep on the nominal part), and finds its own lock control and edge shift per fC on the ring: 54.4 and 27.9 ps, a 74 ps window and 4.6 ps of margin (commit f6399bd), and with the pumps' start boost and standby gates 46.7 and 34.6 ps and 12.3 ps (commit 0f4547b). The new pump devices take their own random draws, so each seed changed with them.
+- **The mismatch bench's staged window run stopped on a timestep too small.** ngspice sets a pulse source's next breakpoint only at that source's own last one, so an fb pulse changed by alter in a paused run had no breakpoints at its ramp corners. At a 10 ps step a corner was stepped over and the run stopped at 5.98 ns. Each fb pulse now repeats 1 ns after its reference edge, past the pause that changes it, so the new pulse's corners are time points (commit 934fd4f).
+- **The periodic jitter of a 3σ part is over 10 ps on its own.** Taken at each part's lock point, it is 8.99 ps before and 11.81 ps after the pumps' start boost and standby gates (30 seeds, mismatch bench on commits f6399bd and 0f4547b), before the ripple's share (goal `dj_3sigma_tt_ps`, pending). The offset trim of design review Y4 is not built.
+- **The pump deck stopped at 11.0 ns at ss and −40 °C.** The cause was the 0 V meters in series with the 12 pF outputs: once a step was rejected after the edges, no step converged. With the meters replaced by the capacitors' own current the old deck ran past 11.0 ns (scratch run to 15 ns). The deck now reads capacitor current and uses gear, and reaches 45 ns at tt, ss, ff and the four crossings (commit c130501).
+- **The pumps' bias took 80 ns to start.** pd and nb charged about 207 and 87 unit fins of 400 nm gates from the unit reference. The first boost, with rep tied to vdd in standby, started in about 24 ns with ringing; holding rep at dump during the window brought it to 19 ns at tt (cp deck, commit c130501).
+- **The boost's window capacitor had no operating point at ff.** A plate capacitor of the first size gave a window of 7 ns at ff, 125 °C, R and C −20%, before pd had settled, so the window took a 28-fin MOS gate capacitor with drain, source and bulk on vss. At ff and −40 °C its inner nodes left the matrix singular, and 8 of the pump bench's 128 code points, and the model bench's current points at N = 10, had no operating point (pump bench on commit c130501, model bench on commit d809209). The window now uses a 30 fF plate capacitor, whose RC gives 12 to 27 ns with R and C at −20 and +20%.
+- **Gating the code switches moved icp2's balance at tt by 0.010 ps.** The sink switches' gates are now driven by an inverter instead of the code input; stronger gates took the shift from 0.026 to 0.010 ps (pump bench at tt).
+- **The model bench's pump start run stopped at ff.** With trap at a 0.5 ns step the held outputs' currents alternated from point to point by 2.5%, so the run's tail never read flat and the start was refused (model bench at ff, commit d3f5031). The run now holds each output through 1 Ω and uses gear at a 20 ps step to 121 ns, as the start deck does.
+- **The ten-cycle run stepped before the pumps had started.** It released the pumps at 8 ns and stepped at 43.7 ns while their bias took about 80 ns, so its agreement was taken with the pumps 10 to 15% low. It now raises pump_en at 3 ns with the PFD in reset and holds its step until pd and nb of both pumps stay within 1% of their DC drive, and fails when its first compared cycle comes first. On the old pumps the bias settled 72.0 ns after pump_en (agreement 2.69%, commit 8d7fc08), with the boost 20.0 ns (agreement 3.38%, commit 2ab1888), against 7.32% before.
+- **The start and standby run made the pump deck twice as long.** Both runs in one deck cost about 480 CPU s a corner, and the start rows need it at every corner. The start and standby run is now a deck of its own (`benches/cp_start.sp`), and the pump deck runs only at the crossings.
+- **The model bench's pump noise deck had no operating point at ff.** In the clean-clone CI run of commit 31f2bb4 the pump noise deck (`benches/noise_sources.py`) at ff and −40 °C failed at a code step, with singular matrices at the pumps' stack nodes, so the model bench stopped in its noise budget and every model row at ff went unmeasured (SIGNOFF FAIL). The deck now carries 1 GΩ on every node, which moves the output noise by under 0.2% (the same deck by hand at ff, at the codes that had run), and the run of commit 3710eac passes there.
+- **The sign-off run is over its 200 CPU minutes.** With the ripple bench, the crossing configuration, the cp_start deck and the mismatch bench's 30 seeds inside it, the clean-clone CI run of commit 3710eac took 224.7 CPU minutes (`cpu_budget` in `signoff/pending`). The loop bench (57.0) and the model bench (47.3, with the pump start run's 200 s a corner) are over their planned 54 and 36, and the pump deck at the crossings, at a 1 ps step over 45 ns, costs about 8 CPU minutes a crossing.

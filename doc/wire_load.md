@@ -110,5 +110,6 @@ Every row met at 1x is still met at 2x, at every corner. The rows that miss at 1
 
 ## Not run at 2x
 
-- The ripple bench, which runs outside the sign-off run for its cost (`doc/second_core.md`, "Supply ripple"). The ripple_jitter row has no 2x figure.
+- The ripple bench, which ran outside the sign-off run for its cost when this study was made (`doc/second_core.md`, "Supply ripple"). The ripple_jitter row has no 2x figure.
+- Every change since commit 7211a40: the band plates' ties, the pumps' start boost and gated code switches, the ripple bench in the sign-off run, the cp_start deck and the mismatch bench's 30 seeds. The figures above are those of the second core before these changes; the study has not run again on them (`wire_load_rerun` in `signoff/pending`).
 - The logic rows, as above.
