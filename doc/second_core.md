@@ -364,7 +364,7 @@ The other findings:
 
 ### Crossing rows
 
-The crossings at which the first core failed, and the R and C crossings that signoff cannot run from the main configuration, are kept as rows of a second configuration, `signoff/crossings.toml`, whose corners are the four crossings: the oscillator rows of the specification with its limits, div_chain and kv_4g, the cell's least gain at the span's ends and the clamp point (`ring_gain`, at least 1.5, so the ring never stops), and the pump deck. `make crossings-signoff` runs it; CI does not, for its cost of about 100 CPU minutes. Each bench ran once at each crossing (`signoff sim signoff/crossings.toml BENCH --corner C`, commit 34a6027 for vco and clamp and for the pump deck at three crossings with plain trap, and commit d481f41 for the pump deck at ss with R and C −20% at xmu 0.4; the circuits are the product's; transistors):
+The crossings at which the first core failed, and the R and C crossings that signoff cannot run from the main configuration, are kept as rows of a second configuration, `signoff/crossings.toml`, whose corners are the four crossings: the oscillator rows of the specification with its limits, div_chain and kv_4g, the cell's least gain at the span's ends and the clamp point (`ring_gain`, at least 1.5, so the ring never stops), and the pump deck. `make test` runs it after the main configuration, so CI runs it on every landing; in the CI run of commit 3710eac it took 45.5 CPU minutes (vco 14.7 with `--crossing`, clamp 0.7, pump deck 28.2, cp_start 1.9). Each bench ran once at each crossing (`signoff sim signoff/crossings.toml BENCH --corner C`, commit 34a6027 for vco and clamp and for the pump deck at three crossings with plain trap, and commit d481f41 for the pump deck at ss with R and C −20% at xmu 0.4; the circuits are the product's; transistors):
 
 | Row | ss, −40 °C | ff, 125 °C, 0.665 V | ss, R and C −20% | ff, R and C +20% |
 |---|---|---|---|---|
