@@ -80,7 +80,8 @@ agreement-trim-ends: setup model
 
 # LOGIC
 LOGIC_RTL := rtl/westrim_pkg.sv rtl/westrim_sync.sv rtl/westrim_fb_count.sv rtl/westrim_lock.sv \
-             rtl/westrim_regs.sv rtl/westrim_monitor.sv rtl/westrim_ctrl.sv rtl/westrim_ctrl_cosim.sv
+             rtl/westrim_regs.sv rtl/westrim_ref_watch.sv rtl/westrim_monitor.sv rtl/westrim_ctrl.sv \
+             rtl/westrim_ctrl_cosim.sv
 COSIM := build/cosim/westrim_ctrl_cosim.so
 
 .PHONY: logic cosim logic-synth cold-start

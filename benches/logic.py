@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from spice_run import cpu_seconds  # noqa: E402
 
 RTL = ["rtl/westrim_pkg.sv", "rtl/westrim_sync.sv", "rtl/westrim_fb_count.sv", "rtl/westrim_lock.sv",
-       "rtl/westrim_regs.sv", "rtl/westrim_monitor.sv", "rtl/westrim_ctrl.sv"]
+       "rtl/westrim_regs.sv", "rtl/westrim_ref_watch.sv", "rtl/westrim_monitor.sv", "rtl/westrim_ctrl.sv"]
 LOGIC_TB = ["tb/logic/westrim_loop_model.sv", "tb/logic/westrim_tb.sv"]
 RESET_TB = ["tb/reset/westrim_reset_tb.sv"]
 

@@ -14,7 +14,7 @@ from model.monitor import ONE, z_score  # noqa: E402
 
 # These lists must match the logic bench's (benches/logic.py).
 RTL = ["rtl/westrim_pkg.sv", "rtl/westrim_sync.sv", "rtl/westrim_fb_count.sv", "rtl/westrim_lock.sv",
-       "rtl/westrim_regs.sv", "rtl/westrim_monitor.sv", "rtl/westrim_ctrl.sv"]
+       "rtl/westrim_regs.sv", "rtl/westrim_ref_watch.sv", "rtl/westrim_monitor.sv", "rtl/westrim_ctrl.sv"]
 BENCH = ["tb/logic/westrim_loop_model.sv", "tb/logic/westrim_tb.sv"]
 
 RATIOS = (10, 12, 14, 16)

@@ -61,7 +61,7 @@ module westrim_ctrl
   );
 
   // REGISTERS
-  logic        trim_en, monitor_en, sel_write;
+  logic        trim_en, monitor_en, sel_write, icp2_write;
   logic [5:0]  icp2, icp2_min, icp2_max;
   logic [4:0]  mon_n;
   logic [7:0]  mon_m, mon_k;
@@ -87,6 +87,7 @@ module westrim_ctrl
     .monitor_en_o   (monitor_en),
     .sel_o          (sel_o),
     .sel_write_o    (sel_write),
+    .icp2_write_o   (icp2_write),
     .icp1_o         (icp1_o),
     .icp2_o         (icp2),
     .icp2_min_o     (icp2_min),
@@ -96,7 +97,7 @@ module westrim_ctrl
     .mon_k_o        (mon_k),
     .trim_we_i      (trim_we),
     .trim_code_i    (trim_code),
-    .locked_i       (locked_q),
+    .locked_i       (locked_o),
     .band_fail_i    (band_fail_q),
     .monitor_fail_i (monitor_fail_q),
     .trim_done_i    (trim_done_q),
@@ -135,10 +136,21 @@ module westrim_ctrl
     .loss_o     (lock_loss)
   );
 
+  // REFERENCE WATCHDOG
+  // ref_lost comes from the fb domain and gates locked and the pumps at once, since no
+  // reference edge may come to act on it; ref_return hands the reference's return to the
+  // sequencer.
+  logic ref_lost, ref_return;
+
+  westrim_ref_watch u_ref_watch (
+    .clk_i    (clk_i),
+    .rst_ni   (rst_n),
+    .fb_clk_i (fb_clk_i),
+    .lost_o   (ref_lost),
+    .return_o (ref_return)
+  );
+
   // SEQUENCER STATE
-  localparam logic [1:0] ResumeLock   = 2'd0;
-  localparam logic [1:0] ResumeSearch = 2'd1;
-  localparam logic [1:0] ResumeFail   = 2'd2;
 
   logic [11:0]           timer_q, timer_d;
   logic [1:0]            step_q, step_d;
@@ -155,7 +167,8 @@ module westrim_ctrl
   logic [11:0]           acquire_q, acquire_d;
   logic [6:0]            dead_q, dead_d;
   logic [CountWidth-1:0] last_count_q;
-  logic [1:0]            resume_q, resume_d;
+  logic                  resume_fail_q, resume_fail_d;
+  logic                  search_req_q, search_req_d, search_req;
   logic                  trim_pending_q, trim_pending_d;
   logic                  trim_finish;
 
@@ -173,8 +186,14 @@ module westrim_ctrl
 
   assign dead_ring       = (dead_q == 7'(DeadCycles));
   assign acquire_timeout = !declared_q && (acquire_q == 12'(AcquireCycles));
-  assign lock_fail       = (state_q == StLock) && (dead_ring || acquire_timeout || lock_loss);
+  assign lock_fail       = (state_q == StLock) &&
+                           (dead_ring || acquire_timeout || lock_loss || ref_return);
   assign lock_arm        = tracking_q && (mask_q == '0) && (state_q == StLock);
+
+  // SEARCH REQUEST
+  // Set by every accepted SEL write and cleared when a full search starts, so that a write
+  // in any cycle of standby, wake or band_fail is never lost.
+  assign search_req = search_req_q || sel_write;
 
   // NEXT STATE
   always_comb begin
@@ -195,7 +214,8 @@ module westrim_ctrl
     mask_d         = (mask_q != '0) ? mask_q - 1'b1 : mask_q;
     acquire_d      = acquire_q;
     dead_d         = dead_q;
-    resume_d       = resume_q;
+    resume_fail_d  = resume_fail_q;
+    search_req_d   = search_req;
     trim_pending_d = trim_pending_q;
     lock_enter     = 1'b0;
 
@@ -288,7 +308,7 @@ module westrim_ctrl
           fail_count_d = fail_count_q + 1'b1;
           acquire_d    = '0;
           dead_d       = '0;
-          if (fail_count_q == 2'd0 && lock_loss && !dead_ring) begin
+          if (fail_count_q == 2'd0 && lock_loss && !dead_ring && !ref_return) begin
             lock_enter = 1'b1;
           end else if (fail_count_q == 2'd0) begin
             state_d     = StPreset;
@@ -316,27 +336,44 @@ module westrim_ctrl
       StWake: begin
         if (timer_q == 12'(WakeCycles - 1)) begin
           timer_d = '0;
-          unique case (resume_q)
-            ResumeSearch: begin
-              state_d     = StPreset;
-              hold_band_d = 1'b0;
-              band_d      = 3'b100;
-            end
-            ResumeFail: state_d = StFail;
-            default: begin
-              state_d = StAlign;
-              wake_d  = 1'b1;
-            end
-          endcase
+          if (search_req) begin
+            state_d     = StPreset;
+            hold_band_d = 1'b0;
+            band_d      = 3'b100;
+          end else if (resume_fail_q) begin
+            state_d = StFail;
+          end else begin
+            state_d = StAlign;
+            wake_d  = 1'b1;
+          end
         end
       end
 
       StFail: begin
         timer_d = '0;
+        if (search_req) begin
+          state_d     = StPreset;
+          hold_band_d = 1'b0;
+          band_d      = 3'b100;
+        end
       end
 
       default: state_d = StReset;
     endcase
+
+    // REFERENCE RETURN OUTSIDE LOCK
+    // A step cut by a stopped reference starts again from its preset: a search from band 4,
+    // an alignment in its band.
+    if (ref_return && (state_q == StPreset || state_q == StSearch || state_q == StAlign)) begin
+      state_d    = StPreset;
+      timer_d    = '0;
+      counting_d = 1'b0;
+      if (state_q == StAlign) begin
+        hold_band_d = 1'b1;
+      end else if (!hold_band_q) begin
+        band_d = 3'b100;
+      end
+    end
 
     // SEL WRITE
     // A new ratio always runs a full search, at once or at wake.
@@ -347,9 +384,7 @@ module westrim_ctrl
       declared_d     = 1'b0;
       wake_d         = 1'b0;
       trim_pending_d = 1'b1;
-      if (state_q == StStandby || state_q == StWake) begin
-        resume_d = ResumeSearch;
-      end else begin
+      if (state_q != StStandby && state_q != StWake) begin
         state_d     = StPreset;
         timer_d     = '0;
         hold_band_d = 1'b0;
@@ -359,18 +394,23 @@ module westrim_ctrl
     end
 
     // STANDBY
-    // A search cut by standby starts again at wake; every other state resumes in its band.
+    // A search cut by standby starts again at wake, the fail state returns unless a search
+    // is requested, and every other state resumes in its band.
     if (standby && state_q != StStandby && state_q != StReset) begin
       state_d    = StStandby;
       timer_d    = '0;
       lock_enter = 1'b0;
-      if (state_q == StFail) begin
-        resume_d = ResumeFail;
-      end else if (sel_write || ((state_q == StPreset || state_q == StSearch) && !hold_band_q)) begin
-        resume_d = ResumeSearch;
-      end else if (state_q != StWake) begin
-        resume_d = ResumeLock;
+      if ((state_q == StPreset || state_q == StSearch) && !hold_band_q) begin
+        search_req_d = 1'b1;
       end
+      if (state_q != StWake) begin
+        resume_fail_d = (state_q == StFail);
+      end
+    end
+
+    // A full search starting takes the request.
+    if (state_d == StPreset && !hold_band_d) begin
+      search_req_d = 1'b0;
     end
 
     if (state_d != StLock) begin
@@ -402,7 +442,8 @@ module westrim_ctrl
       acquire_q      <= '0;
       dead_q         <= '0;
       last_count_q   <= '0;
-      resume_q       <= ResumeLock;
+      resume_fail_q  <= 1'b0;
+      search_req_q   <= 1'b0;
       trim_pending_q <= 1'b1;
     end else begin
       state_q        <= state_d;
@@ -423,7 +464,8 @@ module westrim_ctrl
       acquire_q      <= acquire_d;
       dead_q         <= dead_d;
       last_count_q   <= fb_count;
-      resume_q       <= resume_d;
+      resume_fail_q  <= resume_fail_d;
+      search_req_q   <= search_req_d;
       trim_pending_q <= trim_pending_d & ~trim_finish;
     end
   end
@@ -485,11 +527,11 @@ module westrim_ctrl
   assign run_o     = run_q;
   assign hold_en_o = hold_en_q;
   assign preset_o  = preset_q;
-  assign pump_en_o = pump_en_q;
+  assign pump_en_o = pump_en_q && !ref_lost;
   assign div_rst_o = div_rst_q;
   assign pfd_rst_o = pfd_rst_q;
   assign band_o    = band_q;
-  assign locked_o  = locked_q;
+  assign locked_o  = locked_q && !ref_lost;
 
   // MONITOR AND TRIM
   typedef enum logic [2:0] {
@@ -518,10 +560,16 @@ module westrim_ctrl
   logic [5:0]  candidate;
   logic        candidate_ok;
   logic        mon_allowed;
+  logic        trim_cancel_q, trim_cancel_d;
+  logic        trim_stop;
 
   assign mon_allowed  = (state_q == StLock) && locked_q && monitor_en && trim_pending_q && !standby;
   assign candidate    = up_q ? probe_code_q + 1'b1 : probe_code_q - 1'b1;
   assign candidate_ok = up_q ? (probe_code_q < icp2_max) : (probe_code_q > icp2_min);
+
+  // A trim in progress stops when trim enable falls or ICP2 or a limit is written.
+  assign trim_stop    = (mon_state_q == MonStep || mon_state_q == MonSettle ||
+                         mon_state_q == MonMeasure) && (!trim_en || icp2_write);
 
   // The trim steps icp2 one code at a time from the last code measured. A code that beats
   // the best estimate becomes the best; TrimPatience codes in a row that do not, or a limit,
@@ -546,9 +594,11 @@ module westrim_ctrl
     trim_finish     = 1'b0;
     trim_we         = 1'b0;
     trim_code       = best_code_q;
+    trim_cancel_d   = trim_cancel_q || icp2_write;
 
     unique case (mon_state_q)
       MonIdle: begin
+        trim_cancel_d = 1'b0;
         if (mon_allowed && mon_en_q) begin
           mon_state_d    = MonCal;
           mon_start      = 1'b1;
@@ -573,7 +623,8 @@ module westrim_ctrl
             up_d            = 1'b1;
             turned_d        = 1'b0;
             improved_d      = 1'b0;
-            if (trim_en) begin
+            // ICP2 or a limit written during calibration leaves no trim to run
+            if (trim_en && !trim_cancel_q && !icp2_write) begin
               mon_state_d = MonStep;
             end else begin
               trim_finish = 1'b1;
@@ -648,8 +699,21 @@ module westrim_ctrl
       default: mon_state_d = MonIdle;
     endcase
 
+    // TRIM STOP
+    // Trim enable falling returns ICP2 to the best code; ICP2 or a limit written leaves ICP2
+    // as written. Either ends the pending trim without trim_done, so the monitor waits for
+    // the next SEL write.
+    if (mon_allowed && trim_stop) begin
+      mon_state_d = MonIdle;
+      mon_start   = 1'b0;
+      trim_finish = 1'b1;
+      trim_done_d = trim_done_q;
+      trim_we     = 1'b1;
+      trim_code   = best_code_q;
+    end
+
     // ABORT
-    // A loss of lock, standby or a cleared enable stops the monitor and keeps the best code.
+    // A loss of lock, standby or a cleared monitor enable stops the monitor and keeps the best code.
     if (!mon_allowed && mon_state_q != MonIdle) begin
       mon_state_d = MonIdle;
       mon_start   = 1'b0;
@@ -659,12 +723,18 @@ module westrim_ctrl
         trim_code = best_code_q;
       end
     end
+
+    // A register write of ICP2 or a limit wins over the trim's own write in the same cycle.
+    if (icp2_write) begin
+      trim_we = 1'b0;
+    end
   end
 
   always_ff @(posedge clk_i or negedge rst_n) begin
     if (!rst_n) begin
       mon_state_q     <= MonIdle;
       mon_en_q        <= 1'b0;
+      trim_cancel_q   <= 1'b0;
       mon_timer_q     <= '0;
       best_code_q     <= '0;
       probe_code_q    <= '0;
@@ -679,6 +749,7 @@ module westrim_ctrl
     end else begin
       mon_state_q     <= mon_state_d;
       mon_en_q        <= mon_en_d;
+      trim_cancel_q   <= trim_cancel_d;
       mon_timer_q     <= mon_timer_d;
       best_code_q     <= best_code_d;
       probe_code_q    <= probe_code_d;

@@ -65,6 +65,14 @@ package westrim_pkg;
   localparam int unsigned AcquireCycles = 2048;
   localparam int unsigned DeadCycles    = 64;
 
+  // REFERENCE WATCHDOG
+  // fb edges with no reference toggle seen before the reference counts as lost. The fastest fb
+  // is the ring's top, 9.73 GHz at ff, over N = 10: 3.9 edges a reference period, and the
+  // synchroniser moves each toggle seen by up to one fb edge, so at most 5 edges lie between
+  // two toggles seen (6 at the logic bench's 1.2 GHz crossing case). 16 is over twice that,
+  // and in lock it trips 64 ns after the last reference edge.
+  localparam int unsigned RefWatchEdges = 16;
+
   // WAKE AND TRIM
   localparam int unsigned WakeCycles    = 25;    // 100 ns of bias and ring start
   localparam int unsigned TrimSettle    = 256;

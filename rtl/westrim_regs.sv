@@ -16,6 +16,7 @@ module westrim_regs
   output logic        monitor_en_o,
   output logic [1:0]  sel_o,
   output logic        sel_write_o,   // any accepted write of sel
+  output logic        icp2_write_o,  // any write of ICP2, ICP2_MIN or ICP2_MAX
   output logic [5:0]  icp1_o,
   output logic [5:0]  icp2_o,
   output logic [5:0]  icp2_min_o,
@@ -87,8 +88,11 @@ module westrim_regs
       mon_k_q       <= ResetMonK;
       write_error_q <= 1'b0;
     end else begin
+      // The trim's writes pass the same clamp as the port's.
       if (trim_we_i) begin
-        icp2_q <= trim_code_i;
+        if (trim_code_i < icp2_min_q)      icp2_q <= icp2_min_q;
+        else if (trim_code_i > icp2_max_q) icp2_q <= icp2_max_q;
+        else                               icp2_q <= trim_code_i;
       end
 
       if (we_i) begin
@@ -140,6 +144,8 @@ module westrim_regs
   end
 
   assign sel_write_o  = we_i && (addr_i == AddrSel) && (wdata_i <= 8'd3);
+  assign icp2_write_o = we_i && (addr_i == AddrIcp2 || addr_i == AddrIcp2Min ||
+                                 addr_i == AddrIcp2Max);
   assign trim_en_o    = ctrl_q[0];
   assign monitor_en_o = ctrl_q[1];
   assign sel_o        = sel_q;

@@ -43,6 +43,23 @@ The product netlists are the second analog core's (`doc/second_core.md`): a ring
 | westrim_core | `spice/westrim_core.sp` | the analog top that joins them |
 | westrim_ctrl | `rtl/westrim_ctrl.sv` | control logic: sequencer, band search, lock detection, registers, standby and wake, monitor engine (`rtl/westrim_monitor.sv`) and trim |
 
+## Sequence
+
+The control logic (`doc/control.md`) runs on ref_clk through eight states.
+
+| State | What it does |
+|---|---|
+| reset | loop parked, then preset |
+| preset | vctrl to mid-span for 32 cycles |
+| band search | three successive-approximation steps and a final pair, 256-cycle counts against 256 |
+| align | PFD and divider reset, released on one reference edge |
+| lock | pumps on; lock after 64 clear cycles, loss at four misses in 16 or a count outside 251 to 261 |
+| standby | hold switch open, ring, pumps and dividers off, codes kept |
+| wake | 25 cycles of bias and ring start, then align, or a full search if one is requested |
+| band_fail | loop held at preset until SEL is written |
+
+Every accepted SEL write sets a search request, which the fail state, standby and the wake exit read first, so a write in any cycle from standby entry to wake exit runs a full search. A watchdog clocked by fb_clk counts fb edges since the last reference toggle it has seen through the synchroniser; at 16 edges it clears locked and gates the pumps at once, and the reference's return enters the failure path with a preset. We chose 16 from the fastest fb: the ring's top, 9.73 GHz at ff, over N = 10 gives 3.9 fb edges a reference period, and the two-flop synchroniser moves each toggle seen by up to one fb edge, so at most 5 edges lie between two toggles seen while the reference runs (6 at the logic bench's 1.2 GHz crossing case). 16 leaves more than twice that, and in lock (one fb edge a reference period) it trips 64 ns after the last reference edge, while icp1 (8.8 µA at N = 16) draws at most about 50 µV from the 12 pF hold.
+
 ## Results
 
 Every figure below is from the CI run of commit 3710eac (`.ci/run` on a clean clone, whose `signoff run` ran every bench that a row names at tt, ss and ff, and then the crossing configuration at its four corners, 42.1 minutes on 8 cores and 224.7 CPU minutes: vco 19.9, model 47.3, loop 57.0, ripple 46.0, mismatch 6.2, logic 1.0, cp_start 1.9; crossings: vco 14.7, clamp 0.7, pump deck 28.2, cp_start 1.9). "Transistors" is the ASAP7 schematic with 0.15 fF on every local net and junction areas on every device, with the device model's default junction parameters of 0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias, since the kit's cards give none; flicker noise likewise takes the device model's default coefficients. "Settling run" is the loop bench's run with a Verilog-A oscillator whose output is the divided feedback edge and every other loop block on transistors (lock_det left out, its input loads kept), "ten-cycle run" the loop-alone core of the whole transistor deck, stepped once the pumps' bias has settled, and "model" the fitted loop and its equations. `doc/second_core.md` gives the second core's figures in detail, `doc/wire_load.md` every margin with every wire load doubled, and `doc/results.md` the first core's run detail.
