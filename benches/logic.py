@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import subprocess
@@ -25,6 +26,10 @@ CASES = [
     ("fine_dac_end", 40000), ("cal_no_edge", 40000),
     ("trim_down", 40000), ("trim_up", 40000), ("trim_limit", 40000), ("hits_core_wiring", 40000),
     ("reset_phases", 40000), ("bad_writes", 200), ("crossing", 200), ("trim_table", 40000),
+    ("sel_standby_cycles", 2000), ("sel_fail_cycles", 8000),
+    ("trim_stop_enable", 40000), ("trim_stop_icp2", 40000), ("trim_stop_min", 40000),
+    ("trim_stop_max", 40000), ("ref_stop_20us", 400),
+    ("lock_rule_64", 400), ("miss_rule_4_in_16", 400), ("count_window", 400),
 ]
 # The loop model takes its jitter from this table where a case names one.
 CASE_ARGS = {"trim_table": [f"+jitter_table={ROOT / 'tests' / 'cases' / 'trim' / 'logic_table.txt'}"]}
@@ -101,11 +106,17 @@ def run(command, cwd, log):
     return done.stdout
 
 
-def build_logic(workdir):
+# A quick build compiles the C++ without optimisation: about half the build time for a few
+# short cases, as the fault tests run them.
+QUICK_BUILD = ["-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"]
+
+
+def build_logic(workdir, quick=False):
     obj = workdir / "obj"
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-WIDTH",
                "--timescale", "1ps/1fs", "-Irtl", "--top-module", "westrim_tb",
-               "-Mdir", str(obj), "-o", "westrim_tb", *RTL, *LOGIC_TB]
+               "-Mdir", str(obj), "-o", "westrim_tb", *(QUICK_BUILD if quick else []),
+               *RTL, *LOGIC_TB]
     run(command, ROOT, workdir / "verilator.log")
     binary = obj / "westrim_tb"
     if not binary.exists():
@@ -120,17 +131,52 @@ def build_reset(workdir):
     return binary
 
 
-def main():
+def run_cases(binary, workdir, names):
+    limits = dict(CASES)
+    results = []
+    for name in names:
+        text = run([str(binary), f"+case={name}", f"+seed={SEED}", f"+limit_us={limits[name]}",
+                    *CASE_ARGS.get(name, [])], workdir, workdir / f"case_{name}.log")
+        results.append(parse_case(text, name))
+    return results
+
+
+def report_cases(results):
+    for result in results:
+        state = "pass" if result.failures == 0 else "MISS"
+        print(f"case {result.name}: {state}, {result.checks} checks, {result.failures} failed")
+        for item in result.failed:
+            print(f"  failed {item}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="logic bench")
+    parser.add_argument("--case", action="append", default=[],
+                        help="run only this case (repeatable), with no sign-off figures")
+    parser.add_argument("--quick-build", action="store_true", help="C++ built without optimisation")
+    args = parser.parse_args(argv)
     workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     workdir.mkdir(parents=True, exist_ok=True)
 
+    # SELECTED CASES
+    # A partial run prints no failures, cases or reset figure, so it can never stand for the bench.
+    if args.case:
+        known = dict(CASES)
+        unknown = [name for name in args.case if name not in known]
+        if unknown:
+            print(f"logic bench error: unknown cases {', '.join(unknown)}", file=sys.stderr)
+            return 2
+        try:
+            results = run_cases(build_logic(workdir, args.quick_build), workdir, args.case)
+        except (BenchError, OSError) as error:
+            print(f"logic bench error: {error}", file=sys.stderr)
+            return 1
+        report_cases(results)
+        return 0
+
     try:
-        binary = build_logic(workdir)
-        results = []
-        for name, limit_us in CASES:
-            text = run([str(binary), f"+case={name}", f"+seed={SEED}", f"+limit_us={limit_us}",
-                        *CASE_ARGS.get(name, [])], workdir, workdir / f"case_{name}.log")
-            results.append(parse_case(text, name))
+        binary = build_logic(workdir, args.quick_build)
+        results = run_cases(binary, workdir, [name for name, _ in CASES])
 
         reset_binary = build_reset(workdir)
         unknowns, samples = parse_reset(run(["vvp", "-n", str(reset_binary)], workdir,
@@ -141,11 +187,7 @@ def main():
         return 1
 
     # REPORT
-    for result in results:
-        state = "pass" if result.failures == 0 else "MISS"
-        print(f"case {result.name}: {state}, {result.checks} checks, {result.failures} failed")
-        for item in result.failed:
-            print(f"  failed {item}")
+    report_cases(results)
     print(f"reset test: {unknowns} unknown output bits over {samples} samples")
     print(f"failures = {sum(r.failures for r in results)}")
     print(f"cases = {len(results)}")

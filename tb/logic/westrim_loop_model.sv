@@ -45,10 +45,12 @@ module westrim_loop_model
   real    preset_ns   = 30.0;          // preset time constant
   bit     dead        = 1'b0;          // ring gives no edges
   real    wake_phase  = 0.5;           // ring phase at divider release, in ring periods
-  real    coarse_zero = 203.0;         // ps, front end at tt
-  real    coarse_step = 8.66;
-  real    fine_zero   = 27.0;
-  real    fine_step   = 0.525;
+  // Front end at tt on transistors: the monitor_fe bench's average steps and delays at code 0
+  // (signoff sim monitor_fe --corner tt on commit 79e1c9c).
+  real    coarse_zero = 242.3;         // ps
+  real    coarse_step = 10.51;
+  real    fine_zero   = 33.4;
+  real    fine_step   = 0.584;
   real    offset_top  = 1.0;           // comparator and line offsets, ps
   real    offset_bot  = -1.5;
   real    sigma_ps    = 3.0;           // output edge jitter against the reference

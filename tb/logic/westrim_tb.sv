@@ -26,6 +26,17 @@ module westrim_tb;
   logic       run, pump_en, hold_en, preset, div_rst, pfd_rst;
   logic [6:0] coarse, fine_top, fine_bot;
 
+  // INJECTION
+  // Forced misses on early and fb edges added or swallowed reach the logic only, never the
+  // loop model, so each lock rule can be driven alone.
+  logic miss_force = 1'b0;
+  logic fb_extra = 1'b0;
+  logic fb_swallow = 1'b0;
+  logic early_dut, fb_dut;
+
+  assign early_dut = early | miss_force;
+  assign fb_dut    = (fb_clk & !fb_swallow) | fb_extra;
+
   westrim_ctrl u_dut (
     .clk_i       (clk),
     .rst_ni      (rst_n),
@@ -48,8 +59,8 @@ module westrim_tb;
     .coarse_o    (coarse),
     .fine_top_o  (fine_top),
     .fine_bot_o  (fine_bot),
-    .fb_clk_i    (fb_clk),
-    .early_i     (early),
+    .fb_clk_i    (fb_dut),
+    .early_i     (early_dut),
     .late_i      (late),
     .hit_top_i   (hit_top),
     .hit_bot_i   (hit_bot)
@@ -203,12 +214,23 @@ module westrim_tb;
     ok = !u_dut.trim_pending_q;
   endtask
 
-  // Writes on the first two reference edges after this are lost in the reset synchroniser.
+  // The reset synchroniser holds the registers for two reference edges after rst_n rises, so
+  // the first write lands on the third.
   task automatic reset_dut();
     rst_n = 1'b0;
     cycles(4);
     @(negedge clk);
     rst_n = 1'b1;
+    cycles(2);
+  endtask
+
+  // SETUP WRITES
+  // Every setup write is read back, so that a write lost or clamped stops the case's claims.
+  task automatic setup_write(input logic [4:0] a, input logic [7:0] d, input string tag);
+    logic [7:0] back;
+    write_reg(a, d);
+    read_reg(a, back);
+    check(back == d, {"setup_", tag}, $sformatf("wrote %0d, read %0d", d, back));
   endtask
 
   // EXPECTED BAND
@@ -245,7 +267,7 @@ module westrim_tb;
 
   // COMMON STEPS
   task automatic monitor_off();
-    write_reg(AddrCtrl, 8'h00);
+    setup_write(AddrCtrl, 8'h00, "ctrl");
   endtask
 
   task automatic cold_lock(input string tag, input int s, output bit ok);
@@ -263,17 +285,21 @@ module westrim_tb;
   endtask
 
   // CASES
+  // ICP1 is first set to a code no SEL loads, so that the SEL write's load shows.
+  localparam logic [7:0] OddIcp1 = 8'd31;
+
   task automatic case_cold(input int s);
     bit  ok;
     logic [7:0] d;
     reset_dut();
     monitor_off();
-    if (s != int'(ResetSel)) write_reg(AddrSel, 8'(s));
+    setup_write(AddrIcp1, OddIcp1, "icp1");
+    setup_write(AddrSel, 8'(s), "sel");
     cold_lock($sformatf("cold_sel%0d", s), s, ok);
     read_reg(AddrIcp1, d);
     check(d == 8'(icp1_for_sel(2'(s))), "icp1_for_sel", $sformatf("icp1 %0d", d));
     read_reg(AddrStatus, d);
-    check(d[StatusLocked] && !d[StatusBandFail], "status", $sformatf("status 0x%02h", d));
+    check(d == 8'h01, "status", $sformatf("status 0x%02h", d));
   endtask
 
   task automatic case_gap();
@@ -369,15 +395,17 @@ module westrim_tb;
 
   task automatic case_wake();
     bit  ok;
-    int  entries, rises_p, fails;
+    int  entries, rises_p, fails, held_band;
     real t_wake, t_div, t_pump, t_hold;
     logic [7:0] d;
     reset_dut();
     monitor_off();
-    write_reg(AddrIcp2, KeptIcp2);
-    cold_lock("before_standby", 3, ok);
+    setup_write(AddrIcp2, KeptIcp2, "icp2");
+    setup_write(AddrSel, 8'd2, "sel");
+    cold_lock("before_standby", 2, ok);
     if (!ok) return;
     cycles(500);
+    held_band = int'(band);
     entries = search_entries;
     rises_p = preset_rises;
     fails   = fail_events;
@@ -386,7 +414,7 @@ module westrim_tb;
     check(!run && !pump_en && !hold_en && div_rst && !locked, "standby_outputs",
           $sformatf("run %0d pump %0d hold %0d div_rst %0d", run, pump_en, hold_en, div_rst));
     #(20.0e6);
-    check(band == u_dut.band_q && icp2 == KeptIcp2[5:0] && sel == 2'd3, "codes_kept",
+    check(int'(band) == held_band && icp2 == KeptIcp2[5:0] && sel == 2'd2, "codes_kept",
           $sformatf("band %0d icp2 %0d sel %0d", band, icp2, sel));
     standby = 1'b0;
     t_wake  = $realtime;
@@ -540,15 +568,15 @@ module westrim_tb;
     bit ok;
     logic [7:0] d;
     reset_dut();
-    cycles(2);
-    write_reg(AddrCtrl, 8'h03);
+    setup_write(AddrCtrl, 8'h03, "ctrl");
+    setup_write(AddrIcp2, KeptIcp2, "icp2");
     cold_lock(tag, 3, ok);
     if (!ok) return;
     wait_trim(30000.0, ok);
     read_reg(AddrStatus, d);
     check(ok && d[StatusMonitorFail] && !d[StatusTrimDone], {tag, "_monitor_fail"},
           $sformatf("status 0x%02h, coarse %0d, fine %0d %0d", d, coarse, fine_top, fine_bot));
-    check(icp2 == ResetIcp2 && locked, {tag, "_icp2_kept"}, $sformatf("icp2 %0d", icp2));
+    check(icp2 == KeptIcp2[5:0] && locked, {tag, "_icp2_kept"}, $sformatf("icp2 %0d", icp2));
   endtask
 
   task automatic case_fine_end();
@@ -569,9 +597,8 @@ module westrim_tb;
     u_model.trim_curve = 1'b1;
     u_model.sigma_best = best;
     reset_dut();
-    cycles(2);
-    write_reg(AddrCtrl, 8'h03);
-    if (s != int'(ResetSel)) write_reg(AddrSel, 8'(s));
+    setup_write(AddrCtrl, 8'h03, "ctrl");
+    setup_write(AddrSel, 8'(s), "sel");
     cold_lock(tag, s, ok);
     if (!ok) return;
     wait_trim(30000.0, ok);
@@ -628,8 +655,7 @@ module westrim_tb;
     check(u_model.table_mode, "table_loaded", u_model.table_path);
     if (!u_model.table_mode) return;
     reset_dut();
-    cycles(2);
-    write_reg(AddrCtrl, 8'h03);
+    setup_write(AddrCtrl, 8'h03, "ctrl");
     cold_lock("trim_table", 3, ok);
     if (!ok) return;
     read_reg(AddrIcp2Min, low);
@@ -667,7 +693,6 @@ module westrim_tb;
     if (!u_model.table_mode) return;
     if (!$value$plusargs("mon_n=%d", mon_n)) mon_n = int'(ResetMonN);
     reset_dut();
-    cycles(2);
     write_reg(AddrCtrl, 8'h03);
     write_reg(AddrMonN, 8'(mon_n));
     if (s != int'(ResetSel)) write_reg(AddrSel, 8'(s));
@@ -716,6 +741,9 @@ module westrim_tb;
           run, pump_en, hold_en, preset, div_rst, pfd_rst, band, sel, icp1, icp2));
   endtask
 
+  // Each phase starts with ICP2 away from its reset value, and after the reset the
+  // synchroniser is waited out before STATUS and ICP2 are read: STATUS must show the preset
+  // of a new search and nothing else, and ICP2 its reset value.
   task automatic reset_at(input string tag, input bit reached);
     logic [7:0] d;
     check(reached, {tag, "_reached"}, $sformatf("state %0d, monitor %0d", u_dut.state_q, u_dut.mon_state_q));
@@ -727,46 +755,56 @@ module westrim_tb;
     @(negedge clk);
     standby = 1'b0;
     rst_n   = 1'b1;
+    cycles(3);
     read_reg(AddrStatus, d);
-    check(d == 8'h00 || d == 8'h20, {tag, "_status"}, $sformatf("status 0x%02h", d));
+    check(d == 8'h20, {tag, "_status"}, $sformatf("status 0x%02h", d));
+    read_reg(AddrIcp2, d);
+    check(d == 8'(ResetIcp2), {tag, "_icp2_reset"}, $sformatf("icp2 %0d", d));
+  endtask
+
+  task automatic phase_setup(input bit monitor);
+    if (!monitor) monitor_off();
+    setup_write(AddrIcp2, KeptIcp2, "icp2");
   endtask
 
   task automatic case_reset_phases();
     bit ok;
     reset_dut();
-    monitor_off();
+    phase_setup(1'b0);
     wait_state(StPreset, 1.0, ok);
     reset_at("preset", ok);
-    monitor_off();
+    phase_setup(1'b0);
     wait_state(StSearch, 2.0, ok);
     cycles(300);
     reset_at("search", ok);
-    monitor_off();
+    phase_setup(1'b0);
     wait_state(StAlign, 10.0, ok);
     reset_at("align", ok);
-    monitor_off();
+    phase_setup(1'b0);
     wait_state(StLock, 10.0, ok);
     cycles(20);
     reset_at("acquire", ok && !locked);
-    monitor_off();
+    phase_setup(1'b0);
     wait_locked(20.0, ok);
     cycles(100);
     reset_at("locked", ok);
-    write_reg(AddrMonN, 8'd1);
+    phase_setup(1'b1);
+    setup_write(AddrMonN, 8'd1, "mon_n");
     while (u_dut.mon_state_q != 3'd1 && $realtime < 400.0e6) @(posedge clk);
     cycles(100);
     reset_at("calibrate", u_dut.mon_state_q == 3'd1);
-    write_reg(AddrMonN, 8'd1);
+    phase_setup(1'b1);
+    setup_write(AddrMonN, 8'd1, "mon_n");
     while (u_dut.mon_state_q != 3'd4 && $realtime < 800.0e6) @(posedge clk);
     cycles(100);
     reset_at("trim", u_dut.mon_state_q == 3'd4);
-    monitor_off();
+    phase_setup(1'b0);
     wait_locked(20.0, ok);
     standby = 1'b1;
     wait_state(StStandby, 1.0, ok);
     cycles(100);
     reset_at("standby", ok);
-    monitor_off();
+    phase_setup(1'b0);
     wait_locked(20.0, ok);
     standby = 1'b1;
     wait_state(StStandby, 1.0, ok);
@@ -775,7 +813,7 @@ module westrim_tb;
     cycles(10);
     reset_at("wake", ok);
     u_model.span = 0.005;
-    monitor_off();
+    phase_setup(1'b0);
     wait_state(StFail, 80.0, ok);
     reset_at("fail", ok);
     u_model.span = 0.08;
@@ -802,16 +840,20 @@ module westrim_tb;
     logic [7:0] status;
     reset_dut();
     monitor_off();
+    setup_write(AddrSel, 8'd2, "sel");
+    setup_write(AddrMonN, 8'd5, "mon_n");
+    setup_write(AddrMonM, 8'd150, "mon_m");
+    setup_write(AddrMonK, 8'd30, "mon_k");
     wait_locked(40.0, ok);
     check(ok, "locked", "");
     entries = search_entries;
-    bad_write(AddrSel, 8'd4, AddrSel, 8'd3, "sel_4");
-    bad_write(AddrSel, 8'd255, AddrSel, 8'd3, "sel_255");
+    bad_write(AddrSel, 8'd4, AddrSel, 8'd2, "sel_4");
+    bad_write(AddrSel, 8'd255, AddrSel, 8'd2, "sel_255");
     check(locked && search_entries == entries, "bad_sel_no_search", $sformatf("searches %0d", search_entries - entries));
-    bad_write(AddrMonN, 8'd0, AddrMonN, 8'd4, "n_0");
-    bad_write(AddrMonN, 8'd17, AddrMonN, 8'd4, "n_17");
-    bad_write(AddrMonM, 8'd0, AddrMonM, 8'd200, "m_0");
-    bad_write(AddrMonK, 8'd0, AddrMonK, 8'd41, "k_0");
+    bad_write(AddrMonN, 8'd0, AddrMonN, 8'd5, "n_0");
+    bad_write(AddrMonN, 8'd17, AddrMonN, 8'd5, "n_17");
+    bad_write(AddrMonM, 8'd0, AddrMonM, 8'd150, "m_0");
+    bad_write(AddrMonK, 8'd0, AddrMonK, 8'd30, "k_0");
     // ICP2_MAX comes down first, so that ICP2 can be written above it.
     write_reg(AddrIcp2Max, LowMax);
     bad_write(AddrIcp2Min, LowMax + 1'b1, AddrIcp2Min, 8'(ResetIcp2Min), "min_above_max");
@@ -822,11 +864,13 @@ module westrim_tb;
     bad_write(AddrIcp2Max, 8'd99, AddrIcp2Max, 8'd63, "max_clamped");
     bad_write(AddrBand, 8'd1, AddrBand, 8'(band), "read_only");
     bad_write(5'h1f, 8'd1, 5'h1f, 8'd0, "unmapped");
-    bad_write(AddrCtrl, 8'h80, AddrCtrl, 8'h00, "ctrl_reserved");
+    bad_write(AddrCtrl, 8'h81, AddrCtrl, 8'h01, "ctrl_reserved");
     write_reg(AddrIcp2, 8'(ResetIcp2Min + 1'b1));
     write_reg(AddrIcp2Min, 8'(ResetIcp2Min + 2'd3));
     read_reg(AddrIcp2, status);
     check(status == 8'(ResetIcp2Min + 2'd3), "icp2_follows_min", $sformatf("icp2 %0d", status));
+    write_reg(AddrMonM, 8'd200);
+    write_reg(AddrMonK, 8'd41);
     write_reg(AddrMonN, 8'd16);
     read_reg(AddrStatus, status);
     check(!status[StatusWriteError] && u_dut.u_monitor.cnt_n_i == 15'd16384 &&
@@ -834,6 +878,346 @@ module westrim_tb;
           $sformatf("n %0d m %0d k %0d", u_dut.u_monitor.cnt_n_i, u_dut.u_monitor.cnt_m_i,
           u_dut.u_monitor.cnt_k_i));
     check(locked && search_entries == entries, "still_locked", "");
+  endtask
+
+  // SEL AT EVERY CYCLE OF STANDBY AND WAKE
+  // One SEL write a pass, on cycle pos after standby entry (pos 0 is the edge that enters
+  // standby), until a pass writes after the wake exit. Each write must run one full search at
+  // wake and lock at its new ratio with no lock failure, from lock or from band_fail.
+  localparam int StandbyHold = 3;    // cycles from standby entry to standby_i falling
+
+  task automatic sel_pass(input int pos, input int s, input bit from_fail, output bit in_range);
+    bit  ok;
+    int  entries, fails, rises_p;
+    seq_state_e at_write;
+    logic [7:0] d;
+    string tag;
+    tag = $sformatf("%s_c%0d", from_fail ? "fail_sel" : "lock_sel", pos);
+    entries = search_entries;
+    fails   = fail_events;
+    standby = 1'b1;
+    do begin
+      @(posedge clk);
+      #1;
+    end while (!u_dut.standby);
+    at_write = StReset;
+    for (int c = 0; c < 80; c++) begin
+      @(negedge clk);
+      if (c == StandbyHold) standby = 1'b0;
+      addr  = AddrSel;
+      wdata = 8'(s);
+      we    = (c == pos);
+      if (c == pos) at_write = u_dut.state_q;
+      @(posedge clk);
+      #1;
+      if (c >= pos && u_dut.state_q != StStandby && u_dut.state_q != StWake) break;
+    end
+    @(negedge clk);
+    we = 1'b0;
+    in_range = (pos == 0) || at_write == StStandby || at_write == StWake;
+    if (!in_range) return;
+    if (from_fail) u_model.span = 0.08;
+    wait_locked(40.0, ok);
+    cycles(200);
+    read_reg(AddrStatus, d);
+    check(ok && locked && d == 8'h01 && sel == 2'(s) && search_entries == entries + 1 &&
+          fail_events == fails && band_ok(int'(band), s) &&
+          ratio_error(s) < 0.001 && ratio_error(s) > -0.001, tag,
+          $sformatf("written in state %0d: status 0x%02h, sel %0d, searches %0d, lock failures %0d, band %0d",
+                    at_write, d, sel, search_entries - entries, fail_events - fails, band));
+  endtask
+
+  task automatic case_sel_standby_cycles(input bit from_fail);
+    bit ok, in_range;
+    int s;
+    logic [7:0] d;
+    reset_dut();
+    monitor_off();
+    cold_lock("start", 3, ok);
+    if (!ok) return;
+    s = 3;
+    for (int pos = 0; pos < 80; pos++) begin
+      if (from_fail) begin
+        // band_fail from a span the bands cannot reach, restored at the write
+        u_model.span = 0.005;
+        write_reg(AddrSel, 8'(s));
+        wait_state(StFail, 120.0, ok);
+        read_reg(AddrStatus, d);
+        check(ok && d == 8'h02, $sformatf("band_fail_c%0d", pos), $sformatf("status 0x%02h", d));
+        cycles(5);
+      end
+      s = (s == 1) ? 2 : 1;
+      sel_pass(pos, s, from_fail, in_range);
+      if (!in_range) break;
+    end
+  endtask
+
+  // TRIM STOP
+  // The trim climbs from StartIcp2 towards a best code far above it. Once it probes
+  // StartIcp2 + 3 the event comes; after it ICP2 must hold its expected code over more than
+  // three trim steps, within the limits, with trim_done clear.
+  localparam logic [7:0] StartIcp2 = 8'(ResetIcp2Min + 2'd2);
+
+  int  icp2_changes = 0;
+  real t_icp2_last = 0.0;
+  real t_icp2_prev = 0.0;
+
+  always @(icp2) begin
+    icp2_changes++;
+    t_icp2_prev = t_icp2_last;
+    t_icp2_last = $realtime;
+  end
+
+  task automatic case_trim_stop(input string how);
+    bit  ok;
+    int  changes, best, probe, expect_code;
+    real step;
+    logic [7:0] status, value, low, high;
+    real t0;
+    u_model.trim_curve = 1'b1;
+    u_model.sigma_best = int'(StartIcp2) + 10;
+    reset_dut();
+    setup_write(AddrCtrl, 8'h03, "ctrl");
+    setup_write(AddrIcp2, StartIcp2, "icp2");
+    setup_write(AddrMonN, 8'd1, "mon_n");
+    cold_lock(how, 3, ok);
+    if (!ok) return;
+    t0 = $realtime;
+    while (!(int'(icp2) == int'(StartIcp2) + 3 && u_dut.mon_state_q == 3'd3) &&
+           $realtime < t0 + 8000.0e6) @(posedge clk);
+    check(int'(icp2) == int'(StartIcp2) + 3, {how, "_probing"},
+          $sformatf("icp2 %0d, best %0d at %0.1f us", icp2, u_dut.best_code_q, $realtime / 1.0e6));
+    best  = int'(u_dut.best_code_q);
+    probe = int'(icp2);
+    step  = t_icp2_last - t_icp2_prev;
+    cycles(20);
+    case (how)
+      "trim_stop_enable": begin
+        write_reg(AddrCtrl, 8'h02);
+        expect_code = best;
+      end
+      "trim_stop_icp2": begin
+        expect_code = int'(StartIcp2) - 1;
+        write_reg(AddrIcp2, 8'(expect_code));
+      end
+      "trim_stop_min": begin
+        expect_code = probe + 3;
+        write_reg(AddrIcp2Min, 8'(expect_code));
+      end
+      default: begin
+        expect_code = probe - 1;
+        write_reg(AddrIcp2Max, 8'(expect_code));
+      end
+    endcase
+    cycles(4);
+    changes = icp2_changes;
+    // more than three trim steps
+    #(3.5 * step);
+    read_reg(AddrStatus, status);
+    read_reg(AddrIcp2, value);
+    read_reg(AddrIcp2Min, low);
+    read_reg(AddrIcp2Max, high);
+    check(int'(value) == expect_code && icp2_changes == changes, {how, "_icp2"},
+          $sformatf("icp2 %0d, expected %0d (best %0d, probe %0d), %0d changes after the event",
+                    value, expect_code, best, probe, icp2_changes - changes));
+    check(value >= low && value <= high, {how, "_within_limits"},
+          $sformatf("icp2 %0d, limits %0d to %0d", value, low, high));
+    check(status == 8'h01 && u_dut.mon_state_q == 3'd0, {how, "_no_trim_done"},
+          $sformatf("status 0x%02h, monitor state %0d", status, u_dut.mon_state_q));
+  endtask
+
+  // REFERENCE STOP
+  // Lock, stop the reference for 20 us and return it: locked and the pumps must fall within
+  // the watchdog's time and stay low, and the return must relock in its band from one preset.
+  int ref_lost_rises = 0;
+
+  always @(posedge u_dut.ref_lost) ref_lost_rises++;
+
+  task automatic case_ref_stop();
+    bit  ok, high_seen;
+    int  entries, rises_p, fails, held_band;
+    real t0;
+    logic [7:0] d;
+    reset_dut();
+    monitor_off();
+    setup_write(AddrSel, 8'd1, "sel");
+    cold_lock("before_stop", 1, ok);
+    if (!ok) return;
+    cycles(500);
+    held_band = int'(band);
+    entries = search_entries;
+    rises_p = preset_rises;
+    fails   = fail_events;
+    check(ref_lost_rises == 0, "no_false_trip", $sformatf("%0d trips before the stop", ref_lost_rises));
+    @(posedge clk);
+    u_model.ref_run = 1'b0;
+    t0 = $realtime;
+    #(200.0e3);
+    check(!locked && !pump_en && t_unlock > t0 && t_unlock - t0 < 150.0e3, "ref_loss_seen",
+          $sformatf("locked %0d pump_en %0d, locked fell %0.0f ns after the last edge", locked,
+                    pump_en, (t_unlock - t0) / 1.0e3));
+    high_seen = 1'b0;
+    for (int k = 0; k < 198; k++) begin
+      #(100.0e3);
+      if (locked || pump_en) high_seen = 1'b1;
+    end
+    addr = AddrStatus;
+    #1;
+    d = rdata;
+    check(!high_seen && !d[StatusLocked], "ref_loss_held",
+          $sformatf("locked or pumps high %0d during the stop, status 0x%02h", high_seen, d));
+    u_model.ref_run = 1'b1;
+    wait_locked(20.0, ok);
+    cycles(300);
+    read_reg(AddrStatus, d);
+    check(ok && locked && d == 8'h01 && int'(band) == held_band && search_entries == entries &&
+          preset_rises == rises_p + 1 && fail_events == fails + 1, "ref_return_preset",
+          $sformatf("status 0x%02h, band %0d, searches %0d, presets %0d, lock failures %0d",
+                    d, band, search_entries - entries, preset_rises - rises_p, fail_events - fails));
+    check(ratio_error(1) < 0.001 && ratio_error(1) > -0.001, "ref_return_frequency",
+          $sformatf("fb off by %0.4f %%", ratio_error(1) * 100.0));
+  endtask
+
+  // LOCK RULES
+  // fb comes from a free source 20 ps after each reference edge, inside the detector's window,
+  // so no miss comes but the forced ones and every 256-cycle count is exactly 256.
+  task automatic free_fb_lock(output bit ok);
+    int seen;
+    reset_dut();
+    monitor_off();
+    cold_lock("before_free", 3, ok);
+    if (!ok) return;
+    u_model.fb_free_period = 4000.0;
+    u_model.fb_free_phase  = 20.0;
+    u_model.fb_free        = 1'b1;
+    // The switch puts a second fb edge just after the loop's last one, which leaves the PFD a
+    // cycle slipped with dn on; its state is cleared once, between a free fb edge and the next
+    // reference edge.
+    cycles(2);
+    #(3000.0);
+    u_model.dn_on = 1'b0;
+    u_model.up_on = 1'b0;
+    cycles(600);
+    seen = misses;
+    cycles(300);
+    ok = locked && misses == seen && u_dut.lock_arm;
+    check(ok, "free_fb_quiet", $sformatf("locked %0d, %0d misses, armed %0d", locked, misses - seen,
+          u_dut.lock_arm));
+  endtask
+
+  // One forced miss on each listed cycle, counted from the next falling reference edge.
+  task automatic force_misses(input int at[$]);
+    int last;
+    last = 0;
+    foreach (at[i]) if (at[i] > last) last = at[i];
+    for (int c = 0; c <= last; c++) begin
+      @(negedge clk);
+      miss_force = 1'b0;
+      foreach (at[i]) if (at[i] == c) miss_force = 1'b1;
+    end
+    @(negedge clk);
+    miss_force = 1'b0;
+  endtask
+
+  task automatic case_lock_rule();
+    bit ok;
+    int rises, k;
+    free_fb_lock(ok);
+    if (!ok) return;
+    // a loss, then an acquisition with a forced miss every 64 cycles: 63 clear cycles
+    force_misses('{0, 1, 2, 3});
+    rises = lock_rises;
+    for (k = 0; k < 1200; k++) begin
+      @(negedge clk);
+      miss_force = (k % 64 == 59);
+    end
+    check(!locked && lock_rises == rises, "clear_63_no_lock",
+          $sformatf("locked %0d, %0d declarations", locked, lock_rises - rises));
+    // every 65 cycles: 64 clear cycles
+    for (k = 0; k < 400 && !locked; k++) begin
+      @(negedge clk);
+      miss_force = (k % 65 == 0);
+    end
+    @(negedge clk);
+    miss_force = 1'b0;
+    check(locked && lock_rises == rises + 1 && k > 64 && k <= 70, "clear_64_locks",
+          $sformatf("locked %0d, %0d cycles after the first forced miss", locked, k));
+  endtask
+
+  task automatic miss_pattern(input int at[$], input bit lose, input string tag);
+    int falls, fails;
+    bit ok;
+    falls = lock_falls;
+    fails = fail_events;
+    force_misses(at);
+    cycles(40);
+    if (lose) begin
+      check(lock_falls == falls + 1 && fail_events == fails + 1, tag,
+            $sformatf("%0d losses, %0d lock failures", lock_falls - falls, fail_events - fails));
+      wait_locked(5.0, ok);
+      cycles(300);
+    end else begin
+      cycles(100);
+      check(locked && lock_falls == falls && fail_events == fails, tag,
+            $sformatf("%0d losses, %0d lock failures", lock_falls - falls, fail_events - fails));
+    end
+  endtask
+
+  task automatic case_miss_rule();
+    bit ok;
+    free_fb_lock(ok);
+    if (!ok) return;
+    miss_pattern('{0, 7, 15}, 1'b0, "three_in_16_kept");
+    miss_pattern('{0, 5, 10, 16}, 1'b0, "four_in_17_kept");
+    miss_pattern('{0, 5, 10, 15}, 1'b1, "four_in_16_lost");
+    check(u_dut.lock_arm, "rearmed", "");
+    miss_pattern('{0, 1, 2}, 1'b0, "three_in_a_row_kept");
+  endtask
+
+  // Extra fb edges between the free ones, or free ones swallowed, one a cycle early in a
+  // 256-cycle window of the lock detector.
+  task automatic count_shift(input int n, input bit lose, input string tag);
+    int falls, fails;
+    bit ok;
+    falls = lock_falls;
+    fails = fail_events;
+    while (u_dut.u_lock.window_q != 9'd20) @(posedge clk);
+    for (int i = 0; i < (n < 0 ? -n : n); i++) begin
+      @(posedge clk);
+      if (n > 0) begin
+        #(2600.0);
+        fb_extra = 1'b1;
+        #(500.0);
+        fb_extra = 1'b0;
+      end else begin
+        #(3500.0);
+        fb_swallow = 1'b1;
+        @(posedge clk);
+        #(2500.0);
+        fb_swallow = 1'b0;
+      end
+    end
+    cycles(300);
+    if (lose) begin
+      check(lock_falls == falls + 1 && fail_events == fails + 1, tag,
+            $sformatf("%0d losses, %0d lock failures", lock_falls - falls, fail_events - fails));
+      wait_locked(5.0, ok);
+      cycles(300);
+    end else begin
+      check(locked && lock_falls == falls && fail_events == fails, tag,
+            $sformatf("%0d losses, %0d lock failures", lock_falls - falls, fail_events - fails));
+    end
+  endtask
+
+  task automatic case_count_window();
+    bit ok;
+    free_fb_lock(ok);
+    if (!ok) return;
+    count_shift(5, 1'b0, "count_261_kept");
+    count_shift(-5, 1'b0, "count_251_kept");
+    count_shift(6, 1'b1, "count_262_lost");
+    check(u_dut.lock_arm, "rearmed", "");
+    count_shift(-6, 1'b1, "count_250_lost");
   endtask
 
   // CLOCK CROSSING
@@ -880,6 +1264,7 @@ module westrim_tb;
     crossing_run(4000.1, 0.0, "slow_sweep");
     crossing_run(833.3, 0.0, "fast_1p2ghz");
     check(gray_errors == 0, "gray_one_bit", $sformatf("%0d multi-bit changes", gray_errors));
+    check(ref_lost_rises == 0, "no_false_ref_loss", $sformatf("%0d watchdog trips at up to 1.2 GHz", ref_lost_rises));
     u_model.fb_free = 1'b0;
   endtask
 
@@ -922,6 +1307,16 @@ module westrim_tb;
         "bad_writes":      case_bad_writes();
         "crossing":        case_crossing();
         "trim_table":      case_trim_table();
+        "sel_standby_cycles": case_sel_standby_cycles(1'b0);
+        "sel_fail_cycles": case_sel_standby_cycles(1'b1);
+        "trim_stop_enable": case_trim_stop("trim_stop_enable");
+        "trim_stop_icp2":  case_trim_stop("trim_stop_icp2");
+        "trim_stop_min":   case_trim_stop("trim_stop_min");
+        "trim_stop_max":   case_trim_stop("trim_stop_max");
+        "ref_stop_20us":   case_ref_stop();
+        "lock_rule_64":    case_lock_rule();
+        "miss_rule_4_in_16": case_miss_rule();
+        "count_window":    case_count_window();
         default:           check(1'b0, "known_case", case_name);
       endcase
     end

@@ -172,4 +172,4 @@ The project needs these tools on the PATH: ngspice (45, with OSDI and XSPICE), O
 | `rtl/`, `tb/` | control logic and monitor engine; the Verilator logic bench, the monitor's unit bench and the Icarus reset test |
 | `signoff/` | `westrim.toml`, the locked limits copy and the pending list |
 | `doc/` | results by run (`results.md`), the control logic's registers and sequence (`control.md`), the second core's note and its pumps' note, design review table, design failures, plots (`lock_tt.png` by `benches/plot_lock.py` from the tt loop runs, `tuning.png` by `benches/plot_tuning.py` from the vco bench logs, `cold_sequence_tt.png` by `benches/cold_sequence.py`, `phase_noise_ss.png` by `benches/plot_noise.py`, `trim_tt.png` by `make trim-plot`, `ripple_sweep.png` by `make ripple-sweep`); `wire_load.md` with its table from `benches/wire_table.py` |
-| `tests/` | pytest tests of the measurement code, the runner, the fit and loop equations, the monitor model against the RTL, and the logic bench's parsers, with their input cases |
+| `tests/` | pytest tests of the measurement code, the runner, the fit and loop equations, the monitor model against the RTL, the logic bench's parsers, and its planted RTL faults (`tests/faults/`), with their input cases |

@@ -243,3 +243,11 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **The start and standby run made the pump deck twice as long.** Both runs in one deck cost about 480 CPU s a corner, and the start rows need it at every corner. The start and standby run is now a deck of its own (`benches/cp_start.sp`), and the pump deck runs only at the crossings.
 - **The model bench's pump noise deck had no operating point at ff.** In the clean-clone CI run of commit 31f2bb4 the pump noise deck (`benches/noise_sources.py`) at ff and −40 °C failed at a code step, with singular matrices at the pumps' stack nodes, so the model bench stopped in its noise budget and every model row at ff went unmeasured (SIGNOFF FAIL). The deck now carries 1 GΩ on every node, which moves the output noise by under 0.2% (the same deck by hand at ff, at the codes that had run), and the run of commit 3710eac passes there.
 - **The sign-off run is over its 200 CPU minutes.** With the ripple bench, the crossing configuration, the cp_start deck and the mismatch bench's 30 seeds inside it, the clean-clone CI run of commit 3710eac took 224.7 CPU minutes (`cpu_budget` in `signoff/pending`). The loop bench (57.0) and the model bench (47.3, with the pump start run's 200 s a corner) are over their planned 54 and 36, and the pump deck at the crossings, at a 1 ps step over 45 ns, costs about 8 CPU minutes a crossing.
+
+## Control logic repairs
+
+- **A SEL write at a standby edge was lost.** The wake exit read a stored resume state that a SEL write on the last wake cycle did not reach, and standby entry from band_fail stored the fail state over a SEL write on the same cycle, so the logic aligned in the old band with the new N or returned to the fail state with STATUS 0x00. Every accepted SEL write now sets a search request, cleared when a full search starts and read first in the fail state, at standby entry and at the wake exit (logic bench cases sel_standby_cycles and sel_fail_cycles, commit 79e1c9c).
+- **Clearing trim enable or writing ICP2 did not stop the trim, and the trim could leave ICP2 outside its limits.** The trim ran on while the monitor was enabled and wrote its best code back unclamped. It now stops when trim enable falls or ICP2, ICP2_MIN or ICP2_MAX is written, leaves ICP2 as written, leaves trim_done clear, and its own writes pass the register clamp (cases trim_stop_enable, trim_stop_icp2, trim_stop_min and trim_stop_max).
+- **A stopped reference was never noticed.** Every counter ran on ref_clk, so locked stayed high while the PFD held dn on. A watchdog clocked by fb_clk now counts fb edges since the last reference toggle seen through the synchroniser, clears locked and gates the pumps at 16 edges, and hands the return to the failure path with a preset (case ref_stop_20us).
+- **The logic bench's setup writes fell inside the reset synchroniser.** The write after reset_dut landed on the second edge after reset, so 17 of 25 cases ran with the monitor and trim on. reset_dut now waits out both edges, every setup write is read back, and the reset case reads STATUS and ICP2 only after the synchroniser has released them.
+- **The loop switched to a free fb source left the model's PFD a cycle slipped.** The first free fb edge came 15 ps after the loop's last one, so the PFD held dn on for a whole period every cycle and lock_det flagged every cycle. The lock rule cases clear the model PFD's state once after the switch, between a free fb edge and the next reference edge.
