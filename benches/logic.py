@@ -28,7 +28,7 @@ CASES = [
     ("reset_phases", 40000), ("bad_writes", 200), ("crossing", 200), ("trim_table", 40000),
     ("sel_standby_cycles", 2000), ("sel_fail_cycles", 8000),
     ("trim_stop_enable", 40000), ("trim_stop_icp2", 40000), ("trim_stop_min", 40000),
-    ("trim_stop_max", 40000), ("ref_stop_20us", 400),
+    ("trim_stop_max", 40000), ("ref_stop_20us", 400), ("ref_stop_search", 400),
     ("lock_rule_64", 400), ("miss_rule_4_in_16", 400), ("count_window", 400),
 ]
 # The loop model takes its jitter from this table where a case names one.

@@ -1078,6 +1078,30 @@ module westrim_tb;
           $sformatf("fb off by %0.4f %%", ratio_error(1) * 100.0));
   endtask
 
+  // The reference stopped in the middle of a band search's count: the count would take in
+  // 20 us of fb edges, so the search must start again from its preset on the return.
+  task automatic case_ref_stop_search();
+    bit ok;
+    int entries, fails;
+    reset_dut();
+    monitor_off();
+    wait_state(StSearch, 2.0, ok);
+    cycles(150);
+    check(ok && u_dut.counting_q, "counting", $sformatf("state %0d, counting %0d", u_dut.state_q,
+          u_dut.counting_q));
+    entries = search_entries;
+    fails   = fail_events;
+    @(posedge clk);
+    u_model.ref_run = 1'b0;
+    #(20.0e6);
+    check(ref_lost_rises == 1 && !pump_en && !locked, "ref_loss_seen",
+          $sformatf("%0d watchdog trips", ref_lost_rises));
+    u_model.ref_run = 1'b1;
+    cold_lock("after_return", 3, ok);
+    check(search_entries == entries + 1 && fail_events == fails, "search_restarted",
+          $sformatf("searches %0d, lock failures %0d", search_entries - entries, fail_events - fails));
+  endtask
+
   // LOCK RULES
   // fb comes from a free source 20 ps after each reference edge, inside the detector's window,
   // so no miss comes but the forced ones and every 256-cycle count is exactly 256.
@@ -1314,6 +1338,7 @@ module westrim_tb;
         "trim_stop_min":   case_trim_stop("trim_stop_min");
         "trim_stop_max":   case_trim_stop("trim_stop_max");
         "ref_stop_20us":   case_ref_stop();
+        "ref_stop_search": case_ref_stop_search();
         "lock_rule_64":    case_lock_rule();
         "miss_rule_4_in_16": case_miss_rule();
         "count_window":    case_count_window();
