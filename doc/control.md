@@ -78,3 +78,48 @@ Each edge_cmp is clocked by its delayed reference and samples clk_out, so hit_to
 Once locked, the monitor calibrates and measures, and the trim steps ICP2 one code at a time, starting upwards and waiting 256 cycles before each measurement. Each step starts from the last code measured, and a code whose estimate is below the best becomes the best. Eight codes in a row that are not below it, or a limit, return ICP2 to the best code, and the trim turns once if the first direction brought nothing; it ends when both directions have run out so. The estimate scatters by 1.3 to 1.5% a measurement at a count of 4096, about as much as one code moves the loop's jitter, so a single higher reading does not end a slope. A monitor failure restores the best code and ends the trim.
 
 fb_clk edges reach the reference domain through a 12-bit Gray counter clocked by fb_clk, sampled by a two-flop synchroniser and decoded to binary. Each fb edge changes one bit, so a sample taken during an edge reads either neighbour count. In the logic bench we check the count against the edges the bench drives, at one, near one and 4.8 edges a reference cycle, with fb edges on the reference edge and 1 ps to either side, and we check that every counter step changes exactly one bit.
+
+## Logic bench
+
+The bench (`benches/logic.py`, `tb/logic/`) closes the logic around a behavioural loop model, one case a process with seed 7. Every case resets the logic, waits out the reset synchroniser's two edges, and reads back each setup write as a check named `setup_` and the register. Where a check compares a register, the expected value differs from its reset value and from the other legal outcomes: ICP1 is first set to 31, which no SEL loads, and each phase of the reset case first sets ICP2 to 48, then reads STATUS and ICP2 only after the synchroniser has released them (0x20 and 54 expected).
+
+The lock rules are driven alone. A free fb source 20 ps after each reference edge replaces the loop model's, inside lock_det's window, so no miss comes but the forced ones and every 256-cycle count is exactly 256; forced misses on early and fb edges added or swallowed reach the logic only.
+
+| Case | What it drives | Checks |
+|---|---|---|
+| sel_standby_cycles | from lock, one SEL write a pass on each cycle from standby entry to the wake exit, the ratio alternating | each pass one search, lock at the new ratio, STATUS 0x01, no lock failure (`lock_sel_cN`) |
+| sel_fail_cycles | the same from band_fail, the span restored at the write | the same (`fail_sel_cN`), and band_fail reached before each pass |
+| trim_stop_enable | trim enable cleared while the trim probes its fourth code | ICP2 at the best code and unchanged for 3.5 trim steps, within the limits, STATUS 0x01 |
+| trim_stop_icp2 | ICP2 = 48 written at that point | ICP2 48, the rest as above |
+| trim_stop_min | ICP2_MIN = probe + 3 written | ICP2 at the new minimum, the rest as above |
+| trim_stop_max | ICP2_MAX = probe − 1 written | ICP2 at the new maximum, the rest as above |
+| ref_stop_20us | the reference stopped for 20 µs in lock at N = 12, then returned | locked and pump_en low within 150 ns and through the stop, one preset and no search after the return, relock in the held band |
+| ref_stop_search | the reference stopped for 20 µs during a band search's count, then returned | locked and the pumps low, the search started again, lock in the right band with no lock failure |
+| lock_rule_64 | after a loss, a forced miss every 64 cycles, then every 65 | no lock with 63 clear cycles, lock with 64 |
+| miss_rule_4_in_16 | misses at cycles 0, 7, 15; 0, 5, 10, 16; 0, 5, 10, 15; 0, 1, 2 | kept, kept, lost, kept |
+| count_window | 5 extra fb edges, 5 swallowed, 6 extra, 6 swallowed in one window | 261 and 251 kept, 262 and 250 lost |
+
+The crossing case also checks that the watchdog never trips with fb at 1.2 GHz.
+
+On commit 12e7ecf the bench (`python3 benches/logic.py`) passes all 36 cases with no failed check, and the reset test finds no unknown output bit over 202 samples, in 146 CPU s, of which the Verilator build takes about 84. The loop model's front end takes the tt figures of the monitor_fe bench on transistors at commit 79e1c9c: coarse step 10.51 ps, fine step 0.584 ps, 242.3 and 33.4 ps at code 0.
+
+Each check family is shown to fail once: `tests/test_logic_faults.py` applies a patch of `tests/faults/` to a copy of `rtl/`, runs one case of the bench on the copy, and asserts that the named check fails. Each run builds the copy without C++ optimisation (`--quick-build`, about 39 CPU s against 84) and costs 33 to 108 CPU s, about 16 CPU minutes for the 21 patches. No case can show the clamp on the trim's own writes: a limit write stops the trim, and a register write wins over a trim write in the same cycle, so every trim write already lies within the limits.
+
+| Patch | Case | Check that fails |
+|---|---|---|
+| reset_sync_three_flops | cold_sel1 | setup_ctrl |
+| sel_keeps_icp1 | cold_sel0 | icp1_for_sel |
+| sel_3_refused | cold_sel3 | status |
+| icp2_not_reset | reset_phases | preset_icp2_reset |
+| wake_reads_stored_request | sel_standby_cycles | lock_sel_cN |
+| wake_fail_first | sel_fail_cycles | fail_sel_cN |
+| trim_ignores_enable | trim_stop_enable | trim_stop_enable_icp2 |
+| icp2_write_not_seen | trim_stop_icp2 | trim_stop_icp2_icp2 |
+| min_write_not_seen | trim_stop_min | trim_stop_min_no_trim_done |
+| max_write_not_seen | trim_stop_max | trim_stop_max_no_trim_done |
+| locked_not_gated | ref_stop_20us | ref_loss_seen |
+| ref_return_ignored | ref_stop_20us | ref_return_preset |
+| ref_return_search_kept | ref_stop_search | search_restarted |
+| lock_after_63 | lock_rule_64 | clear_63_no_lock |
+| miss_limit_exclusive | miss_rule_4_in_16 | four_in_16_lost |
+| count_window_low_edge | count_window | count_251_kept |

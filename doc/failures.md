@@ -246,8 +246,8 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 
 ## Control logic repairs
 
-- **A SEL write at a standby edge was lost.** The wake exit read a stored resume state that a SEL write on the last wake cycle did not reach, and standby entry from band_fail stored the fail state over a SEL write on the same cycle, so the logic aligned in the old band with the new N or returned to the fail state with STATUS 0x00. Every accepted SEL write now sets a search request, cleared when a full search starts and read first in the fail state, at standby entry and at the wake exit (logic bench cases sel_standby_cycles and sel_fail_cycles, commit 79e1c9c).
+- **A SEL write at a standby edge was lost.** The wake exit read a stored resume state that a SEL write on the last wake cycle did not reach, and standby entry from band_fail stored the fail state over a SEL write on the same cycle, so the logic aligned in the old band with the new N or returned to the fail state with STATUS 0x00. Every accepted SEL write now sets a search request, cleared when a full search starts and read first in the fail state, at standby entry and at the wake exit (logic bench cases sel_standby_cycles and sel_fail_cycles, commit 12e7ecf).
 - **Clearing trim enable or writing ICP2 did not stop the trim, and the trim could leave ICP2 outside its limits.** The trim ran on while the monitor was enabled and wrote its best code back unclamped. It now stops when trim enable falls or ICP2, ICP2_MIN or ICP2_MAX is written, leaves ICP2 as written, leaves trim_done clear, and its own writes pass the register clamp (cases trim_stop_enable, trim_stop_icp2, trim_stop_min and trim_stop_max).
-- **A stopped reference was never noticed.** Every counter ran on ref_clk, so locked stayed high while the PFD held dn on. A watchdog clocked by fb_clk now counts fb edges since the last reference toggle seen through the synchroniser, clears locked and gates the pumps at 16 edges, and hands the return to the failure path with a preset (case ref_stop_20us).
+- **A stopped reference was never noticed.** Every counter ran on ref_clk, so locked stayed high while the PFD held dn on. A watchdog clocked by fb_clk now counts fb edges since the last reference toggle seen through the synchroniser, clears locked and gates the pumps at 16 edges, and hands the return to the failure path with a preset (cases ref_stop_20us and ref_stop_search, commit 12e7ecf). A reference returning during a band search now restarts the search, whose count would otherwise take in every fb edge of the gap.
 - **The logic bench's setup writes fell inside the reset synchroniser.** The write after reset_dut landed on the second edge after reset, so 17 of 25 cases ran with the monitor and trim on. reset_dut now waits out both edges, every setup write is read back, and the reset case reads STATUS and ICP2 only after the synchroniser has released them.
 - **The loop switched to a free fb source left the model's PFD a cycle slipped.** The first free fb edge came 15 ps after the loop's last one, so the PFD held dn on for a whole period every cycle and lock_det flagged every cycle. The lock rule cases clear the model PFD's state once after the switch, between a free fb edge and the next reference edge.
