@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -80,25 +81,45 @@ def test_check_matching():
 
 # FAULT RUNS
 # Each run builds the patched logic in a temporary copy of the repository and runs one case.
+# The runs are independent Verilator builds of about 45 CPU seconds each, so they go side by
+# side, one process a core; the results are then checked one test a patch.
 
-def patched_copy(tmp_path, name):
-    copy = tmp_path / "repo"
+def patched_copy(base, name):
+    copy = base / name / "repo"
     for folder in ("rtl", "tb", "benches"):
         shutil.copytree(ROOT / folder, copy / folder)
     done = subprocess.run(["patch", "-p1", "--batch", "-i", str(FAULTS / f"{name}.patch")],
                           cwd=copy, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return copy
+    if done.returncode != 0:
+        return done.returncode, done.stdout + done.stderr
+    return 0, copy
+
+
+def fault_run(base, name):
+    code, copy = patched_copy(base, name)
+    if code != 0:
+        return "patch", code, copy
+    case, _ = CAUGHT[name]
+    env = dict(os.environ, SIGNOFF_DIR=str(base / name / "run"))
+    done = subprocess.run([sys.executable, str(copy / "benches" / "logic.py"), "--quick-build",
+                           "--case", case], cwd=copy, env=env, capture_output=True, text=True)
+    return "bench", done.returncode, done.stdout + done.stderr
+
+
+@pytest.fixture(scope="module")
+def fault_runs(tmp_path_factory):
+    base = tmp_path_factory.mktemp("faults")
+    workers = max(1, min(len(CAUGHT), len(os.sched_getaffinity(0))))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = {name: pool.submit(fault_run, base, name) for name in sorted(CAUGHT)}
+        return {name: future.result() for name, future in runs.items()}
 
 
 @pytest.mark.parametrize("name", sorted(CAUGHT))
-def test_fault_is_caught(tmp_path, name):
+def test_fault_is_caught(fault_runs, name):
     case, pattern = CAUGHT[name]
-    copy = patched_copy(tmp_path, name)
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path / "run"))
-    done = subprocess.run([sys.executable, str(copy / "benches" / "logic.py"), "--quick-build",
-                           "--case", case], cwd=copy, env=env, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert f"case {case}: MISS" in done.stdout, done.stdout
-    failed = failed_checks(done.stdout)
-    assert any(matches(check, pattern) for check in failed), done.stdout
+    step, code, text = fault_runs[name]
+    assert step == "bench" and code == 0, f"{step} failed: {text}"
+    assert f"case {case}: MISS" in text, text
+    failed = failed_checks(text)
+    assert any(matches(check, pattern) for check in failed), text
