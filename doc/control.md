@@ -103,7 +103,7 @@ The crossing case also checks that the watchdog never trips with fb at 1.2 GHz.
 
 On commit 12e7ecf the bench (`python3 benches/logic.py`) passes all 36 cases with no failed check, and the reset test finds no unknown output bit over 202 samples, in 146 CPU s, of which the Verilator build takes about 84. The loop model's front end takes the tt figures of the monitor_fe bench on transistors at commit 79e1c9c: coarse step 10.51 ps, fine step 0.584 ps, 242.3 and 33.4 ps at code 0.
 
-Each check family is shown to fail once: `tests/test_logic_faults.py` applies a patch of `tests/faults/` to a copy of `rtl/`, runs one case of the bench on the copy, and asserts that the named check fails. Each run builds the copy without C++ optimisation (`--quick-build`, about 39 CPU s against 84) and takes 32 to 89 s; the 21 patches took 954 s (887 CPU s of user time) on commit 12e7ecf. No case can show the clamp on the trim's own writes: a limit write stops the trim, and a register write wins over a trim write in the same cycle, so every trim write already lies within the limits.
+Each check family is shown to fail once: `tests/test_logic_faults.py` applies a patch of `tests/faults/` to a copy of `rtl/`, runs one case of the bench on the copy, and asserts that the named check fails. Each run builds the copy without C++ optimisation (`--quick-build`, about 39 CPU s against 84) and takes 32 to 89 s; the 21 patches took 954 s (887 CPU s of user time) one after another on commit 12e7ecf. The test runs them side by side, one process a core: on two cores they took 476 s (745 CPU s of user time) on commit 9c422ad. No case can show the clamp on the trim's own writes: a limit write stops the trim, and a register write wins over a trim write in the same cycle, so every trim write already lies within the limits.
 
 | Patch | Case | Check that fails |
 |---|---|---|
