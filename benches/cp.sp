@@ -68,8 +68,13 @@ Ntail tdrain vbn 0 0 nmos_slvt nfin=32 l=40n
 * trap at xmu 0.4; without the meters the same deck ran past 15 ns. Gear, not trap: in the second
 * run trap at xmu 0.4 stopped on en's edge at ff, and on the first clock edge at tt with a 20 ps
 * step, while gear runs through both.
-.options method=gear rshunt=1e9
-.tran 1p 45n 0 1p
+.options method=gear rshunt=1e9 trtol=0.02
+* A 5 ps step cap, with trtol at 0.02 so that the truncation error cuts the step at each edge and
+* flat stretches run at the cap: a third of the 1 ps cap's CPU, with every current within 0.06% and
+* the net charge at zero phase error within 0.003 fC a cycle of it at the four crossings. The 5 ps
+* cap alone moved that charge by up to 0.025 fC a cycle, and a 2 ps cap stopped at 16.4 ns at ss
+* with R and C -20%.
+.tran 5p 45n 0 5p
 .control
 save all @clo[i] @chi[i]
 run
