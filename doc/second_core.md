@@ -381,6 +381,37 @@ Both of the first core's failing cases hold: the ring runs at ss, −40 °C with
 
 The pump deck is numerically fragile at its source edges, where codes and clocks switch together. With plain trap it stopped at 8.4 ns at ss with R and C −20%; with trap at xmu 0.4 that crossing runs, but ss at −40 °C stops at 11.0 ns, again on a timestep too small (at the held output's source). The deck keeps xmu 0.4, with which tt, ss and ff run, and `crossings:spec:pump_deck_end` stands in `signoff/pending`; the cause is not found. The row reads the deck's end time, so that `signoff run` runs the deck at all: the whole run of this configuration on commit 38c19bd (`make crossings-signoff`, SIGNOFF OPEN, 5 of 6 rows, kv_4g open) left the pump deck out, since no row then read it.
 
+The pump deck's step. The deck ran 45 ns at a 1 ps step cap, 28.2 of the crossing configuration's 45.5 CPU minutes in the CI run of commit 3710eac. ngspice's own counts (`rusage all` in a scratch copy of the ss, R and C −20% deck, run to 5 ns) show the cap alone set the step: 5020 steps for 5 ns, none rejected, 2.1 Newton iterations and 16 ms a step, 87% of it in loading the devices. A 10 ps cap took 4670 steps for the whole 45 ns, and trtol 1 in place of 7 added 1%, so the truncation error hardly limits the step there. The deck now runs at a 5 ps cap with trtol 0.02: the truncation error cuts the step at each edge and flat stretches run at the cap. Each current is a 300 ps average of a flat current and moves by at most 0.06%; the net charge over the three cycles at zero phase error sums short pulses after each edge and is the figure the step moves most. `signoff sim signoff/crossings.toml cp --corner C`, the 1 ps deck of commit 0d6f3a9 and the deck of commit 5244b06, CPU seconds (user and system) of the command on this machine beside other jobs; transistors:
+
+| Figure | ss, −40 °C | ff, 125 °C, 0.665 V | ss, R and C −20% | ff, R and C +20% |
+|---|---|---|---|---|
+| CPU at 1 ps (s) | 748.4 | 642.1 | 667.0 | 710.7 |
+| CPU at 5 ps, trtol 0.02 (s) | 230.7 | 225.6 | 178.7 | 241.3 |
+| pump_deck_end (ns, at least 45), both decks | 45 | 45 | 45 | 45 |
+| mid_sink_low_ua, 1 ps and 5 ps | 11.8583, 11.8586 | 13.7936, 13.7949 | 8.3652, 8.3683 | 24.5657, 24.5654 |
+| full_source_high_ua | 25.7735, 25.7735 | 31.5171, 31.5165 | 18.5103, 18.5102 | 47.6101, 47.6146 |
+| mismatch_full_low_pct | 24.3943, 24.3970 | 47.1319, 47.1236 | 44.2950, 44.2616 | 8.0811, 8.0918 |
+| charge_per_cycle_low_fc | 0.17107, 0.17132 | 0.68012, 0.68224 | 0.58329, 0.58379 | 0.01372, 0.01248 |
+| charge_per_cycle_high_fc | 0.23033, 0.23047 | 0.01363, 0.01408 | 0.00829, 0.00729 | 0.32832, 0.33116 |
+| offset_low_ps | 14.426, 14.447 | 49.307, 49.456 | 69.728, 69.762 | 0.559, 0.508 |
+| offset_high_ps | 21.131, 21.145 | 0.837, 0.865 | 0.863, 0.760 | 16.314, 16.455 |
+| largest change of any current | 0.013% | 0.009% | 0.053% | 0.019% |
+
+The four crossings took 2768 CPU s at 1 ps and 876 s now, 3.2 times less. The charge a cycle moves by at most 0.003 fC (0.15 ps of offset); we have not run the deck at a step finer than 1 ps, so the 1 ps deck's own step error in that charge is not measured. Attempts, on scratch copies of the signoff deck unless the crossing column says signoff:
+
+| Form | Crossing | CPU (s) | Result |
+|---|---|---|---|
+| 10 ps cap | ss, R and C −20% | 108 | the end-time measure found no point at 45 ns; charge low +8% |
+| 10 ps cap, trtol 1 | ss, R and C −20% | 109 | runs; charge low −2.9%, charge high 0.008 to −0.005 fC |
+| 5 ps cap | ss, R and C −20% | 169 | runs; currents within 0.11%, charge high +0.004 fC |
+| 2 ps cap | ss, R and C −20% | 131 to the stop | stopped at 16.4 ns, timestep too small at the pumps' supply source |
+| 5 ps cap (signoff) | all four, in the order of the table above | 145, 146, 159, 157 | runs; charge up to +0.022 fC a cycle (low, ss −40 °C, +13%) and −0.025 fC (high, ff R and C +20%) |
+| 5 ps cap, trtol 0.1 | ss, −40 °C | 160 | charge low +0.008 fC (+4.7%) |
+| 5 ps cap, trtol 0.02 | ss, −40 °C | 244 | every figure within 0.24% |
+| 5 ps cap, trtol 0.02 (signoff) | all four | table above | kept |
+
+The deck benches print no CPU figure. ngspice's `rusage` prints its times as labelled text ("Total elapsed time (seconds) = ...", which this build takes from the wall clock), and we found no control-language function that returns CPU time into a vector, so a plain deck cannot echo a `cpu_s = ...` figure of its own; the CPU above is the sign-off command's, from `time`.
+
 With the band plate ties the crossing configuration runs the vco bench with `--crossing`: the band table with the divider chain, and Kv at 4.0 GHz, without the wake, the operating points below 4.0 GHz, pushing and the drift, which no crossing row reads. `signoff sim signoff/crossings.toml B --corner C`, vco on commit a0f1485 at the R and C crossings and on commit f8b3bcc at the others (a0f1485 changed only the drift run, which a crossing run leaves out), clamp on the files of f8b3bcc; transistors:
 
 | Row | ss, −40 °C | ff, 125 °C, 0.665 V | ss, R and C −20% | ff, R and C +20% |
