@@ -397,7 +397,7 @@ The pump deck's step. The deck ran 45 ns at a 1 ps step cap, 28.2 of the crossin
 | offset_high_ps | 21.131, 21.145 | 0.837, 0.865 | 0.863, 0.760 | 16.314, 16.455 |
 | largest change of any current | 0.013% | 0.009% | 0.053% | 0.019% |
 
-The four crossings took 2768 CPU s at 1 ps and 876 s now, 3.2 times less. The charge a cycle moves by at most 0.003 fC (0.15 ps of offset); we have not run the deck at a step finer than 1 ps, so the 1 ps deck's own step error in that charge is not measured. Attempts, on scratch copies of the signoff deck unless the crossing column says signoff:
+The four crossings took 2768 CPU s at 1 ps and 876 s now, 3.2 times less. The charge a cycle moves by at most 0.003 fC (0.15 ps of offset). A 2.5 ps cap at trtol 0.02 at ff with R and C +20%, where that move is largest, gives 0.33117 fC (high) and 0.01265 fC (low), with the new deck's 0.33116 and 0.01248 and not the 1 ps deck's 0.32832 and 0.01372, so at that crossing the move is the 1 ps deck's own step error rather than a new one. We have not run the deck at a step finer than 1 ps. The main configuration runs no row on the deck; its tt, ss and ff runs (`signoff sim signoff/westrim.toml cp --corner C`, commit 5244b06) reach 45 ns in 203.7, 186.5 and 226.9 CPU s. Attempts, on scratch copies of the signoff deck unless the crossing column says signoff:
 
 | Form | Crossing | CPU (s) | Result |
 |---|---|---|---|
@@ -409,6 +409,7 @@ The four crossings took 2768 CPU s at 1 ps and 876 s now, 3.2 times less. The ch
 | 5 ps cap, trtol 0.1 | ss, −40 °C | 160 | charge low +0.008 fC (+4.7%) |
 | 5 ps cap, trtol 0.02 | ss, −40 °C | 244 | every figure within 0.24% |
 | 5 ps cap, trtol 0.02 (signoff) | all four | table above | kept |
+| 2.5 ps cap, trtol 0.02 | ff, R and C +20% | 345 | runs; charge within 0.0002 fC of the 5 ps deck |
 
 The deck benches print no CPU figure. ngspice's `rusage` prints its times as labelled text ("Total elapsed time (seconds) = ...", which this build takes from the wall clock), and we found no control-language function that returns CPU time into a vector, so a plain deck cannot echo a `cpu_s = ...` figure of its own; the CPU above is the sign-off command's, from `time`.
 
