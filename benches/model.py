@@ -416,6 +416,12 @@ def monitor_rows(env, out):
         out(name, rows[name])
     out("frontend_cpu_s", curves["cpu_s"])
     out("monitor_cpu_s", rows["cpu_s"])
+
+    # PWL CHECK
+    # Fixed-seed Gaussian clk_out edges through the transistor lines and comparators, against
+    # the model's hit fractions at the same codes (design review W11).
+    import monitor_pwl
+    monitor_pwl.pwl_check(env, curves, out)
     return True
 
 
