@@ -25,6 +25,10 @@ PARK_CODE = 64
 EDGE_AT = 50e-12
 EDGE = 25e-12
 LINE_STEP = "1p"
+# At the default trtol of 7 the coarse line's delay at one code moved by up to 1.6 ps between
+# decks that differed only in the fine codes, as the truncation error picked other steps; at 1
+# it holds within 0.03 ps of a run at reltol 1e-4.
+LINE_TRTOL = 1
 DWELL = 22e-9  # vbn settles with a 3 to 4 ns time constant after a code change kicks it by 8 mV
 SAMPLE_GAP = 4e-9
 SETTLE_V = 50e-6  # largest extrapolated correction, a fifth of the smallest fine step in vbn
@@ -228,7 +232,8 @@ def coarse_run(bench, code, stop):
             bench.bits("f", PARK_CODE) +
             f"Xcd ref {cbits} cout vdd 0 coarse_dly\n"
             f"Xft cout {fbits} dtop vdd 0 vcdl\nXfb cout {fbits} dbot vdd 0 vcdl\n"
-            f".options method=trap\n.control\ntran {LINE_STEP} {stop:.6e} 0 {LINE_STEP}\n"
+            f".options method=trap trtol={LINE_TRTOL}\n"
+            f".control\ntran {LINE_STEP} {stop:.6e} 0 {LINE_STEP}\n"
             f"wrdata {name}.dat {' '.join(f'v({p})' for p in probes)}\n.endc\n.end\n")
     data = bench.run(name, text, stop, probes)
     half = bench.vdd / 2
@@ -253,7 +258,8 @@ def fine_run(bench, codes, stop):
             f"Xcd ref {cbits} cout vdd 0 coarse_dly\n"
             f"Xft cout {fbits} dtop vdd 0 vcdl\nXfb cout {pbits} dbot vdd 0 vcdl\n"
             "Vdq dq 0 0\nXct dq dtop qtop vdd 0 edge_cmp\nXcb dq dbot qbot vdd 0 edge_cmp\n"
-            f".options method=trap\n.control\ntran {LINE_STEP} {stop:.6e} 0 {LINE_STEP}\n"
+            f".options method=trap trtol={LINE_TRTOL}\n"
+            f".control\ntran {LINE_STEP} {stop:.6e} 0 {LINE_STEP}\n"
             f"wrdata {name}.dat {' '.join(f'v({p})' for p in probes)}\n.endc\n.end\n")
     data = bench.run(name, text, stop, probes)
     t_c = first_after(data["time"], data["cout"], bench.vdd / 2, EDGE_AT)

@@ -161,10 +161,7 @@ def rising_near(t, v, level, nominal, reach):
 # It gives each line's delay at its code and the shape of its output edge, and the clk_out
 # driver's delay from one source edge after the decisions.
 LINE_AFTER = 150e-12
-# At the default reltol of 1e-3 the coarse line's delay at one code moved by up to 1.6 ps
-# between runs that differed only in the fine codes; at 1e-4 it stays within 0.01 ps and meets
-# the front end's transient point.
-LINE_RELTOL = 1e-4
+LINE_TRTOL = frontend.LINE_TRTOL  # as the front end's line runs
 SHAPE_LEVELS = np.array([0.02, 0.1, 0.25, 0.4, 0.5, 0.6, 0.75, 0.9, 0.98])
 
 
@@ -182,8 +179,9 @@ def line_deck(bench, name, coarse, top, bottom, stop, d_rise):
             f"Xft dref {tbits} dtop vdd 0 vcdl\nXfb dref {bbits} dbot vdd 0 vcdl\n"
             + out_driver(clk) +
             "Xct clk_out dtop qtop vdd 0 edge_cmp\nXcb clk_out dbot qbot vdd 0 edge_cmp\n"
-            + q_loads() +
-            f".options method=trap reltol={LINE_RELTOL:g}\n.control\ntran {STEP} {stop:.6e} 0 {STEP}\n"
+            + q_loads(vdd) +
+            f".options method=trap trtol={LINE_TRTOL:g}\n"
+            f".control\ntran {STEP} {stop:.6e} 0 {STEP}\n"
             f"wrdata {name}.dat {' '.join(f'v({p})' for p in probes)}\n.endc\n.end\n")
     return text, probes
 
@@ -196,9 +194,12 @@ def out_driver(points):
             + "".join(f"Cw{n} {n} 0 {{cwire}}\n" for n in ("dd", "de", "clk_out", "dv")))
 
 
-def q_loads():
+def q_loads(vdd):
+    # The set-reset latches start from a decision, q high: left to the solver they sit at their
+    # metastable point, and the operating point failed at ff.
     return ("Xqt qtop qtl vdd 0 bench_inv\nXqb qbot qbl vdd 0 bench_inv\n"
-            "Cwqt qtl 0 {cwire}\nCwqb qbl 0 {cwire}\n")
+            "Cwqt qtl 0 {cwire}\nCwqb qbl 0 {cwire}\n"
+            + "".join(f".ic v({c}.s)={vdd:g} v({c}.sb)=0\n" for c in ("xct", "xcb")))
 
 
 def edge_shape(t, v, vdd, after, levels=SHAPE_LEVELS):
@@ -270,10 +271,11 @@ def clock_points(rises, shape, vdd, high):
 
 
 def decision_deck(bench, name, clocks, d_points, stop):
+    vdd = bench.vdd
     return (bench.head("monitor PWL decisions") + frontend.TRIAL_CELLS + out_driver(d_points) +
             f"Vkt ktop 0 PWL({pwl_text(clocks[0])})\nVkb kbot 0 PWL({pwl_text(clocks[1])})\n"
             "Xct clk_out ktop qtop vdd 0 edge_cmp\nXcb clk_out kbot qbot vdd 0 edge_cmp\n"
-            + q_loads() +
+            + q_loads(vdd) +
             f".options method=trap\n.control\ntran {STEP} {stop:.6e} 0 {DECISION_STEP}\n"
             f"wrdata {name}.dat {' '.join(f'v({p})' for p in DECISION_PROBES)}\n.endc\n.end\n")
 

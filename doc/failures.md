@@ -243,3 +243,7 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **The start and standby run made the pump deck twice as long.** Both runs in one deck cost about 480 CPU s a corner, and the start rows need it at every corner. The start and standby run is now a deck of its own (`benches/cp_start.sp`), and the pump deck runs only at the crossings.
 - **The model bench's pump noise deck had no operating point at ff.** In the clean-clone CI run of commit 31f2bb4 the pump noise deck (`benches/noise_sources.py`) at ff and −40 °C failed at a code step, with singular matrices at the pumps' stack nodes, so the model bench stopped in its noise budget and every model row at ff went unmeasured (SIGNOFF FAIL). The deck now carries 1 GΩ on every node, which moves the output noise by under 0.2% (the same deck by hand at ff, at the codes that had run), and the run of commit 3710eac passes there.
 - **The sign-off run is over its 200 CPU minutes.** With the ripple bench, the crossing configuration, the cp_start deck and the mismatch bench's 30 seeds inside it, the clean-clone CI run of commit 3710eac took 224.7 CPU minutes (`cpu_budget` in `signoff/pending`). The loop bench (57.0) and the model bench (47.3, with the pump start run's 200 s a corner) are over their planned 54 and 36, and the pump deck at the crossings, at a 1 ps step over 45 ns, costs about 8 CPU minutes a crossing.
+
+## Monitor PWL check
+
+- **The first PWL check missed at tt through the line runs' time steps.** Run on its own at tt on the front end of the monitor_fe bench, with the line runs at ngspice's default truncation tolerance (trtol 7), the check read 4.04 binomial standard deviations at the bottom line's code 75 (6 hits of 100 against 1.3). Every code saw more hits than the model, about 1.5 to 2 ps of margin, and the line runs put the lines 1.43 to 2.01 ps earlier than the front end's curves. The coarse line alone at code 48 read 713.08, 713.59 and 714.51 ps in decks that differed only in the fine codes, against 714.52 ps at the front end's transient point. At reltol 1e-4 it read 714.520 ps in each deck and the worst deviation fell to 1.56 (tt) and 2.49 (ss), but that operating point failed at ff. At trtol 1 it reads 714.492 ps in each deck at tt (trtol 0.3 gives the same to 0.001 ps at ff), and there the front end's own transient point at ff, 590.79 ps, lay 1.42 ps above the line run's 589.38 ps. Both the front end's line runs and the check's now set trtol 1.
