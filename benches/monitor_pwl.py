@@ -390,8 +390,8 @@ def pwl_check(env, fe, out, edges=EDGES, jitters_ps=JITTERS_PS, seed=SEED):
     for row in rows:
         print(f"monitor PWL {row['jitter_ps']:g} ps, {row['line']} line code {row['code']}: "
               f"{row['hits']} hits of {row['n']}, model {row['n'] * row['p']:.1f} "
-              f"(margin {row['margin_ps']:.2f} ps, line against curve {row['line_error_ps']:+.2f} ps), "
-              f"{row['sigma']:.2f} sigma")
+              f"(margin {row['margin_ps']:.2f} ps, line against curve "
+              f"{row['line_error_ps']:+.2f} ps), {row['sigma']:.2f} sigma")
     out("monitor_pwl_sigma", worst(rows)["sigma"])
     out("monitor_pwl_edges", sum(row["n"] for row in rows))
     out("monitor_pwl_codes", len(rows))

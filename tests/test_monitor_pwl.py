@@ -143,21 +143,25 @@ def test_flip_between_the_clock_codes():
 
 # DECISIONS FROM WAVEFORMS
 
+def pulses(t, rises, width, ramp=20 * PS):
+    level = np.zeros_like(t)
+    for when in rises:
+        level += (np.clip((t - when) / ramp + 0.5, 0, 1)
+                  - np.clip((t - when - width) / ramp + 0.5, 0, 1))
+    return level
+
+
 def synthetic_run(hits_top, hits_bot, margin_ps=2.0):
     """Waveforms of a decision run whose q outputs show the given decisions."""
     plan = pwl.decision_plan(lines(), 785 * PS, 3.0, len(hits_top), 1, VDD)
     t = np.arange(0, plan["stop"], 1 * PS)
     data = {"time": t}
     # clk_out rises margin + offset after each line edge; both lines' clocks rise at their edges
-    level = np.zeros_like(t)
-    for when in plan["dtop"]["edges"] + margin_ps * PS + plan["decisive"]:
-        level += np.clip((t - when) / (20 * PS) + 0.5, 0, 1) - np.clip((t - when - 125 * PS) / (20 * PS) + 0.5, 0, 1)
-    data["clk_out"] = VDD * level
-    for line, k, q, hits in (("dtop", "ktop", "qtop", hits_top), ("dbot", "kbot", "qbot", hits_bot)):
-        clock = np.zeros_like(t)
-        for when in plan[line]["edges"]:
-            clock += np.clip((t - when) / (20 * PS) + 0.5, 0, 1) - np.clip((t - when - 250 * PS) / (20 * PS) + 0.5, 0, 1)
-        data[k] = VDD * clock
+    data["clk_out"] = VDD * pulses(t, plan["dtop"]["edges"] + margin_ps * PS + plan["decisive"],
+                                   125 * PS)
+    for line, k, q, hits in (("dtop", "ktop", "qtop", hits_top),
+                             ("dbot", "kbot", "qbot", hits_bot)):
+        data[k] = VDD * pulses(t, plan[line]["edges"], 250 * PS)
         # q low is a hit; it holds each decision around its read
         qv = np.full_like(t, VDD)
         for read, hit in zip(plan[line]["reads"], hits):
