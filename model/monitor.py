@@ -502,9 +502,10 @@ def monitor_rows(coarse_ps, fine_top_ps, fine_bot_ps, window_ps, offsets_ps, see
 
 
 # LINES FROM AVERAGE STEPS
-# Average coarse and fine steps of the monitor_fe runs (ps), a stand-in until a corner's
-# measured curves are passed in.
-AVERAGE_STEPS = {"tt": (8.66, 0.525), "ss": (10.18, 0.576), "ff": (7.43, 0.472)}
+# Average coarse and fine steps (ps) of the monitor_fe bench on the second core's front end
+# (signoff sim signoff/westrim.toml monitor_fe --corner C on the blocks of commit 0d6f3a9), a
+# stand-in until a corner's measured curves are passed in.
+AVERAGE_STEPS = {"tt": (10.514, 0.584), "ss": (12.684, 0.659), "ff": (8.783, 0.511)}
 
 
 def linear_lines(corner):

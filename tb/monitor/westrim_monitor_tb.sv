@@ -251,13 +251,15 @@ module westrim_monitor_tb;
     end
 
     // NORMAL CASES
-    normal_case("normal_3ps_n16", 16, 3.0, 37.0, 8.66, 0.525);
-    normal_case("normal_8ps_n16", 16, 8.0, 37.0, 8.66, 0.525);
-    normal_case("normal_3ps_n10_ss", 10, 3.0, 211.0, 10.18, 0.576);
-    normal_case("normal_8ps_n10_ff", 10, 8.0, 90.0, 7.43, 0.472);
+    // Average coarse and fine steps of the monitor_fe bench at tt, ss and ff on the second
+    // core's front end (blocks of commit 0d6f3a9), as AVERAGE_STEPS in model/monitor.py.
+    normal_case("normal_3ps_n16", 16, 3.0, 37.0, 10.514, 0.584);
+    normal_case("normal_8ps_n16", 16, 8.0, 37.0, 10.514, 0.584);
+    normal_case("normal_3ps_n10_ss", 10, 3.0, 211.0, 12.684, 0.659);
+    normal_case("normal_8ps_n10_ff", 10, 8.0, 90.0, 8.783, 0.511);
 
     // MEASURE ONLY AFTER A DRIFT OF ONE COARSE STEP
-    phase_ps = phase_ps + 7.43;
+    phase_ps = phase_ps + 8.783;
     sigma_before = sigma_ps(ZDefault);
     begin
       logic [6:0] coarse_before;
@@ -270,7 +272,8 @@ module westrim_monitor_tb;
     end
 
     // FINE DAC AT ITS END
-    // Comparator offsets of 40 ps put the top median 76 fine codes below mid-code.
+    // The limit cases keep the first front end's steps (8.66 and 0.525 ps at tt), which set
+    // their geometry: comparator offsets of 40 ps put the top median 76 fine codes below mid-code.
     reset_dut();
     div_n = 5'd16;
     set_lines(8.66, 0.525);
