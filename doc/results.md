@@ -220,8 +220,11 @@ Every command bench prints its CPU seconds (cpu_s, its own process and its ngspi
 | loop | 3041 s | 2849 s | 3177 s |
 | loop parts: fit, settling run, ten-cycle run on the loop-alone core | 106, 1740, 1192 s | 109, 2013, 724 s | 141, 1589, 1445 s |
 | logic (once) | 156 s | | |
+| model: its PWL check alone (`monitor_pwl_cpu_s`, model bench runs on the files of commit 1963b12) | 329 s | 347 s | 452 s |
 
 The CI run took about 57 minutes of wall time, and the whole sign-off run took 258.1 CPU minutes, over the 200 within which a 2-core CI machine finishes in its 120 minutes (`cpu_budget` in `signoff/pending`). The ten-cycle runs on the loop-alone core cost 400, 197 and 352 s less than the whole deck's in the previous CI run of commit a9a61aa (1590, 921 and 1797 s there), while the settling runs, whose decks did not change, cost 325, 369 and 296 s more than there (1415, 1644 and 1293 s), and the ff vco bench 152 s more, on a machine that was not idle. The ripple bench is not in the sign-off run (57 to 93 CPU minutes a corner in its earlier runs). Block benches and the pump and front-end benches are not run by `signoff run`.
+
+The PWL check (`doc/second_core.md`, "Monitor PWL check") came after that CI run. In its model bench runs, on a machine shared with other runs, the whole model bench took 1700, 1381 and 2496 CPU s at tt, ss and ff, so the check puts the model bench further over its planned 12 minutes a corner.
 
 The whole transistor deck holds about 880 devices. It starts with no operating point, from zero with a 2 ns supply ramp and the logic in reset (`benches/core_deck.py`). Over 31 ns it runs at a 2 ps maximum step at tt, 5 ps at ss and 1.5 ps at ff; it stops with a NaN from the device models at 3 and 4 ps at tt and 2 ps at ff. The loop bench's settling run holds about 390 devices and took 97,415 points for 184 reference cycles at tt. The vco bench now holds its step at 50 points a cycle up to 4 ps at tt and ss, and 3 ps (divider runs) or 2 ps at ff, and takes 18.0, 15.6 and 31.5 million device-steps at tt, ss and ff, against about 44, 30 and 79 million before.
 

@@ -440,3 +440,39 @@ Lock is still declared under mismatch. The periodic jitter is now taken at each 
 ## Junctions
 
 Every device carries its source and drain junction areas and perimeters from the fin pitch (27 nm) and the diffusion between gates (54 nm gate pitch less the 20 nm gate, 34 nm), with the reason in one comment per file. The kit's cards carry no junction parameters, so the device model's defaults apply (0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias). `tests/test_junctions.py` fails when a device line of `spice/` lacks any of the four. On the first core the junction areas slowed the delay cell from 27.9 to 29.2 ps at tt (delay_cell deck) and moved the first pumps' balance to about −12 ps, which took the loop's final error past 10 ps; with the second core's pumps the balance at zero mismatch is under 1.8 ps at every corner (section "In the loop").
+
+## Monitor PWL check
+
+The monitor rows draw hit counts from the monitor model's formula. We check that formula against fixed-seed Gaussian clk_out edges that pass through the transistor front end (design review W11). `benches/monitor_pwl.py` runs inside the model bench after the monitor rows, at every corner, on that corner's front-end curves, flip and window, and gives the project row `monitor_pwl`: the largest deviation of a hit count from the model, in binomial standard deviations, at most 3.
+
+Each code pair takes two runs.
+
+| Run | Circuit | What it gives |
+|---|---|---|
+| line run | refbuf, coarse_dly at code 48, both vcdl at the pair's codes, both edge_cmp on clk_out; one reference edge from the operating point, 1 ps step and trtol 1, as the front end's line runs | each line's delay from ref_buf to its output, the shape of that edge at nine levels, and the clk_out driver's delay |
+| decision run | both edge_cmp on one clk_out, driven as the front end's trials drive it (d2s's last two stages on 20 fF and div2's clock gates); each comparator clocked by its line's edge, replayed at the pin every two output periods; 5 ps step | 100 counted decisions a comparator, read from q two clock edges later as the logic reads it (q low is a hit) |
+
+Python writes clk_out as a 4 GHz clock whose every edge is moved by its own Gaussian offset, seed 1 with the jitter and pair as sub-seeds. Its nominal rise lies where fine code 64 would see half hits. For 3 and 8 ps rms the top line sits at the code where the model's hit fraction is about 0.88 and 0.98 and the bottom line about 0.12 and 0.02, half the spread on either side of the dead zone's ends at M/N = 200/4096. The model's prediction at a code is Φ(m / √(σ² + w²)), where m is clk_out's nominal rise after ref_buf less coarse[48] + fine[code] from the front end's curves and less the comparator's flip (linear between its fast and slow clock codes), σ the injected jitter and w the comparator window. The deviation is |k − np| / √(np(1 − p)), with p clipped to [1/n, 1 − 1/n] so that a prediction of under one hit or one miss counts as one.
+
+The decisions run every 500 ps, not every 4 ns, and the lines' edges are replayed rather than run for every decision: a line run of one edge costs 10 to 16 CPU s, and a decision of one comparator about 0.35 CPU s. So the check tests the lines' delays at the pair's codes against the curves and the comparator's flip and window against its decisions, but not the lines' behaviour over many reference cycles.
+
+Results (model bench, `signoff sim signoff/westrim.toml model --corner C` on the files of commit 1963b12, schematic with transistor front end; every other model row at these corners read as in the CI run of commit 3710eac, and pump_balance still misses at tt and ss):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| monitor_pwl: worst deviation (binomial σ, at most 3) | 1.86 | 2.49 | 3.84 (missed) |
+| code and jitter of the worst | bottom 79, 8 ps | bottom 73, 3 ps | bottom 71, 3 ps |
+| line runs against the curves (ps) | −0.51 to −0.48 | −0.64 to −0.61 | −1.86 to −1.70 |
+| edges, codes | 800, 8 | 800, 8 | 800, 8 |
+| monitor_pwl_cpu_s | 329 | 347 | 452 |
+
+Hits at tt, of 100 at each code:
+
+| Jitter | top code, hits, model | top code, hits, model | bottom code, hits, model | bottom code, hits, model |
+|---|---|---|---|---|
+| 3 ps | 58: 91, 88.2 | 53: 99, 98.5 | 70: 8, 11.3 | 75: 3, 1.3 |
+| 8 ps | 48: 90, 88.0 | 34: 97, 98.5 | 79: 19, 12.8 | 92: 2, 1.7 |
+
+The lines at coarse code 48 run 0.5 and 0.6 ps faster than coarse[48] + fine[code] at tt and ss; the fine curve is measured behind coarse code 64, and the check keeps that difference as a model error. The check costs about 5.5 CPU minutes a corner against the 1.5 aimed for, since each comparator's decision costs about 0.35 CPU s; 1.5 minutes would allow about 20 decisions a code, too few to judge a hit fraction near 0.02 or 0.98.
+
+At ff the row misses. Every bottom code there sees about twice the model's hits, and the line runs put the lines 1.70 to 1.86 ps earlier than the curves, of which 1.42 ps is the coarse line alone: the line run reads 589.38 ps at coarse code 48 and the front end's transient point 590.79 ps, both at trtol 1. The two decks differ in what hangs on the fine lines (comparators on a driven clk_out against comparators on a grounded d), and their operating points came by different routes: the front end's by gmin stepping, the line run's by source stepping after gmin stepping failed. Which operating point is right is not yet found, so the miss lies in the model's curves or in the check's line run, not in the comparators: taken from the margins at the pins, without the line runs' offset, the ff hit counts lie within 2.0 binomial σ of the model's formula. The row stands in `signoff/pending`.
