@@ -475,4 +475,4 @@ Hits at tt, of 100 at each code:
 
 The lines at coarse code 48 run 0.5 and 0.6 ps faster than coarse[48] + fine[code] at tt and ss; the fine curve is measured behind coarse code 64, and the check keeps that difference as a model error. The check costs about 5.5 CPU minutes a corner against the 1.5 aimed for, since each comparator's decision costs about 0.35 CPU s; 1.5 minutes would allow about 20 decisions a code, too few to judge a hit fraction near 0.02 or 0.98.
 
-At ff the row misses. Every bottom code there sees about twice the model's hits, and the line runs put the lines 1.70 to 1.86 ps earlier than the curves, of which 1.42 ps is the coarse line alone: the line run reads 589.38 ps at coarse code 48 and the front end's transient point 590.79 ps, both at trtol 1. The two decks differ in what hangs on the fine lines (comparators on a driven clk_out against comparators on a grounded d), and their operating points came by different routes: the front end's by gmin stepping, the line run's by source stepping after gmin stepping failed. Which operating point is right is not yet found, so the miss lies in the model's curves or in the check's line run, not in the comparators: taken from the margins at the pins, without the line runs' offset, the ff hit counts lie within 2.0 binomial σ of the model's formula. The row stands in `signoff/pending`.
+At ff the row misses. Every bottom code there sees about twice the model's hits, and the line runs put the lines 1.70 to 1.86 ps earlier than the curves, of which 1.42 ps is the coarse line alone: the line run reads 589.38 ps at coarse code 48 and the front end's transient point 590.79 ps, both at trtol 1. The front end's deck gives 590.79 ps whether its operating point comes by gmin or by source stepping, while the line run's deck gives 589.38 ps, and 590.00 ps once its comparators' latches start from the solver instead of a decision. So at ff the coarse line's delay still scatters by over 1 ps with parts of the deck that do not touch it, at trtol 1 and the default reltol; a tighter reltol, whose operating point failed at ff, is the next step. The miss lies in the model's curves or in the check's line run, not in the comparators: taken from the margins at the pins, without the line runs' offset, the ff hit counts lie within 2.0 binomial σ of the model's formula. The row stands in `signoff/pending`.
