@@ -66,12 +66,12 @@ package westrim_pkg;
   localparam int unsigned DeadCycles    = 64;
 
   // REFERENCE WATCHDOG
-  // fb edges with no reference toggle seen before the reference counts as lost. The fastest fb
-  // is the ring's top, 9.73 GHz at ff, over N = 10: 3.9 edges a reference period, and the
-  // synchroniser moves each toggle seen by up to one fb edge, so at most 5 edges lie between
-  // two toggles seen (6 at the logic bench's 1.2 GHz crossing case). 16 is over twice that,
-  // and in lock it trips 64 ns after the last reference edge.
-  localparam int unsigned RefWatchEdges = 16;
+  // fb edges with no reference toggle seen before the reference counts as lost. The toggle
+  // waits for fb's echo, so two toggles seen lie at most 3 reference and 4 fb periods apart:
+  // 16 edges at the fastest fb (the ring's top, 9.73 GHz at ff, over N = 10) and 19 at the
+  // logic bench's 1.2 GHz crossing case. 32 is over twice that, and in lock it trips 128 ns
+  // after the last reference edge.
+  localparam int unsigned RefWatchEdges = 32;
 
   // WAKE AND TRIM
   localparam int unsigned WakeCycles    = 25;    // 100 ns of bias and ring start

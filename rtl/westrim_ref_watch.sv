@@ -10,12 +10,15 @@ module westrim_ref_watch
 );
 
   // REFERENCE TOGGLE
-  logic ref_tog_q;
+  // The toggle moves only once the fb domain has echoed its last level back, so fb sees every
+  // level at any fb rate. A free-running toggle aliased: fb near 7.9 ns sampled a toggle of
+  // 8 ns period as still for about 38 edges and flagged a running reference.
+  logic ref_tog_q, echo_ref;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       ref_tog_q <= 1'b0;
-    end else begin
+    end else if (echo_ref == ref_tog_q) begin
       ref_tog_q <= ~ref_tog_q;
     end
   end
@@ -78,11 +81,11 @@ module westrim_ref_watch
   // HANDSHAKE INTO THE REFERENCE DOMAIN
   logic lost_ref;
 
-  westrim_sync u_ref_sync (
+  westrim_sync #(.Width(2)) u_ref_sync (
     .clk_i  (clk_i),
     .rst_ni (rst_ni),
-    .d_i    (lost_q),
-    .q_o    (lost_ref)
+    .d_i    ({lost_q, tog_last_q}),
+    .q_o    ({lost_ref, echo_ref})
   );
 
   always_ff @(posedge clk_i or negedge rst_ni) begin

@@ -39,6 +39,7 @@ CAUGHT = {
     "icp2_low_clamp_kept": ("bad_writes", "icp2_below_min"),
     "fb_count_binary": ("crossing", "gray_one_bit"),
     "wake_without_mask": ("wake_phases", "phase_*"),
+    "ref_toggle_free": ("crossing", "no_false_ref_loss"),
 }
 
 FAILED = re.compile(r"^  failed (\S+): ")

@@ -1253,13 +1253,18 @@ module westrim_tb;
 
   task automatic crossing_run(input real period_ps, input real phase_ps, input string tag);
     int history[3];
-    int offset, lowest, highest;
+    int offset, lowest, highest, first;
+    real expected;
+    // The free edges restart from this run's own grid; an index kept from the last period put
+    // the next edge hundreds of microseconds away once the period grew.
+    u_model.free_index     = -1.0;
     u_model.fb_free_period = period_ps;
     u_model.fb_free_phase  = phase_ps;
     u_model.fb_free        = 1'b1;
     cycles(20);
     lowest  = 1 << 30;
     highest = -(1 << 30);
+    first   = fb_seen;
     for (int k = 0; k < 3000; k++) begin
       @(posedge clk);
       #(1.0);
@@ -1275,6 +1280,10 @@ module westrim_tb;
     end
     check(highest - lowest <= 1, tag, $sformatf("count minus edges spans %0d to %0d over 3000 cycles",
           lowest, highest));
+    expected = 3000.0 * 4000.0 / period_ps;
+    check((real'(fb_seen - first) > expected - 2.0) && (real'(fb_seen - first) < expected + 2.0),
+          {tag, "_edges"}, $sformatf("%0d fb edges over 3000 cycles, %0.1f expected", fb_seen - first,
+          expected));
   endtask
 
   task automatic case_crossing();
@@ -1287,8 +1296,12 @@ module westrim_tb;
     crossing_run(4000.0, -1.0, "fb_1ps_early");
     crossing_run(4000.1, 0.0, "slow_sweep");
     crossing_run(833.3, 0.0, "fast_1p2ghz");
+    // fb near twice the reference period and slower, as in a search from the preset at ss
+    crossing_run(7896.0, 0.0, "slow_7p9ns");
+    crossing_run(16300.0, 0.0, "slow_16p3ns");
     check(gray_errors == 0, "gray_one_bit", $sformatf("%0d multi-bit changes", gray_errors));
-    check(ref_lost_rises == 0, "no_false_ref_loss", $sformatf("%0d watchdog trips at up to 1.2 GHz", ref_lost_rises));
+    check(ref_lost_rises == 0, "no_false_ref_loss",
+          $sformatf("%0d watchdog trips with fb from 61 MHz to 1.2 GHz", ref_lost_rises));
     u_model.fb_free = 1'b0;
   endtask
 

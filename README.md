@@ -58,7 +58,7 @@ The control logic (`doc/control.md`) runs on ref_clk through eight states.
 | wake | 25 cycles of bias and ring start, then align, or a full search if one is requested |
 | band_fail | loop held at preset until SEL is written |
 
-Every accepted SEL write sets a search request, which the fail state, standby and the wake exit read first, so a write in any cycle from standby entry to wake exit runs a full search. A watchdog clocked by fb_clk counts fb edges since the last reference toggle it has seen through the synchroniser; at 16 edges it clears locked and gates the pumps at once, and the reference's return enters the failure path with a preset. We chose 16 from the fastest fb: the ring's top, 9.73 GHz at ff, over N = 10 gives 3.9 fb edges a reference period, and the two-flop synchroniser moves each toggle seen by up to one fb edge, so at most 5 edges lie between two toggles seen while the reference runs (6 at the logic bench's 1.2 GHz crossing case). 16 leaves more than twice that, and in lock (one fb edge a reference period) it trips 64 ns after the last reference edge, while icp1 (8.8 µA at N = 16) draws at most about 50 µV from the 12 pF hold.
+Every accepted SEL write sets a search request, which the fail state, standby and the wake exit read first, so a write in any cycle from standby entry to wake exit runs a full search. A watchdog clocked by fb_clk counts fb edges since the last reference toggle it has seen through the synchroniser; at 32 edges it clears locked and gates the pumps at once, and the reference's return enters the failure path with a preset. The toggle moves only after fb has echoed its last level back through a second synchroniser, so fb sees every toggle at any fb rate; a free-running toggle aliased with fb near twice the reference period and flagged a running reference (`doc/failures.md`). Two toggles seen then lie at most three reference periods and four fb periods apart: 16 fb edges at the fastest fb, the ring's top of 9.73 GHz at ff over N = 10, and 19 at the logic bench's 1.2 GHz crossing case. We chose 32, over twice that. In lock (one fb edge a reference period) it trips 128 ns after the last reference edge, in which icp1 (8.8 µA at N = 16) can move the 12 pF hold by up to about 94 mV; the return runs from a preset, so that offset is not kept.
 
 ## Results
 

@@ -62,7 +62,7 @@ Lock is declared after 64 consecutive reference cycles with early and late both 
 
 Every accepted SEL write sets a search request, cleared when a full search starts. A write outside standby and wake starts the search at once; the fail state, standby entry and the wake exit read the request first, so a write on any cycle from standby entry to wake exit, the fail state included, runs a full search at wake.
 
-The reference is watched from the fb_clk domain (`rtl/westrim_ref_watch.sv`). A toggle flop on ref_clk crosses into fb_clk through the two-flop synchroniser, and a counter of fb edges restarts at every toggle seen. At 16 edges it sets ref_lost, which clears locked (pin and STATUS) and gates pump_en at once, since no reference edge may come to act on it. ref_lost crosses back through the synchroniser and holds until the reference domain has seen it. When the reference returns, the sequencer takes it as a lock failure from a preset in the held band (then a full search, then band_fail, as below); in the preset, search or align states the step starts again from its preset. The README, section Sequence, gives the reason for the limit of 16.
+The reference is watched from the fb_clk domain (`rtl/westrim_ref_watch.sv`). A toggle flop on ref_clk crosses into fb_clk through the two-flop synchroniser, and a counter of fb edges restarts at every toggle seen. The toggle moves only when fb's last level seen, echoed back through a second synchroniser, equals it, so the toggle runs at the slower of the two clocks and fb never samples it as still while the reference runs. At 32 edges it sets ref_lost, which clears locked (pin and STATUS) and gates pump_en at once, since no reference edge may come to act on it. ref_lost crosses back through the synchroniser and holds until the reference domain has seen it. When the reference returns, the sequencer takes it as a lock failure from a preset in the held band (then a full search, then band_fail, as below); in the preset, search or align states the step starts again from its preset. The README, section Sequence, gives the reason for the limit of 32.
 
 | Signal | Domain | Meaning |
 |---|---|---|
@@ -99,7 +99,7 @@ The lock rules are driven alone. A free fb source 20 ps after each reference edg
 | miss_rule_4_in_16 | misses at cycles 0, 7, 15; 0, 5, 10, 16; 0, 5, 10, 15; 0, 1, 2 | kept, kept, lost, kept |
 | count_window | 5 extra fb edges, 5 swallowed, 6 extra, 6 swallowed in one window | 261 and 251 kept, 262 and 250 lost |
 
-The crossing case also checks that the watchdog never trips with fb at 1.2 GHz.
+The crossing case also checks that the watchdog never trips with fb at 1.2 GHz, 250 MHz, 127 MHz (7.896 ns, near twice the reference period, where a free-running toggle aliased) and 61 MHz.
 
 On commit 12e7ecf the bench (`python3 benches/logic.py`) passes all 36 cases with no failed check, and the reset test finds no unknown output bit over 202 samples, in 146 CPU s, of which the Verilator build takes about 84. The loop model's front end takes the tt figures of the monitor_fe bench on transistors at commit 79e1c9c: coarse step 10.51 ps, fine step 0.584 ps, 242.3 and 33.4 ps at code 0.
 

@@ -256,3 +256,7 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 
 - **The first PWL check missed at tt through the line runs' time steps.** Run on its own at tt on the front end of the monitor_fe bench, with the line runs at ngspice's default truncation tolerance (trtol 7), the check read 4.04 binomial standard deviations at the bottom line's code 75 (6 hits of 100 against 1.3). Every code saw more hits than the model, about 1.5 to 2 ps of margin, and the line runs put the lines 1.43 to 2.01 ps earlier than the front end's curves. The coarse line alone at code 48 read 713.08, 713.59 and 714.51 ps in decks that differed only in the fine codes, against 714.52 ps at the front end's transient point. At reltol 1e-4 it read 714.520 ps in each deck and the worst deviation fell to 1.56 (tt) and 2.49 (ss), but that operating point failed at ff. At trtol 1 it reads 714.492 ps in each deck at tt (trtol 0.3 gives the same to 0.001 ps at ff), and there the front end's own transient point at ff, 590.79 ps, lay 1.42 ps above the line run's 589.38 ps. Both the front end's line runs and the check's now set trtol 1.
 - **The PWL check misses at ff.** With the front end's and the check's line runs at trtol 1 (model bench at ff on the files of commit 1963b12) the check reads 3.84 binomial standard deviations at bottom code 71 (23 hits of 100 against 11.0 at 3 ps) and 3.78 at bottom code 82 at 8 ps. The check's line runs put the lines 1.70 to 1.86 ps earlier than the front end's curves, 1.42 ps of it in the coarse line at code 48 (589.38 against 590.79 ps), which trtol 0.3 leaves unchanged. The front end's coarse deck gives 590.79 ps by gmin or by source stepping, and the check's line deck 589.38 ps, or 590.00 ps with its comparators' latches left to the solver, so at ff the coarse delay still scatters by over 1 ps with parts of the deck that do not touch it, at trtol 1 and the default reltol of 1e-3. A tighter reltol, whose operating point failed at ff, is the next step; it has not run. Taken from the margins at the pins, the ff hit counts lie within 2.0 standard deviations of the model's formula. This is the third recorded attempt, after default trtol (4.04 at tt) and reltol 1e-4 (operating point failed at ff), and the row stands in `signoff/pending`.
+
+## Reference watchdog
+
+- **The reference watchdog flagged a running reference.** Its toggle flop ran free on ref_clk, so fb near twice the reference period sampled it as still: at ss from the preset in band 4, fb at 7.896 ns against the toggle's 8 ns saw no change for about 38 edges, the limit of 16 flagged a lost reference about 100 ns into every search, and the search restarted from the preset without end (`make supply-step` at ss on commit accf98a). The logic bench's crossing case had not seen it, because its free fb kept the last run's edge index when the period grew and ran no edges at 7.9 and 16.3 ns. The toggle now moves only after fb's echo of its last level has come back through a second synchroniser, the limit is 32 edges (README, section Sequence), the crossing runs restart their edge grid and check their edge count, and the crossing case fails on the free toggle (41 trips, planted fault `ref_toggle_free`).
