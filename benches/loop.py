@@ -201,10 +201,12 @@ def corner_environment(corner, folder):
 # CORNER FIT
 
 def corner_fit_of(env):
-    """The model bench's fit of the ring, bias and pumps at this corner, N = 16 only. The model
-    step takes neither the leak nor the wake, so the pump balance and start runs are left out."""
+    """The model bench's fit of the ring, bias and pumps at this corner, N = 16 only, with the
+    ring's pushing for the settling run's oscillator. The model step takes neither the leak nor
+    the wake, and no deck here holds lock_det, so the pump balance, start and window runs are
+    left out."""
     from benches.model import measure_corner
-    return measure_corner(env, ratios=(N,), balance=False, start=False)
+    return measure_corner(env, ratios=(N,), balance=False, start=False, window=False)
 
 
 # SETTLING RUN DECK
@@ -291,6 +293,7 @@ def settle_deck(name, env, item, icp1, icp2, vpre, cycles, tolerances=TOLERANCES
     vdd = env.vdd
     fvco = item.f_lock
     total = LEAD + cycles
+    push = item.pushing()
 
     # start phase
     # The first reference edge sits half an oscillator cycle past 16 oscillator periods, where
@@ -363,7 +366,7 @@ xtop ref_clk fb_clk ref_buf vctrl vbp
 .model fb_model westrim_osc_fb
 Nosc vctrl vbp vdd 0 0 0 0 fb_src fb_model
 + f0={fvco:.9g} vc0={item.vc_lock:.6g} kv={item.kv:.6g} kv2={item.kv2:.6g} kp={item.kp:.6g}
-+ voff={item.vbp_offset:.6g} vdd0={vdd:g} push=0 phase0={phase0:.9g} ndiv={N} trise={FB_RISE:.6g}
++ voff={item.vbp_offset:.6g} vdd0={vdd:g} push={push:.6g} phase0={phase0:.9g} ndiv={N} trise={FB_RISE:.6g}
 Rfb fb_src fb_clk {RSOURCE:g}
 Cfb fb_clk 0 {{cwire}}
 

@@ -17,6 +17,7 @@ from model.fit import CornerFit, FitError, RatioFit  # noqa: E402
 
 import kick  # noqa: E402
 import measure  # noqa: E402
+import mismatch  # noqa: E402
 import noise_sources  # noqa: E402
 import pump  # noqa: E402
 import spice_run  # noqa: E402
@@ -28,9 +29,16 @@ RATIOS = fitting.RATIOS
 KV_STEP = 0.01
 
 # VBP STEP RUN
-# A small current drawn out of vbp moves vbp by about 10 mV, linear enough for Kp, and the
-# run lasts four bias-pole time constants after the step.
-STEP_CURRENT = 3e-6
+# The current drawn out of vbp moves vbp by about 1 mV (0.6 to 1.5 mV over the corners), the
+# loop's own amplitude, and the run lasts four bias-pole time constants after the step.
+STEP_CURRENT = 0.35e-6
+# The accuracy check repeats the tt step at 10 mV, at the opposite sign, and at ten times
+# tighter tolerances with half the maximum step.
+CHECK_CURRENTS = (3e-6, -0.35e-6)
+CHECK_TOLERANCES = {"reltol": 1e-4, "vntol": 1e-7, "chgtol": 1e-16}
+
+# PUSHING RUNS
+PUSH_STEP = vco.PUSH_STEP
 STEP_EDGE = 20e-12
 BASE_TIMES = (2e-9, 8e-9)
 AFTER_TIME = 8e-9
@@ -85,25 +93,52 @@ def oscillator_fit(osc, n, table):
         return float(np.interp(vc_lock, np.array(controls)[order], np.array(values)[order]))
 
     # KP, GM_B AND BIAS POLE
-    # A run that starts from a solved-alone operating point (ff) can still be settling at the
-    # step, so it takes a longer lead once the corner has needed one, or repeats with it.
-    leads = BASE_TIMES[1:] if ops_failed() else BASE_TIMES
-    for attempt, lead in enumerate(leads):
-        t_step = vco.SETTLE + lead
-        run = osc.run(f"step{n}_{attempt}", vc_lock, band, f_guess=target, stop=t_step + AFTER_TIME,
-                      extra=step_source(t_step, STEP_CURRENT))
-        edges = vco.ring_edges(run, vco.SETTLE)
-        try:
-            step = fitting.vbp_step(run["time"], run["vbp"], edges, t_step + 0.5 * STEP_EDGE,
-                                    STEP_CURRENT)
-            break
-        except fitting.SettlingError:
-            if attempt == len(leads) - 1:
-                raise
+    before = spice_run.cpu_seconds()
+    step = kp_step(osc, n, band, vc_lock, target)
+    step_cpu = spice_run.cpu_seconds() - before
+
+    # PUSHING
+    push = supply_pushing(osc, n, band, vc_lock, target)
+    push_cpu = spice_run.cpu_seconds() - before - step_cpu
     return {"n": n, "band": band, "f_lock": f_centre + kv * (vc_lock - dv)
             + kv2 * (vc_lock - dv) ** 2, "vc_lock": vc_lock, "vbp_offset": at_lock(offsets),
             "vbn": at_lock(vbns), "kv": kv, "kv2": kv2, "kp": step["kp"], "gm_b": step["gm_b"],
-            "f_bias": step["f_bias"], "step_fit_rms": step["fit_rms"]}
+            "f_bias": step["f_bias"], "step_fit_rms": step["fit_rms"], "step_dvbp": step["dvbp"],
+            "push": push, "step_cpu_s": step_cpu, "push_cpu_s": push_cpu}
+
+
+def kp_step(osc, n, band, vc_lock, f_guess, current=None, tolerances=None, step=None, tag=""):
+    """Kp, gm_b and the bias pole from a current step on vbp at the lock control.
+
+    A run that starts from a solved-alone operating point (ff) can still be settling at the
+    step, so it takes a longer lead once the corner has needed one, or repeats with it.
+    tolerances and step are for the accuracy check alone.
+    """
+    current = STEP_CURRENT if current is None else current
+    options = "" if not tolerances else \
+        ".options " + " ".join(f"{key}={value:g}" for key, value in tolerances.items())
+    leads = BASE_TIMES[1:] if ops_failed() else BASE_TIMES
+    for attempt, lead in enumerate(leads):
+        t_step = vco.SETTLE + lead
+        run = osc.run(f"step{n}{tag}_{attempt}", vc_lock, band, f_guess=f_guess,
+                      stop=t_step + AFTER_TIME, step=step,
+                      extra=step_source(t_step, current) + "\n" + options)
+        edges = vco.ring_edges(run, vco.SETTLE)
+        try:
+            return fitting.vbp_step(run["time"], run["vbp"], edges, t_step + 0.5 * STEP_EDGE,
+                                    current)
+        except fitting.SettlingError:
+            if attempt == len(leads) - 1:
+                raise
+    raise AssertionError("unreachable")
+
+
+def supply_pushing(osc, n, band, vc_lock, f_guess):
+    """DC pushing (%/%) at the lock control, vdd - vctrl held, as the vco bench takes it."""
+    f_up, f_down = vco.matched_frequencies(osc, [
+        dict(name=f"push{n}_up", dv=vc_lock, band=band, vdd_scale=1 + PUSH_STEP, f_guess=f_guess),
+        dict(name=f"push{n}_dn", dv=vc_lock, band=band, vdd_scale=1 - PUSH_STEP, f_guess=f_guess)])
+    return fitting.pushing(f_down, f_up, 1 - PUSH_STEP, 1 + PUSH_STEP)
 
 
 # PUMPS
@@ -200,12 +235,49 @@ def start_figures(env, library, bias, pumps, n, say):
     return start
 
 
+# LOCK DETECTOR WINDOW
+# lock_det's quiet window at the corner, on transistors: the mismatch bench's window run of the
+# nominal part (refbuf, pfd, lock_det and the pumps' input devices), one phase error a 0.8 ns
+# cycle, searched to 1 ps on each side from its tt answer, at the top ratio's lock bias.
+WINDOW_RESOLUTION = 1.5e-12
+
+
+def lock_window(env, library, bias, say):
+    """(lag, lead) in s at which lock_det starts to flag, from the searched record."""
+    before = spice_run.cpu_seconds()
+    loads = mismatch.window_library(env, library)
+    guess = mismatch.released_guess(env, "window", mismatch.window_circuit(env, loads, bias),
+                                    ("up", "dn", "early", "late"))
+    # As the mismatch bench's run_window, keeping the searches for their record: a run that
+    # stops on a timestep too small is repeated once from the start at half the step.
+    for attempt, tmax in enumerate((mismatch.WINDOW_TMAX, 0.5 * mismatch.WINDOW_TMAX)):
+        choosers = {side: mismatch.Search(mismatch.NOMINAL_GUESS) for side in mismatch.SIDES}
+        try:
+            mismatch.staged_window(env, loads, bias, choosers, guess, None, "window", tmax)
+            break
+        except spice_run.StepError:
+            if attempt:
+                raise
+            spice_run.RETRIES.append("window:step")
+    errors, raised = [0.0], [False]
+    for side, sign in (("lag", 1), ("lead", -1)):
+        for error, flag in choosers[side].results.items():
+            errors.append(sign * error * 1e-12)
+            raised.append(flag)
+    lag, lead = fitting.quiet_window(errors, raised, resolution=WINDOW_RESOLUTION)
+    say("window_lag_ps", lag * 1e12)
+    say("window_lead_ps", lead * 1e12)
+    say("window_cpu_s", spice_run.cpu_seconds() - before)
+    return lag, lead
+
+
 # CORNER FIT
 
-def measure_corner(env, ratios=RATIOS, report=None, balance=True, start=True):
+def measure_corner(env, ratios=RATIOS, report=None, balance=True, start=True, window=True):
     """Fit the loop model at env's corner from transistor runs of the ring, bias, pumps and hold.
     Without balance the pump balance run is left out, and the fit holds no balance or leak;
-    without start the pump start run is left out, and the fit holds no start."""
+    without start the pump start run is left out, and the fit holds no start; without window
+    the lock_det window run is left out, and the fit holds no window."""
     say = report or (lambda name, value: None)
     osc = vco.Oscillator()
     table = kick.band_table(osc)
@@ -214,7 +286,7 @@ def measure_corner(env, ratios=RATIOS, report=None, balance=True, start=True):
     for n in ratios:
         rings[n] = oscillator_fit(osc, n, table)
         for key in ("band", "vc_lock", "vbp_offset", "vbn", "kv", "kv2", "kp", "gm_b", "f_bias",
-                    "step_fit_rms"):
+                    "step_fit_rms", "step_dvbp", "push", "step_cpu_s", "push_cpu_s"):
             say(f"n{n}_{key}", rings[n][key])
 
     bias = {n: (ring["vbn"], env.vdd - ring["vc_lock"], env.vdd - ring["vc_lock"] + ring["vbp_offset"])
@@ -244,6 +316,7 @@ def measure_corner(env, ratios=RATIOS, report=None, balance=True, start=True):
         say("leak", leak)
 
     rises = start_figures(env, library, bias, pumps, top, say) if start else None
+    lag, lead = lock_window(env, library, bias[top], say) if window else (None, None)
 
     droop = hold_droop(env, env.vdd - rings[top]["vc_lock"])
     say("droop", droop)
@@ -259,10 +332,10 @@ def measure_corner(env, ratios=RATIOS, report=None, balance=True, start=True):
             kp=ring["kp"], gm_b=ring["gm_b"], f_bias=ring["f_bias"], c_vbp=c_vbp,
             ring_load_vbp=c_vbp - fitting.C_VBP * env.cscale,
             icp1_up=pumps[n]["icp1_up"], icp1_dn=pumps[n]["icp1_dn"],
-            icp2_up=pumps[n]["icp2_up"], icp2_dn=pumps[n]["icp2_dn"]))
+            icp2_up=pumps[n]["icp2_up"], icp2_dn=pumps[n]["icp2_dn"], push=ring["push"]))
     return CornerFit(corner=env.corner, vdd=env.vdd, cscale=env.cscale, c1=c1, droop=droop,
                      balance_icp1_ps=measured["c1"], balance_icp2_ps=measured["icp2"],
-                     ratios=tuple(items), leak=leak,
+                     ratios=tuple(items), leak=leak, window_lag=lag, window_lead=lead,
                      pump_start=None if rises is None else
                      {name: {key: rise[key] for key in ("delay", "tau", "settle")}
                       for name, rise in rises.items()})
@@ -419,7 +492,39 @@ def monitor_rows(env, out):
     return True
 
 
+def kp_check(corner, folder, ratios=(16,)):
+    """The vbp step at the bench's amplitude against 10 mV, the opposite sign and tighter
+    tolerances with half the step, at the committed fit's lock control of each ratio."""
+    import loop as loop_bench
+    env = loop_bench.corner_environment(corner, folder)
+    fit = CornerFit.load(ROOT / "model" / "fits" / f"{corner}.json")
+    osc = vco.Oscillator()
+    cases = [("bench", STEP_CURRENT, None, None)]
+    cases += [(f"i{current * 1e6:+g}ua", current, None, None) for current in CHECK_CURRENTS]
+    cases += [("tight", STEP_CURRENT, CHECK_TOLERANCES, 0.5 * vco.KEEP_STEP)]
+    for n in ratios:
+        item = fit.ratio(n)
+        base = None
+        for tag, current, tolerances, step in cases:
+            found = kp_step(osc, n, item.band, item.vc_lock, item.f_lock, current=current,
+                            tolerances=tolerances, step=step, tag=f"_{tag}")
+            base = base or found
+            print(f"check_n{n}_{tag}_dvbp_mv = {found['dvbp'] * 1e3:.4f}")
+            print(f"check_n{n}_{tag}_kp_ghz_per_v = {found['kp'] / 1e9:.4f}")
+            print(f"check_n{n}_{tag}_kp_over_bench = {found['kp'] / base['kp']:.4f}")
+            print(f"check_n{n}_{tag}_gm_b_ms = {found['gm_b'] * 1e3:.4f}")
+            print(f"check_n{n}_{tag}_bias_pole_mhz = {found['f_bias'] / 1e6:.2f}")
+            print(f"check_n{n}_{tag}_fit_rms_pct = {found['fit_rms'] * 100:.3f}")
+    print(f"cpu_s = {spice_run.cpu_seconds():.1f}")
+
+
 def main():
+    if len(sys.argv) > 1:
+        # python3 benches/model.py kp-check CORNER FOLDER, outside sign-off
+        if len(sys.argv) != 4 or sys.argv[1] != "kp-check":
+            raise SimError("usage: model.py [kp-check CORNER FOLDER]")
+        kp_check(sys.argv[2], Path(sys.argv[3]))
+        return
     env = spice_run.environment()
     failures = []
 
@@ -432,6 +537,8 @@ def main():
     for item in fit.ratios:
         out(f"kv_n{item.n}_ghz_per_v", item.kv / 1e9)
         out(f"kp_over_kv_n{item.n}", item.kp / item.kv)
+        out(f"kp_n{item.n}_ghz_per_v", item.kp / 1e9)
+        out(f"push_n{item.n}_pct_per_pct", item.pushing())
         out(f"gm_b_n{item.n}_ms", item.gm_b * 1e3)
         out(f"bias_pole_n{item.n}_mhz", item.f_bias / 1e6)
         out(f"icp1_unit_n{item.n}_ua", 0.5 * (item.icp1_up + item.icp1_dn) * 1e6)
@@ -446,6 +553,9 @@ def main():
     for name in ("icp1", "icp2"):
         out(f"pump_start_{name}_tau_ns", fit.pump_start[name]["tau"] * 1e9)
     out("pump_start_ns", max(rise["settle"] for rise in fit.pump_start.values()) * 1e9)
+    lag, lead = fit.window()
+    out("window_lag_ps", lag * 1e12)
+    out("window_lead_ps", lead * 1e12)
 
     # LOOP EQUATIONS
     loop_rows(fit, out)

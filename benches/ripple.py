@@ -851,15 +851,15 @@ def finish(env, begin):
 # of ripple and reference, at least 20 ns. Below 25 MHz a common period is 100 ns to 1 us, hours
 # on the whole deck, so those points run on the loop bench's settling-run deck instead: Verilog-A
 # oscillator with its divided fb output, the loop's other blocks on transistors (lock_det as its
-# loads), the oscillator's supply pushing fitted from two ring runs at +-2 % supply; the settling
-# span before the TIE window stays 10/wn (loop.wn_cycles), as the run starts from the preset. Their TIE is taken on fb_clk, one edge in N,
-# ample below 10 MHz, and a ripple-off run of the same deck gives its floor.
+# loads), the oscillator's supply pushing from the corner's fit (two ring runs at +-2 % supply);
+# the settling span before the TIE window stays 10/wn (loop.wn_cycles), as the run starts from
+# the preset. Their TIE is taken on fb_clk, one edge in N, ample below 10 MHz, and a ripple-off
+# run of the same deck gives its floor.
 
 DECK_POINTS = [(1e9, 5e-3), (500e6, 5e-3), (200e6, 5e-3), (100e6, 2.5e-3), (100e6, 10e-3),
                (50e6, 5e-3), (25e6, 5e-3)]
 BEHAVIOURAL_POINTS = [(10e6, 5e-3), (5e6, 5e-3), (2e6, 5e-3), (1e6, 5e-3)]
 SWEEP_MIN_WINDOW = 20e-9
-PUSH_STEP = 0.02
 WHOLE_DECK = "whole transistor deck"
 BEHAVIOURAL = "settling-run deck, behavioural oscillator with fitted pushing"
 
@@ -875,18 +875,12 @@ def point_name(freq, peak, kind):
 
 
 def behavioural_setup(env):
-    """Fit of the loop at N = 16 and the ring's DC supply pushing at its lock control."""
+    """Fit of the loop at N = 16, which holds the ring's DC supply pushing at its lock control."""
     from model import loop_model
     loop_model.build_osdi(env.workdir / "osc.osdi")
     fit = loop.corner_fit_of(env)
     item = fit.ratio(N)
-    osc = vco.Oscillator()
-    f_up, _, _ = osc.frequency("push_up", item.vc_lock, item.band, vdd_scale=1 + PUSH_STEP,
-                               f_guess=item.f_lock)
-    f_down, _, _ = osc.frequency("push_down", item.vc_lock, item.band, vdd_scale=1 - PUSH_STEP,
-                                 f_guess=item.f_lock)
-    push = measure.pushing_pct_per_pct(f_down, f_up, 1 - PUSH_STEP, 1 + PUSH_STEP)
-    return {"fit": fit, "item": item, "push": push}
+    return {"fit": fit, "item": item, "push": item.pushing()}
 
 
 def behavioural_run(env, setup, freq, peak, window, name):
@@ -900,9 +894,8 @@ def behavioural_run(env, setup, freq, peak, window, name):
                                       step=0.0)
     text = with_cards(text, {"vdd": supply_source(env.vdd, peak, freq)
                              + f"\nRsupply vsupply vdd {RSUPPLY:g}"})
-    if text.count(" push=0 ") != 1:
-        raise BenchError("settling-run deck has no single push=0")
-    text = text.replace(" push=0 ", f" push={setup['push']:.6g} ")
+    if text.count(f" push={setup['push']:.6g} ") != 1:
+        raise BenchError("settling-run deck does not carry the fit's pushing")
     data = spice_run.run(env.workdir, name, text, stop=tstop, probes=loop.SETTLE_PROBES)
     fb = window_edges(data["time"], data["fb_clk"], 0.5 * env.vdd, tstop - window, tstop)
     seconds, points = loop.run_cost(env.workdir / f"{name}.log")

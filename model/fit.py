@@ -48,6 +48,7 @@ class RatioFit:
     icp1_dn: float
     icp2_up: float              # A per code of icp2 at this vbn, output at vbp
     icp2_dn: float
+    push: float | None = None   # %/% of supply at vc_lock, vdd - vctrl held; None when not measured
 
     def __post_init__(self):
         if isinstance(self.n, bool) or self.n not in RATIOS:
@@ -55,9 +56,17 @@ class RatioFit:
         if isinstance(self.band, bool) or not isinstance(self.band, int) or not 0 <= self.band <= 7:
             raise FitError(f"band must be an integer 0 to 7, got {self.band!r}")
         for item in fields(self)[2:]:
-            positive = item.name not in ("vbp_offset", "kv2", "ring_load_vbp")
+            if item.name == "push" and self.push is None:
+                continue
+            positive = item.name not in ("vbp_offset", "kv2", "ring_load_vbp", "push")
             object.__setattr__(self, item.name,
                                _finite(getattr(self, item.name), item.name, positive))
+
+    def pushing(self):
+        """Pushing in %/%; raises where the fit holds none, so no deck runs without it."""
+        if self.push is None:
+            raise FitError(f"no pushing measured at N = {self.n}")
+        return self.push
 
 
 @dataclass(frozen=True)
@@ -75,6 +84,10 @@ class CornerFit:
     # {"icp1": {"delay": s, "tau": s, "settle": s}, "icp2": ...}: each pump's first-order rise
     # after pump_en and its measured time to 1 %; None when not measured
     pump_start: dict | None = None
+    # s of phase error at which lock_det starts to flag, fb lagging and fb leading the reference;
+    # None when not measured
+    window_lag: float | None = None
+    window_lead: float | None = None
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -85,6 +98,9 @@ class CornerFit:
         for name in ("balance_icp1_ps", "balance_icp2_ps", "leak"):
             if getattr(self, name) is not None:
                 object.__setattr__(self, name, _finite(getattr(self, name), name))
+        for name in ("window_lag", "window_lead"):
+            if getattr(self, name) is not None:
+                object.__setattr__(self, name, _finite(getattr(self, name), name, positive=True))
         if self.pump_start is not None:
             if not isinstance(self.pump_start, dict) or set(self.pump_start) != {"icp1", "icp2"}:
                 raise FitError("pump_start must give icp1 and icp2")
@@ -119,6 +135,12 @@ class CornerFit:
                                icp2=icp2_code * 0.5 * (item.icp2_up + item.icp2_dn),
                                kv=item.kv, kp=item.kp, c1=self.c1, gm_b=item.gm_b, n=n,
                                fref=self.fref, f_bias=item.f_bias if f_bias else None)
+
+    def window(self):
+        """lock_det's quiet window (lag, lead) in s; raises where the fit holds none."""
+        if self.window_lag is None or self.window_lead is None:
+            raise FitError(f"no lock_det window measured for corner {self.corner}")
+        return self.window_lag, self.window_lead
 
     def start_gains(self, cycles):
         """Each pump's share of its settled current at the reference edges after pump_en, which
@@ -193,6 +215,60 @@ def lock_control(centre, f0, kv, kv2, target):
         raise FitError(f"no control gives {target:.4e} Hz on the fitted curve")
     # the root of smaller magnitude, written to avoid cancellation
     return centre + 2 * offset / (kv + math.sqrt(disc))
+
+
+# SUPPLY PUSHING
+
+def pushing(f_low, f_high, scale_low, scale_high):
+    """Pushing in %/% from the ring's frequency at two supply scales (vdd x scale), centred:
+    the change of frequency over the mean of the two, over the change of supply."""
+    f_low = _finite(f_low, "f_low", positive=True)
+    f_high = _finite(f_high, "f_high", positive=True)
+    scale_low = _finite(scale_low, "scale_low", positive=True)
+    scale_high = _finite(scale_high, "scale_high", positive=True)
+    if not scale_high > scale_low:
+        raise FitError(f"scale_high {scale_high!r} must lie above scale_low {scale_low!r}")
+    centre = 0.5 * (scale_low + scale_high)
+    return ((f_high - f_low) / (0.5 * (f_high + f_low))) / ((scale_high - scale_low) / centre)
+
+
+# LOCK DETECTOR WINDOW
+
+def quiet_window(errors, raised, resolution=None):
+    """lock_det's thresholds (lag, lead) from a record of tested phase errors (s, positive with
+    fb lagging) and whether a flag rose at each, in any order.
+
+    Each side's threshold is its least error that raises a flag. Every tested error under it on
+    that side must be quiet, one at least must be tested, and zero error must never raise. With
+    resolution, the largest quiet error must lie within it of the threshold.
+    """
+    errors = np.asarray(errors, dtype=float)
+    raised = np.asarray(raised)
+    if errors.ndim != 1 or errors.size < 4 or raised.shape != errors.shape:
+        raise FitError("window record needs equal-length errors and flags, two a side at least")
+    if raised.dtype != bool:
+        raise FitError("window flags must be booleans")
+    if not np.all(np.isfinite(errors)):
+        raise FitError("window errors must be finite")
+    if np.any(raised[errors == 0]):
+        raise FitError("a flag rose at zero phase error")
+    thresholds = []
+    for sign, side in ((1, "lag"), (-1, "lead")):
+        mask = sign * errors > 0
+        size, flag = sign * errors[mask], raised[mask]
+        if not np.any(flag):
+            raise FitError(f"no {side} error raises a flag")
+        if np.all(flag):
+            raise FitError(f"every {side} error raises a flag, so the record does not bracket it")
+        threshold = float(np.min(size[flag]))
+        if np.max(size[~flag]) > threshold:
+            raise FitError(f"{side}: a quiet error of {np.max(size[~flag]):.3e} s lies above a "
+                           f"raising one of {threshold:.3e} s")
+        gap = threshold - float(np.max(size[~flag]))
+        if resolution is not None and gap > _finite(resolution, "resolution", positive=True):
+            raise FitError(f"{side}: the record brackets the threshold within {gap:.3e} s only")
+        thresholds.append(threshold)
+    return tuple(thresholds)
 
 
 # PROPORTIONAL GAIN FROM A CURRENT STEP ON VBP

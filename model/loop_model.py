@@ -381,8 +381,13 @@ def setup_from_fit(fit, n, icp1_code, icp2_code, **changes):
     icp1_up, icp1_dn = icp1_code * item.icp1_up, icp1_code * item.icp1_dn
     icp2_up, icp2_dn = icp2_code * item.icp2_up, icp2_code * item.icp2_dn
     # The pump's own PFD reset pulse takes both currents, so only their difference acts.
+    # Pushing acts only where a deck moves its supply; a fit without it cannot run one.
+    try:
+        push = item.pushing()
+    except ValueError as err:
+        raise ModelError(str(err)) from None
     values = dict(fref=fit.fref, n=n, vc0=item.vc_lock, kv=item.kv, kv2=item.kv2,
-                  kp_ratio=item.kp / item.kv, icp1=icp1_up, icp2=icp2_up,
+                  kp_ratio=item.kp / item.kv, push=push, icp1=icp1_up, icp2=icp2_up,
                   mismatch1=icp1_dn / icp1_up - 1, mismatch2=icp2_dn / icp2_up - 1,
                   c1=fit.c1, gm_b=item.gm_b, f_bias=item.f_bias, vdd=fit.vdd,
                   tmax=min(1e-12, 0.02 / (n * fit.fref)))

@@ -104,6 +104,31 @@ def test_vbp_step_sees_halved_gain_and_doubled_pole():
     assert result["f_bias"] == pytest.approx(165e6, rel=0.05)
 
 
+def interpolated_step(kp, current, ripple=2e-3, gm_b=0.284e-3, f_bias=82.5e6, f0=4.0e9,
+                      t_step=3e-9, stop=11e-9):
+    """As synthetic_step, with edges interpolated on the phase as the bench's crossings are."""
+    tau = 1 / (2 * math.pi * f_bias)
+    time = np.arange(0, stop, 0.5e-12)
+    settle = -current / gm_b * (1 - np.exp(-np.clip(time - t_step, 0, None) / tau))
+    vbp = 0.35 + settle + ripple * np.sin(2 * math.pi * 2 * f0 * time)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (f0 - kp * settle[1:] + f0 - kp * settle[:-1])
+                                             * np.diff(time))])
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, time)
+    return time, vbp, edges, t_step, current
+
+
+@pytest.mark.parametrize("kp", [10.9e9, 5.45e9])
+@pytest.mark.parametrize("current", [0.35e-6, -0.35e-6])
+def test_vbp_step_holds_at_one_millivolt(kp, current):
+    # 0.35 uA on 0.284 mS is 1.2 mV, under the 2 mV of ring ripple on vbp that the period
+    # means take out, and a frequency change of 0.3 %.
+    result = fit.vbp_step(*interpolated_step(kp, current))
+    assert abs(result["dvbp"]) == pytest.approx(0.35e-6 / 0.284e-3, rel=0.02)
+    assert result["kp"] == pytest.approx(kp, rel=0.01)
+    assert result["gm_b"] == pytest.approx(0.284e-3, rel=0.02)
+    assert result["f_bias"] == pytest.approx(82.5e6, rel=0.05)
+
+
 def test_vbp_step_sign_of_current_matters():
     time, vbp, edges, t_step, current = synthetic_step()
     with pytest.raises(FitError):
@@ -337,3 +362,123 @@ def test_corner_fit_keeps_the_pump_start(tmp_path):
         replace(corner, pump_start={**start, "icp2": {"delay": 7e-9, "tau": -1.0, "settle": 0.0}})
     with pytest.raises(FitError):
         replace(corner, pump_start=None).start_gains(30)
+
+
+# SUPPLY PUSHING
+
+def test_pushing_known_pair():
+    # 0.05 %/%: 2 % of supply either side moves the ring by 0.1 % either side of 4 GHz
+    assert fit.pushing(4e9 * (1 - 0.001), 4e9 * (1 + 0.001), 0.98, 1.02) == pytest.approx(0.05, rel=1e-6)
+    # a falling ring gives a negative figure, and the frequencies swapped give the sign swapped
+    assert fit.pushing(4e9 * (1 + 0.001), 4e9 * (1 - 0.001), 0.98, 1.02) == pytest.approx(-0.05, rel=1e-6)
+    # the same change over 4 % of supply each side is half the pushing
+    assert fit.pushing(4e9 * (1 - 0.001), 4e9 * (1 + 0.001), 0.96, 1.04) == pytest.approx(0.025, rel=1e-6)
+
+
+@pytest.mark.parametrize("args", [
+    (4e9, 4.1e9, 1.02, 0.98), (4e9, 4.1e9, 1.0, 1.0), (0.0, 4e9, 0.98, 1.02),
+    (float("nan"), 4e9, 0.98, 1.02), ("4e9", 4e9, 0.98, 1.02), (4e9, 4e9, -0.98, 1.02),
+])
+def test_pushing_refuses_garbled(args):
+    with pytest.raises(FitError):
+        fit.pushing(*args)
+
+
+def test_ratio_fit_keeps_pushing(tmp_path):
+    original = corner(ratios=(ratio(16, push=-0.0193), ratio(10, push=0.012)))
+    original.save(tmp_path / "fit.json")
+    loaded = CornerFit.load(tmp_path / "fit.json")
+    assert loaded.ratio(16).pushing() == -0.0193 and loaded.ratio(10).pushing() == 0.012
+    with pytest.raises(FitError):
+        ratio(push=float("inf"))
+    with pytest.raises(FitError):
+        ratio(push="0.02")
+    # a fit without pushing loads, but gives none to a deck
+    with pytest.raises(FitError):
+        ratio().pushing()
+
+
+# LOCK DETECTOR WINDOW
+
+PS = 1e-12
+
+
+def flag_record(lag=48, lead=53):
+    """A search's record: zero error, then each side bracketed to 1 ps, in the order tested."""
+    errors = [0, 76, 75, 73, 69, 61, 45, 53, 49, 47, 48, -76, -75, -73, -69, -61, -45, -53, -49,
+              -51, -52]
+    errors = [error for error in errors if error != -53 or lead != 53]
+    if lead == 53:
+        errors.append(-53)
+    raised = [error > 0 and error >= lag or error < 0 and -error >= lead for error in errors]
+    return np.array(errors) * PS, np.array(raised)
+
+
+@pytest.mark.parametrize("order", ["tested", "reversed", "sorted"])
+def test_window_from_flag_record(order):
+    errors, raised = flag_record(48, 53)
+    index = {"tested": np.arange(errors.size), "reversed": np.arange(errors.size)[::-1],
+             "sorted": np.argsort(errors)}[order]
+    lag, lead = fit.quiet_window(errors[index], raised[index], resolution=1.5 * PS)
+    assert lag == pytest.approx(48 * PS) and lead == pytest.approx(53 * PS)
+
+
+def test_window_sides_follow_the_sign():
+    # the same record with fb's sign swapped swaps the two sides
+    errors, raised = flag_record(48, 53)
+    lag, lead = fit.quiet_window(-errors, raised)
+    assert lag == pytest.approx(53 * PS) and lead == pytest.approx(48 * PS)
+
+
+def test_window_refuses_records_that_do_not_bracket():
+    errors, raised = flag_record()
+    # no lag error raises
+    with pytest.raises(FitError):
+        fit.quiet_window(errors, raised & (errors < 0))
+    # every lead error raises
+    with pytest.raises(FitError):
+        fit.quiet_window(errors, raised | (errors < 0))
+    # a quiet error above a raising one
+    flipped = raised.copy()
+    flipped[np.argmax(errors)] = False
+    with pytest.raises(FitError):
+        fit.quiet_window(errors, flipped)
+    # a flag at zero error
+    with pytest.raises(FitError):
+        fit.quiet_window(errors, raised | (errors == 0))
+    # a bracket wider than the resolution
+    coarse = np.array([0, 10, 60, -10, -60]) * PS
+    with pytest.raises(FitError):
+        fit.quiet_window(coarse, coarse.__abs__() > 50 * PS, resolution=1.5 * PS)
+    assert fit.quiet_window(coarse, np.abs(coarse) > 50 * PS) == pytest.approx((60 * PS, 60 * PS))
+
+
+@pytest.mark.parametrize("case", ["short", "length", "flags", "nan", "empty"])
+def test_window_refuses_garbled_record(case):
+    errors, raised = flag_record()
+    if case == "short":
+        errors, raised = errors[:3], raised[:3]
+    elif case == "length":
+        raised = raised[:-1]
+    elif case == "flags":
+        raised = raised.astype(int)
+    elif case == "nan":
+        errors = errors.copy()
+        errors[3] = float("nan")
+    else:
+        errors, raised = np.array([]), np.array([], dtype=bool)
+    with pytest.raises(FitError):
+        fit.quiet_window(errors, raised)
+
+
+def test_corner_fit_keeps_the_window(tmp_path):
+    original = corner(window_lag=48 * PS, window_lead=53 * PS)
+    original.save(tmp_path / "fit.json")
+    loaded = CornerFit.load(tmp_path / "fit.json")
+    assert loaded.window() == (48 * PS, 53 * PS)
+    with pytest.raises(FitError):
+        corner().window()
+    with pytest.raises(FitError):
+        corner(window_lag=48 * PS).window()
+    with pytest.raises(FitError):
+        corner(window_lag=-48 * PS, window_lead=53 * PS)

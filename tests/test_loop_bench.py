@@ -202,8 +202,9 @@ def test_settle_deck_runs_the_divided_oscillator_without_lock_det(tmp_path):
     assert "westrim_osc_fb" in text and " op on " not in text
     assert "xlock" not in text.lower().split("* ring, monitor")[0]
     assert "nlock_mflt1n lock_fla vdd up vss" in text
-    # ripple's behavioural runs set the pushing on this one card
-    assert text.count(" push=0 ") == 1
+    # the fit's pushing on the one oscillator card, which ripple's behavioural runs check
+    assert item.push == 0.0214
+    assert text.count(" push=0.0214 ") == 1
     osc = " ".join(line for line in text.splitlines() if line.startswith(("Nosc", "+ f0", "+ voff")))
     values = dict(word.split("=") for word in osc.split() if "=" in word)
     assert int(values["ndiv"]) == bench.N

@@ -1,5 +1,6 @@
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +21,8 @@ def corner():
     ratios = tuple(RatioFit(n=n, band=1, f_lock=n * 250e6, vc_lock=0.33, vbp_offset=0.0, vbn=0.28,
                             kv=9.5e9, kv2=12e9, kp=3.8e9, gm_b=0.34e-3, f_bias=106e6,
                             c_vbp=0.51e-12, ring_load_vbp=0.01e-12, icp1_up=0.63e-6,
-                            icp1_dn=0.63e-6, icp2_up=1.22e-6, icp2_dn=1.21e-6)
+                            icp1_dn=0.63e-6, icp2_up=1.22e-6, icp2_dn=1.21e-6,
+                            push=0.021)
                    for n in (10, 12, 14, 16))
     return CornerFit(corner="tt", vdd=0.7, cscale=1.0, c1=12e-12, droop=1e-4,
                      balance_icp1_ps=None, balance_icp2_ps=None, ratios=ratios, leak=-1.6e-9)
@@ -148,6 +150,13 @@ def test_setup_starts_stopped_at_the_reset_codes():
     assert setup.icp1 == pytest.approx(codes.icp1_code(16) * item.icp1_up)
     assert setup.icp2 == pytest.approx(codes.ICP2_NOMINAL * item.icp2_up)
     assert setup.leak == pytest.approx(-1.6e-9)
+    # the fit's pushing reaches the oscillator card
+    assert setup.push == 0.021
+    assert " push=0.021 " in loop_model.deck_text(setup, "osc.osdi", "run.vcd")
+    # a fit without pushing runs no deck
+    bare = replace(fit, ratios=tuple(replace(item, push=None) for item in fit.ratios))
+    with pytest.raises(loop_model.ModelError):
+        ring_stop.stop_setup(bare)
     with pytest.raises(StopCaseError):
         ring_stop.stop_setup(fit, ustop=0.15, u_start=0.2)
     with pytest.raises(StopCaseError):
