@@ -29,12 +29,13 @@ RATIOS = fitting.RATIOS
 KV_STEP = 0.01
 
 # VBP STEP RUN
-# The current drawn out of vbp moves vbp by about 1 mV (0.6 to 1.5 mV over the corners), the
-# loop's own amplitude, and the run lasts four bias-pole time constants after the step.
+# A pair of runs draws the current out of vbp and into it, which moves vbp by about 1 mV each
+# way (0.6 to 1.5 mV over the corners), the loop's own amplitude, and each run lasts four
+# bias-pole time constants after the step.
 STEP_CURRENT = 0.35e-6
-# The accuracy check repeats the tt step at 10 mV, at the opposite sign, and at ten times
-# tighter tolerances with half the maximum step.
-CHECK_CURRENTS = (3e-6, -0.35e-6)
+# The accuracy check repeats the pair at 10 mV and at ten times tighter tolerances with half
+# the maximum step.
+CHECK_CURRENTS = (3e-6,)
 CHECK_TOLERANCES = {"reltol": 1e-4, "vntol": 1e-7, "chgtol": 1e-16}
 
 # PUSHING RUNS
@@ -108,10 +109,11 @@ def oscillator_fit(osc, n, table):
 
 
 def kp_step(osc, n, band, vc_lock, f_guess, current=None, tolerances=None, step=None, tag=""):
-    """Kp, gm_b and the bias pole from a current step on vbp at the lock control.
+    """Kp, gm_b and the bias pole from a pair of opposite current steps on vbp at the lock
+    control, whose odd part holds neither the runs' own drift nor the gain's curvature.
 
     A run that starts from a solved-alone operating point (ff) can still be settling at the
-    step, so it takes a longer lead once the corner has needed one, or repeats with it.
+    step, so the pair takes a longer lead once the corner has needed one, or repeats with it.
     tolerances and step are for the accuracy check alone.
     """
     current = STEP_CURRENT if current is None else current
@@ -120,13 +122,14 @@ def kp_step(osc, n, band, vc_lock, f_guess, current=None, tolerances=None, step=
     leads = BASE_TIMES[1:] if ops_failed() else BASE_TIMES
     for attempt, lead in enumerate(leads):
         t_step = vco.SETTLE + lead
-        run = osc.run(f"step{n}{tag}_{attempt}", vc_lock, band, f_guess=f_guess,
-                      stop=t_step + AFTER_TIME, step=step,
-                      extra=step_source(t_step, current) + "\n" + options)
-        edges = vco.ring_edges(run, vco.SETTLE)
+        pair = []
+        for sign, label in ((1, "p"), (-1, "m")):
+            run = osc.run(f"step{n}{tag}_{label}{attempt}", vc_lock, band, f_guess=f_guess,
+                          stop=t_step + AFTER_TIME, step=step,
+                          extra=step_source(t_step, sign * current) + "\n" + options)
+            pair.append((run["time"], run["vbp"], vco.ring_edges(run, vco.SETTLE)))
         try:
-            return fitting.vbp_step(run["time"], run["vbp"], edges, t_step + 0.5 * STEP_EDGE,
-                                    current)
+            return fitting.vbp_step_pair(*pair, t_step + 0.5 * STEP_EDGE, current)
         except fitting.SettlingError:
             if attempt == len(leads) - 1:
                 raise
@@ -492,22 +495,42 @@ def monitor_rows(env, out):
     return True
 
 
+def single_step(osc, n, band, vc_lock, f_guess, current):
+    """Kp as the fit took it before the pair: one run, a step of current out of vbp."""
+    leads = BASE_TIMES[1:] if ops_failed() else BASE_TIMES
+    for attempt, lead in enumerate(leads):
+        t_step = vco.SETTLE + lead
+        run = osc.run(f"step{n}_single{attempt}", vc_lock, band, f_guess=f_guess,
+                      stop=t_step + AFTER_TIME, extra=step_source(t_step, current))
+        try:
+            return fitting.vbp_step(run["time"], run["vbp"], vco.ring_edges(run, vco.SETTLE),
+                                    t_step + 0.5 * STEP_EDGE, current)
+        except fitting.SettlingError:
+            if attempt == len(leads) - 1:
+                raise
+    raise AssertionError("unreachable")
+
+
 def kp_check(corner, folder, ratios=(16,)):
-    """The vbp step at the bench's amplitude against 10 mV, the opposite sign and tighter
-    tolerances with half the step, at the committed fit's lock control of each ratio."""
+    """The bench's pair against a pair at 10 mV, a pair at ten times tighter tolerances and half
+    the step, and the single 10 mV step that the fit took before, at the committed fit's lock
+    control of each ratio."""
     import loop as loop_bench
     env = loop_bench.corner_environment(corner, folder)
     fit = CornerFit.load(ROOT / "model" / "fits" / f"{corner}.json")
     osc = vco.Oscillator()
     cases = [("bench", STEP_CURRENT, None, None)]
-    cases += [(f"i{current * 1e6:+g}ua", current, None, None) for current in CHECK_CURRENTS]
-    cases += [("tight", STEP_CURRENT, CHECK_TOLERANCES, 0.5 * vco.KEEP_STEP)]
+    cases += [(f"i{current * 1e6:g}ua", current, None, None) for current in CHECK_CURRENTS]
+    cases += [("tight", STEP_CURRENT, CHECK_TOLERANCES, 0.5 * vco.KEEP_STEP), ("single", 3e-6)]
     for n in ratios:
         item = fit.ratio(n)
         base = None
-        for tag, current, tolerances, step in cases:
-            found = kp_step(osc, n, item.band, item.vc_lock, item.f_lock, current=current,
-                            tolerances=tolerances, step=step, tag=f"_{tag}")
+        for tag, current, *settings in cases:
+            if tag == "single":
+                found = single_step(osc, n, item.band, item.vc_lock, item.f_lock, current)
+            else:
+                found = kp_step(osc, n, item.band, item.vc_lock, item.f_lock, current=current,
+                                tolerances=settings[0], step=settings[1], tag=f"_{tag}")
             base = base or found
             print(f"check_n{n}_{tag}_dvbp_mv = {found['dvbp'] * 1e3:.4f}")
             print(f"check_n{n}_{tag}_kp_ghz_per_v = {found['kp'] / 1e9:.4f}")
@@ -515,15 +538,16 @@ def kp_check(corner, folder, ratios=(16,)):
             print(f"check_n{n}_{tag}_gm_b_ms = {found['gm_b'] * 1e3:.4f}")
             print(f"check_n{n}_{tag}_bias_pole_mhz = {found['f_bias'] / 1e6:.2f}")
             print(f"check_n{n}_{tag}_fit_rms_pct = {found['fit_rms'] * 100:.3f}")
-    print(f"cpu_s = {spice_run.cpu_seconds():.1f}")
+            print(f"check_n{n}_{tag}_cpu_s = {spice_run.cpu_seconds():.1f}", flush=True)
 
 
 def main():
     if len(sys.argv) > 1:
-        # python3 benches/model.py kp-check CORNER FOLDER, outside sign-off
-        if len(sys.argv) != 4 or sys.argv[1] != "kp-check":
-            raise SimError("usage: model.py [kp-check CORNER FOLDER]")
-        kp_check(sys.argv[2], Path(sys.argv[3]))
+        # python3 benches/model.py kp-check CORNER FOLDER [N ...], outside sign-off
+        if len(sys.argv) < 4 or sys.argv[1] != "kp-check":
+            raise SimError("usage: model.py [kp-check CORNER FOLDER [N ...]]")
+        kp_check(sys.argv[2], Path(sys.argv[3]),
+                 tuple(int(word) for word in sys.argv[4:]) or (16,))
         return
     env = spice_run.environment()
     failures = []

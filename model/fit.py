@@ -273,6 +273,9 @@ def quiet_window(errors, raised, resolution=None):
 
 # PROPORTIONAL GAIN FROM A CURRENT STEP ON VBP
 DRIFT_LIMIT = 0.02
+# A pair of opposite steps takes the run's own drift out of the odd part, so the drift only
+# bounds how far the operating point moves during the run.
+PAIR_DRIFT_LIMIT = 0.1
 
 
 class SettlingError(FitError):
@@ -351,6 +354,66 @@ def vbp_step(time, vbp, edges, t_step, current, base=2e-9):
     return {"kp": -rise / amplitude, "gm_b": -current / amplitude, "f_bias": 1 / (2 * math.pi * tau),
             "f_base": f_base, "vbp_base": v_base, "dvbp": float(amplitude),
             "fit_rms": float(residual / abs(amplitude))}
+
+
+def vbp_step_pair(plus, minus, t_step, current, base=2e-9):
+    """Kp, gm_b and the bias pole from two runs that draw +current and -current out of vbp at
+    t_step, each (time, vbp, edges).
+
+    The odd part of the two, half their difference, is the response to the step alone: vbp's
+    and the ring's own settling from the operating point and the curvature of f in vbp fall in
+    the even part. Each run's period means and frequencies are taken on its own edges and the
+    minus run's are interpolated onto the plus run's period centres. The odd part after the
+    step is fitted as vbp_step fits a single run; the even part's drift over the base before the
+    step must stay within PAIR_DRIFT_LIMIT of the odd amplitude.
+    """
+    current = _finite(current, "current")
+    if current == 0:
+        raise FitError("step current must not be zero")
+    t_step = _finite(t_step, "step time")
+    base = _finite(base, "base", positive=True)
+    runs = []
+    for name, (time, vbp, edges) in (("plus", plus), ("minus", minus)):
+        edges = np.asarray(edges, dtype=float)
+        means = period_means(time, vbp, edges)
+        runs.append((0.5 * (edges[1:] + edges[:-1]), means, 1 / np.diff(edges), edges))
+    (mid, v_p, f_p, edges), (mid_m, v_m, f_m, _) = runs
+    inside = (mid >= mid_m[0]) & (mid <= mid_m[-1])
+    mid, v_p, f_p = mid[inside], v_p[inside], f_p[inside]
+    v_m, f_m = np.interp(mid, mid_m, v_m), np.interp(mid, mid_m, f_m)
+    odd_v, odd_f = 0.5 * (v_p - v_m), 0.5 * (f_p - f_m)
+    even_v = 0.5 * (v_p + v_m)
+    half = 0.5 / f_p
+    before = (mid + half <= t_step) & (mid - half >= t_step - base)
+    after = mid - half >= t_step
+    if np.count_nonzero(before) < 3 or np.count_nonzero(after) < 8:
+        raise FitError("step pair needs 3 common periods before the step and 8 after")
+    t = mid[after] - t_step
+    dv = odd_v[after] - float(np.mean(odd_v[before]))
+    df = odd_f[after] - float(np.mean(odd_f[before]))
+    try:
+        (amplitude, tau), _ = curve_fit(_rise, t, dv, p0=(dv[-1], 0.3 * (t[-1] - t[0])),
+                                        maxfev=2000)
+    except RuntimeError as err:
+        raise FitError(f"vbp step pair does not fit a single pole ({err})") from None
+    if not (math.isfinite(amplitude) and math.isfinite(tau)) or tau <= 0:
+        raise FitError("vbp step pair fit gives no decaying pole")
+    if tau > t[-1]:
+        raise FitError(f"vbp pole of {tau:.3e} s is longer than the {t[-1]:.3e} s observed")
+    if amplitude * current >= 0:
+        raise FitError("vbp moves the wrong way for the step current")
+    early, late = np.array_split(even_v[before], 2)
+    drift = abs(float(np.mean(late) - np.mean(early)))
+    if drift > PAIR_DRIFT_LIMIT * abs(amplitude):
+        raise SettlingError(f"vbp drifts {drift * 1e3:.4f} mV before the step, over "
+                            f"{PAIR_DRIFT_LIMIT:.0%} of the {abs(amplitude) * 1e3:.4f} mV step")
+    basis = 1 - np.exp(-t / tau)
+    rise = float(np.dot(basis, df) / np.dot(basis, basis))
+    residual = np.sqrt(np.mean((dv - _rise(t, amplitude, tau)) ** 2))
+    return {"kp": -rise / amplitude, "gm_b": -current / amplitude, "f_bias": 1 / (2 * math.pi * tau),
+            "f_base": float(np.mean(f_p[before])), "vbp_base": float(np.mean(even_v[before])),
+            "dvbp": float(amplitude), "fit_rms": float(residual / abs(amplitude)),
+            "drift": drift}
 
 
 # PUMP CURRENTS

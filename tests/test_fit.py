@@ -129,6 +129,64 @@ def test_vbp_step_holds_at_one_millivolt(kp, current):
     assert result["f_bias"] == pytest.approx(82.5e6, rel=0.05)
 
 
+def pair_run(kp, current, curvature=30e9, drift=60e-6, gm_b=0.547e-3, f_bias=208e6, f0=4.0e9,
+             t_step=3e-9, stop=11e-9, dt=0.5e-12):
+    """One run of a step pair: vbp settles from the operating point by drift (falling with a
+    4 ns time constant) and steps by -current/gm_b; the ring follows vdd - vbp with a curved
+    gain, and 2 mV of ring ripple rides on vbp."""
+    tau = 1 / (2 * math.pi * f_bias)
+    time = np.arange(0, stop, dt)
+    settle = -current / gm_b * (1 - np.exp(-np.clip(time - t_step, 0, None) / tau))
+    shift = settle + drift * np.exp(-time / 4e-9)
+    vbp = 0.35 + shift + 2e-3 * np.sin(2 * math.pi * 2 * f0 * time)
+    freq = f0 - kp * shift + curvature * shift ** 2
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * dt)])
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, time)
+    return time, vbp, edges
+
+
+@pytest.mark.parametrize("kp", [4.5e9, 2.25e9])
+def test_vbp_step_pair_takes_out_drift_and_curvature(kp):
+    # 0.35 uA on 0.547 mS is 0.64 mV, as at ff; the drift before the step is 4 % of it
+    plus, minus = pair_run(kp, 0.35e-6), pair_run(kp, -0.35e-6)
+    result = fit.vbp_step_pair(plus, minus, 3e-9, 0.35e-6)
+    assert result["kp"] == pytest.approx(kp, rel=0.005)
+    assert result["gm_b"] == pytest.approx(0.547e-3, rel=0.01)
+    assert result["f_bias"] == pytest.approx(208e6, rel=0.03)
+    assert result["dvbp"] == pytest.approx(-0.35e-6 / 0.547e-3, rel=0.01)
+    # a single run of the pair reads the drift into the step, 4 % low
+    single = fit.vbp_step(*plus, 3e-9, 0.35e-6)
+    assert abs(single["gm_b"] / 0.547e-3 - 1) > 0.03
+
+
+def test_vbp_step_pair_sign_and_settling():
+    plus, minus = pair_run(4.5e9, 0.35e-6), pair_run(4.5e9, -0.35e-6)
+    # the runs swapped, or the current's sign swapped, move vbp the wrong way
+    with pytest.raises(FitError):
+        fit.vbp_step_pair(minus, plus, 3e-9, 0.35e-6)
+    with pytest.raises(FitError):
+        fit.vbp_step_pair(plus, minus, 3e-9, -0.35e-6)
+    with pytest.raises(FitError):
+        fit.vbp_step_pair(plus, minus, 3e-9, 0.0)
+    # a drift of 0.3 mV, half the step, is still settling at the step
+    far = pair_run(4.5e9, 0.35e-6, drift=1.5e-3), pair_run(4.5e9, -0.35e-6, drift=1.5e-3)
+    with pytest.raises(fit.SettlingError):
+        fit.vbp_step_pair(*far, 3e-9, 0.35e-6)
+
+
+def test_vbp_step_pair_refuses_short_or_garbled_runs():
+    plus, minus = pair_run(4.5e9, 0.35e-6), pair_run(4.5e9, -0.35e-6)
+    time, vbp, edges = plus
+    with pytest.raises(FitError):
+        fit.vbp_step_pair((time, vbp, edges[edges < 4e-9]), minus, 3e-9, 0.35e-6)
+    with pytest.raises(FitError):
+        fit.vbp_step_pair((time, vbp[:-3], edges), minus, 3e-9, 0.35e-6)
+    with pytest.raises(FitError):
+        fit.vbp_step_pair(plus, (time, vbp, edges[::-1]), 3e-9, 0.35e-6)
+    with pytest.raises(FitError):
+        fit.vbp_step_pair(plus, minus, 10.5e-9, 0.35e-6)
+
+
 def test_vbp_step_sign_of_current_matters():
     time, vbp, edges, t_step, current = synthetic_step()
     with pytest.raises(FitError):
