@@ -514,9 +514,11 @@ def run_window(env, library, bias, chooser, guess, cells=None, name="window"):
     raise AssertionError("unreachable")
 
 
-def staged_window(env, library, bias, chooser, guess, cells, name, tmax):
+def staged_window(env, library, bias, chooser, guess, cells, name, tmax, read_after=READ_AFTER,
+                  pause_after=PAUSE_AFTER):
     """Odd cycles test lag, even cycles from 2 test lead, and a side that has finished runs its
-    cycles at zero error. Cycle 0 is at zero error and must raise nothing."""
+    cycles at zero error. Cycle 0 is at zero error and must raise nothing. read_after and
+    pause_after are times after each reference edge; other corners than tt take later ones."""
     first = chooser["lag"].next_error()
     if first is None:
         raise measure.MeasureError(f"{name}: the lag side has nothing to test")
@@ -529,7 +531,7 @@ def staged_window(env, library, bias, chooser, guess, cells, name, tmax):
 
     def plan(data):
         cycle = state["cycle"]
-        read = WINDOW_FIRST + cycle * WINDOW_PERIOD + READ_AFTER
+        read = WINDOW_FIRST + cycle * WINDOW_PERIOD + read_after
         t = data["time"]
         raised = bool(flag_states(t, data["early"], [read], env.vdd)[0]
                       | flag_states(t, data["late"], [read], env.vdd)[0])
@@ -550,14 +552,14 @@ def staged_window(env, library, bias, chooser, guess, cells, name, tmax):
         source = "vfbodd" if ahead % 2 else "vfbeven"
         values = fb_pulse(env.vdd, ahead, side, error or 0)
         state["cycle"] = cycle + 1
-        stop = WINDOW_FIRST + (cycle + 1) * WINDOW_PERIOD + PAUSE_AFTER
+        stop = WINDOW_FIRST + (cycle + 1) * WINDOW_PERIOD + pause_after
         if stop > bound:
             raise measure.MeasureError(f"{name}: no answer within {SEARCH_TESTS} tests a side")
         command = f"alter @{source}[pulse] = [ {values[values.index('(') + 1:-1]} ]"
         return [command], stop, False
 
     spice_run.staged(env.workdir, name, circuit, tran, WINDOW_PROBES,
-                     WINDOW_FIRST + PAUSE_AFTER, plan)
+                     WINDOW_FIRST + pause_after, plan)
     return {side: chooser[side].threshold() for side in SIDES}
 
 

@@ -242,26 +242,64 @@ def start_figures(env, library, bias, pumps, n, say):
 # lock_det's quiet window at the corner, on transistors: the mismatch bench's window run of the
 # nominal part (refbuf, pfd, lock_det and the pumps' input devices), one phase error a 0.8 ns
 # cycle, searched to 1 ps on each side from its tt answer, at the top ratio's lock bias.
+# The flags change half a period after their sample plus lock_det's delay line: about 610 ps
+# after the reference edge at tt, where the mismatch bench reads them at 660 ps, but 690 ps at
+# ss. So the flags are read at 760 ps at every corner, and every flag change of the run must
+# fall at least WINDOW_FLAG_MARGIN before the read.
 WINDOW_RESOLUTION = 1.5e-12
+WINDOW_OP_OPTIONS = ".options rshunt=1e9\n"
+WINDOW_READ = 0.76e-9
+WINDOW_PAUSE = 0.765e-9
+WINDOW_FLAG_MARGIN = 20e-12
+
+
+def flag_lag(time, flags, vdd, first=mismatch.WINDOW_FIRST, period=mismatch.WINDOW_PERIOD):
+    """Latest time after its reference edge at which any flag crosses half the supply (s)."""
+    latest = None
+    for flag in flags:
+        changes = np.concatenate([measure.crossings(time, flag, 0.5 * vdd, edge)
+                                  for edge in ("rise", "fall")])
+        if changes.size:
+            after = np.max((changes - first) % period)
+            latest = after if latest is None else max(latest, after)
+    if latest is None:
+        raise measure.MeasureError("no flag changed in the window run")
+    return float(latest)
 
 
 def lock_window(env, library, bias, say):
     """(lag, lead) in s at which lock_det starts to flag, from the searched record."""
     before = spice_run.cpu_seconds()
     loads = mismatch.window_library(env, library)
-    guess = mismatch.released_guess(env, "window", mismatch.window_circuit(env, loads, bias),
-                                    ("up", "dn", "early", "late"))
+    circuit = mismatch.window_circuit(env, loads, bias)
+    probes = ("up", "dn", "early", "late")
+    try:
+        guess = mismatch.released_guess(env, "window", circuit, probes)
+    except SimError:
+        # At ff the released operating point fails in every stepping mode, so it is solved with
+        # a 1 GOhm shunt on every node, as the lock_det bench does, and only guides the run's own.
+        spice_run.RETRIES.append("window:op")
+        guess = mismatch.released_guess(env, "window_shunt",
+                                        lambda reset: circuit(reset) + WINDOW_OP_OPTIONS, probes)
     # As the mismatch bench's run_window, keeping the searches for their record: a run that
     # stops on a timestep too small is repeated once from the start at half the step.
     for attempt, tmax in enumerate((mismatch.WINDOW_TMAX, 0.5 * mismatch.WINDOW_TMAX)):
         choosers = {side: mismatch.Search(mismatch.NOMINAL_GUESS) for side in mismatch.SIDES}
         try:
-            mismatch.staged_window(env, loads, bias, choosers, guess, None, "window", tmax)
+            mismatch.staged_window(env, loads, bias, choosers, guess, None, "window", tmax,
+                                   read_after=WINDOW_READ, pause_after=WINDOW_PAUSE)
             break
         except spice_run.StepError:
             if attempt:
                 raise
             spice_run.RETRIES.append("window:step")
+    data = measure.read_wrdata(env.workdir / "window.dat", mismatch.WINDOW_PROBES)
+    latest = flag_lag(data["time"], [data[name] for name in mismatch.WINDOW_PROBES], env.vdd)
+    say("window_flag_ps", latest * 1e12)
+    if latest > WINDOW_READ - WINDOW_FLAG_MARGIN:
+        raise measure.MeasureError(f"lock_det's flags change {latest * 1e12:.0f} ps after the "
+                                   f"reference edge, within {WINDOW_FLAG_MARGIN * 1e12:.0f} ps "
+                                   f"of the read at {WINDOW_READ * 1e12:.0f} ps")
     errors, raised = [0.0], [False]
     for side, sign in (("lag", 1), ("lead", -1)):
         for error, flag in choosers[side].results.items():
