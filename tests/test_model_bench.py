@@ -183,3 +183,68 @@ def test_pump_figures_keep_gmin_stepping_once_an_op_failed(monkeypatch):
     monkeypatch.setattr(bench.spice_run, "RETRIES", ["b0_0:op"])
     bench.pump_figures(None, {16: (0.27, 0.37, 0.369)}, library="cells")
     assert asked == [True, False]
+
+
+# LOCK DETECTOR WINDOW
+
+def flag_wave(changes, vdd=0.7, stop=8.3e-9, dt=1e-12):
+    """A flag that toggles at each given time, with a 10 ps ramp."""
+    time = np.arange(0.0, stop, dt)
+    level = np.zeros_like(time)
+    for change in changes:
+        level = np.where(time >= change, 1 - level, level)
+    ramp = np.convolve(level, np.ones(10) / 10, mode="same")
+    return time, ramp * vdd
+
+
+def test_flag_lag_is_the_latest_change_after_its_edge():
+    first, period = 0.3e-9, 0.8e-9
+    # early changes 610 ps after edges 1 and 3, late 690 ps after edge 2, and 600 after edge 5
+    time, early = flag_wave([first + period + 610e-12, first + 3 * period + 610e-12])
+    _, late = flag_wave([first + 2 * period + 690e-12, first + 5 * period + 600e-12])
+    for flags in ([early, late], [late, early]):
+        assert bench.flag_lag(time, flags, 0.7) == pytest.approx(690e-12, abs=2e-12)
+    assert bench.flag_lag(time, [early], 0.7) == pytest.approx(610e-12, abs=2e-12)
+    # a flag that never changes gives nothing to check
+    with pytest.raises(measure.MeasureError):
+        bench.flag_lag(time, [np.zeros_like(time)], 0.7)
+    with pytest.raises(measure.MeasureError):
+        bench.flag_lag(time, [early[:-3]], 0.7)
+
+
+def test_window_read_follows_the_slowest_flags():
+    # the ss flags change at 697 ps; the read comes after them with the margin
+    assert bench.WINDOW_READ - bench.WINDOW_FLAG_MARGIN > 697e-12
+    assert bench.WINDOW_READ < bench.WINDOW_PAUSE < bench.mismatch.REPEAT_AFTER
+
+
+def test_lock_window_takes_both_sides_of_the_searched_record(monkeypatch, tmp_path):
+    from spice_run import Env
+    env = Env(header=tmp_path / "h.sp", netlist=tmp_path / "n.sp", workdir=tmp_path, vdd=0.7,
+              corner="tt", process="tt", rscale=1.0, cscale=1.0, cwire=0.15e-15)
+    thresholds = {"lag": 77, "lead": 75}
+    monkeypatch.setattr(bench.mismatch, "window_library", lambda env, library: library)
+    monkeypatch.setattr(bench.mismatch, "released_guess", lambda *args: {})
+
+    def staged(env, loads, bias, choosers, guess, cells, name, tmax, read_after, pause_after):
+        assert read_after == bench.WINDOW_READ and pause_after == bench.WINDOW_PAUSE
+        for side, chooser in choosers.items():
+            while (error := chooser.next_error()) is not None:
+                chooser.record(error, error >= thresholds[side])
+        # flags that change 616 ps after each edge, as at tt
+        time, early = flag_wave([0.3e-9 + 0.8e-9 * k + 616e-12 for k in (1, 3, 4)])
+        np.savetxt(tmp_path / "window.dat", np.column_stack([time, early, time, early]))
+
+    monkeypatch.setattr(bench.mismatch, "staged_window", staged)
+    said = {}
+    lag, lead = bench.lock_window(env, "cells", (0.29, 0.37, 0.37), said.__setitem__)
+    assert (lag, lead) == (pytest.approx(77e-12), pytest.approx(75e-12))
+    assert said["window_lag_ps"] == pytest.approx(77) and said["window_lead_ps"] == pytest.approx(75)
+    # the sides swapped swap the thresholds
+    thresholds.update(lag=75, lead=77)
+    assert bench.lock_window(env, "cells", (0.29, 0.37, 0.37), said.__setitem__) == \
+        (pytest.approx(75e-12), pytest.approx(77e-12))
+    # flags that change past the read fail the run
+    monkeypatch.setattr(bench, "WINDOW_READ", 0.62e-9)
+    with pytest.raises(measure.MeasureError):
+        bench.lock_window(env, "cells", (0.29, 0.37, 0.37), said.__setitem__)

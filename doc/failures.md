@@ -243,3 +243,6 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **The start and standby run made the pump deck twice as long.** Both runs in one deck cost about 480 CPU s a corner, and the start rows need it at every corner. The start and standby run is now a deck of its own (`benches/cp_start.sp`), and the pump deck runs only at the crossings.
 - **The model bench's pump noise deck had no operating point at ff.** In the clean-clone CI run of commit 31f2bb4 the pump noise deck (`benches/noise_sources.py`) at ff and −40 °C failed at a code step, with singular matrices at the pumps' stack nodes, so the model bench stopped in its noise budget and every model row at ff went unmeasured (SIGNOFF FAIL). The deck now carries 1 GΩ on every node, which moves the output noise by under 0.2% (the same deck by hand at ff, at the codes that had run), and the run of commit 3710eac passes there.
 - **The sign-off run is over its 200 CPU minutes.** With the ripple bench, the crossing configuration, the cp_start deck and the mismatch bench's 30 seeds inside it, the clean-clone CI run of commit 3710eac took 224.7 CPU minutes (`cpu_budget` in `signoff/pending`). The loop bench (57.0) and the model bench (47.3, with the pump start run's 200 s a corner) are over their planned 54 and 36, and the pump deck at the crossings, at a 1 ps step over 45 ns, costs about 8 CPU minutes a crossing.
+- **A 1 mV step on vbp read the run's own drift as gain.** With the step current cut from 3 to 0.35 µA so that vbp moves by the loop's own 1 mV, the single-run fit took vbp's slow settle from the operating point into the step: at ff and N = 16 the same run at ten times tighter tolerances was refused for a drift of 15 µV before a 0.55 mV step, and the runs that passed gave a step 13% apart (`python3 benches/model.py kp-check ff`, first version). The fit now takes Kp, gm_b and the bias pole from a pair of runs with opposite steps, whose odd part holds neither the drift nor the gain's curvature; the pair at 1 mV, at 5.5 mV and at the tighter tolerances agree within 0.15% at ff.
+- **lock_det's window run had no operating point at ff.** The model bench's window run, the mismatch bench's nominal search, had only run at tt; at ff the released operating point failed with a timestep too small at refin (window trial at ff with the bench code of commit cfa93a3). Where it fails, the released state is now solved with 1 GΩ on every node, as the lock_det bench does, and only guides the run's own operating point; the trial with the code of commit ff25f02 found 50 and 49 ps at ff.
+- **lock_det's window at ss was read from the cycle before.** The mismatch bench reads the flags 660 ps after each reference edge, where at tt they have changed about 616 ps after it; at ss they change at 697 ps, so the model bench's ss run of commit cfa93a3 read each test's flags from the cycle before and reported 141 and 109 ps. The bench now reads them at 760 ps and fails when any flag change of the run comes within 20 ps of the read; the trial at ss with the code of commit ff25f02 found 116 and 114 ps.
