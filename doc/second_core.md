@@ -287,6 +287,45 @@ The loop bench's ten-cycle run now raises pump_en at 3 ns, soon after wake and a
 
 Before, the ten-cycle run compared its step while the pumps still carried 10 to 15% less current than the model (design review Y5), and its agreement was 7.32% at tt; with the pumps settled it is 2.69% on the pumps before the boost and 3.38% with it. On the earlier pumps the run held its step four pauses (16 ns) for the bias, to 91.7 ns, and cost 1228 CPU s against 1351 in the CI run; with the boost it waited for none. The model bench's start run at ff on the pumps before the boost stopped on a check of its own: with trap, the held outputs' currents rang from point to point by 2.5% and the run's tail never read flat, so the run now uses gear and 1 Ω holds. With the boost the current overshoots by up to 2 to 4% near 15 ns, which the first-order rise leaves out (fit residual 1.1 and 1.5% rms at tt). Its time constant of about 3 ns is short against a reference period, and the deck's pumps follow the rise through each pulse while the equations take it at the pulse's edge, so the deck's wake check reads 4.07% at N = 10 against its 5%.
 
+### Pushing, lock window and Kp in the fit
+
+The model bench fits three more figures at its corner (design review W12), and the fit in `model/fits` carries them (keys in the note "Corner fits" beside them). Every deck writer of the loop model takes the pushing from the fit: the model deck (`model/loop_model.py`, and through it the model bench's deck checks and `model/ring_stop.py`), the loop bench's settling run and the ripple sweep's behavioural runs, which no longer measure their own. A fit without pushing runs no deck. None of these decks holds lock_det, so the window is for the decks that do, the cold-start deck first.
+
+- Pushing. At each ratio's lock control and band, with vdd − vctrl held, the ring runs at 0.98 and 1.02 times the supply, as the vco bench takes its DC pushing (`benches/model.py`, `supply_pushing`). The fit keeps the centred figure, the change of frequency over the mean of the two over the change of supply (`model/fit.py`, `pushing`), in %/%, the unit of the oscillator's `push` parameter. The decks above hold their supply steady, so the pushing changes none of their figures; it acts where a deck moves vdd.
+- Window. lock_det's quiet window is the mismatch bench's window run of the nominal part (refbuf, pfd, lock_det and the pumps' input devices, one phase error a 0.8 ns cycle) at the top ratio's lock bias, searched to 1 ps on each side (`lock_window`, `quiet_window`). The flags change half a cycle after their sample plus lock_det's delay line, 616 ps after the reference edge at tt but 697 ps at ss, after the mismatch bench's read at 660 ps, so the model bench reads them at 760 ps and fails when any flag change comes within 20 ps of the read. At ff the released operating point is solved with 1 GΩ on every node, as the lock_det bench does. Between a read at 660 and at 760 ps the tt window moved by 1 ps on the lead side, which is the run's resolution.
+- Kp. Two runs draw 0.35 µA out of vbp and into it, which moves vbp by about 1 mV each way, the loop's own amplitude, and the odd part of the pair, half their difference, is fitted for Kp, gm_b and the bias pole (`vbp_step_pair`). A single 1 mV run read vbp's slow settle from the operating point into the step (see the failure notes); the pair holds neither that drift nor the curvature of the ring's gain in vbp. At ff and N = 16 the pair at 1 mV, at 5.5 mV and at ten times tighter tolerances with half the step gave 4.514, 4.510 and 4.520 GHz/V, and the single 10 mV step that the fit took before gave 4.609 (N = 10: 2.596, 2.593, 2.596 and 2.724; `python3 benches/model.py kp-check ff DIR 16 10` at the lock points of the ff fit of commit 2d0f992, transistors). At tt and N = 16 they gave 3.581, 3.576 (9.2 mV), 3.583 and 3.766 (`kp-check tt DIR 16` at the new tt fit's lock point, commit 2f120c1). The fit moved because the single step read the run's drift, not because of the amplitude: at either amplitude the pair gives the same Kp within 0.15%.
+
+Model bench (`signoff sim signoff/westrim.toml model --corner C`, tt on commit f368340, whose bench is that of commit ff25f02, ss and ff on commit ff25f02; fitted model from transistor runs):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pushing at N = 10, 12, 14, 16 (%/%) | −0.0200, −0.0218, −0.0194, −0.0102 | −0.0493, −0.0322, +0.0124, +0.0057 | −0.0007, −0.0007, −0.0019, −0.0024 |
+| lock_det window, fb lagging and leading (ps) | 77, 75 | 116, 114 | 50, 49 |
+| flags' latest change after the reference edge (ps) | 616 | 697 | 557 |
+| vbp step of the pair at N = 10 and 16 (mV) | 0.99, 1.07 | 1.33, 1.19 | 0.80, 0.65 |
+| Kp at N = 10, 12, 14, 16 (GHz/V) | 2.339, 2.805, 3.247, 3.581 | 1.934, 2.269, 2.522, 2.722 | 2.595, 3.330, 3.929, 4.489 |
+| Kp before, single 10 mV step (GHz/V) | 2.444, 2.915, 3.380, 3.766 | N = 16: 2.78 | N = 16 and 10 at the old lock points: 4.609, 2.724 |
+| change of Kp (%) | −4.3, −3.8, −3.9, −4.9 | N = 16: −2.1 | N = 16 and 10: −2.1, −4.7 |
+| CPU of the step pairs, pushing runs and window run (s) | 174, 61, 11 | 173, 57, 18 | 247, 60, 76 |
+| bench CPU (s) | 1421 | 1249 | 2417 |
+
+Kp before is from the same bench on commit 0d6f3a9 at tt (run on this machine, 1397 CPU s), from the ss run of commit 3077049 in the section "Band plates", and from the ff check above. The step pairs cost about 95 s a corner more than the single steps, and the pushing and window runs 70 to 140 s, so the bench takes about 3 to 4 CPU minutes more a corner. Every model row holds where it held (the CI run of commit 3710eac, on the same model code as commit 0d6f3a9):
+
+| Row | tt before, after | ss before, after | ff before, after |
+|---|---|---|---|
+| bandwidth, least and most (MHz, 5 to 20) | 9.24, 13.82; 8.99, 13.44 | 6.73, 10.64; 6.70, 10.55 | 11.88, 15.63; 11.81, 15.71 |
+| phase margin, least (deg, at least 50) | 59.59; 58.58 | 62.22; 61.84 | 52.24; 51.67 |
+| jitter after the trim (ps rms) | 2.28; 2.29 | 2.55; 2.56 | 1.59; 1.58 |
+| control-path share (ps rms) | 1.32; 1.32 | 1.43; 1.43 | 1.06; 1.05 |
+| trim_optimum (%) | 2.21; 0.72 | 1.44; 0.00 | 0.00; 0.00 |
+| relock, worst (ns) | 392; 388 | 452; 448 | 332; 332 |
+| monitor at 3 and 8 ps (%) | 4.38, 4.72; 4.38, 4.72 | 8.08, 5.68; 8.08, 5.68 | 5.33, 4.25; 5.33, 4.25 |
+| pump balance (ps, at most 1, pending) | 1.61; 1.61 | 1.37; 1.37 | 0.51; 0.51 |
+
+The model deck's wake check, bounded at 5% of the wake error, reads 4.00, 2.79 and 4.78% at N = 10 (tt, ss, ff; 4.12% at tt before). The least phase margin at ff falls by 0.57 degrees with the lower Kp, to 51.67, under the code selector's guard of 52 degrees but over the row's 50. `model/select_codes.py` on the three new fits no longer gives the codes in `model/codes.py` (icp1 22, 20, 19, 14 and ICP2 47 to 63, nominal 54) but icp1 14, 13, 13, 13 and ICP2 37 to 63, nominal 48. The ss fit alone makes that change: with the new tt or ff fit beside the earlier ones the selector keeps the codes, and with every new Kp raised by 4% it still gives 36 to 63. The committed ss fit predated the band-plate ties, which raised Kp at ss (section "Band plates"), so the codes were chosen on a weaker ss loop than the ring now has. We left `model/codes.py`, the logic's reset values and every bench at the present codes, and the rows above are at those codes.
+
+The stopped-ring case of the next section on the new fits (`make ring-stop` on commit c27c34d, fitted model) restarts at 142.2, 163.1 and 72.7 ns and relocks within 10 ps at 656.1, 776.1 and 356.1 ns (tt, ss, ff), against 138.2, 158.9 and 72.3 ns and 676.1, 936.1 and 356.1 ns on the earlier fits, for 24.5, 30.7 and 30.1 CPU s.
+
 ### Stopped ring
 
 We checked in the model that a ring stopped below the span restarts and relocks without the control logic (design review W3). The behavioural oscillator takes an instance parameter `ustop`: below that value of vdd − vctrl its frequency falls to zero over about 2 mV and its phase stands still; at 0, the default, the law is unchanged. `make ring-stop` (`model/ring_stop.py`) starts the closed loop at N = 16 and the reset pump codes with vdd − vctrl = 0.15 V and the stop at the span's slow end, 0.25 V, from the fits in `model/fits`, over 400 reference cycles at a 1 ps step with each fit's leak. With no fb edge, the PFD holds up high after the first reference edge, so vctrl falls at icp1/C1 (0.73, 0.63 and 1.40 mV/ns at tt, ss and ff), and the ring then pulls in and locks in its own band. The band bits are tied and no logic runs in this deck, so no band search can take place, and the fast-end clamp is not in it either; vdd − vctrl never rose more than 4 mV past its lock value. The stop at 0.25 V is an assumption: on transistors the ring runs at both ends of every band's span, so its real stop lies lower and has not been measured (`ring_stop_transistors` in `signoff/pending`).
