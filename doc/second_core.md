@@ -309,7 +309,7 @@ Model bench (`signoff sim signoff/westrim.toml model --corner C`, tt on commit f
 | CPU of the step pairs, pushing runs and window run (s) | 174, 61, 11 | 173, 57, 18 | 247, 60, 76 |
 | bench CPU (s) | 1421 | 1249 | 2417 |
 
-Kp before is from the same bench on commit 0d6f3a9 at tt (run on this machine, 1397 CPU s), from the ss run of commit 3077049 in the section "Band plates", and from the ff check above. The step pairs cost about 95 s a corner more than the single steps, and the pushing and window runs 70 to 140 s, so the bench takes about 3 to 4 CPU minutes more a corner. Every model row holds where it held (the CI run of commit 3710eac, on the same model code as commit 0d6f3a9):
+Kp before is from the same bench on commit 0d6f3a9 at tt (run on this machine, 1397 CPU s), from the ss run of commit 3077049 in the section "Band plates", and from the ff check above. At tt the step pairs cost 95 s more than the single steps (ngspice's own analysis time, 173 against 79 s), and the pushing and window runs take 70 to 140 s a corner, so the bench takes about 3 to 4 CPU minutes more a corner. The loop bench's fit at N = 16 now takes the pair and the pushing too, about 40 s more. Every model row holds where it held (the CI run of commit 3710eac, on the same model code as commit 0d6f3a9):
 
 | Row | tt before, after | ss before, after | ff before, after |
 |---|---|---|---|
