@@ -324,6 +324,8 @@ Kp before is from the same bench on commit 0d6f3a9 at tt (run on this machine, 1
 
 The model deck's wake check, bounded at 5% of the wake error, reads 4.00, 2.79 and 4.78% at N = 10 (tt, ss, ff; 4.12% at tt before). The least phase margin at ff falls by 0.57 degrees with the lower Kp, to 51.67, under the code selector's guard of 52 degrees but over the row's 50. `model/select_codes.py` on the three new fits no longer gives the codes in `model/codes.py` (icp1 22, 20, 19, 14 and ICP2 47 to 63, nominal 54) but icp1 14, 13, 13, 13 and ICP2 37 to 63, nominal 48. The ss fit alone makes that change: with the new tt or ff fit beside the earlier ones the selector keeps the codes, and with every new Kp raised by 4% it still gives 36 to 63. The committed ss fit predated the band-plate ties, which raised Kp at ss (section "Band plates"), so the codes were chosen on a weaker ss loop than the ring now has. We left `model/codes.py`, the logic's reset values and every bench at the present codes, and the rows above are at those codes.
 
+The loop bench, whose settling run and model step take the new fit at N = 16 (`signoff sim signoff/westrim.toml loop --corner C` on commit f7106b2; settling run and ten-cycle run as in the table above), gives a final error of 3.192 and 1.689 ps at tt and ss against 3.355 and 1.685 in the CI run of commit 3710eac, no count or sign errors, and agreement of 2.47 and 2.42% against 1.41 and 2.13%, for 1716 and 1157 CPU s. The loop bench was not run at ff.
+
 The stopped-ring case of the next section on the new fits (`make ring-stop` on commit c27c34d, fitted model) restarts at 142.2, 163.1 and 72.7 ns and relocks within 10 ps at 656.1, 776.1 and 356.1 ns (tt, ss, ff), against 138.2, 158.9 and 72.3 ns and 676.1, 936.1 and 356.1 ns on the earlier fits, for 24.5, 30.7 and 30.1 CPU s.
 
 ### Stopped ring
