@@ -1,11 +1,12 @@
 import argparse
+import json
 import math
 import re
 import resource
 import subprocess
 import sys
 import textwrap
-from dataclasses import dataclass, replace
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -31,30 +32,51 @@ class ColdStartError(RuntimeError):
     """A cold start that did not run or cannot be read; never plot it as a result."""
 
 
+# PFD RESET
+# From fb's digital edge to up falling, with fb lagging, in the deck's PFD models: 10 ps of
+# clock delay, 1 ps rise, 29 ps of reset gate, 1 ps of OR and 2 ps of reset (a short ngspice
+# run of those models alone). lock_det's flag delays are the fitted window plus this time.
+PFD_RESET = 43e-12
+# Flag delay of the rehearsal runs, made before the fit held lock_det's window.
+REHEARSAL_FLAG_DELAY = 50e-12
+
+
 @dataclass(frozen=True)
 class ColdSetup:
     corner: str = "tt"
     n: int = 16                 # SEL keeps its reset value
     cycles: int = 185_000       # bound of the run, through the first calibration
-    tmax: float = 40e-12        # six steps an output period, see the front end
+    # No edge waits for a time point: each fb edge bounds the step to land 0.25 ps after it,
+    # the reference and the monitor ramp are breakpoints, and each delayed monitor edge is read
+    # back to its crossing by the sampler. The step only follows vbp's bias pole in between.
+    tmax: float = 200e-12
     seed: int = 7
     jitter_ps: float = 3.0      # output edge against the reference, rms
     reset_cycles: int = 5
     write_cycle: int = 10       # MON_N = 1, so the monitor counts N = 1024
 
     # FRONT END
-    # Linear lines from the front end's tt run (transistors): zero delays and average steps.
-    coarse_zero_ps: float = 202.7
-    coarse_step_ps: float = 8.66
-    fine_zero_ps: float = 27.0
-    fine_step_ps: float = 0.525
+    # Linear lines through code 0 and code 127 of the monitor_fe bench at tt on commit 0d6f3a9
+    # (transistors, 256.8 CPU s): zero delays and average steps. The comparator offsets are
+    # stand-ins of about a third of that run's 3.64 ps at 3 sigma, one of each sign.
+    coarse_zero_ps: float = 242.3
+    coarse_step_ps: float = 10.51
+    fine_zero_ps: float = 33.4
+    fine_step_ps: float = 0.584
     offset_top_ps: float = 1.0
     offset_bot_ps: float = -1.5
 
     # HOLD AND LOCK DETECTOR
     preset_u: float = 0.375     # vdd - vctrl at the preset tap
     preset_tau: float = 30e-9
-    flag_delay: float = 50e-12
+    # Pushing and lock_det's window from the corner's fit; False runs a rehearsal with no
+    # pushing and the old flag delay, and says so in every figure.
+    fitted: bool = True
+
+    # SUPPLY
+    # Steps of vdd as (time in s, scale of the fitted vdd), each with a 1 ns edge.
+    supply_steps: tuple = ()
+    supply_edge: float = 1e-9
 
     @property
     def tstop(self):
@@ -65,32 +87,66 @@ class ColdSetup:
         return estimate / 256.0 * self.fine_step_ps / (2.0 * MONITOR_Z)
 
 
+def supply_source(vdd, setup):
+    """Vdd's value or PWL from the setup's steps."""
+    if not setup.supply_steps:
+        return "{vdd}"
+    points, level, last = [(0.0, vdd)], vdd, 0.0
+    for when, scale in setup.supply_steps:
+        if when <= last + setup.supply_edge or not 0.5 < scale < 1.5:
+            raise ColdStartError(f"supply step {scale} at {when} s out of order or range")
+        points += [(when, level), (when + setup.supply_edge, vdd * scale)]
+        level, last = vdd * scale, when + setup.supply_edge
+    return "pwl(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")"
+
+
+def supply_fit(fit, setup):
+    """Pushing of the N ratio and the late and early flag delays of lock_det."""
+    if not setup.fitted:
+        return 0.0, REHEARSAL_FLAG_DELAY, REHEARSAL_FLAG_DELAY
+    try:
+        push = fit.ratio(setup.n).pushing()
+        lag, lead = fit.window()
+    except (AttributeError, ValueError) as error:
+        raise ColdStartError(f"the {setup.corner} fit holds no pushing or lock_det window: "
+                             f"{error}") from None
+    return push, lag + PFD_RESET, lead + PFD_RESET
+
+
 # BAND LAW
 
 def band_step(fit):
     """Added period per band code, fraction of band 0, least squares over the fitted ratios.
 
-    The oscillator divides the band-0 law of the N = 16 fit by 1 + bstep x band. Each other
-    ratio's fit gives one point: its band and the band-0 frequency at its own lock control.
+    The oscillator divides a band-0 law by 1 + bstep x band. The N = 16 fit gives that law in its
+    own band, and each ratio fitted in another band gives one point: its band and its lock
+    frequency against the N = 16 law at the same control.
     """
     base = fit.ratio(16)
-    if base.band != 0:
-        raise ColdStartError(f"the N = 16 fit is in band {base.band}, not band 0")
     xs, ys = [], []
     for item in fit.ratios:
-        if item.band == 0:
+        if item.band == base.band:
             continue
         du = item.vc_lock - base.vc_lock
-        f_band0 = base.f_lock + base.kv * du + base.kv2 * du * du
-        xs.append(item.band)
-        ys.append(f_band0 / item.f_lock - 1.0)
+        f_base = base.f_lock + base.kv * du + base.kv2 * du * du
+        ratio = item.f_lock / f_base
+        # ratio x (1 + s x band) = 1 + s x base band, linear in s
+        xs.append(base.band - ratio * item.band)
+        ys.append(ratio - 1.0)
     if not xs:
-        raise ColdStartError("no fitted ratio outside band 0")
+        raise ColdStartError(f"no fitted ratio outside band {base.band}")
     xs, ys = np.array(xs, float), np.array(ys, float)
     step = float(np.dot(xs, ys) / np.dot(xs, xs))
     if not 0.0 < step < 1.0:
         raise ColdStartError(f"band step {step} out of range")
     return step
+
+
+def band0_law(fit):
+    """The N = 16 fit's law taken to band 0: (f0, kv, kv2, kp) at its lock control."""
+    base = fit.ratio(16)
+    scale = 1.0 + band_step(fit) * base.band
+    return base.f_lock * scale, base.kv * scale, base.kv2 * scale, base.kp * scale
 
 
 # COSIM PORTS
@@ -162,7 +218,7 @@ def _bits(prefix, count):
     return " ".join(f"{prefix}{i}" for i in range(count))
 
 
-PLOTTED = (["locked", "band2", "band1", "band0", "preset", "pump_en"]
+PLOTTED = (["rstn", "refd", "fbd", "locked", "band2", "band1", "band0", "preset", "pump_en"]
            + [f"icp2_{i}" for i in range(6)] + [f"est{i}" for i in range(16)]
            + [f"st{i}" for i in range(4)] + [f"cc{i}" for i in range(7)]
            + [f"rdata{i}" for i in range(6)] + ["hit_top", "hit_bot"])
@@ -173,13 +229,16 @@ def deck_text(setup, fit, osdi, sampler, cosim, names, vcd):
         raise ColdStartError("the deck writes no SEL, so N stays at 16")
     base = fit.ratio(16)
     ratio = fit.ratio(setup.n)
+    f0, kv, kv2, kp = band0_law(fit)
+    push, late_delay, early_delay = supply_fit(fit, setup)
     vdd = fit.vdd
     fvco = setup.n * fit.fref
     cbias = ratio.gm_b / (2 * math.pi * ratio.f_bias)
     gpre = fit.c1 / setup.preset_tau
     release = FIRST_EDGE + (setup.reset_cycles - 0.5) * TREF
     status_at = FIRST_EDGE + (setup.write_cycle + 1.5) * TREF
-    half = 0.5 * 25e-12 / 0.8
+    # The reference rises in 1 ps between two breakpoints, so its digital edge is never late.
+    half = 0.5e-12
 
     lines = [
         "westrim cold start, behavioural loop with the control logic",
@@ -189,11 +248,9 @@ def deck_text(setup, fit, osdi, sampler, cosim, names, vcd):
         "* SUPPLY AND REFERENCE",
         "* One pulse source: breakpoints of two sources that nearly coincide stall the time step",
         "* once the time's last bit passes about 3e-21 s (after 15.26 us).",
-        "Vdd vdd 0 {vdd}",
-        f"Vref refsrc 0 pulse(0 {vdd:g} {FIRST_EDGE - half:.6e} {2 * half:.4e} {2 * half:.4e} "
+        f"Vdd vdd 0 {supply_source(vdd, setup)}",
+        f"Vref ref 0 pulse(0 {vdd:g} {FIRST_EDGE - half:.6e} {2 * half:.4e} {2 * half:.4e} "
         f"{TREF / 2 - 2 * half:.6e} {TREF:.6e})",
-        "Rref refsrc ref 100",
-        "Cref ref 0 1f",
         "",
         "* RESET AND REGISTER WRITE",
         f"Vrst rstsrc 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {vdd:g})",
@@ -255,30 +312,29 @@ def deck_text(setup, fit, osdi, sampler, cosim, names, vcd):
         f"Gbias 0 vbp vctrl vbp {ratio.gm_b:.6g}",
         f"Cbias vbp vdd {cbias:.6g}",
         "",
-        "* OSCILLATOR",
-        "* Band-0 law of the N = 16 fit; each band code adds bstep of the band-0 period.",
+        "* OSCILLATOR AND DIVIDER",
+        "* Band-0 law of the N = 16 fit, vbp on vctrl as the bias pole holds it at DC, so no",
+        "* offset; each band code adds bstep of the band-0 period. The",
+        "* divider counts ring cycles in the model's phase while run is high and div_rst low, and",
+        "* holds its count otherwise; fb rises each N counted cycles.",
         "Aband [band0 band1 band2] [b0 b1 b2] bridge_band",
-        ".model ring_model westrim_osc",
-        "Nring vctrl vbp vdd 0 b0 b1 b2 op on qp qn ring_model",
-        f"+ f0={base.f_lock:.9g} vc0={base.vc_lock:.6g} kv={base.kv:.6g} kv2={base.kv2:.6g} "
-        f"kp={base.kp:.6g} vdd0={vdd:g} bstep={band_step(fit):.6g} phase0=0",
-        "Eclk clk 0 op on 1",
-        "Aclk [clk] [clkd] bridge_fast",
-        "",
-        "* DIVIDER",
-        "* Its clock is gated while run is low or div_rst is high, so it holds its count.",
-        f".model divider d_fdiv(div_factor={setup.n} high_cycles={setup.n // 2} i_count=0 "
-        "rise_delay=1e-12 fall_delay=1e-12)",
         "Adivrst div_rst div_run gate_inv",
-        "Adivgate [clkd run div_run] clkg gate_and",
-        "Adiv clkg fbd divider",
+        "Adivgate [run div_run] div_on gate_and",
+        "Adiven [div_on] [div_en] bridge_band",
+        ".model ring_model westrim_osc_div",
+        "Nring vctrl vbp vdd 0 b0 b1 b2 div_en op on qp qn fb ring_model",
+        f"+ f0={f0:.9g} vc0={base.vc_lock:.6g} kv={kv:.6g} kv2={kv2:.6g} "
+        f"kp={kp:.6g} vdd0={vdd:g} push={push:.6g} "
+        f"bstep={band_step(fit):.6g} phase0=0 ndiv={setup.n}",
+        "Afb [fb] [fbd] bridge_in",
         "",
         "* LOCK DETECTOR",
-        f".model flag_delay d_buffer(rise_delay={setup.flag_delay:g} "
-        f"fall_delay={setup.flag_delay:g})",
+        "* Each flag delay is the fitted window on its side plus the PFD's reset time.",
+        f".model late_delay d_buffer(rise_delay={late_delay:.6g} fall_delay={late_delay:.6g})",
+        f".model early_delay d_buffer(rise_delay={early_delay:.6g} fall_delay={early_delay:.6g})",
         ".model flag_ff d_dff(clk_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)",
-        "Arefdl refd refdl flag_delay",
-        "Afbdl fbd fbdl flag_delay",
+        "Arefdl refd refdl late_delay",
+        "Afbdl fbd fbdl early_delay",
         "Alate upd refdl NULL NULL late NULL flag_ff",
         "Aearly dnd fbdl NULL NULL early NULL flag_ff",
         "",
@@ -319,12 +375,12 @@ def deck_text(setup, fit, osdi, sampler, cosim, names, vcd):
         f"pre_osdi {sampler}",
         "set num_threads=1",
         f"esave {' '.join(PLOTTED)}",
-        "save v(vctrl)",
+        "save v(vctrl) v(vdd)",
         "run",
         "rusage traniter tranpoints",
         f"let short_ps = ({setup.tstop:.9e} - time[length(time)-1])*1e12",
         "echo stop_short_ps $&short_ps",
-        "wrdata vctrl.dat v(vctrl)",
+        "wrdata vctrl.dat v(vctrl) v(vdd)",
         f"eprvcd {' '.join(PLOTTED)} > {vcd}",
         ".endc",
         ".end",
@@ -420,6 +476,7 @@ def run(setup, folder):
             old.unlink()
     deck.write_text(deck_text(setup, fit, osdi.resolve(), sampler.resolve(), COSIM.resolve(),
                               names, vcd.name))
+    (folder / "setup.json").write_text(json.dumps(asdict(setup), indent=1) + "\n")
 
     # The log is written as the run goes, so a long run can be followed.
     log = folder / "cold_start.log"
@@ -456,85 +513,224 @@ def read_run(folder):
     changes = read_changes(folder / "cold_start.vcd")
     cpu = folder / "cpu_s.txt"
     out = {"time": table[:, 0], "vctrl": table[:, 1],
+           "vdd": table[:, 3] if table.shape[1] >= 4 else None,
            "cpu_s": float(cpu.read_text()) if cpu.is_file() else float("nan")}
-    out["locked"] = bus(changes, ["locked"])
-    out["band"] = bus(changes, ["band2", "band1", "band0"])
-    out["icp2"] = bus(changes, [f"icp2_{i}" for i in range(5, -1, -1)])
-    out["estimate"] = bus(changes, [f"est{i}" for i in range(15, -1, -1)])
-    out["state"] = bus(changes, [f"st{i}" for i in range(3, -1, -1)])
-    # Runs made before the dump held the coarse code and STATUS lack them.
-    if changes.get("cc0"):
-        out["coarse"] = bus(changes, [f"cc{i}" for i in range(6, -1, -1)])
-        out["monitor_fail"] = bus(changes, ["rdata2"])
-        out["hits"] = sum(len(changes[name]) for name in ("hit_top", "hit_bot"))
+    out.update(read_signals(changes))
     return out
 
 
+def read_signals(changes):
+    """Buses and edges of the event dump that the events, the supply check and the plot read."""
+    out = {"locked": bus(changes, ["locked"]),
+           "band": bus(changes, ["band2", "band1", "band0"]),
+           "icp2": bus(changes, [f"icp2_{i}" for i in range(5, -1, -1)]),
+           "estimate": bus(changes, [f"est{i}" for i in range(15, -1, -1)]),
+           "state": bus(changes, [f"st{i}" for i in range(3, -1, -1)]),
+           "coarse": bus(changes, [f"cc{i}" for i in range(6, -1, -1)]),
+           "searching": bus(changes, ["rdata5"]),
+           "monitor_fail": bus(changes, ["rdata2"]),
+           "trim_done": bus(changes, ["rdata4"]),
+           "release": rises(changes, "rstn")}
+    if changes.get("refd") and changes.get("fbd"):
+        out["phase"] = phase_errors(rises(changes, "refd"), rises(changes, "fbd"))
+    return out
+
+
+def rises(changes, name):
+    """Times at which a 1-bit signal rises."""
+    if not changes.get(name):
+        raise ColdStartError(f"signal {name} missing from the event dump")
+    values = [(t, v) for t, v in changes[name]]
+    return np.array([t for (t, v), (_, before) in zip(values[1:], values[:-1])
+                     if v == 1 and before == 0])
+
+
+def phase_errors(ref, fb):
+    """(reference edges, fb edge less reference edge) for each reference edge with an fb edge
+    within half a reference period; positive where fb lags."""
+    ref, fb = np.asarray(ref, float), np.asarray(fb, float)
+    if ref.size == 0 or fb.size == 0:
+        raise ColdStartError("no reference or fb edge in the event dump")
+    index = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1) if fb.size > 1 else np.zeros(
+        ref.size, int)
+    before, after = fb[np.maximum(index - 1, 0)], fb[index]
+    nearest = np.where(np.abs(before - ref) <= np.abs(after - ref), before, after)
+    error = nearest - ref
+    keep = np.abs(error) < 0.5 * TREF
+    return ref[keep], error[keep]
+
+
+# EVENTS
+
+STATE_SEARCH = 2                # STATE register: band search
+
+
+def first_after(times, values, start, test):
+    """First change time at or after start whose value passes test; None if none."""
+    for when, value in zip(times, values):
+        if when >= start and test(value):
+            return float(when)
+    return None
+
+
+def events(out):
+    """Time of each step of the cold sequence in s; None where the run did not reach it."""
+    marks = dict.fromkeys(("reset_release", "search_start", "search_end", "lock",
+                           "calibration_start", "first_estimate", "trim_step"))
+    if out["release"].size:
+        marks["reset_release"] = float(out["release"][0])
+    else:
+        return marks
+    t_state, state = out["state"]
+    marks["search_start"] = first_after(t_state, state, marks["reset_release"],
+                                        lambda v: v == STATE_SEARCH)
+    if marks["search_start"] is not None:
+        marks["search_end"] = first_after(t_state, state, marks["search_start"],
+                                          lambda v: v != STATE_SEARCH)
+    t_locked, locked = out["locked"]
+    marks["lock"] = first_after(t_locked, locked, marks["reset_release"], lambda v: v == 1)
+    if marks["lock"] is None:
+        return marks
+    # The calibration starts with the monitor's first coarse move after lock.
+    t_coarse, coarse = out["coarse"]
+    start = value_at(t_coarse, coarse, marks["lock"])
+    marks["calibration_start"] = first_after(t_coarse, coarse, marks["lock"],
+                                             lambda v: v != start)
+    t_est, est = out["estimate"]
+    marks["first_estimate"] = first_after(t_est, est, marks["lock"], lambda v: v != est[0])
+    if marks["first_estimate"] is not None:
+        t_icp2, icp2 = out["icp2"]
+        code = value_at(t_icp2, icp2, marks["first_estimate"])
+        marks["trim_step"] = first_after(t_icp2, icp2, marks["first_estimate"],
+                                         lambda v: v != code)
+    return marks
+
+
 def milestones(out, setup):
-    """Times and codes of the sequence's steps; None where the run did not reach them."""
+    """Event times in us and the codes and figures beside them."""
+    marks = {f"{name}_us": (None if when is None else when * 1e6)
+             for name, when in events(out).items()}
     t_locked, locked = out["locked"]
     t_band, band = out["band"]
     t_est, est = out["estimate"]
     t_icp2, icp2 = out["icp2"]
-    rises = t_locked[1:][(locked[1:] == 1) & (locked[:-1] == 0)]
-    first_lock = float(rises[0]) if rises.size else None
-    changed = t_est[1:][est[1:] != est[:-1]]
-    first_estimate = float(changed[0]) if changed.size else None
-    after_lock = t_icp2 > (first_lock or setup.tstop)
-    marks = {
-        "first_lock_us": first_lock * 1e6 if first_lock else None,
-        "lock_band": int(value_at(t_band, band, first_lock)) if first_lock else None,
+    lock = marks["lock_us"]
+    first = marks["first_estimate_us"]
+    marks.update({
+        "lock_band": int(value_at(t_band, band, lock * 1e-6)) if lock else None,
         "lock_losses": int(np.sum((locked[1:] == 0) & (locked[:-1] == 1))),
-        "first_estimate_us": first_estimate * 1e6 if first_estimate else None,
-        "first_estimate_ps": (setup.sigma_ps(float(value_at(t_est, est, first_estimate)))
-                              if first_estimate else None),
+        "first_estimate_ps": (setup.sigma_ps(float(value_at(t_est, est, first * 1e-6)))
+                              if first else None),
         "final_estimate_ps": setup.sigma_ps(float(est[-1])),
+        "icp2_at_trim": (int(value_at(t_icp2, icp2, marks["trim_step_us"] * 1e-6))
+                         if marks["trim_step_us"] else None),
         "icp2_final": int(icp2[-1]),
-        "icp2_changes": int(np.sum(after_lock)),
+        "monitor_fail": int(out["monitor_fail"][1][-1]),
+        "coarse_final": int(out["coarse"][1][-1]),
         "end_us": setup.tstop * 1e6,
-    }
-    if "coarse" in out:
-        coarse = out["coarse"][1]
-        fail = out["monitor_fail"][1]
-        marks["coarse_changes"] = int(np.sum(coarse[1:] != coarse[:-1]))
-        marks["coarse_final"] = int(coarse[-1])
-        marks["monitor_fail"] = int(fail[-1])
-        marks["hit_changes"] = out["hits"]
+    })
+    if "phase" in out and lock:
+        t, error = out["phase"]
+        late = t > lock * 1e-6
+        if np.any(late):
+            marks["locked_error_rms_ps"] = float(np.sqrt(np.mean(error[late] ** 2)) * 1e12)
+            marks["locked_error_peak_ps"] = float(np.max(np.abs(error[late])) * 1e12)
     return marks
+
+
+# SUPPLY STEP
+
+RELOCK_LIMIT = 1e-6             # lock regained within this after each step
+
+
+def supply_response(out, steps, end):
+    """For each supply step time, whether lock was lost and when regained, the peak phase
+    error until the next step, and any band search or band change after the first lock.
+
+    Returns one dict a step: step_us, lost, relock_ns (0 where lock held), peak_error_ps,
+    searches and band_changes (counted from the first lock to the run's end, the same for
+    every step), and met."""
+    t_locked, locked = out["locked"]
+    lock = first_after(t_locked, locked, 0.0, lambda v: v == 1)
+    if lock is None:
+        raise ColdStartError("the loop never locked, so no supply step can be judged")
+    if not steps or any(when <= lock for when in steps) or list(steps) != sorted(steps):
+        raise ColdStartError(f"supply steps {steps} must follow the first lock at {lock:.3e} s")
+    t_state, state = out["state"]
+    t_search, search = out["searching"]
+    t_band, band = out["band"]
+    searches = (int(np.sum((t_state > lock) & (state == STATE_SEARCH)))
+                + int(np.sum((t_search > lock) & (search == 1))))
+    band_changes = int(np.sum(t_band > lock))
+    if "phase" not in out:
+        raise ColdStartError("no reference and fb edges in the event dump")
+    t_err, error = out["phase"]
+    rows = []
+    bounds = list(steps) + [end]
+    for when, until in zip(bounds[:-1], bounds[1:]):
+        if value_at(t_locked, locked, when) != 1:
+            raise ColdStartError(f"not locked at the supply step at {when:.3e} s")
+        fall = first_after(t_locked, locked, when, lambda v: v == 0)
+        lost = fall is not None and fall < until
+        relock = 0.0
+        if lost:
+            back = first_after(t_locked, locked, fall, lambda v: v == 1)
+            relock = (back - when) if back is not None and back < until else math.inf
+        window = (t_err >= when) & (t_err < until)
+        if not np.any(window):
+            raise ColdStartError(f"no phase error after the supply step at {when:.3e} s")
+        rows.append({"step_us": when * 1e6, "lost": int(lost), "relock_ns": relock * 1e9,
+                     "peak_error_ps": float(np.max(np.abs(error[window])) * 1e12),
+                     "searches": searches, "band_changes": band_changes,
+                     "met": int(searches == 0 and band_changes == 0
+                                and relock <= RELOCK_LIMIT)})
+    return rows
 
 
 # PLOT
 
-def title(marks, setup):
+def title(marks, setup, commit):
     """Plot title that says how far the bounded run got."""
     steps = ["reset", "band search"]
-    if marks["first_lock_us"]:
-        steps.append(f"lock at {marks['first_lock_us']:.1f} us in band {marks['lock_band']}")
+    if marks["lock_us"]:
+        steps.append(f"lock at {marks['lock_us']:.2f} us in band {marks['lock_band']}")
     if marks["first_estimate_us"]:
-        steps.append(f"calibration done at {marks['first_estimate_us']:.0f} us")
-    elif marks["first_lock_us"]:
+        steps.append(f"first estimate at {marks['first_estimate_us']:.0f} us "
+                     f"({marks['first_estimate_ps']:.2f} ps)")
+    elif marks["lock_us"]:
         steps.append(f"no estimate by {marks['end_us']:.0f} us")
-    if marks["icp2_changes"]:
-        steps.append(f"trim to icp2 {marks['icp2_final']}")
-    missing = ("" if marks["icp2_changes"] else
-               f"; run bounded at {setup.cycles} cycles, trim not reached")
-    return (f"Cold start, model deck at {setup.corner} (N = {setup.n}, monitor N = 1024): "
-            + ", ".join(steps) + missing)
+    if marks["trim_step_us"]:
+        steps.append(f"trim step to ICP2 {marks['icp2_at_trim']} at "
+                     f"{marks['trim_step_us']:.0f} us")
+    else:
+        steps.append(f"no trim step within {setup.cycles} cycles")
+    kind = "" if setup.fitted else ", rehearsal without pushing or fitted window"
+    return (f"Cold start, model deck with the logic at {setup.corner} (N = {setup.n}, monitor "
+            f"N = 1024{kind}), commit {commit}: " + ", ".join(steps))
+
 
 def plot(out, setup, path, text):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    keys = ["band", "locked", "icp2"] + (["coarse"] if "coarse" in out else [])
-    fig, axes = plt.subplots(len(keys) + 2, 1, figsize=(6.4, 1.3 * (len(keys) + 2)), sharex=True)
+    keys = ["band", "locked", "state", "coarse", "icp2"]
+    labels = {"state": "STATE", "coarse": "coarse", "icp2": "ICP2"}
+    fig, axes = plt.subplots(len(keys) + 2, 1, figsize=(6.4, 1.1 * (len(keys) + 2)), sharex=True)
     us = 1e6
-    axes[0].plot(out["time"] * us, out["vctrl"], lw=0.8)
-    axes[0].set_ylabel("vctrl (V)")
+    end = setup.tstop * us
+    if "phase" in out:
+        t, error = out["phase"]
+        axes[0].plot(t * us, error * 1e12, ",", ms=1)
+        axes[0].set_ylabel("fb - ref (ps)")
+        axes[0].set_ylim(-120, 120)
+    else:
+        axes[0].plot(out["time"] * us, out["vctrl"], lw=0.8)
+        axes[0].set_ylabel("vctrl (V)")
     for ax, key in zip(axes[1:-1], keys):
         t, v = out[key]
         ax.step(np.append(t, setup.tstop) * us, np.append(v, v[-1]), where="post", lw=0.8)
-        ax.set_ylabel(key)
+        ax.set_ylabel(labels.get(key, key))
     t, v = out["estimate"]
     sigma = setup.sigma_ps(v.astype(float))
     axes[-1].step(np.append(t, setup.tstop) * us, np.append(sigma, sigma[-1]), where="post",
@@ -543,37 +739,81 @@ def plot(out, setup, path, text):
     axes[-1].set_ylabel("estimate (ps)")
     axes[-1].set_xlabel("time (us)")
     axes[-1].set_xscale("symlog", linthresh=10.0)
-    axes[-1].set_xlim(0.0, setup.tstop * us)
+    axes[-1].set_xlim(0.0, end)
     for ax in axes:
         ax.grid(True, lw=0.3)
-    fig.suptitle(textwrap.fill(text, 90), fontsize=8)
+        ax.yaxis.label.set_size(7)
+        ax.tick_params(labelsize=7)
+    fig.suptitle(textwrap.fill(text, 100), fontsize=7)
     fig.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=80)
     plt.close(fig)
 
 
+def load_setup(path):
+    """The setup a run folder was made with."""
+    try:
+        data = json.loads(Path(path).read_text())
+        data["supply_steps"] = tuple(tuple(step) for step in data["supply_steps"])
+        return ColdSetup(**data)
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise ColdStartError(f"{path}: {error}") from None
+
+
+def commit_name():
+    """Short commit of the tree, marked when files differ from it."""
+    head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
+                          capture_output=True, text=True)
+    dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True)
+    if head.returncode != 0:
+        raise ColdStartError("no git commit for the run's name")
+    return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--folder", default=str(ROOT / "build" / "cold_sequence"))
     parser.add_argument("--cycles", type=int, default=ColdSetup.cycles)
+    parser.add_argument("--corner", default=ColdSetup.corner)
+    parser.add_argument("--rehearsal", action="store_true",
+                        help="no pushing and the old flag delay, for fits that hold neither")
+    parser.add_argument("--supply-step", type=float, nargs=2, action="append", default=[],
+                        metavar=("TIME_US", "SCALE"), help="vdd to SCALE of its value at TIME_US")
     parser.add_argument("--plot", default=None)
     parser.add_argument("--title", default=None)
     parser.add_argument("--replot", action="store_true", help="read the last run again")
     args = parser.parse_args()
-    setup = replace(ColdSetup(), cycles=args.cycles)
+    steps = tuple((when * 1e-6, scale) for when, scale in args.supply_step)
+    setup = replace(ColdSetup(), corner=args.corner, cycles=args.cycles,
+                    fitted=not args.rehearsal, supply_steps=steps)
+    folder = Path(args.folder)
     try:
-        out = read_run(args.folder) if args.replot else run(setup, args.folder)
+        if args.replot:
+            out = read_run(folder)
+            commit = (folder / "commit.txt").read_text().strip()
+            setup = load_setup(folder / "setup.json")
+            steps = setup.supply_steps
+        else:
+            commit = commit_name()
+            out = run(setup, folder)
+            (folder / "commit.txt").write_text(commit + "\n")
         marks = milestones(out, setup)
+        rows = supply_response(out, [when for when, _ in steps], setup.tstop) if steps else []
     except (ColdStartError, OSError, ValueError) as error:
         print(f"cold start error: {error}", file=sys.stderr)
         return 1
+    print(f"run = {setup.corner}, commit {commit}, {'fitted' if setup.fitted else 'rehearsal'}")
     for key, value in marks.items():
         print(f"{key} = {value}")
+    for (when, scale), row in zip(steps, rows):
+        for key, value in row.items():
+            print(f"supply {scale:g} at {when * 1e6:g} us: {key} = {value}")
     print(f"cpu_s = {out['cpu_s']:.1f}")
     if args.plot:
-        plot(out, setup, args.plot, args.title or title(marks, setup))
-    return 0
+        plot(out, setup, args.plot, args.title or title(marks, setup, commit))
+    return 0 if all(row["met"] for row in rows) else 2
 
 
 if __name__ == "__main__":

@@ -106,3 +106,52 @@ module westrim_osc_fb(vctrl, vbp, vdd, vss, b0, b1, b2, fb);
     V(fb, vss) <+ 0.5*vdd0*(1 + tanh(sharp*sin(`M_TWO_PI*ph/ndiv))/tanh(sharp));
   end
 endmodule
+
+// Ring outputs and a divided fb edge of the same oscillator, for the cold start. The divider
+// counts ring cycles only while en is high, and holds its count while en is low.
+module westrim_osc_div(vctrl, vbp, vdd, vss, b0, b1, b2, en, op, on, qp, qn, fb);
+  input vctrl, vbp, vdd, vss, b0, b1, b2, en;
+  output op, on, qp, qn, fb;
+  electrical vctrl, vbp, vdd, vss, b0, b1, b2, en, op, on, qp, qn, fb;
+
+  // FREQUENCY LAW
+  `WESTRIM_FREQ_PARAMS
+
+  // OUTPUT
+  (* type="instance" *) parameter real phase0 = 0.0;               // ring cycles at time zero
+  (* type="instance" *) parameter integer ndiv = 16 from [2:inf);
+  (* type="instance" *) parameter real trise = 18.75e-12 from (0:inf);
+  // The solver takes a point this long after each rising fb edge, so that the digital input
+  // that reads fb sees the edge at its true time and not up to a whole step late.
+  (* type="instance" *) parameter real lead = 0.25e-12 from (0:inf);
+  parameter real sharp = 3.0 from (0:inf);
+
+  real u, w, s, code, f, ph, a, b, norm, half, gate, count, fdiv, cyc, rest, steep;
+
+  analog begin
+    `WESTRIM_FREQ_LAW
+
+    // RING
+    ph = idt(f, 0.0) + phase0;
+    norm = tanh(sharp);
+    a = tanh(sharp*sin(`M_TWO_PI*ph))/norm;
+    b = tanh(sharp*cos(`M_TWO_PI*ph))/norm;
+    half = 0.5*u;
+    V(op, vss) <+ s - half*(1 - a);
+    V(on, vss) <+ s - half*(1 + a);
+    V(qp, vss) <+ s - half*(1 - b);
+    V(qn, vss) <+ s - half*(1 + b);
+
+    // DIVIDER
+    // The enable gates the counted frequency, so the count holds while en is low.
+    fdiv = f*0.5*(1 + tanh((V(en, vss) - 0.5*vdd0)/0.02));
+    count = idt(fdiv, 0.0);
+    steep = 2*atanh(0.6)*ndiv/(`M_TWO_PI*f0*trise);
+    V(fb, vss) <+ 0.5*vdd0*(1 + tanh(steep*sin(`M_TWO_PI*count/ndiv))/tanh(steep));
+
+    // STEP TO THE NEXT EDGE
+    cyc = count/ndiv;
+    rest = (1 - (cyc - floor(cyc)))*ndiv/max(fdiv, 1.0);
+    $bound_step(rest + lead);
+  end
+endmodule
