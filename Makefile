@@ -83,7 +83,7 @@ LOGIC_RTL := rtl/westrim_pkg.sv rtl/westrim_sync.sv rtl/westrim_fb_count.sv rtl/
              rtl/westrim_regs.sv rtl/westrim_monitor.sv rtl/westrim_ctrl.sv rtl/westrim_ctrl_cosim.sv
 COSIM := build/cosim/westrim_ctrl_cosim.so
 
-.PHONY: logic cosim logic-synth cold-start
+.PHONY: logic cosim logic-synth cold-start supply-step
 
 logic: setup
 	$(PYTHON) benches/logic.py
@@ -99,10 +99,21 @@ $(COSIM): $(LOGIC_RTL)
 
 cosim: $(COSIM)
 
-# Cold start at tt in the model deck, 740 us from reset into the first calibration; outside CI,
-# about 46 CPU minutes.
-cold-start: setup $(COSIM)
-	$(PYTHON) benches/cold_sequence.py --folder build/cold_sequence --plot doc/plots/cold_sequence_tt.png
+# Cold start at tt in the model deck with the logic, from reset through band search, lock, the
+# monitor's calibration and first estimate and the trim's first steps, 1200 us; outside CI. The
+# deck writes MON_N = 1 (N = 1024, the least the register allows, with M and K scaled by it),
+# which puts the first estimate about 660 us after lock instead of about 2.6 ms at the reset
+# value of 4; nothing else the logic runs on is shortened.
+cold-start: setup model $(COSIM)
+	$(PYTHON) benches/cold_sequence.py --folder build/cold_sequence --cycles 300000 \
+		--plot doc/plots/cold_sequence_tt.png
+
+# Supply step S1 at ss, N = 16, in the same deck: vdd 5% down at 10 us, back at 20 us and 5% up at
+# 30 us, each with a 1 ns edge between reference edges. It fails where a band search starts, the
+# band moves or lock is not back within 1 us of a step; about a CPU minute.
+supply-step: setup model $(COSIM)
+	$(PYTHON) benches/cold_sequence.py --folder build/supply_step --corner ss --cycles 10000 \
+		--supply-step 10.0012 0.95 --supply-step 20.0012 1.0 --supply-step 30.0012 1.05
 
 # Synthesis check of rtl/ with generic cells: no latch and no error.
 logic-synth:

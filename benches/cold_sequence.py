@@ -221,6 +221,7 @@ def _bits(prefix, count):
 PLOTTED = (["rstn", "refd", "fbd", "locked", "band2", "band1", "band0", "preset", "pump_en"]
            + [f"icp2_{i}" for i in range(6)] + [f"est{i}" for i in range(16)]
            + [f"st{i}" for i in range(4)] + [f"cc{i}" for i in range(7)]
+           + [f"ft{i}" for i in range(7)] + [f"fb{i}" for i in range(7)]
            + [f"rdata{i}" for i in range(6)] + ["hit_top", "hit_bot"])
 
 
@@ -527,6 +528,8 @@ def read_signals(changes):
            "estimate": bus(changes, [f"est{i}" for i in range(15, -1, -1)]),
            "state": bus(changes, [f"st{i}" for i in range(3, -1, -1)]),
            "coarse": bus(changes, [f"cc{i}" for i in range(6, -1, -1)]),
+           "fine_top": bus(changes, [f"ft{i}" for i in range(6, -1, -1)]),
+           "fine_bot": bus(changes, [f"fb{i}" for i in range(6, -1, -1)]),
            "searching": bus(changes, ["rdata5"]),
            "monitor_fail": bus(changes, ["rdata2"]),
            "trim_done": bus(changes, ["rdata4"]),
@@ -715,7 +718,7 @@ def plot(out, setup, path, text):
     import matplotlib.pyplot as plt
 
     keys = ["band", "locked", "state", "coarse", "icp2"]
-    labels = {"state": "STATE", "coarse": "coarse", "icp2": "ICP2"}
+    labels = {"state": "STATE", "coarse": "monitor codes", "icp2": "ICP2"}
     fig, axes = plt.subplots(len(keys) + 2, 1, figsize=(6.4, 1.1 * (len(keys) + 2)), sharex=True)
     us = 1e6
     end = setup.tstop * us
@@ -731,6 +734,12 @@ def plot(out, setup, path, text):
         t, v = out[key]
         ax.step(np.append(t, setup.tstop) * us, np.append(v, v[-1]), where="post", lw=0.8)
         ax.set_ylabel(labels.get(key, key))
+        if key == "coarse":
+            for name in ("fine_top", "fine_bot"):
+                t, v = out[name]
+                ax.step(np.append(t, setup.tstop) * us, np.append(v, v[-1]), where="post",
+                        lw=0.6)
+            ax.legend(["coarse", "fine top", "fine bottom"], fontsize=5, loc="upper left")
     t, v = out["estimate"]
     sigma = setup.sigma_ps(v.astype(float))
     axes[-1].step(np.append(t, setup.tstop) * us, np.append(sigma, sigma[-1]), where="post",

@@ -11,6 +11,8 @@ BUSES = {"rstn": ["rstn"], "refd": ["refd"], "fbd": ["fbd"], "locked": ["locked"
          "est": [f"est{i}" for i in range(15, -1, -1)],
          "st": [f"st{i}" for i in range(3, -1, -1)],
          "cc": [f"cc{i}" for i in range(6, -1, -1)],
+         "ft": [f"ft{i}" for i in range(6, -1, -1)],
+         "fb": [f"fb{i}" for i in range(6, -1, -1)],
          "rdata": [f"rdata{i}" for i in range(7, -1, -1)]}
 
 
@@ -57,7 +59,7 @@ def edges(start, stop, errors):
 
 
 INITIAL = {"rstn": 0, "refd": 0, "fbd": 0, "locked": 0, "band": 4, "icp2": 54, "est": 0,
-           "st": 0, "cc": 64, "rdata": 0}
+           "st": 0, "cc": 64, "ft": 64, "fb": 64, "rdata": 0}
 
 
 def sequence():
