@@ -323,7 +323,7 @@ def deck_text(setup, fit, osdi, sampler, cosim, names, vcd):
         "Adivgate [run div_run] div_on gate_and",
         "Adiven [div_on] [div_en] bridge_band",
         ".model ring_model westrim_osc_div",
-        "Nring vctrl vbp vdd 0 b0 b1 b2 div_en op on qp qn fb ring_model",
+        "Nring vctrl vbp vdd 0 b0 b1 b2 div_en ps pc fb ring_model",
         f"+ f0={f0:.9g} vc0={base.vc_lock:.6g} kv={kv:.6g} kv2={kv2:.6g} "
         f"kp={kp:.6g} vdd0={vdd:g} push={push:.6g} "
         f"bstep={band_step(fit):.6g} phase0=0 ndiv={setup.n}",
@@ -356,8 +356,8 @@ def deck_text(setup, fit, osdi, sampler, cosim, names, vcd):
         "* A delayed edge is seen at the first time point after its crossing, up to a step late,",
         "* so the data is the output level taken back to the crossing through the phase.",
         f".model sampler westrim_sampler fvco={fvco:.9g}",
-        "Nsample_top op on qp qn vdd vctrl ct datatop sampler",
-        "Nsample_bot op on qp qn vdd vctrl cb databot sampler",
+        "Nsample_top ps pc ct datatop sampler",
+        "Nsample_bot ps pc cb databot sampler",
         "Adata [datatop databot] [dtopd dbotd] bridge_fast",
         "* edge_cmp as westrim_core wires it: latch, then two stages on the same delayed edge.",
         ".model cmp_ff d_dff(clk_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12)",

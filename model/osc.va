@@ -107,12 +107,13 @@ module westrim_osc_fb(vctrl, vbp, vdd, vss, b0, b1, b2, fb);
   end
 endmodule
 
-// Ring outputs and a divided fb edge of the same oscillator, for the cold start. The divider
-// counts ring cycles only while en is high, and holds its count while en is low.
-module westrim_osc_div(vctrl, vbp, vdd, vss, b0, b1, b2, en, op, on, qp, qn, fb);
+// The ring's phase as a sine and cosine and a divided fb edge of the same oscillator, for the
+// cold start. The divider counts ring cycles only while en is high, and holds its count while
+// en is low.
+module westrim_osc_div(vctrl, vbp, vdd, vss, b0, b1, b2, en, ps, pc, fb);
   input vctrl, vbp, vdd, vss, b0, b1, b2, en;
-  output op, on, qp, qn, fb;
-  electrical vctrl, vbp, vdd, vss, b0, b1, b2, en, op, on, qp, qn, fb;
+  output ps, pc, fb;
+  electrical vctrl, vbp, vdd, vss, b0, b1, b2, en, ps, pc, fb;
 
   // FREQUENCY LAW
   `WESTRIM_FREQ_PARAMS
@@ -124,23 +125,17 @@ module westrim_osc_div(vctrl, vbp, vdd, vss, b0, b1, b2, en, op, on, qp, qn, fb)
   // The solver takes a point this long after each rising fb edge, so that the digital input
   // that reads fb sees the edge at its true time and not up to a whole step late.
   (* type="instance" *) parameter real lead = 0.25e-12 from (0:inf);
-  parameter real sharp = 3.0 from (0:inf);
 
-  real u, w, s, code, f, ph, a, b, norm, half, gate, count, fdiv, cyc, rest, steep;
+  real u, w, s, code, f, ph, gate, count, fdiv, cyc, rest, steep;
 
   analog begin
     `WESTRIM_FREQ_LAW
 
     // RING
+    // The sine and cosine of the ring's phase, 1 V peak, for the monitor's samplers.
     ph = idt(f, 0.0) + phase0;
-    norm = tanh(sharp);
-    a = tanh(sharp*sin(`M_TWO_PI*ph))/norm;
-    b = tanh(sharp*cos(`M_TWO_PI*ph))/norm;
-    half = 0.5*u;
-    V(op, vss) <+ s - half*(1 - a);
-    V(on, vss) <+ s - half*(1 + a);
-    V(qp, vss) <+ s - half*(1 - b);
-    V(qn, vss) <+ s - half*(1 + b);
+    V(ps, vss) <+ sin(`M_TWO_PI*ph);
+    V(pc, vss) <+ cos(`M_TWO_PI*ph);
 
     // DIVIDER
     // The enable gates the counted frequency, so the count holds while en is low.
