@@ -243,3 +243,6 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 - **The start and standby run made the pump deck twice as long.** Both runs in one deck cost about 480 CPU s a corner, and the start rows need it at every corner. The start and standby run is now a deck of its own (`benches/cp_start.sp`), and the pump deck runs only at the crossings.
 - **The model bench's pump noise deck had no operating point at ff.** In the clean-clone CI run of commit 31f2bb4 the pump noise deck (`benches/noise_sources.py`) at ff and −40 °C failed at a code step, with singular matrices at the pumps' stack nodes, so the model bench stopped in its noise budget and every model row at ff went unmeasured (SIGNOFF FAIL). The deck now carries 1 GΩ on every node, which moves the output noise by under 0.2% (the same deck by hand at ff, at the codes that had run), and the run of commit 3710eac passes there.
 - **The sign-off run is over its 200 CPU minutes.** With the ripple bench, the crossing configuration, the cp_start deck and the mismatch bench's 30 seeds inside it, the clean-clone CI run of commit 3710eac took 224.7 CPU minutes (`cpu_budget` in `signoff/pending`). The loop bench (57.0) and the model bench (47.3, with the pump start run's 200 s a corner) are over their planned 54 and 36, and the pump deck at the crossings, at a 1 ps step over 45 ns, costs about 8 CPU minutes a crossing.
+- **The cold-start deck refused the second core's fits.** Its band law took the N = 16 fit to be in band 0, and the second core's fits hold N = 16 in band 1 at tt and band 4 at ff, so the deck stopped before it ran. The band step is now fitted from the N = 16 ratio in whatever band it holds, and its law is taken to band 0 by that step.
+- **The cold-start deck's fb edge reached the PFD up to a step late.** fb came from a digital divider on the ring's edges through an adc_bridge at a 40 ps step (design review W12). The oscillator model now gives fb from its own divided phase and bounds the solver's step to a point 0.25 ps after every fb edge; on a free-running check every fb event lay 1.250 to 1.267 ps after the edge's integrated time (1 ps of it the bridge's delay), and the step between events grew to 200 ps.
+- **The cold-start deck's samplers kept wrong levels and failed the calibration.** Their output was scaled to nanovolts, under vntol (1 µV), so Newton never checked it. In the tt run on commit 347746c it matched the ring's level at every delayed edge until 122 µs and then kept unrelated values (−8.6 nV where +2.6 nV was due), so the coarse search found its edges in the wrong places, the medians ran to the end of the fine line and the calibration set monitor_fail at 221.8 µs. The oscillator model now gives its phase as a sine and cosine of 1 V and the samplers give volts; a 30 µs check matched the due level at all 6250 delayed edges, and a 240 µs run (commit 86eec4f) searched both sides of mid-code and took its first medians to the half-hit point.
