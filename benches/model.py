@@ -17,6 +17,7 @@ from model.fit import CornerFit, FitError, RatioFit  # noqa: E402
 
 import kick  # noqa: E402
 import measure  # noqa: E402
+import mismatch  # noqa: E402
 import noise_sources  # noqa: E402
 import pump  # noqa: E402
 import spice_run  # noqa: E402
@@ -28,9 +29,17 @@ RATIOS = fitting.RATIOS
 KV_STEP = 0.01
 
 # VBP STEP RUN
-# A small current drawn out of vbp moves vbp by about 10 mV, linear enough for Kp, and the
-# run lasts four bias-pole time constants after the step.
-STEP_CURRENT = 3e-6
+# A pair of runs draws the current out of vbp and into it, which moves vbp by about 1 mV each
+# way (0.6 to 1.5 mV over the corners), the loop's own amplitude, and each run lasts four
+# bias-pole time constants after the step.
+STEP_CURRENT = 0.35e-6
+# The accuracy check repeats the pair at 10 mV and at ten times tighter tolerances with half
+# the maximum step.
+CHECK_CURRENTS = (3e-6,)
+CHECK_TOLERANCES = {"reltol": 1e-4, "vntol": 1e-7, "chgtol": 1e-16}
+
+# PUSHING RUNS
+PUSH_STEP = vco.PUSH_STEP
 STEP_EDGE = 20e-12
 BASE_TIMES = (2e-9, 8e-9)
 AFTER_TIME = 8e-9
@@ -85,25 +94,54 @@ def oscillator_fit(osc, n, table):
         return float(np.interp(vc_lock, np.array(controls)[order], np.array(values)[order]))
 
     # KP, GM_B AND BIAS POLE
-    # A run that starts from a solved-alone operating point (ff) can still be settling at the
-    # step, so it takes a longer lead once the corner has needed one, or repeats with it.
-    leads = BASE_TIMES[1:] if ops_failed() else BASE_TIMES
-    for attempt, lead in enumerate(leads):
-        t_step = vco.SETTLE + lead
-        run = osc.run(f"step{n}_{attempt}", vc_lock, band, f_guess=target, stop=t_step + AFTER_TIME,
-                      extra=step_source(t_step, STEP_CURRENT))
-        edges = vco.ring_edges(run, vco.SETTLE)
-        try:
-            step = fitting.vbp_step(run["time"], run["vbp"], edges, t_step + 0.5 * STEP_EDGE,
-                                    STEP_CURRENT)
-            break
-        except fitting.SettlingError:
-            if attempt == len(leads) - 1:
-                raise
+    before = spice_run.cpu_seconds()
+    step = kp_step(osc, n, band, vc_lock, target)
+    step_cpu = spice_run.cpu_seconds() - before
+
+    # PUSHING
+    push = supply_pushing(osc, n, band, vc_lock, target)
+    push_cpu = spice_run.cpu_seconds() - before - step_cpu
     return {"n": n, "band": band, "f_lock": f_centre + kv * (vc_lock - dv)
             + kv2 * (vc_lock - dv) ** 2, "vc_lock": vc_lock, "vbp_offset": at_lock(offsets),
             "vbn": at_lock(vbns), "kv": kv, "kv2": kv2, "kp": step["kp"], "gm_b": step["gm_b"],
-            "f_bias": step["f_bias"], "step_fit_rms": step["fit_rms"]}
+            "f_bias": step["f_bias"], "step_fit_rms": step["fit_rms"], "step_dvbp": step["dvbp"],
+            "push": push, "step_cpu_s": step_cpu, "push_cpu_s": push_cpu}
+
+
+def kp_step(osc, n, band, vc_lock, f_guess, current=None, tolerances=None, step=None, tag=""):
+    """Kp, gm_b and the bias pole from a pair of opposite current steps on vbp at the lock
+    control, whose odd part holds neither the runs' own drift nor the gain's curvature.
+
+    A run that starts from a solved-alone operating point (ff) can still be settling at the
+    step, so the pair takes a longer lead once the corner has needed one, or repeats with it.
+    tolerances and step are for the accuracy check alone.
+    """
+    current = STEP_CURRENT if current is None else current
+    options = "" if not tolerances else \
+        ".options " + " ".join(f"{key}={value:g}" for key, value in tolerances.items())
+    leads = BASE_TIMES[1:] if ops_failed() else BASE_TIMES
+    for attempt, lead in enumerate(leads):
+        t_step = vco.SETTLE + lead
+        pair = []
+        for sign, label in ((1, "p"), (-1, "m")):
+            run = osc.run(f"step{n}{tag}_{label}{attempt}", vc_lock, band, f_guess=f_guess,
+                          stop=t_step + AFTER_TIME, step=step,
+                          extra=step_source(t_step, sign * current) + "\n" + options)
+            pair.append((run["time"], run["vbp"], vco.ring_edges(run, vco.SETTLE)))
+        try:
+            return fitting.vbp_step_pair(*pair, t_step + 0.5 * STEP_EDGE, current)
+        except fitting.SettlingError:
+            if attempt == len(leads) - 1:
+                raise
+    raise AssertionError("unreachable")
+
+
+def supply_pushing(osc, n, band, vc_lock, f_guess):
+    """DC pushing (%/%) at the lock control, vdd - vctrl held, as the vco bench takes it."""
+    f_up, f_down = vco.matched_frequencies(osc, [
+        dict(name=f"push{n}_up", dv=vc_lock, band=band, vdd_scale=1 + PUSH_STEP, f_guess=f_guess),
+        dict(name=f"push{n}_dn", dv=vc_lock, band=band, vdd_scale=1 - PUSH_STEP, f_guess=f_guess)])
+    return fitting.pushing(f_down, f_up, 1 - PUSH_STEP, 1 + PUSH_STEP)
 
 
 # PUMPS
@@ -200,12 +238,87 @@ def start_figures(env, library, bias, pumps, n, say):
     return start
 
 
+# LOCK DETECTOR WINDOW
+# lock_det's quiet window at the corner, on transistors: the mismatch bench's window run of the
+# nominal part (refbuf, pfd, lock_det and the pumps' input devices), one phase error a 0.8 ns
+# cycle, searched to 1 ps on each side from its tt answer, at the top ratio's lock bias.
+# The flags change half a period after their sample plus lock_det's delay line: about 610 ps
+# after the reference edge at tt, where the mismatch bench reads them at 660 ps, but 690 ps at
+# ss. So the flags are read at 760 ps at every corner, and every flag change of the run must
+# fall at least WINDOW_FLAG_MARGIN before the read.
+WINDOW_RESOLUTION = 1.5e-12
+WINDOW_OP_OPTIONS = ".options rshunt=1e9\n"
+WINDOW_READ = 0.76e-9
+WINDOW_PAUSE = 0.765e-9
+WINDOW_FLAG_MARGIN = 20e-12
+
+
+def flag_lag(time, flags, vdd, first=mismatch.WINDOW_FIRST, period=mismatch.WINDOW_PERIOD):
+    """Latest time after its reference edge at which any flag crosses half the supply (s)."""
+    latest = None
+    for flag in flags:
+        changes = np.concatenate([measure.crossings(time, flag, 0.5 * vdd, edge)
+                                  for edge in ("rise", "fall")])
+        if changes.size:
+            after = np.max((changes - first) % period)
+            latest = after if latest is None else max(latest, after)
+    if latest is None:
+        raise measure.MeasureError("no flag changed in the window run")
+    return float(latest)
+
+
+def lock_window(env, library, bias, say):
+    """(lag, lead) in s at which lock_det starts to flag, from the searched record."""
+    before = spice_run.cpu_seconds()
+    loads = mismatch.window_library(env, library)
+    circuit = mismatch.window_circuit(env, loads, bias)
+    probes = ("up", "dn", "early", "late")
+    try:
+        guess = mismatch.released_guess(env, "window", circuit, probes)
+    except SimError:
+        # At ff the released operating point fails in every stepping mode, so it is solved with
+        # a 1 GOhm shunt on every node, as the lock_det bench does, and only guides the run's own.
+        spice_run.RETRIES.append("window:op")
+        guess = mismatch.released_guess(env, "window_shunt",
+                                        lambda reset: circuit(reset) + WINDOW_OP_OPTIONS, probes)
+    # As the mismatch bench's run_window, keeping the searches for their record: a run that
+    # stops on a timestep too small is repeated once from the start at half the step.
+    for attempt, tmax in enumerate((mismatch.WINDOW_TMAX, 0.5 * mismatch.WINDOW_TMAX)):
+        choosers = {side: mismatch.Search(mismatch.NOMINAL_GUESS) for side in mismatch.SIDES}
+        try:
+            mismatch.staged_window(env, loads, bias, choosers, guess, None, "window", tmax,
+                                   read_after=WINDOW_READ, pause_after=WINDOW_PAUSE)
+            break
+        except spice_run.StepError:
+            if attempt:
+                raise
+            spice_run.RETRIES.append("window:step")
+    data = measure.read_wrdata(env.workdir / "window.dat", mismatch.WINDOW_PROBES)
+    latest = flag_lag(data["time"], [data[name] for name in mismatch.WINDOW_PROBES], env.vdd)
+    say("window_flag_ps", latest * 1e12)
+    if latest > WINDOW_READ - WINDOW_FLAG_MARGIN:
+        raise measure.MeasureError(f"lock_det's flags change {latest * 1e12:.0f} ps after the "
+                                   f"reference edge, within {WINDOW_FLAG_MARGIN * 1e12:.0f} ps "
+                                   f"of the read at {WINDOW_READ * 1e12:.0f} ps")
+    errors, raised = [0.0], [False]
+    for side, sign in (("lag", 1), ("lead", -1)):
+        for error, flag in choosers[side].results.items():
+            errors.append(sign * error * 1e-12)
+            raised.append(flag)
+    lag, lead = fitting.quiet_window(errors, raised, resolution=WINDOW_RESOLUTION)
+    say("window_lag_ps", lag * 1e12)
+    say("window_lead_ps", lead * 1e12)
+    say("window_cpu_s", spice_run.cpu_seconds() - before)
+    return lag, lead
+
+
 # CORNER FIT
 
-def measure_corner(env, ratios=RATIOS, report=None, balance=True, start=True):
+def measure_corner(env, ratios=RATIOS, report=None, balance=True, start=True, window=True):
     """Fit the loop model at env's corner from transistor runs of the ring, bias, pumps and hold.
     Without balance the pump balance run is left out, and the fit holds no balance or leak;
-    without start the pump start run is left out, and the fit holds no start."""
+    without start the pump start run is left out, and the fit holds no start; without window
+    the lock_det window run is left out, and the fit holds no window."""
     say = report or (lambda name, value: None)
     osc = vco.Oscillator()
     table = kick.band_table(osc)
@@ -214,7 +327,7 @@ def measure_corner(env, ratios=RATIOS, report=None, balance=True, start=True):
     for n in ratios:
         rings[n] = oscillator_fit(osc, n, table)
         for key in ("band", "vc_lock", "vbp_offset", "vbn", "kv", "kv2", "kp", "gm_b", "f_bias",
-                    "step_fit_rms"):
+                    "step_fit_rms", "step_dvbp", "push", "step_cpu_s", "push_cpu_s"):
             say(f"n{n}_{key}", rings[n][key])
 
     bias = {n: (ring["vbn"], env.vdd - ring["vc_lock"], env.vdd - ring["vc_lock"] + ring["vbp_offset"])
@@ -244,6 +357,7 @@ def measure_corner(env, ratios=RATIOS, report=None, balance=True, start=True):
         say("leak", leak)
 
     rises = start_figures(env, library, bias, pumps, top, say) if start else None
+    lag, lead = lock_window(env, library, bias[top], say) if window else (None, None)
 
     droop = hold_droop(env, env.vdd - rings[top]["vc_lock"])
     say("droop", droop)
@@ -259,10 +373,10 @@ def measure_corner(env, ratios=RATIOS, report=None, balance=True, start=True):
             kp=ring["kp"], gm_b=ring["gm_b"], f_bias=ring["f_bias"], c_vbp=c_vbp,
             ring_load_vbp=c_vbp - fitting.C_VBP * env.cscale,
             icp1_up=pumps[n]["icp1_up"], icp1_dn=pumps[n]["icp1_dn"],
-            icp2_up=pumps[n]["icp2_up"], icp2_dn=pumps[n]["icp2_dn"]))
+            icp2_up=pumps[n]["icp2_up"], icp2_dn=pumps[n]["icp2_dn"], push=ring["push"]))
     return CornerFit(corner=env.corner, vdd=env.vdd, cscale=env.cscale, c1=c1, droop=droop,
                      balance_icp1_ps=measured["c1"], balance_icp2_ps=measured["icp2"],
-                     ratios=tuple(items), leak=leak,
+                     ratios=tuple(items), leak=leak, window_lag=lag, window_lead=lead,
                      pump_start=None if rises is None else
                      {name: {key: rise[key] for key in ("delay", "tau", "settle")}
                       for name, rise in rises.items()})
@@ -419,7 +533,60 @@ def monitor_rows(env, out):
     return True
 
 
+def single_step(osc, n, band, vc_lock, f_guess, current):
+    """Kp as the fit took it before the pair: one run, a step of current out of vbp."""
+    leads = BASE_TIMES[1:] if ops_failed() else BASE_TIMES
+    for attempt, lead in enumerate(leads):
+        t_step = vco.SETTLE + lead
+        run = osc.run(f"step{n}_single{attempt}", vc_lock, band, f_guess=f_guess,
+                      stop=t_step + AFTER_TIME, extra=step_source(t_step, current))
+        try:
+            return fitting.vbp_step(run["time"], run["vbp"], vco.ring_edges(run, vco.SETTLE),
+                                    t_step + 0.5 * STEP_EDGE, current)
+        except fitting.SettlingError:
+            if attempt == len(leads) - 1:
+                raise
+    raise AssertionError("unreachable")
+
+
+def kp_check(corner, folder, ratios=(16,)):
+    """The bench's pair against a pair at 10 mV, a pair at ten times tighter tolerances and half
+    the step, and the single 10 mV step that the fit took before, at the committed fit's lock
+    control of each ratio."""
+    import loop as loop_bench
+    env = loop_bench.corner_environment(corner, folder)
+    fit = CornerFit.load(ROOT / "model" / "fits" / f"{corner}.json")
+    osc = vco.Oscillator()
+    cases = [("bench", STEP_CURRENT, None, None)]
+    cases += [(f"i{current * 1e6:g}ua", current, None, None) for current in CHECK_CURRENTS]
+    cases += [("tight", STEP_CURRENT, CHECK_TOLERANCES, 0.5 * vco.KEEP_STEP), ("single", 3e-6)]
+    for n in ratios:
+        item = fit.ratio(n)
+        base = None
+        for tag, current, *settings in cases:
+            if tag == "single":
+                found = single_step(osc, n, item.band, item.vc_lock, item.f_lock, current)
+            else:
+                found = kp_step(osc, n, item.band, item.vc_lock, item.f_lock, current=current,
+                                tolerances=settings[0], step=settings[1], tag=f"_{tag}")
+            base = base or found
+            print(f"check_n{n}_{tag}_dvbp_mv = {found['dvbp'] * 1e3:.4f}")
+            print(f"check_n{n}_{tag}_kp_ghz_per_v = {found['kp'] / 1e9:.4f}")
+            print(f"check_n{n}_{tag}_kp_over_bench = {found['kp'] / base['kp']:.4f}")
+            print(f"check_n{n}_{tag}_gm_b_ms = {found['gm_b'] * 1e3:.4f}")
+            print(f"check_n{n}_{tag}_bias_pole_mhz = {found['f_bias'] / 1e6:.2f}")
+            print(f"check_n{n}_{tag}_fit_rms_pct = {found['fit_rms'] * 100:.3f}")
+            print(f"check_n{n}_{tag}_cpu_s = {spice_run.cpu_seconds():.1f}", flush=True)
+
+
 def main():
+    if len(sys.argv) > 1:
+        # python3 benches/model.py kp-check CORNER FOLDER [N ...], outside sign-off
+        if len(sys.argv) < 4 or sys.argv[1] != "kp-check":
+            raise SimError("usage: model.py [kp-check CORNER FOLDER [N ...]]")
+        kp_check(sys.argv[2], Path(sys.argv[3]),
+                 tuple(int(word) for word in sys.argv[4:]) or (16,))
+        return
     env = spice_run.environment()
     failures = []
 
@@ -432,6 +599,8 @@ def main():
     for item in fit.ratios:
         out(f"kv_n{item.n}_ghz_per_v", item.kv / 1e9)
         out(f"kp_over_kv_n{item.n}", item.kp / item.kv)
+        out(f"kp_n{item.n}_ghz_per_v", item.kp / 1e9)
+        out(f"push_n{item.n}_pct_per_pct", item.pushing())
         out(f"gm_b_n{item.n}_ms", item.gm_b * 1e3)
         out(f"bias_pole_n{item.n}_mhz", item.f_bias / 1e6)
         out(f"icp1_unit_n{item.n}_ua", 0.5 * (item.icp1_up + item.icp1_dn) * 1e6)
@@ -446,6 +615,9 @@ def main():
     for name in ("icp1", "icp2"):
         out(f"pump_start_{name}_tau_ns", fit.pump_start[name]["tau"] * 1e9)
     out("pump_start_ns", max(rise["settle"] for rise in fit.pump_start.values()) * 1e9)
+    lag, lead = fit.window()
+    out("window_lag_ps", lag * 1e12)
+    out("window_lead_ps", lead * 1e12)
 
     # LOOP EQUATIONS
     loop_rows(fit, out)
