@@ -109,13 +109,13 @@ cold-start: setup model $(COSIM)
 	$(PYTHON) benches/cold_sequence.py --folder build/cold_sequence --cycles 300000 \
 		--plot doc/plots/cold_sequence_tt.png
 
-# Supply step S1 at ss, N = 16, in the same deck: vdd 5% down at 20 us, back at 30 us and 5% up at
-# 40 us, each with a 1 ns edge between reference edges; the logic locks at about 15 us at ss. It
-# fails where a band search starts, the band moves or lock is not back within 1 us of a step;
-# about three CPU minutes.
+# Supply step S1 at ss, N = 16, in the same deck: vdd 5% down at 40 us, back at 50 us and 5% up at
+# 60 us, each with a 1 ns edge between reference edges. The logic locks at ss between about 15
+# and 25 us (doc/cold_start.md gives why). It fails where a band search starts after lock, the
+# band moves or lock is not back within 1 us of a step; about four CPU minutes.
 supply-step: setup model $(COSIM)
-	$(PYTHON) benches/cold_sequence.py --folder build/supply_step --corner ss --cycles 12500 \
-		--supply-step 20.0012 0.95 --supply-step 30.0012 1.0 --supply-step 40.0012 1.05
+	$(PYTHON) benches/cold_sequence.py --folder build/supply_step --corner ss --cycles 17500 \
+		--supply-step 40.0012 0.95 --supply-step 50.0012 1.0 --supply-step 60.0012 1.05
 
 # Synthesis check of rtl/ with generic cells: no latch and no error.
 logic-synth:
