@@ -809,14 +809,20 @@ def main():
             out = run(setup, folder)
             (folder / "commit.txt").write_text(commit + "\n")
         marks = milestones(out, setup)
-        rows = supply_response(out, [when for when, _ in steps], setup.tstop) if steps else []
+        # A step before the first lock is listed as such and not judged.
+        lock = events(out)["lock"]
+        judged = [(when, scale) for when, scale in steps if lock is not None and when > lock]
+        rows = supply_response(out, [when for when, _ in judged], setup.tstop) if steps else []
     except (ColdStartError, OSError, ValueError) as error:
         print(f"cold start error: {error}", file=sys.stderr)
         return 1
     print(f"run = {setup.corner}, commit {commit}, {'fitted' if setup.fitted else 'rehearsal'}")
     for key, value in marks.items():
         print(f"{key} = {value}")
-    for (when, scale), row in zip(steps, rows):
+    for when, scale in steps:
+        if (when, scale) not in judged:
+            print(f"supply {scale:g} at {when * 1e6:g} us: before the first lock, not judged")
+    for (when, scale), row in zip(judged, rows):
         for key, value in row.items():
             print(f"supply {scale:g} at {when * 1e6:g} us: {key} = {value}")
     print(f"cpu_s = {out['cpu_s']:.1f}")

@@ -193,7 +193,7 @@ The pump figures come from `benches/pump.py` at each corner's lock point with ic
 | synthesis with generic cells (`make logic-synth`) | no latch | 11973 cells, no latch (commit a9a61aa) | Yosys | RTL |
 | monitor engine against the monitor model | equal | equal on every recorded stream | `tests/test_monitor_rtl.py` | RTL against Python |
 
-The cold start of the model deck with the control logic through d_cosim (`make cold-start`) runs reset, band search (bands 4, 6, 5, 4) and lock at 5.4 µs in band 4, but gives no monitor estimate within its 740 µs run, so the trim is not reached (`doc/plots/cold_sequence_tt.png`).
+The cold start of the model deck with the control logic through d_cosim (`make cold-start`) now runs from reset through lock, the monitor's calibration and first estimate and the trim's first steps; `doc/cold_start.md` gives its events and the supply-step case S1.
 
 ## Block benches
 
