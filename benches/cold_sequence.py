@@ -611,8 +611,8 @@ def events(out):
 
 def milestones(out, setup):
     """Event times in us and the codes and figures beside them."""
-    marks = {f"{name}_us": (None if when is None else when * 1e6)
-             for name, when in events(out).items()}
+    times = events(out)
+    marks = {f"{name}_us": (None if when is None else when * 1e6) for name, when in times.items()}
     t_locked, locked = out["locked"]
     t_band, band = out["band"]
     t_est, est = out["estimate"]
@@ -620,13 +620,13 @@ def milestones(out, setup):
     lock = marks["lock_us"]
     first = marks["first_estimate_us"]
     marks.update({
-        "lock_band": int(value_at(t_band, band, lock * 1e-6)) if lock else None,
+        "lock_band": int(value_at(t_band, band, times["lock"])) if lock else None,
         "lock_losses": int(np.sum((locked[1:] == 0) & (locked[:-1] == 1))),
-        "first_estimate_ps": (setup.sigma_ps(float(value_at(t_est, est, first * 1e-6)))
+        "first_estimate_ps": (setup.sigma_ps(float(value_at(t_est, est, times["first_estimate"])))
                               if first else None),
         "final_estimate_ps": setup.sigma_ps(float(est[-1])),
-        "icp2_at_trim": (int(value_at(t_icp2, icp2, marks["trim_step_us"] * 1e-6))
-                         if marks["trim_step_us"] else None),
+        "icp2_at_trim": (int(value_at(t_icp2, icp2, times["trim_step"]))
+                         if times["trim_step"] else None),
         "icp2_final": int(icp2[-1]),
         "monitor_fail": int(out["monitor_fail"][1][-1]),
         "coarse_final": int(out["coarse"][1][-1]),
@@ -634,7 +634,7 @@ def milestones(out, setup):
     })
     if "phase" in out and lock:
         t, error = out["phase"]
-        late = t > lock * 1e-6
+        late = t > times["lock"]
         if np.any(late):
             marks["locked_error_rms_ps"] = float(np.sqrt(np.mean(error[late] ** 2)) * 1e12)
             marks["locked_error_peak_ps"] = float(np.max(np.abs(error[late])) * 1e12)

@@ -302,3 +302,12 @@ def test_flag_delays_take_each_side_of_the_window():
     assert push == pytest.approx(-0.0193)
     assert late == pytest.approx(30e-12 + cold_sequence.PFD_RESET)
     assert early == pytest.approx(45e-12 + cold_sequence.PFD_RESET)
+
+
+def test_milestones_read_the_codes_at_their_events():
+    out = sequence_signals()
+    marks = cold_sequence.milestones(out, cold_sequence.ColdSetup())
+    assert marks["icp2_at_trim"] == 55
+    assert marks["lock_band"] == 3
+    assert marks["first_estimate_ps"] == pytest.approx(
+        cold_sequence.ColdSetup().sigma_ps(300.0), rel=1e-12)

@@ -1,0 +1,52 @@
+# Cold start and supply step in the model deck
+
+We run the control logic against the fitted loop model in one ngspice deck (`benches/cold_sequence.py`): the RTL of `rtl/` compiled by Verilator into a d_cosim library (`make cosim`), and every analog block as a behavioural model from the corner's fit in `model/fits`. `make cold-start` runs it at tt from reset through band search, lock, the monitor's calibration and first estimate and the trim's first steps, and writes `doc/plots/cold_sequence_tt.png`; `make supply-step` runs the supply-step case S1 at ss. Every figure here is a model figure.
+
+## Deck
+
+| Block | Model in the deck |
+|---|---|
+| ring and dividers | `westrim_osc_div` of `model/osc.va`: the N = 16 fit's law taken to band 0, each band code adding a band step fitted over the other ratios' bands, the fit's pushing at N = 16; it gives the ring's phase as a sine and cosine and fb from its own divided phase, counting only while run is high and div_rst low |
+| PFD | two XSPICE flip-flops with a 30 ps reset delay |
+| pumps | current sources of the fit's up and down current a code at the N = 16 lock bias, switched by up, dn and pump_en |
+| hold, bias | C1 to vdd, the preset tap to vdd − 0.375 V through 30 ns, the vbp buffer as the fit's gm_b and bias pole |
+| lock_det | flip-flops that sample up at the reference and dn at fb, each delayed by the fit's quiet window on its side plus the PFD's 43 ps from the later edge to reset |
+| monitor front end | linear coarse and fine lines through codes 0 and 127 of the monitor_fe bench at tt on commit 0d6f3a9 (242.3 ps and 10.51 ps a code; 33.4 ps and 0.584 ps a code), comparator offsets of +1.0 and −1.5 ps, and a seeded Gaussian edge jitter of 3 ps rms; each sampler reads the ring's level at its delayed edge |
+| control logic | the RTL through d_cosim, clocked by the reference, outputs 500 ps after each reference edge |
+
+The deck writes MON_N = 1 on the tenth reference edge, so the monitor counts N = 1024 with M and K scaled by it; this is the least count the register allows and puts the first estimate about 660 µs after lock instead of about 2.6 ms at the reset value of 4. Nothing else the logic runs on is shortened. SEL keeps its reset value, so N = 16.
+
+Each fb edge bounds the solver's step to land 0.25 ps after it (`$bound_step` in the oscillator model), so the PFD acts on the edge's true time: on a free-running check every fb event lay 1.250 to 1.267 ps after the edge's integrated time, 1 ps of it the bridge's delay. The reference rises in 1 ps between two breakpoints, and each monitor sampler turns the ring's phase back from the time point at which it sees its delayed edge to the edge itself. Between events the step grows to 200 ps, where it follows only vbp's bias pole. This costs one or two points an fb edge, where the loop bench's settling run holds 2 to 6 ps over a window around every reference edge. On the first version of this deck, before the samplers took volts and on the logic and fits before their repairs, a 50 ps largest step reached lock at tt one reference cycle later than 200 ps (5.150 against 5.147 µs) for 25.1 against 15.1 CPU s over 10 µs. The VCD of the digital signals keeps 1 ps of time resolution, so phase errors read from it are whole picoseconds.
+
+## Cold start at tt
+
+The run of record is `make cold-start` on commit b2511e6 (the repaired logic and the fits with pushing and lock_det's window; 1200 µs, 300 000 reference cycles, 2346.4 CPU s, one ngspice thread). The tt window is 77 ps lagging and 76 ps leading; the supply is constant, so the pushing plays no part. The plot is `doc/plots/cold_sequence_tt.png`.
+
+| Event | Time (µs) | State and codes |
+|---|---|---|
+| reset release (rst_n) | 0.020 | |
+| band search start | 0.159 | after 128 ns of preset, band 4 |
+| band search end | 4.511 | bands 4, 2, 1, 2 tried; band 2 kept |
+| lock | 5.055 | band 2; never lost in the run |
+| calibration start (first coarse move) | 9.375 | coarse 64 |
+| first estimate | 673.359 | 2.99 ps, against the 3 ps rms of edge jitter put in |
+| first trim step | 673.363 | ICP2 54 to 55 |
+
+After the first step the trim moved ICP2 one code every 75 to 101 µs, to 61 at 1197.1 µs, and its best estimate fell to 2.90 ps at ICP2 56 (774.4 µs); trim_done was not reached within the run. The phase error at the PFD stayed within 1 ps from lock to the end. A rehearsal on commit 86eec4f, with the same logic but no pushing and the deck's earlier flag delay of 50 ps, gave the same sequence within a few reference cycles (lock 5.147 µs, first estimate 3.03 ps at 673.211 µs, first trim step at 673.215 µs; 2433.9 CPU s).
+
+## Supply step S1 at ss
+
+We run S1 at ss, N = 16 (`make supply-step`, commit 116bc24, 140.5 CPU s), with the ss fit's pushing at N = 16 (+0.0057 %/%, vdd − vctrl held) and lock_det's quiet window at ss (116 ps lagging, 114 ps leading). Each step has a 1 ns edge and falls between reference edges. The phase error is fb less the reference at the PFD, read at 1 ps resolution, and stayed within 1 ps in the 2 µs before every step.
+
+| Step | Time (µs) | Lock lost | Relock (ns) | Peak phase error after the step (ps) | Band search or band change after lock |
+|---|---|---|---|---|---|
+| 0.95 of nominal, before lock, not judged | 20.0 | | | | |
+| lock in band 0 | 24.94 | | | | |
+| +5.3% to nominal | 35.0 | no | 0 | 6, 37 ns after the step | none |
+| −5% to 0.95 | 45.0 | no | 0 | 7, 41 ns after | none |
+| +5.3% to nominal | 55.0 | no | 0 | 6, 37 ns after | none |
+| +5% to 1.05 | 65.0 | no | 0 | 6, 41 ns after | none |
+
+The loop rides through every step in its own band, far inside the window, so S1 is met in the model at ss: no band search starts and lock is never lost.
+
+At the nominal ss supply, however, the logic never finishes its band search in this deck. At the preset in band 4 the ring runs at 2.026 GHz, so fb (7.896 ns a cycle) samples the reference watchdog's toggle, which changes every reference edge (8 ns a cycle), at nearly its own rate: the synchronised toggle stands still for about 38 fb edges, and the watchdog's limit of 16 flags a lost reference about 100 ns into every search, which restarts it from the preset. STATE alternated between preset and band search from 0.16 µs for as long as the supply stayed nominal, in runs of 40, 50 and 70 µs on commits 832dac7, b2511e6 and accf98a with the first step at 10, 20 and 40 µs; they locked at 14.86, 24.94 and 44.97 µs, 4.9 to 5.0 µs after the 5% drop, which moves the deck's preset control and so the ring off that rate. The watchdog of `rtl/westrim_ref_watch.sv` aliases wherever fb runs near half the reference rate or below it, as it may in the search's lower bands; the logic is not mended here. The deck's preset holds vctrl at a fixed 0.375 V below the fitted vdd, a stand-in for the hold's tap.
