@@ -114,7 +114,7 @@ cold-start: setup model $(COSIM)
 # 20 us, which lets the search finish and lock, and is not judged. After lock: 5% up at 35 us,
 # 5% down at 45 us, 5% up at 55 us and 5% up again to 1.05 of nominal at 65 us, each with a 1 ns
 # edge between reference edges. It fails where a band search starts after lock, the band moves
-# or lock is not back within 1 us of a step; about four CPU minutes.
+# or lock is not back within 1 us of a step; about 2.5 CPU minutes.
 supply-step: setup model $(COSIM)
 	$(PYTHON) benches/cold_sequence.py --folder build/supply_step --corner ss --cycles 18750 \
 		--supply-step 20.0012 0.95 --supply-step 35.0012 1.0 --supply-step 45.0012 0.95 \
