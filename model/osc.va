@@ -106,3 +106,47 @@ module westrim_osc_fb(vctrl, vbp, vdd, vss, b0, b1, b2, fb);
     V(fb, vss) <+ 0.5*vdd0*(1 + tanh(sharp*sin(`M_TWO_PI*ph/ndiv))/tanh(sharp));
   end
 endmodule
+
+// The ring's phase as a sine and cosine and a divided fb edge of the same oscillator, for the
+// cold start. The divider counts ring cycles only while en is high, and holds its count while
+// en is low.
+module westrim_osc_div(vctrl, vbp, vdd, vss, b0, b1, b2, en, ps, pc, fb);
+  input vctrl, vbp, vdd, vss, b0, b1, b2, en;
+  output ps, pc, fb;
+  electrical vctrl, vbp, vdd, vss, b0, b1, b2, en, ps, pc, fb;
+
+  // FREQUENCY LAW
+  `WESTRIM_FREQ_PARAMS
+
+  // OUTPUT
+  (* type="instance" *) parameter real phase0 = 0.0;               // ring cycles at time zero
+  (* type="instance" *) parameter integer ndiv = 16 from [2:inf);
+  (* type="instance" *) parameter real trise = 18.75e-12 from (0:inf);
+  // The solver takes a point this long after each rising fb edge, so that the digital input
+  // that reads fb sees the edge at its true time and not up to a whole step late.
+  (* type="instance" *) parameter real lead = 0.25e-12 from (0:inf);
+
+  real u, w, s, code, f, ph, gate, count, fdiv, cyc, rest, steep;
+
+  analog begin
+    `WESTRIM_FREQ_LAW
+
+    // RING
+    // The sine and cosine of the ring's phase, 1 V peak, for the monitor's samplers.
+    ph = idt(f, 0.0) + phase0;
+    V(ps, vss) <+ sin(`M_TWO_PI*ph);
+    V(pc, vss) <+ cos(`M_TWO_PI*ph);
+
+    // DIVIDER
+    // The enable gates the counted frequency, so the count holds while en is low.
+    fdiv = f*0.5*(1 + tanh((V(en, vss) - 0.5*vdd0)/0.02));
+    count = idt(fdiv, 0.0);
+    steep = 2*atanh(0.6)*ndiv/(`M_TWO_PI*f0*trise);
+    V(fb, vss) <+ 0.5*vdd0*(1 + tanh(steep*sin(`M_TWO_PI*count/ndiv))/tanh(steep));
+
+    // STEP TO THE NEXT EDGE
+    cyc = count/ndiv;
+    rest = (1 - (cyc - floor(cyc)))*ndiv/max(fdiv, 1.0);
+    $bound_step(rest + lead);
+  end
+endmodule

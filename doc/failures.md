@@ -266,3 +266,9 @@ Each entry is a failure met while building westrim, with its cause and the fix. 
 ## Reference watchdog
 
 - **The reference watchdog flagged a running reference.** Its toggle flop ran free on ref_clk, so fb near twice the reference period sampled it as still: at ss from the preset in band 4, fb at 7.896 ns against the toggle's 8 ns saw no change for about 38 edges, the limit of 16 flagged a lost reference about 100 ns into every search, and the search restarted from the preset without end (`make supply-step` at ss on commit accf98a). The logic bench's crossing case had not seen it, because its free fb kept the last run's edge index when the period grew and ran no edges at 7.9 and 16.3 ns. The toggle now moves only after fb's echo of its last level has come back through a second synchroniser, the limit is 32 edges (README, section Sequence), the crossing runs restart their edge grid and check their edge count, and the crossing case fails on the free toggle (41 trips, planted fault `ref_toggle_free`).
+
+## Cold start
+
+- **The cold-start deck refused the second core's fits.** Its band law took the N = 16 fit to be in band 0, and the second core's fits hold N = 16 in band 1 at tt and band 4 at ff, so the deck stopped before it ran. The band step is now fitted from the N = 16 ratio in whatever band it holds, and its law is taken to band 0 by that step.
+- **The cold-start deck's fb edge reached the PFD up to a step late.** fb came from a digital divider on the ring's edges through an adc_bridge at a 40 ps step (design review W12). The oscillator model now gives fb from its own divided phase and bounds the solver's step to a point 0.25 ps after every fb edge; on a free-running check every fb event lay 1.250 to 1.267 ps after the edge's integrated time (1 ps of it the bridge's delay), and the step between events grew to 200 ps.
+- **The cold-start deck's samplers kept wrong levels and failed the calibration.** Their output was scaled to nanovolts, under vntol (1 µV), so Newton never checked it. In the tt run on commit 347746c it matched the ring's level at every delayed edge until 122 µs and then kept unrelated values (−8.6 nV where +2.6 nV was due), so the coarse search found its edges in the wrong places, the medians ran to the end of the fine line and the calibration set monitor_fail at 221.8 µs. The oscillator model now gives its phase as a sine and cosine of 1 V and the samplers give volts; a 30 µs check matched the due level at all 6250 delayed edges, and a 240 µs run (commit 86eec4f) searched both sides of mid-code and took its first medians to the half-hit point.
