@@ -109,16 +109,14 @@ cold-start: setup model $(COSIM)
 	$(PYTHON) benches/cold_sequence.py --folder build/cold_sequence --cycles 300000 \
 		--plot doc/plots/cold_sequence_tt.png
 
-# Supply step S1 at ss, N = 16, in the same deck. At the nominal ss supply the logic's reference
-# watchdog stops every band search at the preset (doc/cold_start.md), so vdd first drops 5% at
-# 20 us, which lets the search finish and lock, and is not judged. After lock: 5% up at 35 us,
-# 5% down at 45 us, 5% up at 55 us and 5% up again to 1.05 of nominal at 65 us, each with a 1 ns
+# Supply step S1 at ss, N = 16, in the same deck, from reset at the nominal ss supply. Once
+# locked: 5% down at 30 us, back at 40 us, 5% up at 50 us and back at 60 us, each with a 1 ns
 # edge between reference edges. It fails where a band search starts after lock, the band moves
-# or lock is not back within 1 us of a step; about 2.5 CPU minutes.
+# or lock is not regained within 1 us, and where a step comes before the first lock.
 supply-step: setup model $(COSIM)
 	$(PYTHON) benches/cold_sequence.py --folder build/supply_step --corner ss --cycles 18750 \
-		--supply-step 20.0012 0.95 --supply-step 35.0012 1.0 --supply-step 45.0012 0.95 \
-		--supply-step 55.0012 1.0 --supply-step 65.0012 1.05
+		--supply-step 30.0012 0.95 --supply-step 40.0012 1.0 --supply-step 50.0012 1.05 \
+		--supply-step 60.0012 1.0
 
 # Synthesis check of rtl/ with generic cells: no latch and no error.
 logic-synth:

@@ -828,7 +828,8 @@ def main():
     print(f"cpu_s = {out['cpu_s']:.1f}")
     if args.plot:
         plot(out, setup, args.plot, args.title or title(marks, setup, commit))
-    return 0 if all(row["met"] for row in rows) else 2
+    # A step before the first lock judges nothing, so it fails too.
+    return 0 if len(judged) == len(steps) and all(row["met"] for row in rows) else 2
 
 
 if __name__ == "__main__":
