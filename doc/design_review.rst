@@ -131,7 +131,7 @@ The plan was read against the specification by reviewers who had no part in it. 
 Second analog core
 ------------------
 
-The review of logic, model and corners found W1 to W12, and W1 to W6 are answered by the second analog core. Its plan (``doc/second_core.md``) was reviewed before its design by a reviewer who had no part in it and was given only the specification and that plan. The reviewer worked its cases by hand and with small ngspice runs of a ring cell sized to the plan's own figures, and found X1 to X9. The second core is in the product netlists since commit 1821439, with its pump codes from its own fits (commit 2d0f992), and its mismatch bench is in the sign-off run. The runs named below are those of the second core unless a row says otherwise; ``doc/second_core.md`` gives their tables.
+The review of logic, model and corners found W1 to W12. W1 to W6 are answered by the second analog core, and W7 to W12 by the logic's repairs, the monitor's PWL check and the model's supply fit. Its plan (``doc/second_core.md``) was reviewed before its design by a reviewer who had no part in it and was given only the specification and that plan. The reviewer worked its cases by hand and with small ngspice runs of a ring cell sized to the plan's own figures, and found X1 to X9. The second core is in the product netlists since commit 1821439, with its pump codes from its own fits (commit 2d0f992), and its mismatch bench is in the sign-off run. The runs named below are those of the second core unless a row says otherwise; ``doc/second_core.md`` gives their tables.
 
 .. list-table::
    :header-rows: 1
@@ -172,6 +172,36 @@ The review of logic, model and corners found W1 to W12, and W1 to W6 are answere
      - high
      - A loop-alone deck without the monitor's internals and with their input loads, taken so far by the ten-cycle run; the ripple bench is to take it too.
      - The ten-cycle run takes the loop-alone core, 279 fewer devices (``doc/results.md``). The ripple bench now runs in the sign-off run: ring-alone runs at the restarts' step give its control and its starting state, lock_det is left out with its input loads kept (14% less CPU a point), the settle runs two locked cycles and the two 20 ns restarts run side by side, 929, 923, 906 CPU s at tt, ss and ff against 16 minutes a corner (CI run of commit 3710eac). The whole run still takes more than 200 CPU minutes (``cpu_budget`` in ``signoff/pending``).
+   * - W7
+     - A SEL write on the cycle where standby is first seen in the fail state, or on the last wake cycle, was lost: the logic returned to the fail state with STATUS 0x00, or aligned in the old band with the new N.
+     - high
+     - Every accepted SEL write sets a search request, cleared when a full search starts and read first in the fail state, at standby entry and at the wake exit.
+     - Logic bench cases ``sel_standby_cycles`` and ``sel_fail_cycles``, one SEL write a pass on every cycle from standby entry to the wake exit, from lock and from band_fail; planted faults ``wake_reads_stored_request`` and ``wake_fail_first`` each fail them (``tests/test_logic_faults.py``). CI run of commit CICOMMIT.
+   * - W8
+     - Clearing trim enable or writing ICP2 during a trim left it running to trim_done, and a write of ICP2_MAX under the trim's best code left ICP2 above ICP2_MAX.
+     - high
+     - The trim stops when trim enable falls or ICP2, ICP2_MIN or ICP2_MAX is written, leaves ICP2 as written and trim_done clear, and its own writes pass the register clamp.
+     - Cases ``trim_stop_enable``, ``trim_stop_icp2``, ``trim_stop_min`` and ``trim_stop_max``, with the planted faults ``trim_ignores_enable``, ``icp2_write_not_seen``, ``min_write_not_seen`` and ``max_write_not_seen``. No case shows the clamp on the trim's own writes, because a limit write stops the trim and a register write wins over a trim write in the same cycle, so every trim write already lies within the limits.
+   * - W9
+     - With ref_clk stopped for 20 µs locked stayed high and the PFD held dn on, because every counter ran on ref_clk.
+     - high
+     - A watchdog on fb_clk counts fb edges since the last reference toggle seen; at 32 it clears locked and gates the pumps, and the return runs the failure path from a preset. Its toggle waits for fb's echo, since a free-running toggle aliased with fb near twice the reference period and stopped every search at ss in the model deck (``doc/failures.md``). The limit's reason is in the README, section Sequence.
+     - Cases ``ref_stop_20us`` and ``ref_stop_search`` (a return during a search restarts it), and the ``crossing`` case's ``no_false_ref_loss`` with fb from 61 MHz to 1.2 GHz; planted faults ``locked_not_gated``, ``ref_return_ignored``, ``ref_return_search_kept`` and ``ref_toggle_free``. ``make supply-step`` at ss on commit 580fb8f searches and locks at the nominal supply.
+   * - W10
+     - The bench's setup writes fell inside the reset synchroniser, so 17 of 25 cases ran with the monitor and trim on; two ICP1 checks compared against the reset value, the reset case read registers held in reset, and the lock rules were never tested alone.
+     - high
+     - Setup writes wait out the synchroniser and are read back (``setup_`` checks); each compared value differs from the reset value and the other outcomes; cases for the 64-cycle lock rule, four misses in 16 and the 251 to 261 count window, each at its boundary.
+     - Logic bench, 36 cases (``logic_cases``), every check family failed once by one of 22 planted faults in ``tests/faults/``, each applied to a copy of ``rtl/`` by ``tests/test_logic_faults.py``; new cases ``lock_rule_64``, ``miss_rule_4_in_16`` and ``count_window``. CI run of commit CICOMMIT.
+   * - W11
+     - No monitor bench passed a jittered edge through a circuit; the monitor rows drew hit counts from the model's formula.
+     - medium
+     - ``benches/monitor_pwl.py`` writes fixed-seed Gaussian clk_out edges (3 and 8 ps rms) as PWL into the coarse line, both fine lines and their comparators on transistors, at eight codes across both ends of the dead zone, 100 edges a code, and compares the hit counts with the monitor model's prediction in binomial standard deviations.
+     - Project row ``monitor_pwl`` of the model bench, at most 3: PWLFIGS. Not met at ff and pending with three recorded attempts (``signoff/pending``); the 100 edges a code are fewer than the few hundred planned, for CPU.
+   * - W12
+     - The model had no pushing, its cold-start deck's lock detector flagged at about 9 ps, its fb reached the PFD on a 40 ps grid, Kp came from a 10 mV step, and the cold start stopped before the monitor's first estimate.
+     - medium
+     - Pushing at each ratio's lock control, lock_det's quiet window and Kp from a pair of opposite 1 mV vbp steps fitted per corner by the model bench into ``model/fits``, and every deck writer takes them; the cold-start deck puts a time point just after every fb edge and runs the monitor on the tt front-end figures.
+     - ``make supply-step`` (S1, ss, N = 16, commit 580fb8f): four 5% steps once locked, lock never lost, peak phase error 6 to 7 ps, no band search. ``make cold-start`` (tt): COLDFIGS (``doc/cold_start.md``). Model rows on the renewed fits in the CI run of commit CICOMMIT. The codes that ``model/select_codes.py`` gives on the renewed fits are not adopted yet (``pump_codes_refit`` in ``signoff/pending``).
    * - X1
      - A follower clamp biased a threshold above the span's end leaks 9 to 100 nA per fin at ff and 125 °C inside the span, 9 to 100 ps of static offset, or holds only far past the span.
      - high

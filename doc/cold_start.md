@@ -36,17 +36,15 @@ After the first step the trim moved ICP2 one code every 75 to 101 µs, to 61 at 
 
 ## Supply step S1 at ss
 
-We run S1 at ss, N = 16 (`make supply-step`, commit 116bc24, 140.5 CPU s), with the ss fit's pushing at N = 16 (+0.0057 %/%, vdd − vctrl held) and lock_det's quiet window at ss (116 ps lagging, 114 ps leading). Each step has a 1 ns edge and falls between reference edges. The phase error is fb less the reference at the PFD, read at 1 ps resolution, and stayed within 1 ps in the 2 µs before every step.
+We run S1 at ss, N = 16 (`make supply-step`, commit 580fb8f, 193.8 CPU s), from reset at the nominal ss supply, with the ss fit's pushing at N = 16 (+0.0057 %/%, vdd − vctrl held) and lock_det's quiet window at ss (116 ps lagging, 114 ps leading). The search ran from 0.159 to 4.511 µs and the loop locked in band 0 at 4.883 µs. Each step has a 1 ns edge and falls between reference edges. The phase error is fb less the reference at the PFD, read at 1 ps resolution; over the locked run before and between the steps it was 0.62 ps rms.
 
-| Step | Time (µs) | Lock lost | Relock (ns) | Peak phase error after the step (ps) | Band search or band change after lock |
+| Step | Time (µs) | Lock lost | Relock (ns) | Peak phase error after the step (ps) | Band search or band change |
 |---|---|---|---|---|---|
-| 0.95 of nominal, before lock, not judged | 20.0 | | | | |
-| lock in band 0 | 24.94 | | | | |
-| +5.3% to nominal | 35.0 | no | 0 | 6, 37 ns after the step | none |
-| −5% to 0.95 | 45.0 | no | 0 | 7, 41 ns after | none |
-| +5.3% to nominal | 55.0 | no | 0 | 6, 37 ns after | none |
-| +5% to 1.05 | 65.0 | no | 0 | 6, 41 ns after | none |
+| −5% to 0.95 | 30.0 | no | 0 | 7 | none |
+| +5.3% to nominal | 40.0 | no | 0 | 6 | none |
+| +5% to 1.05 | 50.0 | no | 0 | 6 | none |
+| −4.8% to nominal | 60.0 | no | 0 | 7 | none |
 
 The loop rides through every step in its own band, far inside the window, so S1 is met in the model at ss: no band search starts and lock is never lost.
 
-At the nominal ss supply, however, the logic never finishes its band search in this deck. At the preset in band 4 the ring runs at 2.026 GHz, so fb (7.896 ns a cycle) samples the reference watchdog's toggle, which changes every reference edge (8 ns a cycle), at nearly its own rate: the synchronised toggle stands still for about 38 fb edges, and the watchdog's limit of 16 flags a lost reference about 100 ns into every search, which restarts it from the preset. STATE alternated between preset and band search from 0.16 µs for as long as the supply stayed nominal, in runs of 40, 50 and 70 µs on commits 832dac7, b2511e6 and accf98a with the first step at 10, 20 and 40 µs; they locked at 14.86, 24.94 and 44.97 µs, 4.9 to 5.0 µs after the 5% drop, which moves the deck's preset control and so the ring off that rate. The watchdog of `rtl/westrim_ref_watch.sv` aliases wherever fb runs near half the reference rate or below it, as it may in the search's lower bands; the logic is not mended here. The deck's preset holds vctrl at a fixed 0.375 V below the fitted vdd, a stand-in for the hold's tap.
+An earlier form of the reference watchdog stopped every search at the nominal ss supply in this deck. Its toggle ran free on the reference, and fb at the preset in band 4 (7.896 ns a cycle) sampled the 8 ns toggle as still for about 38 fb edges, so the limit of 16 flagged a lost reference about 100 ns into every search (runs on commits 832dac7, b2511e6 and accf98a, which locked only after a 5% drop moved the ring off that rate). The toggle now waits for fb's echo (README, section Sequence; `doc/failures.md`), and the run above searches and locks at the nominal supply. The deck's preset holds vctrl at a fixed 0.375 V below the fitted vdd, a stand-in for the hold's tap.
