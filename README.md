@@ -151,7 +151,7 @@ Other targets run outside CI:
 | `make loop-tolerance BASE=FOLDER` | the tt settling run again at ten times tighter tolerances and half the step and pacing period |
 | `make agreement-trim-ends BASE=FOLDER CORNER=tt` | the ten-cycle run and model step at ICP2_MIN and ICP2_MAX (design review R7) |
 | `make logic`, `make logic-synth` | the logic bench, and a Yosys synthesis check of `rtl/` |
-| `make cosim`, `make cold-start` | the d_cosim library of the control logic, and the cold start in the model deck from reset to the trim's first steps (`doc/cold_start.md`), about 40 CPU minutes |
+| `make cosim`, `make cold-start` | the d_cosim library of the control logic, and the cold start in the model deck from reset to the trim's first steps (`doc/cold_start.md`), about 40 to 48 CPU minutes |
 | `make supply-step` | the supply-step case S1 at ss in the same deck, from reset, then 5% down and up once locked, about 3.5 CPU minutes |
 | `make ripple CORNER=tt` | the ripple bench at one corner, as the sign-off run has it, about 15 CPU minutes at tt |
 | `make ripple-sweep [BASE=FOLDER]` | ripple-on runs from the saved state of a tt ripple bench run, over frequency and amplitude, and `doc/plots/ripple_sweep.png` |

@@ -20,7 +20,7 @@ Each fb edge bounds the solver's step to land 0.25 ps after it (`$bound_step` in
 
 ## Cold start at tt
 
-The run of record is `make cold-start` on commit b2511e6 (the repaired logic and the fits with pushing and lock_det's window; 1200 µs, 300 000 reference cycles, 2346.4 CPU s, one ngspice thread). The tt window is 77 ps lagging and 76 ps leading; the supply is constant, so the pushing plays no part. The plot is `doc/plots/cold_sequence_tt.png`.
+The run of record is `make cold-start` on commit 580fb8f (the repaired logic with the echoed watchdog toggle, and the fits with pushing and lock_det's window; 1200 µs, 300 000 reference cycles, 2846.2 CPU s, one ngspice thread, beside a pytest run for part of its time). Its events match those of the run on commit b2511e6, before the watchdog's repair (2346.4 CPU s), to the nanosecond. The tt window is 77 ps lagging and 76 ps leading; the supply is constant, so the pushing plays no part. The plot is `doc/plots/cold_sequence_tt.png`.
 
 | Event | Time (µs) | State and codes |
 |---|---|---|
