@@ -176,7 +176,7 @@ The review of logic, model and corners found W1 to W12. W1 to W6 are answered by
      - A SEL write on the cycle where standby is first seen in the fail state, or on the last wake cycle, was lost: the logic returned to the fail state with STATUS 0x00, or aligned in the old band with the new N.
      - high
      - Every accepted SEL write sets a search request, cleared when a full search starts and read first in the fail state, at standby entry and at the wake exit.
-     - Logic bench cases ``sel_standby_cycles`` and ``sel_fail_cycles``, one SEL write a pass on every cycle from standby entry to the wake exit, from lock and from band_fail; planted faults ``wake_reads_stored_request`` and ``wake_fail_first`` each fail them (``tests/test_logic_faults.py``). CI run of commit CICOMMIT.
+     - Logic bench cases ``sel_standby_cycles`` and ``sel_fail_cycles``, one SEL write a pass on every cycle from standby entry to the wake exit, from lock and from band_fail; planted faults ``wake_reads_stored_request`` and ``wake_fail_first`` each fail them (``tests/test_logic_faults.py``). CI run of commit b89714a.
    * - W8
      - Clearing trim enable or writing ICP2 during a trim left it running to trim_done, and a write of ICP2_MAX under the trim's best code left ICP2 above ICP2_MAX.
      - high
@@ -191,17 +191,17 @@ The review of logic, model and corners found W1 to W12. W1 to W6 are answered by
      - The bench's setup writes fell inside the reset synchroniser, so 17 of 25 cases ran with the monitor and trim on; two ICP1 checks compared against the reset value, the reset case read registers held in reset, and the lock rules were never tested alone.
      - high
      - Setup writes wait out the synchroniser and are read back (``setup_`` checks); each compared value differs from the reset value and the other outcomes; cases for the 64-cycle lock rule, four misses in 16 and the 251 to 261 count window, each at its boundary.
-     - Logic bench, 36 cases (``logic_cases``), every check family failed once by one of 22 planted faults in ``tests/faults/``, each applied to a copy of ``rtl/`` by ``tests/test_logic_faults.py``; new cases ``lock_rule_64``, ``miss_rule_4_in_16`` and ``count_window``. CI run of commit CICOMMIT.
+     - Logic bench, 36 cases (``logic_cases``), every check family failed once by one of 22 planted faults in ``tests/faults/``, each applied to a copy of ``rtl/`` by ``tests/test_logic_faults.py``; new cases ``lock_rule_64``, ``miss_rule_4_in_16`` and ``count_window``. CI run of commit b89714a.
    * - W11
      - No monitor bench passed a jittered edge through a circuit; the monitor rows drew hit counts from the model's formula.
      - medium
      - ``benches/monitor_pwl.py`` writes fixed-seed Gaussian clk_out edges (3 and 8 ps rms) as PWL into the coarse line, both fine lines and their comparators on transistors, at eight codes across both ends of the dead zone, 100 edges a code, and compares the hit counts with the monitor model's prediction in binomial standard deviations.
-     - Project row ``monitor_pwl`` of the model bench, at most 3: PWLFIGS. Not met at ff and pending with three recorded attempts (``signoff/pending``); the 100 edges a code are fewer than the few hundred planned, for CPU.
+     - Project row ``monitor_pwl`` of the model bench, at most 3: 1.86, 2.49 and 3.84 at tt, ss and ff (CI run of commit b89714a). Not met at ff and pending with three recorded attempts (``signoff/pending``); the 100 edges a code are fewer than the few hundred planned, for CPU.
    * - W12
      - The model had no pushing, its cold-start deck's lock detector flagged at about 9 ps, its fb reached the PFD on a 40 ps grid, Kp came from a 10 mV step, and the cold start stopped before the monitor's first estimate.
      - medium
      - Pushing at each ratio's lock control, lock_det's quiet window and Kp from a pair of opposite 1 mV vbp steps fitted per corner by the model bench into ``model/fits``, and every deck writer takes them; the cold-start deck puts a time point just after every fb edge and runs the monitor on the tt front-end figures.
-     - ``make supply-step`` (S1, ss, N = 16, commit 580fb8f): four 5% steps once locked, lock never lost, peak phase error 6 to 7 ps, no band search. ``make cold-start`` (tt): COLDFIGS (``doc/cold_start.md``). Model rows on the renewed fits in the CI run of commit CICOMMIT. The codes that ``model/select_codes.py`` gives on the renewed fits are not adopted yet (``pump_codes_refit`` in ``signoff/pending``).
+     - ``make supply-step`` (S1, ss, N = 16, commit 580fb8f): four 5% steps once locked, lock never lost, peak phase error 6 to 7 ps, no band search. ``make cold-start`` (tt, commit 580fb8f, 2846 CPU s): band search 0.16 to 4.51 µs, lock at 5.05 µs and never lost, first estimate 2.99 ps at 673.36 µs against 3 ps put in, first trim step at 673.36 µs, ICP2 at 61 by 1200 µs (``doc/cold_start.md``). Model rows on the renewed fits in the CI run of commit b89714a. The codes that ``model/select_codes.py`` gives on the renewed fits are not adopted yet (``pump_codes_refit`` in ``signoff/pending``).
    * - X1
      - A follower clamp biased a threshold above the span's end leaks 9 to 100 nA per fin at ff and 125 °C inside the span, 9 to 100 ps of static offset, or holds only far past the span.
      - high

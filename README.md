@@ -2,7 +2,7 @@
 
 westrim is a 2.5 to 4.0 GHz clock IP for the mesh network-on-chip of a switch die, on the ASAP7 kit at 0.7 V. It is a self-biased integer-N ring PLL with a dual charge pump, fed by a 250 MHz reference, with an on-chip jitter monitor that lets the control logic trim the proportional-to-integral pump ratio to least jitter. Every analog block is a hand-written SPICE subcircuit of ASAP7 FinFETs, and the control logic is synthesisable SystemVerilog. This is a pre-layout design on predictive models: nothing analog is drawn on ASAP7, and wire loads of 0.15 fF on every local net stand in for layout.
 
-The product netlists are the second analog core's (`doc/second_core.md`): a ring whose cells carry a fixed load beside their symmetric loads, so Kv at 4.0 GHz is 6.9 to 11.4 GHz/V, with capacitor bands that carry process, voltage and temperature, whose off plates are tied to vdd through weak switched resistors so the ring holds its frequency after a band change or a wake, and a fast-end clamp; a bias generator whose replica amplifier runs on a real tail; pumps whose current devices are stacks of long gates in strong inversion, whose bias starts within 40 ns of pump_en through a start boost and which draw under 1 µA in standby; and junction areas on every device. Its oscillator rows are met at every corner and crossing on transistors, the fitted loop model meets bandwidth, phase margin, relock, jitter and both monitor rows at tt, ss and ff, the loop settles within 10 ps at every corner, the ripple row is met at every corner on the transistor loop inside the sign-off run, and the control logic passes its bench and reset test. The estimated jitter after the trim is 2.28, 2.55 and 1.59 ps at tt, ss and ff. The pumps' static phase offset under mismatch still spreads 50.8 ps at 3σ against 15, though lock is still declared, so a 3σ part's deterministic jitter is over 10 ps; Kv at ff with R and C +20% is over its project row; the sign-off run takes more than its 200 CPU minutes; and power, the logic's flow, the planted faults and the datasheet are not built. Every row and part not met or built stands in `signoff/pending`.
+The product netlists are the second analog core's (`doc/second_core.md`): a ring whose cells carry a fixed load beside their symmetric loads, so Kv at 4.0 GHz is 6.9 to 11.4 GHz/V, with capacitor bands that carry process, voltage and temperature, whose off plates are tied to vdd through weak switched resistors so the ring holds its frequency after a band change or a wake, and a fast-end clamp; a bias generator whose replica amplifier runs on a real tail; pumps whose current devices are stacks of long gates in strong inversion, whose bias starts within 40 ns of pump_en through a start boost and which draw under 1 µA in standby; and junction areas on every device. Its oscillator rows are met at every corner and crossing on transistors, the fitted loop model meets bandwidth, phase margin, relock, jitter and both monitor rows at tt, ss and ff, the loop settles within 10 ps at every corner, the ripple row is met at every corner on the transistor loop inside the sign-off run, and the control logic passes its bench and reset test. The estimated jitter after the trim is 2.30, 2.60 and 1.58 ps at tt, ss and ff. The pumps' static phase offset under mismatch still spreads 50.8 ps at 3σ against 15, though lock is still declared, so a 3σ part's deterministic jitter is over 10 ps; Kv at ff with R and C +20% is over its project row; the sign-off run takes more than its 200 CPU minutes; and power, the logic's flow, the planted faults and the datasheet are not built. Every row and part not met or built stands in `signoff/pending`.
 
 ![lock at tt](doc/plots/lock_tt.png)
 
@@ -62,7 +62,7 @@ Every accepted SEL write sets a search request, which the fail state, standby an
 
 ## Results
 
-Every figure below is from the CI run of commit 3710eac (`.ci/run` on a clean clone, whose `signoff run` ran every bench that a row names at tt, ss and ff, and then the crossing configuration at its four corners, 42.1 minutes on 8 cores and 224.7 CPU minutes: vco 19.9, model 47.3, loop 57.0, ripple 46.0, mismatch 6.2, logic 1.0, cp_start 1.9; crossings: vco 14.7, clamp 0.7, pump deck 28.2, cp_start 1.9). "Transistors" is the ASAP7 schematic with 0.15 fF on every local net and junction areas on every device, with the device model's default junction parameters of 0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias, since the kit's cards give none; flicker noise likewise takes the device model's default coefficients. "Settling run" is the loop bench's run with a Verilog-A oscillator whose output is the divided feedback edge and every other loop block on transistors (lock_det left out, its input loads kept), "ten-cycle run" the loop-alone core of the whole transistor deck, stepped once the pumps' bias has settled, and "model" the fitted loop and its equations. `doc/second_core.md` gives the second core's figures in detail, `doc/wire_load.md` every margin with every wire load doubled, and `doc/results.md` the first core's run detail.
+Every figure below is from the CI run of commit b89714a (`.ci/run` on a clean clone, whose `signoff run` ran every bench that a row names at tt, ss and ff, and then the crossing configuration at its four corners, 80.8 minutes on 8 cores and 416.7 CPU minutes: vco 33.6, model 111.3, loop 99.7, ripple 76.5, mismatch 11.9, logic 3.2, cp_start 3.1; crossings: vco and clamp 55.1, pump deck 18.5, cp_start 3.7; the deck benches' CPU from their run folders' file times). The vco bench, whose code did not change, took 1.69 times its CPU of the run of commit 3710eac, and its figures, the ripple figures and the pump deck figures are those of that run. "Transistors" is the ASAP7 schematic with 0.15 fF on every local net and junction areas on every device, with the device model's default junction parameters of 0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias, since the kit's cards give none; flicker noise likewise takes the device model's default coefficients. "Settling run" is the loop bench's run with a Verilog-A oscillator whose output is the divided feedback edge and every other loop block on transistors (lock_det left out, its input loads kept), "ten-cycle run" the loop-alone core of the whole transistor deck, stepped once the pumps' bias has settled, and "model" the fitted loop and its equations. `doc/second_core.md` gives the second core's figures in detail, `doc/wire_load.md` every margin with every wire load doubled, and `doc/results.md` the first core's run detail.
 
 | Row | Limit | tt | ss | ff | Kind |
 |---|---|---|---|---|---|
@@ -73,27 +73,28 @@ Every figure below is from the CI run of commit 3710eac (`.ci/run` on a clean cl
 | div_chain: divider runs with a wrong ratio (project row) | 0 | 0 | 0 | 0 | transistors |
 | kv_4g: Kv at 4.0 GHz (GHz/V, project row) | at most 12 | 9.284 | 6.938 | 11.416 | transistors |
 | band_drift: band 0's drift 60 ns after a step from band 7 (ppm a ns, project row) | at most 0.1 | 0.0005 | 0.0087 | 0.0006 | transistors |
-| lock_tt, lock: largest phase error over the last 20 cycles (ps) | at most 10 | 3.355 | 1.685 | 3.311 | settling run |
+| lock_tt, lock: largest phase error over the last 20 cycles (ps) | at most 10 | 3.192 | 1.689 | 3.293 | settling run |
 | lock_count: cycles with a wrong count | 0 | 0 | 0 | 0 | ten-cycle run |
 | lock_sign: cycles over 2 ps with wrong-sign charge | 0 | 0 | 0 | 0 | ten-cycle run |
-| agreement: model against the ten-cycle run, share of the 50 ps step (%) | at most 20 | 1.41 | 2.13 | 2.37 | model against transistors |
+| agreement: model against the ten-cycle run, share of the 50 ps step (%) | at most 20 | 2.47 | 2.42 | 2.05 | model against transistors |
 | ripple_jitter: peak-to-peak TIE, 5 mV at 100 MHz through 0.5 Ω (ps) | at most 10 | 1.591 (ripple off 0.294) | 1.699 (ripple off 0.219) | 1.350 (ripple off 0.203) | loop-alone transistor deck, lock_det left out with its loads |
-| bandwidth: least and most of 12 values (MHz) | 5 to 20 | 9.24, 13.82 | 6.73, 10.64 | 11.88, 15.63 | model |
-| phase_margin: least of 12 values (deg) | at least 50 | 59.59 | 62.22 | 52.24 | model |
-| jitter: budget after the trim through the RTL (ps rms, estimate from device noise) | at most 5 at ss | 2.28 | 2.55 | 1.59 | model |
-| jitter_tt_ff, jitter_ss_margin (project rows) | 5 at tt and ff, 4.0 at ss | 2.28 | 2.55 | 1.59 | model |
-| control_noise: control path at the nominal code (ps rms, project row) | at most 2.0 at ss | 1.32 | 1.43 | 1.06 | model |
-| trimmed jitter with every flicker part ten times larger (ps rms) | | 2.42 | 2.78 | 1.72 | model |
-| trim_optimum (stretch): above the least of the sweep (%) | at most 10 | 2.21 | 1.44 | 0.00 | model |
-| relock: worst of N = 10 to 16, with the pumps' measured start (ns) | at most 1000 | 392 | 452 | 332 | model |
+| bandwidth: least and most of 12 values (MHz) | 5 to 20 | 8.99, 13.43 | 6.70, 10.55 | 11.81, 15.71 | model |
+| phase_margin: least of 12 values (deg) | at least 50 | 58.58 | 61.84 | 51.67 | model |
+| jitter: budget after the trim through the RTL (ps rms, estimate from device noise) | at most 5 at ss | 2.30 | 2.60 | 1.58 | model |
+| jitter_tt_ff, jitter_ss_margin (project rows) | 5 at tt and ff, 4.0 at ss | 2.30 | 2.60 | 1.58 | model |
+| control_noise: control path at the nominal code (ps rms, project row) | at most 2.0 at ss | 1.32 | 1.43 | 1.05 | model |
+| trimmed jitter with every flicker part ten times larger (ps rms) | | 2.45 | 2.83 | 1.71 | model |
+| trim_optimum (stretch): above the least of the sweep (%) | at most 10 | 0.72 | 1.49 | 0.00 | model |
+| relock: worst of N = 10 to 16, with the pumps' measured start (ns) | at most 1000 | 388 | 448 | 332 | model |
 | monitor_3ps, monitor_8ps (%) | at most 25 | 4.38, 4.72 | 8.08, 5.68 | 5.33, 4.25 | model with transistor front-end figures |
+| monitor_pwl: PWL edges through the transistor lines and comparators against the monitor model, largest deviation (binomial σ, project row, pending) | at most 3 | 1.86 | 2.49 | 3.84 | transistors against model |
 | pump_start: pumps' bias within 1% after pump_en (ns, project row) | at most 40 | 23.3 | 34.3 | 14.9 | transistors |
 | pump_standby: both pumps' supply current in standby at code 63 (µA, project row) | at most 1 at tt | 0.671 | | | transistors |
 | pump_balance: worse pump's offset at zero mismatch (ps, project row, pending) | at most 1 | 1.61 | 1.37 | 0.51 | transistors |
 | pump_balance_spread: 3σ over 30 seeds, icp1 and icp2 (ps, project row, pending) | at most 15 at tt | 50.8, 31.7 | | | transistors |
 | lock_window_margin: lock_det's window less the spread and 15 ps (ps, project row) | at least 0 at tt | 8.2 | | | transistors |
 | dj_3sigma_tt_ps: periodic jitter of the 3σ part plus the ripple (ps, goal, pending) | at most 10 at tt | 10.40 + 1.591 | | | transistors |
-| logic_bench failures, logic_cases, logic_reset unknowns | 0, at least 8, 0 | 0, 25, 0 | | | RTL |
+| logic_bench failures, logic_cases, logic_reset unknowns | 0, at least 8, 0 | 0, 36, 0 | | | RTL |
 | power, standby_power, flow rows | | not built | | | |
 
 With every wire load doubled (cwire 0.3 fF, `doc/wire_load.md`, on commit 7211a40, before the band plates' ties and the pumps' start boost) every row met there was still met at every corner; the thinnest margin was the phase margin at ss, 50.60 degrees against 50. The study has not run again on this commit.
@@ -104,15 +105,15 @@ The budget's share of each source at the nominal code (ICP2 = 54), N = 16, 4.0 G
 
 | Source (ps rms) | tt | ss | ff |
 |---|---|---|---|
-| ring | 2.03 | 2.34 | 1.34 |
-| replica amplifier | 0.91 | 1.05 | 0.71 |
-| vbp buffer | 0.86 | 0.88 | 0.69 |
+| ring | 2.07 | 2.35 | 1.34 |
+| replica amplifier | 0.93 | 1.05 | 0.71 |
+| vbp buffer | 0.83 | 0.87 | 0.67 |
 | hold switch | 0.27 | 0.36 | 0.21 |
-| icp2 pump | 0.26 | 0.12 | 0.22 |
-| icp1 pump | 0.19 | 0.17 | 0.21 |
-| control path (pumps, bias, buffer, hold) | 1.32 | 1.43 | 1.06 |
-| total at the nominal code | 2.42 | 2.74 | 1.70 |
-| total at the trimmed code | 2.28 | 2.55 | 1.59 |
+| icp2 pump | 0.25 | 0.12 | 0.22 |
+| icp1 pump | 0.20 | 0.17 | 0.21 |
+| control path (pumps, bias, buffer, hold) | 1.32 | 1.43 | 1.05 |
+| total at the nominal code | 2.45 | 2.75 | 1.70 |
+| total at the trimmed code | 2.30 | 2.60 | 1.58 |
 
 ![phase noise at ss](doc/plots/phase_noise_ss.png)
 
